@@ -1,0 +1,45 @@
+* ibrim loop bench: the closed recirculating MDLL, all transistors, at 1.0 GHz (N = 10)
+*
+* Every block is its transistor cell, through ibrim_core. REF is a 100 MHz clock with 50 ps edges
+* through a 50 ohm source resistance. The code pins are static levels: band B (set below so that
+* 1.0 GHz falls near the middle of its control window at this corner), ratio N1 N0 = 10 (N = 10),
+* pump current I = 100 (Icp = 100 uA), trim T = 0, ISO low; EN rises at 4.5 ns, before
+* the first REF edge (5.5 ns), as the start-up sequencer raises it, so the parked ring starts from
+* a REF edge; the 4.5 ns before let every node settle from the initial conditions. VCTRL starts preset off its
+* lock value, so that the first realignment error is 100 ps or more; the run lasts 40 reference
+* cycles from the first REF edge with a time step of 5 ps at most (200 steps an output cycle). CLKOUT drives 200 fF, DIV32
+* and EARLY 10 fF each (a logic input and its wire).
+* The waveforms go to loop.txt in the run folder; benches/loop_post.py prints lock_error_ps,
+* lock_spread_ps, spur_dbc and power_mw from them.
+.include cells/ibrim_core.sp
+.param tstop=406n vctrl0=0.60 vb3=0 vb2=0 vb1=0 vb0=0
+Vdd vdd 0 {vdd}
+Vref ref_src 0 pulse(0 {vdd} 5.5n 50p 50p 4.95n 10n)
+Rref ref_src ref 50
+VB3 b3 0 {vb3*vdd}
+VB2 b2 0 {vb2*vdd}
+VB1 b1 0 {vb1*vdd}
+VB0 b0 0 {vb0*vdd}
+VN1 n1 0 {vdd}
+VN0 n0 0 0
+VI2 i2 0 {vdd}
+VI1 i1 0 0
+VI0 i0 0 0
+VT4 t4 0 0
+VT3 t3 0 0
+VT2 t2 0 0
+VT1 t1 0 0
+VT0 t0 0 0
+VEN en 0 pulse(0 {vdd} 4.5n 50p 50p 1 2)
+VISO iso 0 0
+xcore vdd 0 ref clkout div32 early b3 b2 b1 b0 n1 n0 i2 i1 i0 t4 t3 t2 t1 t0 en iso ibrim_core
+Cload clkout 0 200f
+Cdiv32 div32 0 10f
+Cearly early 0 10f
+.ic v(xcore.vctrl)={vctrl0} v(xcore.cp)={vctrl0}
+.tran 1p {tstop} 0 5p uic
+.control
+run
+wrdata loop.txt v(ref) v(xcore.div) v(clkout) v(xcore.vctrl) i(vdd)
+.endc
+.end

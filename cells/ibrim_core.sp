@@ -1,0 +1,38 @@
+* ibrim_core: the analog top of ibrim, the recirculating multiplying DLL. Not a leaf cell: it only
+* connects the nine leaf cells and is .included by the decks that need it (the leaf cells come
+* from the sign-off tool's cell list, or from .include lines in development decks).
+*
+* Topology (net by net, as the block list gives it):
+*   REF   -> ring (the mux's clean edge), pfd, sampler
+*   ring.OUT -> selcnt.CLK, prescaler.IN, outbuf.IN;  ring.FB -> selcnt.FB
+*   selcnt.SEL -> ring.SEL;  selcnt.DIV -> pfd.DIV, sampler.DIV
+*   pfd.UP/UPB/DN/DNB -> pump;  bias.IBIAS -> pump.IBIAS;  pump.OUT (CP) -> lpf.CP;  lpf.VCTRL -> ring
+*   CLKOUT = outbuf.OUT, DIV32 = prescaler.OUT, EARLY = sampler.EARLY
+* EN gates ring, counter, prescaler, PFD and pump; ISO isolates the loop capacitor (standby).
+* The inter-block nets carry wire load estimates of a few fF (the blocks are not drawn yet).
+*
+* .PININFO VDD:B VSS:B REF:I CLKOUT:O DIV32:O EARLY:O B3:I B2:I B1:I B0:I N1:I N0:I I2:I I1:I I0:I
+* .PININFO T4:I T3:I T2:I T1:I T0:I EN:I ISO:I
+.subckt ibrim_core VDD VSS REF CLKOUT DIV32 EARLY B3 B2 B1 B0 N1 N0 I2 I1 I0 T4 T3 T2 T1 T0 EN ISO
+xbias VDD VSS ibias ibrim_bias
+xring VDD VSS vctrl REF sel EN B3 B2 B1 B0 out fb ibrim_ring
+xselcnt VDD VSS out fb N1 N0 EN sel div ibrim_selcnt
+xpresc VDD VSS out EN DIV32 ibrim_prescaler
+xpfd VDD VSS REF div EN up upb dn dnb ibrim_pfd
+xpump VDD VSS up upb dn dnb ibias I2 I1 I0 T4 T3 T2 T1 T0 EN cp ibrim_pump
+xlpf VDD VSS cp vctrl ISO ibrim_lpf
+xsamp VDD VSS REF div EARLY ibrim_sampler
+xobuf VDD VSS out CLKOUT ibrim_outbuf
+* wire load estimate (removed once the blocks are drawn)
+Cw_out out VSS 4f
+Cw_fb fb VSS 2f
+Cw_sel sel VSS 3f
+Cw_div div VSS 4f
+Cw_up up VSS 2f
+Cw_upb upb VSS 2f
+Cw_dn dn VSS 2f
+Cw_dnb dnb VSS 2f
+Cw_cp cp VSS 5f
+Cw_vctrl vctrl VSS 5f
+Cw_ibias ibias VSS 5f
+.ends ibrim_core

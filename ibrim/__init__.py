@@ -1,0 +1,2 @@
+"""ibrim measurement code: read ngspice waveforms of the recirculating
+multiplying DLL and compute its lock, spur and power figures."""

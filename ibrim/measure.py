@@ -1,0 +1,180 @@
+"""Lock, spur and power figures of the DLL from simulated waveforms.
+
+Units: seconds, hertz, volts, amperes, watts unless a name says otherwise
+(``_ps`` = picoseconds, ``_dbc`` = dB relative to the carrier).
+"""
+import numpy as np
+
+
+def _edges(t_edges, what):
+    t = np.asarray(t_edges, dtype=float)
+    if t.ndim != 1:
+        raise ValueError(f"{what} edge times must be a 1-D array")
+    if t.size == 0:
+        raise ValueError(f"no {what} rising edge")
+    if not np.all(np.isfinite(t)):
+        raise ValueError(f"{what} edge times contain non-finite values")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError(f"{what} edge times are not strictly increasing")
+    return t
+
+
+def _wave(t, v, what):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise ValueError(f"{what}: t and values must be 1-D, equal length, "
+                         f">= 2 samples; got {t.shape} and {v.shape}")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError(f"{what}: non-finite samples")
+    if np.any(np.diff(t) < 0):
+        raise ValueError(f"{what}: time decreases")
+    return t, v
+
+
+def _window(t, t_start, t_stop, what):
+    if not t_stop > t_start:
+        raise ValueError(f"{what}: empty window [{t_start}, {t_stop}] s")
+    if t_start < t[0] or t_stop > t[-1]:
+        raise ValueError(f"{what}: window [{t_start}, {t_stop}] s is outside "
+                         f"the data [{t[0]}, {t[-1]}] s")
+
+
+def realignment_errors(t_ref, t_div, period):
+    """Per-cycle realignment error of the replaced edge.
+
+    ``t_ref``, ``t_div``: rising-crossing times (s) of REF and DIV, e.g. from
+    ``wave.crossings``.  Each DIV edge is paired with the REF edge within
+    +-period/2 of it; DIV edges with no REF edge in reach (e.g. before the
+    first REF edge) are dropped.  Error = t_div - t_ref, in seconds,
+    positive when DIV is late.
+
+    Returns ``(t_ref_edge, error_s)``.  Raises ValueError if an input is
+    empty, nothing pairs, a DIV edge has two REF edges in reach, or two DIV
+    edges pair with the same REF edge.
+    """
+    t_ref = _edges(t_ref, "REF")
+    t_div = _edges(t_div, "DIV")
+    if not period > 0:
+        raise ValueError(f"period must be > 0 s, got {period}")
+    half = period / 2
+    lo = np.searchsorted(t_ref, t_div - half, side="left")
+    hi = np.searchsorted(t_ref, t_div + half, side="right")
+    count = hi - lo
+    if np.any(count > 1):
+        td = t_div[np.argmax(count > 1)]
+        raise ValueError(f"ambiguous pairing: DIV edge at {td:.6e} s has "
+                         f"more than one REF edge within +-period/2")
+    paired = count == 1
+    if not paired.any():
+        raise ValueError("no DIV edge paired with a REF edge within "
+                         "+-period/2")
+    ref = t_ref[lo[paired]]
+    dup = np.flatnonzero(np.diff(ref) == 0)
+    if dup.size:
+        raise ValueError(f"ambiguous pairing: two DIV edges pair with the "
+                         f"REF edge at {ref[dup[0]]:.6e} s")
+    return ref, t_div[paired] - ref
+
+
+def lock_figures(errors_s, last=10):
+    """Lock figures over the last ``last`` realignment errors (s).
+
+    Returns ``{'lock_error_ps': max |error|, 'lock_spread_ps': max - min}``,
+    both in picoseconds.  Raises ValueError if there are fewer than ``last``
+    errors or an error is not finite.
+    """
+    e = np.asarray(errors_s, dtype=float).ravel()
+    if last < 1:
+        raise ValueError(f"last must be >= 1, got {last}")
+    if e.size < last:
+        raise ValueError(f"fewer than {last} errors ({e.size}) for the "
+                         "lock figures")
+    e = e[-last:]
+    if not np.all(np.isfinite(e)):
+        raise ValueError("non-finite realignment error")
+    return {"lock_error_ps": float(np.max(np.abs(e)) * 1e12),
+            "lock_spread_ps": float((e.max() - e.min()) * 1e12)}
+
+
+def spur_levels(t, v, f0, f_ref, t_start, t_stop, samples_per_period=1024,
+                tol=1e-6):
+    """Carrier and reference sidebands of the output clock ``v(t)``.
+
+    The record [t_start, t_stop] (s) must hold an integer number of reference
+    periods (within ``tol`` of a period) and ``f0`` (Hz) must be an integer
+    multiple (>= 2) of ``f_ref`` (Hz); ValueError otherwise.  ``v`` is
+    resampled uniformly at ``samples_per_period`` (>= 8) samples per output
+    period by linear interpolation, its mean removed, and its DFT taken.
+    For such a coherent record f0 and f0 +- f_ref fall exactly on DFT bins
+    and the rectangular window (no window) leaks nothing into them, so no
+    other window is applied.
+
+    Resampling aliases the clock's harmonics k*f0 +- f_ref (k near
+    ``samples_per_period``) onto the sidebands, and for a square clock the
+    PM sidebands of harmonic k do not shrink with k until the edge rate
+    limits them.  Hence the default of 1024: on a 1 GHz square clock with
+    PM sidebands at -40.0 dBc and 10-90 % edges of about 7 ps, 64 samples
+    per period read -34.4 dBc, 256 read -39.99 dBc.
+
+    Returns ``{'carrier': peak amplitude at f0 (units of v),
+    'lower_dbc': level at f0 - f_ref, 'upper_dbc': level at f0 + f_ref}``,
+    sideband levels in dB relative to the carrier (20 log10 of the ratio).
+    """
+    t, v = _wave(t, v, "spur")
+    if not (f_ref > 0 and f0 > 0):
+        raise ValueError(f"f0 and f_ref must be > 0 Hz, got {f0}, {f_ref}")
+    if samples_per_period < 8:
+        raise ValueError(f"samples_per_period must be >= 8, got "
+                         f"{samples_per_period}")
+    _window(t, t_start, t_stop, "spur")
+    n_ref = (t_stop - t_start) * f_ref
+    if abs(n_ref - round(n_ref)) > tol or round(n_ref) < 1:
+        raise ValueError(f"spur window holds {n_ref:.9g} reference periods, "
+                         "not an integer number")
+    mult = f0 / f_ref
+    if abs(mult - round(mult)) > tol or round(mult) < 2:
+        raise ValueError(f"f0/f_ref = {mult:.9g} is not an integer >= 2")
+    n_ref, mult = round(n_ref), round(mult)
+    n = n_ref * mult * int(samples_per_period)
+    tu = t_start + np.arange(n) * ((t_stop - t_start) / n)
+    x = np.interp(tu, t, v)
+    x -= x.mean()
+    spec = np.fft.rfft(x)
+    amp = 2 * np.abs(spec[[n_ref * mult, n_ref * (mult - 1),
+                           n_ref * (mult + 1)]]) / n
+    if not amp[0] > 0:
+        raise ValueError(f"no carrier at f0 = {f0} Hz")
+    with np.errstate(divide="ignore"):
+        lower, upper = 20 * np.log10(amp[1:] / amp[0])
+    return {"carrier": float(amp[0]), "lower_dbc": float(lower),
+            "upper_dbc": float(upper)}
+
+
+def spur_dbc(t, v, f0, f_ref, t_start, t_stop, samples_per_period=1024):
+    """The larger reference sideband (f0 - f_ref or f0 + f_ref) in dBc.
+
+    See ``spur_levels`` for the arguments, checks and method.
+    """
+    s = spur_levels(t, v, f0, f_ref, t_start, t_stop, samples_per_period)
+    return max(s["lower_dbc"], s["upper_dbc"])
+
+
+def mean_power_w(t, i_supply, vdd, t_start, t_stop):
+    """Mean power (W) delivered by the supply over [t_start, t_stop] (s).
+
+    ``i_supply`` (A) is ngspice's source current, positive into the source's
+    + terminal, so a supply delivering power has negative current; the power
+    is -i * vdd (``vdd`` in V), averaged in time by trapezoidal integration
+    of the linearly interpolated waveform, window ends included.  Raises
+    ValueError on an empty window or one outside the data.
+    """
+    t, i = _wave(t, i_supply, "power")
+    _window(t, t_start, t_stop, "power")
+    inside = (t > t_start) & (t < t_stop)
+    tt = np.concatenate(([t_start], t[inside], [t_stop]))
+    ii = np.concatenate(([np.interp(t_start, t, i)], i[inside],
+                         [np.interp(t_stop, t, i)]))
+    p = -ii * vdd
+    energy = np.sum(0.5 * (p[1:] + p[:-1]) * np.diff(tt))
+    return float(energy / (t_stop - t_start))

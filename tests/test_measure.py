@@ -1,0 +1,276 @@
+"""Tests of ibrim.wave and ibrim.measure on synthetic signals with known answers."""
+import numpy as np
+import pytest
+from scipy.special import jv
+
+from ibrim.measure import (lock_figures, mean_power_w, realignment_errors,
+                           spur_dbc, spur_levels)
+from ibrim.wave import crossings, read_wrdata
+
+T_REF = 10e-9       # 100 MHz reference period (s)
+F_REF = 1 / T_REF
+F0 = 1e9            # output clock (Hz)
+VDD = 1.2           # supply (V)
+PS = 1e-12
+
+
+def grid(t0, t1, dt_min, dt_max, seed):
+    """Non-uniform time points from t0 to at least t1 (random steps)."""
+    rng = np.random.default_rng(seed)
+    n = int((t1 - t0) / dt_min) + 2
+    t = t0 + np.concatenate(([0.0], np.cumsum(rng.uniform(dt_min, dt_max, n))))
+    return t[: np.searchsorted(t, t1) + 1]
+
+
+def pulses(t, rises, falls, tau=15e-12):
+    """0..VDD pulses with tanh edges (10-90 % ~ 33 ps) centred on the given times."""
+    s = lambda e: 0.5 * (1 + np.tanh((t[:, None] - np.asarray(e)[None, :]) / tau))
+    return VDD * (s(rises).sum(axis=1) - s(falls).sum(axis=1))
+
+
+def ref_div(errors, seed=1):
+    """Sampled REF and DIV waves; DIV rises `errors` (s) after each REF rise."""
+    n = len(errors)
+    r = 1e-9 + T_REF * np.arange(n)
+    d = r + np.asarray(errors)
+    t = grid(0.0, n * T_REF, 1e-12, 6e-12, seed)
+    return t, pulses(t, r, r + T_REF / 2), pulses(t, d, d + 500e-12), r
+
+
+def measured_errors(t, ref, div):
+    return realignment_errors(crossings(t, ref, VDD / 2),
+                              crossings(t, div, VDD / 2), T_REF)
+
+
+def write_wrdata(path, vectors, header=True):
+    """Write (name, t, v) vectors as ngspice's wrdata does (% .8e, t/value pairs)."""
+    cols = [c for _, t, v in vectors for c in (t, v)]
+    with open(path, "w") as f:
+        if header:
+            f.write("".join(f" {n:<15}" for name, _, _ in vectors
+                            for n in ("time", name)) + "\n")
+        np.savetxt(f, np.column_stack(cols), fmt="% .8e")
+
+
+# ---------------------------------------------------------------- timing
+
+def test_constant_late_error():
+    t, ref, div, r = ref_div(np.full(12, 37.3 * PS))
+    t_ref, err = measured_errors(t, ref, div)
+    np.testing.assert_allclose(t_ref, r, atol=0.1 * PS)
+    np.testing.assert_allclose(err, 37.3 * PS, atol=0.1 * PS)
+
+
+def test_early_edge_gives_negative_error():
+    # A sign swap (+37.3) or a factor of 2 (-74.6) is far outside 0.1 ps.
+    t, ref, div, _ = ref_div(np.full(12, -37.3 * PS), seed=2)
+    _, err = measured_errors(t, ref, div)
+    np.testing.assert_allclose(err, -37.3 * PS, atol=0.1 * PS)
+
+
+def test_geometric_decay_and_lock_figures():
+    true = 120 * PS * 0.7 ** np.arange(30)
+    t, ref, div, _ = ref_div(true, seed=3)
+    _, err = measured_errors(t, ref, div)
+    np.testing.assert_allclose(err, true, atol=0.1 * PS)
+    lf = lock_figures(err)
+    assert lf["lock_error_ps"] == pytest.approx(true[20] / PS, abs=0.1)
+    assert lf["lock_spread_ps"] == pytest.approx((true[20] - true[29]) / PS, abs=0.1)
+
+
+def test_round_trip_through_wrdata_file(tmp_path):
+    true = np.array([80.0, -40.0, 20.0, -10.0, 5.0]) * PS
+    t, ref, div, _ = ref_div(true, seed=4)
+    t = t.copy()
+    t[1000] = t[999]            # a repeated time point, as at a breakpoint
+    f = tmp_path / "tran.txt"
+    vecs = [("v(ref)", t, ref), ("v(div)", t, div), ("i(vdd)", t, -1e-3 + 0 * t)]
+    write_wrdata(f, vecs)
+    w = read_wrdata(f)
+    assert list(w) == ["v(ref)", "v(div)", "i(vdd)"]
+    _, err = measured_errors(*w["v(ref)"], w["v(div)"][1])
+    np.testing.assert_allclose(err, true, atol=0.1 * PS)
+    write_wrdata(f, vecs, header=False)
+    w = read_wrdata(f, names=["ref", "div", "idd"])
+    assert mean_power_w(*w["idd"], VDD, 1e-9, 40e-9) == pytest.approx(1.2e-3, rel=1e-6)
+
+
+def test_ambiguous_pairing_raises():
+    r = np.array([0.0, 10.0, 20.0]) * 1e-9
+    with pytest.raises(ValueError, match="two DIV edges pair"):
+        realignment_errors(r, [10.1e-9, 10.2e-9], T_REF)
+    with pytest.raises(ValueError, match="more than one REF edge"):
+        realignment_errors([0.0, 1e-9], [0.5e-9], T_REF)
+
+
+def test_no_div_edge_raises():
+    t, ref, _, _ = ref_div(np.zeros(12))
+    flat = np.zeros_like(t)
+    with pytest.raises(ValueError, match="no DIV rising edge"):
+        measured_errors(t, ref, flat)
+    with pytest.raises(ValueError, match="no DIV edge paired"):
+        realignment_errors([0.0, 10e-9], [30e-9], T_REF)
+
+
+def test_crossings_edges():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    v = np.array([0.0, 1.0, 1.0, 0.0, 0.0])
+    np.testing.assert_allclose(crossings(t, v, 0.25), [0.25])
+    np.testing.assert_allclose(crossings(t, v, 0.25, edge="fall"), [2.75])
+    with pytest.raises(ValueError, match="edge must be 'rise' or 'fall'"):
+        crossings(t, v, 0.5, edge="rising")
+
+
+# ---------------------------------------------------------------- lock figures
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_lock_figures_worst_first_or_last(order):
+    last10 = np.array([-8.0, 1, 2, 3, 4, 5, 6, 7, 0.5, 1.5])[::order] * PS
+    errors = np.concatenate(([100 * PS], last10))   # older errors are ignored
+    lf = lock_figures(errors)
+    assert lf["lock_error_ps"] == pytest.approx(8.0)
+    assert lf["lock_spread_ps"] == pytest.approx(15.0)
+
+
+def test_lock_figures_too_few_errors():
+    with pytest.raises(ValueError, match="fewer than 10 errors"):
+        lock_figures(np.ones(9) * PS)
+
+
+# ---------------------------------------------------------------- spur
+
+T0, T1 = 3e-9, 3e-9 + 10 * T_REF       # 10 reference periods
+
+
+def clock(phase_index=0.0, am_index=0.0, square=False, seed=5):
+    """1 GHz clock with sinusoidal PM and AM at f_ref, non-uniformly sampled."""
+    t = grid(0.0, 110e-9, 2e-12, 6e-12, seed)
+    wr = 2 * np.pi * F_REF * t
+    c = np.cos(2 * np.pi * F0 * t + phase_index * np.sin(wr))
+    if square:                      # square-ish wave, 10-90 % edges ~ 7 ps
+        c = np.tanh(c / 0.02)
+    return t, 0.6 * (1 + am_index * np.cos(wr)) * c + 0.6
+
+
+def test_spur_phase_modulation_sine():
+    beta = 0.02                     # J1/J0 = -40.0 dBc
+    expected = 20 * np.log10(jv(1, beta) / jv(0, beta))
+    s = spur_levels(*clock(beta), F0, F_REF, T0, T1)
+    assert expected == pytest.approx(-40.0, abs=0.01)
+    assert s["lower_dbc"] == pytest.approx(expected, abs=0.05)
+    assert s["upper_dbc"] == pytest.approx(expected, abs=0.05)
+    assert s["carrier"] == pytest.approx(0.6 * jv(0, beta), rel=1e-3)
+    assert spur_dbc(*clock(beta), F0, F_REF, T0, T1) == pytest.approx(expected, abs=0.05)
+
+
+def test_spur_phase_modulation_square():
+    beta = 0.02                     # fundamental sidebands: J1/J0, as for a sine
+    expected = 20 * np.log10(jv(1, beta) / jv(0, beta))
+    got = spur_dbc(*clock(beta, square=True), F0, F_REF, T0, T1)
+    assert got == pytest.approx(expected, abs=0.1)
+
+
+@pytest.mark.parametrize("beta,larger", [(0.03, "upper"), (-0.03, "lower")])
+def test_spur_asymmetric_picks_larger(beta, larger):
+    m = 0.01                        # AM adds m/2 (J0 + J2) to both sidebands
+    am = m / 2 * (jv(0, beta) + jv(2, beta))
+    up = 20 * np.log10(abs(jv(1, beta) + am) / jv(0, beta))
+    lo = 20 * np.log10(abs(-jv(1, beta) + am) / jv(0, beta))
+    t, v = clock(beta, am_index=m)
+    s = spur_levels(t, v, F0, F_REF, T0, T1)
+    assert s["upper_dbc"] == pytest.approx(up, abs=0.05)
+    assert s["lower_dbc"] == pytest.approx(lo, abs=0.05)
+    assert max(up, lo) - min(up, lo) > 5          # really asymmetric (~6 dB)
+    assert max(up, lo) == (up if larger == "upper" else lo)
+    assert spur_dbc(t, v, F0, F_REF, T0, T1) == pytest.approx(max(up, lo), abs=0.05)
+
+
+def test_spur_factor_two_is_six_db():
+    t = grid(0.0, 110e-9, 2e-12, 6e-12, seed=6)
+    tone = lambda a: (np.cos(2 * np.pi * F0 * t)
+                      + a * np.cos(2 * np.pi * (F0 + F_REF) * t + 0.3))
+    one = spur_dbc(t, tone(0.005), F0, F_REF, T0, T1)
+    two = spur_dbc(t, tone(0.010), F0, F_REF, T0, T1)
+    assert one == pytest.approx(20 * np.log10(0.005), abs=0.05)
+    assert two - one == pytest.approx(20 * np.log10(2), abs=0.05)
+    # scaling the whole clock leaves the level relative to the carrier unchanged
+    assert spur_dbc(t, 3 * tone(0.005), F0, F_REF, T0, T1) == pytest.approx(one, abs=1e-6)
+
+
+def test_spur_non_integer_window_raises():
+    t, v = clock(0.02)
+    with pytest.raises(ValueError, match="not an integer number"):
+        spur_dbc(t, v, F0, F_REF, T0, T1 + 0.25 * T_REF)
+    with pytest.raises(ValueError, match="not an integer >= 2"):
+        spur_dbc(t, v, 1.05e9, F_REF, T0, T1)
+    with pytest.raises(ValueError, match="outside the data"):
+        spur_dbc(t, v, F0, F_REF, T0 + 100e-9, T1 + 100e-9)
+
+
+# ---------------------------------------------------------------- power
+
+def test_mean_power_pulse_train():
+    i0, ip, tr, tw, tp = 2e-3, 5e-3, 50e-12, 200e-12, 1e-9
+    k = np.arange(40)[:, None] * tp     # trapezoid pulse corners per period
+    corners = (k + np.array([0.1e-9, 0.1e-9 + tr, 0.1e-9 + tr + tw,
+                             0.1e-9 + 2 * tr + tw])).ravel()
+    level = np.tile([0.0, 1.0, 1.0, 0.0], 40)
+    t = np.sort(np.concatenate((grid(0.0, 40e-9, 5e-12, 40e-12, seed=7),
+                                corners, corners[5:6])))   # one repeated point
+    i = -(i0 + ip * np.interp(t, corners, level))           # supply delivers
+    t_start = 3.37e-9
+    expected = VDD * (i0 + ip * (tw + tr) / tp)             # 20 whole pulse periods
+    got = mean_power_w(t, i, VDD, t_start, t_start + 20 * tp)
+    assert got == pytest.approx(expected, rel=1e-3)
+    assert mean_power_w(t, -i, VDD, t_start, t_start + 20 * tp) == pytest.approx(-expected, rel=1e-3)
+
+
+def test_mean_power_empty_window_raises():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(ValueError, match="empty window"):
+        mean_power_w(t, -np.ones_like(t), VDD, 0.5e-9, 0.5e-9)
+
+
+# ---------------------------------------------------------------- file errors
+
+def write(tmp_path, text):
+    f = tmp_path / "w.txt"
+    f.write_text(text)
+    return f
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(FileNotFoundError, match="wrdata file not found"):
+        read_wrdata(tmp_path / "absent.txt")
+
+
+@pytest.mark.parametrize("text", ["", "\n  \n"])
+def test_empty_file(tmp_path, text):
+    with pytest.raises(ValueError, match="wrdata file is empty"):
+        read_wrdata(write(tmp_path, text))
+
+
+@pytest.mark.parametrize("text,names,match", [
+    ("0 1 0\n1 2 1\n", ["a"], "odd column count 3"),
+    ("0 1 0 2\n1 2 1 x3\n", ["a", "b"], r"w.txt:2: non-numeric token"),
+    ("0 1\n2 1\n1 1\n", ["a"], r"w.txt:3: time decreases"),
+    ("0 1 0 2\n1 2 1\n", ["a", "b"], r"w.txt:2: 3 columns, expected 4"),
+    ("0 1\n1 nan\n", ["a"], "non-finite"),
+    ("0 1\n1 1\n", None, "no header line"),
+    (" time v(a) time\n0 1\n1 2\n", None, "header has 3 names for 2 columns"),
+    (" time v(a)\n", None, "header but no data rows"),
+])
+def test_garbled_file(tmp_path, text, names, match):
+    with pytest.raises(ValueError, match=match):
+        read_wrdata(write(tmp_path, text), names=names)
+
+
+def test_names_count_mismatch(tmp_path):
+    with pytest.raises(ValueError, match="2 names given for 1 vectors"):
+        read_wrdata(write(tmp_path, "0 1\n1 2\n"), names=["a", "b"])
+
+
+def test_repeated_time_allowed(tmp_path):
+    w = read_wrdata(write(tmp_path, " time v(a)\n0 1\n1 2\n1 3\n2 4\n"))
+    np.testing.assert_array_equal(w["v(a)"][0], [0, 1, 1, 2])
+    np.testing.assert_array_equal(w["v(a)"][1], [1, 2, 3, 4])
