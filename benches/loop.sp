@@ -3,7 +3,7 @@
 * Every block is its transistor cell, through ibrim_core. REF is a 100 MHz clock with 50 ps edges
 * through a 50 ohm source resistance. The code pins are static levels: band B (set below so that
 * 1.0 GHz falls near the middle of its control window at this corner), ratio N1 N0 = 10 (N = 10),
-* pump current I = 100 (Icp = 100 uA), trim T = 0, ISO low; EN rises at 4.5 ns, before
+* pump current I = 010 (Icp = 60 uA), trim T = 0, ISO low; EN rises at 4.5 ns, before
 * the first REF edge (5.5 ns), as the start-up sequencer raises it, so the parked ring starts from
 * a REF edge; the 4.5 ns before let every node settle from the initial conditions. VCTRL starts preset off its
 * lock value, so that the first realignment error is 100 ps or more; the run lasts 40 reference
@@ -12,7 +12,7 @@
 * The waveforms go to loop.txt in the run folder; benches/loop_post.py prints lock_error_ps,
 * lock_spread_ps, spur_dbc and power_mw from them.
 .include cells/ibrim_core.sp
-.param tstop=406n vctrl0=0.60 vb3=0 vb2=0 vb1=0 vb0=0
+.param tstop=406n vctrl0=0.655 vb3=0 vb2=0 vb1=1 vb0=1 vi2=0 vi1=1 vi0=0
 Vdd vdd 0 {vdd}
 Vref ref_src 0 pulse(0 {vdd} 5.5n 50p 50p 4.95n 10n)
 Rref ref_src ref 50
@@ -22,9 +22,9 @@ VB1 b1 0 {vb1*vdd}
 VB0 b0 0 {vb0*vdd}
 VN1 n1 0 {vdd}
 VN0 n0 0 0
-VI2 i2 0 {vdd}
-VI1 i1 0 0
-VI0 i0 0 0
+VI2 i2 0 {vi2*vdd}
+VI1 i1 0 {vi1*vdd}
+VI0 i0 0 {vi0*vdd}
 VT4 t4 0 0
 VT3 t3 0 0
 VT2 t2 0 0

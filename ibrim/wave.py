@@ -32,6 +32,9 @@ def read_wrdata(path, names=None):
 
     header = None
     if not _is_numeric(rows[0][1]):
+        if any(_is_numeric([x]) for x in rows[0][1]):
+            raise ValueError(f"{path}:{rows[0][0]}: non-numeric token in a data row "
+                             f"{' '.join(rows[0][1])!r} (a header holds names only)")
         header = rows.pop(0)[1]
     if not rows:
         raise ValueError(f"wrdata file has a header but no data rows: {path}")

@@ -52,30 +52,32 @@ xb2 VDD VSS x2b OUT ibrim_bh_inv
 .model ibrim_bh_dff d_dff(clk_delay=40e-12 set_delay=30e-12 reset_delay=30e-12 rise_delay=10e-12 fall_delay=10e-12)
 .model ibrim_bh_and d_and(rise_delay=30e-12 fall_delay=30e-12)
 .model ibrim_bh_buf d_buffer(rise_delay=30e-12 fall_delay=30e-12)
-.model ibrim_bh_seldel d_buffer(rise_delay=100e-12 fall_delay=100e-12)
 .model ibrim_bh_dinv d_inverter(rise_delay=10e-12 fall_delay=10e-12)
 .model ibrim_bh_rdel d_buffer(rise_delay=100e-12 fall_delay=30e-12)
 
 * --- select counter: 5-flop Johnson counter (mod 10 for N1 N0 = 10; the N code is not decoded in
-*     this view). While EN is low, or until the first OUT rising edge after EN rises (ensync), SEL
-*     is held high, so the parked ring follows REF and starts from a REF edge; the counter is held
-*     reset until then. SELpre = q4 & !q3 (the state after 9 clocks), SEL = SELpre & CLK delayed
-*     200 ps, DIV = !FB & SEL & ensync (a NOR of FB and SEL's complement in the transistor cell:
-*     FB is the ring node ahead of the mux's FB inverter, so DIV's 20 ps gate plus the bridge's
-*     10 ps match that inverter's 30 ps, and DIV's edge falls where the ring's own edge meets REF).
+*     this view), counting CLK's falling edges. While EN is low, or until the first FB rising edge
+*     after EN rises (ensync), SEL is held high, so the ring follows REF and starts from a REF edge;
+*     the counter is held reset until then. SELpre = q4 & !q3 (the state after 9 counts), SEL =
+*     SELpre & FB delayed 100 ps: it rises 100 ps after FB rises and falls 100 ps after FB falls
+*     (the ring's own edge), so it ends before the ring's next edge wants to leave the mux.
+*     DIV = !FB & SEL & ensync: a NOR of FB and SEL's complement in the transistor cell; FB is the
+*     ring node ahead of the mux's FB inverter, so DIV's gate matches that inverter and DIV's edge
+*     stands where the ring's own edge meets REF at the mux.
 .subckt ibrim_selcnt_bh VDD VSS CLK FB N1 N0 EN SEL DIV
 Aad [CLK FB EN] [c f e] ibrim_bh_adc
 Ainv e eb ibrim_bh_dinv
-Aens e c nul eb ens ensb ibrim_bh_dff
-Aq0 q4b c nul ensb q0 q0b ibrim_bh_dff
-Aq1 q0 c nul ensb q1 q1b ibrim_bh_dff
-Aq2 q1 c nul ensb q2 q2b ibrim_bh_dff
-Aq3 q2 c nul ensb q3 q3b ibrim_bh_dff
-Aq4 q3 c nul ensb q4 q4b ibrim_bh_dff
+Acb c cb ibrim_bh_dinv
+Aens e f nul eb ens ensb ibrim_bh_dff
+Aq0 q4b cb nul ensb q0 q0b ibrim_bh_dff
+Aq1 q0 cb nul ensb q1 q1b ibrim_bh_dff
+Aq2 q1 cb nul ensb q2 q2b ibrim_bh_dff
+Aq3 q2 cb nul ensb q3 q3b ibrim_bh_dff
+Aq4 q3 cb nul ensb q4 q4b ibrim_bh_dff
 Asp [q4 q3b] selpre ibrim_bh_and
-Acd1 c cd1 ibrim_bh_seldel
-Acd2 cd1 cd2 ibrim_bh_seldel
-Asel [selpre cd2] dselr ibrim_bh_and
+Afd f fd fbdel
+.model fbdel d_buffer(rise_delay=100e-12 fall_delay=100e-12)
+Asel [selpre fd] dselr ibrim_bh_and
 Aselo [dselr ensb] dsel or2
 .model or2 d_or(rise_delay=10e-12 fall_delay=10e-12)
 Afi f fb_n ibrim_bh_dinv0

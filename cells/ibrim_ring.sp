@@ -1,0 +1,201 @@
+* ibrim_ring: ring oscillator of the ibrim MDLL, with its realignment mux and band bank
+*
+* Topology (five inverting stages in the loop, as the timing plan of the blocks sets it):
+*   fbi -> n1 = NAND3(fbi, SELB, EN) -> m = NAND2(n1, n2) -> inv1 (starved) -> a1
+*      -> inv2 (starved) -> FB (the ring node) -> inv0 (plain) -> fbi
+*   n2 = NAND3(REF, SELD, EN), i.e. NAND2(REF, SEL) while EN is high; SELB = NOT SEL (one
+*   inverter), SELD = SEL after two inverters. SELD lags SELB by an inverter, so when SEL falls
+*   after the replaced edge n1 has already gone low (ring path on) before n2 goes high: without
+*   that lag both were high for a moment and m dipped, a static hazard that cut the half period
+*   after each replaced edge by ~100 ps and at times made an extra edge (seen in the closed loop).
+*   FB -> inverter -> ob -> inverter -> OUT (buffer: OUT's loads do not pull the ring).
+*   The port FB is the ring node ahead of inv0: its FALLING edge is the ring's own edge, which
+*   reaches the mux as fbi rising one inverter later. The select counter makes DIV from FB with
+*   one NOR, whose delay matches inv0's, so DIV's rising edge stands where the ring's own edge
+*   meets REF at the mux (a DIV made after fbi would lag it by a gate and leave that as a static
+*   offset of the loop).
+*   SEL low: m follows the ring (fbi rising -> n1 falling -> m rising). SEL high: n1 is held high
+*   and m = REF, so REF's rising edge replaces the ring's. EN low: n1 and n2 high, m low, a1 high,
+*   FB low, so OUT is low and fbi high, whatever SEL and REF do (EN is the bottom input of both
+*   NAND3s: the same stack in both mux paths, and the park holds with SEL high too).
+*   Mux symmetry: n1 and n2 are the same NAND3 (fbi and REF both on the top input); m is built as
+*   two half-width nmos stacks in opposite order (n1 over n2, n2 over n1), so both inputs see the
+*   same load and the same stack. Measured (tt, band 3, 1 GHz): fbi->m rising 104.3 ps with fbi's
+*   own 70 ps (20-80 %) edge; REF->m rising 102.7 / 104.7 ps with REF edges of 66 / 72 ps. The
+*   paths match within about 1 ps at equal edges; REF->m moves ~0.33 ps per ps of REF edge time.
+*
+* Current starving ("starve lightly, set the range by bands"): in each starved inverter the nmos
+*   switch sits on a source node sn fed by a VCTRL-driven nmos (Mns) in parallel with a fixed
+*   nmos (Mnf, gate at VDD); the pmos switch sits on sp fed by a pmos (Mps, gate vbp) in parallel
+*   with a fixed pmos (Mpf, gate at VSS). vbp comes from VCTRL through an internal mirror: Mmbn
+*   (gate VCTRL) sinks a current into the pmos diode Mmbp. Higher VCTRL = more current = faster.
+*   The fixed paths carry most of the current at the low end of the window, so the gain is
+*   moderate and the curve monotonic over 0.35 to 0.85 V (per band, f(0.85 V)/f(0.35 V) = 1.29 at
+*   band 0 to 1.46 at band 15 at tt; gain at 1000 MHz 850 MHz/V at tt).
+*   VCTRL drives gates only (Mns x2, Mmbn): 27 fF at 0.6 V, no DC path; gate leakage is 22 pA at
+*   0.6 V and 0.14 nA at 0.85 V (tt, parked).
+*   The mirror is cut by Mmbe (gate EN) and vbp is pulled to VDD by Mmbo when EN is low, so EN low
+*   leaves no static path (tt, parked: 3.1 nA from VDD, op point).
+*
+* Band bank: on each of a1 and FB (one bank per node, same code B3..B0, B3 the MSB): bit k is
+*   2^k unit cap_cmim (3.5 x 3.5 um, ~19 fF each, top plate on the ring node) in series with an
+*   nmos switch to VSS, gate = bit. B high adds capacitance (slower). B = 0000 is the fastest band,
+*   1111 the slowest. Plus one fixed cap_cmim of 2 x 2 um (~6 fF) on each node.
+*
+* Sizes and their reasons (figures from the ring bench and the checks listed at the end):
+*   Range. Corners move the ring by x0.69 (ss, fast end) and x1.55 (ff, slow end), so the tt range
+*     is 340 to 1625 MHz: that keeps f_high >= 1000 MHz at ss (1126 MHz) and f_low <= 600 MHz at
+*     ff (526 MHz), each with ~12 % margin (an earlier sizing spanning 426 to 1411 MHz at tt gave
+*     998 MHz at the top at ss and 628 MHz at the bottom at ff). Unit cap 19 fF:
+*     15 units (285 fF) per node, against the node's own gate, drain, off-bank and wire cap, give
+*     the 4.8:1 range together with the per-band tuning ratio of 1.29 to 1.46.
+*   Fixed cap 6 fF per node: lowers the fastest band's step (band 0 -> 1) so that its overlap is
+*     50 % at tt (30 % at tt and 25 % at ss in a sizing without it); it is also the first thing
+*     to take out when extraction adds parasitic capacitance (worth ~7 % at the fast end).
+*   Bank switches: 0.55 um per unit cap, L = 0.13 um, two fingers (shared drain halves the
+*     junction of the off switch): R_on 1.4 kohm -> R_on x C_unit = 26 ps, against edges of
+*     150 to 500 ps on a1 and FB. Wider switches load the off bank: in an earlier sizing with
+*     8 fF units, 1 um per unit with one finger ran the fastest band 13 % slower than 0.3 um.
+*   Starved stages (inv1 = inv2): nmos switch 3u/0.26u; Mns 4u/0.26u (0.50 mA at VCTRL = 0.85 V,
+*     7 uA at 0.35 V); Mnf 1.25u/0.26u (~0.37 mA, the floor of the band); pmos side 1.5x the
+*     nmos currents (Mps 24u/0.26u = 12 x the diode Mmbp 2u/0.26u, fed by Mmbn 0.5u/0.26u = 1/8 of
+*     Mns; Mpf 6.25u/0.26u), which balances rise and fall: OUT duty 49.0 % at 1 GHz.
+*     L = 0.26 um (twice minimum, for flicker noise) for every starve, fixed and mirror device and
+*     the nmos switch. The pmos switch (6u) is at L = 0.13 um: at 0.26 um the fastest band drops
+*     to 1298 MHz at tt and 909 MHz at ss (below 1000 MHz), so speed does not allow it there.
+*   Mirror: Mmbn 0.5u/0.26u draws 1 / 17 / 62 uA at VCTRL 0.35 / 0.6 / 0.85 V (static, EN high).
+*     Mmbe 2u/0.13u (EN switch, drops 17 mV at 62 uA), Mmbo 0.3u/0.13u (pull-up of vbp when EN
+*     is low). The gates of the two Mps (12.5 um2) hold vbp. After EN rises the period is within
+*     0.2 % of its final value from the 5th period on (tt, 0.6 V); the bench skips three.
+*   Mux: NAND3 nmos 4u (stack of 3), pmos 2.5u; NAND2 two stacks of 2.25u + 2.25u, pmos 4u: m
+*     drives inv1's input (3u/0.26u + 6u/0.13u of gate) in ~45 to 50 ps. inv0 2u/4u drives fbi
+*     (n1 input ~8 fF and 2 fF of wire) with a 70 ps edge; FB also feeds the counter's NOR (~3 fF).
+*     SEL inverter 0.5u/1u (static while the ring runs).
+*   Buffer: 0.5u/1u (loads FB with ~2 fF) then 1u/2u (drives OUT's ~12 fF with 44 to 47 ps edges).
+*   Output timing (tt, VCTRL 0.672 V, measured with the mux input fbi as the port, before FB was
+*     moved to the ring node): fbi is the ring node through one inverter, OUT through two, so
+*     fbi's rising edge leads OUT's falling edge by 89 ps at 1003 MHz (band 3), 103 ps at 687 MHz
+*     (band 7) and 119 ps at 494 MHz (band 12). FB (the ring node) now falls one buffer delay
+*     before OUT falls.
+*   All gates at L = 0.13 um. Wire loads: 2 fF on each internal net between devices of different
+*     gates (shared-diffusion nodes inside a gate stack are left to the device junctions).
+*   Supply current at 1000 MHz (tt, band 3): 0.41 mA (0.49 mW), mirror included.
+*   Input capacitances (tt, parked, 10 MHz): REF 8.3 fF, SEL 10 fF, EN 19 fF, B3 9.7 fF (both
+*     banks; B2..B0 in binary proportion), VCTRL 27 fF.
+*
+* .PININFO VDD:B VSS:B VCTRL:I REF:I SEL:I EN:I B3:I B2:I B1:I B0:I OUT:O FB:O
+*
+* What was run: benches/ring.sp (16 bands x VCTRL 0.35/0.475/0.6/0.725/0.85 V, 10 fF on OUT and
+*   3 fF on FB) at tt, ss, ff and at -40 C and 125 C of each: f_low 340 / 217 / 526 MHz,
+*   f_high 1625 / 1126 / 2254 MHz, least overlap 50 / 46 / 59 % (tt / ss / ff; 41 % at ss -40 C
+*   is the least of all nine runs); 1000 MHz lies in band 3 at 0.672 V (tt), band 0 at 0.618 V
+*   (ss), band 7 at 0.637 V (ff). Checks in scratch decks at tt: park (op points and a transient
+*   with SEL high and REF toggling: no activity), stop-start (EN low then high: restarts to the
+*   same frequency), mux delays, duty cycle, input capacitances, mirror settling. The bench was
+*   run in scratch copies that include the kit's corner headers (and, for -40 C and 125 C, the
+*   same headers with .temp changed).
+
+.subckt ibrim_ring VDD VSS VCTRL REF SEL EN B3 B2 B1 B0 OUT FB
+* realignment mux
+XIsel selb SEL VDD VSS ibrim_ring_inv wn=0.5u wp=1u
+XIsd1 selx SEL VDD VSS ibrim_ring_inv wn=0.5u wp=1u
+XIsd2 seld selx VDD VSS ibrim_ring_inv wn=0.5u wp=1u
+Xn1 n1 fbi selb EN VDD VSS ibrim_ring_nand3
+Xn2 n2 REF seld EN VDD VSS ibrim_ring_nand3
+Xm m n1 n2 VDD VSS ibrim_ring_nand2s
+* tuned stages and their band banks
+Xs1 a1 m VCTRL vbp VDD VSS ibrim_ring_sinv
+Xs2 FB a1 VCTRL vbp VDD VSS ibrim_ring_sinv
+Xk1 a1 B3 B2 B1 B0 VSS ibrim_ring_bank
+Xk2 FB B3 B2 B1 B0 VSS ibrim_ring_bank
+* plain stage from the ring node (the port FB) back to the mux (fbi), and the output buffer
+XI0 fbi FB VDD VSS ibrim_ring_inv wn=2u wp=4u
+XIb1 ob FB VDD VSS ibrim_ring_inv wn=0.5u wp=1u
+XIb2 OUT ob VDD VSS ibrim_ring_inv wn=1u wp=2u
+* VCTRL -> vbp mirror for the pmos starve devices, cut when EN is low
+XMmbn vbp VCTRL mbs VSS sg13_lv_nmos w=0.5u l=0.26u ng=1
+XMmbe mbs EN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XMmbp vbp vbp VDD VDD sg13_lv_pmos w=2u l=0.26u ng=1
+XMmbo vbp EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+* wire load estimate (removed once the block is drawn)
+Cw_selb selb VSS 2f
+Cw_selx selx VSS 2f
+Cw_seld seld VSS 2f
+Cw_n1 n1 VSS 2f
+Cw_n2 n2 VSS 2f
+Cw_m m VSS 2f
+Cw_a1 a1 VSS 2f
+Cw_FB FB VSS 2f
+Cw_fbi fbi VSS 2f
+Cw_ob ob VSS 2f
+Cw_OUT OUT VSS 2f
+Cw_vbp vbp VSS 2f
+.ends ibrim_ring
+
+* plain inverter
+.subckt ibrim_ring_inv Y A VDD VSS wn=1u wp=2u
+XMn Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1
+XMp Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1
+.ends ibrim_ring_inv
+
+* NAND3, input A on top of the nmos stack (the ring's or the reference's edge), C at the bottom
+.subckt ibrim_ring_nand3 Y A B C VDD VSS
+XMn1 Y A x1 VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XMn2 x1 B x2 VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XMn3 x2 C VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XMp1 Y A VDD VDD sg13_lv_pmos w=2.5u l=0.13u ng=1
+XMp2 Y B VDD VDD sg13_lv_pmos w=2.5u l=0.13u ng=1
+XMp3 Y C VDD VDD sg13_lv_pmos w=2.5u l=0.13u ng=1
+.ends ibrim_ring_nand3
+
+* symmetric NAND2: two half-width nmos stacks in opposite order, so A and B see the same circuit
+.subckt ibrim_ring_nand2s Y A B VDD VSS
+XMna1 Y A xa VSS sg13_lv_nmos w=2.25u l=0.13u ng=1
+XMna2 xa B VSS VSS sg13_lv_nmos w=2.25u l=0.13u ng=1
+XMnb1 Y B xb VSS sg13_lv_nmos w=2.25u l=0.13u ng=1
+XMnb2 xb A VSS VSS sg13_lv_nmos w=2.25u l=0.13u ng=1
+XMp1 Y A VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
+XMp2 Y B VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
+.ends ibrim_ring_nand2s
+
+* current-starved inverter: VCTRL-driven nmos and vbp-driven pmos, each with a fixed path beside it
+.subckt ibrim_ring_sinv Y A VCTRL VBP VDD VSS
+XMn Y A sn VSS sg13_lv_nmos w=3u l=0.26u ng=1
+XMns sn VCTRL VSS VSS sg13_lv_nmos w=4u l=0.26u ng=1
+XMnf sn VDD VSS VSS sg13_lv_nmos w=1.25u l=0.26u ng=1
+XMp Y A sp VDD sg13_lv_pmos w=6u l=0.13u ng=1
+XMps sp VBP VDD VDD sg13_lv_pmos w=24u l=0.26u ng=1
+XMpf sp VSS VDD VDD sg13_lv_pmos w=6.25u l=0.26u ng=1
+* wire load estimate (removed once the block is drawn)
+Cw_sn sn VSS 2f
+Cw_sp sp VSS 2f
+.ends ibrim_ring_sinv
+
+* band bank on node N: fixed cap, then 1/2/4/8 unit caps (3.5 x 3.5 um) switched to VSS by B0..B3
+.subckt ibrim_ring_bank N B3 B2 B1 B0 VSS
+XCf N VSS cap_cmim w=2u l=2u
+XC0 N k0 cap_cmim w=3.5u l=3.5u
+XC1a N k1 cap_cmim w=3.5u l=3.5u
+XC1b N k1 cap_cmim w=3.5u l=3.5u
+XC2a N k2 cap_cmim w=3.5u l=3.5u
+XC2b N k2 cap_cmim w=3.5u l=3.5u
+XC2c N k2 cap_cmim w=3.5u l=3.5u
+XC2d N k2 cap_cmim w=3.5u l=3.5u
+XC3a N k3 cap_cmim w=3.5u l=3.5u
+XC3b N k3 cap_cmim w=3.5u l=3.5u
+XC3c N k3 cap_cmim w=3.5u l=3.5u
+XC3d N k3 cap_cmim w=3.5u l=3.5u
+XC3e N k3 cap_cmim w=3.5u l=3.5u
+XC3f N k3 cap_cmim w=3.5u l=3.5u
+XC3g N k3 cap_cmim w=3.5u l=3.5u
+XC3h N k3 cap_cmim w=3.5u l=3.5u
+XMs0 k0 B0 VSS VSS sg13_lv_nmos w=0.55u l=0.13u ng=2
+XMs1 k1 B1 VSS VSS sg13_lv_nmos w=1.1u l=0.13u ng=2
+XMs2 k2 B2 VSS VSS sg13_lv_nmos w=2.2u l=0.13u ng=2
+XMs3 k3 B3 VSS VSS sg13_lv_nmos w=4.4u l=0.13u ng=2
+* wire load estimate (removed once the block is drawn)
+Cw_k0 k0 VSS 2f
+Cw_k1 k1 VSS 2f
+Cw_k2 k2 VSS 2f
+Cw_k3 k3 VSS 2f
+.ends ibrim_ring_bank
