@@ -2,17 +2,25 @@
 *
 * Every block is its transistor cell, through ibrim_core. REF is a 100 MHz clock with 50 ps edges
 * through a 50 ohm source resistance. The code pins are static levels: band B (set below so that
-* 1.0 GHz falls near the middle of its control window at this corner), ratio N1 N0 = 10 (N = 10),
-* pump current I = 010 (Icp = 60 uA), trim T = 0, ISO low; EN rises at 4.5 ns, before
-* the first REF edge (5.5 ns), as the start-up sequencer raises it, so the parked ring starts from
-* a REF edge; the 4.5 ns before let every node settle from the initial conditions. VCTRL starts preset off its
-* lock value, so that the first realignment error is 100 ps or more; the run lasts 40 reference
-* cycles from the first REF edge with a time step of 5 ps at most (200 steps an output cycle). CLKOUT drives 200 fF, DIV32
-* and EARLY 10 fF each (a logic input and its wire).
+* 1.0 GHz falls near the middle of its control window at each corner), ratio N1 N0 = 10 (N = 10),
+* pump current I = 010 (Icp = 60 uA), trim T = 0, ISO low; EN rises at 4.5 ns, before the first
+* REF edge (5.5 ns), as the start-up sequencer raises it, so the parked ring starts from a REF
+* edge. VCTRL starts preset off its lock value, so that the first realignment error is 100 ps or
+* more; the run lasts 40 reference cycles from the first REF edge, with a time step of 5 ps at
+* most (200 steps an output cycle). CLKOUT drives 200 fF, DIV32 and EARLY 10 fF each (a logic
+* input and its wire).
+* The operating point is solved with EN low (ring parked, bias started) and VCTRL held at its
+* preset by .ic; the transient then starts from it.
 * The waveforms go to loop.txt in the run folder; benches/loop_post.py prints lock_error_ps,
 * lock_spread_ps, spur_dbc and power_mw from them.
 .include cells/ibrim_core.sp
-.param tstop=406n vctrl0=0.655 vb3=0 vb2=0 vb1=1 vb0=1 vi2=0 vi1=1 vi0=0
+* Presets by corner (the band search and the loop would find these; the deck tells the corners by
+* their supply): tt band 0011, ss band 0000, ff band 0111, each the band whose window holds
+* 1.0 GHz near its middle (ring bench), and VCTRL ~30 mV above that band's lock point, so the
+* first compared error is a few hundred ps at most (the start adds ~+250 ps; see the loop note).
+.param ss_c={vdd < 1.17 ? 1 : 0} ff_c={vdd > 1.23 ? 1 : 0}
+.param tstop=406n vctrl0={0.72 - 0.05*ss_c - 0.03*ff_c} vi2=0 vi1=1 vi0=0
+.param vb3=0 vb2={ff_c} vb1={1 - ss_c} vb0={1 - ss_c}
 Vdd vdd 0 {vdd}
 Vref ref_src 0 pulse(0 {vdd} 5.5n 50p 50p 4.95n 10n)
 Rref ref_src ref 50
@@ -37,7 +45,7 @@ Cload clkout 0 200f
 Cdiv32 div32 0 10f
 Cearly early 0 10f
 .ic v(xcore.vctrl)={vctrl0} v(xcore.cp)={vctrl0}
-.tran 1p {tstop} 0 5p uic
+.tran 1p {tstop} 0 5p
 .control
 run
 wrdata loop.txt v(ref) v(xcore.div) v(clkout) v(xcore.vctrl) i(vdd)

@@ -71,7 +71,7 @@ def main() -> int:
     rest = rest.replace(".include cells/ibrim_core.sp\n", "")
     for p in args.param:
         name, value = p.split("=", 1)
-        rest, n = re.subn(rf"(\.param[^\n]*\b{name}=)\S+", rf"\g<1>{value}", rest)
+        rest, n = re.subn(rf"(\.param[^\n]*\b{name}=)(\{{[^}}]*\}}|\S+)", rf"\g<1>{value}", rest)
         if n != 1:
             sys.exit(f"swap.py: parameter {name!r} is not on the deck's .param line")
     cells = "\n".join(f".include {ROOT}/cells/ibrim_{b}.sp" for b in BLOCKS if b not in behav)
