@@ -28,12 +28,31 @@ I = 010, T = 0). The failures met on the way, each with its cause and fix:
    (DIV = NOR(FB, not window)), with a start that holds SEL high until the start edge has passed and
    a reset state that puts the first window on the Nth edge. Both versions are described in the
    counter's header; the first cut's measurements are in selcnt-prescaler-first-cut.md.
+5. **With the pump, bias and capacitor swapped in, VCTRL fell from its preset to 0.05 V before the
+   first REF edge.** Cause: the bench started from `uic` (every node at 0 V), so the bias cell was
+   still starting and the pump's mirrors and switch drivers were far from their operating point
+   while they sat on the preset capacitor. Fix: the bench solves the operating point with EN low
+   (ring parked, bias started) and VCTRL held at its preset by .ic, then starts the transient.
+6. **The PFD's first cut read +44 ps of UP minus DN at zero input** (scratch deck, tt). Cause: the
+   clear reached the UP flop while its clock (REF, high for 5 ns) was still high, and the DN flop
+   with its clock (DIV, a 200 ps pulse) already low, and the UP flop's output fell one gate later.
+   Fix: both inputs first become ~130 ps pulses of their rising edges through identical circuits;
+   the offset is then -4 ps at 0 and +8 ps at +10 ps of input (zero near +3 ps).
+7. **The sampler's decision offset is -22 ps at tt (-27 ss, -16 ff)**: its TSPC flop decides "REF
+   was low" only if REF stays low ~20 ps after the clock edge. Three resizings of its input pairs
+   moved it the wrong way or too far (the flop reacts to the input slope). Not fixed: it stays for
+   the PFD, pump and sampler bench, whose trim search reads the sampler.
 
 Runs that locked (tt; lock figures from benches/loop_post.py on that run):
 
 | transistor blocks | vctrl0 | first error | lock_error_ps | lock_spread_ps | spur_dbc |
 |---|---|---|---|---|---|
-| none (all behavioural) | 0.74 | -208 ps | 7.0 | 12.3 | -39.0 |
+| none (all behavioural; then I = 100, band 0) | 0.74 | -208 ps | 7.0 | 12.3 | -39.0 |
 | ring | 0.68 | +29, then -256 ps | 3.0 | 3.0 | -24.7 |
 | ring, selcnt | 0.70 | +428 ps | 4.0 | 1.5 | -46.0 |
 | ring, selcnt, prescaler, outbuf | 0.72 | +266 ps | 5.3 | 2.4 | -42.7 |
+| all but PFD and sampler (pump, bias, lpf added) | 0.71 | +406 ps | 6.8 | 4.1 | -39.9 |
+| all but PFD and sampler | 0.72 | +326 ps | 8.1 | 4.9 | -37.8 |
+
+The last step, the PFD and the sampler, is the signed-off bench itself: benches/loop.sp through
+`signoff run signoff/ibrim.toml` (figures in the README).
