@@ -78,8 +78,8 @@ below.
 | Logic flow: violations, derate, slacks at slow and fast corners | 0, >= 5 %, >= 0 ns | - | - | - | not built |
 
 The loop (benches/loop.sp, all transistors, 1.0 GHz, N = 10, I = 010, T = 0) locks at every corner
-in that run: the realignment error falls from +353 ps (tt), +875 ps (ss) and its ff start to a
-steady value, but that value is a static offset of about -32 ps (DIV before REF) at tt and ff and
+in that run: the realignment error falls from +353 ps (tt) and +875 ps (ss) to a
+steady value (the ff run starts at -35 ps and swings to -578 ps before it settles), but that value is a static offset of about -32 ps (DIV before REF) at tt and ff and
 -42 ps at ss (still settling at the end of the 40 cycles). The offset comes from the PFD with the
 counter's real DIV edge (a scratch deck with ideal pulses read +3 ps), and it also sets the spur;
 the trim code, preset to 0 here, is meant for it. This is the first recorded attempt at these rows;
