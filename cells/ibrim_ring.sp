@@ -93,7 +93,10 @@
 *   with SEL high and REF toggling: no activity), stop-start (EN low then high: restarts to the
 *   same frequency), mux delays, duty cycle, input capacitances, mirror settling. The bench was
 *   run in scratch copies that include the kit's corner headers (and, for -40 C and 125 C, the
-*   same headers with .temp changed).
+*   same headers with .temp changed). Those figures predate two changes: FB moved to the ring node
+*   and the two-inverter SEL delay into n2. With both, the sign-off run of benches/ring.sp (CI,
+*   clean clone of commit 2fba1cb) gave f_low 535.0 MHz (worst, ff -40 C), f_high 1127.5 MHz
+*   (worst, ss 125 C) and overlap 43.0 % (worst, ss -40 C), at -40 C and 125 C of each corner.
 
 .subckt ibrim_ring VDD VSS VCTRL REF SEL EN B3 B2 B1 B0 OUT FB
 * realignment mux
