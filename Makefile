@@ -5,7 +5,7 @@ RATIO ?= 10
 STANDBY ?= 100e-6
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-PIP_PKGS := numpy scipy matplotlib pytest
+PIP_PKGS := numpy scipy matplotlib pytest cocotb
 
 .PHONY: all deps loop test blocks model layout datasheet sweep-standby
 
@@ -20,10 +20,18 @@ deps: build/.deps
 
 # The closed loop, all transistors, at one corner (1.0 GHz, N = 10, 40 reference cycles), and the
 # plot of its lock transient (docs/plots/lock_$(CORNER).png)
+# signoff sim exits non-zero when a row is missed: the plot is still drawn from what the run left,
+# the rows are printed, and make then exits with the run's status.
+LOOP_RUN := build/signoff/ibrim.sim.loop/spec/loop/$(CORNER)
 loop: build/.deps
-	signoff sim signoff/ibrim.toml loop --corner $(CORNER)
-	$(PYTHON) benches/plot_lock.py build/signoff/ibrim.sim.loop/spec/loop/$(CORNER) \
-	    docs/plots/lock_$(CORNER).png "signoff sim signoff/ibrim.toml loop --corner $(CORNER)"
+	@echo "make loop: the closed loop at corner $(CORNER), all transistors, 40 reference cycles:"
+	@echo "  one ngspice thread for about 20 to 30 minutes; nothing is printed until it ends"
+	@echo "  (the run's log grows in $(LOOP_RUN)/run.log)."
+	@rc=0; signoff sim signoff/ibrim.toml loop --corner $(CORNER) || rc=$$?; \
+	  $(PYTHON) benches/plot_lock.py $(LOOP_RUN) docs/plots/lock_$(CORNER).png \
+	    "signoff sim signoff/ibrim.toml loop --corner $(CORNER)" \
+	    && echo "make loop: lock transient drawn in docs/plots/lock_$(CORNER).png" || rc=1; \
+	  echo "make loop: signoff sim exited with status $$rc"; exit $$rc
 
 # The project's tests, then the sign-off of every configuration in signoff/. SIGNOFF FAIL or
 # ERROR fails; SIGNOFF OPEN passes only because every failure stands on signoff/pending.
@@ -32,5 +40,9 @@ test: build/.deps
 	@echo "== signoff/pending (open items, printed by CI)"; cat signoff/pending
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
-blocks model layout datasheet sweep-standby:
+# The model bench at one corner and point: block runs of ring, pump, lpf and bias, then the model
+model: build/.deps
+	signoff sim -j 3 signoff/ibrim.toml model --corner $(CORNER) --at ratio=$(RATIO) --at standby=$(STANDBY)
+
+blocks layout datasheet sweep-standby:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1

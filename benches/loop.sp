@@ -16,10 +16,13 @@
 .include cells/ibrim_core.sp
 * Presets by corner (the band search and the loop would find these; the deck tells the corners by
 * their supply): tt band 0011, ss band 0000, ff band 0111, each the band whose window holds
-* 1.0 GHz near its middle (ring bench), and VCTRL ~30 mV above that band's lock point, so the
-* first compared error is a few hundred ps at most (the start adds ~+250 ps; see the loop note).
+* 1.0 GHz near its middle (ring bench), and VCTRL above that band's lock point (tt 0.78 V, lock
+* near 0.72 V; ss 0.735 V, lock near 0.70 V; ff 0.73 V, lock near 0.67 V), so that the reference
+* edge comes late at the start: an early one can stall the ring (docs/notes/mux-matching.md). At
+* tt a preset of 0.74 V lost realignment and 0.765 V lost an edge in the second cycle; 0.78 V
+* starts clean (the first errors are held near +300 ps, the window's late end, then settle).
 .param ss_c={vdd < 1.17 ? 1 : 0} ff_c={vdd > 1.23 ? 1 : 0}
-.param tstop=406n vctrl0={0.72 - 0.05*ss_c - 0.03*ff_c} vi2=0 vi1=1 vi0=0
+.param tstop=406n vctrl0={0.78 - 0.045*ss_c - 0.05*ff_c} vi2=0 vi1=1 vi0=0
 .param vb3=0 vb2={ff_c} vb1={1 - ss_c} vb0={1 - ss_c}
 Vdd vdd 0 {vdd}
 Vref ref_src 0 pulse(0 {vdd} 5.5n 50p 50p 4.95n 10n)
@@ -45,9 +48,15 @@ Cload clkout 0 200f
 Cdiv32 div32 0 10f
 Cearly early 0 10f
 .ic v(xcore.vctrl)={vctrl0} v(xcore.cp)={vctrl0}
+* Convergence of the operating point: the parked ring's and the counter's dynamic (TSPC) nodes
+* have no DC path with EN low, and the .ic solve failed at some presets (ff at 0.69 and 0.71 V,
+* not at 0.70 V); 1e12 ohm from every node to ground (rshunt, ~1 pA at the supply) lets it
+* converge at every preset tried. KLU as the matrix solver: about 15 % less time than the default
+* on a 40 ns cut of this deck (tt); the deck has no noise analysis.
+.options rshunt=1e12 klu
 .tran 1p {tstop} 0 5p
 .control
 run
-wrdata loop.txt v(ref) v(xcore.div) v(clkout) v(xcore.vctrl) i(vdd)
+wrdata loop.txt v(ref) v(xcore.refd) v(xcore.div) v(clkout) v(xcore.vctrl) i(vdd)
 .endc
 .end

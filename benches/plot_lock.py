@@ -20,16 +20,21 @@ def main() -> int:
     if len(sys.argv) != 4:
         sys.exit(__doc__)
     run, out, command = pathlib.Path(sys.argv[1]), pathlib.Path(sys.argv[2]), sys.argv[3]
-    data = np.loadtxt(run / "lock_cycles.csv", delimiter=",", skiprows=1, ndmin=2)
-    if data.shape[0] < 2 or data.shape[1] != 3:
-        sys.exit(f"plot_lock: {run / 'lock_cycles.csv'} holds no lock transient")
+    csv = run / "lock_cycles.csv"
+    if not csv.is_file():
+        sys.exit(f"plot_lock: {csv} not found (the run left no lock transient)")
+    data = np.loadtxt(csv, delimiter=",", skiprows=1, ndmin=2)
+    if data.shape[0] < 10 or data.shape[1] != 4:
+        sys.exit(f"plot_lock: {csv} holds no lock transient")
     cycle = np.arange(1, data.shape[0] + 1)
     fig, (a, b) = plt.subplots(2, 1, figsize=(6.4, 4.4), sharex=True)
-    a.plot(cycle, data[:, 1], "o-", ms=3)
+    a.plot(cycle, data[:, 1], "o-", ms=3, label="at CLKOUT (the rows read it)")
+    a.plot(cycle, data[:, 2], ".:", ms=3, color="0.5", label="DIV - REF (diagnostic)")
     a.axhline(0, color="0.6", lw=0.8)
     a.axvspan(cycle[-10] - 0.5, cycle[-1] + 0.5, color="0.9", zorder=0)
-    a.set_ylabel("realignment error (ps)\nDIV - REF")
-    b.plot(cycle, data[:, 2], "o-", ms=3, color="C1")
+    a.set_ylabel("realignment error (ps)")
+    a.legend(fontsize=7)
+    b.plot(cycle, data[:, 3], "o-", ms=3, color="C1")
     b.set_ylabel("VCTRL at REF edge (V)")
     b.set_xlabel("reference cycle (100 MHz)")
     fig.suptitle("ibrim lock transient, 1.0 GHz, N = 10 (schematic, all transistors)", fontsize=10)

@@ -32,9 +32,11 @@ Vb3 b3 0 0
 Vb2 b2 0 0
 Vb1 b1 0 0
 Vb0 b0 0 0
-Xdut vdd 0 vctrl ref sel en b3 b2 b1 b0 out fb ibrim_ring
+Xdut vdd 0 vctrl ref sel en b3 b2 b1 b0 out fb own refm ibrim_ring
 Cload_out out 0 10f
 Cload_fb fb 0 3f
+Cload_own own 0 5f
+Cload_refm refm 0 5f
 
 .options method=trap
 .save v(out) i(vdd)

@@ -3,9 +3,12 @@
 * from the sign-off tool's cell list, or from .include lines in development decks).
 *
 * Topology (net by net, as the block list gives it):
-*   REF   -> ring (the mux's clean edge), pfd, sampler
+*   REF   -> ring (the mux's clean edge)
 *   ring.OUT -> selcnt.CLK, prescaler.IN, outbuf.IN;  ring.FB -> selcnt.FB
-*   selcnt.SEL -> ring.SEL;  selcnt.DIV -> pfd.DIV, sampler.DIV
+*   ring.OWN, ring.REFM (the replicas of the mux's two paths) -> selcnt.OWN, selcnt.REFM
+*   selcnt.SEL -> ring.SEL;  selcnt.DIV -> pfd.DIV, sampler.DIV;  selcnt.REFD -> pfd.REF, sampler.REF
+*     (the PFD and the sampler take the reference edge as it meets the ring's own at the mux,
+*     through the same replica gate and NOR as DIV, not REF at its pin)
 *   pfd.UP/UPB/DN/DNB -> pump;  bias.IBIAS -> pump.IBIAS;  pump.OUT (CP) -> lpf.CP;  lpf.VCTRL -> ring
 *   CLKOUT = outbuf.OUT, DIV32 = prescaler.OUT, EARLY = sampler.EARLY
 * EN gates ring, counter, prescaler, PFD and pump; ISO isolates the loop capacitor (standby).
@@ -15,19 +18,22 @@
 * .PININFO T4:I T3:I T2:I T1:I T0:I EN:I ISO:I
 .subckt ibrim_core VDD VSS REF CLKOUT DIV32 EARLY B3 B2 B1 B0 N1 N0 I2 I1 I0 T4 T3 T2 T1 T0 EN ISO
 xbias VDD VSS ibias ibrim_bias
-xring VDD VSS vctrl REF sel EN B3 B2 B1 B0 out fb ibrim_ring
-xselcnt VDD VSS out fb N1 N0 EN sel div ibrim_selcnt
+xring VDD VSS vctrl REF sel EN B3 B2 B1 B0 out fb own refm ibrim_ring
+xselcnt VDD VSS out fb N1 N0 EN sel div own refm refd ibrim_selcnt
 xpresc VDD VSS out EN DIV32 ibrim_prescaler
-xpfd VDD VSS REF div EN up upb dn dnb ibrim_pfd
+xpfd VDD VSS refd div EN up upb dn dnb ibrim_pfd
 xpump VDD VSS up upb dn dnb ibias I2 I1 I0 T4 T3 T2 T1 T0 EN cp ibrim_pump
 xlpf VDD VSS cp vctrl ISO ibrim_lpf
-xsamp VDD VSS REF div EARLY ibrim_sampler
+xsamp VDD VSS refd div EARLY ibrim_sampler
 xobuf VDD VSS out CLKOUT ibrim_outbuf
 * wire load estimate (removed once the blocks are drawn)
 Cw_out out VSS 4f
 Cw_fb fb VSS 2f
 Cw_sel sel VSS 3f
 Cw_div div VSS 4f
+Cw_refd refd VSS 4f
+Cw_own own VSS 2f
+Cw_refm refm VSS 2f
 Cw_up up VSS 2f
 Cw_upb upb VSS 2f
 Cw_dn dn VSS 2f

@@ -11,8 +11,8 @@
 *   cycle of CLKOUT stays near 50 %.
 * - Last stage 13.5/27 um in fingers of 4.5 um: rise/fall into 200 fF of 69/60 ps (10-90 %) at tt,
 *   under a tenth of the 1 ns output period, so CLKOUT is a full-swing clock at 1 GHz.
-* Simulated: /tmp/work_outbuf/ob.sp (1 GHz square wave in through two inverters, 200 fF load),
-* tt: delay 203 ps, rise/fall 69/60 ps, supply 0.54 mW at 1 GHz; ss: 287 ps, 97/85 ps, 0.48 mW;
+* Simulated in a scratch deck that the project does not hold (1 GHz square wave in through two
+* inverters, 200 fF load), tt: delay 203 ps, rise/fall 69/60 ps, supply 0.54 mW at 1 GHz; ss: 287 ps, 97/85 ps, 0.48 mW;
 * ff: 148 ps, 50/45 ps, 0.60 mW.
 *
 * .PININFO VDD:B VSS:B IN:I OUT:O

@@ -7,7 +7,7 @@
 *   of its rising edge (A AND NOT A delayed, the same circuit on both), so that when the clear
 *   comes both flops have their clock low: with REF's 5 ns high phase on the clock, the UP flop
 *   was cleared one gate later than the DN flop, a +44 ps offset of UP minus DN at zero input. When both are set, NAND(UP, DN) falls and,
-*   after a chain of four inverters (the reset delay), clears both flops: UP and DN are both on for
+*   after a chain of two inverters and the enable NAND (the reset delay), clears both flops: UP and DN are both on for
 *   the delay every cycle, which removes the dead zone (the pump's switches have time to turn fully
 *   on before the difference of the two pulses is integrated). The clear is asynchronous and works
 *   while the clock input is still high (REF is high for 5 ns); after it the flop waits for the next
@@ -24,7 +24,7 @@
 *     two or three NAND inputs (~4 fF) with ~40 ps edges at tt; REF and DIV each see one NAND2 and
 *     one NAND3 input (~4 fF).
 *   The two flops are identical, so REF->UP and DIV->DN have the same delay by construction.
-*   Reset path: NAND(UP, DN) n1.0/p0.8, four inverters n0.3/p0.6 with 3 fF of wire estimate each,
+*   Reset path: NAND(UP, DN) n1.0/p0.8, two inverters n0.3/p0.6 with 3 fF of wire estimate each,
 *     then the enable NAND and an inverter n1.2/p2.4 that drives six clear inputs: both-on time
 *     ~190 ps at tt (the pump's charge test showed that 100 ps pulses come out as runts at ss, so
 *     the both-on time is kept above ~150 ps there).
@@ -34,6 +34,8 @@
 *   DN widths against the DIV - REF offset, and in the closed loop (benches/loop.sp).
 *
 * .PININFO VDD:B VSS:B REF:I DIV:I EN:I UP:O UPB:O DN:O DNB:O
+*   In ibrim_core REF is the select counter's REFD (the reference edge through the replica of the
+*   mux's REF path and the same NOR as DIV), so both inputs come from the same gate and load.
 .subckt ibrim_pfd VDD VSS REF DIV EN UP UPB DN DNB
 * enable retimed by REF
 XFE VDD VSS REF EN EN ENA ENAB ibrim_pfd_dff

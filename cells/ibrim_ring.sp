@@ -18,6 +18,15 @@
 *   and m = REF, so REF's rising edge replaces the ring's. EN low: n1 and n2 high, m low, a1 high,
 *   FB low, so OUT is low and fbi high, whatever SEL and REF do (EN is the bottom input of both
 *   NAND3s: the same stack in both mux paths, and the park holds with SEL high too).
+*   Replicas of the mux's two paths (ports OWN and REFM, for the PFD and the sampler): OWN =
+*   NAND3(fbi, VDD, EN) falls when the ring's own edge reaches the mux, whatever SEL is; REFM =
+*   NAND3(REF, VDD, EN) falls when the reference's edge does. They are n1 and n2 with their SEL
+*   input tied high, at half width (n2u/p1.25u), each driving one NOR of the select counter
+*   (DIV from OWN, REFD from REFM) and equal wire: the PFD and the sampler then compare the two
+*   edges where they meet at the mux, through the same gates and loads, so that their zero is the
+*   mux's (the first loop compared REF at its pin with a DIV made from FB: its zero lay 38 ps from
+*   the mux's; docs/notes/mux-matching.md). Half width: full-width replicas (the load of a second
+*   NAND3 input on fbi) slowed the ring by 6 %; half width slows it by 3.4 %.
 *   Mux symmetry: n1 and n2 are the same NAND3 (fbi and REF both on the top input); m is built as
 *   two half-width nmos stacks in opposite order (n1 over n2, n2 over n1), so both inputs see the
 *   same load and the same stack. Measured (tt, band 3, 1 GHz): fbi->m rising 104.3 ps with fbi's
@@ -83,7 +92,9 @@
 *   Input capacitances (tt, parked, 10 MHz): REF 8.3 fF, SEL 10 fF, EN 19 fF, B3 9.7 fF (both
 *     banks; B2..B0 in binary proportion), VCTRL 27 fF.
 *
-* .PININFO VDD:B VSS:B VCTRL:I REF:I SEL:I EN:I B3:I B2:I B1:I B0:I OUT:O FB:O
+* .PININFO VDD:B VSS:B VCTRL:I REF:I SEL:I EN:I B3:I B2:I B1:I B0:I OUT:O FB:O OWN:O REFM:O
+*   OWN, REFM: the replicas of the mux's ring and reference paths (one NOR input each, ~5 fF);
+*   ports added to the block list's twelve for the PFD's and the sampler's matched inputs
 *
 * What was run: benches/ring.sp (16 bands x VCTRL 0.35/0.475/0.6/0.725/0.85 V, 10 fF on OUT and
 *   3 fF on FB) at tt, ss, ff and at -40 C and 125 C of each: f_low 340 / 217 / 526 MHz,
@@ -98,7 +109,7 @@
 *   clean clone of commit 2fba1cb) gave f_low 535.0 MHz (worst, ff -40 C), f_high 1127.5 MHz
 *   (worst, ss 125 C) and overlap 43.0 % (worst, ss -40 C), at -40 C and 125 C of each corner.
 
-.subckt ibrim_ring VDD VSS VCTRL REF SEL EN B3 B2 B1 B0 OUT FB
+.subckt ibrim_ring VDD VSS VCTRL REF SEL EN B3 B2 B1 B0 OUT FB OWN REFM
 * realignment mux
 XIsel selb SEL VDD VSS ibrim_ring_inv wn=0.5u wp=1u
 XIsd1 selx SEL VDD VSS ibrim_ring_inv wn=0.5u wp=1u
@@ -106,6 +117,10 @@ XIsd2 seld selx VDD VSS ibrim_ring_inv wn=0.5u wp=1u
 Xn1 n1 fbi selb EN VDD VSS ibrim_ring_nand3
 Xn2 n2 REF seld EN VDD VSS ibrim_ring_nand3
 Xm m n1 n2 VDD VSS ibrim_ring_nand2s
+* the mux's two paths again, always open, for the PFD and the sampler: OWN = n1 with SELB high,
+* REFM = n2 with SELD high (the same NAND3 at half width, the same input order, equal loads)
+Xn1r OWN fbi VDD EN VDD VSS ibrim_ring_nand3h
+Xn2r REFM REF VDD EN VDD VSS ibrim_ring_nand3h
 * tuned stages and their band banks
 Xs1 a1 m VCTRL vbp VDD VSS ibrim_ring_sinv
 Xs2 FB a1 VCTRL vbp VDD VSS ibrim_ring_sinv
@@ -133,6 +148,8 @@ Cw_fbi fbi VSS 2f
 Cw_ob ob VSS 2f
 Cw_OUT OUT VSS 2f
 Cw_vbp vbp VSS 2f
+Cw_OWN OWN VSS 2f
+Cw_REFM REFM VSS 2f
 .ends ibrim_ring
 
 * plain inverter
@@ -150,6 +167,16 @@ XMp1 Y A VDD VDD sg13_lv_pmos w=2.5u l=0.13u ng=1
 XMp2 Y B VDD VDD sg13_lv_pmos w=2.5u l=0.13u ng=1
 XMp3 Y C VDD VDD sg13_lv_pmos w=2.5u l=0.13u ng=1
 .ends ibrim_ring_nand3
+
+* the same NAND3 at half width: the replicas of the mux's two paths (OWN, REFM)
+.subckt ibrim_ring_nand3h Y A B C VDD VSS
+XMn1 Y A x1 VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XMn2 x1 B x2 VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XMn3 x2 C VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XMp1 Y A VDD VDD sg13_lv_pmos w=1.25u l=0.13u ng=1
+XMp2 Y B VDD VDD sg13_lv_pmos w=1.25u l=0.13u ng=1
+XMp3 Y C VDD VDD sg13_lv_pmos w=1.25u l=0.13u ng=1
+.ends ibrim_ring_nand3h
 
 * symmetric NAND2: two half-width nmos stacks in opposite order, so A and B see the same circuit
 .subckt ibrim_ring_nand2s Y A B VDD VSS

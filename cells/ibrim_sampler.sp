@@ -26,6 +26,8 @@
 *   clocks on every DIV edge.
 *
 * .PININFO VDD:B VSS:B REF:I DIV:I EARLY:O
+*   In ibrim_core REF is the select counter's REFD, the reference edge as it meets the ring's own
+*   at the mux (see ibrim_pfd); the offsets below were read with REF and DIV pulses at the pins.
 .subckt ibrim_sampler VDD VSS REF DIV EARLY
 * matched input pairs
 XNr1 r1 REF VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1

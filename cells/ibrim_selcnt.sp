@@ -1,7 +1,7 @@
 * ibrim_selcnt: TSPC select counter of ring edges (SEL around every Nth edge, DIV = the ring's own
 * edge inside SEL)
 *
-* .PININFO VDD:B VSS:B CLK:I FB:I N1:I N0:I EN:I SEL:O DIV:O
+* .PININFO VDD:B VSS:B CLK:I FB:I N1:I N0:I EN:I SEL:O DIV:O OWN:I REFM:I REFD:O
 *   CLK   the ring's buffered OUT (600 to 1000 MHz in use)
 *   FB    the ring node ahead of the mux's FB inverter: OUT's polarity, leading OUT by the ring's
 *         two-inverter buffer (~80 ps at tt); its FALLING edge is the ring's own edge that the
@@ -9,7 +9,12 @@
 *   N1 N0 ratio code, static: 00 -> N = 6, 01 -> N = 8, 10 -> N = 10, 11 -> N = 10
 *   EN    low: counter held reset and SEL held high (the ring is parked by its own EN then)
 *   SEL   high around the ring's own edge of every Nth cycle (drives the ring's mux, ~10 fF)
-*   DIV   NOT FB AND the window: rises with FB's falling edge inside SEL (PFD and sampler, ~6 fF)
+*   DIV   NOT OWN AND the window: rises when the ring's own edge reaches the mux inside the Nth
+*         cycle's window (PFD and sampler, ~6 fF)
+*   OWN   the ring's replica of its mux path for its own edge (falls when that edge reaches the mux)
+*   REFM  the ring's replica of its mux path for the reference edge (falls when REF reaches it)
+*   REFD  NOT REFM through the same NOR as DIV: the reference edge for the PFD and the sampler
+*   (OWN, REFM and REFD are ports added to the block list's nine, for the matched PFD inputs)
 *
 * Topology
 *   Start: ENF = EN retimed by FB's first rising edge and ENC = EN retimed by CLK's first rising
@@ -35,8 +40,14 @@
 *     realignment: see docs/notes/loop-integration.md), and long enough to take a REF edge up to
 *     ~150 ps after the ring's own.
 *   SEL = SELW OR NOT ENF (one NAND2 of SELN and ENF).
-*   DIV = NOR(FB, SELN): DIV rises one NOR delay after FB falls, which matches the ring's FB
-*     inverter, so DIV's edge stands where the ring's own edge meets REF at the mux.
+*   DIV = NOR(OWN, SELND), REFD = NOR(REFM, VSS): the same NOR (n0.6/p3, OWN and REFM on the
+*     pmos next to the output) with the same load (the PFD's and the sampler's inputs and equal
+*     wire), so DIV and REFD keep the timing of the two edges at the mux. SELND is SELN after two
+*     small inverters (~80 ps): OWN falls ~70 ps after FB, and the window's end (SELN rising
+*     ~140 ps after FB falls) would cut DIV to a ~70 ps runt; delayed, DIV is high for ~150 ps,
+*     as long as the PFD's edge pulse. The window into the ring's mux (SEL) is not delayed.
+*     (The first loop made DIV = NOR(FB, SELN) and compared it with REF at its pin: the PFD's zero
+*     lay 38 ps from the mux's; see docs/notes/mux-matching.md.)
 *
 * Sizes (L = 0.13 um everywhere; gate delays here are ~35-45 ps at tt with the 1-2 fF wire loads)
 *   XC1 n0.75/p1.5: CLK input capacitance 4.5 fF measured (budget ~5 fF); drives ~13 fF at a
@@ -166,7 +177,7 @@ Cw_p P VSS 1f
 Cw_q Q VSS 1.5f
 .ends ibrim_selcnt_dff0
 
-.subckt ibrim_selcnt VDD VSS CLK FB N1 N0 EN SEL DIV
+.subckt ibrim_selcnt VDD VSS CLK FB N1 N0 EN SEL DIV OWN REFM REFD
 * enable and ratio decode (static): S6 = N1'N0', S8 = N1'N0, N1 selects 10 (so 11 -> 10)
 XIEN EN ENB VDD VSS ibrim_selcnt_inv wn=0.4u wp=0.8u
 XIN0 N0 N0B VDD VSS ibrim_selcnt_inv wn=0.3u wp=0.6u
@@ -200,8 +211,13 @@ XFD2 FBX FBD VDD VSS ibrim_selcnt_inv wn=0.3u wp=0.6u
 XSEL FBD Q1 Q2B SELN VDD VSS ibrim_selcnt_nand3 wn=1.5u wp=1.5u
 * SEL = SELW OR NOT ENF (held high until the start edge has passed)
 XSELO SELN ENF SEL VDD VSS ibrim_selcnt_nand2 wn=1.5u wp=3u
-* DIV = NOT FB AND SELW: one NOR whose FB-falling to DIV-rising delay matches the ring's FB inverter
-XDN FB SELN DIV VDD VSS ibrim_selcnt_nor2 wn=0.6u wp=3u
+* DIV = NOT OWN AND the window: rises when the ring's own edge reaches the mux (OWN falls) in the
+* Nth cycle; the window's complement SELN is delayed by two inverters (SELND) so that DIV is high
+* for ~150 ps. REFD = NOT REFM: the same NOR, its second input at VSS as SELND is at DIV's edge.
+XSD1 SELN SELNX VDD VSS ibrim_selcnt_inv wn=0.3u wp=0.6u
+XSD2 SELNX SELND VDD VSS ibrim_selcnt_inv wn=0.3u wp=0.6u
+XDN OWN SELND DIV VDD VSS ibrim_selcnt_nor2 wn=0.6u wp=3u
+XRD REFM VSS REFD VDD VSS ibrim_selcnt_nor2 wn=0.6u wp=3u
 * wire load estimate (removed once the block is drawn)
 Cw_enb ENB VSS 1f
 Cw_enf ENF VSS 1f
@@ -222,4 +238,7 @@ Cw_d2 D2 VSS 1f
 Cw_q2b Q2B VSS 1f
 Cw_sel SEL VSS 2f
 Cw_div DIV VSS 2f
+Cw_refd REFD VSS 2f
+Cw_selnx SELNX VSS 1f
+Cw_selnd SELND VSS 1f
 .ends ibrim_selcnt

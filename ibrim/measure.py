@@ -77,6 +77,82 @@ def realignment_errors(t_ref, t_div, period):
     return ref, t_div[paired] - ref
 
 
+def realignment_displacements(t_clk, t_ref, ratio, latency, strict=True):
+    """Per-cycle realignment error at the output clock (the mux's displacement).
+
+    ``t_clk``: rising-crossing times (s) of the output clock (CLKOUT, or the
+    ring's OUT); ``t_ref``: rising-crossing times (s) of REF; ``ratio``: N,
+    the output periods in one reference period; ``latency`` (s): the delay
+    from a REF edge to the output edge that it makes (the mux, the ring's
+    stages and the buffers; ``start_latency`` gives it from a parked start).
+
+    The replaced edge of a reference cycle is the output rising edge nearest
+    to its REF edge plus ``latency``: the reference edge replaces the ring's
+    own edge, so the output edge it makes always comes ``latency`` after it,
+    whatever the error.  Its error is the period that ends with it, minus the
+    mean of the N - 1 free-running periods before it (those that end with
+    the N - 1 edges ahead of it): positive when the reference edge came later
+    than the ring's own would have.
+
+    REF edges whose replaced edge would lie past the last output edge are
+    dropped (the end of a record).  Between the replaced edges of any two
+    consecutive REF edges there must be exactly N output periods (the select
+    counter counts N).  With ``strict`` a cycle that breaks this (a missing
+    or extra edge) raises ValueError; without it, such cycles give no error
+    and their REF edges are returned in ``broken``.  Empty or unordered
+    inputs, a ratio below 2, a negative latency, or no cycle left to measure
+    raise ValueError.  A cycle whose replaced edge has fewer than N output
+    edges before it (the start) gives no error.
+
+    Returns ``(t_ref_edge, error_s)``, or with ``strict=False``
+    ``(t_ref_edge, error_s, broken)``.
+    """
+    t_clk = _edges(t_clk, "output clock")
+    t_ref = _edges(t_ref, "REF")
+    if int(ratio) != ratio or ratio < 2:
+        raise ValueError(f"ratio must be an integer >= 2, got {ratio}")
+    if not latency >= 0:
+        raise ValueError(f"latency must be >= 0 s, got {latency}")
+    n = int(ratio)
+    inside = t_ref + latency <= t_clk[-1]
+    t_ref = t_ref[inside]
+    if t_ref.size == 0:
+        raise ValueError("no REF edge has an output edge after it")
+    j = np.argmin(np.abs(t_clk[:, None] - (t_ref + latency)[None, :]), axis=0)
+    bad = np.flatnonzero(np.diff(j) != n) + 1
+    if strict and bad.size:
+        k = bad[0]
+        raise ValueError(
+            f"{j[k] - j[k - 1]} output periods between the replaced edges "
+            f"after the REF edges at {t_ref[k - 1]:.6e} s and "
+            f"{t_ref[k]:.6e} s, expected N = {n} (a missing or extra edge)")
+    broken = t_ref[bad]
+    keep = j >= n
+    keep[bad] = False
+    t_ref, j = t_ref[keep], j[keep]
+    if t_ref.size == 0:
+        raise ValueError(f"no reference cycle with {n} output edges ahead of "
+                         "its replaced edge")
+    replaced = t_clk[j] - t_clk[j - 1]
+    free = (t_clk[j - 1] - t_clk[j - n]) / (n - 1)
+    if strict:
+        return t_ref, replaced - free
+    return t_ref, replaced - free, broken
+
+
+def start_latency(t_clk, t_ref):
+    """REF-to-output latency (s) of a parked start: the first output rising edge
+    minus the first REF rising edge, which launches the parked ring.  Raises
+    ValueError if an output edge comes before the first REF edge (the ring was
+    not parked) or there is no output edge after it."""
+    t_clk = _edges(t_clk, "output clock")
+    t_ref = _edges(t_ref, "REF")
+    if t_clk[0] <= t_ref[0]:
+        raise ValueError(f"output edge at {t_clk[0]:.6e} s before the first REF "
+                         f"edge at {t_ref[0]:.6e} s: the ring was not parked")
+    return float(t_clk[0] - t_ref[0])
+
+
 def lock_figures(errors_s, last=10):
     """Lock figures over the last ``last`` realignment errors (s).
 

@@ -7,7 +7,8 @@ import sys
 import numpy as np
 import pytest
 
-from test_measure import PS, T_REF, VDD, grid, pulses, write_wrdata
+from test_measure import (N_RATIO, PS, T_REF, VDD, clock_wave, grid, mdll_edges, pulses,
+                          write_wrdata)
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 POST = ROOT / "benches" / "loop_post.py"
@@ -27,35 +28,66 @@ def figures(stdout):
     return out
 
 
-def synthetic_run(folder, errors, i_mean=-4e-3, pm_index=0.0):
-    """A loop run: REF, DIV late by `errors`, a 1 GHz CLKOUT with phase modulation at f_ref,
-    VCTRL flat, and a supply current of mean i_mean (A, negative: delivered)."""
-    n = len(errors)
-    r = 2e-9 + T_REF * np.arange(n)
-    d = r + np.asarray(errors)
+def synthetic_run(folder, errors, div_offset=-32 * PS, i_mean=-4e-3):
+    """A loop run: REF, a 1 GHz MDLL CLKOUT whose replaced edges are displaced by `errors` (s;
+    errors[0] is the start), REFD 110 ps after REF, DIV `div_offset` after REFD, VCTRL flat, and a
+    supply current of mean i_mean (A, negative: delivered).  Returns the CLKOUT rising edges."""
+    edges, r = mdll_edges(errors, t0=2e-9)
     t = grid(0.0, r[-1] + T_REF - 1e-9, 1e-12, 4e-12, seed=7)
-    phase = 2 * np.pi * 1e9 * t + pm_index * np.sin(2 * np.pi * t / T_REF)
-    clk = VDD / 2 * (1 + np.tanh(4 * np.sin(phase)))
+    rd = r + 110e-12                     # REFD: REF through the replica of the mux's REF path
+    d = rd + div_offset
     isup = i_mean * (1 + 0.5 * np.sin(2 * np.pi * 1e9 * t))
-    vecs = [("ref", t, pulses(t, r, r + T_REF / 2)), ("div", t, pulses(t, d, d + 300e-12)),
-            ("clkout", t, clk), ("vctrl", t, 0.6 + 0 * t), ("isup", t, isup)]
+    vecs = [("ref", t, pulses(t, r, r + T_REF / 2)), ("refd", t, pulses(t, rd, rd + T_REF / 2)),
+            ("div", t, pulses(t, d, d + 300e-12)),
+            ("clkout", t, clock_wave(edges, t)), ("vctrl", t, 0.6 + 0 * t), ("isup", t, isup)]
     write_wrdata(folder / "loop.txt", vecs, header=False)
+    return edges, t[-1]
+
+
+def ideal_spur_dbc(edges, t_start, t_stop, f0=1e9, f_ref=1 / T_REF):
+    """Larger sideband of an ideal 0/1 clock (rising at `edges`, high for 0.5 ns), by its Fourier
+    integral over [t_start, t_stop]: an answer that does not go through the code under test."""
+    a = np.clip(edges, t_start, t_stop)
+    b = np.clip(np.asarray(edges) + 0.5e-9, t_start, t_stop)
+    amp = {}
+    for f in (f0 - f_ref, f0, f0 + f_ref):
+        w = 2 * np.pi * f
+        amp[f] = abs(np.sum(np.exp(-1j * w * a) - np.exp(-1j * w * b)) / w)
+    return 20 * np.log10(max(amp[f0 - f_ref], amp[f0 + f_ref]) / amp[f0])
 
 
 def test_known_figures(tmp_path):
-    err = np.concatenate((150 * PS * 0.6 ** np.arange(30), [4, -3, 2, -1, 0, 6, -2, 1, 0, 3]))
+    err = np.concatenate(([0.0], 150 * PS * 0.6 ** np.arange(29),
+                          [4, -3, 2, -1, 0, 6, -2, 1, 0, 3]))
     err[30:] *= PS
-    synthetic_run(tmp_path, err, i_mean=-4e-3, pm_index=2 * 10 ** (-40 / 20))
+    edges, t_end = synthetic_run(tmp_path, err, i_mean=-4e-3)
     res = run_post(tmp_path)
     assert res.returncode == 0, res.stderr
     f = figures(res.stdout)
     assert f["lock_error_ps"] == pytest.approx(6.0, abs=0.1)
     assert f["lock_spread_ps"] == pytest.approx(9.0, abs=0.1)
     assert f["power_mw"] == pytest.approx(4.8, rel=1e-3)
-    # phase modulation of index 2*10^(-40/20): sidebands near -40 dBc (a square-ish clock)
-    assert f["spur_dbc"] == pytest.approx(-40.0, abs=0.6)
+    assert f["div_refd_ps"] == pytest.approx(-32.0, abs=0.1)
+    expected = ideal_spur_dbc(edges, t_end - 20 * T_REF, t_end)
+    assert -75 < expected < -50
+    assert f["spur_dbc"] == pytest.approx(expected, abs=0.1)
     csv = np.loadtxt(tmp_path / "lock_cycles.csv", delimiter=",", skiprows=1)
-    np.testing.assert_allclose(csv[:, 1], err / PS, atol=0.1)
+    np.testing.assert_allclose(csv[:, 1], err[1:] / PS, atol=0.1)
+    np.testing.assert_allclose(csv[:, 2], -32.0, atol=0.1)
+
+
+def test_constant_displacement_spur(tmp_path):
+    # 30 ps of displacement every cycle: near 20 log10(f0 x 30 ps) = -30.5 dBc
+    err = np.full(40, 30 * PS)
+    edges, t_end = synthetic_run(tmp_path, err)
+    res = run_post(tmp_path)
+    assert res.returncode == 0, res.stderr
+    f = figures(res.stdout)
+    assert f["lock_error_ps"] == pytest.approx(30.0, abs=0.1)
+    assert f["lock_spread_ps"] == pytest.approx(0.0, abs=0.1)
+    expected = ideal_spur_dbc(edges, t_end - 20 * T_REF, t_end)
+    assert expected == pytest.approx(20 * np.log10(1e9 * 30 * PS), abs=1.5)
+    assert f["spur_dbc"] == pytest.approx(expected, abs=0.1)
 
 
 def test_missing_waveforms_fail(tmp_path):
@@ -65,7 +97,22 @@ def test_missing_waveforms_fail(tmp_path):
 
 
 def test_garbled_waveforms_fail(tmp_path):
-    (tmp_path / "loop.txt").write_text("0 0.0 0 1.2 0 x 0 0.6 0 -1e-3\n1e-9 0 1e-9 0 1e-9 0 1e-9 0 1e-9 0\n")
+    (tmp_path / "loop.txt").write_text("0 0.0 0 1.2 0 1.2 0 x 0 0.6 0 -1e-3\n"
+                                       "1e-9 0 1e-9 0 1e-9 0 1e-9 0 1e-9 0 1e-9 0\n")
     res = run_post(tmp_path)
     assert res.returncode != 0
     assert "non-numeric" in res.stderr
+
+
+def test_lost_edge_in_the_last_cycles_fails(tmp_path):
+    err = np.full(40, 5 * PS)
+    edges, _ = synthetic_run(tmp_path, err)
+    # the same run with one CLKOUT edge taken out in cycle 30: the post must stop
+    w = np.loadtxt(tmp_path / "loop.txt")
+    t = w[:, 0]
+    clk = clock_wave(np.delete(edges, 30 * N_RATIO + 4), t)
+    w[:, 7] = clk
+    np.savetxt(tmp_path / "loop.txt", w, fmt="% .8e")
+    res = run_post(tmp_path)
+    assert res.returncode != 0
+    assert "does not hold N = 10 output periods" in res.stderr

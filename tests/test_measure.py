@@ -3,8 +3,8 @@ import numpy as np
 import pytest
 from scipy.special import jv
 
-from ibrim.measure import (lock_figures, mean_power_w, realignment_errors,
-                           spur_dbc, spur_levels)
+from ibrim.measure import (lock_figures, mean_power_w, realignment_displacements,
+                           realignment_errors, spur_dbc, spur_levels, start_latency)
 from ibrim.wave import crossings, read_wrdata
 
 T_REF = 10e-9       # 100 MHz reference period (s)
@@ -274,3 +274,123 @@ def test_repeated_time_allowed(tmp_path):
     w = read_wrdata(write(tmp_path, " time v(a)\n0 1\n1 2\n1 3\n2 4\n"))
     np.testing.assert_array_equal(w["v(a)"][0], [0, 1, 1, 2])
     np.testing.assert_array_equal(w["v(a)"][1], [1, 2, 3, 4])
+
+
+# ---------------------------------------------------------------- displacement at the output
+
+N_RATIO = 10
+LATENCY = 420e-12    # REF edge to the replaced output edge (s)
+
+
+def mdll_edges(displacements, ratio=N_RATIO, t0=5.5e-9, latency=LATENCY):
+    """Output rising edges of a recirculating MDLL and its REF edges.
+
+    Cycle k's replaced edge comes `latency` after REF edge k; the N - 1 edges before it run free
+    with period P_k = (T_REF - d_k) / N, so the period that ends with the replaced edge is
+    P_k + d_k: the ring's own edge would have come d_k earlier.  displacements[0] is the start
+    (no free edges before the first REF edge); N - 1 free edges follow the last replaced one.
+    """
+    r = t0 + T_REF * np.arange(len(displacements))
+    edges = [r[0] + latency]
+    for k in range(1, len(r)):
+        p = (T_REF - displacements[k]) / ratio
+        edges += [edges[-1] + m * p for m in range(1, ratio)]
+        edges.append(r[k] + latency)
+    p = (T_REF - displacements[-1]) / ratio        # the ring runs on to the end of the record
+    edges += [edges[-1] + m * p for m in range(1, ratio)]
+    return np.array(edges), r
+
+
+def clock_wave(edges, t, duty_period=1e-9):
+    """0..VDD clock sampled at t: rises at `edges`, falls half a nominal period later."""
+    return pulses(t, edges, np.asarray(edges) + duty_period / 2)
+
+
+def measured_displacements(edges, r, seed=11, ratio=N_RATIO, latency=LATENCY):
+    t = grid(r[0] - 1e-9, edges[-1] + 1e-9, 1e-12, 5e-12, seed)
+    clk = clock_wave(edges, t)
+    ref = pulses(t, r, r + T_REF / 2)
+    return realignment_displacements(crossings(t, clk, VDD / 2),
+                                     crossings(t, ref, VDD / 2), ratio, latency)
+
+
+def test_displacement_known_late_and_decay():
+    d = np.concatenate(([0.0], 90 * PS * 0.8 ** np.arange(14)))
+    d[5] = 23.7 * PS
+    edges, r = mdll_edges(d)
+    t_ref, got = measured_displacements(edges, r)
+    np.testing.assert_allclose(t_ref, r[1:], atol=0.1 * PS)   # the start cycle gives none
+    np.testing.assert_allclose(got, d[1:], atol=0.1 * PS)     # 2x or a swapped sign is far off
+
+
+@pytest.mark.parametrize("latency", [0.95e-9, 1.3e-9])
+def test_displacement_latency_near_or_past_a_period(latency):
+    # the replaced edge comes after the ring's next own edge would: found by the latency
+    d = np.array([0.0, 40.0, -20.0, 10.0, -5.0, 2.5]) * PS
+    edges, r = mdll_edges(d, latency=latency)
+    assert start_latency(edges, r) == pytest.approx(latency, abs=1e-15)
+    _, got = measured_displacements(edges, r, seed=14, latency=latency)
+    np.testing.assert_allclose(got, d[1:], atol=0.1 * PS)
+    with pytest.raises(ValueError, match="a missing or extra edge"):
+        measured_displacements(edges, r, seed=14, latency=latency - 0.5e-9)
+
+
+def test_start_latency_needs_a_parked_start():
+    edges, r = mdll_edges(np.zeros(3))
+    with pytest.raises(ValueError, match="the ring was not parked"):
+        start_latency(np.concatenate(([r[0] - 1e-9], edges)), r)
+
+
+def test_displacement_early_reference_is_negative():
+    d = np.full(8, -37.3 * PS)
+    edges, r = mdll_edges(d)
+    _, got = measured_displacements(edges, r, seed=12)
+    np.testing.assert_allclose(got, -37.3 * PS, atol=0.1 * PS)
+
+
+def test_displacement_other_ratio():
+    d = np.array([0.0, 12.0, -6.0, 3.0, 55.0]) * PS
+    edges, r = mdll_edges(d, ratio=6)
+    _, got = measured_displacements(edges, r, seed=13, ratio=6)
+    np.testing.assert_allclose(got, d[1:], atol=0.1 * PS)
+    with pytest.raises(ValueError, match="expected N = 8"):
+        measured_displacements(edges, r, seed=13, ratio=8)
+
+
+@pytest.mark.parametrize("change", ["missing", "extra"])
+def test_displacement_missing_or_extra_edge(change):
+    edges, r = mdll_edges(np.full(8, 10 * PS))
+    if change == "missing":
+        edges = np.delete(edges, 34)
+    else:
+        edges = np.sort(np.append(edges, (edges[34] + edges[35]) / 2))
+    with pytest.raises(ValueError, match="a missing or extra edge"):
+        realignment_displacements(edges, r, N_RATIO, LATENCY)
+
+
+def test_displacement_bad_inputs():
+    edges, r = mdll_edges(np.zeros(4))
+    with pytest.raises(ValueError, match="no output clock rising edge"):
+        realignment_displacements([], r, N_RATIO, LATENCY)
+    with pytest.raises(ValueError, match="no REF rising edge"):
+        realignment_displacements(edges, [], N_RATIO, LATENCY)
+    with pytest.raises(ValueError, match="not strictly increasing"):
+        realignment_displacements(edges[::-1], r, N_RATIO, LATENCY)
+    with pytest.raises(ValueError, match="ratio must be an integer >= 2"):
+        realignment_displacements(edges, r, 1, LATENCY)
+    with pytest.raises(ValueError, match="latency must be >= 0"):
+        realignment_displacements(edges, r, N_RATIO, -1e-12)
+    with pytest.raises(ValueError, match="no reference cycle"):
+        realignment_displacements(edges[:5], r[:1], N_RATIO, LATENCY)
+
+
+def test_displacement_non_strict_leaves_out_broken_cycles():
+    d = np.full(10, 15 * PS)
+    edges, r = mdll_edges(d)
+    edges = np.delete(edges, 14)             # cycle 2 loses an edge (its REF edge is r[2])
+    with pytest.raises(ValueError, match="a missing or extra edge"):
+        realignment_displacements(edges, r, N_RATIO, LATENCY)
+    t_ref, got, broken = realignment_displacements(edges, r, N_RATIO, LATENCY, strict=False)
+    np.testing.assert_allclose(broken, [r[2]])
+    assert r[2] not in t_ref and r[3] in t_ref
+    np.testing.assert_allclose(got[t_ref > r[3] - 1e-12], 15 * PS, atol=0.1 * PS)

@@ -33,10 +33,13 @@ xo2 VDD VSS yb Y ibrim_bh_inv
 
 * --- ring: the transistor cell's topology with behavioural stages (about 30 ps a fixed stage,
 *     about 200 ps a starved stage at VCTRL = 0.6 V, so about 1 GHz; the band code is ignored)
-.subckt ibrim_ring_bh VDD VSS VCTRL REF SEL EN B3 B2 B1 B0 OUT FB
+.subckt ibrim_ring_bh VDD VSS VCTRL REF SEL EN B3 B2 B1 B0 OUT FB OWN REFM
 xselb VDD VSS SEL selb ibrim_bh_inv
 xn1 VDD VSS fbi selb EN n1 ibrim_bh_nand3
 xn2 VDD VSS REF SEL n2 ibrim_bh_nand2
+* replicas of the two mux paths, always open (OWN: the ring's own edge, REFM: the reference's)
+xn1r VDD VSS fbi VDD EN OWN ibrim_bh_nand3
+xn2r VDD VSS REF VDD REFM ibrim_bh_nand2
 xm VDD VSS n1 n2 m ibrim_bh_nand2
 xi1 VDD VSS m VCTRL x1 ibrim_bh_sinv g0=35u
 xi2 VDD VSS x1 VCTRL x2 ibrim_bh_sinv g0=35u
@@ -61,11 +64,10 @@ xb2 VDD VSS x2b OUT ibrim_bh_inv
 *     the counter is held reset until then. SELpre = q4 & !q3 (the state after 9 counts), SEL =
 *     SELpre & FB delayed 100 ps: it rises 100 ps after FB rises and falls 100 ps after FB falls
 *     (the ring's own edge), so it ends before the ring's next edge wants to leave the mux.
-*     DIV = !FB & SEL & ensync: a NOR of FB and SEL's complement in the transistor cell; FB is the
-*     ring node ahead of the mux's FB inverter, so DIV's gate matches that inverter and DIV's edge
-*     stands where the ring's own edge meets REF at the mux.
-.subckt ibrim_selcnt_bh VDD VSS CLK FB N1 N0 EN SEL DIV
-Aad [CLK FB EN] [c f e] ibrim_bh_adc
+*     DIV = !OWN & SEL (delayed) & ensync and REFD = !REFM: the same NOR in the transistor cell on
+*     the ring's replicas of its two mux paths, so DIV and REFD meet where the edges meet at the mux.
+.subckt ibrim_selcnt_bh VDD VSS CLK FB N1 N0 EN SEL DIV OWN REFM REFD
+Aad [CLK FB EN OWN REFM] [c f e ow rm] ibrim_bh_adc
 Ainv e eb ibrim_bh_dinv
 Acb c cb ibrim_bh_dinv
 Aens e f nul eb ens ensb ibrim_bh_dff
@@ -80,11 +82,16 @@ Afd f fd fbdel
 Asel [selpre fd] dselr ibrim_bh_and
 Aselo [dselr ensb] dsel or2
 .model or2 d_or(rise_delay=10e-12 fall_delay=10e-12)
-Afi f fb_n ibrim_bh_dinv0
+Afi ow ow_n ibrim_bh_dinv0
+Ari rm rm_n ibrim_bh_dinv0
 .model ibrim_bh_dinv0 d_inverter(rise_delay=1e-12 fall_delay=1e-12)
-Adiv [fb_n dselr ens] ddiv divand
+Asd dselr dselrd seldel
+.model seldel d_buffer(rise_delay=80e-12 fall_delay=80e-12)
+Adiv [ow_n dselrd ens] ddiv divand
+Aref rm_n drefd refbuf
 .model divand d_and(rise_delay=20e-12 fall_delay=20e-12)
-Ada [dsel ddiv] [SEL DIV] ibrim_bh_dac
+.model refbuf d_buffer(rise_delay=20e-12 fall_delay=20e-12)
+Ada [dsel ddiv drefd] [SEL DIV REFD] ibrim_bh_dac
 .ends
 
 * --- prescaler: five divide-by-2 flops

@@ -1,0 +1,377 @@
+#!/usr/bin/env python3
+"""The model bench: measures the blocks at one corner with short ngspice runs, then runs the
+discrete-time model (ibrim.model) and prints its figures as `name = number`.
+
+Run from the project's root as `python3 benches/model_bench.py` (signoff runs it once for each
+corner and `at` point). It reads SIGNOFF_HEADER (the kit's models at the corner, .temp, vdd),
+SIGNOFF_NETLIST (the cells' netlists), SIGNOFF_DIR (its working folder), SIGNOFF_VDD,
+SIGNOFF_RATIO (N = 6, 8 or 10; 10 when unset) and SIGNOFF_STANDBY (seconds; 100e-6 when unset).
+
+What it simulates (every deck includes the header and the netlist; one ngspice thread each):
+  1. Band search, as the logic does it: the ring free-running (SEL low, REF low, EN stepped high)
+     at VCTRL = 0.6 V (the preset), a SAR over B3..B0, MSB first, one transient a trial (4): a
+     trial keeps its bit (the slower half) when f >= N x 100 MHz; of the last band B that reached
+     the target and B + 1 (both among the trials) the one nearer the target in frequency is
+     chosen (the RTL compares DIV32 counts, integers, over 128 reference cycles: this bench
+     compares the frequencies those counts estimate). A search that ends on band 0 counts band 0
+     in a fifth transient.
+  2. Lock VCTRL and K_T in the chosen band: transients at VCTRL = v -+ 25 mV about an estimate v
+     of the VCTRL of N x 100 MHz; the lock VCTRL is interpolated between them, and the pair is
+     run again about it (at most 3 pairs) until it lies within 25 mV of the pair's centre.
+     K_T = -dT/dVCTRL from the pair's periods. f = 8 / (t(12th rising OUT edge) - t(4th)).
+  3. Icp: operating points of ibrim_pump fed by ibrim_bias, OUT held at the lock VCTRL, trim 0,
+     UP on and DN off, then DN on and UP off; Icp = the mean of the two magnitudes.
+  4. C: AC (1 MHz) at the lock VCTRL of ibrim_lpf (ISO low) with the pump's OUT on CP (EN high,
+     UP and DN off) and the ring's VCTRL input (parked): C = -Im(I) / (2 pi f V).
+  5. Standby droop: operating point of ibrim_lpf with ISO high, VCTRL held at the lock VCTRL, CP
+     on the pump's OUT with EN low (bias on), the ring parked on VCTRL: the current the holding
+     source gives is the leakage; rate = I / C (V/s, positive when VCTRL would rise).
+Then the model: beta = N K_T Icp / C, bw_mhz and peaking_db from H_ref, cold_lock_us, relock_us,
+relock_freq_err_pct and relock_phase_err_ps (1 us after the wake). rj_ps is not printed: it needs a
+measured per-stage period jitter, and no noise run is part of this bench.
+
+It exits non-zero, printing no figure, when a simulation fails, a measure finds no event, or a
+result is out of reach of the model (an unstable beta, no -3 dB point, a VCTRL off the band).
+"""
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from ibrim import model as m  # noqa: E402
+
+F_REF = m.F_REF
+DV = 0.025                    # half step of the K_T pair (V)
+MAX_PAIRS = 3
+MAX_TRIES = 2                 # a transient that misses its edges runs once more, twice as long
+REL_GAIN_GUESS = 0.9          # (df/dVCTRL) / f, 1/V, for the first estimate of the lock VCTRL
+V_WINDOW = (0.3, 0.95)        # VCTRL that the bench accepts as a lock point (pump's window)
+
+ERRORS = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
+                    r"interrupted due to error|Timestep too small|no such command|"
+                    r"Unable to open input file|failed!|^Undefined parameter", re.M)
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+
+
+class BenchError(Exception):
+    pass
+
+
+def env(name, default=None):
+    v = os.environ.get(name)
+    if v is None or v == "":
+        if default is None:
+            raise BenchError(f"${name} is not set")
+        return default
+    return v
+
+
+class Spice:
+    def __init__(self):
+        self.dir = Path(env("SIGNOFF_DIR"))
+        self.header = Path(env("SIGNOFF_HEADER"))
+        self.netlist = Path(env("SIGNOFF_NETLIST"))
+        for p in (self.header, self.netlist):
+            if not p.is_file():
+                raise BenchError(f"{p} is missing")
+        self.vdd = float(env("SIGNOFF_VDD"))
+        self.runs = 0
+
+    def run(self, name, body, control, want):
+        """Write deck ``name``.sp, run it, and return the values of the names in ``want``."""
+        deck = self.dir / f"{name}.sp"
+        deck.write_text(f"* model bench: {name}\n.include {self.header}\n.include {self.netlist}\n"
+                        f"{body}\n.control\nset num_threads=1\n{control}\n.endc\n.end\n")
+        self.runs += 1
+        p = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.dir, capture_output=True,
+                           text=True, timeout=300)
+        log = p.stdout + p.stderr
+        (self.dir / f"{name}.log").write_text(log)
+        if p.returncode != 0:
+            raise BenchError(f"ngspice {name}: exit {p.returncode} (see {name}.log)")
+        bad = ERRORS.search(log)
+        if bad:
+            return None, f"ngspice {name}: '{bad.group(0).strip()}' (see {name}.log)"
+        vals = {}
+        for k, v in VALUE.findall(log):
+            vals[k.lower()] = float(v)
+        missing = [w for w in want if w not in vals]
+        if missing:
+            return None, f"ngspice {name}: no value for {missing} (see {name}.log)"
+        return vals, None
+
+
+RING_BODY = """Vdd vdd 0 {{vdd}}
+Vctrl vctrl 0 {v}
+Vref ref 0 0
+Vsel sel 0 0
+Ven en_s 0 pwl(0 0 100p 0 140p {{vdd}})
+Ren en_s en 100
+Vb3 b3 0 {b3}
+Vb2 b2 0 {b2}
+Vb1 b1 0 {b1}
+Vb0 b0 0 {b0}
+Xdut vdd 0 vctrl ref sel en b3 b2 b1 b0 out fb own refm ibrim_ring
+Cload_out out 0 10f
+Cload_fb fb 0 3f
+Cload_own own 0 5f
+Cload_refm refm 0 5f
+.options method=trap
+.save v(out)"""
+
+
+def ring_freqs(sp, band, vs, t_guess, tag):
+    """Free-running frequency (Hz) of ``band`` at each VCTRL in ``vs``: one deck, one transient
+    a point (max step T/50, 16.5 periods of the guess); a missed edge reruns the deck longer."""
+    bits = [((band >> k) & 1) * sp.vdd for k in (3, 2, 1, 0)]
+    for tries in range(MAX_TRIES):
+        t = t_guess * (2 ** tries)
+        tmax, tstop = t / 50, 0.3e-9 + 16.5 * t
+        ctl = []
+        for i, v in enumerate(vs):
+            ctl += [f"alter vctrl dc = {v:.6f}", f"tran {tmax:.4e} {tstop:.4e} 0 {tmax:.4e}",
+                    f"meas tran ta{i} when v(out)={sp.vdd / 2} rise=4",
+                    f"meas tran tb{i} when v(out)={sp.vdd / 2} rise=12", "destroy all"]
+        body = RING_BODY.format(v=vs[0], b3=bits[0], b2=bits[1], b1=bits[2], b0=bits[3])
+        vals, why = sp.run(f"{tag}_b{band}", body, "\n".join(ctl),
+                           [f"t{x}{i}" for i in range(len(vs)) for x in "ab"])
+        if vals is not None:
+            fs = []
+            for i in range(len(vs)):
+                ta, tb = vals[f"ta{i}"], vals[f"tb{i}"]
+                if not (0 < ta < tb):
+                    raise BenchError(f"{tag} band {band}: edges out of order")
+                fs.append(8 / (tb - ta))
+            return fs
+    raise BenchError(why)
+
+
+def band_search(sp, n):
+    """The logic's SAR (module docstring, step 1). Returns (band, {band: f at 0.6 V}, windows)."""
+    target = n * F_REF
+    f06 = {}
+    base = 0
+    for bit in (8, 4, 2, 1):
+        trial = base | bit
+        f06[trial] = ring_freqs(sp, trial, [m.V_PRESET], 1 / (0.9 * target), "search")[0]
+        if f06[trial] >= target:
+            base = trial
+    windows = 4
+    if base == 0:
+        f06[0] = ring_freqs(sp, 0, [m.V_PRESET], 1 / (0.9 * target), "search")[0]
+        windows = 5
+        band = 0
+    else:
+        band = base
+        if base < 15 and (base + 1) in f06 and target - f06[base + 1] < f06[base] - target:
+            band = base + 1
+    if band not in f06:
+        raise BenchError(f"band search: band {band} was not counted")
+    tol = target / 8
+    if abs(f06[band] - target) > tol:
+        raise BenchError(f"band search: band {band} runs {f06[band] / 1e6:.1f} MHz at 0.6 V, "
+                         f"more than 1/8 from {target / 1e6:.0f} MHz (the logic's cal_fail)")
+    return band, f06, windows
+
+
+def lock_point(sp, band, n, f06):
+    """Lock VCTRL and K_T (module docstring, step 2). Returns (v_lock, K_T, points)."""
+    target = n * F_REF
+    v = m.V_PRESET + (target - f06) / (REL_GAIN_GUESS * f06)
+    pts = {m.V_PRESET: f06}
+    for k in range(MAX_PAIRS):
+        v = min(max(v, V_WINDOW[0] + DV), V_WINDOW[1] - DV)
+        lo, hi = v - DV, v + DV
+        f_lo, f_hi = ring_freqs(sp, band, [lo, hi], 1 / target, f"lock{k}")
+        pts[lo], pts[hi] = f_lo, f_hi
+        if not f_hi > f_lo:
+            raise BenchError(f"band {band}: f does not rise with VCTRL near {v:.3f} V")
+        v_lock = lo + (target - f_lo) * (hi - lo) / (f_hi - f_lo)
+        if abs(v_lock - v) <= DV:
+            k_t = (1 / f_lo - 1 / f_hi) / (hi - lo)
+            if not V_WINDOW[0] <= v_lock <= V_WINDOW[1]:
+                raise BenchError(f"band {band}: lock VCTRL {v_lock:.3f} V outside the window")
+            return v_lock, k_t, pts
+        v = v_lock
+    raise BenchError(f"band {band}: lock VCTRL not found within {MAX_PAIRS} pairs")
+
+
+def bits_src(prefix, code, width, vdd):
+    return "\n".join(f"V{prefix}{k} {prefix.lower()}{k} 0 {((code >> k) & 1) * vdd}"
+                     for k in range(width))
+
+
+PUMP_BODY = """Vdd vdd 0 {{vdd}}
+Xbias vdd 0 ibias ibrim_bias
+Xpump vdd 0 up upb dn dnb ibias i2 i1 i0 t4 t3 t2 t1 t0 en out ibrim_pump
+Vout out 0 {v}
+Vup up 0 {vdd}
+Vupb upb 0 0
+Vdn dn 0 0
+Vdnb dnb 0 {vdd}
+Ven en 0 {vdd}
+{icode}
+{tcode}"""
+
+
+def pump_current(sp, code, v):
+    body = PUMP_BODY.format(v=f"{v:.6f}", vdd=sp.vdd, icode=bits_src("I", code, 3, sp.vdd),
+                            tcode=bits_src("T", 0, 5, sp.vdd))
+    ctl = ["op", "let iup = i(vout)", "print iup",
+           f"alter vup dc = 0", f"alter vupb dc = {sp.vdd}",
+           f"alter vdn dc = {sp.vdd}", "alter vdnb dc = 0",
+           "op", "let idn = i(vout)", "print idn", "print v(ibias)"]
+    vals, why = sp.run("pump", body, "\n".join(ctl), ["iup", "idn"])
+    if vals is None:
+        raise BenchError(why)
+    i_up, i_dn = vals["iup"], vals["idn"]
+    # UP sources current into OUT (into the holding source's + terminal), DN sinks it
+    if not (i_up > 0 and i_dn < 0):
+        raise BenchError(f"pump: UP {i_up:g} A, DN {i_dn:g} A: wrong signs")
+    return i_up, -i_dn
+
+
+NODE_BODY = """Vdd vdd 0 {{vdd}}
+Xbias vdd 0 ibias ibrim_bias
+Xpump vdd 0 up upb dn dnb ibias i2 i1 i0 t4 t3 t2 t1 t0 pen cp ibrim_pump
+Vup up 0 0
+Vupb upb 0 {vdd}
+Vdn dn 0 0
+Vdnb dnb 0 {vdd}
+Xlpf vdd 0 cp vctrl iso ibrim_lpf
+Xring vdd 0 vctrl 0 0 0 {b3} {b2} {b1} {b0} out fb own refm ibrim_ring
+Cload_out out 0 10f
+Cload_fb fb 0 3f
+Cload_own own 0 5f
+Cload_refm refm 0 5f
+Vpen pen 0 {pen}
+Viso iso 0 {iso}
+Vhold vctrl 0 dc {v} ac 1
+{icode}
+{tcode}"""
+
+
+def node_body(sp, band, code, v, pen, iso):
+    b = [((band >> k) & 1) * sp.vdd for k in (3, 2, 1, 0)]
+    return NODE_BODY.format(vdd=sp.vdd, v=f"{v:.6f}", pen=pen, iso=iso, b3=b[0], b2=b[1],
+                            b1=b[2], b0=b[3], icode=bits_src("I", code, 3, sp.vdd),
+                            tcode=bits_src("T", 0, 5, sp.vdd))
+
+
+def loop_cap(sp, band, code, v):
+    body = node_body(sp, band, code, v, pen=sp.vdd, iso=0)
+    ctl = ["ac lin 1 1e6 1e6", "let cnode = -imag(i(vhold)) / (2 * pi * 1e6)", "print cnode"]
+    vals, why = sp.run("cap", body, "\n".join(ctl), ["cnode"])
+    if vals is None:
+        raise BenchError(why)
+    c = vals["cnode"]
+    if not 0.5e-12 < c < 20e-12:
+        raise BenchError(f"cap: {c:g} F is not a loop capacitor")
+    return c
+
+
+def standby_leak(sp, band, code, v):
+    body = node_body(sp, band, code, v, pen=0, iso=sp.vdd)
+    ctl = ["op", "let ileak = i(vhold)", "print ileak", "let vcp = v(cp)", "print vcp"]
+    vals, why = sp.run("droop", body, "\n".join(ctl), ["ileak", "vcp"])
+    if vals is None:
+        raise BenchError(why)
+    # with the holding source gone, VCTRL moves at i(vhold) / C (module docstring, step 5)
+    return vals["ileak"], vals["vcp"]
+
+
+def cp_cap(sp, band, code, v, v_cp):
+    """Capacitance of the CP node in standby (AC at 1 MHz, CP held at its standby voltage)."""
+    body = node_body(sp, band, code, v, pen=0, iso=sp.vdd)
+    hold = f"Vhold vctrl 0 dc {v:.6f} ac 1"
+    if hold not in body:
+        raise BenchError("cpcap: the deck's holding source was not found")
+    body = body.replace(hold, f"Vhold vctrl 0 dc {v:.6f}\nVcp cp 0 dc {v_cp:.6f} ac 1")
+    ctl = ["ac lin 1 1e6 1e6", "let ccp = -imag(i(vcp)) / (2 * pi * 1e6)", "print ccp"]
+    vals, why = sp.run("cpcap", body, "\n".join(ctl), ["ccp"])
+    if vals is None:
+        raise BenchError(why)
+    return vals["ccp"]
+
+
+def main():
+    n = int(float(env("SIGNOFF_RATIO", "10")))
+    if n not in (6, 8, 10):
+        raise BenchError(f"SIGNOFF_RATIO = {n}: N is 6, 8 or 10")
+    standby_set = os.environ.get("SIGNOFF_STANDBY", "") != ""
+    standby = float(env("SIGNOFF_STANDBY", "100e-6"))
+    rtl = m.read_rtl_constants(ROOT / "rtl" / "ibrim_ctrl.sv")
+    code = rtl["ICP_TABLE"][n]
+    sp = Spice()
+
+    band, f06, windows = band_search(sp, n)
+    v_lock, k_t, pts = lock_point(sp, band, n, f06[band])
+    i_up, i_dn = pump_current(sp, code, v_lock)
+    icp = (i_up + i_dn) / 2
+    c = loop_cap(sp, band, code, v_lock)
+    i_leak, v_cp = standby_leak(sp, band, code, v_lock)
+    rate = i_leak / c
+    c_cp = cp_cap(sp, band, code, v_lock, v_cp)
+
+    b = m.loop_beta(n, k_t, icp, c)
+    if not 0 < b < 2:
+        raise BenchError(f"beta = {b:.3f}: the loop is unstable")
+    f = m.transfer_grid()
+    h = m.h_ref(f, b)
+    bw = m.bandwidth_3db(f, h)
+    pk = m.peaking_db(f, h)
+    ring = m.MeasuredRing(list(pts), list(pts.values()))
+    k_settle = m.settling_cycles(ring, m.V_PRESET, n, icp, c)
+    seq = m.sequence_cycles(rtl, windows)
+    cold = (seq + k_settle) * m.T_REF
+    e0, t_relock, fe_1us, e_1us = m.relock(n, k_t, b, rate, standby)
+
+    print(f"* model bench: corner {env('SIGNOFF_CORNER', '?')}, {sp.vdd} V, "
+          f"{env('SIGNOFF_TEMP', '?')} C, N = {n}, standby {standby:g} s"
+          + ("" if standby_set else " (SIGNOFF_STANDBY unset: 100e-6 s assumed)"))
+    print("* measured (schematic block runs at this corner, through $SIGNOFF_HEADER and "
+          "$SIGNOFF_NETLIST):")
+    print(f"* band search: trials at 0.6 V " + ", ".join(
+        f"B{k} {v / 1e6:.1f} MHz" for k, v in f06.items()) + f"; band {band} chosen, "
+        f"{windows} windows")
+    print(f"* ring band {band}: " + ", ".join(f"{v:.3f} V {fv / 1e6:.1f} MHz"
+                                           for v, fv in sorted(pts.items())))
+    print(f"* lock VCTRL {v_lock:.4f} V, K_T {k_t * 1e9:.4f} ns/V "
+          f"(df/dV {k_t * (n * F_REF) ** 2 / 1e6:.0f} MHz/V)")
+    print(f"* pump code I = {code} (ICP_TABLE): UP {i_up * 1e6:.2f} uA, DN {i_dn * 1e6:.2f} uA "
+          f"at {v_lock:.3f} V, Icp {icp * 1e6:.2f} uA")
+    print(f"* loop node capacitance (AC, 1 MHz) {c * 1e12:.4f} pF")
+    print(f"* standby: leakage into VCTRL {i_leak * 1e12:.2f} pA at {v_lock:.3f} V (CP at "
+          f"{v_cp:.3f} V), rate {rate:.4g} V/s, VCTRL moves {rate * standby * 1e3:.3f} mV")
+    share = c_cp / (c + c_cp) * (v_cp - v_lock)
+    print(f"* not in the model: charge sharing of CP ({c_cp * 1e15:.1f} fF) with VCTRL at wake; "
+          f"were CP at its standby operating point, it would move VCTRL by {share * 1e3:.2f} mV "
+          f"({n * k_t * share * 1e12:.1f} ps of wake error); CP's drift over the standby was not "
+          f"simulated")
+    print(f"* model: beta = {b:.4f}; sequence {seq} cycles + loop settling {k_settle} cycles "
+          f"from 0.6 V to within {m.LOCK_TOL * 1e12:.1f} ps; wake error {e0 * 1e12:.2f} ps")
+    if k_settle > rtl["SETTLE_CYC"]:
+        print(f"* note: the loop's settling ({k_settle}) exceeds SETTLE ({rtl['SETTLE_CYC']})")
+    print("* rj_ps not printed: no measured per-stage period jitter (no noise run in this bench)")
+    print(f"bw_mhz = {bw / 1e6:.4f}")
+    print(f"peaking_db = {pk:.4f}")
+    print(f"cold_lock_us = {cold * 1e6:.4f}")
+    print(f"relock_us = {t_relock * 1e6:.4f}")
+    # 1 us after the wake the residue is printed to 1e-4 % and 1e-3 ps
+    print(f"relock_freq_err_pct = {round(fe_1us * 100, 4):.4f}")
+    print(f"relock_phase_err_ps = {round(e_1us * 1e12, 3):.3f}")
+    print(f"* ngspice runs: {sp.runs}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError, OSError, subprocess.TimeoutExpired) as exc:
+        print(f"model bench: {exc}", file=sys.stderr)
+        sys.exit(1)

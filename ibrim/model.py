@@ -1,0 +1,619 @@
+"""Single-rate discrete-time model of the recirculating DLL (MDLL).
+
+The model follows "Jitter, Phase Noise and Spurs in Frequency Multiplying Delay-locked Loops",
+section 5.3: one state per reference cycle. Every N ring cycles the reference edge replaces the
+ring's own edge, so the realignment error of reference cycle k depends only on the ring's
+period in that cycle, and the charge pump integrates that error on one capacitor:
+
+    T_k     = T(band, v_k)                        ring period at VCTRL v_k (band table, below)
+    e_k     = T_ref - N * T_k                     realignment error; > 0 when the reference edge
+                                                  comes later than the ring's own edge would have
+                                                  (the ring is too fast)
+    e_os    = e_pfd + trim * trim_step            static offset of PFD and pump (s); a more
+                                                  positive trim adds UP charge
+    v_{k+1} = v_k - (Icp / C) * (e_k - e_os)      a positive error lowers VCTRL (slower ring)
+
+Linearised about the settled point, with K_T = -dT/dVCTRL (> 0: a higher VCTRL gives a faster
+ring),
+
+    e_{k+1} = (1 - beta) * e_k + beta * e_os,     beta = N * K_T * Icp / C,
+
+a one-pole loop: an error step settles as (1 - beta)^k, and the loop settles at e = e_os.
+
+The trim's sign: e_os = e_pfd + T x trim_step, so a more positive trim code T raises the settled
+error. The reason: a more positive T adds UP charge each cycle, which raises VCTRL; the ring runs
+faster, its own edge comes earlier, so the reference edge comes later against it, and the loop
+settles where the error is larger by one trim step a code. The logic's trim search follows from
+it: EARLY high (the error above the sampler's threshold) asks for a lower T.
+
+Further parts of the model:
+- Ring: f(band, VCTRL) by linear interpolation in a band table of 16 bands x VCTRL points (the
+  tables that the ring bench prints); VCTRL is held inside the table's range (the model does
+  not extrapolate).
+- Sampler: early_k = 1 when e_k + n_k > sampler_offset (the ring's own edge came before the
+  reference edge); n_k is optional Gaussian noise, from a fixed seed.
+- Prescaler: DIV32 runs at f_out / 32. With realignment on, the select counter lets exactly N
+  output edges through each reference cycle, so f_out = N * f_ref; with the ring running free
+  (free_run), f_out is the ring's own frequency.
+- Standby: while the capacitor is isolated (cap_iso), VCTRL droops at a constant rate (V/s);
+  with vc_preset, VCTRL is tied to the preset voltage.
+- Drift: the PFD and pump offset e_pfd may drift at a constant rate (s per reference cycle):
+  reference cycle k of a Loop uses e_pfd + k x drift.
+
+Loop dynamics, jitter and timing (the functions after the plant, used by the model bench):
+- Jitter transfer. In z = exp(j 2 pi f / f_ref) (one sample a reference cycle), the realignment
+  error obeys e_{k+1} = (1 - beta) e_k - (s_{k+1} - s_k) + (r_{k+1} - r_k), s_k the sum of the
+  ring's own period errors over a reference cycle and r_k the reference edge's time error. So
+      H_ring(z) = (z - 1) / (z - (1 - beta))       ring to realignment error (high-pass)
+      H_ref(z)  = 1 - H_ring(z) = beta / (z - (1 - beta))
+                                                   reference to output (low-pass, one pole)
+  |H_ref|^2 = beta^2 / (1 - 2 (1 - beta) cos(w) + (1 - beta)^2), w = 2 pi f / f_ref. For
+  0 < beta <= 1 it falls monotonically from 1 at w = 0: no peaking. For 1 < beta < 2 the pole
+  1 - beta is negative and |H_ref| peaks at w = pi (f_ref / 2): beta / (2 - beta) > 1, which grows
+  with beta (3, 9.5 dB, at beta = 1.5). beta >= 2 is unstable. bw_mhz is the -3 dB frequency of
+  H_ref and peaking_db its maximum over its DC value, both measured on H_ref evaluated on a grid
+  up to f_ref / 2 (bandwidth_3db, peaking_db).
+- Random jitter, an estimate. Each of the ring's RING_STAGES stages adds an independent period
+  error of sigma_stage rms every period (a parameter; its value comes from a noise measurement),
+  so a period has sigma_T = sigma_stage sqrt(RING_STAGES). Edge j = 1 .. N - 1 of reference cycle
+  k sits at x_kj = sum_{i<=j} n_ki + j d_k (accumulated, reset at realignment: x_k0 = 0, the
+  reference's edge), and the loop moves the period by d_{k+1} = (1 - beta) d_k - (beta / N) S_k,
+  S_k = sum_{i<=N} n_ki (the realignment error's part from the ring, e_k = -(S_k + N d_k)). The
+  time-averaged spectrum of the output's edge-time error (ring_jitter_psd) is
+      S_x(f) = sigma_T^2 / (N f_out) sum_{i=1..N} |sum_{j=i..N-1} e^{-j w j}
+                                                   + H_d(W) sum_{j=1..N-1} j e^{-j w j}|^2,
+  w = 2 pi f / f_out, W = e^{j w N}, H_d(W) = -(beta / N) W^-1 / (1 - (1 - beta) W^-1) (s^2/Hz,
+  two-sided), so L(f) = (2 pi f_out)^2 S_x(f); rj is sqrt(2 int_f1^f2 L df) / (2 pi f_out)
+  (rms_jitter), 1 to 50 MHz. Only the ring's noise is in it; the reference is taken as clean.
+- Cold lock: the logic's sequence in reference cycles from the RTL's constants
+  (sequence_cycles), plus the loop's settling from the band's preset point (VCTRL = V_PRESET) to
+  within the lock tolerance (settling_cycles, the nonlinear loop on a measured f(VCTRL)).
+- Relock after standby: VCTRL drifts by dv = rate x standby; at wake the realignment error is
+  e_0 = N K_T dv (every cycle is realigned, so the ring's restart keeps no phase of its own), the
+  loop removes it as e_k = (1 - beta)^k e_0, and the ring's frequency error is
+  e_k / (T_ref - e_k) (relock).
+
+Units: seconds, hertz, volts, amperes, farads.
+"""
+from dataclasses import dataclass
+import math
+import re
+
+import numpy as np
+
+F_REF = 100e6                 # reference frequency (Hz)
+T_REF = 1.0 / F_REF           # reference period (s)
+C_LOOP = 3e-12                # loop capacitor (F)
+ICP_UNIT = 20e-6              # pump current unit: Icp = ICP_UNIT * (1 + I)
+TRIM_STEP = 5e-12             # static offset moved by one trim step (s)
+TRIM_MIN, TRIM_MAX = -16, 15  # trim code, two's complement T[4:0]
+V_PRESET = 0.6                # VCTRL preset (V), near the middle of the control window
+DROOP = 1e-3 / 100e-6         # default standby droop of VCTRL (V/s): 1 mV in 100 us
+PRESCALE = 32                 # DIV32 = ring output / 32
+N_BANDS = 16
+RATIO_N = {0: 6, 1: 8, 2: 10}  # ratio code R[1:0] -> N
+
+
+def ratio_n(code):
+    """N for the ratio code (00 -> 6, 01 -> 8, 10 -> 10)."""
+    if code not in RATIO_N:
+        raise ValueError(f"ratio code {code!r} is not 0, 1 or 2")
+    return RATIO_N[code]
+
+
+def icp_amps(code):
+    """Pump current (A) for the code I[2:0]: 20 uA x (1 + I)."""
+    if not (isinstance(code, (int, np.integer)) and 0 <= code <= 7):
+        raise ValueError(f"icp code {code!r} is not an integer 0..7")
+    return ICP_UNIT * (1 + int(code))
+
+
+def e_offset(e_pfd, trim, trim_step=TRIM_STEP):
+    """Static offset e_os (s) of PFD and pump with the trim code applied."""
+    if not TRIM_MIN <= trim <= TRIM_MAX:
+        raise ValueError(f"trim {trim} outside {TRIM_MIN}..{TRIM_MAX}")
+    return e_pfd + trim * trim_step
+
+
+def realignment_error(period, n, t_ref=T_REF):
+    """e = T_ref - N * T (s)."""
+    return t_ref - n * period
+
+
+def vctrl_next(v, e, e_os, icp, c=C_LOOP):
+    """One reference cycle of pump and capacitor: v - (Icp / C) * (e - e_os)."""
+    return v - (icp / c) * (e - e_os)
+
+
+class RingTable:
+    """Ring frequency against band and VCTRL, from a band table.
+
+    ``vctrl``: the table's VCTRL points (V); ``f_hz``: array of shape (16, len(vctrl)).
+    """
+
+    def __init__(self, vctrl, f_hz, source="table"):
+        v = np.asarray(vctrl, dtype=float)
+        f = np.asarray(f_hz, dtype=float)
+        if v.ndim != 1 or v.size < 2:
+            raise ValueError(f"{source}: need at least two VCTRL points")
+        if f.shape != (N_BANDS, v.size):
+            raise ValueError(f"{source}: table shape {f.shape}, expected ({N_BANDS}, {v.size})")
+        if not (np.all(np.isfinite(v)) and np.all(np.isfinite(f)) and np.all(f > 0)):
+            raise ValueError(f"{source}: non-finite or non-positive entries")
+        order = np.argsort(v)
+        v, f = v[order], f[:, order]
+        if np.any(np.diff(v) <= 0):
+            raise ValueError(f"{source}: repeated VCTRL points")
+        if np.any(np.diff(f, axis=1) <= 0):
+            raise ValueError(f"{source}: frequency does not rise with VCTRL in every band")
+        if np.any(np.diff(f, axis=0) >= 0):
+            raise ValueError(f"{source}: frequency does not fall from band 0 to band 15")
+        self.vctrl = v
+        self.f_hz = f
+        self.source = source
+        self.v_min = float(v[0])
+        self.v_max = float(v[-1])
+
+    def scaled(self, factor):
+        """The same table with every frequency multiplied by ``factor``."""
+        return RingTable(self.vctrl, self.f_hz * factor, f"{self.source} x {factor}")
+
+    def clamp(self, v):
+        return min(max(v, self.v_min), self.v_max)
+
+    def f(self, band, v):
+        """Ring frequency (Hz) of ``band`` at VCTRL ``v`` (held inside the table's range)."""
+        if not 0 <= band < N_BANDS:
+            raise ValueError(f"band {band} outside 0..15")
+        return float(np.interp(self.clamp(v), self.vctrl, self.f_hz[band]))
+
+    def period(self, band, v):
+        return 1.0 / self.f(band, v)
+
+    def k_t(self, band, v, dv=1e-4):
+        """K_T = -dT/dVCTRL (s/V), central difference of the interpolated period."""
+        lo, hi = self.clamp(v - dv), self.clamp(v + dv)
+        return -(self.period(band, hi) - self.period(band, lo)) / (hi - lo)
+
+    def vctrl_for(self, band, f):
+        """VCTRL at which ``band`` runs at ``f`` (Hz), or None outside the table's range."""
+        row = self.f_hz[band]
+        if not row[0] <= f <= row[-1]:
+            return None
+        return float(np.interp(f, row, self.vctrl))
+
+
+_HEAD = re.compile(r"^\*\s*band\s+f\s*\(MHz\)\s*at\s*VCTRL\s*=\s*(.+?)\s*V\s*$")
+_ROW = re.compile(r"^\*\s*band\s+(\d+)\s*:\s*(.+?)\s*$")
+
+
+def read_ring_table(path):
+    """Read a band table as the ring bench prints it (MHz at the VCTRL points of its head line).
+
+    Fails (ValueError, or OSError for a missing file) on a file with no head line, a missing,
+    repeated or short band row, a number that does not parse, or a table that is not monotonic.
+    """
+    vctrl = None
+    rows = {}
+    with open(path) as fh:
+        for lineno, line in enumerate(fh, 1):
+            line = line.strip()
+            m = _HEAD.match(line)
+            if m:
+                if vctrl is not None:
+                    raise ValueError(f"{path}:{lineno}: second head line")
+                try:
+                    vctrl = [float(x) for x in m.group(1).split()]
+                except ValueError as exc:
+                    raise ValueError(f"{path}:{lineno}: bad VCTRL points: {exc}") from None
+                continue
+            m = _ROW.match(line)
+            if m:
+                if vctrl is None:
+                    raise ValueError(f"{path}:{lineno}: band row before the head line")
+                band = int(m.group(1))
+                try:
+                    vals = [float(x) for x in m.group(2).split()]
+                except ValueError as exc:
+                    raise ValueError(f"{path}:{lineno}: bad number: {exc}") from None
+                if len(vals) != len(vctrl):
+                    raise ValueError(f"{path}:{lineno}: {len(vals)} values, "
+                                     f"expected {len(vctrl)}")
+                if band in rows or not 0 <= band < N_BANDS:
+                    raise ValueError(f"{path}:{lineno}: band {band} repeated or out of range")
+                rows[band] = vals
+                continue
+            if line and not line.startswith("*"):
+                raise ValueError(f"{path}:{lineno}: not a comment or a band row: {line!r}")
+    if vctrl is None:
+        raise ValueError(f"{path}: no head line '* band f (MHz) at VCTRL = ... V'")
+    missing = [b for b in range(N_BANDS) if b not in rows]
+    if missing:
+        raise ValueError(f"{path}: bands missing: {missing}")
+    f = np.array([rows[b] for b in range(N_BANDS)]) * 1e6
+    return RingTable(vctrl, f, source=str(path))
+
+
+def beta(table, band, v, n, icp, c=C_LOOP):
+    """Loop gain per reference cycle, beta = N * K_T * Icp / C, at ``band`` and VCTRL ``v``."""
+    return n * table.k_t(band, v) * icp / c
+
+
+def settled_vctrl(table, band, n, e_os, t_ref=T_REF):
+    """VCTRL at which the loop settles (e = e_os), or None if the band can't reach it."""
+    return table.vctrl_for(band, n / (t_ref - e_os))
+
+
+@dataclass
+class Controls:
+    """The logic's outputs that the plant reads, one reference cycle."""
+    band: int
+    ratio: int
+    icp: int
+    trim: int           # signed, -16..15
+    ring_en: int
+    pump_en: int
+    cap_iso: int
+    free_run: int
+    vc_preset: int
+
+
+@dataclass
+class Cycle:
+    """What one reference cycle gives: error (s, None with no realignment), EARLY, the output
+    edge rate f_out (Hz) that DIV32 divides, and VCTRL at the cycle's start."""
+    e: object
+    early: int
+    f_out: float
+    v: float
+
+
+class Loop:
+    """The loop around the logic: ring, pump and capacitor, sampler and prescaler.
+
+    ``step(controls)`` advances one reference cycle. ``ring_scale`` multiplies every ring
+    frequency (a ring that jumps in frequency, or one that can't reach its target); ``drift``
+    (s per reference cycle) is added to ``e_pfd`` after every cycle.
+    """
+
+    def __init__(self, table, e_pfd=0.0, sampler_offset=0.0, noise_rms=0.0, seed=1,
+                 droop=DROOP, c=C_LOOP, trim_step=TRIM_STEP, v0=V_PRESET, v_preset=V_PRESET,
+                 t_ref=T_REF, drift=0.0):
+        self.table = table
+        self.e_pfd = e_pfd
+        self.drift = drift
+        self.sampler_offset = sampler_offset
+        self.noise_rms = noise_rms
+        self.rng = np.random.default_rng(seed)
+        self.droop = droop
+        self.c = c
+        self.trim_step = trim_step
+        self.v = table.clamp(v0)
+        self.v_preset = v_preset
+        self.t_ref = t_ref
+        self.ring_scale = 1.0
+        self.early = 0
+
+    def f_ring(self, band, v):
+        return self.ring_scale * self.table.f(band, v)
+
+    def step(self, ctl):
+        n = ratio_n(ctl.ratio)
+        if ctl.vc_preset:
+            self.v = self.v_preset
+        v = self.v
+        e = None
+        if not ctl.ring_en:
+            f_out = 0.0
+        elif ctl.free_run:
+            f_out = self.f_ring(ctl.band, v)
+        else:
+            e = realignment_error(1.0 / self.f_ring(ctl.band, v), n, self.t_ref)
+            noise = self.rng.normal(0.0, self.noise_rms) if self.noise_rms > 0 else 0.0
+            self.early = 1 if e + noise > self.sampler_offset else 0
+            f_out = n / self.t_ref
+        if ctl.vc_preset:
+            v_next = self.v_preset
+        elif ctl.cap_iso:
+            v_next = v - self.droop * self.t_ref
+        elif ctl.pump_en and e is not None:
+            e_os = e_offset(self.e_pfd, ctl.trim, self.trim_step)
+            v_next = vctrl_next(v, e, e_os, icp_amps(ctl.icp), self.c)
+        else:
+            v_next = v
+        self.v = self.table.clamp(v_next)
+        self.e_pfd += self.drift
+        return Cycle(e=e, early=self.early, f_out=f_out, v=v)
+
+    def div32_rate(self, f_out):
+        return f_out / PRESCALE
+
+
+def preset_count(table, band, n_window=128, t_ref=T_REF, scale=1.0):
+    """Ideal DIV32 edge count (real number) of ``band`` at the VCTRL preset over a window of
+    ``n_window`` reference cycles."""
+    return scale * table.f(band, V_PRESET) * n_window * t_ref / PRESCALE
+
+
+def count_target(n, n_window=128):
+    """DIV32 edges over a window of ``n_window`` reference cycles at N x f_ref (4 x N for 128)."""
+    return n * n_window // PRESCALE
+
+
+def trim_for(e_pfd, sampler_offset, trim_step=TRIM_STEP):
+    """Trim code whose e_os lies nearest the sampler offset (clipped to the code range)."""
+    t = math.floor((sampler_offset - e_pfd) / trim_step + 0.5)
+    return max(TRIM_MIN, min(TRIM_MAX, t))
+
+
+# ---------------------------------------------------------------------------------------------
+# Loop dynamics, jitter and timing (see the module's docstring for the equations)
+
+RING_STAGES = 5               # inverting stages in the ring's loop (mux, two starved, inv0)
+RESET_RELEASE = 2             # clk_ref cycles of the reset release (two flops) before RESET
+TRIM_BITS = 5                 # trim code T[4:0]: 5 SAR trials, then one more vote
+RTL_CONSTANTS = ("RST_CYC", "BS_WAIT", "BS_WIN", "SETTLE_CYC", "TR_SETTLE", "TR_VOTE",
+                 "BG_PER", "LD_REV")
+LOCK_TOL = TRIM_STEP / 2      # the loop's settling before the trim: within half a trim step
+RELOCK_FREQ = 0.01            # relock: frequency error within 1 %
+RELOCK_PHASE = 30e-12         # and realignment error within 30 ps
+
+
+def loop_beta(n, k_t, icp, c=C_LOOP):
+    """beta = N K_T Icp / C (K_T = -dT/dVCTRL in s/V, Icp in A, C in F)."""
+    for name, x in (("n", n), ("k_t", k_t), ("icp", icp), ("c", c)):
+        if not (isinstance(x, (int, float, np.integer, np.floating)) and math.isfinite(x)
+                and x > 0):
+            raise ValueError(f"{name} = {x!r} is not a positive finite number")
+    return n * k_t * icp / c
+
+
+def _check_beta(b):
+    if not (isinstance(b, (int, float, np.integer, np.floating)) and 0 < b < 2):
+        raise ValueError(f"beta = {b!r}: the one-pole loop is stable only for 0 < beta < 2")
+
+
+def h_ref(f, b, f_ref=F_REF):
+    """Reference-to-output jitter transfer beta / (z - (1 - beta)), z = exp(j 2 pi f / f_ref)."""
+    _check_beta(b)
+    z = np.exp(2j * np.pi * np.asarray(f, dtype=float) / f_ref)
+    return b / (z - (1.0 - b))
+
+
+def h_ring(f, b, f_ref=F_REF):
+    """Ring-to-realignment-error transfer (z - 1) / (z - (1 - beta)) = 1 - h_ref."""
+    _check_beta(b)
+    z = np.exp(2j * np.pi * np.asarray(f, dtype=float) / f_ref)
+    return (z - 1.0) / (z - (1.0 - b))
+
+
+def _check_transfer(f, h):
+    f = np.asarray(f, dtype=float)
+    mag = np.abs(np.asarray(h))
+    if f.ndim != 1 or f.size < 3 or mag.shape != f.shape:
+        raise ValueError("transfer: need equal 1-D arrays of frequency and H, 3 points or more")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(mag))):
+        raise ValueError("transfer: non-finite frequency or H")
+    if np.any(np.diff(f) <= 0) or f[0] < 0:
+        raise ValueError("transfer: frequencies must rise from 0 or above")
+    if mag[0] <= 0:
+        raise ValueError("transfer: |H| at the first frequency is 0")
+    return f, mag
+
+
+def bandwidth_3db(f, h):
+    """-3 dB frequency of a low-pass transfer H sampled at rising frequencies f: the first
+    point where |H| falls below |H(f[0])| / sqrt(2), interpolated linearly in dB between grid
+    points. f[0] must lie well inside the pass band. Fails (ValueError) when |H| never falls
+    that far on the grid."""
+    f, mag = _check_transfer(f, h)
+    db = 20 * np.log10(np.maximum(mag / mag[0], 1e-300))
+    below = np.nonzero(db < -10 * math.log10(2))[0]
+    if below.size == 0:
+        raise ValueError("transfer: |H| never falls 3 dB below its first point on the grid")
+    i = below[0]
+    if i == 0:
+        raise ValueError("transfer: the first point is already 3 dB down")
+    target = -10 * math.log10(2)
+    return float(f[i - 1] + (target - db[i - 1]) * (f[i] - f[i - 1]) / (db[i] - db[i - 1]))
+
+
+def peaking_db(f, h):
+    """Peaking of a transfer: 20 log10(max |H| / |H(f[0])|), >= 0 dB."""
+    _, mag = _check_transfer(f, h)
+    return float(20 * np.log10(np.max(mag) / mag[0]))
+
+
+def transfer_grid(f_ref=F_REF, points=20001):
+    """Frequencies for the loop's transfer: 0 to f_ref / 2 (the reference-rate Nyquist)."""
+    return np.linspace(0.0, f_ref / 2, points)
+
+
+def bw_closed_form(b, f_ref=F_REF):
+    """-3 dB frequency of H_ref in closed form: |H|^2 = 1/2 at
+    cos(w) = (1 + a^2 - 2 beta^2) / (2 a), a = 1 - beta (None when there is no such w)."""
+    _check_beta(b)
+    a = 1.0 - b
+    if a == 0:
+        return None
+    c = (1 + a * a - 2 * b * b) / (2 * a)
+    if not -1 <= c <= 1:
+        return None
+    return math.acos(c) / (2 * math.pi) * f_ref
+
+
+def peaking_closed_form_db(b):
+    """Peaking of H_ref: 0 dB for 0 < beta <= 1, 20 log10(beta / (2 - beta)) for 1 < beta < 2."""
+    _check_beta(b)
+    return 0.0 if b <= 1 else 20 * math.log10(b / (2 - b))
+
+
+def rms_jitter(f, l_dbc, f0, f1, f2):
+    """rms time jitter (s) from single-sideband phase noise L(f) (dBc/Hz) of a carrier at f0:
+    sqrt(2 int_f1^f2 L df) / (2 pi f0), trapezoids in linear L on the grid, the band's ends
+    interpolated (log-log). The grid must cover f1 to f2."""
+    f = np.asarray(f, dtype=float)
+    l = np.asarray(l_dbc, dtype=float)
+    if f.ndim != 1 or f.shape != l.shape or f.size < 2:
+        raise ValueError("phase noise: need equal 1-D arrays of frequency and L, 2 points or more")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(l))):
+        raise ValueError("phase noise: non-finite frequency or L")
+    if np.any(np.diff(f) <= 0) or f[0] <= 0:
+        raise ValueError("phase noise: frequencies must be positive and rising")
+    if not (0 < f1 < f2) or f0 <= 0:
+        raise ValueError("phase noise: need 0 < f1 < f2 and f0 > 0")
+    if f[0] > f1 * (1 + 1e-9) or f[-1] < f2 * (1 - 1e-9):
+        raise ValueError(f"phase noise: grid {f[0]:g}..{f[-1]:g} Hz does not cover {f1:g}..{f2:g}")
+    inner = (f > f1) & (f < f2)
+    ends = np.interp(np.log([f1, f2]), np.log(f), l)
+    ff = np.concatenate(([f1], f[inner], [f2]))
+    ll = np.concatenate(([ends[0]], l[inner], [ends[1]]))
+    lin = 10 ** (ll / 10)
+    area = float(np.sum((lin[1:] + lin[:-1]) / 2 * np.diff(ff)))
+    return math.sqrt(2 * area) / (2 * math.pi * f0)
+
+
+def ring_jitter_psd(f, n, b, sigma_stage, f_ref=F_REF, stages=RING_STAGES):
+    """Time-averaged two-sided spectrum S_x(f) (s^2/Hz) of the output's edge-time error from the
+    ring's per-stage period jitter sigma_stage (s rms per stage per period), accumulated over the
+    N - 1 free-running periods and reset at realignment, with the loop's correction (beta)."""
+    _check_beta(b)
+    if not (isinstance(n, (int, np.integer)) and n >= 2):
+        raise ValueError(f"n = {n!r} is not an integer >= 2")
+    if not (math.isfinite(sigma_stage) and sigma_stage >= 0):
+        raise ValueError(f"sigma_stage = {sigma_stage!r} is not a finite number >= 0")
+    f = np.asarray(f, dtype=float)
+    f_out = n * f_ref
+    w = 2 * np.pi * f / f_out
+    winv = np.exp(-1j * w * n)                          # W^-1, W = e^{j w N}
+    hd = -(b / n) * winv / (1 - (1 - b) * winv)
+    j = np.arange(n)                                    # output edges j = 0 .. N-1 (0: reference)
+    ph = np.exp(-1j * np.outer(w, j))                   # e^{-j w j}
+    ramp = ph @ j                                       # sum_j j e^{-j w j}
+    total = np.zeros(f.shape)
+    for i in range(1, n + 1):                           # period i of the cycle
+        g = ph[:, i:].sum(axis=1) + hd * ramp           # edges j >= i see n_i, all see d
+        total += np.abs(g) ** 2
+    sigma_t2 = stages * sigma_stage ** 2
+    return sigma_t2 * total / (n * f_out)
+
+
+def ring_rj(n, b, sigma_stage, f1=1e6, f2=50e6, f_ref=F_REF, points=2001):
+    """Integrated random jitter (s rms, f1 to f2) of the output from the ring's per-stage period
+    jitter: an estimate, as good as sigma_stage."""
+    f = np.geomspace(f1, f2, points)
+    s = ring_jitter_psd(f, n, b, sigma_stage, f_ref)
+    f_out = n * f_ref
+    l_dbc = 10 * np.log10(np.maximum((2 * np.pi * f_out) ** 2 * s, 1e-300))
+    return rms_jitter(f, l_dbc, f_out, f1, f2)
+
+
+_LOCALPARAM = re.compile(r"^\s*localparam\s+int\s+(\w+)\s*=\s*(\d+)\s*;", re.M)
+_ICP_TABLE = re.compile(r"^\s*localparam\s+logic\s*\[8:0\]\s*ICP_TABLE\s*=\s*"
+                        r"\{\s*3'd(\d)\s*,\s*3'd(\d)\s*,\s*3'd(\d)\s*\}\s*;", re.M)
+
+
+def read_rtl_constants(path):
+    """The sequencer's constants (RTL_CONSTANTS) and ICP_TABLE ({N: code}) from ibrim_ctrl.sv.
+    Fails (ValueError) when one is missing."""
+    text = open(path).read()
+    found = {name: int(v) for name, v in _LOCALPARAM.findall(text)}
+    missing = [name for name in RTL_CONSTANTS if name not in found]
+    if missing:
+        raise ValueError(f"{path}: constants missing: {missing}")
+    m = _ICP_TABLE.search(text)
+    if not m:
+        raise ValueError(f"{path}: no ICP_TABLE line")
+    found["ICP_TABLE"] = {10: int(m.group(1)), 8: int(m.group(2)), 6: int(m.group(3))}
+    return found
+
+
+def sequence_cycles(k, windows=4):
+    """The logic's cold-lock sequence in reference cycles, from the RTL constants ``k``:
+    RESET_RELEASE + RST_CYC + windows (BS_WAIT + BS_WIN + 1) + SETTLE_CYC
+    + (TRIM_BITS + 1)(TR_SETTLE + TR_VOTE) + (1 + LD_REV) BG_PER - 1
+    (4 windows; 5 when the band search ends on band 0). With the constants of the first cut:
+    2 + 4 + 4 x 137 + 64 + 6 x 40 + 3 x 32 - 1 = 953."""
+    if windows not in (4, 5):
+        raise ValueError(f"windows = {windows!r}: the band search counts 4 or 5 windows")
+    return (RESET_RELEASE + k["RST_CYC"] + windows * (k["BS_WAIT"] + k["BS_WIN"] + 1)
+            + k["SETTLE_CYC"] + (TRIM_BITS + 1) * (k["TR_SETTLE"] + k["TR_VOTE"])
+            + (1 + k["LD_REV"]) * k["BG_PER"] - 1)
+
+
+class MeasuredRing:
+    """Ring frequency of one band against VCTRL, piecewise linear through measured points
+    (extrapolated linearly beyond the outer points)."""
+
+    def __init__(self, vctrl, f_hz):
+        v = np.asarray(vctrl, dtype=float)
+        f = np.asarray(f_hz, dtype=float)
+        if v.ndim != 1 or v.size < 2 or f.shape != v.shape:
+            raise ValueError("measured ring: need two points or more")
+        if not (np.all(np.isfinite(v)) and np.all(np.isfinite(f)) and np.all(f > 0)):
+            raise ValueError("measured ring: non-finite or non-positive entries")
+        order = np.argsort(v)
+        v, f = v[order], f[order]
+        if np.any(np.diff(v) <= 0) or np.any(np.diff(f) <= 0):
+            raise ValueError("measured ring: VCTRL repeated, or f not rising with VCTRL")
+        self.v, self.fv = v, f
+
+    def f(self, v):
+        if v <= self.v[0]:
+            i = 0
+        elif v >= self.v[-1]:
+            i = len(self.v) - 2
+        else:
+            i = int(np.searchsorted(self.v, v)) - 1
+        slope = (self.fv[i + 1] - self.fv[i]) / (self.v[i + 1] - self.v[i])
+        return float(self.fv[i] + slope * (v - self.v[i]))
+
+
+def settling_cycles(ring, v0, n, icp, c=C_LOOP, tol=LOCK_TOL, t_ref=T_REF, limit=2000):
+    """Reference cycles of the closed loop v_{k+1} = v_k - (Icp / C) e_k, e_k = T_ref - N / f(v_k),
+    from VCTRL v0 until |e_k| <= tol (and stays there to the limit). Fails (ValueError) when it
+    does not settle within ``limit`` cycles."""
+    v = v0
+    es = []
+    for _ in range(limit):
+        f = ring.f(v)
+        if f <= 0:
+            raise ValueError("settling: the ring's frequency fell to 0")
+        e = t_ref - n / f
+        es.append(e)
+        v = v - (icp / c) * e
+    es = np.abs(np.array(es))
+    out = np.nonzero(es > tol)[0]
+    if out.size and out[-1] == limit - 1:
+        raise ValueError(f"settling: |e| still above {tol:g} s after {limit} cycles")
+    return 0 if out.size == 0 else int(out[-1] + 1)
+
+
+def relock(n, k_t, b, rate, standby, t_ref=T_REF, at=1e-6, freq_tol=RELOCK_FREQ,
+           phase_tol=RELOCK_PHASE, limit=100000):
+    """Relock after ``standby`` seconds with VCTRL drifting at ``rate`` (V/s, signed).
+    Returns (e_0, relock time in s, |frequency error| at ``at`` as a fraction, |realignment
+    error| at ``at`` in s): e_0 = N K_T dv, e_k = (1 - beta)^k e_0, frequency error
+    e_k / (T_ref - e_k); relock is the first cycle from which both stay within their tolerances."""
+    _check_beta(b)
+    if not (math.isfinite(rate) and math.isfinite(standby) and standby >= 0):
+        raise ValueError("relock: rate and standby must be finite, standby >= 0")
+    e0 = n * k_t * rate * standby
+    if abs(e0) >= t_ref:
+        raise ValueError(f"relock: a wake error of {e0:g} s is beyond a reference period")
+
+    def err(k):
+        e = (1 - b) ** k * e0
+        return e, abs(e / (t_ref - e))
+
+    k = 0
+    while True:
+        e, fe = err(k)
+        if abs(e) <= phase_tol and fe <= freq_tol:
+            break
+        k += 1
+        if k > limit:
+            raise ValueError("relock: no relock within the limit")
+    k_at = int(round(at / t_ref))
+    e_at, fe_at = err(k_at)
+    return e0, k * t_ref, fe_at, abs(e_at)

@@ -1,0 +1,945 @@
+"""Self-checking cocotb bench of ibrim_ctrl (Icarus).
+
+The discrete-time model (ibrim.model.Loop) closes the loop around the RTL. At every falling edge
+of clk_ref the bench reads the logic's outputs (band, ratio, icp, trim, ring_en, pump_en, cap_iso,
+free_run, vc_preset), steps the model by one reference cycle, drives EARLY, and toggles DIV32 at
+the times that the model's output edge rate gives (f_out / 32), at 1 ps resolution, until the
+next falling edge. It records the time of every rising DIV32 edge, so the count of a band-search
+window can be computed edge by edge. Every case has a bound in reference cycles and checks what
+it claims; a case collects all its misses and fails with the list.
+
+Plant of the bench (its own choices, not measured figures): ring band tables of the ring bench at
+tt, -40 C and 125 C; a noiseless sampler unless a case states its noise (then from a fixed seed
+per case); PFD and pump offsets e_pfd, and their drift, as each case states.
+"""
+import os
+import sys
+from bisect import bisect_right
+from pathlib import Path
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, Timer
+from cocotb.utils import get_sim_time
+
+ROOT = Path(os.environ.get("IBRIM_ROOT", Path(__file__).resolve().parents[1]))
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from ibrim import model as m  # noqa: E402
+
+PS = 1e-12
+T_REF_PS = 10000
+COLD = m.read_ring_table(ROOT / "tests/cases/ring_tt_temp_-40.txt")
+HOT = m.read_ring_table(ROOT / "tests/cases/ring_tt_temp_125.txt")
+
+# states of the sequencer (status register [7:4])
+S_RESET, S_BAND, S_SETTLE, S_TRIM, S_LOCKDET, S_LOCKED, S_STANDBY, S_FAIL = range(8)
+# register addresses
+(A_CTRL, A_BAND, A_RATIO, A_ICP, A_TRIM, A_STATUS, A_BAND_FOUND, A_TRIM_FOUND, A_COUNT,
+ A_TRIM_NOW) = range(10)
+ICP_FOR_RATIO = {0: 2, 1: 3, 2: 2}     # the logic's table (ICP_TABLE, chosen with the model bench)
+RATIO_CODE = {6: 0, 8: 1, 10: 2}
+
+# the logic's timing, as its header states it (reference cycles)
+BS_WAIT, BS_WIN = 8, 128
+BG_PER = 32
+
+COLD_LOCK_BOUND = 1500    # cycles: 15 us, the cold-lock limit of the specification
+RELOCK_BOUND = 100        # cycles: 1 us after wake
+FAIL_BOUND = 900          # cycles from the start of a calibration to cal_fail (band search)
+CASE_TIMEOUT_US = 400     # simulated time (= 40000 reference cycles) per case
+
+
+_running = []   # clock and plant tasks of the present run of a case
+
+
+def signed5(x):
+    return x - 32 if x & 0x10 else x
+
+
+class Bench:
+    def __init__(self, dut, table, *, e_pfd=0.0, s_off=0.0, noise=0.0, seed=1,
+                 droop=m.DROOP, drift=0.0, early_force=None):
+        self.dut = dut
+        self.loop = m.Loop(table, e_pfd=e_pfd, sampler_offset=s_off, noise_rms=noise,
+                           seed=seed, droop=droop, drift=drift)
+        self.early_force = early_force     # None, or cycle -> EARLY driven in place of the model's
+        self.cycle = 0
+        self.trace = []
+        self.div_x = 0.0          # share of the present DIV32 half period gone
+        self.div_level = 0
+        self.rise_ps = []         # times (ps) of the rising DIV32 edges
+        self.fall_ps = {}         # cycle -> time (ps) of its falling clk_ref edge
+        self.errors = []
+
+    # ---- checks
+    def check(self, cond, what):
+        if not cond:
+            self.errors.append(f"cycle {self.cycle}: {what}")
+            self.dut._log.error("MISS at cycle %d: %s", self.cycle, what)
+        return cond
+
+    def done(self):
+        assert not self.errors, "; ".join(self.errors)
+
+    # ---- start, reset, plant
+    async def start(self):
+        """A fresh run: stops the clock and plant of the case's previous run, resets the logic
+        for three cycles and releases rst_n; registers are written from the fourth cycle on
+        (the logic's reset release takes two cycles)."""
+        d = self.dut
+        while _running:
+            _running.pop().cancel()
+        d.rst_n.value = 0
+        d.div32.value = 0
+        d.early.value = 0
+        d.standby.value = 0
+        d.reg_we.value = 0
+        d.reg_addr.value = 0
+        d.reg_wdata.value = 0
+        _running.append(Clock(d.clk_ref, T_REF_PS, unit="ps").start())
+        for _ in range(3):
+            await FallingEdge(d.clk_ref)
+        d.rst_n.value = 1
+        _running.append(cocotb.start_soon(self._plant()))
+        for _ in range(3):
+            await FallingEdge(d.clk_ref)
+
+    def outputs(self):
+        d = self.dut
+        return m.Controls(band=int(d.band.value), ratio=int(d.ratio.value),
+                          icp=int(d.icp.value), trim=signed5(int(d.trim.value)),
+                          ring_en=int(d.ring_en.value), pump_en=int(d.pump_en.value),
+                          cap_iso=int(d.cap_iso.value), free_run=int(d.free_run.value),
+                          vc_preset=int(d.vc_preset.value))
+
+    async def _plant(self):
+        d = self.dut
+        while True:
+            await FallingEdge(d.clk_ref)
+            self.cycle += 1
+            t_fall = int(get_sim_time(unit="ps"))
+            self.fall_ps[self.cycle] = t_fall
+            c = self.outputs()
+            cy = self.loop.step(c)
+            early = cy.early if self.early_force is None else self.early_force(self.cycle)
+            d.early.value = early
+            self.trace.append(dict(cycle=self.cycle, e=cy.e, early=early, v=cy.v, c=c,
+                                   state=int(d.state.value), lock=int(d.lock.value),
+                                   lol=int(d.lol.value), cal_fail=int(d.cal_fail.value),
+                                   e_pfd=self.loop.e_pfd))
+            # DIV32 toggles until the next falling edge
+            rate = 2.0 * self.loop.div32_rate(cy.f_out) * PS      # half periods per ps
+            if rate <= 0:
+                continue
+            times = []
+            j = 1
+            while True:
+                t = (j - self.div_x) / rate
+                if t >= T_REF_PS:
+                    break
+                times.append(t)
+                j += 1
+            self.div_x = (self.div_x + rate * T_REF_PS) % 1.0
+            now = 0
+            for t in times:
+                tp = min(max(int(round(t)), now + 1, 1), T_REF_PS - 1)
+                if tp == T_REF_PS // 2:      # not on the rising edge of clk_ref
+                    tp += 1
+                if tp <= now or tp >= T_REF_PS:
+                    continue
+                await Timer(tp - now, unit="ps")
+                now = tp
+                self.div_level ^= 1
+                d.div32.value = self.div_level
+                if self.div_level:
+                    self.rise_ps.append(t_fall + tp)
+
+    # ---- bus
+    async def write(self, addr, data):
+        d = self.dut
+        await FallingEdge(d.clk_ref)
+        d.reg_addr.value = addr
+        d.reg_wdata.value = data
+        d.reg_we.value = 1
+        await FallingEdge(d.clk_ref)
+        d.reg_we.value = 0
+        d.reg_wdata.value = 0
+
+    async def read(self, addr):
+        d = self.dut
+        await FallingEdge(d.clk_ref)
+        d.reg_addr.value = addr
+        await Timer(1, unit="ps")
+        return int(d.reg_rdata.value)
+
+    async def cycles(self, n):
+        for _ in range(n):
+            await FallingEdge(self.dut.clk_ref)
+
+    async def wait_for(self, pred, bound):
+        """Cycles until pred() holds (checked at falling edges), or None after ``bound``."""
+        for i in range(bound + 1):
+            if pred():
+                return i
+            await FallingEdge(self.dut.clk_ref)
+        return None
+
+    # ---- what the model expects
+    def expected_bands(self, n):
+        """Bands whose preset-point count lies within one edge of the nearest to the target."""
+        tgt = m.count_target(n)
+        c = [m.preset_count(self.loop.table, b, scale=self.loop.ring_scale) for b in range(16)]
+        best = min(abs(x - tgt) for x in c)
+        return {b for b in range(16) if abs(c[b] - tgt) <= best + 1.0}, c
+
+    def expected_trim(self):
+        return m.trim_for(self.loop.e_pfd, self.loop.sampler_offset)
+
+    def errors_before(self, cycle, count):
+        es = [t["e"] for t in self.trace if t["cycle"] <= cycle and t["e"] is not None]
+        return es[-count:]
+
+    def seen_since(self, cycle, key):
+        return [t for t in self.trace if t["cycle"] >= cycle and key(t)]
+
+    def since(self, cycle):
+        return [t for t in self.trace if t["cycle"] >= cycle]
+
+    # ---- the band search's windows, edge by edge
+    def trial_start(self, band, after):
+        """First cycle (at or after ``after``) of the band search's trial of ``band``: the first
+        cycle whose pins show that band with the ring running free."""
+        prev = None
+        for x in self.trace:
+            if x["cycle"] < after:
+                prev = x
+                continue
+            c = x["c"]
+            if c.free_run and c.ring_en and c.band == band and not (
+                    prev is not None and prev["c"].free_run and prev["c"].ring_en
+                    and prev["c"].band == band):
+                return x["cycle"]
+            prev = x
+        return None
+
+    def window_count(self, c1, length=BS_WIN):
+        """Rising DIV32 edges in the window of a trial whose band reached the pins at cycle c1.
+
+        By the logic's header: the trial's band is set at a rising clk_ref edge R0 and reaches the
+        pins at R0 + 1 (the bench reads them at the falling edge after it, cycle c1); the counter
+        is sampled when the trial's timer reads BS_WAIT and BS_WAIT + BS_WIN, at the rising edges
+        R0 + BS_WAIT + 1 and R0 + BS_WAIT + BS_WIN + 1, and each sample is the edge count that
+        the two synchroniser flops passed two rising edges before. So the window holds the rising
+        DIV32 edges in (t(R0) + (BS_WAIT - 1) T, t(R0) + (BS_WAIT - 1 + length) T], with
+        t(R0) = t(c1) - 1.5 T."""
+        t_r0 = self.fall_ps[c1] - 3 * T_REF_PS // 2
+        lo = t_r0 + (BS_WAIT - 1) * T_REF_PS
+        hi = lo + length * T_REF_PS
+        return bisect_right(self.rise_ps, hi) - bisect_right(self.rise_ps, lo)
+
+
+def lock_now(b):
+    return int(b.dut.lock.value) == 1
+
+
+def state_entries(b, t0):
+    return [(x["cycle"] - t0, x["state"]) for i, x in enumerate(b.trace)
+            if x["cycle"] > t0 and i > 0 and x["state"] != b.trace[i - 1]["state"]]
+
+
+async def check_count(b, label, band, t0):
+    """COUNT against the chosen band's window, edge by edge; returns (COUNT, 128-cycle count,
+    127-cycle count)."""
+    cnt = await b.read(A_COUNT)
+    c1 = b.trial_start(band, t0)
+    if not b.check(c1 is not None, f"{label}: no trial of band {band} found in the band search"):
+        return cnt, None, None
+    exact = b.window_count(c1)
+    short = b.window_count(c1, BS_WIN - 1)
+    b.check(cnt == exact, f"{label}: COUNT {cnt}, the window of band {band} (trial from cycle "
+            f"{c1}) held {exact} rising DIV32 edges ({short} in its first 127 cycles)")
+    return cnt, exact, short
+
+
+async def check_cold_lock(b, n, label, t0=None):
+    """From a calibration's start (cycle t0, default now): lock within the bound, band and trim
+    as the model expects, the realignment error at lock within one trim step of the sampler's
+    offset, COUNT equal to the chosen band's window count edge by edge, the registers as the
+    pins."""
+    t0 = b.cycle if t0 is None else t0
+    k = await b.wait_for(lambda: lock_now(b), COLD_LOCK_BOUND - (b.cycle - t0))
+    if not b.check(k is not None, f"{label}: no lock within {COLD_LOCK_BOUND} cycles"):
+        return None
+    t_lock = b.cycle - t0
+    band = int(b.dut.band.value)
+    trim = signed5(int(b.dut.trim.value))
+    ok_bands, counts = b.expected_bands(n)
+    t_exp = b.expected_trim()
+    b.dut._log.info("%s: lock after %d cycles; band %d (model: %s), trim %d (model: %d); "
+                    "state entries (cycle, state) %s", label, t_lock, band,
+                    sorted(ok_bands), trim, t_exp, state_entries(b, t0))
+    b.check(band in ok_bands, f"{label}: band {band}, model expects one of {sorted(ok_bands)} "
+            f"(preset counts {[round(x, 2) for x in counts]}, target {m.count_target(n)})")
+    b.check(abs(trim - t_exp) <= 1, f"{label}: trim {trim}, model expects {t_exp} +- 1")
+    es = b.errors_before(b.cycle, 16)
+    if b.check(len(es) == 16, f"{label}: fewer than 16 realigned cycles before lock"):
+        mean_e = sum(es) / len(es)
+        b.dut._log.info("%s: mean realignment error over the 16 cycles before lock %.2f ps",
+                        label, mean_e / PS)
+        b.check(abs(mean_e - b.loop.sampler_offset) <= m.TRIM_STEP,
+                f"{label}: mean error at lock {mean_e / PS:.2f} ps, more than one trim step "
+                f"from the sampler offset {b.loop.sampler_offset / PS:.1f} ps")
+    found_b = await b.read(A_BAND_FOUND)
+    found_t = signed5(await b.read(A_TRIM_FOUND))
+    b.check(found_b == band, f"{label}: BAND_FOUND {found_b} != band pins {band}")
+    b.check(abs(found_t - t_exp) <= 1, f"{label}: TRIM_FOUND {found_t}, model expects "
+            f"{t_exp} +- 1")
+    now_t = signed5(await b.read(A_TRIM_NOW))
+    b.check(now_t == signed5(int(b.dut.trim.value)),
+            f"{label}: TRIM_NOW {now_t} != trim pins {signed5(int(b.dut.trim.value))}")
+    cnt, exact, short = await check_count(b, label, band, t0)
+    b.check(abs(cnt - counts[band]) <= 1.0,
+            f"{label}: COUNT {cnt}, model's preset count of band {band} is {counts[band]:.2f}")
+    b.dut._log.info("%s: COUNT %d, window count %s (127 cycles: %s)", label, cnt, exact, short)
+    st = await b.read(A_STATUS)
+    b.check(st == (S_LOCKED << 4) | 0b1001, f"{label}: STATUS {st:#04x}, expected locked 0x59")
+    b.check(int(b.dut.ratio.value) == RATIO_CODE[n], f"{label}: ratio pins")
+    b.check(int(b.dut.icp.value) == ICP_FOR_RATIO[RATIO_CODE[n]], f"{label}: icp pins")
+    return t_lock
+
+
+async def cold_lock_case(dut, n, runs):
+    times = []
+    for table, e_pfd, s_off, seed, temp in runs:
+        b = Bench(dut, table, e_pfd=e_pfd, s_off=s_off, seed=seed)
+        await b.start()
+        if n != 10:
+            await b.write(A_RATIO, RATIO_CODE[n])
+        t = await check_cold_lock(b, n, f"N = {n}, {temp} C", t0=0)   # from rst_n's release
+        # lock holds for a while: no lol, no spurious recalibration
+        if t is not None:
+            t1 = b.cycle
+            await b.cycles(600)
+            b.check(not b.seen_since(t1, lambda x: x["lock"] == 0 or x["lol"] == 1),
+                    f"N = {n}, {temp} C: lock fell or lol rose within 600 cycles of lock")
+        times.append(t)
+        dut._log.info("N = %d, %s C: cold lock in %s reference cycles", n, temp, t)
+        b.done()
+    return times
+
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+async def cold_lock_n6(dut):
+    """Cold lock at N = 6 (-40 C and 125 C tables), noiseless sampler."""
+    await cold_lock_case(dut, 6, [(COLD, 36 * PS, 0.0, 61, -40), (HOT, -21 * PS, 0.0, 62, 125)])
+
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+async def cold_lock_n8(dut):
+    """Cold lock at N = 8 (-40 C and 125 C tables), noiseless sampler."""
+    await cold_lock_case(dut, 8, [(COLD, -22 * PS, 0.0, 81, -40), (HOT, 51 * PS, 2 * PS, 82, 125)])
+
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+async def cold_lock_n10(dut):
+    """Cold lock at N = 10 (-40 C and 125 C tables), noiseless sampler."""
+    await cold_lock_case(dut, 10, [(COLD, 12 * PS, 3 * PS, 101, -40),
+                                   (HOT, -64 * PS, 0.0, 102, 125)])
+
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+async def standby_wake(dut):
+    """100 us of standby at N = 10, then wake: relock within 100 cycles with no band search,
+    band and trim held, the background trim dithering again; standby during a band search wakes
+    to a full calibration."""
+    b = Bench(dut, COLD, e_pfd=36 * PS, seed=201)
+    await b.start()
+    if await check_cold_lock(b, 10, "before standby", t0=0) is None:
+        b.done()
+    await b.cycles(200)
+    band0, trim0 = int(dut.band.value), int(dut.trim.value)
+    dut.standby.value = 1
+    t_sb = b.cycle
+    v_sb = b.loop.v
+    await b.cycles(4)
+    b.check(int(dut.ring_en.value) == 0 and int(dut.pump_en.value) == 0
+            and int(dut.cap_iso.value) == 1, "standby: ring_en 0, pump_en 0, cap_iso 1")
+    b.check(int(dut.lock.value) == 0, "standby: lock low")
+    b.check((await b.read(A_STATUS)) >> 4 == S_STANDBY, "standby: state STANDBY")
+    await b.cycles(10000 - 6)       # 100 us in all
+    v_before = b.loop.v
+    b.check(not b.seen_since(t_sb + 5, lambda x: x["c"].ring_en or x["c"].pump_en
+                             or not x["c"].cap_iso), "standby: gates held for 100 us")
+    b.check(not b.seen_since(t_sb, lambda x: x["c"].band != band0 or
+                             (x["c"].trim & 0x1F) != trim0), "standby: band and trim held")
+    dut.standby.value = 0
+    t_wake = b.cycle
+    k = await b.wait_for(lambda: lock_now(b), RELOCK_BOUND)
+    b.check(k is not None, f"wake: no lock within {RELOCK_BOUND} cycles")
+    if k is not None:
+        dut._log.info("wake: lock %d cycles after standby fell (VCTRL %.4f V at standby, "
+                      "%.4f V at the wake)", b.cycle - t_wake, v_sb, v_before)
+        # the rule after a wake from LOCKED: one update that reverses the held direction
+        b.check(b.cycle - t_wake <= BG_PER + 8,
+                f"wake: lock {b.cycle - t_wake} cycles after the wake, later than the first "
+                "update")
+        es = b.errors_before(b.cycle, 8)
+        b.check(all(abs(e - b.loop.sampler_offset) <= 2 * m.TRIM_STEP for e in es),
+                f"wake: error at relock {[round(e / PS, 1) for e in es]} ps")
+    b.check(not b.seen_since(t_wake, lambda x: x["c"].free_run or x["c"].vc_preset
+                             or x["state"] in (S_BAND, S_TRIM)), "wake: a band search or trim ran")
+    b.check(int(dut.band.value) == band0, "wake: band changed")
+    # the background trim resumes: it dithers within one code of the held code (from the cycle
+    # after the one that showed lock: the plant's record of that cycle may come after it)
+    t_l = b.cycle + 1
+    await b.cycles(300)
+    trims = [signed5(x["c"].trim & 0x1F) for x in b.since(t_l)]
+    b.check(max(abs(t - signed5(trim0)) for t in trims) <= 1 and len(set(trims)) == 2,
+            f"wake: trim {sorted(set(trims))} after relock, held code {signed5(trim0)}")
+    b.check(not b.seen_since(t_l, lambda x: x["lock"] == 0 or x["lol"] == 1),
+            "wake: lock fell or lol rose within 300 cycles of relock")
+    b.check(not b.seen_since(t_wake + 4, lambda x: not x["c"].ring_en or not x["c"].pump_en
+                             or x["c"].cap_iso), "wake: ring_en 1, pump_en 1, cap_iso 0")
+    # standby during a band search: the wake runs a full calibration
+    await b.write(A_CTRL, 0x01)
+    await b.cycles(200)
+    b.check(int(dut.free_run.value) == 1, "restart: band search running")
+    dut.standby.value = 1
+    await b.cycles(500)
+    b.check((await b.read(A_STATUS)) >> 4 == S_STANDBY, "standby during band search")
+    dut.standby.value = 0
+    t_w2 = b.cycle
+    k = await b.wait_for(lambda: lock_now(b), COLD_LOCK_BOUND)
+    b.check(k is not None, "wake after standby in band search: no lock")
+    b.check(bool(b.seen_since(t_w2, lambda x: x["state"] == S_BAND)),
+            "wake after standby in band search: no full calibration")
+    if k is not None:
+        dut._log.info("wake after standby in a band search: lock %d cycles after the wake",
+                      b.cycle - t_w2)
+    b.done()
+
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+async def loss_of_lock(dut):
+    """N = 8, 125 C: the ring jumps 40 % faster (beyond what VCTRL can take back); lol rises,
+    lock falls, the band search runs again and the loop locks on a slower band; lol falls at the
+    new lock."""
+    b = Bench(dut, HOT, e_pfd=-12 * PS, seed=301)
+    await b.start()
+    await b.write(A_RATIO, RATIO_CODE[8])
+    if await check_cold_lock(b, 8, "before the jump", t0=0) is None:
+        b.done()
+    band0 = int(dut.band.value)
+    await b.cycles(100)
+    trim0 = signed5(int(dut.trim.value))
+    b.loop.ring_scale = 1.4
+    t_jump = b.cycle
+    k = await b.wait_for(lambda: int(dut.lol.value) == 1, 400)
+    if b.check(k is not None, "lol did not rise within 400 cycles of the jump"):
+        t_lol = b.cycle
+        await b.cycles(2)                    # the trim pins show the last update a cycle later
+        trim_l = signed5(int(dut.trim.value))
+        dut._log.info("lol %d cycles after the jump; trim %d before, %d at lol", t_lol - t_jump,
+                      trim0, trim_l)
+        # by the walk rule: EARLY stays high, the trim steps down every update, and the fourth
+        # step down in a row is lol (three or four updates after the jump)
+        b.check(t_lol - t_jump <= 4 * BG_PER + 8,
+                f"lol {t_lol - t_jump} cycles after the jump, more than four updates")
+        b.check(trim0 - trim_l in (3, 4),
+                f"lol with the trim at {trim_l}, from {trim0} before the jump: not three or four "
+                "codes down")
+        b.check(int(dut.lock.value) == 0, "lock still high with lol")
+        b.check(not b.seen_since(t_jump, lambda x: x["lol"] == 1 and x["lock"] == 1),
+                "lock and lol high together")
+        await b.cycles(1)
+        b.check(int(dut.free_run.value) == 1, "no band search after lol")
+        t = await check_cold_lock(b, 8, "after the jump", t0=t_lol)
+        if t is not None:
+            dut._log.info("lock again %d cycles after lol", t)
+            b.check(int(dut.lol.value) == 0, "lol still high after the new lock")
+            b.check(int(dut.band.value) > band0, "the new band is not slower")
+    b.done()
+
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+async def registers(dut):
+    """Every register written and read; the overrides act on the pins and on calibration."""
+    b = Bench(dut, COLD, e_pfd=36 * PS, seed=401)
+    await b.start()
+    await b.cycles(1)
+    reset_vals = {A_CTRL: 0, A_BAND: 0, A_RATIO: 2, A_ICP: 2, A_TRIM: 0, A_BAND_FOUND: 0,
+                  A_TRIM_FOUND: 0, A_COUNT: 0, A_TRIM_NOW: 0}
+    for a, v in reset_vals.items():
+        r = await b.read(a)
+        b.check(r == v, f"reset value of register {a}: {r:#04x}, expected {v:#04x}")
+    for a in range(10, 16):
+        b.check((await b.read(a)) == 0, f"unused address {a} reads non-zero")
+    b.check(int(dut.ratio.value) == 2 and int(dut.icp.value) == 2, "reset ratio 10 and icp 2")
+    # read-write registers
+    for a, w, v in [(A_BAND, 0xA5, 0x05), (A_ICP, 0xFF, 0x07), (A_TRIM, 0xFB, 0x1B)]:
+        await b.write(a, w)
+        r = await b.read(a)
+        b.check(r == v, f"register {a}: wrote {w:#04x}, read {r:#04x}, expected {v:#04x}")
+    for code in (1, 0, 2):
+        await b.write(A_RATIO, code)
+        b.check((await b.read(A_RATIO)) == code, f"RATIO reads back {code}")
+        await b.cycles(2)
+        b.check(int(dut.ratio.value) == code, f"ratio pins follow RATIO = {code}")
+        b.check(int(dut.icp.value) == ICP_FOR_RATIO[code], f"icp pins from the table, ratio {code}")
+    await b.write(A_RATIO, 3)
+    b.check((await b.read(A_RATIO)) == 2, "a write of ratio 11 is not ignored")
+    await b.write(A_CTRL, 0x0E)
+    t_ovr = b.cycle
+    b.check((await b.read(A_CTRL)) == 0x0E, "CTRL overrides read back")
+    await b.cycles(2)
+    b.check(int(dut.band.value) == 5, "BAND_OVR: band pins not the BAND register")
+    b.check(int(dut.icp.value) == 7, "ICP_OVR: icp pins not the ICP register")
+    # BAND_OVR ends the band search (SETTLE); TRIM_OVR: no trim search, the trim starts at the
+    # TRIM register's code
+    k = await b.wait_for(lambda: int(dut.state.value) == S_LOCKDET, 64 + 8)
+    if b.check(k is not None, "overrides: no LOCK_DETECT within 72 cycles of BAND_OVR, TRIM_OVR"):
+        await b.cycles(2)
+        b.check(int(dut.trim.value) == 0x1B, "TRIM_OVR: trim does not start at the TRIM register")
+        b.check(signed5(await b.read(A_TRIM_FOUND)) == signed5(0x1B),
+                "TRIM_OVR: TRIM_FOUND is not the start code")
+        b.check(not b.seen_since(t_ovr, lambda x: x["state"] == S_TRIM),
+                "TRIM_OVR: the trim search ran")
+    for a in (A_STATUS, A_BAND_FOUND, A_TRIM_FOUND, A_COUNT, A_TRIM_NOW, 10, 15):
+        before = await b.read(a)
+        await b.write(a, 0x5A)
+        after = await b.read(a)
+        b.check(after == before or a in (A_STATUS, A_TRIM_NOW),
+                f"read-only register {a} changed by a write")
+        b.check(a not in (10, 15) or after == 0, f"unused address {a} reads {after:#04x}")
+    # restart with the overrides set to the model's band and trim: no search, lock, the trim
+    # starts at the register and dithers within one code of it
+    bands, _ = b.expected_bands(10)
+    band_m = min(bands)
+    trim_m = b.expected_trim()
+    await b.write(A_BAND, band_m)
+    await b.write(A_TRIM, trim_m & 0x1F)
+    await b.write(A_CTRL, 0x06 | 0x01)       # BAND_OVR, TRIM_OVR, restart; ICP from the table
+    t0 = b.cycle
+    k = await b.wait_for(lambda: lock_now(b), 64 + 512 + 8)
+    b.check(k is not None, "overrides: no lock with the model's band and trim")
+    bad = b.seen_since(t0 + 3, lambda x: x["c"].free_run or x["c"].vc_preset
+                       or x["state"] == S_TRIM)
+    b.check(not bad, "overrides: band search or trim ran" +
+            (f" (cycle {bad[0]['cycle']}, state {bad[0]['state']}, t0 {t0})" if bad else ""))
+    b.check(not b.seen_since(t0 + 2, lambda x: x["c"].band != band_m),
+            "overrides: band pins left the BAND register")
+    settle = [x for i, x in enumerate(b.trace) if x["cycle"] >= t0 and i >= 2
+              and all(y["state"] == S_SETTLE for y in b.trace[i - 2:i + 1])]
+    b.check(bool(settle) and all(x["c"].trim == trim_m for x in settle),
+            "overrides: trim pins not the TRIM register in SETTLE (from its third cycle)")
+    b.check(not b.seen_since(t0 + 2, lambda x: x["state"] in (S_LOCKDET, S_LOCKED)
+                             and abs(x["c"].trim - trim_m) > 1),
+            "overrides: trim more than one code from the TRIM register in lock detection")
+    b.check(signed5(await b.read(A_TRIM_FOUND)) == trim_m, "overrides: TRIM_FOUND")
+    b.check(int(dut.icp.value) == 2, "ICP_OVR off: icp back to the table")
+    st = await b.read(A_STATUS)
+    b.check(st == (S_LOCKED << 4) | 0b1001, f"STATUS {st:#04x} when locked")
+    # overrides off and restart: a full calibration
+    await b.write(A_CTRL, 0x01)
+    await b.cycles(3)
+    b.check((await b.read(A_STATUS)) >> 4 == S_BAND, "RESTART: state not BAND_SEARCH")
+    b.check((await b.read(A_CTRL)) == 0x00, "CTRL bit 0 does not read 0")
+    await check_cold_lock(b, 10, "after restart")
+    b.done()
+
+
+async def fail_run(b, n, label, bound, expect_band=None, expect_trim=None, t0=None):
+    t0 = b.cycle if t0 is None else t0
+    k = await b.wait_for(lambda: int(b.dut.cal_fail.value) == 1, bound - (b.cycle - t0))
+    if not b.check(k is not None, f"{label}: no cal_fail within {bound} cycles"):
+        return
+    b.dut._log.info("%s: cal_fail after %d cycles", label, b.cycle - t0)
+    await b.cycles(2)
+    st = await b.read(A_STATUS)
+    b.check(st >> 4 == S_FAIL and st & 0b0101 == 0b0100,
+            f"{label}: STATUS {st:#04x}, expected FAIL with cal_fail, no lock")
+    if expect_band is not None:
+        b.check(int(b.dut.band.value) == expect_band, f"{label}: band {int(b.dut.band.value)}")
+    if expect_trim is not None:
+        tr = signed5(int(b.dut.trim.value))
+        b.check(tr == expect_trim, f"{label}: trim {tr}, expected {expect_trim}")
+    # not hung: it stays in FAIL with defined outputs, and a restart runs a new calibration
+    t_f = b.cycle
+    await b.cycles(300)
+    b.check((await b.read(A_STATUS)) >> 4 == S_FAIL, f"{label}: left FAIL by itself")
+    b.check(len({x["c"].trim for x in b.since(t_f)}) == 1, f"{label}: trim moved in FAIL")
+    await b.write(A_CTRL, 0x01)
+    await b.cycles(3)
+    b.check(int(b.dut.cal_fail.value) == 0 and (await b.read(A_STATUS)) >> 4 == S_BAND,
+            f"{label}: restart did not start a new calibration")
+    k = await b.wait_for(lambda: int(b.dut.cal_fail.value) == 1, bound)
+    b.check(k is not None, f"{label}: no cal_fail again after the restart")
+
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+async def cal_fail_band(dut):
+    """No band holds the target: a ring at half speed (N = 10) and one at twice (N = 6). Then
+    the two sides of the count's tolerance (target / 8 = 5 edges at N = 10), on a ring slowed so
+    that band 0, the fastest, counts 33 edges at the preset (7 short): cal_fail, COUNT equal to
+    band 0's window count; and 36 edges (4 short, VCTRL can still reach 1 GHz in band 0): the
+    calibration passes and the loop locks on band 0."""
+    b = Bench(dut, COLD, seed=501)
+    b.loop.ring_scale = 0.5
+    await b.start()
+    await fail_run(b, 10, "ring too slow", FAIL_BOUND, expect_band=0, t0=0)
+    b.done()
+    b = Bench(dut, COLD, seed=503)
+    b.loop.ring_scale = 33 / m.preset_count(COLD, 0)
+    await b.start()
+    k = await b.wait_for(lambda: int(dut.cal_fail.value) == 1, FAIL_BOUND)
+    if b.check(k is not None, f"7 edges short: no cal_fail within {FAIL_BOUND} cycles"):
+        cnt, exact, _ = await check_count(b, "7 edges short", 0, 0)
+        b.check(abs(cnt - 40) > 5, f"7 edges short: COUNT {cnt} within the tolerance")
+        b.check(int(dut.band.value) == 0, "7 edges short: band not 0")
+        dut._log.info("7 edges short: cal_fail after %d cycles, COUNT %d", b.cycle, cnt)
+    b.done()
+    b = Bench(dut, COLD, e_pfd=36 * PS, seed=504)
+    b.loop.ring_scale = 36 / m.preset_count(COLD, 0)
+    await b.start()
+    t = await check_cold_lock(b, 10, "4 edges short", t0=0)
+    if t is not None:
+        b.check(int(dut.band.value) == 0, "4 edges short: band not 0")
+    b.done()
+    b = Bench(dut, HOT, seed=502)
+    b.loop.ring_scale = 2.0
+    await b.start()
+    await b.write(A_RATIO, RATIO_CODE[6])
+    await fail_run(b, 6, "ring too fast", FAIL_BOUND, expect_band=15, t0=0)
+    b.done()
+
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+async def cal_fail_trim(dut):
+    """A static offset beyond the trim's range (+120 ps and -110 ps, N = 10): the trim ends at
+    -16 or +15 still pushing, cal_fail."""
+    for e_pfd, t_end, seed in ((120 * PS, -16, 601), (-110 * PS, 15, 602)):
+        b = Bench(dut, COLD, e_pfd=e_pfd, seed=seed)
+        await b.start()
+        await fail_run(b, 10, f"offset {e_pfd / PS:+.0f} ps", COLD_LOCK_BOUND, expect_trim=t_end,
+                       t0=0)
+        b.done()
+
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+async def lock_detect_bounded(dut):
+    """A sampler whose EARLY toggles every cycle whatever the error (no relation to the loop):
+    every vote ties, so the calibration trim ends at +15 without pushing and the background trim
+    never steps. A detector that counts EARLY's toggles would call that lock; the dither rule
+    does not. The lock detector times out, recalibrates once and ends in cal_fail."""
+    b = Bench(dut, COLD, e_pfd=36 * PS, seed=701, early_force=lambda k: k & 1)
+    await b.start()
+    bound = 2 * (6 + 548 + 64 + 240 + 512) + 16
+    k = await b.wait_for(lambda: int(dut.cal_fail.value) == 1, bound - b.cycle)
+    b.check(k is not None, f"no cal_fail within {bound} cycles")
+    b.check(not b.seen_since(0, lambda x: x["lock"] == 1), "lock rose with EARLY toggling")
+    n_search = sum(1 for i in range(1, len(b.trace)) if b.trace[i]["state"] == S_BAND
+                   and b.trace[i - 1]["state"] != S_BAND)
+    b.check(n_search == 2, f"{n_search} band searches, expected 2 (one retry)")
+    ld = [x for x in b.trace if x["state"] == S_LOCKDET]
+    b.check(bool(ld) and all(x["c"].trim == 15 for x in ld),
+            "lock detection: the trim was not held at +15 (ties must not step)")
+    if k is not None:
+        dut._log.info("EARLY toggling every cycle: cal_fail after %d cycles", b.cycle)
+    b.done()
+
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+async def trim_dither(dut):
+    """N = 8, 125 C, noiseless: for 2000 cycles after lock the trim stays within one code of
+    TRIM_FOUND and toggles between two adjacent codes, one update every 32 cycles at most; EARLY
+    toggles; the error stays between the two codes' offsets."""
+    b = Bench(dut, HOT, e_pfd=-12 * PS, seed=801)
+    await b.start()
+    await b.write(A_RATIO, RATIO_CODE[8])
+    if await check_cold_lock(b, 8, "dither", t0=0) is None:
+        b.done()
+    found = signed5(await b.read(A_TRIM_FOUND))
+    t_l = b.cycle
+    await b.cycles(2000)
+    tr = b.since(t_l)
+    trims = [x["c"].trim for x in tr]
+    codes = sorted(set(trims))
+    b.check(all(abs(t - found) <= 1 for t in trims),
+            f"dither: trim took {codes}, TRIM_FOUND {found}")
+    b.check(len(codes) == 2 and codes[1] - codes[0] == 1,
+            f"dither: trim took {codes}, not two adjacent codes")
+    changes = [i for i in range(1, len(trims)) if trims[i] != trims[i - 1]]
+    gaps = [changes[i] - changes[i - 1] for i in range(1, len(changes))]
+    b.check(len(changes) >= 2000 // (2 * BG_PER), f"dither: {len(changes)} trim changes in 2000 "
+            f"cycles, expected at least {2000 // (2 * BG_PER)}")
+    b.check(bool(gaps) and min(gaps) >= BG_PER, f"dither: trim changes {min(gaps or [0])} "
+            f"cycles apart, less than the update period {BG_PER}")
+    early = [x["early"] for x in tr]
+    toggles = sum(1 for i in range(1, len(early)) if early[i] != early[i - 1])
+    runs, r = [], 1
+    for i in range(1, len(early)):
+        if early[i] == early[i - 1]:
+            r += 1
+        else:
+            runs.append(r)
+            r = 1
+    runs.append(r)
+    b.check(toggles >= 2000 // (2 * BG_PER), f"dither: EARLY toggled {toggles} times")
+    b.check(max(runs) <= 2 * BG_PER, f"dither: EARLY held one value for {max(runs)} cycles")
+    b.check(not any(x["lock"] == 0 or x["lol"] == 1 for x in tr), "dither: lock fell or lol rose")
+    lo = m.e_offset(b.loop.e_pfd, codes[0])
+    hi = m.e_offset(b.loop.e_pfd, codes[-1])
+    es = [x["e"] for x in tr]
+    b.check(all(lo - 0.5 * PS <= e <= hi + 0.5 * PS for e in es),
+            f"dither: error {min(es) / PS:.2f} .. {max(es) / PS:.2f} ps, offsets of the codes "
+            f"{lo / PS:.2f} and {hi / PS:.2f} ps")
+    mean = {c: sum(x["e"] for x in tr if x["c"].trim == c) / max(1, trims.count(c))
+            for c in codes}
+    dut._log.info("dither: codes %s, %d trim changes (gaps %d..%d cycles), EARLY toggled %d "
+                  "times (longest run %d), error %.2f .. %.2f ps, mean error per code %s ps",
+                  codes, len(changes), min(gaps or [0]), max(gaps or [0]), toggles, max(runs),
+                  min(es) / PS, max(es) / PS, {c: round(v / PS, 2) for c, v in mean.items()})
+    b.done()
+
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+async def trim_drift(dut):
+    """N = 10, -40 C, noiseless, the PFD and pump offset drifting at +1 ps per 100 cycles: the
+    background trim follows it down for 2500 cycles after lock with lock held and no lol, the
+    error within one trim step of the sampler offset. Then the offset runs past the trim's range:
+    the vote pushes below -16, lol rises and a new calibration starts; its trim ends at -16 still
+    pushing, cal_fail."""
+    b = Bench(dut, COLD, e_pfd=42 * PS, seed=901, drift=0.01 * PS)
+    await b.start()
+    if await check_cold_lock(b, 10, "drift", t0=0) is None:
+        b.done()
+    t_l = b.cycle
+    trim_l = signed5(int(dut.trim.value))
+    await b.cycles(2500)
+    tr = b.since(t_l)
+    b.check(not any(x["lock"] == 0 or x["lol"] == 1 for x in tr),
+            "drift: lock fell or lol rose while the trim could follow")
+    trim_e = signed5(int(dut.trim.value))
+    want = 2500 * 0.01 * PS / m.TRIM_STEP                    # codes the offset moved
+    b.check(abs((trim_l - trim_e) - want) <= 1.5,
+            f"drift: trim went from {trim_l} to {trim_e}, the offset moved {want:.1f} codes")
+    trims = [x["c"].trim for x in tr]
+    b.check(all(abs(trims[i] - trims[i - 1]) <= 1 for i in range(1, len(trims))),
+            "drift: the trim jumped")
+    es = [x["e"] for x in tr]
+    b.check(all(abs(e - b.loop.sampler_offset) <= m.TRIM_STEP + 0.5 * PS for e in es),
+            f"drift: error {min(es) / PS:.2f} .. {max(es) / PS:.2f} ps while following")
+    early = [x["early"] for x in tr]
+    toggles = sum(1 for i in range(1, len(early)) if early[i] != early[i - 1])
+    b.check(toggles >= 2500 // (4 * BG_PER), f"drift: EARLY toggled {toggles} times")
+    dut._log.info("drift: trim %d -> %d over 2500 cycles (offset %.1f codes), EARLY toggled %d "
+                  "times, error %.2f .. %.2f ps", trim_l, trim_e, want, toggles,
+                  min(es) / PS, max(es) / PS)
+    # past the end of the trim's range
+    t_p = b.cycle
+    k = await b.wait_for(lambda: int(dut.lol.value) == 1, 1500)
+    if b.check(k is not None, "drift: no lol within 1500 cycles with the offset past the trim"):
+        pushed = b.since(t_p)
+        b.check(pushed[-2]["c"].trim == -16, f"drift: lol with the trim at {pushed[-2]['c'].trim}"
+                ", not at the end -16")
+        # the offset at -16 passes the sampler's threshold at cycle t_x; from a few cycles on
+        # (the loop's lag is drift / beta, about 0.05 ps) EARLY is high at -16, and the next
+        # update or the one after pushes past the end; an update just before t_x may too, when
+        # the error, settling from -15, is still above the threshold in its votes
+        t_x = next((x["cycle"] for x in b.trace if x["cycle"] > t_l and x["e_pfd"]
+                    + m.TRIM_MIN * m.TRIM_STEP > b.loop.sampler_offset), None)
+        t_lolc = pushed[-1]["cycle"]
+        b.check(t_x is not None and t_x - BG_PER <= t_lolc <= t_x + 2 * BG_PER + 16,
+                f"drift: lol at cycle {t_lolc}, the offset passed the end of the trim's reach at "
+                f"cycle {t_x}")
+        dut._log.info("drift: lol at cycle %d, the offset passed the trim's reach at cycle %s",
+                      t_lolc, t_x)
+        dut._log.info("drift: lol %d cycles after lock, offset %.1f ps", b.cycle - t_l,
+                      b.loop.e_pfd / PS)
+        t_lol = b.cycle
+        k = await b.wait_for(lambda: int(dut.cal_fail.value) == 1, COLD_LOCK_BOUND)
+        b.check(k is not None, "drift: no cal_fail after lol with the offset out of range")
+        if k is not None:
+            b.check(signed5(int(dut.trim.value)) == -16, "drift: cal_fail with the trim not -16")
+            dut._log.info("drift: cal_fail %d cycles after lol", b.cycle - t_lol)
+    b.done()
+
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+async def cold_lock_noise(dut):
+    """N = 10, -40 C with 3 ps rms of sampler noise (fixed seed): cold lock as in the noiseless
+    cases, then 3000 cycles with lock held, no lol, the trim within one code of the model's."""
+    b = Bench(dut, COLD, e_pfd=12 * PS, s_off=3 * PS, noise=3 * PS, seed=1001)
+    await b.start()
+    t = await check_cold_lock(b, 10, "noise 3 ps", t0=0)
+    if t is not None:
+        t_l = b.cycle
+        await b.cycles(3000)
+        tr = b.since(t_l)
+        b.check(not any(x["lock"] == 0 or x["lol"] == 1 for x in tr),
+                "noise: lock fell or lol rose within 3000 cycles")
+        t_exp = b.expected_trim()
+        codes = sorted({x["c"].trim for x in tr})
+        b.check(all(abs(c - t_exp) <= 1 for c in codes),
+                f"noise: trim took {codes}, model's nearest {t_exp}")
+        dut._log.info("noise: cold lock in %d cycles; trim took %s over 3000 cycles", t, codes)
+    b.done()
+
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+async def trim_nearest(dut):
+    """The calibration trim's choice between u and u + 1 (N = 10, -40 C, 1.5 ps rms of sampler
+    noise, fixed seeds): TRIM_FOUND is the model's nearest code exactly, once where u + 1 is
+    nearer (offset 36 ps: codes -8 and -7 settle at -4 and +1 ps) and once where u is nearer
+    (39 ps: -1 and +4 ps). With no noise the two votes are 0 and 16 of 16, a tie, and the
+    choice can't act; the noise makes the nearer code's vote lie nearer half."""
+    for e_pfd, seed in ((36 * PS, 1101), (39 * PS, 1102)):
+        b = Bench(dut, COLD, e_pfd=e_pfd, noise=1.5 * PS, seed=seed)
+        await b.start()
+        k = await b.wait_for(lambda: int(dut.state.value) == S_LOCKDET, COLD_LOCK_BOUND)
+        label = f"offset {e_pfd / PS:.0f} ps"
+        if b.check(k is not None, f"{label}: calibration trim did not end"):
+            found = signed5(await b.read(A_TRIM_FOUND))
+            t_exp = b.expected_trim()
+            b.check(found == t_exp, f"{label}: TRIM_FOUND {found}, model's nearest {t_exp}")
+            dut._log.info("%s: TRIM_FOUND %d, model's nearest %d", label, found, t_exp)
+            k = await b.wait_for(lambda: lock_now(b), 512)
+            b.check(k is not None, f"{label}: no lock")
+        b.done()
+
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+async def count_window(dut):
+    """COUNT edge by edge on a plant chosen so that the chosen band's window holds a DIV32
+    edge in its 128th cycle (N = 8, the 125 C table): 128 and 127 cycles give different counts
+    there, and COUNT must be the 128-cycle one. The case checks that its plant has that
+    property; without it, it fails."""
+    b = Bench(dut, HOT, e_pfd=-12 * PS, seed=1201)
+    await b.start()
+    await b.write(A_RATIO, RATIO_CODE[8])
+    k = await b.wait_for(lambda: int(dut.state.value) == S_SETTLE, FAIL_BOUND)
+    if b.check(k is not None, "count: band search did not end"):
+        band = await b.read(A_BAND_FOUND)
+        cnt, exact, short = await check_count(b, "count", band, 0)
+        b.check(exact is not None and short is not None and exact != short,
+                f"count: the plant does not tell 128 from 127 cycles ({exact}, {short})")
+        dut._log.info("count: band %d, COUNT %d, 128 cycles %s, 127 cycles %s", band, cnt,
+                      exact, short)
+    b.done()
+
+
+class Script:
+    """A scripted sampler for the background trim's rules: from the first cycle of LOCK_DETECT
+    on, EARLY is held at one value over each update's vote window, as the script says: 'U' EARLY
+    low (the vote pushes the trim up), 'D' EARLY high (down), 'T' EARLY toggling every cycle (a
+    tie). Update j's votes are taken from EARLY as driven in cycles c_e + 14 + 32 j ..
+    c_e + 29 + 32 j (two synchroniser flops and the update period of the logic's header, c_e the
+    first cycle that shows LOCK_DETECT); the script changes EARLY at c_e + 8 + 32 j, in the
+    settling part. Before LOCK_DETECT and after the script ends, EARLY is low."""
+
+    def __init__(self, dut, votes):
+        self.dut = dut
+        self.votes = votes
+        self.c_e = None
+
+    def __call__(self, cycle):
+        if self.c_e is None:
+            if int(self.dut.state.value) != S_LOCKDET:
+                return 0
+            self.c_e = cycle
+        j = max(0, (cycle - self.c_e - 8) // BG_PER)
+        if j >= len(self.votes):
+            return 0
+        v = self.votes[j]
+        return {"U": 0, "D": 1, "T": cycle & 1}[v]
+
+
+async def script_run(dut, label, start, votes, extra=0):
+    """Band and trim from the registers (BAND_OVR, TRIM_OVR: no search, no trim search, the trim
+    starts at ``start``), then the scripted sampler. Returns the bench, the first LOCK_DETECT
+    cycle, the trim after each update, and the updates (0 = the first) at which lock rose and
+    lol rose (None if not)."""
+    sc = Script(dut, votes)
+    b = Bench(dut, COLD, e_pfd=36 * PS, seed=1301, early_force=sc)
+    await b.start()
+    await b.write(A_BAND, 2)
+    await b.write(A_TRIM, start & 0x1F)
+    await b.write(A_CTRL, 0x07)
+    k = await b.wait_for(lambda: sc.c_e is not None, 64 + 16)
+    if not b.check(k is not None, f"{label}: no LOCK_DETECT"):
+        return b, None, [], None, None
+    n_upd = len(votes) + extra
+    await b.cycles(BG_PER * (n_upd + 1) + 4)
+    c_e = sc.c_e
+    by = {x["cycle"]: x for x in b.trace}
+    # update j is made at the rising edge that the trace shows from cycle c_e + 32 (j + 1) on;
+    # the trim pins follow one cycle later
+    trims, lock_at, lol_at = [], None, None
+    for j in range(n_upd):
+        c = c_e + BG_PER * (j + 1)
+        if c + 1 not in by:
+            break
+        trims.append(by[c + 1]["c"].trim)
+        if lock_at is None and by[c]["lock"] == 1 and by[c - 1]["lock"] == 0:
+            lock_at = j
+        if lol_at is None and by[c]["lol"] == 1 and by[c - 1]["lol"] == 0:
+            lol_at = j
+    rises = [x["cycle"] for x in b.since(c_e)
+             if x["lock"] == 1 and by.get(x["cycle"] - 1, x)["lock"] == 0]
+    lols = [x["cycle"] for x in b.since(c_e)
+            if x["lol"] == 1 and by.get(x["cycle"] - 1, x)["lol"] == 0]
+    b.check(all((c - c_e) % BG_PER == 0 for c in rises + lols),
+            f"{label}: lock or lol changed off an update (cycles {rises}, {lols}, c_e {c_e})")
+    dut._log.info("%s: votes %s, trim after each update %s, lock at update %s, lol at update %s",
+                  label, votes, trims, lock_at, lol_at)
+    return b, c_e, trims, lock_at, lol_at
+
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+async def lock_rules(dut):
+    """The background trim's lock and loss-of-lock rules, update by update, with a scripted
+    sampler (N = 10, band and trim start from the registers)."""
+    b, c_e, tr, lk, ll = await script_run(dut, "dither", 0, "UDU")
+    b.check(tr == [1, 0, 1] and lk == 2 and ll is None,
+            f"dither U D U: trim {tr}, lock at update {lk}, expected [1, 0, 1] and lock at 2")
+    b.done()
+    b, c_e, tr, lk, ll = await script_run(dut, "three codes", 0, "UUDDUUDD")
+    b.check(tr == [1, 2, 1, 0, 1, 2, 1, 0] and lk == 4 and ll is None,
+            f"three codes: trim {tr}, lock at update {lk}, lol {ll}; expected lock at 4 "
+            "(anchor 1 from the second update)")
+    b.done()
+    b, c_e, tr, lk, ll = await script_run(dut, "wide", 0, "UDDDUD")
+    b.check(tr == [1, 0, -1, -2, -1, -2] and lk == 5,
+            f"wide: trim {tr}, lock at update {lk}; expected lock at 5 (the reversal at update 1 "
+            "is lost when the trim leaves the anchor 0; anchor -1 from update 3)")
+    b.done()
+    b, c_e, tr, lk, ll = await script_run(dut, "ties", 0, "UTDTU")
+    b.check(tr == [1, 1, 0, 0, 1] and lk == 4,
+            f"ties: trim {tr}, lock at update {lk}, expected [1, 1, 0, 0, 1] and lock at 4")
+    b.done()
+    b, c_e, tr, lk, ll = await script_run(dut, "walk", 0, "U" * 14, extra=2)
+    b.check(tr[:14] == list(range(1, 15)) and lk is None,
+            f"walk: trim {tr}, lock at update {lk}; expected 1 .. 14 and no lock")
+    if c_e is not None:
+        left = [x["cycle"] for x in b.since(c_e) if x["state"] != S_LOCKDET]
+        b.check(bool(left) and left[0] == c_e + 512,
+                f"walk: lock detection left at cycle {left[:1]}, expected {c_e + 512} "
+                "(its time-out of 512 cycles)")
+    b.done()
+    b, c_e, tr, lk, ll = await script_run(dut, "walk away", 0, "UDU" + "DU" + "DDDD")
+    b.check(lk == 2 and ll == 8 and tr[:8] == [1, 0, 1, 0, 1, 0, -1, -2],
+            f"walk away: trim {tr}, lock at {lk}, lol at {ll}; expected lock at 2 and lol at 8 "
+            "(the fourth step down in a row)")
+    if ll is not None:
+        b.check(tr[8] == -3, f"walk away: trim at lol {tr[8]}, expected -3")
+        b.check(bool(b.seen_since(c_e + BG_PER * 9 + 1,
+                                  lambda x: x["state"] in (S_BAND, S_SETTLE))),
+                "walk away: no new calibration after lol")
+    b.done()
+    b, c_e, tr, lk, ll = await script_run(dut, "end", 14, "UDU" + "DU" + "U")
+    b.check(lk == 2 and ll == 5 and tr[:5] == [15, 14, 15, 14, 15],
+            f"end: trim {tr}, lock at {lk}, lol at {ll}; expected lock at 2 and lol at 5 (the "
+            "vote pushing past +15)")
+    b.done()

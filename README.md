@@ -4,109 +4,140 @@ ibrim is a recirculating multiplying delay-locked loop (MDLL) for the clock spin
 stacked-memory PHY, on the SG13G2 1.2 V CMOS process (the ihp-sg13g2 kit). It takes a 100 MHz
 reference and delivers 600, 800 or 1000 MHz (N = 6, 8 or 10 ring cycles per reference cycle).
 Every N cycles the ring oscillator's own edge is replaced, inside the ring's mux, by the clean
-reference edge, so ring jitter stops accumulating; a tri-state PFD compares the reference with the
-ring's own edge at that moment (DIV), and a charge pump integrates the error on one capacitor that
-tunes the ring. The loop therefore has one pole, as the single-rate discrete-time model of the
-recirculating DLL says (Jitter, Phase Noise and Spurs in Frequency Multiplying Delay-locked Loops,
-section 5.3): the realignment error of cycle k+1 is (1 - beta) times that of cycle k, with
-beta = N K_T Icp / C (K_T the ring period's sensitivity to VCTRL). This first release holds every
-analog block as a hand-written transistor subcircuit and closes the loop on them in ngspice; the
-logic (band search, offset trim, lock detection, standby), the model and the layout come next.
+reference edge, so ring jitter stops accumulating; a tri-state PFD compares the two edges that
+meet at the mux (each through a replica of its own mux path), and a charge pump integrates the
+error on one capacitor that tunes the ring. The loop therefore has one pole, as the single-rate
+discrete-time model of the recirculating DLL says (Jitter, Phase Noise and Spurs in Frequency
+Multiplying Delay-locked Loops, section 5.3): the realignment error of cycle k+1 is (1 - beta)
+times that of cycle k, with beta = N K_T Icp / C (K_T the ring period's sensitivity to VCTRL).
+Every analog block is a hand-written transistor subcircuit and the loop closes on them in
+ngspice; the controller (band search, offset trim, lock detection, standby, registers) is
+SystemVerilog with a self-checking bench around the model's plant. The model's figures, the
+PFD and sampler bench and the layout come next.
 
 ## Block diagram
 
 ```
- REF --+---------------+------------------------------------------+
-       |               |                                          | (the mux's clean edge)
-       v               v                                          v
+ REF ------------------------------------------------------------+ (the mux's clean edge)
+                                                                  v
   +---------+     +---------+  UP,DN  +------+  CP  +-----+ VCTRL +------+ OUT
   | sampler |     |   pfd   |-------->| pump |----->| lpf |------>| ring |---+--> outbuf ----> CLKOUT
   +---------+     +---------+         +------+      +-----+       +------+   |
-     |   ^             ^                 ^                          ^   |    +--> prescaler --> DIV32
-     |   |             |               IBIAS <-- bias            SEL|   |FB  |
-     |   |     DIV     |                                            |   v    |
-     |   +-------------+------------------------------------------ selcnt <--+ OUT
-     v
-   EARLY          logic (ibrim_ctrl, not built yet) sets band B, ratio N, pump current I, trim T, EN, ISO
+    ^  ^  |         ^    ^               ^                       ^  |  |     +--> prescaler --> DIV32
+    |  |  |         |    |             IBIAS <-- bias         SEL|  |FB|OWN,REFM
+    |  |  |   REFD  |    | DIV                                   |  v  v     |
+    |  +--+---------+----+----------------------------------- selcnt <-------+ OUT
+    +-----+--------------+
+          v
+        EARLY     logic (ibrim_ctrl) sets band B, ratio N, pump current I, trim T, EN and ISO
 ```
 
 | Cell (cells/) | Ports, in order | What it is |
 |---|---|---|
 | ibrim_bias | VDD VSS IBIAS | beta-multiplier with an rppd resistor and a start-up; sources ~20 uA into the pump |
-| ibrim_ring | VDD VSS VCTRL REF SEL EN B3 B2 B1 B0 OUT FB | NAND realignment mux, two lightly starved inverters, 4-bit cap_cmim band bank; FB is the ring node whose falling edge is the ring's own edge (it reaches the mux through one inverter) |
-| ibrim_selcnt | VDD VSS CLK FB N1 N0 EN SEL DIV | TSPC Johnson counter, N = 6, 8, 10; SEL holds the window around every Nth own edge; DIV = NOR(FB, not window) |
+| ibrim_ring | VDD VSS VCTRL REF SEL EN B3 B2 B1 B0 OUT FB **OWN REFM** | NAND realignment mux, two lightly starved inverters, 4-bit cap_cmim band bank; FB is the ring node whose falling edge is the ring's own edge; OWN and REFM (ports added to the block list's) are half-width replicas of the mux's two NAND3 paths, always open, for the PFD and the sampler |
+| ibrim_selcnt | VDD VSS CLK FB N1 N0 EN SEL DIV **OWN REFM REFD** | TSPC Johnson counter, N = 6, 8, 10; SEL holds the window around every Nth own edge; DIV = NOR(OWN, window delayed), REFD = NOR(REFM, VSS): the same gate and load, so DIV and REFD meet as the edges meet at the mux (ports added for them) |
 | ibrim_prescaler | VDD VSS IN EN OUT | five TSPC divide-by-2 stages (/32) |
-| ibrim_pfd | VDD VSS REF DIV EN UP UPB DN DNB | tri-state PFD of two six-NAND flip-flops fed by edge pulses, delayed reset, EN retimed by REF |
+| ibrim_pfd | VDD VSS REF DIV EN UP UPB DN DNB | tri-state PFD of two six-NAND flip-flops fed by edge pulses, delayed reset, EN retimed by REF; its REF is REFD in ibrim_core |
 | ibrim_pump | VDD VSS UP UPB DN DNB IBIAS I2 I1 I0 T4 T3 T2 T1 T0 EN OUT | current-steering charge pump, Icp = 20 uA x (1 + I), trim T (two's complement, 1 % steps), replica buffer |
 | ibrim_lpf | VDD VSS CP VCTRL ISO | 3 pF cap_cmim and the standby isolation switch |
-| ibrim_sampler | VDD VSS REF DIV EARLY | TSPC early/late flop clocked by DIV |
+| ibrim_sampler | VDD VSS REF DIV EARLY | TSPC early/late flop clocked by DIV; its REF is REFD in ibrim_core |
 | ibrim_outbuf | VDD VSS IN OUT | four-stage inverter buffer into 200 fF |
 
 ibrim_core (cells/ibrim_core.sp) connects them; each cell's header gives its topology, the reason
 for each size and what was simulated. The schematics carry junction areas (computed by the
 models) and wire-load estimates of 1 to 5 fF a net, marked as such.
 
+The controller, rtl/ibrim_ctrl.sv (top ibrim_ctrl, the block list's ports plus two outputs that
+the analog blocks do not have pins for yet: free_run, which will hold SEL low so the ring runs
+free during the band search, and vc_preset, which will tie VCTRL to its preset then): start-up
+sequencer, binary band search (DIV32 edges counted in their own domain with a Gray-code counter
+over 128 reference cycles), sampler-driven calibration trim and a slow background trim whose
+dither gives lock and loss of lock, register block, standby. Its register map, states and
+timings are in docs/notes/logic-first-cut.md and tb/README.md.
+
 ## Results
 
-Every row of the specification, as the sign-off run of this release judges it. Figures from `signoff run signoff/ibrim.toml` (CI run on a clean clone of commit 2fba1cb); source:
-schematic = transistor netlists with wire-load estimates, no layout extracted yet. "Worst" is the
-worst over the corners (and temperatures) that the row runs at; per-corner figures of the loop are
-below.
+Every row of the specification, with its figure from this release's runs. Source: schematic =
+transistor netlists with wire-load estimates, no layout extracted yet; model = the discrete-time
+model fed by schematic block runs at that corner. "Worst" is the worst over the corners (and
+temperatures, ratios) that the row runs at. The runs:
+- ring: `signoff sim signoff/ibrim.toml ring --corner C` for C = tt, ss, ff (each at -40 and 125 C);
+- loop: `python3 benches/dev/swap.py --corner C` with no block behavioural, which runs the body
+  of benches/loop.sp on the same cells as the sign-off (all transistors) with the kit's MOS,
+  resistor and capacitor corner sections; the sign-off's own runs of benches/loop.sp are CI's;
+- model: `signoff sim -j 3 --out build/signoff/model_sweep signoff/ibrim.toml model --corner
+  tt,ss,ff --at ratio=6,8,10 --at temp=-40,125` (docs/notes/model-first-cut.md);
+- logic: `signoff sim signoff/ibrim.toml logic --corner tt`.
+CI's `signoff run` of each commit is the sign-off; where its figures differ from these, CI's stand.
 
 | Row (the specification's words) | Limit | Figure | Source | Corner of the figure | Status |
 |---|---|---|---|---|---|
-| Output covered, slowest band, slow end (ring bench) | <= 600 MHz | 535.0 MHz | schematic | ff, -40 C (all corners at -40 and 125 C) | met |
-| Output covered, fastest band, fast end (ring bench) | >= 1000 MHz | 1127.5 MHz | schematic | ss, 125 C | met |
-| Adjacent bands overlap (ring bench) | >= 10 % | 43.0 % | schematic | ss, -40 C | met |
+| Output covered, slowest band, slow end (ring bench) | <= 600 MHz | 516.3 MHz | schematic | ff, -40 C (tt 349.7, ss 227.3) | met |
+| Output covered, fastest band, fast end (ring bench) | >= 1000 MHz | 1093.8 MHz | schematic | ss, 125 C (tt 1458.2, ff 1861.2) | met |
+| Adjacent bands overlap (ring bench) | >= 10 % | 42.7 % | schematic | ss, -40 C (tt 50.3, ff 59.0) | met |
 | Static phase error after trim, under mismatch (PFD, pump, sampler bench) | <= 20 ps | - | - | - | not built (no bench yet) |
-| Lock at typical (transistor loop) | <= 30 ps | 33.26 ps | schematic | tt | missed |
-| Lock, every corner (transistor loop) | <= 30 ps | 52.39 ps | schematic | ss (tt 33.26, ff 32.29) | missed |
-| Lock held, spread of the last 10 errors (transistor loop) | <= 5 ps | 10.78 ps | schematic | ss (tt 1.42, ff 0.33) | missed |
-| Reference spur at 1.0 GHz (transistor loop) | <= -32 dBc | -20.14 dBc | schematic | ss (tt -22.04, ff -22.78) | missed |
-| Reference spur, stretch | <= -35 dBc | -20.14 dBc | schematic | ss | missed (stretch, gates nothing) |
-| Power at typical, 1.0 GHz (transistor loop) | <= 12 mW | 1.71 mW | schematic | tt (ss 1.47, ff 2.04) | met |
-| Loop bandwidth, every corner and ratio (model) | 1 to 8 MHz | - | - | - | not built |
-| Peaking (model) | <= 1 dB | - | - | - | not built |
-| Integrated random jitter 1 to 50 MHz (model estimate) | <= 8 ps rms | - | - | - | not built |
+| Lock at typical (transistor loop) | <= 30 ps | 22.77 ps | schematic | tt | met |
+| Lock, every corner (transistor loop) | <= 30 ps | 56.60 ps | schematic | ss (tt 22.77, ff 14.69) | missed |
+| Lock held, spread of the last 10 errors (transistor loop) | <= 5 ps | 59.85 ps | schematic | ss (tt 4.11, ff 3.92) | missed |
+| Reference spur at 1.0 GHz (transistor loop) | <= -32 dBc | -32.81 dBc | schematic | tt (ss -37.10, ff -35.13) | met |
+| Reference spur, stretch | <= -35 dBc | -32.81 dBc | schematic | tt | missed (stretch, gates nothing) |
+| Power at typical, 1.0 GHz (transistor loop) | <= 12 mW | 1.75 mW | schematic | tt (ss 1.50, ff 2.09) | met |
+| Loop bandwidth, every corner and ratio (model) | 1 to 8 MHz | 0.82 MHz | model | ss, -40 C, N = 8 (all others 1.13 to 7.45) | missed |
+| Peaking (model) | <= 1 dB | 0 dB | model | every point (beta 0.05 to 0.4) | met |
+| Integrated random jitter 1 to 50 MHz (model estimate) | <= 8 ps rms | - | - | - | not built (no noise runs yet) |
 | Random jitter, stretch (model estimate) | <= 5 ps rms | - | - | - | not built |
-| Cold lock, band search and trim included (model) | <= 15 us | - | - | - | not built |
-| Relock after 100 us of standby (model) | <= 1 us | - | - | - | not built |
-| Frequency error 1 us after standby (model) | <= 1 % | - | - | - | not built |
-| Phase error 1 us after standby (model) | <= 30 ps | - | - | - | not built |
+| Cold lock, band search and trim included (model) | <= 15 us | 11.46 us | model | ss, -40 C, N = 10 | met |
+| Relock after 100 us of standby (model) | <= 1 us | 0.08 us | model | tt, ss at 125 C | met (the model does not yet hold the capture range) |
+| Frequency error 1 us after standby (model) | <= 1 % | 0 % | model | every point (to 1e-4 %) | met |
+| Phase error 1 us after standby (model) | <= 30 ps | 0 ps | model | every point (to 1e-3 ps) | met |
 | Model against the transistor loop, phase step | <= 20 % | - | - | - | not built |
-| Logic bench failures / cases / unknowns after reset | 0 / >= 6 / 0 | - | - | - | not built |
+| Logic bench failures / cases / unknowns after reset | 0 / >= 6 / 0 | 0 / 15 / 0 | RTL (Icarus, cocotb, against the model) | - | met |
 | Logic flow: violations, derate, slacks at slow and fast corners | 0, >= 5 %, >= 0 ns | - | - | - | not built |
 
-The loop (benches/loop.sp, all transistors, 1.0 GHz, N = 10, I = 010, T = 0) locks at every corner
-in that run: the realignment error falls from +353 ps (tt) and +875 ps (ss) to a
-steady value (the ff run starts at -35 ps and swings to -578 ps before it settles), but that value is a static offset of about -32 ps (DIV before REF) at tt and ff and
--42 ps at ss (still settling at the end of the 40 cycles). The offset comes from the PFD with the
-counter's real DIV edge (a scratch deck with ideal pulses read +3 ps), and it also sets the spur;
-the trim code, preset to 0 here, is meant for it. This is the first recorded attempt at these rows;
-signoff/pending lists each with its figure.
+The loop (benches/loop.sp, all transistors, 1.0 GHz, N = 10, I = 010, T = 0) locks at every
+corner. Its lock rows read the realignment error where it acts: on CLKOUT, the period that ends
+with the replaced edge minus the mean of the cycle's N - 1 free-running periods (the first loop
+read DIV - REF at the PFD, whose zero lay 38 ps from the mux's). The PFD and the sampler now take
+the two edges that meet at the mux through replicas of its two paths (docs/notes/mux-matching.md).
+At tt the start holds the error near +300 ps (the select window's late end) for five cycles, then
+it settles to -22.8 ps, with DIV - REFD at -0.5 ps: the PFD and pump balance, and most of what
+is left is the replicas' own offset from the mux (replica-offset on signoff/pending). At ss the
+error falls from +235 ps through zero to -57 ps and comes back: an undershoot that a one-pole loop
+does not have, from a second state of the ring (the band bank's floating plates,
+docs/notes/ring-second-state.md), so lock and lock_hold miss there. At ff the first cycles lose
+two edges (an alternating +-200 ps error while VCTRL falls from its preset), then it settles to
+-10.8 ps. Attempts are recorded in docs/notes/lock-attempts.md.
 
 The spread and spur figures of the closed loop are from a noiseless transient: they are
 deterministic (settling, ripple, realignment disturbance), not random jitter. Random jitter and
 phase noise will be estimates from .noise sensitivities in the model, and will say so.
 
-The lock transient at typical (schematic, all transistors; from the CI run above, corner tt):
+The lock transient at typical (schematic, all transistors; from the run named in its caption):
 
 ![lock transient](docs/plots/lock_tt.png)
 
 ## How to run it
 
-On a fresh machine of this kind (ngspice, the ihp-sg13g2 kit under $PDK_ROOT and the `signoff`
-command installed):
+On a fresh machine of this kind (ngspice, the ihp-sg13g2 kit under $PDK_ROOT, Icarus and the
+`signoff` command installed):
 
 - `make loop` runs the main job: the closed loop, all transistors, at typical (`make loop
-  CORNER=ss` or `ff` for the others), through `signoff sim signoff/ibrim.toml loop --corner tt`,
-  and draws its lock transient into docs/plots/lock_tt.png.
-- `make test` passes the tests: the pytest cases of the measurement code, then `signoff run` on
-  every configuration in signoff/. Both targets install the Python packages they use (numpy,
-  scipy, matplotlib, pytest, from PyPI); `.ci/run` calls `make test`.
+  CORNER=ss` or `ff` for the others), through `signoff sim signoff/ibrim.toml loop --corner tt`.
+  It says first that it takes one ngspice thread for about 30 minutes and prints nothing until
+  the run ends; it then prints every row the bench feeds, draws the lock transient from what the
+  run left into docs/plots/lock_tt.png, and exits with signoff's status. A missed row reads, for
+  example, `row lock_hold, missed on the schematic: 5.74 ps (at most 5) at tt`, and `make` then
+  exits non-zero after the plot is drawn.
+- `make model CORNER=ss RATIO=10 STANDBY=100e-6` runs the model bench at that corner and point
+  (block runs of ring, pump, lpf and bias, then the model; about 20 s a point).
+- `make test` passes the tests: pytest (measurement code, the model), then `signoff run` on every
+  configuration in signoff/ (the loop at three corners, the ring bench, the model bench, the
+  logic bench and its planted bug). The targets install the Python packages they use (numpy,
+  scipy, matplotlib, pytest, cocotb, from PyPI); `.ci/run` calls `make test`.
 
-The other targets of the specification (`make blocks`, `make model`, `make layout`,
-`make datasheet`, `make sweep-standby`) say that they are not built yet and fail.
+The other targets of the specification (`make blocks`, `make layout`, `make datasheet`,
+`make sweep-standby`) say that they are not built yet and fail.
 
 ## Sign-off
 
@@ -120,11 +151,14 @@ the specification's limits (signoff/ibrim.limits.toml, kept equal to ../shared/l
 ## Layout of the project
 
 - cells/: one SPICE file a block, and ibrim_core.
-- benches/: the ngspice decks (loop.sp, ring.sp) and their post scripts; benches/dev/ holds the
-  behavioural development view (behav_blocks.sp) and swap.py, which closes the loop with chosen
-  blocks behavioural. No row reads the development view.
-- ibrim/: the Python package: waveform reading and the measurement code (realignment error, lock
-  figures, reference spur, supply power).
+- benches/: the ngspice decks (loop.sp, ring.sp) and their post scripts, and the model bench
+  (model_bench.py); benches/dev/ holds the behavioural development view (behav_blocks.sp),
+  swap.py, which closes the loop with chosen blocks behavioural (or none), and ring_drift.py. No
+  row reads the development view.
+- rtl/: the controller ibrim_ctrl (SystemVerilog); tb/: its cocotb bench against the model's
+  plant, the reset test and the bench script (tb/README.md).
+- ibrim/: the Python package: waveform reading, the measurement code (realignment error at the
+  output, lock figures, reference spur, supply power) and the discrete-time model (model.py).
 - tests/: pytest cases on synthetic signals with known answers (tests/cases/ for inputs the
   project writes, tests/fixtures/ for files from elsewhere, tests/faults/ for planted bugs).
 - signoff/: the configuration, the locked limits and the pending list.
