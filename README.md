@@ -58,18 +58,13 @@ timings are in docs/notes/logic-first-cut.md and tb/README.md.
 
 ## Results
 
-Every row of the specification, with its figure from this release's runs. Source: schematic =
-transistor netlists with wire-load estimates, no layout extracted yet; model = the discrete-time
-model fed by schematic block runs at that corner. "Worst" is the worst over the corners (and
-temperatures, ratios) that the row runs at. The runs:
-- ring: `signoff sim signoff/ibrim.toml ring --corner C` for C = tt, ss, ff (each at -40 and 125 C);
-- loop: `python3 benches/dev/swap.py --corner C` with no block behavioural, which runs the body
-  of benches/loop.sp on the same cells as the sign-off (all transistors) with the kit's MOS,
-  resistor and capacitor corner sections; the sign-off's own runs of benches/loop.sp are CI's;
-- model: `signoff sim -j 3 --out build/signoff/model_sweep signoff/ibrim.toml model --corner
-  tt,ss,ff --at ratio=6,8,10 --at temp=-40,125` (docs/notes/model-first-cut.md);
-- logic: `signoff sim signoff/ibrim.toml logic --corner tt`.
-CI's `signoff run` of each commit is the sign-off; where its figures differ from these, CI's stand.
+Every row of the specification, as the sign-off run of this release judges it: `signoff run
+signoff/ibrim.toml` in CI on a clean clone of commit 9dd9fbc (SIGNOFF OPEN, 14 of 26 spec items
+passed; 35 minutes on 8 cores, 124 minutes of CPU). Source: schematic = transistor netlists with
+wire-load estimates, no layout extracted yet; model = the discrete-time model fed by schematic
+block runs at that corner (the model bench). "Worst" is the worst over the corners (and the
+temperatures, ratios) that the row runs at. The loop's figures equal those of the development
+runs `python3 benches/dev/swap.py --corner C` on the same deck (docs/notes/lock-attempts.md).
 
 | Row (the specification's words) | Limit | Figure | Source | Corner of the figure | Status |
 |---|---|---|---|---|---|
@@ -82,13 +77,13 @@ CI's `signoff run` of each commit is the sign-off; where its figures differ from
 | Lock held, spread of the last 10 errors (transistor loop) | <= 5 ps | 59.85 ps | schematic | ss (tt 4.11, ff 3.92) | missed |
 | Reference spur at 1.0 GHz (transistor loop) | <= -32 dBc | -32.81 dBc | schematic | tt (ss -37.10, ff -35.13) | met |
 | Reference spur, stretch | <= -35 dBc | -32.81 dBc | schematic | tt | missed (stretch, gates nothing) |
-| Power at typical, 1.0 GHz (transistor loop) | <= 12 mW | 1.75 mW | schematic | tt (ss 1.50, ff 2.09) | met |
-| Loop bandwidth, every corner and ratio (model) | 1 to 8 MHz | 0.82 MHz | model | ss, -40 C, N = 8 (all others 1.13 to 7.45) | missed |
-| Peaking (model) | <= 1 dB | 0 dB | model | every point (beta 0.05 to 0.4) | met |
+| Power at typical, 1.0 GHz (transistor loop) | <= 12 mW | 1.75 mW | schematic | tt (the row runs at tt; ss 1.50, ff 2.09 in the development runs) | met |
+| Loop bandwidth, every corner and ratio (model) | 1 to 8 MHz | 0.821 MHz | model | ss, -40 C, N = 8 (the 17 others 1.13 to 7.45) | missed |
+| Peaking (model) | <= 1 dB | 0 dB | model | every point (beta 0.05 to 0.4 < 1) | met |
 | Integrated random jitter 1 to 50 MHz (model estimate) | <= 8 ps rms | - | - | - | not built (no noise runs yet) |
 | Random jitter, stretch (model estimate) | <= 5 ps rms | - | - | - | not built |
-| Cold lock, band search and trim included (model) | <= 15 us | 11.46 us | model | ss, -40 C, N = 10 | met |
-| Relock after 100 us of standby (model) | <= 1 us | 0.08 us | model | tt, ss at 125 C | met (the model does not yet hold the capture range) |
+| Cold lock, band search and trim included (model) | <= 15 us | 11.26 us | model | ss, N = 10 (all 9.63 to 11.26) | met |
+| Relock after 100 us of standby (model) | <= 1 us | 0.08 us | model | tt, 125 C | met (the model does not yet hold the capture range) |
 | Frequency error 1 us after standby (model) | <= 1 % | 0 % | model | every point (to 1e-4 %) | met |
 | Phase error 1 us after standby (model) | <= 30 ps | 0 ps | model | every point (to 1e-3 ps) | met |
 | Model against the transistor loop, phase step | <= 20 % | - | - | - | not built |
@@ -104,8 +99,8 @@ At tt the start holds the error near +300 ps (the select window's late end) for 
 it settles to -22.8 ps, with DIV - REFD at -0.5 ps: the PFD and pump balance, and most of what
 is left is the replicas' own offset from the mux (replica-offset on signoff/pending). At ss the
 error falls from +235 ps through zero to -57 ps and comes back: an undershoot that a one-pole loop
-does not have, from a second state of the ring (the band bank's floating plates,
-docs/notes/ring-second-state.md), so lock and lock_hold miss there. At ff the first cycles lose
+does not have, so lock and lock_hold miss there; the ring has a second state (the band bank's
+floating plates, docs/notes/ring-second-state.md), not yet shown to account for all of it. At ff the first cycles lose
 two edges (an alternating +-200 ps error while VCTRL falls from its preset), then it settles to
 -10.8 ps. Attempts are recorded in docs/notes/lock-attempts.md.
 
@@ -113,7 +108,7 @@ The spread and spur figures of the closed loop are from a noiseless transient: t
 deterministic (settling, ripple, realignment disturbance), not random jitter. Random jitter and
 phase noise will be estimates from .noise sensitivities in the model, and will say so.
 
-The lock transient at typical (schematic, all transistors; from the run named in its caption):
+The lock transient at typical (schematic, all transistors; from the CI run above, corner tt):
 
 ![lock transient](docs/plots/lock_tt.png)
 
