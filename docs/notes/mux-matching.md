@@ -45,7 +45,13 @@ in its first half stalls the ring); it is recorded here and in signoff/pending.
 | replicas, preset 0.78 V (`benches/dev/swap.py --corner tt --param vctrl0=0.78`) | -22.8 ps | -0.5 ps (DIV - REFD) | 0.72 V |
 
 The PFD and pump balance near DIV - REFD = 0 (-0.5 ps), so the settled error with the replicas,
-about -23 ps at tt (-19 ps at ss), is the replicas' own offset from the mux: their zero is not
-yet the mux's (cause not shown; on signoff/pending as replica-offset). It is still a third of the
+about -23 ps at tt (-19 ps at ss), lies between the PFD's zero and the output's. It is not the
+replica gates: `python3 benches/dev/mux_probe.py --corner tt --vctrl 0.722` (ring, counter,
+prescaler and buffer, VCTRL held, schematic) reads fbi -> n1 51.8 ps against fbi -> OWN 55.5 ps,
+REF -> n2 38.5 ps against REF -> REFM 42.9 ps, n1 -> m 53.3 ps against n2 -> m 51.6 ps, and the
+two NORs 56.7 and 56.5 ps: the replicas keep the mux's timing within about 2 ps, though REF's
+edge (29.9 ps, 20-80 %) is faster than fbi's (69.1 ps). The cause of the rest is not shown yet
+(on signoff/pending as replica-offset; a candidate is the select window's own effect on the
+selected cycle: in that run OWN fell 2.7 ps earlier in one cycle than in the others). It is still a third of the
 first loop's 70 ps. The trim is preset to 0; the sampler's decision offset (-22 ps at its pins)
 is not centred yet, so a sampler-driven trim would not null it either.
