@@ -25,7 +25,9 @@
 *   (DIV from OWN, REFD from REFM) and equal wire: the PFD and the sampler then compare the two
 *   edges where they meet at the mux, through the same gates and loads, so that their zero is the
 *   mux's (the first loop compared REF at its pin with a DIV made from FB: its zero lay 38 ps from
-*   the mux's; docs/notes/mux-matching.md). Half width: full-width replicas (the load of a second
+*   the mux's). The replicas keep the mux gates' timing within about 2 ps (fbi -> n1 51.8 ps,
+*   fbi -> OWN 55.5 ps, REF -> n2 38.5 ps, REF -> REFM 42.9 ps: benches/dev/mux_probe.py, tt),
+*   but the loop still settles 23 ps from the output's zero at tt (docs/notes/mux-matching.md). Half width: full-width replicas (the load of a second
 *   NAND3 input on fbi) slowed the ring by 6 %; half width slows it by 3.4 %.
 *   Mux symmetry: n1 and n2 are the same NAND3 (fbi and REF both on the top input); m is built as
 *   two half-width nmos stacks in opposite order (n1 over n2, n2 over n1), so both inputs see the

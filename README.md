@@ -96,8 +96,9 @@ with the replaced edge minus the mean of the cycle's N - 1 free-running periods 
 read DIV - REF at the PFD, whose zero lay 38 ps from the mux's). The PFD and the sampler now take
 the two edges that meet at the mux through replicas of its two paths (docs/notes/mux-matching.md).
 At tt the start holds the error near +300 ps (the select window's late end) for five cycles, then
-it settles to -22.8 ps, with DIV - REFD at -0.5 ps: the PFD and pump balance, and most of what
-is left is the replicas' own offset from the mux (replica-offset on signoff/pending). At ss the
+it settles to -22.8 ps, with DIV - REFD at -0.5 ps: the PFD and pump balance, but 23 ps from the
+output's zero; the replica gates keep the mux's timing within about 2 ps (benches/dev/mux_probe.py),
+so the cause lies elsewhere and is not shown yet (replica-offset on signoff/pending). At ss the
 error falls from +235 ps through zero to -57 ps and comes back: an undershoot that a one-pole loop
 does not have, so lock and lock_hold miss there; the ring has a second state (the band bank's
 floating plates, docs/notes/ring-second-state.md), not yet shown to account for all of it. At ff the first cycles lose
