@@ -13,16 +13,14 @@ need the ring to be realigned (VCTRL is held, not locked).
     python3 benches/dev/mux_probe.py --corner tt --vctrl 0.722 --out build/dev/probe
 """
 import argparse
-import os
 import pathlib
-import subprocess
 import sys
 
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
-from benches.dev.swap import CORNERS, SPICEINIT, header  # noqa: E402
+from benches.dev.swap import CORNERS, header, run_deck  # noqa: E402
 from ibrim import wave  # noqa: E402
 
 NAMES = ["ref", "n1", "n2", "own", "refm", "m", "div", "refd", "fbi"]
@@ -72,14 +70,7 @@ wrdata probe.txt v(ref) v(xring.n1) v(xring.n2) v(own) v(refm) v(xring.m) v(div)
 .endc
 .end
 """
-    (out / "probe.sp").write_text(deck)
-    osdi = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    (out / ".spiceinit").write_text(SPICEINIT.format(o=osdi))
-    with open(out / "run.log", "w") as log:
-        rc = subprocess.call(["ngspice", "-b", "probe.sp"], cwd=out, stdout=log,
-                             stderr=subprocess.STDOUT)
-    if rc != 0:
-        sys.exit(f"mux_probe.py: ngspice failed (exit {rc}); see {out / 'run.log'}")
+    run_deck(out, "probe.sp", deck, "mux_probe.py")
     w = wave.read_wrdata(out / "probe.txt", NAMES)
 
     def cross(name, edge, level=0.5):

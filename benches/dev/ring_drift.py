@@ -11,14 +11,12 @@ is a second state of the ring, beside VCTRL.
     python3 benches/dev/ring_drift.py --corner ss --band 0000 --vctrl 0.70 --out build/dev/drift
 """
 import argparse
-import os
 import pathlib
-import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
-from benches.dev.swap import CORNERS, SPICEINIT, header  # noqa: E402
+from benches.dev.swap import CORNERS, header, run_deck  # noqa: E402
 from ibrim import wave  # noqa: E402
 
 import numpy as np  # noqa: E402
@@ -63,14 +61,7 @@ wrdata drift.txt v(out) v(xdut.xk2.k3)
 .endc
 .end
 """
-    (out / "drift.sp").write_text(deck)
-    osdi = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    (out / ".spiceinit").write_text(SPICEINIT.format(o=osdi))
-    with open(out / "run.log", "w") as log:
-        rc = subprocess.call(["ngspice", "-b", "drift.sp"], cwd=out, stdout=log,
-                             stderr=subprocess.STDOUT)
-    if rc != 0:
-        sys.exit(f"ring_drift.py: ngspice failed (exit {rc}); see {out / 'run.log'}")
+    run_deck(out, "drift.sp", deck, "ring_drift.py")
     w = wave.read_wrdata(out / "drift.txt", ["out", "k3"])
     t_rise = wave.crossings(*w["out"], vdd / 2, "rise")
     p = np.diff(t_rise)

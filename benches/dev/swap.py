@@ -49,6 +49,18 @@ osdi {o}/r3_cmc.osdi
 """
 
 
+def run_deck(out: pathlib.Path, name: str, deck: str, who: str) -> None:
+    """Write `deck` as out/name with the kit's .spiceinit beside it and run ngspice there
+    (run.log); stop with an error naming `who` when ngspice fails."""
+    (out / name).write_text(deck)
+    osdi = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    (out / ".spiceinit").write_text(SPICEINIT.format(o=osdi))
+    with open(out / "run.log", "w") as log:
+        rc = subprocess.call(["ngspice", "-b", name], cwd=out, stdout=log, stderr=subprocess.STDOUT)
+    if rc != 0:
+        sys.exit(f"{who}: ngspice failed (exit {rc}); see {out / 'run.log'}")
+
+
 def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--behav", default="", help="comma list of blocks to take as behavioural")
@@ -83,13 +95,7 @@ def main() -> int:
         core,
         rest,
     ])
-    (out / "loop.sp").write_text(deck)
-    osdi = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    (out / ".spiceinit").write_text(SPICEINIT.format(o=osdi))
-    with open(out / "run.log", "w") as log:
-        rc = subprocess.call(["ngspice", "-b", "loop.sp"], cwd=out, stdout=log, stderr=subprocess.STDOUT)
-    if rc != 0:
-        sys.exit(f"swap.py: ngspice failed (exit {rc}); see {out / 'run.log'}")
+    run_deck(out, "loop.sp", deck, "swap.py")
     env = dict(os.environ, SIGNOFF_DIR=str(out), SIGNOFF_CORNER=args.corner)
     return subprocess.call([sys.executable, str(ROOT / "benches/loop_post.py")], env=env, cwd=ROOT)
 
