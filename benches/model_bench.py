@@ -89,8 +89,10 @@ class Spice:
         deck.write_text(f"* model bench: {name}\n.include {self.header}\n.include {self.netlist}\n"
                         f"{body}\n.control\nset num_threads=1\n{control}\n.endc\n.end\n")
         self.runs += 1
+        # no wall-clock limit here: the runs are limited by count (steps, tries), and the
+        # sign-off's bench time-out (minutes) bounds the whole bench
         p = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.dir, capture_output=True,
-                           text=True, timeout=300)
+                           text=True)
         log = p.stdout + p.stderr
         (self.dir / f"{name}.log").write_text(log)
         if p.returncode != 0:
@@ -372,6 +374,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, ValueError, OSError, subprocess.TimeoutExpired) as exc:
+    except (BenchError, ValueError, OSError) as exc:
         print(f"model bench: {exc}", file=sys.stderr)
         sys.exit(1)
