@@ -4,7 +4,16 @@
 *   fbi -> n1 = NAND3(fbi, SELB, EN) -> m = NAND2(n1, n2) -> inv1 (starved) -> a1
 *      -> inv2 (starved) -> FB (the ring node) -> inv0 (plain) -> fbi
 *   n2 = NAND3(REF, SELD, EN), i.e. NAND2(REF, SEL) while EN is high; SELB = NOT SEL (one
-*   inverter), SELD = SEL after two inverters. SELD lags SELB by an inverter, so when SEL falls
+*   inverter), SELD = SEL AND NOT rel (an inverter, then a NOR), rel = NOR(fbi, rw3), rw3 = REF
+*   after three small inverters (W ~250 ps at tt). rel rises once REF has been high for W while FB
+*   is high: n2 then lets go of m, so a reference edge that comes before FB has fallen (it stops
+*   FB's fall, and with FB high the window never closes) gives m a high time of about W and the
+*   ring runs on, where n2 held low by REF used to hold m high until REF fell (a 5 ns stall:
+*   docs/notes/capture-range.md). FB's term keeps the release out of the start and of a normal
+*   realignment: there FB is low when REF comes, and by the time FB rises the ring's own path
+*   (n1) takes m down anyway, as it would without the release. (A release by REF's delay alone,
+*   without FB, cut m's first pulse at the parked start to W and the ring did not start at ff.)
+*   SELD lags SELB by a gate, so when SEL falls
 *   after the replaced edge n1 has already gone low (ring path on) before n2 goes high: without
 *   that lag both were high for a moment and m dipped, a static hazard that cut the half period
 *   after each replaced edge by ~100 ps and at times made an extra edge (seen in the closed loop).
@@ -52,6 +61,12 @@
 *   2^k unit cap_cmim (3.5 x 3.5 um, ~19 fF each, top plate on the ring node) in series with an
 *   nmos switch to VSS, gate = bit. B high adds capacitance (slower). B = 0000 is the fastest band,
 *   1111 the slowest. Plus one fixed cap_cmim of 2 x 2 um (~6 fF) on each node.
+*   Holders: with its bit low, a minimum pmos (0.15u/0.13u, gate on the bit) joins each bottom
+*   plate to the ring node, so the plate's DC level is the node's own mean. Without it the off
+*   plate floated on the switch's junction and made a second, slow state of the period (1.6 ps
+*   over 600 ns at ss, band 0000; constant to 0.01 ps with the holders: benches/dev/ring_drift.py,
+*   docs/notes/ring-second-state.md). A 0.3u/0.5u holder slowed the ring by 6 % (its channel
+*   loads the node while it is high); the minimum one by ~1.5 % (ring bench, tt).
 *
 * Sizes and their reasons (figures from the ring bench and the checks listed at the end):
 *   Range. Corners move the ring by x0.69 (ss, fast end) and x1.55 (ff, slow end), so the tt range
@@ -81,7 +96,10 @@
 *   Mux: NAND3 nmos 4u (stack of 3), pmos 2.5u; NAND2 two stacks of 2.25u + 2.25u, pmos 4u: m
 *     drives inv1's input (3u/0.26u + 6u/0.13u of gate) in ~45 to 50 ps. inv0 2u/4u drives fbi
 *     (n1 input ~8 fF and 2 fF of wire) with a 70 ps edge; FB also feeds the counter's NOR (~3 fF).
-*     SEL inverter 0.5u/1u (static while the ring runs).
+*     SEL inverters: SELB 1u/2u and SELD's NOR 1u/4u drive the NAND3s' middle inputs (~10 fF
+*     each) in about two gate delays of the window's opening (0.5u/1u before: SELD rose 153 ps
+*     after SEL at ss); SELX 0.5u/1u; the rw chain 0.3u/0.6u into 8 fF of wire load each
+*     (a delay, not a drive); rel's NOR 0.3u/1.2u (~1.5 fF on fbi). SEL's input is ~15 fF.
 *   Buffer: 0.5u/1u (loads FB with ~2 fF) then 1u/2u (drives OUT's ~12 fF with 44 to 47 ps edges).
 *   Output timing (tt, VCTRL 0.672 V, measured with the mux input fbi as the port, before FB was
 *     moved to the ring node): fbi is the ring node through one inverter, OUT through two, so
@@ -113,9 +131,16 @@
 
 .subckt ibrim_ring VDD VSS VCTRL REF SEL EN B3 B2 B1 B0 OUT FB OWN REFM
 * realignment mux
-XIsel selb SEL VDD VSS ibrim_ring_inv wn=0.5u wp=1u
+XIsel selb SEL VDD VSS ibrim_ring_inv wn=1u wp=2u
 XIsd1 selx SEL VDD VSS ibrim_ring_inv wn=0.5u wp=1u
-XIsd2 seld selx VDD VSS ibrim_ring_inv wn=0.5u wp=1u
+* the reference path's release: SELD = SEL AND NOT rel, rel = NOR(rw3, fbi): REF has been high
+* for W (three inverters) and FB is high; n2 then lets go of m even where the ring's own path
+* would hold it, so that an early reference edge cannot hold m high until REF falls
+XIsd2 seld selx rel VDD VSS ibrim_ring_nor2 wn=1u wp=4u
+XIw1 rw1 REF VDD VSS ibrim_ring_inv wn=0.3u wp=0.6u
+XIw2 rw2 rw1 VDD VSS ibrim_ring_inv wn=0.3u wp=0.6u
+XIw3 rw3 rw2 VDD VSS ibrim_ring_inv wn=0.3u wp=0.6u
+XIrel rel fbi rw3 VDD VSS ibrim_ring_nor2 wn=0.3u wp=1.2u
 Xn1 n1 fbi selb EN VDD VSS ibrim_ring_nand3
 Xn2 n2 REF seld EN VDD VSS ibrim_ring_nand3
 Xm m n1 n2 VDD VSS ibrim_ring_nand2s
@@ -126,8 +151,8 @@ Xn2r REFM REF VDD EN VDD VSS ibrim_ring_nand3h
 * tuned stages and their band banks
 Xs1 a1 m VCTRL vbp VDD VSS ibrim_ring_sinv
 Xs2 FB a1 VCTRL vbp VDD VSS ibrim_ring_sinv
-Xk1 a1 B3 B2 B1 B0 VSS ibrim_ring_bank
-Xk2 FB B3 B2 B1 B0 VSS ibrim_ring_bank
+Xk1 a1 B3 B2 B1 B0 VSS VDD ibrim_ring_bank
+Xk2 FB B3 B2 B1 B0 VSS VDD ibrim_ring_bank
 * plain stage from the ring node (the port FB) back to the mux (fbi), and the output buffer
 XI0 fbi FB VDD VSS ibrim_ring_inv wn=2u wp=4u
 XIb1 ob FB VDD VSS ibrim_ring_inv wn=0.5u wp=1u
@@ -140,6 +165,10 @@ XMmbo vbp EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 * wire load estimate (removed once the block is drawn)
 Cw_selb selb VSS 2f
 Cw_selx selx VSS 2f
+Cw_rw1 rw1 VSS 8f
+Cw_rw2 rw2 VSS 8f
+Cw_rw3 rw3 VSS 8f
+Cw_rel rel VSS 2f
 Cw_seld seld VSS 2f
 Cw_n1 n1 VSS 2f
 Cw_n2 n2 VSS 2f
@@ -159,6 +188,14 @@ Cw_REFM REFM VSS 2f
 XMn Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1
 XMp Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1
 .ends ibrim_ring_inv
+
+* NOR2, input A on the pmos next to the output
+.subckt ibrim_ring_nor2 Y A B VDD VSS wn=0.5u wp=2u
+XMn1 Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1
+XMn2 Y B VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1
+XMp1 Y A x1 VDD sg13_lv_pmos w={wp} l=0.13u ng=1
+XMp2 x1 B VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1
+.ends ibrim_ring_nor2
 
 * NAND3, input A on top of the nmos stack (the ring's or the reference's edge), C at the bottom
 .subckt ibrim_ring_nand3 Y A B C VDD VSS
@@ -204,7 +241,7 @@ Cw_sp sp VSS 2f
 .ends ibrim_ring_sinv
 
 * band bank on node N: fixed cap, then 1/2/4/8 unit caps (3.5 x 3.5 um) switched to VSS by B0..B3
-.subckt ibrim_ring_bank N B3 B2 B1 B0 VSS
+.subckt ibrim_ring_bank N B3 B2 B1 B0 VSS VDD
 XCf N VSS cap_cmim w=2u l=2u
 XC0 N k0 cap_cmim w=3.5u l=3.5u
 XC1a N k1 cap_cmim w=3.5u l=3.5u
@@ -225,6 +262,12 @@ XMs0 k0 B0 VSS VSS sg13_lv_nmos w=0.55u l=0.13u ng=2
 XMs1 k1 B1 VSS VSS sg13_lv_nmos w=1.1u l=0.13u ng=2
 XMs2 k2 B2 VSS VSS sg13_lv_nmos w=2.2u l=0.13u ng=2
 XMs3 k3 B3 VSS VSS sg13_lv_nmos w=4.4u l=0.13u ng=2
+* holders of the off plates: with its bit low, a weak pmos joins each bottom plate to the ring
+* node, so the plate's DC level is the node's own mean (no floating plate, no junction clamp)
+XMh0 k0 B0 N VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMh1 k1 B1 N VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMh2 k2 B2 N VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMh3 k3 B3 N VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
 * wire load estimate (removed once the block is drawn)
 Cw_k0 k0 VSS 2f
 Cw_k1 k1 VSS 2f

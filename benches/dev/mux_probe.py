@@ -21,9 +21,9 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 from benches.dev.swap import CORNERS, header, run_deck  # noqa: E402
-from ibrim import wave  # noqa: E402
+from ibrim import measure, wave  # noqa: E402
 
-NAMES = ["ref", "n1", "n2", "own", "refm", "m", "div", "refd", "fbi"]
+NAMES = ["ref", "n1", "n2", "own", "refm", "m", "div", "refd", "fbi", "clkout", "fb", "sel"]
 
 
 def main() -> int:
@@ -54,7 +54,7 @@ Vb0 b0 0 {b[3]}
 Vn1 n1c 0 {vdd}
 Vn0 n0c 0 0
 xring vdd 0 vctrl ref sel en b3 b2 b1 b0 out fb own refm ibrim_ring
-xsel vdd 0 out fb n1c n0c en sel div own refm refd ibrim_selcnt
+xsel vdd 0 out fb n1c n0c en sel div own refm refd 0 ibrim_selcnt
 xpre vdd 0 out en d32 ibrim_prescaler
 xob vdd 0 out clkout ibrim_outbuf
 Cl clkout 0 200f
@@ -66,7 +66,7 @@ Cw2 refm 0 2f
 .tran 1p 66n 0 5p
 .control
 run
-wrdata probe.txt v(ref) v(xring.n1) v(xring.n2) v(own) v(refm) v(xring.m) v(div) v(refd) v(xring.fbi)
+wrdata probe.txt v(ref) v(xring.n1) v(xring.n2) v(own) v(refm) v(xring.m) v(div) v(refd) v(xring.fbi) v(clkout) v(fb) v(sel)
 .endc
 .end
 """
@@ -105,6 +105,24 @@ wrdata probe.txt v(ref) v(xring.n1) v(xring.n2) v(own) v(refm) v(xring.m) v(div)
         t_start = cross(name, edge, first)
         t_start = t_start[t_start < t_end][-1]
         print(f"* {name} {edge} 20-80 %: {(t_end - t_start) * 1e12:.1f} ps (last edge)")
+    # the realignment error of each reference cycle where it is read (CLKOUT, as the loop bench
+    # reads it) and at the mux output m, beside DIV - REFD at the PFD's inputs
+    t_ref = cross("ref", "rise")
+    for name in ("clkout", "m"):
+        t_clk = cross(name, "rise")
+        lat = measure.start_latency(t_clk, t_ref)
+        _, err = measure.realignment_displacements(t_clk, t_ref, 10, lat)
+        print(f"* realignment error at {name}: {' '.join(f'{x * 1e12:.2f}' for x in err)} ps")
+        j = np.argmin(np.abs(t_clk[:, None] - (t_ref + lat)[None, :]), axis=0)
+        j = j[j >= 10]
+        per = np.diff(t_clk)
+        for k in j[-2:]:
+            print(f"* {name} periods ending with the replaced edge at {t_clk[k] * 1e9:.3f} ns: "
+                  + " ".join(f"{x * 1e12:.1f}" for x in per[k - 10:k]) + " ps")
+    d = cross("div", "rise")
+    r = cross("refd", "rise")
+    print("* DIV - REFD: " + " ".join(f"{(x - r[np.argmin(np.abs(r - x))]) * 1e12:.2f}" for x in d)
+          + " ps")
     return 0
 
 

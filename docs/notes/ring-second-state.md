@@ -21,9 +21,22 @@ fast part (+1.6 ps a period within ~50 ns) is a ~16 ps displacement with a time 
 few reference cycles, next to the loop's own (about 5 cycles): a second pole. The slow part is
 the tail.
 
-**Not settled yet.** Whether this alone gives the ss undershoot of -57 ps (it is larger than the
-16 ps above) is not shown; the pump's replica buffer and the bias have not been checked for a
-slow state. The fix is open: a defined DC level for an off plate (for example a weak device that
-holds it away from the junction's clamp, sized so that its time constant is far from the loop's),
-without loading the ring node in the off state. It is on signoff/pending (ring-second-state), and
-the model's agreement row depends on it.
+**Fix.** Each bank bit has a holder: a minimum pmos (0.15u/0.13u) from its bottom plate to the
+ring node, gate on the bit. With the bit low it joins the plate to the node, so the plate's DC
+level is the node's own mean and nothing is left to the junction's clamp; with the bit high it is
+off and the nmos switch holds the plate at VSS as before. Run again, `python3
+benches/dev/ring_drift.py --corner ss --band 0000 --vctrl 0.70` (schematic, 600 ns): the mean
+period over 20 periods is 1003.24 ps at 6 ns, 1003.13 ps at 21 ns and 1003.13 ps from then to
+580 ns: the state is gone (0.01 ps from 21 ns on, against 1.6 ps before). That run also held a
+NAND input on a1 from a trial of the select window, since taken out again; the period with the
+holders alone is read by the ring bench.
+
+**Failure on the way: a holder too large slowed the ring by 6 %.** A first holder of 0.3u/0.5u
+gave a constant period too (1037.86 ps from 21 ns on, same run) but 6 % longer than before the
+fix (976.7 ps): its gate, on while the node is high, loads the node through its channel (about
+1.2 fF a holder, four on each node). The minimum device keeps the time constant of a plate's
+level (its on-resistance times the unit capacitors, ~10 ns for the MSB) far below the loop's
+settling and far above the period, and loads the node with a small fraction of that.
+
+**Not settled yet.** Whether the holders remove the ss undershoot of the loop is read on the
+loop bench (docs/notes/lock-attempts.md).
