@@ -3,7 +3,7 @@
 * Every block is its transistor cell, through ibrim_core. REF is a 100 MHz clock with 50 ps edges
 * through a 50 ohm source resistance. The code pins are static levels: band B (set below so that
 * 1.0 GHz falls near the middle of its control window at each corner), ratio N1 N0 = 10 (N = 10),
-* pump current I = 010 (Icp = 60 uA), trim T = 0, ISO low; EN rises at 4.5 ns, before the first
+* pump current I = 010 (Icp = 60 uA), trim T = 0, ISO, FREE and PRE low, PEN with EN; EN rises at 4.5 ns, before the first
 * REF edge (5.5 ns), as the start-up sequencer raises it, so the parked ring starts from a REF
 * edge. VCTRL starts preset off its lock value, so that the first realignment error is 100 ps or
 * more; the run lasts 40 reference cycles from the first REF edge, with a time step of 5 ps at
@@ -14,16 +14,17 @@
 * The waveforms go to loop.txt in the run folder; benches/loop_post.py prints lock_error_ps,
 * lock_spread_ps, spur_dbc and power_mw from them.
 .include cells/ibrim_core.sp
-* Presets by corner (the band search and the loop would find these; the deck tells the corners by
-* their supply): tt band 0011, ss band 0000, ff band 0111, each the band whose window holds
-* 1.0 GHz near its middle (ring bench), and VCTRL above that band's lock point (tt 0.78 V, lock
-* near 0.72 V; ss 0.735 V, lock near 0.70 V; ff 0.73 V, lock near 0.67 V), so that the reference
-* edge comes late at the start: an early one can stall the ring (docs/notes/mux-matching.md). At
-* tt a preset of 0.74 V lost realignment and 0.765 V lost an edge in the second cycle; 0.78 V
-* starts clean (the first errors are held near +300 ps, the window's late end, then settle).
+* Presets by corner (the deck tells the corners by their supply): the band that the logic's search
+* finds at the VCTRL preset 0.6 VDD (the capture bench's and the model bench's band search, ring
+* alone): tt band 0011, ss band 0000, ff band 1000; VCTRL above that band's lock point in the loop
+* (tt 0.78 V, ss 0.76 V, ff 0.83 V; the ring-alone lock points are 0.723, 0.705 and 0.784 V, and
+* the loop's loads put its own about 15 to 30 mV higher), so that the reference edge comes late at
+* the start: the capture range reaches much further on the late side (+190 to +290 ps) than on
+* the early one (-33 to -142 ps; docs/notes/capture-range.md), and the first cycles' errors, held
+* near the late end, then settle.
 .param ss_c={vdd < 1.17 ? 1 : 0} ff_c={vdd > 1.23 ? 1 : 0}
-.param tstop=406n vctrl0={0.78 - 0.045*ss_c - 0.05*ff_c} vi2=0 vi1=1 vi0=0
-.param vb3=0 vb2={ff_c} vb1={1 - ss_c} vb0={1 - ss_c}
+.param tstop=406n vctrl0={0.78 - 0.02*ss_c + 0.05*ff_c} vi2=0 vi1=1 vi0=0
+.param vb3={ff_c} vb2=0 vb1={1 - ss_c - ff_c} vb0={1 - ss_c - ff_c}
 Vdd vdd 0 {vdd}
 Vref ref_src 0 pulse(0 {vdd} 5.5n 50p 50p 4.95n 10n)
 Rref ref_src ref 50
@@ -43,7 +44,7 @@ VT1 t1 0 0
 VT0 t0 0 0
 VEN en 0 pulse(0 {vdd} 4.5n 50p 50p 1 2)
 VISO iso 0 0
-xcore vdd 0 ref clkout div32 early b3 b2 b1 b0 n1 n0 i2 i1 i0 t4 t3 t2 t1 t0 en iso ibrim_core
+xcore vdd 0 ref clkout div32 early b3 b2 b1 b0 n1 n0 i2 i1 i0 t4 t3 t2 t1 t0 en iso 0 0 en ibrim_core
 Cload clkout 0 200f
 Cdiv32 div32 0 10f
 Cearly early 0 10f

@@ -5,36 +5,77 @@
 *   A transmission gate (nmos XMN, pmos XMP) joins CP (the pump output) to VCTRL while ISO
 *   is low; ISO high opens it and isolates the capacitor (standby). The inverter XI1 makes
 *   the nmos gate signal isob from ISO; the pmos gate is ISO itself.
+*   Preset (PRE high, the logic's vc_preset during the band search, with the pump off and ISO
+*   low): a divider of two rppd resistors (XRP1 top, XRP2 bottom) whose foot switch XMPF closes
+*   with PRE gives vp = 0.6 VDD, and a transmission gate (XMQN, XMQP) joins vp to CP, so that
+*   VCTRL follows through the isolation switch. The preset sits on CP, not on VCTRL: in standby
+*   (ISO high) its gate's leakage reaches only CP, never the isolated capacitor. With PRE low the
+*   foot is open (no divider current) and vp sits at VDD through XRP1.
 *
 * Sizes and their reasons
-*   XC1, XC2 cap_cmim 31.6u x 31.6u each (1.503 pF each, 3.006 pF in all at typ; +-10 % at
-*     wcs/bcs). C = 3 pF gives beta = N*K_T*Icp/C near 0.19 for the first loop. Fixed
-*     value, no parameter; each square stays below 35 x 35 um.
-*   XMN 2 x 6u/0.13u, XMP 8u/0.13u: on-resistance <= 0.76 kohm over VCTRL = 0.3-0.9 V at tt
-*     (peak near 0.70 V; 1.11 kohm peak at ss, 125 C). The pmos is kept at 8u because, in
-*     standby, its junction on VCTRL leaks into the capacitor (about 53 pA per um of width
-*     at ss, 125 C, independent of the finger count); with the nmos at 12u the ISO-edge
-*     charges of the two devices nearly cancel (VCTRL step -0.86 mV at tt, 0.6 V).
-*   XI1 nmos 1u / pmos 2u: drives the 12u nmos gate in a few tens of ps.
+*   XC1, XC2 cap_cmim 31.6u x 31.6u each (3 pF in all; the node, with the switch, measures
+*     3.056 pF at tt, 3.355 pF at ss (wcs), 2.758 pF at ff (bcs): lpf bench). C = 3 pF sets
+*     beta = N*K_T*Icp/C with the pump's codes (the model bench computes beta at each corner).
+*     Fixed value, no parameter; each square stays below 35 x 35 um.
+*   XMN 2 x 6u/0.13u, XMP 8u/0.13u: on-resistance <= 762 ohm over VCTRL = 0.3-0.9 V at tt
+*     (peak at 0.71 V; 1124 ohm at ss 125 C, 4541 ohm at ss -40 C, 454 ohm at ff: lpf bench).
+*     The pmos is kept at 8u because, in standby, its junction on VCTRL leaks into the
+*     capacitor, in proportion to its width (docs/notes/pump-bias-lpf-first-cut.md, failure
+*     10); with the nmos at 12u the ISO-edge charges of the two devices nearly cancel (VCTRL
+*     step -0.83 mV at tt from 0.6 V, -0.69 to -1.03 mV over the corners and temperature
+*     ends: lpf bench).
+*   XI1 nmos 1u / pmos 2u: drives the 12u nmos gate in a few tens of ps (estimated).
+*   XRP1 rppd w=0.5u l=78u (~40 kohm), XRP2 w=0.5u l=117u (~60 kohm): vp = 0.6 VDD (0.723 V at
+*     tt, near the middle of the control window), 12.0 uA at tt while PRE is high, a Thevenin
+*     resistance of ~24 kohm (estimated) plus the switches: VCTRL settles from 0.3 V to 1 mV of
+*     the preset in 0.58 us at tt (0.76 us ss, 0.44 us ff; lpf bench), inside the logic's wait
+*     before its first band-search count. Ratio, not value, sets vp: both are rppd.
+*   XMPF nmos 1u/0.13u: ~1 kohm in series with 60 kohm (estimated; the preset measures
+*     0.6023-0.6033 VDD over the corners and temperature ends: lpf bench).
+*   XMQN 1u/0.5u, XMQP 2u/0.5u: ~5 kohm at vp (estimated), small beside 24 kohm; 0.5 um long to cut their
+*     off-state leakage from vp (at VDD) into CP while the loop runs (a static current that the
+*     loop corrects).
+*   XIP nmos 0.5u / pmos 1u: the pmos gate signal preb.
 *
-* .PININFO VDD:B VSS:B CP:B VCTRL:B ISO:I
+* .PININFO VDD:B VSS:B CP:B VCTRL:B ISO:I PRE:I
 *   CP: from the pump output (current in). VCTRL: capacitor node, to the ring (gates only).
 *   ISO: high = isolated (standby), low = connected.
+*   PRE: high = CP (and VCTRL through the switch) tied to the preset 0.6 VDD (a port added to the
+*   block list's five, for the logic's vc_preset).
 *
-* Simulated (scratch decks): on-resistance vs VCTRL 0.1-1.1 V (tt/ss/ff); VCTRL step on
-*   an ISO rising and falling edge (ISO from an ideal pulse through 100 ohm and two
-*   inverters; CP as a 100 fF node, and CP driven through 100 ohm); VCTRL droop over
-*   100 us with ISO high at tt and ss (125 C) with CP floating (100 fF), equal to VCTRL,
-*   at VSS and at VDD; results are in docs/notes/pump-bias-lpf-first-cut.md. Droop with CP
-*   floating, VCTRL 0.6 V: +0.03 mV (tt), +12.5 mV (ss, 125 C) in 100 us.
+* Simulated (schematic, `make blocks CORNER=tt`, `CORNER=ss`, `CORNER=ff`: the lpf bench,
+*   benches/lpf.sp, with CP on ibrim_pump's OUT (fed by ibrim_bias, EN low in standby) and
+*   VCTRL on the parked ring's input, ISO and PRE through 100 ohm and two inverters; each
+*   corner also at its other temperature ends through `--at temp`, which make blocks runs):
+*   VCTRL change over 100 us with ISO high, from 0.6 V: -0.68 mV tt 27 C (-0.44 mV at -40 C,
+*   +25.6 mV at 125 C); +14.4 mV ss 125 C (-0.09 mV at -40 C); -2.0 mV ff -40 C (+56.6 mV at
+*   125 C). At 125 C CP, left on the gated pump, drifts to 1.06-1.11 V in the 100 us (which
+*   share of VCTRL's rise comes from CP was not separated). From 0.35 V and 0.85 V the change
+*   is +0.08 / -4.4 mV at tt 27 C (table lines of the bench).
+*   Preset (PRE high, ISO low, pump off, VCTRL from 0.3 V): VCTRL = 0.723 V tt, 0.688 V ss,
+*   0.759 V ff (0.602-0.603 VDD); within 1 mV of it 0.58 / 0.76 / 0.44 us after PRE rises
+*   (0.57-0.81 us with the temperature ends); divider current 12.0 / 10.1 / 14.1 uA.
+*   Not run by a committed bench: CP floating alone, the ISO edge with CP driven, mismatch.
 
 .subckt ibrim_lpf_inv VDD VSS A Y
 XMN Y A VSS VSS sg13_lv_nmos w=1u l=0.13u
 XMP Y A VDD VDD sg13_lv_pmos w=2u l=0.13u
 .ends ibrim_lpf_inv
 
-.subckt ibrim_lpf VDD VSS CP VCTRL ISO
+.subckt ibrim_lpf_invs A Y VDD VSS
+XMN Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMP Y A VDD VDD sg13_lv_pmos w=1u l=0.13u
+.ends ibrim_lpf_invs
+
+.subckt ibrim_lpf VDD VSS CP VCTRL ISO PRE
 XI1 VDD VSS ISO isob ibrim_lpf_inv
+* VCTRL preset: divider 0.6 VDD switched at its foot, and a transmission gate onto CP
+XIP PRE preb VDD VSS ibrim_lpf_invs
+XRP1 VDD vp VSS rppd w=0.5u l=78u
+XRP2 vp nf VSS rppd w=0.5u l=117u
+XMPF nf PRE VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMQN vp PRE CP VSS sg13_lv_nmos w=1u l=0.5u
+XMQP vp preb CP VDD sg13_lv_pmos w=2u l=0.5u
 * isolation switch (transmission gate), open while ISO is high
 XMN CP isob VCTRL VSS sg13_lv_nmos w=6u l=0.13u m=2
 XMP CP ISO VCTRL VDD sg13_lv_pmos w=8u l=0.13u m=1
@@ -44,4 +85,6 @@ XC2 VCTRL VSS cap_cmim w=31.6u l=31.6u
 * wire load estimate (removed once the block is drawn)
 Cw_isob isob VSS 2f
 Cw_vctrl VCTRL VSS 2f
+Cw_vp vp VSS 1f
+Cw_preb preb VSS 1f
 .ends ibrim_lpf

@@ -1,7 +1,7 @@
 * ibrim_selcnt: TSPC select counter of ring edges (SEL around every Nth edge, DIV = the ring's own
 * edge inside SEL)
 *
-* .PININFO VDD:B VSS:B CLK:I FB:I N1:I N0:I EN:I SEL:O DIV:O OWN:I REFM:I REFD:O
+* .PININFO VDD:B VSS:B CLK:I FB:I N1:I N0:I EN:I SEL:O DIV:O OWN:I REFM:I REFD:O FREE:I
 *   CLK   the ring's buffered OUT (600 to 1000 MHz in use)
 *   FB    the ring node ahead of the mux's FB inverter: OUT's polarity, leading OUT by the ring's
 *         two-inverter buffer (~80 ps at tt); its FALLING edge is the ring's own edge that the
@@ -14,7 +14,10 @@
 *   OWN   the ring's replica of its mux path for its own edge (falls when that edge reaches the mux)
 *   REFM  the ring's replica of its mux path for the reference edge (falls when REF reaches it)
 *   REFD  NOT REFM through the same NOR as DIV: the reference edge for the PFD and the sampler
-*   (OWN, REFM and REFD are ports added to the block list's nine, for the matched PFD inputs)
+*   FREE  high: the window never opens, so SEL stays low after the start and the ring runs free
+*         (the logic's free_run, during the band search); DIV stays low then
+*   (OWN, REFM and REFD are ports added to the block list's nine, for the matched PFD inputs;
+*   FREE is added for the logic's band search)
 *
 * Topology
 *   Start: ENF = EN retimed by FB's first rising edge and ENC = EN retimed by CLK's first rising
@@ -40,6 +43,10 @@
 *     realignment: see docs/notes/loop-integration.md), and long enough to take a REF edge up to
 *     ~150 ps after the ring's own.
 *   SEL = SELW OR NOT ENF (one NAND2 of SELN and ENF).
+*   Free run: FREE enters the decode, Q2B = NOR3(Q2, ENCB, FREE), so the window is never
+*     decoded; the start (SEL high until ENF rises) is kept, so the ring still starts from a REF
+*     edge. Q2B is a state signal, settled ~1 ns before FB opens a window, so the third input
+*     leaves the window's edges and SEL's timing as they were.
 *   DIV = NOR(OWN, SELND), REFD = NOR(REFM, VSS): the same NOR (n0.6/p3, OWN and REFM on the
 *     pmos next to the output) with the same load (the PFD's and the sampler's inputs and equal
 *     wire), so DIV and REFD keep the timing of the two edges at the mux. SELND is SELN after two
@@ -104,6 +111,16 @@ XMNB Y B VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1
 XMPA Y A pm VDD sg13_lv_pmos w={wp} l=0.13u ng=1
 XMPB pm B VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1
 .ends ibrim_selcnt_nor2
+
+* NOR3: A on the pmos next to the output
+.subckt ibrim_selcnt_nor3 A B C Y VDD VSS wn=0.4u wp=1.2u
+XMNA Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1
+XMNB Y B VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1
+XMNC Y C VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1
+XMPA Y A pm1 VDD sg13_lv_pmos w={wp} l=0.13u ng=1
+XMPB pm1 B pm2 VDD sg13_lv_pmos w={wp} l=0.13u ng=1
+XMPC pm2 C VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1
+.ends ibrim_selcnt_nor3
 
 * OAI21: Y = NOT((A1 + A2) * B)
 .subckt ibrim_selcnt_oai21 A1 A2 B Y VDD VSS wn=0.6u wp=0.8u
@@ -177,7 +194,7 @@ Cw_p P VSS 1f
 Cw_q Q VSS 1.5f
 .ends ibrim_selcnt_dff0
 
-.subckt ibrim_selcnt VDD VSS CLK FB N1 N0 EN SEL DIV OWN REFM REFD
+.subckt ibrim_selcnt VDD VSS CLK FB N1 N0 EN SEL DIV OWN REFM REFD FREE
 * enable and ratio decode (static): S6 = N1'N0', S8 = N1'N0, N1 selects 10 (so 11 -> 10)
 XIEN EN ENB VDD VSS ibrim_selcnt_inv wn=0.4u wp=0.8u
 XIN0 N0 N0B VDD VSS ibrim_selcnt_inv wn=0.3u wp=0.6u
@@ -203,8 +220,8 @@ XFB Q3 S6 Q4 S8 Q5 N1 D1 VDD VSS ibrim_selcnt_aoi222
 * self-correction D2 = Q1 AND (Q2 OR D1)
 XSC Q2 D1 Q1 D2B VDD VSS ibrim_selcnt_oai21
 XSCI D2B D2 VDD VSS ibrim_selcnt_inv wn=0.4u wp=0.8u
-* decode of state Q1 Q2 = 1 0, gated by ENC: Q2B = NOT Q2 AND ENC
-XQ2I Q2 ENCB Q2B VDD VSS ibrim_selcnt_nor2 wn=0.4u wp=0.8u
+* decode of state Q1 Q2 = 1 0, gated by ENC and by FREE: Q2B = NOT Q2 AND ENC AND NOT FREE
+XQ2I Q2 ENCB FREE Q2B VDD VSS ibrim_selcnt_nor3 wn=0.4u wp=1.2u
 * window: SELW = FBD AND Q1 AND Q2B, FBD = FB after two inverters (~100 ps)
 XFD1 FB FBX VDD VSS ibrim_selcnt_inv wn=0.3u wp=0.6u
 XFD2 FBX FBD VDD VSS ibrim_selcnt_inv wn=0.3u wp=0.6u

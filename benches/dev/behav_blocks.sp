@@ -66,7 +66,8 @@ xb2 VDD VSS x2b OUT ibrim_bh_inv
 *     (the ring's own edge), so it ends before the ring's next edge wants to leave the mux.
 *     DIV = !OWN & SEL (delayed) & ensync and REFD = !REFM: the same NOR in the transistor cell on
 *     the ring's replicas of its two mux paths, so DIV and REFD meet where the edges meet at the mux.
-.subckt ibrim_selcnt_bh VDD VSS CLK FB N1 N0 EN SEL DIV OWN REFM REFD
+*     FREE (free run) is not modelled in this view: the port is there, unconnected inside.
+.subckt ibrim_selcnt_bh VDD VSS CLK FB N1 N0 EN SEL DIV OWN REFM REFD FREE
 Aad [CLK FB EN OWN REFM] [c f e ow rm] ibrim_bh_adc
 Ainv e eb ibrim_bh_dinv
 Acb c cb ibrim_bh_dinv
@@ -130,8 +131,9 @@ Bp VSS OUT I = 20u*(1 + 4*(v(I2)>{vdd/2}) + 2*(v(I1)>{vdd/2}) + (v(I0)>{vdd/2}))
 +  - 0.5*(1+tanh((v(DN)-{vdd/2})/0.04))*(1 + 0.16*(v(T4)>{vdd/2})) )
 .ends
 
-* --- loop capacitor with an ideal-free view of the switch: a 300 ohm resistor (ISO ignored)
-.subckt ibrim_lpf_bh VDD VSS CP VCTRL ISO Cval=3p
+* --- loop capacitor with an ideal-free view of the switch: a 300 ohm resistor (ISO and the
+*     preset PRE ignored)
+.subckt ibrim_lpf_bh VDD VSS CP VCTRL ISO PRE Cval=3p
 Rs CP VCTRL 300
 C1 VCTRL VSS {Cval}
 .ends
