@@ -44,5 +44,37 @@ test: build/.deps
 model: build/.deps
 	signoff sim -j 3 signoff/ibrim.toml model --corner $(CORNER) --at ratio=$(RATIO) --at standby=$(STANDBY)
 
-blocks layout datasheet sweep-standby:
+# The block benches at one corner (benches/<bench>.sp through their [[bench]] entries), then the
+# ring bench; lpf and bias also run at the temperature ends that the corner does not sit at.
+# Each run's figures ("name = number") and table lines ("* ...") are printed from its log (a
+# deck's run.log, a command bench's command.log); make exits non-zero if any run fails. About 17
+# minutes of one ngspice thread at tt (the capture bench about 8, the ring bench at its rows' two
+# temperature ends about 6, the other block benches about 3).
+BLOCK_BENCHES := pump lpf bias pfd_pulse outbuf prescaler ring capture
+BLOCK_TEMPS := lpf bias
+TEMP_ENDS_tt := -40,125
+TEMP_ENDS_ss := -40
+TEMP_ENDS_ff := 125
+BLOCKS_OUT := build/signoff/blocks/$(CORNER)
+blocks:
+	@echo "make blocks: the block benches at corner $(CORNER), one ngspice thread each (runs in $(BLOCKS_OUT))"
+	@test -n "$(TEMP_ENDS_$(CORNER))" || { echo "make blocks: unknown corner $(CORNER) (tt, ss or ff)"; exit 1; }
+	@rc=0; \
+	for b in $(BLOCK_BENCHES); do \
+	  echo "== $$b at $(CORNER)"; \
+	  signoff sim -j 1 signoff/ibrim.toml $$b --corner $(CORNER) --out $(BLOCKS_OUT)/$$b || rc=1; \
+	  for d in $(BLOCKS_OUT)/$$b/spec/$$b/*/; do echo "-- $$d"; \
+	    f=$$d/run.log; test -f $$f || f=$$d/command.log; \
+	    grep -hE '^(\* |[a-z][a-z0-9_]* = )' $$f || rc=1; done; \
+	done; \
+	for b in $(BLOCK_TEMPS); do \
+	  echo "== $$b at $(CORNER), temp = $(TEMP_ENDS_$(CORNER))"; \
+	  signoff sim -j 1 signoff/ibrim.toml $$b --corner $(CORNER) --at temp=$(TEMP_ENDS_$(CORNER)) \
+	    --out $(BLOCKS_OUT)/$$b-temps || rc=1; \
+	  for d in $(BLOCKS_OUT)/$$b-temps/spec/$$b/*/; do echo "-- $$d"; \
+	    grep -hE '^(\* |[a-z][a-z0-9_]* = )' $$d/run.log || rc=1; done; \
+	done; \
+	echo "make blocks: corner $(CORNER), exit status $$rc"; exit $$rc
+
+layout datasheet sweep-standby:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1

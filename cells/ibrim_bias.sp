@@ -8,27 +8,34 @@
 *   Start-up: XMS1 (weak long pmos, gate at VSS) pulls nx high while the core carries no
 *   current; nx turns XMS3 on, which pulls vbp down and pushes current into vbn. Once the
 *   core runs, XMS2 (gate vbn) holds nx near VSS and XMS3 is off (Vgs = -vbn); what is left
-*   is the current of XMS1 (0.3-1.0 uA).
+*   is the current of XMS1 (a fraction of a uA; not measured by a committed bench).
 *
 * Sizes and their reasons
 *   XMN1 4u/2u, XMN2 4 x 4u/2u: K = 4; L = 2u (>= 1u) for output resistance and matching.
-*   XR1 rppd w=1u l=23u (about 5.9 kohm typ): sets 19.75 uA into the pump's diode at tt.
-*   XMP1-XMP3 pmos 8u/2u: Vsg about 0.65 V at 20 uA; L = 2u for output resistance and
-*     matching of the IBIAS copy (its Vsd 0.6-0.7 V is close to the diode's).
-*   XMS1 0.15u/10u: a fraction of a uA once started (< 2 uA at every corner).
-*   XMS2 1u/1u: sinks several uA at vbn = 0.41 V (ff, -40 C), far above XMS1's current.
+*   XR1 rppd w=1u l=23u (about 5.9 kohm typ): sets 19.75 uA into the pump's diode at tt (bias
+*     bench).
+*   XMP1-XMP3 pmos 8u/2u: Vsg about 0.65 V at 20 uA (estimated); L = 2u for output resistance
+*     and matching of the IBIAS copy (its Vsd, VDD - V(IBIAS), is close to the diode's).
+*   XMS1 0.15u/10u: a weak, long pull-up, a fraction of a uA once started.
+*   XMS2 1u/1u: sinks far more than XMS1's current at the lowest vbn (ff, -40 C).
 *   XMS3 1u/0.5u: enough to pull vbp down during start-up.
 *
 * .PININFO VDD:B VSS:B IBIAS:O
 *   IBIAS: current output (sources about 20 uA into a diode-connected nmos).
 *
-* Simulated (scratch decks, load = a copy of the pump's reference diode 6 x 0.5u/2u):
-*   op at tt/ss/ff and at -40/125 C: IBIAS 19.75 uA tt, 23.6 uA ss, 18.2 uA ff,
-*   15.0 uA tt -40 C, 28.5 uA tt 125 C; start-up transients with VDD ramping 0 -> vdd in
-*   100 ns and 1 us at tt/ss/ff (90 % of the final current 19-59 ns after the end of the
-*   100 ns ramp, and before the end of the 1 us ramp); start-up current once started
-*   0.32-0.96 uA; supply 59.9 uA at tt;
-*   results are in docs/notes/pump-bias-lpf-first-cut.md.
+* Simulated (schematic, `make blocks CORNER=tt`, `CORNER=ss`, `CORNER=ff`: the bias bench,
+*   benches/bias.sp, IBIAS into ibrim_pump's reference diode with the pump at I = 4; each corner
+*   also at its other temperature ends through `--at temp`, which make blocks runs):
+*   IBIAS 19.75 uA tt (15.01 at -40 C, 28.52 at 125 C), 23.56 uA ss 125 C (12.42 at -40 C),
+*   18.18 uA ff -40 C (34.56 at 125 C); V(IBIAS) 0.513 V tt, 0.615 V ss, 0.447 V ff; the bias
+*   cell's supply 59.9 uA tt, 71.4 uA ss, 55.4 uA ff.
+*   VDD -5 % / +5 %: 19.25 / 20.23 uA tt, 22.25 / 24.40 uA ss, 17.74 / 18.60 uA ff.
+*   Start-up from a dead state (every node at 0 V, VDD ramped from 0): IBIAS reaches 90 % of its
+*   operating value 37.8 ns (tt), 58.9 ns (ss), 18.9 ns (ff) after the end of a 100 ns ramp
+*   (18.9-58.9 ns with the temperature ends), and 77-188 ns before the end of a 1 us ramp, at
+*   every corner and temperature end; it ends within
+*   0.003 % of the operating value.
+*   Not run by a committed bench: the start-up device's current once started, mismatch.
 
 .subckt ibrim_bias VDD VSS IBIAS
 * core

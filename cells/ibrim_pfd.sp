@@ -3,11 +3,13 @@
 * Topology
 *   Two positive-edge D flip-flops with D tied high and an asynchronous clear, each the classic
 *   six-NAND edge-triggered flip-flop (three set/reset latches, as in the 74-series D flip-flop):
-*   REF's rising edge sets UP, DIV's rising edge sets DN. Each input first becomes a ~130 ps pulse
-*   of its rising edge (A AND NOT A delayed, the same circuit on both), so that when the clear
-*   comes both flops have their clock low: with REF's 5 ns high phase on the clock, the UP flop
-*   was cleared one gate later than the DN flop, a +44 ps offset of UP minus DN at zero input. When both are set, NAND(UP, DN) falls and,
-*   after a chain of two inverters and the enable NAND (the reset delay), clears both flops: UP and DN are both on for
+*   REF's rising edge sets UP, DIV's rising edge sets DN. Each input first becomes a short pulse
+*   of its rising edge (A AND NOT A delayed by three inverters, the same circuit on both; 187 ps
+*   wide at tt, 271 ps ss, 130 ps ff: pfd_pulse bench), so that when the clear comes both flops
+*   have their clock low: with REF's 5 ns high phase on the clock, the UP flop was cleared one
+*   gate later than the DN flop (an offset of UP against DN at zero input, in an earlier
+*   netlist). When both are set, NAND(QU, QD) falls and, through two inverters, the enable
+*   NAND and an inverter (the reset delay), CLRB clears both flops: UP and DN are both on for
 *   the delay every cycle, which removes the dead zone (the pump's switches have time to turn fully
 *   on before the difference of the two pulses is integrated). The clear is asynchronous and works
 *   while the clock input is still high (REF is high for 5 ns); after it the flop waits for the next
@@ -21,25 +23,40 @@
 *   UP/UPB and DN/DNB); the same on the DN side.
 * Sizes (L = 0.13 um)
 *   Flip-flop NANDs n1.0/p0.8 (the two-input ones) and n1.4/p0.8 (three-input): each node drives
-*     two or three NAND inputs (~4 fF) with ~40 ps edges at tt; REF and DIV each see one NAND2 and
-*     one NAND3 input (~4 fF).
-*   The two flops are identical, so REF->UP and DIV->DN have the same delay by construction.
-*   Reset path: NAND(UP, DN) n1.0/p0.8, two inverters n0.3/p0.6 with 3 fF of wire estimate each,
+*     two or three NAND inputs (~4 fF, estimated); the UP flop's Q rises in 251 ps (10-90 %) at
+*     tt, 331 ps ss, 197 ps ff (pfd_pulse bench). DIV drives its edge-pulse circuit (one
+*     inverter n0.3/p0.6 and one NAND2 input); REF drives the same and, in addition, the clock of
+*     the enable flop XFE (two NAND3 inputs), so REF carries the larger load.
+*   The two detector flops and the two edge-pulse circuits are identical, but REF also carries
+*     XFE's inputs. With equal drivers on REF and DIV the pfd_pulse bench finds UP narrower than
+*     DN by 21.2 ps at tt and 13.5 ps at ff, and wider by 47.7 ps at ss, at zero offset (what
+*     share of this comes from REF's extra load, and why the sign turns at ss, is not shown).
+*   Reset path: NAND(QU, QD) n1.0/p0.8, two inverters n0.3/p0.6 with 3 fF of wire estimate each,
 *     then the enable NAND and an inverter n1.2/p2.4 that drives six clear inputs: both-on time
-*     ~190 ps at tt (the pump's charge test showed that 100 ps pulses come out as runts at ss, so
-*     the both-on time is kept above ~150 ps there).
+*     (UP and DN widths at zero offset) 509 ps at tt, 721 ps ss, 369 ps ff (pfd_pulse bench);
+*     the pump's first-cut charge test showed that 100 ps pulses come out as runts at ss, so
+*     the both-on time is kept above ~150 ps there.
 *   Output inverters n0.8/p1.6 (the pump's switch drivers are its load, ~5 fF each); pass gate
 *     n0.4/p0.8.
-* Simulated: scratch deck (REF and DIV pulses through 100 ohm, DIV a 200 ps pulse) at tt: UP and
-*   DN widths against the DIV - REF offset, and in the closed loop (benches/loop.sp).
+* Simulated (schematic, `make blocks CORNER=tt`, `CORNER=ss`, `CORNER=ff`: the pfd_pulse bench,
+*   benches/pfd_pulse.sp; REF and DIV through 100 ohm and two inverters each, DIV a 250 ps
+*   pulse, the PFD driving ibrim_pump at I = 4 with OUT held at 0.6 V; offsets DIV - REF of
+*   -40, -10, 0, +10, +40 ps, one reference cycle each), tt / ss / ff:
+*   both-on time 509 / 721 / 369 ps; UP - DN width at zero offset -21.2 / +47.7 / -13.5 ps;
+*   net charge at zero offset -1.56 / +5.65 / -0.10 fC, i.e. zero net charge at DIV - REF =
+*   +13.7 / -46.4 / +0.9 ps (before the trim); charge against offset 0.114 / 0.122 / 0.116 fC/ps
+*   over -40..+40 ps and 0.116 / 0.130 / 0.113 fC/ps over -10..+10 ps (no dead zone: the slope
+*   near zero is that of the wide range). Also in the closed loop (benches/loop.sp).
+*   Not run by a committed bench: mismatch, the enable sequence's timing.
 *
 * .PININFO VDD:B VSS:B REF:I DIV:I EN:I UP:O UPB:O DN:O DNB:O
 *   In ibrim_core REF is the select counter's REFD (the reference edge through the replica of the
-*   mux's REF path and the same NOR as DIV), so both inputs come from the same gate and load.
+*   mux's REF path and the same NOR as DIV), so both inputs come from the same gate; REF's pin
+*   also carries the enable flop's clock inputs (see Sizes).
 .subckt ibrim_pfd VDD VSS REF DIV EN UP UPB DN DNB
 * enable retimed by REF
 XFE VDD VSS REF EN EN ENA ENAB ibrim_pfd_dff
-* both inputs become ~130 ps pulses of their rising edges (identical circuits), so that the two
+* both inputs become short pulses of their rising edges (identical circuits), so that the two
 * flops are cleared in the same state (clock low) and their outputs fall together
 XPU VDD VSS REF refp ibrim_pfd_pulse
 XPD VDD VSS DIV divp ibrim_pfd_pulse

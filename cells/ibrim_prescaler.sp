@@ -1,7 +1,8 @@
 * ibrim_prescaler: five TSPC divide-by-2 stages (/32) for the logic's frequency counter
 *
 * .PININFO VDD:B VSS:B IN:I EN:I OUT:O
-*   IN    the ring's buffered OUT (600 to 1000 MHz in use; works to above 1.6 GHz tt, 1.2 GHz ss)
+*   IN    the ring's buffered OUT (600 to 1000 MHz in use; divides by 32 at 1.0 and 1.86 GHz at tt,
+*         ss and ff: prescaler bench, below)
 *   EN    low: all stages held reset (static), OUT low, the divider stopped
 *   OUT   IN / 32, ~50 % duty, drives a logic input and wire (~10 fF)
 *
@@ -14,35 +15,36 @@
 *   by the EN gate, and every later clock is a P that is itself held low, so each stage sits in its
 *   precharge phase (Y high, stage-3 pull-up off). OUT is then low. After EN rises, the first IN
 *   rising edge ripples through all five stages (every P rises), so OUT's first rising edge comes
-*   ~0.8 ns (tt) after the first IN edge, and then every 32 IN cycles.
+*   0.80 ns (tt; prescaler bench) after the first IN edge, and then every 32 IN cycles.
 *   In toggle mode P always changes at a clock edge, so the TSPC stage-3 dip (P pulled down while
 *   Y discharges, when P should stay high) never occurs, and the hold race is causal: P changes
 *   only after Y has evaluated.
 *
 * Sizes (L = 0.13 um)
-*   XG1 NAND n0.6/p0.6: IN input capacitance 2.5 fF measured (budget ~3 fF).
+*   XG1 NAND n0.6/p0.6: IN input capacitance ~2.5 fF (estimated from the gate area; budget ~3 fF).
 *   XG2 n0.6/p1.2: drives the stage-1 clock gates (M2 p0.4, M4 p0.4, M6 n0.8, M8 n0.8 = 2.4 um,
 *     ~5 fF) + 1 fF wire at a fan-out of ~2.
-*   Stage 1 of the flop (M1 p0.6, M2 p0.4, M3 n0.3) settles in the CK-low half period (312 ps at
-*     1.6 GHz), so it is small. M4 p0.4 precharges Y (~4 fF); M5 n0.8 / M6 n0.8 discharge it.
+*   Stage 1 of the flop (M1 p0.6, M2 p0.4, M3 n0.3) settles in the CK-low half period (269 ps at
+*     1.86 GHz), so it is small. M4 p0.4 precharges Y (~4 fF); M5 n0.8 / M6 n0.8 discharge it.
 *     M7 p1.0 / M8, M9 n0.8 drive P, which carries its own feedback (0.9 um), the next stage's
-*     clock (2.4 um) and 1.5 fF wire (~8.5 fF). Measured clock-to-P of stage 1: 79 ps tt,
-*     110 ps ss, 59 ps ff (IN to C1: 82 / 117 / 61 ps), far inside the 312 ps (1.6 GHz tt) and
-*     417 ps (1.2 GHz ss) half periods.
-*     The same cell is used for all five stages (stages 2-5 run at <= 800 MHz; their share of the
-*     current is small). M10 n0.3 resets P.
-*   XO1 n0.4/p0.8, XO2 n0.8/p1.6: OUT drives 10 fF + 2 fF wire with ~60 ps edges.
+*     clock (2.4 um) and 1.5 fF wire (~8.5 fF, estimated). Clock-to-P of stage 1 at 1.86 GHz:
+*     77.6 ps tt, 108.4 ps ss, 57.9 ps ff (IN to C1: 89.3 / 126.9 / 65.2 ps; prescaler bench),
+*     inside the 269 ps half period of 1.86 GHz.
+*     The same cell is used for all five stages (stages 2-5 run at half the input rate or less;
+*     their share of the current is small). M10 n0.3 resets P.
+*   XO1 n0.4/p0.8, XO2 n0.8/p1.6: OUT drives 10 fF + 2 fF wire (its edge time is not measured by
+*     a committed bench).
 *
-* Simulated (scratch benches; IN from a 40 ps-edge pulse through 100 ohm and a two-inverter
-* buffer like the ring's, 8 fF other load on IN, OUT loaded by 10 fF; EN low at start, high,
-* low again with IN running, high again):
-*   600 and 1000 MHz at tt, ss, ff: exactly 32 IN cycles per OUT cycle, duty 49.7-49.9 %; OUT
-*   below 1 uV with EN low and IN running; EN fall -> OUT low 0.30 / 0.44 / 0.22 ns (tt/ss/ff).
-*   After EN rises OUT rises 0.77 / 1.08 / 0.56 ns after the first IN rising edge.
-*   Supply current at 1 GHz: 40.6 uA tt, 38.0 uA ss, 43.6 uA ff (24.4 uA at 600 MHz tt).
-*   IN input 2.5 fF (tt, charge per edge).
-*   Highest frequency with the right ratio: tt 3.5 GHz (4.0 GHz fails), ss 3.2 GHz (3.8 GHz
-*   fails), ff 6.0 GHz (highest run).
+* Simulated (schematic, `make blocks CORNER=tt`, `CORNER=ss`, `CORNER=ff`: the prescaler bench,
+* benches/prescaler.sp; IN from a 40 ps-edge source through 100 ohm and two inverters sized as the
+* ring's output buffer, 8 fF more on IN, OUT loaded by 10 fF; EN through the same driver, rising
+* while IN is low, falling again with IN running), tt / ss / ff:
+*   1.0 GHz and 1.86 GHz: 32 IN periods from OUT's first to its second rising edge at every
+*   corner; duty at 1.0 GHz 49.8 / 49.7 / 49.8 %; supply current at 1.0 GHz 40.4 / 37.6 / 43.1 uA.
+*   After EN rises, OUT rises 0.80 / 1.11 / 0.58 ns after the first IN rising edge; EN falling ->
+*   OUT below 10 % of VDD in 0.34 / 0.50 / 0.25 ns; OUT then stays below 1 uV with IN running.
+*   Not run by a committed bench: the highest input frequency that still divides by 32, other
+*   input frequencies, the IN capacitance, mismatch.
 *
 .subckt ibrim_prescaler_inv A Y VDD VSS wn=0.4u wp=0.8u
 XMN Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1

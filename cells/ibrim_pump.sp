@@ -31,40 +31,55 @@
 *   The replica buffer stays biased (it needs no EN).
 *
 * Sizes and their reasons
-*   XMREF, banks, tails: nmos 0.5u/2u fingers, 6 per 20 uA unit: Vgs = 0.51 V at tt
-*     (0.58 ss, 0.46 ff); L = 2u because this nmos loses ~2 % of current per 100 mV of Vds
-*     (drain-induced), which sets both the window and the UP/DN match; the current falls by
-*     10 % only below Vds = 0.2 V. Equal 0.5u fingers everywhere keep the trim ratio
-*     (0.48u fingers) free of narrow-width error.
-*   Code switches: nmos 4u/0.13u per unit: 23-33 mV drop at 20 uA per unit (tt).
-*   Steering switches: 12u/0.13u nmos and pmos: drop 39 mV (nmos) and 100 mV (pmos) at
-*     100 uA, OUT = 0.6 V, tt; equal widths so that the gate feedthrough of the UP and DN
-*     switches cancels when both pulse together. pmos fingers stay at or below 12u (a single
-*     pmos finger of 24u shows a 0.08 V higher threshold in this model).
-*   XMP1 / XMUP: pmos 0.6u/1u x 100 (60u total): Vsg 0.53 V at 100 uA (tt), 90 % of the
-*     current down to Vsd of about 0.15 V, i.e. OUT up to about 1.0 V at tt.
+*   XMREF, banks, tails: nmos 0.5u/2u fingers, 6 per 20 uA unit: Vgs = 0.513 V at tt
+*     (0.615 ss, 0.447 ff: V(IBIAS), bias bench); L = 2u because the drain-induced loss of
+*     current of this nmos sets both the window's low end and the UP/DN match (DN stays within
+*     10 % of its 0.6 V value down to OUT = 0.23 V at tt, I = 4: pump bench). Equal 0.5u
+*     fingers everywhere keep the trim ratio (0.48u fingers) free of narrow-width error.
+*   Code switches: nmos 4u/0.13u per unit, a small drop beside the sources' Vds (the drops are
+*     not measured by a committed bench).
+*   Steering switches: 12u/0.13u nmos and pmos; equal widths so that the gate feedthrough of
+*     the UP and DN switches cancels when both pulse together. pmos fingers stay at or below
+*     12u (a single wide pmos finger shows a higher threshold in this model:
+*     docs/notes/pump-bias-lpf-first-cut.md, failure 8).
+*   XMP1 / XMUP: pmos 0.6u/1u x 100 (60u total): at I = 4 the UP current stays within 10 %
+*     of its 0.6 V value up to OUT = 1.03 V at tt, 0.93 V at ss, 1.105 V at ff (pump bench).
 *     UP trim units: 0.6u/1u x 1, 2, 4, 8.
 *   DN trim: nmos 0.48u/2u per code weight = 16 % of the 3u of a unit.
 *   Drivers: nmos 3u / pmos 6u: pmos/nmos ratio chosen so that the net charge of a UP and
-*     a DN pulse of equal width is near zero at tt (qcyc -0.15..+0.5 fC for pmos 4.5u..7u).
+*     a DN pulse of equal width is near zero at tt (the sizing runs: docs/notes/
+*     pump-bias-lpf-first-cut.md, failure 3; the net charge with the PFD's own pulses is the
+*     pfd_pulse bench's, below).
 *   Replica op-amp: tails 20 uA each (one unit), inputs nmos 8u/0.5u and pmos 2x8u/0.5u
-*     (weak inversion, gm ~0.25 mS each), loads pmos 2x4u/1u and nmos 2u/2u, output pmos
-*     6x4u/0.5u with a 60 uA sink (3 units); XCC 20x20 um (0.6 pF) with XRZ 12 squares
-*     (about 3 kohm) gives <= 6.5 % overshoot to a 20 mV step at tt/ss/ff and 0.35/0.6/0.85 V.
-*     Tracking |vrep - OUT| < 6 mV over 0.3-0.9 V (tt), 0.3-0.85 V (ss), 0.4-1.0 V (ff).
+*     (weak inversion, gm ~0.25 mS each, estimated), loads pmos 2x4u/1u and nmos 2u/2u, output
+*     pmos 6x4u/0.5u with a 60 uA sink (3 units); XCC 20x20 um (0.6 pF) with XRZ 12 squares
+*     (about 3 kohm) for its phase margin (the step response is not measured by a committed
+*     bench; the first-cut runs are in docs/notes/pump-bias-lpf-first-cut.md, failure 7).
+*     Tracking: pump bench, below.
 *
 * .PININFO VDD:B VSS:B UP:I UPB:I DN:I DNB:I IBIAS:I I2:I I1:I I0:I T4:I T3:I T2:I T1:I T0:I EN:I OUT:O
 *   IBIAS: current input (about 20 uA into the diode, sits at ~0.5 V). OUT: current output.
 *
-* Simulated (scratch decks, ideal 20 uA into IBIAS unless noted): DC UP/DN current vs OUT
-*   0.1-1.1 V at I = 4 (tt/ss/ff), every I code and trim code at OUT = 0.6 V, EN-low
-*   leakage, replica tracking and step response, and the charge per cycle of UP and DN
-*   pulsing together (100 ps and 150 ps, every 10 ns, into 3 pF near 0.6 V); results are in
-*   docs/notes/pump-bias-lpf-first-cut.md. Control window (both currents within 10 % of
-*   their value at 0.6 V, I = 4): 0.23-1.03 V tt, 0.28-0.945 V ss, 0.21-1.1 V (sweep end) ff.
-*   UP/DN at 0.6 V, I = 4: +0.30 % tt, -0.82 % ss, +2.34 % ff; trim unit 0.98-1.00 % of Icp.
-*   Net charge per cycle (100 ps, EN high): +0.10 fC tt, +1.36 fC ss (runt pulses; -0.13 fC
-*   at 150 ps), +0.40 fC ff. Supply 320 uA at I = 4 (tt, UP/DN idle), 119 uA with EN low.
+* Simulated (schematic, `make blocks CORNER=tt`, `CORNER=ss`, `CORNER=ff`: the pump bench,
+*   benches/pump.sp, with ibrim_bias feeding IBIAS (not an ideal 20 uA) and OUT held by a
+*   source; UP/DN and the codes static; figures tt / ss / ff):
+*   IBIAS 19.75 / 23.56 / 18.18 uA. Icp (mean of UP and DN at OUT = 0.6 V): I = 0: 20.15 /
+*   23.37 / 19.15 uA; I = 4: 99.38 / 114.8 / 94.49 uA; I = 7: 157.8 / 181.5 / 150.1 uA.
+*   UP/DN - 1 at 0.6 V: I = 0: +2.26 / +1.07 / +4.75 %; I = 4: +0.32 / -1.18 / +2.58 %;
+*   I = 7: -0.67 / -2.79 / +1.60 %.
+*   Largest deviation of either current from its 0.6 V value over OUT = 0.30-0.95 V: 5.6-5.9 %
+*   at tt and 6.5-6.7 % at ff for every code; at ss 8.6 % (I = 0) rising to 12.9 % (I = 4) and
+*   22.0 % (I = 7): at ss, codes 4 to 7 leave the 10 % band below 0.95 V (UP source; window at
+*   I = 4: 0.23-1.03 V tt, 0.295-0.93 V ss, 0.21-1.105 V ff).
+*   Trim unit (UP T = 0 -> +15, DN T = 0 -> -16) at I = 0, 4, 7: 0.97-1.00 % of Icp at every
+*   corner (I = 4: UP 0.993 / 0.989 / 0.994 %, DN 0.987 / 0.979 / 0.995 %).
+*   Replica node - OUT, I = 4: at most 5.4 mV over 0.3-0.9 V at tt; at ss -24 mV at 0.9 V, at
+*   ff +33 mV at 0.3 V (the bench's table lines give 0.2, 0.3, 0.6, 0.9 and 1.0 V).
+*   Supply at I = 4, UP and DN idle: 316 / 363 / 301 uA; EN low 117 / 132 / 112 uA; current
+*   into OUT with EN low at most 0.78 / 10.0 / 0.09 nA.
+*   Net charge per reference cycle with the PFD's pulses at zero offset (I = 4, the pfd_pulse
+*   bench): -1.56 / +5.65 / -0.10 fC.
+*   Not run by a committed bench: the replica's step response, the switch drops, mismatch.
 
 .subckt ibrim_pump_inv VDD VSS A Y
 XMN Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u
