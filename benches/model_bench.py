@@ -9,8 +9,8 @@ SIGNOFF_RATIO (N = 6, 8 or 10; 10 when unset) and SIGNOFF_STANDBY (seconds; 100e
 
 What it simulates (every deck includes the header and the netlist; one ngspice thread each):
   1. Band search, as the logic does it: the ring free-running (SEL low, REF low, EN stepped high)
-     at VCTRL = 0.6 V (the preset), a SAR over B3..B0, MSB first, one transient a trial (4): a
-     trial keeps its bit (the slower half) when f >= N x 100 MHz; of the last band B that reached
+     at VCTRL = 0.6 VDD (ibrim_lpf's preset), a SAR over B3..B0, MSB first, one transient a
+     trial (4): a trial keeps its bit (the slower half) when f >= N x 100 MHz; of the last band B that reached
      the target and B + 1 (both among the trials) the one nearer the target in frequency is
      chosen (the RTL compares DIV32 counts, integers, over 128 reference cycles: this bench
      compares the frequencies those counts estimate). A search that ends on band 0 counts band 0
@@ -26,9 +26,29 @@ What it simulates (every deck includes the header and the netlist; one ngspice t
   5. Standby droop: operating point of ibrim_lpf with ISO high, VCTRL held at the lock VCTRL, CP
      on the pump's OUT with EN low (bias on), the ring parked on VCTRL: the current the holding
      source gives is the leakage; rate = I / C (V/s, positive when VCTRL would rise).
+  6. Noise runs, at N = 10 and the corner's own temperature only, not at the standby points
+     (benches/noise_runs.py, whose docstring has the details): at the band and the lock
+     VCTRL, a short run that finds the ring's transitions, then one transient of three copies
+     of the free ring (max step T/200, trap), two of them taking 20 charge kicks of 1 fC in all (4 on each node of the ring's
+     loop, read from the netlist; a fast node's on its transitions), the third unkicked: the
+     kicks' edge shifts give the timing sensitivity of each node against phase; .noise of the
+     ring frozen at 8 phases of that cycle and at the fast nodes' transitions (its loop nodes
+     held by sources) gives each device's current noise at each node, fitted as white +
+     flicker; .noise of the pump (fed by the bias) and lpf into the held VCTRL, idle and with UP
+     and DN on (for PUMP_ON_TIME a cycle, an assumed figure: the PFD is not in this bench).
+     From them the ring's white period jitter (sigma_stage = sigma_T / sqrt(5)), its flicker as
+     a period deviation k_u / |f|, and the pump's charge noise a cycle.
 Then the model: beta = N K_T Icp / C, bw_mhz and peaking_db from H_ref, cold_lock_us, relock_us,
-relock_freq_err_pct and relock_phase_err_ps (1 us after the wake). rj_ps is not printed: it needs a
-measured per-stage period jitter, and no noise run is part of this bench.
+relock_freq_err_pct and relock_phase_err_ps (1 us after the wake), and at N = 10 rj_ps: the
+integrated random jitter 1 to 50 MHz of the model's jitter budget (ibrim.model.rj_budget) fed by
+step 6. rj_ps is an ESTIMATE: ngspice has no periodic noise analysis and its devices are silent in
+transient, so it is built from simulated sensitivities and device noise (schematic), with the
+model's assumptions (white noise per period, flicker as a period deviation constant over a
+reference cycle, a clean reference). Its parts are printed as diagnostics, one name each:
+sigma_stage_fs, rj_ring_ps (ring, white), rj_flicker_ps (ring, flicker), rj_pump_ps (pump, bias
+and lpf); phase_noise.csv in SIGNOFF_DIR holds L(f) by source (benches/plot_noise.py draws it).
+Four kicks a node is a coarse sampling of the sensitivity (docs/notes/noise-first-cut.md compares
+it with a dense development run).
 
 It exits non-zero, printing no figure, when a simulation fails, a measure finds no event, or a
 result is out of reach of the model (an unstable beta, no -3 dB point, a VCTRL off the band).
@@ -45,6 +65,10 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from ibrim import model as m  # noqa: E402
+from ibrim import noise as nz  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import noise_runs  # noqa: E402
 
 F_REF = m.F_REF
 DV = 0.025                    # half step of the K_T pair (V)
@@ -154,19 +178,24 @@ def ring_freqs(sp, band, vs, t_guess, tag):
     raise BenchError(why)
 
 
+def v_preset(sp):
+    """The VCTRL preset of the band search at this corner's supply: ibrim_lpf's divider."""
+    return m.V_PRESET_FRAC * sp.vdd
+
+
 def band_search(sp, n):
-    """The logic's SAR (module docstring, step 1). Returns (band, {band: f at 0.6 V}, windows)."""
+    """The logic's SAR (module docstring, step 1). Returns (band, {band: f at the preset}, windows)."""
     target = n * F_REF
     f06 = {}
     base = 0
     for bit in (8, 4, 2, 1):
         trial = base | bit
-        f06[trial] = ring_freqs(sp, trial, [m.V_PRESET], 1 / (0.9 * target), "search")[0]
+        f06[trial] = ring_freqs(sp, trial, [v_preset(sp)], 1 / (0.9 * target), "search")[0]
         if f06[trial] >= target:
             base = trial
     windows = 4
     if base == 0:
-        f06[0] = ring_freqs(sp, 0, [m.V_PRESET], 1 / (0.9 * target), "search")[0]
+        f06[0] = ring_freqs(sp, 0, [v_preset(sp)], 1 / (0.9 * target), "search")[0]
         windows = 5
         band = 0
     else:
@@ -177,7 +206,7 @@ def band_search(sp, n):
         raise BenchError(f"band search: band {band} was not counted")
     tol = target / 8
     if abs(f06[band] - target) > tol:
-        raise BenchError(f"band search: band {band} runs {f06[band] / 1e6:.1f} MHz at 0.6 V, "
+        raise BenchError(f"band search: band {band} runs {f06[band] / 1e6:.1f} MHz at the preset, "
                          f"more than 1/8 from {target / 1e6:.0f} MHz (the logic's cal_fail)")
     return band, f06, windows
 
@@ -185,8 +214,8 @@ def band_search(sp, n):
 def lock_point(sp, band, n, f06):
     """Lock VCTRL and K_T (module docstring, step 2). Returns (v_lock, K_T, points)."""
     target = n * F_REF
-    v = m.V_PRESET + (target - f06) / (REL_GAIN_GUESS * f06)
-    pts = {m.V_PRESET: f06}
+    v = v_preset(sp) + (target - f06) / (REL_GAIN_GUESS * f06)
+    pts = {v_preset(sp): f06}
     for k in range(MAX_PAIRS):
         v = min(max(v, V_WINDOW[0] + DV), V_WINDOW[1] - DV)
         lo, hi = v - DV, v + DV
@@ -199,6 +228,11 @@ def lock_point(sp, band, n, f06):
             k_t = (1 / f_lo - 1 / f_hi) / (hi - lo)
             if not V_WINDOW[0] <= v_lock <= V_WINDOW[1]:
                 raise BenchError(f"band {band}: lock VCTRL {v_lock:.3f} V outside the window")
+            # the search's point at the preset comes from a transient of another length: where
+            # it lies within the last pair, the pair alone describes the ring there
+            vp = v_preset(sp)
+            if lo - DV / 2 < vp < hi + DV / 2 and len(pts) > 2:
+                del pts[vp]
             return v_lock, k_t, pts
         v = v_lock
     raise BenchError(f"band {band}: lock VCTRL not found within {MAX_PAIRS} pairs")
@@ -246,7 +280,7 @@ Vup up 0 0
 Vupb upb 0 {vdd}
 Vdn dn 0 0
 Vdnb dnb 0 {vdd}
-Xlpf vdd 0 cp vctrl iso ibrim_lpf
+Xlpf vdd 0 cp vctrl iso 0 ibrim_lpf
 Xring vdd 0 vctrl 0 0 0 {b3} {b2} {b1} {b0} out fb own refm ibrim_ring
 Cload_out out 0 10f
 Cload_fb fb 0 3f
@@ -302,6 +336,80 @@ def cp_cap(sp, band, code, v, v_cp):
     return vals["ccp"]
 
 
+NOISE_RATIO = 10              # the jitter rows' ratio: the noise runs run there only
+
+
+def corner_temp(corner):
+    """The temperature (C) of a corner of the specification (signoff/ibrim.limits.toml)."""
+    import tomllib
+    limits = tomllib.loads((ROOT / "signoff" / "ibrim.limits.toml").read_text())
+    for c in limits.get("corner", []):
+        if c.get("name") == corner:
+            return float(c["temp"])
+    raise BenchError(f"corner {corner!r} is not in signoff/ibrim.limits.toml")
+
+
+def noise_estimate(sp, band, code, v_lock, n, k_t, c, b):
+    """Random jitter, an estimate (module docstring, step 6): the noise runs (noise_runs.py),
+    then the model's jitter budget. Writes phase_noise.csv (L(f) by source) in SIGNOFF_DIR."""
+    try:
+        r = noise_runs.measure(sp, band, v_lock, n, F_REF,
+                               node_body(sp, band, code, v_lock, pen=sp.vdd, iso=0))
+    except noise_runs.NoiseError as exc:
+        raise BenchError(f"noise runs: {exc}") from None
+    if len(r["loop"]) != m.RING_STAGES:
+        raise BenchError(f"noise runs: the ring's loop has {len(r['loop'])} stages, the model "
+                         f"{m.RING_STAGES}")
+    sigma_stage = math.sqrt(r["sigma_t2"] / m.RING_STAGES)
+    tau = noise_runs.PUMP_ON_TIME
+    (a_i, b_i), (a_o, b_o) = r["pump"]["idle"], r["pump"]["on"]
+    var_q, k_q = nz.charge_noise_per_cycle([(m.T_REF - tau, a_i, b_i), (tau, a_o, b_o)], F_REF)
+    gain = k_t / c                      # period step (s) a coulomb on the loop capacitor
+    sigma_w, k_w = gain * math.sqrt(var_q), gain ** 2 * k_q
+    rj = m.rj_budget(n, b, sigma_stage, r["k_u"], sigma_w, k_w)
+    f_out = n * F_REF
+    with open(sp.dir / "phase_noise.csv", "w") as fh:
+        fh.write(f"# model bench, corner {env('SIGNOFF_CORNER', '?')}, N = {n}, band {band}, "
+                 f"VCTRL {v_lock:.4f} V; L(f) in dBc/Hz by source, an estimate from simulated "
+                 f"sensitivities and device noise, schematic\n")
+        fh.write(f"# rj_ps {rj['total'] * 1e12:.4f} ring_white {rj['ring_white'] * 1e12:.4f} "
+                 f"ring_flicker {rj['ring_flicker'] * 1e12:.4f} pump {rj['vctrl'] * 1e12:.4f}\n")
+        fh.write("f_hz,ring_white,ring_flicker,pump,total\n")
+        tot = rj["s_ring_white"] + rj["s_ring_flicker"] + rj["s_vctrl"]
+        cols = [rj["s_ring_white"], rj["s_ring_flicker"], rj["s_vctrl"], tot]
+        for i, f in enumerate(rj["f"]):
+            if i % 20 == 0 or i == len(rj["f"]) - 1:
+                fh.write(f"{f:.6e}," + ",".join(
+                    f"{10 * math.log10(max((2 * math.pi * f_out) ** 2 * x[i], 1e-300)):.3f}"
+                    for x in cols) + "\n")
+    st = sorted(r["by_stage"].items(), key=lambda kv: -kv[1][0])
+    lines = [
+        f"* noise runs (an estimate: ngspice has no periodic noise analysis and its devices are "
+        f"silent in transient): {r['kicks']} charge kicks of {noise_runs.KICK_Q * 1e15:g} fC on "
+        f"the loop nodes {', '.join(r['loop'])} against an unkicked copy (fast nodes, "
+        f"sensitivity from their slope: " + (", ".join(
+            f"{k} fit residual {v * 100:.0f} %" for k, v in r["fast"].items()) or "none") +
+        f"); .noise at {r['phases']} frozen phases (devices read carry >= "
+        f"{r['share_read'] * 100:.1f} %)",
+        f"* ring: free period {r['period'] * 1e12:.2f} ps, white period jitter "
+        f"{math.sqrt(r['sigma_t2']) * 1e15:.1f} fs rms (sigma_stage {sigma_stage * 1e15:.1f} fs), "
+        f"flicker k_u {r['k_u']:.4g} s^2; white shares by stage: " + ", ".join(
+            f"{k} {w / r['sigma_t2'] * 100:.1f} %" for k, (w, _) in st[:5]),
+        f"* pump, bias and lpf into VCTRL: idle {math.sqrt(a_i) * 1e15:.3g} fA/rtHz, UP and DN on "
+        f"{math.sqrt(a_o) * 1e12:.3g} pA/rtHz white (flicker b {b_o:.3g} A^2) for "
+        f"{tau * 1e12:.0f} ps a cycle (assumed, the PFD is not simulated here): "
+        f"sigma_w {sigma_w * 1e15:.3f} fs a cycle",
+        f"* rj 1 to 50 MHz: ring white {rj['ring_white'] * 1e12:.4f} ps, ring flicker "
+        f"{rj['ring_flicker'] * 1e12:.4f} ps, pump {rj['vctrl'] * 1e12:.4f} ps; total (the "
+        f"model's estimate) {rj['total'] * 1e12:.4f} ps"]
+    figures = [("rj_ps", f"{rj['total'] * 1e12:.4f}"),
+               ("sigma_stage_fs", f"{sigma_stage * 1e15:.2f}"),
+               ("rj_ring_ps", f"{rj['ring_white'] * 1e12:.4f}"),
+               ("rj_flicker_ps", f"{rj['ring_flicker'] * 1e12:.4f}"),
+               ("rj_pump_ps", f"{rj['vctrl'] * 1e12:.4f}")]
+    return {"lines": lines, "figures": figures}
+
+
 def main():
     n = int(float(env("SIGNOFF_RATIO", "10")))
     if n not in (6, 8, 10):
@@ -329,7 +437,7 @@ def main():
     bw = m.bandwidth_3db(f, h)
     pk = m.peaking_db(f, h)
     ring = m.MeasuredRing(list(pts), list(pts.values()))
-    k_settle = m.settling_cycles(ring, m.V_PRESET, n, icp, c)
+    k_settle = m.settling_cycles(ring, v_preset(sp), n, icp, c)
     seq = m.sequence_cycles(rtl, windows)
     cold = (seq + k_settle) * m.T_REF
     e0, t_relock, fe_1us, e_1us = m.relock(n, k_t, b, rate, standby)
@@ -339,7 +447,7 @@ def main():
           + ("" if standby_set else " (SIGNOFF_STANDBY unset: 100e-6 s assumed)"))
     print("* measured (schematic block runs at this corner, through $SIGNOFF_HEADER and "
           "$SIGNOFF_NETLIST):")
-    print(f"* band search: trials at 0.6 V " + ", ".join(
+    print(f"* band search: trials at {v_preset(sp):.3f} V " + ", ".join(
         f"B{k} {v / 1e6:.1f} MHz" for k, v in f06.items()) + f"; band {band} chosen, "
         f"{windows} windows")
     print(f"* ring band {band}: " + ", ".join(f"{v:.3f} V {fv / 1e6:.1f} MHz"
@@ -357,10 +465,21 @@ def main():
           f"({n * k_t * share * 1e12:.1f} ps of wake error); CP's drift over the standby was not "
           f"simulated")
     print(f"* model: beta = {b:.4f}; sequence {seq} cycles + loop settling {k_settle} cycles "
-          f"from 0.6 V to within {m.LOCK_TOL * 1e12:.1f} ps; wake error {e0 * 1e12:.2f} ps")
+          f"from {v_preset(sp):.3f} V to within {m.LOCK_TOL * 1e12:.1f} ps; wake error {e0 * 1e12:.2f} ps")
     if k_settle > rtl["SETTLE_CYC"]:
         print(f"* note: the loop's settling ({k_settle}) exceeds SETTLE ({rtl['SETTLE_CYC']})")
-    print("* rj_ps not printed: no measured per-stage period jitter (no noise run in this bench)")
+    # the noise runs: at N = 10 (the jitter rows' ratio) and the corner's own temperature (the
+    # jitter rows have no temperature ends), not at the standby points: no row reads rj_ps at
+    # the other points, and each noise run costs about 40 s of CPU
+    run_noise = (n == NOISE_RATIO and not standby_set
+                 and float(env("SIGNOFF_TEMP", "nan")) == corner_temp(env("SIGNOFF_CORNER", "?")))
+    noise = noise_estimate(sp, band, code, v_lock, n, k_t, c, b) if run_noise else None
+    if noise is None:
+        print(f"* rj_ps not printed: the noise runs run at N = {NOISE_RATIO}, at the corner's "
+              f"own temperature and without SIGNOFF_STANDBY only")
+    else:
+        for line in noise["lines"]:
+            print(line)
     print(f"bw_mhz = {bw / 1e6:.4f}")
     print(f"peaking_db = {pk:.4f}")
     print(f"cold_lock_us = {cold * 1e6:.4f}")
@@ -368,6 +487,9 @@ def main():
     # 1 us after the wake the residue is printed to 1e-4 % and 1e-3 ps
     print(f"relock_freq_err_pct = {round(fe_1us * 100, 4):.4f}")
     print(f"relock_phase_err_ps = {round(e_1us * 1e12, 3):.3f}")
+    if noise is not None:
+        for name, value in noise["figures"]:
+            print(f"{name} = {value}")
     print(f"* ngspice runs: {sp.runs}")
 
 

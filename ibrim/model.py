@@ -64,7 +64,19 @@ Loop dynamics, jitter and timing (the functions after the plant, used by the mod
                                                    + H_d(W) sum_{j=1..N-1} j e^{-j w j}|^2,
   w = 2 pi f / f_out, W = e^{j w N}, H_d(W) = -(beta / N) W^-1 / (1 - (1 - beta) W^-1) (s^2/Hz,
   two-sided), so L(f) = (2 pi f_out)^2 S_x(f); rj is sqrt(2 int_f1^f2 L df) / (2 pi f_out)
-  (rms_jitter), 1 to 50 MHz. Only the ring's noise is in it; the reference is taken as clean.
+  (rms_jitter), 1 to 50 MHz. The reference is taken as clean.
+- Slow noise, an estimate too. Two more inputs, one value a reference cycle each: u_k, a
+  deviation of every period of cycle k (the ring's flicker noise, taken as constant over a
+  reference cycle: valid for offsets well below f_ref), and w_k, a step of the period offset
+  after cycle k (noise charge q_k that the pump and the loop filter put on the capacitor:
+  w_k = K_T q_k / C). Then x_kj = sum_{i<=j} n_ki + j (d_k + u_k), e_k = -(S_k + N (d_k + u_k))
+  and d_{k+1} = (1 - beta) d_k - (beta / N) S_k - beta u_k + w_k, so with
+  G(W) = W^-1 / (1 - (1 - beta) W^-1) and R(w) = sum_{j=1..N-1} j e^{-j w j} (cycle_noise_psd)
+      S_x(f) = Phi(f) / (N f_out) |c(W) R(w)|^2,   c = 1 - beta G (u), c = G (w),
+  Phi the input's density a cycle (s^2 per unit of normalised frequency: sigma^2 for a white
+  input of variance sigma^2, f_ref k / |f| for a flicker input of two-sided density k / |f|).
+  The loop removes a constant u entirely (c(1) = 0) and holds a constant w at d = w / beta.
+  The three inputs are independent; their spectra add (rj_budget).
 - Cold lock: the logic's sequence in reference cycles from the RTL's constants
   (sequence_cycles), plus the loop's settling from the band's preset point (VCTRL = V_PRESET) to
   within the lock tolerance (settling_cycles, the nonlinear loop on a measured f(VCTRL)).
@@ -87,7 +99,8 @@ C_LOOP = 3e-12                # loop capacitor (F)
 ICP_UNIT = 20e-6              # pump current unit: Icp = ICP_UNIT * (1 + I)
 TRIM_STEP = 5e-12             # static offset moved by one trim step (s)
 TRIM_MIN, TRIM_MAX = -16, 15  # trim code, two's complement T[4:0]
-V_PRESET = 0.6                # VCTRL preset (V), near the middle of the control window
+V_PRESET_FRAC = 0.6           # VCTRL preset as a share of VDD (ibrim_lpf's rppd divider)
+V_PRESET = V_PRESET_FRAC * 1.2  # VCTRL preset (V) at the nominal 1.2 V, mid control window
 DROOP = 1e-3 / 100e-6         # default standby droop of VCTRL (V/s): 1 mV in 100 us
 PRESCALE = 32                 # DIV32 = ring output / 32
 N_BANDS = 16
@@ -617,3 +630,82 @@ def relock(n, k_t, b, rate, standby, t_ref=T_REF, at=1e-6, freq_tol=RELOCK_FREQ,
     k_at = int(round(at / t_ref))
     e_at, fe_at = err(k_at)
     return e0, k * t_ref, fe_at, abs(e_at)
+
+
+def _cycle_gain(f, n, b, path, f_ref):
+    _check_beta(b)
+    if not (isinstance(n, (int, np.integer)) and n >= 2):
+        raise ValueError(f"n = {n!r} is not an integer >= 2")
+    if path not in ("period", "vctrl"):
+        raise ValueError(f"path {path!r} is not 'period' or 'vctrl'")
+    f = np.asarray(f, dtype=float)
+    w = 2 * np.pi * f / (n * f_ref)
+    winv = np.exp(-1j * w * n)
+    g = winv / (1 - (1 - b) * winv)
+    c = 1 - b * g if path == "period" else g
+    j = np.arange(1, n)
+    ramp = np.exp(-1j * np.outer(np.atleast_1d(w), j)) @ j
+    return c * ramp.reshape(np.shape(w))
+
+
+def cycle_noise_psd(f, n, b, phi, path, f_ref=F_REF):
+    """Two-sided spectrum S_x(f) (s^2/Hz) of the output's edge-time error from an input once a
+    reference cycle (module docstring, slow noise): ``path`` 'period' (u_k, added to every
+    period of the cycle) or 'vctrl' (w_k, a step of the period offset after the cycle); ``phi``
+    its density a cycle (s^2 per unit of normalised frequency, scalar or one value a frequency)."""
+    phi = np.asarray(phi, dtype=float)
+    if not (np.all(np.isfinite(phi)) and np.all(phi >= 0)):
+        raise ValueError("phi must be finite and >= 0")
+    gain = _cycle_gain(f, n, b, path, f_ref)
+    return phi * np.abs(gain) ** 2 / (n * n * f_ref)
+
+
+def ring_flicker_psd(f, n, b, k_u, f_ref=F_REF):
+    """S_x(f) from the ring's flicker noise: a period deviation of two-sided density k_u / |f|
+    (s^2/Hz), constant over each reference cycle."""
+    if not (math.isfinite(k_u) and k_u >= 0):
+        raise ValueError(f"k_u = {k_u!r} is not a finite number >= 0")
+    f = np.asarray(f, dtype=float)
+    if np.any(f == 0):
+        raise ValueError("flicker: f = 0 has no finite density")
+    return cycle_noise_psd(f, n, b, f_ref * k_u / np.abs(f), "period", f_ref)
+
+
+def vctrl_noise_psd(f, n, b, sigma_w, k_w=0.0, f_ref=F_REF):
+    """S_x(f) from noise charge on the loop capacitor: per-cycle steps w_k = K_T q_k / C of the
+    period offset, white with rms ``sigma_w`` (s) plus flicker of density f_ref k_w / |f|."""
+    for name, x in (("sigma_w", sigma_w), ("k_w", k_w)):
+        if not (math.isfinite(x) and x >= 0):
+            raise ValueError(f"{name} = {x!r} is not a finite number >= 0")
+    f = np.asarray(f, dtype=float)
+    if k_w > 0 and np.any(f == 0):
+        raise ValueError("flicker: f = 0 has no finite density")
+    phi = sigma_w ** 2 + (f_ref * k_w / np.abs(f) if k_w > 0 else 0.0)
+    return cycle_noise_psd(f, n, b, phi, "vctrl", f_ref)
+
+
+def psd_rj(f, s_x, f_out, f1=1e6, f2=50e6):
+    """rms jitter (s) of a two-sided edge-error spectrum S_x (s^2/Hz) on the grid f, f1 to f2:
+    L = (2 pi f_out)^2 S_x, rms_jitter."""
+    s_x = np.asarray(s_x, dtype=float)
+    if np.any(s_x < 0) or not np.all(np.isfinite(s_x)):
+        raise ValueError("spectrum: negative or non-finite")
+    l_dbc = 10 * np.log10(np.maximum((2 * np.pi * f_out) ** 2 * s_x, 1e-300))
+    return rms_jitter(f, l_dbc, f_out, f1, f2)
+
+
+def rj_budget(n, b, sigma_stage, k_u, sigma_w, k_w=0.0, f1=1e6, f2=50e6, f_ref=F_REF,
+              points=2001):
+    """Integrated jitter (s rms, f1 to f2) by source and in all: {'ring_white', 'ring_flicker',
+    'vctrl', 'total'}, and the grid and spectra {'f', 's_ring_white', 's_ring_flicker',
+    's_vctrl'} (two-sided, s^2/Hz). An estimate, as good as its inputs."""
+    f = np.geomspace(f1, f2, points)
+    f_out = n * f_ref
+    s = {"s_ring_white": ring_jitter_psd(f, n, b, sigma_stage, f_ref),
+         "s_ring_flicker": ring_flicker_psd(f, n, b, k_u, f_ref),
+         "s_vctrl": vctrl_noise_psd(f, n, b, sigma_w, k_w, f_ref)}
+    out = {k[2:]: psd_rj(f, v, f_out, f1, f2) for k, v in s.items()}
+    out["total"] = psd_rj(f, sum(s.values()), f_out, f1, f2)
+    out["f"] = f
+    out.update(s)
+    return out

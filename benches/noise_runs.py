@@ -1,0 +1,551 @@
+"""Noise runs of the model bench: the ring's timing sensitivity by charge kicks, the devices'
+noise at frozen phases of its cycle, and the pump's noise into the loop capacitor.
+
+The model bench (benches/model_bench.py) calls ``measure`` at ratio 10 with its Spice runner,
+the band and the lock VCTRL it found. Every deck includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST
+(the cells as signoff gives them). The ring's inner nodes are read from the netlist each run:
+the loop of ibrim_ring is traced through its gate instances (a gate subcircuit's output is its
+pin Y) from the port FB back to FB; today that gives FB, fbi, n1, m, a1 (inv0, the mux's NAND3
+and NAND2, the two starved inverters), and the devices read are every MOS device inside
+ibrim_ring. The math is in ibrim/noise.py and ibrim/model.py. What comes out is an estimate:
+ngspice has no periodic noise analysis and its devices are silent in transient.
+
+Runs (one ngspice process each, one thread):
+  0. prerun: the free ring (SEL low, REF low, EN stepped high) at the band and lock VCTRL for
+     4.6 periods at PRE_STEPS a period: the phases and 20-80 % durations of every loop node's
+     transitions, and the FB edges that the kicks are timed on. A node whose transitions both
+     take less than FAST_EDGE of a period is a fast node.
+  1. kicks: one transient (max step T/200, trap) of three copies of the free ring from the same
+     start: copies a and b take KICKS_PER_NODE charge kicks of KICK_Q on each loop node (20 in
+     all), copy r none. A fast node's kicks sit at LOBE from each of its crossings (its
+     sensitivity is a narrow peak there); another node's are spread over the cycle. A copy's
+     kicks come at least SETTLE + KICK_MARGIN periods apart. Every crossing of every loop node of
+     a kicked copy is paired with the reference's (ibrim.noise.match_edges); a kick's shift is
+     the copy-minus-reference difference on the last edge before the copy's next kick, at least
+     SETTLE periods after the kick (every node has switched twice since), less the difference
+     before the kick (ibrim.noise.kick_shifts): the ring's slow drift and its start are the same
+     in both copies and cancel. A slow node's sensitivity is interpolated between its kicks
+     (periodic, linear); a fast node's follows its own slope, -dv/dt, with one scale for its
+     rising and one for its falling transition fitted to its four kicks (ibrim.noise.slope_isf).
+  2. frozen: the ring with its loop nodes held by sources at their voltages (from copy r's last
+     period) at FROZEN_PHASES uniform phases, and at each fast node's two crossings (that node
+     only); .noise of the current of each holding source (through a unit transresistance), 1 kHz
+     to 1 GHz; each device's contribution is fitted as a + b / f.
+  3. pump: the pump (fed by ibrim_bias) and ibrim_lpf with VCTRL held at the lock VCTRL: .noise
+     of the holding source's current with UP and DN both off (idle) and both on (for
+     PUMP_ON_TIME a cycle, the PFD's both-on time), fitted as a + b / f.
+Checked by hand, not in the bench (docs/notes/noise-first-cut.md): the kicks' linearity (1, 2 and
+4 fC at tt) and the sampling against a dense run of 48 + 48 kicks.
+"""
+import numpy as np
+
+from ibrim import noise as nz
+from ibrim import wave
+
+RING = "ibrim_ring"
+KICK_Q = 1e-15                 # charge of a kick (C): shifts of up to ~3 ps; linear within a few
+                               # % against 2 and 4 fC at tt (docs/notes/noise-first-cut.md)
+KICK_WIDTH = 10e-12            # base of the triangular kick current (s)
+KICKS_PER_NODE = 4             # kicks on each loop node (20 in all, in one transient)
+PHASE_STEP = 0.2               # a copy's consecutive kicks differ by ~0.2 of a period in phase
+SETTLE = 0.9                   # periods from a kick to the edge its shift is read on
+MATCH_TOL = 0.1                # a kicked copy's edge pairs with the reference's within this
+                               # share of a period (a kick moves edges by a few ps)
+KICK_MARGIN = 0.3              # periods more before the copy's next kick (the widest gap between
+                               # two edges of the loop is ~0.18 of a period)
+WARM_PERIODS = 2               # free periods after EN rises before the first kick
+FAST_EDGE = 0.1                # a loop node whose 20-80 % transitions both take less than this
+                               # share of a period is a fast node (mux, inv0): its kicks sit on its
+                               # transitions and its sensitivity follows its slope (slope_isf)
+LOBE = (-0.03, 0.01)           # a fast node's kicks, in periods from its VDD/2 crossings
+PRE_STEPS = 50                 # steps a period of the short run that finds the transitions
+FROZEN_PHASES = 8              # phases of the frozen-ring .noise runs
+STEPS_PER_PERIOD = 200
+NOISE_SWEEP = "dec 1 1e3 1e9"  # 7 points
+PUMP_ON_TIME = 200e-12         # UP and DN both on each cycle (the PFD's reset delay: ~190 ps at
+                               # tt in the PFD's header; the PFD is not part of this bench)
+READ_SHARE = 0.999             # share of a held node's noise that the devices read must carry
+DEVICE_MODELS = {"sg13_lv_nmos": "nsg13_lv_nmos", "sg13_lv_pmos": "nsg13_lv_pmos"}
+
+
+class NoiseError(Exception):
+    pass
+
+
+# --- the ring's netlist: its loop and its devices
+
+def _subckts(text):
+    """{name: (pins, [lines])} of every .subckt in a netlist (continuation lines joined)."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    out = {}
+    cur = None
+    for line in lines:
+        tok = line.split()
+        if not tok or tok[0].startswith("*"):
+            continue
+        key = tok[0].lower()
+        if key == ".subckt":
+            pins = [t for t in tok[2:] if "=" not in t]
+            cur = tok[1].lower()
+            out[cur] = ([p.lower() for p in pins], [])
+        elif key == ".ends":
+            cur = None
+        elif cur is not None:
+            out[cur][1].append(line)
+    return out
+
+
+def _instances(lines):
+    """(name, [nodes], subckt) of each X line."""
+    res = []
+    for line in lines:
+        tok = line.split()
+        if not tok[0].lower().startswith("x"):
+            continue
+        plain = [t.lower() for t in tok[1:] if "=" not in t]
+        res.append((tok[0].lower(), plain[:-1], plain[-1]))
+    return res
+
+
+def ring_loop(netlist_text):
+    """The loop of ibrim_ring: its nodes in order from FB (FB, then the node it drives, ...),
+    traced through the gate instances (subcircuits with an output pin Y). Fails unless there is
+    exactly one loop through FB."""
+    subs = _subckts(netlist_text)
+    if RING not in subs:
+        raise NoiseError(f"{RING} is not in the netlist")
+    pins, body = subs[RING]
+    if "fb" not in pins:
+        raise NoiseError(f"{RING} has no port FB")
+    drives = {}
+    for name, nodes, sub in _instances(body):
+        if sub not in subs:
+            continue
+        spins = subs[sub][0]
+        if "y" not in spins or len(spins) != len(nodes):
+            continue
+        conn = dict(zip(spins, nodes))
+        out = conn["y"]
+        for p, n in conn.items():
+            if p in ("y", "vdd", "vss") or n in ("vdd", "vss"):
+                continue
+            drives.setdefault(n, set()).add(out)
+    loops = []
+
+    def walk(path):
+        for nxt in sorted(drives.get(path[-1], ())):
+            if nxt == "fb":
+                loops.append(list(path))
+            elif nxt not in path:
+                walk(path + [nxt])
+
+    walk(["fb"])
+    if len(loops) != 1:
+        raise NoiseError(f"{RING}: {len(loops)} loops through FB, expected one")
+    return loops[0]
+
+
+def ring_devices(netlist_text, top="xdut"):
+    """{ngspice device name: the loop stage's instance} of every MOS device inside ibrim_ring
+    instantiated as ``top`` (names as ngspice's noise analysis writes them)."""
+    subs = _subckts(netlist_text)
+    out = {}
+
+    def walk(sub, path, stage):
+        for name, nodes, s in _instances(subs[sub][1]):
+            if s in DEVICE_MODELS:
+                out[f"n.{path}.{name}.{DEVICE_MODELS[s]}"] = stage or name
+            elif s in subs:
+                walk(s, f"{path}.{name}", stage or name)
+
+    walk(RING, top, None)
+    if not out:
+        raise NoiseError(f"{RING}: no MOS devices found")
+    return out
+
+
+def top_node(node, top="xdut"):
+    """The deck's name of a node of the ring's loop (the port FB is the deck's fb)."""
+    return "fb" if node == "fb" else f"{top}.{node}"
+
+
+# --- decks
+
+RING_COPIES = """Vdd vdd 0 {{vdd}}
+Vctrl vctrl 0 {v:.6f}
+Vref ref 0 0
+Vsel sel 0 0
+Ven en_s 0 pwl(0 0 100p 0 140p {{vdd}})
+{bits}
+{copies}
+.options method=trap"""
+
+COPY = """Ren_{c} en_s en_{c} 100
+X{c} vdd 0 vctrl ref sel en_{c} b3 b2 b1 b0 out_{c} fb_{c} own_{c} refm_{c} ibrim_ring
+Cl{c}_out out_{c} 0 10f
+Cl{c}_fb fb_{c} 0 3f
+Cl{c}_own own_{c} 0 5f
+Cl{c}_refm refm_{c} 0 5f"""
+
+KICKED = ("a", "b")            # the kicked copies; copy r is the unkicked reference
+
+
+def _bits(band, vdd):
+    return "\n".join(f"Vb{k} b{k} 0 {((band >> k) & 1) * vdd}" for k in (3, 2, 1, 0))
+
+
+def _copy_node(node, copy):
+    return f"fb_{copy}" if node == "fb" else f"x{copy}.{node}"
+
+
+def kick_plan(loop, fast, per_node=KICKS_PER_NODE, copies=KICKED, step=PHASE_STEP):
+    """{copy: [(target phase, node)] in kick order}. A fast node (``fast``: {node: (rising
+    phase, falling phase)}) takes its kicks at LOBE from each of its two crossings; any other
+    node j at (k + j / len(loop)) / per_node, k = 0 .. per_node - 1 (spread over the cycle).
+    Sorted by phase, the kicks go to the copies in turn; each copy takes its own in the order
+    that advances the phase by ``step`` of a period or a little more from one to the next."""
+    allk = []
+    for j, node in enumerate(loop):
+        if node in fast:
+            allk += [((c + d) % 1.0, node) for c in fast[node] for d in LOBE]
+        else:
+            allk += [((k + j / len(loop)) / per_node, node) for k in range(per_node)]
+    allk.sort()
+    plan = {}
+    for i, c in enumerate(copies):
+        rest = allk[i::len(copies)]
+        order = [rest.pop(0)]
+        while rest:
+            k = min(range(len(rest)), key=lambda r: (rest[r][0] - order[-1][0] - step) % 1.0)
+            order.append(rest.pop(k))
+        plan[c] = order
+    return plan
+
+
+def kick_times(plan, fb, t_start, settle=SETTLE, margin=KICK_MARGIN):
+    """{copy: [(time, node)]}: each kick at its target phase of the ring's cycle, at t_start or
+    later and at least settle + margin periods after the copy's previous kick. ``fb``: the FB
+    falling edges of a free run from the same start (the short run), continued past its end
+    with its last period."""
+    fb = np.asarray(fb, dtype=float)
+    if fb.size < 3 or np.any(np.diff(fb) <= 0):
+        raise NoiseError("kick times: need three FB edges or more, rising")
+    last_p = fb[-1] - fb[-2]
+
+    def at(m, ph):
+        if m + 1 < fb.size:
+            return fb[m] + ph * (fb[m + 1] - fb[m])
+        return fb[-1] + (m - fb.size + 1 + ph) * last_p
+
+    out = {}
+    for c, kicks in plan.items():
+        ts, last = [], None
+        for ph, node in kicks:
+            m = 0
+            while at(m, ph) < (t_start if last is None else
+                               last + (settle + margin - 1e-6) * last_p):
+                m += 1
+            t = at(m, ph)
+            ts.append((t, node))
+            last = t
+        out[c] = ts
+    return out
+
+
+def transitions(waves, loop, vdd, copy="r"):
+    """{node: {'rise': (phase, duration), 'fall': (...)}} in the copy's last whole period."""
+    t, y = waves[f"v({_copy_node('fb', copy)})"]
+    fb = wave.crossings(t, y, vdd / 2, "fall")
+    if fb.size < 3:
+        raise NoiseError("transitions: fewer than two whole periods")
+    out = {}
+    for n in loop:
+        tn, yn = waves[f"v({_copy_node(n, copy)})"]
+        try:
+            out[n] = nz.edge_profile(tn, yn, fb[-2], fb[-1], vdd)
+        except ValueError as exc:
+            raise NoiseError(f"transitions of {n}: {exc}") from None
+    return out, fb[-2], fb[-1]
+
+
+def prerun(sp, band, v, period, loop):
+    """A short free run of one copy (PRE_STEPS a period): the loop nodes' transitions, for
+    placing the kicks. Returns {fast node: (rising phase, falling phase)}, the profiles and the
+    run's FB falling edges."""
+    copies = COPY.format(c="r")
+    body = RING_COPIES.format(v=v, bits=_bits(band, sp.vdd), copies=copies)
+    vecs = " ".join(f"v({_copy_node(n, 'r')})" for n in loop)
+    tmax = period / PRE_STEPS
+    ctl = ["set wr_vecnames", f"tran {tmax:.4e} {140e-12 + 4.6 * period:.4e} 0 {tmax:.4e}",
+           f"wrdata prerun.dat {vecs}", "echo prerun_done = 1"]
+    vals, why = sp.run("prerun", body + f"\n.save {vecs}", "\n".join(ctl), ["prerun_done"])
+    if vals is None:
+        raise NoiseError(why)
+    waves = wave.read_wrdata(sp.dir / "prerun.dat")
+    prof, _, _ = transitions(waves, loop, sp.vdd)
+    fast = {n: (p["rise"][0], p["fall"][0]) for n, p in prof.items()
+            if max(p["rise"][1], p["fall"][1]) < FAST_EDGE}
+    t, y = waves[f"v({_copy_node('fb', 'r')})"]
+    return fast, prof, wave.crossings(t, y, sp.vdd / 2, "fall")
+
+
+def kicks_deck(sp, band, v, period, loop, times, q=KICK_Q):
+    w = KICK_WIDTH / 2
+    src = []
+    for c, kicks in times.items():
+        for node in loop:
+            pts = ["0 0"]
+            for t, nd in kicks:
+                if nd == node:
+                    pts.append(f"{t - w:.6e} 0 {t:.6e} {q / w:.6e} {t + w:.6e} 0")
+            if len(pts) > 1:
+                src.append(f"Ik{c}_{node} 0 {_copy_node(node, c)} pwl({' '.join(pts)})")
+    t_end = max(k[-1][0] for k in times.values()) + (SETTLE + KICK_MARGIN + 0.2) * period
+    tmax = period / STEPS_PER_PERIOD
+    copies = "\n".join(COPY.format(c=c) for c in (*times, "r"))
+    body = RING_COPIES.format(v=v, bits=_bits(band, sp.vdd), copies=copies) + "\n"
+    body += "\n".join(src)
+    vecs = " ".join(f"v({_copy_node(n, c)})" for c in (*times, "r") for n in loop)
+    body += f"\n.save {vecs}"
+    ctl = ["set wr_vecnames", f"tran {tmax:.4e} {t_end:.4e} 0 {tmax:.4e}",
+           f"wrdata kicks.dat {vecs}", "echo kicks_done = 1"]
+    return body, "\n".join(ctl), t_end
+
+
+def _streams(waves, loop, copy, vdd):
+    """Every crossing of VDD/2 of every loop node of a copy: {(node, direction): times}."""
+    out = {}
+    for n in loop:
+        key = f"v({_copy_node(n, copy)})"
+        if key not in waves:
+            raise NoiseError(f"kicks: no wave {key}")
+        t, y = waves[key]
+        for d in ("rise", "fall"):
+            out[(n, d)] = wave.crossings(t, y, vdd / 2, d)
+    return out
+
+
+def kick_shifts(waves, loop, times, period_guess, vdd, t_end, q=KICK_Q, settle=SETTLE):
+    """Timing sensitivity of every kick (module docstring, run 1): for each kicked copy, the
+    edges of every loop node (both directions) against the reference copy's, through
+    ibrim.noise.kick_shifts. Returns (T, {node: (phases, h in s/C)}); T is the reference's
+    last whole period."""
+    ref = _streams(waves, loop, "r", vdd)
+    fb = ref[("fb", "fall")]
+    out = {n: ([], []) for n in loop}
+    t_first = min(k[0][0] for k in times.values())
+    b0 = int(np.searchsorted(fb, t_first)) - 1
+    if b0 < 0 or fb.size < 3:
+        raise NoiseError("kicks: no FB edge of the reference before the first kick")
+    period = float(fb[-1] - fb[-2])
+    if abs(period / period_guess - 1) > 0.05:
+        raise NoiseError(f"kicks: free period {period:g} s, {period_guess:g} s expected")
+    for c, kicks in times.items():
+        mine = _streams(waves, loop, c, vdd)
+        te, de = [], []
+        for key, tr in ref.items():
+            tc = mine[key]
+            if tr.size < 4 or tc.size < 4:
+                raise NoiseError(f"kicks: copy {c} has {tc.size} edges of {key}, the "
+                                 f"reference {tr.size}")
+            t_m, d_m = nz.match_edges(tr, tc, MATCH_TOL * period)
+            if t_m.size < tr.size - 3:
+                raise NoiseError(f"kicks: copy {c}: only {t_m.size} of {tr.size} edges of {key} "
+                                 f"paired with the reference")
+            te.append(t_m)
+            de.append(d_m)
+        te, de = np.concatenate(te), np.concatenate(de)
+        order = np.argsort(te, kind="stable")
+        te, de = te[order], de[order]
+        keep = np.append(np.diff(te) > 0, True)      # two streams crossing at the same instant
+        try:
+            ph, h = nz.kick_shifts(te[keep], de[keep], fb, [t for t, _ in kicks], t_end, q,
+                                   settle, KICK_WIDTH / 2)
+        except ValueError as exc:
+            raise NoiseError(f"kicks, copy {c}: {exc}") from None
+        for (_, node), p_, h_ in zip(kicks, ph, h):
+            out[node][0].append(p_)
+            out[node][1].append(h_)
+    return period, {n: (np.array(a), np.array(b)) for n, (a, b) in out.items()}
+
+
+FROZEN = """Vdd vdd 0 {{vdd}}
+Vctrl vctrl 0 dc {v:.6f} ac 1
+Vref ref 0 0
+Vsel sel 0 0
+Ven en 0 {{vdd}}
+{bits}
+Xdut vdd 0 vctrl ref sel en b3 b2 b1 b0 out fb own refm ibrim_ring
+Cload_out out 0 10f
+Cload_fb fb 0 3f
+Cload_own own 0 5f
+Cload_refm refm 0 5f
+{holds}"""
+
+
+def frozen_deck(sp, band, v, loop, points, devices):
+    """.noise of held nodes' currents at frozen phases; ``points``: [({node: V}, [nodes read])]."""
+    holds = []
+    for j, n in enumerate(loop):
+        holds.append(f"Vh{j} {top_node(n)} 0 dc {points[0][0][n]:.6f}")
+        holds.append(f"Hh{j} oh{j} 0 Vh{j} 1")
+    body = FROZEN.format(v=v, bits=_bits(band, sp.vdd), holds="\n".join(holds))
+    names = " ".join(f"onoise_{d}" for d in devices)
+    ctl = ["set wr_vecnames"]
+    for p, (vs, read) in enumerate(points):
+        for j, n in enumerate(loop):
+            ctl.append(f"alter vh{j} dc = {vs[n]:.6f}")
+        for j, n in enumerate(loop):
+            if n in read:
+                ctl += [f"noise v(oh{j}) vctrl {NOISE_SWEEP} 1", "setplot noise1",
+                        f"wrdata frozen_p{p}_n{j}.dat onoise_spectrum {names}", "destroy all"]
+    ctl.append("echo frozen_done = 1")
+    return body, "\n".join(ctl)
+
+
+def read_noise(path, devices, least=READ_SHARE):
+    """{device: (f, one-sided density)} and the total from one wrdata file of a noise run
+    (densities squared: ngspice writes V/sqrt(Hz), here 1 V = 1 A through the transresistance).
+    Fails when the devices read carry less than ``least`` of the total at every frequency, or
+    more than all of it."""
+    data = wave.read_wrdata(path)
+    tot_f, tot = data.get("onoise_spectrum", (None, None))
+    if tot is None:
+        raise NoiseError(f"{path}: no onoise_spectrum")
+    out = {}
+    s = np.zeros_like(tot)
+    for d in devices:
+        key = f"onoise_{d}"
+        if key not in data:
+            raise NoiseError(f"{path}: no {key}")
+        f, x = data[key]
+        out[d] = (f, x ** 2)
+        s += x ** 2
+    # the ring's devices are all that is noisy in the deck (sources and H are noiseless)
+    share = s / np.maximum(tot ** 2, 1e-300)
+    if np.any(share > 1 + 1e-3) or np.any(share < least):
+        raise NoiseError(f"{path}: the devices read carry {share.min():.3f} to {share.max():.3f} "
+                         f"of the total noise (at least {least} expected)")
+    return tot_f, out, float(share.min())
+
+
+def frozen_volts(waves, loop, t1, t2, phases):
+    """Voltages of the loop nodes at ``phases`` of the reference copy's period t1..t2 (the
+    reference is never kicked; its last whole period is the most settled)."""
+    out = []
+    for ph in phases:
+        tp = t1 + ph * (t2 - t1)
+        out.append({n: float(np.interp(tp, *waves[f"v({_copy_node(n, 'r')})"])) for n in loop})
+    return out
+
+
+PUMP_HOLD = "Hh oh 0 Vhold 1"
+
+
+def pump_noise(sp, pump_body):
+    """Short-circuit current noise into the held VCTRL (pump fed by the bias, lpf, ring parked:
+    ``pump_body`` has the holding source Vhold, with an AC value, and the pump's sources Vup,
+    Vupb, Vdn, Vdnb with UP and DN off), idle and with UP and DN both on: {state: (a, b)}."""
+    for name in ("Vhold ", "Vup ", "Vupb ", "Vdn ", "Vdnb "):
+        if f"\n{name}" not in "\n" + pump_body:
+            raise NoiseError(f"pump noise: the deck has no source {name.strip()}")
+    ctl = ["set wr_vecnames",
+           f"noise v(oh) vhold {NOISE_SWEEP}", "setplot noise1",
+           "wrdata pumpnoise_idle.dat onoise_spectrum", "destroy all",
+           f"alter vup dc = {sp.vdd}", "alter vupb dc = 0", f"alter vdn dc = {sp.vdd}",
+           "alter vdnb dc = 0",
+           f"noise v(oh) vhold {NOISE_SWEEP}", "setplot noise1",
+           "wrdata pumpnoise_on.dat onoise_spectrum", "echo pumpnoise_done = 1"]
+    vals, why = sp.run("pumpnoise", pump_body + "\n" + PUMP_HOLD, "\n".join(ctl),
+                       ["pumpnoise_done"])
+    if vals is None:
+        raise NoiseError(why)
+    out = {}
+    for state in ("idle", "on"):
+        data = wave.read_wrdata(sp.dir / f"pumpnoise_{state}.dat")
+        if "onoise_spectrum" not in data:
+            raise NoiseError(f"pumpnoise_{state}.dat: no onoise_spectrum")
+        f, x = data["onoise_spectrum"]
+        out[state] = nz.fit_white_flicker(f, x ** 2)
+    return out
+
+
+def measure(sp, band, v_lock, n, f_ref, pump_body, grid=200):
+    """The noise runs at the band and lock VCTRL (module docstring). Returns a dict: period,
+    sigma_t2 (s^2), k_u (s^2), by_stage {instance: (white part of sigma_T^2, part of k_u)},
+    pump {state: (a, b)}, isf {node: (phases, h)}, fast {node: slope fit residual}, loop, and
+    the runs' counts."""
+    text = sp.netlist.read_text()
+    loop = ring_loop(text)
+    devices = ring_devices(text)
+    t_guess = 1.0 / (n * f_ref)
+    fast, _, fb_pre = prerun(sp, band, v_lock, t_guess, loop)
+    times = kick_times(kick_plan(loop, fast), fb_pre, 140e-12 + WARM_PERIODS * t_guess)
+    body, ctl, t_end = kicks_deck(sp, band, v_lock, t_guess, loop, times)
+    vals, why = sp.run("kicks", body, ctl, ["kicks_done"])
+    if vals is None:
+        raise NoiseError(why)
+    waves = wave.read_wrdata(sp.dir / "kicks.dat")
+    period, isf = kick_shifts(waves, loop, times, t_guess, sp.vdd, t_end)
+    prof, t1, t2 = transitions(waves, loop, sp.vdd)
+
+    g = (np.arange(grid) + 0.5) / grid
+    h_grid, resid = {}, {}
+    for node in loop:
+        if node in fast:
+            t, y = waves[f"v({_copy_node(node, 'r')})"]
+            sel = (t >= t1) & (t <= t2)
+            ph, idx = np.unique((t[sel] - t1) / (t2 - t1), return_index=True)
+            slope = np.gradient(y[sel], t[sel])[idx]
+            try:
+                h_grid[node], resid[node] = nz.slope_isf(*isf[node], ph, slope, g)
+            except ValueError as exc:
+                raise NoiseError(f"kicks of {node}: {exc}") from None
+        else:
+            h_grid[node] = nz.periodic_interp(*isf[node], g)
+
+    # frozen phases: FROZEN_PHASES uniform ones for every node, and each fast node's two
+    # crossings for that node
+    points = [((p + 0.5) / FROZEN_PHASES, list(loop)) for p in range(FROZEN_PHASES)]
+    for node in fast:
+        points += [(prof[node][e][0], [node]) for e in ("rise", "fall")]
+    volts = frozen_volts(waves, loop, t1, t2, [p for p, _ in points])
+    body, ctl = frozen_deck(sp, band, v_lock, loop, list(zip(volts, [r for _, r in points])),
+                            devices)
+    vals, why = sp.run("frozen", body, ctl, ["frozen_done"])
+    if vals is None:
+        raise NoiseError(why)
+    least = 1.0
+    white, flick = {}, {}        # {dev: {node: [(phase, value)]}}
+    for p, (ph, read) in enumerate(points):
+        for j, node in enumerate(loop):
+            if node not in read:
+                continue
+            _, dens, sh = read_noise(sp.dir / f"frozen_p{p}_n{j}.dat", devices)
+            least = min(least, sh)
+            for dev, (f, s) in dens.items():
+                a, b = nz.fit_white_flicker(f, s)
+                white.setdefault(dev, {}).setdefault(node, []).append((ph, a))
+                flick.setdefault(dev, {}).setdefault(node, []).append((ph, b))
+
+    def on_grid(d):
+        return {dev: {nd: nz.periodic_interp([q for q, _ in x], [y for _, y in x], g)
+                      for nd, x in v.items()} for dev, v in d.items()}
+
+    s2, k_u, parts = nz.period_noise(period, h_grid, on_grid(white), on_grid(flick))
+    by_stage = {}
+    for dev, (w, fl) in parts.items():
+        acc = by_stage.setdefault(devices[dev], [0.0, 0.0])
+        acc[0] += w
+        acc[1] += fl
+    pump = pump_noise(sp, pump_body)
+    return {"period": period, "sigma_t2": s2, "k_u": k_u, "by_stage": by_stage, "pump": pump,
+            "isf": isf, "fast": resid, "loop": loop,
+            "kicks": sum(len(k) for k in times.values()), "phases": len(points),
+            "share_read": least}

@@ -160,3 +160,9 @@ codes as placeholders; only the localparam line and its comment were changed.
   (ff, 125 C, N = 10); CP's drift over the standby was not simulated.
 - The droop is a constant rate from the leakage at the lock VCTRL; its change with VCTRL over the
   standby is not simulated.
+
+**Later change: the preset.** The VCTRL preset of the band search is now ibrim_lpf's divider,
+0.6 VDD (0.72 V at tt, 0.684 V at ss, 0.756 V at ff), where this note's runs used 0.6 V: the band
+search picks a slower band at ss and ff (ff band 8, lock VCTRL 0.784 V, where 0.6 V gave band 7),
+and its lock point sits nearer the middle of the control window. The model's V_PRESET follows
+(V_PRESET_FRAC x VDD); the model bench reads the supply of its corner.
