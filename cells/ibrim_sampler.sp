@@ -1,67 +1,132 @@
-* ibrim_sampler: early/late flop at realignment. EARLY is high when the ring's replaced edge (DIV
-* rising) came before the reference edge (REF rising).
+* ibrim_sampler: early/late decision element at realignment. EARLY is high when the ring's
+* replaced edge (DIV rising) came before the reference edge (REF rising), and is held until the
+* next decision.
 *
-* Topology: DIV clocks a positive-edge 9-transistor TSPC flop that samples REF; EARLY = NOT(the
-*   sampled REF), taken from the flop's internal node P (P = NOT D after the edge) through two
-*   static inverters. If REF is still low when DIV rises, DIV came first: EARLY = 1. REF is a 50 %
-*   duty 100 MHz clock, so the sampled level is stable for 5 ns on either side of its edge.
-*   Both inputs first pass a matched inverter pair (the same sizes on REF and DIV), so the flop
-*   sees the two edges with the same slope whatever drives the pins.
-*   The flop holds its state dynamically between DIV edges (10 ns; the held node's leakage is pA,
-*   well under a mV in 10 ns on ~3 fF), and stage 1 follows REF while DIV is low.
-* Decision offset (first cut, not yet centred): the TSPC flop decides "REF was low" only if REF
-*   stays low ~20 ps after its clock edge (its stage 2 must discharge first), so EARLY flips at
-*   DIV - REF = -22 ps (tt), -27 ps (ss), -16 ps (ff) (scratch deck: REF and DIV pulses through
-*   100 ohm, offsets in 4 ps steps, two samples each). Three resizings of the input pairs (a
-*   weaker REF driver, a weaker DIV driver, two more REF inverters) moved it the wrong way or by
-*   +60 ps, because the flop's nmos reacts to the input slope, not to its mid-point: centring it
-*   stays open for the PFD, pump and sampler bench, whose trim search reads this flop.
-* Sizes (L = 0.13 um):
-*   Input pairs n0.4/p0.8 then n0.8/p1.6: ~2.5 fF on REF and DIV, each driven net sees one small
-*     gate; the second inverter drives the flop's D (~2 fF) or CK (~6 fF) input in ~30 ps.
-*   Flop: the select counter's TSPC flop sizes (stage 2 three times stronger than stage 3's
-*     pull-down).
-*   Output inverters n0.4/p0.8 and n0.8/p1.6: EARLY drives ~10 fF (a logic input and its wire).
-* Simulated: the offset scan above at tt, ss and ff; in the closed loop (benches/loop.sp) it
-*   clocks on every DIV edge.
+* Topology (symmetric: every device on the REF side has its twin on the DIV side)
+*   Two identical input stages (ibrim_sampler_in), one on REF, one on DIV: an inverter, then a
+*     set-dominant request latch of two NAND2s (REQ = NAND(NOT IN, REQB), REQB = NAND(CLRB, REQ)):
+*     REQ rises two gates after the input's rising edge and stays high after the input falls (DIV
+*     is a ~150 ps pulse, REF a 50 % clock) until the common clear CLRB. Each stage also makes a
+*     falling-edge pulse of its input (NAND of NOT IN and NOT IN delayed by three inverters).
+*   Clear: REF's falling-edge pulse (~5 ns after the decision at 100 MHz, when both inputs are low)
+*     is buffered by two inverters into CLRB; DIV's pulse drives an equal buffer into a dummy
+*     load, so that both inputs carry the same gates.
+*   Arbiter (mutual-exclusion element): two cross-coupled NAND3s, a = NAND(REQR, b, CLRB),
+*     b = NAND(REQD, a, CLRB). The first request pulls its side low and holds the other high; the
+*     requests stay up until the clear, so the loser never wins later. CLRB low forces a = b = 1
+*     (and clears both requests), so re-arming makes no grant glitch.
+*   Metastability filter: GR = a pmos from b to GR gated by a, with an nmos pull-down gated by a
+*     (and the twin GD from a, gated by b): a grant rises only once its side lies a pmos threshold
+*     below the other, so a balanced (metastable) arbiter gives no grant.
+*   Output latch: NAND2 SR latch set by GD (DIV first) and reset by GR (REF first) through one
+*     inverter each; with both grants low (between decisions, and while the arbiter resolves) it
+*     holds, so EARLY stays stable through the reference cycle in which the logic reads it.
+*     EARLY = NOT(latch's complement) through one inverter.
+* Sizes (L = 0.13 um everywhere)
+*   Input inverters n1.0/p2.0 (an estimated ~4 fF on REF and on DIV, the same on both): twice
+*     minimum and more, so that their threshold mismatch is small against the input edge (10-50 %
+*     in ~40 to 50 ps at the counter's NORs, pfd bench, tt).
+*   Request NAND (the set side) n1.0/p1.0; the hold NAND n0.5/p0.5 (it only holds).
+*   Arbiter NAND3s n2.0/p1.0: the deciding devices, wider than minimum for low threshold mismatch
+*     (the three-high nmos stack is 2 um wide so that it is not slower than the input stages).
+*   Filter pmos 1.0u, nmos 0.5u; grant inverters n0.5/p1.0; latch NAND2s n0.6/p0.6; EARLY
+*     inverter n0.8/p1.6 (EARLY drives ~10 fF: a logic input and its wire).
+*   Pulse delay inverters n0.3/p0.6 with 3 fF of wire estimate each: a clear pulse of three slow
+*     gate delays (not measured alone), longer than the two gates that reset the latches. Clear buffer n0.5/p1.0 then
+*     n1.0/p2.0 (four clear inputs and wire); the DIV side's dummy load 6 fF.
+* Decision offset (DIV - REF at the pins where EARLY flips; EARLY = 1 below it):
+*   At its pins, equal edges (REF clock and 150 ps DIV pulses through 100 ohm into 4 fF each, 40 ps
+*   ramps; `python3 benches/dev/sampler_pins.py --corner C --tmax 0.5 [--seed N]`, a development
+*   run, 0.5 ps steps): no mismatch, between -0.5 and 0 ps at tt and at ff; at ss the decision at
+*   -2 ps resolved late (EARLY 1.025 V 0.9 ns after the edge), so the ss bracket was not read.
+*   Mismatch samples at tt: seed 1 between +2 and +3 ps (the other seeds: docs/notes/
+*   sampler-and-pfd-bench.md). The same runs at 2 ps steps put the tt decision at -4 to -3 ps:
+*   the arbiter's race needs sub-ps steps with ideal, fast edges.
+*   In ibrim_core (the pfd bench, benches/pfd.sp, `signoff sim signoff/ibrim.toml pfd --corner C
+*   -j 1 --samples 2`, schematic): the decision lies at DIV - REFD = +3.0 and +13.7 ps (tt), +4.4
+*   and +20.1 ps (ss), +1.5 and +8.0 ps (ff), middles of brackets 1.8 to 8.1 ps wide: more than
+*   this cell's own offset. What sets the rest is not shown yet: REFD's edge is slower than DIV's
+*   there (the PFD's enable flop adds its clock load to REFD: 10-50 % in 48 ps against 39.5 ps at
+*   tt), a candidate; the pin runs with a slower REF (--ref-load, --rs) were not conclusive (see
+*   the note), and the counter's two NORs (whose drive sets the slopes) carry mismatch too.
+*   Time: EARLY settles ~0.45 ns after the inputs' edges (sampler_pins.py, tt, 2 ps steps), later
+*   near the threshold.
+* Simulated: the pin runs above (tt, ss, ff without mismatch; tt seeds 1 to 3; tt with more load
+*   on REF) and the pfd bench at tt, ss, ff (two mismatch samples each). Not run: the closed loop
+*   with this cell (benches/loop.sp does not read EARLY), and all ten samples of the row.
 *
 * .PININFO VDD:B VSS:B REF:I DIV:I EARLY:O
 *   In ibrim_core REF is the select counter's REFD, the reference edge as it meets the ring's own
-*   at the mux (see ibrim_pfd); the offsets below were read with REF and DIV pulses at the pins.
+*   at the mux (see ibrim_pfd).
+.subckt ibrim_sampler_inv VDD VSS A Y wn=0.5u wp=1u
+XMN Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1
+XMP Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1
+.ends ibrim_sampler_inv
+
+.subckt ibrim_sampler_nand2 VDD VSS A B Y wn=1u wp=1u
+XMNA Y A n VSS sg13_lv_nmos w={wn} l=0.13u ng=1
+XMNB n B VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1
+XMPA Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1
+XMPB Y B VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1
+.ends ibrim_sampler_nand2
+
+.subckt ibrim_sampler_nand3 VDD VSS A B C Y wn=2u wp=1u
+XMNA Y A n1 VSS sg13_lv_nmos w={wn} l=0.13u ng=1
+XMNB n1 B n2 VSS sg13_lv_nmos w={wn} l=0.13u ng=1
+XMNC n2 C VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1
+XMPA Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1
+XMPB Y B VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1
+XMPC Y C VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1
+.ends ibrim_sampler_nand3
+
+* input stage (one per input, identical): inverter, set-dominant request latch, falling-edge pulse
+.subckt ibrim_sampler_in VDD VSS IN CLRB REQ CLRP
+XI VDD VSS IN x1 ibrim_sampler_inv wn=1u wp=2u
+XQ VDD VSS x1 reqb REQ ibrim_sampler_nand2 wn=1u wp=1u
+XQB VDD VSS CLRB REQ reqb ibrim_sampler_nand2 wn=0.5u wp=0.5u
+XD1 VDD VSS x1 x1a ibrim_sampler_inv wn=0.3u wp=0.6u
+XD2 VDD VSS x1a x1b ibrim_sampler_inv wn=0.3u wp=0.6u
+XD3 VDD VSS x1b x1d ibrim_sampler_inv wn=0.3u wp=0.6u
+XP VDD VSS x1 x1d CLRP ibrim_sampler_nand2 wn=0.5u wp=0.5u
+Cw_x1 x1 VSS 1f
+Cw_reqb reqb VSS 1f
+Cw_x1a x1a VSS 3f
+Cw_x1b x1b VSS 3f
+Cw_x1d x1d VSS 3f
+Cw_clrp CLRP VSS 1f
+.ends ibrim_sampler_in
+
 .subckt ibrim_sampler VDD VSS REF DIV EARLY
-* matched input pairs
-XNr1 r1 REF VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
-XPr1 r1 REF VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
-XNr2 D r1 VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
-XPr2 D r1 VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1
-XNd1 d1 DIV VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
-XPd1 d1 DIV VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
-XNd2 CK d1 VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
-XPd2 CK d1 VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1
-* TSPC flop: stage 1 (follows NOT D while CK is low), stage 2 (precharge Y, evaluate at CK high),
-* stage 3 (P = NOT D at CK high, held while CK is low)
-XM1 a D VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-XM2 X CK a VDD sg13_lv_pmos w=0.4u l=0.13u ng=1
-XM3 X D VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XM4 Y CK VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1
-XM5 Y X b VSS sg13_lv_nmos w=1.6u l=0.13u ng=1
-XM6 b CK VSS VSS sg13_lv_nmos w=1.4u l=0.13u ng=1
-XM7 P Y VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
-XM8 P CK c VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XM9 c Y VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-* EARLY = P through two inverters
-XNo1 pb P VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
-XPo1 pb P VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
-XNo2 EARLY pb VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
-XPo2 EARLY pb VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1
-* wire load estimate (removed once the block is drawn)
-Cw_r1 r1 VSS 1f
-Cw_d D VSS 1f
-Cw_d1 d1 VSS 1f
-Cw_ck CK VSS 1f
-Cw_x X VSS 1f
-Cw_y Y VSS 1f
-Cw_p P VSS 1f
-Cw_pb pb VSS 1f
+XSR VDD VSS REF CLRB reqr clrpr ibrim_sampler_in
+XSD VDD VSS DIV CLRB reqd clrpd ibrim_sampler_in
+* clear: REF's falling-edge pulse, buffered; DIV's pulse drives an equal dummy buffer
+XCR1 VDD VSS clrpr clrr1 ibrim_sampler_inv wn=0.5u wp=1u
+XCR2 VDD VSS clrr1 CLRB ibrim_sampler_inv wn=1u wp=2u
+XCD1 VDD VSS clrpd clrd1 ibrim_sampler_inv wn=0.5u wp=1u
+XCD2 VDD VSS clrd1 clrdum ibrim_sampler_inv wn=1u wp=2u
+Cdum clrdum VSS 6f
+* arbiter (mutual exclusion element): cross-coupled NAND3s, cleared by CLRB
+XMA VDD VSS reqr b CLRB a ibrim_sampler_nand3 wn=2u wp=1u
+XMB VDD VSS reqd a CLRB b ibrim_sampler_nand3 wn=2u wp=1u
+* metastability filter: gr high only when a lies a pmos threshold below b
+XFRP gr a b VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XFRN gr a VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XFDP gd b a VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XFDN gd b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+* output latch: set by gd (DIV first), reset by gr (REF first), holds between decisions
+XOR VDD VSS gr rb ibrim_sampler_inv wn=0.5u wp=1u
+XOD VDD VSS gd sb ibrim_sampler_inv wn=0.5u wp=1u
+XL1 VDD VSS sb earb ear ibrim_sampler_nand2 wn=0.6u wp=0.6u
+XL2 VDD VSS rb ear earb ibrim_sampler_nand2 wn=0.6u wp=0.6u
+XO VDD VSS earb EARLY ibrim_sampler_inv wn=0.8u wp=1.6u
+Cw_a a VSS 1f
+Cw_b b VSS 1f
+Cw_reqr reqr VSS 1f
+Cw_reqd reqd VSS 1f
+Cw_clrb CLRB VSS 2f
+Cw_gr gr VSS 1f
+Cw_gd gd VSS 1f
+Cw_ear ear VSS 1f
+Cw_earb earb VSS 1f
 Cw_early EARLY VSS 2f
 .ends ibrim_sampler
