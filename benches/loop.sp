@@ -1,10 +1,10 @@
 * ibrim loop bench: the closed recirculating MDLL, all transistors, at 1.0 GHz (N = 10)
 *
 * Every block is its transistor cell, through ibrim_core. REF is a 100 MHz clock with 50 ps edges
-* through a 50 ohm source resistance. The code pins are static levels: band B (set below so that
-* 1.0 GHz falls near the middle of its control window at each corner), ratio N1 N0 = 10 (N = 10),
-* pump current I = 010 (Icp = 60 uA), trim T = 0, ISO, FREE and PRE low, PEN with EN; EN rises at 4.5 ns, before the first
-* REF edge (5.5 ns), as the start-up sequencer raises it, so the parked ring starts from a REF
+* through a 50 ohm source resistance. The code pins are static levels: band B (the one the
+* logic's band search finds at each corner, below), ratio N1 N0 = 10 (N = 10), pump current
+* I = 010 (Icp = 60 uA), trim T = 0, ISO, FREE and PRE low, PEN with EN; EN rises at 4.5 ns,
+* before the first REF edge (5.5 ns), as the start-up sequencer raises it, so the parked ring starts from a REF
 * edge. VCTRL starts preset off its lock value, so that the first realignment error is 100 ps or
 * more; the run lasts 40 reference cycles from the first REF edge, with a time step of 5 ps at
 * most (200 steps an output cycle). CLKOUT drives 200 fF, DIV32 and EARLY 10 fF each (a logic
@@ -15,16 +15,16 @@
 * lock_spread_ps, spur_dbc and power_mw from them.
 .include cells/ibrim_core.sp
 * Presets by corner (the deck tells the corners by their supply): the band that the logic's search
-* finds at the VCTRL preset 0.6 VDD (the capture bench's and the model bench's band search, ring
-* alone): tt band 0011, ss band 0000, ff band 1000; VCTRL above that band's lock point in the loop
-* (tt 0.78 V, ss 0.76 V, ff 0.83 V; the ring-alone lock points are 0.723, 0.705 and 0.784 V, and
-* the loop's loads put its own about 15 to 30 mV higher), so that the reference edge comes late at
-* the start: the capture range reaches much further on the late side (+190 to +290 ps) than on
-* the early one (-33 to -142 ps; docs/notes/capture-range.md), and the first cycles' errors, held
-* near the late end, then settle.
+* finds at the VCTRL preset 0.5 VDD (the model bench's band search, ring alone): tt band 0011, ss
+* band 0000, ff band 0111; VCTRL above that band's lock point in the loop (tt 0.78 V, ss 0.76 V, ff
+* 0.74 V; the loop's loads put its lock point 10 to 30 mV above the ring-alone one, e.g. 0.705 V
+* alone and about 0.735 V in the loop at ss), so that the reference edge comes late at the start:
+* the capture range reaches much further on the late side (+190 to +290 ps) than on the early one
+* (-33 to -142 ps; docs/notes/capture-range.md), and the first cycles' errors, held near the late
+* end, then settle.
 .param ss_c={vdd < 1.17 ? 1 : 0} ff_c={vdd > 1.23 ? 1 : 0}
-.param tstop=406n vctrl0={0.78 - 0.02*ss_c + 0.05*ff_c} vi2=0 vi1=1 vi0=0
-.param vb3={ff_c} vb2=0 vb1={1 - ss_c - ff_c} vb0={1 - ss_c - ff_c}
+.param tstop=406n vctrl0={0.78 - 0.02*ss_c - 0.04*ff_c} vi2=0 vi1=1 vi0=0
+.param vb3=0 vb2={ff_c} vb1={1 - ss_c} vb0={1 - ss_c}
 Vdd vdd 0 {vdd}
 Vref ref_src 0 pulse(0 {vdd} 5.5n 50p 50p 4.95n 10n)
 Rref ref_src ref 50

@@ -9,7 +9,7 @@ SIGNOFF_RATIO (N = 6, 8 or 10; 10 when unset) and SIGNOFF_STANDBY (seconds; 100e
 
 What it simulates (every deck includes the header and the netlist; one ngspice thread each):
   1. Band search, as the logic does it: the ring free-running (SEL low, REF low, EN stepped high)
-     at VCTRL = 0.6 VDD (ibrim_lpf's preset), a SAR over B3..B0, MSB first, one transient a
+     at VCTRL = 0.5 VDD (ibrim_lpf's preset), a SAR over B3..B0, MSB first, one transient a
      trial (4): a trial keeps its bit (the slower half) when f >= N x 100 MHz; of the last band B that reached
      the target and B + 1 (both among the trials) the one nearer the target in frequency is
      chosen (the RTL compares DIV32 counts, integers, over 128 reference cycles: this bench

@@ -115,8 +115,10 @@ def _instances(lines):
 
 def ring_loop(netlist_text):
     """The loop of ibrim_ring: its nodes in order from FB (FB, then the node it drives, ...),
-    traced through the gate instances (subcircuits with an output pin Y). Fails unless there is
-    exactly one loop through FB."""
+    traced through the gate instances (subcircuits with an output pin Y): the shortest loop
+    through FB. Any longer one runs through the mux's select logic (the reference path's
+    release, rel -> SELD -> n2), whose gates are held by SEL low while the ring runs free, so
+    it carries no oscillation. Fails unless there is one shortest loop."""
     subs = _subckts(netlist_text)
     if RING not in subs:
         raise NoiseError(f"{RING} is not in the netlist")
@@ -146,9 +148,14 @@ def ring_loop(netlist_text):
                 walk(path + [nxt])
 
     walk(["fb"])
-    if len(loops) != 1:
-        raise NoiseError(f"{RING}: {len(loops)} loops through FB, expected one")
-    return loops[0]
+    if not loops:
+        raise NoiseError(f"{RING}: no loop through FB")
+    short = min(len(x) for x in loops)
+    shortest = [x for x in loops if len(x) == short]
+    if len(shortest) != 1:
+        raise NoiseError(f"{RING}: {len(shortest)} loops of {short} nodes through FB, "
+                         "expected one")
+    return shortest[0]
 
 
 def ring_devices(netlist_text, top="xdut"):

@@ -7,7 +7,7 @@
 *   the nmos gate signal isob from ISO; the pmos gate is ISO itself.
 *   Preset (PRE high, the logic's vc_preset during the band search, with the pump off and ISO
 *   low): a divider of two rppd resistors (XRP1 top, XRP2 bottom) whose foot switch XMPF closes
-*   with PRE gives vp = 0.6 VDD, and a transmission gate (XMQN, XMQP) joins vp to CP, so that
+*   with PRE gives vp = 0.5 VDD, and a transmission gate (XMQN, XMQP) joins vp to CP, so that
 *   VCTRL follows through the isolation switch. The preset sits on CP, not on VCTRL: in standby
 *   (ISO high) its gate's leakage reaches only CP, never the isolated capacitor. With PRE low the
 *   foot is open (no divider current) and vp sits at VDD through XRP1.
@@ -25,13 +25,16 @@
 *     step -0.83 mV at tt from 0.6 V, -0.69 to -1.03 mV over the corners and temperature
 *     ends: lpf bench).
 *   XI1 nmos 1u / pmos 2u: drives the 12u nmos gate in a few tens of ps (estimated).
-*   XRP1 rppd w=0.5u l=78u (~40 kohm), XRP2 w=0.5u l=117u (~60 kohm): vp = 0.6 VDD (0.723 V at
-*     tt, near the middle of the control window), 12.0 uA at tt while PRE is high, a Thevenin
-*     resistance of ~24 kohm (estimated) plus the switches: VCTRL settles from 0.3 V to 1 mV of
-*     the preset in 0.58 us at tt (0.76 us ss, 0.44 us ff; lpf bench), inside the logic's wait
-*     before its first band-search count. Ratio, not value, sets vp: both are rppd.
-*   XMPF nmos 1u/0.13u: ~1 kohm in series with 60 kohm (estimated; the preset measures
-*     0.6023-0.6033 VDD over the corners and temperature ends: lpf bench).
+*   XRP1, XRP2 rppd w=0.5u l=97u (~50 kohm each): vp = 0.5 VDD (0.604 V at tt, near the middle
+*     of the control window), 12.1 uA at tt while PRE is high, a Thevenin resistance of ~25 kohm
+*     (estimated) plus the switches: VCTRL settles from 0.3 V to 1 mV of the preset in 0.54 us
+*     at tt (0.71 us ss, 0.42 us ff; lpf bench), inside the logic's wait before its first
+*     band-search count. Ratio, not value, sets vp: both are rppd. 0.5 VDD, not more: at 0.6 VDD
+*     (0.756 V at ff) the slowest band ran 692 MHz at the preset at ff, -40 C, more than 1/8 from
+*     600 MHz, and the logic's band search would end in cal_fail at N = 6 (model bench,
+*     development run).
+*   XMPF nmos 1u/0.13u: ~1 kohm in series with 50 kohm (estimated; the preset measures
+*     0.5033-0.5044 VDD at tt, ss and ff: lpf bench).
 *   XMQN 1u/0.5u, XMQP 2u/0.5u: ~5 kohm at vp (estimated), small beside 24 kohm; 0.5 um long to cut their
 *     off-state leakage from vp (at VDD) into CP while the loop runs (a static current that the
 *     loop corrects).
@@ -40,7 +43,7 @@
 * .PININFO VDD:B VSS:B CP:B VCTRL:B ISO:I PRE:I
 *   CP: from the pump output (current in). VCTRL: capacitor node, to the ring (gates only).
 *   ISO: high = isolated (standby), low = connected.
-*   PRE: high = CP (and VCTRL through the switch) tied to the preset 0.6 VDD (a port added to the
+*   PRE: high = CP (and VCTRL through the switch) tied to the preset 0.5 VDD (a port added to the
 *   block list's five, for the logic's vc_preset).
 *
 * Simulated (schematic, `make blocks CORNER=tt`, `CORNER=ss`, `CORNER=ff`: the lpf bench,
@@ -69,10 +72,10 @@ XMP Y A VDD VDD sg13_lv_pmos w=1u l=0.13u
 
 .subckt ibrim_lpf VDD VSS CP VCTRL ISO PRE
 XI1 VDD VSS ISO isob ibrim_lpf_inv
-* VCTRL preset: divider 0.6 VDD switched at its foot, and a transmission gate onto CP
+* VCTRL preset: divider 0.5 VDD switched at its foot, and a transmission gate onto CP
 XIP PRE preb VDD VSS ibrim_lpf_invs
-XRP1 VDD vp VSS rppd w=0.5u l=78u
-XRP2 vp nf VSS rppd w=0.5u l=117u
+XRP1 VDD vp VSS rppd w=0.5u l=97u
+XRP2 vp nf VSS rppd w=0.5u l=97u
 XMPF nf PRE VSS VSS sg13_lv_nmos w=1u l=0.13u
 XMQN vp PRE CP VSS sg13_lv_nmos w=1u l=0.5u
 XMQP vp preb CP VDD sg13_lv_pmos w=2u l=0.5u

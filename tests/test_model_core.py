@@ -178,9 +178,9 @@ def test_prescaler_rates_free_run_and_realigned():
     free = m.Controls(band=3, ratio=2, icp=2, trim=0, ring_en=1, pump_en=0, cap_iso=0,
                       free_run=1, vc_preset=1)
     cy = lp.step(free)
-    # the preset is 0.6 VDD = 0.72 V: 0.96 of the way from 0.6 to 0.725 V on band 3
-    f_pre = 1027.42712e6
-    assert cy.f_out == pytest.approx(f_pre, rel=1e-12) and lp.v == pytest.approx(0.72)
+    # the preset is 0.5 VDD = 0.6 V, a point of the table: band 3's 917.678 MHz
+    f_pre = F_06
+    assert cy.f_out == pytest.approx(f_pre, rel=1e-12) and lp.v == pytest.approx(0.6)
     assert lp.div32_rate(cy.f_out) == pytest.approx(f_pre / 32, rel=1e-12)
     cy = lp.step(closed(ratio=0))
     assert cy.f_out == pytest.approx(600e6, rel=1e-12)

@@ -167,3 +167,35 @@ def test_slope_isf_recovers_the_scales_and_the_signs():
     # kicks that miss the falling ramp cannot fix its scale
     with pytest.raises(ValueError):
         nz.slope_isf(np.array([0.24, 0.26, 0.4]), np.array([-1e-9, -1e-9, 0.0]), ph, slope, g)
+
+
+def _ring_text(extra=""):
+    return f"""
+.subckt inv Y A VDD VSS
+.ends inv
+.subckt nand2 Y A B VDD VSS
+.ends nand2
+.subckt ibrim_ring VDD VSS FB SEL
+x0 fbi FB VDD VSS inv
+x1 n1 fbi sel VDD VSS nand2
+x2 m n1 n2 VDD VSS nand2
+x3 a1 m VDD VSS inv
+x4 FB a1 VDD VSS inv
+{extra}
+.ends ibrim_ring
+"""
+
+
+def test_ring_loop_takes_the_shortest_loop():
+    from benches.noise_runs import ring_loop
+    assert ring_loop(_ring_text()) == ["fb", "fbi", "n1", "m", "a1"]
+    # the reference path's release: fbi -> rel -> seld -> n2 -> m, a longer loop through FB
+    longer = "x5 rel fbi rw VDD VSS nand2\nx6 seld selx rel VDD VSS nand2\nx7 n2 ref seld VDD VSS nand2"
+    assert ring_loop(_ring_text(longer)) == ["fb", "fbi", "n1", "m", "a1"]
+
+
+def test_ring_loop_two_shortest_fail():
+    from benches.noise_runs import NoiseError, ring_loop
+    twin = "x5 n2 fbi sel VDD VSS nand2"          # a second loop of the same length
+    with pytest.raises(NoiseError):
+        ring_loop(_ring_text(twin))

@@ -162,7 +162,8 @@ codes as placeholders; only the localparam line and its comment were changed.
   standby is not simulated.
 
 **Later change: the preset.** The VCTRL preset of the band search is now ibrim_lpf's divider,
-0.6 VDD (0.72 V at tt, 0.684 V at ss, 0.756 V at ff), where this note's runs used 0.6 V: the band
-search picks a slower band at ss and ff (ff band 8, lock VCTRL 0.784 V, where 0.6 V gave band 7),
-and its lock point sits nearer the middle of the control window. The model's V_PRESET follows
-(V_PRESET_FRAC x VDD); the model bench reads the supply of its corner.
+0.5 VDD (0.60 V at tt, 0.57 V at ss, 0.63 V at ff), where this note's runs used 0.6 V at every
+corner; the model's V_PRESET follows (V_PRESET_FRAC x VDD) and the model bench reads its corner's
+supply. A divider of 0.6 VDD was tried first: at ff, -40 C the slowest band then ran 692 MHz at
+the preset (0.756 V), more than 1/8 from 600 MHz, and the band search ended in cal_fail at N = 6
+(`signoff sim signoff/ibrim.toml model --at ratio=6,8,10 --at temp=-40,125`, development run).
