@@ -15,16 +15,17 @@
 * lock_spread_ps, spur_dbc and power_mw from them.
 .include cells/ibrim_core.sp
 * Presets by corner (the deck tells the corners by their supply): the band that the logic's search
-* finds at the VCTRL preset 0.5 VDD (the model bench's band search, ring alone): tt band 0011, ss
-* band 0000, ff band 0111; VCTRL above that band's lock point in the loop (tt 0.78 V, ss 0.76 V, ff
-* 0.74 V; the loop's loads put its lock point 10 to 30 mV above the ring-alone one, e.g. 0.705 V
-* alone and about 0.735 V in the loop at ss), so that the reference edge comes late at the start:
-* the capture range reaches much further on the late side (+190 to +290 ps) than on the early one
-* (-33 to -142 ps; docs/notes/capture-range.md), and the first cycles' errors, held near the late
-* end, then settle.
+* finds at ibrim_lpf's VCTRL preset (the model bench's band search, ring alone): tt band 0010, ss
+* band 0000, ff band 0110; VCTRL above that band's lock point in the loop (tt 0.645 V, ss 0.76 V,
+* ff 0.645 V; the ring-alone lock points are 0.5925, 0.7049 and 0.6035 V, and the loop's loads
+* put its own 10 to 30 mV higher: about 0.735 V at ss in the loop), so that the reference edge
+* comes late at the start (at ff a preset of 0.66 V held the first six errors at the late end,
+* +210 ps, and the loop then overshot to -60 ps in one cycle: a 90 ns development run): the
+* capture range reaches much further on the late side (+190 to +290 ps) than on the early one
+* (-33 to -142 ps; docs/notes/capture-range.md), and the first cycles' errors then settle.
 .param ss_c={vdd < 1.17 ? 1 : 0} ff_c={vdd > 1.23 ? 1 : 0}
-.param tstop=406n vctrl0={0.78 - 0.02*ss_c - 0.04*ff_c} vi2=0 vi1=1 vi0=0
-.param vb3=0 vb2={ff_c} vb1={1 - ss_c} vb0={1 - ss_c}
+.param tstop=406n vctrl0={0.645 + 0.115*ss_c} vi2=0 vi1=1 vi0=0
+.param vb3=0 vb2={ff_c} vb1={1 - ss_c} vb0=0
 Vdd vdd 0 {vdd}
 Vref ref_src 0 pulse(0 {vdd} 5.5n 50p 50p 4.95n 10n)
 Rref ref_src ref 50

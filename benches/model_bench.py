@@ -9,9 +9,9 @@ SIGNOFF_RATIO (N = 6, 8 or 10; 10 when unset) and SIGNOFF_STANDBY (seconds; 100e
 
 What it simulates (every deck includes the header and the netlist; one ngspice thread each):
   1. Band search, as the logic does it: the ring free-running (SEL low, REF low, EN stepped high)
-     at VCTRL = 0.5 VDD (ibrim_lpf's preset), a SAR over B3..B0, MSB first, one transient a
-     trial (4): a trial keeps its bit (the slower half) when f >= N x 100 MHz; of the last band B that reached
-     the target and B + 1 (both among the trials) the one nearer the target in frequency is
+     at ibrim_lpf's VCTRL preset (an operating point of the lpf with PRE high, 0.61 to 0.67 V),
+     a SAR over B3..B0, MSB first, one transient a trial (4): a trial keeps its bit (the
+     slower half) when f >= N x 100 MHz; of the last band B that reached the target and B + 1 (both among the trials) the one nearer the target in frequency is
      chosen (the RTL compares DIV32 counts, integers, over 128 reference cycles: this bench
      compares the frequencies those counts estimate). A search that ends on band 0 counts band 0
      in a fifth transient.
@@ -178,9 +178,23 @@ def ring_freqs(sp, band, vs, t_guess, tag):
     raise BenchError(why)
 
 
+PRESET_BODY = """Vdd vdd 0 {vdd}
+Xlpf vdd 0 cp vctrl 0 pre ibrim_lpf
+Vpre pre 0 {vdd}"""
+
+
 def v_preset(sp):
-    """The VCTRL preset of the band search at this corner's supply: ibrim_lpf's divider."""
-    return m.V_PRESET_FRAC * sp.vdd
+    """The VCTRL preset of the band search at this corner (ibrim_lpf with PRE high, ISO low: an
+    operating point), measured once a run."""
+    if getattr(sp, "preset", None) is None:
+        vals, why = sp.run("preset", PRESET_BODY.format(vdd=sp.vdd),
+                           "op\nlet vpre = v(vctrl)\nprint vpre", ["vpre"])
+        if vals is None:
+            raise BenchError(why)
+        if not V_WINDOW[0] < vals["vpre"] < V_WINDOW[1]:
+            raise BenchError(f"preset: VCTRL {vals['vpre']:.3f} V outside the control window")
+        sp.preset = vals["vpre"]
+    return sp.preset
 
 
 def band_search(sp, n):

@@ -6,11 +6,13 @@
 *   is low; ISO high opens it and isolates the capacitor (standby). The inverter XI1 makes
 *   the nmos gate signal isob from ISO; the pmos gate is ISO itself.
 *   Preset (PRE high, the logic's vc_preset during the band search, with the pump off and ISO
-*   low): a divider of two rppd resistors (XRP1 top, XRP2 bottom) whose foot switch XMPF closes
-*   with PRE gives vp = 0.5 VDD, and a transmission gate (XMQN, XMQP) joins vp to CP, so that
-*   VCTRL follows through the isolation switch. The preset sits on CP, not on VCTRL: in standby
-*   (ISO high) its gate's leakage reaches only CP, never the isolated capacitor. With PRE low the
-*   foot is open (no divider current) and vp sits at VDD through XRP1.
+*   low): an rppd resistor XRP1 from VDD into a diode-connected nmos XMD, whose foot switch XMPF
+*   closes with PRE, gives vp = Vgs of XMD at ~11 uA, and a transmission gate (XMQN, XMQP) joins
+*   vp to CP, so that VCTRL follows through the isolation switch. A Vgs tracks the process as the
+*   ring's nmos starve devices (gate on VCTRL) do: higher at ss, lower at ff, so the band search
+*   sees each corner's ring near the same current. The preset sits on CP, not on VCTRL: in
+*   standby (ISO high) its gate's leakage reaches only CP, never the isolated capacitor. With PRE
+*   low the foot is open (no current) and vp sits at VDD through XRP1.
 *
 * Sizes and their reasons
 *   XC1, XC2 cap_cmim 31.6u x 31.6u each (3 pF in all; the node, with the switch, measures
@@ -25,17 +27,17 @@
 *     step -0.83 mV at tt from 0.6 V, -0.69 to -1.03 mV over the corners and temperature
 *     ends: lpf bench).
 *   XI1 nmos 1u / pmos 2u: drives the 12u nmos gate in a few tens of ps (estimated).
-*   XRP1, XRP2 rppd w=0.5u l=97u (~50 kohm each): vp = 0.5 VDD (0.604 V at tt, near the middle
-*     of the control window), 12.1 uA at tt while PRE is high, a Thevenin resistance of ~25 kohm
-*     (estimated) plus the switches: VCTRL settles from 0.3 V to 1 mV of the preset in 0.54 us
-*     at tt (0.71 us ss, 0.42 us ff; lpf bench), inside the logic's wait before its first
-*     band-search count. Ratio, not value, sets vp: both are rppd. 0.5 VDD, not more: at 0.6 VDD
-*     (0.756 V at ff) the slowest band ran 692 MHz at the preset at ff, -40 C, more than 1/8 from
-*     600 MHz, and the logic's band search would end in cal_fail at N = 6 (model bench,
-*     development run).
-*   XMPF nmos 1u/0.13u: ~1 kohm in series with 50 kohm (estimated; the preset measures
-*     0.5033-0.5044 VDD at tt, ss and ff: lpf bench).
-*   XMQN 1u/0.5u, XMQP 2u/0.5u: ~5 kohm at vp (estimated), small beside 24 kohm; 0.5 um long to cut their
+*   XRP1 rppd w=0.5u l=97u (~50 kohm) and XMD nmos 0.5u/1u: the preset is 0.638 V at tt,
+*     0.668 V at ss, 0.607 V at ff, 11.4 / 8.5 / 14.8 uA while PRE is high, and VCTRL settles from
+*     0.3 V to 1 mV of it in 0.35 / 0.58 / 0.21 us (lpf bench); a
+*     small diode, so that its overdrive, and so the preset, moves with the process. Fixed
+*     fractions of VDD were tried first: 0.6 VDD (0.756 V at ff) left the slowest band at 692
+*     MHz at ff, -40 C, more than 1/8 from 600 MHz, and 0.5 VDD (0.57 V at ss) left band 1 under
+*     800 MHz and band 0 at 911 MHz at ss, 125 C: either way the logic's band search would end in
+*     cal_fail (model bench, development runs); a fixed fraction moves with VDD the wrong way for
+*     the ring (ss has the lower supply and the slower devices).
+*   XMPF nmos 1u/0.13u: the foot switch, a small drop beside XMD's Vgs.
+*   XMQN 1u/0.5u, XMQP 2u/0.5u: ~5 kohm at vp (estimated), small beside 50 kohm; 0.5 um long to cut their
 *     off-state leakage from vp (at VDD) into CP while the loop runs (a static current that the
 *     loop corrects).
 *   XIP nmos 0.5u / pmos 1u: the pmos gate signal preb.
@@ -43,7 +45,7 @@
 * .PININFO VDD:B VSS:B CP:B VCTRL:B ISO:I PRE:I
 *   CP: from the pump output (current in). VCTRL: capacitor node, to the ring (gates only).
 *   ISO: high = isolated (standby), low = connected.
-*   PRE: high = CP (and VCTRL through the switch) tied to the preset 0.5 VDD (a port added to the
+*   PRE: high = CP (and VCTRL through the switch) tied to the preset, a diode's Vgs near 0.6 V (a port added to the
 *   block list's five, for the logic's vc_preset).
 *
 * Simulated (schematic, `make blocks CORNER=tt`, `CORNER=ss`, `CORNER=ff`: the lpf bench,
@@ -72,10 +74,11 @@ XMP Y A VDD VDD sg13_lv_pmos w=1u l=0.13u
 
 .subckt ibrim_lpf VDD VSS CP VCTRL ISO PRE
 XI1 VDD VSS ISO isob ibrim_lpf_inv
-* VCTRL preset: divider 0.5 VDD switched at its foot, and a transmission gate onto CP
+* VCTRL preset: an rppd resistor into a diode-connected nmos, switched at its foot, and a
+* transmission gate onto CP
 XIP PRE preb VDD VSS ibrim_lpf_invs
 XRP1 VDD vp VSS rppd w=0.5u l=97u
-XRP2 vp nf VSS rppd w=0.5u l=97u
+XMD vp vp nf VSS sg13_lv_nmos w=0.5u l=1u
 XMPF nf PRE VSS VSS sg13_lv_nmos w=1u l=0.13u
 XMQN vp PRE CP VSS sg13_lv_nmos w=1u l=0.5u
 XMQP vp preb CP VDD sg13_lv_pmos w=2u l=0.5u

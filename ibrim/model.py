@@ -99,8 +99,8 @@ C_LOOP = 3e-12                # loop capacitor (F)
 ICP_UNIT = 20e-6              # pump current unit: Icp = ICP_UNIT * (1 + I)
 TRIM_STEP = 5e-12             # static offset moved by one trim step (s)
 TRIM_MIN, TRIM_MAX = -16, 15  # trim code, two's complement T[4:0]
-V_PRESET_FRAC = 0.5           # VCTRL preset as a share of VDD (ibrim_lpf's rppd divider)
-V_PRESET = V_PRESET_FRAC * 1.2  # VCTRL preset (V) at the nominal 1.2 V, mid control window
+V_PRESET = 0.6                # VCTRL preset (V) of the logic's plant (the analog preset, a diode's
+                              # Vgs in ibrim_lpf, is 0.61 to 0.67 V at tt, ss and ff)
 DROOP = 1e-3 / 100e-6         # default standby droop of VCTRL (V/s): 1 mV in 100 us
 PRESCALE = 32                 # DIV32 = ring output / 32
 N_BANDS = 16

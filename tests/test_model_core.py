@@ -178,7 +178,7 @@ def test_prescaler_rates_free_run_and_realigned():
     free = m.Controls(band=3, ratio=2, icp=2, trim=0, ring_en=1, pump_en=0, cap_iso=0,
                       free_run=1, vc_preset=1)
     cy = lp.step(free)
-    # the preset is 0.5 VDD = 0.6 V, a point of the table: band 3's 917.678 MHz
+    # the plant's preset is 0.6 V, a point of the table: band 3's 917.678 MHz
     f_pre = F_06
     assert cy.f_out == pytest.approx(f_pre, rel=1e-12) and lp.v == pytest.approx(0.6)
     assert lp.div32_rate(cy.f_out) == pytest.approx(f_pre / 32, rel=1e-12)

@@ -35,22 +35,24 @@ PFD and sampler bench and the layout come next.
 | Cell (cells/) | Ports, in order | What it is |
 |---|---|---|
 | ibrim_bias | VDD VSS IBIAS | beta-multiplier with an rppd resistor and a start-up; sources ~20 uA into the pump |
-| ibrim_ring | VDD VSS VCTRL REF SEL EN B3 B2 B1 B0 OUT FB **OWN REFM** | NAND realignment mux, two lightly starved inverters, 4-bit cap_cmim band bank; FB is the ring node whose falling edge is the ring's own edge; OWN and REFM (ports added to the block list's) are half-width replicas of the mux's two NAND3 paths, always open, for the PFD and the sampler |
-| ibrim_selcnt | VDD VSS CLK FB N1 N0 EN SEL DIV **OWN REFM REFD** | TSPC Johnson counter, N = 6, 8, 10; SEL holds the window around every Nth own edge; DIV = NOR(OWN, window delayed), REFD = NOR(REFM, VSS): the same gate and load, so DIV and REFD meet as the edges meet at the mux (ports added for them) |
+| ibrim_ring | VDD VSS VCTRL REF SEL EN B3 B2 B1 B0 OUT FB **OWN REFM** | NAND realignment mux whose reference path lets go of the mux output a fixed delay after REF rises (no stall for an early edge), two lightly starved inverters, 4-bit cap_cmim band bank with a holder on each off plate; FB is the ring node whose falling edge is the ring's own edge; OWN and REFM (ports added to the block list's) are half-width replicas of the mux's two NAND3 paths, always open, for the PFD and the sampler |
+| ibrim_selcnt | VDD VSS CLK FB N1 N0 EN SEL DIV **OWN REFM REFD FREE** | TSPC Johnson counter, N = 6, 8, 10; SEL holds the window around every Nth own edge; DIV = NOR(OWN, window delayed), REFD = NOR(REFM, VSS): the same gate and load, so DIV and REFD meet as the edges meet at the mux (ports added for them); FREE high keeps the window shut, so the ring runs free (the logic's free_run, added) |
 | ibrim_prescaler | VDD VSS IN EN OUT | five TSPC divide-by-2 stages (/32) |
 | ibrim_pfd | VDD VSS REF DIV EN UP UPB DN DNB | tri-state PFD of two six-NAND flip-flops fed by edge pulses, delayed reset, EN retimed by REF; its REF is REFD in ibrim_core |
 | ibrim_pump | VDD VSS UP UPB DN DNB IBIAS I2 I1 I0 T4 T3 T2 T1 T0 EN OUT | current-steering charge pump, Icp = 20 uA x (1 + I), trim T (two's complement, 1 % steps), replica buffer |
-| ibrim_lpf | VDD VSS CP VCTRL ISO | 3 pF cap_cmim and the standby isolation switch |
-| ibrim_sampler | VDD VSS REF DIV EARLY | TSPC early/late flop clocked by DIV; its REF is REFD in ibrim_core |
+| ibrim_lpf | VDD VSS CP VCTRL ISO **PRE** | 3 pF cap_cmim and the standby isolation switch; PRE high ties CP (and VCTRL through the switch) to a preset, the Vgs of a small diode-connected nmos fed through an rppd resistor (0.61 to 0.67 V over the corners; the logic's vc_preset, added) |
+| ibrim_sampler | VDD VSS REF DIV EARLY | arbiter (mutual-exclusion element: cross-coupled NAND3s) fed by two identical input stages with request latches, a metastability filter and an output latch that holds EARLY between decisions; re-armed by REF's falling edge; its REF is REFD in ibrim_core |
 | ibrim_outbuf | VDD VSS IN OUT | four-stage inverter buffer into 200 fF |
 
-ibrim_core (cells/ibrim_core.sp) connects them; each cell's header gives its topology, the reason
+ibrim_core (cells/ibrim_core.sp) connects them, with three pins added at the end of the block
+list's: FREE (to the counter), PRE (to the lpf) and PEN (the pump's enable, the logic's pump_en;
+EN, the logic's ring_en, gates ring, counter, prescaler and PFD). Each cell's header gives its topology, the reason
 for each size and what was simulated. The schematics carry junction areas (computed by the
 models) and wire-load estimates of 1 to 5 fF a net, marked as such.
 
-The controller, rtl/ibrim_ctrl.sv (top ibrim_ctrl, the block list's ports plus two outputs that
-the analog blocks do not have pins for yet: free_run, which will hold SEL low so the ring runs
-free during the band search, and vc_preset, which will tie VCTRL to its preset then): start-up
+The controller, rtl/ibrim_ctrl.sv (top ibrim_ctrl, the block list's ports plus two outputs:
+free_run, which drives ibrim_core's FREE so the ring runs free during the band search, and
+vc_preset, which drives PRE so VCTRL sits at its preset then; pump_en drives PEN): start-up
 sequencer, binary band search (DIV32 edges counted in their own domain with a Gray-code counter
 over 128 reference cycles), sampler-driven calibration trim and a slow background trim whose
 dither gives lock and loss of lock, register block, standby. Its register map, states and
@@ -80,8 +82,8 @@ runs `python3 benches/dev/swap.py --corner C` on the same deck (docs/notes/lock-
 | Power at typical, 1.0 GHz (transistor loop) | <= 12 mW | 1.75 mW | schematic | tt (the row runs at tt; ss 1.50, ff 2.09 in the development runs) | met |
 | Loop bandwidth, every corner and ratio (model) | 1 to 8 MHz | 0.821 MHz | model | ss, -40 C, N = 8 (the 17 others 1.13 to 7.45) | missed |
 | Peaking (model) | <= 1 dB | 0 dB | model | every point (beta 0.05 to 0.4 < 1) | met |
-| Integrated random jitter 1 to 50 MHz (model estimate) | <= 8 ps rms | - | - | - | not built (no noise runs yet) |
-| Random jitter, stretch (model estimate) | <= 5 ps rms | - | - | - | not built |
+| Integrated random jitter 1 to 50 MHz (model estimate) | <= 8 ps rms | - | - | - | not in that run; the model bench now prints rj_ps (an estimate): 0.691 ps at ss (tt 0.577, ff 0.491) in `signoff sim signoff/ibrim.toml model --corner C --at ratio=10`, not yet a CI run |
+| Random jitter, stretch (model estimate) | <= 5 ps rms | - | - | - | not in that run; the same estimate, 0.691 ps at ss |
 | Cold lock, band search and trim included (model) | <= 15 us | 11.26 us | model | ss, N = 10 (all 9.63 to 11.26) | met |
 | Relock after 100 us of standby (model) | <= 1 us | 0.08 us | model | tt, 125 C | met (the model does not yet hold the capture range) |
 | Frequency error 1 us after standby (model) | <= 1 % | 0 % | model | every point (to 1e-4 %) | met |
@@ -107,7 +109,14 @@ two edges (an alternating +-200 ps error while VCTRL falls from its preset), the
 
 The spread and spur figures of the closed loop are from a noiseless transient: they are
 deterministic (settling, ripple, realignment disturbance), not random jitter. Random jitter and
-phase noise will be estimates from .noise sensitivities in the model, and will say so.
+phase noise are estimates from simulated sensitivities and device noise in the model, and say so:
+the model bench (at N = 10) times charge kicks on the ring's loop nodes against an unkicked copy,
+runs .noise on the ring frozen at phases of its cycle and on the pump into VCTRL, and feeds the
+model's jitter budget (benches/noise_runs.py, docs/notes/noise-first-cut.md). The phase noise by
+source at typical (schematic, from `signoff sim signoff/ibrim.toml model --corner tt --at
+ratio=10`, drawn by `python3 benches/plot_noise.py`):
+
+![phase noise by source](docs/plots/phase_noise_tt.png)
 
 The lock transient at typical (schematic, all transistors; from the CI run above, corner tt):
 
@@ -132,8 +141,17 @@ On a fresh machine of this kind (ngspice, the ihp-sg13g2 kit under $PDK_ROOT, Ic
   logic bench and its planted bug). The targets install the Python packages they use (numpy,
   scipy, matplotlib, pytest, cocotb, from PyPI); `.ci/run` calls `make test`.
 
-The other targets of the specification (`make blocks`, `make layout`, `make datasheet`,
-`make sweep-standby`) say that they are not built yet and fail.
+- `make blocks CORNER=tt` (or `ss`, `ff`) runs the block benches at that corner through
+  `signoff sim signoff/ibrim.toml BENCH --corner tt`: pump, lpf, bias, pfd_pulse, outbuf,
+  prescaler (benches/<bench>.sp) and the ring bench, and lpf and bias again at the corner's other
+  temperature ends (`--at temp=...`). It prints every figure (`name = number`) and table line of
+  each run and exits non-zero if any run fails; about 9 minutes of one ngspice thread at tt (the
+  ring bench, at its rows' two temperature ends, about 6 of them). No row reads these block benches, so `signoff run` does not run them.
+  Every figure in the cell headers of ibrim_pump, ibrim_lpf, ibrim_bias, ibrim_pfd,
+  ibrim_outbuf and ibrim_prescaler comes from them (docs/notes/block-benches.md).
+
+The other targets of the specification (`make layout`, `make datasheet`, `make sweep-standby`)
+say that they are not built yet and fail.
 
 ## Sign-off
 

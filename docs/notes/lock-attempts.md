@@ -46,3 +46,36 @@ settled at -22.0 ps with a spread of 5.74 ps. The ff operating point failed at 0
 (not at 0.70 V) until rshunt was added (benches/loop.sp).
 Still missed: lock and lock_hold at ss (the undershoot, docs/notes/ring-second-state.md). Met
 now: lock_tt, spur at every corner (tt by 0.8 dB), power.
+
+## Attempt 3 (held bank plates, the reference path's release, presets from the band search)
+Runs: `signoff sim -j 3 signoff/ibrim.toml loop` (the committed deck, every corner, schematic);
+the ring with a holder on each off plate of its bank and the reference path's release
+(docs/notes/ring-second-state.md, docs/notes/capture-range.md), ibrim_core with FREE, PRE and PEN
+(tied low, low and to EN), presets tt band 0011 at 0.78 V, ss band 0000 at 0.76 V, ff band 1000 at
+0.83 V (the band the logic's search found at a trial preset of 0.6 VDD). The preset is a diode's Vgs
+now (0.638 V at tt, 0.668 V at ss, 0.607 V at ff; docs/notes/model-first-cut.md), where the
+search finds band 0010 at tt and 0110 at ff (0000 at ss, as here); the deck's presets followed
+after this run (tt band 0010 and ff band 0110, both at 0.645 V), so the CI run's tt and ff
+figures are the ones of those bands.
+
+| corner | lock_error_ps | lock_spread_ps | spur_dbc | power_mw | DIV - REFD at the end |
+|---|---|---|---|---|---|
+| tt | 20.85 | 4.83 | -33.88 | 1.80 | -3.33 ps |
+| ss | 43.35 | 34.79 | -34.60 | 1.54 | -7.46 ps |
+| ff | 9.29 | 4.10 | -37.36 | 2.23 | -9.78 ps |
+
+A development run before the release and the new presets (holders alone, ss at 0.735 V,
+`python3 benches/dev/swap.py --corner ss`) gave 55.79 / 62.70 ps at ss and 19.52 / 5.46 ps at tt.
+What failed: ss still settles with an undershoot: from +142 ps the error falls through zero to
+-45 ps and comes back to -11 ps within the 40 cycles, which a one-pole loop does not do. Found so
+far, in the development run (per reference cycle, the mean of the nine free periods on CLKOUT and
+the mean VCTRL over them): the period is not a function of VCTRL alone in the loop. At 0.7201 V it
+read 1001.3 ps while the error was falling and 1004.4 ps while it was rising; the free ring alone
+(`python3 benches/dev/ring_vstep.py --corner ss --band 0000 --v0 0.757 --v1 0.720`, schematic)
+settles to its new period within 10 ns of the step (962.49 to 981.17 ps) and then stays within
+0.01 ps to 300 ns, so the ring alone has no such state. The VCTRL steps
+of the pump change sign at DIV - REFD = +31 ps in mid-run and near -10 ps at the end: the pump's
+zero moves within the run. Next: a pump bench with a train of unequal UP and DN pulses (history of
+the replica node and of the steered sources), and the loop with VCTRL's and the pump's inner
+nodes saved.
+Still missed: lock and lock_hold at ss. Met: lock_tt, lock and lock_hold at tt and ff, spur, power.

@@ -67,7 +67,7 @@ higher at a higher VCTRL and a faster ring. The RTL's trim follows from it: EARL
 votes (e above the sampler's threshold) lowers T. The model also takes a drift of e_pfd (s per
 reference cycle); `test_offset_drift` checks the one-pole lag drift / beta.
 
-**Band search rule.** SAR over B3..B0, MSB first, free-running ring at the VCTRL preset (0.5 VDD, ibrim_lpf's divider: 0.6 V at tt, as in the first cut).
+**Band search rule.** SAR over B3..B0, MSB first, free-running ring at the VCTRL preset (ibrim_lpf's preset, a diode's Vgs: 0.638 V at tt; the plant of the logic's bench takes 0.6 V, as in the first cut).
 Each trial waits 8 cycles and counts DIV32 edges over 128 cycles against 4 x N. A trial keeps its
 bit (the slower half) when count >= target, so the SAR ends on the slowest band B whose count
 reached the target. B's own trial and B + 1's are always among the trials made (B's at its lowest

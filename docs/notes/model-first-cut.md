@@ -161,9 +161,14 @@ codes as placeholders; only the localparam line and its comment were changed.
 - The droop is a constant rate from the leakage at the lock VCTRL; its change with VCTRL over the
   standby is not simulated.
 
-**Later change: the preset.** The VCTRL preset of the band search is now ibrim_lpf's divider,
-0.5 VDD (0.60 V at tt, 0.57 V at ss, 0.63 V at ff), where this note's runs used 0.6 V at every
-corner; the model's V_PRESET follows (V_PRESET_FRAC x VDD) and the model bench reads its corner's
-supply. A divider of 0.6 VDD was tried first: at ff, -40 C the slowest band then ran 692 MHz at
-the preset (0.756 V), more than 1/8 from 600 MHz, and the band search ended in cal_fail at N = 6
-(`signoff sim signoff/ibrim.toml model --at ratio=6,8,10 --at temp=-40,125`, development run).
+**Later change: the preset.** The VCTRL preset of the band search is now ibrim_lpf's own: the
+Vgs of a small diode-connected nmos fed from VDD through an rppd resistor, 0.638 V at tt, 0.668 V
+at ss, 0.607 V at ff (lpf bench), where this note's runs used 0.6 V at every corner; the model
+bench reads it from an operating point of ibrim_lpf at its corner (the logic bench's plant keeps
+0.6 V). Two fixed fractions of VDD were tried first (`signoff sim signoff/ibrim.toml model --at
+ratio=6,8,10 --at temp=-40,125`, development runs): at 0.6 VDD (0.756 V at ff) the slowest band
+ran 692 MHz at the preset at ff, -40 C, more than 1/8 from 600 MHz, and the band search ended in
+cal_fail at N = 6; at 0.5 VDD (0.57 V at ss) the search ended on band 0 at 911 MHz at ss, 125 C,
+N = 8, more than 1/8 from 800 MHz (band 1 under 800 MHz), cal_fail again. A fraction of VDD moves
+the wrong way for the ring: ss has the lower supply and the slower devices. A Vgs moves with the
+process as the ring's nmos starve devices (gate on VCTRL) do.
