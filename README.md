@@ -12,8 +12,10 @@ Multiplying Delay-locked Loops, section 5.3): the realignment error of cycle k+1
 times that of cycle k, with beta = N K_T Icp / C (K_T the ring period's sensitivity to VCTRL).
 Every analog block is a hand-written transistor subcircuit and the loop closes on them in
 ngspice; the controller (band search, offset trim, lock detection, standby, registers) is
-SystemVerilog with a self-checking bench around the model's plant. The model's figures, the
-PFD and sampler bench and the layout come next.
+SystemVerilog with a self-checking bench around the model's plant. The model bench measures the
+blocks at each corner and runs the model (bandwidth, jitter, cold lock, relock), the pfd bench
+reads the static phase error under mismatch, and the block benches (`make blocks`) give every
+cell header's figures. The drawn layout comes next.
 
 ## Block diagram
 
@@ -61,51 +63,60 @@ timings are in docs/notes/logic-first-cut.md and tb/README.md.
 ## Results
 
 Every row of the specification, as the sign-off run of this release judges it: `signoff run
-signoff/ibrim.toml` in CI on a clean clone of commit 9dd9fbc (SIGNOFF OPEN, 14 of 26 spec items
-passed; 35 minutes on 8 cores, 124 minutes of CPU). Source: schematic = transistor netlists with
-wire-load estimates, no layout extracted yet; model = the discrete-time model fed by schematic
-block runs at that corner (the model bench). "Worst" is the worst over the corners (and the
-temperatures, ratios) that the row runs at. The loop's figures equal those of the development
-runs `python3 benches/dev/swap.py --corner C` on the same deck (docs/notes/lock-attempts.md).
+signoff/ibrim.toml` in CI (`bash .ci/run`) on a clean clone of commit cec6de9 (SIGNOFF OPEN, 16 of
+26 spec items passed, faults 2 of 2; 46 minutes on 8 cores, 197 minutes of CPU). Source:
+schematic = transistor netlists with wire-load estimates, no layout extracted yet; model = the
+discrete-time model fed by schematic block runs at that corner (the model bench). "Worst" is the
+worst over the corners (and the temperatures, ratios, mismatch samples) that the row runs at.
+The loop's figures carry about 2 ps of numerical error from its 5 ps time step
+(docs/notes/time-step.md).
 
 | Row (the specification's words) | Limit | Figure | Source | Corner of the figure | Status |
 |---|---|---|---|---|---|
-| Output covered, slowest band, slow end (ring bench) | <= 600 MHz | 516.3 MHz | schematic | ff, -40 C (tt 349.7, ss 227.3) | met |
-| Output covered, fastest band, fast end (ring bench) | >= 1000 MHz | 1093.8 MHz | schematic | ss, 125 C (tt 1458.2, ff 1861.2) | met |
-| Adjacent bands overlap (ring bench) | >= 10 % | 42.7 % | schematic | ss, -40 C (tt 50.3, ff 59.0) | met |
-| Static phase error after trim, under mismatch (PFD, pump, sampler bench) | <= 20 ps | - | - | - | not built (no bench yet) |
-| Lock at typical (transistor loop) | <= 30 ps | 22.77 ps | schematic | tt | met |
-| Lock, every corner (transistor loop) | <= 30 ps | 56.60 ps | schematic | ss (tt 22.77, ff 14.69) | missed |
-| Lock held, spread of the last 10 errors (transistor loop) | <= 5 ps | 59.85 ps | schematic | ss (tt 4.11, ff 3.92) | missed |
-| Reference spur at 1.0 GHz (transistor loop) | <= -32 dBc | -32.81 dBc | schematic | tt (ss -37.10, ff -35.13) | met |
-| Reference spur, stretch | <= -35 dBc | -32.81 dBc | schematic | tt | missed (stretch, gates nothing) |
-| Power at typical, 1.0 GHz (transistor loop) | <= 12 mW | 1.75 mW | schematic | tt (the row runs at tt; ss 1.50, ff 2.09 in the development runs) | met |
-| Loop bandwidth, every corner and ratio (model) | 1 to 8 MHz | 0.821 MHz | model | ss, -40 C, N = 8 (the 17 others 1.13 to 7.45) | missed |
-| Peaking (model) | <= 1 dB | 0 dB | model | every point (beta 0.05 to 0.4 < 1) | met |
-| Integrated random jitter 1 to 50 MHz (model estimate) | <= 8 ps rms | - | - | - | not in that run; the model bench now prints rj_ps (an estimate): 0.691 ps at ss (tt 0.577, ff 0.491) in `signoff sim signoff/ibrim.toml model --corner C --at ratio=10`, not yet a CI run |
-| Random jitter, stretch (model estimate) | <= 5 ps rms | - | - | - | not in that run; the same estimate, 0.691 ps at ss |
-| Cold lock, band search and trim included (model) | <= 15 us | 11.26 us | model | ss, N = 10 (all 9.63 to 11.26) | met |
-| Relock after 100 us of standby (model) | <= 1 us | 0.08 us | model | tt, 125 C | met (the model does not yet hold the capture range) |
-| Frequency error 1 us after standby (model) | <= 1 % | 0 % | model | every point (to 1e-4 %) | met |
-| Phase error 1 us after standby (model) | <= 30 ps | 0 ps | model | every point (to 1e-3 ps) | met |
-| Model against the transistor loop, phase step | <= 20 % | - | - | - | not built |
+| Output covered, slowest band, slow end (ring bench) | <= 600 MHz | 510.5 MHz | schematic | ff, -40 C | met |
+| Output covered, fastest band, fast end (ring bench) | >= 1000 MHz | 1068.2 MHz | schematic | ss, 125 C | met |
+| Adjacent bands overlap (ring bench) | >= 10 % | 44.9 % | schematic | ss, -40 C | met |
+| Static phase error after trim, under mismatch (pfd bench) | <= 20 ps | 27.2 to 50.6 ps | schematic, 10 mismatch samples a corner | tt 27.6 to 50.6, ss 27.4 to 46.7, ff 27.2 to 44.2 ps; at ff one sample's trim range does not reach the sampler's decision (calibration fails) | missed |
+| Lock at typical (transistor loop) | <= 30 ps | 15.01 ps | schematic | tt | met |
+| Lock, every corner (transistor loop) | <= 30 ps | 43.35 ps | schematic | ss (tt 15.01, ff 2.89) | missed |
+| Lock held, spread of the last 10 errors (transistor loop) | <= 5 ps | 34.79 ps | schematic | ss (tt 2.12, ff 0.72) | missed |
+| Reference spur at 1.0 GHz (transistor loop) | <= -32 dBc | -34.60 dBc | schematic | ss (tt -34.94, ff -37.32) | met |
+| Reference spur, stretch | <= -35 dBc | -34.60 dBc | schematic | ss | missed (stretch, gates nothing) |
+| Power at typical, 1.0 GHz (transistor loop) | <= 12 mW | 1.74 mW | schematic | tt (ss 1.54, ff 2.09 in the same run) | met |
+| Loop bandwidth, every corner and ratio (model) | 1 to 8 MHz | 1.42 to 6.94 MHz | model | 1.42 at ss, -40 C, N = 10; 6.94 at ff, 125 C, N = 8 | met |
+| Peaking (model) | <= 1 dB | 0 dB | model | every point | met |
+| Integrated random jitter 1 to 50 MHz (model estimate) | <= 8 ps rms | 4.95 ps | model estimate | ff (tt 0.52, ss 0.68); the ff figure is suspect (a poor sensitivity fit of node m, noise-fit on signoff/pending) | met |
+| Random jitter, stretch (model estimate) | <= 5 ps rms | 4.95 ps | model estimate | ff | met (stretch), the same caveat |
+| Cold lock, band search and trim included (model) | <= 15 us | 11.25 us | model | ss, N = 10 (all 9.53 to 11.25) | met |
+| Relock after 100 us of standby (model) | <= 1 us | 0.09 us | model | tt, 125 C | met (the model does not yet hold the capture range) |
+| Frequency error 1 us after standby (model) | <= 1 % | 0 % | model | every point | met |
+| Phase error 1 us after standby (model) | <= 30 ps | 0 ps | model | every point | met |
+| Model against the transistor loop, phase step | <= 20 % | - | - | - | not built (no agreement bench) |
 | Logic bench failures / cases / unknowns after reset | 0 / >= 6 / 0 | 0 / 15 / 0 | RTL (Icarus, cocotb, against the model) | - | met |
 | Logic flow: violations, derate, slacks at slow and fast corners | 0, >= 5 %, >= 0 ns | - | - | - | not built |
 
+The faults check plants two bugs in copies of the project and both are caught: fault-logic (a
+wrong bit order in the band search's SAR; the logic bench fails) and fault-model-row (the pump's
+reference diode with the UP mirror's finger count, Icp / 16; the relock-phase row fails, 100 ps
+at ff, 125 C).
+
 The loop (benches/loop.sp, all transistors, 1.0 GHz, N = 10, I = 010, T = 0) locks at every
-corner. Its lock rows read the realignment error where it acts: on CLKOUT, the period that ends
-with the replaced edge minus the mean of the cycle's N - 1 free-running periods (the first loop
-read DIV - REF at the PFD, whose zero lay 38 ps from the mux's). The PFD and the sampler now take
-the two edges that meet at the mux through replicas of its two paths (docs/notes/mux-matching.md).
-At tt the start holds the error near +300 ps (the select window's late end) for five cycles, then
-it settles to -22.8 ps, with DIV - REFD at -0.5 ps: the PFD and pump balance, but 23 ps from the
-output's zero; the replica gates keep the mux's timing within about 2 ps (benches/dev/mux_probe.py),
-so the cause lies elsewhere and is not shown yet (replica-offset on signoff/pending). At ss the
-error falls from +235 ps through zero to -57 ps and comes back: an undershoot that a one-pole loop
-does not have, so lock and lock_hold miss there; the ring has a second state (the band bank's
-floating plates, docs/notes/ring-second-state.md), not yet shown to account for all of it. At ff the first cycles lose
-two edges (an alternating +-200 ps error while VCTRL falls from its preset), then it settles to
--10.8 ps. Attempts are recorded in docs/notes/lock-attempts.md.
+corner, in the band that the logic's search finds at ibrim_lpf's VCTRL preset (tt 0010, ss 0000,
+ff 0110). Its lock rows read the realignment error where it acts: on CLKOUT, the period that ends
+with the replaced edge minus the mean of the cycle's N - 1 free-running periods; the PFD and the
+sampler take the two edges that meet at the mux through replicas of its two paths
+(docs/notes/mux-matching.md). Each corner starts late (the capture range reaches +190 to +290 ps
+on the late side and only -33 to -142 ps on the early one: docs/notes/capture-range.md): at tt
+the first errors are held at +270 ps, then settle to -15.0 ps; at ff they are held at +211 ps,
+then settle to +2.2 ps. At ss the error falls from +142 ps through zero to -45 ps and comes
+back: an undershoot that a one-pole loop does not have, so lock and lock_hold miss there. The
+ring alone has no slow state at a held VCTRL any more (the band bank's off plates are held:
+docs/notes/ring-second-state.md), but in the loop its period at one VCTRL differs by ~3 ps
+between the falling and the rising part of the settling, and the pump's zero moves within the
+run; the cause is not shown yet (docs/notes/lock-attempts.md, attempt 3). The static phase error
+misses in every sample: with DIV and REFD at coincidence the output's error is -20 to -28 ps (the
+replicas' offset), and in the bench the sampler decides 1.5 to 20 ps off coincidence, though at
+its pins its offset is mismatch alone (docs/notes/sampler-and-pfd-bench.md).
 
 The spread and spur figures of the closed loop are from a noiseless transient: they are
 deterministic (settling, ripple, realignment disturbance), not random jitter. Random jitter and
@@ -113,8 +124,9 @@ phase noise are estimates from simulated sensitivities and device noise in the m
 the model bench (at N = 10) times charge kicks on the ring's loop nodes against an unkicked copy,
 runs .noise on the ring frozen at phases of its cycle and on the pump into VCTRL, and feeds the
 model's jitter budget (benches/noise_runs.py, docs/notes/noise-first-cut.md). The phase noise by
-source at typical (schematic, from `signoff sim signoff/ibrim.toml model --corner tt --at
-ratio=10`, drawn by `python3 benches/plot_noise.py`):
+source at typical (schematic; the CI run's model point tt, N = 10, the same point as `signoff
+sim signoff/ibrim.toml model --corner tt --at ratio=10`; drawn by `python3 benches/plot_noise.py
+RUN_FOLDER docs/plots/phase_noise_tt.png`):
 
 ![phase noise by source](docs/plots/phase_noise_tt.png)
 
@@ -135,20 +147,24 @@ On a fresh machine of this kind (ngspice, the ihp-sg13g2 kit under $PDK_ROOT, Ic
   example, `row lock_hold, missed on the schematic: 5.74 ps (at most 5) at tt`, and `make` then
   exits non-zero after the plot is drawn.
 - `make model CORNER=ss RATIO=10 STANDBY=100e-6` runs the model bench at that corner and point
-  (block runs of ring, pump, lpf and bias, then the model; about 20 s a point).
-- `make test` passes the tests: pytest (measurement code, the model), then `signoff run` on every
-  configuration in signoff/ (the loop at three corners, the ring bench, the model bench, the
-  logic bench and its planted bug). The targets install the Python packages they use (numpy,
-  scipy, matplotlib, pytest, cocotb, from PyPI); `.ci/run` calls `make test`.
-
+  (block runs of ring, pump, lpf and bias, then the model; about 25 s a point, and about 40 s
+  more at N = 10 and the corner's own temperature, where it also runs the noise runs for rj_ps).
 - `make blocks CORNER=tt` (or `ss`, `ff`) runs the block benches at that corner through
   `signoff sim signoff/ibrim.toml BENCH --corner tt`: pump, lpf, bias, pfd_pulse, outbuf,
-  prescaler (benches/<bench>.sp) and the ring bench, and lpf and bias again at the corner's other
+  prescaler (benches/<bench>.sp), the ring bench and the capture bench (the realignment's
+  capture range and K_T, benches/capture_bench.py), and lpf and bias again at the corner's other
   temperature ends (`--at temp=...`). It prints every figure (`name = number`) and table line of
-  each run and exits non-zero if any run fails; about 9 minutes of one ngspice thread at tt (the
-  ring bench, at its rows' two temperature ends, about 6 of them). No row reads these block benches, so `signoff run` does not run them.
-  Every figure in the cell headers of ibrim_pump, ibrim_lpf, ibrim_bias, ibrim_pfd,
-  ibrim_outbuf and ibrim_prescaler comes from them (docs/notes/block-benches.md).
+  each run and exits non-zero if any run fails; about 17 minutes of one ngspice thread at tt
+  (the capture bench about 8, the ring bench about 6). No row reads the block benches or the
+  capture bench, so `signoff run` does not run them. Every figure in the cell headers of
+  ibrim_pump, ibrim_lpf, ibrim_bias, ibrim_pfd, ibrim_outbuf and ibrim_prescaler comes from them
+  (docs/notes/block-benches.md).
+- `make test` passes the tests: pytest (measurement code, the model), then `signoff run` on every
+  configuration in signoff/ (the loop at three corners, the ring bench, the pfd bench over 10
+  mismatch samples a corner, the model bench, the logic bench, and the two planted bugs). The
+  targets install the Python packages they use (numpy, scipy, matplotlib, pytest, cocotb, from
+  PyPI); `.ci/run` calls `make test`. The whole of it takes about 46 minutes on 8 cores and about
+  197 minutes of CPU.
 
 The other targets of the specification (`make layout`, `make datasheet`, `make sweep-standby`)
 say that they are not built yet and fail.

@@ -79,3 +79,11 @@ zero moves within the run. Next: a pump bench with a train of unequal UP and DN 
 the replica node and of the steered sources), and the loop with VCTRL's and the pump's inner
 nodes saved.
 Still missed: lock and lock_hold at ss. Met: lock_tt, lock and lock_hold at tt and ff, spur, power.
+
+The CI run of commit cec6de9 (`bash .ci/run`, clean clone; the deck with tt band 0010 and ff band
+0110 at 0.645 V, ss as above): tt 15.01 / 2.12 ps / -34.94 dBc / 1.74 mW, ss 43.35 / 34.79 ps /
+-34.60 dBc / 1.54 mW (the same as the run above), ff 2.89 / 0.72 ps / -37.32 dBc / 2.09 mW. At tt
+and ff the first errors are held at the late end (+270 and +211 ps) for two and four cycles, then
+settle without an undershoot (tt to -15.0 ps, still moving by 0.1 ps a cycle at the end; ff to
++2.2 ps).
+
