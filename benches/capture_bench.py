@@ -2,7 +2,8 @@
 """The capture bench: the realignment's capture range and the period gain K_T at the band in use.
 
 Run from the project's root as `python3 benches/capture_bench.py` (the command bench `capture`,
-cells ibrim_ring and ibrim_selcnt; `make blocks` runs it at a corner). It reads SIGNOFF_HEADER,
+cells ibrim_ring and ibrim_selcnt, and ibrim_lpf for the band search's VCTRL preset; `make blocks`
+runs it at a corner). It reads SIGNOFF_HEADER,
 SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD, as the model bench does, and prints:
   capture_early_ps  the most negative realignment error (reference edge earlier than the ring's
                     own) whose reference edge still made the replaced edge

@@ -22,7 +22,7 @@
 * comes late at the start (at ff a preset of 0.66 V held the first six errors at the late end,
 * +210 ps, and the loop then overshot to -60 ps in one cycle: a 90 ns development run): the
 * capture range reaches much further on the late side (+190 to +290 ps) than on the early one
-* (-33 to -142 ps; docs/notes/capture-range.md), and the first cycles' errors then settle.
+* (-33 to -169 ps; docs/notes/capture-range.md), and the first cycles' errors then settle.
 .param ss_c={vdd < 1.17 ? 1 : 0} ff_c={vdd > 1.23 ? 1 : 0}
 .param tstop=406n vctrl0={0.645 + 0.115*ss_c} vi2=0 vi1=1 vi0=0
 .param vb3=0 vb2={ff_c} vb1={1 - ss_c} vb0=0

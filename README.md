@@ -106,7 +106,7 @@ ff 0110). Its lock rows read the realignment error where it acts: on CLKOUT, the
 with the replaced edge minus the mean of the cycle's N - 1 free-running periods; the PFD and the
 sampler take the two edges that meet at the mux through replicas of its two paths
 (docs/notes/mux-matching.md). Each corner starts late (the capture range reaches +190 to +290 ps
-on the late side and only -33 to -142 ps on the early one: docs/notes/capture-range.md): at tt
+on the late side and only -33 to -169 ps on the early one: docs/notes/capture-range.md): at tt
 the first errors are held at +270 ps, then settle to -15.0 ps; at ff they are held at +211 ps,
 then settle to +2.2 ps. At ss the error falls from +142 ps through zero to -45 ps and comes
 back: an undershoot that a one-pole loop does not have, so lock and lock_hold miss there. The

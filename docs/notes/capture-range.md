@@ -52,7 +52,9 @@ no OUT edge after REF). FB's term in rel fixed it: the release waits until FB ha
 Runs: `signoff sim signoff/ibrim.toml capture --corner C` (schematic), about 8 minutes of one
 thread each, in the bands that the band search found at the VCTRL preset of the time (0.6 VDD at
 ff: band 8); the preset is now a diode's Vgs (ibrim_lpf), and the search finds band 2 at tt and
-band 6 at ff (0 at ss, as here): those two bands are not measured yet. Beyond the early limit the ring no longer stalls: in the early runs' cycles after the
+band 6 at ff (0 at ss, as here). In those bands (the same command, the capture bench reading the
+preset from ibrim_lpf): tt band 2 (VCTRL held at 0.5925 V) early side -169.4 ps, late side
++259.0 ps; ff band 6 (0.6035 V) early side -32.7 ps, late side +189.1 ps. Beyond the early limit the ring no longer stalls: in the early runs' cycles after the
 limit the reference edge is not taken, or taken late, and the ring's own edge passes at the
 window's close: a long period once a cycle (1202 to 1754 ps at tt, 1269 to 1366 ps at ss, 1152 to
 1955 ps at ff), where the runs before the fix stopped the ring for 5 ns. The reference edge then
