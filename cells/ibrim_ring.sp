@@ -116,18 +116,21 @@
 *   OWN, REFM: the replicas of the mux's ring and reference paths (one NOR input each, ~5 fF);
 *   ports added to the block list's twelve for the PFD's and the sampler's matched inputs
 *
-* What was run: benches/ring.sp (16 bands x VCTRL 0.35/0.475/0.6/0.725/0.85 V, 10 fF on OUT and
-*   3 fF on FB) at tt, ss, ff and at -40 C and 125 C of each: f_low 340 / 217 / 526 MHz,
-*   f_high 1625 / 1126 / 2254 MHz, least overlap 50 / 46 / 59 % (tt / ss / ff; 41 % at ss -40 C
-*   is the least of all nine runs); 1000 MHz lies in band 3 at 0.672 V (tt), band 0 at 0.618 V
-*   (ss), band 7 at 0.637 V (ff). Checks in scratch decks at tt: park (op points and a transient
-*   with SEL high and REF toggling: no activity), stop-start (EN low then high: restarts to the
-*   same frequency), mux delays, duty cycle, input capacitances, mirror settling. The bench was
-*   run in scratch copies that include the kit's corner headers (and, for -40 C and 125 C, the
-*   same headers with .temp changed). Those figures predate two changes: FB moved to the ring node
-*   and the two-inverter SEL delay into n2. With both, the sign-off run of benches/ring.sp (CI,
-*   clean clone of commit 2fba1cb) gave f_low 535.0 MHz (worst, ff -40 C), f_high 1127.5 MHz
-*   (worst, ss 125 C) and overlap 43.0 % (worst, ss -40 C), at -40 C and 125 C of each corner.
+* What was run (schematic): the ring bench, benches/ring.sp (16 bands x VCTRL 0.35/0.475/0.6/
+*   0.725/0.85 V, 10 fF on OUT and 3 fF on FB), in the sign-off run of CI (clean clone of commit
+*   cec6de9) at -40 C and 125 C of tt, ss and ff: f_low 510.5 MHz (worst, ff -40 C), f_high
+*   1068.2 MHz (worst, ss 125 C), least overlap 44.9 % (ss -40 C); `make blocks CORNER=C` runs it.
+*   The capture bench (benches/capture_bench.py, `make blocks`): the capture range and K_T in the
+*   band the logic's search finds (docs/notes/capture-range.md): tt band 2, K_T 0.879 ns/V at
+*   0.5925 V, early side -169 ps, late side +259 ps; ss band 0, 0.609 ns/V at 0.705 V, -64 / +288
+*   ps; ff band 6, 0.956 ns/V at 0.6035 V, -33 / +189 ps. benches/dev/ring_drift.py and
+*   ring_vstep.py (development runs, no row reads them): the period at a held VCTRL and after a
+*   VCTRL step (docs/notes/ring-second-state.md, lock-attempts.md).
+*   Not re-measured since the first cut (scratch decks the project does not hold, before the
+*   holders, the release and the stronger window drivers): the mux delays and their symmetry, the
+*   output timing, the duty cycle, the supply current, the input capacitances, the mirror's
+*   settling, the park and stop-start checks above; the replicas' timing was read with
+*   benches/dev/mux_probe.py before the holders (docs/notes/mux-matching.md).
 
 .subckt ibrim_ring VDD VSS VCTRL REF SEL EN B3 B2 B1 B0 OUT FB OWN REFM
 * realignment mux
