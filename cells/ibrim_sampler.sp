@@ -52,8 +52,9 @@
 *   Time: EARLY settles ~0.45 ns after the inputs' edges (sampler_pins.py, tt, 2 ps steps), later
 *   near the threshold.
 * Simulated: the pin runs above (tt, ss, ff without mismatch; tt seeds 1 to 3; tt with more load
-*   on REF) and the pfd bench at tt, ss, ff (two mismatch samples each). Not run: the closed loop
-*   with this cell (benches/loop.sp does not read EARLY), and all ten samples of the row.
+*   on REF) and the pfd bench at tt, ss, ff (two mismatch samples each); the row's ten samples a
+*   corner in the CI run of commit cec6de9 (static phase error 27.2 to 50.6 ps). The closed loop
+*   (benches/loop.sp) holds this cell, but no bench reads EARLY there.
 *
 * .PININFO VDD:B VSS:B REF:I DIV:I EARLY:O
 *   In ibrim_core REF is the select counter's REFD, the reference edge as it meets the ring's own
