@@ -40,7 +40,8 @@ NAMES = ["ref", "refd", "div", "clkout", "vctrl", "isup"]
 
 def main() -> int:
     run = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ.get("SIGNOFF_VDD") or _deck_vdd(run))
+    vdd = float(os.environ.get("SIGNOFF_VDD")
+                or wave.deck_vdd(run, ("run.sp", "loop.sp"), "loop_post"))
     w = wave.read_wrdata(run / "loop.txt", NAMES)
     t_ref = wave.crossings(*w["ref"], vdd / 2, "rise")
     t_refd = wave.crossings(*w["refd"], vdd / 2, "rise")
@@ -93,17 +94,6 @@ def _at_edges(t_edge, t_pfd, values):
         if abs(t_pfd[k] - t) < 0.5 / F_REF:
             out[i] = values[k]
     return out
-
-
-def _deck_vdd(run: pathlib.Path) -> str:
-    """The supply of the run, from the deck's `.param vdd=` line when the environment lacks it."""
-    for name in ("run.sp", "loop.sp"):
-        deck = run / name
-        if deck.is_file():
-            for line in deck.read_text().splitlines():
-                if line.lower().startswith(".param vdd="):
-                    return line.split("=", 1)[1].split()[0]
-    raise SystemExit("loop_post: no SIGNOFF_VDD and no `.param vdd=` in the run's deck")
 
 
 if __name__ == "__main__":

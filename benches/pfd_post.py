@@ -80,7 +80,8 @@ def switch_times(w, vdd):
 
 def main() -> int:
     run = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ.get("SIGNOFF_VDD") or _deck_vdd(run))
+    vdd = float(os.environ.get("SIGNOFF_VDD")
+                or wave.deck_vdd(run, ("run.sp", "pfd.sp"), "pfd_post"))
     w = wave.read_wrdata(run / "pfd.txt", NAMES)
     w1 = wave.read_wrdata(run / "pfd_trim.txt", ["icap", "t4", "t3"])
     half = vdd / 2
@@ -178,17 +179,6 @@ def main() -> int:
     print(f"fit_slope = {b:.4f}")
     print(f"fit_rms_ps = {rms / PS:.4f}")
     return 0
-
-
-def _deck_vdd(run: pathlib.Path) -> str:
-    """The supply of the run, from the deck's `.param vdd=` line when the environment lacks it."""
-    for name in ("run.sp", "pfd.sp"):
-        deck = run / name
-        if deck.is_file():
-            for line in deck.read_text().splitlines():
-                if line.lower().startswith(".param vdd="):
-                    return line.split("=", 1)[1].split()[0]
-    raise SystemExit("pfd_post: no SIGNOFF_VDD and no `.param vdd=` in the run's deck")
 
 
 if __name__ == "__main__":

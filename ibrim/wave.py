@@ -118,3 +118,17 @@ def crossings(t, v, level, edge="rise"):
         i = np.flatnonzero(high[:-1] & ~high[1:])
     frac = (level - v[i]) / (v[i + 1] - v[i])
     return t[i] + frac * (t[i + 1] - t[i])
+
+
+def deck_vdd(run, decks, who):
+    """The supply of a run (a string, as written), from the `.param vdd=` line of the first of
+    ``decks`` (file names in the folder ``run``) that exists; for a post whose environment lacks
+    SIGNOFF_VDD. Exits with a message naming ``who`` when no deck gives it."""
+    for name in decks:
+        deck = Path(run) / name
+        if deck.is_file():
+            for line in deck.read_text().splitlines():
+                if line.lower().startswith(".param vdd="):
+                    return line.split("=", 1)[1].split()[0]
+    raise SystemExit(f"{who}: no SIGNOFF_VDD and no `.param vdd=` in the run's deck")
+

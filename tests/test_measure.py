@@ -394,3 +394,15 @@ def test_displacement_non_strict_leaves_out_broken_cycles():
     np.testing.assert_allclose(broken, [r[2]])
     assert r[2] not in t_ref and r[3] in t_ref
     np.testing.assert_allclose(got[t_ref > r[3] - 1e-12], 15 * PS, atol=0.1 * PS)
+
+
+def test_deck_vdd_reads_the_first_deck_and_fails_without_one(tmp_path):
+    from ibrim import wave
+    (tmp_path / "loop.sp").write_text("* t\n.param vdd=1.14\n")
+    assert wave.deck_vdd(tmp_path, ("run.sp", "loop.sp"), "t") == "1.14"
+    (tmp_path / "run.sp").write_text("* t\n.PARAM VDD=1.26 other=1\n")
+    assert wave.deck_vdd(tmp_path, ("run.sp", "loop.sp"), "t") == "1.26"
+    (tmp_path / "run.sp").write_text("* no supply\n")
+    (tmp_path / "loop.sp").unlink()
+    with pytest.raises(SystemExit):
+        wave.deck_vdd(tmp_path, ("run.sp", "loop.sp"), "t")
