@@ -28,14 +28,17 @@ What it simulates (every deck includes the header and the netlist; one ngspice t
      source gives is the leakage; rate = I / C (V/s, positive when VCTRL would rise).
   6. Noise runs, at N = 10 and the corner's own temperature only, not at the standby points
      (benches/noise_runs.py, whose docstring has the details): at the band and the lock
-     VCTRL, a short run that finds the ring's transitions, then one transient of three copies
-     of the free ring (max step T/200, trap), two of them taking 20 charge kicks of 1 fC in all (4 on each node of the ring's
-     loop, read from the netlist; a fast node's on its transitions), the third unkicked: the
-     kicks' edge shifts give the timing sensitivity of each node against phase; .noise of the
-     ring frozen at 8 phases of that cycle and at the fast nodes' transitions (its loop nodes
-     held by sources) gives each device's current noise at each node, fitted as white +
-     flicker; .noise of the pump (fed by the bias) and lpf into the held VCTRL, idle and with UP
-     and DN on (for PUMP_ON_TIME a cycle, an assumed figure: the PFD is not in this bench).
+     VCTRL, a short coarse run that sizes the next one, a run of one unkicked copy of the free
+     ring (max step T/200, trap) that gives the ring's transitions and the edges the kicks are
+     timed on, then one transient of two more copies on the same step taking 14 charge kicks
+     of 1 fC in all (on the nodes of the ring's loop, read from the netlist: 4 on each slow
+     node, one on each transition of a fast node; each must land within 0.005 of a period of
+     its target): the kicks' edge shifts against the unkicked copy give the timing sensitivity
+     of each node against phase; .noise of the ring frozen at 6 uniform phases of that cycle
+     and at the fast nodes' transitions (its loop nodes held by sources) gives each device's
+     current noise at each node, fitted as white + flicker; .noise of the pump (fed by the
+     bias) and lpf into the held VCTRL, idle and with UP and DN on (for PUMP_ON_TIME a cycle,
+     an assumed figure: the PFD is not in this bench).
      From them the ring's white period jitter (sigma_stage = sigma_T / sqrt(5)), its flicker as
      a period deviation k_u / |f|, and the pump's charge noise a cycle.
 Then the model: beta = N K_T Icp / C, bw_mhz and peaking_db from H_ref, cold_lock_us, relock_us,
@@ -47,8 +50,9 @@ model's assumptions (white noise per period, flicker as a period deviation const
 reference cycle, a clean reference). Its parts are printed as diagnostics, one name each:
 sigma_stage_fs, rj_ring_ps (ring, white), rj_flicker_ps (ring, flicker), rj_pump_ps (pump, bias
 and lpf); phase_noise.csv in SIGNOFF_DIR holds L(f) by source (benches/plot_noise.py draws it).
-Four kicks a node is a coarse sampling of the sensitivity (docs/notes/noise-first-cut.md compares
-it with a dense development run).
+14 kicks are a coarse sampling of the sensitivity: against dense development runs (228 kicks, the
+same points) the bench read rj 0.4 % over them at tt and 4.5 % over at ff, and 3 % under (tt)
+and 3 % over (ff) on the ring before its inverters fbr and fbo (docs/notes/noise-first-cut.md).
 
 It exits non-zero, printing no figure, when a simulation fails, a measure finds no event, or a
 result is out of reach of the model (an unstable beta, no -3 dB point, a VCTRL off the band).
@@ -400,9 +404,11 @@ def noise_estimate(sp, band, code, v_lock, n, k_t, c, b):
     lines = [
         f"* noise runs (an estimate: ngspice has no periodic noise analysis and its devices are "
         f"silent in transient): {r['kicks']} charge kicks of {noise_runs.KICK_Q * 1e15:g} fC on "
-        f"the loop nodes {', '.join(r['loop'])} against an unkicked copy (fast nodes, "
-        f"sensitivity from their slope: " + (", ".join(
-            f"{k} fit residual {v * 100:.0f} %" for k, v in r["fast"].items()) or "none") +
+        f"the loop nodes {', '.join(r['loop'])} against an unkicked copy, each within "
+        f"{noise_runs.KICK_AIM:g} of a period of its target (fast nodes, sensitivity from their "
+        f"slope, one scale a transition: " + (", ".join(
+            k + (f" fit residual {v * 100:.0f} %" if v > 1e-6 else "")
+            for k, v in r["fast"].items()) or "none") +
         f"); .noise at {r['phases']} frozen phases (devices read carry >= "
         f"{r['share_read'] * 100:.1f} %)",
         f"* ring: free period {r['period'] * 1e12:.2f} ps, white period jitter "
@@ -484,7 +490,7 @@ def main():
         print(f"* note: the loop's settling ({k_settle}) exceeds SETTLE ({rtl['SETTLE_CYC']})")
     # the noise runs: at N = 10 (the jitter rows' ratio) and the corner's own temperature (the
     # jitter rows have no temperature ends), not at the standby points: no row reads rj_ps at
-    # the other points, and each noise run costs about 40 s of CPU
+    # the other points, and each noise run costs about 35 s of CPU
     run_noise = (n == NOISE_RATIO and not standby_set
                  and float(env("SIGNOFF_TEMP", "nan")) == corner_temp(env("SIGNOFF_CORNER", "?")))
     noise = noise_estimate(sp, band, code, v_lock, n, k_t, c, b) if run_noise else None

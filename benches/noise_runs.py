@@ -12,30 +12,45 @@ ngspice has no periodic noise analysis and its devices are silent in transient.
 
 Runs (one ngspice process each, one thread):
   0. prerun: the free ring (SEL low, REF low, EN stepped high) at the band and lock VCTRL for
-     4.6 periods at PRE_STEPS a period: the phases and 20-80 % durations of every loop node's
-     transitions, and the FB edges that the kicks are timed on. A node whose transitions both
-     take less than FAST_EDGE of a period is a fast node.
-  1. kicks: one transient (max step T/200, trap) of three copies of the free ring from the same
-     start: copies a and b take KICKS_PER_NODE charge kicks of KICK_Q on each loop node (20 in
-     all), copy r none. A fast node's kicks sit at LOBE from each of its crossings (its
-     sensitivity is a narrow peak there); another node's are spread over the cycle. A copy's
-     kicks come at least SETTLE + KICK_MARGIN periods apart. Every crossing of every loop node of
-     a kicked copy is paired with the reference's (ibrim.noise.match_edges); a kick's shift is
-     the copy-minus-reference difference on the last edge before the copy's next kick, at least
-     SETTLE periods after the kick (every node has switched twice since), less the difference
-     before the kick (ibrim.noise.kick_shifts): the ring's slow drift and its start are the same
-     in both copies and cancel. A slow node's sensitivity is interpolated between its kicks
-     (periodic, linear); a fast node's follows its own slope, -dv/dt, with one scale for its
-     rising and one for its falling transition fitted to its four kicks (ibrim.noise.slope_isf).
-  2. frozen: the ring with its loop nodes held by sources at their voltages (from copy r's last
+     4.6 periods at PRE_STEPS a period: a first plan of the kicks, which sizes run 1 (its periods
+     are ~1 % long, start-up and coarse step, so it does not time the kicks: timed on its edges
+     and continued with its last period, the kicks at ff landed 0.07 to 0.1 of a period late,
+     on the tail of the fast nodes' sensitivity, docs/notes/noise-first-cut.md).
+  1. reference: copy r alone, unkicked, from the same start at max step T/STEPS_PER_PERIOD
+     (trap) to the end of the kicks: the phases and 20-80 % durations of every loop node's
+     transitions (its last whole period) and its FB falling edges, on which the kicks are timed
+     (no extrapolation). A node whose transitions both take less than FAST_EDGE of a period is
+     a fast node.
+  2. kicks: one transient on the same step of two copies of the free ring from the same start
+     (a and b) taking charge kicks of KICK_Q: a fast node one at LOBE from each of its crossings
+     (its sensitivity is a narrow peak there), a slow node KICKS_PER_NODE spread over the cycle
+     (14 in all today). Each kick must land within KICK_AIM of a
+     period of its target (read on copy r's edges), or the run fails. A copy's next kick comes
+     EDGE_GUARD after the first edge of the loop SETTLE periods or more after its last one (the
+     edge that kick's shift is read on). Every crossing of every loop node of a kicked copy
+     is paired with copy r's (ibrim.noise.match_edges); a kick's shift is the copy-minus-r
+     difference on the last edge before the copy's next kick, at least SETTLE periods after the
+     kick (every node has switched twice since), less the difference before the kick, an edge
+     counting as before a kick only if it is so in the kicked copy too
+     (ibrim.noise.kick_shifts): the ring's slow drift and its start are the same in both runs
+     and cancel (run 1 alone and the copies' run agree within 0.01 ps over their first six
+     periods at ff). A slow node's sensitivity is interpolated between its kicks (periodic,
+     linear); a fast node's follows its own slope, -dv/dt, with one scale for its rising and
+     one for its falling transition set by its kick on each (ibrim.noise.slope_isf). The shape
+     is approximate: a fast node's sensitivity is wider than its slope, with a lead-in while
+     the node driving it moves and a tail while the node it drives does (m's over a1's
+     transition); dense runs at tt and ff put the whole estimate 2 to 7 % under theirs.
+  3. frozen: the ring with its loop nodes held by sources at their voltages (from copy r's last
      period) at FROZEN_PHASES uniform phases, and at each fast node's two crossings (that node
      only); .noise of the current of each holding source (through a unit transresistance), 1 kHz
-     to 1 GHz; each device's contribution is fitted as a + b / f.
-  3. pump: the pump (fed by ibrim_bias) and ibrim_lpf with VCTRL held at the lock VCTRL: .noise
+     to 1 GHz; each device's contribution is fitted as a + b / f. The operating point of each
+     phase goes straight to gmin stepping (noopiter): the direct Newton iteration failed at
+     every held phase and only cost time (the same spectra, 7.7 s of CPU against 12.0 s at ff).
+  4. pump: the pump (fed by ibrim_bias) and ibrim_lpf with VCTRL held at the lock VCTRL: .noise
      of the holding source's current with UP and DN both off (idle) and both on (for
      PUMP_ON_TIME a cycle, the PFD's both-on time), fitted as a + b / f.
 Checked by hand, not in the bench (docs/notes/noise-first-cut.md): the kicks' linearity (1, 2 and
-4 fC at tt) and the sampling against a dense run of 48 + 48 kicks.
+4 fC at tt) and the sampling against dense development runs (tt; ff, 138 kicks).
 """
 import numpy as np
 
@@ -46,20 +61,37 @@ RING = "ibrim_ring"
 KICK_Q = 1e-15                 # charge of a kick (C): shifts of up to ~3 ps; linear within a few
                                # % against 2 and 4 fC at tt (docs/notes/noise-first-cut.md)
 KICK_WIDTH = 10e-12            # base of the triangular kick current (s)
-KICKS_PER_NODE = 4             # kicks on each loop node (20 in all, in one transient)
-PHASE_STEP = 0.2               # a copy's consecutive kicks differ by ~0.2 of a period in phase
+KICKS_PER_NODE = 4             # kicks on each slow loop node (a fast node takes one on each of
+                               # its transitions: 14 in all at today's loop, in one transient)
+PHASE_STEP = 0.0               # a copy's next kick is the one next in phase (its kicks come a
+                               # little over SETTLE periods apart)
 SETTLE = 0.9                   # periods from a kick to the edge its shift is read on
 MATCH_TOL = 0.1                # a kicked copy's edge pairs with the reference's within this
                                # share of a period (a kick moves edges by a few ps)
-KICK_MARGIN = 0.3              # periods more before the copy's next kick (the widest gap between
-                               # two edges of the loop is ~0.18 of a period)
-WARM_PERIODS = 2               # free periods after EN rises before the first kick
+EDGE_GUARD = 30e-12            # a copy's next kick comes this long after the edge the previous
+                               # kick's shift is read on (the first edge of the loop SETTLE
+                               # periods or more after it; the widest gap between two edges of
+                               # the loop is ~0.18 of a period); the kicked copy's edge is
+                               # the reference's moved by the shifts so far (a few ps)
+WARM_PERIODS = 1.2             # periods after EN rises before the first kick (the ring's period
+                               # is then within 1.6 % of its last at ff; against 2 periods, rj
+                               # moved by +1.2 % at ff and +0.3 % at tt)
 FAST_EDGE = 0.1                # a loop node whose 20-80 % transitions both take less than this
                                # share of a period is a fast node (mux, inv0): its kicks sit on its
                                # transitions and its sensitivity follows its slope (slope_isf)
-LOBE = (-0.03, 0.01)           # a fast node's kicks, in periods from its VDD/2 crossings
-PRE_STEPS = 50                 # steps a period of the short run that finds the transitions
-FROZEN_PHASES = 8              # phases of the frozen-ring .noise runs
+LOBE = (-0.02,)                # a fast node's kick, in periods from each of its VDD/2 crossings
+                               # (one a transition: the slope's two scales; against dense runs at
+                               # tt and ff its node's white part reads 0.75 to 1.32 of the dense
+                               # one, where two a transition at -0.03 and +0.01 read 0.50 to 1.15,
+                               # docs/notes/noise-first-cut.md)
+PRE_STEPS = 50                 # steps a period of the short run that sizes the reference run
+REF_SPARE = 0.02               # the reference run lasts this share of the kicks' span longer
+END_SPARE = 0.05               # and this share of a period more than the short run's edges
+                               # place the end of the kicks
+KICK_AIM = 0.005               # a kick must land within this share of a period of its target
+FROZEN_PHASES = 6              # uniform phases of the frozen-ring .noise runs (against 8: rj
+                               # -0.1 % at ff, +3 % at tt, k_u moving most; the dense runs' k_u
+                               # lies 6 % under the bench's at tt and 20 % under at ff)
 STEPS_PER_PERIOD = 200
 NOISE_SWEEP = "dec 1 1e3 1e9"  # 7 points
 PUMP_ON_TIME = 200e-12         # UP and DN both on each cycle (the PFD's reset delay: ~190 ps at
@@ -211,12 +243,13 @@ def _copy_node(node, copy):
     return f"fb_{copy}" if node == "fb" else f"x{copy}.{node}"
 
 
-def kick_plan(loop, fast, per_node=KICKS_PER_NODE, copies=KICKED, step=PHASE_STEP):
+def kick_plan(loop, fast, per_node=KICKS_PER_NODE, copies=KICKED, step=PHASE_STEP, first=0.0):
     """{copy: [(target phase, node)] in kick order}. A fast node (``fast``: {node: (rising
     phase, falling phase)}) takes its kicks at LOBE from each of its two crossings; any other
     node j at (k + j / len(loop)) / per_node, k = 0 .. per_node - 1 (spread over the cycle).
     Sorted by phase, the kicks go to the copies in turn; each copy takes its own in the order
-    that advances the phase by ``step`` of a period or a little more from one to the next."""
+    that advances the phase by ``step`` of a period or a little more from one to the next,
+    starting with the one at or next after phase ``first`` (the phase the kicks may start at)."""
     allk = []
     for j, node in enumerate(loop):
         if node in fast:
@@ -227,7 +260,7 @@ def kick_plan(loop, fast, per_node=KICKS_PER_NODE, copies=KICKED, step=PHASE_STE
     plan = {}
     for i, c in enumerate(copies):
         rest = allk[i::len(copies)]
-        order = [rest.pop(0)]
+        order = [rest.pop(min(range(len(rest)), key=lambda r: (rest[r][0] - first) % 1.0))]
         while rest:
             k = min(range(len(rest)), key=lambda r: (rest[r][0] - order[-1][0] - step) % 1.0)
             order.append(rest.pop(k))
@@ -235,14 +268,19 @@ def kick_plan(loop, fast, per_node=KICKS_PER_NODE, copies=KICKED, step=PHASE_STE
     return plan
 
 
-def kick_times(plan, fb, t_start, settle=SETTLE, margin=KICK_MARGIN):
-    """{copy: [(time, node)]}: each kick at its target phase of the ring's cycle, at t_start or
-    later and at least settle + margin periods after the copy's previous kick. ``fb``: the FB
-    falling edges of a free run from the same start (the short run), continued past its end
-    with its last period."""
+def kick_times(plan, fb, t_start, settle=SETTLE, edges=None, edge_phases=None):
+    """({copy: [(time, node)]}, t_end): each kick at its target phase of the ring's cycle, at
+    t_start or later and after the first edge of the loop (any node, either direction) that
+    comes settle periods or more after the copy's previous kick, by EDGE_GUARD (that edge is
+    the one its shift is read on); t_end: the same for each copy's last kick, the end the runs
+    need. ``fb``: the FB falling edges of a free run from the same start, continued past their
+    end with the last period; ``edges``: the loop's crossings of that run, or ``edge_phases``:
+    their phases in a period (then placed in every period of ``fb``, continued likewise)."""
     fb = np.asarray(fb, dtype=float)
     if fb.size < 3 or np.any(np.diff(fb) <= 0):
         raise NoiseError("kick times: need three FB edges or more, rising")
+    if (edges is None) == (edge_phases is None):
+        raise NoiseError("kick times: give the loop's edges or their phases, one of them")
     last_p = fb[-1] - fb[-2]
 
     def at(m, ph):
@@ -250,19 +288,38 @@ def kick_times(plan, fb, t_start, settle=SETTLE, margin=KICK_MARGIN):
             return fb[m] + ph * (fb[m + 1] - fb[m])
         return fb[-1] + (m - fb.size + 1 + ph) * last_p
 
-    out = {}
+    n_kicks = max(len(k) for k in plan.values())
+    if edges is None:
+        ph = np.asarray(edge_phases, dtype=float)
+        span = fb.size + int(np.ceil((n_kicks + 2) * (settle + 1)))
+        edges = np.array([at(m, p) for m in range(span) for p in ph])
+    edges = np.sort(np.asarray(edges, dtype=float))
+
+    def earliest(last):
+        i = int(np.searchsorted(edges, last + settle * last_p))
+        if i >= edges.size:
+            raise NoiseError("kick times: no edge of the loop to read a kick's shift on")
+        return edges[i] + EDGE_GUARD
+
+    out, t_end = {}, t_start
     for c, kicks in plan.items():
         ts, last = [], None
         for ph, node in kicks:
+            t_min = t_start if last is None else earliest(last)
             m = 0
-            while at(m, ph) < (t_start if last is None else
-                               last + (settle + margin - 1e-6) * last_p):
+            while at(m, ph) < t_min:
                 m += 1
             t = at(m, ph)
             ts.append((t, node))
             last = t
         out[c] = ts
-    return out
+        t_end = max(t_end, earliest(last))
+    return out, t_end
+
+
+def loop_edges(waves, loop, vdd, copy="r"):
+    """Every VDD/2 crossing of every loop node of a copy, both directions, in one sorted array."""
+    return np.sort(np.concatenate([a for a in _streams(waves, loop, copy, vdd).values()]))
 
 
 def transitions(waves, loop, vdd, copy="r"):
@@ -282,9 +339,9 @@ def transitions(waves, loop, vdd, copy="r"):
 
 
 def prerun(sp, band, v, period, loop):
-    """A short free run of one copy (PRE_STEPS a period): the loop nodes' transitions, for
-    placing the kicks. Returns {fast node: (rising phase, falling phase)}, the profiles and the
-    run's FB falling edges."""
+    """A short free run of one copy (PRE_STEPS a period): the loop nodes' transitions, for a
+    first plan of the kicks that sizes the reference run. Returns {fast node: (rising phase,
+    falling phase)}, the profiles and the run's FB falling edges."""
     copies = COPY.format(c="r")
     body = RING_COPIES.format(v=v, bits=_bits(band, sp.vdd), copies=copies)
     vecs = " ".join(f"v({_copy_node(n, 'r')})" for n in loop)
@@ -302,7 +359,31 @@ def prerun(sp, band, v, period, loop):
     return fast, prof, wave.crossings(t, y, sp.vdd / 2, "fall")
 
 
-def kicks_deck(sp, band, v, period, loop, times, q=KICK_Q):
+def reference_run(sp, band, v, period, loop, t_end):
+    """The unkicked copy r alone, from the same start and on the kicks run's step (max T/200,
+    trap) to ``t_end``: its FB falling edges time the kicks exactly (no extrapolation of a short
+    run's period), and its edges are the reference the kicked copies' edges are read against.
+    Returns its waves (keys as the kicks run's, copy r)."""
+    body = RING_COPIES.format(v=v, bits=_bits(band, sp.vdd), copies=COPY.format(c="r"))
+    vecs = " ".join(f"v({_copy_node(n, 'r')})" for n in loop)
+    tmax = period / STEPS_PER_PERIOD
+    ctl = ["set wr_vecnames", f"tran {tmax:.4e} {t_end:.6e} 0 {tmax:.4e}",
+           f"wrdata reference.dat {vecs}", "echo reference_done = 1"]
+    vals, why = sp.run("reference", body + f"\n.save {vecs}", "\n".join(ctl),
+                       ["reference_done"])
+    if vals is None:
+        raise NoiseError(why)
+    waves = wave.read_wrdata(sp.dir / "reference.dat")
+    for n in loop:
+        if f"v({_copy_node(n, 'r')})" not in waves:
+            raise NoiseError(f"reference run: no wave of {n}")
+    t = waves[f"v({_copy_node('fb', 'r')})"][0]
+    if t[-1] < t_end - 0.01 * tmax:
+        raise NoiseError(f"reference run: ends at {t[-1]:g} s, not {t_end:g} s")
+    return waves
+
+
+def kicks_deck(sp, band, v, period, loop, times, t_end, q=KICK_Q):
     w = KICK_WIDTH / 2
     src = []
     for c, kicks in times.items():
@@ -313,16 +394,15 @@ def kicks_deck(sp, band, v, period, loop, times, q=KICK_Q):
                     pts.append(f"{t - w:.6e} 0 {t:.6e} {q / w:.6e} {t + w:.6e} 0")
             if len(pts) > 1:
                 src.append(f"Ik{c}_{node} 0 {_copy_node(node, c)} pwl({' '.join(pts)})")
-    t_end = max(k[-1][0] for k in times.values()) + (SETTLE + KICK_MARGIN + 0.2) * period
     tmax = period / STEPS_PER_PERIOD
-    copies = "\n".join(COPY.format(c=c) for c in (*times, "r"))
+    copies = "\n".join(COPY.format(c=c) for c in times)
     body = RING_COPIES.format(v=v, bits=_bits(band, sp.vdd), copies=copies) + "\n"
     body += "\n".join(src)
-    vecs = " ".join(f"v({_copy_node(n, c)})" for c in (*times, "r") for n in loop)
+    vecs = " ".join(f"v({_copy_node(n, c)})" for c in times for n in loop)
     body += f"\n.save {vecs}"
-    ctl = ["set wr_vecnames", f"tran {tmax:.4e} {t_end:.4e} 0 {tmax:.4e}",
+    ctl = ["set wr_vecnames", f"tran {tmax:.4e} {t_end:.6e} 0 {tmax:.4e}",
            f"wrdata kicks.dat {vecs}", "echo kicks_done = 1"]
-    return body, "\n".join(ctl), t_end
+    return body, "\n".join(ctl)
 
 
 def _streams(waves, loop, copy, vdd):
@@ -338,11 +418,13 @@ def _streams(waves, loop, copy, vdd):
     return out
 
 
-def kick_shifts(waves, loop, times, period_guess, vdd, t_end, q=KICK_Q, settle=SETTLE):
+def kick_shifts(waves, loop, times, period_guess, vdd, t_end, q=KICK_Q, settle=SETTLE,
+                targets=None):
     """Timing sensitivity of every kick (module docstring, run 1): for each kicked copy, the
     edges of every loop node (both directions) against the reference copy's, through
-    ibrim.noise.kick_shifts. Returns (T, {node: (phases, h in s/C)}); T is the reference's
-    last whole period."""
+    ibrim.noise.kick_shifts. ``targets``: {copy: [phase aimed at]} in kick order; a kick that
+    lands farther than KICK_AIM of a period from its target fails. Returns (T, {node: (phases,
+    h in s/C)}); T is the reference's last whole period."""
     ref = _streams(waves, loop, "r", vdd)
     fb = ref[("fb", "fall")]
     out = {n: ([], []) for n in loop}
@@ -376,13 +458,19 @@ def kick_shifts(waves, loop, times, period_guess, vdd, t_end, q=KICK_Q, settle=S
                                    settle, KICK_WIDTH / 2)
         except ValueError as exc:
             raise NoiseError(f"kicks, copy {c}: {exc}") from None
+        if targets is not None:
+            try:
+                nz.check_aim(ph, targets[c], KICK_AIM)
+            except ValueError as exc:
+                raise NoiseError(f"kicks, copy {c}: {exc}") from None
         for (_, node), p_, h_ in zip(kicks, ph, h):
             out[node][0].append(p_)
             out[node][1].append(h_)
     return period, {n: (np.array(a), np.array(b)) for n, (a, b) in out.items()}
 
 
-FROZEN = """Vdd vdd 0 {{vdd}}
+FROZEN = """.options noopiter
+Vdd vdd 0 {{vdd}}
 Vctrl vctrl 0 dc {v:.6f} ac 1
 Vref ref 0 0
 Vsel sel 0 0
@@ -483,6 +571,24 @@ def pump_noise(sp, pump_body):
     return out
 
 
+def _kick_start(fb, period):
+    """The time the kicks may start at: WARM_PERIODS after EN rises, and after the ring's first
+    FB falling edge (a kick's phase is counted from the edge before it)."""
+    if len(fb) < 2:
+        raise NoiseError("kicks: fewer than two FB edges in the run that times them")
+    return max(140e-12 + WARM_PERIODS * period, fb[0] + 0.01 * period)
+
+
+def _phase_at(fb, t):
+    """Phase of time t in the periods of the FB edges fb (continued with the last period)."""
+    b = int(np.searchsorted(fb, t, side="right")) - 1
+    if b < 0:
+        raise NoiseError("kicks: the start lies before the first FB edge")
+    if b + 1 < len(fb):
+        return float((t - fb[b]) / (fb[b + 1] - fb[b]))
+    return float(((t - fb[-1]) / (fb[-1] - fb[-2])) % 1.0)
+
+
 def measure(sp, band, v_lock, n, f_ref, pump_body, grid=200):
     """The noise runs at the band and lock VCTRL (module docstring). Returns a dict: period,
     sigma_t2 (s^2), k_u (s^2), by_stage {instance: (white part of sigma_T^2, part of k_u)},
@@ -492,15 +598,34 @@ def measure(sp, band, v_lock, n, f_ref, pump_body, grid=200):
     loop = ring_loop(text)
     devices = ring_devices(text)
     t_guess = 1.0 / (n * f_ref)
-    fast, _, fb_pre = prerun(sp, band, v_lock, t_guess, loop)
-    times = kick_times(kick_plan(loop, fast), fb_pre, 140e-12 + WARM_PERIODS * t_guess)
-    body, ctl, t_end = kicks_deck(sp, band, v_lock, t_guess, loop, times)
+    # the short coarse run sizes the reference run (its periods are ~1 % long: start-up and
+    # its coarse step); the reference run then places the kicks on its own edges
+    fast, prof, fb_pre = prerun(sp, band, v_lock, t_guess, loop)
+    t_start = _kick_start(fb_pre, t_guess)
+    _, need = kick_times(kick_plan(loop, fast, first=_phase_at(fb_pre, t_start)), fb_pre,
+                         t_start, edge_phases=[p[e][0] for p in prof.values()
+                                               for e in ("rise", "fall")])
+    t_end = need + REF_SPARE * (need - t_start) + END_SPARE * t_guess
+    ref = reference_run(sp, band, v_lock, t_guess, loop, t_end)
+    prof, t1, t2 = transitions(ref, loop, sp.vdd)
+    fast = {nd: (p["rise"][0], p["fall"][0]) for nd, p in prof.items()
+            if max(p["rise"][1], p["fall"][1]) < FAST_EDGE}
+    t, y = ref[f"v({_copy_node('fb', 'r')})"]
+    fb_ref = wave.crossings(t, y, sp.vdd / 2, "fall")
+    t_start = _kick_start(fb_ref, t_guess)
+    plan = kick_plan(loop, fast, first=_phase_at(fb_ref, t_start))
+    times, need = kick_times(plan, fb_ref, t_start, edges=loop_edges(ref, loop, sp.vdd))
+    if need > t_end:
+        raise NoiseError(f"kicks: the reference run ends at {t_end:g} s, before the last kick's "
+                         f"shift can be read ({need:g} s)")
+    body, ctl = kicks_deck(sp, band, v_lock, t_guess, loop, times, t_end)
     vals, why = sp.run("kicks", body, ctl, ["kicks_done"])
     if vals is None:
         raise NoiseError(why)
     waves = wave.read_wrdata(sp.dir / "kicks.dat")
-    period, isf = kick_shifts(waves, loop, times, t_guess, sp.vdd, t_end)
-    prof, t1, t2 = transitions(waves, loop, sp.vdd)
+    waves.update(ref)
+    period, isf = kick_shifts(waves, loop, times, t_guess, sp.vdd, t_end,
+                              targets={c: [ph for ph, _ in k] for c, k in plan.items()})
 
     g = (np.arange(grid) + 0.5) / grid
     h_grid, resid = {}, {}

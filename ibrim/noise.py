@@ -79,7 +79,10 @@ def kick_shifts(t_edges, diffs, fb_edges, t_kicks, t_end, q, settle=0.9, guard=0
     ``t_kicks``: kick times (rising), ``t_end`` the end of the record, ``q`` the charge of each
     kick (C). Kick s's shift is diffs at the last edge before kick s + 1 (or t_end) less diffs
     at the last edge before kick s (edges within ``guard`` s before a kick count as after it);
-    the first of the two must lie ``settle`` periods or more after the kick. Its phase is
+    an edge counts as before a kick only if it comes before it in the kicked copy too (the
+    reference's time plus diffs: the copy's edges move by the shifts so far), so that no edge
+    read is moved by a kick that has begun; the first of the two must lie ``settle`` periods
+    or more after the kick. Its phase is
     (t_s - t_b) / (t_b+1 - t_b), t_b the last fb edge before it. Returns (phases, h in s/C):
     a kick that delays the edges gives h > 0."""
     te = _finite_1d(t_edges, "edges", 2)
@@ -105,14 +108,37 @@ def kick_shifts(t_edges, diffs, fb_edges, t_kicks, t_end, q, settle=0.9, guard=0
         period = fb[b + 1] - fb[b]
         i0 = int(np.searchsorted(te, t - guard)) - 1
         i1 = int(np.searchsorted(te, tn - guard)) - 1
+        while i0 >= 0 and te[i0] + de[i0] >= t - guard:
+            i0 -= 1
+        while i1 >= 0 and te[i1] + de[i1] >= tn - guard:
+            i1 -= 1
         if i0 < 0:
             raise ValueError(f"kick {s}: no edge before it")
-        if te[i1] < t + settle * period:
+        if i1 < 0 or te[i1] < t + settle * period:
             raise ValueError(f"kick {s}: no edge {settle} periods after it before the next "
                              f"kick")
         phases[s] = (t - fb[b]) / period
         h[s] = (de[i1] - de[i0]) / q
     return phases, h
+
+
+def check_aim(phases, targets, tol):
+    """How far kicks landed from the phases they aimed at (fractions of a period, distances
+    taken around the period): returns the largest miss, and fails when it exceeds ``tol`` (a
+    kick timed on a wrong edge or with a wrong period lands elsewhere on the node's
+    sensitivity: a fast node's narrow peak is then sampled on its tail)."""
+    p = _finite_1d(phases, "phases", 1)
+    t = _finite_1d(targets, "targets", 1)
+    if p.shape != t.shape:
+        raise ValueError("phases and targets differ in length")
+    if not (math.isfinite(tol) and tol > 0):
+        raise ValueError("tolerance must be positive")
+    miss = np.abs((p - t + 0.5) % 1.0 - 0.5)
+    worst = int(np.argmax(miss))
+    if miss[worst] > tol:
+        raise ValueError(f"kick {worst} landed at phase {p[worst]:.4f}, aimed at "
+                         f"{t[worst]:.4f} (miss {miss[worst]:.4f} of a period, at most {tol})")
+    return float(miss[worst])
 
 
 def periodic_interp(phases, values, grid):

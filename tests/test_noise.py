@@ -199,3 +199,112 @@ def test_ring_loop_two_shortest_fail():
     twin = "x5 n2 fbi sel VDD VSS nand2"          # a second loop of the same length
     with pytest.raises(NoiseError):
         ring_loop(_ring_text(twin))
+
+
+def test_check_aim_known_answer_wraps_and_fails():
+    # misses 0.002, 0.008 (across the period's end) and 0: the largest is returned
+    assert nz.check_aim([0.10, 0.995, 0.5], [0.102, 0.003, 0.5], 0.01) == approx(0.008, rel=1e-9)
+    # the worst is picked in either order of unequal misses
+    assert nz.check_aim([0.995, 0.10], [0.003, 0.102], 0.01) == approx(0.008, rel=1e-9)
+    assert nz.check_aim([0.30, 0.60], [0.304, 0.601], 0.01) == approx(0.004, rel=1e-9)
+    assert nz.check_aim([0.60, 0.30], [0.601, 0.304], 0.01) == approx(0.004, rel=1e-9)
+    # a miss over the tolerance fails (a kick 0.1 of a period late, as with a wrong period)
+    with pytest.raises(ValueError):
+        nz.check_aim([0.10, 0.995, 0.5], [0.102, 0.003, 0.5], 0.005)
+    with pytest.raises(ValueError):
+        nz.check_aim([0.25], [0.15], 0.005)
+    for bad in (([0.1, np.nan], [0.1, 0.2], 0.01), ([0.1, 0.2], [0.1], 0.01),
+                ([0.1], [0.1], 0.0), ([], [], 0.01)):
+        with pytest.raises(ValueError):
+            nz.check_aim(*bad)
+
+
+def _start_up_edges(n=20, t0=1e-9):
+    """FB edges of a ring whose period falls from 1.04 T to T over its first periods."""
+    periods = T * (1 + 0.04 * 0.45 ** np.arange(n))
+    return t0 + np.concatenate(([0.0], np.cumsum(periods)))
+
+
+def test_kick_times_land_on_their_targets_on_the_references_own_edges():
+    from benches.noise_runs import EDGE_GUARD, NoiseError, SETTLE, kick_times
+    fb = _start_up_edges()
+    period = np.diff(fb)
+    # the loop's other edges at 0.21 and 0.55 of each period
+    edges = np.sort(np.concatenate([fb, fb[:-1] + 0.21 * period, fb[:-1] + 0.55 * period]))
+    plan = {"a": [(0.118, "m"), (0.35, "fb"), (0.675, "m"), (0.9, "a1")] * 3}
+    times, t_end = kick_times(plan, fb, fb[2], edges=edges)
+    tk = np.array([t for t, _ in times["a"]])
+    b = np.searchsorted(fb, tk, side="right") - 1
+    ph = (tk - fb[b]) / (fb[b + 1] - fb[b])
+    assert nz.check_aim(ph, [p for p, _ in plan["a"]], 1e-9) < 1e-9
+    # each kick comes EDGE_GUARD or more after the first edge SETTLE periods after the one
+    # before (the edge its shift is read on), and the record's end likewise after the last
+    last_p = fb[-1] - fb[-2]
+    for t0, t1 in zip(tk, np.append(tk[1:], t_end)):
+        read = edges[edges >= t0 + SETTLE * last_p][0]
+        assert t1 >= read + EDGE_GUARD - 1e-18
+    assert t_end == approx(edges[edges >= tk[-1] + SETTLE * last_p][0] + EDGE_GUARD, rel=1e-12)
+    # the same plan timed on a short run's edges (5 edges, its last period 1 % long, then
+    # continued with it) lands late on the true edges: the kicks miss their targets
+    short = fb[:5] + np.array([0, 2, 5, 8, 11]) * 1e-12
+    late, _ = kick_times(plan, short, fb[2], edge_phases=[0.0, 0.21, 0.55])
+    late = np.array([t for t, _ in late["a"]])
+    b = np.searchsorted(fb, late, side="right") - 1
+    with pytest.raises(ValueError):
+        nz.check_aim((late - fb[b]) / (fb[b + 1] - fb[b]), [p for p, _ in plan["a"]], 0.005)
+    # neither edges nor their phases, or both: fails
+    with pytest.raises(NoiseError):
+        kick_times(plan, fb, fb[2])
+    with pytest.raises(NoiseError):
+        kick_times(plan, fb, fb[2], edges=edges, edge_phases=[0.0])
+
+
+def test_kick_shifts_reads_no_edge_a_kick_has_begun_to_move():
+    # the reference's edge 8 ps before the kick lags by 9 ps in the kicked copy (the shifts so
+    # far): it comes after the kick has begun (5 ps before its time), so the edge before it is
+    # read instead
+    kicks = 1e-9 + T * np.array([3.25, 5.5])
+    te, d, fb = _record(kicks, [2e-12, -1e-12])
+    te = np.sort(np.append(te, kicks[0] - 8e-12))
+    d = np.zeros_like(te)
+    d[te > kicks[0] + 0.3 * T] += 2e-12
+    d[te > kicks[1] + 0.3 * T] += -1e-12
+    moved = np.flatnonzero(np.isclose(te, kicks[0] - 8e-12, rtol=0, atol=1e-15))[0]
+    d[moved] = 9e-12                   # the copy's edge there comes 1 ps after the kick's time
+    _, h = nz.kick_shifts(te, d, fb, kicks, 1e-9 + 20 * T, Q, settle=0.9, guard=5e-12)
+    assert h == approx(np.array([2e-12, -1e-12]) / Q, rel=1e-9)
+    # read naively (the moved edge as the one before the kick) the first shift would be wrong
+    assert abs((2e-12 - d[moved]) / Q - h[0]) > 0.5 * abs(h[0])
+
+
+def test_kick_plan_starts_at_the_first_phase_and_keeps_every_kick():
+    from benches.noise_runs import kick_plan
+    loop = ["fb", "fbi", "n1", "m", "a1"]
+    fast = {"fbi": (0.065, 0.577), "n1": (0.628, 0.108), "m": (0.148, 0.665)}
+    plan = kick_plan(loop, fast, first=0.30)
+    kicks = sorted(k for c in plan.values() for k in c)
+    # 4 on each slow node, one at -0.02 of each crossing of a fast node: 14
+    assert len(kicks) == 14
+    assert sorted(p for p, n in kicks if n == "m") == approx([0.128, 0.645], abs=1e-12)
+    assert sorted(p for p, n in kicks if n == "fb") == approx([0.0, 0.25, 0.5, 0.75], abs=1e-12)
+    for c in plan.values():
+        ph = [p for p, _ in c]
+        # the first kick is the one at or next after 0.30; then each next in phase
+        assert min(((p - 0.30) % 1.0) for p in ph) == approx((ph[0] - 0.30) % 1.0, abs=1e-12)
+        steps = [(b - a) % 1.0 for a, b in zip(ph, ph[1:])]
+        assert sum(steps) < 1.0 + 1e-9
+
+
+def test_phase_at_known_answer_and_kick_start():
+    from benches.noise_runs import NoiseError, WARM_PERIODS, _kick_start, _phase_at
+    fb = np.array([1.0, 2.1, 3.1]) * T
+    assert _phase_at(fb, 1.55 * T) == approx(0.5, rel=1e-12)
+    assert _phase_at(fb, 2.6 * T) == approx(0.5, rel=1e-12)
+    assert _phase_at(fb, 3.35 * T) == approx(0.25, rel=1e-12)      # continued, last period
+    with pytest.raises(NoiseError):
+        _phase_at(fb, 0.5 * T)
+    assert _kick_start(fb, T) == approx(max(140e-12 + WARM_PERIODS * T, 1.01 * T), rel=1e-12)
+    # a ring whose first FB edge comes late: the kicks wait for it
+    assert _kick_start(np.array([2.5, 3.5]) * T, T) == approx(2.51 * T, rel=1e-12)
+    with pytest.raises(NoiseError):
+        _kick_start([1e-9], T)

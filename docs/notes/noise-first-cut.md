@@ -5,7 +5,10 @@ slow-noise inputs and the jitter budget), `benches/model_bench.py` (step 6, rj_p
 `benches/plot_noise.py` (docs/plots/phase_noise_tt.png); tests `tests/test_noise.py`,
 `tests/test_model_noise.py`.
 
-## What the bench does
+## What the bench did (first cut)
+
+The second cut (the section "Second cut" below) changed how the kicks are timed, placed and
+spaced and the number of frozen phases; this section and the next two describe the first cut.
 
 At N = 10 (not at the standby points), after the lock point: a short run finds the ring's
 transitions; one transient of three copies of the free ring (two take 20 charge kicks of 1 fC,
@@ -103,3 +106,133 @@ them; that was not checked with another step.
 - Flicker is a period deviation constant over a reference cycle (valid well below 100 MHz); a
   device reaching two nodes is taken in phase at both.
 - Mismatch, layout extraction: none.
+
+## Second cut: the fit at ff, and the CPU
+
+### The failure at ff
+
+At ff (band 6, 0.6035 V, the ring before its replica inverters fbr and fbo) node m's slope fit
+had a 56 % residual, m's stage carried 95 % of the white jitter and rj_ps read 4.95 ps
+(`signoff sim signoff/ibrim.toml model --corner ff --at ratio=10`, reproduced). m's kicks had
+landed at phases 0.72, 0.26, 0.79 and 0.22 of the period against targets 0.635, 0.118, 0.675 and
+0.158: 0.09 to 0.12 of a period late, past m's transitions (20-80 % in 0.026 to 0.032 of a
+period), where its slope is almost zero; the fit's scale blew up and gave m a peak sensitivity of
+58 to 63 ps/fC (the dense run below: 1.3 ps/fC). fbi's and n1's kicks landed 0.01 to 0.12 of a
+period late too.
+
+Cause: the kicks were timed on the short run's FB edges (4.6 periods at T/50), continued past its
+end with its last period, 1005.0 ps against the kicks run's 995.2 ps: the ring was still starting
+(1037, 1011, 1000, 997 ps for its first periods at T/200) and the coarse step lengthens each
+period by ~4 ps (its edges 3, 7, 12, 17 ps late on its first four). Ten periods on, the kicks were
+0.1 of a period late. At tt the same error was smaller, so the fit looked plausible there.
+
+Fix (benches/noise_runs.py): the unkicked copy r runs alone first, on the kicks run's step
+(T/200, trap, from the same start), to the end of the kicks; the kicks are timed on its own FB
+edges (no extrapolation) and the two kicked copies run in a second transient; each kick's phase,
+read on r's edges, must lie within 0.005 of a period of its target or the bench fails
+(ibrim.noise.check_aim). r alone and r among three copies agree within 0.01 ps over their first
+six periods at ff, so the shifts still cancel start-up and drift. The short run now only sizes
+r's run. With this alone (20 kicks as before) ff read rj 0.516 ps, m's stage 3 % of the white.
+m's fit residual stayed large (48 % at ff, 29 % at tt): its sensitivity is not the shape of its
+slope (below).
+
+### Dense runs
+
+Development runs (build/, not in the bench): 228 kicks of 1 fC at the bench's points, 24 spread
+over the cycle on each of FB and a1 and, on each of fbi, n1 and m, 27 from -0.20 to +0.06 of a
+period about each crossing (0.01 apart) plus 6 spread; 8 kicked copies in two transients against
+one run of r; .noise at 24 uniform phases plus 9 about each fast node's crossings (all nodes
+read); sensitivities interpolated linearly between kicks, no shape assumed. About 375 s of CPU
+each.
+
+| point (netlist) | sigma_T | k_u (s^2) | rj_ps | white | flicker |
+|---|---|---|---|---|---|
+| tt, band 2, 0.5925 V (before fbr, fbo) | 336.8 fs | 7.74e-28 | 0.637 | 0.543 | 0.311 |
+| ff, band 6, 0.6035 V (before fbr, fbo) | 271.6 fs | 5.70e-28 | 0.529 | 0.440 | 0.263 |
+| ff, band 6, 0.5749 V (with fbr, fbo) | 301.9 fs | 5.64e-28 | 0.569 | 0.488 | 0.263 |
+| tt, band 3, 0.6983 V (with fbr, fbo) | 345.9 fs | 9.56e-28 | 0.666 | 0.556 | 0.348 |
+
+A first dense run at ff with the fast nodes' kicks from -0.06 only read 281.1 fs: the dense
+figure itself moves by ~3 % with its sampling.
+
+What they show: a fast node's sensitivity is wider than its slope. It peaks 0.01 to 0.02 of a
+period before its VDD/2 crossing, has a lead-in while the node driving it moves (fbi's from 0.93
+of the period, while FB falls) and a tail while the node it drives moves (m: 0.3 to 0.4 ps/fC
+over a1's slow transition, up to 0.15 of a period past its own crossing). FB's and a1's are
+broad, plateau-like, 2 to 3 ps/fC at the ends, peaking just before their own crossings; four
+kicks with linear interpolation lose 2 to 4 % of sigma_T on each (a Fourier interpolation of the
+same four gains 3 to 5 % at ff: neither is better; their slope's shape loses 4 to 8 %). White
+shares by node (each node's sensitivity alone, the first two runs): tt FB 37 %, a1 29 %, fbi 19
+%, n1 10 %, m 6 %; ff FB 36 %, a1 28 %, fbi 25 %, n1 7 %, m 5 %.
+
+Sampling the dense data as the bench does (a script, same runs): with the first cut's kicks
+(fast nodes at -0.03 and +0.01 of each crossing) a fast node's own white part read 0.50 (m, ff)
+to 1.15 (n1, ff) of the dense one; with one kick a transition at -0.02, 0.75 (n1, tt) to 1.32
+(m, ff). With the dense sensitivities, .noise at 8 uniform phases and the fast crossings reads
+sigma_T 2 to 3 % over the dense phases and k_u 10 % (tt) to 22 % (ff) over; with the bench's
+sensitivities k_u reads -15 % (tt) to +26 % (ff): the flicker part is the least certain one.
+
+### CPU, change by change (the noise part of one point)
+
+Measured at ff by running the decks of one point (first cut and second cut) side by side at the
+same machine load: 56.9 s of CPU for the first cut's decks (prerun 1.9, kicks 41.0, frozen 11.2,
+pump 2.8), 36.7 s after changes 1 to 4. CPU times on this shared machine move by up to 30 % with
+the load, so the other figures are from runs next to each other. rj in each step, ff and tt
+(the first two dense runs' points, the ring before fbr and fbo; a development driver calling
+noise_estimate):
+
+| step | change | CPU (s) ff / tt | rj ff | rj tt |
+|---|---|---|---|---|
+| 0 | first cut, kicks timed on the short run | 52 / - | 4.953 | - |
+| 1 | r in its own run, kicks on its edges, aim checked | 53 / - | 0.516 | - |
+| 2 | .noise operating points straight to gmin stepping (noopiter) | 51 / - (frozen 12.0 -> 7.5) | 0.516 (same spectra) | 0.589 (1 and 2) |
+| 3 | next kick 30 ps after the edge the last one is read on (was 1.2 periods after it) | 41 / 40 | 0.519 | 0.588 |
+| 4 | 14 kicks: one on each transition of a fast node, at -0.02 | 39 / 39 | 0.538 | 0.597 |
+| 5 | first kick after 1.2 periods (was 2), plan started at that phase | 36 / 34 | 0.545 | 0.599 |
+| 6 | 6 uniform frozen phases (was 8) | 33 / 32 | 0.544 | 0.617 |
+| dense | (the same points) | ~375 | 0.529 | 0.637 |
+
+(2: the direct Newton iteration failed at every held phase before gmin stepping found the point:
+the 46 operating points took 7.8 s of 12.0.) The span of the kick runs fell from 16.7 to 9.6
+periods (steps 3 to 5). After the six steps the bench reads rj 3 % over the dense run at ff and
+3 % under it at tt, against -2 % and -8 % for the first cut's sampling with its timing mended.
+Still over the 25 s aimed at: the two transients (r alone, then two copies) cost 22 to 23 s of
+the 33 (0.7 to 0.8 s of CPU a simulated period a copy at T/200), the frozen .noise 6, the pump's
+.noise 3, the short run 2. Fewer than 14 kicks would take a slow node below four, or a fast
+node's transition without a kick.
+
+### Figures after the second cut
+
+`signoff sim signoff/ibrim.toml model --corner C --at ratio=10 -j 2` (schematic, the working
+tree's netlist with the ring's inverters fbr and fbo on FB, which now drive the release's NOR
+and the OWN replica in place of fbi; the same ring in the three runs), at each corner's own
+temperature:
+
+| corner | band, lock VCTRL | sigma_T | k_u (s^2) | rj_ps | ring white | ring flicker | pump | white by stage (the node it drives) |
+|---|---|---|---|---|---|---|---|---|
+| tt, 27 C | 3, 0.6983 V | 339.0 fs | 1.08e-27 | 0.668 | 0.545 | 0.370 | 0.111 | inv0 (fbi) 32 %, inv2 (FB) 29 %, inv1 (a1) 25 %, n1 7 %, m 6 % |
+| ss, 125 C | 0, 0.6965 V | 364.9 fs | 8.19e-28 | 0.676 | 0.584 | 0.328 | 0.088 | inv2 (FB) 36 %, inv0 (fbi) 27 %, inv1 (a1) 16 %, n1 11 %, m 9 % |
+| ff, -40 C | 6, 0.5749 V | 309.8 fs | 7.07e-28 | 0.595 | 0.501 | 0.294 | 0.129 | inv0 (fbi) 38 %, inv2 (FB) 29 %, inv1 (a1) 21 %, n1 5 %, m 5 % |
+
+(ps rms, 1 to 50 MHz; the stages are the device instances xi0, xs2, xs1, xn1, xm.) The ff figure
+is no longer the odd one: 0.595 ps against the dense run's 0.569 ps at the same point (+4.5 %;
+white +2.6 %, flicker +12 %); tt 0.668 ps against 0.666 ps (+0.4 %; white -2 %, flicker +6 %).
+The dense runs' white shares by stage: ff inv2 32 %, inv0 31 %, inv1 26 %, n1 5 %, m 4 %; tt inv2
+32 %, inv1 27 %, inv0 25 %, n1 9 %, m 7 % (the bench gives inv0 7 points more). ss has no
+dense run. The noise part of a point, its decks run again side by side with the first cut's ff
+decks: ff 34.3 s (first cut 57.0 s at the same load), tt 36.1 s, ss 35.0 s (prerun 1.8 to 2.0,
+r 7.2 to 8.0, kicks 15.0 to 16.8, frozen 6.3 to 6.9, pump 3.0 to 3.1; load average 6). The
+ring's lower lock VCTRL at ff on this netlist (0.575 V against 0.6035 V) raises its jitter
+against the earlier point (0.544 ps). The model bench's whole run at ff (five points, the noise
+at two) took 222 s of CPU against 280 s for the first cut on the earlier netlist.
+
+Kick size at the ff point (the bench's 14 kicks, a development driver): rj 0.597 ps with 0.5 fC,
+0.595 with 1 fC, 0.582 with 2 fC: 1 fC is within 0.3 % of the smaller kicks.
+
+### Not done (second cut)
+
+- A dense run at ss; the dense runs' own sampling error (~3 %) is not bounded further.
+- The fast nodes' shape model is still the slope; a model with the lead-in and the tail (the
+  neighbouring nodes' slopes) was not tried.
+- The noise runs run twice a corner under `--at ratio=10`: at the corner's own temperature given
+  explicitly and at the default temperature, the same point (ss: temp=125 and the unmarked point).
