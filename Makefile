@@ -7,7 +7,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PIP_PKGS := numpy scipy matplotlib pytest cocotb
 
-.PHONY: all deps loop test blocks model layout datasheet sweep-standby
+.PHONY: all deps loop test blocks model agreement layout datasheet sweep-standby
 
 all: test
 
@@ -25,7 +25,7 @@ deps: build/.deps
 LOOP_RUN := build/signoff/ibrim.sim.loop/spec/loop/$(CORNER)
 loop: build/.deps
 	@echo "make loop: the closed loop at corner $(CORNER), all transistors, 40 reference cycles:"
-	@echo "  one ngspice thread for about 30 minutes; nothing is printed until it ends"
+	@echo "  one ngspice thread for about 25 minutes; nothing is printed until it ends"
 	@echo "  (the run's log grows in $(LOOP_RUN)/run.log)."
 	@rc=0; signoff sim signoff/ibrim.toml loop --corner $(CORNER) || rc=$$?; \
 	  $(PYTHON) benches/plot_lock.py $(LOOP_RUN) docs/plots/lock_$(CORNER).png \
@@ -43,6 +43,11 @@ test: build/.deps
 # The model bench at one corner and point: block runs of ring, pump, lpf and bias, then the model
 model: build/.deps
 	signoff sim -j 3 signoff/ibrim.toml model --corner $(CORNER) --at ratio=$(RATIO) --at standby=$(STANDBY)
+
+# The model against the transistor loop on a phase step of REF, at one corner (N = 10): the model
+# bench's block runs, a launch run and the step run of the loop deck; about 7 minutes of one thread
+agreement: build/.deps
+	signoff sim signoff/ibrim.toml agreement --corner $(CORNER)
 
 # The block benches at one corner (benches/<bench>.sp through their [[bench]] entries), then the
 # ring bench; lpf and bias also run at the temperature ends that the corner does not sit at.

@@ -254,3 +254,57 @@ def mean_power_w(t, i_supply, vdd, t_start, t_stop):
     p = -ii * vdd
     energy = np.sum(0.5 * (p[1:] + p[:-1]) * np.diff(tt))
     return float(energy / (t_stop - t_start))
+
+
+def one_pole_fit(errors_s, intervals_s):
+    """Fit of the one-pole recursion to a sequence of realignment errors (the step fit).
+
+    ``errors_s``: realignment errors e_0 .. e_M (s) of consecutive reference cycles;
+    ``intervals_s``: the reference intervals r_0 .. r_M (s) that end with the same cycles' REF
+    edges (r_k = t_REF,k - t_REF,k-1). A one-pole loop obeys
+
+        e_{k+1} = a e_k + b + (r_{k+1} - r_k),     a = 1 - beta,
+
+    (the reference's own step enters through its interval: a REF edge that comes Delta late
+    adds Delta to its cycle's error and takes it from the next one). The fit is least squares
+    of y_k = e_{k+1} - (r_{k+1} - r_k) on e_k, k = 0 .. M - 1, with a constant b.
+
+    The settling time constant is tau = -1 / ln|a| reference cycles: for 0 < a < 1 the error
+    settles monotonically, for -1 < a < 0 (beta > 1) it rings, alternating in sign, inside an
+    envelope |a|^k (the model's own form for 1 < beta < 2).
+
+    Returns ``{'a': a, 'b_s': b, 'tau_cycles': -1 / ln|a|, 'rms_s': the fit's rms residual}``.
+    Raises ValueError on inputs of unequal length, fewer than 4 errors, non-finite values, e_k
+    that do not vary (nothing to fit), or a fitted |a| >= 1 (no settling) or below 1e-6 (no time
+    constant to give).
+    """
+    e = np.asarray(errors_s, dtype=float)
+    r = np.asarray(intervals_s, dtype=float)
+    if e.ndim != 1 or r.shape != e.shape:
+        raise ValueError(f"step fit: errors and intervals must be 1-D of equal length, got "
+                         f"{e.shape} and {r.shape}")
+    if e.size < 4:
+        raise ValueError(f"step fit: {e.size} errors, at least 4 needed")
+    if not (np.all(np.isfinite(e)) and np.all(np.isfinite(r))):
+        raise ValueError("step fit: non-finite error or interval")
+    x = e[:-1]
+    y = e[1:] - np.diff(r)
+    if np.ptp(x) <= 1e-15:
+        raise ValueError("step fit: the errors do not move (no step to fit)")
+    design = np.vstack([x, np.ones_like(x)]).T
+    (a, b), *_ = np.linalg.lstsq(design, y, rcond=None)
+    if not 1e-6 <= abs(a) < 1:
+        raise ValueError(f"step fit: a = {a:.4f}, not a one-pole settling (1e-6 <= |a| < 1)")
+    res = y - (a * x + b)
+    return {"a": float(a), "b_s": float(b), "tau_cycles": float(-1 / np.log(abs(a))),
+            "rms_s": float(np.sqrt(np.mean(res ** 2)))}
+
+
+def step_error_pct(tau_model, tau_transistor):
+    """100 x |tau_model - tau_transistor| / tau_transistor: the agreement of two settling time
+    constants (any one unit), over the transistor loop's. Both must be positive and finite."""
+    for name, v in (("tau_model", tau_model), ("tau_transistor", tau_transistor)):
+        if not (np.isfinite(v) and v > 0):
+            raise ValueError(f"{name} = {v!r} is not a positive finite time constant")
+    return float(100 * abs(tau_model - tau_transistor) / tau_transistor)
+

@@ -84,6 +84,9 @@ Loop dynamics, jitter and timing (the functions after the plant, used by the mod
   e_0 = N K_T dv (every cycle is realigned, so the ring's restart keeps no phase of its own), the
   loop removes it as e_k = (1 - beta)^k e_0, and the ring's frequency error is
   e_k / (T_ref - e_k) (relock).
+- Phase step (the agreement bench): the reference's interval r_k in place of T_ref,
+  e_k = r_k - N T(band, v_k); a REF edge Delta late gives e = Delta in its cycle and -beta Delta
+  in the next, then the same (1 - beta)^k settling (step_response).
 
 Units: seconds, hertz, volts, amperes, farads.
 """
@@ -586,20 +589,34 @@ def settling_cycles(ring, v0, n, icp, c=C_LOOP, tol=LOCK_TOL, t_ref=T_REF, limit
     """Reference cycles of the closed loop v_{k+1} = v_k - (Icp / C) e_k, e_k = T_ref - N / f(v_k),
     from VCTRL v0 until |e_k| <= tol (and stays there to the limit). Fails (ValueError) when it
     does not settle within ``limit`` cycles."""
-    v = v0
-    es = []
-    for _ in range(limit):
-        f = ring.f(v)
-        if f <= 0:
-            raise ValueError("settling: the ring's frequency fell to 0")
-        e = t_ref - n / f
-        es.append(e)
-        v = v - (icp / c) * e
-    es = np.abs(np.array(es))
+    es = np.abs(step_response(ring, v0, n, icp, np.full(limit, t_ref), c))
     out = np.nonzero(es > tol)[0]
     if out.size and out[-1] == limit - 1:
         raise ValueError(f"settling: |e| still above {tol:g} s after {limit} cycles")
     return 0 if out.size == 0 else int(out[-1] + 1)
+
+
+def step_response(ring, v0, n, icp, intervals, c=C_LOOP):
+    """The model's realignment errors under given reference intervals (a phase step is one
+    interval of T_ref + Delta): the nonlinear loop on the measured ring,
+
+        e_k = r_k - N / f(v_k),     v_{k+1} = v_k - (Icp / C) e_k,
+
+    from VCTRL v0 (the settled point for a step from lock). Returns the errors (s), one a
+    reference interval of ``intervals`` (s)."""
+    r = np.asarray(intervals, dtype=float)
+    if r.ndim != 1 or r.size == 0 or not np.all(np.isfinite(r)) or np.any(r <= 0):
+        raise ValueError("step response: intervals must be a non-empty 1-D array of positive times")
+    v = v0
+    out = []
+    for rk in r:
+        f = ring.f(v)
+        if f <= 0:
+            raise ValueError("step response: the ring's frequency fell to 0")
+        e = rk - n / f
+        out.append(e)
+        v = v - (icp / c) * e
+    return np.array(out)
 
 
 def relock(n, k_t, b, rate, standby, t_ref=T_REF, at=1e-6, freq_tol=RELOCK_FREQ,
