@@ -3,11 +3,15 @@
 * Every block is its transistor cell, through ibrim_core. REF is a 100 MHz clock with 50 ps edges
 * through a 50 ohm source resistance. The code pins are static levels: band B (the one the
 * logic's band search finds at each corner, below), ratio N1 N0 = 10 (N = 10), pump current
-* I = 010 (Icp = 60 uA), trim T = 0, ISO, FREE and PRE low, PEN with EN; EN rises at 4.5 ns,
+* I = 010 (Icp = 60 uA), trim T at the code that the calibration leaves (the pfd bench's trim
+* search without mismatch, `signoff sim signoff/ibrim.toml pfd --corner C --samples 0`: tt -3,
+* ss -3, ff -9; at T = 0 the loop settled at the PFD's and pump's own zero, +34 ps at ff),
+* ISO, FREE and PRE low, PEN with EN; EN rises at 4.5 ns,
 * before the first REF edge (5.5 ns), as the start-up sequencer raises it, so the parked ring starts from a REF
 * edge. VCTRL starts preset off its lock value, so that the first realignment error is 100 ps or
-* more; the run lasts 40 reference cycles from the first REF edge, with a time step of 5 ps at
-* most (200 steps an output cycle). CLKOUT drives 200 fF, DIV32 and EARLY 10 fF each (a logic
+* more; the run lasts 40 reference cycles from the first REF edge, with a time step of 10 ps at
+* most (100 steps an output cycle) and trtol = 1 (docs/notes/time-step.md: at lock its figures
+* lie within 0.6 ps of a 5 ps run at every corner, for 0.6 of the CPU). CLKOUT drives 200 fF, DIV32 and EARLY 10 fF each (a logic
 * input and its wire).
 * The operating point is solved with EN low (ring parked, bias started) and VCTRL held at its
 * preset by .ic; the transient then starts from it.
@@ -15,17 +19,19 @@
 * lock_spread_ps, spur_dbc and power_mw from them.
 .include cells/ibrim_core.sp
 * Presets by corner (the deck tells the corners by their supply): the band that the logic's search
-* finds at ibrim_lpf's VCTRL preset (the model bench's band search, ring alone): tt band 0010, ss
-* band 0000, ff band 0110; VCTRL above that band's lock point in the loop (tt 0.645 V, ss 0.76 V,
-* ff 0.645 V; the ring-alone lock points are 0.5925, 0.7049 and 0.6035 V, and the loop's loads
-* put its own 10 to 30 mV higher: about 0.735 V at ss in the loop), so that the reference edge
-* comes late at the start (at ff a preset of 0.66 V held the first six errors at the late end,
-* +210 ps, and the loop then overshot to -60 ps in one cycle: a 90 ns development run): the
-* capture range reaches much further on the late side (+190 to +290 ps) than on the early one
-* (-33 to -169 ps; docs/notes/capture-range.md), and the first cycles' errors then settle.
+* finds at ibrim_lpf's VCTRL preset (the model bench's band search, ring alone): tt band 0011, ss
+* band 0000, ff band 0110; VCTRL above that band's lock point in the loop (tt 0.75 V, ss 0.75 V,
+* ff 0.615 V; the ring-alone lock points are 0.698, 0.697 and 0.575 V, and in the loop the lock
+* points lie 10 to 40 mV higher: about 0.712 V at tt, agreement bench runs of 19 Dec), so that
+* the reference edge comes late at the start: the capture range reaches much further on the late
+* side (+190 to +290 ps) than on the early one (-33 to -169 ps before the ring's replica change,
+* -121 ps at tt after it; docs/notes/capture-range.md), and the first cycles' errors then settle.
+* (Before the ring's fbr and fbo inverters the bands were tt 0010, ss 0000, ff 0110 at 0.645, 0.76
+* and 0.645 V; the tt band moved with the faster ring.)
 .param ss_c={vdd < 1.17 ? 1 : 0} ff_c={vdd > 1.23 ? 1 : 0}
-.param tstop=406n vctrl0={0.645 + 0.115*ss_c} vi2=0 vi1=1 vi0=0
-.param vb3=0 vb2={ff_c} vb1={1 - ss_c} vb0=0
+.param tstop=406n vctrl0={0.75 - 0.135*ff_c} vi2=0 vi1=1 vi0=0
+.param vb3=0 vb2={ff_c} vb1={1 - ss_c} vb0={1 - ss_c - ff_c}
+.param vt4=1 vt3={1 - ff_c} vt2=1 vt1={ff_c} vt0=1
 Vdd vdd 0 {vdd}
 Vref ref_src 0 pulse(0 {vdd} 5.5n 50p 50p 4.95n 10n)
 Rref ref_src ref 50
@@ -38,11 +44,11 @@ VN0 n0 0 0
 VI2 i2 0 {vi2*vdd}
 VI1 i1 0 {vi1*vdd}
 VI0 i0 0 {vi0*vdd}
-VT4 t4 0 0
-VT3 t3 0 0
-VT2 t2 0 0
-VT1 t1 0 0
-VT0 t0 0 0
+VT4 t4 0 {vt4*vdd}
+VT3 t3 0 {vt3*vdd}
+VT2 t2 0 {vt2*vdd}
+VT1 t1 0 {vt1*vdd}
+VT0 t0 0 {vt0*vdd}
 VEN en 0 pulse(0 {vdd} 4.5n 50p 50p 1 2)
 VISO iso 0 0
 xcore vdd 0 ref clkout div32 early b3 b2 b1 b0 n1 n0 i2 i1 i0 t4 t3 t2 t1 t0 en iso 0 0 en ibrim_core
@@ -55,8 +61,8 @@ Cearly early 0 10f
 * not at 0.70 V); 1e12 ohm from every node to ground (rshunt, ~1 pA at the supply) lets it
 * converge at every preset tried. KLU as the matrix solver: about 15 % less time than the default
 * on a 40 ns cut of this deck (tt); the deck has no noise analysis.
-.options rshunt=1e12 klu
-.tran 1p {tstop} 0 5p
+.options rshunt=1e12 klu trtol=1
+.tran 1p {tstop} 0 10p
 .control
 run
 wrdata loop.txt v(ref) v(xcore.refd) v(xcore.div) v(clkout) v(xcore.vctrl) i(vdd)

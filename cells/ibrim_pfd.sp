@@ -18,22 +18,31 @@
 *   clear is held while ENA is low, so the REF edge that starts the ring (the ring's mux passes it
 *   while the select counter holds SEL high) only arms the PFD and sets no UP pulse: with the pump
 *   on a pure capacitor, an unanswered UP pulse would last a whole reference cycle.
+*   XFE's twin XFED (the same flop, D = EN, cleared by EN, outputs unused) is clocked by DIV, so
+*   that DIV carries the same clock load as REF (in ibrim_core both come from equal NORs of the
+*   select counter, and the sampler takes them too).
 *   Outputs: UP = Q through two inverters, UPB = Q through a transmission gate (always on) and one
 *   inverter, so the complementary pair crosses with a small skew (the pump steers its current with
 *   UP/UPB and DN/DNB); the same on the DN side.
 * Sizes (L = 0.13 um)
 *   Flip-flop NANDs n1.0/p0.8 (the two-input ones) and n1.4/p0.8 (three-input): each node drives
-*     two or three NAND inputs (~4 fF, estimated); the UP flop's Q rises in 251 ps (10-90 %) at
-*     tt, 331 ps ss, 197 ps ff (pfd_pulse bench). DIV drives its edge-pulse circuit (one
-*     inverter n0.3/p0.6 and one NAND2 input); REF drives the same and, in addition, the clock of
-*     the enable flop XFE (two NAND3 inputs), so REF carries the larger load.
-*   The two detector flops and the two edge-pulse circuits are identical, but REF also carries
-*     XFE's inputs. With equal drivers on REF and DIV the pfd_pulse bench finds UP narrower than
-*     DN by 21.2 ps at tt and 13.5 ps at ff, and wider by 47.7 ps at ss, at zero offset (what
-*     share of this comes from REF's extra load, and why the sign turns at ss, is not shown).
+*     two or three NAND inputs (~4 fF, estimated); the UP flop's Q rises in 250 ps (10-90 %) at
+*     tt, 331 ps ss, 197 ps ff (pfd_pulse bench). REF and DIV each drive an edge-pulse circuit
+*     (one inverter n0.3/p0.6 and one NAND2 input) and the clock of a six-NAND flop (XFE on REF,
+*     its twin XFED on DIV: two NAND3 inputs each): equal loads on the two inputs.
+*   Why the twin: without it REF alone carried XFE's clock, and in ibrim_core REFD's edge was the
+*     slower one: the pfd bench's fit_offset_ps (the realignment error with DIV and REFD at
+*     coincidence) read -20 to -28 ps and the sampler decided at DIV - REFD = +3.0 and +13.7 ps
+*     (tt, two mismatch samples), most of both from that load, which slowed the counter's REFD
+*     NOR (a scratch probe of the pfd bench: docs/notes/static-phase-error-attempt-2.md). With
+*     the twin the pfd bench's figures are those in ibrim_sampler's and ibrim_ring's headers.
+*   The two detector flops and the two edge-pulse circuits are identical. With equal drivers on
+*     REF and DIV the pfd_pulse bench finds UP - DN widths at zero offset of -1.9 ps at tt and
+*     -0.5 ps at ff (-21.2 and -13.5 ps before XFED), but +74.3 ps at ss (+47.7 before): why the
+*     ss skew is so large is not shown.
 *   Reset path: NAND(QU, QD) n1.0/p0.8, two inverters n0.3/p0.6 with 3 fF of wire estimate each,
 *     then the enable NAND and an inverter n1.2/p2.4 that drives six clear inputs: both-on time
-*     (UP and DN widths at zero offset) 509 ps at tt, 721 ps ss, 369 ps ff (pfd_pulse bench);
+*     (UP and DN widths at zero offset) 509 ps at tt, 719 ps ss, 369 ps ff (pfd_pulse bench);
 *     the pump's first-cut charge test showed that 100 ps pulses come out as runts at ss, so
 *     the both-on time is kept above ~150 ps there.
 *   Output inverters n0.8/p1.6 (the pump's switch drivers are its load, ~5 fF each); pass gate
@@ -41,12 +50,17 @@
 * Simulated (schematic, `make blocks CORNER=tt`, `CORNER=ss`, `CORNER=ff`: the pfd_pulse bench,
 *   benches/pfd_pulse.sp; REF and DIV through 100 ohm and two inverters each, DIV a 250 ps
 *   pulse, the PFD driving ibrim_pump at I = 4 with OUT held at 0.6 V; offsets DIV - REF of
-*   -40, -10, 0, +10, +40 ps, one reference cycle each), tt / ss / ff:
-*   both-on time 509 / 721 / 369 ps; UP - DN width at zero offset -21.2 / +47.7 / -13.5 ps;
-*   net charge at zero offset -1.56 / +5.65 / -0.10 fC, i.e. zero net charge at DIV - REF =
-*   +13.7 / -46.4 / +0.9 ps (before the trim); charge against offset 0.114 / 0.122 / 0.116 fC/ps
-*   over -40..+40 ps and 0.116 / 0.130 / 0.113 fC/ps over -10..+10 ps (no dead zone: the slope
-*   near zero is that of the wide range). Also in the closed loop (benches/loop.sp).
+*   -40, -10, 0, +10, +40 ps, one reference cycle each; `signoff sim signoff/ibrim.toml
+*   pfd_pulse --corner C`, with XFED), tt / ss / ff:
+*   both-on time 508.6 / 719.1 / 369.2 ps; UP - DN width at zero offset -1.9 / +74.3 / -0.5 ps;
+*   net charge at zero offset +0.59 / +8.69 / +0.99 fC, i.e. zero net charge at DIV - REF =
+*   -5.1 / -73.0 / -8.3 ps (before the trim); charge against offset 0.115 / 0.119 / 0.119 fC/ps
+*   over -40..+40 ps and 0.123 / 0.132 / 0.114 fC/ps over -10..+10 ps (no dead zone: the slope
+*   near zero is that of the wide range); refp 187.1 / 271.4 / 129.5 ps wide, QU's rise 250.1 /
+*   331.6 / 196.5 ps. Before XFED (the committed netlist of cec6de9): both-on 509 / 721 / 369
+*   ps, UP - DN -21.2 / +47.7 / -13.5 ps, zero net charge at +13.7 / -46.4 / +0.9 ps. The pfd
+*   bench (benches/pfd.sp) holds this cell with the ring, the counter, the pump and the sampler;
+*   also in the closed loop (benches/loop.sp, not re-run with XFED).
 *   Not run by a committed bench: mismatch, the enable sequence's timing.
 *
 * .PININFO VDD:B VSS:B REF:I DIV:I EN:I UP:O UPB:O DN:O DNB:O
@@ -56,6 +70,9 @@
 .subckt ibrim_pfd VDD VSS REF DIV EN UP UPB DN DNB
 * enable retimed by REF
 XFE VDD VSS REF EN EN ENA ENAB ibrim_pfd_dff
+* its twin clocked by DIV, outputs unused: the same clock load on both inputs, so that the select
+* counter's two NORs drive equal loads and REFD's edge is as fast as DIV's
+XFED VDD VSS DIV EN EN enad enadb ibrim_pfd_dff
 * both inputs become short pulses of their rising edges (identical circuits), so that the two
 * flops are cleared in the same state (clock low) and their outputs fall together
 XPU VDD VSS REF refp ibrim_pfd_pulse
@@ -83,6 +100,7 @@ Cw_refp refp VSS 1f
 Cw_divp divp VSS 1f
 Cw_qd QD VSS 2f
 Cw_ena ENA VSS 1f
+Cw_enad enad VSS 1f
 Cw_up UP VSS 2f
 Cw_upb UPB VSS 2f
 Cw_dn DN VSS 2f

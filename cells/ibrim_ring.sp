@@ -4,8 +4,9 @@
 *   fbi -> n1 = NAND3(fbi, SELB, EN) -> m = NAND2(n1, n2) -> inv1 (starved) -> a1
 *      -> inv2 (starved) -> FB (the ring node) -> inv0 (plain) -> fbi
 *   n2 = NAND3(REF, SELD, EN), i.e. NAND2(REF, SEL) while EN is high; SELB = NOT SEL (one
-*   inverter), SELD = SEL AND NOT rel (an inverter, then a NOR), rel = NOR(fbi, rw3), rw3 = REF
-*   after three small inverters (W ~250 ps at tt). rel rises once REF has been high for W while FB
+*   inverter), SELD = SEL AND NOT rel (an inverter, then a NOR), rel = NOR(fbr, rw3), rw3 = REF
+*   after three small inverters (W ~250 ps at tt), fbr = NOT FB (a small inverter of its own, off
+*   the loop). rel rises once REF has been high for W while FB
 *   is high: n2 then lets go of m, so a reference edge that comes before FB has fallen (it stops
 *   FB's fall, and with FB high the window never closes) gives m a high time of about W and the
 *   ring runs on, where n2 held low by REF used to hold m high until REF fell (a 5 ns stall:
@@ -28,16 +29,25 @@
 *   FB low, so OUT is low and fbi high, whatever SEL and REF do (EN is the bottom input of both
 *   NAND3s: the same stack in both mux paths, and the park holds with SEL high too).
 *   Replicas of the mux's two paths (ports OWN and REFM, for the PFD and the sampler): OWN =
-*   NAND3(fbi, VDD, EN) falls when the ring's own edge reaches the mux, whatever SEL is; REFM =
+*   NAND3(fbo, VDD, EN) falls when the ring's own edge reaches the mux, whatever SEL is; REFM =
 *   NAND3(REF, VDD, EN) falls when the reference's edge does. They are n1 and n2 with their SEL
 *   input tied high, at half width (n2u/p1.25u), each driving one NOR of the select counter
 *   (DIV from OWN, REFD from REFM) and equal wire: the PFD and the sampler then compare the two
 *   edges where they meet at the mux, through the same gates and loads, so that their zero is the
 *   mux's (the first loop compared REF at its pin with a DIV made from FB: its zero lay 38 ps from
-*   the mux's). The replicas keep the mux gates' timing within about 2 ps (fbi -> n1 51.8 ps,
-*   fbi -> OWN 55.5 ps, REF -> n2 38.5 ps, REF -> REFM 42.9 ps: benches/dev/mux_probe.py, tt),
-*   but the loop still settles 23 ps from the output's zero at tt (docs/notes/mux-matching.md). Half width: full-width replicas (the load of a second
-*   NAND3 input on fbi) slowed the ring by 6 %; half width slows it by 3.4 %.
+*   the mux's). fbo is the replica of fbi: FB through its own inverter at half inv0's width
+*   (1u/2u) into OWN and 1 fF of wire, half of fbi's load (n1's input and 2 fF). OWN used to take
+*   fbi itself, but in the selected cycle n1 is held (SELB low) and does not switch, so fbi's load
+*   was lighter there than in the free cycles and OWN fell early: the replica stood for an edge
+*   the free-running ring does not make (docs/notes/static-phase-error-attempt-2.md). fbo's
+*   load is the same in every cycle. Off fbi, OWN no longer loads the loop (its half-width NAND3
+*   on fbi slowed the ring by 3.4 %); FB carries the replica inverter's input instead.
+*   The replicas' zero against the mux's (the realignment error at OUT with DIV and REFD at
+*   coincidence, fit_offset_ps of the pfd bench, benches/pfd.sp, ten mismatch samples a corner,
+*   `signoff sim signoff/ibrim.toml pfd --corner C -j 2 --samples 10`): -7.2 to +10.2 ps at tt,
+*   -6.8 to +12.7 ps at ss, -7.8 to +9.7 ps at ff (the seven samples that calibrate), the spread
+*   being mismatch (-20 to -28 ps over the CI's samples of cec6de9, before fbo and the PFD's
+*   load twin on DIV).
 *   Mux symmetry: n1 and n2 are the same NAND3 (fbi and REF both on the top input); m is built as
 *   two half-width nmos stacks in opposite order (n1 over n2, n2 over n1), so both inputs see the
 *   same load and the same stack. Measured (tt, band 3, 1 GHz): fbi->m rising 104.3 ps with fbi's
@@ -95,11 +105,15 @@
 *     0.2 % of its final value from the 5th period on (tt, 0.6 V); the bench skips three.
 *   Mux: NAND3 nmos 4u (stack of 3), pmos 2.5u; NAND2 two stacks of 2.25u + 2.25u, pmos 4u: m
 *     drives inv1's input (3u/0.26u + 6u/0.13u of gate) in ~45 to 50 ps. inv0 2u/4u drives fbi
-*     (n1 input ~8 fF and 2 fF of wire) with a 70 ps edge; FB also feeds the counter's NOR (~3 fF).
+*     (n1 input ~8 fF and 2 fF of wire) with a 70 ps edge; FB also feeds the counter's FBD
+*     inverter and start flop (~4 fF).
+*     The replica inverter fbo 1u/2u: inv0 at half width for the half-width replica OWN, with half
+*     of fbi's wire (1 fF), so that fbo's edge is fbi's in a free cycle; 3 um of gate on FB.
 *     SEL inverters: SELB 1u/2u and SELD's NOR 1u/4u drive the NAND3s' middle inputs (~10 fF
 *     each) in about two gate delays of the window's opening (0.5u/1u before: SELD rose 153 ps
 *     after SEL at ss); SELX 0.5u/1u; the rw chain 0.3u/0.6u into 8 fF of wire load each
-*     (a delay, not a drive); rel's NOR 0.3u/1.2u (~1.5 fF on fbi). SEL's input is ~15 fF.
+*     (a delay, not a drive); rel's NOR 0.3u/1.2u on fbr, whose inverter 0.3u/0.6u adds ~1 fF to
+*     FB whatever REF does. SEL's input is ~15 fF.
 *   Buffer: 0.5u/1u (loads FB with ~2 fF) then 1u/2u (drives OUT's ~12 fF with 44 to 47 ps edges).
 *   Output timing (tt, VCTRL 0.672 V, measured with the mux input fbi as the port, before FB was
 *     moved to the ring node): fbi is the ring node through one inverter, OUT through two, so
@@ -120,10 +134,17 @@
 *   0.725/0.85 V, 10 fF on OUT and 3 fF on FB), in the sign-off run of CI (clean clone of commit
 *   cec6de9) at -40 C and 125 C of tt, ss and ff: f_low 510.5 MHz (worst, ff -40 C), f_high
 *   1068.2 MHz (worst, ss 125 C), least overlap 44.9 % (ss -40 C); `make blocks CORNER=C` runs it.
+*   With fbo and rel on fbr (19 Dec, `signoff sim signoff/ibrim.toml ring --corner C -j 2` at ss
+*   and ff, -40 C and 125 C; tt not re-run): f_low 530.5 MHz (ff -40 C), f_high 1075.2 MHz (ss
+*   125 C), least overlap 47.8 % (ss -40 C; 62.6 % at ff 125 C): the ring runs faster than before.
 *   The capture bench (benches/capture_bench.py, `make blocks`): the capture range and K_T in the
-*   band the logic's search finds (docs/notes/capture-range.md): tt band 2, K_T 0.879 ns/V at
-*   0.5925 V, early side -169 ps, late side +259 ps; ss band 0, 0.609 ns/V at 0.705 V, -64 / +288
-*   ps; ff band 6, 0.956 ns/V at 0.6035 V, -33 / +189 ps. benches/dev/ring_drift.py and
+*   band the logic's search finds (docs/notes/capture-range.md): with fbo and rel on fbr
+*   (`signoff sim signoff/ibrim.toml capture --corner tt`) tt band 3, K_T 0.815 ns/V at
+*   0.6983 V, early side -121 ps, late side +269 ps, and the realignment error at OUT with REFM -
+*   OWN = 0 within ~1 ps of zero (cycles 2 and 3: +14.2 and +10.4 ps at REFM - OWN = +12.9 and
+*   +9.8 ps); before them (CI run of cec6de9) tt band 2, K_T 0.879 ns/V at 0.5925 V, -169 / +259
+*   ps; ss band 0, 0.609 ns/V at 0.705 V, -64 / +288 ps; ff band 6, 0.956 ns/V at 0.6035 V, -33 /
+*   +189 ps (ss and ff not re-run). benches/dev/ring_drift.py and
 *   ring_vstep.py (development runs, no row reads them): the period at a held VCTRL and after a
 *   VCTRL step (docs/notes/ring-second-state.md, lock-attempts.md).
 *   Not re-measured since the first cut (scratch decks the project does not hold, before the
@@ -136,20 +157,28 @@
 * realignment mux
 XIsel selb SEL VDD VSS ibrim_ring_inv wn=1u wp=2u
 XIsd1 selx SEL VDD VSS ibrim_ring_inv wn=0.5u wp=1u
-* the reference path's release: SELD = SEL AND NOT rel, rel = NOR(rw3, fbi): REF has been high
+* the reference path's release: SELD = SEL AND NOT rel, rel = NOR(rw3, fbr): REF has been high
 * for W (three inverters) and FB is high; n2 then lets go of m even where the ring's own path
 * would hold it, so that an early reference edge cannot hold m high until REF falls
 XIsd2 seld selx rel VDD VSS ibrim_ring_nor2 wn=1u wp=4u
 XIw1 rw1 REF VDD VSS ibrim_ring_inv wn=0.3u wp=0.6u
 XIw2 rw2 rw1 VDD VSS ibrim_ring_inv wn=0.3u wp=0.6u
 XIw3 rw3 rw2 VDD VSS ibrim_ring_inv wn=0.3u wp=0.6u
-XIrel rel fbi rw3 VDD VSS ibrim_ring_nor2 wn=0.3u wp=1.2u
+* rel's FB term from its own small inverter on FB (fbr), not from fbi: the NOR's input load
+* depends on REF's level (its output follows fbi while REF has been high, and is held low
+* otherwise), and on fbi, a node of the loop, that made the ring's period 4 ps longer while
+* REF was high than while it was low (docs/notes/replica-offset.md); fbr is off the loop
+XIfr fbr FB VDD VSS ibrim_ring_inv wn=0.3u wp=0.6u
+XIrel rel fbr rw3 VDD VSS ibrim_ring_nor2 wn=0.3u wp=1.2u
 Xn1 n1 fbi selb EN VDD VSS ibrim_ring_nand3
 Xn2 n2 REF seld EN VDD VSS ibrim_ring_nand3
 Xm m n1 n2 VDD VSS ibrim_ring_nand2s
 * the mux's two paths again, always open, for the PFD and the sampler: OWN = n1 with SELB high,
-* REFM = n2 with SELD high (the same NAND3 at half width, the same input order, equal loads)
-Xn1r OWN fbi VDD EN VDD VSS ibrim_ring_nand3h
+* REFM = n2 with SELD high (the same NAND3 at half width, the same input order, equal loads);
+* OWN's input fbo is fbi's replica (inv0 at half width from FB, half of fbi's wire), so that OWN
+* keeps the free cycles' timing in the selected cycle, where n1 is held and fbi runs lighter
+XIo fbo FB VDD VSS ibrim_ring_inv wn=1u wp=2u
+Xn1r OWN fbo VDD EN VDD VSS ibrim_ring_nand3h
 Xn2r REFM REF VDD EN VDD VSS ibrim_ring_nand3h
 * tuned stages and their band banks
 Xs1 a1 m VCTRL vbp VDD VSS ibrim_ring_sinv
@@ -172,6 +201,7 @@ Cw_rw1 rw1 VSS 8f
 Cw_rw2 rw2 VSS 8f
 Cw_rw3 rw3 VSS 8f
 Cw_rel rel VSS 2f
+Cw_fbr fbr VSS 1f
 Cw_seld seld VSS 2f
 Cw_n1 n1 VSS 2f
 Cw_n2 n2 VSS 2f
@@ -182,6 +212,7 @@ Cw_fbi fbi VSS 2f
 Cw_ob ob VSS 2f
 Cw_OUT OUT VSS 2f
 Cw_vbp vbp VSS 2f
+Cw_fbo fbo VSS 1f
 Cw_OWN OWN VSS 2f
 Cw_REFM REFM VSS 2f
 .ends ibrim_ring

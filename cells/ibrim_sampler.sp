@@ -43,18 +43,22 @@
 *   sampler-and-pfd-bench.md). The same runs at 2 ps steps put the tt decision at -4 to -3 ps:
 *   the arbiter's race needs sub-ps steps with ideal, fast edges.
 *   In ibrim_core (the pfd bench, benches/pfd.sp, `signoff sim signoff/ibrim.toml pfd --corner C
-*   -j 1 --samples 2`, schematic): the decision lies at DIV - REFD = +3.0 and +13.7 ps (tt), +4.4
-*   and +20.1 ps (ss), +1.5 and +8.0 ps (ff), middles of brackets 1.8 to 8.1 ps wide: more than
-*   this cell's own offset. What sets the rest is not shown yet: REFD's edge is slower than DIV's
-*   there (the PFD's enable flop adds its clock load to REFD: 10-50 % in 48 ps against 39.5 ps at
-*   tt), a candidate; the pin runs with a slower REF (--ref-load, --rs) were not conclusive (see
-*   the note), and the counter's two NORs (whose drive sets the slopes) carry mismatch too.
+*   -j 2 --samples 10`, schematic, with the PFD's load twin XFED on DIV): the decision lies at
+*   DIV - REFD = -4.6 to +9.6 ps (tt, ten samples), -6.5 to +13.2 ps (ss, ten), -3.8 to +8.4 ps
+*   (ff, the seven samples that calibrate), middles of brackets 3.0 to 6.4 ps wide: what is left
+*   is mismatch (the largest, +8.4 to +13.2 ps, in sample 5 at every corner). Before XFED it lay
+*   at +3.0 and +13.7 ps (tt), +4.4 and +20.1 (ss), +1.5 and +8.0 (ff) in the same bench (-j 1,
+*   --samples 2, 19 Dec 11:00): REFD then carried the PFD's enable flop as well, and its
+*   slower edge reached this cell's first gate later than DIV's from equal mid-crossings (a
+*   scratch probe of the pfd bench: docs/notes/static-phase-error-attempt-2.md).
 *   Time: EARLY settles ~0.45 ns after the inputs' edges (sampler_pins.py, tt, 2 ps steps), later
 *   near the threshold.
 * Simulated: the pin runs above (tt, ss, ff without mismatch; tt seeds 1 to 3; tt with more load
-*   on REF) and the pfd bench at tt, ss, ff (two mismatch samples each); the row's ten samples a
-*   corner in the CI run of commit cec6de9 (static phase error 27.2 to 50.6 ps). The closed loop
-*   (benches/loop.sp) holds this cell, but no bench reads EARLY there.
+*   on REF) and the pfd bench at tt, ss, ff, ten mismatch samples each with XFED (static phase
+*   error tt 0.55 to 19.27 ps, ss 1.28 to 20.97, ff 4.24 to 17.14 in 7 samples, 3 failing
+*   calibration: the trim range, docs/notes/static-phase-error-attempt-2.md), and before XFED
+*   in the CI run of commit cec6de9 (27.2 to 50.6 ps). The closed loop (benches/loop.sp) holds
+*   this cell, but no bench reads EARLY there.
 *
 * .PININFO VDD:B VSS:B REF:I DIV:I EARLY:O
 *   In ibrim_core REF is the select counter's REFD, the reference edge as it meets the ring's own

@@ -87,3 +87,19 @@ and ff the first errors are held at the late end (+270 and +211 ps) for two and 
 settle without an undershoot (tt to -15.0 ps, still moving by 0.1 ps a cycle at the end; ff to
 +2.2 ps).
 
+
+## Attempt 4 (replicas that match the mux, a ring period that does not follow REF, the trim preset)
+**Changed.** rel's FB term from its own inverter off the loop (docs/notes/replica-offset.md);
+OWN from its own replica inverter fbo and the PFD's load twin XFED on DIV
+(docs/notes/static-phase-error-attempt-2.md); the loop bench at a 10 ps step (trtol 1,
+docs/notes/time-step.md); the tt band moved from 0010 to 0011 with the faster ring; the presets
+0.75 / 0.75 / 0.615 V; the trim preset at the code that the pfd bench's search finds without
+mismatch (tt -3, ss -3, ff -9). With T = 0 the loop settled at the PFD's and pump's own zero now
+that the replicas no longer hid it: ff 33.8 ps (lock missed), spur -28.65 dBc (missed).
+**Result** (development runs `signoff sim signoff/ibrim.toml loop --corner C` of 19 Dec 17:16):
+lock_error 3.91 / 19.65 / 1.64 ps, lock_spread 2.64 / 28.52 / 1.13 ps, spur -47.99 / -33.40 /
+-53.04 dBc, power 1.824 / 1.571 / 2.115 mW at tt / ss / ff. Lock is met at every corner; lock_hold
+is missed at ss: the ss settling falls from +187 ps through zero to -21 ps, rises to +19.6 ps and
+falls back through zero within the 40 cycles, a ringing of about 10 cycles that a one-pole loop
+does not have. The agreement bench's phase step shows the realignment's own state (a
+REF-to-output latency that depends on the edge's timing, docs/notes/agreement-first-cut.md).
