@@ -141,14 +141,19 @@ On a fresh machine of this kind (ngspice, the ihp-sg13g2 kit under $PDK_ROOT, Ic
 
 - `make loop` runs the main job: the closed loop, all transistors, at typical (`make loop
   CORNER=ss` or `ff` for the others), through `signoff sim signoff/ibrim.toml loop --corner tt`.
-  It says first that it takes one ngspice thread for about 30 minutes and prints nothing until
+  It says first that it takes one ngspice thread for about 25 minutes and prints nothing until
   the run ends; it then prints every row the bench feeds, draws the lock transient from what the
   run left into docs/plots/lock_tt.png, and exits with signoff's status. A missed row reads, for
   example, `row lock_hold, missed on the schematic: 5.74 ps (at most 5) at tt`, and `make` then
   exits non-zero after the plot is drawn.
 - `make model CORNER=ss RATIO=10 STANDBY=100e-6` runs the model bench at that corner and point
-  (block runs of ring, pump, lpf and bias, then the model; about 25 s a point, and about 40 s
+  (block runs of ring, pump, lpf and bias, then the model; about 25 s a point, and about 35 s
   more at N = 10 and the corner's own temperature, where it also runs the noise runs for rj_ps).
+- `make agreement CORNER=tt` runs the agreement bench (benches/agreement_bench.py): the model's
+  beta from the model bench's block runs, then the transistor loop (benches/loop.sp) started at
+  its lock point with a phase step of REF (150 ps, from the second realigning edge on), and the
+  settling time constants of both responses fitted by one pole; about 7 minutes of one thread
+  (docs/notes/agreement-first-cut.md).
 - `make blocks CORNER=tt` (or `ss`, `ff`) runs the block benches at that corner through
   `signoff sim signoff/ibrim.toml BENCH --corner tt`: pump, lpf, bias, pfd_pulse, outbuf,
   prescaler (benches/<bench>.sp), the ring bench and the capture bench (the realignment's
@@ -161,7 +166,8 @@ On a fresh machine of this kind (ngspice, the ihp-sg13g2 kit under $PDK_ROOT, Ic
   (docs/notes/block-benches.md).
 - `make test` passes the tests: pytest (measurement code, the model), then `signoff run` on every
   configuration in signoff/ (the loop at three corners, the ring bench, the pfd bench over 10
-  mismatch samples a corner, the model bench, the logic bench, and the two planted bugs). The
+  mismatch samples a corner, the model bench, the agreement bench, the logic bench, and the two
+  planted bugs). The
   targets install the Python packages they use (numpy, scipy, matplotlib, pytest, cocotb, from
   PyPI); `.ci/run` calls `make test`. The whole of it takes about 46 minutes on 8 cores and about
   197 minutes of CPU.
@@ -181,8 +187,8 @@ the specification's limits (signoff/ibrim.limits.toml, kept equal to ../shared/l
 ## Layout of the project
 
 - cells/: one SPICE file a block, and ibrim_core.
-- benches/: the ngspice decks (loop.sp, ring.sp) and their post scripts, and the model bench
-  (model_bench.py); benches/dev/ holds the behavioural development view (behav_blocks.sp),
+- benches/: the ngspice decks (loop.sp, ring.sp, pfd.sp and the block benches) and their post
+  scripts, the model bench (model_bench.py) and the agreement bench (agreement_bench.py); benches/dev/ holds the behavioural development view (behav_blocks.sp),
   swap.py, which closes the loop with chosen blocks behavioural (or none), and ring_drift.py. No
   row reads the development view.
 - rtl/: the controller ibrim_ctrl (SystemVerilog); tb/: its cocotb bench against the model's
