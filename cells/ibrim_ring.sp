@@ -132,8 +132,9 @@
 *
 * What was run (schematic): the ring bench, benches/ring.sp (16 bands x VCTRL 0.35/0.475/0.6/
 *   0.725/0.85 V, 10 fF on OUT and 3 fF on FB), in the sign-off run of CI (clean clone of commit
-*   cec6de9) at -40 C and 125 C of tt, ss and ff: f_low 510.5 MHz (worst, ff -40 C), f_high
-*   1068.2 MHz (worst, ss 125 C), least overlap 44.9 % (ss -40 C); `make blocks CORNER=C` runs it.
+*   9c5290c, with fbr and fbo) at -40 C and 125 C of tt, ss and ff: f_low 530.5 MHz (worst, ff
+*   -40 C), f_high 1075.2 MHz (worst, ss 125 C), least overlap 47.8 % (ss -40 C); before fbr and
+*   fbo (commit cec6de9) 510.5 MHz, 1068.2 MHz and 44.9 %; `make blocks CORNER=C` runs it.
 *   With fbo and rel on fbr (19 Dec, `signoff sim signoff/ibrim.toml ring --corner C -j 2` at ss
 *   and ff, -40 C and 125 C; tt not re-run): f_low 530.5 MHz (ff -40 C), f_high 1075.2 MHz (ss
 *   125 C), least overlap 47.8 % (ss -40 C; 62.6 % at ff 125 C): the ring runs faster than before.

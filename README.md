@@ -63,60 +63,60 @@ timings are in docs/notes/logic-first-cut.md and tb/README.md.
 ## Results
 
 Every row of the specification, as the sign-off run of this release judges it: `signoff run
-signoff/ibrim.toml` in CI (`bash .ci/run`) on a clean clone of commit cec6de9 (SIGNOFF OPEN, 16 of
-26 spec items passed, faults 2 of 2; 46 minutes on 8 cores, 197 minutes of CPU). Source:
+signoff/ibrim.toml` in CI (`bash .ci/run`) on a clean clone of commit 9c5290c (SIGNOFF OPEN, 17 of
+26 spec items passed, faults 2 of 2; 40 minutes on 8 cores, 196 minutes of CPU). Source:
 schematic = transistor netlists with wire-load estimates, no layout extracted yet; model = the
 discrete-time model fed by schematic block runs at that corner (the model bench). "Worst" is the
 worst over the corners (and the temperatures, ratios, mismatch samples) that the row runs at.
-The loop's figures carry about 2 ps of numerical error from its 5 ps time step
-(docs/notes/time-step.md).
+The loop runs at a 10 ps time step: near lock its figures lie within 0.6 ps of a 5 ps run, and a
+large error during the start reads up to 4 % low (docs/notes/time-step.md).
 
 | Row (the specification's words) | Limit | Figure | Source | Corner of the figure | Status |
 |---|---|---|---|---|---|
-| Output covered, slowest band, slow end (ring bench) | <= 600 MHz | 510.5 MHz | schematic | ff, -40 C | met |
-| Output covered, fastest band, fast end (ring bench) | >= 1000 MHz | 1068.2 MHz | schematic | ss, 125 C | met |
-| Adjacent bands overlap (ring bench) | >= 10 % | 44.9 % | schematic | ss, -40 C | met |
-| Static phase error after trim, under mismatch (pfd bench) | <= 20 ps | 27.2 to 50.6 ps | schematic, 10 mismatch samples a corner | tt 27.6 to 50.6, ss 27.4 to 46.7, ff 27.2 to 44.2 ps; at ff one sample's trim range does not reach the sampler's decision (calibration fails) | missed |
-| Lock at typical (transistor loop) | <= 30 ps | 15.01 ps | schematic | tt | met |
-| Lock, every corner (transistor loop) | <= 30 ps | 43.35 ps | schematic | ss (tt 15.01, ff 2.89) | missed |
-| Lock held, spread of the last 10 errors (transistor loop) | <= 5 ps | 34.79 ps | schematic | ss (tt 2.12, ff 0.72) | missed |
-| Reference spur at 1.0 GHz (transistor loop) | <= -32 dBc | -34.60 dBc | schematic | ss (tt -34.94, ff -37.32) | met |
-| Reference spur, stretch | <= -35 dBc | -34.60 dBc | schematic | ss | missed (stretch, gates nothing) |
-| Power at typical, 1.0 GHz (transistor loop) | <= 12 mW | 1.74 mW | schematic | tt (ss 1.54, ff 2.09 in the same run) | met |
-| Loop bandwidth, every corner and ratio (model) | 1 to 8 MHz | 1.42 to 6.94 MHz | model | 1.42 at ss, -40 C, N = 10; 6.94 at ff, 125 C, N = 8 | met |
+| Output covered, slowest band, slow end (ring bench) | <= 600 MHz | 530.5 MHz | schematic | ff, -40 C | met |
+| Output covered, fastest band, fast end (ring bench) | >= 1000 MHz | 1075.2 MHz | schematic | ss, 125 C | met |
+| Adjacent bands overlap (ring bench) | >= 10 % | 47.8 % | schematic | ss, -40 C | met |
+| Static phase error after trim, under mismatch (pfd bench) | <= 20 ps | 0.55 to 20.97 ps in 27 samples; 3 samples fail calibration | schematic, 10 mismatch samples a corner | tt 0.55 to 19.27 (10 of 10 within), ss 1.28 to 20.97 (9 of 10), ff 4.24 to 17.14 in 7 samples; at ff 3 samples' trim range does not reach the sampler's decision (margins -14.0 to -19.7 ps), so the row reads "not measured" | missed |
+| Lock at typical (transistor loop) | <= 30 ps | 3.91 ps | schematic | tt | met |
+| Lock, every corner (transistor loop) | <= 30 ps | 19.65 ps | schematic | ss (tt 3.91, ff 1.64) | met |
+| Lock held, spread of the last 10 errors (transistor loop) | <= 5 ps | 28.52 ps | schematic | ss (tt 2.64, ff 1.13) | missed |
+| Reference spur at 1.0 GHz (transistor loop) | <= -32 dBc | -33.40 dBc | schematic | ss (tt -47.99, ff -53.04) | met |
+| Reference spur, stretch | <= -35 dBc | -33.40 dBc | schematic | ss | missed (stretch, gates nothing) |
+| Power at typical, 1.0 GHz (transistor loop) | <= 12 mW | 1.82 mW | schematic | tt (ss 1.57, ff 2.12 in the same run) | met |
+| Loop bandwidth, every corner and ratio (model) | 1 to 8 MHz | 1.45 to 6.76 MHz | model | 1.45 at ss, -40 C, N = 10; 6.76 at ff, 125 C, N = 8 | met |
 | Peaking (model) | <= 1 dB | 0 dB | model | every point | met |
-| Integrated random jitter 1 to 50 MHz (model estimate) | <= 8 ps rms | 4.95 ps | model estimate | ff (tt 0.52, ss 0.68); the ff figure is suspect (a poor sensitivity fit of node m, noise-fit on signoff/pending) | met |
-| Random jitter, stretch (model estimate) | <= 5 ps rms | 4.95 ps | model estimate | ff | met (stretch), the same caveat |
-| Cold lock, band search and trim included (model) | <= 15 us | 11.25 us | model | ss, N = 10 (all 9.53 to 11.25) | met |
+| Integrated random jitter 1 to 50 MHz (model estimate) | <= 8 ps rms | 0.68 ps | model estimate | ss (ff 0.60) | met |
+| Random jitter, stretch (model estimate) | <= 5 ps rms | 0.68 ps | model estimate | ss | met (stretch) |
+| Cold lock, band search and trim included (model) | <= 15 us | 11.22 us | model | ss, N = 10 (all 9.59 to 11.22) | met |
 | Relock after 100 us of standby (model) | <= 1 us | 0.09 us | model | tt, 125 C | met (the model does not yet hold the capture range) |
 | Frequency error 1 us after standby (model) | <= 1 % | 0 % | model | every point | met |
 | Phase error 1 us after standby (model) | <= 30 ps | 0 ps | model | every point | met |
-| Model against the transistor loop, phase step | <= 20 % | - | - | - | not built (no agreement bench) |
+| Model against the transistor loop, phase step | <= 20 % | 474 % | model and schematic (agreement bench) | tt (ss 95.7, ff 168.6) | missed |
 | Logic bench failures / cases / unknowns after reset | 0 / >= 6 / 0 | 0 / 15 / 0 | RTL (Icarus, cocotb, against the model) | - | met |
 | Logic flow: violations, derate, slacks at slow and fast corners | 0, >= 5 %, >= 0 ns | - | - | - | not built |
 
 The faults check plants two bugs in copies of the project and both are caught: fault-logic (a
 wrong bit order in the band search's SAR; the logic bench fails) and fault-model-row (the pump's
-reference diode with the UP mirror's finger count, Icp / 16; the relock-phase row fails, 100 ps
-at ff, 125 C).
+reference diode with the UP mirror's finger count, Icp / 16; the relock-phase row fails).
 
-The loop (benches/loop.sp, all transistors, 1.0 GHz, N = 10, I = 010, T = 0) locks at every
-corner, in the band that the logic's search finds at ibrim_lpf's VCTRL preset (tt 0010, ss 0000,
-ff 0110). Its lock rows read the realignment error where it acts: on CLKOUT, the period that ends
-with the replaced edge minus the mean of the cycle's N - 1 free-running periods; the PFD and the
-sampler take the two edges that meet at the mux through replicas of its two paths
-(docs/notes/mux-matching.md). Each corner starts late (the capture range reaches +190 to +290 ps
-on the late side and only -33 to -169 ps on the early one: docs/notes/capture-range.md): at tt
-the first errors are held at +270 ps, then settle to -15.0 ps; at ff they are held at +211 ps,
-then settle to +2.2 ps. At ss the error falls from +142 ps through zero to -45 ps and comes
-back: an undershoot that a one-pole loop does not have, so lock and lock_hold miss there. The
-ring alone has no slow state at a held VCTRL any more (the band bank's off plates are held:
-docs/notes/ring-second-state.md), but in the loop its period at one VCTRL differs by ~3 ps
-between the falling and the rising part of the settling, and the pump's zero moves within the
-run; the cause is not shown yet (docs/notes/lock-attempts.md, attempt 3). The static phase error
-misses in every sample: with DIV and REFD at coincidence the output's error is -20 to -28 ps (the
-replicas' offset), and in the bench the sampler decides 1.5 to 20 ps off coincidence, though at
-its pins its offset is mismatch alone (docs/notes/sampler-and-pfd-bench.md).
+The loop (benches/loop.sp, all transistors, 1.0 GHz, N = 10, I = 010) starts in the band that
+the logic's search finds at ibrim_lpf's VCTRL preset (tt 0011, ss 0000, ff 0110) and at the trim
+code that the calibration leaves (the pfd bench's search without mismatch: tt -3, ss -3, ff -9).
+Its lock rows read the realignment error where it acts: on CLKOUT, the period that ends with the
+replaced edge minus the mean of the cycle's N - 1 free-running periods; the PFD and the sampler
+take the two edges that meet at the mux through replicas of its two paths, whose zero is now the
+mux's within mismatch (docs/notes/static-phase-error-attempt-2.md: the PFD's enable flop loaded
+REFD alone, and OWN read fbi, which is lighter in the selected cycle). Each corner starts late
+(the capture range reaches much further on the late side: docs/notes/capture-range.md): at tt
+the first errors are held near +290 ps, then settle to +1.3 ps; at ff near +239 ps, then settle
+to +0.5 ps. At ss the error falls from +187 ps through zero to -21 ps, rises to +19.6 ps and
+falls back through zero within the 40 cycles: a ringing that a one-pole loop does not have, so
+lock_hold misses there. The agreement bench shows the same kind of state after a phase step: at
+tt and ff the transistor loop's error alternates in sign (one-pole fit a = -0.38 and -0.57 where
+the model has 0.84 and 0.81), at ss it settles faster than the model; the REF-to-output latency
+depends on how early or late the reference edge meets the ring's own, which the model does not
+hold (docs/notes/agreement-first-cut.md). The ring's period no longer follows REF's level (the
+release's FB term is off the loop: docs/notes/replica-offset.md).
 
 The spread and spur figures of the closed loop are from a noiseless transient: they are
 deterministic (settling, ripple, realignment disturbance), not random jitter. Random jitter and
@@ -169,8 +169,8 @@ On a fresh machine of this kind (ngspice, the ihp-sg13g2 kit under $PDK_ROOT, Ic
   mismatch samples a corner, the model bench, the agreement bench, the logic bench, and the two
   planted bugs). The
   targets install the Python packages they use (numpy, scipy, matplotlib, pytest, cocotb, from
-  PyPI); `.ci/run` calls `make test`. The whole of it takes about 46 minutes on 8 cores and about
-  197 minutes of CPU.
+  PyPI); `.ci/run` calls `make test`. The whole of it takes about 40 minutes on 8 cores and about
+  196 minutes of CPU (the budget is 200: the three loops, the agreement bench and the pfd bench are most of it).
 
 The other targets of the specification (`make layout`, `make datasheet`, `make sweep-standby`)
 say that they are not built yet and fail.

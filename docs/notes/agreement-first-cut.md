@@ -25,23 +25,31 @@ than one that comes on time (the longer the wait, the longer the latency), and t
 only the step (DIV - REFD). **Fix.** The fit takes the cycles after the step's cycle; the echo
 (the error's change from the step's cycle to the next, less the interval's) is printed.
 
-## 3. What the first measurement shows (working tree of 19 Dec 16:12, schematic)
+## 3. What the first measurement shows
+Development runs on the working tree of 19 Dec 16:12 (the loop deck at trim 0), schematic:
+
 | corner | transistor a (tau, cycles) | model a (tau) | step_error_pct | echo, transistor / model |
 |---|---|---|---|---|
 | tt | -0.253 (0.73) | 0.844 (5.89) | 709 | -56.6 / -23.4 ps |
 | ss | 0.812 (4.81) | 0.875 (7.46) | 54 | -19.9 / -18.8 ps |
 | ff | -0.393 (1.07) | 0.812 (4.79) | 347 | -95.1 / -28.2 ps |
 
-At tt and ff the transistor loop rings after the step: the errors run 184.3, -22.3, +12.2, 1.3,
-5.8, 5.6, 6.7, 7.3 ps at tt (ff: 197.6, -47.5, +40.5, -0.1, 22.9, 15.3, 22.5, 22.0). At tt the
-VCTRL steps per cycle follow the PFD's DIV - REFD linearly (about 20 uV/ps, beta ~0.16 as the
-model has it, plus a constant +0.45 mV a cycle that a -0.24 mV drop at the window's opening
-nearly cancels), so the ringing is not the pump's: in the cycle after an early reference edge
-(-22 ps) the error moved by +34 ps while VCTRL accounted for about 7 ps. The rest is carried by
-the realignment itself: the REF-to-output latency depends on how early or late the reference
+The CI run of 9c5290c (the loop deck with the calibrated trim preset, tt -3, ss -3, ff -9):
+step_error_pct 474.2 (tt), 95.7 (ss), 168.6 (ff); transistor a = -0.377, 0.763, -0.571 against
+the model's 0.844, 0.871, 0.811. The errors after the step, REF edges 1 .. 9 (ps): tt -4.22,
+182.52, -30.08, 8.04, -6.83, -1.39, -2.66, -1.75, -1.63; ss -14.48, 192.30, 18.78, 7.78, -2.46,
+-11.42, -17.66, -21.08, -22.44; ff 6.66, 192.33, -71.56, 34.95, -26.48, 8.01, -10.70, 0.47, -4.74.
+
+At tt and ff the transistor loop rings after the step: the error alternates in sign. At tt (the
+trim-0 run) the VCTRL steps per cycle follow the PFD's DIV - REFD linearly (about 20 uV/ps, beta
+~0.16 as the model has it, plus a constant +0.45 mV a cycle that a -0.24 mV drop at the window's
+opening nearly cancels), so the ringing is not the pump's: in the cycle after an early reference
+edge (-22 ps) the error moved by +34 ps while VCTRL accounted for about 7 ps. The rest is carried
+by the realignment itself: the REF-to-output latency depends on how early or late the reference
 edge meets the ring's own (section 2 shows it for a late edge), a state the one-pole model does
-not have. At ss, where the step's first echo matches the model's, the settling is monotone but
-faster (a = 0.81 against 0.87). The row is missed; no design attempt has been made on it yet.
+not have. At ss the settling is monotone at first but faster than the model's, and it turns
+(the errors run on past zero to -22 ps), as the loop bench's ss settling does. The row is
+missed; no design attempt has been made on it yet.
 
 ## 4. CPU
 The launch run and the step run (98.6 ns of the loop at the loop bench's 10 ps step) and the
