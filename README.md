@@ -170,7 +170,8 @@ On a fresh machine of this kind (ngspice, the ihp-sg13g2 kit under $PDK_ROOT, Ic
   planted bugs). The
   targets install the Python packages they use (numpy, scipy, matplotlib, pytest, cocotb, from
   PyPI); `.ci/run` calls `make test`. The whole of it takes about 40 minutes on 8 cores and about
-  196 minutes of CPU (the budget is 200: the three loops, the agreement bench and the pfd bench are most of it).
+  196 minutes of CPU in one run and 209 in a second run of the same commit's netlists (the budget is
+  200: the three loops, the agreement bench and the pfd bench are most of it).
 
 The other targets of the specification (`make layout`, `make datasheet`, `make sweep-standby`)
 say that they are not built yet and fail.
