@@ -41,7 +41,6 @@ It exits non-zero, printing no figure, when a simulation fails, a cycle of the f
 output periods (an edge lost outside the capture range), or a fit finds no settling.
 """
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -105,14 +104,7 @@ def loop_deck(sp, band, v0, edges, tstop):
 
 def run_loop(sp, name, band, v0, edges, tstop):
     """Run the loop deck as NAME.sp; return its waveforms (ibrim.wave.read_wrdata)."""
-    deck = sp.dir / f"{name}.sp"
-    deck.write_text(loop_deck(sp, band, v0, edges, tstop))
-    sp.runs += 1
-    p = subprocess.run(["ngspice", "-b", str(deck)], cwd=sp.dir, capture_output=True, text=True)
-    log = p.stdout + p.stderr
-    (sp.dir / f"{name}.log").write_text(log)
-    if p.returncode != 0:
-        raise mb.BenchError(f"ngspice {name}: exit {p.returncode} (see {name}.log)")
+    log = sp.ngspice(name, loop_deck(sp, band, v0, edges, tstop))
     bad = mb.ERRORS.search(log)
     if bad:
         raise mb.BenchError(f"ngspice {name}: '{bad.group(0).strip()}' (see {name}.log)")

@@ -111,11 +111,11 @@ class Spice:
         self.vdd = float(env("SIGNOFF_VDD"))
         self.runs = 0
 
-    def run(self, name, body, control, want):
-        """Write deck ``name``.sp, run it, and return the values of the names in ``want``."""
+    def ngspice(self, name, text):
+        """Write ``text`` as deck ``name``.sp in the run folder, run ngspice on it, keep its log
+        as ``name``.log and return the log; a non-zero exit raises BenchError."""
         deck = self.dir / f"{name}.sp"
-        deck.write_text(f"* model bench: {name}\n.include {self.header}\n.include {self.netlist}\n"
-                        f"{body}\n.control\nset num_threads=1\n{control}\n.endc\n.end\n")
+        deck.write_text(text)
         self.runs += 1
         # no wall-clock limit here: the runs are limited by count (steps, tries), and the
         # sign-off's bench time-out (minutes) bounds the whole bench
@@ -125,6 +125,13 @@ class Spice:
         (self.dir / f"{name}.log").write_text(log)
         if p.returncode != 0:
             raise BenchError(f"ngspice {name}: exit {p.returncode} (see {name}.log)")
+        return log
+
+    def run(self, name, body, control, want):
+        """Write deck ``name``.sp, run it, and return the values of the names in ``want``."""
+        log = self.ngspice(name, f"* model bench: {name}\n.include {self.header}\n"
+                           f".include {self.netlist}\n{body}\n.control\nset num_threads=1\n"
+                           f"{control}\n.endc\n.end\n")
         bad = ERRORS.search(log)
         if bad:
             return None, f"ngspice {name}: '{bad.group(0).strip()}' (see {name}.log)"
