@@ -1,39 +1,49 @@
 #!/usr/bin/env python3
-"""The capture bench: the realignment's capture range and the period gain K_T at the band in use.
+"""The capture bench: the realignment figures (capture range, realignment factor, the ring's
+memory after a replaced edge) and the period gain K_T at the band and VCTRL of lock, 1.0 GHz.
 
 Run from the project's root as `python3 benches/capture_bench.py` (the command bench `capture`,
-cells ibrim_ring and ibrim_selcnt, and ibrim_lpf for the band search's VCTRL preset; `make blocks`
-runs it at a corner). It reads SIGNOFF_HEADER,
-SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD, as the model bench does, and prints:
-  capture_early_ps  the most negative realignment error (reference edge earlier than the ring's
-                    own) whose reference edge still made the replaced edge
-  capture_late_ps   the most positive one
-  k_t_ns_per_v      K_T = -dT/dVCTRL at the lock VCTRL of 1.0 GHz, in the band that the logic's
-                    search picks (N = 10), with band and lock_vctrl_v beside it
+cells ibrim_ring and ibrim_selcnt, and ibrim_lpf for the band search's VCTRL preset; `make
+blocks` runs it at a corner). It reads SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and
+SIGNOFF_VDD, as the model bench does. Definitions (ibrim.realign): the offset x of a reference
+edge is REFM's fall minus the OWN fall nearest it (the replicas of the mux's two paths; x > 0
+when the reference comes later than the ring's own edge); its displacement e is the
+realignment error at OUT (the replaced period minus the mean of the N - 1 free periods,
+ibrim.measure.realignment_displacements); the memory is the deviation from the free-running
+period T0 of each free period in the cycle after a replaced edge. It prints:
+  capture_early_ps, capture_late_ps  the earliest and the latest offset x whose reference edge
+                    still made the replaced edge (ibrim.realign.capture_limits: walking outward
+                    from x0 over the points sorted by offset, a point is captured while its
+                    cycle holds N periods and its output edge follows the reference edge at
+                    least half as fast as the offset moves, from the last captured point)
+  realign_factor    the least-squares slope of e against x over |x - x0| <= 100 ps (x0: the
+                    offset of zero displacement, interpolated)
+  realign_memory_ps the free-period deviation of largest magnitude (sign kept) after the
+                    replaced edges of |x - x0| <= 100 ps
+  memory_slope, zero_offset_ps, t_free_ps, band, lock_vctrl_v, k_t_ns_per_v beside them
 What it simulates (schematic, one ngspice thread a run):
   1. The band search and the lock point of the model bench (benches/model_bench.py, steps 1 and
      2: the ring alone, free-running): band, lock VCTRL, K_T.
-  2. A seek run of ibrim_ring with ibrim_selcnt (N = 6), VCTRL held at the lock VCTRL, EN rising
-     before REF's start edge (the parked start) and no second REF edge: the replica OWN gives
-     the ring's own edge of cycle 1 at the mux, REFM the REF-to-mux delay (seek).
-  3. Two transients of the same: REF's cycle 1 placed on that own edge, then each cycle k
-     d_k after the ring's own Nth edge would come (its period N T0 + d_k, T0 the free period of
-     the seek run; every realignment restarts the ring's phase, so the cycles are independent
-     points while the edges are replaced): three cycles at d = 0 (the first also holds the
-     ring's start-up), then d steps up in 30 ps steps (the late side) or down (the early side).
-     N = 6 makes a point 6 ns long; the window and the mux do not depend on N.
-Per cycle it reads, on OUT, the realignment error (ibrim.measure.realignment_displacements:
-the replaced period minus the mean of the N - 1 free periods) and the replaced edge's lag after
-its REF edge. A cycle is captured when it keeps N periods and that lag moves from the cycle
-before's by at most half the step (captured_cycles): while the reference edge makes the output
-edge the lag moves slowly, with the ring's memory of its last half period; an edge held to the
-window's opening, or passed at its close, moves it as fast as the displacement. The range ends
-at the first cycle of a side that is not captured; the figure is the realised error of the last
-captured cycle. A side that captures every step to its end says so (the range reaches at least
-that far). REFM - OWN, the displacement at the mux as the PFD's replicas see it, is printed
-beside. It exits non-zero, printing no figure, when a simulation fails or an edge is missing.
+  2. realign_runs (below), the cheap version that the model bench calls: its figures are
+     printed as `* ` lines beside the dense ones, so each run compares the two.
+  3. The dense sweeps, ring with counter (N = 6), VCTRL held at the lock VCTRL, EN rising before
+     REF's start edge (the parked start), at a 5 ps time step: a seek run (REF's start edge
+     only: where the ring's own edge of cycle 1 reaches the mux, and its first periods), then
+     two transients whose cycles alternate a cycle near zero offset and a swept one, so that
+     each swept offset is taken from a settled phase: the late side d = +25 .. +400 ps in 25
+     ps steps, the early side d = -20 .. -300 ps in 20 ps steps (REF's interval is N T0 + d:
+     every realignment restarts the ring's phase). A cycle near zero after a late point is
+     placed +0.15 d, against the late edge's carry, so that it does not land early. The fits
+     take the cycles whose previous cycle lay at x >= -20 ps (an early replacement leaves a
+     free period several ps long, which would enter the next cycle's displacement).
+It writes capture_points.csv into SIGNOFF_DIR (one row a cycle: run, cycle, x, e, lag, captured,
+the N - 1 free-period deviations after it), prints the per-cycle table as `* ` lines, and exits
+non-zero, printing no figure, when a simulation fails, an edge is missing or a fit has too few
+points.
 """
+import csv
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -43,16 +53,27 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from benches.model_bench import BenchError, Spice, band_search, lock_point  # noqa: E402
-from ibrim import measure, wave  # noqa: E402
+from ibrim import measure, realign, wave  # noqa: E402
 from ibrim import model as m  # noqa: E402
 
 N_CAP = 6                  # ratio of the capture runs (N1 N0 = 00)
-STEP = 30e-12              # displacement step (s)
-LATE_STEPS = 12            # 0 .. +360 ps
-EARLY_STEPS = 18           # 0 .. -540 ps
-LEAD_CYCLES = 3            # cycles at d = 0 after the start (the first holds the start-up)
-CAPTURE_TOL = 10e-12       # lag change that still counts as the reference edge's (s)
+T_START = 2e-9             # REF's start edge (EN rises 0.5 ns before)
+PRE_EARLY = -20e-12        # a fit point's previous cycle must lie at x >= this (s)
+MAX_TRIES = 2              # realign_runs: a start cycle that lands off is placed once more
+
+# realign_runs: one transient at a 10 ps time step, after the seek. (d, role) a cycle, d the
+# offset (s) from the ring's own edge that the cycle's REF interval N T0 + d aims at; the roles
+# say what the cycle is for (the fits take their points by measured offset, see fit_points)
+CHEAP_STEP = 10e-12
+CHEAP_PLAN = [(0.0, "start"), (60e-12, "fit"), (10e-12, "zero"), (300e-12, "late"),
+              (100e-12, "recover"), (-50e-12, "fit"), (30e-12, "buffer"), (-65e-12, "fit"),
+              (30e-12, "buffer"), (-85e-12, "fit"), (30e-12, "buffer"), (-125e-12, "early")]
+
+# the command bench's dense sweeps, at a 5 ps time step
+DENSE_STEP = 5e-12
+LATE_D = [25e-12 * k for k in range(1, 17)]          # +25 .. +400 ps
+EARLY_D = [-20e-12 * k for k in range(1, 16)]        # -20 .. -300 ps
+LATE_CARRY = 0.15          # the zero cycle after a late point d is placed at +0.15 d
 
 CAP_BODY = """Vdd vdd 0 {vdd}
 Vctrl vctrl 0 {v:.6f}
@@ -75,6 +96,17 @@ Crefm refm 0 2f
 .options method=trap rshunt=1e12"""
 
 
+def _error(sp):
+    """The BenchError class of the caller's bench (the module that made ``sp``), so that a
+    bench which imports this one catches what it raises."""
+    return getattr(sys.modules[type(sp).__module__], "BenchError", RuntimeError)
+
+
+def _cpu():
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
+
+
 def ref_edges(t0, period, d):
     """REF rising-edge times after the parked start at t0: cycle k comes period + d[k - 1]
     after cycle k - 1, so that, with period = N T0, its edge is d[k - 1] off the ring's own
@@ -91,138 +123,250 @@ def ref_pwl(edges, t0, vdd, high=3e-9, tr=50e-12):
     return " ".join(f"{t:.6e} {v:g}" for t, v in pts)
 
 
-def captured_cycles(t_out, t_ref, n, d, tol=CAPTURE_TOL):
-    """Per REF edge after the start: (error_s, captured) from the OUT rising edges.
-
-    ``d`` holds each cycle's intended displacement (s; d[0] for cycle 1, the start's). The
-    replaced edge of a cycle is the OUT edge nearest its REF edge plus the parked start's
-    latency (ibrim.measure). While the reference edge makes the output edge, its lag after the
-    REF edge moves slowly with the displacement (the ring's stages remember the half period
-    before); once it does not (an early edge held to the window's opening, a late one passed
-    by the window's close), the lag moves as fast as the displacement. So a cycle k >= 2 is
-    captured when it holds N periods and its lag moved from cycle k - 1's by at most
-    max(tol, |d[k] - d[k-1]| / 2). Cycle 1 holds the ring's start-up and is returned as
-    captured if it holds N periods. The list ends at the first cycle that is not captured."""
-    d = np.asarray(d, dtype=float)
-    if d.size != t_ref.size - 1:
-        raise ValueError(f"{d.size} displacements for {t_ref.size - 1} REF edges after the start")
-    lat = measure.start_latency(t_out, t_ref)
-    t_e, err, broken = measure.realignment_displacements(t_out, t_ref, n, lat, strict=False)
-    j = np.argmin(np.abs(t_out[:, None] - (t_ref + lat)[None, :]), axis=0)
-    lags = t_out[j] - t_ref
-    out = []
-    for i, t in enumerate(t_ref[1:], start=1):
-        if t in broken:
-            out.append((float("nan"), False))
-            break
-        k = np.flatnonzero(np.isclose(t_e, t, rtol=0, atol=1e-15))
-        if k.size == 0:
-            break                               # past the record's end
-        ok = True
-        if i >= 2:
-            allowed = max(tol, abs(d[i - 1] - d[i - 2]) / 2)
-            ok = bool(abs(lags[i] - lags[i - 1]) <= allowed)
-        out.append((float(err[k[0]]), ok))
-        if not ok:
-            break
-    return out
-
-
-def run_ref(sp, tag, band, v, t0, edges, tstop):
-    """One transient of ring and counter with REF rising at t0 and at ``edges``, to ``tstop``;
-    returns the rising (REF, OUT) and falling (OWN, REFM) crossings."""
+def run_ref(sp, tag, band, v, t0, edges, tstop, step):
+    """One transient of ring and counter with REF rising at t0 and at ``edges``, to ``tstop``,
+    at a largest time step ``step``; returns the rising (REF, OUT) and falling (OWN, REFM)
+    crossings."""
     bits = [((band >> k) & 1) * sp.vdd for k in (3, 2, 1, 0)]
     body = CAP_BODY.format(vdd=sp.vdd, v=v, pwl=ref_pwl(edges, t0, sp.vdd), b3=bits[0],
                            b2=bits[1], b1=bits[2], b0=bits[3])
-    ctl = [f"tran 1p {tstop:.4e} 0 5p", f"wrdata {tag}.txt v(ref) v(out) v(own) v(refm)",
-           "echo done = 1"]
+    ctl = [f"tran {step / 5:.3e} {tstop:.4e} 0 {step:.3e}",
+           f"wrdata {tag}.txt v(ref) v(out) v(own) v(refm)", "echo done = 1"]
     vals, why = sp.run(tag, body, "\n".join(ctl), ["done"])
     if vals is None:
-        raise BenchError(why)
+        raise _error(sp)(why)
     w = wave.read_wrdata(sp.dir / f"{tag}.txt", ["ref", "out", "own", "refm"])
     h = sp.vdd / 2
     x = {"ref": wave.crossings(*w["ref"], h, "rise"), "out": wave.crossings(*w["out"], h, "rise"),
          "own": wave.crossings(*w["own"], h, "fall"), "refm": wave.crossings(*w["refm"], h, "fall")}
     if x["ref"].size != len(edges) + 1:
-        raise BenchError(f"{tag}: {x['ref'].size} REF edges, expected {len(edges) + 1}")
+        raise _error(sp)(f"{tag}: {x['ref'].size} REF edges, expected {len(edges) + 1}")
     return x
 
 
-def seek(sp, band, v, t0):
-    """Where the first realignment's REF edge belongs. One run with REF's start edge only, so
-    that the window of cycle 1 gets no reference edge and the ring's own Nth edge passes: OWN
-    (the replica of the mux's ring path) falls when that edge reaches the mux, and REFM fell
-    one REF-to-mux delay after the start edge. Returns (period, shift): N times the ring's free
-    period before the window (read on OWN), and the offset from t0 + period of the REF edge
-    whose REFM fall meets the Nth OWN fall."""
+def seek(sp, band, v, t0, step, tag="seek"):
+    """Where cycle 1's REF edge belongs, and the ring's first periods. One run with REF's start
+    edge only, so that the window of cycle 1 gets no reference edge: OWN (the replica of the
+    mux's ring path) falls each time the ring's own edge reaches the mux, REFM fell one
+    REF-to-mux delay after the start edge. Returns (t_free, ref_to_mux, t_own_n, startup): the
+    period ending with the (N - 1)th own edge (an estimate of T0 for placing REF: the Nth
+    period is longer by the window's opening, ~1.7 ps at tt), the REF-to-REFM delay,
+    the Nth own edge's time at the mux, and the N periods at the mux from the start edge's REFM
+    fall to the Nth own edge (the first from REFM's fall to the first own edge)."""
     p_guess = N_CAP / (10 * m.F_REF)
-    x = run_ref(sp, "seek", band, v, t0, [], t0 + p_guess + 1.5e-9)
-    own = x["own"][x["own"] > t0]                # the ring's own edges after the start
-    if own.size < N_CAP or x["refm"].size < 1:
-        raise BenchError(f"seek: {own.size} OWN edges after the start, {x['refm'].size} REFM")
-    t_free = own[N_CAP - 1] - own[N_CAP - 2]
-    ref_to_mux = x["refm"][0] - x["ref"][0]
+    x = run_ref(sp, tag, band, v, t0, [], t0 + 1.15 * p_guess + 0.6e-9, step)
+    if x["refm"].size < 1:
+        raise _error(sp)("seek: no REFM fall")
+    r0 = x["refm"][0]
+    own = x["own"][x["own"] > r0]                # the ring's own edges after the start
+    if own.size < N_CAP:
+        raise _error(sp)(f"seek: {own.size} OWN falls after the start, {N_CAP} expected")
+    t_free = own[N_CAP - 2] - own[N_CAP - 3]
+    ref_to_mux = r0 - x["ref"][0]
     if not (0 < ref_to_mux < 0.3e-9 and 0.5e-9 < t_free < 2e-9):
-        raise BenchError(f"seek: REF to REFM {ref_to_mux:.3e} s, free period {t_free:.3e} s")
+        raise _error(sp)(f"seek: REF to REFM {ref_to_mux:.3e} s, free period {t_free:.3e} s")
+    startup = np.diff(np.concatenate(([r0], own[:N_CAP])))
+    return t_free, ref_to_mux, own[N_CAP - 1], startup
+
+
+def sweep(sp, tag, band, v, t0, s, d, step):
+    """One transient: cycle 1's REF edge on the ring's own edge (from the seek ``s``), then
+    cycle k at offset d[k - 1] from the ring's phase after cycle k - 1. Returns the cycles
+    (ibrim.realign.cycles) with the run's T0 and the crossings."""
+    t_free, ref_to_mux, t_own_n, _ = s
     period = N_CAP * t_free
-    return period, own[N_CAP - 1] - ref_to_mux - (t0 + period)
+    first = t_own_n - ref_to_mux + d[0]
+    edges = first + np.concatenate(([0.0], np.cumsum(period + np.asarray(d[1:]))))
+    x = run_ref(sp, tag, band, v, t0, edges, edges[-1] + 2.2e-9, step)
+    lat = measure.start_latency(x["out"], x["ref"])
+    j = np.argmin(np.abs(x["out"][:, None] - (x["ref"][1:] + lat)[None, :]), axis=0)
+    t0_run = realign.free_period(x["out"], j, N_CAP)
+    c = realign.cycles(x["out"], x["ref"], x["own"], x["refm"], N_CAP, t0_run)
+    if c["x"].size != len(d):
+        raise _error(sp)(f"{tag}: {c['x'].size} cycles measured, {len(d)} placed")
+    return c, t0_run, x
 
 
-def mux_displacements(x):
-    """Per REF edge after the start: REFM's fall minus the nearest OWN fall (s), the
-    displacement at the mux as the replicas see it (what the PFD compares)."""
-    own = x["own"]
-    return [float(r - own[np.argmin(np.abs(own - r))]) for r in x["refm"][1:]] if own.size else []
+def fit_points(c, x0_guess=0.0):
+    """Indices of the cycles that the fits take: not the start's (its free periods hold the
+    start-up), whole, whose previous cycle was whole and lay at x >= x0 + PRE_EARLY (an early
+    replacement lengthens the next free periods by several ps, which would enter this cycle's
+    displacement)."""
+    k = np.arange(1, c["x"].size)
+    ok = c["whole"][k] & c["whole"][k - 1] & (c["x"][k - 1] >= x0_guess + PRE_EARLY)
+    return k[ok]
 
 
-def side(sp, tag, band, v, t0, period, shift, sign, steps):
-    # cycle 1 comes `shift` off one period after the start (onto the ring's own edge); then, each
-    # realignment restarting the ring's phase, cycle k's offset from cycle k - 1 is its
-    # displacement: 0 for the lead cycles, then the sweep's steps
-    d = [shift] + [0.0] * (LEAD_CYCLES - 1) + [sign * STEP * k for k in range(1, steps + 1)]
-    edges = ref_edges(t0, period, d)
-    x = run_ref(sp, tag, band, v, t0, edges, edges[-1] + 1.5e-9)
-    cyc = captured_cycles(x["out"], x["ref"], N_CAP, d)
-    mux = mux_displacements(x)
-    if len(cyc) <= LEAD_CYCLES or not all(ok for _, ok in cyc[1:LEAD_CYCLES]):
-        raise BenchError(f"{tag}: the cycles at zero displacement were not captured")
-    good = [e for e, ok in cyc[1:] if ok]
-    full = len(good) == len(d) - 1
-    return good[-1], full, cyc, mux
+def capture_points(c):
+    """Indices of the cycles that the capture walk takes: not the start's, each after a whole
+    cycle (the ring's phase restarted at a defined edge; its memory has died away by the Nth
+    edge)."""
+    k = np.arange(1, c["x"].size)
+    return k[c["whole"][k - 1]]
+
+
+def figures(cs):
+    """The realignment figures from a list of cycle dicts (one a transient). Returns a dict:
+    zero_offset_s, realign_factor, realign_memory_s, memory_slope, capture_early_s,
+    capture_late_s, capture flags and the first offsets lost. Raises ValueError on cycle
+    dicts whose arrays differ in length, and where a figure cannot be read."""
+    for c in cs:
+        n = c["x"].size
+        if any(np.shape(c[k])[0] != n for k in ("e", "lag", "whole", "dev")):
+            raise ValueError("figures: a cycle list whose arrays differ in length")
+    fx = np.concatenate([c["x"][fit_points(c)] for c in cs])
+    fe = np.concatenate([c["e"][fit_points(c)] for c in cs])
+    near = np.abs(fx) <= 60e-12
+    x0 = realign.zero_offset(fx[near], fe[near])
+    cx = np.concatenate([c["x"][capture_points(c)] for c in cs])
+    cl = np.concatenate([c["lag"][capture_points(c)] for c in cs])
+    cw = np.concatenate([c["whole"][capture_points(c)] for c in cs])
+    early, late, ef, lf, le, ll = realign.capture_limits(cx, cl, cw, x0)
+    inside = (fx >= early) & (fx <= late)
+    factor = realign.realign_factor(fx[inside], fe[inside], x0)
+    mx, md = [], []
+    for c in cs:
+        k = capture_points(c)
+        k = k[np.all(np.isfinite(c["dev"][k]), axis=1) & (c["x"][k] >= early)
+              & (c["x"][k] <= late)]
+        mx.append(c["x"][k])
+        md.append(c["dev"][k])
+    mem, slope = realign.realign_memory(np.concatenate(mx), np.concatenate(md), x0)
+    return {"zero_offset_s": x0, "realign_factor": factor, "realign_memory_s": mem,
+            "memory_slope": slope, "capture_early_s": early, "capture_late_s": late,
+            "early_full": ef, "late_full": lf, "first_lost_early_s": le,
+            "first_lost_late_s": ll}
+
+
+def realign_runs(sp, band, v_lock):
+    """The realignment figures at ``band`` and VCTRL held at ``v_lock`` (V), cheaply: a seek run
+    and one transient of ring and counter (N = 6) at a 10 ps time step, 12 cycles (CHEAP_PLAN:
+    a start cycle on the ring's own edge; +60, +10 ps; +300 ps for the late limit and +100 ps
+    to recover from a late loss; then the early side, each point after a buffer cycle at
+    +30 ps (an early replacement lengthens or shortens the next free periods by up to ~30 ps
+    and moves the next own edge; the buffer lands late, where that does no harm, and its own
+    replacement leaves the next cycle clean): -50, -65, -85 ps and -125 ps, last). ``sp`` is
+    benches.model_bench.Spice (header, netlist, vdd, run folder).
+
+    Returns a dict, seconds unless named: capture_early_s, capture_late_s (the extreme
+    captured offsets x; early_full / late_full say the side captured every point it had),
+    realign_factor, realign_memory_s, memory_slope (dimensionless: s of the next own edge per
+    s of offset), zero_offset_s (x0), t_free_s (T0, the median last free period of the run's
+    cycles), startup_periods_s (the first N = 6 periods after the parked start, from the seek
+    run's first cycle, at the mux: REFM's fall of the start edge to the first own edge (OWN's
+    fall), then own edge to own edge, to the 6th), cpu_s (the ngspice runs' CPU time), and
+    points (x, e of the cycles). A start cycle that is not whole or lands more than 60 ps off
+    zero is placed once more from the first run's own edge. Raises the caller's BenchError
+    when a run fails, and ValueError when a figure cannot be read."""
+    cpu0 = _cpu()
+    t0 = T_START
+    s = seek(sp, band, v_lock, t0, CHEAP_STEP, "seek_cheap")
+    d = [dd for dd, _ in CHEAP_PLAN]
+    for tries in range(MAX_TRIES):
+        c, t_free, x = sweep(sp, f"realign{tries}", band, v_lock, t0, s, d, CHEAP_STEP)
+        if c["whole"][0] and abs(c["x"][0]) <= 60e-12:
+            break
+        # place cycle 1 by the offset it had: shift the own edge by it
+        s = (s[0], s[1], s[2] - c["x"][0], s[3])
+    else:
+        raise _error(sp)(f"realign_runs: the start cycle landed at {c['x'][0] * 1e12:.1f} ps "
+                         f"(whole: {bool(c['whole'][0])}) in {MAX_TRIES} tries")
+    try:
+        f = figures([c])
+    except ValueError as exc:
+        raise ValueError(f"realign_runs: {exc}; cycles (x, e in ps, whole): " + ", ".join(
+            f"{a * 1e12:.1f} {b * 1e12:.1f} {int(w)}"
+            for a, b, w in zip(c["x"], c["e"], c["whole"]))) from None
+    f.update({"t_free_s": t_free, "startup_periods_s": [float(p) for p in s[3]],
+              "cpu_s": _cpu() - cpu0, "cycles": c, "plan": CHEAP_PLAN})
+    return f
+
+
+def dense_runs(sp, band, v_lock):
+    """The command bench's sweeps (module docstring, step 3): the seek, then the late and the
+    early transient at a 5 ps time step. Returns (figures, [(name, cycles)], T0, seek)."""
+    t0 = T_START
+    s = seek(sp, band, v_lock, t0, DENSE_STEP)
+    runs = []
+    late = [0.0, 0.0]
+    for dd in LATE_D:
+        late += [dd, LATE_CARRY * dd]
+    early = [0.0, 0.0]
+    for dd in EARLY_D:
+        early += [dd, 0.0]
+    t_free = []
+    for name, d in (("late", late), ("early", early)):
+        c, tf, _ = sweep(sp, name, band, v_lock, t0, s, d, DENSE_STEP)
+        runs.append((name, c))
+        t_free.append(tf)
+    return figures([c for _, c in runs]), runs, float(np.mean(t_free)), s
+
+
+def write_points(path, runs):
+    with open(path, "w", newline="") as fh:
+        w = csv.writer(fh)
+        w.writerow(["run", "cycle", "offset_ps", "displacement_ps", "lag_ps", "whole"]
+                   + [f"dev{i}_ps" for i in range(1, N_CAP)])
+        for name, c in runs:
+            for k in range(c["x"].size):
+                w.writerow([name, k + 1, f"{c['x'][k] * 1e12:.3f}", f"{c['e'][k] * 1e12:.3f}",
+                            f"{c['lag'][k] * 1e12:.3f}", int(c["whole"][k])]
+                           + [f"{v * 1e12:.3f}" for v in c["dev"][k]])
 
 
 def main():
+    from benches.model_bench import BenchError, Spice, band_search, lock_point
     sp = Spice()
-    n = 10
-    band, f06, _ = band_search(sp, n)
-    v_lock, k_t, _ = lock_point(sp, band, n, f06[band])
-    t0 = 2e-9
-    period, shift = seek(sp, band, v_lock, t0)
-    late, late_full, late_c, late_m = side(sp, "late", band, v_lock, t0, period, shift, +1,
-                                           LATE_STEPS)
-    early, early_full, early_c, early_m = side(sp, "early", band, v_lock, t0, period, shift, -1,
-                                               EARLY_STEPS)
+    cpu0 = _cpu()
+    band, f06, _ = band_search(sp, 10)
+    v_lock, k_t, _ = lock_point(sp, band, 10, f06[band])
+    cpu_lock = _cpu() - cpu0
+    cheap = realign_runs(sp, band, v_lock)
+    cpu1 = _cpu()
+    f, runs, t_free, s = dense_runs(sp, band, v_lock)
+    cpu_dense = _cpu() - cpu1
+    write_points(sp.dir / "capture_points.csv", runs + [("realign_runs", cheap["cycles"])])
     print(f"* capture bench: corner {os.environ.get('SIGNOFF_CORNER', '?')}, {sp.vdd} V, "
           f"{os.environ.get('SIGNOFF_TEMP', '?')} C; band {band}, VCTRL held at {v_lock:.4f} V, "
-          f"N = {N_CAP}, steps of {STEP * 1e12:.0f} ps (schematic)")
-    for name, c, mx in (("late", late_c, late_m), ("early", early_c, early_m)):
-        print(f"* {name} side, realised errors at OUT (ps; cycle 1 holds the start-up): " + " ".join(
-            f"{e * 1e12:.1f}{'' if ok else '(lost)'}" for e, ok in c))
-        print(f"* {name} side, REFM - OWN at the mux (ps): " + " ".join(
-            f"{e * 1e12:.1f}" for e in mx[:len(c)]))
-    for name, full in (("late", late_full), ("early", early_full)):
-        if full:
-            print(f"* note: the {name} side captured every step: its range reaches at least "
-                  "the figure printed")
+          f"N = {N_CAP} (schematic)")
+    print(f"* seek (5 ps step): REF to REFM {s[1] * 1e12:.1f} ps; first periods at the mux "
+          "(ps): " + " ".join(f"{p * 1e12:.1f}" for p in s[3]))
+    print("* per cycle (dense sweeps, 5 ps step): run cycle x_ps e_ps lag_ps whole "
+          "dev_ps(free periods after, minus T0)")
+    for name, c in runs:
+        for k in range(c["x"].size):
+            print(f"* {name} {k + 1} {c['x'][k] * 1e12:.1f} {c['e'][k] * 1e12:.1f} "
+                  f"{c['lag'][k] * 1e12:.1f} {int(c['whole'][k])} "
+                  + " ".join(f"{v * 1e12:.2f}" for v in c["dev"][k]))
+    for side, full, lost in (("early", f["early_full"], f["first_lost_early_s"]),
+                             ("late", f["late_full"], f["first_lost_late_s"])):
+        print(f"* {side} side: " + ("every point captured: the range reaches at least the "
+                                    "figure" if full else
+                                    f"first point not captured at {lost * 1e12:.1f} ps"))
+    print(f"* realign_runs (10 ps step, {len(CHEAP_PLAN)} cycles, the model bench's): "
+          f"capture {cheap['capture_early_s'] * 1e12:.1f} / {cheap['capture_late_s'] * 1e12:.1f}"
+          f" ps{' (early side full)' if cheap['early_full'] else ''}"
+          f"{' (late side full)' if cheap['late_full'] else ''}, factor "
+          f"{cheap['realign_factor']:.4f}, memory {cheap['realign_memory_s'] * 1e12:.2f} ps, "
+          f"memory slope {cheap['memory_slope']:.4f}, x0 {cheap['zero_offset_s'] * 1e12:.2f} "
+          f"ps, T0 {cheap['t_free_s'] * 1e12:.2f} ps, CPU {cheap['cpu_s']:.1f} s")
+    print(f"* CPU: band search and lock point {cpu_lock:.1f} s, realign_runs "
+          f"{cheap['cpu_s']:.1f} s, dense sweeps {cpu_dense:.1f} s")
     print(f"band = {band}")
     print(f"lock_vctrl_v = {v_lock:.4f}")
     print(f"k_t_ns_per_v = {k_t * 1e9:.4f}")
-    print(f"capture_early_ps = {early * 1e12:.2f}")
-    print(f"capture_late_ps = {late * 1e12:.2f}")
+    print(f"t_free_ps = {t_free * 1e12:.3f}")
+    print(f"zero_offset_ps = {f['zero_offset_s'] * 1e12:.2f}")
+    print(f"memory_slope = {f['memory_slope']:.4f}")
+    print(f"capture_early_ps = {f['capture_early_s'] * 1e12:.2f}")
+    print(f"capture_late_ps = {f['capture_late_s'] * 1e12:.2f}")
+    print(f"realign_factor = {f['realign_factor']:.4f}")
+    print(f"realign_memory_ps = {f['realign_memory_s'] * 1e12:.2f}")
     return 0
 
 
 if __name__ == "__main__":
+    from benches.model_bench import BenchError
     try:
         sys.exit(main())
     except (BenchError, ValueError) as e:

@@ -101,26 +101,43 @@ def cycles(t_out, t_ref, t_own, t_refm, n, t0, max_mux_delay=0.3e-9):
             "dev": dev, "j": j}
 
 
-def zero_offset(x, e):
-    """x0, the offset of zero displacement: linear interpolation between the two offset-adjacent
-    points whose displacements bracket zero. Raises ValueError with fewer than 2 points, no
-    bracket, or more than one (a displacement that is not monotone about zero)."""
+def zero_offset(x, e, noise=10e-12):
+    """x0, the offset of zero displacement, interpolated linearly between the two
+    offset-adjacent points whose displacements bracket zero (a displacement of exactly zero
+    counts as positive). Where the displacement changes sign more than once (points closer
+    than their scatter), the crossings must lie within ``noise`` of each other and x0 is their
+    median. Raises ValueError with fewer than 2 points, no sign change, or crossings spread
+    wider than ``noise``."""
     x, e = _points(x, e, "zero offset")
     if x.size < 2:
         raise ValueError(f"zero offset: {x.size} points, at least 2 needed")
     o = np.argsort(x)
     x, e = x[o], e[o]
-    if np.any(e == 0):
-        z = x[e == 0]
-        if z.size > 1:
-            raise ValueError("zero offset: more than one point of zero displacement")
-        return float(z[0])
-    br = np.flatnonzero(np.sign(e[:-1]) != np.sign(e[1:]))
-    if br.size != 1:
-        raise ValueError(f"zero offset: the displacement changes sign {br.size} times "
-                         "over the points, once expected")
-    i = br[0]
-    return float(x[i] - e[i] * (x[i + 1] - x[i]) / (e[i + 1] - e[i]))
+    pos = e >= 0
+    br = np.flatnonzero(pos[:-1] != pos[1:])
+    if br.size == 0:
+        raise ValueError("zero offset: the displacement does not change sign over the points")
+    z = x[br] - e[br] * (x[br + 1] - x[br]) / (e[br + 1] - e[br])
+    if np.ptp(z) > noise:
+        raise ValueError(f"zero offset: the displacement crosses zero {br.size} times, over "
+                         f"{np.ptp(z) * 1e12:.1f} ps of offset")
+    return float(np.median(z))
+
+
+def free_period(t_out, j, n):
+    """T0, the ring's free-running period: the median, over the cycles, of the last free
+    period before each replaced edge (the period that ends one edge ahead of it: N - 1 periods
+    after the last replacement, where its memory has died away, and before the window opens).
+    ``j``: the replaced edges' indices in t_out (cycles() gives them); the first is the start's
+    cycle and is left out. Raises ValueError with fewer than 2 cycles or an index < 2."""
+    t_out = _edges(t_out, "output clock")
+    j = np.asarray(j, dtype=int)
+    if j.ndim != 1 or j.size < 2:
+        raise ValueError("free period: at least 2 replaced edges are needed")
+    j = j[1:]
+    if np.any(j < 2) or np.any(j >= t_out.size):
+        raise ValueError("free period: a replaced edge without two edges ahead of it")
+    return float(np.median(t_out[j - 1] - t_out[j - 2]))
 
 
 def _window(x, x0, half, span, what):

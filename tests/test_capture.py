@@ -1,88 +1,90 @@
-"""Known answers for the capture bench's reading of a realignment sweep (benches/capture_bench.py)."""
+"""Known answers for the capture bench's reading of its runs (benches/capture_bench.py): the
+choice of the fit's and the capture walk's cycles and the figures from them, on synthetic
+edge lists of a realigned ring (tests/test_realign.py's generator)."""
 import numpy as np
 import pytest
 
-from benches.capture_bench import captured_cycles, ref_edges
-
-T0 = 1.0e-9
-N = 6
-
-
-def synthetic(d, lag=0.75e-9, start_lag=0.65e-9, jump=None, memory=0.0):
-    """A ring of period T0 realigned by REF: cycle k's REF edge comes d[k-1] after the ring's own
-    Nth edge would (lag subtracted); its replaced edge comes ``lag + memory * d[k-1]`` after it
-    (the ring's memory of its last half period), or, for the cycle in ``jump`` = (k, extra),
-    ``extra`` later still (an edge the reference did not make)."""
-    r0 = 2e-9
-    t_ref = [r0]
-    t_out = [r0 + start_lag]
-    for k, dk in enumerate(d, start=1):
-        last = t_out[-1]
-        t_out += [last + i * T0 for i in range(1, N)]
-        own = t_out[-1] + T0
-        r = own - lag + dk
-        t_ref.append(r)
-        extra = jump[1] if jump and jump[0] == k else 0.0
-        t_out.append(r + lag + memory * dk + extra)
-    t_out += [t_out[-1] + i * T0 for i in range(1, N)]
-    return np.array(t_out), np.array(t_ref)
+from benches import capture_bench as cb
+from ibrim import realign as ra
+from test_realign import N, T0, ring
 
 
-def test_errors_recovered_both_signs():
-    d = [0, 0, 0, 30e-12, 60e-12, 30e-12, -15e-12]
-    t_out, t_ref = synthetic(d, memory=0.2)
-    cyc = captured_cycles(t_out, t_ref, N, d)
-    assert len(cyc) == len(d)
-    for (e, ok), dk in zip(cyc, d):
-        assert ok
-        assert e == pytest.approx(dk * 1.2, abs=0.1e-12)
+def early_memory(x):
+    """An early replacement shortens the next free period by 0.3 ps a ps (as the ring does at
+    tt), a late one leaves nothing."""
+    m = np.zeros(N - 1)
+    m[0] = 0.3 * x if x < 0 else 0.0
+    return m
 
 
-def test_lost_cycle_ends_the_list():
-    d = [0, 0, 0, 30e-12, 60e-12, 90e-12]
-    t_out, t_ref = synthetic(d, jump=(5, 20e-12))
-    cyc = captured_cycles(t_out, t_ref, N, d)
-    assert [ok for _, ok in cyc] == [True, True, True, True, False]
+def rep(x, f_late=1.2, f_early=1.3, early_lim=-90e-12, late_lim=250e-12):
+    x = min(max(x, early_lim), late_lim)
+    return (f_late if x >= 0 else f_early) * x
 
 
-def test_held_edge_moving_with_the_step_is_lost_both_sides():
-    # an early edge held to the window's opening: the output edge stops following REF, so the
-    # lag grows by the whole step (-30 ps of REF -> +30 ps of lag); a late one passed at the
-    # window's close the same way, the other sign
-    for sign in (+1, -1):
-        d = [0, 0, 0, sign * 30e-12, sign * 60e-12]
-        t_out, t_ref = synthetic(d, jump=(5, -sign * 30e-12))
-        assert [ok for _, ok in captured_cycles(t_out, t_ref, N, d)][-1] is False
-        t_out, t_ref = synthetic(d, jump=(5, -sign * 10e-12))
-        assert all(ok for _, ok in captured_cycles(t_out, t_ref, N, d))
+PLAN = [d for d, _ in cb.CHEAP_PLAN]
 
 
-def test_lead_cycles_use_the_fixed_tolerance():
-    d = [0, 0, 0]
-    t_out, t_ref = synthetic(d, jump=(3, 8e-12))
-    assert all(ok for _, ok in captured_cycles(t_out, t_ref, N, d))
-    t_out, t_ref = synthetic(d, jump=(3, 12e-12))
-    assert [ok for _, ok in captured_cycles(t_out, t_ref, N, d)][-1] is False
+def cycles(plan=PLAN, **kw):
+    t_out, t_ref, t_own, t_refm, _ = ring(plan, rep=lambda x: rep(x, **kw), mem=early_memory)
+    return ra.cycles(t_out, t_ref, t_own, t_refm, N, T0)
 
 
-def test_missing_edge_is_not_captured():
-    d = [0, 0, 0, 30e-12, 60e-12]
-    t_out, t_ref = synthetic(d)
-    j = np.argmin(np.abs(t_out - (t_ref[4] - 2.5 * T0)))
-    t_out = np.delete(t_out, j)
-    cyc = captured_cycles(t_out, t_ref, N, d)
-    assert cyc[-1][1] is False
-    assert len(cyc) <= 4
+def test_fit_points_skip_the_start_and_cycles_after_early_ones():
+    c = cycles()
+    k = cb.fit_points(c)
+    assert 0 not in k
+    assert np.all(c["x"][k - 1] >= cb.PRE_EARLY)
+    after_early = [i for i in range(1, c["x"].size) if c["x"][i - 1] < cb.PRE_EARLY]
+    assert after_early and not set(after_early) & set(k)
+
+
+def test_figures_on_the_cheap_plan():
+    c = cycles(early_lim=-75e-12)
+    f = cb.figures([c])
+    # the fit takes both slopes over +-100 ps: between the early 1.3 and the late 1.2
+    assert 1.2 < f["realign_factor"] < 1.3
+    # (interpolated across the kink between the two slopes: within 0.5 ps of the true zero)
+    assert f["zero_offset_s"] == pytest.approx(0.0, abs=0.5e-12)
+    # memory: the largest magnitude within +-100 ps is the early side's, negative, at the
+    # earliest captured point (those beyond -75 ps are not the reference's replacements)
+    early_fit = c["x"][(c["x"] >= f["capture_early_s"]) & (c["x"] < 0)]
+    assert f["realign_memory_s"] == pytest.approx(0.3 * early_fit.min(), rel=1e-6)
+    assert f["memory_slope"] > 0
+    # the early limit: the points beyond -75 ps are held there. The walk reads it to within
+    # one step: a point a little beyond (its edge moves 0.68 as fast as the offset from the
+    # last captured point) still counts; the held -99 ps point (0 as fast) does not
+    pts = np.sort(c["x"][cb.capture_points(c)])
+    early = f["capture_early_s"]
+    assert np.any(np.abs(pts - early) < 1e-15)
+    assert -85e-12 <= early <= pts[pts >= -75e-12].min()
+    assert not f["early_full"]
+    assert f["first_lost_early_s"] == pytest.approx(pts[pts < early].max(), abs=1e-15)
+    assert f["first_lost_early_s"] < -90e-12
+    assert f["late_full"] and f["capture_late_s"] > 240e-12
+
+
+def test_figures_swap_with_the_sides():
+    # a steeper late side reads a larger factor than a steeper early side: not a fixed value
+    hi = cb.figures([cycles(f_late=1.4, f_early=1.0)])["realign_factor"]
+    lo = cb.figures([cycles(f_late=1.0, f_early=1.4)])["realign_factor"]
+    assert hi > 1.1 and lo > 1.1 and hi != pytest.approx(lo, abs=0.01)
+
+
+def test_a_narrow_early_range_fails_the_fit():
+    # captured only to -25 ps: the first early point (-70 ps) is held, so the early side
+    # ends at the cycle near zero and the fit cannot reach x0 - 50 ps
+    with pytest.raises(ValueError):
+        cb.figures([cycles(early_lim=-25e-12)])
 
 
 def test_ref_edges_cumulative():
-    e = ref_edges(2e-9, 6e-9, [0.0, 30e-12, -30e-12])
+    e = cb.ref_edges(2e-9, 6e-9, [0.0, 30e-12, -30e-12])
     assert np.allclose(np.diff(np.concatenate(([2e-9], e))), [6e-9, 6.03e-9, 5.97e-9])
 
 
-def test_garbled_input_fails():
-    with pytest.raises(ValueError):
-        captured_cycles(np.array([]), np.array([1e-9, 2e-9]), N, [0.0])
-    t_out, t_ref = synthetic([0, 0, 0])
-    with pytest.raises(ValueError):
-        captured_cycles(t_out, t_ref, N, [0.0, 0.0])
+def test_garbled_cycles_fail():
+    c = cycles()
+    c["x"] = c["x"][:-1]
+    with pytest.raises((ValueError, IndexError)):
+        cb.figures([c])

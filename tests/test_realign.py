@@ -218,3 +218,20 @@ def test_missing_output_edge_breaks_the_cycle():
     assert np.isnan(c2["e"][k])
     assert np.all(np.isnan(c2["dev"][k - 1]))             # the cycle before: its next is broken
     assert c2["whole"][k - 1] and c2["whole"][k + 2]
+
+
+def test_zero_offset_noisy_crossings_take_the_line():
+    x = np.array([-60e-12, -2e-12, -1e-12, 1e-12, 60e-12])
+    e = np.array([-75e-12, 0.3e-12, -0.4e-12, 1.2e-12, 75e-12])   # two points swapped by noise
+    x0 = ra.zero_offset(x, e)
+    assert -2e-12 < x0 < 1e-12
+
+
+def test_free_period_is_the_last_free_period():
+    def mem(x):
+        return np.array([5e-12, 2e-12, 1e-12, 0.0, 0.0])         # dies away before the window
+    t_out, t_ref, t_own, t_refm, _ = ring(ALT, mem=mem)
+    c = ra.cycles(t_out, t_ref, t_own, t_refm, N, T0)
+    assert ra.free_period(t_out, c["j"], N) == pytest.approx(T0, abs=1e-16)
+    with pytest.raises(ValueError):
+        ra.free_period(t_out, c["j"][:1], N)
