@@ -50,13 +50,15 @@ agreement: build/.deps
 	signoff sim signoff/ibrim.toml agreement --corner $(CORNER)
 
 # The block benches at one corner (benches/<bench>.sp through their [[bench]] entries), then the
-# ring bench; lpf and bias also run at the temperature ends that the corner does not sit at.
+# ring bench; lpf, bias and the capture bench also run at the temperature ends that the corner
+# does not sit at.
 # Each run's figures ("name = number") and table lines ("* ...") are printed from its log (a
 # deck's run.log, a command bench's command.log); make exits non-zero if any run fails. About 17
 # minutes of one ngspice thread at tt (the capture bench about 8, the ring bench at its rows' two
-# temperature ends about 6, the other block benches about 3).
+# temperature ends about 6, the other block benches about 3), and about 8 more for each of the
+# capture bench's temperature ends (two at tt, one at ss and ff).
 BLOCK_BENCHES := pump lpf bias pfd_pulse outbuf prescaler ring capture
-BLOCK_TEMPS := lpf bias
+BLOCK_TEMPS := lpf bias capture
 TEMP_ENDS_tt := -40,125
 TEMP_ENDS_ss := -40
 TEMP_ENDS_ff := 125
@@ -77,7 +79,8 @@ blocks:
 	  signoff sim -j 1 signoff/ibrim.toml $$b --corner $(CORNER) --at temp=$(TEMP_ENDS_$(CORNER)) \
 	    --out $(BLOCKS_OUT)/$$b-temps || rc=1; \
 	  for d in $(BLOCKS_OUT)/$$b-temps/spec/$$b/*/; do echo "-- $$d"; \
-	    grep -hE '^(\* |[a-z][a-z0-9_]* = )' $$d/run.log || rc=1; done; \
+	    f=$$d/run.log; test -f $$f || f=$$d/command.log; \
+	    grep -hE '^(\* |[a-z][a-z0-9_]* = )' $$f || rc=1; done; \
 	done; \
 	echo "make blocks: corner $(CORNER), exit status $$rc"; exit $$rc
 

@@ -29,17 +29,21 @@ What it simulates (schematic, one ngspice thread a run):
   3. The dense sweeps, ring with counter (N = 6), VCTRL held at the lock VCTRL, EN rising before
      REF's start edge (the parked start), at a 5 ps time step: a seek run (REF's start edge
      only: where the ring's own edge of cycle 1 reaches the mux, and its first periods), then
-     two transients whose cycles alternate a cycle near zero offset and a swept one, so that
-     each swept offset is taken from a settled phase: the late side d = +25 .. +400 ps in 25
-     ps steps, the early side d = -20 .. -300 ps in 20 ps steps (REF's interval is N T0 + d:
-     every realignment restarts the ring's phase). A cycle near zero after a late point is
-     placed +0.15 d, against the late edge's carry, so that it does not land early. The fits
+     two transients whose swept cycles each follow cycles near zero offset, so that each swept
+     offset is taken from a settled phase: the late side d = +30 .. +390 ps in 30 ps steps,
+     each followed by one cycle at +0.15 d (against the late edge's carry, so that it does not
+     land early); the early side d = -20 .. -300 ps in 20 ps steps, each followed by two
+     cycles at d = 0 (an early replacement moves the next own edge by up to ~500 ps at tt, the
+     first cycle after it lands anywhere from +45 to -45 ps, the second near zero). REF's
+     interval is N T0 + d: every realignment restarts the ring's phase. The fits
      take the cycles whose previous cycle lay at x >= -20 ps (an early replacement leaves a
      free period several ps long, which would enter the next cycle's displacement).
 It writes capture_points.csv into SIGNOFF_DIR (one row a cycle: run, cycle, x, e, lag, captured,
 the N - 1 free-period deviations after it), prints the per-cycle table as `* ` lines, and exits
-non-zero, printing no figure, when a simulation fails, an edge is missing or a fit has too few
-points.
+non-zero: printing no figure when a simulation fails or an edge is missing; printing band, K_T,
+T0, x0 and the capture limits first when the factor or the memory cannot be read (too few
+captured points within 100 ps of x0, or none reaching x0 - 50 ps or x0 + 50 ps). A failure of
+realign_runs is printed as a `* ` line and does not stop the dense sweeps.
 """
 import csv
 import os
@@ -71,7 +75,7 @@ CHEAP_PLAN = [(0.0, "start"), (60e-12, "fit"), (10e-12, "zero"), (300e-12, "late
 
 # the command bench's dense sweeps, at a 5 ps time step
 DENSE_STEP = 5e-12
-LATE_D = [25e-12 * k for k in range(1, 17)]          # +25 .. +400 ps
+LATE_D = [30e-12 * k for k in range(1, 14)]          # +30 .. +390 ps
 EARLY_D = [-20e-12 * k for k in range(1, 16)]        # -20 .. -300 ps
 LATE_CARRY = 0.15          # the zero cycle after a late point d is placed at +0.15 d
 
@@ -187,55 +191,98 @@ def sweep(sp, tag, band, v, t0, s, d, step):
     return c, t0_run, x
 
 
-def fit_points(c, x0_guess=0.0):
-    """Indices of the cycles that the fits take: not the start's (its free periods hold the
-    start-up), whole, whose previous cycle was whole and lay at x >= x0 + PRE_EARLY (an early
-    replacement lengthens the next free periods by several ps, which would enter this cycle's
-    displacement)."""
-    k = np.arange(1, c["x"].size)
+class FigureError(ValueError):
+    """A realignment figure that cannot be read; ``partial`` holds the figures that were
+    (capture limits, x0), for a report, not as a result."""
+
+    def __init__(self, msg, partial):
+        super().__init__(msg)
+        self.partial = partial
+
+
+def valid_points(c, early=-np.inf):
+    """Indices of the cycles taken from a settled phase: not the start's, each after a cycle
+    that restarted the ring at a defined edge. A cycle is a bad restart when it does not hold N
+    periods, when it is an early loss (x < ``early``, the early capture limit: its edge, held
+    to the window's opening, leaves the ring and the counter's window far off and the cycles
+    after it garbled), or when it is itself not valid; a late loss (passed at the window's
+    close) restarts the ring at a defined edge."""
+    valid = np.zeros(c["x"].size, bool)
+    bad_prev = not c["whole"][0]
+    for k in range(1, c["x"].size):
+        valid[k] = not bad_prev
+        bad_prev = (not valid[k]) or (not c["whole"][k]) or c["x"][k] < early
+    return np.flatnonzero(valid)
+
+
+def fit_points(c, valid, x0_guess=0.0):
+    """Of the indices ``valid``, those that hold N periods and whose previous cycle lay at
+    x >= x0 + PRE_EARLY (an early replacement lengthens or shortens the next free periods by
+    several ps, which would enter this cycle's displacement)."""
+    k = np.asarray(valid, dtype=int)
+    k = k[k >= 1]
     ok = c["whole"][k] & c["whole"][k - 1] & (c["x"][k - 1] >= x0_guess + PRE_EARLY)
     return k[ok]
-
-
-def capture_points(c):
-    """Indices of the cycles that the capture walk takes: not the start's, each after a whole
-    cycle (the ring's phase restarted at a defined edge; its memory has died away by the Nth
-    edge)."""
-    k = np.arange(1, c["x"].size)
-    return k[c["whole"][k - 1]]
 
 
 def figures(cs):
     """The realignment figures from a list of cycle dicts (one a transient). Returns a dict:
     zero_offset_s, realign_factor, realign_memory_s, memory_slope, capture_early_s,
     capture_late_s, capture flags and the first offsets lost. Raises ValueError on cycle
-    dicts whose arrays differ in length, and where a figure cannot be read."""
+    dicts whose arrays differ in length or where x0 or the capture limits cannot be read, and
+    FigureError (a ValueError holding the figures read) where the factor or the memory
+    cannot (too few captured points within +-100 ps of x0, or not reaching x0 -+ 50 ps)."""
     for c in cs:
         n = c["x"].size
         if any(np.shape(c[k])[0] != n for k in ("e", "lag", "whole", "dev")):
             raise ValueError("figures: a cycle list whose arrays differ in length")
-    fx = np.concatenate([c["x"][fit_points(c)] for c in cs])
-    fe = np.concatenate([c["e"][fit_points(c)] for c in cs])
+    pre = [fit_points(c, valid_points(c)) for c in cs]
+    fx = np.concatenate([c["x"][k] for c, k in zip(cs, pre)])
+    fe = np.concatenate([c["e"][k] for c, k in zip(cs, pre)])
     near = np.abs(fx) <= 60e-12
     x0 = realign.zero_offset(fx[near], fe[near])
-    cx = np.concatenate([c["x"][capture_points(c)] for c in cs])
-    cl = np.concatenate([c["lag"][capture_points(c)] for c in cs])
-    cw = np.concatenate([c["whole"][capture_points(c)] for c in cs])
-    early, late, ef, lf, le, ll = realign.capture_limits(cx, cl, cw, x0)
+    # the capture limits and the points from a settled phase, found together: an early loss
+    # garbles the cycles after it, which must not enter the walk; repeated until the early
+    # limit stands (it moves outward as the points behind a first, garbled, limit come back)
+    early = -np.inf
+    for _ in range(sum(c["x"].size for c in cs) + 1):
+        val = [valid_points(c, early) for c in cs]
+        cx = np.concatenate([c["x"][k] for c, k in zip(cs, val)])
+        cl = np.concatenate([c["lag"][k] for c, k in zip(cs, val)])
+        cw = np.concatenate([c["whole"][k] for c, k in zip(cs, val)])
+        lim = realign.capture_limits(cx, cl, cw, x0)
+        if lim[0] == early:
+            break
+        early = lim[0]
+    else:
+        raise ValueError("figures: the capture limits do not settle")
+    early, late, ef, lf, le, ll = lim
+    fk = [fit_points(c, k, x0) for c, k in zip(cs, val)]
+    fx = np.concatenate([c["x"][k] for c, k in zip(cs, fk)])
+    fe = np.concatenate([c["e"][k] for c, k in zip(cs, fk)])
+    out = {"zero_offset_s": x0, "capture_early_s": early, "capture_late_s": late,
+           "early_full": ef, "late_full": lf, "first_lost_early_s": le,
+           "first_lost_late_s": ll}
+    errors = []
     inside = (fx >= early) & (fx <= late)
-    factor = realign.realign_factor(fx[inside], fe[inside], x0)
+    try:
+        out["realign_factor"] = realign.realign_factor(fx[inside], fe[inside], x0)
+    except ValueError as exc:
+        errors.append(str(exc))
     mx, md = [], []
-    for c in cs:
-        k = capture_points(c)
+    for c, k in zip(cs, val):
         k = k[np.all(np.isfinite(c["dev"][k]), axis=1) & (c["x"][k] >= early)
               & (c["x"][k] <= late)]
         mx.append(c["x"][k])
         md.append(c["dev"][k])
-    mem, slope = realign.realign_memory(np.concatenate(mx), np.concatenate(md), x0)
-    return {"zero_offset_s": x0, "realign_factor": factor, "realign_memory_s": mem,
-            "memory_slope": slope, "capture_early_s": early, "capture_late_s": late,
-            "early_full": ef, "late_full": lf, "first_lost_early_s": le,
-            "first_lost_late_s": ll}
+    try:
+        out["realign_memory_s"], out["memory_slope"] = realign.realign_memory(
+            np.concatenate(mx), np.concatenate(md), x0)
+    except ValueError as exc:
+        errors.append(str(exc))
+    if errors:
+        raise FigureError("; ".join(errors), out)
+    return out
 
 
 def realign_runs(sp, band, v_lock):
@@ -274,9 +321,13 @@ def realign_runs(sp, band, v_lock):
     try:
         f = figures([c])
     except ValueError as exc:
-        raise ValueError(f"realign_runs: {exc}; cycles (x, e in ps, whole): " + ", ".join(
-            f"{a * 1e12:.1f} {b * 1e12:.1f} {int(w)}"
-            for a, b, w in zip(c["x"], c["e"], c["whole"]))) from None
+        pts = ", ".join(f"{a * 1e12:.1f} {b * 1e12:.1f} {int(w)}"
+                        for a, b, w in zip(c["x"], c["e"], c["whole"]))
+        msg = f"realign_runs: {exc}; cycles (x, e in ps, whole): {pts}"
+        part = dict(getattr(exc, "partial", {}), t_free_s=t_free,
+                    startup_periods_s=[float(p) for p in s[3]], cpu_s=_cpu() - cpu0,
+                    cycles=c)
+        raise FigureError(msg, part) from None
     f.update({"t_free_s": t_free, "startup_periods_s": [float(p) for p in s[3]],
               "cpu_s": _cpu() - cpu0, "cycles": c, "plan": CHEAP_PLAN})
     return f
@@ -284,7 +335,7 @@ def realign_runs(sp, band, v_lock):
 
 def dense_runs(sp, band, v_lock):
     """The command bench's sweeps (module docstring, step 3): the seek, then the late and the
-    early transient at a 5 ps time step. Returns (figures, [(name, cycles)], T0, seek)."""
+    early transient at a 5 ps time step. Returns ([(name, cycles)], T0, seek)."""
     t0 = T_START
     s = seek(sp, band, v_lock, t0, DENSE_STEP)
     runs = []
@@ -293,13 +344,13 @@ def dense_runs(sp, band, v_lock):
         late += [dd, LATE_CARRY * dd]
     early = [0.0, 0.0]
     for dd in EARLY_D:
-        early += [dd, 0.0]
+        early += [dd, 0.0, 0.0]
     t_free = []
     for name, d in (("late", late), ("early", early)):
         c, tf, _ = sweep(sp, name, band, v_lock, t0, s, d, DENSE_STEP)
         runs.append((name, c))
         t_free.append(tf)
-    return figures([c for _, c in runs]), runs, float(np.mean(t_free)), s
+    return runs, float(np.mean(t_free)), s
 
 
 def write_points(path, runs):
@@ -321,18 +372,25 @@ def main():
     band, f06, _ = band_search(sp, 10)
     v_lock, k_t, _ = lock_point(sp, band, 10, f06[band])
     cpu_lock = _cpu() - cpu0
-    cheap = realign_runs(sp, band, v_lock)
+    try:
+        cheap, cheap_err = realign_runs(sp, band, v_lock), None
+    except FigureError as exc:
+        cheap, cheap_err = exc.partial, str(exc)
     cpu1 = _cpu()
-    f, runs, t_free, s = dense_runs(sp, band, v_lock)
+    runs, t_free, s = dense_runs(sp, band, v_lock)
     cpu_dense = _cpu() - cpu1
     write_points(sp.dir / "capture_points.csv", runs + [("realign_runs", cheap["cycles"])])
+    try:
+        f, f_err = figures([c for _, c in runs]), None
+    except FigureError as exc:
+        f, f_err = exc.partial, str(exc)
     print(f"* capture bench: corner {os.environ.get('SIGNOFF_CORNER', '?')}, {sp.vdd} V, "
           f"{os.environ.get('SIGNOFF_TEMP', '?')} C; band {band}, VCTRL held at {v_lock:.4f} V, "
           f"N = {N_CAP} (schematic)")
     print(f"* seek (5 ps step): REF to REFM {s[1] * 1e12:.1f} ps; first periods at the mux "
           "(ps): " + " ".join(f"{p * 1e12:.1f}" for p in s[3]))
     print("* per cycle (dense sweeps, 5 ps step): run cycle x_ps e_ps lag_ps whole "
-          "dev_ps(free periods after, minus T0)")
+          "dev_ps (the free periods after it, minus T0)")
     for name, c in runs:
         for k in range(c["x"].size):
             print(f"* {name} {k + 1} {c['x'][k] * 1e12:.1f} {c['e'][k] * 1e12:.1f} "
@@ -343,13 +401,19 @@ def main():
         print(f"* {side} side: " + ("every point captured: the range reaches at least the "
                                     "figure" if full else
                                     f"first point not captured at {lost * 1e12:.1f} ps"))
-    print(f"* realign_runs (10 ps step, {len(CHEAP_PLAN)} cycles, the model bench's): "
-          f"capture {cheap['capture_early_s'] * 1e12:.1f} / {cheap['capture_late_s'] * 1e12:.1f}"
-          f" ps{' (early side full)' if cheap['early_full'] else ''}"
+
+    def opt(d, k, scale, fmt):
+        return format(d[k] * scale, fmt) if k in d else "not read"
+    print(f"* realign_runs (10 ps step, {len(CHEAP_PLAN)} cycles, the model bench's): capture "
+          f"{cheap['capture_early_s'] * 1e12:.1f} / {cheap['capture_late_s'] * 1e12:.1f} ps"
+          f"{' (early side full)' if cheap['early_full'] else ''}"
           f"{' (late side full)' if cheap['late_full'] else ''}, factor "
-          f"{cheap['realign_factor']:.4f}, memory {cheap['realign_memory_s'] * 1e12:.2f} ps, "
-          f"memory slope {cheap['memory_slope']:.4f}, x0 {cheap['zero_offset_s'] * 1e12:.2f} "
-          f"ps, T0 {cheap['t_free_s'] * 1e12:.2f} ps, CPU {cheap['cpu_s']:.1f} s")
+          f"{opt(cheap, 'realign_factor', 1, '.4f')}, memory "
+          f"{opt(cheap, 'realign_memory_s', 1e12, '.2f')} ps, memory slope "
+          f"{opt(cheap, 'memory_slope', 1, '.4f')}, x0 {cheap['zero_offset_s'] * 1e12:.2f} ps, "
+          f"T0 {cheap['t_free_s'] * 1e12:.2f} ps, CPU {cheap['cpu_s']:.1f} s")
+    if cheap_err:
+        print(f"* realign_runs failed: {cheap_err}")
     print(f"* CPU: band search and lock point {cpu_lock:.1f} s, realign_runs "
           f"{cheap['cpu_s']:.1f} s, dense sweeps {cpu_dense:.1f} s")
     print(f"band = {band}")
@@ -357,9 +421,12 @@ def main():
     print(f"k_t_ns_per_v = {k_t * 1e9:.4f}")
     print(f"t_free_ps = {t_free * 1e12:.3f}")
     print(f"zero_offset_ps = {f['zero_offset_s'] * 1e12:.2f}")
-    print(f"memory_slope = {f['memory_slope']:.4f}")
     print(f"capture_early_ps = {f['capture_early_s'] * 1e12:.2f}")
     print(f"capture_late_ps = {f['capture_late_s'] * 1e12:.2f}")
+    if f_err:
+        # the capture limits are printed; the figures that could not be read are not
+        raise ValueError(f"dense sweeps: {f_err}")
+    print(f"memory_slope = {f['memory_slope']:.4f}")
     print(f"realign_factor = {f['realign_factor']:.4f}")
     print(f"realign_memory_ps = {f['realign_memory_s'] * 1e12:.2f}")
     return 0

@@ -32,7 +32,7 @@ def cycles(plan=PLAN, **kw):
 
 def test_fit_points_skip_the_start_and_cycles_after_early_ones():
     c = cycles()
-    k = cb.fit_points(c)
+    k = cb.fit_points(c, cb.valid_points(c))
     assert 0 not in k
     assert np.all(c["x"][k - 1] >= cb.PRE_EARLY)
     after_early = [i for i in range(1, c["x"].size) if c["x"][i - 1] < cb.PRE_EARLY]
@@ -54,7 +54,7 @@ def test_figures_on_the_cheap_plan():
     # the early limit: the points beyond -75 ps are held there. The walk reads it to within
     # one step: a point a little beyond (its edge moves 0.68 as fast as the offset from the
     # last captured point) still counts; the held -99 ps point (0 as fast) does not
-    pts = np.sort(c["x"][cb.capture_points(c)])
+    pts = np.sort(c["x"][cb.valid_points(c)])
     early = f["capture_early_s"]
     assert np.any(np.abs(pts - early) < 1e-15)
     assert -85e-12 <= early <= pts[pts >= -75e-12].min()
@@ -88,3 +88,16 @@ def test_garbled_cycles_fail():
     c["x"] = c["x"][:-1]
     with pytest.raises((ValueError, IndexError)):
         cb.figures([c])
+
+
+def test_cycles_after_an_early_loss_are_left_out():
+    c = cycles()
+    # an early loss at cycle 6 (index 5): every cycle after it is not from a settled phase
+    k = cb.valid_points(c, early=c["x"][5] + 1e-12)
+    assert 0 not in k and 5 in k and k.max() == 5
+    # a late loss restarts the ring at a defined edge: the cycles after it stay
+    assert cb.valid_points(c).size == c["x"].size - 1
+    # a cycle that does not hold N periods takes the cycles after it out too
+    c["whole"][3] = False
+    k = cb.valid_points(c)
+    assert 3 in k and k.max() == 3
