@@ -69,9 +69,10 @@ MAX_TRIES = 2              # realign_runs: a start cycle that lands off is place
 # offset (s) from the ring's own edge that the cycle's REF interval N T0 + d aims at; the roles
 # say what the cycle is for (the fits take their points by measured offset, see fit_points)
 CHEAP_STEP = 10e-12
-CHEAP_PLAN = [(0.0, "start"), (60e-12, "fit"), (10e-12, "zero"), (300e-12, "late"),
-              (100e-12, "recover"), (-50e-12, "fit"), (30e-12, "buffer"), (-65e-12, "fit"),
-              (30e-12, "buffer"), (-85e-12, "fit"), (30e-12, "buffer"), (-125e-12, "early")]
+CHEAP_PLAN = [(0.0, "start"), (10e-12, "zero"), (45e-12, "fit"), (85e-12, "fit"),
+              (300e-12, "late"), (100e-12, "recover"), (-25e-12, "fit"), (30e-12, "buffer"),
+              (-55e-12, "fit"), (30e-12, "buffer"), (-85e-12, "fit"), (30e-12, "buffer"),
+              (-125e-12, "early")]
 
 # the command bench's dense sweeps, at a 5 ps time step
 DENSE_STEP = 5e-12
@@ -239,7 +240,7 @@ def figures(cs):
     pre = [fit_points(c, valid_points(c)) for c in cs]
     fx = np.concatenate([c["x"][k] for c, k in zip(cs, pre)])
     fe = np.concatenate([c["e"][k] for c, k in zip(cs, pre)])
-    near = np.abs(fx) <= 60e-12
+    near = np.abs(fx) <= realign.FIT_HALF
     x0 = realign.zero_offset(fx[near], fe[near])
     # the capture limits and the points from a settled phase, found together: an early loss
     # garbles the cycles after it, which must not enter the walk; repeated until the early
@@ -287,12 +288,13 @@ def figures(cs):
 
 def realign_runs(sp, band, v_lock):
     """The realignment figures at ``band`` and VCTRL held at ``v_lock`` (V), cheaply: a seek run
-    and one transient of ring and counter (N = 6) at a 10 ps time step, 12 cycles (CHEAP_PLAN:
-    a start cycle on the ring's own edge; +60, +10 ps; +300 ps for the late limit and +100 ps
-    to recover from a late loss; then the early side, each point after a buffer cycle at
-    +30 ps (an early replacement lengthens or shortens the next free periods by up to ~30 ps
-    and moves the next own edge; the buffer lands late, where that does no harm, and its own
-    replacement leaves the next cycle clean): -50, -65, -85 ps and -125 ps, last). ``sp`` is
+    and one transient of ring and counter (N = 6) at a 10 ps time step, 13 cycles (CHEAP_PLAN:
+    a start cycle on the ring's own edge; +10, +45, +85 ps; +300 ps for the late limit and
+    +100 ps to recover from a late loss; then the early side, each point after a buffer cycle
+    at +30 ps (an early replacement lengthens or shortens the next free periods by up to ~30
+    ps and moves the next own edge; the buffer lands late, where that does no harm, and its
+    own replacement leaves the next cycle clean, its carry moving it ~10 ps earlier): -25,
+    -55, -85 ps and -125 ps, last; the fit's points so lie about evenly on both sides of x0). ``sp`` is
     benches.model_bench.Spice (header, netlist, vdd, run folder).
 
     Returns a dict, seconds unless named: capture_early_s, capture_late_s (the extreme
@@ -301,10 +303,12 @@ def realign_runs(sp, band, v_lock):
     s of offset), zero_offset_s (x0), t_free_s (T0, the median last free period of the run's
     cycles), startup_periods_s (the first N = 6 periods after the parked start, from the seek
     run's first cycle, at the mux: REFM's fall of the start edge to the first own edge (OWN's
-    fall), then own edge to own edge, to the 6th), cpu_s (the ngspice runs' CPU time), and
-    points (x, e of the cycles). A start cycle that is not whole or lands more than 60 ps off
-    zero is placed once more from the first run's own edge. Raises the caller's BenchError
-    when a run fails, and ValueError when a figure cannot be read."""
+    fall), then own edge to own edge, to the 6th), cpu_s (the CPU time of its ngspice runs),
+    cycles (the run's ibrim.realign.cycles dict) and plan. A start cycle that is not whole or
+    lands more than 60 ps off zero is placed once more from the first run's own edge. Raises
+    the caller's BenchError when a run fails, and FigureError (a ValueError whose ``partial``
+    holds what was read: the capture limits and x0 where they were, T0, the start-up periods,
+    the CPU and the cycles) when a figure cannot be read."""
     cpu0 = _cpu()
     t0 = T_START
     s = seek(sp, band, v_lock, t0, CHEAP_STEP, "seek_cheap")
@@ -402,16 +406,16 @@ def main():
                                     "figure" if full else
                                     f"first point not captured at {lost * 1e12:.1f} ps"))
 
-    def opt(d, k, scale, fmt):
-        return format(d[k] * scale, fmt) if k in d else "not read"
+    def opt(d, k, scale, fmt, unit=""):
+        return format(d[k] * scale, fmt) + unit if k in d else "not read"
+    full = [f" ({k} side full)" for k in ("early", "late") if cheap.get(f"{k}_full")]
     print(f"* realign_runs (10 ps step, {len(CHEAP_PLAN)} cycles, the model bench's): capture "
-          f"{cheap['capture_early_s'] * 1e12:.1f} / {cheap['capture_late_s'] * 1e12:.1f} ps"
-          f"{' (early side full)' if cheap['early_full'] else ''}"
-          f"{' (late side full)' if cheap['late_full'] else ''}, factor "
+          f"{opt(cheap, 'capture_early_s', 1e12, '.1f')} / "
+          f"{opt(cheap, 'capture_late_s', 1e12, '.1f', ' ps')}{''.join(full)}, factor "
           f"{opt(cheap, 'realign_factor', 1, '.4f')}, memory "
-          f"{opt(cheap, 'realign_memory_s', 1e12, '.2f')} ps, memory slope "
-          f"{opt(cheap, 'memory_slope', 1, '.4f')}, x0 {cheap['zero_offset_s'] * 1e12:.2f} ps, "
-          f"T0 {cheap['t_free_s'] * 1e12:.2f} ps, CPU {cheap['cpu_s']:.1f} s")
+          f"{opt(cheap, 'realign_memory_s', 1e12, '.2f', ' ps')}, memory slope "
+          f"{opt(cheap, 'memory_slope', 1, '.4f')}, x0 {opt(cheap, 'zero_offset_s', 1e12, '.2f', ' ps')}, "
+          f"T0 {opt(cheap, 't_free_s', 1e12, '.2f', ' ps')}, CPU {cheap['cpu_s']:.1f} s")
     if cheap_err:
         print(f"* realign_runs failed: {cheap_err}")
     print(f"* CPU: band search and lock point {cpu_lock:.1f} s, realign_runs "

@@ -154,14 +154,31 @@ def _window(x, x0, half, span, what):
 
 
 def _slope(x, y):
-    a = np.vstack([x, np.ones_like(x)]).T
-    (s, _), *_ = np.linalg.lstsq(a, y, rcond=None)
+    """Weighted least-squares slope of y on x (with a constant), each point weighted by the
+    offset it stands for: half the gap to each neighbour in offset (the two end points half
+    their one gap), so that the fit is uniform over the offsets the points cover and a cluster
+    of points (cycles near zero, say) does not outweigh the rest. Two points at one offset
+    share its weight."""
+    o = np.argsort(x, kind="stable")
+    xs = x[o]
+    ext = np.concatenate(([xs[0]], xs, [xs[-1]]))
+    w_sorted = (ext[2:] - ext[:-2]) / 2
+    # points at one offset share the weight of that offset
+    _, inv, cnt = np.unique(xs, return_inverse=True, return_counts=True)
+    w_sorted = w_sorted / cnt[inv] if np.any(cnt > 1) else w_sorted
+    if not np.all(w_sorted >= 0) or w_sorted.sum() <= 0:
+        raise ValueError("fit: the points do not spread in offset")
+    w = np.empty_like(w_sorted)
+    w[o] = w_sorted
+    sw = np.sqrt(w)
+    a = np.vstack([x * sw, sw]).T
+    (s, _), *_ = np.linalg.lstsq(a, y * sw, rcond=None)
     return float(s)
 
 
 def realign_factor(x, e, x0, half=FIT_HALF, span=FIT_SPAN):
     """The least-squares slope of the displacement e against the offset x (with a constant),
-    over the points with |x - x0| <= half. Raises ValueError with fewer than 3 such points or
+    over the points with |x - x0| <= half, each weighted by the offset it stands for (_slope). Raises ValueError with fewer than 3 such points or
     when they do not reach x0 - span and x0 + span."""
     x, e = _points(x, e, "realign factor")
     sel = _window(x, x0, half, span, "realign factor")
@@ -174,7 +191,7 @@ def realign_memory(x, dev, x0, half=FIT_HALF, span=FIT_SPAN):
     ``dev``: one row a point, the deviations from T0 of the free periods in the cycle after
     the replaced edge (s). Returns (memory, slope): memory is the deviation of largest
     magnitude, sign kept (s); slope is the least-squares slope, against x, of each row's sum
-    (how far the next own edge moves per unit offset). Raises ValueError with fewer than 3
+    (how far the next own edge moves per unit offset), weighted as in realign_factor. Raises ValueError with fewer than 3
     points within the window or when they do not reach x0 -+ span."""
     x, dev = _points(x, dev, "realign memory")
     if dev.ndim != 2 or dev.shape[1] < 1:

@@ -22,7 +22,17 @@ def rep(x, f_late=1.2, f_early=1.3, early_lim=-90e-12, late_lim=250e-12):
     return (f_late if x >= 0 else f_early) * x
 
 
-PLAN = [d for d, _ in cb.CHEAP_PLAN]
+# a plan of the cheap kind, fixed here (the bench's own may move): start, late points, a late
+# loss and its recovery, early points each after a late buffer cycle
+PLAN = [0.0, 60e-12, 10e-12, 300e-12, 100e-12, -50e-12, 30e-12, -65e-12, 30e-12, -85e-12,
+        30e-12, -125e-12]
+
+
+def test_cheap_plan_starts_on_zero_and_ends_early():
+    d = [v for v, _ in cb.CHEAP_PLAN]
+    assert d[0] == 0.0 and cb.CHEAP_PLAN[0][1] == "start"
+    first_early = min(i for i, v in enumerate(d) if v < 0)
+    assert all(v <= 100e-12 for v in d[first_early:])      # no late sweep after the early one
 
 
 def cycles(plan=PLAN, **kw):

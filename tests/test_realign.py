@@ -235,3 +235,18 @@ def test_free_period_is_the_last_free_period():
     assert ra.free_period(t_out, c["j"], N) == pytest.approx(T0, abs=1e-16)
     with pytest.raises(ValueError):
         ra.free_period(t_out, c["j"][:1], N)
+
+
+def test_fit_weights_offsets_not_points():
+    # a cluster of points near zero on a steeper early side does not pull the slope: the fit is
+    # uniform over the offsets covered
+    xl = np.linspace(0, 100e-12, 5)
+    xe = np.linspace(-100e-12, 0, 5)[:-1]
+    x = np.concatenate((xe, xl, np.full(20, 2e-12)))
+    e = np.where(x < 0, 1.4 * x, 1.1 * x)
+    even = ra.realign_factor(np.concatenate((xe, xl)), np.concatenate((1.4 * xe, 1.1 * xl)), 0.0)
+    assert ra.realign_factor(x, e, 0.0) == pytest.approx(even, abs=0.01)
+    # and in both orders of the sides the slope lies between them
+    assert 1.1 < even < 1.4
+    e2 = np.where(x < 0, 1.1 * x, 1.4 * x)
+    assert 1.1 < ra.realign_factor(x, e2, 0.0) < 1.4
