@@ -57,10 +57,10 @@ def read_run(d):
              "whole": np.array([r["whole"] == "1" for r in rr])}
         e = np.array([float(r["displacement_ps"]) for r in rr])
         # the cycles that the bench took (from a settled phase), captured or not
-        k = valid_points(c, lo * 1e-12 - 1e-15)
+        k = valid_points(c, (lo - 0.006) * 1e-12)
         k = k[c["whole"][k] & np.isfinite(e[k])]
         x = c["x"][k] * 1e12
-        pts[run] = [(xi, ei, lo - 1e-3 <= xi <= hi + 1e-3) for xi, ei in zip(x, e[k])]
+        pts[run] = [(xi, ei, lo - 0.006 <= xi <= hi + 0.006) for xi, ei in zip(x, e[k])]
     return head.groups(), figs, pts
 
 

@@ -86,23 +86,23 @@ moves the next own edge by up to ~500 ps at tt), and cycles after an early loss,
 garbles the counter's window, are left out. The fits take only cycles whose previous cycle lay
 at x >= -20 ps, since an early replacement changes the next free period by tens of ps and so
 the next cycle's displacement. The dense sweeps run at a 5 ps step (late d = +30 .. +390 ps,
-early d = -20 .. -300 ps); realign_runs, which the model bench imports, runs a seek and one
+early d = -20 .. -300 ps); realign_runs, the function for the model bench, runs a seek and one
 13-cycle transient at a 10 ps step and its figures are printed beside the dense ones.
 
 **The capture criterion, changed.** A point is captured while its cycle holds N periods and its
 output edge follows the reference edge at least half as fast as the offset moves from the last
 captured point inward (the walk outward from x0 over the points sorted by offset). The old
-criterion bounded that speed at 3/2 too, against the intended offsets, and so cut off early
-edges that the reference still makes, over-corrected: at tt the output edge moves 1.4 to 3.3
-times as fast as the offset beyond -55 ps (x = -112 ps read e = -168 ps, -183 ps read -358 ps). An edge held to the
-window's opening or passed at its close moves at about 0: it stops following the reference.
-The resolution of a limit is the spacing of the points about it.
+criterion bounded that speed at 3/2 too, against the intended offsets, and so cut off early edges
+that the reference still makes, over-corrected: at tt the output edge moves 1.4 to 3.3 times as
+fast as the offset beyond -55 ps (x = -112 ps read e = -168 ps, -183 ps read -358 ps). An edge
+held to the window's opening or passed at its close moves at about 0: it stops following the
+reference. The resolution of a limit is the spacing of the points about it.
 
 **The fits are weighted by offset.** e(x) is not a line: at tt its slope is about 1.35 early
 and 1.15 late. An unweighted least-squares fit followed the point density (the dense sweeps'
 many cycles near zero on the late side read 1.250, the cheap plan 1.285 from the same circuit),
 so each point is weighted by half the gap to its neighbours in offset: tt then reads 1.262
-(dense) and 1.280 (realign_runs).
+(dense) and 1.280 (realign_runs), ff 1.455 and 1.487.
 
 **Figures** (schematic, `signoff sim signoff/ibrim.toml capture --corner C -j 1`, on the circuit
 of commit 1c7b8f4, each corner at its own temperature; dense sweeps at 5 ps, realign_runs at
@@ -112,36 +112,41 @@ of commit 1c7b8f4, each corner at its own temperature; dense sweeps at 5 ps, rea
 |---|---|---|---|---|---|---|---|---|---|
 | tt (3, 0.6983 V) | -183.0 / +296.0 | -304.7 / +324.5 | 1.262 | -22.9 | 0.118 | +1.43 | 1003.54 | -133.1 / +291.9 (both sides full), 1.280, -16.3 | 42 s, 400 s |
 | ss (0, 0.6965 V) | -45.7 / >= +405.5 | -84.2 / none | not read | not read | not read | -4.25 | 1007.02 | -32.1 / >= +315.0, not read | 45 s, 401 s |
-| ff (FF_BAND) | FF_FIGS |
+| ff (6, 0.5749 V) | -143.0 / +212.8 | -194.4 / +239.5 | 1.455 | -13.0 | 0.048 | +1.57 | 1001.70 | -104.9 / +161.5, 1.487, -5.5 | 41 s, 359 s |
 
-**What they show.** The early side is the narrow one, and at ss it is too narrow for the
-factor: the reference edge is captured only to -46 ps there (beyond it the output edge is held
-to the window's opening: e stays near -36 to -47 ps from x = -56 ps on), so no captured point
-reaches x0 - 50 ps and the bench exits non-zero after printing band, K_T, T0, x0 and the capture
-limits; realign_runs raises there (its FigureError carries the capture limits, x0, T0 and the
-start-up periods). The late side reaches +296 ps at tt and beyond +405 ps at ss. The memory is
-large and on the early side not monotone: at tt the first free period after a replaced edge is
-0.8 ps short at x = 0, 6 ps short at -35 ps, 23 ps short at -73 ps, then long: +24 ps at -112
-ps, +491 ps at -183 ps; after late edges it lies between -0.8 and +0.3 ps at tt, while at ss it is 9 to
-10 ps short after +25 to +50 ps and +17 to +34 ps long after -20 to -46 ps. The later free
-periods of the cycle differ from T0 by at most 0.6 ps at tt and 0.7 ps at ss. The memory's largest value within +-100 ps sits
-near -75 ps at tt, between realign_runs' points (-59 and -92 ps), so realign_runs reads -16.3 ps
-where the dense sweeps read -22.9 ps.
+**What they show.** The replacement over-corrects at every corner where it can be read: the factor
+is 1.26 at tt and 1.46 at ff (its slope about 1.35 early and 1.15 late at tt, about 1.65 and 1.3
+at ff); at ss the late side alone reads about 1.03 and the early side bends towards 0.8 before its
+limit. realign_runs' capture limits are the coarse ones of its few points (at ff +161.5 ps where
+the dense sweeps read +212.8: its +300 ps point was lost, and its next late point lay at +161.5
+ps), so they bound the range from inside. The early side is the narrow one, and at ss it is too
+narrow for the factor: the reference edge is captured only to -46 ps there (beyond it the output
+edge is held to the window's opening: e stays near -36 to -47 ps from x = -56 ps on), so no
+captured point reaches x0 - 50 ps and the bench exits non-zero after printing band, K_T, T0, x0
+and the capture limits; realign_runs raises there (its FigureError carries the capture limits, x0,
+T0 and the start-up periods). The late side reaches +296 ps at tt and beyond +405 ps at ss. The
+memory is large and on the early side not monotone: at tt the first free period after a replaced
+edge is 0.8 ps short at x = 0, 6 ps short at -35 ps, 23 ps short at -73 ps, then long: +24 ps at
+-112 ps, +491 ps at -183 ps; after late edges it lies between -0.8 and +0.3 ps at tt, while at ss
+it is 9 to 10 ps short after +25 to +50 ps and +17 to +34 ps long after -20 to -46 ps. The later
+free periods of the cycle differ from T0 by at most 0.6 ps at tt and 0.7 ps at ss. The memory's
+largest value within +-100 ps sits near -75 ps at tt, between realign_runs' points (-59 and -92
+ps), so realign_runs reads -16.3 ps where the dense sweeps read -22.9 ps.
 
 **Time step.** In development runs of one 10-cycle sequence at tt (ring and counter, the seek's
 placement): the 10 ps step read the factor between -58 and +58 ps within 0.4 % of the 5 ps step
 and x0 within 0.2 ps; T0 reads 0.73 ps longer at 10 ps. A 20 ps step read the factor 2 % high
 and scattered the free periods by +-0.5 ps. realign_runs therefore runs at 10 ps.
 
-**Cost.** realign_runs: one seek (9.5 ns) and one transient of 13 cycles (about 80 ns), 42 to
-45 s of one thread a call here (the target was 30 s; the runs shared the machine with 4 to 8
-other simulations, so an idle machine reads less); 18 calls in CI would add about 13 minutes of
-CPU. The capture bench: about 7.6 minutes of one thread (band search and lock point 13 to 15
-s, realign_runs 42 to 45 s, dense sweeps 400 s); `make blocks` now also runs it at the corner's
-other temperature ends (two at tt, one at ss and ff). Not run: the temperature ends, the
-bench with mismatch samples.
+**Cost.** realign_runs: one seek (9.5 ns) and one transient of 13 cycles (about 80 ns), 42 to 45 s
+of one thread a call here (with 4 to 8 other simulations on the machine; an idle machine reads
+less); 18 calls in CI would add about 13 CPU-minutes. The capture bench: about 7.6 minutes of one
+thread (band search and lock point 13 to 15 s, realign_runs 42 to 45 s, dense sweeps 400 s); `make
+blocks` now also runs it at the corner's other temperature ends (two at tt, one at ss and ff). Not
+run: the temperature ends, the bench with mismatch samples.
 
 **Still open.** The ss early range (-46 ps) keeps the factor and memory unread at ss; the
 window opens late there, as before. The ring and the counter are being redesigned, so the
-figures and docs/plots/capture.png (drawn by `python3 benches/plot_capture.py` from the three
-runs above) are of the circuit of commit 1c7b8f4 and will be redrawn.
+figures and docs/plots/capture.png (drawn from the three runs above by `python3
+benches/plot_capture.py RUN_TT RUN_SS RUN_FF docs/plots/capture.png CAPTION`, each RUN the
+run's folder spec/capture/C) are of the circuit of commit 1c7b8f4 and will be redrawn.
