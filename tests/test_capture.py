@@ -111,3 +111,30 @@ def test_cycles_after_an_early_loss_are_left_out():
     c["whole"][3] = False
     k = cb.valid_points(c)
     assert 3 in k and k.max() == 3
+
+
+def test_plot_reads_a_run_and_fails_on_a_garbled_one(tmp_path):
+    from benches import plot_capture as pc
+    log = ("* capture bench: corner tt, 1.2 V, 27 C; band 3\ncapture_early_ps = -100.00\n"
+           "capture_late_ps = 200.00\nrealign_factor = 1.2500\n")
+    (tmp_path / "command.log").write_text(log)
+    rows = ["run,cycle,offset_ps,displacement_ps,lag_ps,whole,dev1_ps",
+            "late,1,0.5,-60.0,600.0,1,0.0", "late,2,50.0,62.5,612.5,1,0.0",
+            "late,3,250.0,230.0,580.0,1,0.0", "early,1,0.5,-60.0,600.0,1,0.0",
+            "early,2,-150.0,-110.0,640.0,1,0.0", "early,3,10.0,12.0,602.0,0,nan"]
+    (tmp_path / "capture_points.csv").write_text("\n".join(rows) + "\n")
+    (corner, _, _), figs, pts = pc.read_run(tmp_path)
+    assert corner == "tt" and figs["realign_factor"] == 1.25
+    # the start cycles are left out; beyond the limits a point is marked lost; the cycle after
+    # the early loss is not the bench's
+    def r(p):
+        return [(round(float(a), 6), round(float(b), 6), bool(c)) for a, b, c in p]
+    assert r(pts["late"]) == [(50.0, 62.5, True), (250.0, 230.0, False)]
+    assert r(pts["early"]) == [(-150.0, -110.0, False)]
+    (tmp_path / "command.log").write_text(log.replace("capture_late_ps", "late"))
+    with pytest.raises(ValueError):
+        pc.read_run(tmp_path)
+    (tmp_path / "command.log").write_text(log)
+    (tmp_path / "capture_points.csv").unlink()
+    with pytest.raises(OSError):
+        pc.read_run(tmp_path)

@@ -136,7 +136,10 @@ ps), so realign_runs reads -16.3 ps where the dense sweeps read -22.9 ps.
 **Time step.** In development runs of one 10-cycle sequence at tt (ring and counter, the seek's
 placement): the 10 ps step read the factor between -58 and +58 ps within 0.4 % of the 5 ps step
 and x0 within 0.2 ps; T0 reads 0.73 ps longer at 10 ps. A 20 ps step read the factor 2 % high
-and scattered the free periods by +-0.5 ps. realign_runs therefore runs at 10 ps.
+and scattered the free periods by +-0.5 ps. realign_runs therefore runs at 10 ps. Its seek's
+first periods after the parked start (the model's wake) read 0.5 to 0.8 ps a period longer than
+the 5 ps seek's (tt: 1393.3 1033.4 1013.2 1006.8 1005.1 1006.3 ps against 1392.8 1032.7 1012.6
+1006.1 1004.3 1005.5 ps; at the mux, from the start edge's REFM fall to the 6th own edge).
 
 **Cost.** realign_runs: one seek (9.5 ns) and one transient of 13 cycles (about 80 ns), 42 to 45 s
 of one thread a call here (with 4 to 8 other simulations on the machine; an idle machine reads
