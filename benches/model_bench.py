@@ -364,6 +364,30 @@ def cp_cap(sp, band, code, v, v_cp):
 NOISE_RATIO = 10              # the jitter rows' ratio: the noise runs run there only
 
 
+def _realign(sp, band, v_lock):
+    """The realignment's parameters at this band and VCTRL: the capture runs of the capture bench
+    (benches/capture_bench.py, realign_runs(sp, band, v_lock) -> dict with capture_early_s,
+    capture_late_s, realign_factor, realign_memory_s, memory_slope, zero_offset_s, t_free_s,
+    startup_periods_s), checked by ibrim.model.Realign.from_runs.
+    STAND-IN until the capture runs are merged: it only imports them; when the import fails it
+    raises BenchError (no default takes their place), and so does a run that fails or returns
+    a garbled dict."""
+    try:
+        import capture_bench
+        runs = capture_bench.realign_runs
+    except (ImportError, AttributeError) as exc:
+        raise BenchError(f"capture runs: benches/capture_bench.py has no realign_runs ({exc}); "
+                         "the model's realignment terms cannot be measured") from None
+    try:
+        d = runs(sp, band, v_lock)
+    except (getattr(capture_bench, "BenchError", BenchError), ValueError) as exc:
+        raise BenchError(f"capture runs: {exc}") from None
+    try:
+        return m.Realign.from_runs(d)
+    except ValueError as exc:
+        raise BenchError(str(exc)) from None
+
+
 def corner_temp(corner):
     """The temperature (C) of a corner of the specification (signoff/ibrim.limits.toml)."""
     import tomllib
@@ -456,18 +480,33 @@ def main():
     rate = i_leak / c
     c_cp = cp_cap(sp, band, code, v_lock, v_cp)
 
+    ra = _realign(sp, band, v_lock)
+
     b = m.loop_beta(n, k_t, icp, c)
-    if not 0 < b < 2:
-        raise BenchError(f"beta = {b:.3f}: the loop is unstable")
+    try:
+        m.check_loop(b, ra.rho, ra.mu)
+    except ValueError as exc:
+        raise BenchError(f"beta = {b:.3f}, rho = {ra.rho:.3f}, mu = {ra.mu:.3f}: {exc}") from None
     f = m.transfer_grid()
-    h = m.h_ref(f, b)
+    h = m.h_ref(f, b, rho=ra.rho, mu=ra.mu)
     bw = m.bandwidth_3db(f, h)
-    pk = m.peaking_db(f, h)
+    pk, f_pk = m.output_peaking_db(n, b, ra.rho, ra.mu)
+    pk_clean, _ = m.output_peaking_db(n, b)
     ring = m.MeasuredRing(list(pts), list(pts.values()))
-    k_settle = m.settling_cycles(ring, v_preset(sp), n, icp, c)
+    k_settle = m.settling_cycles(ring, v_preset(sp), n, icp, c, rho=ra.rho, mu=ra.mu)
     seq = m.sequence_cycles(rtl, windows)
     cold = (seq + k_settle) * m.T_REF
-    e0, t_relock, fe_1us, e_1us = m.relock(n, k_t, b, rate, standby)
+    excess = ra.startup_excess(n)
+    wake = m.relock_wake(ring, v_lock, n, icp, c, rate=rate, standby=standby, c_cp=c_cp,
+                         v_cp=v_cp, startup_excess=excess, capture=ra.capture(),
+                         **ra.keywords())
+    wake_run = wake["run"]
+    if wake["relock_s"] is None:
+        t_relock = len(wake_run["e"]) * m.T_REF
+    else:
+        t_relock = wake["relock_s"]
+    # the simple form (droop alone, rho = 1, no capture range), printed beside
+    e0_simple, t_simple, _, _ = m.relock(n, k_t, b, rate, standby)
 
     print(f"* model bench: corner {env('SIGNOFF_CORNER', '?')}, {sp.vdd} V, "
           f"{env('SIGNOFF_TEMP', '?')} C, N = {n}, standby {standby:g} s"
@@ -486,13 +525,34 @@ def main():
     print(f"* loop node capacitance (AC, 1 MHz) {c * 1e12:.4f} pF")
     print(f"* standby: leakage into VCTRL {i_leak * 1e12:.2f} pA at {v_lock:.3f} V (CP at "
           f"{v_cp:.3f} V), rate {rate:.4g} V/s, VCTRL moves {rate * standby * 1e3:.3f} mV")
-    share = c_cp / (c + c_cp) * (v_cp - v_lock)
-    print(f"* not in the model: charge sharing of CP ({c_cp * 1e15:.1f} fF) with VCTRL at wake; "
-          f"were CP at its standby operating point, it would move VCTRL by {share * 1e3:.2f} mV "
-          f"({n * k_t * share * 1e12:.1f} ps of wake error); CP's drift over the standby was not "
-          f"simulated")
+    print(f"* CP in standby: {c_cp * 1e15:.1f} fF at {v_cp:.3f} V (its operating point with the "
+          f"pump gated, taken as reached by the wake: CP's drift over the standby was not "
+          f"simulated); at ISO's release it shares {wake['dv_share'] * 1e3:.2f} mV onto VCTRL "
+          f"(c_cp / C of CP's {v_cp:.3f} V less VCTRL's {wake['v_iso']:.4f} V); VCTRL at wake "
+          f"{wake['v_wake']:.4f} V")
+    print(f"* realignment (capture runs at band {band}, VCTRL {v_lock:.4f} V, schematic): "
+          f"realign_factor {ra.rho:.4f}, memory_slope {ra.mu:.4f}, zero offset "
+          f"{ra.x0 * 1e12:.2f} ps, capture range {ra.capture_early * 1e12:.1f} to "
+          f"{ra.capture_late * 1e12:.1f} ps at the mux, realign_memory {ra.memory * 1e12:.2f} ps, "
+          f"free period {ra.t_free * 1e12:.2f} ps, first periods after the parked start "
+          + " ".join(f"{t * 1e12:.1f}" for t in ra.startup_periods) + " ps")
+    poles = m.loop_poles(b, ra.rho, ra.mu)
+    print(f"* model loop with the realignment: a = 1 - rho - mu = {1 - ra.rho - ra.mu:.4f}, poles "
+          + ", ".join(f"{p:.4f}" for p in poles) + f"; output transfer peaks at "
+          f"{f_pk / 1e6:.2f} MHz ({pk_clean:.4f} dB with rho = 1, mu = 0)")
+    run_e = wake_run["e"]
+    print(f"* wake: first offset {wake['first_x'] * 1e12:.2f} ps at the mux (start-up "
+          f"{excess * 1e12:.2f} ps late over the first {min(n, len(ra.startup_periods))} periods), "
+          f"{wake['lost']} cycle(s) lost outside the capture range; errors of the first cycles "
+          f"(ps): " + " ".join(f"{x * 1e12:.1f}{'(lost)' if l else ''}"
+                               for x, l in zip(run_e[:8], wake_run["lost"][:8]))
+          + (f"; not relocked within {len(run_e)} cycles: relock_us is that limit, a lower "
+             f"bound" if wake["relock_s"] is None else ""))
+    print(f"* wake, simple form (droop alone, rho = 1, no capture range): e0 {e0_simple * 1e12:.2f} "
+          f"ps, relock {t_simple * 1e6:.4f} us")
     print(f"* model: beta = {b:.4f}; sequence {seq} cycles + loop settling {k_settle} cycles "
-          f"from {v_preset(sp):.3f} V to within {m.LOCK_TOL * 1e12:.1f} ps; wake error {e0 * 1e12:.2f} ps")
+          f"from {v_preset(sp):.3f} V to within {m.LOCK_TOL * 1e12:.1f} ps (rho and mu in, no "
+          f"capture range)")
     if k_settle > rtl["SETTLE_CYC"]:
         print(f"* note: the loop's settling ({k_settle}) exceeds SETTLE ({rtl['SETTLE_CYC']})")
     # the noise runs: at N = 10 (the jitter rows' ratio) and the corner's own temperature (the
@@ -507,13 +567,17 @@ def main():
     else:
         for line in noise["lines"]:
             print(line)
+    print(f"realign_factor = {ra.rho:.4f}")
+    print(f"realign_memory_ps = {ra.memory * 1e12:.3f}")
+    print(f"capture_early_ps = {ra.capture_early * 1e12:.2f}")
+    print(f"capture_late_ps = {ra.capture_late * 1e12:.2f}")
     print(f"bw_mhz = {bw / 1e6:.4f}")
     print(f"peaking_db = {pk:.4f}")
     print(f"cold_lock_us = {cold * 1e6:.4f}")
     print(f"relock_us = {t_relock * 1e6:.4f}")
     # 1 us after the wake the residue is printed to 1e-4 % and 1e-3 ps
-    print(f"relock_freq_err_pct = {round(fe_1us * 100, 4):.4f}")
-    print(f"relock_phase_err_ps = {round(e_1us * 1e12, 3):.3f}")
+    print(f"relock_freq_err_pct = {round(wake['freq_err_at'] * 100, 4):.4f}")
+    print(f"relock_phase_err_ps = {round(wake['phase_err_at'] * 1e12, 3):.3f}")
     if noise is not None:
         for name, value in noise["figures"]:
             print(f"{name} = {value}")

@@ -41,18 +41,21 @@ Further parts of the model:
   reference cycle k of a Loop uses e_pfd + k x drift.
 
 Loop dynamics, jitter and timing (the functions after the plant, used by the model bench):
-- Jitter transfer. In z = exp(j 2 pi f / f_ref) (one sample a reference cycle), the realignment
-  error obeys e_{k+1} = (1 - beta) e_k - (s_{k+1} - s_k) + (r_{k+1} - r_k), s_k the sum of the
-  ring's own period errors over a reference cycle and r_k the reference edge's time error. So
-      H_ring(z) = (z - 1) / (z - (1 - beta))       ring to realignment error (high-pass)
+- The loop's transfer without the realignment terms (rho = 1, mu = 0: H_loop below). The ring's
+  phase as the loop moves it, theta (the sum of its period corrections), trails the reference by
+  d_k = r_k - theta_k, d_{k+1} = (1 - beta) d_k - (s_{k+1} - s_k) + (r_{k+1} - r_k), s_k the sum
+  of the ring's own period errors over a reference cycle and r_k the reference edge's time
+  error. So
+      H_ring(z) = (z - 1) / (z - (1 - beta))       ring to that error (high-pass)
       H_ref(z)  = 1 - H_ring(z) = beta / (z - (1 - beta))
-                                                   reference to output (low-pass, one pole)
+                                                   reference to the ring's phase (one pole)
   |H_ref|^2 = beta^2 / (1 - 2 (1 - beta) cos(w) + (1 - beta)^2), w = 2 pi f / f_ref. For
   0 < beta <= 1 it falls monotonically from 1 at w = 0: no peaking. For 1 < beta < 2 the pole
   1 - beta is negative and |H_ref| peaks at w = pi (f_ref / 2): beta / (2 - beta) > 1, which grows
   with beta (3, 9.5 dB, at beta = 1.5). beta >= 2 is unstable. bw_mhz is the -3 dB frequency of
-  H_ref and peaking_db its maximum over its DC value, both measured on H_ref evaluated on a grid
-  up to f_ref / 2 (bandwidth_3db, peaking_db).
+  H_ref (with rho and mu: H_loop) on a grid up to f_ref / 2 (bandwidth_3db); peaking_db is read
+  on the output's transfer H_out, not on H_ref (its peaking is 0 for beta <= 1, so it could not
+  fail: peaking_closed_form_db keeps it as a check of H_ref).
 - Random jitter, an estimate. Each of the ring's RING_STAGES stages adds an independent period
   error of sigma_stage rms every period (a parameter; its value comes from a noise measurement),
   so a period has sigma_T = sigma_stage sqrt(RING_STAGES). Edge j = 1 .. N - 1 of reference cycle
@@ -80,13 +83,79 @@ Loop dynamics, jitter and timing (the functions after the plant, used by the mod
 - Cold lock: the logic's sequence in reference cycles from the RTL's constants
   (sequence_cycles), plus the loop's settling from the band's preset point (VCTRL = V_PRESET) to
   within the lock tolerance (settling_cycles, the nonlinear loop on a measured f(VCTRL)).
-- Relock after standby: VCTRL drifts by dv = rate x standby; at wake the realignment error is
-  e_0 = N K_T dv (every cycle is realigned, so the ring's restart keeps no phase of its own), the
-  loop removes it as e_k = (1 - beta)^k e_0, and the ring's frequency error is
-  e_k / (T_ref - e_k) (relock).
-- Phase step (the agreement bench): the reference's interval r_k in place of T_ref,
-  e_k = r_k - N T(band, v_k); a REF edge Delta late gives e = Delta in its cycle and -beta Delta
-  in the next, then the same (1 - beta)^k settling (step_response).
+- Relock after standby, the simple form (relock): VCTRL drifts by dv = rate x standby; at wake
+  e_0 = N K_T dv, removed as e_k = (1 - beta)^k e_0, frequency error e_k / (T_ref - e_k). It
+  leaves out the wake's own parts, so the bench uses relock_wake: (1) VCTRL at wake: the droop
+  dv, then the charge that CP shares when ISO lets go: CP (c_cp) sat at v_cp in standby, VCTRL's
+  side at v_iso = v_lock + dv (C - c_cp, C the loop node with CP, as the bench measures it), so
+  v_wake = v_iso + (c_cp / C)(v_cp - v_iso); (2) the ring's first periods after EN: the ring
+  starts from a reference edge (taken as a replacement at zero displacement, y = 0) and its
+  first periods are the capture runs' startup_periods_s, so the first own edge comes
+  startup_excess = sum_i (startup_i - t_free) later than N T(v_wake) would put it; (3) the
+  capture range, as above. Then realign_run over `cycles` reference cycles; relock is the first
+  cycle from which every cycle is realigned, |e| <= 30 ps and the ring's frequency error
+  |g_k / (T_ref - g_k)| <= 1 %; the figures 1 us after the wake are read at cycle 100. A run
+  that does not relock within its cycles says so (relock_s None).
+- Phase step (the agreement bench): the reference's interval r_k in place of T_ref in
+  realign_run (step_response); with rho = 1, mu = 0 a REF edge Delta late gives e = Delta in its
+  cycle and -beta Delta in the next, then the same (1 - beta)^k settling; with rho > 1 the step's
+  cycle reads rho Delta and the next (a - beta) rho Delta, the over-correction's echo.
+
+The realignment (realign_run; the agreement bench, the model bench's bandwidth, peaking and wake):
+the mux does not replace the ring's edge cleanly. Per reference cycle k, with times at the mux:
+    R_k                       the reference edge (R_k = R_{k-1} + r_k, r_k the reference interval)
+    O_k = P_{k-1} + N T(v_k) + m_{k-1}
+                              the ring's own Nth edge after the last replaced edge P_{k-1}
+    x_k = R_k - O_k           the offset: what the PFD compares through its replicas (> 0: the
+                              reference comes later)
+    y_k = x_k - x0            the offset less x0, the offset of zero displacement
+    P_k = O_k + rho y_k       the replaced edge: its displacement against the own edge is rho y_k
+    e_k = rho y_k             the realignment error at the output (blocks' definition)
+    m_k = mu y_k              the memory: the next own edge moves by mu y_k through the free
+                              periods after the replaced edge (the model puts it in the first one)
+    v_{k+1} = v_k - (Icp / C) (x_k - x_os)
+                              the pump on the offset (x_os: the offset at which its charge is zero)
+rho is the capture runs' realign_factor, mu their memory_slope, x0 their zero_offset. Eliminating
+P and O (g_k = r_k - N T(v_k), the reference interval less the ring's N periods):
+    with a = 1 - rho - mu,
+    x_k - x0 = a (x_{k-1} - x0) + g_k,     e_k = rho (x_k - x0).
+rho = 1, mu = 0, x0 = 0 (a = 0) give x_k = e_k = r_k - N T(v_k): the model before the realignment
+terms, exactly. Linearised (p_k = N T(v_k) - T_ref, p_{k+1} = p_k + beta (x_k - x_os), phi_k the
+reference edge's time error, z = exp(j 2 pi f / f_ref), D(z) = (z - a)(z - 1) + beta z):
+    H_y(z)    = (z - 1)^2 / D             reference phase to the offset y
+    H_p(z)    = beta (z - 1) / D          to the period sum's error p
+    H_own(z)  = 1 - H_y = ((1 - a)(z - 1) + beta z) / D
+                                          to the ring's own Nth edge O_k (its restart included)
+    H_loop(z) = beta z / D                to the ring's phase as the loop moves it: the sum of
+                                          its period corrections, theta_k - theta_{k-1} = p_k
+                                          (O_k with the realignment's jumps taken out)
+The loop is stable when both roots of D lie inside the unit circle (loop_poles): for a = 0 that
+is 0 < beta < 2; the realignment alone needs |a| < 1, 0 < rho + mu < 2. bw_mhz is the -3 dB
+frequency of H_loop (h_ref with rho and mu; for rho = 1, mu = 0 it is beta / (z - (1 - beta)), the
+loop's one pole). H_own itself has no -3 dB point: the own edge restarts from the replaced edge,
+so it follows the reference's phase, one cycle late, at every frequency.
+The output's jitter transfer (h_out; peaking_db): the N edges of cycle k are the replaced edge P_k
+and the free edges P_k + m_k + j T(v_{k+1}), j = 1 .. N - 1, so their time errors against the
+ideal (k + j / N) T_ref are, in z,
+    Q_0 = H_own + rho H_y                 (the replaced edge carries the reference through rho)
+    Q_j = Q_0 + mu H_y + (j / N) z H_p    (the free edges carry the loop's period correction)
+and the time-averaged component at f of the edge errors over all N edges (the least-squares
+amplitude of a tone at f fitted to every edge, for 0 < f < f_ref / 2) is
+    H_out(f) = (1 / N) sum_{j=0..N-1} Q_j exp(-j 2 pi f j T_ref / N),   H_out(0) = 1.
+peaking_db is max |H_out| over 0 < f <= f_ref / 2 (H_out is continuous there), over H_out(0). With
+rho = 1, mu = 0 it peaks at every beta > 0 (0.33 dB at beta = 0.1, 1.04 dB at beta = 0.342 and
+N = 8, 1.52 dB at 0.5), where H_loop peaks only for beta > 1: the free edges add the loop's
+correction of the period on top of the reference's timing that the replaced edge carries.
+The capture range: an offset x_k outside [capture_early, capture_late] loses the cycle's
+realignment: the model lets the ring's own edge pass (P_k = O_k, no memory) and reports the
+cycle's error as x_k - x0 (how far the output lies from where the reference would put it), and
+the pump still acts on x_k (the PFD compares the reference with the ring's own edge whether or
+not the mux took it). So the ring keeps its phase, the offset carries into the next cycle
+(x_{k+1} - x0 = (x_k - x0) + g_{k+1}), and the loop pulls it back into the range. Why: past the
+late limit the window closes before the reference edge comes, and past the early limit the
+reference edge is not taken, or taken late, and the ring's own edge passes at the window's close
+(the capture bench's runs). The model does not hold that last delay (a long period up to the
+window's close), which moves the phase further early: it is optimistic there.
 
 Units: seconds, hertz, volts, amperes, farads.
 """
@@ -389,11 +458,101 @@ def _check_beta(b):
         raise ValueError(f"beta = {b!r}: the one-pole loop is stable only for 0 < beta < 2")
 
 
-def h_ref(f, b, f_ref=F_REF):
-    """Reference-to-output jitter transfer beta / (z - (1 - beta)), z = exp(j 2 pi f / f_ref)."""
-    _check_beta(b)
+def _check_realign(rho, mu):
+    for name, x in (("rho", rho), ("mu", mu)):
+        if not (isinstance(x, (int, float, np.integer, np.floating)) and math.isfinite(x)):
+            raise ValueError(f"{name} = {x!r} is not a finite number")
+    if not rho > 0:
+        raise ValueError(f"rho = {rho!r}: the realignment factor must be positive")
+    if not 0 < rho + mu < 2:
+        raise ValueError(f"rho + mu = {rho + mu!r}: the realignment's own recursion "
+                         f"x_k - x0 = (1 - rho - mu)(x_(k-1) - x0) + ... is stable only for "
+                         f"0 < rho + mu < 2")
+
+
+def loop_poles(b, rho=1.0, mu=0.0):
+    """Roots of D(z) = (z - a)(z - 1) + beta z, a = 1 - rho - mu (module docstring, the
+    realignment): the poles of the loop with the realignment terms."""
+    if not (isinstance(b, (int, float, np.integer, np.floating)) and math.isfinite(b) and b > 0):
+        raise ValueError(f"beta = {b!r} is not a positive finite number")
+    _check_realign(rho, mu)
+    a = 1.0 - rho - mu
+    return np.roots([1.0, -(1.0 + a - b), a])
+
+
+def check_loop(b, rho=1.0, mu=0.0):
+    """Fails (ValueError) unless the loop with beta, rho and mu is stable (both poles inside the
+    unit circle); for rho = 1, mu = 0 that is 0 < beta < 2."""
+    if rho == 1.0 and mu == 0.0:
+        _check_beta(b)
+        return
+    poles = loop_poles(b, rho, mu)
+    if np.max(np.abs(poles)) >= 1.0:
+        raise ValueError(f"beta = {b!r}, rho = {rho!r}, mu = {mu!r}: poles "
+                         f"{', '.join(f'{p:.4g}' for p in poles)}; the loop is unstable")
+
+
+def _z_and_d(f, b, rho, mu, f_ref):
+    check_loop(b, rho, mu)
     z = np.exp(2j * np.pi * np.asarray(f, dtype=float) / f_ref)
-    return b / (z - (1.0 - b))
+    a = 1.0 - rho - mu
+    return z, (z - a) * (z - 1.0) + b * z, a
+
+
+def h_ref(f, b, f_ref=F_REF, rho=1.0, mu=0.0):
+    """The loop's transfer from the reference's phase to the ring's phase as the loop moves it
+    (H_loop = beta z / D(z) of the module docstring; beta / (z - (1 - beta)) for rho = 1,
+    mu = 0), z = exp(j 2 pi f / f_ref). bw_mhz is its -3 dB frequency."""
+    if rho == 1.0 and mu == 0.0:
+        _check_beta(b)
+        z = np.exp(2j * np.pi * np.asarray(f, dtype=float) / f_ref)
+        return b / (z - (1.0 - b))
+    z, d, _ = _z_and_d(f, b, rho, mu, f_ref)
+    return b * z / d
+
+
+def h_own(f, b, rho=1.0, mu=0.0, f_ref=F_REF):
+    """Reference phase to the ring's own Nth edge at the mux, its restart from the replaced edge
+    included: ((1 - a)(z - 1) + beta z) / D(z). A diagnostic: it has no -3 dB point."""
+    z, d, a = _z_and_d(f, b, rho, mu, f_ref)
+    return ((1.0 - a) * (z - 1.0) + b * z) / d
+
+
+def h_offset(f, b, rho=1.0, mu=0.0, f_ref=F_REF):
+    """Reference phase to the offset at the mux less x0, y_k: (z - 1)^2 / D(z)."""
+    z, d, _ = _z_and_d(f, b, rho, mu, f_ref)
+    return (z - 1.0) ** 2 / d
+
+
+def h_out(f, n, b, rho=1.0, mu=0.0, f_ref=F_REF):
+    """The output's jitter transfer (module docstring, the realignment): the time-averaged
+    component at f of the time errors of all N output edges of each reference cycle, per unit of
+    the reference's phase modulation at f,
+        H_out = (1 / N) sum_{j=0..N-1} Q_j exp(-j 2 pi f j T_ref / N),
+        Q_0 = H_own + rho H_y,   Q_j = Q_0 + mu H_y + (j / N) z H_p   (j >= 1),
+    H_y = (z - 1)^2 / D, H_p = beta (z - 1) / D, H_own = 1 - H_y. H_out(0) = 1."""
+    if not (isinstance(n, (int, np.integer)) and n >= 2):
+        raise ValueError(f"n = {n!r} is not an integer >= 2")
+    z, d, a = _z_and_d(f, b, rho, mu, f_ref)
+    hy = (z - 1.0) ** 2 / d
+    hp = b * (z - 1.0) / d
+    q0 = (1.0 - hy) + rho * hy
+    w = 2 * np.pi * np.asarray(f, dtype=float) / f_ref
+    total = q0 * 1.0 + 0j
+    for j in range(1, n):
+        total = total + (q0 + mu * hy + (j / n) * z * hp) * np.exp(-1j * w * j / n)
+    return total / n
+
+
+def output_peaking_db(n, b, rho=1.0, mu=0.0, f_ref=F_REF, points=20001):
+    """peaking_db as the block list defines it: max |H_out| over 0 < f <= f_ref / 2 over its
+    value as f -> 0 (H_out(0) = 1), on a grid of ``points`` from 0 to f_ref / 2. Returns
+    (peaking in dB, the frequency of the peak in Hz)."""
+    f = transfer_grid(f_ref, points)
+    h = h_out(f, n, b, rho, mu, f_ref)
+    mag = np.abs(h)
+    i = int(np.argmax(mag[1:])) + 1
+    return peaking_db(f, h), float(f[i])
 
 
 def h_ring(f, b, f_ref=F_REF):
@@ -585,38 +744,247 @@ class MeasuredRing:
         return float(self.fv[i] + slope * (v - self.v[i]))
 
 
-def settling_cycles(ring, v0, n, icp, c=C_LOOP, tol=LOCK_TOL, t_ref=T_REF, limit=2000):
-    """Reference cycles of the closed loop v_{k+1} = v_k - (Icp / C) e_k, e_k = T_ref - N / f(v_k),
-    from VCTRL v0 until |e_k| <= tol (and stays there to the limit). Fails (ValueError) when it
-    does not settle within ``limit`` cycles."""
-    es = np.abs(step_response(ring, v0, n, icp, np.full(limit, t_ref), c))
+def settling_cycles(ring, v0, n, icp, c=C_LOOP, tol=LOCK_TOL, t_ref=T_REF, limit=2000,
+                    rho=1.0, mu=0.0):
+    """Reference cycles of the closed loop v_{k+1} = v_k - (Icp / C) e_k, e_k = T_ref - N / f(v_k)
+    (with rho and mu: step_response's recursion, x0 = 0, no capture range), from VCTRL v0 until
+    |e_k| <= tol (and stays there to the limit). Fails (ValueError) when it does not settle
+    within ``limit`` cycles."""
+    es = np.abs(realign_run(ring, v0, n, icp, np.full(limit, t_ref), c, rho, mu)["e"])
     out = np.nonzero(es > tol)[0]
     if out.size and out[-1] == limit - 1:
         raise ValueError(f"settling: |e| still above {tol:g} s after {limit} cycles")
     return 0 if out.size == 0 else int(out[-1] + 1)
 
 
-def step_response(ring, v0, n, icp, intervals, c=C_LOOP):
-    """The model's realignment errors under given reference intervals (a phase step is one
-    interval of T_ref + Delta): the nonlinear loop on the measured ring,
+@dataclass
+class Realign:
+    """The realignment's parameters (the capture runs at this corner): rho, the realign_factor;
+    mu, the memory_slope; x0, the zero_offset (s); capture_early and capture_late (s), the
+    offsets at the mux beyond which the reference edge no longer makes the replaced edge; t_free
+    (s), the ring's free period in those runs; startup_periods (s), its first periods after the
+    parked start at the lock VCTRL; memory (s), realign_memory: the largest free-period deviation
+    after a replaced edge (printed, not used by the recursion)."""
+    rho: float
+    mu: float
+    x0: float
+    capture_early: float
+    capture_late: float
+    t_free: float
+    startup_periods: tuple
+    memory: float
 
-        e_k = r_k - N / f(v_k),     v_{k+1} = v_k - (Icp / C) e_k,
+    KEYS = ("capture_early_s", "capture_late_s", "realign_factor", "realign_memory_s",
+            "memory_slope", "zero_offset_s", "t_free_s", "startup_periods_s")
 
-    from VCTRL v0 (the settled point for a step from lock). Returns the errors (s), one a
-    reference interval of ``intervals`` (s)."""
+    @classmethod
+    def from_runs(cls, d):
+        """From the dict that the capture runs return (KEYS). Fails (ValueError) on a missing
+        key, a value that is not a finite number, an empty or non-positive start-up period, a
+        capture range that does not hold x0 (early < x0 < late), a realignment whose own
+        recursion is unstable, or a free period outside 0.2 to 5 ns."""
+        if not isinstance(d, dict):
+            raise ValueError(f"capture runs: a {type(d).__name__}, not a dict")
+        missing = [k for k in cls.KEYS if k not in d]
+        if missing:
+            raise ValueError(f"capture runs: keys missing: {missing}")
+        vals = {}
+        for k in cls.KEYS[:-1]:
+            x = d[k]
+            if not (isinstance(x, (int, float, np.integer, np.floating)) and math.isfinite(x)):
+                raise ValueError(f"capture runs: {k} = {x!r} is not a finite number")
+            vals[k] = float(x)
+        sp = np.asarray(d["startup_periods_s"], dtype=float)
+        if sp.ndim != 1 or sp.size == 0 or not np.all(np.isfinite(sp)) or np.any(sp <= 0):
+            raise ValueError(f"capture runs: startup_periods_s = {d['startup_periods_s']!r}")
+        if not 0.2e-9 < vals["t_free_s"] < 5e-9:
+            raise ValueError(f"capture runs: t_free_s = {vals['t_free_s']!r}")
+        if not vals["capture_early_s"] < vals["zero_offset_s"] < vals["capture_late_s"]:
+            raise ValueError("capture runs: the capture range does not hold the zero offset: "
+                             f"{vals['capture_early_s']!r} .. {vals['capture_late_s']!r}, "
+                             f"x0 {vals['zero_offset_s']!r}")
+        if vals["realign_memory_s"] < 0:
+            raise ValueError(f"capture runs: realign_memory_s = {vals['realign_memory_s']!r}")
+        _check_realign(vals["realign_factor"], vals["memory_slope"])
+        return cls(rho=vals["realign_factor"], mu=vals["memory_slope"], x0=vals["zero_offset_s"],
+                   capture_early=vals["capture_early_s"], capture_late=vals["capture_late_s"],
+                   t_free=vals["t_free_s"], startup_periods=tuple(float(x) for x in sp),
+                   memory=vals["realign_memory_s"])
+
+    def keywords(self):
+        """The keywords of step_response and realign_run: rho, mu, x0."""
+        return {"rho": self.rho, "mu": self.mu, "x0": self.x0}
+
+    def capture(self):
+        return (self.capture_early, self.capture_late)
+
+    def startup_excess(self, n):
+        """How much later than N free periods the first own edge after the parked start comes:
+        sum of (startup period - t_free) over the first min(N, len) periods."""
+        if not (isinstance(n, (int, np.integer)) and n >= 2):
+            raise ValueError(f"n = {n!r} is not an integer >= 2")
+        sp = np.asarray(self.startup_periods[:n])
+        return float(np.sum(sp - self.t_free))
+
+
+def realign_run(ring, v0, n, icp, intervals, c=C_LOOP, rho=1.0, mu=0.0, x0=0.0, x_os=0.0,
+                start="held", startup_excess=0.0, capture=None):
+    """The model's recursion with the realignment terms (module docstring, the realignment), on
+    the measured ring: per reference interval r_k of ``intervals``,
+
+        O_k = P_(k-1) + N / f(v_k) + m_(k-1) (+ startup_excess in cycle 0)
+        x_k = R_k - O_k,  y_k = x_k - x0
+        captured (x_k inside ``capture``, or capture None):
+            P_k = O_k + rho y_k,  m_k = mu y_k,  e_k = rho y_k
+        lost:  P_k = O_k,  m_k = 0,  e_k = y_k
+        v_(k+1) = v_k - (Icp / C)(x_k - x_os)
+
+    from VCTRL v0. ``start``: "held", the state before cycle 0 is the offset the realignment
+    holds with v held at v0 (x - x0 = (T_ref - N / f(v0)) / (rho + mu); with v0 the lock point
+    and x_os = 0 that is a settled loop; rho = 1, mu = 0 need no state); "parked", the ring
+    starts from the reference edge before cycle 0 as a replacement at zero displacement (y = 0),
+    its first own edge ``startup_excess`` late. Returns a dict of arrays, one entry a cycle:
+    x (offset at the mux), e (realignment error at the output), g (r_k - N / f(v_k)), v (VCTRL
+    of the cycle's periods), lost (bool), ref (R_k, R before cycle 0 at 0) and edges (cycles x N:
+    the replaced edge, then the N - 1 free edges after it, the memory in the first free period)."""
     r = np.asarray(intervals, dtype=float)
     if r.ndim != 1 or r.size == 0 or not np.all(np.isfinite(r)) or np.any(r <= 0):
-        raise ValueError("step response: intervals must be a non-empty 1-D array of positive times")
+        raise ValueError("realign run: intervals must be a non-empty 1-D array of positive times")
+    _check_realign(rho, mu)
+    for name, x in (("x0", x0), ("x_os", x_os), ("startup_excess", startup_excess)):
+        if not (isinstance(x, (int, float, np.integer, np.floating)) and math.isfinite(x)):
+            raise ValueError(f"realign run: {name} = {x!r} is not a finite number")
+    if capture is not None:
+        lo, hi = capture
+        if not (math.isfinite(lo) and math.isfinite(hi) and lo < hi):
+            raise ValueError(f"realign run: capture range {capture!r}")
+    if start == "held":
+        f0 = ring.f(v0)
+        if f0 <= 0:
+            raise ValueError("realign run: the ring's frequency at v0 is not positive")
+        y_prev = (T_REF - n / f0) / (rho + mu)
+        p_prev = -(x0 + y_prev) + rho * y_prev       # R_(-1) = 0: O = -x, P = O + rho y
+        m_prev = mu * y_prev
+    elif start == "parked":
+        p_prev, m_prev = -x0, 0.0                    # the start as a replacement at y = 0
+    elif start == "settled":
+        pre = settle_state(ring, v0, n, icp, c, rho, mu, x0, x_os)
+        v0, p_prev, m_prev = pre["v"], pre["p"], pre["m"]
+    else:
+        raise ValueError(f"realign run: start {start!r} is not 'held', 'parked' or 'settled'")
     v = v0
-    out = []
-    for rk in r:
+    ref = 0.0
+    out = {k: [] for k in ("x", "e", "g", "v", "lost", "ref", "edges")}
+    for k, rk in enumerate(r):
         f = ring.f(v)
         if f <= 0:
-            raise ValueError("step response: the ring's frequency fell to 0")
-        e = rk - n / f
-        out.append(e)
-        v = v - (icp / c) * e
-    return np.array(out)
+            raise ValueError("realign run: the ring's frequency fell to 0")
+        period = 1.0 / f
+        ref += rk
+        own = p_prev + n * period + m_prev + (startup_excess if k == 0 else 0.0)
+        x = ref - own
+        if abs(x) >= T_REF / 2:
+            raise ValueError(f"realign run: an offset of {x:g} s in cycle {k}: beyond half a "
+                             "reference period, a cycle slip the model does not hold")
+        y = x - x0
+        lost = capture is not None and not (capture[0] <= x <= capture[1])
+        if lost:
+            p, mem, e = own, 0.0, y
+        else:
+            p, mem, e = own + rho * y, mu * y, rho * y
+        v_next = v - (icp / c) * (x - x_os)
+        f_next = ring.f(v_next)
+        if f_next <= 0:
+            raise ValueError("realign run: the ring's frequency fell to 0")
+        t_next = 1.0 / f_next
+        edges = [p] + [p + mem + j * t_next for j in range(1, n)]
+        for key, val in (("x", x), ("e", e), ("g", rk - n * period), ("v", v), ("lost", lost),
+                         ("ref", ref), ("edges", edges)):
+            out[key].append(val)
+        p_prev, m_prev, v = p, mem, v_next
+    res = {k: np.array(val) for k, val in out.items()}
+    res["lost"] = res["lost"].astype(bool)
+    return res
+
+
+SETTLE_LIMIT = 20000          # reference cycles that settle_state may run
+SETTLE_TOL = 1e-16            # s: the offset's change over a cycle that counts as settled
+
+
+def settle_state(ring, v0, n, icp, c=C_LOOP, rho=1.0, mu=0.0, x0=0.0, x_os=0.0):
+    """The loop settled from v0: realign_run's recursion at T_ref intervals from the state held
+    at v0, until the offset moves by less than SETTLE_TOL over a cycle and lies within it of
+    x_os. Returns {'v', 'p', 'm', 'cycles'}: VCTRL, the last replaced edge (the reference edge
+    at 0) and the memory, the state that realign_run's start 'settled' continues from. Fails
+    (ValueError) when it does not settle within SETTLE_LIMIT cycles."""
+    run = realign_run(ring, v0, n, icp, np.full(SETTLE_LIMIT, T_REF), c, rho, mu, x0, x_os)
+    x = run["x"]
+    ok = (np.abs(np.diff(x)) < SETTLE_TOL) & (np.abs(x[1:] - x_os) < SETTLE_TOL)
+    idx = np.nonzero(ok)[0]
+    if idx.size == 0:
+        raise ValueError(f"settle: the loop does not settle within {SETTLE_LIMIT} cycles")
+    k = int(idx[0]) + 1
+    ref = run["ref"][k]
+    v_next = run["v"][k] - (icp / c) * (x[k] - x_os)
+    return {"v": float(v_next), "p": float(run["edges"][k][0] - ref),
+            "m": float(mu * (x[k] - x0)), "cycles": k + 1}
+
+
+def step_response(ring, v0, n, icp, intervals, c=C_LOOP, rho=1.0, mu=0.0, x0=0.0):
+    """The model's realignment errors at the output under given reference intervals (a phase
+    step is one interval of T_ref + Delta), no capture range. With rho = 1, mu = 0, x0 = 0 it is
+    the recursion from v0 itself (v0: the settled point for a step from lock),
+
+        e_k = r_k - N / f(v_k),     v_{k+1} = v_k - (Icp / C) e_k;
+
+    with the realignment terms, realign_run from the loop settled near v0 (settle_state: x at
+    the pump's zero, VCTRL moved from v0 by what the zero offset asks), so that a step starts
+    from a settled loop. Returns the errors e_k (s), one a reference interval of ``intervals``."""
+    clean = rho == 1.0 and mu == 0.0 and x0 == 0.0
+    return realign_run(ring, v0, n, icp, intervals, c, rho, mu, x0,
+                       start="held" if clean else "settled")["e"]
+
+
+def relock_wake(ring, v_lock, n, icp, c=C_LOOP, rate=0.0, standby=0.0, c_cp=0.0, v_cp=None,
+                startup_excess=0.0, capture=None, rho=1.0, mu=0.0, x0=0.0, x_os=0.0,
+                at=1e-6, freq_tol=RELOCK_FREQ, phase_tol=RELOCK_PHASE, cycles=2000):
+    """Relock after ``standby`` seconds (module docstring, relock after standby): VCTRL at wake
+    v_wake = v_iso + (c_cp / C)(v_cp - v_iso), v_iso = v_lock + rate x standby; then
+    realign_run from the parked start (its first own edge ``startup_excess`` late) over
+    ``cycles`` reference cycles with the capture range. Returns a dict: v_iso, v_wake, dv_share
+    (V), first_x (s, the first cycle's offset), lost (cycles lost), relock_s (the start of the
+    first cycle from which every cycle is realigned and within both tolerances; None when the
+    run does not get there), freq_err_at (fraction) and phase_err_at (s, |e|) at ``at`` after
+    the wake, and run (realign_run's dict)."""
+    for name, x in (("rate", rate), ("standby", standby), ("c_cp", c_cp)):
+        if not (isinstance(x, (int, float, np.integer, np.floating)) and math.isfinite(x)):
+            raise ValueError(f"relock: {name} = {x!r} is not a finite number")
+    if standby < 0 or c_cp < 0 or not c > c_cp:
+        raise ValueError(f"relock: standby {standby!r}, c_cp {c_cp!r}, C {c!r}")
+    if c_cp > 0 and (v_cp is None or not math.isfinite(v_cp)):
+        raise ValueError("relock: c_cp given without a finite v_cp")
+    k_at = int(round(at / T_REF))
+    if not 0 <= k_at < cycles:
+        raise ValueError(f"relock: {at!r} s is not inside the run of {cycles} cycles")
+    v_iso = v_lock + rate * standby
+    share = (c_cp / c) * (v_cp - v_iso) if c_cp > 0 else 0.0
+    v_wake = v_iso + share
+    run = realign_run(ring, v_wake, n, icp, np.full(cycles, T_REF), c, rho, mu, x0, x_os,
+                      start="parked", startup_excess=startup_excess, capture=capture)
+    e, g, lost = run["e"], run["g"], run["lost"]
+    fe = np.abs(g / (T_REF - g))
+    ok = (~lost) & (np.abs(e) <= phase_tol) & (fe <= freq_tol)
+    bad = np.nonzero(~ok)[0]
+    if bad.size == 0:
+        k_relock = 0
+    elif bad[-1] == cycles - 1:
+        k_relock = None
+    else:
+        k_relock = int(bad[-1] + 1)
+    return {"v_iso": v_iso, "v_wake": v_wake, "dv_share": share, "first_x": float(run["x"][0]),
+            "lost": int(np.count_nonzero(lost)),
+            "relock_s": None if k_relock is None else k_relock * T_REF,
+            "freq_err_at": float(fe[k_at]), "phase_err_at": float(abs(e[k_at])), "run": run}
 
 
 def relock(n, k_t, b, rate, standby, t_ref=T_REF, at=1e-6, freq_tol=RELOCK_FREQ,

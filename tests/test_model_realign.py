@@ -1,0 +1,320 @@
+"""Known answers of the model's realignment terms (ibrim.model: realign_run, step_response with
+rho, mu and x0, the loop's and the output's transfers, the wake) and of the model bench's
+stand-in for the capture runs."""
+import functools
+import math
+import sys
+import types
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ibrim import model as m
+
+ROOT = Path(__file__).resolve().parents[1]
+PS = 1e-12
+T = m.T_REF
+approx = functools.partial(pytest.approx, abs=0)
+
+
+def linear_ring(n=10, k_t=0.9e-9, v0=0.6):
+    """A ring whose frequency is linear in VCTRL, N x f_ref at v0, with K_T = -dT/dVCTRL = k_t
+    there."""
+    f0 = n * m.F_REF
+    slope = k_t * f0 ** 2
+    return m.MeasuredRing([v0 - 0.1, v0 + 0.1], [f0 - 0.1 * slope, f0 + 0.1 * slope])
+
+
+def icp_for(b, n, k_t=0.9e-9, c=3e-12):
+    return b * c / (n * k_t)
+
+
+def old_step_response(ring, v0, n, icp, intervals, c):
+    """The model's recursion before the realignment terms (kept here as the reference)."""
+    v, out = v0, []
+    for rk in intervals:
+        e = rk - n / ring.f(v)
+        out.append(e)
+        v = v - (icp / c) * e
+    return np.array(out)
+
+
+# --- rho = 1, mu = 0 is the model before
+
+@pytest.mark.parametrize("start_err", [0.0, 40 * PS])
+def test_rho_one_mu_zero_is_the_old_recursion(start_err):
+    ring, n, c = linear_ring(), 10, 3e-12
+    icp = icp_for(0.3, n)
+    v0 = 0.6 + start_err / (n * 0.9e-9)
+    rng = np.random.default_rng(3)
+    r = T + rng.normal(0, 20 * PS, 300)
+    new = m.step_response(ring, v0, n, icp, r, c)
+    old = old_step_response(ring, v0, n, icp, r, c)
+    assert np.max(np.abs(new - old)) < 1e-18
+    assert np.max(np.abs(old)) > 10 * PS                 # the comparison is not of zeros
+    run = m.realign_run(ring, v0, n, icp, r, c)
+    assert np.array_equal(run["x"], run["e"])            # x = e with a clean replacement
+    assert not run["lost"].any()
+
+
+def test_h_ref_general_form_reduces_to_the_one_pole():
+    f = m.transfer_grid(points=501)
+    one = m.h_ref(f, 0.3)
+    # rho + mu = 1 gives a = 0 again, through the general branch
+    gen = m.h_ref(f, 0.3, rho=1.3, mu=-0.3)
+    assert np.max(np.abs(gen - one)) < 1e-12
+    # a != 0 changes it
+    assert np.max(np.abs(m.h_ref(f, 0.3, rho=1.2, mu=0.0) - one)) > 0.05
+
+
+# --- the step with over-correction
+
+def test_step_with_over_correction_known_answers():
+    ring, n, c = linear_ring(), 10, 3e-12
+    b = 0.16
+    icp = icp_for(b, n)
+    rho, mu, x0 = 1.22, -0.1, 4 * PS
+    a = 1 - rho - mu
+    d = 150 * PS
+    r = np.full(80, T)
+    r[5] += d
+    e = m.step_response(ring, 0.6, n, icp, r, c, rho=rho, mu=mu, x0=x0)
+    # from a settled loop: the offset at the pump's zero (0), so e = rho (0 - x0) before the step
+    assert e[4] == approx(-rho * x0, rel=1e-4)
+    de = e - e[4]
+    assert de[5] == approx(rho * d, rel=0.01)             # the step's cycle: rho x the step
+    assert de[6] == approx(rho * (a - b) * d, rel=0.03)   # the echo: (a - beta) rho Delta
+    # a factor 2 in rho, or the echo's sign, would be far off
+    assert abs(de[6] - rho * (a + b) * d) > 10 * PS
+    # it settles back to its value before the step (the restart keeps no phase)
+    assert abs(de[-1]) < 0.5 * PS
+    # the poles of the linear loop: roots of z^2 - (1 + a - beta) z + a
+    p = sorted(m.loop_poles(b, rho, mu).real)
+    assert np.prod(p) == approx(a, rel=1e-9)
+    assert sum(p) == approx(1 + a - b, rel=1e-9)
+
+
+def test_loop_poles_and_stability():
+    # a = 0.2, beta = 0.3: z^2 - 0.9 z + 0.2 = (z - 0.5)(z - 0.4)
+    p = sorted(m.loop_poles(0.3, rho=0.8, mu=0.0).real)
+    assert p == [approx(0.4, rel=1e-9), approx(0.5, rel=1e-9)]
+    m.check_loop(1.9)
+    with pytest.raises(ValueError):
+        m.check_loop(2.1)
+    # a = -0.5 (rho + mu = 1.5): D(-1) = 2 + 2a - beta > 0 needs beta < 1
+    m.check_loop(0.9, rho=1.5, mu=0.0)
+    with pytest.raises(ValueError):
+        m.check_loop(1.1, rho=1.5, mu=0.0)
+    for rho, mu in ((1.0, 1.0), (0.5, -0.6), (float("nan"), 0.0), (-1.0, 1.5)):
+        with pytest.raises(ValueError):
+            m.check_loop(0.2, rho=rho, mu=mu)
+
+
+# --- the output's jitter transfer: closed form against the recursion
+
+def fitted_transfer(n, b, rho, mu, f, cycles=3000, skip=200, amp=0.5 * PS):
+    """Run realign_run under a sinusoidal phase modulation of the reference at f and fit the
+    component at f of all N edges' time errors by least squares (with a constant); return it
+    over the reference's own complex amplitude."""
+    ring, c = linear_ring(n), 3e-12
+    icp = icp_for(b, n)
+    k = np.arange(-1, cycles)
+    t_k = (k + 1) * T                                    # the reference edges' ideal times
+    phi = amp * np.sin(2 * np.pi * f * t_k + 0.3)
+    r = T + np.diff(phi)
+    run = m.realign_run(ring, 0.6, n, icp, r, c, rho=rho, mu=mu)
+    j = np.arange(n)
+    t_ideal = t_k[1:, None] + j[None, :] * T / n
+    q = run["edges"] - (t_ideal - phi[0])                # R_k = t_k + phi_k - phi_(-1)
+    t = t_ideal[skip:].ravel()
+    y = q[skip:].ravel()
+    w = 2 * np.pi * f * t
+    A = np.column_stack([np.cos(w), np.sin(w), np.ones_like(w)])
+    (cc, cs, _), *_ = np.linalg.lstsq(A, y, rcond=None)
+    # phi(t) = amp sin(w + 0.3) = Re(amp e^{j(0.3 - pi/2)} e^{jw}); q = Re((cc - j cs) e^{jw})
+    return (cc - 1j * cs) / (amp * np.exp(1j * (0.3 - np.pi / 2)))
+
+
+CASES = [(6, 0.2, 1.0, 0.0), (10, 0.342, 1.0, 0.0), (6, 0.5, 1.2, -0.1), (10, 0.2, 1.25, -0.26)]
+FREQS = [1.3e6, 6.1e6, 12.7e6, 27.3e6, 44.9e6]
+
+
+@pytest.mark.parametrize("n,b,rho,mu", CASES)
+def test_output_transfer_closed_form_against_the_recursion(n, b, rho, mu):
+    for f in FREQS:
+        td = fitted_transfer(n, b, rho, mu, f)
+        cf = complex(m.h_out(np.array([f]), n, b, rho, mu)[0])
+        assert abs(td - cf) <= 0.02 * abs(cf), (f, td, cf)
+
+
+def test_output_transfer_test_catches_a_factor_two_and_a_sign():
+    n, b, rho, mu, f = 10, 0.2, 1.25, -0.26, 6.1e6
+    td = fitted_transfer(n, b, rho, mu, f)
+    for wrong in (m.h_out(np.array([f]), n, 2 * b, rho, mu)[0],
+                  m.h_out(np.array([f]), n, b, rho, -mu)[0],
+                  m.h_out(np.array([f]), n, b, 2 * rho - 1, mu)[0]):
+        assert abs(td - wrong) > 0.02 * abs(wrong)
+
+
+def test_output_peaking_known_points():
+    # at f -> 0 the output follows the reference: H_out(0) = 1
+    assert abs(m.h_out(np.array([0.0]), 8, 0.3)[0]) == approx(1.0, rel=1e-12)
+    # rho = 1, mu = 0: beta = 0.342 (6.76 MHz of H_ref), N = 8 peaks above 1 dB; H_ref does not
+    assert m.bw_closed_form(0.342) == approx(6.76e6, rel=2e-3)
+    pk, f_pk = m.output_peaking_db(8, 0.342)
+    assert 1.0 < pk < 1.1
+    assert 10e6 < f_pk < 16e6
+    f = m.transfer_grid()
+    assert m.peaking_db(f, m.h_ref(f, 0.342)) == approx(0.0, abs=1e-9)
+    # it grows with beta, and an over-correction without memory adds to it
+    assert m.output_peaking_db(8, 0.1)[0] < m.output_peaking_db(8, 0.2)[0] < pk
+    assert m.output_peaking_db(8, 0.342, rho=1.2)[0] > pk + 0.5
+    with pytest.raises(ValueError):
+        m.h_out(np.array([1e6]), 1, 0.2)
+
+
+# --- the capture range
+
+def test_a_lost_cycle_keeps_the_rings_phase():
+    ring, n, c = linear_ring(), 10, 3e-12
+    b = 0.2
+    icp = icp_for(b, n)
+    x0 = 2 * PS
+    common = dict(start="parked", startup_excess=60 * PS, rho=1.0, mu=0.0, x0=x0)
+    lost = m.realign_run(ring, 0.6, n, icp, np.full(30, T), c, capture=(-30 * PS, 200 * PS),
+                         **common)
+    kept = m.realign_run(ring, 0.6, n, icp, np.full(30, T), c, **common)
+    x_first = x0 - 60 * PS                               # the start as a replacement at y = 0
+    assert lost["x"][0] == approx(x_first, rel=1e-6)
+    assert lost["lost"][0] and lost["lost"][1]
+    assert lost["e"][0] == approx(x_first - x0, rel=1e-9)
+    # lost: the offset carries, less the pump's correction: x_1 - x0 = (x_0 - x0) - beta x_0
+    assert lost["x"][1] - x0 == approx((x_first - x0) - b * x_first, rel=0.02)
+    # realigned: the restart removes it, x_1 - x0 = -beta x_0
+    assert kept["x"][1] - x0 == approx(-b * x_first, rel=0.02)
+    assert not kept["lost"].any()
+    # the pull-in: later cycles come back into the range and are realigned
+    assert not lost["lost"][-10:].any()
+
+
+# --- the wake
+
+def test_wake_with_nothing_added_is_the_simple_relock():
+    ring, n, c = linear_ring(), 10, 3e-12
+    b = 0.25
+    icp = icp_for(b, n)
+    e0, t_simple, fe, e1 = m.relock(n, 0.9e-9, b, 100.0, 100e-6)
+    w = m.relock_wake(ring, 0.6, n, icp, c, rate=100.0, standby=100e-6)
+    assert w["relock_s"] == approx(t_simple)
+    assert w["first_x"] == approx(e0, rel=0.05)          # f linear in v, not T: a few %
+    assert w["dv_share"] == 0.0
+    assert w["phase_err_at"] < 1e-15 and w["freq_err_at"] < 1e-9
+
+
+def test_wake_charge_share_startup_and_a_row_that_fails():
+    ring, n, c = linear_ring(), 10, 3e-12
+    icp = icp_for(0.2, n)
+    # CP (0.1 pF) at 1.0 V, VCTRL's side at 0.6 V: 0.1 / 3 x 0.4 V = 13.33 mV onto VCTRL
+    w = m.relock_wake(ring, 0.6, n, icp, c, c_cp=0.1e-12, v_cp=1.0)
+    assert w["dv_share"] == approx(0.4 / 30, rel=1e-9)
+    assert w["v_wake"] == approx(0.6 + 0.4 / 30, rel=1e-9)
+    # a higher VCTRL runs the ring fast: the reference comes later, x > 0
+    assert w["first_x"] > 50 * PS
+    # the start-up's long first periods move the first offset early by their excess
+    w2 = m.relock_wake(ring, 0.6, n, icp, c, c_cp=0.1e-12, v_cp=1.0, startup_excess=48 * PS)
+    assert w2["first_x"] == approx(w["first_x"] - 48 * PS, rel=1e-6)
+    # a zero offset that leaves the settled error at rho (x_os - x0) = 40 ps: not relocked, and
+    # the phase 1 us after the wake over 30 ps (the row can fail)
+    w3 = m.relock_wake(ring, 0.6, n, icp, c, rho=1.0, x0=-40 * PS, cycles=300)
+    assert w3["relock_s"] is None
+    assert w3["phase_err_at"] == approx(40 * PS, rel=0.01)
+    # lost cycles: while the cycles are lost the loop is the pump on one capacitor alone, which
+    # does not damp (x_(k+1) = x_k + g_(k+1), g_(k+1) = g_k - beta x_k): here it swings through
+    # the range and out again, and does not relock in the run
+    w4 = m.relock_wake(ring, 0.6, n, icp, c, c_cp=0.1e-12, v_cp=1.0,
+                       capture=(-30 * PS, 0.5 * w["first_x"]))
+    assert w["relock_s"] is not None and w["lost"] == 0
+    assert w4["lost"] >= 100 and w4["relock_s"] is None
+    assert w4["phase_err_at"] > 30 * PS
+    for bad in (dict(c_cp=0.1e-12), dict(standby=-1.0), dict(rate=float("nan")),
+                dict(at=50e-6, cycles=100)):
+        with pytest.raises(ValueError):
+            m.relock_wake(ring, 0.6, n, icp, c, **bad)
+
+
+# --- the capture runs' dict
+
+GOOD = {"capture_early_s": -33e-12, "capture_late_s": 189e-12, "realign_factor": 1.22,
+        "realign_memory_s": 9e-12, "memory_slope": -0.1, "zero_offset_s": 3e-12,
+        "t_free_s": 1000e-12,
+        "startup_periods_s": [1037e-12, 1011e-12, 1000e-12, 1000e-12, 1000e-12, 1000e-12]}
+
+
+def test_realign_from_runs():
+    ra = m.Realign.from_runs(GOOD)
+    assert (ra.rho, ra.mu, ra.x0) == (1.22, -0.1, 3e-12)
+    assert ra.capture() == (-33e-12, 189e-12)
+    assert ra.keywords() == {"rho": 1.22, "mu": -0.1, "x0": 3e-12}
+    assert ra.startup_excess(10) == approx(48e-12, rel=1e-9)
+    assert ra.startup_excess(6) == approx(48e-12, rel=1e-9)
+    short = dict(GOOD, startup_periods_s=[1037e-12, 1011e-12])
+    assert m.Realign.from_runs(short).startup_excess(10) == approx(48e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("change", [
+    {"realign_factor": None}, {"memory_slope": float("nan")}, {"startup_periods_s": []},
+    {"startup_periods_s": [1e-9, -1e-9]}, {"capture_early_s": 10e-12},
+    {"capture_late_s": -50e-12}, {"realign_factor": 2.5}, {"t_free_s": 0.0},
+    {"realign_memory_s": -1e-12}, "missing"])
+def test_realign_garbled_runs_fail(change):
+    d = dict(GOOD)
+    if change == "missing":
+        del d["zero_offset_s"]
+    else:
+        d.update(change)
+    with pytest.raises(ValueError):
+        m.Realign.from_runs(d)
+    with pytest.raises(ValueError):
+        m.Realign.from_runs([GOOD])
+
+
+# --- the model bench's stand-in
+
+def _model_bench():
+    for p in (ROOT, ROOT / "benches"):
+        if str(p) not in sys.path:
+            sys.path.insert(0, str(p))
+    import model_bench
+    return model_bench
+
+
+def test_stand_in_fails_without_the_capture_runs(monkeypatch):
+    mb = _model_bench()
+    monkeypatch.setitem(sys.modules, "capture_bench", types.ModuleType("capture_bench"))
+    with pytest.raises(mb.BenchError, match="realign_runs"):
+        mb._realign(None, 3, 0.7)
+
+
+def test_stand_in_passes_the_runs_through_and_checks_them(monkeypatch):
+    mb = _model_bench()
+    mod = types.ModuleType("capture_bench")
+    mod.BenchError = type("OtherBenchError", (Exception,), {})
+    seen = []
+
+    def runs(sp, band, v_lock):
+        seen.append((sp, band, v_lock))
+        return dict(GOOD)
+    mod.realign_runs = runs
+    monkeypatch.setitem(sys.modules, "capture_bench", mod)
+    ra = mb._realign("sp", 3, 0.7)
+    assert seen == [("sp", 3, 0.7)] and ra.rho == 1.22
+    mod.realign_runs = lambda sp, band, v: dict(GOOD, realign_factor=float("nan"))
+    with pytest.raises(mb.BenchError):
+        mb._realign("sp", 3, 0.7)
+
+    def broken(sp, band, v):
+        raise mod.BenchError("seek: no edge")
+    mod.realign_runs = broken
+    with pytest.raises(mb.BenchError, match="seek"):
+        mb._realign("sp", 3, 0.7)
