@@ -41,8 +41,21 @@ What it simulates (every deck includes the header and the netlist; one ngspice t
      an assumed figure: the PFD is not in this bench).
      From them the ring's white period jitter (sigma_stage = sigma_T / sqrt(5)), its flicker as
      a period deviation k_u / |f|, and the pump's charge noise a cycle.
-Then the model: beta = N K_T Icp / C, bw_mhz and peaking_db from H_ref, cold_lock_us, relock_us,
-relock_freq_err_pct and relock_phase_err_ps (1 us after the wake), and at N = 10 rj_ps: the
+  7. The capture runs, at the band and lock VCTRL of this point (_realign: benches/capture_bench.py,
+     realign_runs; a stand-in until they are merged, which fails when they are missing): the
+     ring and the counter with VCTRL held, the reference edge's offset at the mux swept: the
+     realignment factor rho, the memory slope mu, the zero offset x0, the capture range, the
+     realign memory, the free period and the first periods after the parked start. Printed as
+     `* ` lines and as realign_factor, realign_memory_ps, capture_early_ps, capture_late_ps.
+Then the model (ibrim.model, its docstring has the equations): beta = N K_T Icp / C; the loop's
+stability with rho and mu (its two poles); bw_mhz, the -3 dB frequency of the loop's transfer
+with rho and mu (H_loop); peaking_db, the peak of the output's jitter transfer over all N edges of
+a reference cycle (h_out, output_peaking_db); cold_lock_us (the loop's settling with rho and mu,
+no capture range); relock_us, relock_freq_err_pct and relock_phase_err_ps from relock_wake: VCTRL
+at wake from the droop and CP's charge share (CP at its standby operating point), the parked
+start with the measured first periods, the capture range (a cycle outside it is lost), read 1 us
+after the wake; a wake that does not relock within the run prints relock_us as the run's length,
+a lower bound, and says so. And at N = 10 rj_ps: the
 integrated random jitter 1 to 50 MHz of the model's jitter budget (ibrim.model.rj_budget) fed by
 step 6. rj_ps is an ESTIMATE: ngspice has no periodic noise analysis and its devices are silent in
 transient, so it is built from simulated sensitivities and device noise (schematic), with the

@@ -172,3 +172,8 @@ cal_fail at N = 6; at 0.5 VDD (0.57 V at ss) the search ended on band 0 at 911 M
 N = 8, more than 1/8 from 800 MHz (band 1 under 800 MHz), cal_fail again. A fraction of VDD moves
 the wrong way for the ring: ss has the lower supply and the slower devices. A Vgs moves with the
 process as the ring's nmos starve devices (gate on VCTRL) do.
+
+**Later change: the realignment.** The model now holds the realignment factor, the ring's memory
+of the replaced edge and the capture range; peaking_db is read on the output's transfer over all
+N edges, and the wake holds CP's charge share and the ring's first periods
+(docs/notes/model-realignment.md). The peaking and relock figures above are of the first cut.

@@ -1,0 +1,71 @@
+# The model made true to the realignment (ibrim.model, the model bench)
+
+Files: `ibrim/model.py` (realign_run, step_response with rho, mu and x0, settle_state, the loop's
+and the output's transfers, relock_wake, Realign), `benches/model_bench.py` (the capture runs
+through `_realign`, the figures), `tests/test_model_realign.py`, the `model` bench of
+signoff/ibrim.toml (every cell in its `cell` list).
+
+## What failed
+
+1. **The model had no realignment of its own.** After a 150 ps phase step the transistor loop's
+   errors were 182.5, -30.1, +8.0, -6.8 ps (agreement bench, CI run of 9c5290c, tt): the step's
+   cycle reads about 1.2 to 1.3 times the step, and the next cycle echoes it. The model replaced
+   the ring's edge cleanly (its error in the step's cycle was the step itself). **Cause:** the
+   model took the realignment error as the offset at the mux, e = x, with no term for an
+   over-correcting mux or for the ring's memory of the replaced edge. **Fix:** the realignment
+   factor rho, the memory slope mu and the zero offset x0 (the capture runs' figures at the
+   point's band and VCTRL) in the recursion:
+   `x_k - x0 = (1 - rho - mu)(x_(k-1) - x0) + r_k - N T(v_k)`, `e_k = rho (x_k - x0)`,
+   `v_(k+1) = v_k - (Icp / C)(x_k - x_os)`; rho = 1, mu = 0, x0 = 0 give the old recursion
+   (a test compares the two to 1e-18 s). The loop's poles are the roots of
+   `(z - a)(z - 1) + beta z`, a = 1 - rho - mu.
+2. **peaking_db could not fail.** It was read on H_ref = beta / (z - (1 - beta)), the loop's
+   transfer to the ring's phase, which has no peak for beta <= 1 (every point of the first cut:
+   beta 0.05 to 0.4). **Cause:** the output's edges are not the ring's phase: the replaced edge
+   carries the reference's timing (through rho) and the N - 1 free edges add the loop's
+   correction of the period. **Fix:** peaking_db from the output's time-averaged transfer over
+   all N edges, in closed form (h_out): with rho = 1, mu = 0 it peaks at every beta > 0 (1.04 dB
+   at beta = 0.342, the first cut's widest point, 6.76 MHz at ff, 125 C, N = 8, where H_ref reads
+   0 dB). pytest checks the closed form against a time-domain run of realign_run under a
+   sinusoidal modulation of the reference's phase (least-squares fit at f of every output edge)
+   within 2 % at N = 6 and 10, beta 0.2 to 0.5, with and without the realignment terms, one case
+   above 1 dB; and that a doubled beta, a flipped mu or a wrong rho miss by more than 2 %.
+3. **The relock rows could not fail.** With a bandwidth of at least 1 MHz any wake error under a
+   reference period fell below 18 ps within 1 us. **Cause:** the wake held the droop alone.
+   **Fix (relock_wake):** VCTRL at wake with CP's charge share at ISO's release
+   (v_wake = v_iso + (c_cp / C)(v_cp - v_iso), CP at its standby operating point); the parked
+   start with the ring's first periods (the capture runs' startup_periods_s: the first own edge
+   comes their excess over the free period late); and the capture range: an offset outside
+   [capture_early, capture_late] loses the cycle's realignment (the ring's own edge passes, its
+   phase carries into the next cycle, the pump still acts on the offset). A wake that does not
+   relock within 2000 cycles prints relock_us as that length (a lower bound) and says so.
+
+## Found on the way
+
+- **With its cycles lost the loop does not damp.** While no edge is replaced, the loop is the
+  pump on one capacitor alone: x_(k+1) = x_k + g_(k+1), g_(k+1) = g_k - beta x_k, a second-order
+  loop with both poles on the unit circle. Only replaced cycles damp it. In a test (a linear
+  ring, beta 0.2, a 118 ps wake error against a late limit of 59 ps) the offset swings between
+  about -270 and +270 ps and never relocks: a wake error outside a narrow capture range can
+  fail the relock rows, and the model now shows it.
+- **A step needs a settled start.** With x0 not zero the loop settles where the offset sits at
+  the pump's zero, not at x0; a start held at the ring's lock VCTRL drifted by rho x0 over the
+  cycles after the step. step_response now starts from the loop settled near v0 (settle_state)
+  whenever rho, mu or x0 differ from 1, 0, 0.
+- **The wake's charge share was written c_cp / (C + c_cp).** C, as the bench measures it (AC at
+  VCTRL with ISO low), already holds CP; the share is c_cp / C of CP's voltage less VCTRL's.
+
+## What the model does not hold (open)
+
+- The early side beyond its limit: the transistors let the ring's own edge pass at the window's
+  close (a long period, which moves the phase further early); the model lets it pass on time, so
+  it is optimistic there.
+- Where the memory lies: the model puts it in the first free period after the replaced edge; the
+  mean of the free periods in the blocks' error then moves by mu y / (N - 1), which the model's
+  error leaves out (and which the capture runs' slope may carry).
+- The ISO edge's own charge step (lpf bench: -0.69 to -1.03 mV), CP's drift over the standby
+  (taken as at its operating point), the start's latency against the realignment's (the start is
+  taken as a replacement at zero displacement), and the capture range in the cold lock (its first
+  errors lie far outside it; the settling keeps rho and mu).
+- rj_ps: the jitter budget keeps the clean replacement (beta alone).
+- The logic bench's plant (Loop) keeps the clean replacement.
