@@ -300,11 +300,61 @@ def one_pole_fit(errors_s, intervals_s):
             "rms_s": float(np.sqrt(np.mean(res ** 2)))}
 
 
-def step_error_pct(tau_model, tau_transistor):
-    """100 x |tau_model - tau_transistor| / tau_transistor: the agreement of two settling time
-    constants (any one unit), over the transistor loop's. Both must be positive and finite."""
-    for name, v in (("tau_model", tau_model), ("tau_transistor", tau_transistor)):
-        if not (np.isfinite(v) and v > 0):
-            raise ValueError(f"{name} = {v!r} is not a positive finite time constant")
-    return float(100 * abs(tau_model - tau_transistor) / tau_transistor)
+def step_window(k_step, tau_model):
+    """The cycles that step_error_pct compares: indices k_step .. k_step + M, with
+    M = ceil(3 tau_model) (tau_model in reference cycles), so that the window reaches at least
+    three of the model's settling time constants past the step's cycle (a tolerance of 1e-9
+    cycle keeps an exact 3 tau from rounding up). Returns (first, last) inclusive.
+    Raises ValueError on a k_step below 1 (there must be a cycle before the step) or a
+    tau_model that is not positive and finite."""
+    if int(k_step) != k_step or k_step < 1:
+        raise ValueError(f"step index {k_step!r}: an integer >= 1 (the cycle before it is the "
+                         "reference)")
+    if not (isinstance(tau_model, (int, float, np.integer, np.floating)) and np.isfinite(tau_model)
+            and tau_model > 0):
+        raise ValueError(f"tau_model = {tau_model!r} is not a positive finite time constant")
+    m = int(np.ceil(3 * tau_model - 1e-9))
+    return int(k_step), int(k_step) + max(m, 1)
 
+
+def step_error_pct(e_transistor, e_model, k_step, tau_model):
+    """The agreement of the transistor loop with the model on one phase step of the reference.
+
+    ``e_transistor``, ``e_model``: realignment errors (s) of the same consecutive reference
+    cycles (the same REF intervals), one a cycle; ``k_step``: the index of the step's cycle
+    (the first cycle whose REF edge is displaced); ``tau_model``: the model's settling time
+    constant in reference cycles. Each response is taken less its own value in the cycle before
+    the step (index k_step - 1), over the cycles k_step .. k_step + ceil(3 tau_model)
+    (``step_window``). Returns 100 x rms(d_t - d_m) / rms(d_m), d_t and d_m the two responses
+    so taken: a whole-response comparison, which sees the sign of a pole, an added mode and
+    the step's own cycle, and grows linearly with a difference.
+
+    Raises ValueError on arrays that are not 1-D, of unequal length, too short for the window,
+    or hold a non-finite value, and on a model response that does not move in the window.
+    """
+    et = np.asarray(e_transistor, dtype=float)
+    em = np.asarray(e_model, dtype=float)
+    if et.ndim != 1 or em.shape != et.shape:
+        raise ValueError(f"step error: transistor and model errors must be 1-D of equal length, "
+                         f"got {et.shape} and {em.shape}")
+    first, last = step_window(k_step, tau_model)
+    if last >= et.size:
+        raise ValueError(f"step error: {et.size} cycles, the window needs cycles {first - 1} .. "
+                         f"{last} (tau_model {tau_model:.3f} cycles)")
+    if not (np.all(np.isfinite(et)) and np.all(np.isfinite(em))):
+        raise ValueError("step error: a non-finite realignment error")
+    dt = et[first:last + 1] - et[first - 1]
+    dm = em[first:last + 1] - em[first - 1]
+    rms_m = float(np.sqrt(np.mean(dm ** 2)))
+    if not rms_m > 1e-15:
+        raise ValueError("step error: the model's response does not move (no step)")
+    return float(100 * np.sqrt(np.mean((dt - dm) ** 2)) / rms_m)
+
+
+def larger_step_error(pct_late, pct_early):
+    """step_error_pct of the row: the larger of the two steps' figures (150 ps late and 150 ps
+    early). Each must be finite and >= 0 (ValueError otherwise)."""
+    for name, v in (("late", pct_late), ("early", pct_early)):
+        if not (isinstance(v, (int, float, np.integer, np.floating)) and np.isfinite(v) and v >= 0):
+            raise ValueError(f"step error of the {name} step = {v!r}: not a finite figure >= 0")
+    return float(max(pct_late, pct_early))

@@ -1,10 +1,11 @@
-"""Tests of the step fit (ibrim.measure.one_pole_fit, step_error_pct) and the model's phase-step
+"""Tests of the step fit (ibrim.measure.one_pole_fit, a diagnostic), the whole-response step
+error (ibrim.measure.step_error_pct, step_window, larger_step_error) and the model's phase-step
 response (ibrim.model.step_response) on sequences with known answers."""
 import numpy as np
 import pytest
 
 from ibrim import model as m
-from ibrim.measure import one_pole_fit, step_error_pct
+from ibrim.measure import larger_step_error, one_pole_fit, step_error_pct, step_window
 
 T = 10e-9
 PS = 1e-12
@@ -55,12 +56,11 @@ def test_a_factor_of_two_in_beta_is_seen():
 
 def test_the_interval_enters_with_its_sign():
     # the step read with its sign swapped (a late edge taken as early) gives no such pole
+    # (the swapped intervals give a = -0.92 and a residual of ~96 ps: no fit of the loop)
     e, r = one_pole(0.17, 150 * PS)
-    try:
-        a = one_pole_fit(e, 2 * T - r)["a"]
-    except ValueError:
-        return
-    assert abs(a - 0.83) > 0.1
+    fit = one_pole_fit(e, 2 * T - r)
+    assert abs(fit["a"] - 0.83) > 0.1
+    assert fit["rms_s"] > 10 * PS
 
 
 def test_noise_moves_the_fit_little():
@@ -88,12 +88,120 @@ def test_bad_inputs_fail(bad):
         one_pole_fit(e, r)
 
 
-def test_step_error_pct_over_the_transistor_one():
-    assert step_error_pct(5.0, 4.0) == pytest.approx(25.0)
-    assert step_error_pct(4.0, 5.0) == pytest.approx(20.0)
-    for bad in ((0.0, 4.0), (4.0, -1.0), (np.nan, 4.0)):
+def step(beta, delta=150 * PS, k_step=4, cycles=30, e_os=0.0):
+    """Errors of a one-pole loop (pole 1 - beta) from lock, REF late by delta from k_step on."""
+    e, _ = one_pole(beta, delta, k_step=k_step, cycles=cycles, e_os=e_os)
+    return e
+
+
+TAU = -1 / np.log(0.84)          # the model's tau at beta = 0.16: 5.74 cycles, window 4 .. 22
+
+
+def test_the_window_rounds_up_to_three_tau():
+    assert step_window(4, TAU) == (4, 4 + 18)        # 3 tau = 17.2 -> 18 cycles past the step
+    assert step_window(1, 2.0) == (1, 7)             # exactly 3 tau = 6 is not rounded up
+    assert step_window(2, 2.01) == (2, 9)
+    for bad in ((0, TAU), (1.5, TAU), (4, 0.0), (4, np.nan), (4, -1.0)):
         with pytest.raises(ValueError):
-            step_error_pct(*bad)
+            step_window(*bad)
+
+
+def test_equal_responses_read_zero():
+    e = step(0.16)
+    assert step_error_pct(e, e.copy(), 4, TAU) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_each_response_is_taken_from_its_cycle_before_the_step():
+    # the transistor loop settled 20 ps off the model's point: the offset does not count
+    e = step(0.16)
+    assert step_error_pct(e + 20 * PS, e, 4, TAU) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_the_sign_of_the_pole_is_seen():
+    # a = -0.84 (beta 1.84) against +0.84 (beta 0.16): the same |a|, so one-pole time constants
+    # agree (the old figure read 0 %); the whole responses differ by about their own size
+    em, et = step(0.16), step(1.84)
+    pct = step_error_pct(et, em, 4, TAU)
+    assert pct > 100
+    d_m = em[4:23] - em[3]
+    d_t = et[4:23] - et[3]
+    want = 100 * np.sqrt(np.mean((d_t - d_m) ** 2)) / np.sqrt(np.mean(d_m ** 2))
+    assert pct == pytest.approx(want, rel=1e-12)
+
+
+def test_an_alternating_mode_reads_its_share_of_the_response():
+    em = step(0.16)
+    d_m = em[4:23] - em[3]
+    rms_m = np.sqrt(np.mean(d_m ** 2))
+    assert rms_m == pytest.approx(35.9 * PS, abs=0.2 * PS)    # the 150 ps step over 19 cycles
+    alt = np.zeros_like(em)
+    alt[4:] = (-1.0) ** np.arange(em.size - 4)
+    # a mode a tenth of the response's rms reads 10 %
+    assert step_error_pct(em + 0.1 * rms_m * alt, em, 4, TAU) == pytest.approx(10.0, rel=1e-9)
+    # a mode of a tenth of the step (15 ps) reads 15 / 35.9 = 42 %; 5 and 10 ps read in
+    # proportion (the one-pole comparison jumped from 20 % to 944 % there)
+    assert step_error_pct(em + 15 * PS * alt, em, 4, TAU) == pytest.approx(41.8, abs=0.3)
+    p5 = step_error_pct(em + 5 * PS * alt, em, 4, TAU)
+    p10 = step_error_pct(em + 10 * PS * alt, em, 4, TAU)
+    assert p10 == pytest.approx(2 * p5, rel=1e-9)
+    assert p5 == pytest.approx(13.9, abs=0.2)
+
+
+def test_a_factor_of_two_in_beta_and_the_step_own_cycle_are_seen():
+    # beta twice or half the model's: 18.8 % and 11.7 % (the step's own cycle, equal in both,
+    # holds most of the response's rms, so the figure is less than the factor's share)
+    em = step(0.16)
+    assert step_error_pct(step(0.32), em, 4, TAU) == pytest.approx(18.8, abs=0.1)
+    assert step_error_pct(step(0.08), em, 4, TAU) == pytest.approx(11.7, abs=0.1)
+    # the step's own cycle 40 ps larger, the rest equal: 40 / sqrt(19) ps over 35.9 ps
+    et = em.copy()
+    et[4] += 40 * PS
+    assert step_error_pct(et, em, 4, TAU) == pytest.approx(100 * 40 / np.sqrt(19) / 35.9,
+                                                            rel=0.01)
+
+
+def test_only_the_window_counts():
+    # a difference after the window (cycle 23 on) does not count; one in it (cycle 22) does
+    em = step(0.16)
+    et = em.copy()
+    et[23:] += 50 * PS
+    assert step_error_pct(et, em, 4, TAU) == pytest.approx(0.0, abs=1e-9)
+    et[22] += 50 * PS
+    assert step_error_pct(et, em, 4, TAU) > 10
+
+
+def test_an_early_step_reads_as_a_late_one():
+    em, et = step(0.16, -150 * PS), step(0.32, -150 * PS)
+    assert step_error_pct(et, em, 4, TAU) == pytest.approx(
+        step_error_pct(step(0.32), step(0.16), 4, TAU), rel=1e-9)
+
+
+@pytest.mark.parametrize("bad", ["short", "nan_t", "nan_m", "length", "flat", "2d"])
+def test_bad_step_inputs_fail(bad):
+    em, et = step(0.16), step(0.32)
+    k = 4
+    if bad == "short":
+        em, et = em[:22], et[:22]                 # the window needs index 22
+    elif bad == "nan_t":
+        et[10] = np.nan
+    elif bad == "nan_m":
+        em[0] = np.nan
+    elif bad == "length":
+        et = et[:-1]
+    elif bad == "flat":
+        em = np.zeros_like(em)
+    elif bad == "2d":
+        em, et = em.reshape(2, -1), et.reshape(2, -1)
+    with pytest.raises(ValueError):
+        step_error_pct(et, em, k, TAU)
+
+
+def test_the_larger_of_the_two_steps():
+    assert larger_step_error(12.0, 30.0) == 30.0
+    assert larger_step_error(30.0, 12.0) == 30.0
+    for bad in ((np.nan, 1.0), (1.0, np.inf), (-1.0, 2.0), (2.0, None)):
+        with pytest.raises(ValueError):
+            larger_step_error(*bad)
 
 
 def test_model_step_response_matches_the_linear_loop():
