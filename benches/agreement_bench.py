@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""The agreement bench: the model against the transistor loop on the response to one phase step.
+"""The agreement bench: the model against the transistor loop on a phase step of the reference,
+150 ps late and 150 ps early, each from a settled loop.
 
 Run from the project's root as `python3 benches/agreement_bench.py` (signoff runs it once for
 each corner, at N = 10). It reads SIGNOFF_HEADER, SIGNOFF_NETLIST (every cell), SIGNOFF_DIR,
@@ -8,7 +9,10 @@ SIGNOFF_VDD and SIGNOFF_RATIO (10 when unset), and prints `name = number` lines.
 1. The model's parameters at this corner, by the model bench's own block runs
    (benches/model_bench.py, steps 1 to 4): the band that the logic's search finds at ibrim_lpf's
    preset, the ring's lock VCTRL and f(VCTRL) about it (K_T), the pump's Icp at the code of
-   the RTL's ICP_TABLE, the loop node's capacitance C; beta = N K_T Icp / C.
+   the RTL's ICP_TABLE, the loop node's capacitance C; beta = N K_T Icp / C, and the model's
+   settling time constant tau = -1 / ln|1 - beta| reference cycles (the envelope |1 - beta|^k).
+   The window of each step is its cycle and the M = ceil(3 tau) cycles after it
+   (ibrim.measure.step_window).
 2. The transistor loop: benches/loop.sp (ibrim_core, every block as transistors, its sources,
    loads, options and time step), with the band of step 1, VCTRL preset at the ring's lock
    VCTRL plus the loop's own offset by corner (LOOP_OFFSET_V, below), and REF in place of the
@@ -19,28 +23,34 @@ SIGNOFF_VDD and SIGNOFF_RATIO (10 when unset), and prints `name = number` lines.
      where REFD and DIV coincide. (The launch's first periods are long: the window opens after
      the first FB edge, and the parked ring's nodes settle; a REF edge a period after the launch
      came ~300 ps early at tt at the lock VCTRL, beyond the early capture range.)
-   - The step run: the launch edge, that first edge, and every reference period after it, of
-     which edge K_STEP and every later one come DELTA late: a phase step of the reference. The
-     run ends 3 ns after edge K_LAST (about a quarter of the loop bench's 40 cycles).
-3. The responses: the realignment errors at CLKOUT (ibrim.measure.realignment_displacements,
-   as the loop bench reads them) of cycles K_STEP - 1 .. K_LAST, and the model's errors for
-   the same reference intervals from its own lock point (ibrim.model.step_response on the
-   ring's measured f(VCTRL)). The settling after the step's own cycle (REF edges K_STEP + 1 ..
-   K_LAST) of each is fitted by the one-pole recursion e_{k+1} = a e_k + b
-   (ibrim.measure.one_pole_fit); its settling time constant is tau = -1 / ln|a| reference cycles
-   (a < 0: a response that rings, the model's form for beta > 1).
+   - The step run, one transient: the launch edge, that first edge and every reference period
+     after it. Edges 1 .. K1 - 1 settle the loop; edges K1 .. K2 - 1 come DELTA late (the late
+     step); edges K2 on come back on the first grid, DELTA early against the loop as it settled
+     after the late step (the early step); K2 = K1 + M + 1, so that the late step's window ends
+     with the early step's cycle before. The run ends 3 ns after edge K2 + M.
+3. Settled before each step: VCTRL sampled VSAMPLE before each REF edge (the pump idle, the ring
+   at the same phase of its cycle) at edges K - 5 .. K moves by at most SETTLE_V (max - min of
+   the six samples, five cycles) before each step's edge K; the bench prints both figures and
+   fails, printing no step_error_pct, where one is above it.
+4. The responses: the realignment errors at CLKOUT (ibrim.measure.realignment_displacements,
+   as the loop bench reads them) of cycles 1 .. K2 + M, and the model's errors for the same
+   reference intervals from its own lock point (ibrim.model.step_response on the ring's
+   measured f(VCTRL); its first interval is T_ref, where the transistor run's holds the
+   launch's own delay). For each step, ibrim.measure.step_error_pct: each response less its
+   own value in the cycle before the step, over the window, 100 x rms(e_t - e_m) / rms(e_m).
 
-   step_error_pct = 100 |tau_model - tau_transistor| / tau_transistor
+   step_error_pct = the larger of the two steps' (ibrim.measure.larger_step_error)
 
-Diagnostics: beta_model, tau of each, the fits' a and residuals, the step's echo, and the
-errors of both sequences. The preset offset puts the transistor loop near
-its lock point before the step; the fit takes any residual of the start with it (a one-pole
-loop's response after the step is one exponential whatever its state at the step).
+Diagnostics (`* ` lines): the model's parameters, the VCTRL samples, each step's errors (both,
+each less its cycle before) and percentage, one-pole fits e_{k+1} = a e_k + b of each response
+after the step's cycle (ibrim.measure.one_pole_fit), and the CPU of the ngspice runs.
 
-It exits non-zero, printing no figure, when a simulation fails, a cycle of the fit lacks its N
-output periods (an edge lost outside the capture range), or a fit finds no settling.
+It exits non-zero, printing no step_error_pct, when a simulation fails, a cycle in a window or
+before it lacks its N output periods (an edge lost outside the capture range), or the loop is
+not settled before a step.
 """
 import re
+import resource
 import sys
 from pathlib import Path
 
@@ -55,11 +65,13 @@ from ibrim import measure, model as m, wave  # noqa: E402
 import model_bench as mb  # noqa: E402
 
 T_FIRST = 5.5e-9      # first REF edge (launches the parked ring), as in benches/loop.sp
-K_STEP = 2            # the first REF edge that comes late
-K_LAST = 9            # the last REF edge whose cycle is measured
+K1 = 8                # the first REF edge that comes late: edges 1 .. 7 settle the loop
 DELTA = 150e-12       # the phase step: well inside the late capture range at every corner
-                      # (+189 to +288 ps, docs/notes/capture-range.md), and its echo in the
-                      # next cycle (-beta x 150 ps, -20 to -30 ps) inside the early one
+                      # (+189 to +288 ps, docs/notes/capture-range.md); the early step (edges
+                      # back on the first grid) meets a loop settled near its lock point
+SETTLE_V = 0.5e-3     # settled: VCTRL moves by at most this over the five cycles before a step
+SETTLE_CYCLES = 5
+VSAMPLE = 2e-9        # VCTRL is sampled this long before each REF edge
 EDGE = 50e-12         # REF's 10-90 % edges and high time as in the loop bench
 HIGH = 4.95e-9
 # VCTRL of the loop's lock point minus the ring-alone lock point of the same band (the ring
@@ -98,7 +110,10 @@ def loop_deck(sp, band, v0, edges, tstop):
                       flags=re.M)
     if n != 1:
         raise mb.BenchError("benches/loop.sp: no 'Vref ref_src 0' source line")
-    return (f"* agreement bench: {title.lstrip('* ')}, REF with a phase step\n"
+    rest, n = re.subn(r"^\.control\n", ".control\nset num_threads=1\n", rest, flags=re.M)
+    if n != 1:
+        raise mb.BenchError("benches/loop.sp: no single .control line")
+    return (f"* agreement bench: {title.lstrip('* ')}, REF with phase steps\n"
             f".include {sp.header}\n.include {sp.netlist}\n{rest}")
 
 
@@ -139,6 +154,47 @@ def first_edge_at_coincidence(sp, w):
 N_OF_BENCH = 10
 
 
+def cpu_children():
+    """CPU (s, user plus system) of the finished child processes (the ngspice runs)."""
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
+
+
+def vctrl_spread(t_v, v, t_ref, k):
+    """VCTRL samples VSAMPLE before REF edges k - SETTLE_CYCLES .. k, and their max - min."""
+    if k - SETTLE_CYCLES < 1:
+        raise mb.BenchError(f"settle check at edge {k}: fewer than {SETTLE_CYCLES} cycles before it")
+    ts = t_ref[k - SETTLE_CYCLES:k + 1] - VSAMPLE
+    if ts[0] < t_v[0] or ts[-1] > t_v[-1]:
+        raise mb.BenchError(f"settle check at edge {k}: samples outside the record")
+    vs = np.interp(ts, t_v, v)
+    return vs, float(vs.max() - vs.min())
+
+
+def ps(xs):
+    return " ".join(f"{x * 1e12:.2f}" for x in xs)
+
+
+def fit_line(who, e, lo, hi):
+    """A one-pole fit of errors e[lo .. hi] (constant reference intervals there), as a `* ` line;
+    a fit that finds no settling is said so (a diagnostic, no figure)."""
+    seg = np.asarray(e[lo:hi + 1])
+    try:
+        f = measure.one_pole_fit(seg, np.full(seg.size, m.T_REF))
+    except ValueError as exc:
+        return f"* one-pole fit, {who}: none ({exc})"
+    return (f"* one-pole fit, {who}: a = {f['a']:.4f}, tau {f['tau_cycles']:.3f} cycles, "
+            f"rms residual {f['rms_s'] * 1e12:.3f} ps")
+
+
+# The model's realignment keywords (rho, mu, x0 of ibrim.model.step_response), measured by the
+# capture bench at this corner (benches.capture_bench.realign_runs). Until they are in, the model
+# runs without them: this is the one place where they are passed.
+def realign_keywords(sp, band, v_lock):
+    realign = {}
+    return realign
+
+
 def main():
     n = int(float(mb.env("SIGNOFF_RATIO", "10")))
     if n != N_OF_BENCH:
@@ -155,71 +211,99 @@ def main():
     icp = (i_up + i_dn) / 2
     c = mb.loop_cap(sp, band, code, v_lock)
     beta = m.loop_beta(n, k_t, icp, c)
+    if not 0 < beta < 2 or beta == 1:
+        raise mb.BenchError(f"beta = {beta:.4f}: the model has no settling time constant")
+    tau_m = -1 / np.log(abs(1 - beta))
+    _, last1 = measure.step_window(K1, tau_m)
+    w = last1 - K1                       # M = ceil(3 tau_m)
+    k2 = last1 + 1                       # the early step's first edge
+    k_last = k2 + w
+    cpu_blocks = cpu_children()
 
-    # 2. the transistor loop: the launch alone, then the run with REF's first realigning edge
-    # at coincidence and the phase step from edge K_STEP on
+    # 2. the transistor loop: the launch alone, then one run with REF's first realigning edge at
+    # coincidence, the late step from edge K1 on and the early step from edge k2 on
     v0 = v_lock + LOOP_OFFSET_V[corner]
     t1, d_r = first_edge_at_coincidence(
         sp, run_loop(sp, "launch", band, v0, [T_FIRST], T_FIRST + 1.3 * m.T_REF))
-    edges = [T_FIRST] + [t1 + (k - 1) * m.T_REF + (DELTA if k >= K_STEP else 0.0)
-                         for k in range(1, K_LAST + 1)]
-    tstop = edges[K_LAST] + 3e-9
-    w = run_loop(sp, "loop_step", band, v0, edges, tstop)
-    t_ref = wave.crossings(*w["ref"], sp.vdd / 2, "rise")
-    t_clk = wave.crossings(*w["clkout"], sp.vdd / 2, "rise")
+    cpu_launch = cpu_children() - cpu_blocks
+    edges = [T_FIRST] + [t1 + (k - 1) * m.T_REF + (DELTA if K1 <= k < k2 else 0.0)
+                         for k in range(1, k_last + 1)]
+    tstop = edges[k_last] + 3e-9
+    wv = run_loop(sp, "loop_step", band, v0, edges, tstop)
+    cpu_step = cpu_children() - cpu_blocks - cpu_launch
+    t_ref = wave.crossings(*wv["ref"], sp.vdd / 2, "rise")
+    t_clk = wave.crossings(*wv["clkout"], sp.vdd / 2, "rise")
+    if t_ref.size != k_last + 1:
+        raise mb.BenchError(f"loop_step: {t_ref.size} REF edges, {k_last + 1} placed")
     latency = measure.start_latency(t_clk, t_ref)
     t_edge, err, broken = measure.realignment_displacements(t_clk, t_ref, N_OF_BENCH, latency,
                                                             strict=False)
-    if t_ref.size != K_LAST + 1:
-        raise mb.BenchError(f"loop_step: {t_ref.size} REF edges, {K_LAST + 1} placed")
-    # the cycles read: REF edges K_STEP - 1 .. K_LAST; the fits take K_STEP + 1 .. K_LAST (the
-    # settling after the step's own cycle)
-    want = t_ref[K_STEP - 1:]
-    if broken.size and any(np.min(np.abs(broken - t)) < 1e-12 for t in want):
-        raise mb.BenchError("loop_step: a cycle from the step on does not hold N output periods")
-    idx = [int(np.argmin(np.abs(t_edge - t))) for t in want]
-    if any(abs(t_edge[i] - t) > 1e-12 for i, t in zip(idx, want)):
-        raise mb.BenchError("loop_step: a cycle from the step on has no realignment error")
-    e_t = err[idx]
-    r = np.diff(t_ref)[K_STEP - 2:]          # intervals ending with REF edges K_STEP - 1 ..
+    # the transistor's errors of cycles 1 .. k_last (index k - 1 for REF edge k); every cycle
+    # from the late step's cycle before on must hold its N periods and its error
+    e_t = np.full(k_last, np.nan)
+    for k in range(1, k_last + 1):
+        i = int(np.argmin(np.abs(t_edge - t_ref[k]))) if t_edge.size else -1
+        if i >= 0 and abs(t_edge[i] - t_ref[k]) < 1e-12:
+            e_t[k - 1] = err[i]
+    lost = [k for k in range(K1 - 1, k_last + 1)
+            if not np.isfinite(e_t[k - 1])
+            or (broken.size and np.min(np.abs(broken - t_ref[k])) < 1e-12)]
+    r = np.diff(t_ref)                   # r[k - 1]: the interval that ends with REF edge k
 
     # 3. the model's response to the same reference intervals, from its lock point
     ring = m.MeasuredRing(list(pts), list(pts.values()))
-    # (its first interval is T_ref: the model starts at lock, where the transistor run's first
-    # interval holds the launch's own delay)
     r_m = np.concatenate(([m.T_REF], r[1:]))
-    e_m = m.step_response(ring, v_lock, n, icp, r_m, c)
+    realign = realign_keywords(sp, band, v_lock)
+    e_m = m.step_response(ring, v_lock, n, icp, r_m, c, **realign)
+
+    # 4. settled before each step
+    t_v, v_v = wv["vctrl"]
+    _, dv1 = vctrl_spread(t_v, v_v, t_ref, K1)
+    _, dv2 = vctrl_spread(t_v, v_v, t_ref, k2)
+    vs_all = np.interp(t_ref[1:] - VSAMPLE, t_v, v_v)
 
     print(f"* agreement bench: corner {mb.env('SIGNOFF_CORNER', '?')} ({corner} by its supply), "
           f"{sp.vdd} V, {mb.env('SIGNOFF_TEMP', '?')} C, N = {n}")
     print(f"* model parameters (schematic block runs): band {band}, lock VCTRL {v_lock:.4f} V, "
-          f"K_T {k_t * 1e9:.4f} ns/V, Icp {icp * 1e6:.2f} uA (code {code}), C {c * 1e12:.4f} pF")
+          f"K_T {k_t * 1e9:.4f} ns/V, Icp {icp * 1e6:.2f} uA (code {code}), C {c * 1e12:.4f} pF, "
+          f"beta {beta:.4f}, tau {tau_m:.3f} cycles, window M = ceil(3 tau) = {w} cycles; "
+          f"realignment keywords {realign or 'none (not yet measured)'}")
     print(f"* transistor loop (benches/loop.sp, schematic): preset {v0:.4f} V; REF's first "
           f"realigning edge at {t1 * 1e9:.4f} ns (DIV and REFD at coincidence in the launch run, "
-          f"REF to REFD {d_r * 1e12:.1f} ps), edges {K_STEP} .. {K_LAST} come "
-          f"{DELTA * 1e12:.0f} ps late")
-    print("* realignment errors, REF edges %d .. %d (ps): transistor %s; model %s" % (
-        K_STEP - 1, K_LAST, " ".join(f"{x * 1e12:.2f}" for x in e_t),
-        " ".join(f"{x * 1e12:.2f}" for x in e_m)))
-    tail = np.full(K_LAST - K_STEP, m.T_REF)  # the intervals after the step's cycle
-    fit_t = measure.one_pole_fit(e_t[2:], tail)
-    fit_m = measure.one_pole_fit(e_m[2:], tail)
-    pct = measure.step_error_pct(fit_m["tau_cycles"], fit_t["tau_cycles"])
-    for who, fit in (("transistor", fit_t), ("model", fit_m)):
-        print(f"* one-pole fit (REF edges {K_STEP + 1} .. {K_LAST}), {who}: a = {fit['a']:.4f} "
-              f"(beta {1 - fit['a']:.4f}), settles at {fit['b_s'] / (1 - fit['a']) * 1e12:.2f} ps, "
-              f"tau {fit['tau_cycles']:.3f} cycles, rms residual {fit['rms_s'] * 1e12:.3f} ps")
-    # the step's echo: the change of the error from the step's cycle to the next, less the
-    # interval's own change (-beta x the step's error in a one-pole loop)
-    echo_t = e_t[2] - e_t[1] - (r[2] - r[1])
-    echo_m = e_m[2] - e_m[1] - (r_m[2] - r_m[1])
-    print(f"* the step's echo (error change after the step's cycle, less the interval's): "
-          f"transistor {echo_t * 1e12:.2f} ps, model {echo_m * 1e12:.2f} ps")
+          f"REF to REFD {d_r * 1e12:.1f} ps); edges {K1} .. {k2 - 1} come {DELTA * 1e12:.0f} ps "
+          f"late, edges {k2} .. {k_last} back on the first grid")
+    print(f"* VCTRL {VSAMPLE * 1e9:.0f} ns before REF edges 1 .. {k_last} (mV): "
+          + " ".join(f"{x * 1e3:.2f}" for x in vs_all))
+    print(f"* realignment errors, REF edges 1 .. {k_last} (ps): transistor {ps(e_t)}")
+    print(f"* realignment errors, REF edges 1 .. {k_last} (ps): model {ps(e_m)}")
+    print(f"settle_vctrl_late_mv = {dv1 * 1e3:.4f}")
+    print(f"settle_vctrl_early_mv = {dv2 * 1e3:.4f}")
+    print(f"* ngspice CPU (user + system, s): block runs {cpu_blocks:.1f}, launch {cpu_launch:.1f}, "
+          f"step run {cpu_step:.1f} ({tstop * 1e9:.1f} ns), total {cpu_children():.1f}; "
+          f"{sp.runs} runs")
+    if lost:
+        raise mb.BenchError(f"loop_step: the cycles of REF edges {lost} hold no realignment error "
+                            "(not N output periods: an edge lost outside the capture range)")
+    unsettled = [f"{name} step {dv * 1e3:.3f} mV" for name, dv in (("late", dv1), ("early", dv2))
+                 if not dv <= SETTLE_V]
+    if unsettled:
+        raise mb.BenchError(f"the loop is not settled before the {', '.join(unsettled)} "
+                            f"(VCTRL over the {SETTLE_CYCLES} cycles before it; at most "
+                            f"{SETTLE_V * 1e3:.1f} mV)")
+    pcts = {}
+    for name, k in (("late", K1), ("early", k2)):
+        lo, hi = k - 2, k + w - 1        # array indices: the cycle before .. the window's end
+        seg_t, seg_m = e_t[lo:hi + 1], e_m[lo:hi + 1]
+        pcts[name] = measure.step_error_pct(seg_t, seg_m, 1, tau_m)
+        print(f"* {name} step (REF edges {k} on), errors less the cycle before (edge {k - 1}), "
+              f"edges {k} .. {k + w} (ps): transistor {ps(seg_t[1:] - seg_t[0])}")
+        print(f"* {name} step, model {ps(seg_m[1:] - seg_m[0])}")
+        print(fit_line(f"{name} step, transistor, edges {k + 1} .. {k + w}", e_t, k, k + w - 1))
+        print(fit_line(f"{name} step, model, edges {k + 1} .. {k + w}", e_m, k, k + w - 1))
+        print(f"* {name} step: step error {pcts[name]:.3f} %")
     print(f"beta_model = {beta:.4f}")
-    print(f"tau_model_cycles = {fit_m['tau_cycles']:.4f}")
-    print(f"tau_loop_cycles = {fit_t['tau_cycles']:.4f}")
-    print(f"step_error_pct = {pct:.3f}")
-    print(f"* ngspice runs: {sp.runs}")
+    print(f"tau_model_cycles = {tau_m:.4f}")
+    print(f"step_error_pct = {measure.larger_step_error(pcts['late'], pcts['early']):.3f}")
 
 
 if __name__ == "__main__":
