@@ -65,7 +65,7 @@ from ibrim import measure, model as m, wave  # noqa: E402
 import model_bench as mb  # noqa: E402
 
 T_FIRST = 5.5e-9      # first REF edge (launches the parked ring), as in benches/loop.sp
-K1 = 8                # the first REF edge that comes late: edges 1 .. 7 settle the loop
+K1 = 10               # the first REF edge that comes late: edges 1 .. 9 settle the loop
 DELTA = 150e-12       # the phase step: well inside the late capture range at every corner
                       # (+189 to +288 ps, docs/notes/capture-range.md); the early step (edges
                       # back on the first grid) meets a loop settled near its lock point
@@ -75,11 +75,15 @@ VSAMPLE = 2e-9        # VCTRL is sampled this long before each REF edge
 EDGE = 50e-12         # REF's 10-90 % edges and high time as in the loop bench
 HIGH = 4.95e-9
 # VCTRL of the loop's lock point minus the ring-alone lock point of the same band (the ring
-# bench's loads against the loop's, and the realigned cycle's own periods): the CI loop runs of
-# cec6de9 ended 16 / 38 / 10 mV above the model bench's ring-alone lock points (tt / ss / ff);
-# with the ring of 19 Dec these offsets start the step run 4.1 / -14.5 / +6.9 ps from lock
-# (agreement bench development runs). The corners are told by their supply.
-LOOP_OFFSET_V = {"tt": 0.016, "ss": 0.038, "ff": 0.010}
+# bench's loads against the loop's, and the realigned cycle's own periods), by corner: where the
+# loop's VCTRL settled in this bench's runs on the circuit of commit 1c7b8f4 (`signoff sim
+# signoff/ibrim.toml agreement --corner C`, schematic): tt 711.3 to 711.5 mV after each step
+# against the ring-alone 698.3 mV (13 mV; the first cut's 16 mV started the run 17 ps off and
+# VCTRL moved 1.0 mV over the five cycles before the step); ss about 731.3 mV, the middle of its
+# ringing, against 696.5 mV (35 mV; was 38); ff 582.2 mV after the late step against 574.9 mV
+# (7 mV; was 10). The corners are told by their supply. The bench
+# prints where the loop settled against this table (a `* ` line), so that a changed circuit shows.
+LOOP_OFFSET_V = {"tt": 0.013, "ss": 0.035, "ff": 0.007}
 NAMES = ["ref", "refd", "div", "clkout", "vctrl", "isup"]
 
 
@@ -276,6 +280,10 @@ def main():
           + " ".join(f"{x * 1e3:.2f}" for x in vs_all))
     print(f"* realignment errors, REF edges 1 .. {k_last} (ps): transistor {ps(e_t)}")
     print(f"* realignment errors, REF edges 1 .. {k_last} (ps): model {ps(e_m)}")
+    v_set = float(np.interp(t_ref[k2] - VSAMPLE, t_v, v_v))
+    print(f"* the loop's VCTRL before the early step (settled after the late one): {v_set:.5f} V, "
+          f"the ring-alone lock point + {(v_set - v_lock) * 1e3:.2f} mV (LOOP_OFFSET_V here: "
+          f"{LOOP_OFFSET_V[corner] * 1e3:.1f} mV)")
     print(f"settle_vctrl_late_mv = {dv1 * 1e3:.4f}")
     print(f"settle_vctrl_early_mv = {dv2 * 1e3:.4f}")
     print(f"* ngspice CPU (user + system, s): block runs {cpu_blocks:.1f}, launch {cpu_launch:.1f}, "
