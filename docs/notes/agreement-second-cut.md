@@ -57,8 +57,8 @@ point): every corner failed, and each failure is in the circuit, not the bench's
 - ss: not settled before either step (3.54 and 1.41 mV). The transistor loop rings with a period
   of about 20 reference cycles after each disturbance (VCTRL 726.0, 736.5, 729.4 mV at edges 9,
   18, 28 after the late step; the errors swing -29 to +51 ps), lightly damped: the same ringing as
-  the loop bench's ss settling. 23 cycles (3 tau at ss) do not settle it to 0.5 mV; about twice as
-  many would. Not fixed (a design problem of the loop at ss; settling longer costs ~20 s of CPU a
+  the loop bench's ss settling. 23 cycles (3 tau at ss) do not settle it to 0.5 mV; from the swing's
+  decay, about twice as many might (an estimate, not run). Not fixed (a design problem of the loop at ss; settling longer costs ~20 s of CPU a
   cycle).
 - ff: the early step lost lock. REF edges 24 on, 150 ps early, fell outside the early capture
   range: 14 of the following 16 cycles did not hold N output periods and VCTRL fell from 582 to
