@@ -195,8 +195,9 @@ def fit_line(who, e, lo, hi):
 # capture bench at this corner (benches.capture_bench.realign_runs). Until they are in, the model
 # runs without them: this is the one place where they are passed.
 def realign_keywords(sp, band, v_lock):
-    realign = {}
-    return realign
+    """The model's realignment terms (rho, mu, x0) at this band and VCTRL, from the model bench's
+    capture runs (benches/capture_bench.py, realign_runs, through model_bench._realign)."""
+    return mb._realign(sp, band, v_lock)
 
 
 def main():
@@ -217,7 +218,14 @@ def main():
     beta = m.loop_beta(n, k_t, icp, c)
     if not 0 < beta < 2 or beta == 1:
         raise mb.BenchError(f"beta = {beta:.4f}: the model has no settling time constant")
-    tau_m = -1 / np.log(abs(1 - beta))
+    ra = realign_keywords(sp, band, v_lock)
+    realign = ra.keywords()
+    # the model's settling time constant: its slowest pole with the realignment terms
+    pole = float(np.max(np.abs(m.loop_poles(beta, ra.rho, ra.mu))))
+    if not 0 < pole < 1:
+        raise mb.BenchError(f"the model's slowest pole {pole:.4f} is outside (0, 1): no settling "
+                            "time constant")
+    tau_m = -1 / np.log(pole)
     _, last1 = measure.step_window(K1, tau_m)
     w = last1 - K1                       # M = ceil(3 tau_m)
     k2 = last1 + 1                       # the early step's first edge
@@ -257,7 +265,6 @@ def main():
     # 3. the model's response to the same reference intervals, from its lock point
     ring = m.MeasuredRing(list(pts), list(pts.values()))
     r_m = np.concatenate(([m.T_REF], r[1:]))
-    realign = realign_keywords(sp, band, v_lock)
     e_m = m.step_response(ring, v_lock, n, icp, r_m, c, **realign)
 
     # 4. settled before each step
@@ -271,7 +278,8 @@ def main():
     print(f"* model parameters (schematic block runs): band {band}, lock VCTRL {v_lock:.4f} V, "
           f"K_T {k_t * 1e9:.4f} ns/V, Icp {icp * 1e6:.2f} uA (code {code}), C {c * 1e12:.4f} pF, "
           f"beta {beta:.4f}, tau {tau_m:.3f} cycles, window M = ceil(3 tau) = {w} cycles; "
-          f"realignment keywords {realign or 'none (not yet measured)'}")
+          f"realignment keywords rho {ra.rho:.4f}, mu {ra.mu:.4f}, x0 {ra.x0 * 1e12:.2f} ps "
+          f"(capture runs), slowest pole {pole:.4f}")
     print(f"* transistor loop (benches/loop.sp, schematic): preset {v0:.4f} V; REF's first "
           f"realigning edge at {t1 * 1e9:.4f} ns (DIV and REFD at coincidence in the launch run, "
           f"REF to REFD {d_r * 1e12:.1f} ps); edges {K1} .. {k2 - 1} come {DELTA * 1e12:.0f} ps "

@@ -19,18 +19,15 @@
 * lock_spread_ps, spur_dbc and power_mw from them.
 .include cells/ibrim_core.sp
 * Presets by corner (the deck tells the corners by their supply): the band that the logic's search
-* finds at ibrim_lpf's VCTRL preset (the model bench's band search, ring alone): tt band 0011, ss
-* band 0000, ff band 0110; VCTRL above that band's lock point in the loop (tt 0.75 V, ss 0.75 V,
-* ff 0.615 V; the ring-alone lock points are 0.698, 0.697 and 0.575 V, and in the loop the lock
-* points lie 10 to 40 mV higher: about 0.712 V at tt, agreement bench runs of 19 Dec), so that
-* the reference edge comes late at the start: the capture range reaches much further on the late
-* side (+190 to +290 ps) than on the early one (-33 to -169 ps before the ring's replica change,
-* -121 ps at tt after it; docs/notes/capture-range.md), and the first cycles' errors then settle.
-* (Before the ring's fbr and fbo inverters the bands were tt 0010, ss 0000, ff 0110 at 0.645, 0.76
-* and 0.645 V; the tt band moved with the faster ring.)
+* finds at ibrim_lpf's VCTRL preset (the model bench's band search, ring alone; capture bench runs
+* `signoff sim signoff/ibrim.toml capture --corner C` of the second mux): tt band 0010, ss band
+* 0000, ff band 0110; VCTRL 45 to 50 mV above that band's ring-alone lock point (tt 0.629, ss
+* 0.785, ff 0.626 V: preset tt 0.675, ss 0.83, ff 0.67 V), so that the reference edge comes late
+* at the start: the ring's window waits for a late reference edge, while the early side of the
+* capture reaches only about -150 ps (docs/notes/realignment-window.md).
 .param ss_c={vdd < 1.17 ? 1 : 0} ff_c={vdd > 1.23 ? 1 : 0}
-.param tstop=406n vctrl0={0.75 - 0.135*ff_c} vi2=0 vi1=1 vi0=0
-.param vb3=0 vb2={ff_c} vb1={1 - ss_c} vb0={1 - ss_c - ff_c}
+.param tstop=406n vctrl0={0.675 + 0.155*ss_c - 0.005*ff_c} vi2=0 vi1=1 vi0=0
+.param vb3=0 vb2={ff_c} vb1={1 - ss_c} vb0=0
 .param vt4=1 vt3={1 - ff_c} vt2=1 vt1={ff_c} vt0=1
 Vdd vdd 0 {vdd}
 Vref ref_src 0 pulse(0 {vdd} 5.5n 50p 50p 4.95n 10n)

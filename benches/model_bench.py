@@ -42,7 +42,7 @@ What it simulates (every deck includes the header and the netlist; one ngspice t
      From them the ring's white period jitter (sigma_stage = sigma_T / sqrt(5)), its flicker as
      a period deviation k_u / |f|, and the pump's charge noise a cycle.
   7. The capture runs, at the band and lock VCTRL of this point (_realign: benches/capture_bench.py,
-     realign_runs; a stand-in until they are merged, which fails when they are missing): the
+     realign_runs, which fails when they cannot read a figure): the
      ring and the counter with VCTRL held, the reference edge's offset at the mux swept: the
      realignment factor rho, the memory slope mu, the zero offset x0, the capture range, the
      realign memory, the free period and the first periods after the parked start. Printed as
@@ -381,10 +381,9 @@ def _realign(sp, band, v_lock):
     """The realignment's parameters at this band and VCTRL: the capture runs of the capture bench
     (benches/capture_bench.py, realign_runs(sp, band, v_lock) -> dict with capture_early_s,
     capture_late_s, realign_factor, realign_memory_s, memory_slope, zero_offset_s, t_free_s,
-    startup_periods_s), checked by ibrim.model.Realign.from_runs.
-    STAND-IN until the capture runs are merged: it only imports them; when the import fails it
-    raises BenchError (no default takes their place), and so does a run that fails or returns
-    a garbled dict."""
+    startup_periods_s), checked by ibrim.model.Realign.from_runs. A missing function, a run that
+    fails or a dict that does not hold the figures raises BenchError (no default takes their
+    place)."""
     try:
         import capture_bench
         runs = capture_bench.realign_runs

@@ -148,9 +148,9 @@ def _instances(lines):
 def ring_loop(netlist_text):
     """The loop of ibrim_ring: its nodes in order from FB (FB, then the node it drives, ...),
     traced through the gate instances (subcircuits with an output pin Y): the shortest loop
-    through FB. Any longer one runs through the mux's select logic (the reference path's
-    release, rel -> SELD -> n2), whose gates are held by SEL low while the ring runs free, so
-    it carries no oscillation. Fails unless there is one shortest loop."""
+    through FB. Any longer one runs through the mux's window logic (the takeover and the
+    window latch, fbi -> tkb -> SELB -> n1, or seld -> n2), whose gates are held by SEL low while
+    the ring runs free, so it carries no oscillation. Fails unless there is one shortest loop."""
     subs = _subckts(netlist_text)
     if RING not in subs:
         raise NoiseError(f"{RING} is not in the netlist")

@@ -1,58 +1,65 @@
 * ibrim_ring: ring oscillator of the ibrim MDLL, with its realignment mux and band bank
 *
-* Topology (five inverting stages in the loop, as the timing plan of the blocks sets it):
+* Topology (five inverting stages in the loop):
 *   fbi -> n1 = NAND3(fbi, SELB, EN) -> m = NAND2(n1, n2) -> inv1 (starved) -> a1
 *      -> inv2 (starved) -> FB (the ring node) -> inv0 (plain) -> fbi
-*   n2 = NAND3(REF, SELD, EN), i.e. NAND2(REF, SEL) while EN is high; SELB = NOT SEL (one
-*   inverter), SELD = SEL AND NOT rel (an inverter, then a NOR), rel = NOR(fbr, rw3), rw3 = REF
-*   after three small inverters (W ~250 ps at tt), fbr = NOT FB (a small inverter of its own, off
-*   the loop). rel rises once REF has been high for W while FB
-*   is high: n2 then lets go of m, so a reference edge that comes before FB has fallen (it stops
-*   FB's fall, and with FB high the window never closes) gives m a high time of about W and the
-*   ring runs on, where n2 held low by REF used to hold m high until REF fell (a 5 ns stall:
-*   docs/notes/capture-range.md). FB's term keeps the release out of the start and of a normal
-*   realignment: there FB is low when REF comes, and by the time FB rises the ring's own path
-*   (n1) takes m down anyway, as it would without the release. (A release by REF's delay alone,
-*   without FB, cut m's first pulse at the parked start to W and the ring did not start at ff.)
-*   SELD lags SELB by a gate, so when SEL falls
-*   after the replaced edge n1 has already gone low (ring path on) before n2 goes high: without
-*   that lag both were high for a moment and m dipped, a static hazard that cut the half period
-*   after each replaced edge by ~100 ps and at times made an extra edge (seen in the closed loop).
-*   FB -> inverter -> ob -> inverter -> OUT (buffer: OUT's loads do not pull the ring).
-*   The port FB is the ring node ahead of inv0: its FALLING edge is the ring's own edge, which
-*   reaches the mux as fbi rising one inverter later. The select counter makes DIV from FB with
-*   one NOR, whose delay matches inv0's, so DIV's rising edge stands where the ring's own edge
-*   meets REF at the mux (a DIV made after fbi would lag it by a gate and leave that as a static
-*   offset of the loop).
-*   SEL low: m follows the ring (fbi rising -> n1 falling -> m rising). SEL high: n1 is held high
-*   and m = REF, so REF's rising edge replaces the ring's. EN low: n1 and n2 high, m low, a1 high,
-*   FB low, so OUT is low and fbi high, whatever SEL and REF do (EN is the bottom input of both
-*   NAND3s: the same stack in both mux paths, and the park holds with SEL high too).
+*   n2 = NAND3(REF, seld, EN). FB -> inverter -> ob -> inverter -> OUT (buffer: OUT's loads do not
+*   pull the ring). The port FB is the ring node ahead of inv0: its FALLING edge is the ring's own
+*   edge, which reaches the mux as fbi rising one inverter later; the select counter makes DIV
+*   from FB's replica path (OWN), so DIV's rising edge stands where the ring's own edge meets REF.
+*   SEL low (and seld low): m follows the ring (fbi rising -> n1 falling -> m rising). EN low:
+*   n1 and n2 high, m low, a1 high, FB low, so OUT is low and fbi high (the park).
+*
+* The realignment (why it is built so: docs/notes/realignment-window.md):
+*   Window. SEL (from the select counter) arms the cycle whose own edge is to be replaced: it is
+*     high from the counter's state of that cycle on (and while the counter's start holds it).
+*     Inside it the window seld, a latch (wp, wq, seld), is set at the ring's opposite edge: n1
+*     rising, half a period before the ring's own edge reaches n1. seld opens n2 to REF, and
+*     SELB = NAND(seld, tkb) holds n1 high, so the ring's own edge waits at n1. A window opened
+*     this way is open about 0.3 ns ahead of the own edge at every corner; the first cut opened
+*     it from FB's rise through the counter's gates and reached n2 only ~90 ps ahead at ss, so
+*     that an early reference edge was held to the opening and the ring's phase was not
+*     restarted (the slow state of the ss loop). It is not shut by a timer: a late reference
+*     edge is waited for (the ring stalls at the mux until it comes), so the late side has no
+*     race with a closing window.
+*   Takeover. tkb = NAND(REF, fbi): once REF has risen while fbi is high (the ring's own edge
+*     has reached n1), SELB rises and n1 falls, two gates after n2 has made m rise, so n1 holds m
+*     high; seld falls a gate later (wp and wq both see tkb), n2 lets go, and m falls when fbi
+*     falls, through n1, with the ring's own timing. In the first cut m's fall after a replaced
+*     edge came from n2 at the window's end (or through a release gate), a path two gates longer
+*     or shorter than the ring's: the free periods after the replaced edge carried it (the mux
+*     alone now adds under 1 ps to the first free period, benches/dev/realign_probe.py).
+*   Hold (hset, hold, holdx): set by the takeover (or the escape) inside the window, cleared when
+*     REF falls; it keeps the window from being set again in the rest of the reference cycle.
+*   Escape: a reference edge so early that fbi never rises (it came before the ring's own edge
+*     had reached FB) cannot be taken over by n1; m high, a1 low and fbi low then set hold, the
+*     window shuts and n2 lets go, so that n2 cannot hold m high until REF falls.
+*   Start: while the counter holds SEL high and EN is low, n1 is high, so the window is set
+*     already in the park; n2 is held by EN. When EN rises the ring waits at the mux and starts
+*     from REF's rising edge (the takeover then hands it to n1, as in a late realignment).
+*   Loads kept equal: the window's gate input on n1 has a dummy twin on n2 (XPd), and the
+*     takeover's and the escape's inputs on fbi have half-width twins on fbo (fbi's replica).
+*   What the realignment still does (capture bench and benches/dev/realign_probe.py, schematic):
+*     the replaced edge's displacement at OUT grows faster than the offset at the mux, above all
+*     on the early side: realign_factor about 1.2 at tt, 1.05 at ss, 1.4 at ff. The cause is the
+*     starved stages' settling: an edge that comes early finds FB (and a1) not yet settled from
+*     the previous half period (at tt FB is still 0.11 V above VSS 200 ps after its mid-rail
+*     crossing), so its next transition starts nearer mid-rail and comes early; a late edge
+*     finds them more settled. The early limit of capture is set by FB too: a reference edge
+*     that reaches m before FB has crossed mid-rail makes a pulse at FB that the buffer to OUT
+*     does not pass, and the counter loses a count (about -150 ps at tt and ff, -175 ps at ss
+*     where the edge is held to the window's opening).
 *   Replicas of the mux's two paths (ports OWN and REFM, for the PFD and the sampler): OWN =
-*   NAND3(fbo, VDD, EN) falls when the ring's own edge reaches the mux, whatever SEL is; REFM =
-*   NAND3(REF, VDD, EN) falls when the reference's edge does. They are n1 and n2 with their SEL
-*   input tied high, at half width (n2u/p1.25u), each driving one NOR of the select counter
-*   (DIV from OWN, REFD from REFM) and equal wire: the PFD and the sampler then compare the two
-*   edges where they meet at the mux, through the same gates and loads, so that their zero is the
-*   mux's (the first loop compared REF at its pin with a DIV made from FB: its zero lay 38 ps from
-*   the mux's). fbo is the replica of fbi: FB through its own inverter at half inv0's width
-*   (1u/2u) into OWN and 1 fF of wire, half of fbi's load (n1's input and 2 fF). OWN used to take
-*   fbi itself, but in the selected cycle n1 is held (SELB low) and does not switch, so fbi's load
-*   was lighter there than in the free cycles and OWN fell early: the replica stood for an edge
-*   the free-running ring does not make (docs/notes/static-phase-error-attempt-2.md). fbo's
-*   load is the same in every cycle. Off fbi, OWN no longer loads the loop (its half-width NAND3
-*   on fbi slowed the ring by 3.4 %); FB carries the replica inverter's input instead.
-*   The replicas' zero against the mux's (the realignment error at OUT with DIV and REFD at
-*   coincidence, fit_offset_ps of the pfd bench, benches/pfd.sp, ten mismatch samples a corner,
-*   `signoff sim signoff/ibrim.toml pfd --corner C -j 2 --samples 10`): -7.2 to +10.2 ps at tt,
-*   -6.8 to +12.7 ps at ss, -7.8 to +9.7 ps at ff (the seven samples that calibrate), the spread
-*   being mismatch (-20 to -28 ps over the CI's samples of cec6de9, before fbo and the PFD's
-*   load twin on DIV).
+*     NAND3(fbo, VDD, EN) falls when the ring's own edge reaches the mux, whatever SEL is; REFM =
+*     NAND3(REF, VDD, EN) falls when the reference's edge does. They are n1 and n2 with their
+*     window input tied high, at half width, each driving one NOR of the select counter (DIV from
+*     OWN, REFD from REFM) with equal wire: the PFD and the sampler compare the two edges where
+*     they meet at the mux. fbo is the replica of fbi: FB through its own inverter at half inv0's
+*     width with half of fbi's wire and gate loads, so that its edge is fbi's in a free cycle
+*     (OWN used to take fbi itself, which runs lighter in the selected cycle).
 *   Mux symmetry: n1 and n2 are the same NAND3 (fbi and REF both on the top input); m is built as
-*   two half-width nmos stacks in opposite order (n1 over n2, n2 over n1), so both inputs see the
-*   same load and the same stack. Measured (tt, band 3, 1 GHz): fbi->m rising 104.3 ps with fbi's
-*   own 70 ps (20-80 %) edge; REF->m rising 102.7 / 104.7 ps with REF edges of 66 / 72 ps. The
-*   paths match within about 1 ps at equal edges; REF->m moves ~0.33 ps per ps of REF edge time.
+*     two half-width nmos stacks in opposite order (n1 over n2, n2 over n1), so both inputs see the
+*     same load and the same stack.
 *
 * Current starving ("starve lightly, set the range by bands"): in each starved inverter the nmos
 *   switch sits on a source node sn fed by a VCTRL-driven nmos (Mns) in parallel with a fixed
@@ -105,15 +112,18 @@
 *     0.2 % of its final value from the 5th period on (tt, 0.6 V); the bench skips three.
 *   Mux: NAND3 nmos 4u (stack of 3), pmos 2.5u; NAND2 two stacks of 2.25u + 2.25u, pmos 4u: m
 *     drives inv1's input (3u/0.26u + 6u/0.13u of gate) in ~45 to 50 ps. inv0 2u/4u drives fbi
-*     (n1 input ~8 fF and 2 fF of wire) with a 70 ps edge; FB also feeds the counter's FBD
-*     inverter and start flop (~4 fF).
+*     (n1's input ~8 fF, the takeover's and the escape's inputs ~2 fF, 2 fF of wire).
 *     The replica inverter fbo 1u/2u: inv0 at half width for the half-width replica OWN, with half
-*     of fbi's wire (1 fF), so that fbo's edge is fbi's in a free cycle; 3 um of gate on FB.
-*     SEL inverters: SELB 1u/2u and SELD's NOR 1u/4u drive the NAND3s' middle inputs (~10 fF
-*     each) in about two gate delays of the window's opening (0.5u/1u before: SELD rose 153 ps
-*     after SEL at ss); SELX 0.5u/1u; the rw chain 0.3u/0.6u into 8 fF of wire load each
-*     (a delay, not a drive); rel's NOR 0.3u/1.2u on fbr, whose inverter 0.3u/0.6u adds ~1 fF to
-*     FB whatever REF does. SEL's input is ~15 fF.
+*     of fbi's wire and gate loads (1 fF and the dummies XTkd, XEsd), so that fbo's edge is fbi's
+*     in a free cycle; 3 um of gate on FB.
+*     Window latch: wp NAND4 (n1, SEL, hb, tkb; nmos 1.5u, pmos 0.5u and 1.5u on tkb), wq NAND4
+*     (seld, SEL, hb, tkb; 1.5u, 0.5u and 2u on tkb), seld NAND2 3u/4u (drives n2's middle input,
+*     ~8 fF, and SELB's gate); wp's n1 input is small (1.5u/0.5u, ~2 fF on n1; its twin XPd on
+*     n2). SELB NAND2 2u/3u drives n1's middle input. The takeover gate tkb NAND2 2u/1u (REF and
+*     fbi) drives SELB, wp, wq and hset. At ss the window's first sizing (tkb 1u/1u, wq's pull-up
+*     0.5u) shut n2 only after fbi had fallen, and the replaced edge's next half period ran on n2
+*     (+93 ps); these sizes shut it first at every corner. The hold latch and the escape are
+*     minimum-sized logic (0.3u to 0.5u nmos), off every timing edge.
 *   Buffer: 0.5u/1u (loads FB with ~2 fF) then 1u/2u (drives OUT's ~12 fF with 44 to 47 ps edges).
 *   Output timing (tt, VCTRL 0.672 V, measured with the mux input fbi as the port, before FB was
 *     moved to the ring node): fbi is the ring node through one inverter, OUT through two, so
@@ -130,54 +140,69 @@
 *   OWN, REFM: the replicas of the mux's ring and reference paths (one NOR input each, ~5 fF);
 *   ports added to the block list's twelve for the PFD's and the sampler's matched inputs
 *
-* What was run (schematic): the ring bench, benches/ring.sp (16 bands x VCTRL 0.35/0.475/0.6/
-*   0.725/0.85 V, 10 fF on OUT and 3 fF on FB), in the sign-off run of CI (clean clone of commit
-*   9c5290c, with fbr and fbo) at -40 C and 125 C of tt, ss and ff: f_low 530.5 MHz (worst, ff
-*   -40 C), f_high 1075.2 MHz (worst, ss 125 C), least overlap 47.8 % (ss -40 C); before fbr and
-*   fbo (commit cec6de9) 510.5 MHz, 1068.2 MHz and 44.9 %; `make blocks CORNER=C` runs it.
-*   With fbo and rel on fbr (19 Dec, `signoff sim signoff/ibrim.toml ring --corner C -j 2` at ss
-*   and ff, -40 C and 125 C; tt not re-run): f_low 530.5 MHz (ff -40 C), f_high 1075.2 MHz (ss
-*   125 C), least overlap 47.8 % (ss -40 C; 62.6 % at ff 125 C): the ring runs faster than before.
-*   The capture bench (benches/capture_bench.py, `make blocks`): the capture range and K_T in the
-*   band the logic's search finds (docs/notes/capture-range.md): with fbo and rel on fbr
-*   (`signoff sim signoff/ibrim.toml capture --corner tt`) tt band 3, K_T 0.815 ns/V at
-*   0.6983 V, early side -121 ps, late side +269 ps, and the realignment error at OUT with REFM -
-*   OWN = 0 within ~1 ps of zero (cycles 2 and 3: +14.2 and +10.4 ps at REFM - OWN = +12.9 and
-*   +9.8 ps); before them (CI run of cec6de9) tt band 2, K_T 0.879 ns/V at 0.5925 V, -169 / +259
-*   ps; ss band 0, 0.609 ns/V at 0.705 V, -64 / +288 ps; ff band 6, 0.956 ns/V at 0.6035 V, -33 /
-*   +189 ps (ss and ff not re-run). benches/dev/ring_drift.py and
-*   ring_vstep.py (development runs, no row reads them): the period at a held VCTRL and after a
-*   VCTRL step (docs/notes/ring-second-state.md, lock-attempts.md).
-*   Not re-measured since the first cut (scratch decks the project does not hold, before the
-*   holders, the release and the stronger window drivers): the mux delays and their symmetry, the
-*   output timing, the duty cycle, the supply current, the input capacitances, the mirror's
-*   settling, the park and stop-start checks above; the replicas' timing was read with
-*   benches/dev/mux_probe.py before the holders (docs/notes/mux-matching.md).
-
+* What was run (schematic, this netlist; 19 Dec):
+*   The ring bench, benches/ring.sp (16 bands x VCTRL 0.35/0.475/0.6/0.725/0.85 V, 10 fF on OUT and
+*     3 fF on FB), `signoff sim signoff/ibrim.toml ring --corner ss -j 2` and `--corner ff`, -40 C
+*     and 125 C: f_low 506.2 MHz (ff, -40 C), f_high 1025.4 MHz (ss, 125 C), least overlap 47.0 %
+*     (ss, -40 C; 62.0 % at ff, 125 C); tt not run here (CI runs every corner). Before the
+*     window's gates (commit 1c7b8f4, CI run of 9c5290c) 530.5 MHz, 1075.2 MHz and 47.8 %: the
+*     window's and the takeover's gate inputs on n1, m, fbi and a1 slowed the fast end by 4.6 %.
+*   The capture bench (benches/capture_bench.py, `signoff sim signoff/ibrim.toml capture --corner
+*     C`, at the band and ring-alone lock VCTRL the model bench's search finds): tt band 2 at
+*     0.6286 V (K_T 0.867 ns/V): capture -182.3 / +385.8 ps, realign_factor 1.188,
+*     realign_memory 4.26 ps, x0 -3.3 ps; ss band 0 at 0.7847 V (0.454 ns/V): -127.6 / +382.2 ps,
+*     1.021, 4.0 ps, -3.7 ps; ff band 6 at 0.6257 V (0.947 ns/V): -172.3 / +374.4 ps, 1.349,
+*     4.46 ps, -2.4 ps. The late limits are the sweep's last points (every late point was
+*     captured). docs/plots/capture.png draws them.
+*   benches/dev/realign_probe.py (development runs, docs/notes/realignment-window.md): the
+*     timing of the window, the takeover and the ring nodes per offset.
+*   Not re-measured since the first cut (scratch decks the project does not hold): the mux
+*     delays and their symmetry, the output timing, the duty cycle, the supply current, the input
+*     capacitances (REF's has grown by the takeover's and hold's gates), the mirror's settling and
+*     the park and stop-start checks above. The ring's earlier states and their figures:
+*     docs/notes/ring-history.md.
 .subckt ibrim_ring VDD VSS VCTRL REF SEL EN B3 B2 B1 B0 OUT FB OWN REFM
-* realignment mux
-XIsel selb SEL VDD VSS ibrim_ring_inv wn=1u wp=2u
-XIsd1 selx SEL VDD VSS ibrim_ring_inv wn=0.5u wp=1u
-* the reference path's release: SELD = SEL AND NOT rel, rel = NOR(rw3, fbr): REF has been high
-* for W (three inverters) and FB is high; n2 then lets go of m even where the ring's own path
-* would hold it, so that an early reference edge cannot hold m high until REF falls
-XIsd2 seld selx rel VDD VSS ibrim_ring_nor2 wn=1u wp=4u
-XIw1 rw1 REF VDD VSS ibrim_ring_inv wn=0.3u wp=0.6u
-XIw2 rw2 rw1 VDD VSS ibrim_ring_inv wn=0.3u wp=0.6u
-XIw3 rw3 rw2 VDD VSS ibrim_ring_inv wn=0.3u wp=0.6u
-* rel's FB term from its own small inverter on FB (fbr), not from fbi: the NOR's input load
-* depends on REF's level (its output follows fbi while REF has been high, and is held low
-* otherwise), and on fbi, a node of the loop, that made the ring's period 4 ps longer while
-* REF was high than while it was low (docs/notes/replica-offset.md); fbr is off the loop
-XIfr fbr FB VDD VSS ibrim_ring_inv wn=0.3u wp=0.6u
-XIrel rel fbr rw3 VDD VSS ibrim_ring_nor2 wn=0.3u wp=1.2u
+* realignment mux: n1 (the ring's path) and n2 (the reference's path) into m
 Xn1 n1 fbi selb EN VDD VSS ibrim_ring_nand3
 Xn2 n2 REF seld EN VDD VSS ibrim_ring_nand3
 Xm m n1 n2 VDD VSS ibrim_ring_nand2s
+* the window: a latch (seld) set at the ring's opposite edge (n1 rising, half a period before the
+* ring's own edge reaches the mux) while SEL arms the cycle; seld opens n2, and SELB = NOT seld
+* holds n1 (the ring's own edge waits)
+XP wp n1 SEL hb tkb VDD VSS ibrim_ring_nand4s wn=1.5u wp=0.5u wpd=1.5u
+XQ wq seld SEL hb tkb VDD VSS ibrim_ring_nand4s wn=1.5u wp=0.5u wpd=2u
+XW seld wp wq VDD VSS ibrim_ring_nand2 wn=3u wp=4u
+* the takeover: once REF has risen while fbi is high (the ring's own edge has reached n1), SELB
+* lets n1 go low two gates after n2 has made m rise, so n1 holds m high; the window shuts (seld
+* falls a gate after SELB rises), n2 lets go of m, and m falls when fbi falls, through n1, with
+* the ring's own timing
+XTk tkb REF fbi VDD VSS ibrim_ring_nand2 wn=2u wp=1u
+XSb selb seld tkb VDD VSS ibrim_ring_nand2 wn=2u wp=3u
+* the escape, for a reference edge so early that fbi never rises (the ring's own edge had not
+* reached FB): m high, a1 low (the replaced edge has passed the first stage) and fbi low shut the
+* window through hold, so that n2 cannot hold m high until REF falls
+XImb mb m VDD VSS ibrim_ring_inv wn=0.3u wp=0.6u
+XEs esc a1 fbi mb VDD VSS ibrim_ring_nor3 wn=0.15u wp=0.75u
+XIes escn esc VDD VSS ibrim_ring_inv wn=0.3u wp=0.6u
+* hold: set by the takeover or the escape inside the window, cleared when REF falls; it keeps the
+* window shut for the rest of the reference cycle
+XIwb wb seld VDD VSS ibrim_ring_inv wn=0.5u wp=1u
+XHs hset wb tkb VDD VSS ibrim_ring_nor2 wn=0.5u wp=2u
+XHs2 hset2 wb escn VDD VSS ibrim_ring_nor2 wn=0.3u wp=1.2u
+XIrb refb REF VDD VSS ibrim_ring_inv wn=0.3u wp=0.6u
+XHa hold refb holdx VDD VSS ibrim_ring_nor2 wn=0.5u wp=2u
+XHx holdx hset hset2 hold VDD VSS ibrim_ring_nor3 wn=0.5u wp=2.5u
+XIhb hb hold VDD VSS ibrim_ring_inv wn=0.5u wp=1u
+* dummy gate inputs: on n2 for the window's input on n1, on fbo for the takeover's and the
+* escape's inputs on fbi (at half width, as fbo is fbi's half-width replica)
+XPd wpd n2 VSS VDD VDD VDD VSS ibrim_ring_nand4s wn=1.5u wp=0.5u wpd=1.5u
+XTkd tkd VDD fbo VDD VSS ibrim_ring_nand2 wn=1u wp=0.5u
+XEsd esd VSS fbo VSS VDD VSS ibrim_ring_nor3 wn=0.15u wp=0.4u
 * the mux's two paths again, always open, for the PFD and the sampler: OWN = n1 with SELB high,
 * REFM = n2 with SELD high (the same NAND3 at half width, the same input order, equal loads);
-* OWN's input fbo is fbi's replica (inv0 at half width from FB, half of fbi's wire), so that OWN
-* keeps the free cycles' timing in the selected cycle, where n1 is held and fbi runs lighter
+* OWN's input fbo is fbi's replica (inv0 at half width from FB, half of fbi's wire and gate
+* loads), so that OWN keeps the free cycles' timing in the selected cycle, where n1 is held and
+* fbi runs lighter
 XIo fbo FB VDD VSS ibrim_ring_inv wn=1u wp=2u
 Xn1r OWN fbo VDD EN VDD VSS ibrim_ring_nand3h
 Xn2r REFM REF VDD EN VDD VSS ibrim_ring_nand3h
@@ -197,13 +222,20 @@ XMmbp vbp vbp VDD VDD sg13_lv_pmos w=2u l=0.26u ng=1
 XMmbo vbp EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 * wire load estimate (removed once the block is drawn)
 Cw_selb selb VSS 2f
-Cw_selx selx VSS 2f
-Cw_rw1 rw1 VSS 8f
-Cw_rw2 rw2 VSS 8f
-Cw_rw3 rw3 VSS 8f
-Cw_rel rel VSS 2f
-Cw_fbr fbr VSS 1f
 Cw_seld seld VSS 2f
+Cw_wp wp VSS 1f
+Cw_wq wq VSS 1f
+Cw_tkb tkb VSS 1f
+Cw_mb mb VSS 1f
+Cw_esc esc VSS 1f
+Cw_escn escn VSS 1f
+Cw_wb wb VSS 1f
+Cw_hset2 hset2 VSS 1f
+Cw_hset hset VSS 1f
+Cw_refb refb VSS 1f
+Cw_hold hold VSS 1f
+Cw_holdx holdx VSS 1f
+Cw_hb hb VSS 1f
 Cw_n1 n1 VSS 2f
 Cw_n2 n2 VSS 2f
 Cw_m m VSS 2f
@@ -241,6 +273,46 @@ XMp1 Y A VDD VDD sg13_lv_pmos w=2.5u l=0.13u ng=1
 XMp2 Y B VDD VDD sg13_lv_pmos w=2.5u l=0.13u ng=1
 XMp3 Y C VDD VDD sg13_lv_pmos w=2.5u l=0.13u ng=1
 .ends ibrim_ring_nand3
+
+* small NAND3 (the window latch; A on top)
+.subckt ibrim_ring_nand3s Y A B C VDD VSS wn=1u wp=0.5u
+XMn1 Y A x1 VSS sg13_lv_nmos w={wn} l=0.13u ng=1
+XMn2 x1 B x2 VSS sg13_lv_nmos w={wn} l=0.13u ng=1
+XMn3 x2 C VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1
+XMp1 Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1
+XMp2 Y B VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1
+XMp3 Y C VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1
+.ends ibrim_ring_nand3s
+
+* NOR3, input A on the pmos next to the output
+.subckt ibrim_ring_nor3 Y A B C VDD VSS wn=0.3u wp=1.5u
+XMn1 Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1
+XMn2 Y B VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1
+XMn3 Y C VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1
+XMp1 Y A x1 VDD sg13_lv_pmos w={wp} l=0.13u ng=1
+XMp2 x1 B x2 VDD sg13_lv_pmos w={wp} l=0.13u ng=1
+XMp3 x2 C VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1
+.ends ibrim_ring_nor3
+
+* small NAND4 (the window latch's hold side)
+.subckt ibrim_ring_nand4s Y A B C D VDD VSS wn=1.5u wp=0.5u wpd=0.5u
+XMn1 Y A x1 VSS sg13_lv_nmos w={wn} l=0.13u ng=1
+XMn2 x1 B x2 VSS sg13_lv_nmos w={wn} l=0.13u ng=1
+XMn3 x2 C x3 VSS sg13_lv_nmos w={wn} l=0.13u ng=1
+XMn4 x3 D VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1
+XMp1 Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1
+XMp2 Y B VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1
+XMp3 Y C VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1
+XMp4 Y D VDD VDD sg13_lv_pmos w={wpd} l=0.13u ng=1
+.ends ibrim_ring_nand4s
+
+* NAND2
+.subckt ibrim_ring_nand2 Y A B VDD VSS wn=1u wp=1u
+XMn1 Y A x1 VSS sg13_lv_nmos w={wn} l=0.13u ng=1
+XMn2 x1 B VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1
+XMp1 Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1
+XMp2 Y B VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1
+.ends ibrim_ring_nand2
 
 * the same NAND3 at half width: the replicas of the mux's two paths (OWN, REFM)
 .subckt ibrim_ring_nand3h Y A B C VDD VSS

@@ -1,5 +1,5 @@
-* ibrim_selcnt: TSPC select counter of ring edges (SEL around every Nth edge, DIV = the ring's own
-* edge inside SEL)
+* ibrim_selcnt: TSPC select counter of ring edges (SEL arms every Nth cycle, DIV = the ring's own
+* edge inside the window)
 *
 * .PININFO VDD:B VSS:B CLK:I FB:I N1:I N0:I EN:I SEL:O DIV:O OWN:I REFM:I REFD:O FREE:I
 *   CLK   the ring's buffered OUT (600 to 1000 MHz in use)
@@ -8,7 +8,8 @@
 *         mux replaces
 *   N1 N0 ratio code, static: 00 -> N = 6, 01 -> N = 8, 10 -> N = 10, 11 -> N = 10
 *   EN    low: counter held reset and SEL held high (the ring is parked by its own EN then)
-*   SEL   high around the ring's own edge of every Nth cycle (drives the ring's mux, ~10 fF)
+*   SEL   high from the counter's state of every Nth cycle on: it arms the ring's window, which
+*         the ring opens itself at its opposite edge inside it (ibrim_ring; ~4 fF)
 *   DIV   NOT OWN AND the window: rises when the ring's own edge reaches the mux inside the Nth
 *         cycle's window (PFD and sampler, ~6 fF)
 *   OWN   the ring's replica of its mux path for its own edge (falls when that edge reaches the mux)
@@ -42,7 +43,13 @@
 *     the ring's next falling edge reaches it (a later end held the mux output high and cut the
 *     realignment: see docs/notes/loop-integration.md), and long enough to take a REF edge up to
 *     ~150 ps after the ring's own.
-*   SEL = SELW OR NOT ENF (one NAND2 of SELN and ENF).
+*   DIV's window: SELW = FBD AND Q1 AND Q2B (SELN its complement), as above; DIV only.
+*   SEL = (Q1 AND Q2B) OR NOT ENF (NAND2 SELAN, then a NAND2 with ENF): the arming state, high
+*     for one ring cycle from the state change after the (N-1)th own edge to the one after the
+*     Nth, without FB's timing. The ring opens its window at n1's rise inside it (half a period
+*     ahead of the own edge) and shuts it after the replaced edge; SELW's timing, from FB's rise
+*     through FBD and two gates, reached the mux only ~90 ps ahead of the own edge at ss
+*     (docs/notes/realignment-window.md).
 *   Free run: FREE enters the decode, Q2B = NOR3(Q2, ENCB, FREE), so the window is never
 *     decoded; the start (SEL high until ENF rises) is kept, so the ring still starts from a REF
 *     edge. Q2B is a state signal, settled ~1 ns before FB opens a window, so the third input
@@ -70,8 +77,8 @@
 *     p0.6 pulls P high (Q = 0); CK is low during reset in both, so nothing fights it. Measured
 *     CKC-to-Q ~120 ps tt, ~170 ps ss, ~90 ps ff (the verified first cut; see the note).
 *   FBD inverters n0.3/p0.6: small, for delay, and ~1 fF on FB each.
-*   XSEL NAND3 n1.5/p1.5 and XSELO NAND2 n1.5/p3: SEL (the ring's SEL input ~10 fF + 2 fF wire) is
-*     driven at a fan-out of ~2.
+*   XSEL NAND3 n1.5/p1.5 (SELN, DIV's window); XSELA NAND2 1u/1u and XSELO NAND2 1u/2u: SEL
+*     (two NAND4 inputs of the ring's window latch, ~4 fF, + 2 fF wire).
 *   XDN NOR2 n0.6/p3 (FB on the pmos next to the output, the late input): its pull-up through two
 *     3 um pmos drives DIV (~6 fF + 2 fF wire) in about the delay of the ring's FB inverter
 *     (2u/4u into ~10 fF).
@@ -226,8 +233,10 @@ XQ2I Q2 ENCB FREE Q2B VDD VSS ibrim_selcnt_nor3 wn=0.4u wp=1.2u
 XFD1 FB FBX VDD VSS ibrim_selcnt_inv wn=0.3u wp=0.6u
 XFD2 FBX FBD VDD VSS ibrim_selcnt_inv wn=0.3u wp=0.6u
 XSEL FBD Q1 Q2B SELN VDD VSS ibrim_selcnt_nand3 wn=1.5u wp=1.5u
-* SEL = SELW OR NOT ENF (held high until the start edge has passed)
-XSELO SELN ENF SEL VDD VSS ibrim_selcnt_nand2 wn=1.5u wp=3u
+* SEL arms the ring's window: SEL = (Q1 AND Q2B) OR NOT ENF (held high until the start edge has
+* passed); the ring opens its window at its own opposite edge inside it
+XSELA Q1 Q2B SELAN VDD VSS ibrim_selcnt_nand2 wn=1u wp=1u
+XSELO SELAN ENF SEL VDD VSS ibrim_selcnt_nand2 wn=1u wp=2u
 * DIV = NOT OWN AND the window: rises when the ring's own edge reaches the mux (OWN falls) in the
 * Nth cycle; the window's complement SELN is delayed by two inverters (SELND) so that DIV is high
 * for ~150 ps. REFD = NOT REFM: the same NOR, its second input at VSS as SELND is at DIV's edge.
@@ -249,6 +258,7 @@ Cw_ckc CKC VSS 2f
 Cw_fbx FBX VSS 1f
 Cw_fbd FBD VSS 1f
 Cw_seln SELN VSS 1f
+Cw_selan SELAN VSS 1f
 Cw_d1 D1 VSS 1f
 Cw_d2b D2B VSS 1f
 Cw_d2 D2 VSS 1f

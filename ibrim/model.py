@@ -803,13 +803,11 @@ class Realign:
             raise ValueError("capture runs: the capture range does not hold the zero offset: "
                              f"{vals['capture_early_s']!r} .. {vals['capture_late_s']!r}, "
                              f"x0 {vals['zero_offset_s']!r}")
-        if vals["realign_memory_s"] < 0:
-            raise ValueError(f"capture runs: realign_memory_s = {vals['realign_memory_s']!r}")
         _check_realign(vals["realign_factor"], vals["memory_slope"])
         return cls(rho=vals["realign_factor"], mu=vals["memory_slope"], x0=vals["zero_offset_s"],
                    capture_early=vals["capture_early_s"], capture_late=vals["capture_late_s"],
                    t_free=vals["t_free_s"], startup_periods=tuple(float(x) for x in sp),
-                   memory=vals["realign_memory_s"])
+                   memory=abs(vals["realign_memory_s"]))
 
     def keywords(self):
         """The keywords of step_response and realign_run: rho, mu, x0."""

@@ -254,6 +254,8 @@ GOOD = {"capture_early_s": -33e-12, "capture_late_s": 189e-12, "realign_factor":
 def test_realign_from_runs():
     ra = m.Realign.from_runs(GOOD)
     assert (ra.rho, ra.mu, ra.x0) == (1.22, -0.1, 3e-12)
+    # the capture runs keep the memory's sign; the model holds its size
+    assert m.Realign.from_runs(dict(GOOD, realign_memory_s=-9e-12)).memory == 9e-12
     assert ra.capture() == (-33e-12, 189e-12)
     assert ra.keywords() == {"rho": 1.22, "mu": -0.1, "x0": 3e-12}
     assert ra.startup_excess(10) == approx(48e-12, rel=1e-9)
@@ -266,7 +268,7 @@ def test_realign_from_runs():
     {"realign_factor": None}, {"memory_slope": float("nan")}, {"startup_periods_s": []},
     {"startup_periods_s": [1e-9, -1e-9]}, {"capture_early_s": 10e-12},
     {"capture_late_s": -50e-12}, {"realign_factor": 2.5}, {"t_free_s": 0.0},
-    {"realign_memory_s": -1e-12}, "missing"])
+    {"realign_memory_s": float("inf")}, "missing"])
 def test_realign_garbled_runs_fail(change):
     d = dict(GOOD)
     if change == "missing":
