@@ -7,7 +7,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PIP_PKGS := numpy scipy matplotlib pytest cocotb
 
-.PHONY: all deps loop test blocks model agreement layout datasheet sweep-standby
+.PHONY: all deps loop test blocks model agreement wake layout datasheet sweep-standby
 
 all: test
 
@@ -48,6 +48,13 @@ model: build/.deps
 # bench's block runs, a launch run and the step run of the loop deck; about 7 minutes of one thread
 agreement: build/.deps
 	signoff sim signoff/ibrim.toml agreement --corner $(CORNER)
+
+# The model's wake checked once on the transistor loop at one corner (N = 10, 100 us of standby):
+# the model bench's block and capture runs, then the loop deck started parked with VCTRL at its
+# droop and CP at its standby level, 30 reference cycles; about 20 minutes of one thread. Not
+# part of CI (docs/notes/wake-check.md).
+wake: build/.deps
+	signoff sim signoff/ibrim.toml wake --corner $(CORNER)
 
 # The block benches at one corner (benches/<bench>.sp through their [[bench]] entries), then the
 # ring bench; lpf, bias and the capture bench also run at the temperature ends that the corner

@@ -76,14 +76,14 @@ EDGE = 50e-12         # REF's 10-90 % edges and high time as in the loop bench
 HIGH = 4.95e-9
 # VCTRL of the loop's lock point minus the ring-alone lock point of the same band (the ring
 # bench's loads against the loop's, and the realigned cycle's own periods), by corner: where the
-# loop's VCTRL settled in this bench's runs on the circuit of commit 1c7b8f4 (`signoff sim
-# signoff/ibrim.toml agreement --corner C`, schematic): tt 711.3 to 711.5 mV after each step
-# against the ring-alone 698.3 mV (13 mV; the first cut's 16 mV started the run 17 ps off and
-# VCTRL moved 1.0 mV over the five cycles before the step); ss about 731.3 mV, the middle of its
-# ringing, against 696.5 mV (35 mV; was 38); ff 582.2 mV after the late step against 574.9 mV
-# (7 mV; was 10). The corners are told by their supply. The bench
-# prints where the loop settled against this table (a `* ` line), so that a changed circuit shows.
-LOOP_OFFSET_V = {"tt": 0.013, "ss": 0.035, "ff": 0.007}
+# loop bench's VCTRL settled with the second mux (`signoff sim signoff/ibrim.toml loop --corner
+# C`, schematic, at the trims -3 / -3 / -9 of the first mux): tt 648.7 mV against the ring-alone
+# 628.6 mV (20.1 mV), ss 837.8 mV against 784.7 mV (53 mV, a run with DIV's narrowed pulse), ff
+# 638.4 mV against 625.7 mV (12.7 mV); less the shift that the calibrated trims (tt -5, ss -4,
+# ff -15) make, about the error's change over N K_T (-1.3, -1.6 and -2.2 mV). The corners are
+# told by their supply. The bench prints where the loop settled against this table (a `* `
+# line), so that a changed circuit shows.
+LOOP_OFFSET_V = {"tt": 0.019, "ss": 0.051, "ff": 0.0105}
 NAMES = ["ref", "refd", "div", "clkout", "vctrl", "isup"]
 
 

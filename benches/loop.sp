@@ -4,8 +4,8 @@
 * through a 50 ohm source resistance. The code pins are static levels: band B (the one the
 * logic's band search finds at each corner, below), ratio N1 N0 = 10 (N = 10), pump current
 * I = 010 (Icp = 60 uA), trim T at the code that the calibration leaves (the pfd bench's trim
-* search without mismatch, `signoff sim signoff/ibrim.toml pfd --corner C --samples 0`: tt -3,
-* ss -3, ff -9; at T = 0 the loop settled at the PFD's and pump's own zero, +34 ps at ff),
+* search without mismatch, `signoff sim signoff/ibrim.toml pfd --corner C --samples 0`, second
+* mux: tt -5, ss -4, ff -15; the pump's zero at T = 0 lies at +27.8, +19.9 and +49.0 ps),
 * ISO, FREE and PRE low, PEN with EN; EN rises at 4.5 ns,
 * before the first REF edge (5.5 ns), as the start-up sequencer raises it, so the parked ring starts from a REF
 * edge. VCTRL starts preset off its lock value, so that the first realignment error is 100 ps or
@@ -28,7 +28,7 @@
 .param ss_c={vdd < 1.17 ? 1 : 0} ff_c={vdd > 1.23 ? 1 : 0}
 .param tstop=406n vctrl0={0.675 + 0.155*ss_c - 0.005*ff_c} vi2=0 vi1=1 vi0=0
 .param vb3=0 vb2={ff_c} vb1={1 - ss_c} vb0=0
-.param vt4=1 vt3={1 - ff_c} vt2=1 vt1={ff_c} vt0=1
+.param vt4=1 vt3={1 - ff_c} vt2={ss_c} vt1={1 - ss_c - ff_c} vt0={1 - ss_c}
 Vdd vdd 0 {vdd}
 Vref ref_src 0 pulse(0 {vdd} 5.5n 50p 50p 4.95n 10n)
 Rref ref_src ref 50

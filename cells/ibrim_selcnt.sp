@@ -237,6 +237,11 @@ XSEL FBD Q1 Q2B SELN VDD VSS ibrim_selcnt_nand3 wn=1.5u wp=1.5u
 * passed); the ring opens its window at its own opposite edge inside it
 XSELA Q1 Q2B SELAN VDD VSS ibrim_selcnt_nand2 wn=1u wp=1u
 XSELO SELAN ENF SEL VDD VSS ibrim_selcnt_nand2 wn=1u wp=2u
+* SELN's load as it was when SEL was NAND(SELN, ENF): an inverter input of that NAND2 input's
+* devices (1.5u/3u; output unused), so that SELND, and so DIV's width, keep their timing (with
+* SELN lighter, DIV narrowed to a pulse that the PFD's DN flop took late at tt and missed at ff;
+* a NAND2 dummy with ENF on its other input stopped the operating point converging at ff)
+XSELD SELN SELDUM VDD VSS ibrim_selcnt_inv wn=1.5u wp=3u
 * DIV = NOT OWN AND the window: rises when the ring's own edge reaches the mux (OWN falls) in the
 * Nth cycle; the window's complement SELN is delayed by two inverters (SELND) so that DIV is high
 * for ~150 ps. REFD = NOT REFM: the same NOR, its second input at VSS as SELND is at DIV's edge.
@@ -259,6 +264,7 @@ Cw_fbx FBX VSS 1f
 Cw_fbd FBD VSS 1f
 Cw_seln SELN VSS 1f
 Cw_selan SELAN VSS 1f
+Cw_seldum SELDUM VSS 1f
 Cw_d1 D1 VSS 1f
 Cw_d2b D2B VSS 1f
 Cw_d2 D2 VSS 1f

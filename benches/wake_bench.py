@@ -1,0 +1,145 @@
+#!/usr/bin/env python3
+"""The wake against the transistors: the model's relock after standby checked once on the loop.
+
+Run from the project's root as `python3 benches/wake_bench.py` (the command bench `wake`, every
+cell; `make wake CORNER=C`; no row reads it and CI does not run it). It reads SIGNOFF_HEADER,
+SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD as the model bench does, at N = 10 and a standby of
+SIGNOFF_STANDBY seconds (100e-6 when unset).
+
+What it simulates (schematic, one ngspice thread a run):
+  1. The model bench's block and capture runs at this corner (benches/model_bench.py: band search,
+     lock VCTRL and K_T, Icp, C, the standby leakage and CP's standby level and capacitance, the
+     realignment's terms), and the model's wake from them (ibrim.model.relock_wake): VCTRL
+     isolated at the lock VCTRL plus the droop, CP at its standby operating point, the parked
+     start, the capture range.
+  2. The loop bench's deck (benches/loop.sp, all transistors, N = 10, its trim and pump presets)
+     in the band of step 1, started parked with VCTRL at the droop's level and CP at its standby
+     level (ISO low from the start, so the two share their charge as ISO's release does), EN
+     rising before the first REF edge as in the loop bench, for WAKE_CYCLES reference cycles.
+Per reference cycle it prints the realignment error at CLKOUT (the block list's definition) and
+the ring's frequency error (N times the mean free period against the reference period), the
+model's for the same cycles beside them, and for each the first cycle from which every later one
+is within 30 ps and 1 % (relock within the run). It exits non-zero when a run fails or an edge
+is missing; it prints no row figure.
+"""
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+for p in (ROOT, ROOT / "benches"):
+    if str(p) not in sys.path:
+        sys.path.insert(0, str(p))
+
+import model_bench as mb  # noqa: E402
+import agreement_bench as ab  # noqa: E402
+from ibrim import measure, wave  # noqa: E402
+from ibrim import model as m  # noqa: E402
+
+N = 10
+WAKE_CYCLES = 30
+T_FIRST = ab.T_FIRST
+
+
+def wake_deck(sp, band, v_iso, v_cp, edges, tstop):
+    """The loop deck (agreement_bench.loop_deck) with VCTRL and CP started apart: VCTRL at the
+    droop's level, CP at its standby level."""
+    deck = ab.loop_deck(sp, band, v_iso, edges, tstop)
+    deck, n = re.subn(r"^\.ic .*$", f".ic v(xcore.vctrl)={v_iso:.6f} v(xcore.cp)={v_cp:.6f}",
+                      deck, flags=re.M)
+    if n != 1:
+        raise mb.BenchError("benches/loop.sp: no single .ic line")
+    return deck.replace("* agreement bench:", "* wake bench:", 1)
+
+
+def relock_cycle(e, fe, phase_tol=m.RELOCK_PHASE, freq_tol=m.RELOCK_FREQ):
+    """The first index from which every later cycle is within both tolerances; None if the
+    last one is not."""
+    ok = (np.abs(e) <= phase_tol) & (fe <= freq_tol)
+    bad = np.nonzero(~ok)[0]
+    if bad.size == 0:
+        return 0
+    return None if bad[-1] == len(e) - 1 else int(bad[-1] + 1)
+
+
+def main():
+    standby = float(mb.env("SIGNOFF_STANDBY", "100e-6"))
+    rtl = m.read_rtl_constants(ROOT / "rtl" / "ibrim_ctrl.sv")
+    code = rtl["ICP_TABLE"][N]
+    sp = mb.Spice()
+    band, f06, _ = mb.band_search(sp, N)
+    v_lock, k_t, pts = mb.lock_point(sp, band, N, f06[band])
+    i_up, i_dn = mb.pump_current(sp, code, v_lock)
+    icp = (i_up + i_dn) / 2
+    c = mb.loop_cap(sp, band, code, v_lock)
+    i_leak, v_cp = mb.standby_leak(sp, band, code, v_lock)
+    c_cp = mb.cp_cap(sp, band, code, v_lock, v_cp)
+    ra = mb._realign(sp, band, v_lock)
+    rate = i_leak / c
+    ring = m.MeasuredRing(list(pts), list(pts.values()))
+    wake = m.relock_wake(ring, v_lock, N, icp, c, rate=rate, standby=standby, c_cp=c_cp,
+                         v_cp=v_cp, startup_excess=ra.startup_excess(N), capture=ra.capture(),
+                         cycles=WAKE_CYCLES + 1, at=0.0, **ra.keywords())
+    e_m = wake["run"]["e"][:WAKE_CYCLES]
+    g_m = wake["run"]["g"][:WAKE_CYCLES]
+    fe_m = np.abs(g_m / (m.T_REF - g_m))
+
+    edges = T_FIRST + m.T_REF * np.arange(WAKE_CYCLES + 1)
+    tstop = edges[-1] + 0.6 * m.T_REF
+    log = sp.ngspice("wake", wake_deck(sp, band, wake["v_iso"], v_cp, edges, tstop))
+    bad = mb.ERRORS.search(log)
+    if bad:
+        raise mb.BenchError(f"ngspice wake: '{bad.group(0).strip()}' (see wake.log)")
+    w = wave.read_wrdata(sp.dir / "loop.txt", ab.NAMES)
+    h = sp.vdd / 2
+    t_ref = wave.crossings(*w["ref"], h, "rise")
+    t_clk = wave.crossings(*w["clkout"], h, "rise")
+    if t_ref.size != edges.size:
+        raise mb.BenchError(f"wake: {t_ref.size} REF edges, {edges.size} expected")
+    lat = measure.start_latency(t_clk, t_ref)
+    t_e, e_t, broken = measure.realignment_displacements(t_clk, t_ref, N, lat, strict=False)
+    fe_t = []
+    for t in t_e:
+        j = np.argmin(np.abs(t_clk - (t + lat)))
+        free = np.diff(t_clk[j - N:j]) if j >= N else np.array([])
+        fe_t.append(abs(N * free.mean() - m.T_REF) / m.T_REF if free.size == N - 1 else np.nan)
+    fe_t = np.array(fe_t)
+    k_t_relock = relock_cycle(e_t, np.nan_to_num(fe_t, nan=1.0))
+    k_m_relock = relock_cycle(e_m, fe_m)
+
+    def when(k):
+        return "not within the run" if k is None else f"{k * m.T_REF * 1e6:.2f} us"
+    print(f"* wake bench: corner {mb.env('SIGNOFF_CORNER', '?')}, {sp.vdd} V, "
+          f"{mb.env('SIGNOFF_TEMP', '?')} C, N = {N}, standby {standby:g} s; band {band}, lock "
+          f"VCTRL {v_lock:.4f} V, K_T {k_t * 1e9:.4f} ns/V, Icp {icp * 1e6:.2f} uA, C "
+          f"{c * 1e12:.4f} pF (schematic block runs)")
+    print(f"* standby: droop rate {rate:.4g} V/s, VCTRL isolated at {wake['v_iso']:.4f} V; CP at "
+          f"{v_cp:.4f} V ({c_cp * 1e15:.1f} fF); the model's VCTRL at wake {wake['v_wake']:.4f} V")
+    print(f"* realignment terms (capture runs): rho {ra.rho:.4f}, mu {ra.mu:.4f}, x0 "
+          f"{ra.x0 * 1e12:.2f} ps, capture {ra.capture_early * 1e12:.1f} to "
+          f"{ra.capture_late * 1e12:.1f} ps")
+    print(f"* transistor loop: REF-to-CLKOUT latency at the start {lat * 1e12:.1f} ps; cycles "
+          "without N periods (REF edges, ns): "
+          + (" ".join(f"{t * 1e9:.3f}" for t in broken) or "none"))
+    print("* cycle  transistor e_ps  freq_err_pct   model e_ps  freq_err_pct")
+    for k in range(min(len(e_t), len(e_m))):
+        print(f"* {k + 1:3d}  {e_t[k] * 1e12:10.2f}  {fe_t[k] * 100:10.4f}   "
+              f"{e_m[k] * 1e12:10.2f}  {fe_m[k] * 100:10.4f}")
+    print(f"* relock (every later cycle within 30 ps and 1 %): transistors {when(k_t_relock)}, "
+          f"model {when(k_m_relock)} (from the first REF edge)")
+    print(f"wake_relock_transistor_us = "
+          f"{'nan' if k_t_relock is None else f'{k_t_relock * m.T_REF * 1e6:.3f}'}")
+    print(f"wake_relock_model_us = "
+          f"{'nan' if k_m_relock is None else f'{k_m_relock * m.T_REF * 1e6:.3f}'}")
+    print(f"* ngspice runs: {sp.runs}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (mb.BenchError, ValueError, OSError) as exc:
+        print(f"wake bench: {exc}", file=sys.stderr)
+        sys.exit(1)

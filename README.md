@@ -37,8 +37,8 @@ cell header's figures. The drawn layout comes next.
 | Cell (cells/) | Ports, in order | What it is |
 |---|---|---|
 | ibrim_bias | VDD VSS IBIAS | beta-multiplier with an rppd resistor and a start-up; sources ~20 uA into the pump |
-| ibrim_ring | VDD VSS VCTRL REF SEL EN B3 B2 B1 B0 OUT FB **OWN REFM** | NAND realignment mux whose reference path lets go of the mux output a fixed delay after REF rises (no stall for an early edge), two lightly starved inverters, 4-bit cap_cmim band bank with a holder on each off plate; FB is the ring node whose falling edge is the ring's own edge; OWN and REFM (ports added to the block list's) are half-width replicas of the mux's two NAND3 paths, always open, for the PFD and the sampler |
-| ibrim_selcnt | VDD VSS CLK FB N1 N0 EN SEL DIV **OWN REFM REFD FREE** | TSPC Johnson counter, N = 6, 8, 10; SEL holds the window around every Nth own edge; DIV = NOR(OWN, window delayed), REFD = NOR(REFM, VSS): the same gate and load, so DIV and REFD meet as the edges meet at the mux (ports added for them); FREE high keeps the window shut, so the ring runs free (the logic's free_run, added) |
+| ibrim_ring | VDD VSS VCTRL REF SEL EN B3 B2 B1 B0 OUT FB **OWN REFM** | NAND realignment mux with its own window: a latch set at the ring's opposite edge (half a period ahead of its own edge) inside the cycle SEL arms, shut after the replaced edge by a takeover that hands m to the ring's own path (so m falls with the ring's timing), waiting for a late reference edge; two lightly starved inverters, 4-bit cap_cmim band bank with a holder on each off plate; FB is the ring node whose falling edge is the ring's own edge; OWN and REFM (ports added to the block list's) are half-width replicas of the mux's two NAND3 paths, always open, for the PFD and the sampler |
+| ibrim_selcnt | VDD VSS CLK FB N1 N0 EN SEL DIV **OWN REFM REFD FREE** | TSPC Johnson counter, N = 6, 8, 10; SEL arms every Nth cycle (the ring opens and shuts its window inside it); DIV = NOR(OWN, window delayed), REFD = NOR(REFM, VSS): the same gate and load, so DIV and REFD meet as the edges meet at the mux (ports added for them); FREE high keeps the window shut, so the ring runs free (the logic's free_run, added) |
 | ibrim_prescaler | VDD VSS IN EN OUT | five TSPC divide-by-2 stages (/32) |
 | ibrim_pfd | VDD VSS REF DIV EN UP UPB DN DNB | tri-state PFD of two six-NAND flip-flops fed by edge pulses, delayed reset, EN retimed by REF; its REF is REFD in ibrim_core |
 | ibrim_pump | VDD VSS UP UPB DN DNB IBIAS I2 I1 I0 T4 T3 T2 T1 T0 EN OUT | current-steering charge pump, Icp = 20 uA x (1 + I), trim T (two's complement, 1 % steps), replica buffer |
@@ -147,18 +147,22 @@ On a fresh machine of this kind (ngspice, the ihp-sg13g2 kit under $PDK_ROOT, Ic
   example, `row lock_hold, missed on the schematic: 5.74 ps (at most 5) at tt`, and `make` then
   exits non-zero after the plot is drawn.
 - `make model CORNER=ss RATIO=10 STANDBY=100e-6` runs the model bench at that corner and point
-  (block runs of ring, pump, lpf and bias, then the model; about 25 s a point, and about 35 s
-  more at N = 10 and the corner's own temperature, where it also runs the noise runs for rj_ps).
+  (block runs of ring, pump, lpf and bias, the capture runs of ring and counter for the
+  realignment's factor, memory, zero offset, capture range and start-up periods, then the model;
+  about 70 s a point, and about 35 s more at N = 10 and the corner's own temperature, where it
+  also runs the noise runs for rj_ps).
 - `make agreement CORNER=tt` runs the agreement bench (benches/agreement_bench.py): the model's
-  beta from the model bench's block runs, then the transistor loop (benches/loop.sp) started at
-  its lock point with a phase step of REF (150 ps, from the second realigning edge on), and the
-  settling time constants of both responses fitted by one pole; about 7 minutes of one thread
-  (docs/notes/agreement-first-cut.md).
+  beta and realignment terms from the model bench's block and capture runs, then the transistor
+  loop (benches/loop.sp) from a launch run, settled (VCTRL within 0.5 mV over five cycles), a
+  150 ps late step of REF, settled again, and a 150 ps early step back; step_error_pct, the
+  whole-response comparison of the block list, the larger of the two steps; about 12 to 14
+  minutes of one thread (docs/notes/agreement-second-cut.md).
 - `make blocks CORNER=tt` (or `ss`, `ff`) runs the block benches at that corner through
   `signoff sim signoff/ibrim.toml BENCH --corner tt`: pump, lpf, bias, pfd_pulse, outbuf,
   prescaler (benches/<bench>.sp), the ring bench and the capture bench (the realignment's
-  capture range and K_T, benches/capture_bench.py), and lpf and bias again at the corner's other
-  temperature ends (`--at temp=...`). It prints every figure (`name = number`) and table line of
+  capture range, factor and memory, and K_T, benches/capture_bench.py; docs/plots/capture.png),
+  and lpf, bias and the capture bench again at the corner's other temperature ends
+  (`--at temp=...`). It prints every figure (`name = number`) and table line of
   each run and exits non-zero if any run fails; about 17 minutes of one ngspice thread at tt
   (the capture bench about 8, the ring bench about 6). No row reads the block benches or the
   capture bench, so `signoff run` does not run them. Every figure in the cell headers of

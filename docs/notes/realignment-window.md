@@ -69,6 +69,14 @@ the first free period after the replaced edge less the ring's free period. Schem
   ran on n2: the first free period was +93 to +465 ps, a stall. The set input now sees tkb too,
   and the takeover starts from REF.
 
+- **DIV narrowed when SEL left SELN.** The counter's SEL used to be NAND(SELN, ENF); with SEL
+  taken from the arming state, SELN lost that gate's input load, SELND (SELN through two small
+  inverters, which ends DIV's pulse) came earlier, and DIV shrank toward a runt. The loop
+  (`signoff sim signoff/ibrim.toml loop --corner C`, schematic) then settled at +77 ps at tt
+  (DIV - REFD -64 ps: the PFD's DN flop took the narrow pulse late) and at ff missed DIV's first
+  pulse altogether: UP stayed on for a reference cycle and VCTRL ran to the supply. A dummy NAND2
+  input on SELN (XSELD, the size of the old one) gives SELN its old load and DIV its old width.
+
 ## Figures after the fix (probe, same points as above)
 
 | corner | e - x at x = -100, 0, +100 ps (about) | first period after the edge, less the others' | early side captured to | late side |
