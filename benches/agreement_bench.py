@@ -76,14 +76,13 @@ EDGE = 50e-12         # REF's 10-90 % edges and high time as in the loop bench
 HIGH = 4.95e-9
 # VCTRL of the loop's lock point minus the ring-alone lock point of the same band (the ring
 # bench's loads against the loop's, and the realigned cycle's own periods), by corner: where the
-# loop bench's VCTRL settled with the second mux (`signoff sim signoff/ibrim.toml loop --corner
-# C`, schematic, at the trims -3 / -3 / -9 of the first mux): tt 648.7 mV against the ring-alone
-# 628.6 mV (20.1 mV), ss 837.8 mV against 784.7 mV (53 mV, a run with DIV's narrowed pulse), ff
-# 638.4 mV against 625.7 mV (12.7 mV); less the shift that the calibrated trims (tt -5, ss -4,
-# ff -15) make, about the error's change over N K_T (-1.3, -1.6 and -2.2 mV). The corners are
-# told by their supply. The bench prints where the loop settled against this table (a `* `
+# loop's VCTRL settled in this bench's runs with the second mux and the calibrated trims (tt -5,
+# ss -4, ff -15; the CI run of commit 70986a9, `bash .ci/run`, schematic): tt 18.8 mV, ss
+# 43.9 mV, ff 9.9 mV over the ring-alone lock points 628.6, 784.7 and 625.7 mV (that run's
+# presets 19.0, 51.0 and 10.5 mV left ss 1.9 mV from settled before its late step). The corners
+# are told by their supply. The bench prints where the loop settled against this table (a `* `
 # line), so that a changed circuit shows.
-LOOP_OFFSET_V = {"tt": 0.019, "ss": 0.051, "ff": 0.0105}
+LOOP_OFFSET_V = {"tt": 0.0188, "ss": 0.0439, "ff": 0.0099}
 NAMES = ["ref", "refd", "div", "clkout", "vctrl", "isup"]
 
 

@@ -158,7 +158,9 @@ def seek(sp, band, v, t0, step, tag="seek"):
     period is longer by the window's opening, ~1.7 ps at tt), the REF-to-REFM delay,
     the Nth own edge's time at the mux, and the N periods at the mux from the start edge's REFM
     fall to the Nth own edge (the first from REFM's fall to the first own edge)."""
-    p_guess = N_CAP / (10 * m.F_REF)
+    # long enough for N_CAP periods of the slowest ring in use (600 MHz, N = 6: the model bench
+    # runs these at the band of each ratio); the ring waits at the mux after the Nth own edge
+    p_guess = N_CAP * 1.8e-9
     x = run_ref(sp, tag, band, v, t0, [], t0 + 1.15 * p_guess + 0.6e-9, step)
     if x["refm"].size < 1:
         raise _error(sp)("seek: no REFM fall")

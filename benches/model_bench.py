@@ -41,8 +41,10 @@ What it simulates (every deck includes the header and the netlist; one ngspice t
      an assumed figure: the PFD is not in this bench).
      From them the ring's white period jitter (sigma_stage = sigma_T / sqrt(5)), its flicker as
      a period deviation k_u / |f|, and the pump's charge noise a cycle.
-  7. The capture runs, at the band and lock VCTRL of this point (_realign: benches/capture_bench.py,
-     realign_runs, which fails when they cannot read a figure): the
+  7. The capture runs, at the band and lock VCTRL of 1.0 GHz (the block list's realignment
+     figures; at N = 6 and 8 a band search and lock point at N = 10 first, and the model applies
+     the terms to this ratio's band) (_realign: benches/capture_bench.py, realign_runs, which
+     fails when they cannot read a figure): the
      ring and the counter with VCTRL held, the reference edge's offset at the mux swept: the
      realignment factor rho, the memory slope mu, the zero offset x0, the capture range, the
      realign memory, the free period and the first periods after the parked start. Printed as
@@ -492,7 +494,15 @@ def main():
     rate = i_leak / c
     c_cp = cp_cap(sp, band, code, v_lock, v_cp)
 
-    ra = _realign(sp, band, v_lock)
+    # the realignment's terms are the block list's realignment figures, at the band and VCTRL of
+    # lock at 1.0 GHz: at N = 6 and 8 the capture runs take the N = 10 band's lock point (the
+    # model applies them to this ratio's band; the capture runs' plan is laid out for 1 GHz)
+    if n == NOISE_RATIO:
+        band_r, v_r = band, v_lock
+    else:
+        band_r, f06_r, _ = band_search(sp, NOISE_RATIO)
+        v_r, _, _ = lock_point(sp, band_r, NOISE_RATIO, f06_r[band_r])
+    ra = _realign(sp, band_r, v_r)
 
     b = m.loop_beta(n, k_t, icp, c)
     try:
@@ -542,7 +552,8 @@ def main():
           f"simulated); at ISO's release it shares {wake['dv_share'] * 1e3:.2f} mV onto VCTRL "
           f"(c_cp / C of CP's {v_cp:.3f} V less VCTRL's {wake['v_iso']:.4f} V); VCTRL at wake "
           f"{wake['v_wake']:.4f} V")
-    print(f"* realignment (capture runs at band {band}, VCTRL {v_lock:.4f} V, schematic): "
+    print(f"* realignment (capture runs at band {band_r}, VCTRL {v_r:.4f} V, the lock point of "
+          f"1.0 GHz, schematic): "
           f"realign_factor {ra.rho:.4f}, memory_slope {ra.mu:.4f}, zero offset "
           f"{ra.x0 * 1e12:.2f} ps, capture range {ra.capture_early * 1e12:.1f} to "
           f"{ra.capture_late * 1e12:.1f} ps at the mux, realign_memory {ra.memory * 1e12:.2f} ps, "

@@ -103,3 +103,21 @@ is missed at ss: the ss settling falls from +187 ps through zero to -21 ps, rise
 falls back through zero within the 40 cycles, a ringing of about 10 cycles that a one-pole loop
 does not have. The agreement bench's phase step shows the realignment's own state (a
 REF-to-output latency that depends on the edge's timing, docs/notes/agreement-first-cut.md).
+
+
+## Attempt 5 (the realignment repaired at its cause: the second mux)
+**Changed.** The ring's window opened at its own opposite edge and shut by the takeover, late
+edges waited for (docs/notes/realignment-window.md); the cause of the ss ringing was the old
+window: at ss a reference edge more than ~25 ps early was held to the window's opening, the
+ring's phase was not restarted, and the offset drifted back by ~15 ps a cycle, a state of
+several reference cycles that VCTRL does not set. Loop presets: the bands the search finds with
+the slower ring (tt 0010, ss 0000, ff 0110), VCTRL 45 to 50 mV above their ring-alone lock points.
+**Result** (development runs `signoff sim signoff/ibrim.toml loop --corner C`, schematic, 19 Dec,
+trims -3 / -3 / -9 of the first mux): ss (with DIV's narrowed pulse, see the note) lock_error
+14.62 ps, lock_spread 0.47 ps, spur -35.75 dBc: the error settles monotonically from -7 ps to
++14.6 ps with no ringing, where attempt 4 had 28.52 ps of spread. With SELN's load restored:
+tt 19.90 / 0.62 ps / -33.16 dBc, ff 26.66 / 0.50 ps / -31.08 dBc (spur missed at ff: the static
+error at those trims). lock_hold is met at every corner in these runs; the trims were then moved
+to the codes that the pfd bench's calibration finds for the second mux (tt -5, ss -4, ff -15;
+`signoff sim signoff/ibrim.toml pfd --corner C --samples 0`), which lower the static error by
+about 11, 7 and 20 ps; the CI run of the README judges those.

@@ -1,0 +1,43 @@
+# The model's wake checked once against the transistors
+
+**The bench.** benches/wake_bench.py (the command bench `wake`, `make wake CORNER=C`; no row reads
+it and CI does not run it): the model bench's block and capture runs at the corner, the model's
+wake from them (ibrim.model.relock_wake: VCTRL isolated at the lock VCTRL plus 100 us of droop,
+CP at its standby operating point shared onto VCTRL at ISO's release, the parked start with the
+ring's first periods, the capture range), then the loop bench's deck (benches/loop.sp, all
+transistors) in the same band, started parked with VCTRL at the droop's level and CP at its
+standby level (ISO low from the start, so they share their charge), EN rising before the first
+REF edge, for 30 reference cycles. It prints both error sequences and both relock times (every
+later cycle within 30 ps and 1 %). About 20 minutes of one thread a corner.
+
+**Runs** (`signoff sim signoff/ibrim.toml wake --corner C`, schematic, 19 Dec; the loop deck at
+the first mux's trims -3 / -3 / -9 and the counter with a NAND2 dummy on SELN, the load of the
+inverter dummy that replaced it: the loop's static error there was +19 ps at tt):
+
+| corner | first errors, transistors (ps) | first errors, model (ps) | relock, transistors | relock, model |
+|---|---|---|---|---|
+| tt | -154.7, +21.8, +546.0, +475.1, +410.9 ... +23.5 at cycle 28 (two cycles without N periods, at the REF edges of 15.5 and 45.5 ns) | -134.2, +113.1, +52.9, +55.0, +46.1 ... +4.6 | 0.23 us | 0.08 us |
+| ss | -130.9, -119.9, -112.9, -75.4, -52.9 ... -16.2 at cycle 30 | -79.5, +105.4, +91.7, +84.4, +77.5 ... +11.5 | 0.13 us | 0.16 us |
+| ff (the final counter and the calibrated trim -15) | +666.6, -113.1, -118.6, -114.2, -39.9, -27.4, -129.1, -121.0, -8.1 (of the cycles that hold N periods; 15 of the 30 cycles, from the REF edge at 25.5 ns on, lose an edge) | -163.2, +147.5, -0.1, +57.6, +24.9 ... | not within the 30 cycles | 0.06 us |
+
+**What it shows.**
+- Both relock within the row's 1 us at tt and ss, on the transistors and in the model.
+- The model's start does not hold the transistors'. At tt the transistors' second cycle is not
+  realigned (the first cycle's offset lies near the early limit of capture, about -130 to
+  -180 ps) and the next error is held at +546 ps, the late side, before it settles; the model
+  loses no cycle and settles from +113 ps. At ss the transistors' errors stay early and fall
+  monotonically; the model's second error is +105 ps, on the other side. The model's parked
+  start (its first own edge late by the sum of the first periods' excess, a replacement at zero
+  displacement) is the part that is wrong; the relock rows read it at 1 us, where both have
+  settled, so they do not show it.
+- At ff the transistors do not relock. After a first error of +667 ps (held late) the errors
+  fall on the early side (-113 to -129 ps), near the early limit of capture at ff (-168 ps in
+  the capture runs, where a reference edge that reaches m before FB has fallen makes a runt that
+  the buffer to OUT does not pass): every other cycle loses an edge, and the loop swings instead
+  of settling. The model, whose capture range is the same, settles in 0.06 us: it neither loses
+  those cycles nor has the transistors' first errors. The relock rows, which the model answers,
+  pass at ff on a wake that the transistors do not make.
+
+**Open.** The model's start-up after a parked wake (the first two cycles), and the static error
+the transistors settle to (their trim preset), are not the model's; a relock row that the first
+cycles decide would need them.
