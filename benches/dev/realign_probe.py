@@ -17,7 +17,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
-from benches.dev import capture_v1 as cb  # noqa: E402
+from benches import capture_bench as cb  # noqa: E402
 from benches.model_bench import Spice  # noqa: E402
 from ibrim import measure, wave  # noqa: E402
 
@@ -62,7 +62,10 @@ def main():
     a = ap.parse_args()
     sp = DevSpice(Path(a.out), a.corner, a.temp, a.cells)
     t0 = 2e-9
-    period, shift = cb.seek(sp, a.band, a.vctrl, t0)
+    # the capture bench's seek (5 ps step): the free period and where cycle 1's REF edge belongs
+    t_free, ref_to_mux, t_own_n, _ = cb.seek(sp, a.band, a.vctrl, t0, 5e-12)
+    period = cb.N_CAP * t_free
+    shift = t_own_n - ref_to_mux - (t0 + period)
     offs = [float(s) * 1e-12 for s in a.offsets.split(",")]
     # cycle 1 on the own edge, two more at zero, then each offset followed by two cycles at
     # zero (every realignment restarts the ring's phase, so a cycle's interval less N T0 is its

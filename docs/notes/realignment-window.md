@@ -6,7 +6,8 @@ point of the band the model bench's search found before this change: tt band 3 a
 band 0 at 0.7049 V, ff band 6 at 0.6035 V; REF placed at offsets of -300 to +300 ps from the
 ring's own edge, each offset followed by two cycles at zero). x is the offset at the mux (REFM's
 fall minus OWN's), e the realignment error at OUT (the block list's definition), "first period"
-the first free period after the replaced edge less the ring's free period. Schematic.
+the first free period after the replaced edge less the ring's free period. Schematic. (These runs
+placed REF with the first capture bench's seek; the probe now uses the capture bench's own.)
 
 ## What failed (the circuit of commit 1c7b8f4)
 
