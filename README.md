@@ -63,70 +63,101 @@ timings are in docs/notes/logic-first-cut.md and tb/README.md.
 ## Results
 
 Every row of the specification, as the sign-off run of this release judges it: `signoff run
-signoff/ibrim.toml` in CI (`bash .ci/run`) on a clean clone of commit 9c5290c (SIGNOFF OPEN, 17 of
-26 spec items passed, faults 2 of 2; 40 minutes on 8 cores, 196 minutes of CPU). Source:
-schematic = transistor netlists with wire-load estimates, no layout extracted yet; model = the
-discrete-time model fed by schematic block runs at that corner (the model bench). "Worst" is the
-worst over the corners (and the temperatures, ratios, mismatch samples) that the row runs at.
-The loop runs at a 10 ps time step: near lock its figures lie within 0.6 ps of a 5 ps run, and a
-large error during the start reads up to 4 % low (docs/notes/time-step.md).
+signoff/ibrim.toml` in CI (`bash .ci/run`) on a clean clone of commit 07f0b5f (SIGNOFF OPEN, 14 of 26 spec items passed, faults 1 of 2; 54.2
+minutes on 8 cores, 275.7 minutes of CPU). Source: schematic = transistor netlists with wire-load
+estimates, no layout extracted yet; model = the discrete-time model fed by schematic block runs at
+that corner (the model bench). "Worst" is the worst over the corners (and the temperatures,
+ratios, mismatch samples) that the row runs at. The loop runs at a 10 ps time step: near lock its
+figures lie within 0.6 ps of a 5 ps run, and a large error during the start reads up to 4 % low
+(docs/notes/time-step.md).
 
 | Row (the specification's words) | Limit | Figure | Source | Corner of the figure | Status |
 |---|---|---|---|---|---|
-| Output covered, slowest band, slow end (ring bench) | <= 600 MHz | 530.5 MHz | schematic | ff, -40 C | met |
-| Output covered, fastest band, fast end (ring bench) | >= 1000 MHz | 1075.2 MHz | schematic | ss, 125 C | met |
-| Adjacent bands overlap (ring bench) | >= 10 % | 47.8 % | schematic | ss, -40 C | met |
-| Static phase error after trim, under mismatch (pfd bench) | <= 20 ps | 0.55 to 20.97 ps in 27 samples; 3 samples fail calibration | schematic, 10 mismatch samples a corner | tt 0.55 to 19.27 (10 of 10 within), ss 1.28 to 20.97 (9 of 10), ff 4.24 to 17.14 in 7 samples; at ff 3 samples' trim range does not reach the sampler's decision (margins -14.0 to -19.7 ps), so the row reads "not measured" | missed |
-| Lock at typical (transistor loop) | <= 30 ps | 3.91 ps | schematic | tt | met |
-| Lock, every corner (transistor loop) | <= 30 ps | 19.65 ps | schematic | ss (tt 3.91, ff 1.64) | met |
-| Lock held, spread of the last 10 errors (transistor loop) | <= 5 ps | 28.52 ps | schematic | ss (tt 2.64, ff 1.13) | missed |
-| Reference spur at 1.0 GHz (transistor loop) | <= -32 dBc | -33.40 dBc | schematic | ss (tt -47.99, ff -53.04) | met |
-| Reference spur, stretch | <= -35 dBc | -33.40 dBc | schematic | ss | missed (stretch, gates nothing) |
-| Power at typical, 1.0 GHz (transistor loop) | <= 12 mW | 1.82 mW | schematic | tt (ss 1.57, ff 2.12 in the same run) | met |
-| Loop bandwidth, every corner and ratio (model) | 1 to 8 MHz | 1.45 to 6.76 MHz | model | 1.45 at ss, -40 C, N = 10; 6.76 at ff, 125 C, N = 8 | met |
-| Peaking (model) | <= 1 dB | 0 dB | model | every point | met |
-| Integrated random jitter 1 to 50 MHz (model estimate) | <= 8 ps rms | 0.68 ps | model estimate | ss (ff 0.60) | met |
-| Random jitter, stretch (model estimate) | <= 5 ps rms | 0.68 ps | model estimate | ss | met (stretch) |
-| Cold lock, band search and trim included (model) | <= 15 us | 11.22 us | model | ss, N = 10 (all 9.59 to 11.22) | met |
-| Relock after 100 us of standby (model) | <= 1 us | 0.09 us | model | tt, 125 C | met (the model does not yet hold the capture range) |
-| Frequency error 1 us after standby (model) | <= 1 % | 0 % | model | every point | met |
-| Phase error 1 us after standby (model) | <= 30 ps | 0 ps | model | every point | met |
-| Model against the transistor loop, phase step | <= 20 % | 474 % | model and schematic (agreement bench) | tt (ss 95.7, ff 168.6) | missed |
+| Output covered, slowest band, slow end (ring bench) | <= 600 MHz | 506.2 MHz | schematic | ff, -40 C | met |
+| Output covered, fastest band, fast end (ring bench) | >= 1000 MHz | 1025.4 MHz | schematic | ss, 125 C (2.5 % margin, before extraction) | met |
+| Adjacent bands overlap (ring bench) | >= 10 % | 47.0 % | schematic | ss, -40 C | met |
+| Static phase error after trim, under mismatch (pfd bench) | <= 20 ps | 0.19 to 18.19 ps in 25 samples; 5 samples fail calibration | schematic, 10 mismatch samples a corner | tt 0.50 to 13.30 (10 of 10 within), ss 0.19 to 18.19 (10 of 10), ff 2.29 to 7.46 in 5 samples; at ff 5 samples' trim range does not reach the sampler's decision (the pump's zero at T = 0 lies at +49 ps at ff), so the row reads "not measured" | missed |
+| Lock at typical (transistor loop) | <= 30 ps | 9.32 ps | schematic | tt | met |
+| Lock, every corner (transistor loop) | <= 30 ps | 19.61 ps | schematic | ss (tt 9.32, ff 1.39) | met |
+| Lock held, spread of the last 10 errors (transistor loop) | <= 5 ps | 0.78 ps | schematic | tt (ss 0.60, ff 0.59) | met |
+| Reference spur at 1.0 GHz (transistor loop) | <= -32 dBc | -32.72 dBc | schematic | ss (tt -37.75, ff -40.89) | met |
+| Reference spur, stretch | <= -35 dBc | -32.72 dBc | schematic | ss | missed (stretch, gates nothing) |
+| Power at typical, 1.0 GHz (transistor loop) | <= 12 mW | 1.85 mW | schematic | tt (ss 1.64, ff 2.22 in the same run) | met |
+| Loop bandwidth, every corner and ratio (model) | 1 to 8 MHz | 1.48 to 4.06 MHz | model | 1.48 at ss, 125 C, N = 10; 4.06 at ff, 125 C, N = 8 | met |
+| Peaking of the output's jitter transfer (model) | <= 1 dB | 6.58 dB | model | ff, 125 C, N = 8 (ss 0.29 to 0.59, tt 0.62 to 2.14, ff 4.90 to 6.58) | missed |
+| Integrated random jitter 1 to 50 MHz (model estimate) | <= 8 ps rms | 0.63 ps | model estimate | ss (tt 0.62, ff 0.55) | met |
+| Random jitter, stretch (model estimate) | <= 5 ps rms | 0.63 ps | model estimate | ss | met (stretch) |
+| Cold lock, band search and trim included (model) | <= 15 us | 11.47 us | model | ss, 125 C, N = 10 (all 9.61 to 11.47) | met |
+| Relock after 100 us of standby (model) | <= 1 us | 20 us (no relock in 2000 cycles) | model | ff, 125 C (the other five points 0.05 to 0.16 us) | missed |
+| Frequency error 1 us after standby (model) | <= 1 % | 1.18 % | model | ff, 125 C (others 0.03 to 0.04 %) | missed |
+| Phase error 1 us after standby (model) | <= 30 ps | 1372 ps | model | ff, 125 C (others 3.0 to 3.9 ps) | missed |
+| Model against the transistor loop, late and early phase steps | <= 20 % | 57.16 % | model and schematic (agreement bench) | ff (tt 35.80, ss 55.80; the late steps alone 14.38, 5.39 and 23.00 %) | missed |
 | Logic bench failures / cases / unknowns after reset | 0 / >= 6 / 0 | 0 / 15 / 0 | RTL (Icarus, cocotb, against the model) | - | met |
 | Logic flow: violations, derate, slacks at slow and fast corners | 0, >= 5 %, >= 0 ns | - | - | - | not built |
 
-The faults check plants two bugs in copies of the project and both are caught: fault-logic (a
-wrong bit order in the band search's SAR; the logic bench fails) and fault-model-row (the pump's
-reference diode with the UP mirror's finger count, Icp / 16; the relock-phase row fails).
+The faults check plants two bugs in copies of the project: fault-logic (a wrong bit order in the
+band search's SAR) is caught by the logic bench; fault-model-row (the pump's reference diode with
+the UP mirror's finger count, Icp / 16) cannot be judged while its row, relock_phase, fails
+without it at ff, 125 C, and stands on signoff/pending.
 
-The loop (benches/loop.sp, all transistors, 1.0 GHz, N = 10, I = 010) starts in the band that
-the logic's search finds at ibrim_lpf's VCTRL preset (tt 0011, ss 0000, ff 0110) and at the trim
-code that the calibration leaves (the pfd bench's search without mismatch: tt -3, ss -3, ff -9).
-Its lock rows read the realignment error where it acts: on CLKOUT, the period that ends with the
-replaced edge minus the mean of the cycle's N - 1 free-running periods; the PFD and the sampler
-take the two edges that meet at the mux through replicas of its two paths, whose zero is now the
-mux's within mismatch (docs/notes/static-phase-error-attempt-2.md: the PFD's enable flop loaded
-REFD alone, and OWN read fbi, which is lighter in the selected cycle). Each corner starts late
-(the capture range reaches much further on the late side: docs/notes/capture-range.md): at tt
-the first errors are held near +290 ps, then settle to +1.3 ps; at ff near +239 ps, then settle
-to +0.5 ps. At ss the error falls from +187 ps through zero to -21 ps, rises to +19.6 ps and
-falls back through zero within the 40 cycles: a ringing that a one-pole loop does not have, so
-lock_hold misses there. The agreement bench shows the same kind of state after a phase step: at
-tt and ff the transistor loop's error alternates in sign (one-pole fit a = -0.38 and -0.57 where
-the model has 0.84 and 0.81), at ss it settles faster than the model; the REF-to-output latency
-depends on how early or late the reference edge meets the ring's own, which the model does not
-hold (docs/notes/agreement-first-cut.md). The ring's period no longer follows REF's level (the
-release's FB term is off the loop: docs/notes/replica-offset.md).
+**The realignment.** The ring's mux (cells/ibrim_ring.sp; docs/notes/realignment-window.md) opens
+its own window at its opposite edge, half a period ahead of its own edge, inside the cycle that
+the counter's SEL arms, waits for a late reference edge, and hands m back to the ring's own path
+(the takeover) right after the replaced edge, so that m falls with the ring's own timing. The
+first mux opened its window from FB's rise through the counter's gates: at ss it reached the
+reference path only ~110 ps ahead of the own edge, an early edge was held to the opening and the
+ring's phase was not restarted, and that state of several reference cycles was the ringing of the
+ss loop. The capture bench (`signoff sim signoff/ibrim.toml capture --corner C`, schematic, at the
+band and VCTRL of lock at 1.0 GHz; `make blocks` runs it) reads:
+
+| corner | capture_early_ps (aim <= -250) | capture_late_ps (aim >= 250) | realign_factor (aim 1 +- 0.05) | realign_memory_ps (aim <= 1) |
+|---|---|---|---|---|
+| tt, band 2 | -182.3 | +385.8 (every late point captured) | 1.188 | 4.26 |
+| ss, band 0 | -127.6 | +382.2 (every late point) | 1.021 | 4.00 |
+| ff, band 6 | -172.3 | +374.4 (every late point) | 1.349 | 4.46 |
+
+The late side is met; the factor at ss only; the early side and the memory are missed. The mux's
+own memory is gone (the first free period after a replaced edge lies within 1 ps of the others in
+the development probe); what remains is the starved stages': an early edge finds FB and a1 not
+yet settled from the previous half period, so the replaced edge comes earlier still (the factor
+above 1, largest early), and an edge that reaches m before FB has fallen makes a runt that the
+buffer to OUT does not pass (the early limit). Those runs were not made at the temperature ends.
+
+![realignment: displacement against offset](docs/plots/capture.png)
+
+**The loop** (benches/loop.sp, all transistors, 1.0 GHz, N = 10, I = 010) starts in the band that
+the logic's search finds at ibrim_lpf's VCTRL preset (tt 0010, ss 0000, ff 0110), 45 to 50 mV above
+its ring-alone lock point (the reference edge then comes late, which the ring waits for), and at
+the trim code that the calibration leaves (the pfd bench's search without mismatch: tt -5, ss -4,
+ff -15). Its lock rows read the realignment error on CLKOUT. tt falls from +225 ps to +9.3 ps, ff
+from +280 ps to +1.4 ps, ss from -107 ps to -19.6 ps (the trim's static error at ss), each
+monotonically after its first cycles: the ringing of the first mux at ss (28.5 ps of spread) is
+gone, and lock_hold is met at every corner (docs/notes/lock-attempts.md, attempt 5).
+
+**The model** carries the realignment factor rho, the memory slope mu and the zero offset x0 that
+the capture runs measure at the corner (at the lock point of 1.0 GHz, for every ratio), the output's
+jitter transfer over all N edges for peaking_db, and a wake with CP's charge share at ISO's
+release, the ring's first periods after EN and the capture range (docs/notes/model-realignment.md).
+On these definitions peaking misses at tt and ff (the output's transfer peaks even with a clean
+replacement, growing with the per-cycle gain) and the wake at ff, 125 C falls outside the capture
+range and does not relock. Checked once on the transistors (`make wake CORNER=C`, not in CI,
+docs/notes/wake-check.md): the transistor loop relocks after 100 us of standby in 0.23 us at tt
+and 0.13 us at ss (model 0.08 and 0.16 us), but at ff it does not relock within 30 cycles where
+the model relocks in 0.06 us: the model's wake is optimistic there. The agreement bench (150 ps late and early steps of REF, each from a
+settled loop, `make agreement`): the late steps agree within 14.4 % (tt), 5.4 % (ss) and 23.0 %
+(ff); the early steps do not (35.8, 55.8 and 57.2 %): the early step lands where the
+realignment's factor grows, beyond what the model's one rho holds
+(docs/notes/agreement-second-cut.md).
 
 The spread and spur figures of the closed loop are from a noiseless transient: they are
 deterministic (settling, ripple, realignment disturbance), not random jitter. Random jitter and
 phase noise are estimates from simulated sensitivities and device noise in the model, and say so:
 the model bench (at N = 10) times charge kicks on the ring's loop nodes against an unkicked copy,
 runs .noise on the ring frozen at phases of its cycle and on the pump into VCTRL, and feeds the
-model's jitter budget (benches/noise_runs.py, docs/notes/noise-first-cut.md). The phase noise by
-source at typical (schematic; the CI run's model point tt, N = 10, the same point as `signoff
-sim signoff/ibrim.toml model --corner tt --at ratio=10`; drawn by `python3 benches/plot_noise.py
-RUN_FOLDER docs/plots/phase_noise_tt.png`):
+model's jitter budget (benches/noise_runs.py, docs/notes/noise-first-cut.md); the budget keeps a
+clean replacement (rho = 1). The phase noise by source at typical (schematic; the CI run's model
+point tt, N = 10, the same point as `signoff sim signoff/ibrim.toml model --corner tt --at
+ratio=10`; drawn by `python3 benches/plot_noise.py RUN_FOLDER docs/plots/phase_noise_tt.png`):
 
 ![phase noise by source](docs/plots/phase_noise_tt.png)
 
@@ -157,6 +188,11 @@ On a fresh machine of this kind (ngspice, the ihp-sg13g2 kit under $PDK_ROOT, Ic
   150 ps late step of REF, settled again, and a 150 ps early step back; step_error_pct, the
   whole-response comparison of the block list, the larger of the two steps; about 12 to 14
   minutes of one thread (docs/notes/agreement-second-cut.md).
+- `make wake CORNER=tt` checks the model's wake once on the transistors (benches/wake_bench.py):
+  the model bench's block and capture runs and the model's wake after 100 us of standby, then the
+  loop deck started parked with VCTRL at its droop and CP at its standby level, 30 reference
+  cycles; both error sequences and relock times are printed; about 20 minutes of one thread; not
+  part of CI (docs/notes/wake-check.md).
 - `make blocks CORNER=tt` (or `ss`, `ff`) runs the block benches at that corner through
   `signoff sim signoff/ibrim.toml BENCH --corner tt`: pump, lpf, bias, pfd_pulse, outbuf,
   prescaler (benches/<bench>.sp), the ring bench and the capture bench (the realignment's
@@ -173,9 +209,9 @@ On a fresh machine of this kind (ngspice, the ihp-sg13g2 kit under $PDK_ROOT, Ic
   mismatch samples a corner, the model bench, the agreement bench, the logic bench, and the two
   planted bugs). The
   targets install the Python packages they use (numpy, scipy, matplotlib, pytest, cocotb, from
-  PyPI); `.ci/run` calls `make test`. The whole of it takes about 40 minutes on 8 cores and about
-  196 minutes of CPU in one run and 209 in a second run of the same commit's netlists (the budget is
-  200: the three loops, the agreement bench and the pfd bench are most of it).
+  PyPI); `.ci/run` calls `make test`. The whole of it took 54.2 minutes on 8 cores and 275.7
+  minutes of CPU (user plus sys) on a quiet machine (the aims are 30 and 150: the agreement bench,
+  the pfd bench, the three loops and the model bench's capture runs are most of it).
 
 The other targets of the specification (`make layout`, `make datasheet`, `make sweep-standby`)
 say that they are not built yet and fail.
@@ -193,8 +229,9 @@ the specification's limits (signoff/ibrim.limits.toml, kept equal to ../shared/l
 
 - cells/: one SPICE file a block, and ibrim_core.
 - benches/: the ngspice decks (loop.sp, ring.sp, pfd.sp and the block benches) and their post
-  scripts, the model bench (model_bench.py) and the agreement bench (agreement_bench.py); benches/dev/ holds the behavioural development view (behav_blocks.sp),
-  swap.py, which closes the loop with chosen blocks behavioural (or none), and ring_drift.py. No
+  scripts, the model bench (model_bench.py), the agreement bench (agreement_bench.py), the capture
+  bench (capture_bench.py) and the wake bench (wake_bench.py); benches/dev/ holds the behavioural development view (behav_blocks.sp),
+  swap.py, which closes the loop with chosen blocks behavioural (or none), ring_drift.py and realign_probe.py (the realignment per offset). No
   row reads the development view.
 - rtl/: the controller ibrim_ctrl (SystemVerilog); tb/: its cocotb bench against the model's
   plant, the reset test and the bench script (tb/README.md).
