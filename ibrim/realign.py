@@ -20,21 +20,11 @@ Units are seconds throughout (slopes are dimensionless).
 import numpy as np
 
 from ibrim import measure
+from ibrim.measure import _edges  # the edge-time checks of the measurement code
 
 FIT_HALF = 100e-12      # the fit's half width about x0 (s)
 FIT_SPAN = 50e-12       # the fit's points must reach x0 -+ this (s)
 CAPTURE_TOL = 10e-12    # lag change that a captured edge may always show (s)
-
-
-def _edges(t, what):
-    t = np.asarray(t, dtype=float)
-    if t.ndim != 1 or t.size == 0:
-        raise ValueError(f"{what}: a non-empty 1-D array of edge times is needed")
-    if not np.all(np.isfinite(t)):
-        raise ValueError(f"{what}: non-finite edge time")
-    if np.any(np.diff(t) <= 0):
-        raise ValueError(f"{what}: edge times are not strictly increasing")
-    return t
 
 
 def _points(x, y, what):
