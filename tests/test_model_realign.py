@@ -1,6 +1,6 @@
 """Known answers of the model's realignment terms (ibrim.model: realign_run, step_response with
 rho, mu and x0, the loop's and the output's transfers, the wake) and of the model bench's
-stand-in for the capture runs."""
+reading of the capture runs (_realign)."""
 import functools
 import math
 import sys
@@ -281,7 +281,7 @@ def test_realign_garbled_runs_fail(change):
         m.Realign.from_runs([GOOD])
 
 
-# --- the model bench's stand-in
+# --- the model bench's reading of the capture runs (_realign)
 
 def _model_bench():
     for p in (ROOT, ROOT / "benches"):
@@ -291,7 +291,7 @@ def _model_bench():
     return model_bench
 
 
-def test_stand_in_fails_without_the_capture_runs(monkeypatch):
+def test_realign_fails_without_the_capture_runs(monkeypatch):
     mb = _model_bench()
     monkeypatch.setitem(sys.modules, "capture_bench", types.ModuleType("capture_bench"))
     with pytest.raises(mb.BenchError, match="realign_runs"):
