@@ -298,7 +298,7 @@ def test_realign_fails_without_the_capture_runs(monkeypatch):
         mb._realign(None, 3, 0.7)
 
 
-def test_stand_in_passes_the_runs_through_and_checks_them(monkeypatch):
+def test_realign_passes_the_runs_through_and_checks_them(monkeypatch):
     mb = _model_bench()
     mod = types.ModuleType("capture_bench")
     mod.BenchError = type("OtherBenchError", (Exception,), {})
