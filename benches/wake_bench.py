@@ -22,7 +22,6 @@ model's for the same cycles beside them, and for each the first cycle from which
 is within 30 ps and 1 % (relock within the run). It exits non-zero when a run fails or an edge
 is missing; it prints no row figure.
 """
-import os
 import re
 import sys
 from pathlib import Path
