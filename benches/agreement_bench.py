@@ -65,7 +65,10 @@ from ibrim import measure, model as m, wave  # noqa: E402
 import model_bench as mb  # noqa: E402
 
 T_FIRST = 5.5e-9      # first REF edge (launches the parked ring), as in benches/loop.sp
-K1 = 10               # the first REF edge that comes late: edges 1 .. 9 settle the loop
+K1 = 8                # the first REF edge that comes late: edges 1 .. 7 settle the loop (the
+                      # preset starts it at its settled VCTRL; in the CI run of 07f0b5f VCTRL
+                      # moved 0.30 / 0.11 / 0.10 mV at ss / tt / ff over edges 3 .. 8, against
+                      # SETTLE_V; K1 was 10 until 20 Dec, docs/notes/ci-budget.md)
 DELTA = 150e-12       # the phase step: well inside the late capture range at every corner
                       # (+189 to +288 ps, docs/notes/capture-range.md); the early step (edges
                       # back on the first grid) meets a loop settled near its lock point
@@ -77,12 +80,13 @@ HIGH = 4.95e-9
 # VCTRL of the loop's lock point minus the ring-alone lock point of the same band (the ring
 # bench's loads against the loop's, and the realigned cycle's own periods), by corner: where the
 # loop's VCTRL settled in this bench's runs with the second mux and the calibrated trims (tt -5,
-# ss -4, ff -15; the CI run of commit 70986a9, `bash .ci/run`, schematic): tt 18.8 mV, ss
-# 43.9 mV, ff 9.9 mV over the ring-alone lock points 628.6, 784.7 and 625.7 mV (that run's
-# presets 19.0, 51.0 and 10.5 mV left ss 1.9 mV from settled before its late step). The corners
+# ss -4, ff -15; the CI run of commit 07f0b5f, `bash .ci/run`, schematic): 647.41, 828.53 and
+# 635.57 mV, that is tt 17.2 mV, ss 42.3 mV, ff 9.6 mV over the ring-alone lock points 630.2,
+# 786.2 and 626.0 mV that the block runs find since they read f over 4 periods (628.6, 784.7 and
+# 625.7 mV over 8 periods in that run; docs/notes/ci-budget.md). The corners
 # are told by their supply. The bench prints where the loop settled against this table (a `* `
 # line), so that a changed circuit shows.
-LOOP_OFFSET_V = {"tt": 0.0188, "ss": 0.0439, "ff": 0.0099}
+LOOP_OFFSET_V = {"tt": 0.0172, "ss": 0.0423, "ff": 0.0096}
 NAMES = ["ref", "refd", "div", "clkout", "vctrl", "isup"]
 
 

@@ -65,10 +65,14 @@ T_START = 2e-9             # REF's start edge (EN rises 0.5 ns before)
 PRE_EARLY = -20e-12        # a fit point's previous cycle must lie at x >= this (s)
 MAX_TRIES = 2              # realign_runs: a start cycle that lands off is placed once more
 
-# realign_runs: one transient at a 10 ps time step, after the seek. (d, role) a cycle, d the
+# realign_runs: one transient at a 20 ps time step, after the seek (against 10 ps on the same
+# netlists, tt / ss / ff: rho 1.1733 / 1.0201 / 1.3574 against 1.1746 / 1.0196 / 1.3727, x0 within
+# 0.7 ps, the capture limits within 2.2 ps, the memory within 0.2 ps, T0 2.3 to 3.7 ps longer,
+# the start-up's excess over T0 within 1.1 ps; 0.64 of the CPU; docs/notes/ci-budget.md).
+# (d, role) a cycle, d the
 # offset (s) from the ring's own edge that the cycle's REF interval N T0 + d aims at; the roles
 # say what the cycle is for (the fits take their points by measured offset, see fit_points)
-CHEAP_STEP = 10e-12
+CHEAP_STEP = 20e-12
 CHEAP_PLAN = [(0.0, "start"), (10e-12, "zero"), (45e-12, "fit"), (85e-12, "fit"),
               (300e-12, "late"), (100e-12, "recover"), (-25e-12, "fit"), (30e-12, "buffer"),
               (-55e-12, "fit"), (30e-12, "buffer"), (-85e-12, "fit"), (30e-12, "buffer"),
@@ -158,9 +162,10 @@ def seek(sp, band, v, t0, step, tag="seek"):
     period is longer by the window's opening, ~1.7 ps at tt), the REF-to-REFM delay,
     the Nth own edge's time at the mux, and the N periods at the mux from the start edge's REFM
     fall to the Nth own edge (the first from REFM's fall to the first own edge)."""
-    # long enough for N_CAP periods of the slowest ring in use (600 MHz, N = 6: the model bench
-    # runs these at the band of each ratio); the ring waits at the mux after the Nth own edge
-    p_guess = N_CAP * 1.8e-9
+    # long enough for N_CAP periods of the ring at the lock point of 1.0 GHz, where every
+    # capture run is taken, and its longer first periods after the parked start (up to ~1.12 ns
+    # at ff); the ring waits at the mux after the Nth own edge
+    p_guess = N_CAP * 1.25e-9
     x = run_ref(sp, tag, band, v, t0, [], t0 + 1.15 * p_guess + 0.6e-9, step)
     if x["refm"].size < 1:
         raise _error(sp)("seek: no REFM fall")
@@ -176,10 +181,13 @@ def seek(sp, band, v, t0, step, tag="seek"):
     return t_free, ref_to_mux, own[N_CAP - 1], startup
 
 
-def sweep(sp, tag, band, v, t0, s, d, step):
+def sweep(sp, tag, band, v, t0, s, d, step, short_after_loss=False):
     """One transient: cycle 1's REF edge on the ring's own edge (from the seek ``s``), then
     cycle k at offset d[k - 1] from the ring's phase after cycle k - 1. Returns the cycles
-    (ibrim.realign.cycles) with the run's T0 and the crossings."""
+    (ibrim.realign.cycles) with the run's T0 and the crossings. A record that holds fewer
+    cycles than placed raises, unless ``short_after_loss`` and a cycle that lost its edge (not
+    whole) came before the missing ones (the ring may stall after it, and no cycle after a
+    lost one enters a figure: valid_points); the cycles dict then holds ``placed``."""
     t_free, ref_to_mux, t_own_n, _ = s
     period = N_CAP * t_free
     first = t_own_n - ref_to_mux + d[0]
@@ -190,7 +198,9 @@ def sweep(sp, tag, band, v, t0, s, d, step):
     t0_run = realign.free_period(x["out"], j, N_CAP)
     c = realign.cycles(x["out"], x["ref"], x["own"], x["refm"], N_CAP, t0_run)
     if c["x"].size != len(d):
-        raise _error(sp)(f"{tag}: {c['x'].size} cycles measured, {len(d)} placed")
+        if not (short_after_loss and c["x"].size < len(d) and not np.all(c["whole"])):
+            raise _error(sp)(f"{tag}: {c['x'].size} cycles measured, {len(d)} placed")
+    c["placed"] = len(d)
     return c, t0_run, x
 
 
@@ -290,7 +300,7 @@ def figures(cs):
 
 def realign_runs(sp, band, v_lock):
     """The realignment figures at ``band`` and VCTRL held at ``v_lock`` (V), cheaply: a seek run
-    and one transient of ring and counter (N = 6) at a 10 ps time step, 13 cycles (CHEAP_PLAN:
+    and one transient of ring and counter (N = 6) at a 20 ps time step, 13 cycles (CHEAP_PLAN:
     a start cycle on the ring's own edge; +10, +45, +85 ps; +300 ps for the late limit and
     +100 ps to recover from a late loss; then the early side, each point after a buffer cycle
     at +30 ps (an early replacement lengthens or shortens the next free periods by up to ~30
@@ -353,7 +363,7 @@ def dense_runs(sp, band, v_lock):
         early += [dd, 0.0, 0.0]
     t_free = []
     for name, d in (("late", late), ("early", early)):
-        c, tf, _ = sweep(sp, name, band, v_lock, t0, s, d, DENSE_STEP)
+        c, tf, _ = sweep(sp, name, band, v_lock, t0, s, d, DENSE_STEP, short_after_loss=True)
         runs.append((name, c))
         t_free.append(tf)
     return runs, float(np.mean(t_free)), s
@@ -398,6 +408,10 @@ def main():
     print("* per cycle (dense sweeps, 5 ps step): run cycle x_ps e_ps lag_ps whole "
           "dev_ps (the free periods after it, minus T0)")
     for name, c in runs:
+        if c["x"].size < c["placed"]:
+            print(f"* {name}: {c['x'].size} of {c['placed']} placed cycles in the record (the "
+                  f"ring stalled after a cycle that lost its edge; no cycle after a lost one "
+                  f"enters a figure)")
         for k in range(c["x"].size):
             print(f"* {name} {k + 1} {c['x'][k] * 1e12:.1f} {c['e'][k] * 1e12:.1f} "
                   f"{c['lag'][k] * 1e12:.1f} {int(c['whole'][k])} "
@@ -411,7 +425,8 @@ def main():
     def opt(d, k, scale, fmt, unit=""):
         return format(d[k] * scale, fmt) + unit if k in d else "not read"
     full = [f" ({k} side full)" for k in ("early", "late") if cheap.get(f"{k}_full")]
-    print(f"* realign_runs (10 ps step, {len(CHEAP_PLAN)} cycles, the model bench's): capture "
+    print(f"* realign_runs ({CHEAP_STEP * 1e12:.0f} ps step, {len(CHEAP_PLAN)} cycles, the model "
+          f"bench's): capture "
           f"{opt(cheap, 'capture_early_s', 1e12, '.1f')} / "
           f"{opt(cheap, 'capture_late_s', 1e12, '.1f', ' ps')}{''.join(full)}, factor "
           f"{opt(cheap, 'realign_factor', 1, '.4f')}, memory "

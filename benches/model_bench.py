@@ -18,7 +18,8 @@ What it simulates (every deck includes the header and the netlist; one ngspice t
   2. Lock VCTRL and K_T in the chosen band: transients at VCTRL = v -+ 25 mV about an estimate v
      of the VCTRL of N x 100 MHz; the lock VCTRL is interpolated between them, and the pair is
      run again about it (at most 3 pairs) until it lies within 25 mV of the pair's centre.
-     K_T = -dT/dVCTRL from the pair's periods. f = 8 / (t(12th rising OUT edge) - t(4th)).
+     K_T = -dT/dVCTRL from the pair's periods. f = 4 / (t(8th rising OUT edge) - t(4th)), as
+     the ring bench reads it (over 8 periods until 20 Dec: docs/notes/ci-budget.md).
   3. Icp: operating points of ibrim_pump fed by ibrim_bias, OUT held at the lock VCTRL, trim 0,
      UP on and DN off, then DN on and UP off; Icp = the mean of the two magnitudes.
   4. C: AC (1 MHz) at the lock VCTRL of ibrim_lpf (ISO low) with the pump's OUT on CP (EN high,
@@ -75,6 +76,7 @@ result is out of reach of the model (an unstable beta, no -3 dB point, a VCTRL o
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -125,6 +127,17 @@ class Spice:
                 raise BenchError(f"{p} is missing")
         self.vdd = float(env("SIGNOFF_VDD"))
         self.runs = 0
+        self.cpu = {}             # CPU (user + system, s) of the ngspice runs, by deck name
+
+    def cpu_line(self):
+        """A `* ` line: the CPU of the ngspice runs, by kind of deck (the name less its
+        trailing digits and band), largest first."""
+        kinds = {}
+        for name, t in self.cpu.items():
+            k = re.sub(r"(_b\d+|\d+)$", "", name)
+            kinds[k] = kinds.get(k, 0.0) + t
+        return (f"* ngspice runs: {self.runs}, CPU (user + system) {sum(kinds.values()):.1f} s: "
+                + ", ".join(f"{k} {t:.1f}" for k, t in sorted(kinds.items(), key=lambda kv: -kv[1])))
 
     def ngspice(self, name, text):
         """Write ``text`` as deck ``name``.sp in the run folder, run ngspice on it, keep its log
@@ -134,8 +147,12 @@ class Spice:
         self.runs += 1
         # no wall-clock limit here: the runs are limited by count (steps, tries), and the
         # sign-off's bench time-out (minutes) bounds the whole bench
+        r0 = resource.getrusage(resource.RUSAGE_CHILDREN)
         p = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.dir, capture_output=True,
                            text=True)
+        r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu[name] = self.cpu.get(name, 0.0) + (r1.ru_utime + r1.ru_stime
+                                                    - r0.ru_utime - r0.ru_stime)
         log = p.stdout + p.stderr
         (self.dir / f"{name}.log").write_text(log)
         if p.returncode != 0:
@@ -180,16 +197,16 @@ Cload_refm refm 0 5f
 
 def ring_freqs(sp, band, vs, t_guess, tag):
     """Free-running frequency (Hz) of ``band`` at each VCTRL in ``vs``: one deck, one transient
-    a point (max step T/50, 16.5 periods of the guess); a missed edge reruns the deck longer."""
+    a point (max step T/50, 10.5 periods of the guess); a missed edge reruns the deck longer."""
     bits = [((band >> k) & 1) * sp.vdd for k in (3, 2, 1, 0)]
     for tries in range(MAX_TRIES):
         t = t_guess * (2 ** tries)
-        tmax, tstop = t / 50, 0.3e-9 + 16.5 * t
+        tmax, tstop = t / 50, 0.3e-9 + 10.5 * t
         ctl = []
         for i, v in enumerate(vs):
             ctl += [f"alter vctrl dc = {v:.6f}", f"tran {tmax:.4e} {tstop:.4e} 0 {tmax:.4e}",
                     f"meas tran ta{i} when v(out)={sp.vdd / 2} rise=4",
-                    f"meas tran tb{i} when v(out)={sp.vdd / 2} rise=12", "destroy all"]
+                    f"meas tran tb{i} when v(out)={sp.vdd / 2} rise=8", "destroy all"]
         body = RING_BODY.format(v=vs[0], b3=bits[0], b2=bits[1], b1=bits[2], b0=bits[3])
         vals, why = sp.run(f"{tag}_b{band}", body, "\n".join(ctl),
                            [f"t{x}{i}" for i in range(len(vs)) for x in "ab"])
@@ -199,7 +216,7 @@ def ring_freqs(sp, band, vs, t_guess, tag):
                 ta, tb = vals[f"ta{i}"], vals[f"tb{i}"]
                 if not (0 < ta < tb):
                     raise BenchError(f"{tag} band {band}: edges out of order")
-                fs.append(8 / (tb - ta))
+                fs.append(4 / (tb - ta))
             return fs
     raise BenchError(why)
 
@@ -604,7 +621,7 @@ def main():
     if noise is not None:
         for name, value in noise["figures"]:
             print(f"{name} = {value}")
-    print(f"* ngspice runs: {sp.runs}")
+    print(sp.cpu_line())
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-* ibrim ring bench: band sweep of ibrim_ring (16 band codes x 5 VCTRL points over the window)
+* ibrim ring bench: band sweep of ibrim_ring (16 band codes x 3 VCTRL points over the window)
 *
 * Set-up: the ring runs free (REF held low, SEL low). EN steps high at 0.1 ns through 100 ohm with
 * a 40 ps edge: that is the start-up kick, the ring leaves its parked state (OUT low, FB high), so
@@ -6,10 +6,14 @@
 * (TSPC counter clock ~5 fF, divide-by-2 input ~3 fF, inverter-chain input ~4 fF; the cell adds
 * 2 fF of wire estimate on OUT itself), 3 fF on FB (the select counter's AND gate).
 * Code pins and VCTRL are static levels (VCTRL sees gates only).
-* Each point is one transient of ~16.5 ring periods with a max step of period/50 (the period guess
-* is the previous point's; the sweep runs each band from VCTRL = 0.85 V down to 0.35 V, bands from
-* fastest to slowest). f = 8 / (t(12th rising edge of OUT) - t(4th)), crossings at vdd/2; the
-* first three periods (mirror and band-bank nodes settling) are skipped. Each measure is checked:
+* Each point is one transient of ~10.5 ring periods with a max step of period/50 (the period guess
+* is the previous point's; the sweep runs each band at VCTRL = 0.85, 0.6 and 0.35 V, the window's
+* ends and its middle, bands from fastest to slowest). f = 4 / (t(8th rising edge of OUT) -
+* t(4th)), crossings at vdd/2; the first three periods (mirror and band-bank nodes settling) are
+* skipped. (Until 20 Dec the grid had 5 points and f was read over 8 periods: on the same netlist
+* at ss 125 C and ff -40 C, the rows' extremes, this grid read f_high 1025.09 / 2049.28 MHz against
+* 1025.37 / 2050.25, f_low 210.32 / 504.46 against 210.09 / 506.19, overlap 51.45 / 62.79 % against
+* 51.57 / 62.97 %, at 0.43 of the CPU; docs/notes/ci-budget.md.) Each measure is checked:
 * a missed edge reruns the point with a longer transient (at most 3 tries); a point that still
 * fails stops the bench with exit code 1 and prints no figure.
 * Then two more transients at the 1000 MHz point of band_1g (VCTRL_1g -+ 25 mV) give the local
@@ -19,7 +23,8 @@
 * negative for a gap), band_1g (the band whose window centre is closest to 1000 MHz), vctrl_1g
 * (VCTRL giving 1000 MHz in that band, interpolated), kvco_mhz_per_v (df/dVCTRL at 1000 MHz in
 * that band). Table lines start with '*'.
-* Run time: 82 transients, 125 s at tt on this machine (one ngspice thread, on a shared machine).
+* Run time: 50 transients, 82 to 87 s of CPU at ss 125 C and ff -40 C (one ngspice thread, with
+* three other runs beside it).
 .include cells/ibrim_ring.sp
 
 Vdd vdd 0 {vdd}
@@ -44,7 +49,7 @@ Cload_refm refm 0 5f
 .control
 let vddv = @vdd[dc]
 let vth = vddv / 2
-compose vc values 0.85 0.725 0.6 0.475 0.35
+compose vc values 0.85 0.6 0.35
 let nv = length(vc)
 let nb = 16
 let f = vector(nb * nv)
@@ -73,17 +78,17 @@ while code < nb
     let tries = 0
     let done = 0
     while done < 1
-      let tstop = 0.3e-9 + 16.5 * tguess * (1 + tries)
+      let tstop = 0.3e-9 + 10.5 * tguess * (1 + tries)
       let tmax = tguess / 50
       tran $&tmax $&tstop 0 $&tmax
       let ta = -1
       let tb = -1
       meas tran ta when v(out)=$&vth rise=4
-      meas tran tb when v(out)=$&vth rise=12
+      meas tran tb when v(out)=$&vth rise=8
       if ta > 0
         if tb > ta
           let done = 1
-          let per = (tb - ta) / 8
+          let per = (tb - ta) / 4
           let f[code * nv + j] = 1e-6 / per
           let tguess = per
         end
@@ -106,16 +111,14 @@ while code < nb
   let code = code + 1
 end
 
-echo "* band   f (MHz) at VCTRL = 0.85 0.725 0.6 0.475 0.35 V"
+echo "* band   f (MHz) at VCTRL = 0.85 0.6 0.35 V"
 let code = 0
 while code < nb
   let k = code * nv
   let fa = f[k]
   let fb = f[k+1]
   let fc = f[k+2]
-  let fd = f[k+3]
-  let fe = f[k+4]
-  echo "* band $&code : $&fa $&fb $&fc $&fd $&fe"
+  echo "* band $&code : $&fa $&fb $&fc"
   let code = code + 1
 end
 echo "* failed points: $&nfail"
@@ -240,17 +243,17 @@ if vg > 0
     let tries = 0
     let done = 0
     while done < 1
-      let tstop = 0.3e-9 + 16.5 * tguess * (1 + tries)
+      let tstop = 0.3e-9 + 10.5 * tguess * (1 + tries)
       let tmax = tguess / 50
       tran $&tmax $&tstop 0 $&tmax
       let ta = -1
       let tb = -1
       meas tran ta when v(out)=$&vth rise=4
-      meas tran tb when v(out)=$&vth rise=12
+      meas tran tb when v(out)=$&vth rise=8
       if ta > 0
         if tb > ta
           let done = 1
-          let fpair[j] = 8e-6 / (tb - ta)
+          let fpair[j] = 4e-6 / (tb - ta)
           meas tran iavg avg i(vdd) from=$&ta to=$&tb
           let ipair[j] = -iavg
         end

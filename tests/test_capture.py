@@ -138,3 +138,36 @@ def test_plot_reads_a_run_and_fails_on_a_garbled_one(tmp_path):
     (tmp_path / "capture_points.csv").unlink()
     with pytest.raises(OSError):
         pc.read_run(tmp_path)
+
+
+class _Sp:
+    """A stand-in for the model bench's Spice: sweep() only hands it to run_ref."""
+
+
+def _short_sweep(monkeypatch, whole, placed, **kw):
+    """sweep() on a record of len(whole) cycles where ``placed`` were placed: run_ref and the
+    readers of its crossings replaced by fixed answers."""
+    n = len(whole)
+    monkeypatch.setattr(cb, "run_ref", lambda *a, **k: {"ref": np.arange(placed + 1) * 6e-9,
+                                                       "out": np.arange(6 * n + 6) * 1e-9,
+                                                       "own": np.zeros(1), "refm": np.zeros(1)})
+    monkeypatch.setattr(cb.measure, "start_latency", lambda out, ref: 0.0)
+    monkeypatch.setattr(cb.realign, "free_period", lambda out, j, n_: 1e-9)
+    monkeypatch.setattr(cb.realign, "cycles", lambda *a, **k: {
+        "x": np.zeros(n), "whole": np.asarray(whole, bool)})
+    s = (1e-9, 0.1e-9, 8e-9, np.ones(6) * 1e-9)
+    return cb.sweep(_Sp(), "early", 3, 0.7, 2e-9, s, [0.0] * placed, 5e-12, **kw)
+
+
+def test_a_short_record_passes_only_after_a_lost_cycle(monkeypatch):
+    # 4 of 5 cycles in the record, cycle 3 lost its edge: accepted where asked for
+    c, _, _ = _short_sweep(monkeypatch, [1, 1, 0, 1], 5, short_after_loss=True)
+    assert c["placed"] == 5 and c["x"].size == 4
+    # the same record without the flag fails, and so does a short record with no lost cycle
+    with pytest.raises(RuntimeError):
+        _short_sweep(monkeypatch, [1, 1, 0, 1], 5)
+    with pytest.raises(RuntimeError):
+        _short_sweep(monkeypatch, [1, 1, 1, 1], 5, short_after_loss=True)
+    # a record with more cycles than placed fails whatever the flag
+    with pytest.raises(RuntimeError):
+        _short_sweep(monkeypatch, [1, 0, 1, 1, 1, 1], 5, short_after_loss=True)

@@ -46,6 +46,7 @@ class DevSpice(Spice):
         os.environ["SPICE_USERINIT_DIR"] = str(out)
         self.vdd = vdd
         self.runs = 0
+        self.cpu = {}
 
 
 def main():

@@ -140,6 +140,10 @@ and scattered the free periods by +-0.5 ps. realign_runs therefore runs at 10 ps
 first periods after the parked start (the model's wake) read 0.5 to 0.8 ps a period longer than
 the 5 ps seek's (tt: 1393.3 1033.4 1013.2 1006.8 1005.1 1006.3 ps against 1392.8 1032.7 1012.6
 1006.1 1004.3 1005.5 ps; at the mux, from the start edge's REFM fall to the 6th own edge).
+Since 20 Dec realign_runs runs at 20 ps again: with the second mux and the whole 13-cycle plan at
+the three corners' lock points, 20 ps read the factor within 1.1 % of 10 ps (ff 1.3574 against
+1.3727), x0 within 0.7 ps, the capture limits within 2.2 ps and the memory within 0.2 ps, at 0.64
+of the CPU (docs/notes/ci-budget.md, attempt 1).
 
 **Cost.** realign_runs: one seek (9.5 ns) and one transient of 13 cycles (about 80 ns), 42 to 45 s
 of one thread a call here (with 4 to 8 other simulations on the machine; an idle machine reads

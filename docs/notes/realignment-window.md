@@ -100,3 +100,29 @@ C; overlap 47.0 % at ss, -40 C, `--corner ff` and `--corner ss`).
 - The factor and the early limit are the ring's: sharper starved stages (their tails) and an
   OUT tapped where a runt cannot form would address them; neither is tried.
 - The fast end's margin at ss is 2.5 %, before extraction.
+
+## The temperature ends (20 Dec)
+
+The capture bench at the corners' other temperature ends (`signoff sim signoff/ibrim.toml capture
+--corner C --at temp=T`, schematic, this mux), with the corners' own temperatures beside them:
+
+| corner, temp | capture_early_ps | capture_late_ps | realign_factor | realign_memory_ps |
+|---|---|---|---|---|
+| tt, 27 C | -182.3 | +385.8 | 1.188 | 4.26 |
+| tt, -40 C | -172.0 | +395.8 | 1.182 | 4.09 |
+| tt, 125 C | -186.6 | +378.1 | 1.192 | 4.53 |
+| ss, 125 C | -127.6 | +382.2 | 1.021 | 4.00 |
+| ss, -40 C | -160.4 | +409.2 | 1.036 | 3.94 |
+| ff, -40 C | -172.3 | +374.4 | 1.349 | 4.46 |
+| ff, 125 C | -187.3 | +378.0 | 1.345 | 5.02 |
+
+The factor follows the corner, not the temperature; the early side stays short of -250 ps
+everywhere, and the memory at 4 to 5 ps.
+
+**What failed.** At tt, -40 C the bench first stopped with "early: 46 cycles measured, 47
+placed": after the early point at -210 ps lost its edge, the ring and the counter fell out of
+step and the ring stalled in the window before the last REF edge, so the record held no replaced
+edge for it. **Fix.** The dense sweeps accept a record short of its last cycles when a cycle that
+lost its edge came before them (no cycle after a lost one enters a figure), and say so in a `* `
+line; realign_runs (the model bench's) still fails on any short record. Test:
+tests/test_capture.py, test_a_short_record_passes_only_after_a_lost_cycle.

@@ -1,0 +1,92 @@
+# CI's wall time and CPU: where they go, and the cuts
+
+The aims: a whole `.ci/run` on a clean clone within 30 minutes on 8 cores and 150 minutes of CPU
+(user plus sys), measured with nothing else running.
+
+## Where it went (clean-clone CI of 07f0b5f: 54.2 minutes, 275.7 CPU-minutes)
+
+Read from that run's folders (build/signoff/ibrim/spec/BENCH/POINT), each run's span from its
+first to its last file (one ngspice thread a run, so its span is about its CPU):
+
+| bench | runs | CPU-minutes | started (s) | ended (s) |
+|---|---|---|---|---|
+| model | 33 points | 79.4 | 457 .. 1317 | 1440 |
+| agreement | 3 corners | 74.3 | 1329 .. 1402 | 3010 |
+| loop | 3 corners | 50.5 | 406 .. 451 | 1589 |
+| pfd | 30 samples | 32.5 | 0 .. 404 | 481 |
+| ring | 6 points | 27.6 | 0 | 281 |
+| faults (model bench at 6 points, logic) | | about 14 | after the spec | +209 |
+
+signoff starts the runs in the order of the specification's rows, eight at a time; the agreement
+rows come after the model's, so the agreement bench starts after 22 minutes and its longest run
+(ss, 77 reference cycles of the whole loop, about 1640 s) sets the end. The wall time is that
+start plus that run; the CPU is the sum.
+
+What a run costs: every deck evaluates every PSP device at every Newton iteration whatever it is
+doing, so the cost goes with the device count and the timepoints. The whole loop holds 752 MOS
+devices (pfd 182, selcnt 164, ring 150, pump 90, sampler 78, prescaler 62), ring and counter 314.
+The loop deck takes 1.7 s of CPU a simulated ns on a quiet machine (40 ns of the tt deck: 69 s;
+saving 6 vectors in place of all of them: 68 s), ring and counter 0.55 s. Eight runs side by
+side cost each about 14 % more than one alone (8 copies of one capture deck: 47 to 51 s against
+44 s), more for the large decks (the CI's loop runs took 2.5 s a ns).
+
+## Attempt 1 (20 Dec): the cheap cuts
+
+Each cut was compared with the run it replaces on the same netlist, at the corners named.
+
+- **The capture runs at a 20 ps step** (benches/capture_bench.py, realign_runs, which the model
+  and agreement benches call at every point), in place of 10 ps; the seek run sized for the
+  1.0 GHz lock point where every capture run is now taken (6 x 1.25 ns, was 6 x 1.8 ns for a
+  600 MHz ring). `python3` on benches/capture_bench.py's realign_runs through the development
+  probe's DevSpice (benches/dev/realign_probe.py), ring and counter at the lock points of the CI
+  run (tt band 2, 0.6286 V; ss band 0, 0.7847 V; ff band 6, 0.6257 V), schematic:
+
+  | corner | step | rho | mu | x0 (ps) | early / late (ps) | memory (ps) | T0 (ps) | CPU (s) |
+  |---|---|---|---|---|---|---|---|---|
+  | tt | 10 ps | 1.1746 | -0.0039 | -2.72 | -129.5 / 293.4 | 4.24 | 1006.20 | 65.1 |
+  | tt | 20 ps | 1.1733 | -0.0037 | -2.26 | -130.2 / 292.6 | 4.31 | 1008.92 | 41.3 |
+  | ss | 10 ps | 1.0196 | 0.0063 | -3.78 | -133.3 / 291.6 | 4.00 | 1008.67 | 64.2 |
+  | ss | 20 ps | 1.0201 | 0.0065 | -3.15 | -131.7 / 293.1 | 3.80 | 1010.95 | 41.6 |
+  | ff | 10 ps | 1.3727 | 0.0145 | -2.17 | -168.3 / 273.4 | 4.46 | 1003.33 | 68.0 |
+  | ff | 20 ps | 1.3574 | 0.0152 | -1.86 | -166.1 / 274.2 | 4.58 | 1007.07 | 47.7 |
+
+  (Six runs side by side with four capture benches, so the CPU is that of a loaded machine.)
+  rho moves by at most 1.1 %, the limits by 2.2 ps, T0 by 0.3 %; the start-up's excess over T0,
+  which the wake reads, by 1.1 ps (tt: 171.8 against 170.7 ps). With the shorter seek the same
+  figures came out at 35 to 40 s. (An earlier study, on the first mux and one 10-cycle sequence
+  at tt, read the factor 2 % high at 20 ps: docs/notes/capture-range.md; this comparison is of
+  the present mux and the whole plan.)
+- **The ring bench**: 3 VCTRL points a band (0.85, 0.6, 0.35 V: the window's ends, which the
+  rows read, and its middle) in place of 5, and f over 4 periods (the 4th to the 8th rising
+  edge) in place of 8: 50 transients of 10.5 periods in place of 82 of 16.5. On the CI run's
+  netlists at the rows' extremes: f_high 1025.09 MHz (ss 125 C; 1025.37 before), 2049.28 (ff
+  -40 C; 2050.25), f_low 210.32 (210.09) and 504.46 (506.19), overlap 51.45 % (51.57) and 62.79
+  % (62.97); 82 to 87 s of CPU where the same grid at 8 periods took 123 to 125 s. At tt
+  (`signoff sim signoff/ibrim.toml ring --corner tt`): f_low 346.32 MHz (-40 C; 344.97 in the
+  CI run), f_high 1364.08 (125 C; 1364.88), overlap 53.92 % (54.01).
+- **The model bench's ring transients** (band search and the lock pairs) read f over the same 4
+  periods, 10.5 periods a transient in place of 16.5. The lock VCTRL moves by +1.6 mV at tt and
+  ss and +0.3 mV at ff (tt 630.2 against 628.6 mV); at tt, N = 10 the figures move from bw 2.380
+  to 2.394 MHz, peaking 1.0678 to 1.0679 dB, rj 0.6159 to 0.6161 ps, relock_phase 3.198 to
+  2.625 ps (`signoff sim signoff/ibrim.toml model --corner tt --at ratio=10`). A model point
+  now takes 52 to 62 s of CPU (84 s with the noise runs), 95 to 117 s before (tt, N = 6, with
+  its second band search). The bench prints its CPU by kind of deck (`* ngspice runs:` line).
+- **The agreement bench** starts its late step at REF edge 8 in place of 10 (two cycles fewer
+  at each corner; the settle check, five cycles before the step, stands), and its presets
+  (LOOP_OFFSET_V) follow the ring-alone lock points of the 4-period reading, so that the loop
+  still starts where it settled in the CI run.
+
+Not cut, and why: the loop bench's 39 reference cycles (at ss the error still moves 2 ps over
+cycles 20 to 29, and lock_hold reads the last 10); the agreement's windows (three of the model's
+time constants after each step, by definition: 33 cycles at ss, where beta is 0.09); the pfd
+bench's 10 samples a corner (the row's) of six realignments each at N = 6.
+
+The CI run after attempt 1: see the table at the end.
+
+## Left for the next attempts
+
+- The agreement bench at ss is the longest single run, and its window follows the model's time
+  constant: a loop gain held in its window at every corner (beta near 0.15 to 0.2 at ss, where it
+  is 0.09) would shorten it by about 40 %.
+- The whole loop's device count: the pfd (182 devices, four six-NAND flops) and the sampler
+  (78) are paid at every timepoint of every loop, agreement and pfd run.
