@@ -147,6 +147,9 @@
 *     (ss, -40 C; 62.0 % at ff, 125 C); tt not run here (CI runs every corner). Before the
 *     window's gates (commit 1c7b8f4, CI run of 9c5290c) 530.5 MHz, 1075.2 MHz and 47.8 %: the
 *     window's and the takeover's gate inputs on n1, m, fbi and a1 slowed the fast end by 4.6 %.
+*     Since 20 Dec the bench reads 3 VCTRL points a band and f over 4 periods (CI run of 4407850,
+*     every corner and temperature end): f_low 504.5 MHz (ff, -40 C), f_high 1025.1 MHz (ss,
+*     125 C), least overlap 46.9 % (ss, -40 C).
 *   The capture bench (benches/capture_bench.py, `signoff sim signoff/ibrim.toml capture --corner
 *     C`, at the band and ring-alone lock VCTRL the model bench's search finds): tt band 2 at
 *     0.6286 V (K_T 0.867 ns/V): capture -182.3 / +385.8 ps, realign_factor 1.188,

@@ -63,8 +63,8 @@ timings are in docs/notes/logic-first-cut.md and tb/README.md.
 ## Results
 
 Every row of the specification, as the sign-off run of this release judges it: `signoff run
-signoff/ibrim.toml` in CI (`bash .ci/run`) on a clean clone of commit 07f0b5f (SIGNOFF OPEN, 14 of 26 spec items passed, faults 1 of 2; 54.2
-minutes on 8 cores, 275.7 minutes of CPU). Source: schematic = transistor netlists with wire-load
+signoff/ibrim.toml` in CI (`bash .ci/run`) on a clean clone of commit 4407850 (SIGNOFF OPEN, 14 of 26 spec items passed, faults 1 of 2; 42.3
+minutes on 8 cores, 196.4 minutes of CPU). Source: schematic = transistor netlists with wire-load
 estimates, no layout extracted yet; model = the discrete-time model fed by schematic block runs at
 that corner (the model bench). "Worst" is the worst over the corners (and the temperatures,
 ratios, mismatch samples) that the row runs at. The loop runs at a 10 ps time step: near lock its
@@ -73,9 +73,9 @@ figures lie within 0.6 ps of a 5 ps run, and a large error during the start read
 
 | Row (the specification's words) | Limit | Figure | Source | Corner of the figure | Status |
 |---|---|---|---|---|---|
-| Output covered, slowest band, slow end (ring bench) | <= 600 MHz | 506.2 MHz | schematic | ff, -40 C | met |
-| Output covered, fastest band, fast end (ring bench) | >= 1000 MHz | 1025.4 MHz | schematic | ss, 125 C (2.5 % margin, before extraction) | met |
-| Adjacent bands overlap (ring bench) | >= 10 % | 47.0 % | schematic | ss, -40 C | met |
+| Output covered, slowest band, slow end (ring bench) | <= 600 MHz | 504.5 MHz | schematic | ff, -40 C | met |
+| Output covered, fastest band, fast end (ring bench) | >= 1000 MHz | 1025.1 MHz | schematic | ss, 125 C (2.5 % margin, before extraction) | met |
+| Adjacent bands overlap (ring bench) | >= 10 % | 46.9 % | schematic | ss, -40 C | met |
 | Static phase error after trim, under mismatch (pfd bench) | <= 20 ps | 0.19 to 18.19 ps in 25 samples; 5 samples fail calibration | schematic, 10 mismatch samples a corner | tt 0.50 to 13.30 (10 of 10 within), ss 0.19 to 18.19 (10 of 10), ff 2.29 to 7.46 in 5 samples; at ff 5 samples' trim range does not reach the sampler's decision (the pump's zero at T = 0 lies at +49 ps at ff), so the row reads "not measured" | missed |
 | Lock at typical (transistor loop) | <= 30 ps | 9.32 ps | schematic | tt | met |
 | Lock, every corner (transistor loop) | <= 30 ps | 19.61 ps | schematic | ss (tt 9.32, ff 1.39) | met |
@@ -83,15 +83,15 @@ figures lie within 0.6 ps of a 5 ps run, and a large error during the start read
 | Reference spur at 1.0 GHz (transistor loop) | <= -32 dBc | -32.72 dBc | schematic | ss (tt -37.75, ff -40.89) | met |
 | Reference spur, stretch | <= -35 dBc | -32.72 dBc | schematic | ss | missed (stretch, gates nothing) |
 | Power at typical, 1.0 GHz (transistor loop) | <= 12 mW | 1.85 mW | schematic | tt (ss 1.64, ff 2.22 in the same run) | met |
-| Loop bandwidth, every corner and ratio (model) | 1 to 8 MHz | 1.48 to 4.06 MHz | model | 1.48 at ss, 125 C, N = 10; 4.06 at ff, 125 C, N = 8 | met |
-| Peaking of the output's jitter transfer (model) | <= 1 dB | 6.58 dB | model | ff, 125 C, N = 8 (ss 0.29 to 0.59, tt 0.62 to 2.14, ff 4.90 to 6.58) | missed |
+| Loop bandwidth, every corner and ratio (model) | 1 to 8 MHz | 1.49 to 4.12 MHz | model | 1.49 at ss, 125 C, N = 10; 4.12 at ff, 125 C, N = 8 | met |
+| Peaking of the output's jitter transfer (model) | <= 1 dB | 6.21 dB | model | ff, 125 C, N = 8 (ss 0.29 to 0.60, tt 0.61 to 2.19, ff 4.50 to 6.21) | missed |
 | Integrated random jitter 1 to 50 MHz (model estimate) | <= 8 ps rms | 0.63 ps | model estimate | ss (tt 0.62, ff 0.55) | met |
 | Random jitter, stretch (model estimate) | <= 5 ps rms | 0.63 ps | model estimate | ss | met (stretch) |
-| Cold lock, band search and trim included (model) | <= 15 us | 11.47 us | model | ss, 125 C, N = 10 (all 9.61 to 11.47) | met |
+| Cold lock, band search and trim included (model) | <= 15 us | 11.46 us | model | ss, 125 C, N = 10 (all 9.59 to 11.46) | met |
 | Relock after 100 us of standby (model) | <= 1 us | 20 us (no relock in 2000 cycles) | model | ff, 125 C (the other five points 0.05 to 0.16 us) | missed |
-| Frequency error 1 us after standby (model) | <= 1 % | 1.18 % | model | ff, 125 C (others 0.03 to 0.04 %) | missed |
-| Phase error 1 us after standby (model) | <= 30 ps | 1372 ps | model | ff, 125 C (others 3.0 to 3.9 ps) | missed |
-| Model against the transistor loop, late and early phase steps | <= 20 % | 57.16 % | model and schematic (agreement bench) | ff (tt 35.80, ss 55.80; the late steps alone 14.38, 5.39 and 23.00 %) | missed |
+| Frequency error 1 us after standby (model) | <= 1 % | 1.17 % | model | ff, 125 C (others 0.02 to 0.03 %) | missed |
+| Phase error 1 us after standby (model) | <= 30 ps | 1361 ps | model | ff, 125 C (others 2.5 to 3.3 ps) | missed |
+| Model against the transistor loop, late and early phase steps | <= 20 % | 61.34 % | model and schematic (agreement bench) | ff (tt 35.86, ss 55.85; the late steps alone 14.34, 6.57 and 20.33 %) | missed |
 | Logic bench failures / cases / unknowns after reset | 0 / >= 6 / 0 | 0 / 15 / 0 | RTL (Icarus, cocotb, against the model) | - | met |
 | Logic flow: violations, derate, slacks at slow and fast corners | 0, >= 5 %, >= 0 ns | - | - | - | not built |
 
@@ -115,13 +115,18 @@ band and VCTRL of lock at 1.0 GHz; `make blocks` runs it) reads:
 | tt, band 2 | -182.3 | +385.8 (every late point captured) | 1.188 | 4.26 |
 | ss, band 0 | -127.6 | +382.2 (every late point) | 1.021 | 4.00 |
 | ff, band 6 | -172.3 | +374.4 (every late point) | 1.349 | 4.46 |
+| tt, -40 C | -172.0 | +395.8 | 1.182 | 4.09 |
+| tt, 125 C | -186.6 | +378.1 | 1.192 | 4.53 |
+| ss, -40 C | -160.4 | +409.2 | 1.036 | 3.94 |
+| ff, 125 C | -187.3 | +378.0 | 1.345 | 5.02 |
 
 The late side is met; the factor at ss only; the early side and the memory are missed. The mux's
 own memory is gone (the first free period after a replaced edge lies within 1 ps of the others in
 the development probe); what remains is the starved stages': an early edge finds FB and a1 not
 yet settled from the previous half period, so the replaced edge comes earlier still (the factor
 above 1, largest early), and an edge that reaches m before FB has fallen makes a runt that the
-buffer to OUT does not pass (the early limit). Those runs were not made at the temperature ends.
+buffer to OUT does not pass (the early limit). The last four rows are the corners' other
+temperature ends (`--at temp=T`): the factor follows the corner, not the temperature.
 
 ![realignment: displacement against offset](docs/plots/capture.png)
 
@@ -144,8 +149,8 @@ range and does not relock. Checked once on the transistors (`make wake CORNER=C`
 docs/notes/wake-check.md): the transistor loop relocks after 100 us of standby in 0.23 us at tt
 and 0.13 us at ss (model 0.08 and 0.16 us), but at ff it does not relock within 30 cycles where
 the model relocks in 0.06 us: the model's wake is optimistic there. The agreement bench (150 ps late and early steps of REF, each from a
-settled loop, `make agreement`): the late steps agree within 14.4 % (tt), 5.4 % (ss) and 23.0 %
-(ff); the early steps do not (35.8, 55.8 and 57.2 %): the early step lands where the
+settled loop, `make agreement`): the late steps agree within 14.3 % (tt), 6.6 % (ss) and 20.3 %
+(ff); the early steps do not (35.9, 55.8 and 61.3 %): the early step lands where the
 realignment's factor grows, beyond what the model's one rho holds
 (docs/notes/agreement-second-cut.md).
 
@@ -180,14 +185,15 @@ On a fresh machine of this kind (ngspice, the ihp-sg13g2 kit under $PDK_ROOT, Ic
 - `make model CORNER=ss RATIO=10 STANDBY=100e-6` runs the model bench at that corner and point
   (block runs of ring, pump, lpf and bias, the capture runs of ring and counter for the
   realignment's factor, memory, zero offset, capture range and start-up periods, then the model;
-  about 70 s a point, and about 35 s more at N = 10 and the corner's own temperature, where it
-  also runs the noise runs for rj_ps).
+  about 55 s of one thread a point, and about 30 s more at N = 10 and the corner's own
+  temperature, where it also runs the noise runs for rj_ps; its `* ngspice runs:` line gives the
+  CPU by kind of deck).
 - `make agreement CORNER=tt` runs the agreement bench (benches/agreement_bench.py): the model's
   beta and realignment terms from the model bench's block and capture runs, then the transistor
   loop (benches/loop.sp) from a launch run, settled (VCTRL within 0.5 mV over five cycles), a
   150 ps late step of REF, settled again, and a 150 ps early step back; step_error_pct, the
-  whole-response comparison of the block list, the larger of the two steps; about 12 to 14
-  minutes of one thread (docs/notes/agreement-second-cut.md).
+  whole-response comparison of the block list, the larger of the two steps; about 17 (tt, ff)
+  to 22 (ss) minutes of one thread (docs/notes/agreement-second-cut.md).
 - `make wake CORNER=tt` checks the model's wake once on the transistors (benches/wake_bench.py):
   the model bench's block and capture runs and the model's wake after 100 us of standby, then the
   loop deck started parked with VCTRL at its droop and CP at its standby level, 30 reference
@@ -199,8 +205,8 @@ On a fresh machine of this kind (ngspice, the ihp-sg13g2 kit under $PDK_ROOT, Ic
   capture range, factor and memory, and K_T, benches/capture_bench.py; docs/plots/capture.png),
   and lpf, bias and the capture bench again at the corner's other temperature ends
   (`--at temp=...`). It prints every figure (`name = number`) and table line of
-  each run and exits non-zero if any run fails; about 17 minutes of one ngspice thread at tt
-  (the capture bench about 8, the ring bench about 6). No row reads the block benches or the
+  each run and exits non-zero if any run fails; about 14 minutes of one ngspice thread at tt
+  (the capture bench about 8, the ring bench about 3). No row reads the block benches or the
   capture bench, so `signoff run` does not run them. Every figure in the cell headers of
   ibrim_pump, ibrim_lpf, ibrim_bias, ibrim_pfd, ibrim_outbuf and ibrim_prescaler comes from them
   (docs/notes/block-benches.md).
@@ -209,9 +215,10 @@ On a fresh machine of this kind (ngspice, the ihp-sg13g2 kit under $PDK_ROOT, Ic
   mismatch samples a corner, the model bench, the agreement bench, the logic bench, and the two
   planted bugs). The
   targets install the Python packages they use (numpy, scipy, matplotlib, pytest, cocotb, from
-  PyPI); `.ci/run` calls `make test`. The whole of it took 54.2 minutes on 8 cores and 275.7
-  minutes of CPU (user plus sys) on a quiet machine (the aims are 30 and 150: the agreement bench,
-  the pfd bench, the three loops and the model bench's capture runs are most of it).
+  PyPI); `.ci/run` calls `make test`. The whole of it took 42.3 minutes on 8 cores and 196.4
+  minutes of CPU (user plus sys) on a quiet machine (the aims are 30 and 150, missed: the
+  agreement bench, 67 CPU-minutes, starts after 13 minutes and its ss run takes 26; the three
+  loops, the model bench and the pfd bench are most of the rest; docs/notes/ci-budget.md).
 
 The other targets of the specification (`make layout`, `make datasheet`, `make sweep-standby`)
 say that they are not built yet and fail.

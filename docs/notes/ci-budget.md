@@ -81,7 +81,29 @@ cycles 20 to 29, and lock_hold reads the last 10); the agreement's windows (thre
 time constants after each step, by definition: 33 cycles at ss, where beta is 0.09); the pfd
 bench's 10 samples a corner (the row's) of six realignments each at N = 6.
 
-The CI run after attempt 1: see the table at the end.
+**The CI run after attempt 1** (clean clone of 4407850, empty HOME, a write-protected copy of
+shared/ beside it, CI=true, nothing else running; `bash .ci/run`): exit 0, SIGNOFF OPEN (spec 14
+of 26, faults 1 of 2, as before), **42.3 minutes on 8 cores and 196.4 CPU-minutes** (user 195.2,
+sys 1.1). By bench, read as above:
+
+| bench | CPU-minutes (07f0b5f) | CPU-minutes (4407850) | started (s) | ended (s) |
+|---|---|---|---|---|
+| agreement | 74.3 | 66.9 | 792 .. 820 | 2371 |
+| model | 79.4 | 47.7 | 226 .. 764 | 844 |
+| loop | 50.5 | 42.7 | 223 .. 226 | 1178 |
+| pfd | 32.5 | 23.2 | 0 .. 221 | 278 |
+| ring | 27.6 | 8.4 | 0 | 89 |
+| faults | about 14 | about 6 | after the spec | +134 |
+
+The loop and pfd runs did not change; they took 15 to 29 % less CPU with less beside them (the
+contention of the first half of the run). The figures: ring, loop and pfd rows as before to the
+printed digits of the rows (f_high 1025.1 MHz at ss, 125 C; f_low 504.5 MHz at ff, -40 C; overlap
+46.9 %); the model's from bw 1.48 to 4.06 MHz before to 1.49 to 4.12 now, peaking 6.58 to 6.21 dB
+at its worst, cold lock 11.47 to 11.46 us, relock phase at ff, 125 C 1372 to 1361 ps; the
+agreement's 57.2 to 61.3 % at ff, 55.8 and 35.9 % at ss and tt as before.
+
+Both aims are still missed: the wall time by 12 minutes (the agreement bench's ss run alone takes
+26 minutes and cannot start before the rows ahead of it are under way), the CPU by 46 minutes.
 
 ## Left for the next attempts
 
