@@ -97,8 +97,9 @@ figures lie within 0.6 ps of a 5 ps run, and a large error during the start read
 
 The faults check plants two bugs in copies of the project: fault-logic (a wrong bit order in the
 band search's SAR) is caught by the logic bench; fault-model-row (the pump's reference diode with
-the UP mirror's finger count, Icp / 16) cannot be judged while its row, relock_phase, fails
-without it at ff, 125 C, and stands on signoff/pending.
+the UP mirror's finger count, Icp / 16) is aimed at the cold-lock row (in a development run of the
+model bench on a patched copy the cold lock took 18.92 us at ss, N = 10, against 15 us); it aimed
+at relock_phase until 20 Dec, which fails without it at ff, 125 C and so could catch nothing.
 
 **The realignment.** The ring's mux (cells/ibrim_ring.sp; docs/notes/realignment-window.md) opens
 its own window at its opposite edge, half a period ahead of its own edge, inside the cycle that
