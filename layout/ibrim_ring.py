@@ -15,8 +15,9 @@ What it draws (docs/notes/ring-layout.md):
   track in that row; supply terminals go straight to their rail (Metal1, or Metal2 and a via).
 - A net in more than one row (or a port) has one vertical Metal4 line through its rows' tracks;
   ports run that line down to the cell's bottom edge and are labelled there on Metal4.
-- Each band bank is one 4 x 4 array of cap_cmim under one TopMetal1 sheet (the ring node), its
-  bottom plates joined on Metal5 by bit, with its switches and holders in the bottom row right
+- Each band bank is one 4 x 4 array of cap_cmim whose top plates (the ring node) are joined by
+  TopMetal1 strips over the columns and one strip below the array, its bottom plates joined on
+  Metal5 by bit, with its switches and holders in the bottom row right
   below the array (the plates' Metal4 drops are under 4 um long).
 The schematic's wire-load estimates (the ideal Cw_* capacitors) are not drawn.
 """
@@ -310,7 +311,7 @@ def main(netlist="cells/ibrim_ring.sp", out="build/layout/ibrim_ring.gds"):
                 ties.append((snap(cx + inset + 0.25), snap(cy + inset + 0.3)))
             elif r == 0:  # a bit's plate in the bottom row: its drop lands on the plate's lower rim
                 drops.append((bottom, snap(cx + 2.35), snap(cy + 0.3), "plate"))
-        drops.append((node, snap(ax - 1.2), snap(ay + 1.0), "sheet"))
+        drops.append((node, snap(ax + 3.6), snap(ay - 1.45), "sheet"))
     for net, x, _, _ in drops:
         net_rows.setdefault(net, {}).setdefault(0, []).append(x)
     if lost := [net for net in {c["nets"][1] for a in arrays for c in a[3]} - {"VSS"} if not any(n == net for n, *_ in drops)]:
@@ -463,7 +464,10 @@ def main(netlist="cells/ibrim_ring.sp", out="build/layout/ibrim_ring.gds"):
         for metal in ("Metal2", "Metal3"):  # pads of the minimum area
             d.box(metal, x - 0.2, ry - 0.2, x + 0.2, ry + 0.2)
 
-    # ---- capacitor arrays: plates, Metal5 bridges within a bit, the TopMetal1 sheet on the node
+    # ---- capacitor arrays: plates, Metal5 bridges within a bit, the node's TopMetal1 (a strip over
+    # each column, as wide as the PCell's own TopMetal1, and one below the array, where the node's
+    # drop lands: a whole sheet would also cover the bottom plates' rims and gaps, 13 fF more on
+    # each ring node in the first draw)
     for bank, ax, ay, caps, node in arrays:
         where = {}
         for c in caps:
@@ -478,7 +482,11 @@ def main(netlist="cells/ibrim_ring.sp", out="build/layout/ibrim_ring.gds"):
                 d.box("Metal5", cx + 4.6, cy + 1.6, cx + CELL_PITCH + 0.1, cy + 3.1)
             if where.get((col, r + 1)) == net:
                 d.box("Metal5", cx + 1.6, cy + 4.6, cx + 3.1, cy + CELL_PITCH + 0.1)
-        d.box("TopMetal1", ax - 2.0, ay, ax + 4 * CELL_PITCH - 0.6, ay + 4 * CELL_PITCH - 0.6)
+        top = ay + 3 * CELL_PITCH + 0.6 + 3.01
+        for col in range(4):
+            mid = ax + col * CELL_PITCH + 2.35
+            d.box("TopMetal1", mid - 1.26, ay - 2.3, mid + 1.26, top)
+        d.box("TopMetal1", ax + 1.09, ay - 2.3, ax + 3 * CELL_PITCH + 3.61, ay - 0.6)
 
     os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
     d.layout.write(out)
