@@ -1,0 +1,150 @@
+# The ring's first layout: drawn, extracted, and the fast end missed at ss
+
+Every figure here is from the extracted layout (Magic, capacitance only) of the circuit in
+cells/ibrim_ring.sp as of commit 1ee9a5f (the second mux; unchanged at 4407850, where this
+branch starts), drawn by layout/ibrim_ring.py at commit ad76444, unless it says "schematic".
+
+**What failed.** The drawn ring misses the specification's row ring_range_high (fastest band,
+fast end, at least 1000 MHz) at ss: 675.9 MHz at 125 C against the schematic's 1025.4 MHz. The
+wiring on the ring's nodes is 10 to 25 times the schematic's estimates of 1 to 2 fF a net (a1
+43.8 fF, FB 46.2 fF, m 24.0 fF, n1 24.7 fF), and the bank plan of the schematic (sized for 2.5 %
+of margin at ss before extraction) does not leave room for it.
+
+**Cause.** Wiring: the ring nodes a1 and FB each carry a long route (FB's from the second
+starved stage to its bank, 66 um of Metal3 past the first bank, beside the band bits and vbp)
+and the coupling of their capacitor arrays' top-plate metal to the bottom plates; the mux nodes
+carry the window, takeover and escape gates, which sit two and three rows away. The draft is
+loose by design (one finger and three private columns a device), so part of it is the draft's,
+and part (the arrays, the mux's fan-out to the window) stays in any layout.
+
+**Fix.** Not in the layout alone: the band plan is to be redesigned from these figures (the
+extracted f_high at ss, 125 C is 0.659 of the schematic's; the fixed cap and the unit size are
+the levers the ring's header names). The layout changes that a final one would make are listed
+at the end.
+
+## What was drawn
+
+`make layout` (0.9 s of one thread) writes build/layout/ibrim_ring.gds and the schematic that LVS
+compares (build/layout/ibrim_ring.sp, the cell less its 33 Cw_* lines). Cell 113.81 x 40.50 um
+= 4609 um2 (signoff's ibrim_ring.area_um2).
+
+- Kit PCells only (nmos, pmos, cmim of sg13g2_pycell_lib), one finger each; Mps (24 um) is four
+  fingers of 6 um; the bank switches are single fingers (the schematic's ng = 2 at 0.275 um a
+  finger is no multiple of 10 nm, which the PCell cannot contact).
+- Four rows (10 um pitch), bottom first: (0) the replicas Xn2r and Xn1r side by side, Xn2 and Xn1
+  side by side, the mux NAND Xm (its two half stacks next to each other), the first starved
+  stage Xs1, then both banks' switches and holders; (1) folded back: the dummies on fbo, fbo's
+  inverter, the output buffer, the mirror, inv0 and the second starved stage Xs2 right above
+  Xs1; (2) XPd beside XP (the window's n1 input and its twin on n2), the window latch, SELB and
+  the takeover; (3) hold and escape. Each row: VSS rail (Metal1) with a substrate tap at the
+  bottom, VDD rail with a well tap at the top, NWell islands over the pmos slots; the rails of
+  all rows joined by two Metal2 straps on the left.
+- Wiring: every terminal has its own column in its row (Metal2 stub), every net one Metal3 track
+  a row (left-edge packing of 16 tracks; 5 to 11 used), nets in two or more rows and the ports one
+  Metal4 line each (23 lines); every port runs on Metal4 to the cell's bottom edge and is
+  labelled there; VDD and VSS are labelled on row 0's rails.
+- Banks: a 4 x 4 array of 3.5 um cap_cmim at 5.3 um pitch for each node, to the right of the
+  logic above row 0 (a1's first, then FB's); each bit's bottom plates joined on Metal5 and
+  touching the array's bottom row, where a Metal4 drop of about 9 um comes up from the switch
+  row; XCf's bottom plate tied to row 0's VSS rail; top plates joined by TopMetal1 strips over
+  the columns and one below the array (a first draw with one TopMetal1 sheet over the whole
+  array gave each node 12.7 to 13.1 fF of coupling to its bank's bottom-plate nets; with the
+  strips it is 10.2 (FB) and 10.6 fF (a1), and f_high at ss, 125 C moved from 668.3 to 675.9 MHz).
+
+## Checks
+
+`signoff run signoff/ibrim_ring.toml -j 2` (the whole file; 6 min 3 s, 12.0 CPU-minutes, most of
+it the six ring-bench runs): lock, drc, lvs and pex pass; spec fails (below).
+
+- drc: no violation (the kit's KLayout deck; density and antenna rules not run). The first
+  draw had 67 markers of three rules, each fixed in the script: M1.d (a 0.3 um contact column
+  with its via pad under 0.09 um2: the pad is now 0.26 x 0.36 um), M2.b (a zero-length Metal2
+  stub drawn 0.75 um along x into its neighbours: such stubs now run along y) and V1.b (the
+  straps' via pairs 0.05 um apart: now 0.23 um).
+- lvs: "182 devices and 14 ports match" against build/layout/ibrim_ring.sp. Against
+  cells/ibrim_ring.sp itself signoff's LVS refuses to compare: "the schematic holds ideal
+  elements, which can't be drawn: Xs1/Cw_sn, Xs1/Cw_sp, ... and 34 more" (39 ideal capacitors
+  in the flat netlist: 27 in the top cell, 2 in each starved stage, 4 in each bank). The cell is
+  not edited; the configuration names the copy without them, which `make layout` writes. The
+  extracted netlist, which every simulation of the drawn ring runs, has no Cw_* at all: its own
+  capacitors replace them.
+- pex: ibrim_ring.wiring_fF = 464.28 fF in all (coupling between the supplies, 34.8 fF, included).
+  `signoff extract signoff/ibrim_ring.toml ibrim_ring` writes build/extracted/ibrim_ring.spice.
+
+## Extracted capacitance, net by net
+
+Summed from the C elements of build/extracted/ibrim_ring.spice (a one-off script outside the
+project; the devices' junctions are in their ad/as and not counted here). "Total" is every
+capacitor on the net, coupling to other signals counted whole; "to supplies" is the part to VSS
+and VDD. The schematic's estimate is its Cw_* on that net (all to VSS).
+
+| net | schematic estimate, fF | total, fF | to supplies, fF | to signals, fF | largest parts, fF |
+|---|---|---|---|---|---|
+| m | 2 | 23.98 | 5.01 | 18.97 | tkb 4.1, selb 3.2, VSS 2.8, VDD 2.2 |
+| a1 | 2 | 43.81 | 10.20 | 33.61 | VSS 8.0, its k3 3.6, hset2 3.3, its k2 3.0 |
+| FB | 2 | 46.19 | 9.01 | 37.18 | VSS 6.5, vbp 5.0, B2 4.8, B1 4.1 |
+| fbi | 2 | 19.17 | 4.30 | 14.87 | REF 4.6, VSS 2.5, VDD 1.8, tkb 1.1 |
+| fbo | 1 | 12.44 | 3.86 | 8.58 | VSS 2.0, VDD 1.9, tkd 1.6, FB 1.3 |
+| n1 | 2 | 24.73 | 3.26 | 21.47 | wp 4.2, seld 3.1, REF 2.8, n2 2.5 |
+| n2 | 2 | 23.57 | 4.09 | 19.48 | REF 3.0, wpd 2.9, VDD 2.5, n1 2.5 |
+| OWN | 2 | 5.72 | 1.44 | 4.28 | EN 2.0, VDD 1.2, fbo 1.1, REF 0.8 |
+| REFM | 2 | 6.41 | 1.67 | 4.74 | REF 2.3, EN 1.7, VDD 1.3 |
+| ob | 2 | 3.57 | 1.20 | 2.37 | FB 1.3, OUT 1.0, VSS 0.7 |
+| OUT | 2 | 3.08 | 0.97 | 2.11 | ob 1.0, FB 0.6, VSS 0.5 |
+| vbp | 2 | 17.68 | 5.31 | 12.37 | FB 5.0, VDD 4.1, VCTRL 2.0, EN 1.8 |
+| sn of Xs1 / Xs2 | 2 / 2 | 2.62 / 2.47 | 1.10 / 1.09 | 1.52 / 1.38 | VSS 1.0 |
+| sp of Xs1 / Xs2 | 2 / 2 | 9.85 / 8.66 | 4.30 / 4.19 | 5.55 / 4.47 | VDD 3.9, a1 2.1 / 1.4 |
+
+The rest (total, fF; the schematic's estimate after the slash where it has one): seld 27.17/2,
+REF 26.91, tkb 24.58/1, EN 19.76, hb 15.72/1, hset 14.45/1, wp 13.05/1, the bank plates k3
+12.67/2 and 12.93/2, k2 10.61/2 and 10.21/2, k1 6.89/2 and 6.68/2, k0 5.70/2 and 5.78/2 (a1's
+bank, then FB's), B1 12.01, B0 11.86, B3 11.48, VCTRL 11.38, SEL 11.05, selb 10.89/2, wb 10.79/1,
+B2 10.60, hset2 10.16/1, wq 9.58/1, hold 8.73/1, esc 8.04/1, wpd 7.56, mb 6.73/1, escn 5.85/1,
+holdx 5.59/1, refb 5.15/1, esd 3.90, tkd 3.14, and the stacks' inner nodes 1.2 to 4.2 each (the
+schematic leaves those to the junctions).
+
+Which nets carry the most: FB and a1 (the banks' nodes), then seld, REF, tkb, n1, m, n2 (the
+mux and its window), then EN and fbi. The mux's matching as drawn: n1 24.73 against n2 23.57 fF
+(4.8 %), the two half stacks' inner nodes 1.91 and 1.82 fF, OWN 5.72 against REFM 6.41 fF, fbi
+19.17 against fbo 12.44 fF (fbo is meant to carry half of fbi's load: 65 % here).
+
+## The ring bench on the extracted ring
+
+From that whole run (benches/ring.sp on build/signoff/ibrim_ring/netlists/ibrim_ring.spice;
+each point about 100 s of one thread with another run beside it):
+
+| corner, temperature | f_low_mhz | f_high_mhz | overlap_pct | band_1g, vctrl_1g, kvco_mhz_per_v |
+|---|---|---|---|---|
+| ss, 125 C | 175.92 | 675.91 | 70.04 | 0, none (1000 MHz not reached) |
+| ss, -40 C | 189.75 | 760.37 | 68.54 | 0, none |
+| tt, -40 C | 287.29 | 1051.55 | 72.00 | 0, 0.743 V, 555.9 |
+| tt, 125 C | 262.36 | 912.64 | 71.72 | 0, none |
+| ff, -40 C | 416.89 | 1403.74 | 74.97 | 2, 0.583 V, 977.3 |
+| ff, 125 C | 373.81 | 1182.68 | 72.95 | 0, 0.514 V, 759.3 |
+
+Against the schematic (the ring's header, the same bench): f_high at ss, 125 C 675.9 against
+1025.4 MHz (0.659), f_low at ff, -40 C 416.9 against 506.2 MHz (0.824), overlap 70.0 % (ss,
+125 C) and 75.0 % (ff, -40 C) against 47.0 to 62.0 %: the fixed wiring is a larger share of the
+fast bands' load, so the bands bunch together. ring_range_high misses at three of its six
+points (ss at both ends, tt at 125 C). `signoff sim signoff/ibrim_ring.toml ring --corner ss --at
+temp=125` and `--corner ff --at temp=-40` run as well (about 100 s each, one thread): on the
+first draw (one TopMetal1 sheet) they read 174.59 / 668.33 MHz / 70.25 % and 413.12 / 1388.5 MHz
+/ 74.97 %.
+
+## What a final layout would change
+
+- Put each bank beside its own stage: FB's array next to Xs2 (FB now runs 66 um on row 0's
+  Metal3 past the first bank's switch row; its coupling to vbp, B2 and B1 is 13.9 fF) and keep
+  a1's as it is.
+- Bring the escape's and the window's inputs next to the mux: a1 runs up to row 3 for XEs (hset2,
+  esc and holdx take 7.5 fF of it), n1 and n2 run up to row 2 for XP and XPd, and fbi to rows 2
+  and 3 for XTk and XEs; seld and tkb fan out over three rows.
+- Share diffusion in the series stacks and draw the switches with two fingers (the schematic's
+  shared drain), and put the gate contacts in line: the draft gives every terminal a column of
+  its own, which makes the rows about twice as long as a packed layout.
+- Keep: the rows and their order along the ring, the fold (Xs2 above Xs1), the replicas and the
+  mux paths side by side, the arrays with every bit's plates on the switch row's side and short
+  drops, TopMetal1 only over the plates, VCTRL and B3..B0 on the edge.
+
+Not done: no resistance extraction (parasitics "c", as the specification asks), no capture or
+loop bench on the extracted ring, no tt 27 C point (the row runs at -40 and 125 C only).
