@@ -33,9 +33,10 @@ loop: build/.deps
 	    && echo "make loop: lock transient drawn in docs/plots/lock_$(CORNER).png" || rc=1; \
 	  echo "make loop: signoff sim exited with status $$rc"; exit $$rc
 
-# The project's tests, then the sign-off of every configuration in signoff/. SIGNOFF FAIL or
-# ERROR fails; SIGNOFF OPEN passes only because every failure stands on signoff/pending.
-test: build/.deps
+# The project's tests, then the sign-off of every configuration in signoff/ (signoff/ibrim_ring.toml
+# judges the drawn ring, so the layout is drawn first). SIGNOFF FAIL or ERROR fails; SIGNOFF OPEN
+# passes only because every failure stands on signoff/pending.
+test: build/.deps layout
 	$(PYTHON) -m pytest -q tests
 	@echo "== signoff/pending (open items, printed by CI)"; cat signoff/pending
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done

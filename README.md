@@ -94,6 +94,14 @@ figures lie within 0.6 ps of a 5 ps run, and a large error during the start read
 | Model against the transistor loop, late and early phase steps | <= 20 % | 61.34 % | model and schematic (agreement bench) | ff (tt 35.86, ss 55.85; the late steps alone 14.34, 6.57 and 20.33 %) | missed |
 | Logic bench failures / cases / unknowns after reset | 0 / >= 6 / 0 | 0 / 15 / 0 | RTL (Icarus, cocotb, against the model) | - | met |
 | Logic flow: violations, derate, slacks at slow and fast corners | 0, >= 5 %, >= 0 ns | - | - | - | not built |
+| Fastest band's fast end, the drawn ring alone (signoff/ibrim_ring.toml, ring bench) | >= 1000 MHz | 675.9 MHz | extracted layout (first draft, capacitance only) | ss, 125 C (ss -40 C 760.4, tt 125 C 912.6; tt -40 C 1051.6, ff 1182.7 and 1403.7) | missed |
+
+**The drawn ring** (first draft: layout/ibrim_ring.py, `make layout`; docs/notes/ring-layout.md)
+is 113.8 x 40.5 um (4609 um2); drc, lvs and pex pass in signoff/ibrim_ring.toml. Its extraction
+puts 44 fF of wiring on a1 and 46 fF on FB where the schematic estimates 2 fF, and the fastest
+band at ss, 125 C falls from 1025.1 MHz to 675.9 MHz (0.66): the band plan is to be redesigned for
+the extracted wiring before the drawn ring goes into the loop. Every other row above is still on
+the schematic with its wire-load estimates.
 
 The faults check plants two bugs in copies of the project: fault-logic (a wrong bit order in the
 band search's SAR) is caught by the logic bench; fault-model-row (the pump's reference diode with
@@ -211,18 +219,23 @@ On a fresh machine of this kind (ngspice, the ihp-sg13g2 kit under $PDK_ROOT, Ic
   capture bench, so `signoff run` does not run them. Every figure in the cell headers of
   ibrim_pump, ibrim_lpf, ibrim_bias, ibrim_pfd, ibrim_outbuf and ibrim_prescaler comes from them
   (docs/notes/block-benches.md).
-- `make test` passes the tests: pytest (measurement code, the model), then `signoff run` on every
-  configuration in signoff/ (the loop at three corners, the ring bench, the pfd bench over 10
-  mismatch samples a corner, the model bench, the agreement bench, the logic bench, and the two
-  planted bugs). The
+- `make layout` draws the ring's first layout (layout/ibrim_ring.py, KLayout's Python with the
+  kit's PCells) into build/layout/ibrim_ring.gds, with the schematic that LVS compares with it
+  (the cell less its wire-load estimates); a few seconds (layout/README.md,
+  docs/notes/ring-layout.md).
+- `make test` draws the layout, then passes the tests: pytest (measurement code, the model), then
+  `signoff run` on every configuration in signoff/: signoff/ibrim.toml (the loop at three
+  corners, the ring bench, the pfd bench over 10 mismatch samples a corner, the model bench, the
+  agreement bench, the logic bench, and the two planted bugs) and signoff/ibrim_ring.toml (drc,
+  lvs and pex of the drawn ring, and the ring bench on its extraction). The
   targets install the Python packages they use (numpy, scipy, matplotlib, pytest, cocotb, from
   PyPI); `.ci/run` calls `make test`. The whole of it took 42.3 minutes on 8 cores and 196.4
   minutes of CPU (user plus sys) on a quiet machine (the aims are 30 and 150, missed: the
   agreement bench, 67 CPU-minutes, starts after 13 minutes and its ss run takes 26; the three
   loops, the model bench and the pfd bench are most of the rest; docs/notes/ci-budget.md).
 
-The other targets of the specification (`make layout`, `make datasheet`, `make sweep-standby`)
-say that they are not built yet and fail.
+The other targets of the specification (`make datasheet`, `make sweep-standby`) say that they are
+not built yet and fail.
 
 ## Sign-off
 
@@ -236,6 +249,7 @@ the specification's limits (signoff/ibrim.limits.toml, kept equal to ../shared/l
 ## Layout of the project
 
 - cells/: one SPICE file a block, and ibrim_core.
+- layout/: the drawn ring's script (ibrim_ring.py; its GDS goes to build/layout/).
 - benches/: the ngspice decks (loop.sp, ring.sp, pfd.sp and the block benches) and their post
   scripts, the model bench (model_bench.py), the agreement bench (agreement_bench.py), the capture
   bench (capture_bench.py) and the wake bench (wake_bench.py); benches/dev/ holds the behavioural development view (behav_blocks.sp),
