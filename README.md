@@ -63,8 +63,8 @@ timings are in docs/notes/logic-first-cut.md and tb/README.md.
 ## Results
 
 Every row of the specification, as the sign-off run of this release judges it: `signoff run
-signoff/ibrim.toml` in CI (`bash .ci/run`) on a clean clone of commit 4407850 (SIGNOFF OPEN, 14 of 26 spec items passed, faults 1 of 2; 42.3
-minutes on 8 cores, 196.4 minutes of CPU). Source: schematic = transistor netlists with wire-load
+signoff/ibrim.toml` in CI (`bash .ci/run`) on a clean clone of commit b86fa08 (SIGNOFF OPEN, 14 of 26 spec items passed, faults 2 of 2; the
+whole `.ci/run`, with signoff/ibrim_ring.toml, 49.4 minutes on 8 cores and 240.5 minutes of CPU). Source: schematic = transistor netlists with wire-load
 estimates, no layout extracted yet; model = the discrete-time model fed by schematic block runs at
 that corner (the model bench). "Worst" is the worst over the corners (and the temperatures,
 ratios, mismatch samples) that the row runs at. The loop runs at a 10 ps time step: near lock its
@@ -94,7 +94,7 @@ figures lie within 0.6 ps of a 5 ps run, and a large error during the start read
 | Model against the transistor loop, late and early phase steps | <= 20 % | 61.34 % | model and schematic (agreement bench) | ff (tt 35.86, ss 55.85; the late steps alone 14.34, 6.57 and 20.33 %) | missed |
 | Logic bench failures / cases / unknowns after reset | 0 / >= 6 / 0 | 0 / 15 / 0 | RTL (Icarus, cocotb, against the model) | - | met |
 | Logic flow: violations, derate, slacks at slow and fast corners | 0, >= 5 %, >= 0 ns | - | - | - | not built |
-| Fastest band's fast end, the drawn ring alone (signoff/ibrim_ring.toml, ring bench) | >= 1000 MHz | 675.9 MHz | extracted layout (first draft, capacitance only) | ss, 125 C (ss -40 C 760.4, tt 125 C 912.6; tt -40 C 1051.6, ff 1182.7 and 1403.7) | missed |
+| Fastest band's fast end, the drawn ring alone (signoff/ibrim_ring.toml in the same CI run, ring bench) | >= 1000 MHz | 675.9 MHz | extracted layout (first draft, capacitance only) | ss, 125 C (ss -40 C 760.4, tt 125 C 912.6; tt -40 C 1051.6, ff 1182.7 and 1403.7) | missed |
 
 **The drawn ring** (first draft: layout/ibrim_ring.py, `make layout`; docs/notes/ring-layout.md)
 is 113.8 x 40.5 um (4609 um2); drc, lvs and pex pass in signoff/ibrim_ring.toml. Its extraction
@@ -105,9 +105,10 @@ the schematic with its wire-load estimates.
 
 The faults check plants two bugs in copies of the project: fault-logic (a wrong bit order in the
 band search's SAR) is caught by the logic bench; fault-model-row (the pump's reference diode with
-the UP mirror's finger count, Icp / 16) is aimed at the cold-lock row (in a development run of the
-model bench on a patched copy the cold lock took 18.92 us at ss, N = 10, against 15 us); it aimed
-at relock_phase until 20 Dec, which fails without it at ff, 125 C and so could catch nothing.
+the UP mirror's finger count, Icp / 16) is caught by the cold-lock row (in a development run of
+the model bench on a patched copy the cold lock took 18.92 us at ss, N = 10, against 15 us); it
+aimed at relock_phase until 20 Dec, which fails without it at ff, 125 C and so could catch
+nothing.
 
 **The realignment.** The ring's mux (cells/ibrim_ring.sp; docs/notes/realignment-window.md) opens
 its own window at its opposite edge, half a period ahead of its own edge, inside the cycle that
@@ -229,10 +230,12 @@ On a fresh machine of this kind (ngspice, the ihp-sg13g2 kit under $PDK_ROOT, Ic
   agreement bench, the logic bench, and the two planted bugs) and signoff/ibrim_ring.toml (drc,
   lvs and pex of the drawn ring, and the ring bench on its extraction). The
   targets install the Python packages they use (numpy, scipy, matplotlib, pytest, cocotb, from
-  PyPI); `.ci/run` calls `make test`. The whole of it took 42.3 minutes on 8 cores and 196.4
-  minutes of CPU (user plus sys) on a quiet machine (the aims are 30 and 150, missed: the
-  agreement bench, 67 CPU-minutes, starts after 13 minutes and its ss run takes 26; the three
-  loops, the model bench and the pfd bench are most of the rest; docs/notes/ci-budget.md).
+  PyPI); `.ci/run` calls `make test`. The whole of it took 49.4 minutes on 8 cores and 240.5
+  minutes of CPU (user plus sys) on a quiet machine for b86fa08, with the drawn ring's
+  configuration and a fault of nine points (42.3 and 196.4 for 4407850, without them; the aims
+  are 30 and 150, missed: the agreement bench, 67 to 70 CPU-minutes, starts after 13 to 16
+  minutes and its ss run takes 26; the three loops, the model bench and the pfd bench are most of
+  the rest; docs/notes/ci-budget.md).
 
 The other targets of the specification (`make datasheet`, `make sweep-standby`) say that they are
 not built yet and fail.

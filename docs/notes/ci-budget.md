@@ -112,3 +112,27 @@ Both aims are still missed: the wall time by 12 minutes (the agreement bench's s
   is 0.09) would shorten it by about 40 %.
 - The whole loop's device count: the pfd (182 devices, four six-NAND flops) and the sampler
   (78) are paid at every timepoint of every loop, agreement and pfd run.
+
+## The CI run of b86fa08 (20 Dec): the drawn ring's configuration and a fault of nine points
+
+Two parts were added after the run above: signoff/ibrim_ring.toml (drc, lvs and pex of the drawn
+ring and the ring bench on its extraction at six points, after signoff/ibrim.toml) and
+fault-model-row aimed at the cold-lock row (nine model points in place of six). The clean-clone
+run (as above): exit 0, SIGNOFF OPEN for both configurations (ibrim: spec 14 of 26, faults 2 of 2;
+ibrim_ring: drc, lvs, pex pass, ring_range_high open), **49.4 minutes on 8 cores and 240.5
+CPU-minutes** (user 239.0, sys 1.4).
+
+| bench | CPU-minutes (4407850) | CPU-minutes (b86fa08) |
+|---|---|---|
+| agreement | 66.9 | 69.9 |
+| model | 47.7 | 54.0 |
+| loop | 42.7 | 50.0 |
+| pfd | 23.2 | 29.9 |
+| ring | 8.4 | 13.0 |
+| faults | about 6 (134 s) | about 12 (246 s) |
+| ibrim_ring.toml | - | about 12 (`signoff run signoff/ibrim_ring.toml -j 6` took 12.2 CPU-minutes here) |
+
+The benches of signoff/ibrim.toml did not change between the two runs, yet took 5 to 55 % more
+CPU in the second (both with nothing else running, as far as this machine shows): the same
+commit's CPU moves by that much from run to run on this machine, so a cut is only seen beside
+its own comparison on one run (as in attempt 1 above), not between two CI runs.
