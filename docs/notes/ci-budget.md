@@ -132,7 +132,7 @@ CPU-minutes** (user 239.0, sys 1.4).
 | faults | about 6 (134 s) | about 12 (246 s) |
 | ibrim_ring.toml | - | about 12 (`signoff run signoff/ibrim_ring.toml -j 6` took 12.2 CPU-minutes here) |
 
-The benches of signoff/ibrim.toml did not change between the two runs, yet took 5 to 55 % more
+The benches of signoff/ibrim.toml did not change between the two runs, yet took 4 to 55 % more
 CPU in the second (both with nothing else running, as far as this machine shows): the same
 commit's CPU moves by that much from run to run on this machine, so a cut is only seen beside
 its own comparison on one run (as in attempt 1 above), not between two CI runs.

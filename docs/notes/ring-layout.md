@@ -148,3 +148,31 @@ first draw (one TopMetal1 sheet) they read 174.59 / 668.33 MHz / 70.25 % and 413
 
 Not done: no resistance extraction (parasitics "c", as the specification asks), no capture or
 loop bench on the extracted ring, no tt 27 C point (the row runs at -40 and 125 C only).
+
+## How far the fast end moves with the wiring (20 Dec)
+
+`SPICE_USERINIT_DIR=build/signoff/ibrim_ring/spice python3 benches/dev/wiring_scale.py
+build/signoff/ibrim_ring/spec/ring/ss_temp_125 build/dev/ws ...` (a development probe; no row
+reads it): the extracted netlist of the CI run of b86fa08 at ss, 125 C, its extracted capacitors
+scaled, one point a variant (band 0 at VCTRL = 0.85 V, the ring bench's loads, f over the 4th to
+the 8th rising edge of OUT). The same point on the schematic (its Cw_* estimates) reads 1026.4
+MHz; on the extraction as drawn 676.3 MHz, as the ring bench reads it.
+
+| variant | f (MHz) |
+|---|---|
+| as drawn (464 fF of extracted capacitance) | 676.3 |
+| without the two fixed 2 x 2 um cap_cmim | 706.6 |
+| a1's and FB's extracted capacitance halved | 767.0 |
+| n1, n2, m and fbi at 0.3 of theirs | 822.6 |
+| every extracted capacitor at 0.6 | 859.6 |
+| every extracted capacitor at 0.5 | 922.4 |
+| every extracted capacitor at 0.4, no fixed caps | 1062.5 |
+| every extracted capacitor at 0.3 | 1081.0 |
+| no extracted capacitor (the drawn devices alone) | 1460.8 |
+
+So the drawn devices alone would run at 1.42 times the schematic; the wiring takes that and a
+third more. The mux's four nets cost as much as the two ring nodes with their banks (the window,
+takeover and escape gates sit two and three rows away). The band plan alone cannot make up a draft
+of this looseness; a packed layout at about 0.4 of this draft's capacitance, with the fixed caps
+out, reaches the fast end with about 6 % of margin at ss, 125 C, before any resizing of the
+stages.
