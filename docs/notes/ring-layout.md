@@ -170,8 +170,8 @@ MHz; on the extraction as drawn 676.3 MHz, as the ring bench reads it.
 | every extracted capacitor at 0.3 | 1081.0 |
 | no extracted capacitor (the drawn devices alone) | 1460.8 |
 
-So the drawn devices alone would run at 1.42 times the schematic; the wiring takes that and a
-third more. The mux's four nets cost as much as the two ring nodes with their banks (the window,
+So the drawn devices alone (with their drawn junctions) would run at 1.42 times the schematic;
+the extracted wiring takes them from 1460.8 to 676.3 MHz (0.46). The mux's four nets cost as much as the two ring nodes with their banks (the window,
 takeover and escape gates sit two and three rows away). The band plan alone cannot make up a draft
 of this looseness; a packed layout at about 0.4 of this draft's capacitance, with the fixed caps
 out, reaches the fast end with about 6 % of margin at ss, 125 C, before any resizing of the
