@@ -101,7 +101,11 @@ is 113.8 x 40.5 um (4609 um2); drc, lvs and pex pass in signoff/ibrim_ring.toml.
 puts 44 fF of wiring on a1 and 46 fF on FB where the schematic estimates 2 fF, and the fastest
 band at ss, 125 C falls from 1025.1 MHz to 675.9 MHz (0.66): the band plan is to be redesigned for
 the extracted wiring before the drawn ring goes into the loop. Every other row above is still on
-the schematic with its wire-load estimates.
+the schematic with its wire-load estimates. The draft (the GDS of `make layout` at commit b86fa08,
+drawn by `python3 layout/plot_layout.py build/layout/ibrim_ring.gds docs/plots/ring_layout.png`;
+logic rows on the left, a1's and FB's capacitor arrays on the right, over their switches):
+
+![the drawn ring, first draft](docs/plots/ring_layout.png)
 
 The faults check plants two bugs in copies of the project: fault-logic (a wrong bit order in the
 band search's SAR) is caught by the logic bench; fault-model-row (the pump's reference diode with

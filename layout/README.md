@@ -16,3 +16,6 @@ The script reads the schematic, flattens it, and places its top-level instances 
 its `ROWS` table names (bottom row first, left to right), the two band banks (`BANKS`) under
 their capacitor arrays (`ARRAY`); an instance that no row names stops it. How the rows, tracks,
 Metal4 lines and arrays are drawn, and what extraction found: docs/notes/ring-layout.md.
+
+`plot_layout.py` draws the GDS as a small PNG (docs/plots/ring_layout.png): `python3
+layout/plot_layout.py build/layout/ibrim_ring.gds docs/plots/ring_layout.png`.
