@@ -63,8 +63,9 @@ timings are in docs/notes/logic-first-cut.md and tb/README.md.
 ## Results
 
 Every row of the specification, as the sign-off run of this release judges it: `signoff run
-signoff/ibrim.toml` in CI (`bash .ci/run`) on a clean clone of commit b86fa08 (SIGNOFF OPEN, 14 of 26 spec items passed, faults 2 of 2; the
-whole `.ci/run`, with signoff/ibrim_ring.toml, 49.4 minutes on 8 cores and 240.5 minutes of CPU). Source: schematic = transistor netlists with wire-load
+signoff/ibrim.toml` in CI (`bash .ci/run`) on a clean clone of commit f5d6cd0 (SIGNOFF OPEN, 14 of 26 spec items passed, faults 2 of 2; the
+whole `.ci/run`, with signoff/ibrim_ring.toml, 39.1 minutes on 8 cores and 193.8 minutes of CPU;
+the same figures as the run of b86fa08, which took 49.4 and 240.5). Source: schematic = transistor netlists with wire-load
 estimates, no layout extracted yet; model = the discrete-time model fed by schematic block runs at
 that corner (the model bench). "Worst" is the worst over the corners (and the temperatures,
 ratios, mismatch samples) that the row runs at. The loop runs at a 10 ps time step: near lock its
@@ -101,7 +102,7 @@ is 113.8 x 40.5 um (4609 um2); drc, lvs and pex pass in signoff/ibrim_ring.toml.
 puts 44 fF of wiring on a1 and 46 fF on FB where the schematic estimates 2 fF, and the fastest
 band at ss, 125 C falls from 1025.1 MHz to 675.9 MHz (0.66): the band plan is to be redesigned for
 the extracted wiring before the drawn ring goes into the loop. Every other row above is still on
-the schematic with its wire-load estimates. The draft (the GDS of `make layout` at commit b86fa08,
+the schematic with its wire-load estimates. The draft (the GDS of `make layout` at commit b86fa08, unchanged at f5d6cd0,
 drawn by `python3 layout/plot_layout.py build/layout/ibrim_ring.gds docs/plots/ring_layout.png`;
 logic rows on the left, a1's and FB's capacitor arrays on the right, over their switches):
 
@@ -234,12 +235,13 @@ On a fresh machine of this kind (ngspice, the ihp-sg13g2 kit under $PDK_ROOT, Ic
   agreement bench, the logic bench, and the two planted bugs) and signoff/ibrim_ring.toml (drc,
   lvs and pex of the drawn ring, and the ring bench on its extraction). The
   targets install the Python packages they use (numpy, scipy, matplotlib, pytest, cocotb, from
-  PyPI); `.ci/run` calls `make test`. The whole of it took 49.4 minutes on 8 cores and 240.5
-  minutes of CPU (user plus sys) on a quiet machine for b86fa08, with the drawn ring's
-  configuration and a fault of nine points (42.3 and 196.4 for 4407850, without them; the aims
-  are 30 and 150, missed: the agreement bench, 67 to 70 CPU-minutes, starts after 13 to 16
-  minutes and its ss run takes 26; the three loops, the model bench and the pfd bench are most of
-  the rest; docs/notes/ci-budget.md).
+  PyPI); `.ci/run` calls `make test`. The whole of it took 39.1 minutes on 8 cores and 193.8
+  minutes of CPU (user plus sys) on a quiet machine for f5d6cd0, with the drawn ring's
+  configuration and a fault of nine points (49.4 and 240.5 for b86fa08, the same benches: this
+  machine's CPU moves by up to half from run to run; the aims are 30 and 150, missed: the
+  agreement bench, 53 to 70 CPU-minutes, starts after 13 to 16 minutes and its ss run takes 20 to
+  26; the three loops, the model bench and the pfd bench are most of the rest;
+  docs/notes/ci-budget.md).
 
 The other targets of the specification (`make datasheet`, `make sweep-standby`) say that they are
 not built yet and fail.

@@ -136,3 +136,10 @@ The benches of signoff/ibrim.toml did not change between the two runs, yet took 
 CPU in the second (both with nothing else running, as far as this machine shows): the same
 commit's CPU moves by that much from run to run on this machine, so a cut is only seen beside
 its own comparison on one run (as in attempt 1 above), not between two CI runs.
+
+**The CI run of f5d6cd0** (the same benches and configurations as b86fa08; later commits changed
+docs, a development probe and the layout plot only): exit 0, the same verdicts and the same
+figures to the printed digits, **39.1 minutes on 8 cores and 193.8 CPU-minutes** (user 192.6, sys
+1.2): agreement 53.2, model 46.5, loop 40.7, pfd 25.5, ring 9.1 CPU-minutes (the agreement
+bench's three runs took 20 % less than in the run before). Best figures so far, with the drawn
+ring's configuration: 39.1 minutes and 193.8 CPU-minutes.
