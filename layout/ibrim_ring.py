@@ -380,6 +380,16 @@ def main(netlist="cells/ibrim_ring.sp", out="build/layout/ibrim_ring.gds"):
     def rail_y(net, r):
         return row_y(r, RAIL / 2 if net == "VSS" else Y_VDD + RAIL / 2)
 
+    def stub(x, ya, yb, what, target, top_via):
+        """A terminal's Metal2 stub: from its contact (a gate's, or the point of its S/D column
+        nearest the target, with a Metal1 landing pad) to ``target``, ending on Via``top_via``."""
+        yv = ya if what == "G" else snap(min(max(target, ya + 0.15), yb - 0.15))
+        if what != "G":
+            d.box("Metal1", x - 0.13, yv - 0.18, x + 0.13, yv + 0.18)
+        d.via(1, x, yv)
+        d.wire("Metal2", x, yv, x, target)
+        d.via(top_via, x, target)
+
     for net, s, what in terms:
         r = s["row"]
         if what == "G":
@@ -393,21 +403,9 @@ def main(netlist="cells/ibrim_ring.sp", out="build/layout/ibrim_ring.gds"):
                 edge = row_y(r, RAIL) if net == "VSS" else row_y(r, Y_VDD)
                 d.box("Metal1", x - 0.08, min(ya, edge), x + 0.08, max(yb, edge))
                 continue
-            target = rail_y(net, r)
-            yv = ya if what == "G" else snap(min(max(target, ya + 0.15), yb - 0.15))
-            if what != "G":
-                d.box("Metal1", x - 0.13, yv - 0.18, x + 0.13, yv + 0.18)
-            d.via(1, x, yv)
-            d.wire("Metal2", x, yv, x, target)
-            d.via(1, x, target)
+            stub(x, ya, yb, what, rail_y(net, r), 1)   # Metal2 down to the rail (Metal1)
             continue
-        yt = track[net, r]
-        yv = ya if what == "G" else snap(min(max(yt, ya + 0.15), yb - 0.15))
-        if what != "G":
-            d.box("Metal1", x - 0.13, yv - 0.18, x + 0.13, yv + 0.18)
-        d.via(1, x, yv)
-        d.wire("Metal2", x, yv, x, yt)
-        d.via(2, x, yt)
+        stub(x, ya, yb, what, track[net, r], 2)         # Metal2 up to the net's Metal3 track
 
     # rails and taps: VSS at each row's bottom, VDD at its top; NWell islands over the pmos slots
     for r, row in enumerate(rows):
