@@ -8,8 +8,8 @@ and writes, under build/layout/ (never committed):
 - `ibrim_ring.sp`: the schematic that LVS compares with it, cells/ibrim_ring.sp less its `Cw_*`
   wire-load estimates (ideal capacitors, which no layout draws; the extraction replaces them).
 
-`signoff run signoff/ibrim_ring.toml` judges both (drc, lvs, pex and the ring bench on the
-extracted ring); `signoff extract signoff/ibrim_ring.toml ibrim_ring` writes the extracted
+`signoff run signoff/ibrim_ring.toml` judges both (drc, lvs, pex and the ring bench's fast end,
+benches/ring_high.sp, on the extracted ring); `signoff extract signoff/ibrim_ring.toml ibrim_ring` writes the extracted
 netlist to build/extracted/ibrim_ring.spice.
 
 The script reads the schematic, flattens it, and places its top-level instances in the rows that
