@@ -1,25 +1,27 @@
-"""ibrim_ring: a first draft of the ring's layout, drawn from its schematic (cells/ibrim_ring.sp).
+"""ibrim_ring: the ring's packed layout, drawn from its schematic (cells/ibrim_ring.sp).
 
 Run with the klayout module of $PYTHON_EXE (`make layout`):
     python3 layout/ibrim_ring.py [cells/ibrim_ring.sp] [build/layout/ibrim_ring.gds]
 
-What it draws (docs/notes/ring-layout.md):
-- The kit's generated devices (sg13g2_pycell_lib: nmos, pmos, cmim), one finger a device; a
-  device wider than MAX_FINGER is drawn as equal fingers side by side (parallel, merged by LVS).
-- Rows of devices in the order of the circuit (ROWS below, bottom row first). Every row has a VSS
-  rail (Metal1, with a substrate tap under it) at its bottom and a VDD rail (Metal1, with a well
-  tap under it) at its top; nmos and pmos devices share the row, each in its own slot, and the
-  pmos slots of neighbouring gates sit in one NWell island.
-- Each device terminal has its own column in its row (S, D, and the gate, whose contact sits
-  beside the device): a vertical Metal2 stub from the terminal to its net's horizontal Metal3
-  track in that row; supply terminals go straight to their rail (Metal1, or Metal2 and a via).
-- A net in more than one row (or a port) has one vertical Metal4 line through its rows' tracks;
-  ports run that line down to the cell's bottom edge and are labelled there on Metal4.
-- Each band bank is one 4 x 4 array of cap_cmim whose top plates (the ring node) are joined by
-  TopMetal1 strips over the columns and one strip below the array, its bottom plates joined on
-  Metal5 by bit, with its switches and holders in the bottom row right
-  below the array (the plates' Metal4 drops are under 4 um long).
-The schematic's wire-load estimates (the ideal Cw_* capacitors) are not drawn.
+Sizes come from the netlist; the positions and the wires come from the tables below:
+- PLACE: the rows, bottom first; each row a list of slots, left to right. A slot is one gate (an
+  instance of the schematic) or a few named devices; its nmos chains sit side by side at the
+  row's bottom, its pmos chains above them. A chain is one kit PCell (nmos or pmos, ng fingers)
+  whose fingers are the devices of CHAINS in order, so that a series stack or a parallel group
+  shares its diffusion; a device wider than MAX_FINGER is drawn as equal fingers of the chain.
+- ROUTES: net by net, the Metal3 track that the net takes in each row it touches (its terminals
+  join it: a gate by a Metal2 stub from its contact, which sits on the row's line of nmos or of
+  pmos gate contacts; a diffusion column by a Metal2 strap across the device to a Metal2 riser at
+  the chain's end) and, for a net in two or more rows, the slot whose centre its Metal4 spine
+  passes through (an offset in um after it). Supplies take VDD and VSS tracks that end on the
+  supply straps at the left edge.
+- ARRAY: the band bank's 4 x 4 array of unit capacitors, with every bit's plates reaching the
+  column next to the switches; each bank stands to the right of its switches (Xk1 beside Xs1 in
+  row 0, Xk2 beside Xs2 in row 1, the second array above the first).
+The script stops on a device that no slot places, a net with no track in a row it touches, and
+two wires of different nets too close on Metal2, Metal3 or Metal4 (so that the tables, not the
+script, decide every wire). The schematic's wire-load estimates (the ideal Cw_* capacitors) are
+not drawn.
 """
 
 import math
@@ -31,57 +33,127 @@ KLAYOUT_TECH = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "
 sys.path += [os.path.join(KLAYOUT_TECH, "python"), os.path.join(KLAYOUT_TECH, "python", "pycell4klayout-api", "source", "python")]
 
 import pya  # noqa: E402  (the klayout module)
-import sg13g2_pycell_lib  # noqa: E402,F401  (registers the kit's PCell library SG13_dev, as the kit's own set-up does)
+import sg13g2_pycell_lib  # noqa: E402,F401  (registers the kit's PCell library SG13_dev)
 
 LIB = "SG13_dev"
 TOP = "ibrim_ring"
-PORTS = "VDD VSS VCTRL REF SEL EN B3 B2 B1 B0 OUT FB OWN REFM".split()
 SUPPLIES = ("VDD", "VSS")
-
-# GDS layers (ihp-sg13g2): drawing datatype 0; labels on the metal's layer with datatype 25
+EDGE_PORTS = ("VCTRL", "B3", "B2", "B1", "B0")   # run on Metal4 to the cell's bottom edge
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
           "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
           "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
           "TopMetal1": (126, 0)}
 LABEL_TYPE = 25
 
-# The placement: top-level instances of cells/ibrim_ring.sp, row by row from the bottom, left to
-# right. Row 0 holds the mux and its replicas, the mux NAND and the first starved stage; row 1
-# folds the ring back (the second starved stage right above the first, then inv0, the buffer,
-# fbo's inverter and the mirror); rows 2 and 3 hold the window latch, the takeover, the hold and
-# the escape. The two band banks (Xk1 on a1, Xk2 on FB) go to the right of row 0, under their
-# arrays. An instance of the schematic that no row names stops the script.
-ROWS = [
-    ["Xn2r", "Xn1r", "Xn2", "Xn1", "Xm", "Xs1"],
-    ["XEsd", "XTkd", "XIo", "XIb2", "XIb1", "XMmbo", "XMmbp", "XMmbe", "XMmbn", "XI0", "Xs2"],
-    ["XPd", "XP", "XQ", "XW", "XSb", "XTk"],
-    ["XIwb", "XHs", "XImb", "XEs", "XIes", "XHs2", "XIrb", "XHa", "XHx", "XIhb"],
-]
-BANKS = ["Xk1", "Xk2"]
-# switch and holder order in a bank's slots (the pmos holders in pairs, to share an NWell island)
-BANK_ORDER = ["XMs0", "XMh0", "XMh1", "XMs1", "XMs2", "XMh2", "XMh3", "XMs3"]
-# array positions (column, row from the bottom) of the bank's capacitors: every bit's plates touch
-# the bottom row, where its Metal4 drop from the switch row lands; XCf's bottom plate is VSS
-ARRAY = {"XC0": (0, 0), "XCf": (0, 1), "XC1a": (1, 0), "XC1b": (1, 1), "XC2a": (2, 0), "XC2b": (2, 1),
-         "XC2c": (2, 2), "XC2d": (1, 2), "XC3a": (3, 0), "XC3b": (3, 1), "XC3c": (3, 2), "XC3d": (3, 3),
-         "XC3e": (2, 3), "XC3f": (1, 3), "XC3g": (0, 3), "XC3h": (0, 2)}
+# ---- the chains of each gate (devices of its subcircuit, in finger order): (nmos chains, pmos chains)
+CHAINS = {
+    "ibrim_ring_inv": ([["XMn"]], [["XMp"]]),
+    "ibrim_ring_nand2": ([["XMn1", "XMn2"]], [["XMp1", "XMp2"]]),
+    "ibrim_ring_nand2s": ([["XMna1", "XMna2", "XMnb2", "XMnb1"]], [["XMp1", "XMp2"]]),
+    "ibrim_ring_nand3": ([["XMn1", "XMn2", "XMn3"]], [["XMp1", "XMp2", "XMp3"]]),
+    "ibrim_ring_nand3h": ([["XMn1", "XMn2", "XMn3"]], [["XMp1", "XMp2", "XMp3"]]),
+    "ibrim_ring_nand4s": ([["XMn1", "XMn2", "XMn3", "XMn4"]], [["XMp1", "XMp2", "XMp3"], ["XMp4"]]),
+    "ibrim_ring_nor2": ([["XMn1", "XMn2"]], [["XMp1", "XMp2"]]),
+    "ibrim_ring_nor3": ([["XMn1", "XMn2", "XMn3"]], [["XMp1", "XMp2", "XMp3"]]),
+    "ibrim_ring_sinv": ([["XMn"], ["XMns"], ["XMnf"]], [["XMp"], ["XMps"], ["XMpf"]]),
+}
 
-# geometry, um (5 nm grid)
-MAX_FINGER = 6.5        # widest finger drawn; wider devices are split into equal fingers
-ROW_PITCH = 10.0
+# ---- placement: rows from the bottom, slots from the left. Row 0: the mux (n1's path on the left,
+# n2's on the right, each with its replica outside and its window input beside it, m between)
+# and the first starved stage, then a1's bank switches; row 1: fbo's inverter and the dummies on
+# fbo, the window latch and the takeover above the mux, inv0, the mirror, the second starved
+# stage and FB's bank switches; row 2: the hold latch, the escape and the buffer to OUT.
+PLACE = [
+    ["Xn2r", "XPd", "Xn2", "Xm", "Xn1", "XP", "Xn1r", "Xs1",
+     "Xk1:XMs0,XMh0", "Xk1:XMs1,XMh1", "Xk1:XMs2,XMh2", "Xk1:XMs3,XMh3"],
+    ["XQ", "XW", "XSb", "XTk", "XTkd", "XEsd", "XIo", "XI0", "Xs2",
+     "Xk2:XMs0,XMh0", "Xk2:XMs1,XMh1", "Xk2:XMs2,XMh2", "Xk2:XMs3,XMh3"],
+    ["XIrb", "XHa", "XHx", "XIhb", "XIwb", "XHs", "XHs2", "XIes", "XImb", "XEs", "XIb1", "XIb2",
+     "XMmbn XMmbe XMmbp XMmbo"],
+]
+BANKS = {"Xk1": 0, "Xk2": 1}   # bank: the row of its switches (its array stands beside them)
+
+# ---- routes: net -> ({row: track}, spine) with spine = (slot, dx) for a net in two or more rows
+ROUTES = {
+    "B0": ({0: 0, 1: 0}, ("Xk1:XMs0,XMh0", -0.03)),
+    "B1": ({0: 0, 1: 2}, ("Xk1:XMs1,XMh1", -0.255)),
+    "B2": ({0: 0, 1: 0}, ("Xk1:XMs2,XMh2", -0.255)),
+    "B3": ({0: 0, 1: 2}, ("Xk1:XMs3,XMh3", -0.255)),
+    "EN": ({0: 4, 2: 4}, ("Xn1", 0.51)),
+    "OWN": ({0: 5}, None),
+    "REF": ({0: 3, 1: 3, 2: 0}, ("XIwb", 0.06)),
+    "REFM": ({0: 2}, None),
+    "SEL": ({0: 6, 1: 2}, ("XIo", -0.12)),
+    "VCTRL": ({0: 2, 1: 2, 2: 2}, ("XMmbn XMmbe XMmbp XMmbo", -0.607)),
+    "VDD": ({0: 1, 1: 0}, None),
+    "VSS": ({0: 0, 1: 8}, None),
+    "Xk1.k0": ({0: 1}, None),
+    "Xk1.k1": ({0: 2}, None),
+    "Xk1.k2": ({0: 3}, None),
+    "Xk1.k3": ({0: 5}, None),
+    "Xs1.sn": ({0: 3}, None),
+    "Xs1.sp": ({0: 5}, None),
+    "a1": ({0: 4, 1: 10, 2: 0}, ("Xs2", -0.14)),
+    "fbi": ({0: 5, 1: 7, 2: 1}, ("XP", -0.022)),
+    "fbo": ({0: 2, 1: 5}, ("XI0", 0.05)),
+    "hb": ({0: 2, 1: 3, 2: 1}, ("XIhb", 0.265)),
+    "m": ({0: 10, 2: 3}, ("XImb", 0.0)),
+    "n1": ({0: 8}, None),
+    "n2": ({0: 9}, None),
+    "selb": ({0: 6, 1: 6}, ("Xn1", 0.0)),
+    "seld": ({0: 5, 1: 1, 2: 2}, ("XSb", -0.255)),
+    "tkb": ({0: 3, 1: 5, 2: 1}, ("XTk", 0.195)),
+    "vbp": ({0: 6, 1: 3, 2: 5}, ("Xs2", 0.555)),
+    "wp": ({0: 7, 1: 4}, ("XEsd", 0.42)),
+    "wpd": ({0: 5}, None),
+    "FB": ({1: 9, 2: 6}, ("XIb1", 0.06)),
+    "Xk2.k0": ({1: 1}, None),
+    "Xk2.k1": ({1: 3}, None),
+    "Xk2.k2": ({1: 4}, None),
+    "Xk2.k3": ({1: 5}, None),
+    "Xs2.sn": ({1: 1}, None),
+    "Xs2.sp": ({1: 11}, None),
+    "esd": ({1: 3}, None),
+    "tkd": ({1: 1}, None),
+    "wq": ({1: 6}, None),
+    "OUT": ({2: 2}, None),
+    "esc": ({2: 5}, None),
+    "escn": ({2: 1}, None),
+    "hold": ({2: 2}, None),
+    "holdx": ({2: 1}, None),
+    "hset": ({2: 3}, None),
+    "hset2": ({2: 4}, None),
+    "mb": ({2: 2}, None),
+    "mbs": ({2: 1}, None),
+    "ob": ({2: 1}, None),
+    "refb": ({2: 1}, None),
+    "wb": ({2: 0}, None),
+}
+
+# the array: (column from the switches' side, row from the bottom) of each capacitor; every bit's
+# plates reach column 0 (where its Metal4 drop lands); XCf's bottom plate is VSS
+ARRAY = {"XC0": (0, 0), "XCf": (1, 0), "XC3a": (2, 0), "XC3b": (3, 0),
+         "XC1a": (0, 1), "XC1b": (1, 1), "XC2d": (2, 1), "XC3c": (3, 1),
+         "XC2a": (0, 2), "XC2b": (1, 2), "XC2c": (2, 2), "XC3d": (3, 2),
+         "XC3e": (0, 3), "XC3f": (1, 3), "XC3g": (2, 3), "XC3h": (3, 3)}
+
+# ---- geometry, um (5 nm grid)
+MAX_FINGER = 4.0        # widest finger; a wider device is split into equal fingers on the 10 nm grid
 RAIL = 0.6              # rail width (Metal1)
 Y_NMOS = 1.0            # bottom of every nmos active, from the row's bottom
-Y_PMOS = 8.0            # top of every pmos active
-Y_VDD = 8.6             # bottom of the VDD rail
-TRACKS = [round(0.8 + 0.5 * k, 3) for k in range(16)]  # Metal3 track centres in a row
-COLUMN_GAP = 0.5        # from the drain column to the gate column
-SLOT_MARGIN = 0.39      # from the gate column to the next slot
+TRACK_PITCH = 0.5
+HEAD_GAP = 0.23         # from a device's active to its gate contact's poly head
+TRACK_CLEAR = 0.45      # from the gate-contact line to the nearest track
+RISER = 0.36            # a diffusion net's riser, outside its chain's active edge
 WIRE = 0.2              # Metal2..Metal4 wires
+SPACE = 0.21            # Metal2..Metal4 spacing
 VIA = 0.19              # Via1..Via4
 ENDCAP = 0.05
 MIN_WIRE = 0.75         # shortest Metal2..Metal4 piece (minimum area 0.144 um2 at 0.2 um)
+ROW_GAP = 0.8           # from a row's NWell top to the next row's bottom
 CELL_PITCH = 5.3        # capacitor array pitch (4.7 um plate and 0.6 um gap)
-BOTTOM_EDGE = -1.0      # the ports' Metal4 lines end here
+ARRAY_GAP = 2.6         # from a row's last slot to its array's Metal4 drops
+X_VDD, X_VSS = -1.0, -2.2   # the supply straps (Metal2), where the supply tracks end
 
 
 def number(text):
@@ -119,14 +191,15 @@ def read_subcircuits(path):
 
 
 def flatten(subcircuits, name):
-    """The devices of subcircuit name, flat: dicts with name, top (top-level instance), model, nets, w, l (um)."""
+    """The devices of subcircuit name, flat: dicts with name, element, top (top-level instance),
+    cell (the top instance's subcircuit), model, nets, w, l (um), ng."""
     devices, skipped = [], []
 
     def value(text, scope):
         text = text.strip("{}'\"")
         return value(scope[text], {}) if text in scope else number(text)
 
-    def walk(cell, prefix, netmap, params, top):
+    def walk(cell, prefix, netmap, params, top, topcell):
         ports, defaults, elements = subcircuits[cell]
         scope = dict(defaults) | params
         for words in elements:
@@ -141,16 +214,36 @@ def flatten(subcircuits, name):
             if model in subcircuits:
                 inner = subcircuits[model][0]
                 walk(model, prefix + element + ".", dict(zip(inner, nets)),
-                     {k: str(value(v, scope)) for k, v in values.items()}, top or element)
+                     {k: str(value(v, scope)) for k, v in values.items()}, top or element, topcell or model)
             elif model in ("sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim"):
-                devices.append({"name": prefix + element, "element": element, "top": top or element, "model": model,
-                                "nets": nets, "w": value(values["w"], scope) * 1e6, "l": value(values["l"], scope) * 1e6})
+                devices.append({"name": prefix + element, "element": element, "top": top or element,
+                                "cell": topcell, "model": model, "nets": nets,
+                                "w": value(values["w"], scope) * 1e6, "l": value(values["l"], scope) * 1e6,
+                                "ng": int(value(values.get("ng", "1"), scope))})
             else:
                 raise SystemExit(f"{prefix + element}: model {model} is not drawn by this script")
 
-    ports = subcircuits[name.lower()][0]
-    walk(name.lower(), "", {p: p for p in ports}, {}, "")
+    walk(name.lower(), "", {p: p for p in subcircuits[name.lower()][0]}, {}, "", "")
     return devices, skipped
+
+
+def on_grid(w):
+    return abs(w * 100 - round(w * 100)) < 1e-6
+
+
+def finger_count(dev):
+    """The schematic's ng where its fingers fall on the 10 nm grid, else the fewest equal fingers
+    of at most MAX_FINGER on that grid (the bank's 0.55 um switch: one finger)."""
+    if dev["ng"] > 1 and on_grid(dev["w"] / dev["ng"]):
+        return dev["ng"]
+    for n in range(max(1, math.ceil(dev["w"] / MAX_FINGER - 1e-9)), 9):
+        if on_grid(dev["w"] / n):
+            return n
+    raise SystemExit(f"{dev['name']}: no split of {dev['w']} um into fingers on the 10 nm grid")
+
+
+def snap(v):
+    return round(round(v / 0.005) * 0.005, 3)
 
 
 class Drawing:
@@ -162,28 +255,46 @@ class Drawing:
         self.top = self.layout.create_cell(TOP)
         self.index = {name: self.layout.layer(*spec) for name, spec in LAYERS.items()}
         self.pcells = {}
+        self.wires = []   # (layer, net, x0, y0, x1, y1) of every Metal2..Metal4 wire, for the spacing check
+        self.cuts = {}    # via layer: centres drawn
+        self.ends = []    # (net, row, x, side): where a terminal's stub meets its track, from the nmos or pmos side
 
     def box(self, layer, x0, y0, x1, y1):
         nm = [int(round(v * 1000)) for v in (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))]
         self.top.shapes(self.index[layer]).insert(pya.Box(*nm))
 
     def via(self, n, x, y):
-        """The cut of via n (1..4) at (x, y); the wires that meet there give its metals (0.05 um ends)."""
+        """The cut of via n at (x, y); a second cut of the same via closer than 0.4 um is left out
+        (the wires that meet there are of one net, which the spacing check makes sure of)."""
+        spot = self.cuts.setdefault(n, [])
+        if any(abs(x - a) < 0.4 and abs(y - b) < 0.4 for a, b in spot):
+            return
+        spot.append((x, y))
         half = VIA / 2
         self.box(f"Via{n}", x - half, y - half, x + half, y + half)
 
-    def wire(self, metal, x0, y0, x1, y1):
-        """A straight wire between two via centres, 0.2 um wide, at least MIN_WIRE long; a wire of no length runs
-        along its layer's direction (Metal3 horizontal, the others vertical)."""
+    def strap(self, net, xs, y, rx):
+        """A Metal2 strap along y from the vias at xs to a riser at rx (it ends flush with the riser)."""
+        a, b = min(xs) - VIA / 2 - ENDCAP, max(xs) + VIA / 2 + ENDCAP
+        a, b = min(a, rx - WIRE / 2), max(b, rx + WIRE / 2)
+        box = (a, y - WIRE / 2, b, y + WIRE / 2)
+        self.box("Metal2", *box)
+        self.wires.append(("Metal2", net) + box)
+
+    def wire(self, metal, net, x0, y0, x1, y1):
+        """A straight wire between two via centres, 0.2 um wide, at least MIN_WIRE long; one of no
+        length runs along y (along x on Metal3)."""
         half, cap = WIRE / 2, VIA / 2 + ENDCAP
         if abs(y1 - y0) > 1e-9 or abs(x1 - x0) < 1e-9 and metal != "Metal3":
             a, b = sorted((y0, y1))
             grow = max(0, MIN_WIRE - (b - a + 2 * cap)) / 2
-            self.box(metal, x0 - half, a - cap - grow, x0 + half, b + cap + grow)
+            box = (x0 - half, a - cap - grow, x0 + half, b + cap + grow)
         else:
             a, b = sorted((x0, x1))
             grow = max(0, MIN_WIRE - (b - a + 2 * cap)) / 2
-            self.box(metal, a - cap - grow, y0 - half, b + cap + grow, y0 + half)
+            box = (a - cap - grow, y0 - half, b + cap + grow, y0 + half)
+        self.box(metal, *box)
+        self.wires.append((metal, net) + box)
 
     def label(self, metal, text, x, y):
         layer, _ = LAYERS[metal]
@@ -196,305 +307,462 @@ class Drawing:
             cell = self.layout.create_cell(pcell, LIB, params)
             if cell is None:
                 raise SystemExit(f"the kit's library {LIB} has no PCell {pcell}")
-            shapes = {}
-            for name in ("Activ", "GatPoly", "Metal1"):
-                shapes[name] = [s.dbbox() for s in cell.shapes(self.index[name]).each()]
+            shapes = {name: sorted((s.dbbox() for s in cell.shapes(self.index[name]).each()), key=lambda b: b.left)
+                      for name in ("Activ", "GatPoly", "Metal1")}
             self.pcells[key] = (cell, shapes)
         return self.pcells[key]
 
     def device(self, pcell, params, x, y):
-        """Place a kit PCell with its origin at (x, y)."""
         cell, _ = self.variant(pcell, params)
         self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
 
+    def check(self):
+        """Stop on two Metal2..Metal4 wires of different nets closer than SPACE (or touching)."""
+        bad = []
+        for metal in ("Metal2", "Metal3", "Metal4"):
+            wires = sorted((w for w in self.wires if w[0] == metal), key=lambda w: w[2])
+            for i, a in enumerate(wires):
+                for b in wires[i + 1:]:
+                    if b[2] >= a[4] + SPACE:
+                        break
+                    if a[1] != b[1] and b[3] < a[5] + SPACE and a[3] < b[5] + SPACE:
+                        bad.append(f"{metal} {a[1]} ({a[2]:.2f}, {a[3]:.2f}; {a[4]:.2f}, {a[5]:.2f}) and "
+                                   f"{b[1]} ({b[2]:.2f}, {b[3]:.2f}; {b[4]:.2f}, {b[5]:.2f})")
+        if bad:
+            raise SystemExit("wires too close:\n  " + "\n  ".join(bad[:40]))
 
-def bounds(boxes):
-    return (min(b.left for b in boxes), min(b.bottom for b in boxes), max(b.right for b in boxes), max(b.top for b in boxes))
+
+def chain_columns(devs):
+    """The diffusion nets of a chain's columns and the gate net of each finger, the devices
+    joined end to end (each device's fingers alternate its drain and source)."""
+    best = None
+    for flip in (False, True):
+        cols, gates = [], []
+        for k, (dev, nf) in enumerate(devs):
+            d, s = dev["nets"][0], dev["nets"][2]
+            a, b = (d, s) if (k == 0 and flip) else (s, d)
+            if k > 0:
+                if cols[-1] == b:
+                    a, b = b, a
+                elif cols[-1] != a:
+                    break
+            if k == 0:
+                cols.append(a)
+            for f in range(nf):
+                cols.append(b if f % 2 == 0 else a)
+                gates.append(dev["nets"][1])
+            if nf % 2 == 0:  # an even finger count ends where it started
+                pass
+        else:
+            score = sum(c not in SUPPLIES for c in (cols[0], cols[-1]))
+            if best is None or score < best[0]:
+                best = (score, cols, gates)
+    if best is None:
+        raise SystemExit(f"chain {' '.join(d['name'] for d, _ in devs)}: its devices share no diffusion end to end")
+    return best[1], best[2]
 
 
-def snap(v):
-    return round(round(v / 0.005) * 0.005, 3)
-
-
-def main(netlist="cells/ibrim_ring.sp", out="build/layout/ibrim_ring.gds"):
+def main(netlist="cells/ibrim_ring.sp", out="build/layout/ibrim_ring.gds", survey=None):
+    """Draw the layout; with a dict as survey, stop before the tracks and leave in it the points
+    where each net meets each row (stubs) and the slots' spans (a table-editing aid)."""
     devices, skipped = flatten(read_subcircuits(netlist), TOP)
-    tops = list(dict.fromkeys(d["top"] for d in devices))
-    placed = [name for row in ROWS for name in row] + BANKS
-    if missing := [t for t in tops if t not in placed]:
-        raise SystemExit(f"instances that no row of the placement names: {' '.join(missing)}")
-    if extra := [t for t in placed if t not in tops]:
-        raise SystemExit(f"the placement names instances that the schematic does not hold: {' '.join(extra)}")
+    by_top = {}
+    for dev in devices:
+        by_top.setdefault(dev["top"], []).append(dev)
     d = Drawing()
 
-    # ---- slots: one finger each, nmos from Y_NMOS up, pmos down from Y_PMOS
-    rows = [[] for _ in ROWS]   # per row: list of finger dicts
-
-    def fingers(dev):
-        count = max(1, math.ceil(dev["w"] / MAX_FINGER - 1e-9))
-        return [dict(dev, w=snap(dev["w"] / count), finger=k) for k in range(count)]
-
-    def place(row, dev, x):
-        kind = "nmos" if dev["model"].endswith("nmos") else "pmos"
-        params = {"w": f"{dev['w']:.3f}u", "l": f"{dev['l']:.3f}u", "ng": 1}
-        _, probe = d.variant(kind, params)
-        act, poly, m1 = bounds(probe["Activ"]), bounds(probe["GatPoly"]), sorted(probe["Metal1"], key=lambda b: b.left)
-        y = ROW_PITCH * row + (Y_NMOS - act[1] if kind == "nmos" else Y_PMOS - act[3])
-        return dict(dev, kind=kind, params=params, x=x, y=y, act=act, poly=poly, m1=(m1[0], m1[-1]), row=row)
-
-    for r, names in enumerate(ROWS):
-        x, last = 0.0, None
+    # ---- slots and chains
+    placed = set()
+    rows = []   # per row: list of slots; slot: {"name", "n": [chains], "p": [chains]}
+    for r, names in enumerate(PLACE):
+        row = []
         for name in names:
-            group = [f for dev in devices if dev["top"] == name for f in fingers(dev)]
-            kinds = ["nmos" if f["model"].endswith("nmos") else "pmos" for f in group]
-            first = last if last in kinds else kinds[0]
-            group = [f for f, k in zip(group, kinds) if k == first] + [f for f, k in zip(group, kinds) if k != first]
-            for f in group:
-                slot = place(r, f, x)
-                rows[r].append(slot)
-                x = snap(x + slot["m1"][1].center().x + COLUMN_GAP + SLOT_MARGIN)
-                last = slot["kind"]
-    logic_end = max((s["x"] + 1.6 for row in rows for s in row), default=0)
-    array_x = [snap(logic_end + 4.0), snap(logic_end + 4.0 + 4 * CELL_PITCH - 0.6 + 4.6)]
-    for bank, ax in zip(BANKS, array_x):
-        x = snap(ax + 1.6)
-        members = {dev["element"]: dev for dev in devices if dev["top"] == bank and dev["model"] != "cap_cmim"}
-        for element in BANK_ORDER:
-            for f in fingers(members.pop(element)):
-                slot = place(0, f, x)
-                rows[0].append(slot)
-                x = snap(x + slot["m1"][1].center().x + COLUMN_GAP + SLOT_MARGIN)
-        if members:
-            raise SystemExit(f"{bank}: devices that BANK_ORDER does not place: {' '.join(members)}")
-    row_end = [max((s["x"] + 1.6 for s in row), default=0) for row in rows]
-    row_end[0] = array_x[1] + 4 * CELL_PITCH - 0.6
+            slot = {"name": name, "n": [], "p": []}
+            for item in name.split():
+                top, _, only = item.partition(":")
+                members = {dev["element"]: dev for dev in by_top.get(top, []) if dev["model"] != "cap_cmim"}
+                if not members:
+                    raise SystemExit(f"slot {name}: the schematic has no instance {top}")
+                if only:
+                    groups = [[[e] for e in only.split(",") if members[e]["model"].endswith("nmos")],
+                              [[e] for e in only.split(",") if members[e]["model"].endswith("pmos")]]
+                elif len(members) == 1 and top in members:
+                    groups = [[[top]], []] if members[top]["model"].endswith("nmos") else [[], [[top]]]
+                else:
+                    groups = CHAINS[members[next(iter(members))]["cell"]]
+                for kind, chains in zip("np", groups):
+                    for chain in chains:
+                        devs = [members[e] for e in chain]
+                        placed.update(dev["name"] for dev in devs)
+                        slot[kind].append(make_chain(d, devs, kind))
+            row.append(slot)
+        rows.append(row)
+    if missing := [dev["name"] for dev in devices if dev["model"] != "cap_cmim" and dev["name"] not in placed]:
+        raise SystemExit(f"devices that no slot places: {' '.join(missing)}")
 
-    # ---- terminals: (net, row, x of its column, what) for every finger
-    terms = []
+    uses = {}
     for row in rows:
-        for s in row:
-            dnet, gnet, snet, bnet = s["nets"]
-            expected = "VSS" if s["kind"] == "nmos" else "VDD"
-            if bnet != expected:
-                raise SystemExit(f"{s['name']}: body on {bnet}; this draft ties every {s['kind']} body to {expected}")
-            src, drn = s["m1"]
-            s["xs"], s["xd"] = snap(s["x"] + src.center().x), snap(s["x"] + drn.center().x)
-            s["xg"] = snap(s["xd"] + COLUMN_GAP)
-            terms += [(snet, s, "S"), (dnet, s, "D"), (gnet, s, "G")]
+        for slot in row:
+            for kind in "np":
+                for ch in slot[kind]:
+                    for net in set(ch["gates"]) | set(ch["cols"]):
+                        uses.setdefault(net, []).append(id(ch))
+    for row in rows:
+        for slot in row:
+            for kind in "np":
+                for ch in slot[kind]:
+                    decide_sides(ch, uses)
 
-    # capacitors: plates and their nets
+    # ---- x positions: chains side by side within a slot, slots side by side; the gap between two
+    # chains leaves room for the risers that face each other
+    def gap(left, right):
+        need = (RISER if left and left["riser"]["R"] else -left["gate_in"]["R"]) if left else 0
+        need += (RISER if right["riser"]["L"] else -right["gate_in"]["L"])
+        return max(0.35, need + WIRE + SPACE + 0.04) if left else max(0.0, need + WIRE + SPACE + 0.04)
+
+    row_ends = []
+    for row in rows:
+        x = {"n": 0.0, "p": 0.0}
+        last = {"n": None, "p": None}
+        for slot in row:
+            start = max(x[k] + gap(last[k], slot[j][0]) if slot[j] else x[k] for k in "np" for j in "np")
+            for k in "np":
+                cx = start
+                for i, ch in enumerate(slot[k]):
+                    if i:
+                        cx += gap(slot[k][i - 1], ch)
+                    ch["x"] = snap(cx - ch["act"][0])
+                    cx = ch["x"] + ch["act"][2]
+                    x[k], last[k] = cx, ch
+            slot["x0"], slot["x1"] = start, max(x["n"], x["p"])
+        row_ends.append(max(x.values()))
+
+    # ---- row heights: nmos bottoms at Y_NMOS, the two lines of gate contacts, the tracks, pmos bottoms
+    for net, (tracks, _) in ROUTES.items():
+        for r in tracks:
+            if r >= len(rows):
+                raise SystemExit(f"ROUTES {net}: no row {r}")
+    base = 0.0
+    geo = []
+    for r, row in enumerate(rows):
+        chains_n = [c for s in row for c in s["n"]]
+        chains_p = [c for s in row for c in s["p"]]
+        tn = Y_NMOS + max(c["act"][3] - c["act"][1] for c in chains_n)
+        ntracks = 1 + max([t for net, (tracks, _) in ROUTES.items() for rr, t in tracks.items() if rr == r], default=0)
+        t0 = tn + HEAD_GAP + 0.3 + TRACK_CLEAR
+        bp = t0 + TRACK_PITCH * (ntracks - 1) + TRACK_CLEAR + 0.3 + HEAD_GAP
+        tp = bp + max(c["act"][3] - c["act"][1] for c in chains_p)
+        g = {"base": base, "tn": base + tn, "t0": base + t0, "bp": base + bp, "vdd": base + tp + 0.6, "row": r}
+        geo.append(g)
+        for ch in chains_n:
+            ch["y"] = snap(base + Y_NMOS - ch["act"][1])
+        for ch in chains_p:
+            ch["y"] = snap(base + bp - ch["act"][1])
+        base = g["vdd"] + RAIL + 0.3 + ROW_GAP
+
+    missing = {}
+
+    def track_y(net, r):
+        if net not in ROUTES or r not in ROUTES[net][0]:
+            missing.setdefault((net, r), 0)
+            return geo[r]["t0"]
+        return snap(geo[r]["t0"] + TRACK_PITCH * ROUTES[net][0][r])
+
+    # ---- terminals: every gate and every diffusion column that joins a net beyond its own chain
+    stubs = {}   # (net, row): list of x where the net meets its track
+    for r, row in enumerate(rows):
+        g = geo[r]
+        for slot in row:
+            for kind in "np":
+                for ch in slot[kind]:
+                    draw_chain(d, ch, kind, g, stubs, track_y)
+
+    # ---- banks: arrays to the right of the rows, the first at row 0, the next one above it
+    array_x = snap(max(row_ends[r] for r in BANKS.values()) + ARRAY_GAP + 2.0)
+    ay = geo[0]["base"] + 0.9
     arrays = []
-    for bank, ax in zip(BANKS, array_x):
-        ay = snap(ROW_PITCH * 0 + Y_VDD + RAIL + 1.7)
+    for bank, r in BANKS.items():
         caps = [dev for dev in devices if dev["top"] == bank and dev["model"] == "cap_cmim"]
         node = {c["nets"][0] for c in caps}
         if len(node) != 1:
             raise SystemExit(f"{bank}: the top plates are on {node}; one array takes one node")
-        arrays.append((bank, ax, ay, caps, node.pop()))
+        arrays.append((bank, r, array_x, ay, caps, node.pop()))
+        ay = snap(ay + 4 * CELL_PITCH + 2.6)
+    spines = {}
+    drops = []
+    for bank, r, ax, ay, caps, node in arrays:
+        draw_array(d, bank, r, ax, ay, caps, node, geo, stubs, track_y, drops)
 
-    # ---- nets: the rows they touch, and the fixed Metal4 drops (bank plates, ring-node sheets, VSS ties)
-    def row_y(r, y):
-        return ROW_PITCH * r + y
+    if survey is not None:
+        survey.update(stubs=stubs, ends=d.ends, slots={s["name"]: (s["x0"], s["x1"], r) for r, row in enumerate(rows) for s in row},
+                      rows=[{k: g[k] for k in ("base", "t0", "bp")} for g in geo])
+        return
+    if missing:
+        spans = {k: (min(stubs.get(k, [0])), max(stubs.get(k, [0]))) for k in missing}
+        raise SystemExit("ROUTES: nets with no track in a row they touch:\n  " + "\n  ".join(
+            f"row {r}: {net} (x {a:.1f} to {b:.1f})" for (net, r), (a, b) in sorted(spans.items(), key=lambda kv: (kv[0][1], kv[1][0]))))
 
-    net_rows = {}   # net: {row: [x of each of its columns there]}
-    for net, s, what in terms:
-        if net not in SUPPLIES:
-            net_rows.setdefault(net, {}).setdefault(s["row"], []).append(s["xs"] if what == "S" else s["xd"] if what == "D" else s["xg"])
-    drops = []      # (net, x, y_top, kind): Metal4 from the net's row-0 track up to a plate or a node's sheet
-    ties = []       # (x, y_top): Metal4 from a VSS plate down to row 0's VSS rail
-    for bank, ax, ay, caps, node in arrays:
-        for c in caps:
-            col, r = ARRAY[c["element"]]
-            cx, cy = ax + col * CELL_PITCH, ay + r * CELL_PITCH
-            bottom = c["nets"][1]
-            if bottom == "VSS":
-                inset = (4.7 - (c["w"] + 1.2)) / 2
-                ties.append((snap(cx + inset + 0.25), snap(cy + inset + 0.3)))
-            elif r == 0:  # a bit's plate in the bottom row: its drop lands on the plate's lower rim
-                drops.append((bottom, snap(cx + 2.35), snap(cy + 0.3), "plate"))
-        drops.append((node, snap(ax + 3.6), snap(ay - 1.45), "sheet"))
-    for net, x, _, _ in drops:
-        net_rows.setdefault(net, {}).setdefault(0, []).append(x)
-    if lost := [net for net in {c["nets"][1] for a in arrays for c in a[3]} - {"VSS"} if not any(n == net for n, *_ in drops)]:
-        raise SystemExit(f"bottom plates with no plate in the array's bottom row: {' '.join(lost)}")
-
-    # Metal4 lines (x, y0, y1): the drops and ties first, then a spine for each port and multi-row net;
-    # no two lines closer than 0.5 um where their y ranges meet
-    m4 = [(x, row_y(0, 0), y) for x, y in ties] + [(x, row_y(0, 0), y) for _, x, y, _ in drops]
-    spine = {}
-
-    def free(x, y0, y1):
-        return all(abs(x - a) >= 0.5 or y1 < b0 - 0.4 or y0 > b1 + 0.4 for a, b0, b1 in m4)
-
-    for net, by_row in sorted(net_rows.items()):
-        if len(by_row) < 2 and net not in PORTS:
+    # ---- Metal3 tracks, Metal4 spines (and the edge ports' lines to the bottom edge)
+    for net, (tracks, spine) in ROUTES.items():
+        rows_used = sorted(r for (n, r) in stubs if n == net)
+        if not rows_used:
+            raise SystemExit(f"ROUTES names {net}, which no terminal in the drawing uses")
+        for r in rows_used:
+            if r not in tracks:
+                raise SystemExit(f"ROUTES: net {net} has no track in row {r}")
+        needs_spine = (len(rows_used) > 1 or net in EDGE_PORTS) and net not in SUPPLIES
+        if needs_spine:
+            if spine is None:
+                raise SystemExit(f"ROUTES: net {net} is in rows {rows_used} (or an edge port) and has no spine")
+            slot_name, dx = spine
+            slot = next((s for row in rows for s in row if s["name"] == slot_name), None)
+            if slot is None:
+                raise SystemExit(f"ROUTES {net}: no slot {slot_name}")
+            sx = snap((slot["x0"] + slot["x1"]) / 2 + dx)
+            spines[net] = sx
+            for r in rows_used:
+                stubs[net, r].append(sx)
+            ys = [track_y(net, r) for r in rows_used]
+            low = -1.0 + VIA / 2 + ENDCAP if net in EDGE_PORTS else min(ys)
+            d.wire("Metal4", net, sx, low, sx, max(ys))
+            for y in ys:
+                d.via(3, sx, y)
+            if net in EDGE_PORTS:
+                d.label("Metal4", net, sx, -0.9)
+        for r in rows_used:
+            xs = stubs[net, r]
+            if net in SUPPLIES:
+                xs = xs + [X_VDD if net == "VDD" else X_VSS]
+            y = track_y(net, r)
+            d.wire("Metal3", net, min(xs), y, max(max(xs), min(xs) + 0.46), y)
+            if net in SUPPLIES:
+                d.via(2, X_VDD if net == "VDD" else X_VSS, y)
+    ports = read_subcircuits(netlist)[TOP.lower()][0]
+    for net in ports:
+        if net in SUPPLIES or net in EDGE_PORTS:
             continue
-        xs = sorted(x for xs in by_row.values() for x in xs)
-        y0 = BOTTOM_EDGE if net in PORTS else row_y(min(by_row), 0)
-        y1 = row_y(max(by_row), Y_VDD + RAIL)
-        base = snap(xs[len(xs) // 2] + 0.25)
-        for step in range(400):
-            x = snap(base + (step + 1) // 2 * 0.5 * (1 if step % 2 else -1))
-            if free(x, y0, y1):
-                break
-        else:
-            raise SystemExit(f"no free Metal4 place for {net}")
-        spine[net] = x
-        m4.append((x, y0, y1))
-        for r in by_row:
-            by_row[r].append(x)
+        r = min(r for (n, r) in stubs if n == net)   # labelled on its track in its lowest row, at the track's left end
+        d.label("Metal3", net, min(stubs[net, r]), track_y(net, r))
 
-    # ---- tracks: in each row, each net's span on one Metal3 track (left-edge packing onto TRACKS)
-    track = {}
-    for r in range(len(ROWS)):
-        spans = sorted((min(xs), max(xs), net) for net, by_row in net_rows.items() for rr, xs in by_row.items() if rr == r)
-        ends = [-1e9] * len(TRACKS)
-        for a, b, net in spans:
-            b = max(b, a + 0.46)
-            k = next((k for k, end in enumerate(ends) if end + 0.6 <= a), None)
-            if k is None:
-                raise SystemExit(f"row {r}: more than {len(TRACKS)} overlapping nets at x = {a:.2f}; widen the row or add tracks")
-            ends[k] = b
-            y = row_y(r, TRACKS[k])
-            track[net, r] = y
-            d.wire("Metal3", a, y, b, y)
-
-    # ---- devices, gates, rails
-    for row in rows:
-        for s in row:
-            d.device(s["kind"], s["params"], s["x"], s["y"])
-            act, poly = s["act"], s["poly"]
-            gc = s["x"] + (poly[0] + poly[2]) / 2
-            if s["kind"] == "nmos":
-                top = s["y"] + max(act[3], poly[3] - 0.18, max(b.top for b in s["m1"]))
-                p0, p1 = snap(top + 0.23), snap(top + 0.53)
-                d.box("GatPoly", s["x"] + poly[0], s["y"] + poly[3] - 0.05, s["x"] + poly[2], p1)
-            else:
-                bottom = s["y"] + min(act[1], poly[1] + 0.18, min(b.bottom for b in s["m1"]))
-                p0, p1 = snap(bottom - 0.53), snap(bottom - 0.23)
-                d.box("GatPoly", s["x"] + poly[0], p0, s["x"] + poly[2], s["y"] + poly[1] + 0.05)
-            d.box("GatPoly", gc - 0.15, p0, gc + 0.15, p1)
-            d.box("Cont", gc - 0.08, p0 + 0.07, gc + 0.08, p0 + 0.23)
-            d.box("Metal1", gc - 0.15, p0, s["xg"] + 0.15, p1)
-            s["yg"] = snap((p0 + p1) / 2)
-
-    def rail_y(net, r):
-        return row_y(r, RAIL / 2 if net == "VSS" else Y_VDD + RAIL / 2)
-
-    def stub(x, ya, yb, what, target, top_via):
-        """A terminal's Metal2 stub: from its contact (a gate's, or the point of its S/D column
-        nearest the target, with a Metal1 landing pad) to ``target``, ending on Via``top_via``."""
-        yv = ya if what == "G" else snap(min(max(target, ya + 0.15), yb - 0.15))
-        if what != "G":
-            d.box("Metal1", x - 0.13, yv - 0.18, x + 0.13, yv + 0.18)
-        d.via(1, x, yv)
-        d.wire("Metal2", x, yv, x, target)
-        d.via(top_via, x, target)
-
-    for net, s, what in terms:
-        r = s["row"]
-        if what == "G":
-            x, ya, yb = s["xg"], s["yg"], s["yg"]
-        else:
-            box = s["m1"][0] if what == "S" else s["m1"][1]
-            x, ya, yb = (s["xs"] if what == "S" else s["xd"]), s["y"] + box.bottom, s["y"] + box.top
-        if net in SUPPLIES:
-            natural = (net == "VSS") == (s["kind"] == "nmos")
-            if what != "G" and natural:  # Metal1 straight from the contact column to the rail
-                edge = row_y(r, RAIL) if net == "VSS" else row_y(r, Y_VDD)
-                d.box("Metal1", x - 0.08, min(ya, edge), x + 0.08, max(yb, edge))
-                continue
-            stub(x, ya, yb, what, rail_y(net, r), 1)   # Metal2 down to the rail (Metal1)
-            continue
-        stub(x, ya, yb, what, track[net, r], 2)         # Metal2 up to the net's Metal3 track
-
-    # rails and taps: VSS at each row's bottom, VDD at its top; NWell islands over the pmos slots
-    for r, row in enumerate(rows):
-        end = row_end[r]
-        d.box("Metal1", -2.6, row_y(r, 0), end, row_y(r, RAIL))
-        d.box("Metal1", -1.4, row_y(r, Y_VDD), end, row_y(r, Y_VDD + RAIL))
-        islands = []
-        for s in row:
-            if s["kind"] == "pmos":
-                a, b = s["x"] + s["act"][0] - 0.31, s["x"] + s["act"][2] + 0.31
-                if islands and a - islands[-1][1] < 1.0:
-                    islands[-1][1] = b
-                else:
-                    islands.append([a, b])
-        for a, b in islands:
-            d.box("NWell", a, row_y(r, 0.9), b, row_y(r, Y_VDD + RAIL + 0.3))
-            tap(d, "n", a + 0.4, b - 0.4, row_y(r, Y_VDD + RAIL / 2))
-        edges = [-2.3] + [v for a, b in islands for v in (a - 0.6, b + 0.6)] + [end - 0.2]
-        for a, b in zip(edges[::2], edges[1::2]):
-            if b - a >= 0.5:
-                tap(d, "p", a, b, row_y(r, RAIL / 2))
-    top_row = len(ROWS) - 1
-    for net, x in (("VDD", -1.0), ("VSS", -2.2)):
-        d.box("Metal2", x - 0.4, row_y(0, 0), x + 0.4, row_y(top_row, Y_VDD + RAIL))
-        for r in range(len(ROWS)):
+    # ---- rails, taps, NWell, supply straps
+    right = max(row_ends)
+    for g in geo:
+        r = g["row"]
+        end = right + 0.6
+        vss_end = max([x + 0.5 for x, rr in drops if rr == r] + [end])
+        d.box("Metal1", X_VSS - 0.4, g["base"], vss_end, g["base"] + RAIL)
+        d.box("Metal1", X_VDD - 0.4, g["vdd"], end, g["vdd"] + RAIL)
+        d.box("NWell", X_VDD - 0.8, g["bp"] - 0.95, end + 0.3, g["vdd"] + RAIL + 0.3)
+        pm = [c for s in rows[r] for c in s["p"]]   # one pSD band over the row's pmos (no narrow gaps)
+        d.box("pSD", min(c["x"] + c["act"][0] for c in pm) - 0.18, g["bp"] - 0.3,
+              max(c["x"] + c["act"][2] for c in pm) + 0.18, max(c["y"] + c["act"][3] for c in pm) + 0.3)
+        tap(d, "n", X_VDD - 0.4, end - 0.2, g["vdd"] + RAIL / 2)
+        tap(d, "p", X_VSS - 0.1, end - 0.2, g["base"] + RAIL / 2)
+    for net, x in (("VDD", X_VDD), ("VSS", X_VSS)):
+        d.box("Metal2", x - 0.4, geo[0]["base"], x + 0.4, geo[-1]["vdd"] + RAIL)
+        for g in geo:
+            y = g["base"] + RAIL / 2 if net == "VSS" else g["vdd"] + RAIL / 2
             for dx in (-0.21, 0.21):
-                d.via(1, x + dx, rail_y(net, r))
-    d.label("Metal1", "VSS", 0.5, rail_y("VSS", 0))
-    d.label("Metal1", "VDD", 0.5, rail_y("VDD", 0))
+                d.via(1, x + dx, y)
+    d.label("Metal1", "VSS", 0.5, geo[0]["base"] + RAIL / 2)
+    d.label("Metal1", "VDD", 0.5, geo[0]["vdd"] + RAIL / 2)
 
-    # ---- Metal4: spines (with the ports' ends and labels), drops, ties
-    for net, x in spine.items():
-        ys = [track[net, r] for r in net_rows[net]]
-        low = BOTTOM_EDGE + VIA / 2 + ENDCAP if net in PORTS else min(ys)
-        d.wire("Metal4", x, low, x, max(ys))
-        for y in ys:
-            d.via(3, x, y)
-        if net in PORTS:
-            d.label("Metal4", net, x, BOTTOM_EDGE + 0.1)
-    for net, x, y, what in drops:
-        yt = track[net, 0]
-        d.via(3, x, yt)
-        d.wire("Metal4", x, yt, x, y)
-        d.via(4, x, y)
-        if what == "sheet":
-            d.box("Metal5", x - 0.31, y - 0.31, x + 0.31, y + 0.31)
-            d.box("TopVia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
-    for x, y in ties:
-        ry = rail_y("VSS", 0)
-        d.via(4, x, y)
-        d.wire("Metal4", x, ry, x, y)
-        for n in (1, 2, 3):
-            d.via(n, x, ry)
-        for metal in ("Metal2", "Metal3"):  # pads of the minimum area
-            d.box(metal, x - 0.2, ry - 0.2, x + 0.2, ry + 0.2)
-
-    # ---- capacitor arrays: plates, Metal5 bridges within a bit, the node's TopMetal1 (a strip over
-    # each column, as wide as the PCell's own TopMetal1, and one below the array, where the node's
-    # drop lands: a whole sheet would also cover the bottom plates' rims and gaps, 13 fF more on
-    # each ring node in the first draw)
-    for bank, ax, ay, caps, node in arrays:
-        where = {}
-        for c in caps:
-            col, r = ARRAY[c["element"]]
-            cx, cy = ax + col * CELL_PITCH, ay + r * CELL_PITCH
-            inset = snap((4.7 - (c["w"] + 1.2)) / 2)
-            d.device("cmim", {"w": f"{c['w']:.3f}u", "l": f"{c['l']:.3f}u"}, cx + inset + 0.6, cy + inset + 0.6)
-            where[col, r] = c["nets"][1]
-        for (col, r), net in where.items():
-            cx, cy = ax + col * CELL_PITCH, ay + r * CELL_PITCH
-            if where.get((col + 1, r)) == net:
-                d.box("Metal5", cx + 4.6, cy + 1.6, cx + CELL_PITCH + 0.1, cy + 3.1)
-            if where.get((col, r + 1)) == net:
-                d.box("Metal5", cx + 1.6, cy + 4.6, cx + 3.1, cy + CELL_PITCH + 0.1)
-        top = ay + 3 * CELL_PITCH + 0.6 + 3.01
-        for col in range(4):
-            mid = ax + col * CELL_PITCH + 2.35
-            d.box("TopMetal1", mid - 1.26, ay - 2.3, mid + 1.26, top)
-        d.box("TopMetal1", ax + 1.09, ay - 2.3, ax + 3 * CELL_PITCH + 3.61, ay - 0.6)
-
+    d.check()
     os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
     d.layout.write(out)
     box = d.top.dbbox()
+    nchains = sum(len(s[k]) for row in rows for s in row for k in "np")
     print(f"wrote {out}: {TOP}, {box.width():.2f} x {box.height():.2f} um = {box.width() * box.height():.0f} um2; "
-          f"{len(devices)} devices in {sum(len(r) for r in rows)} fingers and {sum(len(a[3]) for a in arrays)} capacitors; "
-          f"{len(spine)} Metal4 spines; {len(skipped)} wire-load estimates not drawn")
+          f"{len(devices)} devices, {nchains} chains; {len(spines)} Metal4 spines; {len(skipped)} wire-load estimates not drawn")
     for r, row in enumerate(rows):
-        used = len({y for (net, rr), y in track.items() if rr == r})
-        print(f"row {r}: {len(row)} fingers, {row_end[r]:.1f} um long, {used} nets on tracks")
+        print(f"row {r}: {row_ends[r]:.1f} um long, {geo[r]['vdd'] + RAIL - geo[r]['base']:.2f} um high")
+
+
+def make_chain(d, devs, kind):
+    """One kit PCell for a chain of devices (equal finger width and length)."""
+    parts = [(dev, finger_count(dev)) for dev in devs]
+    widths = {snap(dev["w"] / nf) for dev, nf in parts}
+    lengths = {dev["l"] for dev, _ in parts}
+    if len(widths) > 1 or len(lengths) > 1:
+        raise SystemExit(f"chain {' '.join(dev['name'] for dev in devs)}: fingers of unequal size {widths} {lengths}")
+    for dev, _ in parts:
+        if dev["nets"][3] != ("VSS" if kind == "n" else "VDD"):
+            raise SystemExit(f"{dev['name']}: body on {dev['nets'][3]}")
+    cols, gates = chain_columns(parts)
+    ng = len(gates)
+    wf = widths.pop()
+    params = {"w": f"{wf * ng:.3f}u", "l": f"{lengths.pop():.3f}u", "ng": ng}
+    _, probe = d.variant("nmos" if kind == "n" else "pmos", params)
+    act = (min(b.left for b in probe["Activ"]), min(b.bottom for b in probe["Activ"]),
+           max(b.right for b in probe["Activ"]), max(b.top for b in probe["Activ"]))
+    colx = [b.center().x for b in probe["Metal1"]]
+    colx = sorted({round(x, 3) for x in colx})
+    polx = sorted({round(b.center().x, 3) for b in probe["GatPoly"]})
+    poly = probe["GatPoly"][0]
+    if len(colx) != ng + 1 or len(polx) != ng:
+        raise SystemExit(f"{params}: the PCell has {len(colx)} columns and {len(polx)} gates")
+    ch = {"devs": devs, "params": params, "cols": cols, "gates": gates, "act": act, "colx": colx, "polx": polx,
+          "poly_y": (poly.bottom, poly.top), "poly_w": poly.width(), "m1": probe["Metal1"], "kind": kind}
+    return ch
+
+
+def decide_sides(ch, uses):
+    """The diffusion nets of a chain that leave it (not an inner node of this chain alone), and the
+    end of the chain where each one's riser stands: its own edge column's end, else the nearer."""
+    ng = len(ch["gates"])
+    cols = ch["cols"]
+    sig = [c for c in dict.fromkeys(cols) if c not in SUPPLIES and (uses[c] != [id(ch)] or c in ch["gates"])]
+    sides = {}
+    for net in sig:
+        idx = [i for i, c in enumerate(cols) if c == net]
+        if idx[0] == 0 and idx[-1] != ng:
+            sides[net] = "L"
+        elif idx[-1] == ng and idx[0] != 0:
+            sides[net] = "R"
+        else:
+            sides[net] = "R" if idx[0] == 0 or (idx[0] + idx[-1]) / 2 >= ng / 2 else "L"
+    if len(sig) == 2 and sides[sig[0]] == sides[sig[1]]:
+        edge = [n for n in sig if cols[0] == n or cols[-1] == n]
+        first = edge[0] if edge else sig[0]
+        other = sig[1] if first == sig[0] else sig[0]
+        sides[other] = "R" if sides[first] == "L" else "L"
+    if len(sig) > 2:
+        raise SystemExit(f"chain {ch['params']}: {len(sig)} diffusion nets leave it (at most 2)")
+    ch["sig"], ch["sides"] = sig, sides
+    ch["riser"] = {"L": "L" in sides.values(), "R": "R" in sides.values()}
+    ch["gate_in"] = {"L": ch["polx"][0] - ch["act"][0], "R": ch["act"][2] - ch["polx"][-1]}
+
+
+def draw_chain(d, ch, kind, g, stubs, track_y):
+    """A chain's PCell, gate heads, supply columns, straps and risers, and their stubs to the tracks."""
+    x, y = ch["x"], ch["y"]
+    r = g["row"]
+    d.device("nmos" if kind == "n" else "pmos", ch["params"], x, y)
+    act = ch["act"]
+    bottom, top = y + act[1], y + act[3]
+    # gate heads, in line: nmos above the row's tallest nmos, pmos below the row's pmos line
+    if kind == "n":
+        p0 = snap(g["tn"] + HEAD_GAP)
+        p1 = snap(p0 + 0.3)
+        yc = snap(p0 + 0.15)
+    else:
+        p1 = snap(g["bp"] - HEAD_GAP)
+        p0 = snap(p1 - 0.3)
+        yc = snap(p1 - 0.15)
+    for px, net in zip(ch["polx"], ch["gates"]):
+        gx = snap(x + px)
+        hw = ch["poly_w"] / 2
+        if kind == "n":
+            d.box("GatPoly", gx - hw, y + ch["poly_y"][1] - 0.05, gx + hw, p1)
+        else:
+            d.box("GatPoly", gx - hw, p0, gx + hw, y + ch["poly_y"][0] + 0.05)
+        d.box("GatPoly", gx - 0.15, p0, gx + 0.15, p1)
+        d.box("Cont", gx - 0.08, yc - 0.08, gx + 0.08, yc + 0.08)
+        d.box("Metal1", gx - 0.13, yc - 0.18, gx + 0.13, yc + 0.18)
+        d.via(1, gx, yc)
+        ty = track_y(net, r)
+        d.wire("Metal2", net, gx, yc, gx, ty)
+        d.via(2, gx, ty)
+        stubs.setdefault((net, r), []).append(gx)
+        d.ends.append((net, r, gx, kind))
+    # diffusion columns: supplies straight to their rail on Metal1; signals by a strap and a riser
+    sig = ch["sig"]
+    reach = {}
+    for net in sig:   # the x range of each strap, from its columns to its riser's end
+        idx = [i for i, c in enumerate(ch["cols"]) if c == net]
+        reach[net] = (0 if ch["sides"][net] == "L" else idx[0], len(ch["cols"]) if ch["sides"][net] == "R" else idx[-1])
+    one_level = len(sig) < 2 or reach[sig[0]][1] < reach[sig[1]][0] or reach[sig[1]][1] < reach[sig[0]][0]
+    if not one_level and top - bottom < 0.41 * (len(sig) + 1):
+        raise SystemExit(f"chain {ch['params']}: too short for {len(sig)} straps on one side")
+    def pad(cx, ys):
+        """A Metal1 pad (0.26 x 0.36, the minimum area) on a column, kept off the pmos gate contacts."""
+        lo = ys - 0.18 if kind == "n" else max(ys - 0.18, bottom)
+        d.box("Metal1", cx - 0.13, lo, cx + 0.13, lo + 0.36)
+
+    for cx, net in zip(ch["colx"], ch["cols"]):
+        cx = snap(x + cx)
+        if net not in SUPPLIES and net not in sig and top - bottom < 0.6:
+            pad(cx, (bottom + top) / 2)   # an inner node's column alone is under the minimum area
+        if net in SUPPLIES:
+            if (net == "VSS") != (kind == "n"):
+                raise SystemExit(f"chain {ch['params']}: a {kind}mos column on {net}")
+            edge = g["base"] + RAIL if net == "VSS" else g["vdd"]
+            d.box("Metal1", cx - 0.08, min(bottom, edge), cx + 0.08, max(top, edge))
+    for i, net in enumerate(sig):
+        ys = snap((bottom + top) / 2 if one_level else bottom + (top - bottom) * (i + 1) / (len(sig) + 1))
+        xs = [snap(x + cx) for cx, c in zip(ch["colx"], ch["cols"]) if c == net]
+        rx = snap(x + act[0] - RISER) if ch["sides"][net] == "L" else snap(x + act[2] + RISER)
+        for cx in xs:
+            pad(cx, ys)
+            d.via(1, cx, ys)
+        d.strap(net, xs, ys, rx)
+        ty = track_y(net, r)
+        d.wire("Metal2", net, rx, ys, rx, ty)
+        d.via(2, rx, ty)
+        stubs.setdefault((net, r), []).append(rx)
+        d.ends.append((net, r, rx, kind))
+
+
+def draw_array(d, bank, r, ax, ay, caps, node, geo, stubs, track_y, drops):
+    """A bank's array at (ax, ay) (its lower left Metal5 corner): the plates, the bits' Metal5
+    bridges, the node's TopMetal1 (the PCells' squares joined by a band over each array row and one
+    strip beside column 0), the bits' Metal4 drops from their tracks in row r, XCf's tie to VSS."""
+    where = {}
+    for c in caps:
+        col, rr = ARRAY[c["element"]]
+        cx, cy = ax + col * CELL_PITCH, ay + rr * CELL_PITCH
+        inset = snap((4.7 - (c["w"] + 1.2)) / 2)
+        d.device("cmim", {"w": f"{c['w']:.3f}u", "l": f"{c['l']:.3f}u"}, cx + inset + 0.6, cy + inset + 0.6)
+        where[col, rr] = c["nets"][1]
+    for (col, rr), net in where.items():
+        cx, cy = ax + col * CELL_PITCH, ay + rr * CELL_PITCH
+        if where.get((col + 1, rr)) == net:
+            d.box("Metal5", cx + 4.6, cy + 1.6, cx + CELL_PITCH + 0.1, cy + 3.1)
+        if where.get((col, rr + 1)) == net:
+            d.box("Metal5", cx + 1.6, cy + 4.6, cx + 3.1, cy + CELL_PITCH + 0.1)
+    # the node: TopMetal1 bands over the array rows, a strip beside column 0, and the node's via
+    # stack (Metal3 track, Metal4, Metal5 pad, TopVia1) on that strip at the node's track
+    ny = track_y(node, r)
+    lo, hi = ay + 2.35 - 0.82, ay + 3 * CELL_PITCH + 2.35 + 0.82
+    for rr in range(4):
+        mid = ay + rr * CELL_PITCH + 2.35
+        d.box("TopMetal1", ax - 2.3, mid - 0.82, ax + 3 * CELL_PITCH + 3.61, mid + 0.82)
+    d.box("TopMetal1", ax - 2.3, min(lo, ny - 0.9), ax - 0.6, max(hi, ny + 0.9))
+    sx = snap(ax - 1.45)
+    d.via(3, sx, ny)
+    d.wire("Metal4", node, sx, ny, sx, ny)
+    d.via(4, sx, ny)
+    d.box("Metal5", sx - 0.31, ny - 0.31, sx + 0.31, ny + 0.31)
+    d.box("TopVia1", sx - 0.21, ny - 0.21, sx + 0.21, ny + 0.21)
+    stubs[node, r].append(sx)
+    # the bits: a drop from the track to column 0's plate of that bit (higher plates farther out)
+    bits = sorted({net for net in where.values() if net != "VSS"}, key=lambda n: min(rr for (col, rr), m in where.items() if m == n and col == 0))
+    for k, net in enumerate(bits):
+        rr = min(rr for (col, rr), m in where.items() if m == net and col == 0)
+        py = snap(ay + rr * CELL_PITCH + 2.35 + (0.9 if rr else -0.9))
+        dx = snap(ax - 2.5 - 0.5 * k)
+        ty = track_y(net, r)
+        d.via(3, dx, ty)
+        d.wire("Metal4", net, dx, ty, dx, py)
+        d.wire("Metal4", net, dx, py, ax + 0.3, py)
+        d.via(4, ax + 0.3, py)
+        stubs[net, r].append(dx)
+    # XCf: its bottom plate (VSS) down to the VSS rail of the row below it
+    for (col, rr), net in where.items():
+        if net != "VSS":
+            continue
+        cx, cy = ax + col * CELL_PITCH, ay + rr * CELL_PITCH
+        below = max((g for g in geo if g["base"] < cy), key=lambda g: g["base"])
+        inset = snap((4.7 - (next(c for c in caps if ARRAY[c["element"]] == (col, rr))["w"] + 1.2)) / 2)
+        tx, ty = snap(cx + inset + 0.3), snap(cy + inset + 0.3)
+        ry = below["base"] + RAIL / 2
+        d.via(4, tx, ty)
+        d.wire("Metal4", "VSS", tx, ry, tx, ty)
+        for n in (1, 2, 3):
+            d.via(n, tx, ry)
+        for metal in ("Metal2", "Metal3"):
+            d.box(metal, tx - 0.2, ry - 0.2, tx + 0.2, ry + 0.2)
+        drops.append((tx, below["row"]))
 
 
 def tap(d, kind, x0, x1, y):
