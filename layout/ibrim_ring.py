@@ -81,41 +81,41 @@ ROUTES = {
     "B3": ({0: 0, 1: 2}, ("Xk1:XMs3,XMh3", -0.255)),
     "EN": ({0: 4, 2: 4}, ("Xn1", 0.51)),
     "OWN": ({0: 5}, None),
-    "REF": ({0: 3, 1: 3, 2: 0}, ("XIwb", 0.06)),
+    "REF": ({0: 3, 1: 5, 2: 0}, ("XIwb", 0.06)),
     "REFM": ({0: 2}, None),
-    "SEL": ({0: 6, 1: 2}, ("XIo", -0.12)),
-    "VCTRL": ({0: 2, 1: 2, 2: 2}, ("XMmbn XMmbe XMmbp XMmbo", -0.607)),
+    "SEL": ({0: 7, 1: 2}, ("Xn1r", 0.285)),
+    "VCTRL": ({0: 3, 1: 3, 2: 2}, ("XMmbn XMmbe XMmbp XMmbo", -0.607)),
     "VDD": ({0: 1, 1: 0}, None),
-    "VSS": ({0: 0, 1: 8}, None),
+    "VSS": ({0: 0, 1: 9}, None),
     "Xk1.k0": ({0: 1}, None),
     "Xk1.k1": ({0: 2}, None),
     "Xk1.k2": ({0: 3}, None),
-    "Xk1.k3": ({0: 5}, None),
-    "Xs1.sn": ({0: 3}, None),
-    "Xs1.sp": ({0: 5}, None),
-    "a1": ({0: 4, 1: 10, 2: 0}, ("Xs2", -0.14)),
-    "fbi": ({0: 5, 1: 7, 2: 1}, ("XP", -0.022)),
-    "fbo": ({0: 2, 1: 5}, ("XI0", 0.05)),
-    "hb": ({0: 2, 1: 3, 2: 1}, ("XIhb", 0.265)),
-    "m": ({0: 10, 2: 3}, ("XImb", 0.0)),
-    "n1": ({0: 8}, None),
-    "n2": ({0: 9}, None),
-    "selb": ({0: 6, 1: 6}, ("Xn1", 0.0)),
-    "seld": ({0: 5, 1: 1, 2: 2}, ("XSb", -0.255)),
-    "tkb": ({0: 3, 1: 5, 2: 1}, ("XTk", 0.195)),
-    "vbp": ({0: 6, 1: 3, 2: 5}, ("Xs2", 0.555)),
-    "wp": ({0: 7, 1: 4}, ("XEsd", 0.42)),
+    "Xk1.k3": ({0: 4}, None),
+    "Xs1.sn": ({0: 4}, None),
+    "Xs1.sp": ({0: 7}, None),
+    "a1": ({0: 6, 1: 11, 2: 0}, ("Xs2", -0.14)),
+    "fbi": ({0: 5, 1: 8, 2: 1}, ("XP", -0.022)),
+    "fbo": ({0: 2, 1: 6}, ("Xs1", -0.245)),
+    "hb": ({0: 2, 1: 3, 2: 6}, ("XHs", -0.185)),
+    "m": ({0: 11, 2: 3}, ("XIb1", -0.395)),
+    "n1": ({0: 9}, None),
+    "n2": ({0: 10}, None),
+    "selb": ({0: 6, 1: 7}, ("Xn1r", -0.215)),
+    "seld": ({0: 2, 1: 1, 2: 5}, ("XIhb", -0.235)),
+    "tkb": ({0: 3, 1: 6, 2: 1}, ("XHs2", -0.735)),
+    "vbp": ({0: 5, 1: 5, 2: 5}, ("Xs2", 1.555)),
+    "wp": ({0: 8, 1: 4}, ("Xn1r", 1.01)),
     "wpd": ({0: 5}, None),
-    "FB": ({1: 9, 2: 6}, ("XIb1", 0.06)),
+    "FB": ({1: 10, 2: 6}, ("XEsd", 0.745)),
     "Xk2.k0": ({1: 1}, None),
     "Xk2.k1": ({1: 3}, None),
     "Xk2.k2": ({1: 4}, None),
     "Xk2.k3": ({1: 5}, None),
     "Xs2.sn": ({1: 1}, None),
-    "Xs2.sp": ({1: 11}, None),
+    "Xs2.sp": ({1: 12}, None),
     "esd": ({1: 3}, None),
     "tkd": ({1: 1}, None),
-    "wq": ({1: 6}, None),
+    "wq": ({1: 7}, None),
     "OUT": ({2: 2}, None),
     "esc": ({2: 5}, None),
     "escn": ({2: 1}, None),
@@ -494,7 +494,7 @@ def main(netlist="cells/ibrim_ring.sp", out="build/layout/ibrim_ring.gds", surve
         draw_array(d, bank, r, ax, ay, caps, node, geo, stubs, track_y, drops)
 
     if survey is not None:
-        survey.update(stubs=stubs, ends=d.ends, slots={s["name"]: (s["x0"], s["x1"], r) for r, row in enumerate(rows) for s in row},
+        survey.update(stubs=stubs, ends=d.ends, array_x=array_x, slots={s["name"]: (s["x0"], s["x1"], r) for r, row in enumerate(rows) for s in row},
                       rows=[{k: g[k] for k in ("base", "t0", "bp")} for g in geo])
         return
     if missing:
@@ -739,9 +739,12 @@ def draw_array(d, bank, r, ax, ay, caps, node, geo, stubs, track_y, drops):
     bits = sorted({net for net in where.values() if net != "VSS"}, key=lambda n: min(rr for (col, rr), m in where.items() if m == n and col == 0))
     for k, net in enumerate(bits):
         rr = min(rr for (col, rr), m in where.items() if m == net and col == 0)
-        py = snap(ay + rr * CELL_PITCH + 2.35 + (0.9 if rr else -0.9))
         dx = snap(ax - 2.5 - 0.5 * k)
         ty = track_y(net, r)
+        # the jog onto the plate: the point of the plate's rim nearest the track, off the node's via stack
+        cy = ay + rr * CELL_PITCH
+        spots = [snap(cy + 0.4 + 0.1 * i) for i in range(40) if abs(cy + 0.4 + 0.1 * i - ny) >= 0.8]
+        py = min(spots, key=lambda v: abs(v - ty))
         d.via(3, dx, ty)
         d.wire("Metal4", net, dx, ty, dx, py)
         d.wire("Metal4", net, dx, py, ax + 0.3, py)
