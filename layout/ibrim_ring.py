@@ -64,9 +64,9 @@ CHAINS = {
 # fbo, the window latch and the takeover above the mux, inv0, the mirror, the second starved
 # stage and FB's bank switches; row 2: the hold latch, the escape and the buffer to OUT.
 PLACE = [
-    ["Xn2r", "XPd", "Xn2", "Xm", "Xn1", "XP", "Xn1r", "Xs1",
+    ["Xn2r", "XPd", "Xn2", "Xm", "Xn1", "XP", "Xn1r", "VDD", "VSS", "Xs1",
      "Xk1:XMs0,XMh0", "Xk1:XMs1,XMh1", "Xk1:XMs2,XMh2", "Xk1:XMs3,XMh3"],
-    ["XQ", "XW", "XSb", "XTk", "XTkd", "XEsd", "XIo", "XI0", "Xs2",
+    ["XQ", "XW", "XSb", "XTk", "XTkd", "XEsd", "XIo", "XI0", "VDD", "VSS", "Xs2",
      "Xk2:XMs0,XMh0", "Xk2:XMs1,XMh1", "Xk2:XMs2,XMh2", "Xk2:XMs3,XMh3"],
     ["XIrb", "XHa", "XHx", "XIhb", "XIwb", "XHs", "XHs2", "XIes", "XImb", "XEs", "XIb1", "XIb2",
      "XMmbn XMmbe XMmbp XMmbo"],
@@ -75,60 +75,61 @@ BANKS = {"Xk1": 0, "Xk2": 1}   # bank: the row of its switches (its array stands
 
 # ---- routes: net -> ({row: track}, spine) with spine = (slot, dx) for a net in two or more rows
 ROUTES = {
-    "B0": ({0: 0, 1: 0}, ("Xk1:XMs0,XMh0", -0.03)),
-    "B1": ({0: 0, 1: 2}, ("Xk1:XMs1,XMh1", -0.255)),
-    "B2": ({0: 0, 1: 0}, ("Xk1:XMs2,XMh2", -0.255)),
-    "B3": ({0: 0, 1: 2}, ("Xk1:XMs3,XMh3", -0.255)),
-    "EN": ({0: 4, 2: 4}, ("Xn1", 0.51)),
-    "OWN": ({0: 5}, None),
-    "REF": ({0: 3, 1: 5, 2: 0}, ("XIwb", 0.06)),
-    "REFM": ({0: 2}, None),
-    "SEL": ({0: 7, 1: 2}, ("Xn1r", 0.285)),
-    "VCTRL": ({0: 3, 1: 3, 2: 2}, ("XMmbn XMmbe XMmbp XMmbo", -0.607)),
-    "VDD": ({0: 1, 1: 0}, None),
-    "VSS": ({0: 0, 1: 9}, None),
-    "Xk1.k0": ({0: 1}, None),
+    "B0": ({0: 1, 1: 1}, ("Xk1:XMs0,XMh0", -0.03)),
+    "B1": ({0: 1, 1: 3}, ("Xk1:XMs1,XMh1", -0.255)),
+    "B2": ({0: 1, 1: 1}, ("Xk1:XMs2,XMh2", -0.255)),
+    "B3": ({0: 1, 1: 3}, ("Xk1:XMs3,XMh3", -0.255)),
+    "EN": ({0: 2, 2: 4}, ("Xn1", 0.51)),
+    "OWN": ({0: 3}, None),
+    "REF": ({0: 6, 1: 4, 2: 0}, ("XIwb", 0.06)),
+    "REFM": ({0: 1}, None),
+    "SEL": ({0: 6, 1: 0}, ("Xs1", -0.03)),
+    "VCTRL": ({0: 1, 1: 1, 2: 1}, ("XMmbn XMmbe XMmbp XMmbo", -0.607)),
+    "VDD": ({0: 4, 1: 5}, None),
+    "VSS": ({0: 0, 1: 11}, None),
+    "Xk1.k0": ({0: 0}, None),
     "Xk1.k1": ({0: 2}, None),
-    "Xk1.k2": ({0: 3}, None),
+    "Xk1.k2": ({0: 5}, None),
     "Xk1.k3": ({0: 4}, None),
-    "Xs1.sn": ({0: 4}, None),
-    "Xs1.sp": ({0: 7}, None),
-    "a1": ({0: 6, 1: 11, 2: 0}, ("Xs2", -0.14)),
-    "fbi": ({0: 5, 1: 8, 2: 1}, ("XP", -0.022)),
-    "fbo": ({0: 2, 1: 6}, ("Xs1", -0.245)),
-    "hb": ({0: 2, 1: 3, 2: 6}, ("XHs", -0.185)),
-    "m": ({0: 11, 2: 3}, ("XIb1", -0.395)),
-    "n1": ({0: 9}, None),
-    "n2": ({0: 10}, None),
-    "selb": ({0: 6, 1: 7}, ("Xn1r", -0.215)),
-    "seld": ({0: 2, 1: 1, 2: 5}, ("XIhb", -0.235)),
-    "tkb": ({0: 3, 1: 6, 2: 1}, ("XHs2", -0.735)),
-    "vbp": ({0: 5, 1: 5, 2: 5}, ("Xs2", 1.555)),
-    "wp": ({0: 8, 1: 4}, ("Xn1r", 1.01)),
-    "wpd": ({0: 5}, None),
-    "FB": ({1: 10, 2: 6}, ("XEsd", 0.745)),
-    "Xk2.k0": ({1: 1}, None),
-    "Xk2.k1": ({1: 3}, None),
-    "Xk2.k2": ({1: 4}, None),
-    "Xk2.k3": ({1: 5}, None),
-    "Xs2.sn": ({1: 1}, None),
-    "Xs2.sp": ({1: 12}, None),
-    "esd": ({1: 3}, None),
-    "tkd": ({1: 1}, None),
-    "wq": ({1: 7}, None),
-    "OUT": ({2: 2}, None),
+    "Xs1.sn": ({0: 2}, None),
+    "Xs1.sp": ({0: 10}, None),
+    "a1": ({0: 3, 1: 13, 2: 0}, ("Xs2", -0.14)),
+    "fbi": ({0: 1, 1: 3, 2: 1}, ("XP", -0.022)),
+    "fbo": ({0: 8, 1: 9}, ("Xk2:XMs0,XMh0", -1.19)),
+    "hb": ({0: 7, 1: 4, 2: 6}, ("XIhb", -0.235)),
+    "m": ({0: 17, 2: 7}, ("XPd", -0.053)),
+    "n1": ({0: 14}, None),
+    "n2": ({0: 15}, None),
+    "selb": ({0: 9, 1: 9}, ("XHa", 1.0)),
+    "seld": ({0: 1, 1: 2, 2: 3}, ("XHs", -0.185)),
+    "tkb": ({0: 11, 1: 6, 2: 0}, ("XHs2", -0.735)),
+    "vbp": ({0: 5, 1: 6, 2: 5}, ("Xs2", 1.37)),
+    "wp": ({0: 13, 1: 7}, ("Xn1r", 1.01)),
+    "wpd": ({0: 11}, None),
+    "FB": ({1: 8, 2: 6}, ("XIb2", -0.255)),
+    "Xk2.k0": ({1: 0}, None),
+    "Xk2.k1": ({1: 6}, None),
+    "Xk2.k2": ({1: 2}, None),
+    "Xk2.k3": ({1: 4}, None),
+    "Xs2.sn": ({1: 2}, None),
+    "Xs2.sp": ({1: 15}, None),
+    "esd": ({1: 1}, None),
+    "tkd": ({1: 2}, None),
+    "wq": ({1: 8}, None),
+    "OUT": ({2: 3}, None),
     "esc": ({2: 5}, None),
-    "escn": ({2: 1}, None),
-    "hold": ({2: 2}, None),
-    "holdx": ({2: 1}, None),
-    "hset": ({2: 3}, None),
+    "escn": ({2: 8}, None),
+    "hold": ({2: 5}, None),
+    "holdx": ({2: 3}, None),
+    "hset": ({2: 2}, None),
     "hset2": ({2: 4}, None),
     "mb": ({2: 2}, None),
-    "mbs": ({2: 1}, None),
+    "mbs": ({2: 2}, None),
     "ob": ({2: 1}, None),
-    "refb": ({2: 1}, None),
-    "wb": ({2: 0}, None),
+    "refb": ({2: 2}, None),
+    "wb": ({2: 1}, None),
 }
+
 
 # the array: (column from the switches' side, row from the bottom) of each capacitor; every bit's
 # plates reach column 0 (where its Metal4 drop lands); XCf's bottom plate is VSS
@@ -143,7 +144,7 @@ RAIL = 0.6              # rail width (Metal1)
 Y_NMOS = 1.0            # bottom of every nmos active, from the row's bottom
 TRACK_PITCH = 0.5
 HEAD_GAP = 0.23         # from a device's active to its gate contact's poly head
-TRACK_CLEAR = 0.45      # from the gate-contact line to the nearest track
+TRACK_CLEAR = 0.2         # from the gate-contact line to the nearest track
 RISER = 0.36            # a diffusion net's riser, outside its chain's active edge
 WIRE = 0.2              # Metal2..Metal4 wires
 SPACE = 0.21            # Metal2..Metal4 spacing
@@ -378,7 +379,9 @@ def main(netlist="cells/ibrim_ring.sp", out="build/layout/ibrim_ring.gds", surve
         row = []
         for name in names:
             slot = {"name": name, "n": [], "p": []}
-            for item in name.split():
+            if name in SUPPLIES:   # a post: Metal2 from the rail to the supply's track in this row
+                slot["post"] = name
+            for item in name.split() if name not in SUPPLIES else []:
                 top, _, only = item.partition(":")
                 members = {dev["element"]: dev for dev in by_top.get(top, []) if dev["model"] != "cap_cmim"}
                 if not members:
@@ -420,11 +423,18 @@ def main(netlist="cells/ibrim_ring.sp", out="build/layout/ibrim_ring.gds", surve
         need += (RISER if right["riser"]["L"] else -right["gate_in"]["L"])
         return max(0.35, need + WIRE + SPACE + 0.04) if left else max(0.0, need + WIRE + SPACE + 0.04)
 
+    POST = {"riser": {"L": True, "R": True}, "gate_in": {"L": 0.0, "R": 0.0}}
     row_ends = []
     for row in rows:
         x = {"n": 0.0, "p": 0.0}
         last = {"n": None, "p": None}
         for slot in row:
+            if "post" in slot:
+                start = max(x[k] + gap(last[k], POST) for k in "np")
+                slot["x0"] = slot["x1"] = px = snap(start - RISER)
+                for k in "np":
+                    x[k], last[k] = px - RISER, POST
+                continue
             start = max(x[k] + gap(last[k], slot[j][0]) if slot[j] else x[k] for k in "np" for j in "np")
             for k in "np":
                 cx = start
@@ -455,7 +465,7 @@ def main(netlist="cells/ibrim_ring.sp", out="build/layout/ibrim_ring.gds", surve
         g = {"base": base, "tn": base + tn, "t0": base + t0, "bp": base + bp, "vdd": base + tp + 0.6, "row": r}
         geo.append(g)
         for ch in chains_n:
-            ch["y"] = snap(base + Y_NMOS - ch["act"][1])
+            ch["y"] = snap(base + tn - ch["act"][3])   # nmos tops in line under the gate contacts
         for ch in chains_p:
             ch["y"] = snap(base + bp - ch["act"][1])
         base = g["vdd"] + RAIL + 0.3 + ROW_GAP
@@ -494,7 +504,7 @@ def main(netlist="cells/ibrim_ring.sp", out="build/layout/ibrim_ring.gds", surve
         draw_array(d, bank, r, ax, ay, caps, node, geo, stubs, track_y, drops)
 
     if survey is not None:
-        survey.update(stubs=stubs, ends=d.ends, array_x=array_x, slots={s["name"]: (s["x0"], s["x1"], r) for r, row in enumerate(rows) for s in row},
+        survey.update(stubs=stubs, ends=d.ends, array_x=array_x, slots=[(s["name"], s["x0"], s["x1"], r) for r, row in enumerate(rows) for s in row],
                       rows=[{k: g[k] for k in ("base", "t0", "bp")} for g in geo])
         return
     if missing:
@@ -530,13 +540,25 @@ def main(netlist="cells/ibrim_ring.sp", out="build/layout/ibrim_ring.gds", surve
             if net in EDGE_PORTS:
                 d.label("Metal4", net, sx, -0.9)
         for r in rows_used:
-            xs = stubs[net, r]
-            if net in SUPPLIES:
-                xs = xs + [X_VDD if net == "VDD" else X_VSS]
             y = track_y(net, r)
-            d.wire("Metal3", net, min(xs), y, max(max(xs), min(xs) + 0.46), y)
-            if net in SUPPLIES:
-                d.via(2, X_VDD if net == "VDD" else X_VSS, y)
+            if net not in SUPPLIES:
+                xs = stubs[net, r]
+                d.wire("Metal3", net, min(xs), y, max(max(xs), min(xs) + 0.46), y)
+                continue
+            # a supply's track: one piece for each of its posts in the row (and the strap at the
+            # left edge), each taking the stubs nearest to it
+            strap = X_VDD if net == "VDD" else X_VSS
+            posts = [s["x0"] for s in rows[r] if s.get("post") == net]
+            pieces = {}
+            for sx in stubs[net, r]:
+                pieces.setdefault(min(posts + [strap], key=lambda p: abs(p - sx)), []).append(sx)
+            for anchor, xs in pieces.items():
+                d.wire("Metal3", net, min(xs + [anchor]), y, max(xs + [anchor]), y)
+                d.via(2, anchor, y)
+                if anchor != strap:
+                    rail = geo[r]["base"] + RAIL / 2 if net == "VSS" else geo[r]["vdd"] + RAIL / 2
+                    d.wire("Metal2", net, anchor, rail, anchor, y)
+                    d.via(1, anchor, rail)
     ports = read_subcircuits(netlist)[TOP.lower()][0]
     for net in ports:
         if net in SUPPLIES or net in EDGE_PORTS:
@@ -675,8 +697,8 @@ def draw_chain(d, ch, kind, g, stubs, track_y):
     if not one_level and top - bottom < 0.41 * (len(sig) + 1):
         raise SystemExit(f"chain {ch['params']}: too short for {len(sig)} straps on one side")
     def pad(cx, ys):
-        """A Metal1 pad (0.26 x 0.36, the minimum area) on a column, kept off the pmos gate contacts."""
-        lo = ys - 0.18 if kind == "n" else max(ys - 0.18, bottom)
+        """A Metal1 pad (0.26 x 0.36, the minimum area) on a column, kept off the gate contacts."""
+        lo = min(ys - 0.18, top - 0.36) if kind == "n" else max(ys - 0.18, bottom)
         d.box("Metal1", cx - 0.13, lo, cx + 0.13, lo + 0.36)
 
     for cx, net in zip(ch["colx"], ch["cols"]):
