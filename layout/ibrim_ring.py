@@ -79,55 +79,55 @@ ROUTES = {
     "B1": ({0: 1, 1: 3}, ("Xk1:XMs1,XMh1", -0.255)),
     "B2": ({0: 1, 1: 1}, ("Xk1:XMs2,XMh2", -0.255)),
     "B3": ({0: 1, 1: 3}, ("Xk1:XMs3,XMh3", -0.255)),
-    "EN": ({0: 2, 2: 4}, ("Xn1", 0.51)),
-    "OWN": ({0: 3}, None),
-    "REF": ({0: 6, 1: 4, 2: 0}, ("XIwb", 0.06)),
+    "EN": ({0: 2, 2: 2}, ("Xn1", 0.51)),
+    "OWN": ({0: 8}, None),
+    "REF": ({0: 10, 1: 4, 2: 0}, ("XIwb", 0.06)),
     "REFM": ({0: 1}, None),
-    "SEL": ({0: 6, 1: 0}, ("Xs1", -0.03)),
+    "SEL": ({0: 1, 1: 0}, ("XIb1", 0.01)),
     "VCTRL": ({0: 1, 1: 1, 2: 1}, ("XMmbn XMmbe XMmbp XMmbo", -0.607)),
     "VDD": ({0: 4, 1: 5}, None),
-    "VSS": ({0: 0, 1: 11}, None),
+    "VSS": ({0: 0, 1: 12}, None),
     "Xk1.k0": ({0: 0}, None),
     "Xk1.k1": ({0: 2}, None),
     "Xk1.k2": ({0: 5}, None),
     "Xk1.k3": ({0: 4}, None),
     "Xs1.sn": ({0: 2}, None),
-    "Xs1.sp": ({0: 10}, None),
-    "a1": ({0: 3, 1: 13, 2: 0}, ("Xs2", -0.14)),
-    "fbi": ({0: 1, 1: 3, 2: 1}, ("XP", -0.022)),
-    "fbo": ({0: 8, 1: 9}, ("Xk2:XMs0,XMh0", -1.19)),
-    "hb": ({0: 7, 1: 4, 2: 6}, ("XIhb", -0.235)),
-    "m": ({0: 17, 2: 7}, ("XPd", -0.053)),
-    "n1": ({0: 14}, None),
-    "n2": ({0: 15}, None),
-    "selb": ({0: 9, 1: 9}, ("XHa", 1.0)),
-    "seld": ({0: 1, 1: 2, 2: 3}, ("XHs", -0.185)),
-    "tkb": ({0: 11, 1: 6, 2: 0}, ("XHs2", -0.735)),
-    "vbp": ({0: 5, 1: 6, 2: 5}, ("Xs2", 1.37)),
-    "wp": ({0: 13, 1: 7}, ("Xn1r", 1.01)),
-    "wpd": ({0: 11}, None),
-    "FB": ({1: 8, 2: 6}, ("XIb2", -0.255)),
+    "Xs1.sp": ({0: 8}, None),
+    "a1": ({0: 3, 1: 14, 2: 4}, ("Xs2", -0.14)),
+    "fbi": ({0: 12, 1: 3, 2: 0}, ("XEs", 0.0)),
+    "fbo": ({0: 6, 1: 10}, ("Xs1", -0.145)),
+    "hb": ({0: 6, 1: 4, 2: 4}, ("XIhb", -0.235)),
+    "m": ({0: 18, 2: 6}, ("Xn1r", -0.11)),
+    "n1": ({0: 15}, None),
+    "n2": ({0: 17}, None),
+    "selb": ({0: 8, 1: 9}, ("XPd", -0.138)),
+    "seld": ({0: 1, 1: 2, 2: 1}, ("XHs", -0.185)),
+    "tkb": ({0: 10, 1: 6, 2: 0}, ("XHs2", -0.735)),
+    "vbp": ({0: 5, 1: 6, 2: 7}, ("Xs2", 1.37)),
+    "wp": ({0: 14, 1: 7}, ("XMmbn XMmbe XMmbp XMmbo", -0.082)),
+    "wpd": ({0: 5}, None),
+    "FB": ({1: 8, 2: 0}, ("Xk2:XMs0,XMh0", -0.795)),
     "Xk2.k0": ({1: 0}, None),
     "Xk2.k1": ({1: 6}, None),
     "Xk2.k2": ({1: 2}, None),
     "Xk2.k3": ({1: 4}, None),
-    "Xs2.sn": ({1: 2}, None),
-    "Xs2.sp": ({1: 15}, None),
+    "Xs2.sn": ({1: 0}, None),
+    "Xs2.sp": ({1: 16}, None),
     "esd": ({1: 1}, None),
     "tkd": ({1: 2}, None),
     "wq": ({1: 8}, None),
-    "OUT": ({2: 3}, None),
-    "esc": ({2: 5}, None),
-    "escn": ({2: 8}, None),
-    "hold": ({2: 5}, None),
-    "holdx": ({2: 3}, None),
-    "hset": ({2: 2}, None),
-    "hset2": ({2: 4}, None),
-    "mb": ({2: 2}, None),
-    "mbs": ({2: 2}, None),
+    "OUT": ({2: 7}, None),
+    "esc": ({2: 8}, None),
+    "escn": ({2: 7}, None),
+    "hold": ({2: 6}, None),
+    "holdx": ({2: 2}, None),
+    "hset": ({2: 3}, None),
+    "hset2": ({2: 5}, None),
+    "mb": ({2: 1}, None),
+    "mbs": ({2: 6}, None),
     "ob": ({2: 1}, None),
     "refb": ({2: 2}, None),
-    "wb": ({2: 1}, None),
+    "wb": ({2: 2}, None),
 }
 
 
@@ -324,9 +324,9 @@ class Drawing:
             wires = sorted((w for w in self.wires if w[0] == metal), key=lambda w: w[2])
             for i, a in enumerate(wires):
                 for b in wires[i + 1:]:
-                    if b[2] >= a[4] + SPACE:
+                    if b[2] >= a[4] + SPACE - 1e-6 and b[2] > max(w[4] for w in wires[:i + 1]) + SPACE:
                         break
-                    if a[1] != b[1] and b[3] < a[5] + SPACE and a[3] < b[5] + SPACE:
+                    if a[1] != b[1] and b[3] < a[5] + SPACE - 1e-6 and a[3] < b[5] + SPACE - 1e-6 and b[2] < a[4] + SPACE - 1e-6:
                         bad.append(f"{metal} {a[1]} ({a[2]:.2f}, {a[3]:.2f}; {a[4]:.2f}, {a[5]:.2f}) and "
                                    f"{b[1]} ({b[2]:.2f}, {b[3]:.2f}; {b[4]:.2f}, {b[5]:.2f})")
         if bad:
@@ -462,13 +462,13 @@ def main(netlist="cells/ibrim_ring.sp", out="build/layout/ibrim_ring.gds", surve
         t0 = tn + HEAD_GAP + 0.3 + TRACK_CLEAR
         bp = t0 + TRACK_PITCH * (ntracks - 1) + TRACK_CLEAR + 0.3 + HEAD_GAP
         tp = bp + max(c["act"][3] - c["act"][1] for c in chains_p)
-        g = {"base": base, "tn": base + tn, "t0": base + t0, "bp": base + bp, "vdd": base + tp + 0.6, "row": r}
+        g = {"base": base, "tn": round(base + tn, 2), "t0": round(base + t0, 2), "bp": round(base + bp, 2), "vdd": round(base + tp + 0.6, 2), "row": r}
         geo.append(g)
         for ch in chains_n:
             ch["y"] = snap(base + tn - ch["act"][3])   # nmos tops in line under the gate contacts
         for ch in chains_p:
             ch["y"] = snap(base + bp - ch["act"][1])
-        base = g["vdd"] + RAIL + 0.3 + ROW_GAP
+        base = round(g["vdd"] + RAIL + 0.3 + ROW_GAP, 2)   # on the 10 nm grid, so that every track is
 
     missing = {}
 
@@ -479,13 +479,28 @@ def main(netlist="cells/ibrim_ring.sp", out="build/layout/ibrim_ring.gds", surve
         return snap(geo[r]["t0"] + TRACK_PITCH * ROUTES[net][0][r])
 
     # ---- terminals: every gate and every diffusion column that joins a net beyond its own chain
+    # a gate of an nmos finger and the pmos finger right above it on the same net: one poly line
+    # from the nmos up to the pmos, with the one contact on the nmos contacts' line
+    through = {}
+    for row in rows:
+        for slot in row:
+            above = {}
+            for ch in slot["p"]:
+                for j, (px, net) in enumerate(zip(ch["polx"], ch["gates"])):
+                    above[round(ch["x"] + px, 3)] = (ch, j, net)
+            for ch in slot["n"]:
+                for i, (px, net) in enumerate(zip(ch["polx"], ch["gates"])):
+                    hit = above.get(round(ch["x"] + px, 3))
+                    if hit and hit[2] == net and abs(hit[0]["poly_w"] - ch["poly_w"]) < 1e-6:
+                        through[id(ch), i] = hit[0]["y"] + hit[0]["poly_y"][0] + 0.05
+                        through[id(hit[0]), hit[1]] = None
     stubs = {}   # (net, row): list of x where the net meets its track
     for r, row in enumerate(rows):
         g = geo[r]
         for slot in row:
             for kind in "np":
                 for ch in slot[kind]:
-                    draw_chain(d, ch, kind, g, stubs, track_y)
+                    draw_chain(d, ch, kind, g, stubs, track_y, through)
 
     # ---- banks: arrays to the right of the rows, the first at row 0, the next one above it
     array_x = snap(max(row_ends[r] for r in BANKS.values()) + ARRAY_GAP + 2.0)
@@ -655,7 +670,7 @@ def decide_sides(ch, uses):
     ch["gate_in"] = {"L": ch["polx"][0] - ch["act"][0], "R": ch["act"][2] - ch["polx"][-1]}
 
 
-def draw_chain(d, ch, kind, g, stubs, track_y):
+def draw_chain(d, ch, kind, g, stubs, track_y, through):
     """A chain's PCell, gate heads, supply columns, straps and risers, and their stubs to the tracks."""
     x, y = ch["x"], ch["y"]
     r = g["row"]
@@ -671,11 +686,13 @@ def draw_chain(d, ch, kind, g, stubs, track_y):
         p1 = snap(g["bp"] - HEAD_GAP)
         p0 = snap(p1 - 0.3)
         yc = snap(p1 - 0.15)
-    for px, net in zip(ch["polx"], ch["gates"]):
+    for i, (px, net) in enumerate(zip(ch["polx"], ch["gates"])):
         gx = snap(x + px)
         hw = ch["poly_w"] / 2
+        if (id(ch), i) in through and kind == "p":
+            continue   # reached by the poly line from the nmos below
         if kind == "n":
-            d.box("GatPoly", gx - hw, y + ch["poly_y"][1] - 0.05, gx + hw, p1)
+            d.box("GatPoly", gx - hw, y + ch["poly_y"][1] - 0.05, gx + hw, through.get((id(ch), i)) or p1)
         else:
             d.box("GatPoly", gx - hw, p0, gx + hw, y + ch["poly_y"][0] + 0.05)
         d.box("GatPoly", gx - 0.15, p0, gx + 0.15, p1)
