@@ -758,20 +758,22 @@ def draw_array(d, bank, r, ax, ay, caps, node, geo, stubs, track_y, drops):
             d.box("Metal5", cx + 4.6, cy + 1.6, cx + CELL_PITCH + 0.1, cy + 3.1)
         if where.get((col, rr + 1)) == net:
             d.box("Metal5", cx + 1.6, cy + 4.6, cx + 3.1, cy + CELL_PITCH + 0.1)
-    # the node: TopMetal1 bands over the array rows, a strip beside column 0, and the node's via
-    # stack (Metal3 track, Metal4, Metal5 pad, TopVia1) on that strip at the node's track
+    # the node: TopMetal1 bands over the array rows, joined by bridges over column 0; the band
+    # nearest the node's track runs on past column 0 to the node's via stack (Metal3 track, Metal4
+    # up or down to the band, Metal5 pad, TopVia1), outside the plates
     ny = track_y(node, r)
-    lo, hi = ay + 2.35 - 0.82, ay + 3 * CELL_PITCH + 2.35 + 0.82
-    for rr in range(4):
-        mid = ay + rr * CELL_PITCH + 2.35
-        d.box("TopMetal1", ax - 2.3, mid - 0.82, ax + 3 * CELL_PITCH + 3.61, mid + 0.82)
-    d.box("TopMetal1", ax - 2.3, min(lo, ny - 0.9), ax - 0.6, max(hi, ny + 0.9))
+    mids = [ay + rr * CELL_PITCH + 2.35 for rr in range(4)]
+    land = min(mids, key=lambda m: abs(m - ny))
+    for mid in mids:
+        d.box("TopMetal1", ax - 2.3 if mid == land else ax + 1.09, mid - 0.82, ax + 3 * CELL_PITCH + 3.61, mid + 0.82)
+    d.box("TopMetal1", ax + 2.35 - 0.82, mids[0], ax + 2.35 + 0.82, mids[-1])
     sx = snap(ax - 1.45)
+    node_span = (min(ny, land), max(ny, land))
     d.via(3, sx, ny)
-    d.wire("Metal4", node, sx, ny, sx, ny)
-    d.via(4, sx, ny)
-    d.box("Metal5", sx - 0.31, ny - 0.31, sx + 0.31, ny + 0.31)
-    d.box("TopVia1", sx - 0.21, ny - 0.21, sx + 0.21, ny + 0.21)
+    d.wire("Metal4", node, sx, ny, sx, land)
+    d.via(4, sx, land)
+    d.box("Metal5", sx - 0.31, land - 0.31, sx + 0.31, land + 0.31)
+    d.box("TopVia1", sx - 0.21, land - 0.21, sx + 0.21, land + 0.21)
     stubs[node, r].append(sx)
     # the bits: a drop from the track to column 0's plate of that bit (higher plates farther out)
     bits = sorted({net for net in where.values() if net != "VSS"}, key=lambda n: min(rr for (col, rr), m in where.items() if m == n and col == 0))
@@ -781,7 +783,8 @@ def draw_array(d, bank, r, ax, ay, caps, node, geo, stubs, track_y, drops):
         ty = track_y(net, r)
         # the jog onto the plate: the point of the plate's rim nearest the track, off the node's via stack
         cy = ay + rr * CELL_PITCH
-        spots = [snap(cy + 0.4 + 0.1 * i) for i in range(40) if abs(cy + 0.4 + 0.1 * i - ny) >= 0.8]
+        spots = [snap(cy + 0.4 + 0.1 * i) for i in range(40)
+                 if not node_span[0] - 0.8 < cy + 0.4 + 0.1 * i < node_span[1] + 0.8]
         py = min(spots, key=lambda v: abs(v - ty))
         d.via(3, dx, ty)
         d.wire("Metal4", net, dx, ty, dx, py)
