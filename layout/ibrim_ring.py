@@ -3,24 +3,30 @@
 Run with the klayout module of $PYTHON_EXE (`make layout`):
     python3 layout/ibrim_ring.py [cells/ibrim_ring.sp] [build/layout/ibrim_ring.gds]
 
-Sizes come from the netlist; the positions and the wires come from the tables below:
+Sizes come from the netlist; positions and wires come from the tables below (docs/notes/ring-layout.md,
+"The packed layout"):
 - PLACE: the rows, bottom first; each row a list of slots, left to right. A slot is one gate (an
-  instance of the schematic) or a few named devices; its nmos chains sit side by side at the
-  row's bottom, its pmos chains above them. A chain is one kit PCell (nmos or pmos, ng fingers)
-  whose fingers are the devices of CHAINS in order, so that a series stack or a parallel group
-  shares its diffusion; a device wider than MAX_FINGER is drawn as equal fingers of the chain.
-- ROUTES: net by net, the Metal3 track that the net takes in each row it touches (its terminals
-  join it: a gate by a Metal2 stub from its contact, which sits on the row's line of nmos or of
-  pmos gate contacts; a diffusion column by a Metal2 strap across the device to a Metal2 riser at
-  the chain's end) and, for a net in two or more rows, the slot whose centre its Metal4 spine
-  passes through (an offset in um after it). Supplies take VDD and VSS tracks that end on the
-  supply straps at the left edge.
-- ARRAY: the band bank's 4 x 4 array of unit capacitors, with every bit's plates reaching the
-  column next to the switches; each bank stands to the right of its switches (Xk1 beside Xs1 in
-  row 0, Xk2 beside Xs2 in row 1, the second array above the first).
+  instance of the schematic), a few named devices, or a supply post ("VDD", "VSS": Metal2 from the
+  row's rail to its supply track). A slot's nmos chains sit side by side under the row's line of
+  nmos gate contacts (tops in line), its pmos chains side by side on the row's line of pmos gate
+  contacts. A chain is one kit PCell (nmos or pmos, ng fingers) whose fingers are the devices of
+  CHAINS in order, so that a series stack or a parallel group shares its diffusion; a single device
+  wider than MAX_FINGER is drawn as equal fingers on the 10 nm grid (the bank switches keep the
+  schematic's two fingers where a finger falls on that grid).
+- ROUTES: net by net, the Metal3 track (0 = lowest) that the net takes in each row it touches,
+  and, for a net in two or more rows (or VCTRL and the band bits, which run to the bottom edge),
+  the slot whose centre its Metal4 spine passes through, with an offset in um. A gate joins its
+  net's track by a Metal2 stub from its contact; an nmos gate with the pmos gate of the same net
+  right above it is one poly line with one contact, on the nmos line. A diffusion column joins
+  by a Metal2 strap across its device to a Metal2 riser at the chain's end. A supply's track ends
+  on the row's nearest post of that supply, or on the supply strap at the left edge.
+- ARRAY: each band bank's 4 x 4 array of unit capacitors, every bit's plates reaching column 0,
+  next to the switches, where the bit's Metal4 drop from its track lands; the node's TopMetal1
+  bands over the array rows, joined over column 0. Xk1's array stands beside its switches in
+  row 0, Xk2's above it, beside its switches in row 1.
 The script stops on a device that no slot places, a net with no track in a row it touches, and
-two wires of different nets too close on Metal2, Metal3 or Metal4 (so that the tables, not the
-script, decide every wire). The schematic's wire-load estimates (the ideal Cw_* capacitors) are
+two wires of different nets too close on Metal2, Metal3 or Metal4, so that the tables, not the
+script, decide every wire. The schematic's wire-load estimates (the ideal Cw_* capacitors) are
 not drawn.
 """
 
@@ -58,11 +64,12 @@ CHAINS = {
     "ibrim_ring_sinv": ([["XMn"], ["XMns"], ["XMnf"]], [["XMp"], ["XMps"], ["XMpf"]]),
 }
 
-# ---- placement: rows from the bottom, slots from the left. Row 0: the mux (n1's path on the left,
-# n2's on the right, each with its replica outside and its window input beside it, m between)
-# and the first starved stage, then a1's bank switches; row 1: fbo's inverter and the dummies on
-# fbo, the window latch and the takeover above the mux, inv0, the mirror, the second starved
-# stage and FB's bank switches; row 2: the hold latch, the escape and the buffer to OUT.
+# ---- placement: rows from the bottom, slots from the left. Row 0: the mux (n2's path on the
+# left, n1's on the right, each NAND3 with its window input beside it and its replica outside, m
+# between them), then the first starved stage and a1's bank switches; row 1: the window latch's
+# first NAND (XW), SELB and the takeover above the mux, the dummies on fbo, fbo's inverter, the
+# buffer to OUT, m's inverter, inv0, the escape, the second starved stage and FB's bank switches;
+# row 2: the window latch's second NAND (XQ), the hold latch and the VCTRL mirror.
 PLACE = [
     ["Xn2r", "XPd", "Xn2", "Xm", "Xn1", "XP", "Xn1r", "VDD", "Xs1", "VSS", "VDD",
      "Xk1:XMs0,XMh0", "Xk1:XMs1,XMh1", "Xk1:XMs2,XMh2", "Xk1:XMs3,XMh3"],

@@ -176,3 +176,152 @@ takeover and escape gates sit two and three rows away). The band plan alone cann
 of this looseness; a packed layout at about 0.4 of this draft's capacitance, with the fixed caps
 out, reaches the fast end with about 6 % of margin at ss, 125 C, before any resizing of the
 stages.
+
+## The packed layout (20 Dec)
+
+layout/ibrim_ring.py rewritten (branch wip-layout2; the circuit, cells/ibrim_ring.sp, unchanged).
+Every figure in this section is from `make layout` then `signoff run signoff/ibrim_ring.toml -j 2`
+(lock, drc, lvs, pex and ring_range_high; 39 s wall, about 1.2 CPU-minutes) and `signoff extract
+signoff/ibrim_ring.toml ibrim_ring`, at commit 31d4c05 (the script as committed at the end of the
+branch draws the same layout; only its comments changed after).
+
+**What is drawn.** Kit PCells only (sg13g2_pycell_lib nmos, pmos, cmim), placed from a table
+(`PLACE`: three rows of slots, a slot a gate, a few named devices or a supply post) and wired
+from a table (`ROUTES`: for each net the Metal3 track it takes in each row, and the slot its
+Metal4 spine passes through when it is in two or more rows). The draft's left-edge packing of
+nets onto tracks is gone from the script; it resolves the tables to coordinates and stops on a
+net without a track, a device without a slot, or two wires of different nets closer than
+0.21 um on Metal2 to Metal4.
+- Shared diffusion: a series stack (NAND nmos, NOR pmos, NAND4 nmos) or a parallel group (NAND
+  pmos, NOR nmos, the symmetric NAND2's two half stacks, which become one chain Y-A-xa-B-VSS-A-xb-B-Y)
+  is one PCell with ng fingers, its inner nodes left on their own contacted diffusion. Single
+  devices wider than 4 um are equal fingers of one PCell: Mps 6 x 4 um, Mpf 5 x 1.25 um (the
+  first split of 6.25 um on the 10 nm grid), XMp 2 x 3 um.
+- Bank switches: XMs1, XMs2, XMs3 in the schematic's two fingers (0.55, 1.1 and 2.2 um, the
+  drain k shared between them); XMs0 (0.55 um, ng = 2 in the schematic, 0.275 um a finger, not a
+  multiple of 10 nm) is drawn as one finger of 0.55 um, the nearest legal split. LVS matches
+  (netgen compares the total width).
+- Gate contacts in line: one line of nmos gate contacts above the row's nmos (whose tops are in
+  line, so that no poly runs from a short device up to the line), one line of pmos gate contacts
+  under the row's pmos (bottoms in line). An nmos gate with the pmos gate of the same net right
+  above it is one poly line with its one contact on the nmos line. No private column per
+  terminal: a gate's Metal2 stub rises from its contact; a diffusion net's columns are joined by
+  a Metal2 strap across the device to one riser at the chain's end.
+- Rows (bottom first): (0) the mux, n2's NAND3 with XPd and its replica Xn2r on the left, n1's
+  with XP and Xn1r on the right, m's NAND2 between them, then Xs1 and a1's bank switches; (1)
+  XW, SELB and the takeover above the mux, the dummies on fbo, fbo's inverter, the buffer to OUT,
+  m's inverter, inv0, the escape, Xs2 and FB's bank switches; (2) XQ, the hold latch, the VCTRL
+  mirror. Each row: VSS rail with its substrate tap at the bottom, VDD rail with its well tap at
+  the top, one NWell and one pSD band over the row's pmos; rails joined by two Metal2 straps at
+  the left edge; supply posts (Metal2 from the rail to the supply's track) beside the gates tied
+  to a supply, so that no supply track runs the length of a row.
+- Banks: each array (4 x 4 at 5.3 um) stands right of its switches, a1's at row 0 and FB's above
+  it at row 1; every bit's plates reach column 0, where the bit's Metal4 drop from its track
+  lands on the plate's rim at the point nearest the track; XCf's plate is tied to the VSS rail of
+  the row under it; the node's TopMetal1 is a band over each array row, the bands joined over
+  column 0, and the band nearest the node's track runs on past column 0 to the node's via stack.
+- Ports: VCTRL and B3..B0 run on Metal4 to the cell's bottom edge and are labelled there; the
+  other ports are labelled on Metal3 at the left end of their track in their lowest row (inside
+  the cell), VDD and VSS on row 0's rails.
+
+Cell 72.30 x 46.30 um = 3348 um2 (signoff's ibrim_ring.area_um2 3347.7; draft 4609).
+
+**How the tables were drafted.** The track numbers and spine slots of `ROUTES` were first
+proposed by a one-off helper outside the project (from a survey run of the script, which reports
+where each net meets each row: `main(..., survey=dict)`): each net on its lowest free track, the
+nets with the longest spans first, an nmos-side end kept below a pmos-side end of another net at
+the same x, the spines of the ring and mux nets 1.5 um from any other spine. The helper is not
+committed and the script does not run it: the table in the script is the route, checked by the
+script's spacing check and by DRC and LVS, and edited by hand from here. Tried and dropped on
+the way (each a whole `make layout`, drc, lvs, pex and extraction): tracks at 0.7 and 1.0 um
+pitch (367.5 and 401.6 fF against 359.4 at 0.5: the gate stubs get longer and run side by side
+at 0.51 um), tracks chosen to keep the ring nets' neighbours empty (409.0 fF: a taller channel),
+a cost that traded stub length against neighbouring tracks (up to 312 fF against 307.7 for the
+lowest free track), wider spine spacing (2.5 um: 310.6 fF), fingers of at most 3 um (298.4 against
+297.4 fF at 4 um), the dummies on fbo in row 2 (307.1 fF).
+
+**DRC and LVS on the way** (signoff's drc, the kit's KLayout deck; lvs, Magic and Netgen):
+- First packed draw: drc failed on five rules. pSD.b (13 markers: the pmos PCells' own pSD with
+  gaps under 0.31 um between chains): one pSD band over each row's pmos. M1.d (2: the lone Metal1
+  column, 0.16 x 0.4 um, of an inner node of a stack of short devices): a 0.26 x 0.36 um pad on
+  such columns. M1.b (33: a strap's Metal1 pad on a 0.15 to 0.3 um pmos came 0.17 um from the
+  gate contacts' pads): pads kept above the pmos bottoms. V2.a (18: two Via2 cuts of one net
+  0.03 um apart, a gate stub's and a riser's on one track): a second cut within 0.4 um of one
+  already drawn is left out. TM1.b (12: a TopMetal1 notch of 1.15 um between a strip beside the
+  array and column 0's squares): the strip moved 1.64 um out (and later replaced by the bands'
+  joints over column 0). lvs matched at once (182 devices and 14 ports).
+- Second draw: pSD.b again (13: the band reached 0.18 um past the pmos actives, the PCells' pSD
+  0.225 um on the short pmos): the band now 0.3 um past them. drc clean from there.
+- With the nmos tops in line: M1.b (17: the strap pads of the short nmos reached up toward the
+  gate contacts): pads kept under the device top. drc clean from there to the end.
+- lvs matched in every run ("182 devices and 14 ports match"; 208 devices in the extracted
+  netlist before the parallel fingers are merged).
+
+**Checks at the end** (commit 31d4c05): lock, drc, lvs and pex pass; spec OPEN (ring_range_high,
+on signoff/pending).
+- drc: no violation (density and antenna rules not run, as signoff notes).
+- lvs: 182 devices and 14 ports match, against build/layout/ibrim_ring.sp.
+- pex: ibrim_ring.wiring_fF = 297.39 fF in all (0.64 of the draft's 464.28): signal to signal
+  102.5 fF (draft 231.2), signal to supply 118.6 (136.0), the bank plates k0..k3 with anything
+  57.8 (62.2), VDD to VSS 18.5 (34.8).
+
+**Extracted capacitance** (build/extracted/ibrim_ring.spice, summed by `python3 layout/net_caps.py
+build/extracted/ibrim_ring.spice NET...`, which counts every C element on a net, coupling to other
+signals whole; the junctions are in the devices' ad/as and not counted):
+
+| net | draft total, fF | packed total, fF | packed / draft | to supplies, fF | to signals, fF | largest parts, fF |
+|---|---|---|---|---|---|---|
+| a1 | 43.81 | 27.28 | 0.62 | 8.25 | 19.03 | VSS 5.6, its k3 2.8, its k2 2.8, VDD 2.7 |
+| FB | 46.19 | 26.03 | 0.56 | 8.14 | 17.89 | VSS 6.5, its k3 2.9, its k2 2.6, Xs2's sp 2.1 |
+| m | 23.98 | 12.52 | 0.52 | 3.83 | 8.69 | VDD 2.0, VSS 1.8, n1 1.6, vbp 0.9 |
+| n1 | 24.73 | 11.20 | 0.45 | 2.85 | 8.34 | n2 2.8, m 1.6, VSS 1.5, VDD 1.4 |
+| n2 | 23.57 | 10.09 | 0.43 | 3.91 | 6.18 | n1 2.8, VSS 2.2, VDD 1.7, wpd 0.9 |
+| fbi | 19.17 | 13.86 | 0.72 | 3.60 | 10.26 | VSS 2.1, VDD 1.5, selb 1.4, a1 1.4 |
+| seld | 27.17 | 14.81 | 0.55 | 4.33 | 10.49 | VSS 2.2, REF 2.2, VDD 2.1, tkb 2.0 |
+| REF | 26.91 | 10.88 | 0.40 | 3.49 | 7.39 | seld 2.2, VSS 2.2, tkb 1.4, VDD 1.3 |
+| tkb | 24.58 | 16.61 | 0.68 | 3.18 | 13.43 | hb 2.3, SEL 2.0, seld 2.0, VSS 2.0 |
+| these nine | 260.11 | 143.28 | 0.55 | | | |
+| all C elements | 464.28 | 297.39 | 0.64 | | | |
+
+The rest (packed total, fF): hb 11.80, wp 10.32, SEL 8.52, selb 8.22; EN 12.96
+(draft 19.76); vbp 11.76 (17.68); fbo 11.33 (12.44); OWN 3.13 (5.72), REFM 2.49 (6.41); the sp of
+Xs1 / Xs2 8.48 / 8.16, their sn 3.20 / 3.69; the bank plates k0..k3 4.85, 7.31, 10.33, 12.21
+(a1's) and 5.24, 7.68, 12.19, 13.09 (FB's); B3..B0 5.01, 4.69, 4.64, 4.01; VCTRL 6.43; the stacks'
+inner nodes 0.1 to 0.9. The mux's matching as drawn: n1 11.20 against n2 10.09 fF (11 %), OWN
+3.13 against REFM 2.49 fF, fbi 13.86 against fbo 11.33 fF (fbo is meant to carry half of fbi's
+load: 82 % here, 65 % in the draft).
+
+**Where the rest sits** (from the extraction's own coefficients, ihp-sg13g2-extract.tech, and the
+experiments above): side-by-side Metal2 and Metal3 at minimum spacing couple about 0.15 fF per um,
+so the gate stubs that rise side by side from a stack's fingers and the longest tracks carry
+most of the signal-to-signal part; the node-to-plate parts of a1 and FB (2 to 3 fF for each of
+k1..k3) come mostly from the cmim top plate's own edge over its bottom plate's rim (65.9 aF/um in
+the deck) and are in parallel with the unit capacitors, not on the node's load to ground when a
+bit is off; a1's and FB's tracks still cross their bank's switch slots (about 12 um) to reach the
+arrays.
+
+**ring_range_high on the extracted packed layout** (benches/ring_high.sp, band 0000 at VCTRL =
+0.85 V; the same run):
+
+| corner, temperature | packed, MHz | draft, MHz |
+|---|---|---|
+| ss, 125 C | 900.43 | 675.91 |
+| ss, -40 C | 1014.16 | 760.37 |
+| tt, 125 C | 1209.15 | 912.64 |
+| tt, -40 C | 1394.62 | 1051.55 |
+| ff, 125 C | 1557.92 | 1182.68 |
+| ff, -40 C | 1848.12 | 1403.74 |
+
+The row misses at one of its six points (ss, 125 C: 900.4 MHz against 1000; 0.88 of the
+schematic's 1025.1 MHz); the band plan is redesigned afterwards, as planned. The gain over the
+draft (x1.33 at ss, 125 C) is larger than the wiring's fall alone gave in the sensitivity table
+above (every extracted capacitor at 0.6: 859.6 MHz): the shared diffusion also shrinks the
+junctions, which are in the devices' ad/as and not in the table (ad + as as extracted, summed on
+the net: a1 and FB 3.46 -> 2.56 um2 each, m 4.25 -> 3.05, n1 and n2 3.91 -> 3.16, fbi 2.04 both;
+all devices 200.7 -> 151.9 um2). Only the fast end was run (the whole ring sweep, benches/ring.sp,
+was not run on the packed layout).
+
+**Not done:** the 0.4 of the draft asked for (0.64 in all, 0.55 on the nine nets; a1 and FB at
+0.62 and 0.56); no resistance extraction; the whole ring bench, the capture and loop benches not
+run on the packed layout; density and antenna rules not run; ports other than VCTRL and B3..B0
+are labelled inside the cell, not on its edge.
