@@ -12,6 +12,13 @@ from collections import defaultdict
 SUPPLIES = ("VDD", "VSS")
 
 
+def farads(text):
+    """A SPICE value (2.5e-16, 0.25f, 1.2p) in farads."""
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "a": 1e-18}
+    text = text.lower().rstrip("f") + "f" if text.lower().endswith("ff") else text.lower()
+    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
+
+
 def main(path, *nets):
     parts = defaultdict(lambda: defaultdict(float))
     total = 0.0
@@ -19,7 +26,7 @@ def main(path, *nets):
         words = line.split()
         if not words or words[0][0] not in "Cc" or len(words) < 4:
             continue
-        a, b, c = words[1], words[2], float(words[3]) * 1e15
+        a, b, c = words[1], words[2], farads(words[3]) * 1e15
         total += c
         parts[a][b] += c
         parts[b][a] += c
