@@ -619,6 +619,10 @@ def main(netlist="cells/ibrim_ring.sp", out="build/layout/ibrim_ring.gds", surve
           f"{len(devices)} devices, {nchains} chains; {len(spines)} Metal4 spines; {len(skipped)} wire-load estimates not drawn")
     for r, row in enumerate(rows):
         print(f"row {r}: {row_ends[r]:.1f} um long, {geo[r]['vdd'] + RAIL - geo[r]['base']:.2f} um high")
+    length = {}
+    for metal, net, x0, y0, x1, y1 in d.wires:
+        length[metal] = length.get(metal, 0) + max(x1 - x0, y1 - y0)
+    print("wire drawn: " + ", ".join(f"{metal} {um:.0f} um" for metal, um in sorted(length.items())))
 
 
 def make_chain(d, devs, kind):
