@@ -67,9 +67,9 @@ CHAINS = {
 # ---- placement: rows from the bottom, slots from the left. Row 0: the mux (n2's path on the
 # left, n1's on the right, each NAND3 with its window input beside it and its replica outside, m
 # between them), then the first starved stage and a1's bank switches; row 1: the window latch's
-# first NAND (XW), SELB and the takeover above the mux, the dummies on fbo, fbo's inverter, the
-# buffer to OUT, m's inverter, inv0, the escape, the second starved stage and FB's bank switches;
-# row 2: the window latch's second NAND (XQ), the hold latch and the VCTRL mirror.
+# first NAND (XW), SELB, the takeover, inv0 and the escape above the mux, m's inverter, fbo's
+# inverter and the dummies on fbo, the buffer to OUT, the second starved stage and FB's bank
+# switches; row 2: the window latch's second NAND (XQ), the hold latch and the VCTRL mirror.
 PLACE = [
     ["Xn2r", "XPd", "Xn2", "Xm", "Xn1", "XP", "Xn1r", "VDD", "Xs1", "VSS", "VDD",
      "Xk1:XMs0,XMh0", "Xk1:XMs1,XMh1", "Xk1:XMs2,XMh2", "Xk1:XMs3,XMh3"],

@@ -180,10 +180,11 @@ stages.
 ## The packed layout (20 Dec)
 
 layout/ibrim_ring.py rewritten (branch wip-layout2; the circuit, cells/ibrim_ring.sp, unchanged).
-Every figure in this section is from `make layout` then `signoff run signoff/ibrim_ring.toml -j 2`
-(lock, drc, lvs, pex and ring_range_high; 39 s wall, about 1.2 CPU-minutes) and `signoff extract
-signoff/ibrim_ring.toml ibrim_ring`, at commit 31d4c05 (the script as committed at the end of the
-branch draws the same layout; only its comments changed after).
+Every figure in this section is from `make layout`, then `signoff run signoff/ibrim_ring.toml -j 2`
+(lock, drc, lvs, pex and ring_range_high; 32 to 39 s wall, about 1.2 CPU-minutes) and `signoff
+extract signoff/ibrim_ring.toml ibrim_ring`, on the layout of commit 4ec6b9f (the later commits
+change comments and a printout only: KLayout's LayoutDiff finds the GDS of the last commit
+identical to 4ec6b9f's).
 
 **What is drawn.** Kit PCells only (sg13g2_pycell_lib nmos, pmos, cmim), placed from a table
 (`PLACE`: three rows of slots, a slot a gate, a few named devices or a supply post) and wired
@@ -191,7 +192,8 @@ from a table (`ROUTES`: for each net the Metal3 track it takes in each row, and 
 Metal4 spine passes through when it is in two or more rows). The draft's left-edge packing of
 nets onto tracks is gone from the script; it resolves the tables to coordinates and stops on a
 net without a track, a device without a slot, or two wires of different nets closer than
-0.21 um on Metal2 to Metal4.
+0.21 um on Metal2 to Metal4. `make layout` reports 848 um of Metal2, 513 um of Metal3 and 579 um
+of Metal4 drawn.
 - Shared diffusion: a series stack (NAND nmos, NOR pmos, NAND4 nmos) or a parallel group (NAND
   pmos, NOR nmos, the symmetric NAND2's two half stacks, which become one chain Y-A-xa-B-VSS-A-xb-B-Y)
   is one PCell with ng fingers, its inner nodes left on their own contacted diffusion. Single
@@ -209,12 +211,12 @@ net without a track, a device without a slot, or two wires of different nets clo
   a Metal2 strap across the device to one riser at the chain's end.
 - Rows (bottom first): (0) the mux, n2's NAND3 with XPd and its replica Xn2r on the left, n1's
   with XP and Xn1r on the right, m's NAND2 between them, then Xs1 and a1's bank switches; (1)
-  XW, SELB and the takeover above the mux, the dummies on fbo, fbo's inverter, the buffer to OUT,
-  m's inverter, inv0, the escape, Xs2 and FB's bank switches; (2) XQ, the hold latch, the VCTRL
-  mirror. Each row: VSS rail with its substrate tap at the bottom, VDD rail with its well tap at
-  the top, one NWell and one pSD band over the row's pmos; rails joined by two Metal2 straps at
-  the left edge; supply posts (Metal2 from the rail to the supply's track) beside the gates tied
-  to a supply, so that no supply track runs the length of a row.
+  XW, SELB, the takeover, inv0 and the escape above the mux, m's inverter, fbo's inverter and the
+  dummies on fbo, the buffer to OUT, Xs2 and FB's bank switches; (2) XQ, the hold latch, the
+  VCTRL mirror. Each row: VSS rail with its substrate tap at the bottom, VDD rail with its well
+  tap at the top, one NWell and one pSD band over the row's pmos; rails joined by two Metal2
+  straps at the left edge; supply posts (Metal2 from the rail to the supply's track) beside the
+  gates tied to a supply, so that no supply track runs the length of a row.
 - Banks: each array (4 x 4 at 5.3 um) stands right of its switches, a1's at row 0 and FB's above
   it at row 1; every bit's plates reach column 0, where the bit's Metal4 drop from its track
   lands on the plate's rim at the point nearest the track; XCf's plate is tied to the VSS rail of
@@ -232,13 +234,18 @@ where each net meets each row: `main(..., survey=dict)`): each net on its lowest
 nets with the longest spans first, an nmos-side end kept below a pmos-side end of another net at
 the same x, the spines of the ring and mux nets 1.5 um from any other spine. The helper is not
 committed and the script does not run it: the table in the script is the route, checked by the
-script's spacing check and by DRC and LVS, and edited by hand from here. Tried and dropped on
-the way (each a whole `make layout`, drc, lvs, pex and extraction): tracks at 0.7 and 1.0 um
-pitch (367.5 and 401.6 fF against 359.4 at 0.5: the gate stubs get longer and run side by side
-at 0.51 um), tracks chosen to keep the ring nets' neighbours empty (409.0 fF: a taller channel),
-a cost that traded stub length against neighbouring tracks (up to 312 fF against 307.7 for the
-lowest free track), wider spine spacing (2.5 um: 310.6 fF), fingers of at most 3 um (298.4 against
-297.4 fF at 4 um), the dummies on fbo in row 2 (307.1 fF).
+script's spacing check and by DRC and LVS; the last change to it (a1 off FB's neighbouring track
+in row 1, commit 4ec6b9f) was made by hand. Tried and dropped on the way (each a whole
+`make layout`, drc, lvs, pex and extraction; totals of all C elements):
+- tracks at 0.7 and 1.0 um pitch: 367.5 and 401.6 fF against 359.4 at 0.5 (the gate stubs get
+  longer, and side by side at 0.51 um they couple more than the tracks gain);
+- tracks chosen to keep the ring nets' neighbours empty: 409.0 fF (a taller channel); a cost
+  that traded stub length against neighbouring tracks: up to 312 fF against 307.7 for the lowest
+  free track; a cost that put each net nearer the side of its ends: 310.9 against 296.3 fF;
+- spines 2.5 um apart: 310.6 fF; fingers of at most 3 um: 298.4 against 297.4 fF at 4 um;
+- the dummies on fbo in row 2: 307.1 fF; VSS on row 1's top track: 299.0 against 296.3 fF;
+- array pitch 5.0, 5.9 and 6.5 um: 300.4, 297.5 and 301.6 against 296.3 fF at 5.3 (at 5.0 a1
+  and FB fall by 0.5 fF each but the plates of neighbouring bits couple more).
 
 **DRC and LVS on the way** (signoff's drc, the kit's KLayout deck; lvs, Magic and Netgen):
 - First packed draw: drc failed on five rules. pSD.b (13 markers: the pmos PCells' own pSD with
@@ -257,13 +264,13 @@ lowest free track), wider spine spacing (2.5 um: 310.6 fF), fingers of at most 3
 - lvs matched in every run ("182 devices and 14 ports match"; 208 devices in the extracted
   netlist before the parallel fingers are merged).
 
-**Checks at the end** (commit 31d4c05): lock, drc, lvs and pex pass; spec OPEN (ring_range_high,
-on signoff/pending).
+**Checks at the end** (layout of 4ec6b9f): lock, drc, lvs and pex pass; spec OPEN
+(ring_range_high, on signoff/pending).
 - drc: no violation (density and antenna rules not run, as signoff notes).
 - lvs: 182 devices and 14 ports match, against build/layout/ibrim_ring.sp.
-- pex: ibrim_ring.wiring_fF = 297.39 fF in all (0.64 of the draft's 464.28): signal to signal
-  102.5 fF (draft 231.2), signal to supply 118.6 (136.0), the bank plates k0..k3 with anything
-  57.8 (62.2), VDD to VSS 18.5 (34.8).
+- pex: ibrim_ring.wiring_fF = 296.25 fF in all (0.64 of the draft's 464.28): signal to signal
+  99.7 fF (draft 231.2), signal to supply 120.6 (136.0), the bank plates k0..k3 with anything
+  57.8 (62.2), VDD to VSS 18.2 (34.8).
 
 **Extracted capacitance** (build/extracted/ibrim_ring.spice, summed by `python3 layout/net_caps.py
 build/extracted/ibrim_ring.spice NET...`, which counts every C element on a net, coupling to other
@@ -271,57 +278,60 @@ signals whole; the junctions are in the devices' ad/as and not counted):
 
 | net | draft total, fF | packed total, fF | packed / draft | to supplies, fF | to signals, fF | largest parts, fF |
 |---|---|---|---|---|---|---|
-| a1 | 43.81 | 27.28 | 0.62 | 8.25 | 19.03 | VSS 5.6, its k3 2.8, its k2 2.8, VDD 2.7 |
-| FB | 46.19 | 26.03 | 0.56 | 8.14 | 17.89 | VSS 6.5, its k3 2.9, its k2 2.6, Xs2's sp 2.1 |
-| m | 23.98 | 12.52 | 0.52 | 3.83 | 8.69 | VDD 2.0, VSS 1.8, n1 1.6, vbp 0.9 |
-| n1 | 24.73 | 11.20 | 0.45 | 2.85 | 8.34 | n2 2.8, m 1.6, VSS 1.5, VDD 1.4 |
-| n2 | 23.57 | 10.09 | 0.43 | 3.91 | 6.18 | n1 2.8, VSS 2.2, VDD 1.7, wpd 0.9 |
-| fbi | 19.17 | 13.86 | 0.72 | 3.60 | 10.26 | VSS 2.1, VDD 1.5, selb 1.4, a1 1.4 |
-| seld | 27.17 | 14.81 | 0.55 | 4.33 | 10.49 | VSS 2.2, REF 2.2, VDD 2.1, tkb 2.0 |
-| REF | 26.91 | 10.88 | 0.40 | 3.49 | 7.39 | seld 2.2, VSS 2.2, tkb 1.4, VDD 1.3 |
-| tkb | 24.58 | 16.61 | 0.68 | 3.18 | 13.43 | hb 2.3, SEL 2.0, seld 2.0, VSS 2.0 |
-| these nine | 260.11 | 143.28 | 0.55 | | | |
-| all C elements | 464.28 | 297.39 | 0.64 | | | |
+| a1 | 43.81 | 28.49 | 0.65 | 8.72 | 19.77 | VSS 5.7, VDD 3.0, its k3 2.8, its k2 2.8 |
+| FB | 46.19 | 26.82 | 0.58 | 9.08 | 17.74 | VSS 7.5, its k3 2.9, its k2 2.6, Xs2's sp 2.1 |
+| m | 23.98 | 11.22 | 0.47 | 4.09 | 7.14 | VDD 2.2, VSS 1.9, n1 1.6, a1 1.0 |
+| n1 | 24.73 | 10.83 | 0.44 | 2.87 | 7.96 | n2 2.8, m 1.6, VSS 1.5, VDD 1.4 |
+| n2 | 23.57 | 10.16 | 0.43 | 3.94 | 6.23 | n1 2.8, VSS 2.2, VDD 1.8, wpd 0.9 |
+| fbi | 19.17 | 10.63 | 0.55 | 2.77 | 7.86 | VSS 1.7, tkb 1.6, VDD 1.1, esc 1.1 |
+| seld | 27.17 | 15.15 | 0.56 | 4.39 | 10.76 | VSS 2.3, REF 2.3, tkb 2.1, VDD 2.1 |
+| REF | 26.91 | 11.07 | 0.41 | 3.49 | 7.59 | seld 2.3, VSS 2.2, tkb 1.5, VDD 1.3 |
+| tkb | 24.58 | 16.58 | 0.67 | 3.06 | 13.52 | seld 2.1, SEL 2.1, VSS 1.9, fbi 1.6 |
+| these nine | 260.11 | 140.95 | 0.54 | | | |
+| all C elements | 464.28 | 296.25 | 0.64 | | | |
 
-The rest (packed total, fF): hb 11.80, wp 10.32, SEL 8.52, selb 8.22; EN 12.96
-(draft 19.76); vbp 11.76 (17.68); fbo 11.33 (12.44); OWN 3.13 (5.72), REFM 2.49 (6.41); the sp of
-Xs1 / Xs2 8.48 / 8.16, their sn 3.20 / 3.69; the bank plates k0..k3 4.85, 7.31, 10.33, 12.21
-(a1's) and 5.24, 7.68, 12.19, 13.09 (FB's); B3..B0 5.01, 4.69, 4.64, 4.01; VCTRL 6.43; the stacks'
-inner nodes 0.1 to 0.9. The mux's matching as drawn: n1 11.20 against n2 10.09 fF (11 %), OWN
-3.13 against REFM 2.49 fF, fbi 13.86 against fbo 11.33 fF (fbo is meant to carry half of fbi's
-load: 82 % here, 65 % in the draft).
+The rest (packed total, fF; the draft's after the slash): EN 13.08/19.76, vbp 11.29/17.68, hb
+11.80/15.72, selb 10.31/10.89, fbo 9.09/12.44, SEL 8.38/11.05, wp 8.16/13.05, VCTRL 6.27/11.38,
+OWN 2.94/5.72, REFM 2.56/6.41; the sp of Xs1 / Xs2 8.42 / 7.72, their sn 3.20 / 3.39; the bank
+plates k0..k3 4.85, 7.31, 10.33, 12.21 (a1's) and 5.24, 7.68, 12.19, 13.09 (FB's); B3..B0 5.01,
+4.69, 4.64, 4.08; the stacks' inner nodes 0.1 to 0.9. The mux's matching as drawn: n1 10.83
+against n2 10.16 fF (7 %), OWN 2.94 against REFM 2.56 fF, fbi 10.63 against fbo 9.09 fF (fbo is
+meant to carry half of fbi's load: 86 % here, 65 % in the draft).
 
-**Where the rest sits** (from the extraction's own coefficients, ihp-sg13g2-extract.tech, and the
-experiments above): side-by-side Metal2 and Metal3 at minimum spacing couple about 0.15 fF per um,
-so the gate stubs that rise side by side from a stack's fingers and the longest tracks carry
-most of the signal-to-signal part; the node-to-plate parts of a1 and FB (2 to 3 fF for each of
-k1..k3) come mostly from the cmim top plate's own edge over its bottom plate's rim (65.9 aF/um in
-the deck) and are in parallel with the unit capacitors, not on the node's load to ground when a
-bit is off; a1's and FB's tracks still cross their bank's switch slots (about 12 um) to reach the
-arrays.
+Junctions (not in the table): ad + as as extracted, summed on the net, a1 and FB 3.46 -> 2.56 um2
+each, m 4.25 -> 3.05, n1 and n2 3.91 -> 3.16, fbi 2.04 in both; all devices 200.7 -> 151.9 um2.
+
+**Where the rest sits** (from the extraction deck's coefficients, ihp-sg13g2-extract.tech, and the
+experiments above; estimates, not a breakdown that was run): side-by-side Metal2 or Metal3 at
+minimum spacing couple about 0.15 fF per um, so the gate stubs that rise side by side from a
+stack's fingers and the longest tracks carry most of the signal-to-signal part; the
+node-to-plate parts of a1 and FB (2 to 3 fF for each of k1..k3) are in parallel with the unit
+capacitors, not on the node's load to ground when a bit is off. One experiment split FB's array
+from its wiring (its landing cut, a Magic run of the same extraction script on the copy): the
+array's TopMetal1 and top plates carry 9.8 fF, 3.2 fF of it to VSS (XCf's plate under the band
+among it) and 6.5 fF to the bit plates. a1's and FB's tracks still cross their bank's switch
+slots (about 12 um) to reach the arrays.
 
 **ring_range_high on the extracted packed layout** (benches/ring_high.sp, band 0000 at VCTRL =
 0.85 V; the same run):
 
 | corner, temperature | packed, MHz | draft, MHz |
 |---|---|---|
-| ss, 125 C | 900.43 | 675.91 |
-| ss, -40 C | 1014.16 | 760.37 |
-| tt, 125 C | 1209.15 | 912.64 |
-| tt, -40 C | 1394.62 | 1051.55 |
-| ff, 125 C | 1557.92 | 1182.68 |
-| ff, -40 C | 1848.12 | 1403.74 |
+| ss, 125 C | 906.24 | 675.91 |
+| ss, -40 C | 1020.63 | 760.37 |
+| tt, 125 C | 1217.09 | 912.64 |
+| tt, -40 C | 1403.95 | 1051.55 |
+| ff, 125 C | 1568.06 | 1182.68 |
+| ff, -40 C | 1861.08 | 1403.74 |
 
-The row misses at one of its six points (ss, 125 C: 900.4 MHz against 1000; 0.88 of the
+The row misses at one of its six points (ss, 125 C: 906.2 MHz against 1000; 0.88 of the
 schematic's 1025.1 MHz); the band plan is redesigned afterwards, as planned. The gain over the
-draft (x1.33 at ss, 125 C) is larger than the wiring's fall alone gave in the sensitivity table
-above (every extracted capacitor at 0.6: 859.6 MHz): the shared diffusion also shrinks the
-junctions, which are in the devices' ad/as and not in the table (ad + as as extracted, summed on
-the net: a1 and FB 3.46 -> 2.56 um2 each, m 4.25 -> 3.05, n1 and n2 3.91 -> 3.16, fbi 2.04 both;
-all devices 200.7 -> 151.9 um2). Only the fast end was run (the whole ring sweep, benches/ring.sp,
+draft (x1.34 at ss, 125 C) is more than the wiring's fall alone gave in the sensitivity table
+above (every extracted capacitor at 0.6: 859.6 MHz); the smaller junctions above are the likely
+rest (not separated by a run). Only the fast end was run (the whole ring sweep, benches/ring.sp,
 was not run on the packed layout).
 
-**Not done:** the 0.4 of the draft asked for (0.64 in all, 0.55 on the nine nets; a1 and FB at
-0.62 and 0.56); no resistance extraction; the whole ring bench, the capture and loop benches not
+**Not done:** the 0.4 of the draft asked for (0.64 in all, 0.54 on the nine nets; a1 and FB at
+0.65 and 0.58); no resistance extraction; the whole ring bench, the capture and loop benches not
 run on the packed layout; density and antenna rules not run; ports other than VCTRL and B3..B0
 are labelled inside the cell, not on its edge.
