@@ -240,23 +240,27 @@ in row 1, commit 4ec6b9f) was made by hand. Tried and dropped on the way (each a
 - tracks at 0.7 and 1.0 um pitch: 367.5 and 401.6 fF against 359.4 at 0.5 (the gate stubs get
   longer, and side by side at 0.51 um they couple more than the tracks gain);
 - tracks chosen to keep the ring nets' neighbours empty: 409.0 fF (a taller channel); a cost
-  that traded stub length against neighbouring tracks: up to 312 fF against 307.7 for the lowest
-  free track; a cost that put each net nearer the side of its ends: 310.9 against 296.3 fF;
-- spines 2.5 um apart: 310.6 fF; fingers of at most 3 um: 298.4 against 297.4 fF at 4 um;
-- the dummies on fbo in row 2: 307.1 fF; VSS on row 1's top track: 299.0 against 296.3 fF;
+  that traded stub length against neighbouring tracks: 338.6 fF (312.2 at a third of its weight)
+  against 307.7 for the lowest free track; a cost that put each net nearer the side of its ends:
+  310.9 against 296.3 fF;
+- spines 1.0 and 2.5 um apart: 299.1 and 310.6 against 297.4 fF at 1.5; fingers of at most 3 um:
+  298.4 against 297.4 fF at 4 um;
+- the dummies on fbo in row 2: 307.1 against 304.0 fF; VSS on row 1's top track: 299.0 against
+  296.3 fF;
 - array pitch 5.0, 5.9 and 6.5 um: 300.4, 297.5 and 301.6 against 296.3 fF at 5.3 (at 5.0 a1
   and FB fall by 0.5 fF each but the plates of neighbouring bits couple more).
 
 **DRC and LVS on the way** (signoff's drc, the kit's KLayout deck; lvs, Magic and Netgen):
-- First packed draw: drc failed on five rules. pSD.b (13 markers: the pmos PCells' own pSD with
-  gaps under 0.31 um between chains): one pSD band over each row's pmos. M1.d (2: the lone Metal1
-  column, 0.16 x 0.4 um, of an inner node of a stack of short devices): a 0.26 x 0.36 um pad on
-  such columns. M1.b (33: a strap's Metal1 pad on a 0.15 to 0.3 um pmos came 0.17 um from the
-  gate contacts' pads): pads kept above the pmos bottoms. V2.a (18: two Via2 cuts of one net
-  0.03 um apart, a gate stub's and a riser's on one track): a second cut within 0.4 um of one
-  already drawn is left out. TM1.b (12: a TopMetal1 notch of 1.15 um between a strip beside the
-  array and column 0's squares): the strip moved 1.64 um out (and later replaced by the bands'
-  joints over column 0). lvs matched at once (182 devices and 14 ports).
+- First packed draw: drc failed on five rules (the causes read from the GDS at one or two markers
+  of each). pSD.b (13 markers, between the pmos PCells' own pSD boxes, under 0.31 um apart from
+  chain to chain): one pSD band over each row's pmos. M1.d (2: the lone Metal1 column, 0.16 x
+  0.4 um, of an inner node of a stack of short devices): a 0.26 x 0.36 um pad on such columns.
+  M1.b (33; the one read: a strap's Metal1 pad on a 0.15 um pmos 0.17 um from a gate contact's
+  pad): pads kept above the pmos bottoms. V2.a (18; the one read: two Via2 cuts of one net 0.03 um
+  apart, a gate stub's and a riser's on one track): a second cut within 0.4 um of one already
+  drawn is left out. TM1.b (12, along the TopMetal1 strip beside the array, which came 1.15 um
+  from column 0's squares): the strip moved 1.64 um out (and later replaced by the bands' joints
+  over column 0). lvs matched at once (182 devices and 14 ports).
 - Second draw: pSD.b again (13: the band reached 0.18 um past the pmos actives, the PCells' pSD
   0.225 um on the short pmos): the band now 0.3 um past them. drc clean from there.
 - With the nmos tops in line: M1.b (17: the strap pads of the short nmos reached up toward the
@@ -308,8 +312,8 @@ stack's fingers and the longest tracks carry most of the signal-to-signal part; 
 node-to-plate parts of a1 and FB (2 to 3 fF for each of k1..k3) are in parallel with the unit
 capacitors, not on the node's load to ground when a bit is off. One experiment split FB's array
 from its wiring (its landing cut, a Magic run of the same extraction script on the copy): the
-array's TopMetal1 and top plates carry 9.8 fF, 3.2 fF of it to VSS (XCf's plate under the band
-among it) and 6.5 fF to the bit plates. a1's and FB's tracks still cross their bank's switch
+array's TopMetal1 and top plates carry 9.8 fF: 3.2 fF to VSS (XCf's plate under the band among
+it), 5.8 fF to its bit plates, the rest to a1's array and the band bits. a1's and FB's tracks still cross their bank's switch
 slots (about 12 um) to reach the arrays.
 
 **ring_range_high on the extracted packed layout** (benches/ring_high.sp, band 0000 at VCTRL =
