@@ -8,15 +8,16 @@ SIGNOFF_VDD and SIGNOFF_RATIO (10 when unset), and prints `name = number` lines.
 
 1. The model's parameters at this corner, by the model bench's own block runs
    (benches/model_bench.py, steps 1 to 4): the band that the logic's search finds at ibrim_lpf's
-   preset, the ring's lock VCTRL and f(VCTRL) about it (K_T), the pump's Icp at the code of
-   the RTL's ICP_TABLE, the loop node's capacitance C; beta = N K_T Icp / C, and the model's
-   settling time constant tau = -1 / ln|1 - beta| reference cycles (the envelope |1 - beta|^k).
+   preset, the ring's lock VCTRL and f(VCTRL) about it (K_T), the pump's Icp at the logic's
+   code for that band (the RTL's ICP_TABLE, ICP_BAND0 on band 0), also set on the loop deck's
+   code pins, the loop node's capacitance C; beta = N K_T Icp / C, and the model's settling
+   time constant tau = -1 / ln|1 - beta| reference cycles (the envelope |1 - beta|^k).
    The window of each step is its cycle and the M = ceil(3 tau) cycles after it
    (ibrim.measure.step_window).
 2. The transistor loop: benches/loop.sp (ibrim_core, every block as transistors, its sources,
-   loads, options and time step), with the band of step 1, VCTRL preset at the ring's lock
-   VCTRL plus the loop's own offset by corner (LOOP_OFFSET_V, below), and REF in place of the
-   deck's pulse: 100 MHz edges (50 ps, through 50 ohm), in two runs.
+   loads, options and time step), with the band and pump code of step 1, VCTRL preset at the
+   ring's lock VCTRL plus the loop's own offset by corner (LOOP_OFFSET_V, below), and REF in
+   place of the deck's pulse: 100 MHz edges (50 ps, through 50 ohm), in two runs.
    - The launch run: REF's launch edge alone (the parked ring starts from it), to 1.3 reference
      periods: DIV's rise in the first window (the ring's own edge at the mux, through its
      replica) less the REF-to-REFD delay on the launch edge places REF's first realigning edge
@@ -26,8 +27,9 @@ SIGNOFF_VDD and SIGNOFF_RATIO (10 when unset), and prints `name = number` lines.
    - The step run, one transient: the launch edge, that first edge and every reference period
      after it. Edges 1 .. K1 - 1 settle the loop; edges K1 .. K2 - 1 come DELTA late (the late
      step); edges K2 on come back on the first grid, DELTA early against the loop as it settled
-     after the late step (the early step); K2 = K1 + M + 1, so that the late step's window ends
-     with the early step's cycle before. The run ends 3 ns after edge K2 + M.
+     after the late step (the early step); K2 = K1 + M + 1 + GAP: the late step's window ends
+     GAP cycles before the early step's cycle before, which settle the loop further (3 tau of
+     the late step leave about 5 % of it). The run ends 3 ns after edge K2 + M.
 3. Settled before each step: VCTRL sampled VSAMPLE before each REF edge (the pump idle, the ring
    at the same phase of its cycle) at edges K - 5 .. K moves by at most SETTLE_V (max - min of
    the six samples, five cycles) before each step's edge K; the bench prints both figures and
@@ -74,19 +76,24 @@ DELTA = 150e-12       # the phase step: well inside the late capture range at ev
                       # back on the first grid) meets a loop settled near its lock point
 SETTLE_V = 0.5e-3     # settled: VCTRL moves by at most this over the five cycles before a step
 SETTLE_CYCLES = 5
+GAP = 4               # cycles between the late step's window and the early step's cycle before:
+                      # with the late window alone (GAP 0) VCTRL still moved 0.550 mV over the five
+                      # cycles before the early step at ss (beta 0.181, I = 101; 20 Dec), where
+                      # SETTLE_V allows 0.5; four more cycles take the residue to ~0.45 of that
 VSAMPLE = 2e-9        # VCTRL is sampled this long before each REF edge
 EDGE = 50e-12         # REF's 10-90 % edges and high time as in the loop bench
 HIGH = 4.95e-9
 # VCTRL of the loop's lock point minus the ring-alone lock point of the same band (the ring
 # bench's loads against the loop's, and the realigned cycle's own periods), by corner: where the
-# loop's VCTRL settled in this bench's runs with the second mux and the calibrated trims (tt -5,
-# ss -4, ff -15; the CI run of commit 07f0b5f, `bash .ci/run`, schematic): 647.41, 828.53 and
-# 635.57 mV, that is tt 17.2 mV, ss 42.3 mV, ff 9.6 mV over the ring-alone lock points 630.2,
-# 786.2 and 626.0 mV that the block runs find since they read f over 4 periods (628.6, 784.7 and
-# 625.7 mV over 8 periods in that run; docs/notes/ci-budget.md). The corners
-# are told by their supply. The bench prints where the loop settled against this table (a `* `
-# line), so that a changed circuit shows.
-LOOP_OFFSET_V = {"tt": 0.0172, "ss": 0.0423, "ff": 0.0096}
+# loop settled in the loop bench's runs of 20 Dec (`signoff sim signoff/ibrim.toml loop --corner
+# C`, schematic; the pump code on band 0000 doubled at ss and the trims of the pfd bench at the
+# loop's operating point, tt -6, ss +3, ff -16: docs/notes/pfd-operating-point.md): 647.0, 833.9
+# and 635.3 mV, that is tt 16.8 mV, ss 47.7 mV, ff 9.4 mV over the ring-alone lock points 630.2,
+# 786.2 and 625.9 mV that the block runs find (f over 4 periods). Until then tt 17.2, ss 42.3 and
+# ff 9.6 mV (the CI run of 07f0b5f, the trims -5, -4, -15). The corners are told by their
+# supply. The bench prints where the loop settled against this table (a `* ` line), so that a
+# changed circuit shows.
+LOOP_OFFSET_V = {"tt": 0.0168, "ss": 0.0477, "ff": 0.0094}
 NAMES = ["ref", "refd", "div", "clkout", "vctrl", "isup"]
 
 
@@ -102,12 +109,13 @@ def ref_pwl(vdd, edges):
     return "pwl(" + " ".join(pts) + ")"
 
 
-def loop_deck(sp, band, v0, edges, tstop):
-    """benches/loop.sp with its band, preset, stop time and REF source replaced."""
+def loop_deck(sp, band, code, v0, edges, tstop):
+    """benches/loop.sp with its band, pump code, preset, stop time and REF source replaced."""
     body = (ROOT / "benches/loop.sp").read_text()
     title, rest = body.split("\n", 1)
     rest = rest.replace(".include cells/ibrim_core.sp\n", f".include {ROOT}/cells/ibrim_core.sp\n")
     bits = {f"vb{k}": (band >> k) & 1 for k in range(4)}
+    bits.update({f"vi{k}": (code >> k) & 1 for k in range(3)})
     values = {"tstop": f"{tstop:.6e}", "vctrl0": f"{v0:.6f}", **bits}
     for name, value in values.items():
         rest, n = re.subn(rf"(\.param[^\n]*\b{name}=)(\{{[^}}]*\}}|\S+)", rf"\g<1>{value}", rest)
@@ -124,9 +132,9 @@ def loop_deck(sp, band, v0, edges, tstop):
             f".include {sp.header}\n.include {sp.netlist}\n{rest}")
 
 
-def run_loop(sp, name, band, v0, edges, tstop):
+def run_loop(sp, name, band, code, v0, edges, tstop):
     """Run the loop deck as NAME.sp; return its waveforms (ibrim.wave.read_wrdata)."""
-    log = sp.ngspice(name, loop_deck(sp, band, v0, edges, tstop))
+    log = sp.ngspice(name, loop_deck(sp, band, code, v0, edges, tstop))
     bad = mb.ERRORS.search(log)
     if bad:
         raise mb.BenchError(f"ngspice {name}: '{bad.group(0).strip()}' (see {name}.log)")
@@ -208,12 +216,12 @@ def main():
     if n != N_OF_BENCH:
         raise mb.BenchError(f"SIGNOFF_RATIO = {n}: this bench runs the loop at N = {N_OF_BENCH}")
     rtl = m.read_rtl_constants(ROOT / "rtl" / "ibrim_ctrl.sv")
-    code = rtl["ICP_TABLE"][n]
     sp = mb.Spice()
     corner = corner_by_supply(sp.vdd)
 
     # 1. the model's parameters
     band, f06, _ = mb.band_search(sp, n)
+    code = m.icp_code(rtl, n, band)       # the logic's pump code on this band
     v_lock, k_t, pts = mb.lock_point(sp, band, n, f06[band])
     i_up, i_dn = mb.pump_current(sp, code, v_lock)
     icp = (i_up + i_dn) / 2
@@ -231,7 +239,7 @@ def main():
     tau_m = -1 / np.log(pole)
     _, last1 = measure.step_window(K1, tau_m)
     w = last1 - K1                       # M = ceil(3 tau_m)
-    k2 = last1 + 1                       # the early step's first edge
+    k2 = last1 + 1 + GAP                 # the early step's first edge
     k_last = k2 + w
     cpu_blocks = cpu_children()
 
@@ -239,12 +247,12 @@ def main():
     # coincidence, the late step from edge K1 on and the early step from edge k2 on
     v0 = v_lock + LOOP_OFFSET_V[corner]
     t1, d_r = first_edge_at_coincidence(
-        sp, run_loop(sp, "launch", band, v0, [T_FIRST], T_FIRST + 1.3 * m.T_REF))
+        sp, run_loop(sp, "launch", band, code, v0, [T_FIRST], T_FIRST + 1.3 * m.T_REF))
     cpu_launch = cpu_children() - cpu_blocks
     edges = [T_FIRST] + [t1 + (k - 1) * m.T_REF + (DELTA if K1 <= k < k2 else 0.0)
                          for k in range(1, k_last + 1)]
     tstop = edges[k_last] + 3e-9
-    wv = run_loop(sp, "loop_step", band, v0, edges, tstop)
+    wv = run_loop(sp, "loop_step", band, code, v0, edges, tstop)
     cpu_step = cpu_children() - cpu_blocks - cpu_launch
     t_ref = wave.crossings(*wv["ref"], sp.vdd / 2, "rise")
     t_clk = wave.crossings(*wv["clkout"], sp.vdd / 2, "rise")

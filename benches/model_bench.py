@@ -14,7 +14,8 @@ What it simulates (every deck includes the header and the netlist; one ngspice t
      slower half) when f >= N x 100 MHz; of the last band B that reached the target and B + 1 (both among the trials) the one nearer the target in frequency is
      chosen (the RTL compares DIV32 counts, integers, over 128 reference cycles: this bench
      compares the frequencies those counts estimate). A search that ends on band 0 counts band 0
-     in a fifth transient.
+     in a fifth transient. A band counted once in a run is not run again (at N = 6 and 8 the
+     search at N = 10 of step 7 shares its first trials with this one).
   2. Lock VCTRL and K_T in the chosen band: transients at VCTRL = v -+ 25 mV about an estimate v
      of the VCTRL of N x 100 MHz; the lock VCTRL is interpolated between them, and the pair is
      run again about it (at most 3 pairs) until it lies within 25 mV of the pair's centre.
@@ -240,6 +241,17 @@ def v_preset(sp):
     return sp.preset
 
 
+def f_at_preset(sp, band, target):
+    """The free-running frequency of ``band`` at the preset, one transient a band and run: the
+    second search of a run (at N = 6 and 8, the one at N = 10 for the capture runs) takes the
+    bands that the first one counted from it (the same ring at the same VCTRL; its transient's
+    guess, 10.5 periods of 1 / (0.9 x target), is the first search's)."""
+    done = sp.__dict__.setdefault("f_preset", {})
+    if band not in done:
+        done[band] = ring_freqs(sp, band, [v_preset(sp)], 1 / (0.9 * target), "search")[0]
+    return done[band]
+
+
 def band_search(sp, n):
     """The logic's SAR (module docstring, step 1). Returns (band, {band: f at the preset}, windows)."""
     target = n * F_REF
@@ -247,12 +259,12 @@ def band_search(sp, n):
     base = 0
     for bit in (8, 4, 2, 1):
         trial = base | bit
-        f06[trial] = ring_freqs(sp, trial, [v_preset(sp)], 1 / (0.9 * target), "search")[0]
+        f06[trial] = f_at_preset(sp, trial, target)
         if f06[trial] >= target:
             base = trial
     windows = 4
     if base == 0:
-        f06[0] = ring_freqs(sp, 0, [v_preset(sp)], 1 / (0.9 * target), "search")[0]
+        f06[0] = f_at_preset(sp, 0, target)
         windows = 5
         band = 0
     else:
@@ -499,10 +511,10 @@ def main():
     standby_set = os.environ.get("SIGNOFF_STANDBY", "") != ""
     standby = float(env("SIGNOFF_STANDBY", "100e-6"))
     rtl = m.read_rtl_constants(ROOT / "rtl" / "ibrim_ctrl.sv")
-    code = rtl["ICP_TABLE"][n]
     sp = Spice()
 
     band, f06, windows = band_search(sp, n)
+    code = m.icp_code(rtl, n, band)       # the logic's pump code on this band
     v_lock, k_t, pts = lock_point(sp, band, n, f06[band])
     i_up, i_dn = pump_current(sp, code, v_lock)
     icp = (i_up + i_dn) / 2
@@ -559,7 +571,8 @@ def main():
                                            for v, fv in sorted(pts.items())))
     print(f"* lock VCTRL {v_lock:.4f} V, K_T {k_t * 1e9:.4f} ns/V "
           f"(df/dV {k_t * (n * F_REF) ** 2 / 1e6:.0f} MHz/V)")
-    print(f"* pump code I = {code} (ICP_TABLE): UP {i_up * 1e6:.2f} uA, DN {i_dn * 1e6:.2f} uA "
+    print(f"* pump code I = {code} (the logic's code on band {band}: ICP_TABLE, ICP_BAND0 on "
+          f"band 0): UP {i_up * 1e6:.2f} uA, DN {i_dn * 1e6:.2f} uA "
           f"at {v_lock:.3f} V, Icp {icp * 1e6:.2f} uA")
     print(f"* loop node capacitance (AC, 1 MHz) {c * 1e12:.4f} pF")
     print(f"* standby: leakage into VCTRL {i_leak * 1e12:.2f} pA at {v_lock:.3f} V (CP at "

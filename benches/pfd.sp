@@ -2,10 +2,14 @@
 * bias, lpf, sampler), from which benches/pfd_post.py finds the static phase error after the trim
 * search, one mismatch sample a run.
 *
-* Set-up: the ring (ibrim_ring) runs at a VCTRL held by a source (tt band 0011 at 0.72 V, ss band
-* 0000 at 0.70 V, ff band 0111 at 0.67 V: near 1.0 GHz, the loop bench's bands), with the select
+* Set-up: the ring (ibrim_ring) runs at a VCTRL held by a source at the loop bench's operating
+* point: its band and the VCTRL at which the loop settles (tt band 0010 at 0.647 V, ss band 0000 at
+* 0.834 V, ff band 0110 at 0.636 V; until 20 Dec band 0011 at 0.72 V, 0000 at 0.70 V and 0111 at
+* 0.67 V, bands of an earlier ring, where the pump's output also sat away from the loop's: at ss
+* the closed loop then settled 28.6 ps off the trim that this bench found, at I = 101), with the select
 * counter (ibrim_selcnt, ratio N1 N0 = 00: N = 6), the PFD (ibrim_pfd) on the counter's REFD and
-* DIV, the pump (ibrim_pump, I = 010, Icp = 60 uA, as in the loop bench) fed by ibrim_bias, and
+* DIV, the pump (ibrim_pump at the loop bench's code: I = 010, Icp = 60 uA, at tt and ff, and
+* I = 101, 120 uA, at ss, where the loop runs on band 0000: the logic's ICP_BAND0) fed by ibrim_bias, and
 * the lpf (ibrim_lpf, ISO and PRE low) whose capacitor node is held at VCTRL's value by the
 * source Vcap: the current through Vcap is the pump's net current into the loop capacitor. The
 * sampler (ibrim_sampler) takes REFD and DIV as in ibrim_core. Wire loads as in ibrim_core.
@@ -39,8 +43,8 @@
 * each); a whole tt run with signoff's start-up and the post about 95 s.
 * The waveforms go to pfd_trim.txt (tran 1) and pfd.txt (tran 2) in the run folder.
 .param ss_c={vdd < 1.17 ? 1 : 0} ff_c={vdd > 1.23 ? 1 : 0}
-.param vc={0.72 - 0.02*ss_c - 0.05*ff_c}
-.param vb2={ff_c} vb1={1 - ss_c} vb0={1 - ss_c}
+.param vc={0.647 + 0.187*ss_c - 0.011*ff_c}
+.param vb2={ff_c} vb1={1 - ss_c} vb0=0
 Vdd vdd 0 {vdd}
 Vref ref_src 0 pwl(0 0 1 0)
 Rref ref_src ref 50
@@ -50,9 +54,9 @@ VB1 b1 0 {vb1*vdd}
 VB0 b0 0 {vb0*vdd}
 VN1 n1 0 0
 VN0 n0 0 0
-VI2 i2 0 0
-VI1 i1 0 {vdd}
-VI0 i0 0 0
+VI2 i2 0 {ss_c*vdd}
+VI1 i1 0 {(1 - ss_c)*vdd}
+VI0 i0 0 {ss_c*vdd}
 VT4 t4 0 pwl(0 0 1 0)
 VT3 t3 0 pwl(0 0 1 0)
 VT2 t2 0 pwl(0 0 1 0)

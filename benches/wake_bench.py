@@ -43,10 +43,10 @@ WAKE_CYCLES = 30
 T_FIRST = ab.T_FIRST
 
 
-def wake_deck(sp, band, v_iso, v_cp, edges, tstop):
+def wake_deck(sp, band, code, v_iso, v_cp, edges, tstop):
     """The loop deck (agreement_bench.loop_deck) with VCTRL and CP started apart: VCTRL at the
     droop's level, CP at its standby level."""
-    deck = ab.loop_deck(sp, band, v_iso, edges, tstop)
+    deck = ab.loop_deck(sp, band, code, v_iso, edges, tstop)
     deck, n = re.subn(r"^\.ic .*$", f".ic v(xcore.vctrl)={v_iso:.6f} v(xcore.cp)={v_cp:.6f}",
                       deck, flags=re.M)
     if n != 1:
@@ -67,9 +67,9 @@ def relock_cycle(e, fe, phase_tol=m.RELOCK_PHASE, freq_tol=m.RELOCK_FREQ):
 def main():
     standby = float(mb.env("SIGNOFF_STANDBY", "100e-6"))
     rtl = m.read_rtl_constants(ROOT / "rtl" / "ibrim_ctrl.sv")
-    code = rtl["ICP_TABLE"][N]
     sp = mb.Spice()
     band, f06, _ = mb.band_search(sp, N)
+    code = m.icp_code(rtl, N, band)       # the logic's pump code on this band
     v_lock, k_t, pts = mb.lock_point(sp, band, N, f06[band])
     i_up, i_dn = mb.pump_current(sp, code, v_lock)
     icp = (i_up + i_dn) / 2
@@ -88,7 +88,7 @@ def main():
 
     edges = T_FIRST + m.T_REF * np.arange(WAKE_CYCLES + 1)
     tstop = edges[-1] + 0.6 * m.T_REF
-    log = sp.ngspice("wake", wake_deck(sp, band, wake["v_iso"], v_cp, edges, tstop))
+    log = sp.ngspice("wake", wake_deck(sp, band, code, wake["v_iso"], v_cp, edges, tstop))
     bad = mb.ERRORS.search(log)
     if bad:
         raise mb.BenchError(f"ngspice wake: '{bad.group(0).strip()}' (see wake.log)")

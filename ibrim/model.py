@@ -684,23 +684,39 @@ def ring_rj(n, b, sigma_stage, f1=1e6, f2=50e6, f_ref=F_REF, points=2001):
 
 
 _LOCALPARAM = re.compile(r"^\s*localparam\s+int\s+(\w+)\s*=\s*(\d+)\s*;", re.M)
-_ICP_TABLE = re.compile(r"^\s*localparam\s+logic\s*\[8:0\]\s*ICP_TABLE\s*=\s*"
-                        r"\{\s*3'd(\d)\s*,\s*3'd(\d)\s*,\s*3'd(\d)\s*\}\s*;", re.M)
+_ICP_TABLES = ("ICP_TABLE", "ICP_BAND0")
+
+
+def _icp_line(name):
+    return re.compile(r"^\s*localparam\s+logic\s*\[8:0\]\s*" + name + r"\s*=\s*"
+                      r"\{\s*3'd(\d)\s*,\s*3'd(\d)\s*,\s*3'd(\d)\s*\}\s*;", re.M)
 
 
 def read_rtl_constants(path):
-    """The sequencer's constants (RTL_CONSTANTS) and ICP_TABLE ({N: code}) from ibrim_ctrl.sv.
-    Fails (ValueError) when one is missing."""
+    """The sequencer's constants (RTL_CONSTANTS) and the pump-code tables ICP_TABLE and ICP_BAND0
+    ({N: code} each) from ibrim_ctrl.sv. Fails (ValueError) when one is missing."""
     text = open(path).read()
     found = {name: int(v) for name, v in _LOCALPARAM.findall(text)}
     missing = [name for name in RTL_CONSTANTS if name not in found]
     if missing:
         raise ValueError(f"{path}: constants missing: {missing}")
-    m = _ICP_TABLE.search(text)
-    if not m:
-        raise ValueError(f"{path}: no ICP_TABLE line")
-    found["ICP_TABLE"] = {10: int(m.group(1)), 8: int(m.group(2)), 6: int(m.group(3))}
+    for name in _ICP_TABLES:
+        m = _icp_line(name).search(text)
+        if not m:
+            raise ValueError(f"{path}: no {name} line")
+        found[name] = {10: int(m.group(1)), 8: int(m.group(2)), 6: int(m.group(3))}
     return found
+
+
+def icp_code(k, n, band):
+    """The pump code that the logic puts on I[2:0] with the loop closed on ``band`` at ratio N,
+    from the RTL tables ``k`` (read_rtl_constants): ICP_BAND0[N] on band 0, ICP_TABLE[N] on
+    the others."""
+    if n not in (6, 8, 10):
+        raise ValueError(f"n = {n!r} is not 6, 8 or 10")
+    if not (isinstance(band, (int, np.integer)) and 0 <= band < N_BANDS):
+        raise ValueError(f"band = {band!r} is not 0..{N_BANDS - 1}")
+    return k["ICP_BAND0" if band == 0 else "ICP_TABLE"][n]
 
 
 def sequence_cycles(k, windows=4):

@@ -130,7 +130,8 @@
 //   from the third clk_ref edge after rst_n rises (the reset release holds them before).
 //
 // Pump current per ratio (ICP_TABLE): I = 2 for N = 6, 3 for N = 8, 2 for N = 10, chosen with
-// the model bench (docs/notes/model-first-cut.md); no code keeps N = 8 above 1 MHz at ss, -40 C.
+// the model bench (docs/notes/model-first-cut.md); on band 0000 (ICP_BAND0) I = 5, 7, 5, twice
+// the current, where the slow ring locks with its least gain (docs/notes/ci-budget.md).
 
 module ibrim_sync2 (
     input  logic clk,
@@ -233,6 +234,12 @@ module ibrim_ctrl (
   // ---- pump current per ratio: [8:6] N = 10, [5:3] N = 8, [2:0] N = 6; chosen by the model bench
   // (bw of 1 to 8 MHz at tt, ss, ff, -40 and 125 C; N = 8 misses 1 MHz at ss, -40 C with any code)
   localparam logic [8:0] ICP_TABLE = {3'd2, 3'd3, 3'd2};
+  // ---- pump current on band 0000, the fastest band, per ratio as ICP_TABLE: a ring that needs it
+  // is slow (ss) and locks high in VCTRL, where K_T is least (ss, 125 C, N = 10: 0.46 ns/V at
+  // 0.79 V against 0.87 ns/V at tt), or cold where the bias gives least (ss, -40 C: 37 uA at
+  // I = 2 against 60 uA at tt); I + 1 doubles there, so that beta is 0.18 to 0.19 in place of
+  // 0.09 (docs/notes/ci-budget.md, attempt 2). Not during reset and the band search (pump gated).
+  localparam logic [8:0] ICP_BAND0 = {3'd5, 3'd7, 3'd5};
   // ---- register addresses
   localparam logic [3:0] A_CTRL = 4'h0, A_BAND = 4'h1, A_RATIO = 4'h2, A_ICP = 4'h3,
                          A_TRIM = 4'h4, A_STATUS = 4'h5, A_BAND_FOUND = 4'h6,
@@ -298,21 +305,24 @@ module ibrim_ctrl (
     end
 
   // ---- per-ratio values
-  logic [2:0] icp_tab;
+  logic [2:0] icp_tab, icp_fast;
   logic [7:0] target, tol;
   always_comb begin
     case (r_ratio)
       2'b00: begin
-        icp_tab = ICP_TABLE[2:0];
-        target  = 8'd24;
+        icp_tab  = ICP_TABLE[2:0];
+        icp_fast = ICP_BAND0[2:0];
+        target   = 8'd24;
       end
       2'b01: begin
-        icp_tab = ICP_TABLE[5:3];
-        target  = 8'd32;
+        icp_tab  = ICP_TABLE[5:3];
+        icp_fast = ICP_BAND0[5:3];
+        target   = 8'd32;
       end
       default: begin
-        icp_tab = ICP_TABLE[8:6];
-        target  = 8'd40;
+        icp_tab  = ICP_TABLE[8:6];
+        icp_fast = ICP_BAND0[8:6];
+        target   = 8'd40;
       end
     endcase
     tol = target >> 3;
@@ -680,7 +690,8 @@ module ibrim_ctrl (
     endcase
     band_n = band_ovr ? r_band : ((state == S_BAND) ? band_try : band_cal);
     trim_n = (state == S_TRIM) ? (u_try ^ 5'b10000) : trim_bg;
-    icp_n  = icp_ovr ? r_icp : icp_tab;
+    icp_n  = icp_ovr ? r_icp
+             : ((band_n == 4'd0 && state != S_RESET && state != S_BAND) ? icp_fast : icp_tab);
   end
 
   always_ff @(posedge clk_ref or negedge rst_i_n)

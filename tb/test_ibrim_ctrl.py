@@ -39,6 +39,12 @@ S_RESET, S_BAND, S_SETTLE, S_TRIM, S_LOCKDET, S_LOCKED, S_STANDBY, S_FAIL = rang
 (A_CTRL, A_BAND, A_RATIO, A_ICP, A_TRIM, A_STATUS, A_BAND_FOUND, A_TRIM_FOUND, A_COUNT,
  A_TRIM_NOW) = range(10)
 ICP_FOR_RATIO = {0: 2, 1: 3, 2: 2}     # the logic's table (ICP_TABLE, chosen with the model bench)
+ICP_BAND0_FOR_RATIO = {0: 5, 1: 7, 2: 5}   # on band 0000 with the loop closed (ICP_BAND0)
+
+
+def icp_expected(ratio_code, band):
+    """The pump code that the logic should put on the icp pins with the loop closed on band."""
+    return (ICP_BAND0_FOR_RATIO if band == 0 else ICP_FOR_RATIO)[ratio_code]
 RATIO_CODE = {6: 0, 8: 1, 10: 2}
 
 # the logic's timing, as its header states it (reference cycles)
@@ -306,7 +312,7 @@ async def check_cold_lock(b, n, label, t0=None):
     st = await b.read(A_STATUS)
     b.check(st == (S_LOCKED << 4) | 0b1001, f"{label}: STATUS {st:#04x}, expected locked 0x59")
     b.check(int(b.dut.ratio.value) == RATIO_CODE[n], f"{label}: ratio pins")
-    b.check(int(b.dut.icp.value) == ICP_FOR_RATIO[RATIO_CODE[n]], f"{label}: icp pins")
+    b.check(int(b.dut.icp.value) == icp_expected(RATIO_CODE[n], band), f"{label}: icp pins")
     return t_lock
 
 
@@ -538,7 +544,7 @@ async def registers(dut):
                              and abs(x["c"].trim - trim_m) > 1),
             "overrides: trim more than one code from the TRIM register in lock detection")
     b.check(signed5(await b.read(A_TRIM_FOUND)) == trim_m, "overrides: TRIM_FOUND")
-    b.check(int(dut.icp.value) == 2, "ICP_OVR off: icp back to the table")
+    b.check(int(dut.icp.value) == icp_expected(2, band_m), "ICP_OVR off: icp back to the table")
     st = await b.read(A_STATUS)
     b.check(st == (S_LOCKED << 4) | 0b1001, f"STATUS {st:#04x} when locked")
     # overrides off and restart: a full calibration

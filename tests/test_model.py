@@ -1,6 +1,7 @@
 """Known answers of the model's loop dynamics, jitter and timing (ibrim.model)."""
 import functools
 import math
+import re
 
 from pathlib import Path
 
@@ -184,6 +185,26 @@ def test_sequence_cycles_of_the_rtl():
     with pytest.raises(ValueError):
         m.sequence_cycles(const, windows=3)
     assert set(k["ICP_TABLE"]) == {6, 8, 10}
+    assert set(k["ICP_BAND0"]) == {6, 8, 10}
+
+
+def test_icp_code_by_band(tmp_path):
+    """Band 0 takes ICP_BAND0, every other band ICP_TABLE; the three ratios are told apart (the
+    tables' positions [8:6], [5:3], [2:0] are N = 10, 8, 6), and a table that is missing fails."""
+    text = RTL.read_text()
+    text = re.sub(r"ICP_TABLE\s*=\s*\{[^}]*\}", "ICP_TABLE = {3'd1, 3'd2, 3'd3}", text)
+    text = re.sub(r"ICP_BAND0\s*=\s*\{[^}]*\}", "ICP_BAND0 = {3'd4, 3'd6, 3'd7}", text)
+    p = tmp_path / "ctrl.sv"
+    p.write_text(text)
+    k = m.read_rtl_constants(p)
+    assert [m.icp_code(k, n, 0) for n in (10, 8, 6)] == [4, 6, 7]
+    assert [m.icp_code(k, n, b) for n in (10, 8, 6) for b in (1, 15)] == [1, 1, 2, 2, 3, 3]
+    for bad in ((7, 1), (10, -1), (10, 16), (10, 1.0)):
+        with pytest.raises(ValueError):
+            m.icp_code(k, *bad)
+    p.write_text(re.sub(r"localparam\s+logic\s*\[8:0\]\s*ICP_BAND0[^;]*;", "", text))
+    with pytest.raises(ValueError):
+        m.read_rtl_constants(p)
 
 
 def test_rtl_constants_missing_fails(tmp_path):

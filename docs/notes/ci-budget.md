@@ -143,3 +143,26 @@ figures to the printed digits, **39.1 minutes on 8 cores and 193.8 CPU-minutes**
 1.2): agreement 53.2, model 46.5, loop 40.7, pfd 25.5, ring 9.1 CPU-minutes (the agreement
 bench's three runs took 20 % less than in the run before). Best figures so far, with the drawn
 ring's configuration: 39.1 minutes and 193.8 CPU-minutes.
+
+## Attempt 2 (20 Dec): the drawn ring's one point, the second band search, the loop gain at ss
+
+- **The drawn ring's configuration runs the ring bench's fast end alone**
+  (benches/ring_high.sp: band 0000 at VCTRL = 0.85 V, the first point of benches/ring.sp, read
+  the same way), the one figure its row reads: `signoff run signoff/ibrim_ring.toml` spent 19.6
+  CPU-minutes on a quiet machine (206 s of its spec, six points of the whole sweep on the
+  extraction, about 3 CPU-minutes each); `signoff sim signoff/ibrim_ring.toml ring --corner ss`
+  with the new deck read 675.911 and 760.37 MHz, as the sweep had, in 9 s. The whole sweep of
+  the drawn ring comes back with its layout key in signoff/ibrim.toml.
+- **The model bench counts a band once a run**: at N = 6 and 8 the band search at N = 10 (for
+  the capture runs) took the bands that the first search had counted (at tt, N = 6 two of its
+  four trials, bands 8 and 4).
+- **The loop gain at ss**: on band 0000 the logic doubles the pump's current (ICP_BAND0, I = 101
+  at N = 10; rtl/ibrim_ctrl.sv). At ss the loop runs on band 0000 at both temperature ends,
+  locking at 0.79 V (125 C), where K_T is 0.46 ns/V, or at 37 uA of pump current (-40 C): beta was
+  0.092 and 0.094, and is 0.181 and 0.187 (`signoff sim signoff/ibrim.toml model --corner ss --at
+  ratio=10`). The agreement bench's window at ss, M = ceil(3 tau), falls from 33 to 16 cycles,
+  its ss run from 77 to 41 reference cycles of the whole loop. No other corner or ratio locks on
+  band 0000 (the model bench's 33 points). On the way, the pfd bench was found away from the
+  loop's operating point, which the doubled current at ss showed (docs/notes/pfd-operating-
+  point.md): the bench now holds the loop's band and VCTRL, and the loop bench takes its new
+  trims.

@@ -339,3 +339,25 @@ was not run on the packed layout).
 0.65 and 0.58); no resistance extraction; the whole ring bench, the capture and loop benches not
 run on the packed layout; density and antenna rules not run; ports other than VCTRL and B3..B0
 are labelled inside the cell, not on its edge.
+
+## The band plan on the packed extraction: first development runs (20 Dec)
+
+Scratch copies of the project (a clone in /tmp, cells/ibrim_ring.sp edited there, `make layout`
+and `signoff run signoff/ibrim_ring.toml -j 3` on it; the whole sweep by `signoff sim
+signoff/ibrim_ring.toml ring --corner C` with benches/ring.sp as that copy's deck). Nothing of it
+is committed but this record: the cell here is unchanged.
+
+| variant of the circuit (packed layout redrawn from it) | drc, lvs | f_high at ss, 125 C (MHz) | ss -40 C | tt 125 C | ff 125 C |
+|---|---|---|---|---|---|
+| as committed (296.3 fF extracted) | pass | 906.2 (wiring_scale.py on the same extraction: 907.2) | 1020.6 | 1217.1 | 1568.1 |
+| the two fixed 2 x 2 um cap_cmim out | pass | 966.2 | 1086.7 | 1290.4 | 1653.5 |
+| and the unit caps 3 x 3 um (3.5 x 3.5) | fail (the array's pitch is drawn for 3.5 um) | 985.0 | 1107.2 | 1315.6 | 1684.7 |
+| fixed caps out, every device of both starved stages 1.3 x wider (mirror ratios kept) | pass | 1045.7 | 1172.9 | 1392.5 | 1779.1 |
+
+The last variant's whole sweep on its extraction: f_low 582.0 MHz at ff, -40 C (limit 600: 3 %
+margin) and 521.6 at ff, 125 C; f_high 1045.7 (4.6 % margin); least overlap 60.2 % at ss, -40 C
+(68.3 and 67.6 % at ff). So wider stages alone pinch the range at both ends: the overlap (60 to
+68 %) leaves room for larger steps, that is larger unit capacitors for the slow end, at some cost
+at the fast end (each unit's bottom plate). Not yet tried: larger units with the wider stages,
+the stages at 1.4 to 1.5 x, the switches' junctions. The loop, the model and the capture runs
+were not run on any of these variants.
