@@ -15,7 +15,7 @@ ngspice; the controller (band search, offset trim, lock detection, standby, regi
 SystemVerilog with a self-checking bench around the model's plant. The model bench measures the
 blocks at each corner and runs the model (bandwidth, jitter, cold lock, relock), the pfd bench
 reads the static phase error under mismatch, and the block benches (`make blocks`) give every
-cell header's figures. The drawn layout comes next.
+cell header's figures. The ring is drawn (layout/ibrim_ring.py) and judged on its own; it is not yet in the loop.
 
 ## Block diagram
 
@@ -63,10 +63,12 @@ timings are in docs/notes/logic-first-cut.md and tb/README.md.
 ## Results
 
 Every row of the specification, as the sign-off run of this release judges it: `signoff run
-signoff/ibrim.toml` in CI (`bash .ci/run`) on a clean clone of commit f5d6cd0 (SIGNOFF OPEN, 14 of 26 spec items passed, faults 2 of 2; the
-whole `.ci/run`, with signoff/ibrim_ring.toml, 39.1 minutes on 8 cores and 193.8 minutes of CPU;
-the same figures as the run of b86fa08, which took 49.4 and 240.5). Source: schematic = transistor netlists with wire-load
-estimates, no layout extracted yet; model = the discrete-time model fed by schematic block runs at
+signoff/ibrim.toml` in CI (`bash .ci/run`) on a clean clone of commit d715f79 (SIGNOFF OPEN, 14 of
+26 spec items passed, faults 1 of 2; the whole `.ci/run`, with signoff/ibrim_ring.toml, 74.0
+minutes on 8 cores and 284.0 minutes of CPU on a machine that runs the loop deck 2.14 times slower
+than the one of the earlier runs; the agreement bench's tt and ff runs met signoff's 40-minute
+time-out there, now 90). Source: schematic = transistor netlists with wire-load estimates (the
+drawn ring is judged on its own, below); model = the discrete-time model fed by schematic block runs at
 that corner (the model bench). "Worst" is the worst over the corners (and the temperatures,
 ratios, mismatch samples) that the row runs at. The loop runs at a 10 ps time step: near lock its
 figures lie within 0.6 ps of a 5 ps run, and a large error during the start reads up to 4 % low
@@ -77,43 +79,47 @@ figures lie within 0.6 ps of a 5 ps run, and a large error during the start read
 | Output covered, slowest band, slow end (ring bench) | <= 600 MHz | 504.5 MHz | schematic | ff, -40 C | met |
 | Output covered, fastest band, fast end (ring bench) | >= 1000 MHz | 1025.1 MHz | schematic | ss, 125 C (2.5 % margin, before extraction) | met |
 | Adjacent bands overlap (ring bench) | >= 10 % | 46.9 % | schematic | ss, -40 C | met |
-| Static phase error after trim, under mismatch (pfd bench) | <= 20 ps | 0.19 to 18.19 ps in 25 samples; 5 samples fail calibration | schematic, 10 mismatch samples a corner | tt 0.50 to 13.30 (10 of 10 within), ss 0.19 to 18.19 (10 of 10), ff 2.29 to 7.46 in 5 samples; at ff 5 samples' trim range does not reach the sampler's decision (the pump's zero at T = 0 lies at +49 ps at ff), so the row reads "not measured" | missed |
-| Lock at typical (transistor loop) | <= 30 ps | 9.32 ps | schematic | tt | met |
-| Lock, every corner (transistor loop) | <= 30 ps | 19.61 ps | schematic | ss (tt 9.32, ff 1.39) | met |
-| Lock held, spread of the last 10 errors (transistor loop) | <= 5 ps | 0.78 ps | schematic | tt (ss 0.60, ff 0.59) | met |
-| Reference spur at 1.0 GHz (transistor loop) | <= -32 dBc | -32.72 dBc | schematic | ss (tt -37.75, ff -40.89) | met |
-| Reference spur, stretch | <= -35 dBc | -32.72 dBc | schematic | ss | missed (stretch, gates nothing) |
-| Power at typical, 1.0 GHz (transistor loop) | <= 12 mW | 1.85 mW | schematic | tt (ss 1.64, ff 2.22 in the same run) | met |
-| Loop bandwidth, every corner and ratio (model) | 1 to 8 MHz | 1.49 to 4.12 MHz | model | 1.49 at ss, 125 C, N = 10; 4.12 at ff, 125 C, N = 8 | met |
-| Peaking of the output's jitter transfer (model) | <= 1 dB | 6.21 dB | model | ff, 125 C, N = 8 (ss 0.29 to 0.60, tt 0.61 to 2.19, ff 4.50 to 6.21) | missed |
-| Integrated random jitter 1 to 50 MHz (model estimate) | <= 8 ps rms | 0.63 ps | model estimate | ss (tt 0.62, ff 0.55) | met |
+| Static phase error after trim, under mismatch (pfd bench, at the loop's band and VCTRL) | <= 20 ps | 2.37 to 20.68 ps in 23 samples; 7 samples fail calibration | schematic, 10 mismatch samples a corner | tt 3.18 to 20.68 (9 of 10 within), ss 2.37 to 14.87 (10 of 10), ff 4.05 to 8.20 in 3 samples; at ff 7 samples' trim range does not reach the sampler's decision (the pump's zero at T = 0 lies at +46.7 ps at ff, the trim's search without mismatch ends at -16, the range's end), so the row reads "not measured" | missed |
+| Lock at typical (transistor loop) | <= 30 ps | 5.23 ps | schematic | tt | met |
+| Lock, every corner (transistor loop) | <= 30 ps | 5.23 ps | schematic | tt (ss 0.23, ff 2.71) | met |
+| Lock held, spread of the last 10 errors (transistor loop) | <= 5 ps | 0.84 ps | schematic | ff (tt 0.84, ss 0.05) | met |
+| Reference spur at 1.0 GHz (transistor loop) | <= -32 dBc | -39.51 dBc | schematic | tt (ss -39.95, ff -40.21) | met |
+| Reference spur, stretch | <= -35 dBc | -39.51 dBc | schematic | tt | met (stretch) |
+| Power at typical, 1.0 GHz (transistor loop) | <= 12 mW | 1.85 mW | schematic | tt (ss 1.79, ff 2.22 in the same run) | met |
+| Loop bandwidth, every corner and ratio (model) | 1 to 8 MHz | 1.72 to 4.12 MHz | model | 1.72 at ss, -40 C, N = 6; 4.12 at ff, 125 C, N = 8 | met |
+| Peaking of the output's jitter transfer (model) | <= 1 dB | 6.21 dB | model | ff, 125 C, N = 8 (9 of 18 points outside: tt and ff; ss within) | missed |
+| Integrated random jitter 1 to 50 MHz (model estimate) | <= 8 ps rms | 0.63 ps | model estimate | ss (tt and ff from 0.55) | met |
 | Random jitter, stretch (model estimate) | <= 5 ps rms | 0.63 ps | model estimate | ss | met (stretch) |
-| Cold lock, band search and trim included (model) | <= 15 us | 11.46 us | model | ss, 125 C, N = 10 (all 9.59 to 11.46) | met |
-| Relock after 100 us of standby (model) | <= 1 us | 20 us (no relock in 2000 cycles) | model | ff, 125 C (the other five points 0.05 to 0.16 us) | missed |
-| Frequency error 1 us after standby (model) | <= 1 % | 1.17 % | model | ff, 125 C (others 0.02 to 0.03 %) | missed |
-| Phase error 1 us after standby (model) | <= 30 ps | 1361 ps | model | ff, 125 C (others 2.5 to 3.3 ps) | missed |
-| Model against the transistor loop, late and early phase steps | <= 20 % | 61.34 % | model and schematic (agreement bench) | ff (tt 35.86, ss 55.85; the late steps alone 14.34, 6.57 and 20.33 %) | missed |
+| Cold lock, band search and trim included (model) | <= 15 us | 11.17 us | model | ss, N = 10 (all 9.59 to 11.17) | met |
+| Relock after 100 us of standby (model) | <= 1 us | 20 us (no relock in 2000 cycles) | model | ff, 125 C (the other five points from 0.06 us) | missed |
+| Frequency error 1 us after standby (model) | <= 1 % | 1.17 % | model | ff, 125 C (others from 0.02 %) | missed |
+| Phase error 1 us after standby (model) | <= 30 ps | 1361 ps | model | ff, 125 C (others from 2.5 ps) | missed |
+| Model against the transistor loop, late and early phase steps | <= 20 % | not measured (ss 43.36 %) | model and schematic (agreement bench) | ss 43.36 % in the CI run; tt and ff met signoff's time-out there (development runs before the 4-cycle gap, `signoff sim signoff/ibrim.toml agreement --corner C`: tt 39.27, ff 66.49 %) | missed |
 | Logic bench failures / cases / unknowns after reset | 0 / >= 6 / 0 | 0 / 15 / 0 | RTL (Icarus, cocotb, against the model) | - | met |
 | Logic flow: violations, derate, slacks at slow and fast corners | 0, >= 5 %, >= 0 ns | - | - | - | not built |
-| Fastest band's fast end, the drawn ring alone (signoff/ibrim_ring.toml in the same CI run, ring bench) | >= 1000 MHz | 675.9 MHz | extracted layout (first draft, capacitance only) | ss, 125 C (ss -40 C 760.4, tt 125 C 912.6; tt -40 C 1051.6, ff 1182.7 and 1403.7) | missed |
+| Fastest band's fast end, the drawn ring alone (signoff/ibrim_ring.toml in the same CI run, ring bench's fast end) | >= 1000 MHz | 906.2 MHz | extracted layout (packed, capacitance only) | ss, 125 C (ss -40 C 1020.6, tt 125 C 1217.1, tt -40 C 1404.0, ff 1568.1 and 1861.1) | missed |
 
-**The drawn ring** (first draft: layout/ibrim_ring.py, `make layout`; docs/notes/ring-layout.md)
-is 113.8 x 40.5 um (4609 um2); drc, lvs and pex pass in signoff/ibrim_ring.toml. Its extraction
-puts 44 fF of wiring on a1 and 46 fF on FB where the schematic estimates 2 fF, and the fastest
-band at ss, 125 C falls from 1025.1 MHz to 675.9 MHz (0.66): the band plan is to be redesigned for
-the extracted wiring before the drawn ring goes into the loop. Every other row above is still on
-the schematic with its wire-load estimates. The draft (the GDS of `make layout` at commit b86fa08, unchanged at f5d6cd0,
-drawn by `python3 layout/plot_layout.py build/layout/ibrim_ring.gds docs/plots/ring_layout.png`;
-logic rows on the left, a1's and FB's capacitor arrays on the right, over their switches):
+**The drawn ring** (layout/ibrim_ring.py, `make layout`: the kit's PCells placed by a table, its
+wires drawn by a table of routes; docs/notes/ring-layout.md) is 72.3 x 46.3 um (3348 um2); drc,
+lvs and pex pass in signoff/ibrim_ring.toml. Its extraction holds 296.3 fF of wiring (a1 28.5 fF,
+FB 26.8 fF, where the schematic estimates 2 fF each; the first draft held 464.3 fF), and the
+fastest band at ss, 125 C runs at 906.2 MHz against the schematic's 1025.1 MHz (0.88): the band
+plan is to be redesigned for the extracted wiring before the drawn ring goes into the loop
+(first development runs of variants, the fixed caps out and the starved stages 1.3 times wider:
+1045.7 MHz there, with f_low at 582 MHz at ff, -40 C; docs/notes/ring-layout.md). Every other row
+above is still on the schematic with its wire-load estimates. The layout (the GDS of `make layout`
+at commit d715f79, drawn by `python3 layout/plot_layout.py build/layout/ibrim_ring.gds
+docs/plots/ring_layout.png`; the logic rows on the left, a1's and FB's capacitor arrays on the
+right, each beside its switches):
 
-![the drawn ring, first draft](docs/plots/ring_layout.png)
+![the drawn ring, packed](docs/plots/ring_layout.png)
 
 The faults check plants two bugs in copies of the project: fault-logic (a wrong bit order in the
 band search's SAR) is caught by the logic bench; fault-model-row (the pump's reference diode with
-the UP mirror's finger count, Icp / 16) is caught by the cold-lock row (in a development run of
-the model bench on a patched copy the cold lock took 18.92 us at ss, N = 10, against 15 us); it
-aimed at relock_phase until 20 Dec, which fails without it at ff, 125 C and so could catch
-nothing.
+the UP mirror's finger count, Icp / 16) is no longer caught by the cold-lock row that it names:
+since the pump's current on band 0000 doubled, the patched copy locks in 10.34 to 14.92 us at the
+row's nine points (development runs of the model bench), under 15 us (18.92 us at ss, N = 10
+before). It is a listed miss on signoff/pending; the bandwidth row would catch it (0.21 MHz).
 
 **The realignment.** The ring's mux (cells/ibrim_ring.sp; docs/notes/realignment-window.md) opens
 its own window at its opposite edge, half a period ahead of its own edge, inside the cycle that
@@ -145,14 +151,17 @@ temperature ends (`--at temp=T`): the factor follows the corner, not the tempera
 
 ![realignment: displacement against offset](docs/plots/capture.png)
 
-**The loop** (benches/loop.sp, all transistors, 1.0 GHz, N = 10, I = 010) starts in the band that
-the logic's search finds at ibrim_lpf's VCTRL preset (tt 0010, ss 0000, ff 0110), 45 to 50 mV above
-its ring-alone lock point (the reference edge then comes late, which the ring waits for), and at
-the trim code that the calibration leaves (the pfd bench's search without mismatch: tt -5, ss -4,
-ff -15). Its lock rows read the realignment error on CLKOUT. tt falls from +225 ps to +9.3 ps, ff
-from +280 ps to +1.4 ps, ss from -107 ps to -19.6 ps (the trim's static error at ss), each
-monotonically after its first cycles: the ringing of the first mux at ss (28.5 ps of spread) is
-gone, and lock_hold is met at every corner (docs/notes/lock-attempts.md, attempt 5).
+**The loop** (benches/loop.sp, all transistors, 1.0 GHz, N = 10) starts in the band that the
+logic's search finds at ibrim_lpf's VCTRL preset (tt 0010, ss 0000, ff 0110), 45 to 50 mV above
+its ring-alone lock point (the reference edge then comes late, which the ring waits for), at the
+logic's pump code (I = 010, and 101 at ss: on band 0000 the logic doubles the current, ICP_BAND0,
+where the slow ring locks with its least gain, so that beta at ss is 0.18 in place of 0.09) and at
+the trim code that the calibration leaves (the pfd bench's search without mismatch at the loop's
+band and settled VCTRL: tt -6, ss +3, ff -16; docs/notes/pfd-operating-point.md). Its lock rows
+read the realignment error on CLKOUT: tt falls from +224 ps to +4.4 ps (still moving by 0.05 ps a
+cycle at the end), ff from +279 ps through zero at the 24th cycle to -2.7 ps, ss from -108 ps to
+-0.2 ps within 20 cycles; lock_hold is met at every corner (docs/notes/lock-attempts.md, attempt
+5), and the spur meets its stretch limit at every corner.
 
 **The model** carries the realignment factor rho, the memory slope mu and the zero offset x0 that
 the capture runs measure at the corner (at the lock point of 1.0 GHz, for every ratio), the output's
@@ -225,7 +234,7 @@ On a fresh machine of this kind (ngspice, the ihp-sg13g2 kit under $PDK_ROOT, Ic
   capture bench, so `signoff run` does not run them. Every figure in the cell headers of
   ibrim_pump, ibrim_lpf, ibrim_bias, ibrim_pfd, ibrim_outbuf and ibrim_prescaler comes from them
   (docs/notes/block-benches.md).
-- `make layout` draws the ring's first layout (layout/ibrim_ring.py, KLayout's Python with the
+- `make layout` draws the ring's layout (layout/ibrim_ring.py, KLayout's Python with the
   kit's PCells) into build/layout/ibrim_ring.gds, with the schematic that LVS compares with it
   (the cell less its wire-load estimates); a few seconds (layout/README.md,
   docs/notes/ring-layout.md).
@@ -236,13 +245,11 @@ On a fresh machine of this kind (ngspice, the ihp-sg13g2 kit under $PDK_ROOT, Ic
   lvs and pex of the drawn ring, and the ring bench's fast end, benches/ring_high.sp, on its
   extraction). The
   targets install the Python packages they use (numpy, scipy, matplotlib, pytest, cocotb, from
-  PyPI); `.ci/run` calls `make test`. The whole of it took 39.1 minutes on 8 cores and 193.8
-  minutes of CPU (user plus sys) on a quiet machine for f5d6cd0, with the drawn ring's
-  configuration and a fault of nine points (49.4 and 240.5 for b86fa08, the same benches: this
-  machine's CPU moves by up to half from run to run; the aims are 30 and 150, missed: the
-  agreement bench, 53 to 70 CPU-minutes, starts after 13 to 16 minutes and its ss run takes 20 to
-  26; the three loops, the model bench and the pfd bench are most of the rest;
-  docs/notes/ci-budget.md).
+  PyPI); `.ci/run` calls `make test`. The whole of it took 74.0 minutes on 8 cores and 284.0
+  minutes of CPU (user plus sys) on a quiet machine for d715f79, where the same steps had taken
+  39.1 and 193.8 for f5d6cd0 on the machine of the earlier runs; this one runs 40 ns of the loop
+  deck in 147 s of one thread against 69 s there (2.14 times slower). The aims are 30 minutes and
+  150 CPU-minutes, missed on this machine (docs/notes/ci-budget.md, attempt 2).
 
 The other targets of the specification (`make datasheet`, `make sweep-standby`) say that they are
 not built yet and fail.

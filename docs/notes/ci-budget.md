@@ -166,3 +166,37 @@ ring's configuration: 39.1 minutes and 193.8 CPU-minutes.
   loop's operating point, which the doubled current at ss showed (docs/notes/pfd-operating-
   point.md): the bench now holds the loop's band and VCTRL, and the loop bench takes its new
   trims.
+
+**The CI run after attempt 2** (clean clone of d715f79, empty HOME, a write-protected copy of
+shared/ beside it, CI=true, nothing else running; `bash .ci/run`): exit 0, SIGNOFF OPEN for both
+configurations (ibrim: spec 14 of 26, faults 1 of 2; ibrim_ring: drc, lvs, pex pass,
+ring_range_high open), **74.0 minutes on 8 cores and 284.0 CPU-minutes** (user 282.4, sys 1.7).
+
+This checkout runs on another machine than the runs above, and a slower one. The control: 40 ns
+of the tt loop deck (the CI run's deck with its stop time at 40 ns; ngspice alone, one thread) took
+147 s, against 69 s on the machine of the runs above: 2.14 times slower. The ring bench, whose deck
+and netlist did not change, took about 200 s a point (about 90 s before). Divided by 2.14, the run
+would be about 35 minutes and 133 CPU-minutes on the earlier machine; that is an estimate, not a
+run. On this machine both aims are missed.
+
+Spans of the run's folders (first to last file, one ngspice thread a run, eight at a time, so a
+span is about a run's CPU): ring 6 points, 20.1 minutes in all; pfd 30 samples, 46.3; loop 3
+runs of 28 minutes each (started at 536 s, ended at 2222 s); model 33 points, 78.3 (538 .. 1535
+s); agreement from 1472 s: ss finished (29.4 CPU-minutes, 45 reference cycles, where it took 77
+cycles and about 24 minutes before), tt and ff hit signoff's 40-minute time-out of the bench
+(55 cycles each: their windows, three of the model's slowest-pole time constants with the
+realignment terms, 21 cycles, and the new 4-cycle gap), so the row model_agreement reads ss alone
+(43.36 %) and is not measured at tt and ff in this run; faults 501 s; ibrim_ring about a minute.
+The wall time is the agreement's: it cannot start before the model's 33 points are under way
+(24.5 minutes here), and its tt and ff runs are the longest of the run.
+
+What attempt 2 changed in CPU, measured as far as this machine allows: the drawn ring's
+configuration from 19.6 CPU-minutes (`signoff run signoff/ibrim_ring.toml`, quiet, this machine)
+to about a minute; the agreement's ss run from 77 to 45 cycles of the whole loop; the tt and ff
+runs 4 cycles longer (the gap). After the run the bench time-outs were raised (agreement 90,
+loop 60 minutes), which changes no figure.
+
+Left for a third attempt: the agreement's tt and ff windows (21 cycles each, from the slowest pole
+with rho 1.17 and 1.35; a realignment factor nearer 1 shortens them), the wall time's order (the
+agreement after 33 model points), and the machine: a 2-core machine of this speed would need
+about 142 minutes for this run, over CI's 120.
