@@ -353,11 +353,18 @@ is committed but this record: the cell here is unchanged.
 | the two fixed 2 x 2 um cap_cmim out | pass | 966.2 | 1086.7 | 1290.4 | 1653.5 |
 | and the unit caps 3 x 3 um (3.5 x 3.5) | fail (the array's pitch is drawn for 3.5 um) | 985.0 | 1107.2 | 1315.6 | 1684.7 |
 | fixed caps out, every device of both starved stages 1.3 x wider (mirror ratios kept) | pass | 1045.7 | 1172.9 | 1392.5 | 1779.1 |
+| and the unit caps 4 x 4 um | lvs pass, drc fail (the array's pitch is drawn for 3.5 um) | 1041.8 | 1168.8 | 1388.0 | 1772.7 |
+| the stages 1.4 x wider (Mps 32 um), 4 x 4 um units | the script stops: two routes too close (its tables are drawn for the present widths) | - | - | - | - |
 
 The last variant's whole sweep on its extraction: f_low 582.0 MHz at ff, -40 C (limit 600: 3 %
 margin) and 521.6 at ff, 125 C; f_high 1045.7 (4.6 % margin); least overlap 60.2 % at ss, -40 C
 (68.3 and 67.6 % at ff). So wider stages alone pinch the range at both ends: the overlap (60 to
 68 %) leaves room for larger steps, that is larger unit capacitors for the slow end, at some cost
-at the fast end (each unit's bottom plate). Not yet tried: larger units with the wider stages,
-the stages at 1.4 to 1.5 x, the switches' junctions. The loop, the model and the capture runs
-were not run on any of these variants.
+at the fast end (each unit's bottom plate). With 4 x 4 um units (the stages at 1.3 x, no fixed
+caps) the whole sweep on its extraction reads f_low 499.2 MHz at ff, -40 C (453.1 at 125 C; 17 %
+margin), f_high 1041.8 MHz at ss, 125 C (4.2 %), least overlap 52.3 % (ss, -40 C; 55.3 % at ss,
+125 C, 61.2 and 61.5 % at ff): the larger units cost 0.4 % at the fast end and give the slow end
+its margin back. That is the band plan to draw next, with the array's pitch for 4 um units and
+more margin at the fast end (wider stages need the route table redrawn). Not yet tried: the
+stages at 1.4 to 1.5 x, the switches' junctions. The loop, the model and the capture runs were
+not run on any of these variants.
