@@ -120,6 +120,10 @@ the UP mirror's finger count, Icp / 16) is no longer caught by the cold-lock row
 since the pump's current on band 0000 doubled, the patched copy locks in 10.34 to 14.92 us at the
 row's nine points (development runs of the model bench), under 15 us (18.92 us at ss, N = 10
 before). It is a listed miss on signoff/pending; the bandwidth row would catch it (0.21 MHz).
+signoff/ibrim_ring.toml plants one more, fault-layout: the layout script without the TopVia1 of
+each bank's node landing, so both capacitor arrays are cut off from a1 and FB; the cell stays
+DRC-clean and lvs catches it (`signoff run signoff/ibrim_ring.toml`, after the CI run of
+d715f79: faults 1 of 1).
 
 **The realignment.** The ring's mux (cells/ibrim_ring.sp; docs/notes/realignment-window.md) opens
 its own window at its opposite edge, half a period ahead of its own edge, inside the cycle that
