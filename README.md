@@ -246,8 +246,8 @@ On a fresh machine of this kind (ngspice, the ihp-sg13g2 kit under $PDK_ROOT, Ic
   `signoff run` on every configuration in signoff/: signoff/ibrim.toml (the loop at three
   corners, the ring bench, the pfd bench over 10 mismatch samples a corner, the model bench, the
   agreement bench, the logic bench, and the two planted bugs) and signoff/ibrim_ring.toml (drc,
-  lvs and pex of the drawn ring, and the ring bench's fast end, benches/ring_high.sp, on its
-  extraction). The
+  lvs and pex of the drawn ring, the ring bench's fast end, benches/ring_high.sp, on its
+  extraction, and the planted layout bug). The
   targets install the Python packages they use (numpy, scipy, matplotlib, pytest, cocotb, from
   PyPI); `.ci/run` calls `make test`. The whole of it took 74.0 minutes on 8 cores and 284.0
   minutes of CPU (user plus sys) on a quiet machine for d715f79, where the same steps had taken
