@@ -17,26 +17,27 @@ SIGNOFF_VDD and SIGNOFF_RATIO (10 when unset), and prints `name = number` lines.
 2. The transistor loop: benches/loop.sp (ibrim_core, every block as transistors, its sources,
    loads, options and time step), with the band and pump code of step 1, VCTRL preset at the
    ring's lock VCTRL plus the loop's own offset by corner (LOOP_OFFSET_V, below), and REF in
-   place of the deck's pulse: 100 MHz edges (50 ps, through 50 ohm), in two runs.
-   - The launch run: REF's launch edge alone (the parked ring starts from it), to 1.3 reference
-     periods: DIV's rise in the first window (the ring's own edge at the mux, through its
+   place of the deck's pulse: 100 MHz edges (50 ps, through 50 ohm), in three runs.
+   - The launch run (beside step 1's capture runs, which it does not need): REF's launch edge
+     alone (the parked ring starts from it), to 1.3 reference periods: DIV's rise in the first window (the ring's own edge at the mux, through its
      replica) less the REF-to-REFD delay on the launch edge places REF's first realigning edge
      where REFD and DIV coincide. (The launch's first periods are long: the window opens after
      the first FB edge, and the parked ring's nodes settle; a REF edge a period after the launch
      came ~300 ps early at tt at the lock VCTRL, beyond the early capture range.)
-   - The step run, one transient: the launch edge, that first edge and every reference period
-     after it. Edges 1 .. K1 - 1 settle the loop; edges K1 .. K2 - 1 come DELTA late (the late
-     step); edges K2 on come back on the first grid, DELTA early against the loop as it settled
-     after the late step (the early step); K2 = K1 + M + 1 + GAP: the late step's window ends
-     GAP cycles before the early step's cycle before, which settle the loop further (3 tau of
-     the late step leave about 5 % of it). The run ends 3 ns after edge K2 + M.
+   - Two step runs, one for each step, side by side (two ngspice processes, one thread each):
+     the launch edge, that first edge and every reference period after it. Edges 1 .. K1 - 1
+     settle the loop from the preset; edges K1 on come DELTA late (the late run) or DELTA early
+     (the early run), to edge K1 + M; each run ends 3 ns after that edge. Each step thus starts
+     from the loop settled from its preset. The two runs take K1 - 4 cycles more CPU than
+     one run of both steps (the early step after the late step's window and four more cycles,
+     as until 20 Dec) and about half its time.
 3. Settled before each step: VCTRL sampled VSAMPLE before each REF edge (the pump idle, the ring
-   at the same phase of its cycle) at edges K - 5 .. K moves by at most SETTLE_V (max - min of
-   the six samples, five cycles) before each step's edge K; the bench prints both figures and
-   fails, printing no step_error_pct, where one is above it.
+   at the same phase of its cycle) at edges K1 - 5 .. K1 of each run moves by at most SETTLE_V
+   (max - min of the six samples, five cycles); the bench prints both figures and fails,
+   printing no step_error_pct, where one is above it.
 4. The responses: the realignment errors at CLKOUT (ibrim.measure.realignment_displacements,
-   as the loop bench reads them) of cycles 1 .. K2 + M, and the model's errors for the same
-   reference intervals from its own lock point (ibrim.model.step_response on the ring's
+   as the loop bench reads them) of cycles 1 .. K1 + M of each run, and the model's errors for
+   the same reference intervals from its own lock point (ibrim.model.step_response on the ring's
    measured f(VCTRL); its first interval is T_ref, where the transistor run's holds the
    launch's own delay). For each step, ibrim.measure.step_error_pct: each response less its
    own value in the cycle before the step, over the window, 100 x rms(e_t - e_m) / rms(e_m).
@@ -53,6 +54,7 @@ not settled before a step.
 """
 import re
 import resource
+import subprocess
 import sys
 from pathlib import Path
 
@@ -67,33 +69,33 @@ from ibrim import measure, model as m, wave  # noqa: E402
 import model_bench as mb  # noqa: E402
 
 T_FIRST = 5.5e-9      # first REF edge (launches the parked ring), as in benches/loop.sp
-K1 = 8                # the first REF edge that comes late: edges 1 .. 7 settle the loop (the
-                      # preset starts it at its settled VCTRL; in the CI run of 07f0b5f VCTRL
-                      # moved 0.30 / 0.11 / 0.10 mV at ss / tt / ff over edges 3 .. 8, against
-                      # SETTLE_V; K1 was 10 until 20 Dec, docs/notes/ci-budget.md)
+K1 = 9                # the step's first REF edge, late or early: edges 1 .. 8 settle the loop
+                      # from the launch (VCTRL dips by ~0.8 mV at edge 2 and recovers at ~0.1 mV
+                      # a cycle, ss; the preset is the loop's settled VCTRL). Since 20 Dec each
+                      # step has its own run from the preset: with K1 = 8 the ss run read
+                      # 0.52 mV over edges 3 .. 8, against SETTLE_V (development run, `signoff
+                      # sim signoff/ibrim.toml agreement --corner ss`; docs/notes/ci-budget.md,
+                      # attempt 3); K1 was 10, then 8 while the early step followed the late
+                      # step's window in the same run
 DELTA = 150e-12       # the phase step: well inside the late capture range at every corner
-                      # (+189 to +288 ps, docs/notes/capture-range.md); the early step (edges
-                      # back on the first grid) meets a loop settled near its lock point
+                      # (+189 to +288 ps, docs/notes/capture-range.md); the early step meets the
+                      # loop settled from its preset, as the late step does
 SETTLE_V = 0.5e-3     # settled: VCTRL moves by at most this over the five cycles before a step
 SETTLE_CYCLES = 5
-GAP = 4               # cycles between the late step's window and the early step's cycle before:
-                      # with the late window alone (GAP 0) VCTRL still moved 0.550 mV over the five
-                      # cycles before the early step at ss (beta 0.181, I = 101; 20 Dec), where
-                      # SETTLE_V allows 0.5; four more cycles take the residue to ~0.45 of that
 VSAMPLE = 2e-9        # VCTRL is sampled this long before each REF edge
 EDGE = 50e-12         # REF's 10-90 % edges and high time as in the loop bench
 HIGH = 4.95e-9
 # VCTRL of the loop's lock point minus the ring-alone lock point of the same band (the ring
 # bench's loads against the loop's, and the realigned cycle's own periods), by corner: where the
-# loop settled in the loop bench's runs of 20 Dec (`signoff sim signoff/ibrim.toml loop --corner
-# C`, schematic; the pump code on band 0000 doubled at ss and the trims of the pfd bench at the
-# loop's operating point, tt -6, ss +3, ff -16: docs/notes/pfd-operating-point.md): 647.0, 833.9
-# and 635.3 mV, that is tt 16.8 mV, ss 47.7 mV, ff 9.4 mV over the ring-alone lock points 630.2,
-# 786.2 and 625.9 mV that the block runs find (f over 4 periods). Until then tt 17.2, ss 42.3 and
-# ff 9.6 mV (the CI run of 07f0b5f, the trims -5, -4, -15). The corners are told by their
-# supply. The bench prints where the loop settled against this table (a `* ` line), so that a
-# changed circuit shows.
-LOOP_OFFSET_V = {"tt": 0.0168, "ss": 0.0477, "ff": 0.0094}
+# loop settled in the loop bench's runs of 20 Dec with the PFD's enable latch and the trims of
+# the pfd bench at the loop's operating point, tt -5, ss +4, ff -11 (`signoff sim
+# signoff/ibrim.toml loop --corner C`, schematic; docs/notes/pfd-enable-latch.md): 646.6, 834.2
+# and 635.6 mV, that is tt 16.4 mV, ss 48.0 mV, ff 9.7 mV over the ring-alone lock points 630.2,
+# 786.2 and 625.9 mV that the block runs find (f over 4 periods). With the PFD's enable flops
+# (trims -6, +3, -16) tt 16.8, ss 47.7 and ff 9.4 mV. The corners are told by their supply. The
+# bench prints where the loop settled against this table (a `* ` line), so that a changed
+# circuit shows.
+LOOP_OFFSET_V = {"tt": 0.0164, "ss": 0.0480, "ff": 0.0097}
 NAMES = ["ref", "refd", "div", "clkout", "vctrl", "isup"]
 
 
@@ -109,8 +111,9 @@ def ref_pwl(vdd, edges):
     return "pwl(" + " ".join(pts) + ")"
 
 
-def loop_deck(sp, band, code, v0, edges, tstop):
-    """benches/loop.sp with its band, pump code, preset, stop time and REF source replaced."""
+def loop_deck(sp, band, code, v0, edges, tstop, wave_file="loop.txt"):
+    """benches/loop.sp with its band, pump code, preset, stop time and REF source replaced, its
+    waveforms written to ``wave_file``."""
     body = (ROOT / "benches/loop.sp").read_text()
     title, rest = body.split("\n", 1)
     rest = rest.replace(".include cells/ibrim_core.sp\n", f".include {ROOT}/cells/ibrim_core.sp\n")
@@ -128,19 +131,45 @@ def loop_deck(sp, band, code, v0, edges, tstop):
     rest, n = re.subn(r"^\.control\n", ".control\nset num_threads=1\n", rest, flags=re.M)
     if n != 1:
         raise mb.BenchError("benches/loop.sp: no single .control line")
+    rest, n = re.subn(r"^wrdata loop\.txt ", f"wrdata {wave_file} ", rest, flags=re.M)
+    if n != 1:
+        raise mb.BenchError("benches/loop.sp: no single 'wrdata loop.txt' line")
     return (f"* agreement bench: {title.lstrip('* ')}, REF with phase steps\n"
             f".include {sp.header}\n.include {sp.netlist}\n{rest}")
 
 
-def run_loop(sp, name, band, code, v0, edges, tstop):
-    """Run the loop deck as NAME.sp; return its waveforms (ibrim.wave.read_wrdata)."""
-    log = sp.ngspice(name, loop_deck(sp, band, code, v0, edges, tstop))
-    bad = mb.ERRORS.search(log)
+def start_loops(sp, runs):
+    """Start loop decks side by side, one ngspice process (one thread) each: ``runs`` is a list
+    of (name, band, code, v0, edges, tstop); each deck is NAME.sp, its log NAME.log, its
+    waveforms NAME.txt. Returns the handles for finish_loops."""
+    procs = []
+    for name, band, code, v0, edges, tstop in runs:
+        deck = sp.dir / f"{name}.sp"
+        deck.write_text(loop_deck(sp, band, code, v0, edges, tstop, f"{name}.txt"))
+        (sp.dir / f"{name}.txt").unlink(missing_ok=True)
+        log = open(sp.dir / f"{name}.log", "w")
+        procs.append((name, log, subprocess.Popen(["ngspice", "-b", str(deck)], cwd=sp.dir,
+                                                  stdout=log, stderr=subprocess.STDOUT)))
+        sp.runs += 1
+    return procs
+
+
+def finish_loops(sp, procs):
+    """Wait for the runs of start_loops and return their waveforms (ibrim.wave.read_wrdata) in
+    the same order; any run that exits non-zero or logs an error raises BenchError (after all
+    have ended)."""
+    bad = []
+    for name, log, p in procs:
+        code = p.wait()
+        log.close()
+        text = (sp.dir / f"{name}.log").read_text(errors="replace")
+        found = mb.ERRORS.search(text)
+        if code != 0 or found:
+            bad.append(f"ngspice {name}: " + (f"'{found.group(0).strip()}'" if found
+                                              else f"exit {code}") + f" (see {name}.log)")
     if bad:
-        raise mb.BenchError(f"ngspice {name}: '{bad.group(0).strip()}' (see {name}.log)")
-    w = wave.read_wrdata(sp.dir / "loop.txt", NAMES)
-    (sp.dir / "loop.txt").rename(sp.dir / f"{name}.txt")
-    return w
+        raise mb.BenchError("; ".join(bad))
+    return [wave.read_wrdata(sp.dir / f"{name}.txt", NAMES) for name, *_ in procs]
 
 
 def first_edge_at_coincidence(sp, w):
@@ -229,7 +258,18 @@ def main():
     beta = m.loop_beta(n, k_t, icp, c)
     if not 0 < beta < 2 or beta == 1:
         raise mb.BenchError(f"beta = {beta:.4f}: the model has no settling time constant")
-    ra = realign_keywords(sp, band, v_lock)
+    # 2, first part: the launch run needs only the band, the code and the preset, so it runs
+    # beside the capture runs (which give the model's pole, and so the step runs' length)
+    v0 = v_lock + LOOP_OFFSET_V[corner]
+    launch = start_loops(sp, [("launch", band, code, v0, [T_FIRST], T_FIRST + 1.3 * m.T_REF)])
+    try:
+        ra = realign_keywords(sp, band, v_lock)
+    except BaseException:
+        for _, log, p in launch:
+            p.wait()
+            log.close()
+        raise
+    (w_launch,) = finish_loops(sp, launch)
     realign = ra.keywords()
     # the model's settling time constant: its slowest pole with the realignment terms
     pole = float(np.max(np.abs(m.loop_poles(beta, ra.rho, ra.mu))))
@@ -237,52 +277,21 @@ def main():
         raise mb.BenchError(f"the model's slowest pole {pole:.4f} is outside (0, 1): no settling "
                             "time constant")
     tau_m = -1 / np.log(pole)
-    _, last1 = measure.step_window(K1, tau_m)
-    w = last1 - K1                       # M = ceil(3 tau_m)
-    k2 = last1 + 1 + GAP                 # the early step's first edge
-    k_last = k2 + w
+    _, k_last = measure.step_window(K1, tau_m)
+    w = k_last - K1                      # M = ceil(3 tau_m)
     cpu_blocks = cpu_children()
 
-    # 2. the transistor loop: the launch alone, then one run with REF's first realigning edge at
-    # coincidence, the late step from edge K1 on and the early step from edge k2 on
-    v0 = v_lock + LOOP_OFFSET_V[corner]
-    t1, d_r = first_edge_at_coincidence(
-        sp, run_loop(sp, "launch", band, code, v0, [T_FIRST], T_FIRST + 1.3 * m.T_REF))
-    cpu_launch = cpu_children() - cpu_blocks
-    edges = [T_FIRST] + [t1 + (k - 1) * m.T_REF + (DELTA if K1 <= k < k2 else 0.0)
-                         for k in range(1, k_last + 1)]
-    tstop = edges[k_last] + 3e-9
-    wv = run_loop(sp, "loop_step", band, code, v0, edges, tstop)
-    cpu_step = cpu_children() - cpu_blocks - cpu_launch
-    t_ref = wave.crossings(*wv["ref"], sp.vdd / 2, "rise")
-    t_clk = wave.crossings(*wv["clkout"], sp.vdd / 2, "rise")
-    if t_ref.size != k_last + 1:
-        raise mb.BenchError(f"loop_step: {t_ref.size} REF edges, {k_last + 1} placed")
-    latency = measure.start_latency(t_clk, t_ref)
-    t_edge, err, broken = measure.realignment_displacements(t_clk, t_ref, N_OF_BENCH, latency,
-                                                            strict=False)
-    # the transistor's errors of cycles 1 .. k_last (index k - 1 for REF edge k); every cycle
-    # from the late step's cycle before on must hold its N periods and its error
-    e_t = np.full(k_last, np.nan)
-    for k in range(1, k_last + 1):
-        i = int(np.argmin(np.abs(t_edge - t_ref[k]))) if t_edge.size else -1
-        if i >= 0 and abs(t_edge[i] - t_ref[k]) < 1e-12:
-            e_t[k - 1] = err[i]
-    lost = [k for k in range(K1 - 1, k_last + 1)
-            if not np.isfinite(e_t[k - 1])
-            or (broken.size and np.min(np.abs(broken - t_ref[k])) < 1e-12)]
-    r = np.diff(t_ref)                   # r[k - 1]: the interval that ends with REF edge k
-
-    # 3. the model's response to the same reference intervals, from its lock point
+    # 2. the transistor loop: after the launch, two runs side by side, each with REF's first
+    # realigning edge at coincidence and its step from edge K1 on
+    t1, d_r = first_edge_at_coincidence(sp, w_launch)
+    steps = {"late": DELTA, "early": -DELTA}
+    edges = {name: [T_FIRST] + [t1 + (k - 1) * m.T_REF + (d if k >= K1 else 0.0)
+                                for k in range(1, k_last + 1)] for name, d in steps.items()}
+    tstop = {name: e[k_last] + 3e-9 for name, e in edges.items()}
+    waves = dict(zip(steps, finish_loops(sp, start_loops(
+        sp, [(f"loop_{name}", band, code, v0, edges[name], tstop[name]) for name in steps]))))
+    cpu_step = cpu_children() - cpu_blocks
     ring = m.MeasuredRing(list(pts), list(pts.values()))
-    r_m = np.concatenate(([m.T_REF], r[1:]))
-    e_m = m.step_response(ring, v_lock, n, icp, r_m, c, **realign)
-
-    # 4. settled before each step
-    t_v, v_v = wv["vctrl"]
-    _, dv1 = vctrl_spread(t_v, v_v, t_ref, K1)
-    _, dv2 = vctrl_spread(t_v, v_v, t_ref, k2)
-    vs_all = np.interp(t_ref[1:] - VSAMPLE, t_v, v_v)
 
     print(f"* agreement bench: corner {mb.env('SIGNOFF_CORNER', '?')} ({corner} by its supply), "
           f"{sp.vdd} V, {mb.env('SIGNOFF_TEMP', '?')} C, N = {n}")
@@ -293,41 +302,72 @@ def main():
           f"(capture runs), slowest pole {pole:.4f}")
     print(f"* transistor loop (benches/loop.sp, schematic): preset {v0:.4f} V; REF's first "
           f"realigning edge at {t1 * 1e9:.4f} ns (DIV and REFD at coincidence in the launch run, "
-          f"REF to REFD {d_r * 1e12:.1f} ps); edges {K1} .. {k2 - 1} come {DELTA * 1e12:.0f} ps "
-          f"late, edges {k2} .. {k_last} back on the first grid")
-    print(f"* VCTRL {VSAMPLE * 1e9:.0f} ns before REF edges 1 .. {k_last} (mV): "
-          + " ".join(f"{x * 1e3:.2f}" for x in vs_all))
-    print(f"* realignment errors, REF edges 1 .. {k_last} (ps): transistor {ps(e_t)}")
-    print(f"* realignment errors, REF edges 1 .. {k_last} (ps): model {ps(e_m)}")
-    v_set = float(np.interp(t_ref[k2] - VSAMPLE, t_v, v_v))
-    print(f"* the loop's VCTRL before the early step (settled after the late one): {v_set:.5f} V, "
-          f"the ring-alone lock point + {(v_set - v_lock) * 1e3:.2f} mV (LOOP_OFFSET_V here: "
-          f"{LOOP_OFFSET_V[corner] * 1e3:.1f} mV)")
-    print(f"settle_vctrl_late_mv = {dv1 * 1e3:.4f}")
-    print(f"settle_vctrl_early_mv = {dv2 * 1e3:.4f}")
-    print(f"* ngspice CPU (user + system, s): block runs {cpu_blocks:.1f}, launch {cpu_launch:.1f}, "
-          f"step run {cpu_step:.1f} ({tstop * 1e9:.1f} ns), total {cpu_children():.1f}; "
-          f"{sp.runs} runs")
-    if lost:
-        raise mb.BenchError(f"loop_step: the cycles of REF edges {lost} hold no realignment error "
+          f"REF to REFD {d_r * 1e12:.1f} ps); in each of two runs side by side, edges {K1} .. "
+          f"{k_last} come {DELTA * 1e12:.0f} ps late (loop_late) or early (loop_early)")
+    dvs, pcts, lost_all = {}, {}, []
+    for name, wv in waves.items():
+        t_ref = wave.crossings(*wv["ref"], sp.vdd / 2, "rise")
+        t_clk = wave.crossings(*wv["clkout"], sp.vdd / 2, "rise")
+        if t_ref.size != k_last + 1:
+            raise mb.BenchError(f"loop_{name}: {t_ref.size} REF edges, {k_last + 1} placed")
+        latency = measure.start_latency(t_clk, t_ref)
+        t_edge, err, broken = measure.realignment_displacements(t_clk, t_ref, N_OF_BENCH,
+                                                                latency, strict=False)
+        # the transistor's errors of cycles 1 .. k_last (index k - 1 for REF edge k); every
+        # cycle from the step's cycle before on must hold its N periods and its error
+        e_t = np.full(k_last, np.nan)
+        for k in range(1, k_last + 1):
+            i = int(np.argmin(np.abs(t_edge - t_ref[k]))) if t_edge.size else -1
+            if i >= 0 and abs(t_edge[i] - t_ref[k]) < 1e-12:
+                e_t[k - 1] = err[i]
+        lost_all += [f"{name} {k}" for k in range(K1 - 1, k_last + 1)
+                     if not np.isfinite(e_t[k - 1])
+                     or (broken.size and np.min(np.abs(broken - t_ref[k])) < 1e-12)]
+        r = np.diff(t_ref)               # r[k - 1]: the interval that ends with REF edge k
+        # 3. the model's response to the same reference intervals, from its lock point
+        r_m = np.concatenate(([m.T_REF], r[1:]))
+        e_m = m.step_response(ring, v_lock, n, icp, r_m, c, **realign)
+        # 4. settled before the step
+        t_v, v_v = wv["vctrl"]
+        _, dvs[name] = vctrl_spread(t_v, v_v, t_ref, K1)
+        vs_all = np.interp(t_ref[1:] - VSAMPLE, t_v, v_v)
+        print(f"* {name} run: VCTRL {VSAMPLE * 1e9:.0f} ns before REF edges 1 .. {k_last} (mV): "
+              + " ".join(f"{x * 1e3:.2f}" for x in vs_all))
+        print(f"* {name} run: realignment errors, REF edges 1 .. {k_last} (ps): transistor "
+              f"{ps(e_t)}")
+        print(f"* {name} run: realignment errors, REF edges 1 .. {k_last} (ps): model {ps(e_m)}")
+        v_set = float(np.interp(t_ref[K1] - VSAMPLE, t_v, v_v))
+        print(f"* {name} run: the loop's VCTRL before the step: {v_set:.5f} V, the ring-alone "
+              f"lock point + {(v_set - v_lock) * 1e3:.2f} mV (LOOP_OFFSET_V here: "
+              f"{LOOP_OFFSET_V[corner] * 1e3:.1f} mV)")
+        lo, hi = K1 - 2, k_last - 1      # array indices: the cycle before .. the window's end
+        seg_t, seg_m = e_t[lo:hi + 1], e_m[lo:hi + 1]
+        if np.all(np.isfinite(seg_t)):
+            pcts[name] = measure.step_error_pct(seg_t, seg_m, 1, tau_m)
+            print(f"* {name} step (REF edges {K1} on), errors less the cycle before (edge "
+                  f"{K1 - 1}), edges {K1} .. {k_last} (ps): transistor {ps(seg_t[1:] - seg_t[0])}")
+            print(f"* {name} step, model {ps(seg_m[1:] - seg_m[0])}")
+            print(fit_line(f"{name} step, transistor, edges {K1 + 1} .. {k_last}", e_t, K1,
+                           k_last - 1))
+            print(fit_line(f"{name} step, model, edges {K1 + 1} .. {k_last}", e_m, K1,
+                           k_last - 1))
+            print(f"* {name} step: step error {pcts[name]:.3f} %")
+    print(f"settle_vctrl_late_mv = {dvs['late'] * 1e3:.4f}")
+    print(f"settle_vctrl_early_mv = {dvs['early'] * 1e3:.4f}")
+    print(f"* ngspice CPU (user + system, s): block and capture runs with the launch beside them "
+          f"{cpu_blocks:.1f}, "
+          f"step runs {cpu_step:.1f} (two side by side, "
+          + " and ".join(f"{t * 1e9:.1f}" for t in tstop.values()) + f" ns), total "
+          f"{cpu_children():.1f}; {sp.runs} runs")
+    if lost_all:
+        raise mb.BenchError(f"the cycles of REF edges {lost_all} hold no realignment error "
                             "(not N output periods: an edge lost outside the capture range)")
-    unsettled = [f"{name} step {dv * 1e3:.3f} mV" for name, dv in (("late", dv1), ("early", dv2))
+    unsettled = [f"{name} step {dv * 1e3:.3f} mV" for name, dv in dvs.items()
                  if not dv <= SETTLE_V]
     if unsettled:
         raise mb.BenchError(f"the loop is not settled before the {', '.join(unsettled)} "
                             f"(VCTRL over the {SETTLE_CYCLES} cycles before it; at most "
                             f"{SETTLE_V * 1e3:.1f} mV)")
-    pcts = {}
-    for name, k in (("late", K1), ("early", k2)):
-        lo, hi = k - 2, k + w - 1        # array indices: the cycle before .. the window's end
-        seg_t, seg_m = e_t[lo:hi + 1], e_m[lo:hi + 1]
-        pcts[name] = measure.step_error_pct(seg_t, seg_m, 1, tau_m)
-        print(f"* {name} step (REF edges {k} on), errors less the cycle before (edge {k - 1}), "
-              f"edges {k} .. {k + w} (ps): transistor {ps(seg_t[1:] - seg_t[0])}")
-        print(f"* {name} step, model {ps(seg_m[1:] - seg_m[0])}")
-        print(fit_line(f"{name} step, transistor, edges {k + 1} .. {k + w}", e_t, k, k + w - 1))
-        print(fit_line(f"{name} step, model, edges {k + 1} .. {k + w}", e_m, k, k + w - 1))
-        print(f"* {name} step: step error {pcts[name]:.3f} %")
     print(f"beta_model = {beta:.4f}")
     print(f"tau_model_cycles = {tau_m:.4f}")
     print(f"step_error_pct = {measure.larger_step_error(pcts['late'], pcts['early']):.3f}")

@@ -6,9 +6,9 @@
 * I = 010 (Icp = 60 uA) at tt and ff and I = 101 (120 uA) at ss, where the loop runs on band 0000
 * (the logic's ICP_TABLE and ICP_BAND0), trim T at the code that the calibration leaves (the pfd
 * bench's trim search without mismatch at this bench's band and settled VCTRL, `signoff sim
-* signoff/ibrim.toml pfd --corner C --samples 0`: tt -6, ss +3, ff -16; the pump's zero at T = 0
-* lies at +32.1, -19.6 and +46.7 ps; until 20 Dec -5, -4 and -15 from that bench at another
-* band and VCTRL, with I = 010 at ss),
+* signoff/ibrim.toml pfd --corner C --samples 0`, with the PFD's enable latch: tt -5, ss +4,
+* ff -11; the pump's zero at T = 0 lies at +19.5, -24.5 and +34.4 ps; with the PFD's enable
+* flops before 20 Dec -6, +3 and -16, docs/notes/pfd-enable-latch.md),
 * ISO, FREE and PRE low, PEN with EN; EN rises at 4.5 ns,
 * before the first REF edge (5.5 ns), as the start-up sequencer raises it, so the parked ring starts from a REF
 * edge. VCTRL starts preset off its lock value, so that the first realignment error is 100 ps or
@@ -31,7 +31,7 @@
 .param ss_c={vdd < 1.17 ? 1 : 0} ff_c={vdd > 1.23 ? 1 : 0}
 .param tstop=406n vctrl0={0.675 + 0.155*ss_c - 0.005*ff_c} vi2={ss_c} vi1={1 - ss_c} vi0={ss_c}
 .param vb3=0 vb2={ff_c} vb1={1 - ss_c} vb0=0
-.param vt4={1 - ss_c} vt3={1 - ss_c - ff_c} vt2=0 vt1={1 - ff_c} vt0={ss_c}
+.param vt4={1 - ss_c} vt3={1 - ss_c - ff_c} vt2={ss_c + ff_c} vt1={1 - ss_c - ff_c} vt0={1 - ss_c}
 Vdd vdd 0 {vdd}
 Vref ref_src 0 pulse(0 {vdd} 5.5n 50p 50p 4.95n 10n)
 Rref ref_src ref 50

@@ -4,8 +4,8 @@
 *   Two positive-edge D flip-flops with D tied high and an asynchronous clear, each the classic
 *   six-NAND edge-triggered flip-flop (three set/reset latches, as in the 74-series D flip-flop):
 *   REF's rising edge sets UP, DIV's rising edge sets DN. Each input first becomes a short pulse
-*   of its rising edge (A AND NOT A delayed by three inverters, the same circuit on both; 187 ps
-*   wide at tt, 271 ps ss, 130 ps ff: pfd_pulse bench), so that when the clear comes both flops
+*   of its rising edge (A AND NOT A delayed by three inverters, the same circuit on both; 186 ps
+*   wide at tt, 269 ps ss, 129 ps ff: pfd_pulse bench), so that when the clear comes both flops
 *   have their clock low: with REF's 5 ns high phase on the clock, the UP flop was cleared one
 *   gate later than the DN flop (an offset of UP against DN at zero input, in an earlier
 *   netlist). When both are set, NAND(QU, QD) falls and, through two inverters, the enable
@@ -14,32 +14,33 @@
 *   on before the difference of the two pulses is integrated). The clear is asynchronous and works
 *   while the clock input is still high (REF is high for 5 ns); after it the flop waits for the next
 *   rising edge.
-*   Enable: ENA = EN retimed by REF (a third such flop, D = EN, cleared while EN is low). The flops'
-*   clear is held while ENA is low, so the REF edge that starts the ring (the ring's mux passes it
-*   while the select counter holds SEL high) only arms the PFD and sets no UP pulse: with the pump
-*   on a pure capacitor, an unanswered UP pulse would last a whole reference cycle.
-*   XFE's twin XFED (the same flop, D = EN, cleared by EN, outputs unused) is clocked by DIV, so
-*   that DIV carries the same clock load as REF (in ibrim_core both come from equal NORs of the
-*   select counter, and the sampler takes them too).
+*   Enable: ENA = EN retimed by REF, a NAND set/reset latch (ENA = NAND(ENSET, ENAB), ENAB =
+*   NAND(ENA, EN)) set through ENSET = NAND(refp, EN) by REF's edge pulse while EN is high and
+*   cleared while EN is low. The flops' clear is held while ENA is low, so the REF edge that starts
+*   the ring (the ring's mux passes it while the select counter holds SEL high) only arms the PFD
+*   and sets no UP pulse: ENA rises two gates after refp, while refp is still high, and the UP
+*   flop, edge-triggered, stays clear when its clear lets go with its clock high. With the pump
+*   on a pure capacitor, an unanswered UP pulse would last a whole reference cycle. A twin of
+*   ENSET's NAND on divp (output unused) gives refp and divp the same load.
 *   Outputs: UP = Q through two inverters, UPB = Q through a transmission gate (always on) and one
 *   inverter, so the complementary pair crosses with a small skew (the pump steers its current with
 *   UP/UPB and DN/DNB); the same on the DN side.
+*   134 MOS devices. Until 20 Dec the enable was a third six-NAND flop clocked by REF, with a twin
+*   clocked by DIV for the load (182 devices); the latch on refp does the same with 48 fewer,
+*   which every loop, agreement and pfd bench run pays at every timepoint
+*   (docs/notes/pfd-enable-latch.md).
 * Sizes (L = 0.13 um)
 *   Flip-flop NANDs n1.0/p0.8 (the two-input ones) and n1.4/p0.8 (three-input): each node drives
-*     two or three NAND inputs (~4 fF, estimated); the UP flop's Q rises in 250 ps (10-90 %) at
-*     tt, 331 ps ss, 197 ps ff (pfd_pulse bench). REF and DIV each drive an edge-pulse circuit
-*     (one inverter n0.3/p0.6 and one NAND2 input) and the clock of a six-NAND flop (XFE on REF,
-*     its twin XFED on DIV: two NAND3 inputs each): equal loads on the two inputs.
-*   Why the twin: without it REF alone carried XFE's clock, and in ibrim_core REFD's edge was the
-*     slower one: the pfd bench's fit_offset_ps (the realignment error with DIV and REFD at
-*     coincidence) read -20 to -28 ps and the sampler decided at DIV - REFD = +3.0 and +13.7 ps
-*     (tt, two mismatch samples), most of both from that load, which slowed the counter's REFD
-*     NOR (a scratch probe of the pfd bench: docs/notes/static-phase-error-attempt-2.md). With
-*     the twin the pfd bench's figures are those in ibrim_sampler's and ibrim_ring's headers.
+*     two or three NAND inputs (~4 fF, estimated); the UP flop's Q rises in 253 ps (10-90 %) at
+*     tt, 334 ps ss, 198 ps ff (pfd_pulse bench). REF and DIV each drive only their edge-pulse
+*     circuit (one inverter n0.3/p0.6 and one NAND2 input): equal loads on the two inputs, which
+*     in ibrim_core come from equal NORs of the select counter (the sampler takes them too).
+*     refp and divp each drive a flop's clock (two NAND3 inputs) and one NAND2 input (ENSET, its
+*     twin).
+*   Enable latch: NAND2s n1.0/p0.8, as the flops'.
 *   The two detector flops and the two edge-pulse circuits are identical. With equal drivers on
-*     REF and DIV the pfd_pulse bench finds UP - DN widths at zero offset of -1.9 ps at tt and
-*     -0.5 ps at ff (-21.2 and -13.5 ps before XFED), but +74.3 ps at ss (+47.7 before): why the
-*     ss skew is so large is not shown.
+*     REF and DIV the pfd_pulse bench finds UP - DN widths at zero offset of -2.3 ps at tt and
+*     -0.5 ps at ff, but +77.5 ps at ss: why the ss skew is so large is not shown.
 *   Reset path: NAND(QU, QD) n1.0/p0.8, two inverters n0.3/p0.6 with 3 fF of wire estimate each,
 *     then the enable NAND and an inverter n1.2/p2.4 that drives six clear inputs: both-on time
 *     (UP and DN widths at zero offset) 509 ps at tt, 719 ps ss, 369 ps ff (pfd_pulse bench);
@@ -51,32 +52,32 @@
 *   benches/pfd_pulse.sp; REF and DIV through 100 ohm and two inverters each, DIV a 250 ps
 *   pulse, the PFD driving ibrim_pump at I = 4 with OUT held at 0.6 V; offsets DIV - REF of
 *   -40, -10, 0, +10, +40 ps, one reference cycle each; `signoff sim signoff/ibrim.toml
-*   pfd_pulse --corner C`, with XFED), tt / ss / ff:
-*   both-on time 508.6 / 719.1 / 369.2 ps; UP - DN width at zero offset -1.9 / +74.3 / -0.5 ps;
-*   net charge at zero offset +0.59 / +8.69 / +0.99 fC, i.e. zero net charge at DIV - REF =
-*   -5.1 / -73.0 / -8.3 ps (before the trim); charge against offset 0.115 / 0.119 / 0.119 fC/ps
-*   over -40..+40 ps and 0.123 / 0.132 / 0.114 fC/ps over -10..+10 ps (no dead zone: the slope
-*   near zero is that of the wide range); refp 187.1 / 271.4 / 129.5 ps wide, QU's rise 250.1 /
-*   331.6 / 196.5 ps. Before XFED (the committed netlist of cec6de9): both-on 509 / 721 / 369
-*   ps, UP - DN -21.2 / +47.7 / -13.5 ps, zero net charge at +13.7 / -46.4 / +0.9 ps. The pfd
-*   bench (benches/pfd.sp) holds this cell with the ring, the counter, the pump and the sampler;
-*   also in the closed loop (benches/loop.sp, not re-run with XFED).
+*   pfd_pulse --corner tt,ss,ff`, 20 Dec, the enable latch), tt / ss / ff:
+*   both-on time 508.6 / 719.5 / 369.1 ps; UP - DN width at zero offset -2.3 / +77.5 / -0.5 ps;
+*   net charge at zero offset +0.48 / +8.95 / +1.22 fC, i.e. zero net charge at DIV - REF =
+*   -4.2 / -75.0 / -10.2 ps (before the trim); charge against offset 0.116 / 0.119 / 0.120 fC/ps
+*   over -40..+40 ps and 0.114 / 0.123 / 0.134 fC/ps over -10..+10 ps (no dead zone: the slope
+*   near zero is that of the wide range); refp 185.6 / 269.2 / 128.5 ps wide, QU's rise 252.6 /
+*   334.2 / 198.0 ps. The pfd bench (benches/pfd.sp) holds this cell with the ring, the
+*   counter, the pump and the sampler, and the loop bench (benches/loop.sp) in ibrim_core.
 *   Not run by a committed bench: mismatch, the enable sequence's timing.
 *
 * .PININFO VDD:B VSS:B REF:I DIV:I EN:I UP:O UPB:O DN:O DNB:O
 *   In ibrim_core REF is the select counter's REFD (the reference edge through the replica of the
-*   mux's REF path and the same NOR as DIV), so both inputs come from the same gate; REF's pin
-*   also carries the enable flop's clock inputs (see Sizes).
+*   mux's REF path and the same NOR as DIV), so both inputs come from the same gate and carry
+*   the same load (see Sizes).
 .subckt ibrim_pfd VDD VSS REF DIV EN UP UPB DN DNB
-* enable retimed by REF
-XFE VDD VSS REF EN EN ENA ENAB ibrim_pfd_dff
-* its twin clocked by DIV, outputs unused: the same clock load on both inputs, so that the select
-* counter's two NORs drive equal loads and REFD's edge is as fast as DIV's
-XFED VDD VSS DIV EN EN enad enadb ibrim_pfd_dff
 * both inputs become short pulses of their rising edges (identical circuits), so that the two
 * flops are cleared in the same state (clock low) and their outputs fall together
 XPU VDD VSS REF refp ibrim_pfd_pulse
 XPD VDD VSS DIV divp ibrim_pfd_pulse
+* enable retimed by REF: a NAND latch set by REF's edge pulse while EN is high, cleared while EN
+* is low (ENA rises with the first REF edge after EN)
+XES VDD VSS refp EN enset ibrim_pfd_nand2
+XEL VDD VSS enset ENAB ENA ibrim_pfd_nand2
+XELB VDD VSS ENA EN ENAB ibrim_pfd_nand2
+* its load twin on DIV's pulse, output unused: the same load on refp and divp
+XESD VDD VSS divp EN ensetd ibrim_pfd_nand2
 * the two detector flops, D tied high, cleared by CLRB
 XFU VDD VSS refp VDD CLRB QU QUB ibrim_pfd_dff
 XFD VDD VSS divp VDD CLRB QD QDB ibrim_pfd_dff
@@ -100,7 +101,8 @@ Cw_refp refp VSS 1f
 Cw_divp divp VSS 1f
 Cw_qd QD VSS 2f
 Cw_ena ENA VSS 1f
-Cw_enad enad VSS 1f
+Cw_enset enset VSS 1f
+Cw_ensetd ensetd VSS 1f
 Cw_up UP VSS 2f
 Cw_upb UPB VSS 2f
 Cw_dn DN VSS 2f

@@ -43,7 +43,9 @@
 *   sampler-and-pfd-bench.md). The same runs at 2 ps steps put the tt decision at -4 to -3 ps:
 *   the arbiter's race needs sub-ps steps with ideal, fast edges.
 *   In ibrim_core (the pfd bench, benches/pfd.sp, `signoff sim signoff/ibrim.toml pfd --corner C
-*   -j 2 --samples 10`, schematic, with the PFD's load twin XFED on DIV): the decision lies at
+*   -j 2 --samples 10`, schematic, with the PFD's enable flop on REFD and its load twin XFED on
+*   DIV, which the enable latch replaced on 20 Dec; the README's static phase error row gives
+*   the CI run's figures with the latch): the decision lay at
 *   DIV - REFD = -4.6 to +9.6 ps (tt, ten samples), -6.5 to +13.2 ps (ss, ten), -3.8 to +8.4 ps
 *   (ff, the seven samples that calibrate), middles of brackets 3.0 to 6.4 ps wide: what is left
 *   is mismatch (the largest, +8.4 to +13.2 ps, in sample 5 at every corner). Before XFED it lay
@@ -54,7 +56,7 @@
 *   Time: EARLY settles ~0.45 ns after the inputs' edges (sampler_pins.py, tt, 2 ps steps), later
 *   near the threshold.
 * Simulated: the pin runs above (tt, ss, ff without mismatch; tt seeds 1 to 3; tt with more load
-*   on REF) and the pfd bench at tt, ss, ff, ten mismatch samples each with XFED (static phase
+*   on REF) and the pfd bench at tt, ss, ff, ten mismatch samples each with XFED (until 20 Dec; static phase
 *   error tt 0.55 to 19.27 ps, ss 1.28 to 20.97, ff 4.24 to 17.14 in 7 samples, 3 failing
 *   calibration: the trim range, docs/notes/static-phase-error-attempt-2.md), and before XFED
 *   in the CI run of commit cec6de9 (27.2 to 50.6 ps). The closed loop (benches/loop.sp) holds

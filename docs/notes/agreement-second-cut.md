@@ -45,6 +45,21 @@ settle_vctrl_late_mv and settle_vctrl_early_mv and fails without step_error_pct 
 0.5 mV. The model's realignment keywords are passed in one place (realign_keywords: empty until
 the capture bench measures them), and the model runs without them for now.
 
+**Since 20 Dec: one run a step, side by side** (docs/notes/ci-budget.md, attempt 3). The one
+transient of both steps took about 26 minutes of one thread at tt and ff (55 reference cycles),
+the longest run of CI. Each step now has its own run from the preset, the two started together
+(two ngspice processes): REF's first realigning edge placed by the launch run (which runs beside
+the capture runs), edges 1 .. K1 - 1 settle the loop (K1 = 9), and edges K1 .. K1 + M come
+150 ps late in one run and 150 ps early in the other. The settle check is the same, before edge
+K1 of each run. The early step thus meets the loop settled from its preset rather than settled
+after the late step: the same lock point, within 0.3 mV of VCTRL in the runs of 20 Dec. With
+K1 = 8 the ss early run read 0.52 mV over its five cycles (the launch's dip of VCTRL at edge 2
+recovers at ~0.1 mV a cycle there), so K1 is 9. Development runs (`signoff sim
+signoff/ibrim.toml agreement --corner tt,ss,ff`, schematic, the PFD's enable latch, 20 Dec):
+step_error_pct tt 41.89 %, ss 42.59 %, ff 62.36 % (late steps 13.31, 8.67, 20.04 %); the step
+runs took 1297, 968 and 1452 s of CPU for the pair (309, 259 and 309 ns each) with other runs
+beside them.
+
 ## 4. What the runs on the circuit of commit 1c7b8f4 show (schematic)
 `signoff sim signoff/ibrim.toml agreement --corner C`, one ngspice thread, on a machine with
 other simulations running (load about 5 on 8 cores).
