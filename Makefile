@@ -25,7 +25,7 @@ deps: build/.deps
 LOOP_RUN := build/signoff/ibrim.sim.loop/spec/loop/$(CORNER)
 loop: build/.deps
 	@echo "make loop: the closed loop at corner $(CORNER), all transistors, 40 reference cycles:"
-	@echo "  one ngspice thread for about 25 minutes; nothing is printed until it ends"
+	@echo "  one ngspice thread for about 15 to 25 minutes; nothing is printed until it ends"
 	@echo "  (the run's log grows in $(LOOP_RUN)/run.log)."
 	@rc=0; signoff sim signoff/ibrim.toml loop --corner $(CORNER) || rc=$$?; \
 	  $(PYTHON) benches/plot_lock.py $(LOOP_RUN) docs/plots/lock_$(CORNER).png \

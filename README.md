@@ -63,11 +63,10 @@ timings are in docs/notes/logic-first-cut.md and tb/README.md.
 ## Results
 
 Every row of the specification, as the sign-off run of this release judges it: `signoff run
-signoff/ibrim.toml` in CI (`bash .ci/run`) on a clean clone of commit d715f79 (SIGNOFF OPEN, 14 of
-26 spec items passed, faults 1 of 2; the whole `.ci/run`, with signoff/ibrim_ring.toml, 74.0
-minutes on 8 cores and 284.0 minutes of CPU on a machine that runs the loop deck 2.14 times slower
-than the one of the earlier runs; the agreement bench's tt and ff runs met signoff's 40-minute
-time-out there, now 90). Source: schematic = transistor netlists with wire-load estimates (the
+signoff/ibrim.toml` in CI (`bash .ci/run`) on a clean clone of commit ed1b876 (SIGNOFF OPEN, 14 of
+26 spec items passed, faults 1 of 2; the whole `.ci/run`, with signoff/ibrim_ring.toml, 37.7
+minutes on 8 cores and 234.7 minutes of CPU on an 8-core AMD EPYC; docs/notes/ci-budget.md,
+attempt 3). Source: schematic = transistor netlists with wire-load estimates (the
 drawn ring is judged on its own, below); model = the discrete-time model fed by schematic block runs at
 that corner (the model bench). "Worst" is the worst over the corners (and the temperatures,
 ratios, mismatch samples) that the row runs at. The loop runs at a 10 ps time step: near lock its
@@ -79,13 +78,13 @@ figures lie within 0.6 ps of a 5 ps run, and a large error during the start read
 | Output covered, slowest band, slow end (ring bench) | <= 600 MHz | 504.5 MHz | schematic | ff, -40 C | met |
 | Output covered, fastest band, fast end (ring bench) | >= 1000 MHz | 1025.1 MHz | schematic | ss, 125 C (2.5 % margin, before extraction) | met |
 | Adjacent bands overlap (ring bench) | >= 10 % | 46.9 % | schematic | ss, -40 C | met |
-| Static phase error after trim, under mismatch (pfd bench, at the loop's band and VCTRL) | <= 20 ps | 2.37 to 20.68 ps in 23 samples; 7 samples fail calibration | schematic, 10 mismatch samples a corner | tt 3.18 to 20.68 (9 of 10 within), ss 2.37 to 14.87 (10 of 10), ff 4.05 to 8.20 in 3 samples; at ff 7 samples' trim range does not reach the sampler's decision (the pump's zero at T = 0 lies at +46.7 ps at ff, the trim's search without mismatch ends at -16, the range's end), so the row reads "not measured" | missed |
-| Lock at typical (transistor loop) | <= 30 ps | 5.23 ps | schematic | tt | met |
-| Lock, every corner (transistor loop) | <= 30 ps | 5.23 ps | schematic | tt (ss 0.23, ff 2.71) | met |
-| Lock held, spread of the last 10 errors (transistor loop) | <= 5 ps | 0.84 ps | schematic | ff (tt 0.84, ss 0.05) | met |
-| Reference spur at 1.0 GHz (transistor loop) | <= -32 dBc | -39.51 dBc | schematic | tt (ss -39.95, ff -40.21) | met |
-| Reference spur, stretch | <= -35 dBc | -39.51 dBc | schematic | tt | met (stretch) |
-| Power at typical, 1.0 GHz (transistor loop) | <= 12 mW | 1.85 mW | schematic | tt (ss 1.79, ff 2.22 in the same run) | met |
+| Static phase error after trim, under mismatch (pfd bench, at the loop's band and VCTRL) | <= 20 ps | 2.64 to 14.20 ps in 26 samples; 4 samples fail calibration | schematic, 10 mismatch samples a corner | tt 3.63 to 12.73 (9 samples; 1 fails calibration, margin -7.25 ps), ss 3.51 to 14.20 (10 of 10), ff 2.64 to 13.34 (7 samples; 3 fail calibration: the trim range does not reach the sampler's decision; the search without mismatch ends at -11 there), so the row reads "not measured" | missed |
+| Lock at typical (transistor loop) | <= 30 ps | 2.20 ps | schematic | tt | met |
+| Lock, every corner (transistor loop) | <= 30 ps | 2.20 ps | schematic | tt (ss 1.28, ff 0.64) | met |
+| Lock held, spread of the last 10 errors (transistor loop) | <= 5 ps | 0.85 ps | schematic | ff (tt 0.81, ss 0.04) | met |
+| Reference spur at 1.0 GHz (transistor loop) | <= -32 dBc | -40.04 dBc | schematic | ss (tt -40.34, ff -40.85) | met |
+| Reference spur, stretch | <= -35 dBc | -40.04 dBc | schematic | ss | met (stretch) |
+| Power at typical, 1.0 GHz (transistor loop) | <= 12 mW | 1.85 mW | schematic | tt (ss 1.78, ff 2.21 in the same run) | met |
 | Loop bandwidth, every corner and ratio (model) | 1 to 8 MHz | 1.72 to 4.12 MHz | model | 1.72 at ss, -40 C, N = 6; 4.12 at ff, 125 C, N = 8 | met |
 | Peaking of the output's jitter transfer (model) | <= 1 dB | 6.21 dB | model | ff, 125 C, N = 8 (9 of 18 points outside: tt and ff; ss within) | missed |
 | Integrated random jitter 1 to 50 MHz (model estimate) | <= 8 ps rms | 0.63 ps | model estimate | ss (tt and ff from 0.55) | met |
@@ -94,7 +93,7 @@ figures lie within 0.6 ps of a 5 ps run, and a large error during the start read
 | Relock after 100 us of standby (model) | <= 1 us | 20 us (no relock in 2000 cycles) | model | ff, 125 C (the other five points from 0.06 us) | missed |
 | Frequency error 1 us after standby (model) | <= 1 % | 1.17 % | model | ff, 125 C (others from 0.02 %) | missed |
 | Phase error 1 us after standby (model) | <= 30 ps | 1361 ps | model | ff, 125 C (others from 2.5 ps) | missed |
-| Model against the transistor loop, late and early phase steps | <= 20 % | not measured (ss 43.36 %) | model and schematic (agreement bench) | ss 43.36 % in the CI run; tt and ff met signoff's time-out there (development runs before the 4-cycle gap, `signoff sim signoff/ibrim.toml agreement --corner C`: tt 39.27, ff 66.49 %) | missed |
+| Model against the transistor loop, late and early phase steps | <= 20 % | 62.36 % | model and schematic (agreement bench) | ff (tt 41.89, ss 42.59; the late steps alone 13.31, 8.67, 20.04 %) | missed |
 | Logic bench failures / cases / unknowns after reset | 0 / >= 6 / 0 | 0 / 15 / 0 | RTL (Icarus, cocotb, against the model) | - | met |
 | Logic flow: violations, derate, slacks at slow and fast corners | 0, >= 5 %, >= 0 ns | - | - | - | not built |
 | Fastest band's fast end, the drawn ring alone (signoff/ibrim_ring.toml in the same CI run, ring bench's fast end) | >= 1000 MHz | 906.2 MHz | extracted layout (packed, capacitance only) | ss, 125 C (ss -40 C 1020.6, tt 125 C 1217.1, tt -40 C 1404.0, ff 1568.1 and 1861.1) | missed |
@@ -161,11 +160,11 @@ its ring-alone lock point (the reference edge then comes late, which the ring wa
 logic's pump code (I = 010, and 101 at ss: on band 0000 the logic doubles the current, ICP_BAND0,
 where the slow ring locks with its least gain, so that beta at ss is 0.18 in place of 0.09) and at
 the trim code that the calibration leaves (the pfd bench's search without mismatch at the loop's
-band and settled VCTRL: tt -6, ss +3, ff -16; docs/notes/pfd-operating-point.md). Its lock rows
-read the realignment error on CLKOUT: tt falls from +224 ps to +4.4 ps (still moving by 0.05 ps a
-cycle at the end), ff from +279 ps through zero at the 24th cycle to -2.7 ps, ss from -108 ps to
--0.2 ps within 20 cycles; lock_hold is met at every corner (docs/notes/lock-attempts.md, attempt
-5), and the spur meets its stretch limit at every corner.
+band and settled VCTRL: tt -5, ss +4, ff -11 with the PFD's enable latch;
+docs/notes/pfd-operating-point.md, docs/notes/pfd-enable-latch.md). Its lock rows read the
+realignment error on CLKOUT: tt falls from +224 ps to +1.4 ps, ff from +280 ps to -0.2 ps, ss from
+-108 ps to +1.2 ps within 20 cycles (the CI run of ed1b876); lock_hold is met at every corner
+(docs/notes/lock-attempts.md, attempt 5), and the spur meets its stretch limit at every corner.
 
 **The model** carries the realignment factor rho, the memory slope mu and the zero offset x0 that
 the capture runs measure at the corner (at the lock point of 1.0 GHz, for every ratio), the output's
@@ -205,7 +204,7 @@ On a fresh machine of this kind (ngspice, the ihp-sg13g2 kit under $PDK_ROOT, Ic
 
 - `make loop` runs the main job: the closed loop, all transistors, at typical (`make loop
   CORNER=ss` or `ff` for the others), through `signoff sim signoff/ibrim.toml loop --corner tt`.
-  It says first that it takes one ngspice thread for about 25 minutes and prints nothing until
+  It says first that it takes one ngspice thread for about 15 to 25 minutes and prints nothing until
   the run ends; it then prints every row the bench feeds, draws the lock transient from what the
   run left into docs/plots/lock_tt.png, and exits with signoff's status. A missed row reads, for
   example, `row lock_hold, missed on the schematic: 5.74 ps (at most 5) at tt`, and `make` then
@@ -251,11 +250,10 @@ On a fresh machine of this kind (ngspice, the ihp-sg13g2 kit under $PDK_ROOT, Ic
   lvs and pex of the drawn ring, the ring bench's fast end, benches/ring_high.sp, on its
   extraction, and the planted layout bug). The
   targets install the Python packages they use (numpy, scipy, matplotlib, pytest, cocotb, from
-  PyPI); `.ci/run` calls `make test`. The whole of it took 74.0 minutes on 8 cores and 284.0
-  minutes of CPU (user plus sys) on a quiet machine for d715f79, where the same steps had taken
-  39.1 and 193.8 for f5d6cd0 on the machine of the earlier runs; this one runs 40 ns of the loop
-  deck in 147 s of one thread against 69 s there (2.14 times slower). The aims are 30 minutes and
-  150 CPU-minutes, missed on this machine (docs/notes/ci-budget.md, attempt 2).
+  PyPI); `.ci/run` calls `make test`. The whole of it took 37.7 minutes on 8 cores and 234.7
+  minutes of CPU (user plus sys) on a quiet 8-core AMD EPYC for ed1b876 (74.0 and 284.0 for
+  d715f79 on a slower machine). The aims are 30 minutes and 150 CPU-minutes, missed
+  (docs/notes/ci-budget.md, attempt 3).
 
 The other targets of the specification (`make datasheet`, `make sweep-standby`) say that they are
 not built yet and fail.

@@ -200,3 +200,77 @@ Left for a third attempt: the agreement's tt and ff windows (21 cycles each, fro
 with rho 1.17 and 1.35; a realignment factor nearer 1 shortens them), the wall time's order (the
 agreement after 33 model points), and the machine: a 2-core machine of this speed would need
 about 142 minutes for this run, over CI's 120.
+
+## Attempt 3 (20 Dec): fewer devices in every whole-loop run, the agreement's steps side by side
+
+The review of 8765f5d measured 86.7 minutes and 348.1 CPU-minutes on its machine (a Xeon at 2.0
+GHz, up to three other threads beside it for the first 40 minutes). This checkout runs on an AMD
+EPYC of 8 cores: the control deck (40 ns of the tt loop deck of d715f79, one thread, nothing
+else running, through `signoff sim`) took 107 s of CPU here with signoff's own start, against 69 s
+on the machine of the first runs and 147 s on that of attempt 2.
+
+**What a whole-loop run pays for.** A 15 ns cut of the tt loop deck with `rusage all` (one
+thread): 1640 timepoints, 5191 Newton iterations (3.2 a timepoint), device load 24.7 s of the
+transient's 27.1 s (matrix factor and solve 1.1 s): about 6.3 us a MOS device and iteration, 752
+devices. Most timepoints sit at the 10 ps maximum step (4244 over 40 ns). Options tried on the
+40 ns cut (CPU s of ngspice, one thread each, seven side by side): the deck 102.5; trtol 7 99.1; a 20 ps
+maximum step 91.9 (2938 timepoints, more iterations each; rejected by docs/notes/time-step.md's
+accuracy); reltol 2e-3 94.4; chgtol 1e-13 94.9; gear 119.3; the prescaler left out (62 devices,
+8 %, a cost probe only) 92.4. On a 15 ns cut abstol 1e-10, vntol 1e-5 and reltol 2e-3 together
+took 4787 iterations in place of 5191 (-4 % of CPU). So the cost follows the devices and the
+timepoints, and the tolerances are weak levers; none was taken.
+
+**What changed.**
+- **The PFD's enable** (docs/notes/pfd-enable-latch.md): a NAND latch on REF's edge pulse in
+  place of the third six-NAND flop and its load twin: ibrim_pfd 134 devices (182), the loop deck
+  704 (752, -6.4 %), the pfd bench's deck 634 (682). The trims that the pfd bench's search finds
+  moved (tt -5, ss +4, ff -11) and the loop bench takes them.
+- **The agreement bench's two steps in two runs side by side**, each settled from its preset
+  (K1 = 9: edges 1 .. 8 settle, the settle check before edge 9 of each run), the late step in one
+  and the early in the other, to edge K1 + M; the launch run beside the capture runs. Its longest
+  run was one of 55 reference cycles (tt, ff; about 26 minutes of one thread here, 44 on the
+  review's machine); now two of 31 cycles at tt and ff and 26 at ss, about 11 minutes each with
+  other runs beside them. CPU: K1 - 4 = 5 cycles more a corner than one run of both steps (the
+  early step after the late one's window and a 4-cycle gap).
+- Not changed: the loop bench's 40 reference cycles (the specification's make loop runs 40;
+  cut to 36 on the waveforms of a 40-cycle run the lock rows read 3.29 / 1.32 / 1.99 ps and the
+  spread 1.70 / 0.07 / 1.99 ps at tt / ss / ff, met, but the specification names 40), the
+  windows (three of the model's time constants, by definition), the loop gain (a larger beta
+  shortens every window and settling, and raises peaking, missed at tt and ff already), the
+  model bench's capture plan (the next part of the model, the measured realignment curve, needs
+  more of it, not less).
+
+**The CI run after attempt 3** (clean clone of ed1b876, empty HOME, CI=true, a write-protected
+copy of shared/ beside it, nothing else running but one pytest run of 46 s in its 13th minute;
+`bash .ci/run`): exit 0, SIGNOFF OPEN for both configurations (ibrim: spec 14 of 26, faults 1
+of 2; ibrim_ring: drc, lvs, pex pass, ring_range_high open), **37.7 minutes on 8 cores and 234.7
+CPU-minutes** (user 233.3, sys 1.4). By bench, from the run's folders (first to last file of
+each run; one ngspice thread a run, the agreement's step runs two a run) and the benches' own
+`* ngspice` CPU lines:
+
+| bench | runs | CPU-minutes | started (min) | ended (min) |
+|---|---|---|---|---|
+| agreement | 3 corners (6 step runs) | 73.5 (step runs 66.9) | 16.2 .. 17.0 | 31.8 |
+| model | 33 points | 54.6 | 5.2 .. 15.4 | 17.1 |
+| loop | 3 corners | about 49 (spans 49.9) | 5.1 | 23.5 |
+| pfd | 30 samples | about 26 (spans 26.5) | 0.7 .. 5.0 | 6.2 |
+| ring | 6 points | about 11 (spans 11.4) | 0.7 | 2.6 |
+| faults | fault-model-row at 9 model points (17.6), fault-logic | about 19 | 31.8 | 37.5 |
+| logic, pytest, layout, signoff/ibrim_ring.toml | | about 3 | | |
+
+The critical path: the spec check dispatches its runs in the order of the specification's rows,
+eight at a time: ring (6) and pfd (30) first, then the three loops (5.1 to 23.5 minutes), the
+model's 33 points on the other five slots (to 17.1), and only then the agreement (16.2 to 31.8);
+the faults start after the whole spec check (31.8 to 37.5), then signoff/ibrim_ring.toml (0.2).
+The run's contention costs CPU: eight to ten runs on eight cores took each loop run 2.3 to 2.5 s of
+CPU a simulated ns, where three side by side took 1.9 (`signoff sim signoff/ibrim.toml loop
+--corner tt,ss,ff`, 38.7 CPU-minutes for the three, 20 Dec), and the ring bench 1.9 minutes a
+point against about 40 s alone.
+
+Both aims are missed, and so is the fallback of 200 CPU-minutes; the longest single run is a
+loop run of 18.4 minutes (under 30). This is the third recorded attempt: ci-cpu stays on
+signoff/pending with these figures. What is left: the device count of every whole-loop run (the
+select counter 164, the ring 150, the pump 90, the sampler 78, the PFD 134), the loop gain once
+the realignment factor is near 1 (the ring's redesign), the order in which the spec check
+dispatches its runs (the agreement's come last; the rows' order is the specification's), and the
+contention itself.
