@@ -18,8 +18,13 @@ period T0 of each free period in the cycle after a replaced edge. It prints:
                     least half as fast as the offset moves, from the last captured point)
   realign_factor    the least-squares slope of e against x over |x - x0| <= 100 ps (x0: the
                     offset of zero displacement, interpolated)
-  realign_memory_ps the free-period deviation of largest magnitude (sign kept) after the
-                    replaced edges of |x - x0| <= 100 ps
+  realign_memory_ps what one cycle's offset leaves in the next: for each free period after a
+                    replaced edge, its spread (largest less smallest) over the captured points
+                    of |x - x0| <= 100 ps; the largest such spread (ibrim.realign.
+                    realign_memory; until 20 Dec the deviation of largest magnitude)
+  realign_pattern_ps the part that does not move with the offset: each free period's deviation
+                    from T0 at x0 (its line over the same points), the largest in magnitude,
+                    sign kept (ibrim.realign.realign_pattern)
   memory_slope, zero_offset_ps, t_free_ps, band, lock_vctrl_v, k_t_ns_per_v beside them
 What it simulates (schematic, one ngspice thread a run):
   1. The band search and the lock point of the model bench (benches/model_bench.py, steps 1 and
@@ -153,7 +158,7 @@ def run_ref(sp, tag, band, v, t0, edges, tstop, step):
     return x
 
 
-def seek(sp, band, v, t0, step, tag="seek"):
+def seek(sp, band, v, t0, step, tag="seek", f_out=1e9):
     """Where cycle 1's REF edge belongs, and the ring's first periods. One run with REF's start
     edge only, so that the window of cycle 1 gets no reference edge: OWN (the replica of the
     mux's ring path) falls each time the ring's own edge reaches the mux, REFM fell one
@@ -162,10 +167,10 @@ def seek(sp, band, v, t0, step, tag="seek"):
     period is longer by the window's opening, ~1.7 ps at tt), the REF-to-REFM delay,
     the Nth own edge's time at the mux, and the N periods at the mux from the start edge's REFM
     fall to the Nth own edge (the first from REFM's fall to the first own edge)."""
-    # long enough for N_CAP periods of the ring at the lock point of 1.0 GHz, where every
-    # capture run is taken, and its longer first periods after the parked start (up to ~1.12 ns
-    # at ff); the ring waits at the mux after the Nth own edge
-    p_guess = N_CAP * 1.25e-9
+    # long enough for N_CAP periods of the ring at its lock point for f_out (1.0 GHz unless
+    # given), and its longer first periods after the parked start (up to ~1.12 ns at ff at
+    # 1.0 GHz); the ring waits at the mux after the Nth own edge
+    p_guess = N_CAP * 1.25e-9 * (1e9 / f_out)
     x = run_ref(sp, tag, band, v, t0, [], t0 + 1.15 * p_guess + 0.6e-9, step)
     if x["refm"].size < 1:
         raise _error(sp)("seek: no REFM fall")
@@ -175,7 +180,7 @@ def seek(sp, band, v, t0, step, tag="seek"):
         raise _error(sp)(f"seek: {own.size} OWN falls after the start, {N_CAP} expected")
     t_free = own[N_CAP - 2] - own[N_CAP - 3]
     ref_to_mux = r0 - x["ref"][0]
-    if not (0 < ref_to_mux < 0.3e-9 and 0.5e-9 < t_free < 2e-9):
+    if not (0 < ref_to_mux < 0.3e-9 and 0.5e-9 < t_free < 2.5e-9):
         raise _error(sp)(f"seek: REF to REFM {ref_to_mux:.3e} s, free period {t_free:.3e} s")
     startup = np.diff(np.concatenate(([r0], own[:N_CAP])))
     return t_free, ref_to_mux, own[N_CAP - 1], startup
@@ -192,7 +197,10 @@ def sweep(sp, tag, band, v, t0, s, d, step, short_after_loss=False):
     period = N_CAP * t_free
     first = t_own_n - ref_to_mux + d[0]
     edges = first + np.concatenate(([0.0], np.cumsum(period + np.asarray(d[1:]))))
-    x = run_ref(sp, tag, band, v, t0, edges, edges[-1] + 2.2e-9, step)
+    # the record ends 2.2 ns after the last REF edge at 1.0 GHz, longer in proportion for a
+    # slower ring (its last replaced edge comes later after its REF edge)
+    tail = 2.2e-9 * max(1.0, t_free / 1.05e-9)
+    x = run_ref(sp, tag, band, v, t0, edges, edges[-1] + tail, step)
     lat = measure.start_latency(x["out"], x["ref"])
     j = np.argmin(np.abs(x["out"][:, None] - (x["ref"][1:] + lat)[None, :]), axis=0)
     t0_run = realign.free_period(x["out"], j, N_CAP)
@@ -291,6 +299,8 @@ def figures(cs):
     try:
         out["realign_memory_s"], out["memory_slope"] = realign.realign_memory(
             np.concatenate(mx), np.concatenate(md), x0)
+        out["realign_pattern_s"] = realign.realign_pattern(np.concatenate(mx),
+                                                           np.concatenate(md), x0)
     except ValueError as exc:
         errors.append(str(exc))
     if errors:
@@ -298,8 +308,9 @@ def figures(cs):
     return out
 
 
-def realign_runs(sp, band, v_lock):
-    """The realignment figures at ``band`` and VCTRL held at ``v_lock`` (V), cheaply: a seek run
+def realign_runs(sp, band, v_lock, f_out=1e9):
+    """The realignment figures at ``band`` and VCTRL held at ``v_lock`` (V), the lock point for
+    the output frequency ``f_out`` (Hz; the seek run is sized by it), cheaply: a seek run
     and one transient of ring and counter (N = 6) at a 20 ps time step, 13 cycles (CHEAP_PLAN:
     a start cycle on the ring's own edge; +10, +45, +85 ps; +300 ps for the late limit and
     +100 ps to recover from a late loss; then the early side, each point after a buffer cycle
@@ -323,7 +334,7 @@ def realign_runs(sp, band, v_lock):
     the CPU and the cycles) when a figure cannot be read."""
     cpu0 = _cpu()
     t0 = T_START
-    s = seek(sp, band, v_lock, t0, CHEAP_STEP, "seek_cheap")
+    s = seek(sp, band, v_lock, t0, CHEAP_STEP, "seek_cheap", f_out)
     d = [dd for dd, _ in CHEAP_PLAN]
     for tries in range(MAX_TRIES):
         c, t_free, x = sweep(sp, f"realign{tries}", band, v_lock, t0, s, d, CHEAP_STEP)
@@ -430,7 +441,8 @@ def main():
           f"{opt(cheap, 'capture_early_s', 1e12, '.1f')} / "
           f"{opt(cheap, 'capture_late_s', 1e12, '.1f', ' ps')}{''.join(full)}, factor "
           f"{opt(cheap, 'realign_factor', 1, '.4f')}, memory "
-          f"{opt(cheap, 'realign_memory_s', 1e12, '.2f', ' ps')}, memory slope "
+          f"{opt(cheap, 'realign_memory_s', 1e12, '.2f', ' ps')}, pattern "
+          f"{opt(cheap, 'realign_pattern_s', 1e12, '.2f', ' ps')}, memory slope "
           f"{opt(cheap, 'memory_slope', 1, '.4f')}, x0 {opt(cheap, 'zero_offset_s', 1e12, '.2f', ' ps')}, "
           f"T0 {opt(cheap, 't_free_s', 1e12, '.2f', ' ps')}, CPU {cheap['cpu_s']:.1f} s")
     if cheap_err:
@@ -450,6 +462,7 @@ def main():
     print(f"memory_slope = {f['memory_slope']:.4f}")
     print(f"realign_factor = {f['realign_factor']:.4f}")
     print(f"realign_memory_ps = {f['realign_memory_s'] * 1e12:.2f}")
+    print(f"realign_pattern_ps = {f['realign_pattern_s'] * 1e12:.2f}")
     return 0
 
 

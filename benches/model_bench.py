@@ -20,7 +20,9 @@ What it simulates (every deck includes the header and the netlist; one ngspice t
      of the VCTRL of N x 100 MHz; the lock VCTRL is interpolated between them, and the pair is
      run again about it (at most 3 pairs) until it lies within 25 mV of the pair's centre.
      K_T = -dT/dVCTRL from the pair's periods. f = 4 / (t(8th rising OUT edge) - t(4th)), as
-     the ring bench reads it (over 8 periods until 20 Dec: docs/notes/ci-budget.md).
+     the ring bench reads it (over 8 periods until 20 Dec: docs/notes/ci-budget.md). Where the
+     wake's VCTRL (the droop and CP's charge share, below) lies outside these points, one more
+     transient measures f there, so that the wake runs on measured points.
   3. Icp: operating points of ibrim_pump fed by ibrim_bias, OUT held at the lock VCTRL, trim 0,
      UP on and DN off, then DN on and UP off; Icp = the mean of the two magnitudes.
   4. C: AC (1 MHz) at the lock VCTRL of ibrim_lpf (ISO low) with the pump's OUT on CP (EN high,
@@ -44,20 +46,25 @@ What it simulates (every deck includes the header and the netlist; one ngspice t
      From them the ring's white period jitter (sigma_stage = sigma_T / sqrt(5)), its flicker as
      a period deviation k_u / |f|, and the pump's charge noise a cycle.
   7. The capture runs, at the band and lock VCTRL of 1.0 GHz (the block list's realignment
-     figures; at N = 6 and 8 a band search and lock point at N = 10 first, and the model applies
-     the terms to this ratio's band) (_realign: benches/capture_bench.py, realign_runs, which
-     fails when they cannot read a figure): the
+     figures; at N = 6 and 8 a band search and lock point at N = 10 first, and the model borrows
+     the terms for this ratio's band: realign_ratio and realign_band say where they were
+     measured) (_realign: benches/capture_bench.py, realign_runs, which fails when they cannot
+     read a figure): the
      ring and the counter with VCTRL held, the reference edge's offset at the mux swept: the
      realignment factor rho, the memory slope mu, the zero offset x0, the capture range, the
      realign memory, the free period and the first periods after the parked start. Printed as
-     `* ` lines and as realign_factor, realign_memory_ps, capture_early_ps, capture_late_ps.
+     `* ` lines and as realign_factor, realign_memory_ps, realign_pattern_ps, capture_early_ps,
+     capture_late_ps.
 Then the model (ibrim.model, its docstring has the equations): beta = N K_T Icp / C; the loop's
 stability with rho and mu (its two poles); bw_mhz, the -3 dB frequency of the loop's transfer
 with rho and mu (H_loop); peaking_db, the peak of the output's jitter transfer over all N edges of
-a reference cycle (h_out, output_peaking_db); cold_lock_us (the loop's settling with rho and mu,
-no capture range); relock_us, relock_freq_err_pct and relock_phase_err_ps from relock_wake: VCTRL
+a reference cycle (h_out, output_peaking_db); cold_lock_us (the logic's sequence plus the
+loop's settling with rho and mu from the preset, no capture range; a settling that runs past
+the logic's SETTLE_CYC prints nan, a miss, since the trim search would then start on a loop
+still settling; the trim search's own outcome is not modelled); relock_us, relock_freq_err_pct and relock_phase_err_ps from relock_wake: VCTRL
 at wake from the droop and CP's charge share (CP at its standby operating point), the parked
-start with the measured first periods, the capture range (a cycle outside it is lost), read 1 us
+start with the measured first periods, the capture range (a cycle outside it is lost; a side
+whose outermost capture point was captured has no limit, Realign.capture), read 1 us
 after the wake; a wake that does not relock within the run prints relock_us as the run's length,
 a lower bound, and says so. And at N = 10 rj_ps: the
 integrated random jitter 1 to 50 MHz of the model's jitter budget (ibrim.model.rj_budget) fed by
@@ -242,10 +249,10 @@ def v_preset(sp):
 
 
 def f_at_preset(sp, band, target):
-    """The free-running frequency of ``band`` at the preset, one transient a band and run: the
-    second search of a run (at N = 6 and 8, the one at N = 10 for the capture runs) takes the
-    bands that the first one counted from it (the same ring at the same VCTRL; its transient's
-    guess, 10.5 periods of 1 / (0.9 x target), is the first search's)."""
+    """The free-running frequency of ``band`` at the preset, one transient a band and run: a
+    later search in the same run (a bench that searches at two ratios) takes the bands that an
+    earlier one counted from it (the same ring at the same VCTRL; its transient's guess, 10.5
+    periods of 1 / (0.9 x target), is the first search's)."""
     done = sp.__dict__.setdefault("f_preset", {})
     if band not in done:
         done[band] = ring_freqs(sp, band, [v_preset(sp)], 1 / (0.9 * target), "search")[0]
@@ -408,9 +415,10 @@ def cp_cap(sp, band, code, v, v_cp):
 NOISE_RATIO = 10              # the jitter rows' ratio: the noise runs run there only
 
 
-def _realign(sp, band, v_lock):
-    """The realignment's parameters at this band and VCTRL: the capture runs of the capture bench
-    (benches/capture_bench.py, realign_runs(sp, band, v_lock) -> dict with capture_early_s,
+def _realign(sp, band, v_lock, f_out=1e9):
+    """The realignment's parameters at this band and VCTRL, the lock point for the output
+    frequency f_out (Hz): the capture runs of the capture bench (benches/capture_bench.py,
+    realign_runs(sp, band, v_lock, f_out) -> dict with capture_early_s,
     capture_late_s, realign_factor, realign_memory_s, memory_slope, zero_offset_s, t_free_s,
     startup_periods_s), checked by ibrim.model.Realign.from_runs. A missing function, a run that
     fails or a dict that does not hold the figures raises BenchError (no default takes their
@@ -422,7 +430,7 @@ def _realign(sp, band, v_lock):
         raise BenchError(f"capture runs: benches/capture_bench.py has no realign_runs ({exc}); "
                          "the model's realignment terms cannot be measured") from None
     try:
-        d = runs(sp, band, v_lock)
+        d = runs(sp, band, v_lock, f_out)
     except (getattr(capture_bench, "BenchError", BenchError), ValueError) as exc:
         raise BenchError(f"capture runs: {exc}") from None
     try:
@@ -524,8 +532,11 @@ def main():
     c_cp = cp_cap(sp, band, code, v_lock, v_cp)
 
     # the realignment's terms are the block list's realignment figures, at the band and VCTRL of
-    # lock at 1.0 GHz: at N = 6 and 8 the capture runs take the N = 10 band's lock point (the
-    # model applies them to this ratio's band; the capture runs' plan is laid out for 1 GHz)
+    # lock at 1.0 GHz: at N = 6 and 8 the capture runs take the N = 10 band's lock point, and the
+    # model borrows its terms for this ratio's band (the figures realign_ratio and realign_band
+    # say so): the capture runs' plan is laid out for 1 GHz, and at 600 and 800 MHz its fit
+    # points did not reach x0 -+ 50 ps at every corner (ff at N = 6, ss -40 C at N = 8; a
+    # development run of 20 Dec, docs/notes/model-realignment.md)
     if n == NOISE_RATIO:
         band_r, v_r = band, v_lock
     else:
@@ -548,9 +559,23 @@ def main():
     seq = m.sequence_cycles(rtl, windows)
     cold = (seq + k_settle) * m.T_REF
     excess = ra.startup_excess(n)
-    wake = m.relock_wake(ring, v_lock, n, icp, c, rate=rate, standby=standby, c_cp=c_cp,
-                         v_cp=v_cp, startup_excess=excess, capture=ra.capture(),
-                         **ra.keywords())
+
+    def wake_of(ring_now):
+        return m.relock_wake(ring_now, v_lock, n, icp, c, rate=rate, standby=standby,
+                             c_cp=c_cp, v_cp=v_cp, startup_excess=excess, capture=ra.capture(),
+                             **ra.keywords())
+
+    wake = wake_of(ring)
+    # the wake's VCTRL within the ring's measured points: where the droop and the charge share
+    # leave it outside them, the ring is measured there too and the wake run again on it
+    wake_point = None
+    if not min(pts) <= wake["v_wake"] <= max(pts):
+        wake_point = wake["v_wake"]
+        if not V_WINDOW[0] <= wake_point <= V_WINDOW[1]:
+            raise BenchError(f"wake: VCTRL {wake_point:.3f} V outside the control window")
+        pts[wake_point] = ring_freqs(sp, band, [wake_point], 1 / (n * F_REF), "wakept")[0]
+        ring = m.MeasuredRing(list(pts), list(pts.values()))
+        wake = wake_of(ring)
     wake_run = wake["run"]
     if wake["relock_s"] is None:
         t_relock = len(wake_run["e"]) * m.T_REF
@@ -568,7 +593,9 @@ def main():
         f"B{k} {v / 1e6:.1f} MHz" for k, v in f06.items()) + f"; band {band} chosen, "
         f"{windows} windows")
     print(f"* ring band {band}: " + ", ".join(f"{v:.3f} V {fv / 1e6:.1f} MHz"
-                                           for v, fv in sorted(pts.items())))
+                                           for v, fv in sorted(pts.items()))
+          + ("" if wake_point is None else f" (the point at {wake_point:.3f} V measured for the "
+             "wake's VCTRL, which lay outside the others)"))
     print(f"* lock VCTRL {v_lock:.4f} V, K_T {k_t * 1e9:.4f} ns/V "
           f"(df/dV {k_t * (n * F_REF) ** 2 / 1e6:.0f} MHz/V)")
     print(f"* pump code I = {code} (the logic's code on band {band}: ICP_TABLE, ICP_BAND0 on "
@@ -583,10 +610,16 @@ def main():
           f"(c_cp / C of CP's {v_cp:.3f} V less VCTRL's {wake['v_iso']:.4f} V); VCTRL at wake "
           f"{wake['v_wake']:.4f} V")
     print(f"* realignment (capture runs at band {band_r}, VCTRL {v_r:.4f} V, the lock point of "
-          f"1.0 GHz, schematic): "
+          f"1.0 GHz, schematic" + ("" if n == NOISE_RATIO else
+                                   f"; borrowed for this point's N = {n}, band {band}") + "): "
           f"realign_factor {ra.rho:.4f}, memory_slope {ra.mu:.4f}, zero offset "
           f"{ra.x0 * 1e12:.2f} ps, capture range {ra.capture_early * 1e12:.1f} to "
-          f"{ra.capture_late * 1e12:.1f} ps at the mux, realign_memory {ra.memory * 1e12:.2f} ps, "
+          f"{ra.capture_late * 1e12:.1f} ps at the mux"
+          + "".join(f" ({side} side: every point captured, at least that far; no limit in the "
+                    "model)" for side, full in (("early", ra.early_full), ("late", ra.late_full))
+                    if full)
+          + f", realign_memory {ra.memory * 1e12:.2f} ps, realign_pattern "
+          f"{ra.pattern * 1e12:.2f} ps, "
           f"free period {ra.t_free * 1e12:.2f} ps, first periods after the parked start "
           + " ".join(f"{t * 1e12:.1f}" for t in ra.startup_periods) + " ps")
     poles = m.loop_poles(b, ra.rho, ra.mu)
@@ -607,7 +640,12 @@ def main():
           f"from {v_preset(sp):.3f} V to within {m.LOCK_TOL * 1e12:.1f} ps (rho and mu in, no "
           f"capture range)")
     if k_settle > rtl["SETTLE_CYC"]:
-        print(f"* note: the loop's settling ({k_settle}) exceeds SETTLE ({rtl['SETTLE_CYC']})")
+        # the logic's SETTLE state closes the loop for SETTLE_CYC cycles and then starts the
+        # trim search, which votes the sampler's EARLY on a loop it takes as settled
+        cold = math.nan
+        print(f"* cold lock fails: the loop's settling ({k_settle} cycles) runs past the logic's "
+              f"SETTLE ({rtl['SETTLE_CYC']} cycles), so the trim search would start on a loop "
+              f"still settling; cold_lock_us is printed as nan (the row misses)")
     # the noise runs: at N = 10 (the jitter rows' ratio) and the corner's own temperature (the
     # jitter rows have no temperature ends), not at the standby points: no row reads rj_ps at
     # the other points, and each noise run costs about 35 s of CPU
@@ -620,13 +658,17 @@ def main():
     else:
         for line in noise["lines"]:
             print(line)
+    print(f"realign_ratio = {NOISE_RATIO}")
+    print(f"realign_band = {band_r}")
     print(f"realign_factor = {ra.rho:.4f}")
     print(f"realign_memory_ps = {ra.memory * 1e12:.3f}")
+    if math.isfinite(ra.pattern):
+        print(f"realign_pattern_ps = {ra.pattern * 1e12:.3f}")
     print(f"capture_early_ps = {ra.capture_early * 1e12:.2f}")
     print(f"capture_late_ps = {ra.capture_late * 1e12:.2f}")
     print(f"bw_mhz = {bw / 1e6:.4f}")
     print(f"peaking_db = {pk:.4f}")
-    print(f"cold_lock_us = {cold * 1e6:.4f}")
+    print(f"cold_lock_us = {cold * 1e6:.4f}" if math.isfinite(cold) else "cold_lock_us = nan")
     print(f"relock_us = {t_relock * 1e6:.4f}")
     # 1 us after the wake the residue is printed to 1e-4 % and 1e-3 ps
     print(f"relock_freq_err_pct = {round(wake['freq_err_at'] * 100, 4):.4f}")

@@ -155,7 +155,10 @@ not the mux took it). So the ring keeps its phase, the offset carries into the n
 late limit the window closes before the reference edge comes, and past the early limit the
 reference edge is not taken, or taken late, and the ring's own edge passes at the window's close
 (the capture bench's runs). The model does not hold that last delay (a long period up to the
-window's close), which moves the phase further early: it is optimistic there.
+window's close), which moves the phase further early: it is optimistic there. The limits are
+measured, not the ends of a sweep: where the capture runs captured every point of a side, that
+side has no limit in the model (Realign.capture), and an offset beyond the outermost point there
+is realigned.
 
 Units: seconds, hertz, volts, amperes, farads.
 """
@@ -750,6 +753,8 @@ class MeasuredRing:
         self.v, self.fv = v, f
 
     def f(self, v):
+        if not math.isfinite(v):
+            raise ValueError(f"measured ring: VCTRL {v!r} is not a finite number")
         if v <= self.v[0]:
             i = 0
         elif v >= self.v[-1]:
@@ -765,9 +770,9 @@ def settling_cycles(ring, v0, n, icp, c=C_LOOP, tol=LOCK_TOL, t_ref=T_REF, limit
     """Reference cycles of the closed loop v_{k+1} = v_k - (Icp / C) e_k, e_k = T_ref - N / f(v_k)
     (with rho and mu: step_response's recursion, x0 = 0, no capture range), from VCTRL v0 until
     |e_k| <= tol (and stays there to the limit). Fails (ValueError) when it does not settle
-    within ``limit`` cycles."""
+    within ``limit`` cycles; an error that is not a number is never settled."""
     es = np.abs(realign_run(ring, v0, n, icp, np.full(limit, t_ref), c, rho, mu)["e"])
-    out = np.nonzero(es > tol)[0]
+    out = np.nonzero(~(es <= tol))[0]
     if out.size and out[-1] == limit - 1:
         raise ValueError(f"settling: |e| still above {tol:g} s after {limit} cycles")
     return 0 if out.size == 0 else int(out[-1] + 1)
@@ -779,8 +784,12 @@ class Realign:
     mu, the memory_slope; x0, the zero_offset (s); capture_early and capture_late (s), the
     offsets at the mux beyond which the reference edge no longer makes the replaced edge; t_free
     (s), the ring's free period in those runs; startup_periods (s), its first periods after the
-    parked start at the lock VCTRL; memory (s), realign_memory: the largest free-period deviation
-    after a replaced edge (printed, not used by the recursion)."""
+    parked start at the lock VCTRL; memory (s), realign_memory: the largest spread of a free
+    period after a replaced edge over the offsets (printed, not used by the recursion); pattern
+    (s), realign_pattern, the free periods' fixed part at x0 (printed; nan where the runs did not
+    give it); early_full and late_full, whether
+    that side of the capture runs captured every point it had (its outermost point then bounds
+    nothing: the range reaches at least that far, and the model sets no limit there)."""
     rho: float
     mu: float
     x0: float
@@ -789,23 +798,34 @@ class Realign:
     t_free: float
     startup_periods: tuple
     memory: float
+    early_full: bool = False
+    late_full: bool = False
+    pattern: float = math.nan
 
     KEYS = ("capture_early_s", "capture_late_s", "realign_factor", "realign_memory_s",
-            "memory_slope", "zero_offset_s", "t_free_s", "startup_periods_s")
+            "memory_slope", "zero_offset_s", "t_free_s", "early_full", "late_full",
+            "startup_periods_s")
+    FLAGS = ("early_full", "late_full")
 
     @classmethod
     def from_runs(cls, d):
         """From the dict that the capture runs return (KEYS). Fails (ValueError) on a missing
         key, a value that is not a finite number, an empty or non-positive start-up period, a
         capture range that does not hold x0 (early < x0 < late), a realignment whose own
-        recursion is unstable, or a free period outside 0.2 to 5 ns."""
+        recursion is unstable, a free period outside 0.2 to 5 ns, or a capture flag that is not
+        a bool."""
         if not isinstance(d, dict):
             raise ValueError(f"capture runs: a {type(d).__name__}, not a dict")
         missing = [k for k in cls.KEYS if k not in d]
         if missing:
             raise ValueError(f"capture runs: keys missing: {missing}")
+        for k in cls.FLAGS:
+            if not isinstance(d[k], (bool, np.bool_)):
+                raise ValueError(f"capture runs: {k} = {d[k]!r} is not a bool")
         vals = {}
         for k in cls.KEYS[:-1]:
+            if k in cls.FLAGS:
+                continue
             x = d[k]
             if not (isinstance(x, (int, float, np.integer, np.floating)) and math.isfinite(x)):
                 raise ValueError(f"capture runs: {k} = {x!r} is not a finite number")
@@ -823,14 +843,20 @@ class Realign:
         return cls(rho=vals["realign_factor"], mu=vals["memory_slope"], x0=vals["zero_offset_s"],
                    capture_early=vals["capture_early_s"], capture_late=vals["capture_late_s"],
                    t_free=vals["t_free_s"], startup_periods=tuple(float(x) for x in sp),
-                   memory=abs(vals["realign_memory_s"]))
+                   memory=abs(vals["realign_memory_s"]), early_full=bool(d["early_full"]),
+                   late_full=bool(d["late_full"]),
+                   pattern=float(d.get("realign_pattern_s", math.nan)))
 
     def keywords(self):
         """The keywords of step_response and realign_run: rho, mu, x0."""
         return {"rho": self.rho, "mu": self.mu, "x0": self.x0}
 
     def capture(self):
-        return (self.capture_early, self.capture_late)
+        """The capture range that the model holds (s): a side whose outermost point was
+        captured has no limit (-inf or +inf); on the other side the limit is the last
+        captured point (a cycle beyond it is lost)."""
+        return (-math.inf if self.early_full else self.capture_early,
+                math.inf if self.late_full else self.capture_late)
 
     def startup_excess(self, n):
         """How much later than N free periods the first own edge after the parked start comes:
@@ -870,7 +896,7 @@ def realign_run(ring, v0, n, icp, intervals, c=C_LOOP, rho=1.0, mu=0.0, x0=0.0, 
             raise ValueError(f"realign run: {name} = {x!r} is not a finite number")
     if capture is not None:
         lo, hi = capture
-        if not (math.isfinite(lo) and math.isfinite(hi) and lo < hi):
+        if math.isnan(lo) or math.isnan(hi) or not lo < hi or lo == math.inf or hi == -math.inf:
             raise ValueError(f"realign run: capture range {capture!r}")
     if start == "held":
         f0 = ring.f(v0)

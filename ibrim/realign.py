@@ -1,5 +1,6 @@
 """The realignment figures from edge times: offset at the mux, displacement at the output,
-the realignment factor, the ring's memory after a replaced edge and the capture limits.
+the realignment factor, the ring's memory and pattern after a replaced edge and the capture
+limits.
 
 Inputs are numpy arrays of crossing times (s, e.g. from ``ibrim.wave.crossings``): the rising
 edges of REF and of the output clock (the ring's OUT, or CLKOUT), and the falling edges of the
@@ -144,7 +145,12 @@ def _window(x, x0, half, span, what):
 
 
 def _slope(x, y):
-    """Weighted least-squares slope of y on x (with a constant), each point weighted by the
+    """Weighted least-squares slope of y on x (with a constant): _line's slope."""
+    return _line(x, y)[0]
+
+
+def _line(x, y):
+    """Weighted least-squares line of y on x, (slope, intercept), each point weighted by the
     offset it stands for: half the gap to each neighbour in offset (the two end points half
     their one gap), so that the fit is uniform over the offsets the points cover and a cluster
     of points (cycles near zero, say) does not outweigh the rest. Two points at one offset
@@ -162,8 +168,8 @@ def _slope(x, y):
     w[o] = w_sorted
     sw = np.sqrt(w)
     a = np.vstack([x * sw, sw]).T
-    (s, _), *_ = np.linalg.lstsq(a, y * sw, rcond=None)
-    return float(s)
+    (s, b), *_ = np.linalg.lstsq(a, y * sw, rcond=None)
+    return float(s), float(b)
 
 
 def realign_factor(x, e, x0, half=FIT_HALF, span=FIT_SPAN):
@@ -175,21 +181,41 @@ def realign_factor(x, e, x0, half=FIT_HALF, span=FIT_SPAN):
     return _slope(x[sel], e[sel])
 
 
+def _free_periods(x, dev, x0, half, span, what):
+    x, dev = _points(x, dev, what)
+    if dev.ndim != 2 or dev.shape[1] < 1:
+        raise ValueError(f"{what}: one row of free-period deviations a point is needed")
+    sel = _window(x, x0, half, span, what)
+    return x[sel], dev[sel]
+
+
 def realign_memory(x, dev, x0, half=FIT_HALF, span=FIT_SPAN):
-    """The ring's memory after a replaced edge, over the points with |x - x0| <= half.
+    """What one cycle's offset leaves in the next (the block list's realign_memory), over the
+    points with |x - x0| <= half.
 
     ``dev``: one row a point, the deviations from T0 of the free periods in the cycle after
-    the replaced edge (s). Returns (memory, slope): memory is the deviation of largest
-    magnitude, sign kept (s); slope is the least-squares slope, against x, of each row's sum
-    (how far the next own edge moves per unit offset), weighted as in realign_factor. Raises ValueError with fewer than 3
-    points within the window or when they do not reach x0 -+ span."""
-    x, dev = _points(x, dev, "realign memory")
-    if dev.ndim != 2 or dev.shape[1] < 1:
-        raise ValueError("realign memory: one row of free-period deviations a point is needed")
-    sel = _window(x, x0, half, span, "realign memory")
-    d = dev[sel]
-    big = np.unravel_index(np.argmax(np.abs(d)), d.shape)
-    return float(d[big]), _slope(x[sel], d.sum(axis=1))
+    the replaced edge (s), one column a free period. Returns (memory, slope): memory is, for
+    each free period, its spread over the points (largest less smallest), the largest such
+    spread (s, >= 0); slope is the least-squares slope, against x, of each row's sum (how far
+    the next own edge moves per unit offset), weighted as in realign_factor. Raises ValueError
+    with fewer than 3 points within the window or when they do not reach x0 -+ span."""
+    xs, d = _free_periods(x, dev, x0, half, span, "realign memory")
+    return float(np.max(d.max(axis=0) - d.min(axis=0))), _slope(xs, d.sum(axis=1))
+
+
+def realign_pattern(x, dev, x0, half=FIT_HALF, span=FIT_SPAN):
+    """The part of the free periods after a replaced edge that does not move with the offset
+    (the block list's realign_pattern): each free period's deviation from T0 at the offset of
+    zero displacement x0, read from its weighted least-squares line over |x - x0| <= half (as
+    realign_factor's), and of those the one of largest magnitude, sign kept (s). Raises
+    ValueError as realign_memory does."""
+    xs, d = _free_periods(x, dev, x0, half, span, "realign pattern")
+    at_x0 = []
+    for j in range(d.shape[1]):
+        s, b = _line(xs, d[:, j])
+        at_x0.append(s * x0 + b)
+    at_x0 = np.array(at_x0)
+    return float(at_x0[np.argmax(np.abs(at_x0))])
 
 
 def capture_side(x, lag, whole, tol=CAPTURE_TOL):

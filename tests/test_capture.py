@@ -56,10 +56,11 @@ def test_figures_on_the_cheap_plan():
     assert 1.2 < f["realign_factor"] < 1.3
     # (interpolated across the kink between the two slopes: within 0.5 ps of the true zero)
     assert f["zero_offset_s"] == pytest.approx(0.0, abs=0.5e-12)
-    # memory: the largest magnitude within +-100 ps is the early side's, negative, at the
-    # earliest captured point (those beyond -75 ps are not the reference's replacements)
+    # memory: the first free period's spread within +-100 ps, from 0 (late points) to the early
+    # side's shortening at the earliest captured point (those beyond -75 ps are not the
+    # reference's replacements)
     early_fit = c["x"][(c["x"] >= f["capture_early_s"]) & (c["x"] < 0)]
-    assert f["realign_memory_s"] == pytest.approx(0.3 * early_fit.min(), rel=1e-6)
+    assert f["realign_memory_s"] == pytest.approx(-0.3 * early_fit.min(), rel=1e-6)
     assert f["memory_slope"] > 0
     # the early limit: the points beyond -75 ps are held there. The walk reads it to within
     # one step: a point a little beyond (its edge moves 0.68 as fast as the offset from the

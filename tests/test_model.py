@@ -228,6 +228,12 @@ def test_settling_of_a_linear_ring():
     # a pump twice as strong settles in about half the cycles
     k2 = m.settling_cycles(ring, v0, n, 2 * icp, c, tol=1 * PS)
     assert k2 < 0.6 * k
+    # an error that is not a number is never settled: a pump current of nan fails (the ring
+    # refuses a VCTRL that is not a number), and so does a tolerance of nan
+    with pytest.raises(ValueError):
+        m.settling_cycles(ring, v0, n, float("nan"), c, tol=1 * PS, limit=50)
+    with pytest.raises(ValueError, match="settling"):
+        m.settling_cycles(ring, v0, n, icp, c, tol=float("nan"), limit=50)
 
 
 def test_relock_known_answer():

@@ -243,11 +243,34 @@ def test_wake_charge_share_startup_and_a_row_that_fails():
             m.relock_wake(ring, 0.6, n, icp, c, **bad)
 
 
+def test_a_wake_beyond_the_last_captured_point_of_a_full_side_relocks():
+    ring, n, c = linear_ring(), 10, 3e-12
+    icp = icp_for(0.2, n)
+    w = m.relock_wake(ring, 0.6, n, icp, c, c_cp=0.1e-12, v_cp=1.0)
+    assert w["first_x"] > 50 * PS
+    # the sweep's late side ends at half the wake's first offset
+    runs = dict(GOOD, realign_factor=1.0, memory_slope=0.0, zero_offset_s=0.0,
+                capture_late_s=0.5 * w["first_x"])
+    full = m.Realign.from_runs(dict(runs, late_full=True))
+    cut = m.Realign.from_runs(dict(runs, late_full=False))
+    kw = dict(c_cp=0.1e-12, v_cp=1.0)
+    # every late point of the sweep captured: no limit there, the wake is realigned and relocks
+    w_full = m.relock_wake(ring, 0.6, n, icp, c, capture=full.capture(), **kw)
+    assert w_full["lost"] == 0 and w_full["relock_s"] == approx(w["relock_s"])
+    # a lost point at the sweep's end: the first cycle lies beyond it and is lost
+    w_cut = m.relock_wake(ring, 0.6, n, icp, c, capture=cut.capture(), **kw)
+    assert w_cut["run"]["lost"][0] and w_cut["lost"] >= 1
+    assert w_cut["relock_s"] is None or w_cut["relock_s"] > w["relock_s"]
+    for bad in ((math.inf, 1.0), (-1.0, -math.inf), (0.0, float("nan")), (1.0, -1.0)):
+        with pytest.raises(ValueError):
+            m.realign_run(ring, 0.6, n, icp, np.full(5, T), c, capture=bad)
+
+
 # --- the capture runs' dict
 
 GOOD = {"capture_early_s": -33e-12, "capture_late_s": 189e-12, "realign_factor": 1.22,
         "realign_memory_s": 9e-12, "memory_slope": -0.1, "zero_offset_s": 3e-12,
-        "t_free_s": 1000e-12,
+        "t_free_s": 1000e-12, "early_full": False, "late_full": False,
         "startup_periods_s": [1037e-12, 1011e-12, 1000e-12, 1000e-12, 1000e-12, 1000e-12]}
 
 
@@ -262,17 +285,25 @@ def test_realign_from_runs():
     assert ra.startup_excess(6) == approx(48e-12, rel=1e-9)
     short = dict(GOOD, startup_periods_s=[1037e-12, 1011e-12])
     assert m.Realign.from_runs(short).startup_excess(10) == approx(48e-12, rel=1e-9)
+    # a side that captured every point it had sets no limit; the other keeps its last point
+    assert m.Realign.from_runs(dict(GOOD, late_full=True)).capture() == (-33e-12, math.inf)
+    assert m.Realign.from_runs(dict(GOOD, early_full=True)).capture() == (-math.inf, 189e-12)
+    assert m.Realign.from_runs(dict(GOOD, early_full=True, late_full=True)).capture() == (
+        -math.inf, math.inf)
 
 
 @pytest.mark.parametrize("change", [
     {"realign_factor": None}, {"memory_slope": float("nan")}, {"startup_periods_s": []},
     {"startup_periods_s": [1e-9, -1e-9]}, {"capture_early_s": 10e-12},
     {"capture_late_s": -50e-12}, {"realign_factor": 2.5}, {"t_free_s": 0.0},
-    {"realign_memory_s": float("inf")}, "missing"])
+    {"realign_memory_s": float("inf")}, {"late_full": 1}, {"early_full": "yes"}, "missing",
+    "missing_flag"])
 def test_realign_garbled_runs_fail(change):
     d = dict(GOOD)
     if change == "missing":
         del d["zero_offset_s"]
+    elif change == "missing_flag":
+        del d["late_full"]
     else:
         d.update(change)
     with pytest.raises(ValueError):
@@ -304,18 +335,19 @@ def test_realign_passes_the_runs_through_and_checks_them(monkeypatch):
     mod.BenchError = type("OtherBenchError", (Exception,), {})
     seen = []
 
-    def runs(sp, band, v_lock):
-        seen.append((sp, band, v_lock))
+    def runs(sp, band, v_lock, f_out):
+        seen.append((sp, band, v_lock, f_out))
         return dict(GOOD)
     mod.realign_runs = runs
     monkeypatch.setitem(sys.modules, "capture_bench", mod)
-    ra = mb._realign("sp", 3, 0.7)
-    assert seen == [("sp", 3, 0.7)] and ra.rho == 1.22
-    mod.realign_runs = lambda sp, band, v: dict(GOOD, realign_factor=float("nan"))
+    ra = mb._realign("sp", 3, 0.7, 6e8)
+    assert seen == [("sp", 3, 0.7, 6e8)] and ra.rho == 1.22
+    assert mb._realign("sp", 3, 0.7).rho == 1.22 and seen[-1][3] == 1e9
+    mod.realign_runs = lambda sp, band, v, f: dict(GOOD, realign_factor=float("nan"))
     with pytest.raises(mb.BenchError):
         mb._realign("sp", 3, 0.7)
 
-    def broken(sp, band, v):
+    def broken(sp, band, v, f):
         raise mod.BenchError("seek: no edge")
     mod.realign_runs = broken
     with pytest.raises(mb.BenchError, match="seek"):

@@ -81,7 +81,7 @@ def test_factor_1_25_is_not_0_8():
     assert x0 == pytest.approx(-2e-12 / 1.25, abs=1e-15)
 
 
-def test_memory_after_late_edges_keeps_its_sign():
+def test_memory_after_late_edges_is_their_spread():
     def mem(x):
         m = np.zeros(N - 1)
         m[0] = 3e-12 if x > 0 else 0.0
@@ -99,13 +99,44 @@ def test_memory_after_late_edges_keeps_its_sign():
     assert np.allclose(rows[:, 1:], 0, atol=1e-16)
 
 
-def test_memory_picks_the_largest_magnitude_in_both_orders():
+def test_memory_is_the_largest_spread_of_a_free_period_in_both_orders():
     x = np.array([-60e-12, 0.0, 60e-12])
-    for a, b, want in ((3e-12, -5e-12, -5e-12), (-5e-12, 3e-12, -5e-12),
-                       (5e-12, -3e-12, 5e-12), (-3e-12, 5e-12, 5e-12)):
-        dev = np.array([[a, 0, 0, 0, 0], [0, 0, 0, 0, 0], [b, 0, 0, 0, 0]])
-        m, _ = ra.realign_memory(x, dev, 0.0)
-        assert m == want
+    # one free period spread over 8 ps (3 to -5), another over 2 ps: 8 ps, whichever column
+    # and whichever end holds which
+    for a, b in ((3e-12, -5e-12), (-5e-12, 3e-12)):
+        for col, other in ((0, 2), (2, 0)):
+            dev = np.zeros((3, 5))
+            dev[0, col], dev[2, col] = a, b
+            dev[0, other], dev[1, other] = 1e-12, -1e-12
+            m, _ = ra.realign_memory(x, dev, 0.0)
+            assert m == pytest.approx(8e-12, abs=1e-18)
+    # a fixed pattern (every point the same) leaves no memory
+    m, _ = ra.realign_memory(x, np.full((3, 5), 4e-12), 0.0)
+    assert m == 0.0
+
+
+def test_pattern_is_the_free_period_at_x0_in_both_orders():
+    x = np.array([-80e-12, -40e-12, 0.0, 40e-12, 80e-12]) + 10e-12
+    x0 = 10e-12
+    # free period 0: +2 ps at x0 with a slope of 0.05; period 3: -0.5 ps flat
+    for cols in ((0, 3), (3, 0)):
+        dev = np.zeros((5, 5))
+        dev[:, cols[0]] = 2e-12 + 0.05 * (x - x0)
+        dev[:, cols[1]] = -0.5e-12
+        assert ra.realign_pattern(x, dev, x0) == pytest.approx(2e-12, rel=1e-9)
+        # the larger in magnitude wins, sign kept
+        dev[:, cols[1]] = -3e-12
+        assert ra.realign_pattern(x, dev, x0) == pytest.approx(-3e-12, rel=1e-9)
+    # twice the pattern reads twice, and it is the spread's complement: a slope alone is no
+    # pattern
+    dev = np.zeros((5, 5))
+    dev[:, 1] = 4e-12
+    assert ra.realign_pattern(x, dev, x0) == pytest.approx(4e-12, rel=1e-9)
+    dev[:, 1] = 0.05 * (x - x0)
+    assert ra.realign_pattern(x, dev, x0) == pytest.approx(0.0, abs=1e-18)
+    assert ra.realign_memory(x, dev, x0)[0] == pytest.approx(0.05 * 160e-12, rel=1e-9)
+    with pytest.raises(ValueError):
+        ra.realign_pattern(x[:2], dev[:2], x0)
 
 
 def test_memory_slope_is_the_sum_per_offset():

@@ -90,9 +90,9 @@ figures lie within 0.6 ps of a 5 ps run, and a large error during the start read
 | Integrated random jitter 1 to 50 MHz (model estimate) | <= 8 ps rms | 0.63 ps | model estimate | ss (tt and ff from 0.55) | met |
 | Random jitter, stretch (model estimate) | <= 5 ps rms | 0.63 ps | model estimate | ss | met (stretch) |
 | Cold lock, band search and trim included (model) | <= 15 us | 11.17 us | model | ss, N = 10 (all 9.59 to 11.17) | met |
-| Relock after 100 us of standby (model) | <= 1 us | 20 us (no relock in 2000 cycles) | model | ff, 125 C (the other five points from 0.06 us) | missed |
-| Frequency error 1 us after standby (model) | <= 1 % | 1.17 % | model | ff, 125 C (others from 0.02 %) | missed |
-| Phase error 1 us after standby (model) | <= 30 ps | 1361 ps | model | ff, 125 C (others from 2.5 ps) | missed |
+| Relock after 100 us of standby (model) | <= 1 us | 0.16 us | model | tt and ff, 125 C (the other four points 0.03 to 0.09 us) | met |
+| Frequency error 1 us after standby (model) | <= 1 % | 0.033 % | model | ss, 125 C (others from 0.013 %) | met |
+| Phase error 1 us after standby (model) | <= 30 ps | 3.27 ps | model | ss, 125 C (others from 1.27 ps) | met |
 | Model against the transistor loop, late and early phase steps | <= 20 % | 62.36 % | model and schematic (agreement bench) | ff (tt 41.89, ss 42.59; the late steps alone 13.31, 8.67, 20.04 %) | missed |
 | Logic bench failures / cases / unknowns after reset | 0 / >= 6 / 0 | 0 / 15 / 0 | RTL (Icarus, cocotb, against the model) | - | met |
 | Logic flow: violations, derate, slacks at slow and fast corners | 0, >= 5 %, >= 0 ns | - | - | - | not built |
@@ -115,10 +115,10 @@ right, each beside its switches):
 
 The faults check plants two bugs in copies of the project: fault-logic (a wrong bit order in the
 band search's SAR) is caught by the logic bench; fault-model-row (the pump's reference diode with
-the UP mirror's finger count, Icp / 16) is no longer caught by the cold-lock row that it names:
-since the pump's current on band 0000 doubled, the patched copy locks in 10.34 to 14.92 us at the
-row's nine points (development runs of the model bench), under 15 us (18.92 us at ss, N = 10
-before). It is a listed miss on signoff/pending; the bandwidth row would catch it (0.21 MHz).
+the UP mirror's finger count, Icp / 16) is caught by the cold-lock row that it names: the patched
+copy's loop settles in 81 to 291 cycles, past the logic's SETTLE_CYC of 64, and the model's cold
+lock misses at all nine points (a development run of the planted copy, 20 Dec; from ed1b876 to
+this change it was a listed miss, its cold lock 10.34 to 14.92 us under the row's 15 us).
 signoff/ibrim_ring.toml plants one more, fault-layout: the layout script without the TopVia1 of
 each bank's node landing, so both capacitor arrays are cut off from a1 and FB; the cell stays
 DRC-clean and lvs catches it (`signoff run signoff/ibrim_ring.toml`, after the CI run of
@@ -167,19 +167,24 @@ realignment error on CLKOUT: tt falls from +224 ps to +1.4 ps, ff from +280 ps t
 (docs/notes/lock-attempts.md, attempt 5), and the spur meets its stretch limit at every corner.
 
 **The model** carries the realignment factor rho, the memory slope mu and the zero offset x0 that
-the capture runs measure at the corner (at the lock point of 1.0 GHz, for every ratio), the output's
-jitter transfer over all N edges for peaking_db, and a wake with CP's charge share at ISO's
-release, the ring's first periods after EN and the capture range (docs/notes/model-realignment.md).
-On these definitions peaking misses at tt and ff (the output's transfer peaks even with a clean
-replacement, growing with the per-cycle gain) and the wake at ff, 125 C falls outside the capture
-range and does not relock. Checked once on the transistors (`make wake CORNER=C`, not in CI,
+the capture runs measure at the corner (at the lock point of 1.0 GHz; at N = 6 and 8 borrowed from
+N = 10's band, which the bench's realign_ratio and realign_band say), the output's jitter transfer
+over all N edges for peaking_db, and a wake with CP's charge share at ISO's release, the ring's
+first periods after EN and the capture range; a side of the capture runs that captured every point
+it had sets no limit, and the ring is measured at the wake's VCTRL where that lies outside its
+other points (docs/notes/model-realignment.md). On these definitions peaking misses at tt and ff
+(the output's transfer peaks even with a clean replacement, growing with the per-cycle gain), and
+the relock rows are met at every point (until 20 Dec the wake at ff, 125 C was lost against the
+capture runs' last late point, +273.6 ps, which they had captured). The cold lock misses (prints
+nan) when the loop's settling runs past the logic's SETTLE_CYC; the trim search's outcome is not
+modelled yet. Checked once on the transistors (`make wake CORNER=C`, not in CI,
 docs/notes/wake-check.md): the transistor loop relocks after 100 us of standby in 0.23 us at tt
 and 0.13 us at ss (model 0.08 and 0.16 us), but at ff it does not relock within 30 cycles where
-the model relocks in 0.06 us: the model's wake is optimistic there. The agreement bench (150 ps late and early steps of REF, each from a
-settled loop, `make agreement`): the late steps agree within 14.3 % (tt), 6.6 % (ss) and 20.3 %
-(ff); the early steps do not (35.9, 55.8 and 61.3 %): the early step lands where the
-realignment's factor grows, beyond what the model's one rho holds
-(docs/notes/agreement-second-cut.md).
+the model relocks in 0.06 us: the model's wake is optimistic there. The agreement bench (150 ps
+late and early steps of REF, each from a settled loop, `make agreement`, the CI run of ed1b876):
+the late steps agree within 13.3 % (tt), 8.7 % (ss) and 20.0 % (ff); the early steps do not
+(41.9, 42.6 and 62.4 %): the early step lands where the realignment's factor grows, beyond what
+the model's one rho holds (docs/notes/agreement-second-cut.md).
 
 The spread and spur figures of the closed loop are from a noiseless transient: they are
 deterministic (settling, ripple, realignment disturbance), not random jitter. Random jitter and

@@ -69,3 +69,47 @@ signoff/ibrim.toml (every cell in its `cell` list).
   errors lie far outside it; the settling keeps rho and mu).
 - rj_ps: the jitter budget keeps the clean replacement (beta alone).
 - The logic bench's plant (Loop) keeps the clean replacement.
+- The measured displacement curve e(x) and free periods M(x) over +-300 ps: the model holds the
+  straight rho and mu fitted over +-100 ps, and the capture limits (20 Dec: with no limit on a
+  side that captured every point).
+- The trim search's outcome in the cold lock: a trim that cannot reach the sampler's decision
+  ends in cal_fail in the logic, which the model's cold lock does not yet see (the pfd bench
+  does, sample by sample).
+
+## The capture limits as measured, the wake on measured points, the cold lock's bound (20 Dec)
+
+- **What failed.** At ff, 125 C the wake's first offsets were +260 and +292 ps, both late, and
+  the model took the capture runs' last late point, +273.6 ps, as the late limit, although that
+  side had captured every point it had: the mux waits for a late edge, and the dense sweeps
+  capture out to +374 to +409 ps. The wake was lost there and did not relock in 2000 cycles
+  (relock 20 us, relock_phase 1361 ps: the rows' miss was the model's). **Fix.** The capture runs'
+  flags (early_full, late_full) go into ibrim.model.Realign, and a side that captured every
+  point it had sets no limit in the model (Realign.capture gives -inf or +inf there); the other
+  side keeps its last captured point as its limit. Known answer (tests/test_model_realign.py): a
+  wake that lands beyond a sweep's last point relocks when that side is full, and loses its first
+  cycle when the point there was lost.
+- **The wake's VCTRL beyond the ring's measured points.** At ff, 125 C the wake's VCTRL (0.745 V)
+  lay 51 mV past the lock pair, so f(V) there was extrapolated. The model bench now measures the
+  ring there (one more transient) whenever the wake's VCTRL lies outside its points, and runs the
+  wake again on them.
+- **cold_lock could not fail.** The settling after the logic's fixed sequence was counted
+  whatever its length, and a NaN error counted as settled (ibrim.model.settling_cycles compared
+  |e| > tol). Now an error that is not a number is never settled (the ring refuses a VCTRL that
+  is not a number, and settling_cycles compares ~(|e| <= tol)), and a settling that runs past the
+  logic's SETTLE_CYC (64 cycles, after which the trim search votes EARLY on a loop it takes as
+  settled) prints cold_lock_us = nan: the row misses. Known answers in tests/test_model.py.
+- **The realignment's terms at N = 6 and 8.** The capture runs were tried at each ratio's own band
+  and lock point (600 and 800 MHz; the seek sized by the period, the record's tail too:
+  development run `signoff sim signoff/ibrim.toml model`, 20 Dec). At tt and at N = 8 they read
+  (tt, 125 C, N = 8: rho 1.282 at band 4 against 1.19 at N = 10's band; peaking 3.32 dB), but at
+  ff, N = 6 the plan's fit points reached only +49.0 and +48.6 ps past x0 (the fit needs +-50
+  ps) and at ss, -40 C, N = 8 the memory's points only -39.6 ps: the cheap plan is laid out for
+  1 GHz. So the model still borrows N = 10's terms at N = 6 and 8, and says so: the bench prints
+  realign_ratio and realign_band (where the terms were measured) and its `* ` line names the
+  borrowing. A plan laid out for each ratio's period is open.
+- **realign_memory_ps and realign_pattern_ps on the block list's definitions**
+  (ibrim.realign.realign_memory, realign_pattern): the memory is now the largest spread of a free
+  period over the offsets of +-100 ps (it was the deviation of largest magnitude), and the
+  pattern the free periods' fixed part at x0 (each free period's line over those offsets, read
+  at x0; the largest in magnitude, sign kept). Known answers in tests/test_realign.py; the
+  capture bench and the model bench print both.
