@@ -180,7 +180,8 @@ nan) when the loop's settling runs past the logic's SETTLE_CYC; the trim search'
 modelled yet. Checked once on the transistors (`make wake CORNER=C`, not in CI,
 docs/notes/wake-check.md): the transistor loop relocks after 100 us of standby in 0.23 us at tt
 and 0.13 us at ss (model 0.08 and 0.16 us), but at ff it does not relock within 30 cycles where
-the model relocks in 0.06 us: the model's wake is optimistic there. The agreement bench (150 ps
+the model relocks in 0.06 us: the model's wake is optimistic there; at ff, 125 C (20 Dec) the
+transistors relock in 0.10 us and the model in 0.16 us. The agreement bench (150 ps
 late and early steps of REF, each from a settled loop, `make agreement`, the CI run of ed1b876):
 the late steps agree within 13.3 % (tt), 8.7 % (ss) and 20.0 % (ff); the early steps do not
 (41.9, 42.6 and 62.4 %): the early step lands where the realignment's factor grows, beyond what

@@ -41,3 +41,25 @@ inverter dummy that replaced it: the loop's static error there was +19 ps at tt)
 **Open.** The model's start-up after a parked wake (the first two cycles), and the static error
 the transistors settle to (their trim preset), are not the model's; a relock row that the first
 cycles decide would need them.
+
+## ff, 125 C, after the capture limits became measured ones (20 Dec)
+
+`signoff sim signoff/ibrim.toml wake --corner ff --at temp=125` (schematic, the loop deck with
+the PFD's enable latch and the trim -11, 100 us of standby; 14 minutes of one thread): the
+droop lifts VCTRL to 0.7293 V and CP's charge share to 0.7450 V at the wake (band 5, lock
+VCTRL 0.6726 V). Both the transistors and the model start late and are realigned from the first
+cycle, with no cycle lost:
+
+| | first errors (ps) | at cycle 10 | at cycle 30 | relock |
+|---|---|---|---|---|
+| transistors | +236.4, +277.8, +220.8, +175.7, +138.2 | +35.1 | -7.8 (the loop's own static error) | 0.10 us |
+| model | +354.8, +398.8, +292.4, +267.9, +216.3 | +92.7 | +3.8 | 0.16 us |
+
+Here the model's wake, which until this change was lost against the capture runs' last late
+point (+273.6 ps) and did not relock in 2000 cycles, relocks as the transistors do, and later
+than they do (it settles more slowly: its first errors are about 120 ps larger, its decay per
+cycle about 0.84 against the transistors' 0.74 over cycles 2 to 15). The model's first errors
+come from its parked start (the first own edge late by the start-up periods' excess, 192 ps
+here); the transistors' latency at the start is 817 ps. The open items above stand: at ff,
+-40 C the transistor loop did not relock within 30 cycles, and the model's start is not the
+transistors'.
