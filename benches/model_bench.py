@@ -557,7 +557,7 @@ def main():
     ring = m.MeasuredRing(list(pts), list(pts.values()))
     k_settle = m.settling_cycles(ring, v_preset(sp), n, icp, c, rho=ra.rho, mu=ra.mu)
     seq = m.sequence_cycles(rtl, windows)
-    cold = (seq + k_settle) * m.T_REF
+    cold = m.cold_lock_time(seq, k_settle, rtl["SETTLE_CYC"])
     excess = ra.startup_excess(n)
 
     def wake_of(ring_now):
@@ -639,10 +639,9 @@ def main():
     print(f"* model: beta = {b:.4f}; sequence {seq} cycles + loop settling {k_settle} cycles "
           f"from {v_preset(sp):.3f} V to within {m.LOCK_TOL * 1e12:.1f} ps (rho and mu in, no "
           f"capture range)")
-    if k_settle > rtl["SETTLE_CYC"]:
+    if not math.isfinite(cold):
         # the logic's SETTLE state closes the loop for SETTLE_CYC cycles and then starts the
         # trim search, which votes the sampler's EARLY on a loop it takes as settled
-        cold = math.nan
         print(f"* cold lock fails: the loop's settling ({k_settle} cycles) runs past the logic's "
               f"SETTLE ({rtl['SETTLE_CYC']} cycles), so the trim search would start on a loop "
               f"still settling; cold_lock_us is printed as nan (the row misses)")

@@ -735,6 +735,21 @@ def sequence_cycles(k, windows=4):
             + (1 + k["LD_REV"]) * k["BG_PER"] - 1)
 
 
+def cold_lock_time(sequence, settle, bound, t_ref=T_REF):
+    """The cold lock (s): the logic's sequence of ``sequence`` reference cycles plus the loop's
+    ``settle`` cycles of settling from the preset, when that settling lies within the logic's
+    SETTLE state of ``bound`` cycles; nan when it runs past it (the trim search, which starts
+    after SETTLE and votes EARLY on a loop it takes as settled, would start on a loop still
+    settling: the cold lock fails). Fails (ValueError) on counts that are not non-negative
+    integers."""
+    for name, x in (("sequence", sequence), ("settle", settle), ("bound", bound)):
+        if not (isinstance(x, (int, np.integer)) and not isinstance(x, bool) and x >= 0):
+            raise ValueError(f"cold lock: {name} = {x!r} is not a count of cycles")
+    if settle > bound:
+        return math.nan
+    return (sequence + settle) * t_ref
+
+
 class MeasuredRing:
     """Ring frequency of one band against VCTRL, piecewise linear through measured points
     (extrapolated linearly beyond the outer points)."""

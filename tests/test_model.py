@@ -236,6 +236,18 @@ def test_settling_of_a_linear_ring():
         m.settling_cycles(ring, v0, n, icp, c, tol=float("nan"), limit=50)
 
 
+def test_cold_lock_within_and_past_the_settle_bound():
+    # 953 cycles of sequence and 30 of settling within SETTLE's 64: 9.83 us
+    assert m.cold_lock_time(953, 30, 64) == approx(983 * m.T_REF, rel=1e-12)
+    assert m.cold_lock_time(953, 64, 64) == approx(1017 * m.T_REF, rel=1e-12)
+    # one cycle past the bound: the cold lock fails (nan), whatever the sequence's length
+    assert math.isnan(m.cold_lock_time(953, 65, 64))
+    assert math.isnan(m.cold_lock_time(0, 291, 64))
+    for bad in ((953.5, 30, 64), (953, -1, 64), (953, 30, None), (True, 1, 64)):
+        with pytest.raises(ValueError):
+            m.cold_lock_time(*bad)
+
+
 def test_relock_known_answer():
     # N = 10, K_T = 1 ns/V, 10 mV of droop: e0 = 100 ps; beta = 0.25: 0.75^k x 100 ps <= 30 ps
     # first at k = 5 (23.7 ps); frequency error 23.7 ps / 10 ns < 1 %

@@ -274,3 +274,13 @@ select counter 164, the ring 150, the pump 90, the sampler 78, the PFD 134), the
 the realignment factor is near 1 (the ring's redesign), the order in which the spec check
 dispatches its runs (the agreement's come last; the rows' order is the specification's), and the
 contention itself.
+
+**The CI run of a3739ae** (the same benches, and the model's capture limits as measured, its
+wake on measured points and the cold lock's bound: docs/notes/model-realignment.md; clean clone,
+as above, nothing else running but a pytest run of one file, 1 s): exit 0, SIGNOFF OPEN (ibrim:
+spec 17 of 26, faults 2 of 2; ibrim_ring as before), **34.9 minutes on 8 cores and 223.6
+CPU-minutes** (user 222.3, sys 1.4): agreement 70.1, model 52.5 (its ngspice runs), loop spans
+48.0, pfd 26.1, ring 12.2, fault-model-row 12.8 CPU-minutes; the agreement from 16.0 to 30.4
+minutes, the faults from 30.4 to 34.7. The same commits' CPU moves by several per cent from run
+to run on this machine (attempt 2's note), so the 11 CPU-minutes between the two runs are not all
+the model's doing. Best figures so far on this machine: 34.9 minutes and 223.6 CPU-minutes.
