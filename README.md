@@ -135,17 +135,23 @@ ring's phase was not restarted, and that state of several reference cycles was t
 ss loop. The capture bench (`signoff sim signoff/ibrim.toml capture --corner C`, schematic, at the
 band and VCTRL of lock at 1.0 GHz; `make blocks` runs it) reads:
 
-| corner | capture_early_ps (aim <= -250) | capture_late_ps (aim >= 250) | realign_factor (aim 1 +- 0.05) | realign_memory_ps (aim <= 1) |
-|---|---|---|---|---|
-| tt, band 2 | -182.3 | +385.8 (every late point captured) | 1.188 | 4.26 |
-| ss, band 0 | -127.6 | +382.2 (every late point) | 1.021 | 4.00 |
-| ff, band 6 | -172.3 | +374.4 (every late point) | 1.349 | 4.46 |
-| tt, -40 C | -172.0 | +395.8 | 1.182 | 4.09 |
-| tt, 125 C | -186.6 | +378.1 | 1.192 | 4.53 |
-| ss, -40 C | -160.4 | +409.2 | 1.036 | 3.94 |
-| ff, 125 C | -187.3 | +378.0 | 1.345 | 5.02 |
+| corner | capture_early_ps (aim <= -250) | capture_late_ps (aim >= 250) | realign_factor (aim 1 +- 0.05) | realign_memory_ps (aim <= 1) | realign_pattern_ps |
+|---|---|---|---|---|---|
+| tt, band 2 | -182.6 | +385.6 (every late point captured) | 1.188 | 1.42 | 4.14 |
+| ss, band 0 | -127.9 | +381.8 (every late point) | 1.021 | 1.37 | 3.97 |
+| ff, band 6 | -172.4 | +374.4 (every late point) | 1.349 | 2.35 | 4.26 |
+| tt, -40 C | -172.7 | +395.3 | 1.183 | 1.19 | 3.98 |
+| tt, 125 C | -186.7 | +378.1 | 1.192 | 1.53 | 4.43 |
+| ss, -40 C | -160.4 | +409.2 | 1.036 | (4.0 on the old definition) | not run |
+| ff, 125 C | -187.3 | +378.0 | 1.345 | (5.0 on the old definition) | not run |
 
-The late side is met; the factor at ss only; the early side and the memory are missed. The mux's
+(Runs of 20 Dec, `signoff sim signoff/ibrim.toml capture --corner tt,ss,ff` and `--corner tt --at
+temp=-40,125`; the last two rows from the runs before, on the definition of the memory as the
+free-period deviation of largest magnitude. The memory is now the block list's: the largest
+spread of a free period over offsets of +-100 ps; the pattern the free periods' fixed part at the
+offset of zero displacement.)
+
+The late side is met; the factor at ss only; the early side and the memory are missed (the memory by 0.2 to 1.4 ps on its new definition). The mux's
 own memory is gone (the first free period after a replaced edge lies within 1 ps of the others in
 the development probe); what remains is the starved stages': an early edge finds FB and a1 not
 yet settled from the previous half period, so the replaced edge comes earlier still (the factor
