@@ -19,18 +19,19 @@ SIGNOFF_VDD and SIGNOFF_RATIO (10 when unset), and prints `name = number` lines.
    ring's lock VCTRL plus the loop's own offset by corner (LOOP_OFFSET_V, below), and REF in
    place of the deck's pulse: 100 MHz edges (50 ps, through 50 ohm), in three runs.
    - The launch run (beside step 1's capture runs, which it does not need): REF's launch edge
-     alone (the parked ring starts from it), to 1.3 reference periods: DIV's rise in the first window (the ring's own edge at the mux, through its
-     replica) less the REF-to-REFD delay on the launch edge places REF's first realigning edge
-     where REFD and DIV coincide. (The launch's first periods are long: the window opens after
+     alone (the parked ring starts from it), to 1.3 reference periods: DIV's rise in the first
+     window (the ring's own edge at the mux, through its replica) less the REF-to-REFD delay on
+     the launch edge places REF's first realigning edge where REFD and DIV coincide. (The
+     launch's first periods are long: the window opens after
      the first FB edge, and the parked ring's nodes settle; a REF edge a period after the launch
      came ~300 ps early at tt at the lock VCTRL, beyond the early capture range.)
    - Two step runs, one for each step, side by side (two ngspice processes, one thread each):
      the launch edge, that first edge and every reference period after it. Edges 1 .. K1 - 1
      settle the loop from the preset; edges K1 on come DELTA late (the late run) or DELTA early
      (the early run), to edge K1 + M; each run ends 3 ns after that edge. Each step thus starts
-     from the loop settled from its preset. The two runs take K1 - 4 cycles more CPU than
-     one run of both steps (the early step after the late step's window and four more cycles,
-     as until 20 Dec) and about half its time.
+     from the loop settled from its preset. The two runs take five cycles a corner more CPU
+     than the one run of both steps until 20 Dec (K1 = 8, the early step after the late step's
+     window and four more cycles) and about half its time.
 3. Settled before each step: VCTRL sampled VSAMPLE before each REF edge (the pump idle, the ring
    at the same phase of its cycle) at edges K1 - 5 .. K1 of each run moves by at most SETTLE_V
    (max - min of the six samples, five cycles); the bench prints both figures and fails,

@@ -61,11 +61,11 @@ with rho and mu (H_loop); peaking_db, the peak of the output's jitter transfer o
 a reference cycle (h_out, output_peaking_db); cold_lock_us (the logic's sequence plus the
 loop's settling with rho and mu from the preset, no capture range; a settling that runs past
 the logic's SETTLE_CYC prints nan, a miss, since the trim search would then start on a loop
-still settling; the trim search's own outcome is not modelled); relock_us, relock_freq_err_pct and relock_phase_err_ps from relock_wake: VCTRL
-at wake from the droop and CP's charge share (CP at its standby operating point), the parked
-start with the measured first periods, the capture range (a cycle outside it is lost; a side
-whose outermost capture point was captured has no limit, Realign.capture), read 1 us
-after the wake; a wake that does not relock within the run prints relock_us as the run's length,
+still settling; the trim search's own outcome is not modelled); relock_us, relock_freq_err_pct
+and relock_phase_err_ps from relock_wake: VCTRL at wake from the droop and CP's charge share
+(CP at its standby operating point), the parked start with the measured first periods, the
+capture range (a cycle outside it is lost; a side whose outermost capture point was captured has
+no limit, Realign.capture), read 1 us after the wake; a wake that does not relock within the run prints relock_us as the run's length,
 a lower bound, and says so. And at N = 10 rj_ps: the
 integrated random jitter 1 to 50 MHz of the model's jitter budget (ibrim.model.rj_budget) fed by
 step 6. rj_ps is an ESTIMATE: ngspice has no periodic noise analysis and its devices are silent in

@@ -63,11 +63,12 @@ timings are in docs/notes/logic-first-cut.md and tb/README.md.
 ## Results
 
 Every row of the specification, as the sign-off run of this release judges it: `signoff run
-signoff/ibrim.toml` in CI (`bash .ci/run`) on a clean clone of commit a3739ae (SIGNOFF OPEN, 17 of
-26 spec items passed, faults 2 of 2; the whole `.ci/run`, with signoff/ibrim_ring.toml, 34.9
-minutes on 8 cores and 223.6 minutes of CPU on an 8-core AMD EPYC; docs/notes/ci-budget.md,
-attempt 3). The loop, pfd and agreement rows read the same in the CI run of ed1b876, before the
-model's capture limits became measured ones. Source: schematic = transistor netlists with wire-load estimates (the
+signoff/ibrim.toml` in CI (`bash .ci/run`) on a clean clone of commit 7ce7bfe (SIGNOFF OPEN, 17 of
+26 spec items passed, faults 2 of 2; the whole `.ci/run`, with signoff/ibrim_ring.toml, 39.3
+minutes on 8 cores and 245.1 minutes of CPU on an 8-core AMD EPYC; the same figures in the run
+of a3739ae, 34.9 minutes and 223.6 CPU-minutes; docs/notes/ci-budget.md, attempt 3). The loop,
+pfd and agreement rows read the same in the CI run of ed1b876, before the model's capture limits
+became measured ones. Source: schematic = transistor netlists with wire-load estimates (the
 drawn ring is judged on its own, below); model = the discrete-time model fed by schematic block runs at
 that corner (the model bench). "Worst" is the worst over the corners (and the temperatures,
 ratios, mismatch samples) that the row runs at. The loop runs at a 10 ps time step: near lock its
@@ -118,7 +119,7 @@ The faults check plants two bugs in copies of the project: fault-logic (a wrong 
 band search's SAR) is caught by the logic bench; fault-model-row (the pump's reference diode with
 the UP mirror's finger count, Icp / 16) is caught by the cold-lock row that it names: the patched
 copy's loop settles in 81 to 291 cycles, past the logic's SETTLE_CYC of 64, and the model's cold
-lock misses at all nine points (the CI run of a3739ae: faults 2 of 2; until then a listed miss,
+lock misses at all nine points (the CI runs of a3739ae and 7ce7bfe: faults 2 of 2; until then a listed miss,
 its cold lock 10.34 to 14.92 us under the row's 15 us).
 signoff/ibrim_ring.toml plants one more, fault-layout: the layout script without the TopVia1 of
 each bank's node landing, so both capacitor arrays are cut off from a1 and FB; the cell stays
@@ -263,10 +264,11 @@ On a fresh machine of this kind (ngspice, the ihp-sg13g2 kit under $PDK_ROOT, Ic
   lvs and pex of the drawn ring, the ring bench's fast end, benches/ring_high.sp, on its
   extraction, and the planted layout bug). The
   targets install the Python packages they use (numpy, scipy, matplotlib, pytest, cocotb, from
-  PyPI); `.ci/run` calls `make test`. The whole of it took 34.9 minutes on 8 cores and 223.6
-  minutes of CPU (user plus sys) on a quiet 8-core AMD EPYC for a3739ae (37.7 and 234.7 for
-  ed1b876; 74.0 and 284.0 for d715f79 on a slower machine). The aims are 30 minutes and 150
-  CPU-minutes, missed (docs/notes/ci-budget.md, attempt 3).
+  PyPI); `.ci/run` calls `make test`. The whole of it took 39.3 minutes on 8 cores and 245.1
+  minutes of CPU (user plus sys) on a quiet 8-core AMD EPYC for 7ce7bfe (34.9 and 223.6 for
+  a3739ae, the same benches; 37.7 and 234.7 for ed1b876; 74.0 and 284.0 for d715f79 on a slower
+  machine). The aims are 30 minutes and 150 CPU-minutes, missed (docs/notes/ci-budget.md,
+  attempt 3).
 
 The other targets of the specification (`make datasheet`, `make sweep-standby`) say that they are
 not built yet and fail.

@@ -284,3 +284,12 @@ CPU-minutes** (user 222.3, sys 1.4): agreement 70.1, model 52.5 (its ngspice run
 minutes, the faults from 30.4 to 34.7. The same commits' CPU moves by several per cent from run
 to run on this machine (attempt 2's note), so the 11 CPU-minutes between the two runs are not all
 the model's doing. Best figures so far on this machine: 34.9 minutes and 223.6 CPU-minutes.
+
+**The CI run of 7ce7bfe** (a3739ae's benches with the cold lock as one function of the model,
+equal in what it computes, and docs; clean clone as above, nothing else running): exit 0, the
+same verdicts and the same figures to the printed digits as a3739ae's (spec 17 of 26, faults 2
+of 2), **39.3 minutes on 8 cores and 245.1 CPU-minutes** (user 243.7, sys 1.4): agreement 84.2
+(70.1 in a3739ae's run), model 53.2, loop spans 52.6, pfd 25.3, ring 10.4, fault-model-row 18.6;
+the agreement from 15.8 to 33.3 minutes, the faults from 33.3 to 39.1. Between two runs of
+equal benches the CPU moved by 21.5 minutes (10 %), most of it in the agreement's step runs: a
+cut has to be judged beside its own comparison, as attempt 2's note says.
