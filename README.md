@@ -180,7 +180,10 @@ N = 10's band, which the bench's realign_ratio and realign_band say), the output
 over all N edges for peaking_db, and a wake with CP's charge share at ISO's release, the ring's
 first periods after EN and the capture range; a side of the capture runs that captured every point
 it had sets no limit, and the ring is measured at the wake's VCTRL where that lies outside its
-other points (docs/notes/model-realignment.md). On these definitions peaking misses at tt and ff
+other points (docs/notes/model-realignment.md). The capture runs' cheap plan (+300 to -125 ps)
+captured both its outermost points at every model point of the CI run, so the model holds no
+capture limit at all, where the dense sweeps find the early limit at -128 to -187 ps: for an
+early wake the model is optimistic (a plan that reaches the limits is open, signoff/pending). On these definitions peaking misses at tt and ff
 (the output's transfer peaks even with a clean replacement, growing with the per-cycle gain), and
 the relock rows are met at every point (until 20 Dec the wake at ff, 125 C was lost against the
 capture runs' last late point, +273.6 ps, which they had captured). The cold lock misses (prints

@@ -87,7 +87,12 @@ signoff/ibrim.toml (every cell in its `cell` list).
   point it had sets no limit in the model (Realign.capture gives -inf or +inf there); the other
   side keeps its last captured point as its limit. Known answer (tests/test_model_realign.py): a
   wake that lands beyond a sweep's last point relocks when that side is full, and loses its first
-  cycle when the point there was lost.
+  cycle when the point there was lost. **What this leaves.** The cheap plan's outermost points
+  (+300 ps and -125 ps aimed; -107 to -165 ps reached on the early side) were both captured at all
+  33 model points of the CI runs of a3739ae and 7ce7bfe, so the model now holds no capture limit
+  at all, while the dense sweeps lose the early side at -128 ps (ss) to -187 ps (ff, 125 C): the
+  model is optimistic for an early wake. A plan that reaches the limits (+-300 ps, with held and
+  lost points) is the open part.
 - **The wake's VCTRL beyond the ring's measured points.** At ff, 125 C the wake's VCTRL (0.745 V)
   lay 51 mV past the lock pair, so f(V) there was extrapolated. The model bench now measures the
   ring there (one more transient) whenever the wake's VCTRL lies outside its points, and runs the
