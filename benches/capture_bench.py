@@ -158,7 +158,7 @@ def run_ref(sp, tag, band, v, t0, edges, tstop, step):
     return x
 
 
-def seek(sp, band, v, t0, step, tag="seek", f_out=1e9):
+def seek(sp, band, v, t0, step, tag="seek"):
     """Where cycle 1's REF edge belongs, and the ring's first periods. One run with REF's start
     edge only, so that the window of cycle 1 gets no reference edge: OWN (the replica of the
     mux's ring path) falls each time the ring's own edge reaches the mux, REFM fell one
@@ -167,10 +167,10 @@ def seek(sp, band, v, t0, step, tag="seek", f_out=1e9):
     period is longer by the window's opening, ~1.7 ps at tt), the REF-to-REFM delay,
     the Nth own edge's time at the mux, and the N periods at the mux from the start edge's REFM
     fall to the Nth own edge (the first from REFM's fall to the first own edge)."""
-    # long enough for N_CAP periods of the ring at its lock point for f_out (1.0 GHz unless
-    # given), and its longer first periods after the parked start (up to ~1.12 ns at ff at
-    # 1.0 GHz); the ring waits at the mux after the Nth own edge
-    p_guess = N_CAP * 1.25e-9 * (1e9 / f_out)
+    # long enough for N_CAP periods of the ring at the lock point of 1.0 GHz, where every
+    # capture run is taken, and its longer first periods after the parked start (up to ~1.12 ns
+    # at ff); the ring waits at the mux after the Nth own edge
+    p_guess = N_CAP * 1.25e-9
     x = run_ref(sp, tag, band, v, t0, [], t0 + 1.15 * p_guess + 0.6e-9, step)
     if x["refm"].size < 1:
         raise _error(sp)("seek: no REFM fall")
@@ -180,7 +180,7 @@ def seek(sp, band, v, t0, step, tag="seek", f_out=1e9):
         raise _error(sp)(f"seek: {own.size} OWN falls after the start, {N_CAP} expected")
     t_free = own[N_CAP - 2] - own[N_CAP - 3]
     ref_to_mux = r0 - x["ref"][0]
-    if not (0 < ref_to_mux < 0.3e-9 and 0.5e-9 < t_free < 2.5e-9):
+    if not (0 < ref_to_mux < 0.3e-9 and 0.5e-9 < t_free < 2e-9):
         raise _error(sp)(f"seek: REF to REFM {ref_to_mux:.3e} s, free period {t_free:.3e} s")
     startup = np.diff(np.concatenate(([r0], own[:N_CAP])))
     return t_free, ref_to_mux, own[N_CAP - 1], startup
@@ -197,10 +197,7 @@ def sweep(sp, tag, band, v, t0, s, d, step, short_after_loss=False):
     period = N_CAP * t_free
     first = t_own_n - ref_to_mux + d[0]
     edges = first + np.concatenate(([0.0], np.cumsum(period + np.asarray(d[1:]))))
-    # the record ends 2.2 ns after the last REF edge at 1.0 GHz, longer in proportion for a
-    # slower ring (its last replaced edge comes later after its REF edge)
-    tail = 2.2e-9 * max(1.0, t_free / 1.05e-9)
-    x = run_ref(sp, tag, band, v, t0, edges, edges[-1] + tail, step)
+    x = run_ref(sp, tag, band, v, t0, edges, edges[-1] + 2.2e-9, step)
     lat = measure.start_latency(x["out"], x["ref"])
     j = np.argmin(np.abs(x["out"][:, None] - (x["ref"][1:] + lat)[None, :]), axis=0)
     t0_run = realign.free_period(x["out"], j, N_CAP)
@@ -308,9 +305,8 @@ def figures(cs):
     return out
 
 
-def realign_runs(sp, band, v_lock, f_out=1e9):
-    """The realignment figures at ``band`` and VCTRL held at ``v_lock`` (V), the lock point for
-    the output frequency ``f_out`` (Hz; the seek run is sized by it), cheaply: a seek run
+def realign_runs(sp, band, v_lock):
+    """The realignment figures at ``band`` and VCTRL held at ``v_lock`` (V), cheaply: a seek run
     and one transient of ring and counter (N = 6) at a 20 ps time step, 13 cycles (CHEAP_PLAN:
     a start cycle on the ring's own edge; +10, +45, +85 ps; +300 ps for the late limit and
     +100 ps to recover from a late loss; then the early side, each point after a buffer cycle
@@ -334,7 +330,7 @@ def realign_runs(sp, band, v_lock, f_out=1e9):
     the CPU and the cycles) when a figure cannot be read."""
     cpu0 = _cpu()
     t0 = T_START
-    s = seek(sp, band, v_lock, t0, CHEAP_STEP, "seek_cheap", f_out)
+    s = seek(sp, band, v_lock, t0, CHEAP_STEP, "seek_cheap")
     d = [dd for dd, _ in CHEAP_PLAN]
     for tries in range(MAX_TRIES):
         c, t_free, x = sweep(sp, f"realign{tries}", band, v_lock, t0, s, d, CHEAP_STEP)

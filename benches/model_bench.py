@@ -415,10 +415,9 @@ def cp_cap(sp, band, code, v, v_cp):
 NOISE_RATIO = 10              # the jitter rows' ratio: the noise runs run there only
 
 
-def _realign(sp, band, v_lock, f_out=1e9):
-    """The realignment's parameters at this band and VCTRL, the lock point for the output
-    frequency f_out (Hz): the capture runs of the capture bench (benches/capture_bench.py,
-    realign_runs(sp, band, v_lock, f_out) -> dict with capture_early_s,
+def _realign(sp, band, v_lock):
+    """The realignment's parameters at this band and VCTRL: the capture runs of the capture bench
+    (benches/capture_bench.py, realign_runs(sp, band, v_lock) -> dict with capture_early_s,
     capture_late_s, realign_factor, realign_memory_s, memory_slope, zero_offset_s, t_free_s,
     startup_periods_s), checked by ibrim.model.Realign.from_runs. A missing function, a run that
     fails or a dict that does not hold the figures raises BenchError (no default takes their
@@ -430,7 +429,7 @@ def _realign(sp, band, v_lock, f_out=1e9):
         raise BenchError(f"capture runs: benches/capture_bench.py has no realign_runs ({exc}); "
                          "the model's realignment terms cannot be measured") from None
     try:
-        d = runs(sp, band, v_lock, f_out)
+        d = runs(sp, band, v_lock)
     except (getattr(capture_bench, "BenchError", BenchError), ValueError) as exc:
         raise BenchError(f"capture runs: {exc}") from None
     try:

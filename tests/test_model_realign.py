@@ -335,19 +335,18 @@ def test_realign_passes_the_runs_through_and_checks_them(monkeypatch):
     mod.BenchError = type("OtherBenchError", (Exception,), {})
     seen = []
 
-    def runs(sp, band, v_lock, f_out):
-        seen.append((sp, band, v_lock, f_out))
+    def runs(sp, band, v_lock):
+        seen.append((sp, band, v_lock))
         return dict(GOOD)
     mod.realign_runs = runs
     monkeypatch.setitem(sys.modules, "capture_bench", mod)
-    ra = mb._realign("sp", 3, 0.7, 6e8)
-    assert seen == [("sp", 3, 0.7, 6e8)] and ra.rho == 1.22
-    assert mb._realign("sp", 3, 0.7).rho == 1.22 and seen[-1][3] == 1e9
-    mod.realign_runs = lambda sp, band, v, f: dict(GOOD, realign_factor=float("nan"))
+    ra = mb._realign("sp", 3, 0.7)
+    assert seen == [("sp", 3, 0.7)] and ra.rho == 1.22
+    mod.realign_runs = lambda sp, band, v: dict(GOOD, realign_factor=float("nan"))
     with pytest.raises(mb.BenchError):
         mb._realign("sp", 3, 0.7)
 
-    def broken(sp, band, v, f):
+    def broken(sp, band, v):
         raise mod.BenchError("seek: no edge")
     mod.realign_runs = broken
     with pytest.raises(mb.BenchError, match="seek"):
