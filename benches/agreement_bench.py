@@ -300,7 +300,9 @@ def main():
           f"K_T {k_t * 1e9:.4f} ns/V, Icp {icp * 1e6:.2f} uA (code {code}), C {c * 1e12:.4f} pF, "
           f"beta {beta:.4f}, tau {tau_m:.3f} cycles, window M = ceil(3 tau) = {w} cycles; "
           f"realignment keywords rho {ra.rho:.4f}, mu {ra.mu:.4f}, x0 {ra.x0 * 1e12:.2f} ps "
-          f"(capture runs), slowest pole {pole:.4f}")
+          f"(capture runs), slowest pole {pole:.4f}; the model's capture range "
+          + " to ".join(f"{x * 1e12:.1f}" for x in ra.capture()) + " ps")
+    print(f"* {mb.curve_line(ra)}")
     print(f"* transistor loop (benches/loop.sp, schematic): preset {v0:.4f} V; REF's first "
           f"realigning edge at {t1 * 1e9:.4f} ns (DIV and REFD at coincidence in the launch run, "
           f"REF to REFD {d_r * 1e12:.1f} ps); in each of two runs side by side, edges {K1} .. "
@@ -327,7 +329,7 @@ def main():
         r = np.diff(t_ref)               # r[k - 1]: the interval that ends with REF edge k
         # 3. the model's response to the same reference intervals, from its lock point
         r_m = np.concatenate(([m.T_REF], r[1:]))
-        e_m = m.step_response(ring, v_lock, n, icp, r_m, c, **realign)
+        e_m = m.step_response(ring, v_lock, n, icp, r_m, c, capture=ra.capture(), **realign)
         # 4. settled before the step
         t_v, v_v = wv["vctrl"]
         _, dvs[name] = vctrl_spread(t_v, v_v, t_ref, K1)

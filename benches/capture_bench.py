@@ -77,11 +77,16 @@ MAX_TRIES = 2              # realign_runs: a start cycle that lands off is place
 # (d, role) a cycle, d the
 # offset (s) from the ring's own edge that the cycle's REF interval N T0 + d aims at; the roles
 # say what the cycle is for (the fits take their points by measured offset, see fit_points)
+# Since 20 Dec the plan reaches out to the curve's ends: +150 ps (the agreement's late step) and
+# +300 ps on the late side, and on the early side -165 and -210 ps beyond -125 ps, where the
+# dense sweeps lose their edges (-128 to -187 ps): the model reads the displacement curve through
+# the captured points and the early limit from the first lost one (docs/notes/model-realignment.md)
 CHEAP_STEP = 20e-12
 CHEAP_PLAN = [(0.0, "start"), (10e-12, "zero"), (45e-12, "fit"), (85e-12, "fit"),
-              (300e-12, "late"), (100e-12, "recover"), (-25e-12, "fit"), (30e-12, "buffer"),
-              (-55e-12, "fit"), (30e-12, "buffer"), (-85e-12, "fit"), (30e-12, "buffer"),
-              (-125e-12, "early")]
+              (150e-12, "late"), (300e-12, "late"), (100e-12, "recover"), (-25e-12, "fit"),
+              (30e-12, "buffer"), (-55e-12, "fit"), (30e-12, "buffer"), (-85e-12, "fit"),
+              (30e-12, "buffer"), (-125e-12, "early"), (30e-12, "buffer"), (-165e-12, "early"),
+              (30e-12, "buffer"), (-210e-12, "early")]
 
 # the command bench's dense sweeps, at a 5 ps time step
 DENSE_STEP = 5e-12
@@ -107,7 +112,12 @@ Cdiv div 0 8f
 Crefd refd 0 8f
 Cown own 0 2f
 Crefm refm 0 2f
-.options method=trap rshunt=1e12"""
+.options method=trap rshunt=1e12 gminsteps=0"""
+# gminsteps=0: the operating point goes from Newton's first tries straight to source stepping,
+# where ngspice ends up anyway after both its gmin steppings fail on this deck (about 2,400
+# Newton iterations, 5 s of CPU a run, against about 200 and 0.4 s; the same node voltages
+# within 0.1 nV at tt, and every seek and capture deck of a CI run's 33 model points converged
+# in at most 326 iterations, 20 Dec)
 
 
 def _error(sp):
@@ -186,13 +196,15 @@ def seek(sp, band, v, t0, step, tag="seek"):
     return t_free, ref_to_mux, own[N_CAP - 1], startup
 
 
-def sweep(sp, tag, band, v, t0, s, d, step, short_after_loss=False):
+def sweep(sp, tag, band, v, t0, s, d, step, short_after_loss=False, short_early=False):
     """One transient: cycle 1's REF edge on the ring's own edge (from the seek ``s``), then
     cycle k at offset d[k - 1] from the ring's phase after cycle k - 1. Returns the cycles
     (ibrim.realign.cycles) with the run's T0 and the crossings. A record that holds fewer
     cycles than placed raises, unless ``short_after_loss`` and a cycle that lost its edge (not
     whole) came before the missing ones (the ring may stall after it, and no cycle after a
-    lost one enters a figure: valid_points); the cycles dict then holds ``placed``."""
+    lost one enters a figure: valid_points), or unless ``short_early`` and every missing cycle
+    was aimed beyond EARLY_UNREAD_AIM (mark_unreadable takes them as lost); the cycles dict then
+    holds ``placed``."""
     t_free, ref_to_mux, t_own_n, _ = s
     period = N_CAP * t_free
     first = t_own_n - ref_to_mux + d[0]
@@ -203,10 +215,59 @@ def sweep(sp, tag, band, v, t0, s, d, step, short_after_loss=False):
     t0_run = realign.free_period(x["out"], j, N_CAP)
     c = realign.cycles(x["out"], x["ref"], x["own"], x["refm"], N_CAP, t0_run)
     if c["x"].size != len(d):
-        if not (short_after_loss and c["x"].size < len(d) and not np.all(c["whole"])):
+        short = c["x"].size < len(d)
+        if not (short and ((short_after_loss and not np.all(c["whole"]))
+                           or (short_early and all(dd <= EARLY_UNREAD_AIM
+                                                   for dd in d[c["x"].size:])))):
             raise _error(sp)(f"{tag}: {c['x'].size} cycles measured, {len(d)} placed")
     c["placed"] = len(d)
     return c, t0_run, x
+
+
+EARLY_UNREAD_AIM = -100e-12   # a cycle aimed beyond this may end the record (the ring stalls)
+
+
+def mark_unreadable(c, aims, t_free):
+    """The cycles of a run whose offset cannot be read, taken as lost on the side they were
+    aimed at. A cycle is unreadable when it does not hold N periods and its measured offset lies
+    beyond half a free period (the ring's own edge did not come within half a period of the
+    reference edge: after an early loss the ring may stall, and OWN's nearest fall is then an
+    edge of another period), or when it is missing from the record's end (placed, with no
+    replaced edge before the record ends). Each is given an offset 1 ps beyond every measured
+    offset on its aimed side, and stays not whole (so the capture walk ends there, and no figure
+    reads it). ``aims``: the offsets the cycles were aimed at (s), one a placed cycle. Returns a
+    new cycles dict with ``placed`` entries and ``unreadable`` (their indices)."""
+    n = c["x"].size
+    placed = len(aims)
+    if n > placed:
+        raise ValueError(f"mark_unreadable: {n} cycles measured, {placed} placed")
+    out = {k: np.array(c[k], dtype=float if k != "whole" else bool) for k in
+           ("x", "e", "lag", "whole", "dev")}
+    pad = placed - n
+    out["x"] = np.concatenate((out["x"], np.full(pad, np.nan)))
+    out["e"] = np.concatenate((out["e"], np.full(pad, np.nan)))
+    out["lag"] = np.concatenate((out["lag"], np.full(pad, np.nan)))
+    out["whole"] = np.concatenate((out["whole"], np.zeros(pad, bool)))
+    out["dev"] = np.vstack((out["dev"], np.full((pad, out["dev"].shape[1]), np.nan)))
+    bad = [k for k in range(placed)
+           if k >= n or (not out["whole"][k] and abs(out["x"][k]) > t_free / 2)]
+    readable = np.setdiff1d(np.arange(placed), bad)
+    for k in bad:
+        side = np.sign(aims[k]) or 1.0
+        xs = out["x"][readable]
+        xs = xs[np.sign(xs) == side]
+        edge = (np.max(np.abs(xs)) if xs.size else abs(aims[k])) + 1e-12
+        out["x"][k] = side * max(edge, abs(aims[k]))
+        out["whole"][k] = False
+        out["e"][k] = np.nan
+        out["lag"][k] = np.nan
+        out["dev"][k] = np.nan
+    out["placed"] = placed
+    out["unreadable"] = bad
+    for k in ("t_ref", "j"):
+        if k in c:
+            out[k] = c[k]
+    return out
 
 
 class FigureError(ValueError):
@@ -246,7 +307,13 @@ def fit_points(c, valid, x0_guess=0.0):
 def figures(cs):
     """The realignment figures from a list of cycle dicts (one a transient). Returns a dict:
     zero_offset_s, realign_factor, realign_memory_s, memory_slope, capture_early_s,
-    capture_late_s, capture flags and the first offsets lost. Raises ValueError on cycle
+    capture_late_s, capture flags, the first offsets lost, how far the held points reach
+    beyond each limit (held_early_s, held_late_s: the outermost point on each side whose cycle
+    still held N periods, captured or held, walking outward to the first that did not) and
+    whether such a stall came beyond (stall_early, stall_late), and the curve (curve_x_s and
+    curve_e_s: the offsets and displacements of the points the fits take, held ones included;
+    curve_mx_s and curve_m_s: the points whose free periods were read, and the sum of those
+    periods' deviations, the next own edge's shift). Raises ValueError on cycle
     dicts whose arrays differ in length or where x0 or the capture limits cannot be read, and
     FigureError (a ValueError holding the figures read) where the factor or the memory
     cannot (too few captured points within +-100 ps of x0, or not reaching x0 -+ 50 ps)."""
@@ -281,23 +348,47 @@ def figures(cs):
     out = {"zero_offset_s": x0, "capture_early_s": early, "capture_late_s": late,
            "early_full": ef, "late_full": lf, "first_lost_early_s": le,
            "first_lost_late_s": ll}
+    # beyond each limit: the held points (their cycle still holds N periods, its edge held to
+    # the window's opening, and the ring restarts from it), outward to the first point that
+    # does not (a stall: its edge lost, the cycles after it garbled)
+    cx = np.concatenate([c["x"][k] for c, k in zip(cs, val)])
+    cw = np.concatenate([c["whole"][k] for c, k in zip(cs, val)])
+    reach = {}
+    for side, lim_x, outward in (("early", early, -1.0), ("late", late, 1.0)):
+        beyond = np.flatnonzero(outward * (cx - lim_x) > 0)
+        beyond = beyond[np.argsort(outward * cx[beyond])]
+        held = lim_x
+        stall = False
+        for i in beyond:
+            if not cw[i]:
+                stall = True
+                break
+            held = cx[i]
+        reach[side] = held
+        out[f"held_{side}_s"] = float(held)
+        out[f"stall_{side}"] = stall
     errors = []
     inside = (fx >= early) & (fx <= late)
+    within = (fx >= reach["early"]) & (fx <= reach["late"])
+    out["curve_x_s"], out["curve_e_s"] = fx[within], fe[within]
     try:
         out["realign_factor"] = realign.realign_factor(fx[inside], fe[inside], x0)
     except ValueError as exc:
         errors.append(str(exc))
     mx, md = [], []
     for c, k in zip(cs, val):
-        k = k[np.all(np.isfinite(c["dev"][k]), axis=1) & (c["x"][k] >= early)
-              & (c["x"][k] <= late)]
+        k = k[np.all(np.isfinite(c["dev"][k]), axis=1) & (c["x"][k] >= reach["early"])
+              & (c["x"][k] <= reach["late"])]
         mx.append(c["x"][k])
         md.append(c["dev"][k])
+    mx, md = np.concatenate(mx), np.concatenate(md)
+    out["curve_mx_s"] = mx
+    out["curve_m_s"] = md.sum(axis=1)
+    cap = (mx >= early) & (mx <= late)
     try:
         out["realign_memory_s"], out["memory_slope"] = realign.realign_memory(
-            np.concatenate(mx), np.concatenate(md), x0)
-        out["realign_pattern_s"] = realign.realign_pattern(np.concatenate(mx),
-                                                           np.concatenate(md), x0)
+            mx[cap], md[cap], x0)
+        out["realign_pattern_s"] = realign.realign_pattern(mx[cap], md[cap], x0)
     except ValueError as exc:
         errors.append(str(exc))
     if errors:
@@ -307,14 +398,16 @@ def figures(cs):
 
 def realign_runs(sp, band, v_lock):
     """The realignment figures at ``band`` and VCTRL held at ``v_lock`` (V), cheaply: a seek run
-    and one transient of ring and counter (N = 6) at a 20 ps time step, 13 cycles (CHEAP_PLAN:
-    a start cycle on the ring's own edge; +10, +45, +85 ps; +300 ps for the late limit and
-    +100 ps to recover from a late loss; then the early side, each point after a buffer cycle
-    at +30 ps (an early replacement lengthens or shortens the next free periods by up to ~30
-    ps and moves the next own edge; the buffer lands late, where that does no harm, and its
-    own replacement leaves the next cycle clean, its carry moving it ~10 ps earlier): -25,
-    -55, -85 ps and -125 ps, last; the fit's points so lie about evenly on both sides of x0). ``sp`` is
-    benches.model_bench.Spice (header, netlist, vdd, run folder).
+    and one transient of ring and counter (N = 6) at a 20 ps time step, 18 cycles (CHEAP_PLAN:
+    a start cycle on the ring's own edge; +10, +45, +85 ps; +150 and +300 ps for the late side
+    (the mux holds a late edge out to +374 ps or more) and +100 ps to recover from them; then
+    the early side, each point after a buffer cycle at +30 ps (an early replacement lengthens or
+    shortens the next free periods by up to ~30 ps and moves the next own edge; the buffer lands
+    late, where that does no harm, and its own replacement leaves the next cycle clean, its carry
+    moving it ~10 ps earlier): -25, -55, -85 ps for the fit, then -125, -165 and -210 ps, last,
+    outward to the early limit (a lost early point garbles the cycles after it, which enter no
+    figure; the record may end there); the fit's points so lie about evenly on both sides of
+    x0). ``sp`` is benches.model_bench.Spice (header, netlist, vdd, run folder).
 
     Returns a dict, seconds unless named: capture_early_s, capture_late_s (the extreme
     captured offsets x; early_full / late_full say the side captured every point it had),
@@ -323,7 +416,8 @@ def realign_runs(sp, band, v_lock):
     cycles), startup_periods_s (the first N = 6 periods after the parked start, from the seek
     run's first cycle, at the mux: REFM's fall of the start edge to the first own edge (OWN's
     fall), then own edge to own edge, to the 6th), cpu_s (the CPU time of its ngspice runs),
-    cycles (the run's ibrim.realign.cycles dict) and plan. A start cycle that is not whole or
+    cycles (the run's ibrim.realign.cycles dict), plan, and the curve (figures: curve_x_s,
+    curve_e_s, curve_mx_s, curve_m_s). A start cycle that is not whole or
     lands more than 60 ps off zero is placed once more from the first run's own edge. Raises
     the caller's BenchError when a run fails, and FigureError (a ValueError whose ``partial``
     holds what was read: the capture limits and x0 where they were, T0, the start-up periods,
@@ -333,7 +427,9 @@ def realign_runs(sp, band, v_lock):
     s = seek(sp, band, v_lock, t0, CHEAP_STEP, "seek_cheap")
     d = [dd for dd, _ in CHEAP_PLAN]
     for tries in range(MAX_TRIES):
-        c, t_free, x = sweep(sp, f"realign{tries}", band, v_lock, t0, s, d, CHEAP_STEP)
+        c, t_free, x = sweep(sp, f"realign{tries}", band, v_lock, t0, s, d, CHEAP_STEP,
+                             short_after_loss=True, short_early=True)
+        c = mark_unreadable(c, d, t_free)
         if c["whole"][0] and abs(c["x"][0]) <= 60e-12:
             break
         # place cycle 1 by the offset it had: shift the own edge by it

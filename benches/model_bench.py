@@ -59,7 +59,7 @@ Then the model (ibrim.model, its docstring has the equations): beta = N K_T Icp 
 stability with rho and mu (its two poles); bw_mhz, the -3 dB frequency of the loop's transfer
 with rho and mu (H_loop); peaking_db, the peak of the output's jitter transfer over all N edges of
 a reference cycle (h_out, output_peaking_db); cold_lock_us (the logic's sequence plus the
-loop's settling with rho and mu from the preset, no capture range; a settling that runs past
+loop's settling with rho and mu (and the measured curve) from the preset, no capture range; a settling that runs past
 the logic's SETTLE_CYC prints nan, a miss, since the trim search would then start on a loop
 still settling; the trim search's own outcome is not modelled); relock_us, relock_freq_err_pct
 and relock_phase_err_ps from relock_wake: VCTRL at wake from the droop and CP's charge share
@@ -67,7 +67,8 @@ and relock_phase_err_ps from relock_wake: VCTRL at wake from the droop and CP's 
 capture range (a cycle outside it is lost; a side whose outermost capture point was captured has
 no limit, Realign.capture), read 1 us after the wake; a wake that does not relock within the run prints relock_us as the run's length,
 a lower bound, and says so. And at N = 10 rj_ps: the
-integrated random jitter 1 to 50 MHz of the model's jitter budget (ibrim.model.rj_budget) fed by
+integrated random jitter 1 to 50 MHz of the model's jitter budget (ibrim.model.rj_budget, with
+the capture runs' rho and mu since 20 Dec; the clean replacement's figure is printed beside) fed by
 step 6. rj_ps is an ESTIMATE: ngspice has no periodic noise analysis and its devices are silent in
 transient, so it is built from simulated sensitivities and device noise (schematic), with the
 model's assumptions (white noise per period, flicker as a period deviation constant over a
@@ -438,6 +439,19 @@ def _realign(sp, band, v_lock):
         raise BenchError(str(exc)) from None
 
 
+def curve_line(ra):
+    """The measured curve that the model's recursion takes (ibrim.model.RealignCurve), as one
+    line: each captured point's offset and displacement less its value at x0, and the next own
+    edge's shift less its value at x0 (ps)."""
+    cv = ra.curve
+    return ("measured curve (the recursion's e(x) and m(x), piecewise linear through the "
+            "captured and held points, the outermost segments' lines beyond them): x / e (ps) "
+            + ", ".join(
+                f"{x * 1e12:.1f} {cv.e(x) * 1e12:+.1f}" for x in cv.x)
+            + "; x / m (ps) " + ", ".join(f"{x * 1e12:.1f} {cv.m(x) * 1e12:+.2f}"
+                                          for x in cv.mx))
+
+
 def corner_temp(corner):
     """The temperature (C) of a corner of the specification (signoff/ibrim.limits.toml)."""
     import tomllib
@@ -448,9 +462,10 @@ def corner_temp(corner):
     raise BenchError(f"corner {corner!r} is not in signoff/ibrim.limits.toml")
 
 
-def noise_estimate(sp, band, code, v_lock, n, k_t, c, b):
+def noise_estimate(sp, band, code, v_lock, n, k_t, c, b, ra):
     """Random jitter, an estimate (module docstring, step 6): the noise runs (noise_runs.py),
-    then the model's jitter budget. Writes phase_noise.csv (L(f) by source) in SIGNOFF_DIR."""
+    then the model's jitter budget with the realignment terms of ``ra`` (rho, mu). Writes
+    phase_noise.csv (L(f) by source) in SIGNOFF_DIR."""
     try:
         r = noise_runs.measure(sp, band, v_lock, n, F_REF,
                                node_body(sp, band, code, v_lock, pen=sp.vdd, iso=0))
@@ -465,7 +480,8 @@ def noise_estimate(sp, band, code, v_lock, n, k_t, c, b):
     var_q, k_q = nz.charge_noise_per_cycle([(m.T_REF - tau, a_i, b_i), (tau, a_o, b_o)], F_REF)
     gain = k_t / c                      # period step (s) a coulomb on the loop capacitor
     sigma_w, k_w = gain * math.sqrt(var_q), gain ** 2 * k_q
-    rj = m.rj_budget(n, b, sigma_stage, r["k_u"], sigma_w, k_w)
+    rj = m.rj_budget(n, b, sigma_stage, r["k_u"], sigma_w, k_w, rho=ra.rho, mu=ra.mu)
+    rj_clean = m.rj_budget(n, b, sigma_stage, r["k_u"], sigma_w, k_w)["total"]
     f_out = n * F_REF
     with open(sp.dir / "phase_noise.csv", "w") as fh:
         fh.write(f"# model bench, corner {env('SIGNOFF_CORNER', '?')}, N = {n}, band {band}, "
@@ -502,7 +518,8 @@ def noise_estimate(sp, band, code, v_lock, n, k_t, c, b):
         f"sigma_w {sigma_w * 1e15:.3f} fs a cycle",
         f"* rj 1 to 50 MHz: ring white {rj['ring_white'] * 1e12:.4f} ps, ring flicker "
         f"{rj['ring_flicker'] * 1e12:.4f} ps, pump {rj['vctrl'] * 1e12:.4f} ps; total (the "
-        f"model's estimate) {rj['total'] * 1e12:.4f} ps"]
+        f"model's estimate, with rho {ra.rho:.4f} and mu {ra.mu:.4f}) {rj['total'] * 1e12:.4f} "
+        f"ps ({rj_clean * 1e12:.4f} ps with a clean replacement, rho = 1, mu = 0)"]
     figures = [("rj_ps", f"{rj['total'] * 1e12:.4f}"),
                ("sigma_stage_fs", f"{sigma_stage * 1e15:.2f}"),
                ("rj_ring_ps", f"{rj['ring_white'] * 1e12:.4f}"),
@@ -554,7 +571,8 @@ def main():
     pk, f_pk = m.output_peaking_db(n, b, ra.rho, ra.mu)
     pk_clean, _ = m.output_peaking_db(n, b)
     ring = m.MeasuredRing(list(pts), list(pts.values()))
-    k_settle = m.settling_cycles(ring, v_preset(sp), n, icp, c, rho=ra.rho, mu=ra.mu)
+    k_settle = m.settling_cycles(ring, v_preset(sp), n, icp, c, rho=ra.rho, mu=ra.mu,
+                                 curve=ra.curve)
     seq = m.sequence_cycles(rtl, windows)
     cold = m.cold_lock_time(seq, k_settle, rtl["SETTLE_CYC"])
     excess = ra.startup_excess(n)
@@ -614,13 +632,17 @@ def main():
           f"realign_factor {ra.rho:.4f}, memory_slope {ra.mu:.4f}, zero offset "
           f"{ra.x0 * 1e12:.2f} ps, capture range {ra.capture_early * 1e12:.1f} to "
           f"{ra.capture_late * 1e12:.1f} ps at the mux"
-          + "".join(f" ({side} side: every point captured, at least that far; no limit in the "
-                    "model)" for side, full in (("early", ra.early_full), ("late", ra.late_full))
-                    if full)
+          + "".join(f" ({side} side: every point captured, at least that far)"
+                    for side, full in (("early", ra.early_full), ("late", ra.late_full)) if full)
+          + "; held points to " + f"{ra.held_early * 1e12:.1f} / {ra.held_late * 1e12:.1f} ps, "
+          + ", ".join(f"{side} side: " + ("a stall beyond, lost there" if st else
+                                          "no stall, no limit in the model")
+                      for side, st in (("early", ra.stall_early), ("late", ra.stall_late)))
           + f", realign_memory {ra.memory * 1e12:.2f} ps, realign_pattern "
           f"{ra.pattern * 1e12:.2f} ps, "
           f"free period {ra.t_free * 1e12:.2f} ps, first periods after the parked start "
           + " ".join(f"{t * 1e12:.1f}" for t in ra.startup_periods) + " ps")
+    print(f"* {curve_line(ra)}")
     poles = m.loop_poles(b, ra.rho, ra.mu)
     print(f"* model loop with the realignment: a = 1 - rho - mu = {1 - ra.rho - ra.mu:.4f}, poles "
           + ", ".join(f"{p:.4f}" for p in poles) + f"; output transfer peaks at "
@@ -649,7 +671,7 @@ def main():
     # the other points, and each noise run costs about 35 s of CPU
     run_noise = (n == NOISE_RATIO and not standby_set
                  and float(env("SIGNOFF_TEMP", "nan")) == corner_temp(env("SIGNOFF_CORNER", "?")))
-    noise = noise_estimate(sp, band, code, v_lock, n, k_t, c, b) if run_noise else None
+    noise = noise_estimate(sp, band, code, v_lock, n, k_t, c, b, ra) if run_noise else None
     if noise is None:
         print(f"* rj_ps not printed: the noise runs run at N = {NOISE_RATIO}, at the corner's "
               f"own temperature and without SIGNOFF_STANDBY only")

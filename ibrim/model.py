@@ -80,6 +80,14 @@ Loop dynamics, jitter and timing (the functions after the plant, used by the mod
   input of variance sigma^2, f_ref k / |f| for a flicker input of two-sided density k / |f|).
   The loop removes a constant u entirely (c(1) = 0) and holds a constant w at d = w / beta.
   The three inputs are independent; their spectra add (rj_budget).
+  With the realignment terms (rho, mu; _noise_loop_part): the replaced edge of cycle k lies at
+  (1 - rho) O_k against the reference, O_k the own edge's error, and the free edges after it at
+  a O_k + j d_k (a = 1 - rho - mu); O_(k+1) = a O_k + N d_k + v_k and
+  d_(k+1) = d_k - (beta / N) O_(k+1) + w_k, v_k the input's part in the own edge (n_ki: 1, u_k:
+  N). Each input's edges are then its direct part in its own cycle plus
+      L(z) = (1 - rho) O + sum_{j=1..N-1} (a O + j d) e^{-j w j},
+      O = ((z - 1) v + N w) / D(z),   d = ((z - a) w - (beta / N) z v) / D(z),
+  with the loop's D(z) = (z - a)(z - 1) + beta z; rho = 1, mu = 0 give the forms above.
 - Cold lock: the logic's sequence in reference cycles from the RTL's constants
   (sequence_cycles), plus the loop's settling from the band's preset point (VCTRL = V_PRESET) to
   within the lock tolerance (settling_cycles, the nonlinear loop on a measured f(VCTRL)).
@@ -159,6 +167,19 @@ window's close), which moves the phase further early: it is optimistic there. Th
 measured, not the ends of a sweep: where the capture runs captured every point of a side, that
 side has no limit in the model (Realign.capture), and an offset beyond the outermost point there
 is realigned.
+The measured curve (RealignCurve; realign_run's ``curve``): in place of the straight rho y_k and
+mu y_k, the capture runs' own points, piecewise linear in x between them,
+    e_k = E(x_k) - E(x0),     m_k = M(x_k) - M(x0),     P_k = O_k + e_k,
+E the measured displacement and M the measured shift of the next own edge (the sum of the free
+periods' deviations after the replaced edge) at each captured point; beyond the outermost captured
+point, the line of the outermost segment goes on. Beyond the capture limits the capture runs
+hold two kinds of point: held ones, whose cycle still holds N periods (the reference edge came
+before the window opened, the edge waited at the opening and the ring restarts from it: its
+displacement no longer follows the offset), and stalls, which do not (the edge made a runt, the
+ring's phase carries and the cycles after it are garbled). The curve takes the held points; an
+offset beyond the outermost whole point of a side where a stall came next is lost (the capture
+range above: Realign.capture); a side with no stall has no limit. The linearised transfers above
+keep the fitted rho and mu (the curve's slope about x0).
 
 Units: seconds, hertz, volts, amperes, farads.
 """
@@ -651,10 +672,37 @@ def rms_jitter(f, l_dbc, f0, f1, f2):
     return math.sqrt(2 * area) / (2 * math.pi * f0)
 
 
-def ring_jitter_psd(f, n, b, sigma_stage, f_ref=F_REF, stages=RING_STAGES):
+def _noise_loop_part(f, n, b, rho, mu, v_in, w_in, f_ref):
+    """The loop's part of the output's edge errors (module docstring, the noise with the
+    realignment terms), time-averaged at f: an input that puts ``v_in`` into the next own edge
+    and ``w_in`` into the next period offset, in the cycle where it occurs, gives
+        O = ((z - 1) v + N w) / D(z),   d = ((z - a) w - (beta / N) z v) / D(z)
+    (O the own edge's error, d the period offset; d from (z - 1) d = w - (beta / N) z O), with
+    D(z) = (z - a)(z - 1) + beta z, a = 1 - rho - mu, z = e^{j 2 pi f / f_ref}, and
+        L = (1 - rho) O + sum_{j=1..N-1} (a O + j d) e^{-j om j},   om = 2 pi f / f_out
+    (the replaced edge at (1 - rho) O, the free edges after it at a O + j d)."""
+    _check_beta(b)
+    _check_realign(rho, mu)
+    f = np.asarray(f, dtype=float)
+    f_out = n * f_ref
+    om = 2 * np.pi * f / f_out
+    z = np.exp(1j * om * n)
+    a = 1 - rho - mu
+    dz = (z - a) * (z - 1) + b * z
+    o = ((z - 1) * v_in + n * w_in) / dz
+    d = ((z - a) * w_in - (b / n) * z * v_in) / dz
+    j = np.arange(1, n)
+    ph = np.exp(-1j * np.outer(np.atleast_1d(om), j))
+    part = (1 - rho) * o + (a * o) * ph.sum(axis=1).reshape(np.shape(om)) \
+        + d * (ph @ j).reshape(np.shape(om))
+    return part
+
+
+def ring_jitter_psd(f, n, b, sigma_stage, f_ref=F_REF, stages=RING_STAGES, rho=1.0, mu=0.0):
     """Time-averaged two-sided spectrum S_x(f) (s^2/Hz) of the output's edge-time error from the
     ring's per-stage period jitter sigma_stage (s rms per stage per period), accumulated over the
-    N - 1 free-running periods and reset at realignment, with the loop's correction (beta)."""
+    N - 1 free-running periods and reset at realignment, with the loop's correction (beta) and
+    the realignment terms rho and mu (rho = 1, mu = 0: a clean replacement)."""
     _check_beta(b)
     if not (isinstance(n, (int, np.integer)) and n >= 2):
         raise ValueError(f"n = {n!r} is not an integer >= 2")
@@ -663,14 +711,14 @@ def ring_jitter_psd(f, n, b, sigma_stage, f_ref=F_REF, stages=RING_STAGES):
     f = np.asarray(f, dtype=float)
     f_out = n * f_ref
     w = 2 * np.pi * f / f_out
-    winv = np.exp(-1j * w * n)                          # W^-1, W = e^{j w N}
-    hd = -(b / n) * winv / (1 - (1 - b) * winv)
     j = np.arange(n)                                    # output edges j = 0 .. N-1 (0: reference)
     ph = np.exp(-1j * np.outer(w, j))                   # e^{-j w j}
-    ramp = ph @ j                                       # sum_j j e^{-j w j}
+    # the loop's part: the period's error reaches the own edge (v = 1) and, through the pump, the
+    # later periods; the same for every period i of the cycle
+    loop = _noise_loop_part(f, n, b, rho, mu, 1.0, 0.0, f_ref)
     total = np.zeros(f.shape)
     for i in range(1, n + 1):                           # period i of the cycle
-        g = ph[:, i:].sum(axis=1) + hd * ramp           # edges j >= i see n_i, all see d
+        g = ph[:, i:].sum(axis=1) + loop                # edges j >= i see n_i directly
         total += np.abs(g) ** 2
     sigma_t2 = stages * sigma_stage ** 2
     return sigma_t2 * total / (n * f_out)
@@ -781,16 +829,81 @@ class MeasuredRing:
 
 
 def settling_cycles(ring, v0, n, icp, c=C_LOOP, tol=LOCK_TOL, t_ref=T_REF, limit=2000,
-                    rho=1.0, mu=0.0):
+                    rho=1.0, mu=0.0, curve=None):
     """Reference cycles of the closed loop v_{k+1} = v_k - (Icp / C) e_k, e_k = T_ref - N / f(v_k)
-    (with rho and mu: step_response's recursion, x0 = 0, no capture range), from VCTRL v0 until
+    (with rho and mu, and the measured curve where given, read about x0 = 0: step_response's
+    recursion, x0 = 0, no capture range), from VCTRL v0 until
     |e_k| <= tol (and stays there to the limit). Fails (ValueError) when it does not settle
     within ``limit`` cycles; an error that is not a number is never settled."""
-    es = np.abs(realign_run(ring, v0, n, icp, np.full(limit, t_ref), c, rho, mu)["e"])
+    if curve is not None:
+        # the same points about x0 = 0, as the straight terms are taken here
+        curve = RealignCurve(curve.x, curve.ev, curve.mx, curve.mv, 0.0, rho, mu)
+    es = np.abs(realign_run(ring, v0, n, icp, np.full(limit, t_ref), c, rho, mu,
+                            curve=curve)["e"])
     out = np.nonzero(~(es <= tol))[0]
     if out.size and out[-1] == limit - 1:
         raise ValueError(f"settling: |e| still above {tol:g} s after {limit} cycles")
     return 0 if out.size == 0 else int(out[-1] + 1)
+
+
+class RealignCurve:
+    """The measured realignment curve (module docstring, the measured curve): the displacement
+    E(x) and the next own edge's shift M(x) at the capture runs' captured and held points,
+    piecewise linear between them, and beyond the outermost point on either side the line of
+    the outermost segment (for a side whose points all follow the reference, about rho; for a
+    side that ends in held points, whose edge waits at the window's opening, about 0). Points
+    at one offset are averaged. e(x) and m(x) return the values less those at x0 (so
+    e(x0) = m(x0) = 0, as with the straight rho y and mu y). rho and mu are kept for the
+    recursion's check that the curve belongs to its terms."""
+
+    def __init__(self, x, e, mx, m, x0, rho, mu):
+        self.x, self.ev = self._table(x, e, "displacement")
+        self.mx, self.mv = self._table(mx, m, "memory")
+        for name, v in (("x0", x0), ("rho", rho), ("mu", mu)):
+            if not (isinstance(v, (int, float, np.integer, np.floating)) and math.isfinite(v)):
+                raise ValueError(f"realign curve: {name} = {v!r} is not a finite number")
+        if not (self.x[0] <= x0 <= self.x[-1]):
+            raise ValueError(f"realign curve: x0 {x0!r} outside the displacement's points "
+                             f"{self.x[0]!r} .. {self.x[-1]!r}")
+        self.x0, self.rho, self.mu = float(x0), float(rho), float(mu)
+        self.e0 = self._at(self.x, self.ev, self.rho, x0)
+        self.m0 = self._at(self.mx, self.mv, self.mu, x0)
+
+    @staticmethod
+    def _table(x, y, what):
+        x = np.asarray(x, dtype=float)
+        y = np.asarray(y, dtype=float)
+        if x.ndim != 1 or y.shape != x.shape or x.size < 2:
+            raise ValueError(f"realign curve: {what}: two points or more, of equal length")
+        if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+            raise ValueError(f"realign curve: {what}: a point that is not a finite number")
+        ux, inv = np.unique(x, return_inverse=True)
+        if ux.size < 2:
+            raise ValueError(f"realign curve: {what}: the points do not spread in offset")
+        uy = np.bincount(inv, weights=y) / np.bincount(inv)
+        return ux, uy
+
+    @staticmethod
+    def _at(xs, ys, slope, x):
+        """The piecewise-linear curve at x; beyond the ends, the outermost segment's line
+        (``slope`` is not used there: kept in the signature for the callers' rho and mu)."""
+        if not math.isfinite(x):
+            raise ValueError(f"realign curve: offset {x!r} is not a finite number")
+        if x < xs[0]:
+            s0 = (ys[1] - ys[0]) / (xs[1] - xs[0])
+            return float(ys[0] + s0 * (x - xs[0]))
+        if x > xs[-1]:
+            s1 = (ys[-1] - ys[-2]) / (xs[-1] - xs[-2])
+            return float(ys[-1] + s1 * (x - xs[-1]))
+        return float(np.interp(x, xs, ys))
+
+    def e(self, x):
+        """The displacement at offset x, less its value at x0 (s)."""
+        return self._at(self.x, self.ev, self.rho, x) - self.e0
+
+    def m(self, x):
+        """The next own edge's shift at offset x, less its value at x0 (s)."""
+        return self._at(self.mx, self.mv, self.mu, x) - self.m0
 
 
 @dataclass
@@ -804,7 +917,9 @@ class Realign:
     (s), realign_pattern, the free periods' fixed part at x0 (printed; nan where the runs did not
     give it); early_full and late_full, whether
     that side of the capture runs captured every point it had (its outermost point then bounds
-    nothing: the range reaches at least that far, and the model sets no limit there)."""
+    nothing: the range reaches at least that far, and the model sets no limit there); curve, the
+    measured curve (RealignCurve) through the captured points, which realign_run takes in place
+    of the straight rho y and mu y."""
     rho: float
     mu: float
     x0: float
@@ -816,25 +931,34 @@ class Realign:
     early_full: bool = False
     late_full: bool = False
     pattern: float = math.nan
+    curve: RealignCurve = None
+    held_early: float = -math.inf
+    held_late: float = math.inf
+    stall_early: bool = False
+    stall_late: bool = False
 
     KEYS = ("capture_early_s", "capture_late_s", "realign_factor", "realign_memory_s",
             "memory_slope", "zero_offset_s", "t_free_s", "early_full", "late_full",
             "startup_periods_s")
     FLAGS = ("early_full", "late_full")
+    CURVE = ("curve_x_s", "curve_e_s", "curve_mx_s", "curve_m_s")
+    REACH = ("held_early_s", "held_late_s", "stall_early", "stall_late")
 
     @classmethod
     def from_runs(cls, d):
         """From the dict that the capture runs return (KEYS). Fails (ValueError) on a missing
         key, a value that is not a finite number, an empty or non-positive start-up period, a
         capture range that does not hold x0 (early < x0 < late), a realignment whose own
-        recursion is unstable, a free period outside 0.2 to 5 ns, or a capture flag that is not
-        a bool."""
+        recursion is unstable, a free period outside 0.2 to 5 ns, a capture flag that is not
+        a bool, or a curve (CURVE: the captured points' offsets and displacements, and the
+        offsets and next own edge shifts of those whose free periods were read) that
+        RealignCurve refuses or whose points lie outside the capture range."""
         if not isinstance(d, dict):
             raise ValueError(f"capture runs: a {type(d).__name__}, not a dict")
-        missing = [k for k in cls.KEYS if k not in d]
+        missing = [k for k in cls.KEYS + cls.CURVE + cls.REACH if k not in d]
         if missing:
             raise ValueError(f"capture runs: keys missing: {missing}")
-        for k in cls.FLAGS:
+        for k in cls.FLAGS + cls.REACH[2:]:
             if not isinstance(d[k], (bool, np.bool_)):
                 raise ValueError(f"capture runs: {k} = {d[k]!r} is not a bool")
         vals = {}
@@ -855,23 +979,38 @@ class Realign:
                              f"{vals['capture_early_s']!r} .. {vals['capture_late_s']!r}, "
                              f"x0 {vals['zero_offset_s']!r}")
         _check_realign(vals["realign_factor"], vals["memory_slope"])
+        curve = RealignCurve(d["curve_x_s"], d["curve_e_s"], d["curve_mx_s"], d["curve_m_s"],
+                             vals["zero_offset_s"], vals["realign_factor"], vals["memory_slope"])
+        lo, hi = d["held_early_s"], d["held_late_s"]
+        for k, v in (("held_early_s", lo), ("held_late_s", hi)):
+            if not (isinstance(v, (int, float, np.integer, np.floating)) and math.isfinite(v)):
+                raise ValueError(f"capture runs: {k} = {v!r} is not a finite number")
+        if not (lo <= vals["capture_early_s"] and vals["capture_late_s"] <= hi):
+            raise ValueError(f"capture runs: the held points' reach {lo!r} .. {hi!r} does not "
+                             "hold the capture range")
+        if curve.x[0] < lo or curve.x[-1] > hi or curve.mx[0] < lo or curve.mx[-1] > hi:
+            raise ValueError("capture runs: a curve point outside the held points' reach "
+                             f"{lo!r} .. {hi!r}")
         return cls(rho=vals["realign_factor"], mu=vals["memory_slope"], x0=vals["zero_offset_s"],
                    capture_early=vals["capture_early_s"], capture_late=vals["capture_late_s"],
                    t_free=vals["t_free_s"], startup_periods=tuple(float(x) for x in sp),
                    memory=abs(vals["realign_memory_s"]), early_full=bool(d["early_full"]),
                    late_full=bool(d["late_full"]),
-                   pattern=float(d.get("realign_pattern_s", math.nan)))
+                   pattern=float(d.get("realign_pattern_s", math.nan)), curve=curve,
+                   held_early=float(lo), held_late=float(hi),
+                   stall_early=bool(d["stall_early"]), stall_late=bool(d["stall_late"]))
 
     def keywords(self):
-        """The keywords of step_response and realign_run: rho, mu, x0."""
-        return {"rho": self.rho, "mu": self.mu, "x0": self.x0}
+        """The keywords of step_response and realign_run: rho, mu, x0 and the curve."""
+        return {"rho": self.rho, "mu": self.mu, "x0": self.x0, "curve": self.curve}
 
     def capture(self):
-        """The capture range that the model holds (s): a side whose outermost point was
-        captured has no limit (-inf or +inf); on the other side the limit is the last
-        captured point (a cycle beyond it is lost)."""
-        return (-math.inf if self.early_full else self.capture_early,
-                math.inf if self.late_full else self.capture_late)
+        """The range that the model's recursion holds (s): on a side where the capture runs
+        met a stall, its limit is the outermost point whose cycle still held N periods
+        (captured or held; a cycle beyond it is lost); a side with no stall has no limit (-inf
+        or +inf): its captured and held points are the curve, which goes on past them."""
+        return (self.held_early if self.stall_early else -math.inf,
+                self.held_late if self.stall_late else math.inf)
 
     def startup_excess(self, n):
         """How much later than N free periods the first own edge after the parked start comes:
@@ -883,7 +1022,7 @@ class Realign:
 
 
 def realign_run(ring, v0, n, icp, intervals, c=C_LOOP, rho=1.0, mu=0.0, x0=0.0, x_os=0.0,
-                start="held", startup_excess=0.0, capture=None):
+                start="held", startup_excess=0.0, capture=None, curve=None):
     """The model's recursion with the realignment terms (module docstring, the realignment), on
     the measured ring: per reference interval r_k of ``intervals``,
 
@@ -893,6 +1032,9 @@ def realign_run(ring, v0, n, icp, intervals, c=C_LOOP, rho=1.0, mu=0.0, x0=0.0, 
             P_k = O_k + rho y_k,  m_k = mu y_k,  e_k = rho y_k
         lost:  P_k = O_k,  m_k = 0,  e_k = y_k
         v_(k+1) = v_k - (Icp / C)(x_k - x_os)
+
+    (with ``curve``, a RealignCurve at this x0: captured, e_k = curve.e(x_k), m_k = curve.m(x_k)
+    and P_k = O_k + e_k)
 
     from VCTRL v0. ``start``: "held", the state before cycle 0 is the offset the realignment
     holds with v held at v0 (x - x0 = (T_ref - N / f(v0)) / (rho + mu); with v0 the lock point
@@ -913,6 +1055,9 @@ def realign_run(ring, v0, n, icp, intervals, c=C_LOOP, rho=1.0, mu=0.0, x0=0.0, 
         lo, hi = capture
         if math.isnan(lo) or math.isnan(hi) or not lo < hi or lo == math.inf or hi == -math.inf:
             raise ValueError(f"realign run: capture range {capture!r}")
+    if curve is not None and not (isinstance(curve, RealignCurve) and curve.x0 == x0
+                                  and curve.rho == rho and curve.mu == mu):
+        raise ValueError("realign run: a curve that is not a RealignCurve of this x0, rho and mu")
     if start == "held":
         f0 = ring.f(v0)
         if f0 <= 0:
@@ -923,7 +1068,7 @@ def realign_run(ring, v0, n, icp, intervals, c=C_LOOP, rho=1.0, mu=0.0, x0=0.0, 
     elif start == "parked":
         p_prev, m_prev = -x0, 0.0                    # the start as a replacement at y = 0
     elif start == "settled":
-        pre = settle_state(ring, v0, n, icp, c, rho, mu, x0, x_os)
+        pre = settle_state(ring, v0, n, icp, c, rho, mu, x0, x_os, curve)
         v0, p_prev, m_prev = pre["v"], pre["p"], pre["m"]
     else:
         raise ValueError(f"realign run: start {start!r} is not 'held', 'parked' or 'settled'")
@@ -945,6 +1090,9 @@ def realign_run(ring, v0, n, icp, intervals, c=C_LOOP, rho=1.0, mu=0.0, x0=0.0, 
         lost = capture is not None and not (capture[0] <= x <= capture[1])
         if lost:
             p, mem, e = own, 0.0, y
+        elif curve is not None:
+            e = curve.e(x)
+            p, mem = own + e, curve.m(x)
         else:
             p, mem, e = own + rho * y, mu * y, rho * y
         v_next = v - (icp / c) * (x - x_os)
@@ -966,13 +1114,14 @@ SETTLE_LIMIT = 20000          # reference cycles that settle_state may run
 SETTLE_TOL = 1e-16            # s: the offset's change over a cycle that counts as settled
 
 
-def settle_state(ring, v0, n, icp, c=C_LOOP, rho=1.0, mu=0.0, x0=0.0, x_os=0.0):
+def settle_state(ring, v0, n, icp, c=C_LOOP, rho=1.0, mu=0.0, x0=0.0, x_os=0.0, curve=None):
     """The loop settled from v0: realign_run's recursion at T_ref intervals from the state held
     at v0, until the offset moves by less than SETTLE_TOL over a cycle and lies within it of
     x_os. Returns {'v', 'p', 'm', 'cycles'}: VCTRL, the last replaced edge (the reference edge
     at 0) and the memory, the state that realign_run's start 'settled' continues from. Fails
     (ValueError) when it does not settle within SETTLE_LIMIT cycles."""
-    run = realign_run(ring, v0, n, icp, np.full(SETTLE_LIMIT, T_REF), c, rho, mu, x0, x_os)
+    run = realign_run(ring, v0, n, icp, np.full(SETTLE_LIMIT, T_REF), c, rho, mu, x0, x_os,
+                      curve=curve)
     x = run["x"]
     ok = (np.abs(np.diff(x)) < SETTLE_TOL) & (np.abs(x[1:] - x_os) < SETTLE_TOL)
     idx = np.nonzero(ok)[0]
@@ -982,10 +1131,11 @@ def settle_state(ring, v0, n, icp, c=C_LOOP, rho=1.0, mu=0.0, x0=0.0, x_os=0.0):
     ref = run["ref"][k]
     v_next = run["v"][k] - (icp / c) * (x[k] - x_os)
     return {"v": float(v_next), "p": float(run["edges"][k][0] - ref),
-            "m": float(mu * (x[k] - x0)), "cycles": k + 1}
+            "m": float(mu * (x[k] - x0) if curve is None else curve.m(x[k])), "cycles": k + 1}
 
 
-def step_response(ring, v0, n, icp, intervals, c=C_LOOP, rho=1.0, mu=0.0, x0=0.0):
+def step_response(ring, v0, n, icp, intervals, c=C_LOOP, rho=1.0, mu=0.0, x0=0.0, curve=None,
+                  capture=None):
     """The model's realignment errors at the output under given reference intervals (a phase
     step is one interval of T_ref + Delta), no capture range. With rho = 1, mu = 0, x0 = 0 it is
     the recursion from v0 itself (v0: the settled point for a step from lock),
@@ -994,15 +1144,18 @@ def step_response(ring, v0, n, icp, intervals, c=C_LOOP, rho=1.0, mu=0.0, x0=0.0
 
     with the realignment terms, realign_run from the loop settled near v0 (settle_state: x at
     the pump's zero, VCTRL moved from v0 by what the zero offset asks), so that a step starts
-    from a settled loop. Returns the errors e_k (s), one a reference interval of ``intervals``."""
-    clean = rho == 1.0 and mu == 0.0 and x0 == 0.0
+    from a settled loop. ``curve`` and ``capture`` as realign_run's (the measured curve and the
+    capture range; an offset outside the range loses its cycle). Returns the errors e_k (s),
+    one a reference interval of ``intervals``."""
+    clean = rho == 1.0 and mu == 0.0 and x0 == 0.0 and curve is None
     return realign_run(ring, v0, n, icp, intervals, c, rho, mu, x0,
-                       start="held" if clean else "settled")["e"]
+                       start="held" if clean else "settled", curve=curve,
+                       capture=capture)["e"]
 
 
 def relock_wake(ring, v_lock, n, icp, c=C_LOOP, rate=0.0, standby=0.0, c_cp=0.0, v_cp=None,
                 startup_excess=0.0, capture=None, rho=1.0, mu=0.0, x0=0.0, x_os=0.0,
-                at=1e-6, freq_tol=RELOCK_FREQ, phase_tol=RELOCK_PHASE, cycles=2000):
+                curve=None, at=1e-6, freq_tol=RELOCK_FREQ, phase_tol=RELOCK_PHASE, cycles=2000):
     """Relock after ``standby`` seconds (module docstring, relock after standby): VCTRL at wake
     v_wake = v_iso + (c_cp / C)(v_cp - v_iso), v_iso = v_lock + rate x standby; then
     realign_run from the parked start (its first own edge ``startup_excess`` late) over
@@ -1025,7 +1178,8 @@ def relock_wake(ring, v_lock, n, icp, c=C_LOOP, rate=0.0, standby=0.0, c_cp=0.0,
     share = (c_cp / c) * (v_cp - v_iso) if c_cp > 0 else 0.0
     v_wake = v_iso + share
     run = realign_run(ring, v_wake, n, icp, np.full(cycles, T_REF), c, rho, mu, x0, x_os,
-                      start="parked", startup_excess=startup_excess, capture=capture)
+                      start="parked", startup_excess=startup_excess, capture=capture,
+                      curve=curve)
     e, g, lost = run["e"], run["g"], run["lost"]
     fe = np.abs(g / (T_REF - g))
     ok = (~lost) & (np.abs(e) <= phase_tol) & (fe <= freq_tol)
@@ -1072,23 +1226,23 @@ def relock(n, k_t, b, rate, standby, t_ref=T_REF, at=1e-6, freq_tol=RELOCK_FREQ,
     return e0, k * t_ref, fe_at, abs(e_at)
 
 
-def _cycle_gain(f, n, b, path, f_ref):
+def _cycle_gain(f, n, b, path, f_ref, rho=1.0, mu=0.0):
     _check_beta(b)
     if not (isinstance(n, (int, np.integer)) and n >= 2):
         raise ValueError(f"n = {n!r} is not an integer >= 2")
     if path not in ("period", "vctrl"):
         raise ValueError(f"path {path!r} is not 'period' or 'vctrl'")
     f = np.asarray(f, dtype=float)
+    if path == "vctrl":
+        return _noise_loop_part(f, n, b, rho, mu, 0.0, 1.0, f_ref)
+    # a period deviation u of the whole cycle: j u on edge j directly, N u into the own edge
     w = 2 * np.pi * f / (n * f_ref)
-    winv = np.exp(-1j * w * n)
-    g = winv / (1 - (1 - b) * winv)
-    c = 1 - b * g if path == "period" else g
     j = np.arange(1, n)
-    ramp = np.exp(-1j * np.outer(np.atleast_1d(w), j)) @ j
-    return c * ramp.reshape(np.shape(w))
+    ramp = (np.exp(-1j * np.outer(np.atleast_1d(w), j)) @ j).reshape(np.shape(w))
+    return ramp + _noise_loop_part(f, n, b, rho, mu, float(n), 0.0, f_ref)
 
 
-def cycle_noise_psd(f, n, b, phi, path, f_ref=F_REF):
+def cycle_noise_psd(f, n, b, phi, path, f_ref=F_REF, rho=1.0, mu=0.0):
     """Two-sided spectrum S_x(f) (s^2/Hz) of the output's edge-time error from an input once a
     reference cycle (module docstring, slow noise): ``path`` 'period' (u_k, added to every
     period of the cycle) or 'vctrl' (w_k, a step of the period offset after the cycle); ``phi``
@@ -1096,11 +1250,11 @@ def cycle_noise_psd(f, n, b, phi, path, f_ref=F_REF):
     phi = np.asarray(phi, dtype=float)
     if not (np.all(np.isfinite(phi)) and np.all(phi >= 0)):
         raise ValueError("phi must be finite and >= 0")
-    gain = _cycle_gain(f, n, b, path, f_ref)
+    gain = _cycle_gain(f, n, b, path, f_ref, rho, mu)
     return phi * np.abs(gain) ** 2 / (n * n * f_ref)
 
 
-def ring_flicker_psd(f, n, b, k_u, f_ref=F_REF):
+def ring_flicker_psd(f, n, b, k_u, f_ref=F_REF, rho=1.0, mu=0.0):
     """S_x(f) from the ring's flicker noise: a period deviation of two-sided density k_u / |f|
     (s^2/Hz), constant over each reference cycle."""
     if not (math.isfinite(k_u) and k_u >= 0):
@@ -1108,10 +1262,10 @@ def ring_flicker_psd(f, n, b, k_u, f_ref=F_REF):
     f = np.asarray(f, dtype=float)
     if np.any(f == 0):
         raise ValueError("flicker: f = 0 has no finite density")
-    return cycle_noise_psd(f, n, b, f_ref * k_u / np.abs(f), "period", f_ref)
+    return cycle_noise_psd(f, n, b, f_ref * k_u / np.abs(f), "period", f_ref, rho, mu)
 
 
-def vctrl_noise_psd(f, n, b, sigma_w, k_w=0.0, f_ref=F_REF):
+def vctrl_noise_psd(f, n, b, sigma_w, k_w=0.0, f_ref=F_REF, rho=1.0, mu=0.0):
     """S_x(f) from noise charge on the loop capacitor: per-cycle steps w_k = K_T q_k / C of the
     period offset, white with rms ``sigma_w`` (s) plus flicker of density f_ref k_w / |f|."""
     for name, x in (("sigma_w", sigma_w), ("k_w", k_w)):
@@ -1121,7 +1275,7 @@ def vctrl_noise_psd(f, n, b, sigma_w, k_w=0.0, f_ref=F_REF):
     if k_w > 0 and np.any(f == 0):
         raise ValueError("flicker: f = 0 has no finite density")
     phi = sigma_w ** 2 + (f_ref * k_w / np.abs(f) if k_w > 0 else 0.0)
-    return cycle_noise_psd(f, n, b, phi, "vctrl", f_ref)
+    return cycle_noise_psd(f, n, b, phi, "vctrl", f_ref, rho, mu)
 
 
 def psd_rj(f, s_x, f_out, f1=1e6, f2=50e6):
@@ -1135,15 +1289,16 @@ def psd_rj(f, s_x, f_out, f1=1e6, f2=50e6):
 
 
 def rj_budget(n, b, sigma_stage, k_u, sigma_w, k_w=0.0, f1=1e6, f2=50e6, f_ref=F_REF,
-              points=2001):
+              points=2001, rho=1.0, mu=0.0):
     """Integrated jitter (s rms, f1 to f2) by source and in all: {'ring_white', 'ring_flicker',
     'vctrl', 'total'}, and the grid and spectra {'f', 's_ring_white', 's_ring_flicker',
-    's_vctrl'} (two-sided, s^2/Hz). An estimate, as good as its inputs."""
+    's_vctrl'} (two-sided, s^2/Hz), with the realignment terms rho and mu. An estimate, as good
+    as its inputs."""
     f = np.geomspace(f1, f2, points)
     f_out = n * f_ref
-    s = {"s_ring_white": ring_jitter_psd(f, n, b, sigma_stage, f_ref),
-         "s_ring_flicker": ring_flicker_psd(f, n, b, k_u, f_ref),
-         "s_vctrl": vctrl_noise_psd(f, n, b, sigma_w, k_w, f_ref)}
+    s = {"s_ring_white": ring_jitter_psd(f, n, b, sigma_stage, f_ref, rho=rho, mu=mu),
+         "s_ring_flicker": ring_flicker_psd(f, n, b, k_u, f_ref, rho, mu),
+         "s_vctrl": vctrl_noise_psd(f, n, b, sigma_w, k_w, f_ref, rho, mu)}
     out = {k[2:]: psd_rj(f, v, f_out, f1, f2) for k, v in s.items()}
     out["total"] = psd_rj(f, sum(s.values()), f_out, f1, f2)
     out["f"] = f

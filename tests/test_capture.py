@@ -145,7 +145,7 @@ class _Sp:
     """A stand-in for the model bench's Spice: sweep() only hands it to run_ref."""
 
 
-def _short_sweep(monkeypatch, whole, placed, **kw):
+def _short_sweep(monkeypatch, whole, placed, d=None, **kw):
     """sweep() on a record of len(whole) cycles where ``placed`` were placed: run_ref and the
     readers of its crossings replaced by fixed answers."""
     n = len(whole)
@@ -157,7 +157,8 @@ def _short_sweep(monkeypatch, whole, placed, **kw):
     monkeypatch.setattr(cb.realign, "cycles", lambda *a, **k: {
         "x": np.zeros(n), "whole": np.asarray(whole, bool)})
     s = (1e-9, 0.1e-9, 8e-9, np.ones(6) * 1e-9)
-    return cb.sweep(_Sp(), "early", 3, 0.7, 2e-9, s, [0.0] * placed, 5e-12, **kw)
+    return cb.sweep(_Sp(), "early", 3, 0.7, 2e-9, s, [0.0] * placed if d is None else d, 5e-12,
+                    **kw)
 
 
 def test_a_short_record_passes_only_after_a_lost_cycle(monkeypatch):
@@ -172,3 +173,62 @@ def test_a_short_record_passes_only_after_a_lost_cycle(monkeypatch):
     # a record with more cycles than placed fails whatever the flag
     with pytest.raises(RuntimeError):
         _short_sweep(monkeypatch, [1, 0, 1, 1, 1, 1], 5, short_after_loss=True)
+
+
+def test_a_short_record_passes_after_early_aims_alone(monkeypatch):
+    # the record ends before the last cycle, aimed at -210 ps: accepted with short_early
+    d = [0.0, 30e-12, -125e-12, 30e-12, -210e-12]
+    c, _, _ = _short_sweep(monkeypatch, [1, 1, 1, 1], 5, d=d, short_early=True)
+    assert c["placed"] == 5 and c["x"].size == 4
+    # a missing cycle aimed late, or near zero, still fails
+    for bad in ([0.0, 30e-12, -125e-12, -210e-12, 30e-12], [0.0, 30e-12, -125e-12, 30e-12, -50e-12]):
+        with pytest.raises(RuntimeError):
+            _short_sweep(monkeypatch, [1, 1, 1, 1], 5, d=bad, short_early=True)
+
+
+def _cyc(x, whole):
+    n = len(x)
+    return {"x": np.array(x) * 1e-12, "e": np.where(whole, 1.1 * np.array(x) * 1e-12, np.nan),
+            "lag": np.zeros(n), "whole": np.array(whole, bool),
+            "dev": np.zeros((n, N - 1)), "t_ref": np.arange(n) * 6e-9, "j": np.arange(n) * N}
+
+
+def test_unreadable_cycles_are_lost_on_their_aimed_side():
+    aims = np.array([0, 30, -125, 30, -165, 30, -210]) * 1e-12
+    # cycle 5 (aimed -165 ps) reads +808 ps and is not whole: the ring stalled after an early
+    # loss; cycle 7 is missing from the record's end
+    c = _cyc([1.5, 40, -164.8, 190, 808, -268, -120], [1, 1, 1, 1, 0, 1, 1])
+    c = {k: v[:6] if k not in ("t_ref", "j") else v[:6] for k, v in c.items()}
+    out = cb.mark_unreadable(c, aims, 1.0e-9)
+    assert out["placed"] == 7 and out["unreadable"] == [4, 6]
+    # beyond every measured early offset (-268 ps, the garbled cycle after the loss), lost
+    assert out["x"][4] == pytest.approx(-269e-12, abs=1e-18)
+    assert out["x"][6] == pytest.approx(-269e-12, abs=1e-18)
+    assert not out["whole"][4] and not out["whole"][6]
+    assert np.isnan(out["e"][4]) and np.all(np.isnan(out["dev"][6]))
+    # a readable lost cycle (-180 ps, not whole, within half a period) keeps its offset
+    c2 = _cyc([1.5, 40, -180], [1, 1, 0])
+    out2 = cb.mark_unreadable(c2, aims[:3], 1.0e-9)
+    assert out2["unreadable"] == [] and out2["x"][2] == pytest.approx(-180e-12)
+    # a late-aimed unreadable cycle goes to the late side
+    c3 = _cyc([1.5, -700, 20], [1, 0, 1])
+    out3 = cb.mark_unreadable(c3, np.array([0, 300, 30]) * 1e-12, 1.0e-9)
+    assert out3["x"][1] == pytest.approx(300e-12) and not out3["whole"][1]
+    with pytest.raises(ValueError):
+        cb.mark_unreadable(_cyc([1, 2, 3], [1, 1, 1]), aims[:2], 1.0e-9)
+
+
+def test_the_walk_ends_at_an_unreadable_early_cycle():
+    """The capture walk on a record whose early loss read as a late offset: after marking, the
+    early side ends at its last captured point and the late side stays full."""
+    plan = [0.0, 10e-12, 45e-12, 85e-12, 300e-12, 100e-12, -25e-12, 30e-12, -55e-12, 30e-12,
+            -85e-12, 30e-12, -125e-12]
+    c = cycles(plan, early_lim=-200e-12)
+    n = c["x"].size
+    c["x"][-1], c["whole"][-1], c["e"][-1] = 790e-12, False, np.nan
+    raw = cb.figures([c])
+    assert raw["early_full"] and not raw["late_full"]      # the misreading this guards
+    out = cb.mark_unreadable(c, plan[:n], T0)
+    f = cb.figures([out])
+    assert f["late_full"] and not f["early_full"]
+    assert f["first_lost_early_s"] < f["capture_early_s"] < -80e-12

@@ -83,3 +83,87 @@ def test_rj_budget_parts_add_in_power():
     r2 = m.rj_budget(N, B, 0.2e-12, 4e-28, 10e-15, 0.0)
     for k in ("ring_white", "ring_flicker", "vctrl"):
         assert r2[k] == approx(2 * r[k], rel=1e-6)
+
+
+# --- the noise with the realignment terms (rho, mu)
+
+def _impulse_response(n, b, rho, mu, inject, cycles=3000):
+    """Every output edge's error after one input, in time order (an independent time-domain
+    run of the edge recursion): ``inject`` is 'stage i' (one period of cycle 0, i = 1 .. N),
+    'period' (every period of cycle 0) or 'vctrl' (a step of the period offset after cycle 0).
+    Per cycle k: replaced edge a_k = (1 - rho) O_k, memory m_k = -mu O_k, period offset
+    d_k = d_(k-1) - (beta / N) O_k (+ the step), free edges a_k + m_k + j d_k, next own edge
+    O_(k+1) = a_k + m_k + N d_k (+ the input's direct part in cycle 0)."""
+    kind, *arg = inject.split()
+    j = np.arange(n)
+    # cycle 0: the direct part alone (the state before it is zero)
+    if kind == "stage":
+        direct = (j >= int(arg[0])).astype(float)
+        o, d = 1.0, 0.0
+    elif kind == "period":
+        direct = j.astype(float)
+        o, d = float(n), 0.0
+    else:
+        direct = np.zeros(n)
+        o, d = 0.0, 1.0
+    out = [direct]
+    for _ in range(cycles):
+        a = (1 - rho) * o
+        mem = -mu * o
+        d = d - (b / n) * o
+        out.append(np.concatenate(([a], a + mem + np.arange(1, n) * d)))
+        o = a + mem + n * d
+    return np.concatenate(out)
+
+
+def _impulse_energy(n, b, rho, mu, inject):
+    return float(np.sum(_impulse_response(n, b, rho, mu, inject) ** 2))
+
+
+@pytest.mark.parametrize("rho, mu", [(1.3, 0.0), (1.17, -0.02), (0.85, 0.05)])
+def test_noise_with_the_realignment_terms_at_single_frequencies(rho, mu):
+    """The spectra at single frequencies against the DFT of the time-domain responses."""
+    n, b, sig = 8, 0.25, 1e-13
+    f_out = n * F_REF
+    f = np.array([0.7e6, 3.1e6, 11.3e6, 37e6])
+    t = np.arange(n * 3001)
+    ph = np.exp(-2j * np.pi * np.outer(f, t) / f_out)
+    want = sum(np.abs(ph @ _impulse_response(n, b, rho, mu, f"stage {i}")) ** 2
+               for i in range(1, n + 1)) * m.RING_STAGES * sig ** 2 / (n * f_out)
+    got = m.ring_jitter_psd(f, n, b, sig, rho=rho, mu=mu)
+    assert got == approx(want, rel=1e-6)
+    for path in ("period", "vctrl"):
+        want = np.abs(ph @ _impulse_response(n, b, rho, mu, path)) ** 2 * 1e-24 / (n * f_out)
+        assert m.cycle_noise_psd(f, n, b, 1e-24, path, rho=rho, mu=mu) == approx(want, rel=1e-6)
+
+
+@pytest.mark.parametrize("rho, mu", [(1.0, 0.0), (1.3, 0.0), (1.17, -0.02), (0.85, 0.05)])
+def test_noise_with_the_realignment_terms_parseval(rho, mu):
+    """The spectrum's integral over the output's Nyquist band is the mean variance over the
+    cycle's N edges: (1 / N) sum of each input's impulse energy, times its variance."""
+    n, b = 8, 0.25
+    f = np.linspace(-F_OUT * 8 / N / 2, F_OUT * 8 / N / 2, 400001)
+    f_out = n * F_REF
+    sig = 1e-13
+    s = m.ring_jitter_psd(f, n, b, sig, rho=rho, mu=mu)
+    known = m.RING_STAGES * sig ** 2 * sum(
+        _impulse_energy(n, b, rho, mu, f"stage {i}") for i in range(1, n + 1)) / n
+    assert np.trapezoid(s, f) == approx(known, rel=2e-3)
+    for path in ("period", "vctrl"):
+        s = m.cycle_noise_psd(f, n, b, 1e-24, path, rho=rho, mu=mu)
+        # a white input once a cycle: density sigma^2 a cycle, f_ref of band a cycle
+        known = 1e-24 * _impulse_energy(n, b, rho, mu, path) / n * (F_REF / f_out) * f_out / F_REF
+        assert np.trapezoid(s, f) == approx(known, rel=2e-3)
+
+
+def test_the_realignment_terms_move_the_jitter():
+    n, b, sig = 10, 0.2, 0.1e-12
+    clean = m.rj_budget(n, b, sig, 0.0, 0.0)["total"]
+    over = m.rj_budget(n, b, sig, 0.0, 0.0, rho=1.35, mu=0.015)["total"]
+    under = m.rj_budget(n, b, sig, 0.0, 0.0, rho=0.8)["total"]
+    # rho = 1, mu = 0 is the budget before the terms, exactly
+    assert m.rj_budget(n, b, sig, 0.0, 0.0, rho=1.0, mu=0.0)["total"] == clean
+    # an over-correcting replacement carries part of the ring's error past the reference edge
+    assert over > clean and under != approx(clean, rel=1e-3)
+    with pytest.raises(ValueError):
+        m.rj_budget(n, b, sig, 0.0, 0.0, rho=2.5)

@@ -250,9 +250,10 @@ def test_a_wake_beyond_the_last_captured_point_of_a_full_side_relocks():
     assert w["first_x"] > 50 * PS
     # the sweep's late side ends at half the wake's first offset
     runs = dict(GOOD, realign_factor=1.0, memory_slope=0.0, zero_offset_s=0.0,
-                capture_late_s=0.5 * w["first_x"])
-    full = m.Realign.from_runs(dict(runs, late_full=True))
-    cut = m.Realign.from_runs(dict(runs, late_full=False))
+                capture_late_s=0.5 * w["first_x"], held_late_s=0.5 * w["first_x"],
+                **curve_keys(1.0, 0.0, 0.0, -33e-12, 0.5 * w["first_x"], pattern=0.0))
+    full = m.Realign.from_runs(dict(runs, late_full=True, stall_late=False))
+    cut = m.Realign.from_runs(dict(runs, late_full=False, stall_late=True))
     kw = dict(c_cp=0.1e-12, v_cp=1.0)
     # every late point of the sweep captured: no limit there, the wake is realigned and relocks
     w_full = m.relock_wake(ring, 0.6, n, icp, c, capture=full.capture(), **kw)
@@ -268,10 +269,20 @@ def test_a_wake_beyond_the_last_captured_point_of_a_full_side_relocks():
 
 # --- the capture runs' dict
 
+def curve_keys(rho, mu, x0, lo, hi, pattern=4e-12, points=7):
+    """The curve's keys of a capture runs' dict whose points lie on the straight lines
+    e = rho (x - x0) and m = mu (x - x0) + pattern, from lo to hi."""
+    x = np.linspace(lo, hi, points)
+    return {"curve_x_s": x, "curve_e_s": rho * (x - x0), "curve_mx_s": x,
+            "curve_m_s": mu * (x - x0) + pattern}
+
+
 GOOD = {"capture_early_s": -33e-12, "capture_late_s": 189e-12, "realign_factor": 1.22,
         "realign_memory_s": 9e-12, "memory_slope": -0.1, "zero_offset_s": 3e-12,
         "t_free_s": 1000e-12, "early_full": False, "late_full": False,
-        "startup_periods_s": [1037e-12, 1011e-12, 1000e-12, 1000e-12, 1000e-12, 1000e-12]}
+        "startup_periods_s": [1037e-12, 1011e-12, 1000e-12, 1000e-12, 1000e-12, 1000e-12],
+        "held_early_s": -33e-12, "held_late_s": 189e-12, "stall_early": True, "stall_late": True,
+        **curve_keys(1.22, -0.1, 3e-12, -33e-12, 189e-12)}
 
 
 def test_realign_from_runs():
@@ -280,16 +291,22 @@ def test_realign_from_runs():
     # the capture runs keep the memory's sign; the model holds its size
     assert m.Realign.from_runs(dict(GOOD, realign_memory_s=-9e-12)).memory == 9e-12
     assert ra.capture() == (-33e-12, 189e-12)
-    assert ra.keywords() == {"rho": 1.22, "mu": -0.1, "x0": 3e-12}
+    kw = ra.keywords()
+    assert {k: kw[k] for k in ("rho", "mu", "x0")} == {"rho": 1.22, "mu": -0.1, "x0": 3e-12}
+    assert isinstance(kw["curve"], m.RealignCurve)
     assert ra.startup_excess(10) == approx(48e-12, rel=1e-9)
     assert ra.startup_excess(6) == approx(48e-12, rel=1e-9)
     short = dict(GOOD, startup_periods_s=[1037e-12, 1011e-12])
     assert m.Realign.from_runs(short).startup_excess(10) == approx(48e-12, rel=1e-9)
-    # a side that captured every point it had sets no limit; the other keeps its last point
-    assert m.Realign.from_runs(dict(GOOD, late_full=True)).capture() == (-33e-12, math.inf)
-    assert m.Realign.from_runs(dict(GOOD, early_full=True)).capture() == (-math.inf, 189e-12)
-    assert m.Realign.from_runs(dict(GOOD, early_full=True, late_full=True)).capture() == (
+    # a side with no stall sets no limit; a side where one came keeps its outermost whole point
+    assert m.Realign.from_runs(dict(GOOD, stall_late=False)).capture() == (-33e-12, math.inf)
+    assert m.Realign.from_runs(dict(GOOD, stall_early=False)).capture() == (-math.inf, 189e-12)
+    assert m.Realign.from_runs(dict(GOOD, stall_early=False, stall_late=False)).capture() == (
         -math.inf, math.inf)
+    # held points beyond the early limit: the limit is the outermost of them
+    held = dict(GOOD, held_early_s=-80e-12, **curve_keys(1.22, -0.1, 3e-12, -80e-12, 189e-12))
+    assert m.Realign.from_runs(held).capture() == (-80e-12, 189e-12)
+    assert m.Realign.from_runs(held).capture_early == -33e-12
 
 
 @pytest.mark.parametrize("change", [
@@ -297,7 +314,8 @@ def test_realign_from_runs():
     {"startup_periods_s": [1e-9, -1e-9]}, {"capture_early_s": 10e-12},
     {"capture_late_s": -50e-12}, {"realign_factor": 2.5}, {"t_free_s": 0.0},
     {"realign_memory_s": float("inf")}, {"late_full": 1}, {"early_full": "yes"}, "missing",
-    "missing_flag"])
+    "missing_flag", {"stall_early": 0}, {"held_early_s": float("nan")},
+    {"held_early_s": -20e-12}, {"held_late_s": 100e-12}])
 def test_realign_garbled_runs_fail(change):
     d = dict(GOOD)
     if change == "missing":
@@ -351,3 +369,158 @@ def test_realign_passes_the_runs_through_and_checks_them(monkeypatch):
     mod.realign_runs = broken
     with pytest.raises(mb.BenchError, match="seek"):
         mb._realign("sp", 3, 0.7)
+
+
+# --- the measured curve (RealignCurve)
+
+def test_a_straight_curve_is_the_straight_recursion():
+    ring, n, c = linear_ring(), 10, 3e-12
+    icp = icp_for(0.2, n)
+    rho, mu, x0 = 1.22, -0.05, 3 * PS
+    k = curve_keys(rho, mu, x0, -200 * PS, 300 * PS, pattern=4 * PS)
+    cv = m.RealignCurve(k["curve_x_s"], k["curve_e_s"], k["curve_mx_s"], k["curve_m_s"], x0,
+                        rho, mu)
+    r = np.full(40, T)
+    r[5] += 150 * PS
+    r[20] -= 150 * PS
+    a = m.step_response(ring, 0.6, n, icp, r, c, rho, mu, x0)
+    b = m.step_response(ring, 0.6, n, icp, r, c, rho, mu, x0, curve=cv)
+    assert np.max(np.abs(a - b)) < 1e-18
+    # the pattern (the part at x0) does not enter: e(x0) = m(x0) = 0
+    assert cv.e(x0) == approx(0.0) and abs(cv.m(x0)) < 1e-24
+
+
+def test_the_curve_sets_the_large_offsets_and_rho_the_small():
+    ring, n, c = linear_ring(), 10, 3e-12
+    icp = icp_for(0.2, n)
+    rho, mu, x0 = 1.2, 0.0, 0.0
+    # the displacement follows rho within +-100 ps and a slope of 1.6 beyond +100 ps
+    x = np.array([-200, -100, -50, 0, 50, 100, 200, 300]) * PS
+    e = np.where(x > 100 * PS, 1.2 * 100 * PS + 1.6 * (x - 100 * PS), 1.2 * x)
+    cv = m.RealignCurve(x, e, x, np.zeros_like(x), x0, rho, mu)
+    assert cv.e(150 * PS) == approx(120 * PS + 80 * PS, rel=1e-9)
+    assert cv.e(-150 * PS) == approx(-180 * PS, rel=1e-9)
+    # beyond the outermost point the outermost segment's line goes on (1.6 here, not rho)
+    assert cv.e(400 * PS) == approx(e[-1] + 1.6 * 100 * PS, rel=1e-9)
+    assert cv.e(-300 * PS) == approx(-360 * PS, rel=1e-9)
+    r = np.full(30, T)
+    r[5] += 150 * PS
+    straight = m.step_response(ring, 0.6, n, icp, r, c, rho, mu, x0)
+    curved = m.step_response(ring, 0.6, n, icp, r, c, rho, mu, x0, curve=cv)
+    assert straight[5] == approx(1.2 * 150 * PS, rel=0.01)
+    assert curved[5] == approx(200 * PS, rel=0.01)
+    # a small step stays on rho's part of the curve: the two agree
+    r2 = np.full(30, T)
+    r2[5] += 40 * PS
+    assert np.max(np.abs(m.step_response(ring, 0.6, n, icp, r2, c, rho, mu, x0)
+                         - m.step_response(ring, 0.6, n, icp, r2, c, rho, mu, x0, curve=cv))) < 1e-16
+
+
+def test_the_curves_memory_moves_the_next_own_edge():
+    ring, n, c = linear_ring(), 10, 3e-12
+    rho, mu, x0 = 1.0, 0.0, 0.0
+    x = np.array([-100, 0, 100, 200]) * PS
+    shift = np.array([0.0, 0.0, 0.0, 20.0]) * PS          # 20 ps more at +200 ps alone
+    cv = m.RealignCurve(x, x, x, shift, x0, rho, mu)
+    r = np.full(6, T)
+    r[2] += 200 * PS
+    run = m.realign_run(ring, 0.6, n, 0.0, r, c, rho, mu, x0, curve=cv)
+    ref = m.realign_run(ring, 0.6, n, 0.0, r, c, rho, mu, x0)
+    # with no pump the next cycle's offset is moved earlier by the shift of the own edge
+    assert run["x"][3] - ref["x"][3] == approx(-20 * PS, rel=1e-6)
+    assert run["edges"][2][1] - ref["edges"][2][1] == approx(20 * PS, rel=1e-6)
+
+
+def test_a_step_beyond_the_capture_range_loses_its_cycle():
+    ring, n, c = linear_ring(), 10, 3e-12
+    icp = icp_for(0.2, n)
+    rho, mu, x0 = 1.0, 0.0, 0.0
+    r = np.full(30, T)
+    r[5] -= 150 * PS
+    held = m.step_response(ring, 0.6, n, icp, r, c, rho, mu, x0, capture=(-200 * PS, math.inf))
+    lost = m.step_response(ring, 0.6, n, icp, r, c, rho, mu, x0, capture=(-120 * PS, math.inf))
+    assert held[5] == approx(-150 * PS, rel=0.01)
+    # lost: the ring's own edge passes, its phase carries, and the next cycle is off too
+    assert lost[5] == approx(-150 * PS, rel=0.01)
+    assert abs(lost[6]) > 100 * PS > abs(held[6])
+
+
+@pytest.mark.parametrize("bad", ["nan", "short", "one_offset", "x0_out", "length"])
+def test_a_garbled_curve_fails(bad):
+    x = np.array([-100, 0, 100]) * PS
+    e = 1.1 * x
+    args = [x, e, x, 0 * x, 0.0, 1.1, 0.0]
+    if bad == "nan":
+        args[1] = np.array([np.nan, 0, 1e-10])
+    elif bad == "short":
+        args[0] = args[1] = np.array([0.0])
+    elif bad == "one_offset":
+        args[2] = np.zeros(3)
+    elif bad == "x0_out":
+        args[4] = 150 * PS
+    elif bad == "length":
+        args[3] = np.zeros(2)
+    with pytest.raises(ValueError):
+        m.RealignCurve(*args)
+
+
+def test_the_curve_in_the_runs_dict():
+    # points at one offset are averaged
+    cv = m.RealignCurve([0.0, 0.0, 1e-10], [1e-12, 3e-12, 1.2e-10], [0.0, 1e-10], [0.0, 0.0],
+                        0.0, 1.2, 0.0)
+    assert cv.ev[0] == approx(2e-12, rel=1e-12)
+    for key in m.Realign.CURVE:
+        d = dict(GOOD)
+        del d[key]
+        with pytest.raises(ValueError, match="missing"):
+            m.Realign.from_runs(d)
+    # a curve point beyond the held points' reach is refused
+    with pytest.raises(ValueError, match="outside the held points' reach"):
+        m.Realign.from_runs(dict(GOOD, **curve_keys(1.22, -0.1, 3e-12, -60e-12, 189e-12)))
+    ra = m.Realign.from_runs(GOOD)
+    ring, n, c = linear_ring(), 10, 3e-12
+    # a curve of another x0 is refused by the recursion
+    with pytest.raises(ValueError, match="curve"):
+        m.realign_run(ring, 0.6, n, 1e-6, np.full(3, T), c, ra.rho, ra.mu, 0.0, curve=ra.curve)
+
+
+def test_a_step_onto_held_points_restarts_the_ring_from_the_held_edge():
+    """Past the early limit the edge waits at the window's opening (held points, e about
+    constant): the step's cycle reads the held displacement, not the step, and the next cycle
+    starts from the held edge; a stall there instead loses the cycle and carries the phase."""
+    ring, n, c = linear_ring(), 10, 3e-12
+    icp = icp_for(0.2, n)
+    rho, mu, x0 = 1.0, 0.0, 0.0
+    x = np.array([-200, -170, -130, -100, 0, 100, 300]) * PS
+    e = np.array([-128, -125, -120, -100, 0, 100, 300]) * PS    # held beyond -130 ps
+    cv = m.RealignCurve(x, e, x, np.zeros_like(x), x0, rho, mu)
+    r = np.full(30, T)
+    r[5] -= 150 * PS
+    held = m.step_response(ring, 0.6, n, icp, r, c, rho, mu, x0, curve=cv)
+    lost = m.step_response(ring, 0.6, n, icp, r, c, rho, mu, x0, curve=cv,
+                           capture=(-130 * PS, math.inf))
+    assert held[5] == approx(-122.5 * PS, rel=0.02)
+    # the next cycle starts from the held edge, 27.5 ps after the reference, and the pump's
+    # answer to the offset (-150 ps) shortens the ring's N periods by beta x 150 = 30 ps:
+    # -27.5 + 30 = +2.5 ps
+    assert held[6] == approx(2.5 * PS, abs=1 * PS)
+    # a stall: the ring's phase carries, -150 + 30 = -120 ps
+    assert lost[5] == approx(-150 * PS, rel=0.01)
+    assert lost[6] == approx(-120 * PS, abs=8 * PS)
+
+
+def test_the_relock_frequency_criterion_is_seen_and_can_miss():
+    ring, n, c = linear_ring(), 10, 3e-12
+    icp = icp_for(0.2, n)
+    kw = dict(c_cp=0.1e-12, v_cp=1.0)
+    w = m.relock_wake(ring, 0.6, n, icp, c, **kw)
+    # the frequency error of each cycle is |g_k| / (T_ref - g_k), g_k the interval less N periods
+    g = w["run"]["g"]
+    assert w["freq_err_at"] == approx(abs(g[100]) / (T - g[100]), rel=1e-12)
+    # a tighter frequency tolerance alone moves the relock later
+    assert m.relock_wake(ring, 0.6, n, icp, c, freq_tol=1e-3, **kw)["relock_s"] > w["relock_s"]
+    # with almost no pump the ring keeps the wake's frequency error: 13.3 mV of charge share at
+    # K_T = 0.9 ns/V is 12 ps a period, 1.2 % at 1 us after the wake, over the row's 1 %
+    weak = m.relock_wake(ring, 0.6, n, 1e-12, c, **kw)
+    assert weak["freq_err_at"] == approx(0.012, rel=0.03)
+    assert weak["freq_err_at"] > 0.01 and weak["relock_s"] is None

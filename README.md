@@ -176,35 +176,39 @@ realignment error on CLKOUT: tt falls from +224 ps to +1.4 ps, ff from +280 ps t
 
 **The model** carries the realignment factor rho, the memory slope mu and the zero offset x0 that
 the capture runs measure at the corner (at the lock point of 1.0 GHz; at N = 6 and 8 borrowed from
-N = 10's band, which the bench's realign_ratio and realign_band say), the output's jitter transfer
-over all N edges for peaking_db, and a wake with CP's charge share at ISO's release, the ring's
-first periods after EN and the capture range; a side of the capture runs that captured every point
-it had sets no limit, and the ring is measured at the wake's VCTRL where that lies outside its
-other points (docs/notes/model-realignment.md). The capture runs' cheap plan (+300 to -125 ps)
-captured both its outermost points at every model point of the CI run, so the model holds no
-capture limit at all, where the dense sweeps find the early limit at -128 to -187 ps: for an
-early wake the model is optimistic (a plan that reaches the limits is open, signoff/pending). On these definitions peaking misses at tt and ff
-(the output's transfer peaks even with a clean replacement, growing with the per-cycle gain), and
-the relock rows are met at every point (until 20 Dec the wake at ff, 125 C was lost against the
-capture runs' last late point, +273.6 ps, which they had captured). The cold lock misses (prints
-nan) when the loop's settling runs past the logic's SETTLE_CYC; the trim search's outcome is not
-modelled yet. Checked once on the transistors (`make wake CORNER=C`, not in CI,
+N = 10's band, which the bench's realign_ratio and realign_band say), and since 20 Dec their
+measured curve: the displacement and the next own edge's shift at every captured and held point,
+out to +300 and -210 ps, piecewise linear, which the recursion takes in place of the straight
+rho and mu (the linearised bandwidth and peaking keep the fitted rho and mu). Beyond the early
+limit the capture runs find two kinds of point: held ones at ss (the edge waits at the window's
+opening and the ring restarts from it) and stalls at tt and ff (the edge is lost and the cycles
+after it garbled); a cycle beyond the last whole point before a stall is lost in the model, and a
+side with no stall has no limit (docs/notes/model-realignment.md). The output's jitter transfer
+over all N edges gives peaking_db; the wake has CP's charge share at ISO's release, the ring's
+first periods after EN and that range, and the ring is measured at the wake's VCTRL where that
+lies outside its other points. On these definitions peaking misses at tt and ff (the output's
+transfer peaks even with a clean replacement, growing with the per-cycle gain), and the relock
+rows are met at every point. The cold lock misses (prints nan) when the loop's settling runs past
+the logic's SETTLE_CYC; the trim search's outcome is not modelled yet (signoff/pending,
+cold-lock-trim). Checked once on the transistors (`make wake CORNER=C`, not in CI,
 docs/notes/wake-check.md): the transistor loop relocks after 100 us of standby in 0.23 us at tt
-and 0.13 us at ss (model 0.08 and 0.16 us), but at ff it does not relock within 30 cycles where
-the model relocks in 0.06 us: the model's wake is optimistic there; at ff, 125 C (20 Dec) the
-transistors relock in 0.10 us and the model in 0.16 us. The agreement bench (150 ps
-late and early steps of REF, each from a settled loop, `make agreement`, the CI run of ed1b876):
-the late steps agree within 13.3 % (tt), 8.7 % (ss) and 20.0 % (ff); the early steps do not
-(41.9, 42.6 and 62.4 %): the early step lands where the realignment's factor grows, beyond what
-the model's one rho holds (docs/notes/agreement-second-cut.md).
+and 0.13 us at ss (model 0.08 and 0.16 us at the time), but at ff it does not relock within 30
+cycles where the model relocks in 0.06 us: the model's wake is optimistic there; at ff, 125 C
+(20 Dec, the measured curve in the model) the transistors relock in 0.10 us and the model in 0.14
+us. The agreement bench (150 ps late and early steps of REF, each from a settled loop, `make
+agreement`; development runs of 20 Dec with the measured curve, schematic): tt 3.91 %, ss 23.70 %,
+ff 13.52 % (41.89, 42.59 and 62.36 % with the straight rho in the CI run of 7ce7bfe); at ss the
+early step lands on held points, where the loop holds the edge 17 ps nearer the reference than the
+capture deck (docs/notes/agreement-second-cut.md, section 6).
 
 The spread and spur figures of the closed loop are from a noiseless transient: they are
 deterministic (settling, ripple, realignment disturbance), not random jitter. Random jitter and
 phase noise are estimates from simulated sensitivities and device noise in the model, and say so:
 the model bench (at N = 10) times charge kicks on the ring's loop nodes against an unkicked copy,
 runs .noise on the ring frozen at phases of its cycle and on the pump into VCTRL, and feeds the
-model's jitter budget (benches/noise_runs.py, docs/notes/noise-first-cut.md); the budget keeps a
-clean replacement (rho = 1). The phase noise by source at typical (schematic; the CI run's model
+model's jitter budget (benches/noise_runs.py, docs/notes/noise-first-cut.md); since 20 Dec the
+budget carries the realignment terms rho and mu (development runs at N = 10: rj 0.52 to 0.62 ps,
+0.55 to 0.63 ps with a clean replacement; docs/notes/model-realignment.md). The phase noise by source at typical (schematic; the CI run's model
 point tt, N = 10, the same point as `signoff sim signoff/ibrim.toml model --corner tt --at
 ratio=10`; drawn by `python3 benches/plot_noise.py RUN_FOLDER docs/plots/phase_noise_tt.png`):
 

@@ -126,3 +126,34 @@ above the aim of ~8 minutes a corner; the signoff configuration's 40-minute benc
 with a margin of about 2.5 at this load. What would cut it: the window cannot shrink, the settling cycles are 9 of 47; a larger
 time step reads the large step errors up to 31 ps off (docs/notes/time-step.md), so it was not
 taken.
+
+## 6. Attempt on the model: the measured curve, held points and stalls (20 Dec)
+
+The model of the agreement (ibrim.model.step_response) took the capture runs' measured curve and
+the model's range from their stalls (docs/notes/model-realignment.md, second part; the capture
+plan out to +300 and -210 ps). The transistor runs are unchanged (the same decks, presets and
+windows; every transistor figure below equals the run's before to the printed digit).
+`signoff sim signoff/ibrim.toml agreement --corner tt,ss,ff` (schematic, development runs of
+20 Dec, 14 to 16 minutes each on 8 cores, 70 to 81 CPU-minutes):
+
+| corner | step_error_pct before (the straight rho) | with the curve, the straight line's loss beyond the limit | with the curve and the held points |
+|---|---|---|---|
+| tt | 41.89 % | 3.91 % | 3.91 % |
+| ss | 42.59 % | 52.92 % | 23.70 % |
+| ff | 62.36 % | 13.52 % | 13.52 % |
+
+- tt and ff: the early step's cycle on the measured curve brings the early step within 4 % and
+  14 % (tt: the step's cycle -223.1 ps and the next +112.1 ps, against the transistors' -221.7
+  and +121.2 ps, where rho read -176.1 and +59.4 ps; ff: -268.2 and +188.9 against -293.9 and
+  +224.3 ps); the late steps as before.
+- ss: the -150 ps step lies beyond the early limit (-132.7 ps), where the capture runs' points
+  are held (the edge waits at the window's opening, the ring restarts from it). Taken as a lost
+  cycle (the ring's phase carried) the model read -150.2 ps and then -114.5 ps against the
+  transistors' -108.9 and -19.9 ps (52.9 %); with the held points in the curve it reads
+  -125.8 ps and then +6.5 ps (23.7 %). What is left is the held displacement itself: the loop
+  holds the edge 17 ps nearer the reference than the capture deck does (-108.9 against about
+  -123 ps at the step's offset), and the next cycle starts from there, 26 ps apart.
+- The row stays missed at ss: 23.70 % against 20 % (the late step there 7.87 %). This is the
+  first recorded attempt on the model's side of the row (the circuit's, the second mux, is in
+  docs/notes/realignment-window.md); the held displacement of the loop against the capture
+  deck's is the lead for the next.

@@ -118,3 +118,89 @@ signoff/ibrim.toml (every cell in its `cell` list).
   pattern the free periods' fixed part at x0 (each free period's line over those offsets, read
   at x0; the largest in magnitude, sign kept). Known answers in tests/test_realign.py; the
   capture bench and the model bench print both.
+
+## The measured curve, held points and stalls, the jitter with rho and mu (20 Dec, second part)
+
+**What failed.** (1) The model's realignment was the straight line rho (x - x0) fitted over
++-100 ps, so a 150 ps step read rho x 150 ps where the ring gives its own displacement there,
+and the early step missed the agreement row by most of its error at tt and ff (step_error_pct
+41.9 and 62.4 %). (2) The capture runs' cheap plan ended at -125 ps, inside the early limit
+at every model point, so the model held no early limit at all (above). (3) rj_ps kept a clean
+replacement (rho = 1, mu = 0).
+
+**What the runs showed on the way.** With the plan taken out to -165 and -210 ps, the points
+beyond the early limit are of two kinds, and they are not where a straight line would put them:
+- at ss (125 C and -40 C) they are *held*: the cycle still holds N periods, the edge waits at
+  the window's opening and the ring restarts from it (ss, 125 C: -172.5 ps gives -125.1 ps and
+  -216.8 ps gives -129.3 ps, against -120.5 ps at -132.7 ps, the last captured point; the lag
+  grows by about the offset);
+- at tt and ff they *stall*: the cycle does not hold N periods, OWN's nearest fall is an edge of
+  another period (the offset reads +790 to +808 ps), and at tt, -40 C and 125 C the record even
+  ends before the last cycle (17 of 18 placed). The capture walk took such a cycle for a late
+  loss: the late side read "not full" and the early side "full" (tt: early -175.3 ps with no
+  limit, late limit 289.3 ps).
+The agreement's transistor loop shows the same at ss: the 150 ps early step reads -108.9 ps in
+its cycle and -19.9 ps in the next (a held edge and a restart), where the model with the
+straight line and the capture range read -150.2 and -114.5 ps (a lost cycle, its phase
+carried): step_error_pct 52.9 % at ss in that development run, while tt and ff fell to 3.9 and
+13.5 % with the curve alone.
+
+**Fix.**
+- The capture plan (benches/capture_bench.py, CHEAP_PLAN): 18 cycles in place of 13: +150 ps
+  beside +300 ps on the late side, and -165 and -210 ps after -125 ps on the early side, each
+  after a buffer at +30 ps. A cycle whose offset cannot be read (not whole and beyond half a free
+  period, or missing from the record's end) is taken as lost on the side it was aimed at,
+  beyond every measured offset there (mark_unreadable; the record may end after a cycle aimed
+  beyond -100 ps). Tests: tests/test_capture.py (the misreading reproduced and corrected).
+- The capture runs return, beside the limits, the held points' reach on each side (the
+  outermost point whose cycle held N periods, walking outward from the limit to the first that
+  did not) and whether a stall came beyond it, and the curve: the displacement of every fit
+  point within that reach and the next own edge's shift (the sum of the free periods'
+  deviations) of every point whose free periods were read.
+- ibrim.model.RealignCurve: e(x) and m(x), piecewise linear through those points, less their
+  values at x0; beyond the outermost point the outermost segment's line (about rho on a side
+  that follows the reference, about 0 on a side that ends in held points). realign_run, settle
+  _state, step_response, settling_cycles and relock_wake take it (``curve``) in place of rho y
+  and mu y. Realign.capture now gives the model's range from the stalls: the outermost whole
+  point of a side where a stall came next, no limit on a side with none. The linearised
+  transfers (bandwidth, peaking) keep the fitted rho and mu.
+- The jitter budget with rho and mu (ibrim.model._noise_loop_part, module docstring): the
+  replaced edge at (1 - rho) O_k, the free edges at a O_k + j d_k, the loop's D(z). Known
+  answers (tests/test_model_noise.py): rho = 1, mu = 0 is the budget before, exactly; at rho
+  1.3, 1.17 (mu -0.02) and 0.85 (mu 0.05) the spectra at single frequencies equal the DFT of an
+  independent time-domain run of the edge recursion to 1e-6, and their integral is the mean
+  edge variance (Parseval); a flipped sign on the replaced edge's term fails the first test.
+- Known answers for the curve (tests/test_model_realign.py): a straight curve is the straight
+  recursion to 1e-18 s; a curve that steepens beyond +100 ps sets a 150 ps step's cycle to its
+  value there (200 ps, against 180 ps on rho); the curve's memory moves the next own edge; a
+  step onto held points reads the held displacement and restarts from the held edge (+2.5 ps
+  next), and the same step with a stall there loses the cycle (-120 ps next); garbled curves,
+  a missing curve key and a point beyond the reach fail.
+- The gmin stepping that fails on every capture deck (ring and counter) is skipped
+  (``gminsteps=0``): source stepping, where ngspice ended up anyway, reaches the same operating
+  point (within 0.1 nV at tt) in about 200 Newton iterations in place of 2,400 (5 s of CPU a
+  run, two runs a model point).
+
+**Development runs** (`signoff sim signoff/ibrim.toml model --corner tt,ss,ff --at ratio=10`, the
+eleven N = 10 points, schematic, 20 Dec): the model's early range is now tt -175.3 ps (-40 C
+-160.8, 125 C -185.6), ff -164.8 (125 C -160.1), each the last captured point before a stall;
+at ss (125 C and -40 C) the early side ends in held points and has no limit in the model; the
+late side has no stall anywhere (captured out to +264 to +318 ps). The rows read: relock 0.03 to
+0.15 us (tt, 125 C the slowest; ff, 125 C 0.14 us, 0.16 before), relock_phase at most 3.28 ps,
+relock_frequency at most 0.033 %, cold_lock 9.75 to 11.2 us (ss 11.17 before), rj_ps 0.52 to
+0.62 ps with rho and mu (0.55 to 0.63 with a clean replacement: at tt 0.5664 against 0.6161),
+bandwidth and peaking as before (they keep the fitted rho and mu). The CPU of the capture runs a
+point: realign 44 to 60 s and seek 5 to 7.5 s with eleven points side by side (the CI run of
+7ce7bfe: 36 to 64 s and 6 to 17 s).
+
+The agreement re-scored on this model (`signoff sim signoff/ibrim.toml agreement --corner
+tt,ss,ff`, development runs, 20 Dec; docs/notes/agreement-second-cut.md, section 6):
+step_error_pct tt 3.91 %, ss 23.70 %, ff 13.52 % (41.89, 42.59 and 62.36 % on the straight rho);
+the wake checked again on the transistors at ff, 125 C (docs/notes/wake-check.md): transistors
+0.10 us, model 0.14 us.
+
+**Open after this part.** The cold lock's trim search outcome (signoff/pending, cold-lock-trim);
+the realignment terms at N = 6 and 8 (still N = 10's band's, and printed so); the stall's
+aftermath (the model lets the ring's own edge pass and carries its phase; on the transistors
+the cycles after a stall are garbled); the loop's held displacement at ss, 17 ps nearer the
+reference than the capture deck's; the model's start after a parked wake (docs/notes/wake-check.md).

@@ -63,3 +63,15 @@ come from its parked start (the first own edge late by the start-up periods' exc
 here); the transistors' latency at the start is 817 ps. The open items above stand: at ff,
 -40 C the transistor loop did not relock within 30 cycles, and the model's start is not the
 transistors'.
+
+## ff, 125 C, with the measured curve in the model (20 Dec, second run)
+
+The same run (`signoff sim signoff/ibrim.toml wake --corner ff --at temp=125`, schematic, 14
+minutes of one thread) after the model took the capture runs' measured curve (the displacement
+and the next own edge's shift at each captured and held point, docs/notes/model-realignment.md)
+and the capture plan out to +300 and -210 ps (that development copy carried the curve past its outermost points with rho; the committed model goes on with the outermost segment's line instead, and its model bench reads the same relock, 0.14 us, at this point): the transistor loop's figures are the run's before
+to the printed digit (+236.4, +277.8, +220.8 ps at the first cycles, +35.1 at cycle 10, relock
+0.10 us); the model's first errors are now +296.6, +427.6, +275.4, +257.4, +203.4 ps, +70.6 at
+cycle 10, and it relocks in 0.14 us (0.16 us before). The model still starts later than the
+transistors (its parked start) and decays more slowly (about 0.82 a cycle over cycles 3 to 15,
+against 0.73); its relock, the row's figure, stays on the slow side of the transistors'.
