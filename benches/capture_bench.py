@@ -523,7 +523,10 @@ def main():
                              ("late", f["late_full"], f["first_lost_late_s"])):
         print(f"* {side} side: " + ("every point captured: the range reaches at least the "
                                     "figure" if full else
-                                    f"first point not captured at {lost * 1e12:.1f} ps"))
+                                    f"first point not captured at {lost * 1e12:.1f} ps")
+              + f"; held points (N periods, the edge held) out to {f[f'held_{side}_s'] * 1e12:.1f}"
+              + " ps, " + ("then a stall (the model's limit)" if f[f"stall_{side}"] else
+                           "no stall (no limit in the model)"))
 
     def opt(d, k, scale, fmt, unit=""):
         return format(d[k] * scale, fmt) + unit if k in d else "not read"

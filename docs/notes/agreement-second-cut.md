@@ -157,3 +157,10 @@ windows; every transistor figure below equals the run's before to the printed di
   first recorded attempt on the model's side of the row (the circuit's, the second mux, is in
   docs/notes/realignment-window.md); the held displacement of the loop against the capture
   deck's is the lead for the next.
+- Tried on the way and not kept: the capture deck lacks ibrim_core's wire estimates on FB (2 fF)
+  and SEL (3 fF), which could have opened the counter's window earlier than in the loop. With
+  them (development runs of the model and agreement benches, 20 Dec) the held displacement at ss
+  moved by 0.3 ps (-125.5 against -125.8 ps in the step's cycle) and step_error_pct read tt 3.70,
+  ss 23.46, ff 13.52 %: not the cause, and the deck was left as it was. A candidate not yet
+  checked: in the loop VCTRL moves inside the step's cycle (the pump answers the early REFD while
+  the edge waits), where the capture deck holds it with a source.
