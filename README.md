@@ -198,8 +198,8 @@ cycles where the model relocks in 0.06 us: the model's wake is optimistic there;
 us. The agreement bench (150 ps late and early steps of REF, each from a settled loop, `make
 agreement`; development runs of 20 Dec with the measured curve, schematic): tt 3.91 %, ss 23.70 %,
 ff 13.52 % (41.89, 42.59 and 62.36 % with the straight rho in the CI run of 7ce7bfe); at ss the
-early step lands on held points, where the loop holds the edge 17 ps nearer the reference than the
-capture deck (docs/notes/agreement-second-cut.md, section 6).
+early step lands on held points, where the loop holds the edge about 14 ps later (nearer the ring's own
+edge) than the capture deck (docs/notes/agreement-second-cut.md, section 6).
 
 The spread and spur figures of the closed loop are from a noiseless transient: they are
 deterministic (settling, ripple, realignment disturbance), not random jitter. Random jitter and

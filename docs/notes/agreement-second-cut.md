@@ -151,8 +151,8 @@ windows; every transistor figure below equals the run's before to the printed di
   cycle (the ring's phase carried) the model read -150.2 ps and then -114.5 ps against the
   transistors' -108.9 and -19.9 ps (52.9 %); with the held points in the curve it reads
   -125.8 ps and then +6.5 ps (23.7 %). What is left is the held displacement itself: the loop
-  holds the edge 17 ps nearer the reference than the capture deck does (-108.9 against about
-  -123 ps at the step's offset), and the next cycle starts from there, 26 ps apart.
+  holds the edge about 14 ps later (nearer the ring's own edge) than the capture deck does
+  (-108.9 against about -123 ps at the step's offset), and the next cycle starts from there, 26 ps apart.
 - The row stays missed at ss: 23.70 % against 20 % (the late step there 7.87 %). This is the
   first recorded attempt on the model's side of the row (the circuit's, the second mux, is in
   docs/notes/realignment-window.md); the held displacement of the loop against the capture

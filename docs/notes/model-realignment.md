@@ -202,5 +202,5 @@ the wake checked again on the transistors at ff, 125 C (docs/notes/wake-check.md
 **Open after this part.** The cold lock's trim search outcome (signoff/pending, cold-lock-trim);
 the realignment terms at N = 6 and 8 (still N = 10's band's, and printed so); the stall's
 aftermath (the model lets the ring's own edge pass and carries its phase; on the transistors
-the cycles after a stall are garbled); the loop's held displacement at ss, 17 ps nearer the
-reference than the capture deck's; the model's start after a parked wake (docs/notes/wake-check.md).
+the cycles after a stall are garbled); the loop's held displacement at ss, about 14 ps later (nearer
+the ring's own edge) than the capture deck's; the model's start after a parked wake (docs/notes/wake-check.md).
