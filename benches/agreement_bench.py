@@ -235,10 +235,11 @@ def fit_line(who, e, lo, hi):
 # The model's realignment keywords (rho, mu, x0 of ibrim.model.step_response), measured by the
 # capture bench at this corner (benches.capture_bench.realign_runs). Until they are in, the model
 # runs without them: this is the one place where they are passed.
-def realign_keywords(sp, band, v_lock):
-    """The model's realignment terms (rho, mu, x0) at this band and VCTRL, from the model bench's
-    capture runs (benches/capture_bench.py, realign_runs, through model_bench._realign)."""
-    return mb._realign(sp, band, v_lock)
+def realign_keywords(sp, band, v_lock, k_t):
+    """The model's realignment terms (rho, mu, x0) at this band, from the model bench's capture
+    runs (benches/capture_bench.py, realign_runs, through model_bench._realign) at the VCTRL
+    where ring and counter run at the lock period (from v_lock with the period gain k_t)."""
+    return mb._realign(sp, band, v_lock, k_t)
 
 
 def main():
@@ -264,7 +265,7 @@ def main():
     v0 = v_lock + LOOP_OFFSET_V[corner]
     launch = start_loops(sp, [("launch", band, code, v0, [T_FIRST], T_FIRST + 1.3 * m.T_REF)])
     try:
-        ra = realign_keywords(sp, band, v_lock)
+        ra = realign_keywords(sp, band, v_lock, k_t)
     except BaseException:
         for _, log, p in launch:
             p.wait()

@@ -25,7 +25,9 @@ period T0 of each free period in the cycle after a replaced edge. It prints:
   realign_pattern_ps the part that does not move with the offset: each free period's deviation
                     from T0 at x0 (its line over the same points), the largest in magnitude,
                     sign kept (ibrim.realign.realign_pattern)
-  memory_slope, zero_offset_ps, t_free_ps, band, lock_vctrl_v, k_t_ns_per_v beside them
+  memory_slope, zero_offset_ps, t_free_ps, band, lock_vctrl_v (the ring alone's), capture_vctrl_v
+                    (where ring and counter run at the lock period: the sweeps' VCTRL),
+                    k_t_ns_per_v beside them
 What it simulates (schematic, one ngspice thread a run):
   1. The band search and the lock point of the model bench (benches/model_bench.py, steps 1 and
      2: the ring alone, free-running): band, lock VCTRL, K_T.
@@ -194,6 +196,31 @@ def seek(sp, band, v, t0, step, tag="seek"):
         raise _error(sp)(f"seek: REF to REFM {ref_to_mux:.3e} s, free period {t_free:.3e} s")
     startup = np.diff(np.concatenate(([r0], own[:N_CAP])))
     return t_free, ref_to_mux, own[N_CAP - 1], startup
+
+
+T_LOCK = 1e-9              # the ring's period at the lock point of 1.0 GHz (s)
+
+
+def seek_at_lock(sp, band, v, k_t, step, tag):
+    """The seek at the VCTRL where ring and counter run at the lock period: a seek run at ``v``
+    (the ring alone's lock point), then, with ``k_t`` (the ring's period gain, s/V), VCTRL moved
+    by (t_free - T_LOCK) / k_t and the seek run again there; the counter's inputs on OUT and FB
+    slow the ring (the seek read T0 0.7 to 1.0 % long at the ring alone's lock point, 20 Dec), so
+    that the ring alone's lock point lies below the loop's. Without ``k_t`` the one seek at v.
+    Returns (VCTRL of the seek used, its seek tuple)."""
+    s = seek(sp, band, v, T_START, step, tag)
+    if k_t is None:
+        return v, s
+    if not (isinstance(k_t, (int, float, np.floating)) and np.isfinite(k_t) and k_t > 0):
+        raise _error(sp)(f"seek: K_T {k_t!r} is not a positive period gain")
+    v1 = v + (s[0] - T_LOCK) / k_t
+    if not V_HOLD[0] <= v1 <= V_HOLD[1]:
+        raise _error(sp)(f"seek: the lock period needs VCTRL {v1:.4f} V, outside "
+                         f"{V_HOLD[0]} .. {V_HOLD[1]} V (from {v:.4f} V, T0 {s[0] * 1e12:.2f} ps)")
+    return v1, seek(sp, band, v1, T_START, step, tag + "_lock")
+
+
+V_HOLD = (0.3, 0.95)       # VCTRL that seek_at_lock accepts (the model bench's control window)
 
 
 def sweep(sp, tag, band, v, t0, s, d, step, short_after_loss=False, short_early=False):
@@ -396,7 +423,7 @@ def figures(cs):
     return out
 
 
-def realign_runs(sp, band, v_lock):
+def realign_runs(sp, band, v_lock, k_t=None):
     """The realignment figures at ``band`` and VCTRL held at ``v_lock`` (V), cheaply: a seek run
     and one transient of ring and counter (N = 6) at a 20 ps time step, 18 cycles (CHEAP_PLAN:
     a start cycle on the ring's own edge; +10, +45, +85 ps; +150 and +300 ps for the late side
@@ -407,7 +434,9 @@ def realign_runs(sp, band, v_lock):
     moving it ~10 ps earlier): -25, -55, -85 ps for the fit, then -125, -165 and -210 ps, last,
     outward to the early limit (a lost early point garbles the cycles after it, which enter no
     figure; the record may end there); the fit's points so lie about evenly on both sides of
-    x0). ``sp`` is benches.model_bench.Spice (header, netlist, vdd, run folder).
+    x0). ``sp`` is benches.model_bench.Spice (header, netlist, vdd, run folder). With ``k_t``
+    (s/V) the runs are taken at the VCTRL where ring and counter run at the lock period
+    (seek_at_lock), returned as vctrl_v; without it at ``v_lock``.
 
     Returns a dict, seconds unless named: capture_early_s, capture_late_s (the extreme
     captured offsets x; early_full / late_full say the side captured every point it had),
@@ -424,7 +453,7 @@ def realign_runs(sp, band, v_lock):
     the CPU and the cycles) when a figure cannot be read."""
     cpu0 = _cpu()
     t0 = T_START
-    s = seek(sp, band, v_lock, t0, CHEAP_STEP, "seek_cheap")
+    v_lock, s = seek_at_lock(sp, band, v_lock, k_t, CHEAP_STEP, "seek_cheap")
     d = [dd for dd, _ in CHEAP_PLAN]
     for tries in range(MAX_TRIES):
         c, t_free, x = sweep(sp, f"realign{tries}", band, v_lock, t0, s, d, CHEAP_STEP,
@@ -448,15 +477,16 @@ def realign_runs(sp, band, v_lock):
                     cycles=c)
         raise FigureError(msg, part) from None
     f.update({"t_free_s": t_free, "startup_periods_s": [float(p) for p in s[3]],
-              "cpu_s": _cpu() - cpu0, "cycles": c, "plan": CHEAP_PLAN})
+              "cpu_s": _cpu() - cpu0, "cycles": c, "plan": CHEAP_PLAN, "vctrl_v": v_lock})
     return f
 
 
-def dense_runs(sp, band, v_lock):
+def dense_runs(sp, band, v_lock, k_t=None):
     """The command bench's sweeps (module docstring, step 3): the seek, then the late and the
-    early transient at a 5 ps time step. Returns ([(name, cycles)], T0, seek)."""
+    early transient at a 5 ps time step, at the VCTRL of seek_at_lock. Returns ([(name,
+    cycles)], T0, seek, VCTRL)."""
     t0 = T_START
-    s = seek(sp, band, v_lock, t0, DENSE_STEP)
+    v_lock, s = seek_at_lock(sp, band, v_lock, k_t, DENSE_STEP, "seek")
     runs = []
     late = [0.0, 0.0]
     for dd in LATE_D:
@@ -469,7 +499,7 @@ def dense_runs(sp, band, v_lock):
         c, tf, _ = sweep(sp, name, band, v_lock, t0, s, d, DENSE_STEP, short_after_loss=True)
         runs.append((name, c))
         t_free.append(tf)
-    return runs, float(np.mean(t_free)), s
+    return runs, float(np.mean(t_free)), s, v_lock
 
 
 def write_points(path, runs):
@@ -492,11 +522,11 @@ def main():
     v_lock, k_t, _ = lock_point(sp, band, 10, f06[band])
     cpu_lock = _cpu() - cpu0
     try:
-        cheap, cheap_err = realign_runs(sp, band, v_lock), None
+        cheap, cheap_err = realign_runs(sp, band, v_lock, k_t), None
     except FigureError as exc:
         cheap, cheap_err = exc.partial, str(exc)
     cpu1 = _cpu()
-    runs, t_free, s = dense_runs(sp, band, v_lock)
+    runs, t_free, s, v_run = dense_runs(sp, band, v_lock, k_t)
     cpu_dense = _cpu() - cpu1
     write_points(sp.dir / "capture_points.csv", runs + [("realign_runs", cheap["cycles"])])
     try:
@@ -504,7 +534,7 @@ def main():
     except FigureError as exc:
         f, f_err = exc.partial, str(exc)
     print(f"* capture bench: corner {os.environ.get('SIGNOFF_CORNER', '?')}, {sp.vdd} V, "
-          f"{os.environ.get('SIGNOFF_TEMP', '?')} C; band {band}, VCTRL held at {v_lock:.4f} V, "
+          f"{os.environ.get('SIGNOFF_TEMP', '?')} C; band {band}, VCTRL held at {v_run:.4f} V (the ring and counter at the lock period; the ring alone's lock point {v_lock:.4f} V), "
           f"N = {N_CAP} (schematic)")
     print(f"* seek (5 ps step): REF to REFM {s[1] * 1e12:.1f} ps; first periods at the mux "
           "(ps): " + " ".join(f"{p * 1e12:.1f}" for p in s[3]))
@@ -546,6 +576,7 @@ def main():
           f"{cheap['cpu_s']:.1f} s, dense sweeps {cpu_dense:.1f} s")
     print(f"band = {band}")
     print(f"lock_vctrl_v = {v_lock:.4f}")
+    print(f"capture_vctrl_v = {v_run:.4f}")
     print(f"k_t_ns_per_v = {k_t * 1e9:.4f}")
     print(f"t_free_ps = {t_free * 1e12:.3f}")
     print(f"zero_offset_ps = {f['zero_offset_s'] * 1e12:.2f}")

@@ -416,7 +416,7 @@ def cp_cap(sp, band, code, v, v_cp):
 NOISE_RATIO = 10              # the jitter rows' ratio: the noise runs run there only
 
 
-def _realign(sp, band, v_lock):
+def _realign(sp, band, v_lock, k_t):
     """The realignment's parameters at this band and VCTRL: the capture runs of the capture bench
     (benches/capture_bench.py, realign_runs(sp, band, v_lock) -> dict with capture_early_s,
     capture_late_s, realign_factor, realign_memory_s, memory_slope, zero_offset_s, t_free_s,
@@ -430,7 +430,7 @@ def _realign(sp, band, v_lock):
         raise BenchError(f"capture runs: benches/capture_bench.py has no realign_runs ({exc}); "
                          "the model's realignment terms cannot be measured") from None
     try:
-        d = runs(sp, band, v_lock)
+        d = runs(sp, band, v_lock, k_t)
     except (getattr(capture_bench, "BenchError", BenchError), ValueError) as exc:
         raise BenchError(f"capture runs: {exc}") from None
     try:
@@ -557,8 +557,8 @@ def main():
         band_r, v_r = band, v_lock
     else:
         band_r, f06_r, _ = band_search(sp, NOISE_RATIO)
-        v_r, _, _ = lock_point(sp, band_r, NOISE_RATIO, f06_r[band_r])
-    ra = _realign(sp, band_r, v_r)
+        v_r, k_r, _ = lock_point(sp, band_r, NOISE_RATIO, f06_r[band_r])
+    ra = _realign(sp, band_r, v_r, k_t if n == NOISE_RATIO else k_r)
 
     b = m.loop_beta(n, k_t, icp, c)
     try:
@@ -626,8 +626,9 @@ def main():
           f"simulated); at ISO's release it shares {wake['dv_share'] * 1e3:.2f} mV onto VCTRL "
           f"(c_cp / C of CP's {v_cp:.3f} V less VCTRL's {wake['v_iso']:.4f} V); VCTRL at wake "
           f"{wake['v_wake']:.4f} V")
-    print(f"* realignment (capture runs at band {band_r}, VCTRL {v_r:.4f} V, the lock point of "
-          f"1.0 GHz, schematic" + ("" if n == NOISE_RATIO else
+    print(f"* realignment (capture runs at band {band_r}, VCTRL {ra.vctrl:.4f} V, where ring and "
+          f"counter run at the lock period of 1.0 GHz (the ring alone's lock point {v_r:.4f} V), "
+          f"schematic" + ("" if n == NOISE_RATIO else
                                    f"; borrowed for this point's N = {n}, band {band}") + "): "
           f"realign_factor {ra.rho:.4f}, memory_slope {ra.mu:.4f}, zero offset "
           f"{ra.x0 * 1e12:.2f} ps, capture range {ra.capture_early * 1e12:.1f} to "

@@ -76,7 +76,7 @@ def main():
     c = mb.loop_cap(sp, band, code, v_lock)
     i_leak, v_cp = mb.standby_leak(sp, band, code, v_lock)
     c_cp = mb.cp_cap(sp, band, code, v_lock, v_cp)
-    ra = mb._realign(sp, band, v_lock)
+    ra = mb._realign(sp, band, v_lock, k_t)
     rate = i_leak / c
     ring = m.MeasuredRing(list(pts), list(pts.values()))
     wake = m.relock_wake(ring, v_lock, N, icp, c, rate=rate, standby=standby, c_cp=c_cp,

@@ -919,7 +919,8 @@ class Realign:
     that side of the capture runs captured every point it had (its outermost point then bounds
     nothing: the range reaches at least that far, and the model sets no limit there); curve, the
     measured curve (RealignCurve) through the captured points, which realign_run takes in place
-    of the straight rho y and mu y."""
+    of the straight rho y and mu y; vctrl (V), the VCTRL at which the capture runs were taken
+    (printed; nan where the runs did not give it)."""
     rho: float
     mu: float
     x0: float
@@ -936,6 +937,7 @@ class Realign:
     held_late: float = math.inf
     stall_early: bool = False
     stall_late: bool = False
+    vctrl: float = math.nan
 
     KEYS = ("capture_early_s", "capture_late_s", "realign_factor", "realign_memory_s",
             "memory_slope", "zero_offset_s", "t_free_s", "early_full", "late_full",
@@ -998,7 +1000,8 @@ class Realign:
                    late_full=bool(d["late_full"]),
                    pattern=float(d.get("realign_pattern_s", math.nan)), curve=curve,
                    held_early=float(lo), held_late=float(hi),
-                   stall_early=bool(d["stall_early"]), stall_late=bool(d["stall_late"]))
+                   stall_early=bool(d["stall_early"]), stall_late=bool(d["stall_late"]),
+                   vctrl=float(d.get("vctrl_v", math.nan)))
 
     def keywords(self):
         """The keywords of step_response and realign_run: rho, mu, x0 and the curve."""

@@ -232,3 +232,24 @@ def test_the_walk_ends_at_an_unreadable_early_cycle():
     f = cb.figures([out])
     assert f["late_full"] and not f["early_full"]
     assert f["first_lost_early_s"] < f["capture_early_s"] < -80e-12
+
+
+def test_the_seek_moves_vctrl_to_the_lock_period(monkeypatch):
+    """seek_at_lock: one seek at the ring alone's lock point, then VCTRL moved by
+    (T0 - T_LOCK) / K_T (a period 10 ps long at K_T = 0.5 ns/V asks 20 mV more) and the seek
+    run there; no K_T, no move; a move out of the window or a bad K_T fails."""
+    seen = []
+
+    def fake_seek(sp, band, v, t0, step, tag="seek"):
+        seen.append(v)
+        return (1.010e-9 - 0.5e-9 * (v - 0.6), 0.1e-9, 8e-9, np.ones(6) * 1e-9)
+    monkeypatch.setattr(cb, "seek", fake_seek)
+    v1, s = cb.seek_at_lock(_Sp(), 2, 0.6, 0.5e-9, 20e-12, "seek_cheap")
+    assert v1 == pytest.approx(0.62, abs=1e-9) and seen == [0.6, pytest.approx(0.62)]
+    assert s[0] == pytest.approx(1.0e-9, abs=1e-15)
+    seen.clear()
+    v1, s = cb.seek_at_lock(_Sp(), 2, 0.6, None, 20e-12, "seek_cheap")
+    assert v1 == 0.6 and seen == [0.6]
+    for bad_v, bad_k in ((0.6, 0.02e-9), (0.6, -0.5e-9), (0.6, float("nan")), (0.3, 0.01e-9)):
+        with pytest.raises(RuntimeError):
+            cb.seek_at_lock(_Sp(), 2, bad_v, bad_k, 20e-12, "seek_cheap")

@@ -344,7 +344,7 @@ def test_realign_fails_without_the_capture_runs(monkeypatch):
     mb = _model_bench()
     monkeypatch.setitem(sys.modules, "capture_bench", types.ModuleType("capture_bench"))
     with pytest.raises(mb.BenchError, match="realign_runs"):
-        mb._realign(None, 3, 0.7)
+        mb._realign(None, 3, 0.7, 0.9e-9)
 
 
 def test_realign_passes_the_runs_through_and_checks_them(monkeypatch):
@@ -353,22 +353,22 @@ def test_realign_passes_the_runs_through_and_checks_them(monkeypatch):
     mod.BenchError = type("OtherBenchError", (Exception,), {})
     seen = []
 
-    def runs(sp, band, v_lock):
-        seen.append((sp, band, v_lock))
+    def runs(sp, band, v_lock, k_t):
+        seen.append((sp, band, v_lock, k_t))
         return dict(GOOD)
     mod.realign_runs = runs
     monkeypatch.setitem(sys.modules, "capture_bench", mod)
-    ra = mb._realign("sp", 3, 0.7)
-    assert seen == [("sp", 3, 0.7)] and ra.rho == 1.22
-    mod.realign_runs = lambda sp, band, v: dict(GOOD, realign_factor=float("nan"))
+    ra = mb._realign("sp", 3, 0.7, 0.9e-9)
+    assert seen == [("sp", 3, 0.7, 0.9e-9)] and ra.rho == 1.22
+    mod.realign_runs = lambda sp, band, v, k: dict(GOOD, realign_factor=float("nan"))
     with pytest.raises(mb.BenchError):
-        mb._realign("sp", 3, 0.7)
+        mb._realign("sp", 3, 0.7, 0.9e-9)
 
-    def broken(sp, band, v):
+    def broken(sp, band, v, k):
         raise mod.BenchError("seek: no edge")
     mod.realign_runs = broken
     with pytest.raises(mb.BenchError, match="seek"):
-        mb._realign("sp", 3, 0.7)
+        mb._realign("sp", 3, 0.7, 0.9e-9)
 
 
 # --- the measured curve (RealignCurve)

@@ -138,21 +138,24 @@ band and VCTRL of lock at 1.0 GHz; `make blocks` runs it) reads:
 
 | corner | capture_early_ps (aim <= -250) | capture_late_ps (aim >= 250) | realign_factor (aim 1 +- 0.05) | realign_memory_ps (aim <= 1) | realign_pattern_ps |
 |---|---|---|---|---|---|
-| tt, band 2 | -182.6 | +385.6 (every late point captured) | 1.188 | 1.42 | 4.14 |
-| ss, band 0 | -127.9 | +381.8 (every late point) | 1.021 | 1.37 | 3.97 |
-| ff, band 6 | -172.4 | +374.4 (every late point) | 1.349 | 2.35 | 4.26 |
-| tt, -40 C | -172.7 | +395.3 | 1.183 | 1.19 | 3.98 |
-| tt, 125 C | -186.7 | +378.1 | 1.192 | 1.53 | 4.43 |
+| tt, band 2 | -184.4 | +384.6 (every late point captured) | 1.187 | 1.52 | 3.81 |
+| ss, band 0 | -109.0 | +380.8 (every late point) | 1.014 | 1.36 | 3.66 |
+| ff, band 6 | -172.8 | +374.3 (every late point) | 1.348 | 2.31 | 4.15 |
+| tt, -40 C | -176.1 | +393.2 | 1.185 | 1.25 | 3.63 |
+| tt, 125 C | -187.4 | +377.7 | 1.190 | 1.63 | 4.15 |
 | ss, -40 C | -160.4 | +409.2 | 1.036 | (4.0 on the old definition) | not run |
 | ff, 125 C | -187.3 | +378.0 | 1.345 | (5.0 on the old definition) | not run |
 
 (Runs of 20 Dec, `signoff sim signoff/ibrim.toml capture --corner tt,ss,ff` and `--corner tt --at
-temp=-40,125`; the last two rows from the runs before, on the definition of the memory as the
-free-period deviation of largest magnitude. The memory is now the block list's: the largest
+temp=-40,125`, with the sweeps at the VCTRL where ring and counter run at 1.0 GHz (tt 0.6381 V,
+ss 0.8054 V, ff 0.6289 V, 3 to 19 mV above the ring alone's lock point; capture_vctrl_v); the last
+two rows from earlier runs at the ring alone's lock point, on the definition of the memory as
+the free-period deviation of largest magnitude. The memory is the block list's: the largest
 spread of a free period over offsets of +-100 ps; the pattern the free periods' fixed part at the
-offset of zero displacement.)
+offset of zero displacement. The plot below is from the runs at the ring alone's lock point,
+docs/notes/capture-range.md.)
 
-The late side is met; the factor at ss only; the early side and the memory are missed (the memory by 0.2 to 1.4 ps on its new definition). The mux's
+The late side is met; the factor at ss only; the early side and the memory are missed (the memory by 0.25 to 1.3 ps on its definition). The mux's
 own memory is gone (the first free period after a replaced edge lies within 1 ps of the others in
 the development probe); what remains is the starved stages': an early edge finds FB and a1 not
 yet settled from the previous half period, so the replaced edge comes earlier still (the factor
@@ -175,7 +178,8 @@ realignment error on CLKOUT: tt falls from +224 ps to +1.4 ps, ff from +280 ps t
 (docs/notes/lock-attempts.md, attempt 5), and the spur meets its stretch limit at every corner.
 
 **The model** carries the realignment factor rho, the memory slope mu and the zero offset x0 that
-the capture runs measure at the corner (at the lock point of 1.0 GHz; at N = 6 and 8 borrowed from
+the capture runs measure at the corner (at the band of lock at 1.0 GHz and the VCTRL where ring
+and counter run at that period; at N = 6 and 8 borrowed from
 N = 10's band, which the bench's realign_ratio and realign_band say), and since 20 Dec their
 measured curve: the displacement and the next own edge's shift at every captured and held point,
 out to +300 and -210 ps, piecewise linear, which the recursion takes in place of the straight
@@ -196,10 +200,10 @@ and 0.13 us at ss (model 0.08 and 0.16 us at the time), but at ff it does not re
 cycles where the model relocks in 0.06 us: the model's wake is optimistic there; at ff, 125 C
 (20 Dec, the measured curve in the model) the transistors relock in 0.10 us and the model in 0.14
 us. The agreement bench (150 ps late and early steps of REF, each from a settled loop, `make
-agreement`; development runs of 20 Dec with the measured curve, schematic): tt 3.91 %, ss 23.70 %,
-ff 13.52 % (41.89, 42.59 and 62.36 % with the straight rho in the CI run of 7ce7bfe); at ss the
-early step lands on held points, where the loop holds the edge about 14 ps later (nearer the ring's own
-edge) than the capture deck (docs/notes/agreement-second-cut.md, section 6).
+agreement`; development runs of 20 Dec with the measured curve and the capture runs at the VCTRL
+where ring and counter run at 1.0 GHz, schematic): tt 5.54 %, ss 13.98 %, ff 13.33 %, met (41.89,
+42.59 and 62.36 % with the straight rho at the ring alone's lock point in the CI run of 7ce7bfe;
+docs/notes/agreement-second-cut.md, sections 6 and 7).
 
 The spread and spur figures of the closed loop are from a noiseless transient: they are
 deterministic (settling, ripple, realignment disturbance), not random jitter. Random jitter and

@@ -164,3 +164,35 @@ windows; every transistor figure below equals the run's before to the printed di
   ss 23.46, ff 13.52 %: not the cause, and the deck was left as it was. A candidate not yet
   checked: in the loop VCTRL moves inside the step's cycle (the pump answers the early REFD while
   the edge waits), where the capture deck holds it with a source.
+
+## 7. Second attempt on the model: the capture runs at the loop's VCTRL (20 Dec)
+
+**Cause found.** The capture runs were taken at the ring alone's lock VCTRL (the model bench's
+ring deck, no counter on OUT and FB), where ring and counter run slow: the seek read T0 1007.5,
+1010.1 and 1006.8 ps at tt, ss and ff, and the loop settles 16, 48 and 10 mV above that VCTRL
+(the agreement's presets). A development probe (benches/capture_bench.py's realign_runs on the
+agreement run's ss netlist, 20 Dec) at the loop's own VCTRL (0.8342 V against 0.7862 V) put the
+held points at -102.9 to -109.9 ps, where the loop holds its edge (-108.9 ps): the held
+displacement follows VCTRL, and the capture deck sat 48 mV low.
+
+**Fix.** benches/capture_bench.py, seek_at_lock: the capture runs (and the dense sweeps) are
+taken at the VCTRL where ring and counter run at the lock period of 1.0 GHz: one seek at the
+ring alone's lock point, VCTRL moved by (T0 - 1 ns) / K_T, and the seek run again there (one
+more seek run, about 6 s of CPU a point). That VCTRL lies 11.5 (tt), 25.3 (ss) and 8.1 mV (ff)
+above the ring alone's in the model bench's 20 ps runs (the 5 ps seek of the capture bench: 7.9,
+19.2 and 3.0 mV); the loop's own loads on OUT (prescaler, buffer) and on DIV and REFD (PFD,
+sampler) are still the deck's fixed capacitors, so at ss it stays 23 mV below the loop's.
+Known answer: tests/test_capture.py (a seek 10 ps long at K_T = 0.5 ns/V moves VCTRL 20 mV; no
+K_T, no move; a move out of the window fails).
+
+`signoff sim signoff/ibrim.toml agreement --corner tt,ss,ff` (schematic, development runs of
+20 Dec; the transistor runs as before, to the printed digit):
+
+| corner | with the curve and held points (section 6) | with the capture runs at the lock period's VCTRL |
+|---|---|---|
+| tt | 3.91 % | 5.54 % (early 3.2 %, late 5.5 %) |
+| ss | 23.70 % | 13.98 % (early; late 7.58 %) |
+| ff | 13.52 % | 13.33 % |
+
+At ss the step's cycle now reads -116.1 ps and the next -4.5 ps (transistors -108.9 and
+-19.9). The row is met at every corner in these runs: the second attempt on the model's side.

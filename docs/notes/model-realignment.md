@@ -199,6 +199,17 @@ step_error_pct tt 3.91 %, ss 23.70 %, ff 13.52 % (41.89, 42.59 and 62.36 % on th
 the wake checked again on the transistors at ff, 125 C (docs/notes/wake-check.md): transistors
 0.10 us, model 0.14 us.
 
+**The capture runs' VCTRL.** Until this part the capture runs were taken at the ring alone's
+lock VCTRL, where ring and counter run 0.7 to 1.0 % slow; they are now taken where ring and
+counter run at the lock period (benches/capture_bench.py, seek_at_lock; the reason and the
+agreement's figures: docs/notes/agreement-second-cut.md, section 7). Development runs of the
+eleven N = 10 points (`signoff sim signoff/ibrim.toml model --corner tt,ss,ff --at ratio=10`,
+20 Dec) and of the four N = 6 points at ss and ff: bandwidth 1.72 to 3.34 MHz, peaking up to
+5.59 dB (ff, 125 C, N = 6; 5.32 at N = 10), relock 0.01 to 0.14 us, relock_phase at most 3.69
+ps, relock_frequency at most 0.037 %, cold_lock 9.75 to 11.21 us, rj_ps 0.52 to 0.62 ps; the
+model's early range tt -176.0 ps, ff -168.3 ps (each before a stall), ss with held points and no
+limit.
+
 **Open after this part.** The cold lock's trim search outcome (signoff/pending, cold-lock-trim);
 the realignment terms at N = 6 and 8 (still N = 10's band's, and printed so); the stall's
 aftermath (the model lets the ring's own edge pass and carries its phase; on the transistors
