@@ -63,12 +63,9 @@ timings are in docs/notes/logic-first-cut.md and tb/README.md.
 ## Results
 
 Every row of the specification, as the sign-off run of this release judges it: `signoff run
-signoff/ibrim.toml` in CI (`bash .ci/run`) on a clean clone of commit 7ce7bfe (SIGNOFF OPEN, 17 of
-26 spec items passed, faults 2 of 2; the whole `.ci/run`, with signoff/ibrim_ring.toml, 39.3
-minutes on 8 cores and 245.1 minutes of CPU on an 8-core AMD EPYC; the same figures in the run
-of a3739ae, 34.9 minutes and 223.6 CPU-minutes; docs/notes/ci-budget.md, attempt 3). The loop,
-pfd and agreement rows read the same in the CI run of ed1b876, before the model's capture limits
-became measured ones. Source: schematic = transistor netlists with wire-load estimates (the
+signoff/ibrim.toml` in CI (`bash .ci/run`) on a clean clone of commit e393acf (SIGNOFF OPEN, 18 of
+26 spec items passed, faults 2 of 2; the whole `.ci/run`, with signoff/ibrim_ring.toml, 35.9
+minutes on 8 cores and 221.1 minutes of CPU on an 8-core AMD EPYC; docs/notes/ci-budget.md). Source: schematic = transistor netlists with wire-load estimates (the
 drawn ring is judged on its own, below); model = the discrete-time model fed by schematic block runs at
 that corner (the model bench). "Worst" is the worst over the corners (and the temperatures,
 ratios, mismatch samples) that the row runs at. The loop runs at a 10 ps time step: near lock its
@@ -87,15 +84,15 @@ figures lie within 0.6 ps of a 5 ps run, and a large error during the start read
 | Reference spur at 1.0 GHz (transistor loop) | <= -32 dBc | -40.04 dBc | schematic | ss (tt -40.34, ff -40.85) | met |
 | Reference spur, stretch | <= -35 dBc | -40.04 dBc | schematic | ss | met (stretch) |
 | Power at typical, 1.0 GHz (transistor loop) | <= 12 mW | 1.85 mW | schematic | tt (ss 1.78, ff 2.21 in the same run) | met |
-| Loop bandwidth, every corner and ratio (model) | 1 to 8 MHz | 1.72 to 4.12 MHz | model | 1.72 at ss, -40 C, N = 6; 4.12 at ff, 125 C, N = 8 | met |
-| Peaking of the output's jitter transfer (model) | <= 1 dB | 6.21 dB | model | ff, 125 C, N = 8 (9 of 18 points outside: tt and ff; ss within) | missed |
-| Integrated random jitter 1 to 50 MHz (model estimate) | <= 8 ps rms | 0.63 ps | model estimate | ss (tt and ff from 0.55) | met |
-| Random jitter, stretch (model estimate) | <= 5 ps rms | 0.63 ps | model estimate | ss | met (stretch) |
-| Cold lock, band search and trim included (model) | <= 15 us | 11.17 us | model | ss, N = 10 (all 9.59 to 11.17) | met |
-| Relock after 100 us of standby (model) | <= 1 us | 0.16 us | model | tt and ff, 125 C (the other four points 0.03 to 0.09 us) | met |
-| Frequency error 1 us after standby (model) | <= 1 % | 0.033 % | model | ss, 125 C (others from 0.013 %) | met |
-| Phase error 1 us after standby (model) | <= 30 ps | 3.27 ps | model | ss, 125 C (others from 1.27 ps) | met |
-| Model against the transistor loop, late and early phase steps | <= 20 % | 62.36 % | model and schematic (agreement bench) | ff (tt 41.89, ss 42.59; the late steps alone 13.31, 8.67, 20.04 %) | missed |
+| Loop bandwidth, every corner and ratio (model) | 1 to 8 MHz | 1.72 to 4.13 MHz | model | 1.72 at ss, -40 C, N = 6; 4.13 at ff, 125 C, N = 8 | met |
+| Peaking of the output's jitter transfer (model) | <= 1 dB | 6.12 dB | model | ff, 125 C, N = 8 (9 of 18 points outside: tt at 125 C 1.69 to 2.06, ff 4.57 to 6.12; ss 0.30 to 0.61 and tt at -40 C 0.61 to 0.81 within) | missed |
+| Integrated random jitter 1 to 50 MHz (model estimate) | <= 8 ps rms | 0.62 ps | model estimate, with rho and mu | ss (tt 0.57, ff 0.52) | met |
+| Random jitter, stretch (model estimate) | <= 5 ps rms | 0.62 ps | model estimate | ss | met (stretch) |
+| Cold lock, band search and trim included (model) | <= 15 us | 11.21 us | model (the trim search's outcome not modelled: signoff/pending, cold-lock-trim) | ss, N = 10 (all 9.59 to 11.21) | met |
+| Relock after 100 us of standby (model) | <= 1 us | 0.14 us | model | tt and ff, 125 C (the other four points 0.03 to 0.09 us) | met |
+| Frequency error 1 us after standby (model) | <= 1 % | 0.037 % | model | ss, 125 C (others from 0.017 %) | met |
+| Phase error 1 us after standby (model) | <= 30 ps | 3.69 ps | model | ss, 125 C (others from 1.64 ps) | met |
+| Model against the transistor loop, late and early phase steps | <= 20 % | 13.98 % | model and schematic (agreement bench) | ss, the early step (tt 5.54, ff 13.33; the late steps 3.43, 7.58, 6.81 %) | met |
 | Logic bench failures / cases / unknowns after reset | 0 / >= 6 / 0 | 0 / 15 / 0 | RTL (Icarus, cocotb, against the model) | - | met |
 | Logic flow: violations, derate, slacks at slow and fast corners | 0, >= 5 %, >= 0 ns | - | - | - | not built |
 | Fastest band's fast end, the drawn ring alone (signoff/ibrim_ring.toml in the same CI run, ring bench's fast end) | >= 1000 MHz | 906.2 MHz | extracted layout (packed, capacitance only) | ss, 125 C (ss -40 C 1020.6, tt 125 C 1217.1, tt -40 C 1404.0, ff 1568.1 and 1861.1) | missed |
@@ -118,8 +115,8 @@ right, each beside its switches):
 The faults check plants two bugs in copies of the project: fault-logic (a wrong bit order in the
 band search's SAR) is caught by the logic bench; fault-model-row (the pump's reference diode with
 the UP mirror's finger count, Icp / 16) is caught by the cold-lock row that it names: the patched
-copy's loop settles in 81 to 291 cycles, past the logic's SETTLE_CYC of 64, and the model's cold
-lock misses at all nine points (the CI runs of a3739ae and 7ce7bfe: faults 2 of 2; until then a listed miss,
+copy's loop settles in 80 to 487 cycles, past the logic's SETTLE_CYC of 64, and the model's cold
+lock misses at all nine points (the CI run of e393acf, as those of a3739ae and 7ce7bfe: faults 2 of 2; until then a listed miss,
 its cold lock 10.34 to 14.92 us under the row's 15 us).
 signoff/ibrim_ring.toml plants one more, fault-layout: the layout script without the TopVia1 of
 each bank's node landing, so both capacitor arrays are cut off from a1 and FB; the cell stays
@@ -200,7 +197,7 @@ and 0.13 us at ss (model 0.08 and 0.16 us at the time), but at ff it does not re
 cycles where the model relocks in 0.06 us: the model's wake is optimistic there; at ff, 125 C
 (20 Dec, the measured curve in the model) the transistors relock in 0.10 us and the model in 0.14
 us. The agreement bench (150 ps late and early steps of REF, each from a settled loop, `make
-agreement`; development runs of 20 Dec with the measured curve and the capture runs at the VCTRL
+agreement`; the CI run of e393acf, with the measured curve and the capture runs at the VCTRL
 where ring and counter run at 1.0 GHz, schematic): tt 5.54 %, ss 13.98 %, ff 13.33 %, met (41.89,
 42.59 and 62.36 % with the straight rho at the ring alone's lock point in the CI run of 7ce7bfe;
 docs/notes/agreement-second-cut.md, sections 6 and 7).

@@ -190,9 +190,12 @@ K_T, no move; a move out of the window fails).
 
 | corner | with the curve and held points (section 6) | with the capture runs at the lock period's VCTRL |
 |---|---|---|
-| tt | 3.91 % | 5.54 % (early 3.2 %, late 5.5 %) |
+| tt | 3.91 % | 5.54 % (the early step; the late 3.43 %) |
 | ss | 23.70 % | 13.98 % (early; late 7.58 %) |
-| ff | 13.52 % | 13.33 % |
+| ff | 13.52 % | 13.33 % (the early step; the late 6.81 %) |
 
 At ss the step's cycle now reads -116.1 ps and the next -4.5 ps (transistors -108.9 and
 -19.9). The row is met at every corner in these runs: the second attempt on the model's side.
+
+The CI run of e393acf (clean clone, `bash .ci/run`) reads the same to the printed digit: tt
+5.535 %, ss 13.975 %, ff 13.327 % (row model_agreement met, 13.98 % at ss).

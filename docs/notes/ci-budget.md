@@ -293,3 +293,26 @@ of 2), **39.3 minutes on 8 cores and 245.1 CPU-minutes** (user 243.7, sys 1.4): 
 the agreement from 15.8 to 33.3 minutes, the faults from 33.3 to 39.1. Between two runs of
 equal benches the CPU moved by 21.5 minutes (10 %), most of it in the agreement's step runs: a
 cut has to be judged beside its own comparison, as attempt 2's note says.
+
+**The CI run of e393acf** (the model's measured curve and its capture plan of 18 cycles in
+place of 13, the capture decks' operating point without gmin stepping, one more seek a capture
+run at the lock period's VCTRL: docs/notes/model-realignment.md, second part; clean clone as
+above, nothing else running): exit 0, SIGNOFF OPEN (ibrim: spec 18 of 26, faults 2 of 2;
+ibrim_ring as before), **35.9 minutes on 8 cores and 221.1 CPU-minutes** (user 219.8, sys 1.3).
+By bench, from the run's folders and the benches' own `* ngspice` CPU lines:
+
+| bench | runs | CPU-minutes | started (min) | ended (min) |
+|---|---|---|---|---|
+| agreement | 3 corners (6 step runs) | 73.4 (step runs 66.2) | 15.3 .. 15.7 | 30.7 |
+| model | 33 points | 51.5 (its ngspice runs) | 4.9 .. 14.5 | 16.0 |
+| loop | 3 corners | spans 42.9 | 4.9 | 20.6 |
+| pfd | 30 samples | spans 25.8 | 0.7 .. 4.8 | 5.8 |
+| ring | 6 points | spans 9.9 | 0.7 | 2.4 |
+| faults | fault-model-row at 9 model points (15.1), fault-logic | about 16 | 30.7 | 35.7 |
+
+The capture runs' longer plan (18 cycles, +38 %) and the extra seek cost about what the
+operating point saved (about 5 s of CPU a deck, two decks a point): the model bench's ngspice
+runs took 51.5 CPU-minutes against 52.5 and 53.2 in the runs of a3739ae and 7ce7bfe. Both aims
+and the fallback are still missed (this is not a fourth attempt: no cut was aimed at the budget
+here); the longest single run is a loop run of 15.7 minutes. Best figures so far on this
+machine: 34.9 minutes (a3739ae) and 221.1 CPU-minutes (e393acf).
