@@ -149,8 +149,9 @@ ss 0.8054 V, ff 0.6289 V, 3 to 19 mV above the ring alone's lock point; capture_
 two rows from earlier runs at the ring alone's lock point, on the definition of the memory as
 the free-period deviation of largest magnitude. The memory is the block list's: the largest
 spread of a free period over offsets of +-100 ps; the pattern the free periods' fixed part at the
-offset of zero displacement. The plot below is from the runs at the ring alone's lock point,
-docs/notes/capture-range.md.)
+offset of zero displacement. The plot below is from the tt, ss and ff runs of the table, drawn by
+`python3 benches/plot_capture.py RUN_TT RUN_SS RUN_FF docs/plots/capture.png CAPTION`, each RUN
+the run's folder build/signoff/ibrim.sim.capture/spec/capture/C, at commit a6b5be2.)
 
 The late side is met; the factor at ss only; the early side and the memory are missed (the memory by 0.25 to 1.3 ps on its definition). The mux's
 own memory is gone (the first free period after a replaced edge lies within 1 ps of the others in

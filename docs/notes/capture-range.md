@@ -157,3 +157,8 @@ window opens late there, as before. The ring and the counter are being redesigne
 figures and docs/plots/capture.png (drawn from the three runs above by `python3
 benches/plot_capture.py RUN_TT RUN_SS RUN_FF docs/plots/capture.png CAPTION`, each RUN the
 run's folder spec/capture/C) are of the circuit of commit 1c7b8f4 and will be redrawn.
+
+**Redrawn (20 Dec).** docs/plots/capture.png is now drawn from `signoff sim signoff/ibrim.toml
+capture --corner tt,ss,ff` at commit a6b5be2 (the second mux, the sweeps at the VCTRL where ring
+and counter run at 1.0 GHz; the README's realignment table gives its figures), by the command
+above.
