@@ -45,14 +45,18 @@ What it simulates (every deck includes the header and the netlist; one ngspice t
      an assumed figure: the PFD is not in this bench).
      From them the ring's white period jitter (sigma_stage = sigma_T / sqrt(5)), its flicker as
      a period deviation k_u / |f|, and the pump's charge noise a cycle.
-  7. The capture runs, at the band and lock VCTRL of 1.0 GHz (the block list's realignment
-     figures; at N = 6 and 8 a band search and lock point at N = 10 first, and the model borrows
+  7. The capture runs, at the band of lock at 1.0 GHz and the VCTRL where ring and counter run
+     at that period (from the ring alone's lock VCTRL with K_T: capture_bench.seek_at_lock; the
+     block list's realignment figures; at N = 6 and 8 a band search and lock point at N = 10
+     first, and the model borrows
      the terms for this ratio's band: realign_ratio and realign_band say where they were
      measured) (_realign: benches/capture_bench.py, realign_runs, which fails when they cannot
      read a figure): the
      ring and the counter with VCTRL held, the reference edge's offset at the mux swept: the
      realignment factor rho, the memory slope mu, the zero offset x0, the capture range, the
-     realign memory, the free period and the first periods after the parked start. Printed as
+     held points' reach and the stalls beyond it, the measured curve (displacement and the next
+     own edge's shift at each point, which the model's recursion takes), the realign memory, the
+     free period and the first periods after the parked start. Printed as
      `* ` lines and as realign_factor, realign_memory_ps, realign_pattern_ps, capture_early_ps,
      capture_late_ps.
 Then the model (ibrim.model, its docstring has the equations): beta = N K_T Icp / C; the loop's
