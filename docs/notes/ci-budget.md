@@ -316,3 +316,8 @@ runs took 51.5 CPU-minutes against 52.5 and 53.2 in the runs of a3739ae and 7ce7
 and the fallback are still missed (this is not a fourth attempt: no cut was aimed at the budget
 here); the longest single run is a loop run of 15.7 minutes. Best figures so far on this
 machine: 34.9 minutes (a3739ae) and 221.1 CPU-minutes (e393acf).
+
+**The CI run of 4e419b6** (e393acf's benches; the commits between changed docs, plots, the text
+of pending rows and a docstring): exit 0, the same verdicts and every row's figure as e393acf's
+to the printed digit, **37.5 minutes on 8 cores and 228.3 CPU-minutes** (user 226.9, sys 1.4),
+against 35.9 and 221.1 for e393acf: the run-to-run spread of this machine again (3 %).
