@@ -916,10 +916,12 @@ class Realign:
     period after a replaced edge over the offsets (printed, not used by the recursion); pattern
     (s), realign_pattern, the free periods' fixed part at x0 (printed; nan where the runs did not
     give it); early_full and late_full, whether
-    that side of the capture runs captured every point it had (its outermost point then bounds
-    nothing: the range reaches at least that far, and the model sets no limit there); curve, the
-    measured curve (RealignCurve) through the captured points, which realign_run takes in place
-    of the straight rho y and mu y; vctrl (V), the VCTRL at which the capture runs were taken
+    that side of the capture runs captured every point it had (printed: the capture range
+    reaches at least that far); held_early and held_late (s), the outermost point of each side
+    whose cycle still held N periods (captured or held), and stall_early and stall_late, whether
+    a stall came beyond it (capture() takes its limits from these); curve, the measured curve
+    (RealignCurve) through the captured and held points, which realign_run takes in place of the
+    straight rho y and mu y; vctrl (V), the VCTRL at which the capture runs were taken
     (printed; nan where the runs did not give it)."""
     rho: float
     mu: float
