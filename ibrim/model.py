@@ -866,8 +866,8 @@ class RealignCurve:
             raise ValueError(f"realign curve: x0 {x0!r} outside the displacement's points "
                              f"{self.x[0]!r} .. {self.x[-1]!r}")
         self.x0, self.rho, self.mu = float(x0), float(rho), float(mu)
-        self.e0 = self._at(self.x, self.ev, self.rho, x0)
-        self.m0 = self._at(self.mx, self.mv, self.mu, x0)
+        self.e0 = self._at(self.x, self.ev, x0)
+        self.m0 = self._at(self.mx, self.mv, x0)
 
     @staticmethod
     def _table(x, y, what):
@@ -884,9 +884,8 @@ class RealignCurve:
         return ux, uy
 
     @staticmethod
-    def _at(xs, ys, slope, x):
-        """The piecewise-linear curve at x; beyond the ends, the outermost segment's line
-        (``slope`` is not used there: kept in the signature for the callers' rho and mu)."""
+    def _at(xs, ys, x):
+        """The piecewise-linear curve at x; beyond the ends, the outermost segment's line."""
         if not math.isfinite(x):
             raise ValueError(f"realign curve: offset {x!r} is not a finite number")
         if x < xs[0]:
@@ -899,11 +898,11 @@ class RealignCurve:
 
     def e(self, x):
         """The displacement at offset x, less its value at x0 (s)."""
-        return self._at(self.x, self.ev, self.rho, x) - self.e0
+        return self._at(self.x, self.ev, x) - self.e0
 
     def m(self, x):
         """The next own edge's shift at offset x, less its value at x0 (s)."""
-        return self._at(self.mx, self.mv, self.mu, x) - self.m0
+        return self._at(self.mx, self.mv, x) - self.m0
 
 
 @dataclass
