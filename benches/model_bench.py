@@ -59,13 +59,22 @@ What it simulates (every deck includes the header and the netlist; one ngspice t
      free period and the first periods after the parked start. Printed as
      `* ` lines and as realign_factor, realign_memory_ps, realign_pattern_ps, capture_early_ps,
      capture_late_ps.
+  8. The trim search's outcome, at the cold-lock row's points only (the corner's own
+     temperature, no SIGNOFF_STANDBY) and only where the loop's settling lies within SETTLE:
+     the pfd bench's deck (benches/pfd.sp) at this point's band, pump code and the VCTRL where
+     ring and counter run at this ratio's period (the capture runs' seek at N = 10; at N = 6
+     and 8 the same fraction of the period from this band's lock point and K_T), without
+     mismatch (its counter at N = 6, as that bench runs it), read by benches/pfd_post.py's
+     analyse: the pump's zero per trim code and the sampler's decision, on which the logic's
+     search runs (ibrim.pfd.trim_cal_fails). About 45 s of CPU a point.
 Then the model (ibrim.model, its docstring has the equations): beta = N K_T Icp / C; the loop's
 stability with rho and mu (its two poles); bw_mhz, the -3 dB frequency of the loop's transfer
 with rho and mu (H_loop); peaking_db, the peak of the output's jitter transfer over all N edges of
 a reference cycle (h_out, output_peaking_db); cold_lock_us (the logic's sequence plus the
-loop's settling with rho and mu (and the measured curve) from the preset, no capture range; a settling that runs past
-the logic's SETTLE_CYC prints nan, a miss, since the trim search would then start on a loop
-still settling; the trim search's own outcome is not modelled); relock_us, relock_freq_err_pct
+loop's settling with rho and mu (and the measured curve) from the preset, no capture range; a
+settling that runs past the logic's SETTLE_CYC prints nan, a miss, since the trim search would
+then start on a loop still settling; a trim search that ends in cal_fail (step 8) prints nan
+too; printed at the cold-lock row's points only, where step 8 runs); relock_us, relock_freq_err_pct
 and relock_phase_err_ps from relock_wake: VCTRL at wake from the droop and CP's charge share
 (CP at its standby operating point), the parked start with the measured first periods, the
 capture range (a cycle outside it is lost; a side whose outermost capture point was captured has
@@ -443,6 +452,58 @@ def _realign(sp, band, v_lock, k_t):
         raise BenchError(str(exc)) from None
 
 
+# the operating-point lines of benches/pfd.sp that the trim run sets for this point (each must
+# be found once): the VCTRL, the band bits and the pump code
+PFD_LINES = {
+    "vc": re.compile(r"^\.param vc=.*$", re.M),
+    "bits": re.compile(r"^\.param vb2=.*$", re.M),
+    "vb3": re.compile(r"^VB3 b3 0 .*$", re.M),
+    "vi2": re.compile(r"^VI2 i2 0 .*$", re.M),
+    "vi1": re.compile(r"^VI1 i1 0 .*$", re.M),
+    "vi0": re.compile(r"^VI0 i0 0 .*$", re.M),
+}
+
+
+def trim_search(sp, band, code, v):
+    """The trim search's outcome at this point (module docstring, step 8): the pfd bench's deck
+    (benches/pfd.sp: the ring at a held VCTRL, the counter at N = 6, the PFD on its REFD and DIV,
+    the pump with its bias, the lpf, the sampler; open-loop realignments at T = 0, +15 and -16 and
+    a bisection of the sampler's decision) at this point's band, pump code and VCTRL ``v``,
+    without mismatch, read by benches/pfd_post.py's analyse, and the logic's search on its
+    points (ibrim.pfd.trim_cal_fails). Returns (cal_fail, the analysis' dict, the final codes at
+    the bracket's ends). A deck line not found, a failed run or a garbled result raises
+    BenchError."""
+    import pfd_post
+    from ibrim import pfd
+    text = (ROOT / "benches" / "pfd.sp").read_text()
+    bits = [(band >> k) & 1 for k in (3, 2, 1, 0)]
+    ibits = [(code >> k) & 1 for k in (2, 1, 0)]
+    lines = {"vc": f".param vc={v:.6f}",
+             "bits": f".param vb2={bits[1]} vb1={bits[2]} vb0={bits[3]} vb3={bits[0]}",
+             "vb3": "VB3 b3 0 {vb3*vdd}",
+             "vi2": f"VI2 i2 0 {{{ibits[0]}*vdd}}",
+             "vi1": f"VI1 i1 0 {{{ibits[1]}*vdd}}",
+             "vi0": f"VI0 i0 0 {{{ibits[2]}*vdd}}"}
+    for key, rx in PFD_LINES.items():
+        text, k = rx.subn(lambda _m, _s=lines[key]: _s, text)
+        if k != 1:
+            raise BenchError(f"trim run: benches/pfd.sp has {k} lines for {key}, expected one")
+    title, rest = text.split("\n", 1)
+    if ".control\n" not in rest:
+        raise BenchError("trim run: benches/pfd.sp has no .control block")
+    rest = rest.replace(".control\n", ".control\nset num_threads=1\n", 1)
+    log = sp.ngspice("trim", f"{title}\n.include {sp.header}\n.include {sp.netlist}\n{rest}")
+    bad = ERRORS.search(log)
+    if bad:
+        raise BenchError(f"ngspice trim: '{bad.group(0).strip()}' (see trim.log)")
+    try:
+        out = pfd_post.analyse(sp.dir, sp.vdd)
+        fails, codes = pfd.trim_cal_fails(out["zeros"], out["bracket"])
+    except (pfd_post.PostError, ValueError) as exc:
+        raise BenchError(f"trim run: {exc}") from None
+    return fails, out, codes
+
+
 def curve_line(ra):
     """The measured curve that the model's recursion takes (ibrim.model.RealignCurve), as one
     line: each captured point's offset and displacement less its value at x0, and the next own
@@ -558,11 +619,11 @@ def main():
     # points did not reach x0 -+ 50 ps at every corner (ff at N = 6, ss -40 C at N = 8; a
     # development run of 20 Dec, docs/notes/model-realignment.md)
     if n == NOISE_RATIO:
-        band_r, v_r = band, v_lock
+        band_r, v_r, k_r = band, v_lock, k_t
     else:
         band_r, f06_r, _ = band_search(sp, NOISE_RATIO)
         v_r, k_r, _ = lock_point(sp, band_r, NOISE_RATIO, f06_r[band_r])
-    ra = _realign(sp, band_r, v_r, k_t if n == NOISE_RATIO else k_r)
+    ra = _realign(sp, band_r, v_r, k_r)
 
     b = m.loop_beta(n, k_t, icp, c)
     try:
@@ -579,6 +640,22 @@ def main():
                                  curve=ra.curve)
     seq = m.sequence_cycles(rtl, windows)
     cold = m.cold_lock_time(seq, k_settle, rtl["SETTLE_CYC"])
+    # the trim search's outcome (step 8), where the cold-lock row reads the figure: the
+    # corner's own temperature, no standby; a settling that already fails needs no trim run
+    cold_point = (not standby_set and float(env("SIGNOFF_TEMP", "nan"))
+                  == corner_temp(env("SIGNOFF_CORNER", "?")))
+    trim = None
+    if cold_point and math.isfinite(cold):
+        # the VCTRL where ring and counter run at this ratio's period: the capture runs' seek
+        # at N = 10 (ra.vctrl); at N = 6 and 8 the same fraction of the period, from this band's
+        # lock VCTRL with its K_T
+        frac = (ra.vctrl - v_r) * k_r * NOISE_RATIO * F_REF
+        v_trim = ra.vctrl if n == NOISE_RATIO else v_lock + frac / (n * F_REF * k_t)
+        if not V_WINDOW[0] <= v_trim <= V_WINDOW[1]:
+            raise BenchError(f"trim run: VCTRL {v_trim:.3f} V outside the control window")
+        cal_fail, trim_out, trim_codes = trim_search(sp, band, code, v_trim)
+        trim = (v_trim, cal_fail, trim_out, trim_codes)
+        cold = m.cold_lock_time(seq, k_settle, rtl["SETTLE_CYC"], cal_fail=cal_fail)
     excess = ra.startup_excess(n)
 
     def wake_of(ring_now):
@@ -665,18 +742,35 @@ def main():
     print(f"* model: beta = {b:.4f}; sequence {seq} cycles + loop settling {k_settle} cycles "
           f"from {v_preset(sp):.3f} V to within {m.LOCK_TOL * 1e12:.1f} ps (rho and mu in, no "
           f"capture range)")
-    if not math.isfinite(cold):
+    if k_settle > rtl["SETTLE_CYC"]:
         # the logic's SETTLE state closes the loop for SETTLE_CYC cycles and then starts the
         # trim search, which votes the sampler's EARLY on a loop it takes as settled
         print(f"* cold lock fails: the loop's settling ({k_settle} cycles) runs past the logic's "
               f"SETTLE ({rtl['SETTLE_CYC']} cycles), so the trim search would start on a loop "
-              f"still settling; cold_lock_us is printed as nan (the row misses)")
+              f"still settling; cold_lock_us is printed as nan (the row misses)"
+              + ("; the trim run was not made" if cold_point else ""))
+    if trim is not None:
+        v_trim, cal_fail, out, codes = trim
+        print(f"* trim search (benches/pfd.sp's deck at band {band}, pump code I = {code}, VCTRL "
+              f"{v_trim:.4f} V, counter at N = 6, no mismatch; benches/pfd_post.py's analysis): "
+              f"the pump's zero at T = 0 {out['d0'] * 1e12:.2f} ps, the sampler's decision "
+              f"{out['d_s'] * 1e12:.2f} ps, a code's step {out['step'] * 1e12:.2f} ps, the range's "
+              f"margin {out['cover'] * 1e12:.2f} ps; the logic's search ends on T = {codes[0]} "
+              f"and {codes[1]} (the bracket's ends)"
+              + (f", static phase error {out['error'] * 1e12:.2f} ps" if not cal_fail else
+                 ": cal_fail, the trim range does not reach the sampler's decision; "
+                 "cold_lock_us is printed as nan (the row misses)"))
+        for line in out["lines"]:
+            print(f"*   trim run:{line[1:]}")
     # the noise runs: at N = 10 (the jitter rows' ratio) and the corner's own temperature (the
     # jitter rows have no temperature ends), not at the standby points: no row reads rj_ps at
     # the other points, and each noise run costs about 35 s of CPU
     run_noise = (n == NOISE_RATIO and not standby_set
                  and float(env("SIGNOFF_TEMP", "nan")) == corner_temp(env("SIGNOFF_CORNER", "?")))
     noise = noise_estimate(sp, band, code, v_lock, n, k_t, c, b, ra) if run_noise else None
+    if not cold_point:
+        print("* cold_lock_us not printed: the trim run (step 8) runs at the corner's own "
+              "temperature and without SIGNOFF_STANDBY only, where the cold-lock row reads it")
     if noise is None:
         print(f"* rj_ps not printed: the noise runs run at N = {NOISE_RATIO}, at the corner's "
               f"own temperature and without SIGNOFF_STANDBY only")
@@ -693,7 +787,8 @@ def main():
     print(f"capture_late_ps = {ra.capture_late * 1e12:.2f}")
     print(f"bw_mhz = {bw / 1e6:.4f}")
     print(f"peaking_db = {pk:.4f}")
-    print(f"cold_lock_us = {cold * 1e6:.4f}" if math.isfinite(cold) else "cold_lock_us = nan")
+    if cold_point:
+        print(f"cold_lock_us = {cold * 1e6:.4f}" if math.isfinite(cold) else "cold_lock_us = nan")
     print(f"relock_us = {t_relock * 1e6:.4f}")
     # 1 us after the wake the residue is printed to 1e-4 % and 1e-3 ps
     print(f"relock_freq_err_pct = {round(wake['freq_err_at'] * 100, 4):.4f}")

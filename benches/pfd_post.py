@@ -51,6 +51,10 @@ NAMES = ["ref", "refd", "div", "out", "early", "icap", "t4", "t3", "t2", "t1", "
 PS = 1e-12
 
 
+class PostError(Exception):
+    """A missing or garbled input, or a failed check, of one run."""
+
+
 def codes_at(w, times, vdd):
     """Trim code (two's complement) on the pins at each time; every bit must sit within 10 % of
     a rail there."""
@@ -60,7 +64,7 @@ def codes_at(w, times, vdd):
         for name in ("t4", "t3", "t2", "t1", "t0"):
             v = float(np.interp(t, *w[name]))
             if 0.1 * vdd < v < 0.9 * vdd:
-                raise SystemExit(f"pfd_post: trim bit {name} at {v:.3f} V at {t:.4e} s")
+                raise PostError(f"trim bit {name} at {v:.3f} V at {t:.4e} s")
             bits.append(int(v > vdd / 2))
         out.append(-16 * bits[0] + 8 * bits[1] + 4 * bits[2] + 2 * bits[3] + bits[4])
     return out
@@ -78,45 +82,57 @@ def switch_times(w, vdd):
     return out
 
 
-def main() -> int:
-    run = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ.get("SIGNOFF_VDD")
-                or wave.deck_vdd(run, ("run.sp", "pfd.sp"), "pfd_post"))
+def analyse(run, vdd):
+    """The points of one run of benches/pfd.sp in folder ``run`` (its pfd.txt and pfd_trim.txt)
+    and the trim search on them. Returns a dict: ``lines`` (the `* ` lines), ``cover`` (s, the
+    trim range's margin around the sampler's decision; negative when the range does not reach
+    it: the logic's cal_fail), ``code`` (the code that the search ends on at the bracket's
+    middle), ``error`` (s, the static phase error), ``d0`` (s, the zero at T = 0), ``d_s`` (s,
+    the decision), ``step`` (s, a code's step), ``zeros`` and ``bracket`` (ibrim.pfd's
+    trim_zeros and decision_threshold), ``figures`` (name, value) in the order printed (empty when the cover is
+    negative). A missing or garbled input or a failed check raises PostError."""
+    try:
+        return _analyse(run, vdd)
+    except (ValueError, OSError) as exc:
+        raise PostError(str(exc)) from None
+
+
+def _analyse(run, vdd):
     w = wave.read_wrdata(run / "pfd.txt", NAMES)
     w1 = wave.read_wrdata(run / "pfd_trim.txt", ["icap", "t4", "t3"])
     half = vdd / 2
     t_ref = wave.crossings(*w["ref"], half, "rise")
     t_out = wave.crossings(*w["out"], half, "rise")
     if t_ref.size != N_REAL + 1:
-        raise SystemExit(f"pfd_post: {t_ref.size} REF edges, expected {N_REAL + 1}")
+        raise PostError(f"{t_ref.size} REF edges, expected {N_REAL + 1}")
     # the latency of the realignments themselves (the launch from the parked state is slower)
     period = float(np.median(np.diff(t_out)))
     latency = pfd.realignment_latency(t_out, t_ref[1:], period)
     t_e, d = measure.realignment_displacements(t_out, t_ref[1:], RATIO, latency)
     if t_e.size != N_REAL or np.any(np.abs(t_e - t_ref[1:]) > 1e-15):
-        raise SystemExit(f"pfd_post: {t_e.size} realignments measured, expected {N_REAL}")
+        raise PostError(f"{t_e.size} realignments measured, expected {N_REAL}")
     t_pfd, delta = measure.realignment_errors(wave.crossings(*w["refd"], half, "rise"),
                                               wave.crossings(*w["div"], half, "rise"),
                                               RATIO * 1e-9)
     if t_pfd.size != N_REAL:
-        raise SystemExit(f"pfd_post: {t_pfd.size} DIV - REFD pairs, expected {N_REAL}")
+        raise PostError(f"{t_pfd.size} DIV - REFD pairs, expected {N_REAL}")
     # REFD of the launch has no DIV; pair each realignment with its REFD edge
     k_pfd = [int(np.argmin(np.abs(t_pfd - t))) for t in t_e]
     if any(abs(t_pfd[k] - t) > 0.5e-9 for k, t in zip(k_pfd, t_e)):
-        raise SystemExit("pfd_post: a realignment has no DIV - REFD pair")
+        raise PostError("a realignment has no DIV - REFD pair")
     delta = delta[k_pfd]
     early = []
     for t in t_e:
         v0 = float(np.interp(t + EARLY_AT - 0.15e-9, *w["early"]))
         v1 = float(np.interp(t + EARLY_AT, *w["early"]))
         if not (min(v0, v1) > 0.9 * vdd or max(v0, v1) < 0.1 * vdd):
-            raise SystemExit(f"pfd_post: EARLY not settled after the REF edge at {t:.4e} s "
-                             f"({v0:.3f} V, {v1:.3f} V)")
+            raise PostError(f"EARLY not settled after the REF edge at {t:.4e} s "
+                            f"({v0:.3f} V, {v1:.3f} V)")
         early.append(int(v1 > half))
     early = np.array(early)
     codes = codes_at(w, t_e, vdd)
     if codes != CODES:
-        raise SystemExit(f"pfd_post: trim codes {codes} at the realignments, expected {CODES}")
+        raise PostError(f"trim codes {codes} at the realignments, expected {CODES}")
 
     # charge windows of realignments 2..5 and the trim switches' own charge (tran 1)
     starts, stops = t_e[1:5] - LEAD, t_e[2:6] - LEAD
@@ -125,8 +141,8 @@ def main() -> int:
     sw1 = switch_times({"t4": w1["t4"], "t3": w1["t3"], "t2": w1["t3"], "t1": w1["t3"],
                         "t0": w1["t3"]}, vdd)
     if len(sw2) != 2 or len(sw1) != 2:
-        raise SystemExit(f"pfd_post: {len(sw2)} trim switches in tran 2, {len(sw1)} in tran 1, "
-                         "expected 2 each (0 -> +15, +15 -> -16)")
+        raise PostError(f"{len(sw2)} trim switches in tran 2, {len(sw1)} in tran 1, "
+                        "expected 2 each (0 -> +15, +15 -> -16)")
     t1, i1 = w1["icap"]
     for s2, s1 in zip(sw2, sw1):
         for k, (a, b) in enumerate(zip(starts, stops)):
@@ -151,33 +167,55 @@ def main() -> int:
     d0 = pfd.settle_error(zeros[16], (a, b))
     step = (pfd.settle_error(zeros[-1], (a, b)) - d0) / 15
 
+    lines = []
     for k in range(N_REAL):
         qs = f"{q[k - 1] / 1e-15:8.3f} fC" if 1 <= k <= 4 else "       -   "
-        print(f"* realignment {k + 1}: REF {t_e[k] * 1e9:8.3f} ns  T {codes[k]:3d}  "
-              f"DIV-REFD {delta[k] / PS:7.2f} ps  d {d[k] / PS:7.2f} ps  EARLY {early[k]}  Q {qs}")
-    print(f"* sampler bracket in DIV - REFD: {bracket[0] / PS:.2f} .. {bracket[1] / PS:.2f} ps; "
-          f"trim codes at its ends {res['codes'][0]}, {res['codes'][1]}")
-    print(f"* zero of Q per code (DIV - REFD, ps), -16..15: "
-          + " ".join(f"{x / PS:.1f}" for x in zeros))
-    print(f"* trim charges: +15 {dq15 / 1e-15:.3f} fC, -16 {dqm16 / 1e-15:.3f} fC")
-    print(f"* REF-to-OUT latency of the realignments: {latency / PS:.1f} ps")
-    if res["cover"] < 0:
-        print(f"trim_cover_ps = {res['cover'] / PS:.3f}")
+        lines.append(f"* realignment {k + 1}: REF {t_e[k] * 1e9:8.3f} ns  T {codes[k]:3d}  "
+                     f"DIV-REFD {delta[k] / PS:7.2f} ps  d {d[k] / PS:7.2f} ps  "
+                     f"EARLY {early[k]}  Q {qs}")
+    lines.append(f"* sampler bracket in DIV - REFD: {bracket[0] / PS:.2f} .. "
+                 f"{bracket[1] / PS:.2f} ps; trim codes at its ends {res['codes'][0]}, "
+                 f"{res['codes'][1]}")
+    lines.append("* zero of Q per code (DIV - REFD, ps), -16..15: "
+                 + " ".join(f"{x / PS:.1f}" for x in zeros))
+    lines.append(f"* trim charges: +15 {dq15 / 1e-15:.3f} fC, -16 {dqm16 / 1e-15:.3f} fC")
+    lines.append(f"* REF-to-OUT latency of the realignments: {latency / PS:.1f} ps")
+    figures = []
+    if res["cover"] >= 0:
+        figures = [("static_phase_error_ps", f"{res['error'] / PS:.4f}"),
+                   ("sampler_d_ps", f"{res['d_s'] / PS:.4f}"),
+                   ("sampler_bracket_ps", f"{(bracket[1] - bracket[0]) / PS:.4f}"),
+                   ("sampler_delta_ps", f"{mid / PS:.4f}"),
+                   ("trim_code", f"{code_mid}"),
+                   ("pfd_zero_t0_ps", f"{d0 / PS:.4f}"),
+                   ("pfd_zero_t0_delta_ps", f"{z0 / PS:.4f}"),
+                   ("trim_step_ps", f"{step / PS:.4f}"),
+                   ("trim_cover_ps", f"{res['cover'] / PS:.4f}"),
+                   ("charge_slope_fc_per_ps", f"{g * PS / 1e-15:.5f}"),
+                   ("fit_offset_ps", f"{a / PS:.4f}"),
+                   ("fit_slope", f"{b:.4f}"),
+                   ("fit_rms_ps", f"{rms / PS:.4f}")]
+    return {"lines": lines, "cover": res["cover"], "code": code_mid, "error": res["error"],
+            "d0": d0, "d_s": res["d_s"], "step": step, "zeros": zeros, "bracket": bracket,
+            "figures": figures}
+
+
+def main() -> int:
+    run = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ.get("SIGNOFF_VDD")
+                or wave.deck_vdd(run, ("run.sp", "pfd.sp"), "pfd_post"))
+    try:
+        out = analyse(run, vdd)
+    except PostError as exc:
+        raise SystemExit(f"pfd_post: {exc}") from None
+    for line in out["lines"]:
+        print(line)
+    if out["cover"] < 0:
+        print(f"trim_cover_ps = {out['cover'] / PS:.3f}")
         raise SystemExit("pfd_post: the trim range -16..+15 does not reach the sampler's "
-                         f"decision (margin {res['cover'] / PS:.2f} ps): calibration fails")
-    print(f"static_phase_error_ps = {res['error'] / PS:.4f}")
-    print(f"sampler_d_ps = {res['d_s'] / PS:.4f}")
-    print(f"sampler_bracket_ps = {(bracket[1] - bracket[0]) / PS:.4f}")
-    print(f"sampler_delta_ps = {mid / PS:.4f}")
-    print(f"trim_code = {code_mid}")
-    print(f"pfd_zero_t0_ps = {d0 / PS:.4f}")
-    print(f"pfd_zero_t0_delta_ps = {z0 / PS:.4f}")
-    print(f"trim_step_ps = {step / PS:.4f}")
-    print(f"trim_cover_ps = {res['cover'] / PS:.4f}")
-    print(f"charge_slope_fc_per_ps = {g * PS / 1e-15:.5f}")
-    print(f"fit_offset_ps = {a / PS:.4f}")
-    print(f"fit_slope = {b:.4f}")
-    print(f"fit_rms_ps = {rms / PS:.4f}")
+                         f"decision (margin {out['cover'] / PS:.2f} ps): calibration fails")
+    for name, value in out["figures"]:
+        print(f"{name} = {value}")
     return 0
 
 

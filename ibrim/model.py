@@ -783,17 +783,21 @@ def sequence_cycles(k, windows=4):
             + (1 + k["LD_REV"]) * k["BG_PER"] - 1)
 
 
-def cold_lock_time(sequence, settle, bound, t_ref=T_REF):
+def cold_lock_time(sequence, settle, bound, t_ref=T_REF, cal_fail=False):
     """The cold lock (s): the logic's sequence of ``sequence`` reference cycles plus the loop's
     ``settle`` cycles of settling from the preset, when that settling lies within the logic's
     SETTLE state of ``bound`` cycles; nan when it runs past it (the trim search, which starts
     after SETTLE and votes EARLY on a loop it takes as settled, would start on a loop still
-    settling: the cold lock fails). Fails (ValueError) on counts that are not non-negative
-    integers."""
+    settling: the cold lock fails). ``cal_fail``: the trim search's outcome, True when it ends
+    in the logic's cal_fail (the trim range does not reach the sampler's decision,
+    ibrim.pfd.trim_cal_fails): the cold lock then fails too (nan). Fails (ValueError) on counts
+    that are not non-negative integers or a cal_fail that is not a bool."""
     for name, x in (("sequence", sequence), ("settle", settle), ("bound", bound)):
         if not (isinstance(x, (int, np.integer)) and not isinstance(x, bool) and x >= 0):
             raise ValueError(f"cold lock: {name} = {x!r} is not a count of cycles")
-    if settle > bound:
+    if not isinstance(cal_fail, bool):
+        raise ValueError(f"cold lock: cal_fail = {cal_fail!r} is not True or False")
+    if settle > bound or cal_fail:
         return math.nan
     return (sequence + settle) * t_ref
 

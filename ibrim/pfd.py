@@ -181,6 +181,31 @@ def sar_trim(early_at):
     return u_try - 16, trials
 
 
+def trim_cal_fails(zeros, threshold):
+    """The logic's cal_fail at the end of its calibration trim (rtl/ibrim_ctrl.sv, state TRIM):
+    the search ends on +15 with EARLY still low (pushing up) or on -16 with EARLY still high
+    (pushing down), so the trim range does not reach the sampler's decision.
+
+    ``zeros``: ``trim_zeros``; ``threshold``: ``(lo, hi)`` from ``decision_threshold``.  The
+    search runs with the decision at each end of the bracket (EARLY = 1 when the code's zero
+    lies below it, as ``static_phase_error``); True when it fails at either end (the bracket is
+    the bench's resolution, and the worse end is taken).  Returns ``(fails, codes)``, codes the
+    final T at lo and at hi."""
+    z = _vec(zeros, "trim zeros", TRIM_MAX - TRIM_MIN + 1)
+    if z.size != TRIM_MAX - TRIM_MIN + 1:
+        raise ValueError("need the zero of every code -16..15")
+    lo, hi = threshold
+    if not lo < hi:
+        raise ValueError("threshold bracket must have lo < hi")
+    fails, codes = False, []
+    for s in (lo, hi):
+        code, _ = sar_trim(lambda T: int(z[T + 16] < s))
+        e = int(z[code + 16] < s)          # the final vote on the chosen code
+        fails |= (code == TRIM_MAX and e == 0) or (code == TRIM_MIN and e == 1)
+        codes.append(code)
+    return bool(fails), tuple(codes)
+
+
 def settle_error(delta_final, fit):
     """Realignment error (s) at which the loop settles: the line ``fit = (a, b)``,
     d = a + b Delta, at the final code's zero."""

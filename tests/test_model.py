@@ -246,6 +246,13 @@ def test_cold_lock_within_and_past_the_settle_bound():
     for bad in ((953.5, 30, 64), (953, -1, 64), (953, 30, None), (True, 1, 64)):
         with pytest.raises(ValueError):
             m.cold_lock_time(*bad)
+    # the trim search's outcome: a search that ends in cal_fail fails the cold lock, however
+    # short its settling; one that reaches the sampler's decision leaves the time as it was
+    assert math.isnan(m.cold_lock_time(953, 30, 64, cal_fail=True))
+    assert m.cold_lock_time(953, 30, 64, cal_fail=False) == approx(983 * m.T_REF, rel=1e-12)
+    for bad in (None, 1, "no"):
+        with pytest.raises(ValueError):
+            m.cold_lock_time(953, 30, 64, cal_fail=bad)
 
 
 def test_relock_known_answer():

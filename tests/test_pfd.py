@@ -162,6 +162,37 @@ def test_static_phase_error_takes_the_worse_end_and_flags_no_cover():
     assert far["codes"] == (15, 15)
 
 
+@pytest.mark.parametrize("lo_ps, hi_ps, fails, codes", [
+    (3.0, 4.0, False, (3, 3)),          # inside: the search ends on T = 3
+    (-19.5, -19.0, False, (14, 14)),    # above +15's zero (-20 ps): EARLY high at +15, met
+    (-21.0, -20.5, True, (15, 15)),     # below +15's zero: at +15 EARLY still low, pushing up
+    (-20.5, -19.5, True, (15, 14)),     # straddles it: the worse end (lo) still pushes up
+    (-60.0, -59.0, True, (15, 15)),     # far beyond +15
+    (41.0, 41.5, False, (-16, -16)),    # below -16's zero (42 ps): EARLY low at -16, met
+    (42.5, 43.0, True, (-16, -16)),     # above it: at -16 EARLY still high, pushing down
+    (41.5, 42.5, True, (-16, -16)),     # straddles it: the worse end (hi) still pushes down
+])
+def test_trim_cal_fails_at_either_end_of_the_range(lo_ps, hi_ps, fails, codes):
+    # zero of Q at 10 - 2 T ps: T = +15 at -20 ps, T = -16 at 42 ps
+    got, got_codes = pfd.trim_cal_fails(linear_zeros(), (lo_ps * PS, hi_ps * PS))
+    assert got is fails
+    assert got_codes == codes
+    # where the bracket lies clear of an end's zero, static_phase_error's cover agrees
+    if not lo_ps < -20.0 < hi_ps and not lo_ps < 42.0 < hi_ps:
+        cover = pfd.static_phase_error(linear_zeros(), (lo_ps * PS, hi_ps * PS),
+                                       (-5 * PS, -1.0))["cover"]
+        assert (cover < 0) is fails
+
+
+def test_trim_cal_fails_rejects_garbled_input():
+    with pytest.raises(ValueError):
+        pfd.trim_cal_fails(linear_zeros()[:31], (0.0, 1 * PS))
+    with pytest.raises(ValueError):
+        pfd.trim_cal_fails(linear_zeros(), (2 * PS, 1 * PS))
+    with pytest.raises(ValueError):
+        pfd.trim_cal_fails(np.full(32, np.nan), (0.0, 1 * PS))
+
+
 def test_realignment_latency():
     per = 1e-9
     ref = np.array([7.5, 13.5, 19.5]) * 1e-9

@@ -88,7 +88,7 @@ figures lie within 0.6 ps of a 5 ps run, and a large error during the start read
 | Peaking of the output's jitter transfer (model) | <= 1 dB | 6.12 dB | model | ff, 125 C, N = 8 (9 of 18 points outside: tt at 125 C 1.69 to 2.06, ff 4.57 to 6.12; ss 0.30 to 0.61 and tt at -40 C 0.61 to 0.81 within) | missed |
 | Integrated random jitter 1 to 50 MHz (model estimate) | <= 8 ps rms | 0.62 ps | model estimate, with rho and mu | ss (tt 0.57, ff 0.52) | met |
 | Random jitter, stretch (model estimate) | <= 5 ps rms | 0.62 ps | model estimate | ss | met (stretch) |
-| Cold lock, band search and trim included (model) | <= 15 us | 11.21 us | model (the trim search's outcome not modelled: signoff/pending, cold-lock-trim) | ss, N = 10 (all 9.59 to 11.21) | met |
+| Cold lock, band search and trim included (model) | <= 15 us | 11.21 us | model, the trim search's outcome from the pfd bench's deck at each point's band, pump code and VCTRL (without mismatch) | ss, N = 10 (all 9.59 to 11.21) | met |
 | Relock after 100 us of standby (model) | <= 1 us | 0.14 us | model | tt and ff, 125 C (the other four points 0.03 to 0.09 us) | met |
 | Frequency error 1 us after standby (model) | <= 1 % | 0.037 % | model | ss, 125 C (others from 0.017 %) | met |
 | Phase error 1 us after standby (model) | <= 30 ps | 3.69 ps | model | ss, 125 C (others from 1.64 ps) | met |
@@ -191,8 +191,10 @@ first periods after EN and that range, and the ring is measured at the wake's VC
 lies outside its other points. On these definitions peaking misses at tt and ff (the output's
 transfer peaks even with a clean replacement, growing with the per-cycle gain), and the relock
 rows are met at every point. The cold lock misses (prints nan) when the loop's settling runs past
-the logic's SETTLE_CYC; the trim search's outcome is not modelled yet (signoff/pending,
-cold-lock-trim). Checked once on the transistors (`make wake CORNER=C`, not in CI,
+the logic's SETTLE_CYC, or when the logic's trim search ends in cal_fail: at each of the row's
+points the model bench runs the pfd bench's deck (benches/pfd.sp) at that point's band, pump code
+and VCTRL, without mismatch, and runs the logic's search on its points (ibrim.pfd.trim_cal_fails;
+mismatch is the static-phase-error row's, on the pfd bench). Checked once on the transistors (`make wake CORNER=C`, not in CI,
 docs/notes/wake-check.md): the transistor loop relocks after 100 us of standby in 0.23 us at tt
 and 0.13 us at ss (model 0.08 and 0.16 us at the time), but at ff it does not relock within 30
 cycles where the model relocks in 0.06 us: the model's wake is optimistic there; at ff, 125 C

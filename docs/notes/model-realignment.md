@@ -210,8 +210,55 @@ ps, relock_frequency at most 0.037 %, cold_lock 9.75 to 11.21 us, rj_ps 0.52 to 
 model's early range tt -176.0 ps, ff -168.3 ps (each before a stall), ss with held points and no
 limit.
 
-**Open after this part.** The cold lock's trim search outcome (signoff/pending, cold-lock-trim);
+**Open after this part.** The cold lock's trim search outcome (built in the third part, below);
 the realignment terms at N = 6 and 8 (still N = 10's band's, and printed so); the stall's
 aftermath (the model lets the ring's own edge pass and carries its phase; on the transistors
 the cycles after a stall are garbled); the loop's held displacement at ss, about 14 ps later (nearer
 the ring's own edge) than the capture deck's; the model's start after a parked wake (docs/notes/wake-check.md).
+
+## Third part (20 Dec): the cold lock with the trim search's outcome
+
+What failed: the model's cold lock was the logic's fixed sequence plus the loop's settling, and
+never the trim search's outcome, so a trim range that does not reach the sampler's decision (the
+logic's cal_fail) read as a met cold lock. Its cause: the search's outcome is set by the PFD's,
+the pump's and the sampler's zeros at the loop's operating point, which no model point measured.
+
+The fix: at each point where the cold-lock row reads the figure (the corner's own temperature,
+no standby), the model bench runs the pfd bench's deck (benches/pfd.sp, its six open-loop
+realignments at T = 0, +15 and -16 and the bisection of the sampler's decision) at that point's
+band, the logic's pump code there and the VCTRL where ring and counter run at that ratio's
+period, without mismatch, reads it with benches/pfd_post.py's analysis (now a function the
+bench calls; the pfd bench prints as before), and runs the logic's search on the points
+(ibrim.pfd.trim_cal_fails: the search at each end of the sampler's bracket, cal_fail when it
+ends on +15 still pushing up or on -16 still pushing down, as rtl/ibrim_ctrl.sv's TRIM state).
+A cal_fail prints cold_lock_us = nan, a miss (ibrim.model.cold_lock_time's cal_fail). A point
+whose settling already runs past SETTLE makes no trim run (the cold lock fails either way), so
+fault-model-row's points cost what they did. Mismatch stays the static-phase-error row's (the
+pfd bench's ten samples a corner).
+
+Known answers (tests/test_pfd.py, tests/test_model.py): on zeros of 10 - 2 T ps the search fails
+beyond either end's zero (+15 at -20 ps, -16 at 42 ps) and where the bracket straddles an end, and
+not just inside; it agrees with the static phase error's cover where the bracket lies clear of an
+end; a garbled zero list or bracket fails; cold_lock_time with cal_fail True is nan however short
+the settling.
+
+Where it stands off the loop: the VCTRL of the trim run is the capture runs' seek (ring and
+counter at the lock period, no prescaler or output buffer), which lies below where the whole loop
+settles (at ss, N = 10, 0.8115 V against the loop's 0.834 V); at N = 6 and 8 it is the same
+fraction of the period from that band's lock point, an estimate.
+
+Development runs (`signoff sim signoff/ibrim.toml model --corner C --at ratio=N`, schematic, no
+mismatch, 20 Dec), the trim run's figures at each cold-lock point run:
+
+| point | band, code, VCTRL | zero at T = 0 | decision | step | search ends | margin | cold_lock_us | trim CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt, N = 10 | 2, I = 2, 0.6417 V | +20.23 ps | +6.16 ps | 4.34 ps | -4, -5 | 51.2 ps | 9.75 | 58.3 s |
+| tt, N = 6 | 8, I = 2, 0.6955 V | +24.31 ps | +11.34 ps | 6.04 ps | -4, -5 | 72.3 ps | 9.88 | 88.8 s |
+| ss, N = 10 | 0, I = 5, 0.8115 V | -16.58 ps | +4.96 ps | 7.01 ps | +3, +2 | 83.6 ps | 11.21 | 37.1 s |
+| ss, N = 8 | 1, I = 3, 0.6628 V | +15.08 ps | +9.49 ps | 7.65 ps | -2, -2 | 109.8 ps | 9.72 | 74.0 s |
+| ff, N = 6 | 15, I = 2, 0.6232 V | +43.87 ps | +7.34 ps | 5.15 ps | -12, -12 | 23.2 ps | 9.77 | 77.4 s |
+
+Every point's search reaches the decision, so the row reads as before; ff, N = 6 is the nearest to
+its end (margin 23 ps, -12 of -16). The CPU: 37 to 89 s a point (the 600 MHz bands run longest), at
+fifteen points in CI (the nine of the row, and the ss and ff points that the bandwidth row's
+temperature ends repeat), about 16 CPU-minutes (signoff/pending, ci-cpu).
