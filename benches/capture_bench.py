@@ -25,6 +25,10 @@ period T0 of each free period in the cycle after a replaced edge. It prints:
   realign_pattern_ps the part that does not move with the offset: each free period's deviation
                     from T0 at x0 (its line over the same points), the largest in magnitude,
                     sign kept (ibrim.realign.realign_pattern)
+  replica_skew_ps   the error of the replicas that set the PFD's and the sampler's zero: OWN's
+                    fall less n1's in the free cycles and REFM's less n2's on the reference
+                    edges that the window took (medians), the larger in magnitude, sign kept,
+                    of the two dense runs (ibrim.realign.replica_skew)
   memory_slope, zero_offset_ps, t_free_ps, band, lock_vctrl_v (the ring alone's), capture_vctrl_v
                     (where ring and counter run at the lock period: the sweeps' VCTRL),
                     k_t_ns_per_v beside them
@@ -151,20 +155,22 @@ def ref_pwl(edges, t0, vdd, high=3e-9, tr=50e-12):
 
 def run_ref(sp, tag, band, v, t0, edges, tstop, step):
     """One transient of ring and counter with REF rising at t0 and at ``edges``, to ``tstop``,
-    at a largest time step ``step``; returns the rising (REF, OUT) and falling (OWN, REFM)
-    crossings."""
+    at a largest time step ``step``; returns the rising (REF, OUT) and falling (OWN, REFM, and
+    the mux's own paths n1 and n2, for the replica skew) crossings."""
     bits = [((band >> k) & 1) * sp.vdd for k in (3, 2, 1, 0)]
     body = CAP_BODY.format(vdd=sp.vdd, v=v, pwl=ref_pwl(edges, t0, sp.vdd), b3=bits[0],
                            b2=bits[1], b1=bits[2], b0=bits[3])
     ctl = [f"tran {step / 5:.3e} {tstop:.4e} 0 {step:.3e}",
-           f"wrdata {tag}.txt v(ref) v(out) v(own) v(refm)", "echo done = 1"]
+           f"wrdata {tag}.txt v(ref) v(out) v(own) v(refm) v(xring.n1) v(xring.n2)",
+           "echo done = 1"]
     vals, why = sp.run(tag, body, "\n".join(ctl), ["done"])
     if vals is None:
         raise _error(sp)(why)
-    w = wave.read_wrdata(sp.dir / f"{tag}.txt", ["ref", "out", "own", "refm"])
+    w = wave.read_wrdata(sp.dir / f"{tag}.txt", ["ref", "out", "own", "refm", "n1", "n2"])
     h = sp.vdd / 2
     x = {"ref": wave.crossings(*w["ref"], h, "rise"), "out": wave.crossings(*w["out"], h, "rise"),
-         "own": wave.crossings(*w["own"], h, "fall"), "refm": wave.crossings(*w["refm"], h, "fall")}
+         "own": wave.crossings(*w["own"], h, "fall"), "refm": wave.crossings(*w["refm"], h, "fall"),
+         "n1": wave.crossings(*w["n1"], h, "fall"), "n2": wave.crossings(*w["n2"], h, "fall")}
     if x["ref"].size != len(edges) + 1:
         raise _error(sp)(f"{tag}: {x['ref'].size} REF edges, expected {len(edges) + 1}")
     return x
@@ -445,8 +451,9 @@ def realign_runs(sp, band, v_lock, k_t=None):
     cycles), startup_periods_s (the first N = 6 periods after the parked start, from the seek
     run's first cycle, at the mux: REFM's fall of the start edge to the first own edge (OWN's
     fall), then own edge to own edge, to the 6th), cpu_s (the CPU time of its ngspice runs),
-    cycles (the run's ibrim.realign.cycles dict), plan, and the curve (figures: curve_x_s,
-    curve_e_s, curve_mx_s, curve_m_s). A start cycle that is not whole or
+    cycles (the run's ibrim.realign.cycles dict), plan, the curve (figures: curve_x_s,
+    curve_e_s, curve_mx_s, curve_m_s), and the replica skew (ibrim.realign.replica_skew over the
+    run: replica_skew_s, replica_skew_own_s, replica_skew_ref_s). A start cycle that is not whole or
     lands more than 60 ps off zero is placed once more from the first run's own edge. Raises
     the caller's BenchError when a run fails, and FigureError (a ValueError whose ``partial``
     holds what was read: the capture limits and x0 where they were, T0, the start-up periods,
@@ -468,6 +475,8 @@ def realign_runs(sp, band, v_lock, k_t=None):
                          f"(whole: {bool(c['whole'][0])}) in {MAX_TRIES} tries")
     try:
         f = figures([c])
+        f["replica_skew_s"], f["replica_skew_own_s"], f["replica_skew_ref_s"] = \
+            realign.replica_skew(x["own"], x["n1"], x["refm"], x["n2"], t_free)
     except ValueError as exc:
         pts = ", ".join(f"{a * 1e12:.1f} {b * 1e12:.1f} {int(w)}"
                         for a, b, w in zip(c["x"], c["e"], c["whole"]))
@@ -484,7 +493,8 @@ def realign_runs(sp, band, v_lock, k_t=None):
 def dense_runs(sp, band, v_lock, k_t=None):
     """The command bench's sweeps (module docstring, step 3): the seek, then the late and the
     early transient at a 5 ps time step, at the VCTRL of seek_at_lock. Returns ([(name,
-    cycles)], T0, seek, VCTRL)."""
+    cycles)], T0, seek, VCTRL, (replica skew, [each run's (skew, own, ref)])): a run whose
+    replica skew cannot be read raises ValueError."""
     t0 = T_START
     v_lock, s = seek_at_lock(sp, band, v_lock, k_t, DENSE_STEP, "seek")
     runs = []
@@ -494,12 +504,16 @@ def dense_runs(sp, band, v_lock, k_t=None):
     early = [0.0, 0.0]
     for dd in EARLY_D:
         early += [dd, 0.0, 0.0]
-    t_free = []
+    t_free, skews = [], []
     for name, d in (("late", late), ("early", early)):
-        c, tf, _ = sweep(sp, name, band, v_lock, t0, s, d, DENSE_STEP, short_after_loss=True)
+        c, tf, x = sweep(sp, name, band, v_lock, t0, s, d, DENSE_STEP, short_after_loss=True)
         runs.append((name, c))
         t_free.append(tf)
-    return runs, float(np.mean(t_free)), s, v_lock
+        skews.append(realign.replica_skew(x["own"], x["n1"], x["refm"], x["n2"], tf))
+    # the replica skew: the larger in magnitude of the two runs' (each run's own and reference
+    # parts printed)
+    skew = max(skews, key=lambda k: abs(k[0]))
+    return runs, float(np.mean(t_free)), s, v_lock, (skew, skews)
 
 
 def write_points(path, runs):
@@ -526,7 +540,7 @@ def main():
     except FigureError as exc:
         cheap, cheap_err = exc.partial, str(exc)
     cpu1 = _cpu()
-    runs, t_free, s, v_run = dense_runs(sp, band, v_lock, k_t)
+    runs, t_free, s, v_run, (skew, skews) = dense_runs(sp, band, v_lock, k_t)
     cpu_dense = _cpu() - cpu1
     write_points(sp.dir / "capture_points.csv", runs + [("realign_runs", cheap["cycles"])])
     try:
@@ -572,6 +586,12 @@ def main():
           f"T0 {opt(cheap, 't_free_s', 1e12, '.2f', ' ps')}, CPU {cheap['cpu_s']:.1f} s")
     if cheap_err:
         print(f"* realign_runs failed: {cheap_err}")
+    print("* replica skew (OWN's fall less n1's in the free cycles, REFM's less n2's on the "
+          "reference edges the window took; medians): " + "; ".join(
+              f"{name} run {sk[1] * 1e12:+.2f} / {sk[2] * 1e12:+.2f} ps"
+              for (name, _), sk in zip(runs, skews))
+          + f"; realign_runs {opt(cheap, 'replica_skew_own_s', 1e12, '+.2f')} / "
+          f"{opt(cheap, 'replica_skew_ref_s', 1e12, '+.2f', ' ps')}")
     print(f"* CPU: band search and lock point {cpu_lock:.1f} s, realign_runs "
           f"{cheap['cpu_s']:.1f} s, dense sweeps {cpu_dense:.1f} s")
     print(f"band = {band}")
@@ -589,6 +609,7 @@ def main():
     print(f"realign_factor = {f['realign_factor']:.4f}")
     print(f"realign_memory_ps = {f['realign_memory_s'] * 1e12:.2f}")
     print(f"realign_pattern_ps = {f['realign_pattern_s'] * 1e12:.2f}")
+    print(f"replica_skew_ps = {skew[0] * 1e12:.2f}")
     return 0
 
 

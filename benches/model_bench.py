@@ -783,6 +783,8 @@ def main():
     print(f"realign_memory_ps = {ra.memory * 1e12:.3f}")
     if math.isfinite(ra.pattern):
         print(f"realign_pattern_ps = {ra.pattern * 1e12:.3f}")
+    if math.isfinite(ra.replica_skew):
+        print(f"replica_skew_ps = {ra.replica_skew * 1e12:.2f}")
     print(f"capture_early_ps = {ra.capture_early * 1e12:.2f}")
     print(f"capture_late_ps = {ra.capture_late * 1e12:.2f}")
     print(f"bw_mhz = {bw / 1e6:.4f}")

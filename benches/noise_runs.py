@@ -52,6 +52,8 @@ Runs (one ngspice process each, one thread):
 Checked by hand, not in the bench (docs/notes/noise-first-cut.md): the kicks' linearity (1, 2 and
 4 fC at tt) and the sampling against dense development runs (tt; ff, 138 kicks).
 """
+from pathlib import Path
+
 import numpy as np
 
 from ibrim import noise as nz
@@ -145,15 +147,41 @@ def _instances(lines):
     return res
 
 
-def ring_loop(netlist_text):
+SCHEMATIC = Path(__file__).resolve().parents[1] / "cells" / f"{RING}.sp"
+
+
+def _nets(lines):
+    """The nets that the element lines of a subcircuit body connect (lower case)."""
+    nets = set()
+    for line in lines:
+        tok = line.split()
+        if not tok or tok[0].startswith(("*", ".")):
+            continue
+        plain = [t.lower() for t in tok[1:] if "=" not in t]
+        nets.update(plain[:-1] if tok[0].lower()[0] in "xm" else plain[:2])
+    return nets
+
+
+def ring_loop(netlist_text, schematic=SCHEMATIC):
     """The loop of ibrim_ring: its nodes in order from FB (FB, then the node it drives, ...),
     traced through the gate instances (subcircuits with an output pin Y): the shortest loop
     through FB. Any longer one runs through the mux's window logic (the takeover and the
-    window latch, fbi -> tkb -> SELB -> n1, or seld -> n2), whose gates are held by SEL low while
-    the ring runs free, so it carries no oscillation. Fails unless there is one shortest loop."""
+    window latch, fbt -> tkb -> SELB -> n1, or seld -> n2), whose gates are held by SEL low while
+    the ring runs free, so it carries no oscillation. Fails unless there is one shortest loop.
+    A drawn ring's extraction is flat (its gates are devices, its nets keep the schematic's
+    names): the loop is then traced on the schematic (``schematic``, cells/ibrim_ring.sp), and
+    each of its nodes must be a net of the extracted ring."""
     subs = _subckts(netlist_text)
     if RING not in subs:
         raise NoiseError(f"{RING} is not in the netlist")
+    if not any(sub in subs for _, _, sub in _instances(subs[RING][1])):
+        flat = _nets(subs[RING][1]) | set(subs[RING][0])
+        loop = ring_loop(Path(schematic).read_text(), schematic)
+        missing = [nd for nd in loop if nd not in flat]
+        if missing:
+            raise NoiseError(f"{RING}: the extracted ring has no net {missing} of the "
+                             "schematic's loop")
+        return loop
     pins, body = subs[RING]
     if "fb" not in pins:
         raise NoiseError(f"{RING} has no port FB")

@@ -925,7 +925,8 @@ class Realign:
     a stall came beyond it (capture() takes its limits from these); curve, the measured curve
     (RealignCurve) through the captured and held points, which realign_run takes in place of the
     straight rho y and mu y; vctrl (V), the VCTRL at which the capture runs were taken
-    (printed; nan where the runs did not give it)."""
+    (printed; nan where the runs did not give it); replica_skew (s), the replicas' error
+    (ibrim.realign.replica_skew; printed; nan where the runs did not give it)."""
     rho: float
     mu: float
     x0: float
@@ -943,6 +944,7 @@ class Realign:
     stall_early: bool = False
     stall_late: bool = False
     vctrl: float = math.nan
+    replica_skew: float = math.nan
 
     KEYS = ("capture_early_s", "capture_late_s", "realign_factor", "realign_memory_s",
             "memory_slope", "zero_offset_s", "t_free_s", "early_full", "late_full",
@@ -1006,7 +1008,8 @@ class Realign:
                    pattern=float(d.get("realign_pattern_s", math.nan)), curve=curve,
                    held_early=float(lo), held_late=float(hi),
                    stall_early=bool(d["stall_early"]), stall_late=bool(d["stall_late"]),
-                   vctrl=float(d.get("vctrl_v", math.nan)))
+                   vctrl=float(d.get("vctrl_v", math.nan)),
+                   replica_skew=float(d.get("replica_skew_s", math.nan)))
 
     def keywords(self):
         """The keywords of step_response and realign_run: rho, mu, x0 and the curve."""

@@ -272,3 +272,40 @@ def capture_limits(x, lag, whole, x0, tol=CAPTURE_TOL):
                     x[idx[m]] if m < idx.size else float("nan")))
     (early, ef, le), (late, lf, ll) = out
     return float(early), float(late), ef, lf, float(le), float(ll)
+
+
+def replica_skew(t_own, t_n1, t_refm, t_n2, t0, min_pairs=3):
+    """The error of the replicas that set the PFD's and the sampler's zero (s).
+
+    ``t_own``, ``t_n1``: falling edges of OWN (the replica of the mux's ring path) and of n1
+    (the mux's ring path); ``t_refm``, ``t_n2``: falling edges of REFM and of n2 (the
+    reference's path and its replica); ``t0`` the ring's free period. In a free-running cycle
+    OWN's fall less the fall of n1 nearest it: every OWN fall more than half a period from any
+    REFM fall (so not a selected cycle, where n1 is held) whose nearest n1 fall lies within a
+    quarter period; their median. On a reference edge REFM's fall less the n2 fall nearest it,
+    for every REFM fall with an n2 fall within a quarter period (a reference edge that the
+    window took); their median. Returns (skew, own_skew, ref_skew): skew the one of larger
+    magnitude, sign kept. Raises ValueError when either kind has fewer than ``min_pairs``
+    pairs, or on bad edge lists."""
+    own, n1 = _edges(t_own, "OWN"), _edges(t_n1, "n1")
+    refm, n2 = _edges(t_refm, "REFM"), _edges(t_n2, "n2")
+    if not t0 > 0:
+        raise ValueError(f"replica skew: free period {t0!r} must be > 0")
+
+    def nearest(a, b):
+        i = np.clip(np.searchsorted(b, a), 1, b.size - 1) if b.size > 1 else np.zeros(a.size, int)
+        cand = np.stack([b[np.clip(i - 1, 0, b.size - 1)], b[i]])
+        k = np.argmin(np.abs(cand - a[None, :]), axis=0)
+        return cand[k, np.arange(a.size)]
+
+    free = own[np.min(np.abs(own[:, None] - refm[None, :]), axis=1) > t0 / 2]
+    d_own = free - nearest(free, n1) if free.size else np.array([])
+    d_own = d_own[np.abs(d_own) < t0 / 4]
+    d_ref = refm - nearest(refm, n2)
+    d_ref = d_ref[np.abs(d_ref) < t0 / 4]
+    for what, d in (("OWN - n1 in free cycles", d_own), ("REFM - n2 on reference edges", d_ref)):
+        if d.size < min_pairs:
+            raise ValueError(f"replica skew: {d.size} pairs of {what}, at least {min_pairs} "
+                             "needed")
+    s_own, s_ref = float(np.median(d_own)), float(np.median(d_ref))
+    return (s_own if abs(s_own) >= abs(s_ref) else s_ref), s_own, s_ref

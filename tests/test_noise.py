@@ -308,3 +308,22 @@ def test_phase_at_known_answer_and_kick_start():
     assert _kick_start(np.array([2.5, 3.5]) * T, T) == approx(2.51 * T, rel=1e-12)
     with pytest.raises(NoiseError):
         _kick_start([1e-9], T)
+
+
+def _flat_ring_text(drop=None):
+    """An extracted ring: devices only, the schematic's net names."""
+    devs = [("X0", "fbi", "FB"), ("X1", "n1", "fbi"), ("X2", "m", "n1"), ("X3", "a1", "m"),
+            ("X4", "FB", "a1")]
+    lines = "\n".join(f"{n} {d} {g} VSS VSS sg13_lv_nmos w=1u l=0.13u" for n, d, g in devs
+                      if d != drop)
+    return f".subckt ibrim_ring VDD VSS FB SEL\n{lines}\nC0 a1 VSS 1f\n.ends ibrim_ring\n"
+
+
+def test_ring_loop_of_a_flat_extraction_comes_from_the_schematic(tmp_path):
+    from benches.noise_runs import NoiseError, ring_loop
+    sch = tmp_path / "ibrim_ring.sp"
+    sch.write_text(_ring_text())
+    assert ring_loop(_flat_ring_text(), sch) == ["fb", "fbi", "n1", "m", "a1"]
+    # an extraction that lacks one of the schematic's loop nets fails
+    with pytest.raises(NoiseError):
+        ring_loop(_flat_ring_text(drop="m").replace(" m ", " mx "), sch)

@@ -281,3 +281,39 @@ def test_fit_weights_offsets_not_points():
     assert 1.1 < even < 1.4
     e2 = np.where(x < 0, 1.1 * x, 1.4 * x)
     assert 1.1 < ra.realign_factor(x, e2, 0.0) < 1.4
+
+
+def _replica_edges(own_minus_n1, refm_minus_n2, t0=1e-9, n=6, cycles=5, x=20e-12):
+    """Synthetic replica edges: OWN falls every t0; every nth own edge is replaced (REFM falls
+    x after it, n1 held until 300 ps later); n1 falls own_minus_n1 before OWN in the free
+    cycles, n2 falls refm_minus_n2 before REFM."""
+    own = np.arange(n * cycles) * t0 + 1e-9
+    sel = (np.arange(own.size) % n) == n - 1
+    n1 = np.where(sel, own + 300e-12, own - own_minus_n1)
+    refm = own[sel] + x
+    n2 = refm - refm_minus_n2
+    return own, n1, refm, n2
+
+
+def test_replica_skew_known_answer_and_the_larger_of_the_two():
+    own, n1, refm, n2 = _replica_edges(2e-12, -5e-12)
+    skew, s_own, s_ref = ra.replica_skew(own, n1, refm, n2, 1e-9)
+    assert s_own == pytest.approx(2e-12, abs=1e-16)      # OWN after n1: positive
+    assert s_ref == pytest.approx(-5e-12, abs=1e-16)     # REFM before n2: negative
+    assert skew == pytest.approx(-5e-12, abs=1e-16)      # the larger magnitude, sign kept
+    # the other order of magnitudes
+    own, n1, refm, n2 = _replica_edges(6e-12, -5e-12)
+    skew, s_own, s_ref = ra.replica_skew(own, n1, refm, n2, 1e-9)
+    assert skew == pytest.approx(6e-12, abs=1e-16)
+    # the selected cycles' held n1 (300 ps late) never enters the free cycles' median
+    assert s_own == pytest.approx(6e-12, abs=1e-16)
+
+
+def test_replica_skew_needs_pairs_and_good_edges():
+    own, n1, refm, n2 = _replica_edges(2e-12, -5e-12)
+    with pytest.raises(ValueError):                       # no n2 near any REFM fall
+        ra.replica_skew(own, n1, refm, n2 + 400e-12, 1e-9)
+    with pytest.raises(ValueError):                       # a garbled edge list
+        ra.replica_skew(own[::-1], n1, refm, n2, 1e-9)
+    with pytest.raises(ValueError):
+        ra.replica_skew(own, n1, refm, n2, 0.0)

@@ -1,0 +1,142 @@
+# The ring redesigned on its extraction (20 Dec)
+
+What the review of the drawn ring found, and what was changed, run and left. Development runs on
+the schematic (cells/ibrim_ring.sp) through scratch probes that call benches/capture_bench.py's
+realign_runs (ring and counter, N = 6, 20 ps step, VCTRL held; the capture bench's own deck and
+analysis) and a free-running ring deck with REF held low and held high; none of the probes is
+committed.
+
+## 1. The free periods' fixed pattern: REF's level loaded fbi
+
+What failed: in a reference cycle the free periods fall into two groups (at tt in the loop at
+lock, five at about 1001 ps after the replaced edge, the last four at about 998 ps), and
+realign_pattern_ps read 3.6 to 4.2 ps; its first harmonic is the reference spur (-39.5 to -40.2
+dBc, where the realignment error alone would give -45.6 dBc at tt).
+
+Its cause: REF is high for the first half of every reference cycle. The takeover gate tkb =
+NAND(REF, fbi) then switches with fbi every ring cycle, and the Miller charge of its output (it
+drives SELB, wp, wq and hset) loads fbi, the mux's ring input; with REF low tkb stays high and
+fbi runs lighter. The free-running ring, REF held high against REF held low (tt, band 0010,
+0.6286 V, schematic): 999.46 against 996.32 ps, +3.14 ps; at ff (band 0010 at 0.64 V) +2.09 ps at
+683 ps. The group boundary is REF's fall, half the count.
+
+The fix, in development copies (not yet in cells/ibrim_ring.sp, which lands it with the ring
+drawn again): tkb takes fbt, FB through a small inverter of its own (XIt, 0.5u / 1u), in place of
+fbi; fbi no longer carries the takeover's input (and fbo loses its twin XTkd). The takeover now
+fires when FB's own edge has passed XIt instead of inv0, a few ps apart. With it (same probes):
+
+| corner, band, VCTRL | REF high less low (ps) | realign_pattern_ps | realign_factor | realign_memory_ps |
+|---|---|---|---|---|
+| tt, 0010, 0.6286 V, before | +3.14 | 3.68 | 1.168 | 1.17 |
+| tt, 0010, 0.6286 V, with fbt | +0.63 | 0.67 | 1.190 | 1.28 |
+| ff, 0110, 0.64 V, with fbt | +0.45 | 0.71 | 1.387 | 2.25 |
+| ss, 0000, 0.80 V, with fbt | +0.89 | 0.91 | 1.014 | 1.67 |
+
+The ring runs 1.8 % faster at the same VCTRL (fbi lighter by tkb's input). The rest of the
+pattern (0.45 to 0.89 ps of REF dependence) is tkb's Miller charge on fbt, which reaches FB
+through XIt's gate; the aim of 0.5 ps is not reached everywhere.
+
+## 2. The realignment factor: what sets it, and an attempt with finishers (attempt 2)
+
+What was measured (development probe of the realignment at ff, band 0110, 0.6257 V, the ring
+with fbt, N = 6, 1 ps step; the delay of each stage of the replaced edge against the offset x at
+the mux, and FB's voltage when m rises):
+
+| x (ps) | m to a1 (ps) | a1 to FB (ps) | FB when m rises (V) | FB when a1 crosses (V) |
+|---|---|---|---|---|
+| -99.8 | 121.1 | 149.0 | 0.504 | 0.307 |
+| -41.4 | 133.1 | 190.7 | 0.354 | 0.150 |
+| 0.3 | 138.5 | 205.6 | 0.253 | 0.092 |
+| +50.0 | 143.1 | 215.5 | 0.162 | 0.053 |
+| +97.8 | 146.4 | 220.5 | 0.102 | 0.032 |
+
+So FB has not finished its fall when its next rise starts: at zero offset it still sits 0.25 V
+above VSS when m rises (126 ps after FB's crossing) and 0.09 V when a1 crosses. An earlier edge
+finds it higher and its rise is shorter: a1 to FB moves by 57 ps for 100 ps of offset, m to a1
+by 17 ps (a1's own tail). That is the factor's excess (1.39 at ff), and it grows with the bank
+load because the tail's time constant (the switch and starve devices in their linear region on
+the node's capacitance) grows with it.
+
+Tried, and not taken:
+- A finisher on FB and on a1 (a stack of two devices from the node to each rail, the stage's
+  input on top and the next stage's output below, so that it turns on only once the next stage
+  has switched and turns off as soon as the input changes; 1u / 2u and 2u / 4u). At tt (band
+  0010) the factor fell from 1.168 to 1.116 (1u / 2u) and 1.066 (2u / 4u), at ff (band 0110) from
+  1.387 to 1.174 (2u / 4u): FB then sits at 0.11 V when m rises. But the fastest band fell from
+  1040.7 to 924.4 MHz (1u / 2u) and 832.2 MHz (2u / 4u) at ss, 125 C on the schematic (the nodes
+  swing to the rails and carry the finishers' junctions), which the band plan cannot give (it
+  needs more speed on the extraction, section 3). Gating a1's finisher from a1's own small
+  inverter in place of FB changed nothing (1.066).
+- 100 fF from vbp (the pmos starve devices' gate, 46 mV of ripple a cycle) to VDD: the factor
+  moved by under 0.002 (1.068 against 1.066 with the finishers): vbp's ripple is not the cause.
+- The bank's switches and holders replaced by ideal ties (band 0110's six units straight to VSS,
+  the off units left out, ff): 1.280 against 1.387: the bank's own dynamics are about a tenth.
+
+So realign_factor stays missed (signoff/pending, realign-aims: 2 recorded attempts): a factor
+near 1 needs FB and a1 to settle within about 100 ps of their crossing at every band, which
+this stage does not do at 1 GHz with the bank's load.
+
+## 3. The schematic's wire loads from the extraction
+
+The drawn ring's extraction (commit c1670c4's layout, `signoff run signoff/ibrim_ring.toml`)
+carries 296.3 fF of wiring. Put into the schematic net by net as capacitance to ground, it
+predicts the drawing badly:
+
+| wire-load estimate in the schematic | f_high at ss, 125 C (schematic) |
+|---|---|
+| the cut's own (2 fF a net, 64 fF in all) | 1025.1 MHz (CI) |
+| every extracted capacitor of the net, coupling counted on both nets | 638.3 MHz |
+| the same, less the coupling to the net's own bank plates | 705.1 MHz |
+| only the capacitance to the supplies and the static nets | 874.9 MHz |
+| the extraction itself | 906.2 MHz |
+
+Two reasons: the schematic's devices carry the kit's pre-layout diffusion and overlap estimates
+(pre_layout = 1), larger than the packed layout's shared diffusions, and coupling between two
+switching nets is not a capacitance to ground. The last estimate, 3.5 % low, was used while the
+ring was redesigned (the new nets, fbt, at fbo's figure); with the drawn ring in the loop the
+estimates go, and the extraction carries the wiring.
+
+## 4. The replicas' skew, measured
+
+The capture bench now prints replica_skew_ps (the block list's definition; ibrim.realign.
+replica_skew: OWN's fall less n1's in the free cycles, REFM's less n2's on the reference edges
+that the window took, medians, the larger in magnitude), from both dense runs, and the model
+bench prints the cheap run's. Known answers (tests/test_realign.py): +2 and -5 ps give -5 ps, +6
+and -5 ps give +6 ps, a selected cycle's held n1 stays out, a list with no n2 near REFM fails.
+`signoff sim signoff/ibrim.toml capture --corner tt` on the committed schematic (band 0010 at
+0.6381 V): OWN after n1 by +3.20 / +3.29 ps (late / early run), REFM after n2 by +2.22 ps:
+replica_skew_ps = 3.29 (aim at most 3 ps, on the extraction).
+
+On the ring redrawn for the band plan (a development copy: the circuit of section 5, its
+layout with the arrays drawn for 4 um units, and the extraction in every bench through the
+ring's layout key; `signoff sim signoff/ibrim.toml model --corner tt --at ratio=10`): 20.61 ps at
+tt, N = 10, with realign_memory_ps 9.23 and realign_factor 1.228; fbo carries 0.96 of fbi's
+wiring there (it was meant to carry half). The noise runs read the extracted ring: its netlist
+is flat, so benches/noise_runs.py traces the ring's loop on the schematic and checks that each
+of the loop's nets is in the extraction (tests/test_noise.py).
+
+## 5. The band plan on the extraction (a development copy, not yet committed)
+
+The circuit of section 1 with the band plan of docs/notes/ring-layout.md's last variant: the
+fixed 2 x 2 um capacitors out, every device of both starved stages 1.3 x wider (XMn 3.9u, XMns
+5.2u, XMnf 1.63u, XMp 7.8u, XMps 31.2u, XMpf 8.13u; the mirror 0.65u / 2.6u, its ratios kept),
+and 4 x 4 um unit capacitors; drawn by layout/ibrim_ring.py with the array derived from the
+unit's size (5.8 um pitch), XMps in 12 unit fingers of the diode's 2.6 um with a dummy at each
+end, and pin shapes on the ports. drc, lvs and pex pass, fault-layout is caught, 3931 um2,
+314.9 fF of wiring. The whole ring bench on its extraction (benches/ring.sp through a scratch
+copy of signoff/ibrim_ring.toml, `--corner tt,ss,ff`):
+
+| corner, temp | f_low_mhz | f_high_mhz | overlap_pct |
+|---|---|---|---|
+| ss, 125 C | 214.94 | 1043.6 | 59.22 |
+| ss, -40 C | 226.38 | 1171.2 | 56.66 |
+| tt, 125 C | 325.91 | 1391.1 | 61.79 |
+| tt, -40 C | 349.83 | 1600.4 | 60.57 |
+| ff, 125 C | 469.80 | 1778.8 | 64.53 |
+| ff, -40 C | 515.92 | 2102.7 | 65.08 |
+
+Every range row with its 3 % of margin (f_high 4.4 %, f_low 14 %). Not committed: on its
+extraction the replicas are 20 ps apart and the memory is 9 ps (section 4), and the model's
+settling at tt, -40 C slips a cycle (the model's realignment run stops on it); n1 and n2 drawn
+at mirrored gaps to m cost 1.6 % at the fast end (1026.6 MHz) and were taken back; fbo still
+carries 0.96 of fbi's wiring.
