@@ -71,8 +71,9 @@ Then the model (ibrim.model, its docstring has the equations): beta = N K_T Icp 
 stability with rho and mu (its two poles); bw_mhz, the -3 dB frequency of the loop's transfer
 with rho and mu (H_loop); peaking_db, the peak of the output's jitter transfer over all N edges of
 a reference cycle (h_out, output_peaking_db); cold_lock_us (the logic's sequence plus the
-loop's settling with rho and mu (and the measured curve) from the preset, no capture range; a
-settling that runs past the logic's SETTLE_CYC prints nan, a miss, since the trim search would
+loop's settling with rho and mu (and the measured curve) from the preset, the cycles outside
+the capture range lost (Realign.capture; until 20 Dec every offset was held); a settling that
+runs past the logic's SETTLE_CYC prints nan, a miss, since the trim search would
 then start on a loop still settling; a trim search that ends in cal_fail (step 8) prints nan
 too; printed at the cold-lock row's points only, where step 8 runs); relock_us, relock_freq_err_pct
 and relock_phase_err_ps from relock_wake: VCTRL at wake from the droop and CP's charge share
@@ -637,7 +638,7 @@ def main():
     pk_clean, _ = m.output_peaking_db(n, b)
     ring = m.MeasuredRing(list(pts), list(pts.values()))
     k_settle = m.settling_cycles(ring, v_preset(sp), n, icp, c, rho=ra.rho, mu=ra.mu,
-                                 curve=ra.curve)
+                                 curve=ra.curve, capture=ra.capture())
     seq = m.sequence_cycles(rtl, windows)
     cold = m.cold_lock_time(seq, k_settle, rtl["SETTLE_CYC"])
     # the trim search's outcome (step 8), where the cold-lock row reads the figure: the
@@ -740,8 +741,8 @@ def main():
     print(f"* wake, simple form (droop alone, rho = 1, no capture range): e0 {e0_simple * 1e12:.2f} "
           f"ps, relock {t_simple * 1e6:.4f} us")
     print(f"* model: beta = {b:.4f}; sequence {seq} cycles + loop settling {k_settle} cycles "
-          f"from {v_preset(sp):.3f} V to within {m.LOCK_TOL * 1e12:.1f} ps (rho and mu in, no "
-          f"capture range)")
+          f"from {v_preset(sp):.3f} V to within {m.LOCK_TOL * 1e12:.1f} ps (rho and mu in, the "
+          f"capture range held)")
     if k_settle > rtl["SETTLE_CYC"]:
         # the logic's SETTLE state closes the loop for SETTLE_CYC cycles and then starts the
         # trim search, which votes the sampler's EARLY on a loop it takes as settled

@@ -833,17 +833,20 @@ class MeasuredRing:
 
 
 def settling_cycles(ring, v0, n, icp, c=C_LOOP, tol=LOCK_TOL, t_ref=T_REF, limit=2000,
-                    rho=1.0, mu=0.0, curve=None):
+                    rho=1.0, mu=0.0, curve=None, capture=None):
     """Reference cycles of the closed loop v_{k+1} = v_k - (Icp / C) e_k, e_k = T_ref - N / f(v_k)
     (with rho and mu, and the measured curve where given, read about x0 = 0: step_response's
-    recursion, x0 = 0, no capture range), from VCTRL v0 until
-    |e_k| <= tol (and stays there to the limit). Fails (ValueError) when it does not settle
-    within ``limit`` cycles; an error that is not a number is never settled."""
+    recursion, x0 = 0), from VCTRL v0 until |e_k| <= tol (and stays there to the limit).
+    ``capture``: the range that the recursion holds (Realign.capture, in measured offsets), a
+    cycle outside it lost (the ring's own edge passes, and the offset grows until the
+    loop's correction brings it back); None holds every offset. Fails (ValueError) when it does
+    not settle within ``limit`` cycles; an error that is not a number is never settled."""
     if curve is not None:
-        # the same points about x0 = 0, as the straight terms are taken here
+        # the same points about x0 = 0, as the straight terms are taken here (the offsets, and
+        # so the capture range, are the measured ones)
         curve = RealignCurve(curve.x, curve.ev, curve.mx, curve.mv, 0.0, rho, mu)
     es = np.abs(realign_run(ring, v0, n, icp, np.full(limit, t_ref), c, rho, mu,
-                            curve=curve)["e"])
+                            curve=curve, capture=capture)["e"])
     out = np.nonzero(~(es <= tol))[0]
     if out.size and out[-1] == limit - 1:
         raise ValueError(f"settling: |e| still above {tol:g} s after {limit} cycles")

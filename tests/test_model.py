@@ -278,3 +278,27 @@ def test_relock_bad_input_fails():
         m.relock(10, 1e-9, 2.5, -100.0, 100e-6)
     with pytest.raises(ValueError):
         m.relock(10, 1e-9, 0.25, -1e4, 100e-6)             # 1 V of droop: beyond a period
+
+
+def test_settling_holds_the_capture_range():
+    """A start 2.6 % slow (about -260 ps a reference cycle) on a curve whose early end
+    over-corrects (slope 3 beyond -100 ps): with every offset held the realignment rings between
+    the steep early end and the late side; with the range that the capture runs measured (a
+    stall beyond -120 ps), the cycles beyond it are lost (the ring's own edge passes) until the
+    loop's correction pulls the ring in, and the loop settles in another count. Where every
+    offset lies inside the range the range changes nothing."""
+    f0, slope, n, icp, c = 1e9, 0.85e9, 10, 60e-6, 3e-12
+    ring = m.MeasuredRing([0.4, 0.8], [f0 + slope * (0.4 - 0.6), f0 + slope * (0.8 - 0.6)])
+    x = np.array([-120.0, -100.0, -50.0, 0.0, 50.0, 100.0]) * PS
+    e = np.array([-160.0, -100.0, -50.0, 0.0, 50.0, 100.0]) * PS
+    cv = m.RealignCurve(x, e, x, np.zeros_like(x), 0.0, 1.0, 0.0)
+    cap = (-120 * PS, math.inf)
+    v0 = 0.6 - 0.03
+    run = m.realign_run(ring, v0, n, icp, np.full(8, m.T_REF), c, curve=cv, capture=cap)
+    assert run["lost"][:3].all() and run["x"][1] < run["x"][0] < -120 * PS   # lost, drifting
+    k_cap = m.settling_cycles(ring, v0, n, icp, c, tol=1 * PS, curve=cv, capture=cap)
+    k_all = m.settling_cycles(ring, v0, n, icp, c, tol=1 * PS, curve=cv)
+    assert 0 < k_cap < 200 and k_cap != k_all
+    v1 = 0.6 - 0.002
+    assert (m.settling_cycles(ring, v1, n, icp, c, tol=1 * PS, curve=cv, capture=cap)
+            == m.settling_cycles(ring, v1, n, icp, c, tol=1 * PS, curve=cv))

@@ -262,3 +262,17 @@ Every point's search reaches the decision, so the row reads as before; ff, N = 6
 its end (margin 23 ps, -12 of -16). The CPU: 37 to 89 s a point (the 600 MHz bands run longest), at
 fifteen points in CI (the nine of the row, and the ss and ff points that the bandwidth row's
 temperature ends repeat), about 16 CPU-minutes (signoff/pending, ci-cpu).
+
+**The cold lock's settling holds the capture range** (20 Dec, after the part above): the model's
+settling from the preset (ibrim.model.settling_cycles) held every offset until now, reading the
+measured curve beyond its points on the line of its outermost segment. On the ring redrawn for
+the band plan (a development copy; docs/notes/ring-redesign.md) the preset at tt, -40 C lay 3 %
+slow of the band's 1.0 GHz, the held start sat at about -260 ps (beyond the early stall), and the
+recursion on that extrapolated, steep early end ran to an offset of -6.6 ns, which the model
+refuses (a cycle slip): the model bench failed there. The settling now takes Realign.capture, as
+the wake does: a cycle beyond a stall is lost (the ring's own edge passes), the offset grows
+until the loop's correction brings the ring back, and the loop settles (on that development copy
+in 41 cycles). Known answer (tests/test_model.py): a start 2.6 % slow on a curve whose early end
+has slope 3 loses its first cycles beyond a -120 ps stall, drifting, settles in another count
+than with every offset held, and a start whose offsets all lie inside the range settles as
+before. On the committed ring the points whose held start lies beyond a stall change their count.
