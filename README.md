@@ -133,17 +133,17 @@ ring's phase was not restarted, and that state of several reference cycles was t
 ss loop. The capture bench (`signoff sim signoff/ibrim.toml capture --corner C`, schematic, at the
 band and VCTRL of lock at 1.0 GHz; `make blocks` runs it) reads:
 
-| corner | capture_early_ps (aim <= -250) | capture_late_ps (aim >= 250) | realign_factor (aim 1 +- 0.05) | realign_memory_ps (aim <= 1) | realign_pattern_ps |
-|---|---|---|---|---|---|
-| tt, band 2 | -184.4 | +384.6 (every late point captured) | 1.187 | 1.52 | 3.81 |
-| ss, band 0 | -109.0 | +380.8 (every late point) | 1.014 | 1.36 | 3.66 |
-| ff, band 6 | -172.8 | +374.3 (every late point) | 1.348 | 2.31 | 4.15 |
-| tt, -40 C | -176.1 | +393.2 | 1.185 | 1.25 | 3.63 |
-| tt, 125 C | -187.4 | +377.7 | 1.190 | 1.63 | 4.15 |
-| ss, -40 C | -160.4 | +409.2 | 1.036 | (4.0 on the old definition) | not run |
-| ff, 125 C | -187.3 | +378.0 | 1.345 | (5.0 on the old definition) | not run |
+| corner | capture_early_ps (aim <= -250) | capture_late_ps (aim >= 250) | realign_factor (aim 1 +- 0.05) | realign_memory_ps (aim <= 1) | realign_pattern_ps | replica_skew_ps (aim within 3, on the extraction) |
+|---|---|---|---|---|---|---|
+| tt, band 2 | -184.4 | +384.6 (every late point captured) | 1.187 | 1.52 | 3.81 | 3.29 |
+| ss, band 0 | -109.0 | +380.8 (every late point) | 1.014 | 1.36 | 3.66 | 4.01 |
+| ff, band 6 | -172.8 | +374.3 (every late point) | 1.348 | 2.31 | 4.15 | 2.14 |
+| tt, -40 C | -176.1 | +393.2 | 1.185 | 1.25 | 3.63 | not run |
+| tt, 125 C | -187.4 | +377.7 | 1.190 | 1.63 | 4.15 | not run |
+| ss, -40 C | -160.4 | +409.2 | 1.036 | (4.0 on the old definition) | not run | not run |
+| ff, 125 C | -187.3 | +378.0 | 1.345 | (5.0 on the old definition) | not run | not run |
 
-(Runs of 20 Dec, `signoff sim signoff/ibrim.toml capture --corner tt,ss,ff` and `--corner tt --at
+(replica_skew_ps: the capture bench since 20 Dec, `signoff sim signoff/ibrim.toml capture --corner tt,ss,ff` on the schematic, the same figures otherwise; OWN falls after n1 by 3.3 / 4.0 / 2.1 ps and REFM after n2 by 2.2 / 3.3 / 1.3 ps at tt / ss / ff.) (Runs of 20 Dec, `signoff sim signoff/ibrim.toml capture --corner tt,ss,ff` and `--corner tt --at
 temp=-40,125`, with the sweeps at the VCTRL where ring and counter run at 1.0 GHz (tt 0.6381 V,
 ss 0.8054 V, ff 0.6289 V, 3 to 19 mV above the ring alone's lock point; capture_vctrl_v); the last
 two rows from earlier runs at the ring alone's lock point, on the definition of the memory as
