@@ -181,6 +181,18 @@ def sar_trim(early_at):
     return u_try - 16, trials
 
 
+def _search_inputs(zeros, threshold):
+    """The trim search's inputs checked: the zero of every code -16..15 and a bracket lo < hi.
+    Returns (zeros, lo, hi)."""
+    z = _vec(zeros, "trim zeros", TRIM_MAX - TRIM_MIN + 1)
+    if z.size != TRIM_MAX - TRIM_MIN + 1:
+        raise ValueError("need the zero of every code -16..15")
+    lo, hi = threshold
+    if not lo < hi:
+        raise ValueError("threshold bracket must have lo < hi")
+    return z, lo, hi
+
+
 def trim_cal_fails(zeros, threshold):
     """The logic's cal_fail at the end of its calibration trim (rtl/ibrim_ctrl.sv, state TRIM):
     the search ends on +15 with EARLY still low (pushing up) or on -16 with EARLY still high
@@ -191,12 +203,7 @@ def trim_cal_fails(zeros, threshold):
     lies below it, as ``static_phase_error``); True when it fails at either end (the bracket is
     the bench's resolution, and the worse end is taken).  Returns ``(fails, codes)``, codes the
     final T at lo and at hi."""
-    z = _vec(zeros, "trim zeros", TRIM_MAX - TRIM_MIN + 1)
-    if z.size != TRIM_MAX - TRIM_MIN + 1:
-        raise ValueError("need the zero of every code -16..15")
-    lo, hi = threshold
-    if not lo < hi:
-        raise ValueError("threshold bracket must have lo < hi")
+    z, lo, hi = _search_inputs(zeros, threshold)
     fails, codes = False, []
     for s in (lo, hi):
         code, _ = sar_trim(lambda T: int(z[T + 16] < s))
@@ -240,12 +247,7 @@ def static_phase_error(zeros, threshold, fit):
     resolution).  Returns a dict: error (s), codes (T at lo, at hi), d_s (s, the threshold's
     midpoint as a realignment error), cover (s, the trim range's margin around the threshold
     in d: min(d_s - d(-16), d(+15) - d_s), negative when the range does not reach it)."""
-    z = _vec(zeros, "trim zeros", TRIM_MAX - TRIM_MIN + 1)
-    if z.size != TRIM_MAX - TRIM_MIN + 1:
-        raise ValueError("need the zero of every code -16..15")
-    lo, hi = threshold
-    if not lo < hi:
-        raise ValueError("threshold bracket must have lo < hi")
+    z, lo, hi = _search_inputs(zeros, threshold)
     codes, errs = [], []
     for s in (lo, hi):
         code, _ = sar_trim(lambda T: int(z[T + 16] < s))
