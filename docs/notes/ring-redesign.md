@@ -140,3 +140,48 @@ extraction the replicas are 20 ps apart and the memory is 9 ps (section 4), and 
 settling at tt, -40 C slips a cycle (the model's realignment run stops on it); n1 and n2 drawn
 at mirrored gaps to m cost 1.6 % at the fast end (1026.6 MHz) and were taken back; fbo still
 carries 0.96 of fbi's wiring.
+
+## 6. Where the redrawn ring stands (the branch ring-drawn-wip, not on main)
+
+The whole redesign, drawn and back in every bench, is kept on the branch ring-drawn-wip of this
+repository (one commit on top of main): the circuit of section 5 with two more changes for the
+drawn wiring, the ring's layout key in signoff/ibrim.toml (its extraction, capacitance only, in
+the ring, capture, model, pfd, loop and agreement benches) and no wire-load estimates in the
+cell, and the loop and pfd benches' operating points from runs on that extraction. Not merged,
+because at ss the model bench stops (below).
+
+The two changes, chosen on the schematic with the extraction's per-net estimates (section 3) and
+the scratch probes of section 1: the replica inverter XIo 1.4u / 2.8u (was 1u / 2u: the drawing
+gives fbo about fbi's wire, 7.5 against 9.0 fF, where half was meant, and OWN fell 15 ps after n1
+on that schematic, 17 to 23 ps on the first drawing's extraction), and the window's shut path
+for ~15 fF of drawn wiring on tkb and seld: tkb 4u / 2u, seld 6u / 8u, SELB 4u / 6u (was 2u / 1u,
+3u / 4u, 2u / 3u). On that schematic at tt the memory fell from 9.9 to 6.3 ps (the rest an early
+point at -90 ps whose next free period reads -6.2 ps, the early side's breakdown coming in from
+-120 ps), and the replicas from +15.2 to -1.2 ps; widening wp and wq too made the memory worse
+(10.6 ps; n1 carries wp's input). The drawing of these sizes: drc, lvs and pex pass, 3953 um2,
+317.7 fF of wiring, the fast end 1046.3 MHz at ss, 125 C.
+
+On its extraction (`signoff sim signoff/ibrim.toml capture --corner C` and `loop --corner C` on
+the branch):
+
+| corner, band | capture_early / late (ps) | realign_factor | realign_memory_ps | realign_pattern_ps | replica_skew_ps |
+|---|---|---|---|---|---|
+| tt, 0011 | -181.6 / +329.6 | 1.178 | 2.75 | 1.13 | -1.95 |
+| ss, 0000 | -50.3 / +400.3 | 0.944 | 3.87 | -2.35 | -12.25 (the early run; -2.0 / +0.3 in the late run) |
+| ff, 0110 | -181.3 / +392.0 | 1.344 | 5.07 | 0.75 | -2.43 |
+
+| corner | lock_error_ps | lock_spread_ps | spur_dbc | power_mw | trim (pfd bench, no mismatch) |
+|---|---|---|---|---|---|
+| tt | 9.10 | 2.22 | -45.66 | 2.06 | -4 (static phase error 6.89 ps) |
+| ss | 0.67 | 0.28 | -54.41 | 1.88 | +2 (6.08 ps) |
+| ff | 3.38 | 0.86 | -50.10 | 2.42 | -8 (6.00 ps; the pump's zero at +24.4 ps, 26.2 ps of range left) |
+
+The loop locks at every corner on the drawn ring, and the spur is 5 to 14 dB lower than on the
+committed schematic (-40.0 dBc): the pattern of section 1 is gone. What stops the merge: at ss
+the early side of capture ends at -50 ps (-109 on the committed schematic), so realign_runs cannot
+fit the factor (its points must reach x0 - 50 ps) and the model bench fails at every ss point.
+The likely cause, not yet shown by a run: at ss the counter's SEL, which arms the window, now
+comes after n1's rise, so the window opens late (the wider seld driver loads wp and wq, which set
+it). Next: time SEL, n1's rise and seld's rise at ss on the extraction (benches/dev/
+realign_probe.py with those nets saved), and size the window's set path for it; then the ss
+capture runs, the model bench at every point, the agreement, and the merge.
