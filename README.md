@@ -63,9 +63,9 @@ timings are in docs/notes/logic-first-cut.md and tb/README.md.
 ## Results
 
 Every row of the specification, as the sign-off run of this release judges it: `signoff run
-signoff/ibrim.toml` in CI (`bash .ci/run`) on a clean clone of commit e393acf (SIGNOFF OPEN, 18 of
-26 spec items passed, faults 2 of 2; the whole `.ci/run`, with signoff/ibrim_ring.toml, 35.9
-minutes on 8 cores and 221.1 minutes of CPU on an 8-core AMD EPYC; docs/notes/ci-budget.md). Source: schematic = transistor netlists with wire-load estimates (the
+signoff/ibrim.toml` in CI (`bash .ci/run`) on a clean clone of commit d6bd093 (SIGNOFF OPEN, 18 of
+26 spec items passed, faults 2 of 2; the whole `.ci/run`, with signoff/ibrim_ring.toml, 39.0
+minutes on 8 cores and 243.5 minutes of CPU on an 8-core AMD EPYC; docs/notes/ci-budget.md). Source: schematic = transistor netlists with wire-load estimates (the
 drawn ring is judged on its own, below); model = the discrete-time model fed by schematic block runs at
 that corner (the model bench). "Worst" is the worst over the corners (and the temperatures,
 ratios, mismatch samples) that the row runs at. The loop runs at a 10 ps time step: near lock its
@@ -116,7 +116,7 @@ The faults check plants two bugs in copies of the project: fault-logic (a wrong 
 band search's SAR) is caught by the logic bench; fault-model-row (the pump's reference diode with
 the UP mirror's finger count, Icp / 16) is caught by the cold-lock row that it names: the patched
 copy's loop settles in 80 to 487 cycles, past the logic's SETTLE_CYC of 64, and the model's cold
-lock misses at all nine points (the CI run of e393acf, as those of a3739ae and 7ce7bfe: faults 2 of 2; until then a listed miss,
+lock misses at all nine points (the CI run of d6bd093, as those of e393acf, a3739ae and 7ce7bfe: faults 2 of 2; until then a listed miss,
 its cold lock 10.34 to 14.92 us under the row's 15 us).
 signoff/ibrim_ring.toml plants one more, fault-layout: the layout script without the TopVia1 of
 each bank's node landing, so both capacitor arrays are cut off from a1 and FB; the cell stays

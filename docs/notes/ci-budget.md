@@ -321,3 +321,28 @@ machine: 34.9 minutes (a3739ae) and 221.1 CPU-minutes (e393acf).
 of pending rows and a docstring): exit 0, the same verdicts and every row's figure as e393acf's
 to the printed digit, **37.5 minutes on 8 cores and 228.3 CPU-minutes** (user 226.9, sys 1.4),
 against 35.9 and 221.1 for e393acf: the run-to-run spread of this machine again (3 %).
+
+## The CI run of d6bd093 (20 Dec): the cold lock's trim runs
+
+No cut aimed at the budget; one part added: the model bench's trim runs at the cold-lock row's
+points (the pfd bench's deck at each point's band, pump code and VCTRL; fifteen points, the
+nine of the row and the ss and ff points that the bandwidth row's temperature ends repeat). The
+clean-clone run (empty HOME, CI=true, a write-protected copy of shared/ beside it, nothing else
+running): exit 0, SIGNOFF OPEN for both configurations (ibrim: spec 18 of 26, faults 2 of 2; the
+same figures as e393acf's), **39.0 minutes on 8 cores and 243.5 CPU-minutes** (user 242.1, sys
+1.4). From the run's folders (the span of each run, first to last file; the agreement's runs hold
+two ngspice threads each):
+
+| bench | runs | sum of spans (min) | started (min) | ended (min) | longest (min) |
+|---|---|---|---|---|---|
+| model | 33 points | 78.6 (the trim runs 17.7 CPU-minutes of it, 15 points) | 5.1 .. 19.9 | 21.4 | 3.8 |
+| loop | 3 | 47.5 | 4.9 .. 5.0 | 22.8 | 17.8 |
+| agreement | 3 (two step runs each) | 34.2 | 20.1 .. 20.5 | 33.4 | 12.9 |
+| pfd | 30 samples | 24.5 | 0.8 .. 4.9 | 5.6 | 1.1 |
+| ring | 6 points | 10.2 | 0.8 | 2.6 | 1.8 |
+| faults (fault-model-row's nine points, fault-logic) | | 5.4 of wall time (324 s) | about 33.5 | about 38.9 | |
+
+The critical path is unchanged: the agreement's runs start after the model's 33 points are
+under way (20 minutes) and end at 33.4 minutes; the faults follow the spec. Both aims and the
+fallback of 200 CPU-minutes are missed; the longest run (17.8 minutes of one thread) is within
+30.
