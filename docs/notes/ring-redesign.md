@@ -180,8 +180,20 @@ The loop locks at every corner on the drawn ring, and the spur is 5 to 14 dB low
 committed schematic (-40.0 dBc): the pattern of section 1 is gone. What stops the merge: at ss
 the early side of capture ends at -50 ps (-109 on the committed schematic), so realign_runs cannot
 fit the factor (its points must reach x0 - 50 ps) and the model bench fails at every ss point.
-The likely cause, not yet shown by a run: at ss the counter's SEL, which arms the window, now
-comes after n1's rise, so the window opens late (the wider seld driver loads wp and wq, which set
-it). Next: time SEL, n1's rise and seld's rise at ss on the extraction (benches/dev/
-realign_probe.py with those nets saved), and size the window's set path for it; then the ss
-capture runs, the model bench at every point, the agreement, and the merge.
+The cause, timed afterwards (benches/dev/realign_probe.py at ss, band 0000, on the extraction at
+0.7403 V and on main's schematic at 0.8054 V, the window's nets saved; times in a selected cycle
+from the ring's own edge at the mux):
+
+| | SEL rises | n1 rises | wp falls | seld rises | the edge held to (x) |
+|---|---|---|---|---|---|
+| the extraction (branch) | -438 ps | -479 ps | -243 ps | -132 ps | about -45 ps |
+| main's schematic | -447 ps | -486 ps | -310 ps | -207 ps | beyond -109 ps |
+
+SEL comes after n1's rise in both, so wp waits for SEL; on the extraction wp then takes 195 ps to
+fall (137 ps on the schematic: its 1.5u stack of four now drives XW's 6u / 8u inputs and its
+drawn wire) and seld 111 ps more, so the window opens about 45 ps ahead of the own edge and an
+earlier reference edge is held to it (at x = -90 ps the replaced edge comes 44 ps late). So it is
+the window's set path, slowed by the widened seld driver, not SEL's arrival. Next: size the set
+path (SEL on top of wp's and wq's stacks, wider stacks with XPd kept equal, or seld's load split)
+against the shut path's memory; then the capture runs at every corner, the model bench at every
+point, the agreement, and the merge.
