@@ -197,3 +197,40 @@ the window's set path, slowed by the widened seld driver, not SEL's arrival. Nex
 path (SEL on top of wp's and wq's stacks, wider stacks with XPd kept equal, or seld's load split)
 against the shut path's memory; then the capture runs at every corner, the model bench at every
 point, the agreement, and the merge.
+
+## 7. The branch's window set path, and its first whole sign-off run (21 Dec)
+
+On the branch (ring-drawn-wip, not on main) wp's nmos stack and its twin XPd on n2 went from
+1.5u to 3u: at ss on the extraction capture_early_ps reads -149.0 ps (was -50), with the fast end
+at 1039.7 MHz (ss, 125 C). Tried and dropped there: SEL on the stack's top (1032.5 MHz at the
+fast end) and a 4u stack (-187.4 ps, but 14.6 ps of memory at ss). Its capture runs on the
+extraction (tt / ss / ff): early -185.9 / -149.0 / -185.4 ps, factor 1.179 / 1.026 / 1.341,
+memory 3.00 / 6.23 / 4.55 ps, pattern +0.85 / -3.17 / +0.79 ps, replica_skew -3.21 / -3.73 /
+-3.45 ps (the branch's own note, section 7 there).
+
+A clean-clone `bash .ci/run` of the branch (commit 1dd16d7, main merged in; empty HOME, CI=true,
+34.8 minutes, 213.8 CPU-minutes) ends SIGNOFF FAIL for signoff/ibrim.toml (spec 14 of 26,
+faults 1 of 2), so make stops before signoff/ibrim_ring.toml. On the drawn ring:
+
+- met: range_low 514.7 MHz (ff, -40 C), range_high 1039.7 MHz (ss, 125 C), band_overlap 57.0 %
+  (ss, -40 C); lock 7.97 ps (tt; 2.26 to 7.97), lock_hold 1.90 ps, spur -41.4 dBc (ss; -50.9 at
+  best), power 2.06 mW; relock 0.02 to 0.13 us, relock frequency at most 0.063 %, relock phase
+  at most 6.08 ps; bandwidth 1.91 to 4.23 MHz and peaking 0.33 to 6.12 dB at the 12 points that
+  ran;
+- static_phase_error: 28 of 30 samples calibrate, 2.84 to 18.76 ps, two fail at ff (margins
+  -1.80 and -11.26 ps), so the row is not measured (4 of 30 failed on main);
+- what failed, each a defect of the branch, not of a limit:
+  - the model bench's trim run at every cold-lock point: the branch's benches/pfd.sp writes its
+    band bits as `.param vb3=... vb2=...`, which the bench's PFD_LINES (`.param vb2=`) does
+    not find, so cold_lock is not measured and fault-model-row, which needs the row to pass
+    without its fault, fails;
+  - a cycle slip at tt, N = 10, in the model bench (cycle 1, -5.4 ns) and in the agreement bench
+    (cycle 11, -23 ns): realign runs other than the cold lock's settling still hold every
+    offset, and the extraction's steep early curve runs them away, as it did the settling
+    before (docs/notes/model-realignment.md, the last part); the jitter row is not measured;
+  - the agreement at ff: the loop is not settled before the late step (VCTRL moves 0.571 mV
+    over the 5 cycles before it, at most 0.5 mV), with the offset table from the loop runs.
+
+Next, on the branch: the trim run's line patterns, the capture range in the remaining realign
+runs (settle_state, step_response), the agreement's settling at ff, then the whole run again,
+the merge, and the README's table on the drawn ring.
