@@ -92,16 +92,13 @@ blocks:
 	done; \
 	echo "make blocks: corner $(CORNER), exit status $$rc"; exit $$rc
 
-# The ring's first drawn layout (layout/ibrim_ring.py: the kit's PCells through KLayout's Python
-# module) into build/layout/ibrim_ring.gds, and the schematic that LVS compares with it
-# (build/layout/ibrim_ring.sp: cells/ibrim_ring.sp less its Cw_* wire-load estimates);
-# signoff/ibrim_ring.toml judges both. A few seconds of one thread.
+# The ring's drawn layout (layout/ibrim_ring.py: the kit's PCells through KLayout's Python module)
+# into build/layout/ibrim_ring.gds, which signoff/ibrim_ring.toml judges against cells/ibrim_ring.sp
+# and which every bench of signoff/ibrim.toml simulates extracted. A few seconds of one thread.
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 layout:
 	mkdir -p build/layout
 	$(LAYOUT_PYTHON) layout/ibrim_ring.py cells/ibrim_ring.sp build/layout/ibrim_ring.gds
-	grep -v '^Cw_' cells/ibrim_ring.sp > build/layout/ibrim_ring.sp
-	@echo "make layout: wrote build/layout/ibrim_ring.sp ($$(grep -c '^Cw_' cells/ibrim_ring.sp) wire-load estimates left out)"
 
 datasheet sweep-standby:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1

@@ -33,14 +33,17 @@ SIGNOFF_VDD and SIGNOFF_RATIO (10 when unset), and prints `name = number` lines.
      than the one run of both steps until 20 Dec (K1 = 8, the early step after the late step's
      window and four more cycles) and about half its time.
 3. Settled before each step: VCTRL sampled VSAMPLE before each REF edge (the pump idle, the ring
-   at the same phase of its cycle) at edges K1 - 5 .. K1 of each run moves by at most SETTLE_V
-   (max - min of the six samples, five cycles); the bench prints both figures and fails,
-   printing no step_error_pct, where one is above it.
+   at the same phase of its cycle; the step's own edge is sampled VSAMPLE before the place that
+   the period gives it, not before its moved edge) at edges K1 - 5 .. K1 of each run moves by
+   at most SETTLE_V (max - min of the six samples, five cycles); the bench prints both figures
+   and fails, printing no step_error_pct, where one is above it.
 4. The responses: the realignment errors at CLKOUT (ibrim.measure.realignment_displacements,
    as the loop bench reads them) of cycles 1 .. K1 + M of each run, and the model's errors for
    the same reference intervals from its own lock point (ibrim.model.step_response on the ring's
-   measured f(VCTRL); its first interval is T_ref, where the transistor run's holds the
-   launch's own delay). For each step, ibrim.measure.step_error_pct: each response less its
+   measured f(VCTRL), with the realignment's terms, its measured curve and its capture range
+   (Realign.capture: a cycle outside it is lost, in the settling before the intervals as in
+   them); its first interval is T_ref, where the transistor run's holds the launch's own
+   delay). For each step, ibrim.measure.step_error_pct: each response less its
    own value in the cycle before the step, over the window, 100 x rms(e_t - e_m) / rms(e_m).
 
    step_error_pct = the larger of the two steps' (ibrim.measure.larger_step_error)
@@ -66,7 +69,7 @@ for p in (ROOT, ROOT / "benches"):
     if str(p) not in sys.path:
         sys.path.insert(0, str(p))
 
-from ibrim import measure, model as m, wave  # noqa: E402
+from ibrim import deck, measure, model as m, wave  # noqa: E402
 import model_bench as mb  # noqa: E402
 
 T_FIRST = 5.5e-9      # first REF edge (launches the parked ring), as in benches/loop.sp
@@ -88,15 +91,14 @@ EDGE = 50e-12         # REF's 10-90 % edges and high time as in the loop bench
 HIGH = 4.95e-9
 # VCTRL of the loop's lock point minus the ring-alone lock point of the same band (the ring
 # bench's loads against the loop's, and the realigned cycle's own periods), by corner: where the
-# loop settled in the loop bench's runs of 20 Dec with the PFD's enable latch and the trims of
-# the pfd bench at the loop's operating point, tt -5, ss +4, ff -11 (`signoff sim
-# signoff/ibrim.toml loop --corner C`, schematic; docs/notes/pfd-enable-latch.md): 646.6, 834.2
-# and 635.6 mV, that is tt 16.4 mV, ss 48.0 mV, ff 9.7 mV over the ring-alone lock points 630.2,
-# 786.2 and 625.9 mV that the block runs find (f over 4 periods). With the PFD's enable flops
-# (trims -6, +3, -16) tt 16.8, ss 47.7 and ff 9.4 mV. The corners are told by their supply. The
-# bench prints where the loop settled against this table (a `* ` line), so that a changed
-# circuit shows.
-LOOP_OFFSET_V = {"tt": 0.0164, "ss": 0.0480, "ff": 0.0097}
+# loop settled in the loop bench's runs of 21 Dec on the drawn ring's extraction (`signoff sim
+# signoff/ibrim.toml loop --corner C`, trims tt -3, ss +2, ff -11): 595.1, 777.0 and 586.6 mV,
+# that is tt 8.1 mV, ss 31.3 mV, ff 3.9 mV over the ring-alone lock points 587.0, 745.7 and
+# 582.7 mV that the block runs find (f over 4 periods). On the schematic with its wire-load
+# estimates (20 Dec, trims -5, +4, -11) tt 16.4, ss 48.0 and ff 9.7 mV. The corners are told by
+# their supply. The bench prints where the loop settled against this table (a `* ` line), so that
+# a changed circuit shows.
+LOOP_OFFSET_V = {"tt": 0.0081, "ss": 0.0313, "ff": 0.0039}
 NAMES = ["ref", "refd", "div", "clkout", "vctrl", "isup"]
 
 
@@ -112,19 +114,26 @@ def ref_pwl(vdd, edges):
     return "pwl(" + " ".join(pts) + ")"
 
 
+def loop_params(band, code, v0, tstop):
+    """The named parameters that the step runs give benches/loop.sp: the stop time tstop (s),
+    the VCTRL preset vctrl0 (V), the band bits vb3 .. vb0 and the pump code's bits vi2 .. vi0
+    (0 or 1). A band outside 0 .. 15, a code outside 0 .. 7 or a time or VCTRL that is not a
+    finite number raises ValueError."""
+    return {"tstop": deck.number("tstop", tstop, ".6e"), "vctrl0": deck.number("vctrl0", v0, ".6f"),
+            **deck.bit_params("vb", band, 4), **deck.bit_params("vi", code, 3)}
+
+
 def loop_deck(sp, band, code, v0, edges, tstop, wave_file="loop.txt"):
-    """benches/loop.sp with its band, pump code, preset, stop time and REF source replaced, its
-    waveforms written to ``wave_file``."""
+    """benches/loop.sp with its band, pump code, preset and stop time (loop_params, set on its
+    .param lines by ibrim.deck.set_params) and its REF source replaced, its waveforms written to
+    ``wave_file``. A parameter or line not found once raises BenchError."""
     body = (ROOT / "benches/loop.sp").read_text()
     title, rest = body.split("\n", 1)
     rest = rest.replace(".include cells/ibrim_core.sp\n", f".include {ROOT}/cells/ibrim_core.sp\n")
-    bits = {f"vb{k}": (band >> k) & 1 for k in range(4)}
-    bits.update({f"vi{k}": (code >> k) & 1 for k in range(3)})
-    values = {"tstop": f"{tstop:.6e}", "vctrl0": f"{v0:.6f}", **bits}
-    for name, value in values.items():
-        rest, n = re.subn(rf"(\.param[^\n]*\b{name}=)(\{{[^}}]*\}}|\S+)", rf"\g<1>{value}", rest)
-        if n != 1:
-            raise mb.BenchError(f"benches/loop.sp: parameter {name} is not on a .param line")
+    try:
+        rest = deck.set_params(rest, loop_params(band, code, v0, tstop))
+    except ValueError as exc:
+        raise mb.BenchError(f"benches/loop.sp: {exc}") from None
     rest, n = re.subn(r"^Vref ref_src 0 .*$", f"Vref ref_src 0 {ref_pwl(sp.vdd, edges)}", rest,
                       flags=re.M)
     if n != 1:
@@ -205,11 +214,16 @@ def cpu_children():
     return r.ru_utime + r.ru_stime
 
 
-def vctrl_spread(t_v, v, t_ref, k):
-    """VCTRL samples VSAMPLE before REF edges k - SETTLE_CYCLES .. k, and their max - min."""
+def vctrl_spread(t_v, v, t_ref, k, step=0.0):
+    """VCTRL samples VSAMPLE before REF edges k - SETTLE_CYCLES .. k, and their max - min. Edge
+    k is the step's, ``step`` (s) off its place in the reference's period: its sample is taken
+    VSAMPLE before that place, so that every sample finds the ring at the same phase of its
+    cycle (VCTRL carries the ring's gate kickback; on the drawn ring's extraction at ss a sample
+    150 ps off the period read 0.26 mV off, against SETTLE_V of 0.5 mV)."""
     if k - SETTLE_CYCLES < 1:
         raise mb.BenchError(f"settle check at edge {k}: fewer than {SETTLE_CYCLES} cycles before it")
     ts = t_ref[k - SETTLE_CYCLES:k + 1] - VSAMPLE
+    ts[-1] -= step
     if ts[0] < t_v[0] or ts[-1] > t_v[-1]:
         raise mb.BenchError(f"settle check at edge {k}: samples outside the record")
     vs = np.interp(ts, t_v, v)
@@ -333,7 +347,7 @@ def main():
         e_m = m.step_response(ring, v_lock, n, icp, r_m, c, capture=ra.capture(), **realign)
         # 4. settled before the step
         t_v, v_v = wv["vctrl"]
-        _, dvs[name] = vctrl_spread(t_v, v_v, t_ref, K1)
+        _, dvs[name] = vctrl_spread(t_v, v_v, t_ref, K1, steps[name])
         vs_all = np.interp(t_ref[1:] - VSAMPLE, t_v, v_v)
         print(f"* {name} run: VCTRL {VSAMPLE * 1e9:.0f} ns before REF edges 1 .. {k_last} (mV): "
               + " ".join(f"{x * 1e3:.2f}" for x in vs_all))

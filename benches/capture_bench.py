@@ -84,15 +84,19 @@ MAX_TRIES = 2              # realign_runs: a start cycle that lands off is place
 # offset (s) from the ring's own edge that the cycle's REF interval N T0 + d aims at; the roles
 # say what the cycle is for (the fits take their points by measured offset, see fit_points)
 # Since 20 Dec the plan reaches out to the curve's ends: +150 ps (the agreement's late step) and
-# +300 ps on the late side, and on the early side -165 and -210 ps beyond -125 ps, where the
-# dense sweeps lose their edges (-128 to -187 ps): the model reads the displacement curve through
-# the captured points and the early limit from the first lost one (docs/notes/model-realignment.md)
+# +300 ps on the late side, and on the early side beyond -125 ps, where the dense sweeps lose
+# their edges: the model reads the displacement curve through the captured points and the early
+# limit at the last one before the first lost point (docs/notes/model-realignment.md). Since 21
+# Dec (the drawn ring, whose dense sweeps lose their early edges beyond -135 to -190 ps) the early
+# side beyond -125 ps is a 20 ps grid, -145, -165 and -185 ps (was -165 and -210): with -165 ps
+# lost and -125 ps (-139.5 ps at the mux) the last captured point at ff, the model's early limit
+# lay 50 ps inside the dense sweep's (docs/notes/ring-redesign.md, section 8)
 CHEAP_STEP = 20e-12
 CHEAP_PLAN = [(0.0, "start"), (10e-12, "zero"), (45e-12, "fit"), (85e-12, "fit"),
               (150e-12, "late"), (300e-12, "late"), (100e-12, "recover"), (-25e-12, "fit"),
               (30e-12, "buffer"), (-55e-12, "fit"), (30e-12, "buffer"), (-85e-12, "fit"),
-              (30e-12, "buffer"), (-125e-12, "early"), (30e-12, "buffer"), (-165e-12, "early"),
-              (30e-12, "buffer"), (-210e-12, "early")]
+              (30e-12, "buffer"), (-125e-12, "early"), (30e-12, "buffer"), (-145e-12, "early"),
+              (30e-12, "buffer"), (-165e-12, "early"), (30e-12, "buffer"), (-185e-12, "early")]
 
 # the command bench's dense sweeps, at a 5 ps time step
 DENSE_STEP = 5e-12
@@ -431,13 +435,13 @@ def figures(cs):
 
 def realign_runs(sp, band, v_lock, k_t=None):
     """The realignment figures at ``band`` and VCTRL held at ``v_lock`` (V), cheaply: a seek run
-    and one transient of ring and counter (N = 6) at a 20 ps time step, 18 cycles (CHEAP_PLAN:
+    and one transient of ring and counter (N = 6) at a 20 ps time step, 20 cycles (CHEAP_PLAN:
     a start cycle on the ring's own edge; +10, +45, +85 ps; +150 and +300 ps for the late side
     (the mux holds a late edge out to +374 ps or more) and +100 ps to recover from them; then
     the early side, each point after a buffer cycle at +30 ps (an early replacement lengthens or
     shortens the next free periods by up to ~30 ps and moves the next own edge; the buffer lands
     late, where that does no harm, and its own replacement leaves the next cycle clean, its carry
-    moving it ~10 ps earlier): -25, -55, -85 ps for the fit, then -125, -165 and -210 ps, last,
+    moving it ~10 ps earlier): -25, -55, -85 ps for the fit, then -125, -145, -165 and -185 ps, last,
     outward to the early limit (a lost early point garbles the cycles after it, which enter no
     figure; the record may end there); the fit's points so lie about evenly on both sides of
     x0). ``sp`` is benches.model_bench.Spice (header, netlist, vdd, run folder). With ``k_t``

@@ -5,10 +5,10 @@
 * logic's band search finds at each corner, below), ratio N1 N0 = 10 (N = 10), pump current
 * I = 010 (Icp = 60 uA) at tt and ff and I = 101 (120 uA) at ss, where the loop runs on band 0000
 * (the logic's ICP_TABLE and ICP_BAND0), trim T at the code that the calibration leaves (the pfd
-* bench's trim search without mismatch at this bench's band and settled VCTRL, `signoff sim
-* signoff/ibrim.toml pfd --corner C --samples 0`, with the PFD's enable latch: tt -5, ss +4,
-* ff -11; the pump's zero at T = 0 lies at +19.5, -24.5 and +34.4 ps; with the PFD's enable
-* flops before 20 Dec -6, +3 and -16, docs/notes/pfd-enable-latch.md),
+* bench's trim search without mismatch at this bench's band and settled VCTRL, on the drawn
+* ring's extraction, `signoff sim signoff/ibrim.toml pfd --corner C --samples 0`: tt -4, ss +2,
+* ff -11; the pump's zero at T = 0 lies at +21.0, -13.0 and +30.7 ps; on the schematic with its
+* wire-load estimates before 21 Dec -5, +4 and -11, docs/notes/ring-redesign.md),
 * ISO, FREE and PRE low, PEN with EN; EN rises at 4.5 ns,
 * before the first REF edge (5.5 ns), as the start-up sequencer raises it, so the parked ring starts from a REF
 * edge. VCTRL starts preset off its lock value, so that the first realignment error is 100 ps or
@@ -23,15 +23,15 @@
 .include cells/ibrim_core.sp
 * Presets by corner (the deck tells the corners by their supply): the band that the logic's search
 * finds at ibrim_lpf's VCTRL preset (the model bench's band search, ring alone; capture bench runs
-* `signoff sim signoff/ibrim.toml capture --corner C` of the second mux): tt band 0010, ss band
-* 0000, ff band 0110; VCTRL 45 to 50 mV above that band's ring-alone lock point (tt 0.629, ss
-* 0.785, ff 0.626 V: preset tt 0.675, ss 0.83, ff 0.67 V), so that the reference edge comes late
-* at the start: the ring's window waits for a late reference edge, while the early side of the
-* capture reaches only about -150 ps (docs/notes/realignment-window.md).
+* `signoff sim signoff/ibrim.toml capture --corner C` on the drawn ring's extraction): tt band
+* 0010, ss band 0000, ff band 0110; VCTRL 45 to 46 mV above that band's ring-alone lock point (tt
+* 0.587, ss 0.746, ff 0.583 V: preset tt 0.633, ss 0.79, ff 0.628 V), so that the reference edge
+* comes late at the start: the ring's window waits for a late reference edge, while the early
+* side of the capture reaches only -135 to -190 ps (docs/notes/realignment-window.md).
 .param ss_c={vdd < 1.17 ? 1 : 0} ff_c={vdd > 1.23 ? 1 : 0}
-.param tstop=406n vctrl0={0.675 + 0.155*ss_c - 0.005*ff_c} vi2={ss_c} vi1={1 - ss_c} vi0={ss_c}
+.param tstop=406n vctrl0={0.633 + 0.157*ss_c - 0.005*ff_c} vi2={ss_c} vi1={1 - ss_c} vi0={ss_c}
 .param vb3=0 vb2={ff_c} vb1={1 - ss_c} vb0=0
-.param vt4={1 - ss_c} vt3={1 - ss_c - ff_c} vt2={ss_c + ff_c} vt1={1 - ss_c - ff_c} vt0={1 - ss_c}
+.param vt4={1 - ss_c} vt3={1 - ss_c - ff_c} vt2={1 - ss_c} vt1={ss_c} vt0={ff_c}
 Vdd vdd 0 {vdd}
 Vref ref_src 0 pulse(0 {vdd} 5.5n 50p 50p 4.95n 10n)
 Rref ref_src ref 50

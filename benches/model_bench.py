@@ -108,6 +108,7 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from ibrim import deck  # noqa: E402
 from ibrim import model as m  # noqa: E402
 from ibrim import noise as nz  # noqa: E402
 
@@ -453,42 +454,32 @@ def _realign(sp, band, v_lock, k_t):
         raise BenchError(str(exc)) from None
 
 
-# the operating-point lines of benches/pfd.sp that the trim run sets for this point (each must
-# be found once): the VCTRL, the band bits and the pump code
-PFD_LINES = {
-    "vc": re.compile(r"^\.param vc=.*$", re.M),
-    "bits": re.compile(r"^\.param vb2=.*$", re.M),
-    "vb3": re.compile(r"^VB3 b3 0 .*$", re.M),
-    "vi2": re.compile(r"^VI2 i2 0 .*$", re.M),
-    "vi1": re.compile(r"^VI1 i1 0 .*$", re.M),
-    "vi0": re.compile(r"^VI0 i0 0 .*$", re.M),
-}
+def pfd_params(band, code, v):
+    """The operating point that the trim run gives benches/pfd.sp, as its named parameters: vc
+    (VCTRL, V), the band bits vb3 .. vb0 and the pump code's bits vi2 .. vi0 (0 or 1). A band
+    outside 0 .. 15, a code outside 0 .. 7 or a VCTRL that is not a finite number raises
+    ValueError."""
+    return {"vc": deck.number("vc", v, ".6f"), **deck.bit_params("vb", band, 4),
+            **deck.bit_params("vi", code, 3)}
 
 
 def trim_search(sp, band, code, v):
     """The trim search's outcome at this point (module docstring, step 8): the pfd bench's deck
     (benches/pfd.sp: the ring at a held VCTRL, the counter at N = 6, the PFD on its REFD and DIV,
     the pump with its bias, the lpf, the sampler; open-loop realignments at T = 0, +15 and -16 and
-    a bisection of the sampler's decision) at this point's band, pump code and VCTRL ``v``,
-    without mismatch, read by benches/pfd_post.py's analyse, and the logic's search on its
-    points (ibrim.pfd.trim_cal_fails). Returns (cal_fail, the analysis' dict, the final codes at
-    the bracket's ends). A deck line not found, a failed run or a garbled result raises
-    BenchError."""
+    a bisection of the sampler's decision) at this point's band, pump code and VCTRL ``v``
+    (pfd_params, set on the deck's .param lines by ibrim.deck.set_params), without mismatch, read
+    by benches/pfd_post.py's analyse, and the logic's search on its points
+    (ibrim.pfd.trim_cal_fails). Returns (cal_fail, the analysis' dict, the final codes at the
+    bracket's ends). A parameter not found once on the deck's .param lines, a failed run or a
+    garbled result raises BenchError."""
     import pfd_post
     from ibrim import pfd
     text = (ROOT / "benches" / "pfd.sp").read_text()
-    bits = [(band >> k) & 1 for k in (3, 2, 1, 0)]
-    ibits = [(code >> k) & 1 for k in (2, 1, 0)]
-    lines = {"vc": f".param vc={v:.6f}",
-             "bits": f".param vb2={bits[1]} vb1={bits[2]} vb0={bits[3]} vb3={bits[0]}",
-             "vb3": "VB3 b3 0 {vb3*vdd}",
-             "vi2": f"VI2 i2 0 {{{ibits[0]}*vdd}}",
-             "vi1": f"VI1 i1 0 {{{ibits[1]}*vdd}}",
-             "vi0": f"VI0 i0 0 {{{ibits[2]}*vdd}}"}
-    for key, rx in PFD_LINES.items():
-        text, k = rx.subn(lambda _m, _s=lines[key]: _s, text)
-        if k != 1:
-            raise BenchError(f"trim run: benches/pfd.sp has {k} lines for {key}, expected one")
+    try:
+        text = deck.set_params(text, pfd_params(band, code, v))
+    except ValueError as exc:
+        raise BenchError(f"trim run: benches/pfd.sp: {exc}") from None
     title, rest = text.split("\n", 1)
     if ".control\n" not in rest:
         raise BenchError("trim run: benches/pfd.sp has no .control block")
@@ -594,6 +585,19 @@ def noise_estimate(sp, band, code, v_lock, n, k_t, c, b, ra):
     return {"lines": lines, "figures": figures}
 
 
+
+def print_wake(wake, excess, n, ra):
+    """The wake's `* ` line: its first offset, the cycles lost, the first errors."""
+    wake_run = wake["run"]
+    run_e = wake_run["e"]
+    print(f"* wake: first offset {wake['first_x'] * 1e12:.2f} ps at the mux (start-up "
+          f"{excess * 1e12:.2f} ps late over the first {min(n, len(ra.startup_periods))} periods), "
+          f"{wake['lost']} cycle(s) lost outside the capture range; errors of the first cycles "
+          f"(ps): " + " ".join(f"{x * 1e12:.1f}{'(lost)' if l else ''}"
+                               for x, l in zip(run_e[:8], wake_run["lost"][:8]))
+          + (f"; not relocked within {len(run_e)} cycles: relock_us is that limit, a lower "
+             f"bound" if wake["relock_s"] is None else ""))
+
 def main():
     n = int(float(env("SIGNOFF_RATIO", "10")))
     if n not in (6, 8, 10):
@@ -660,9 +664,18 @@ def main():
     excess = ra.startup_excess(n)
 
     def wake_of(ring_now):
-        return m.relock_wake(ring_now, v_lock, n, icp, c, rate=rate, standby=standby,
-                             c_cp=c_cp, v_cp=v_cp, startup_excess=excess, capture=ra.capture(),
-                             **ra.keywords())
+        """The model's wake; where its recursion slips a cycle (m.CycleSlip), the wake's VCTRL
+        with no run, relock_s None and nan errors at 1 us: the model cannot say that this wake
+        relocks, so a row that reads it fails."""
+        try:
+            return m.relock_wake(ring_now, v_lock, n, icp, c, rate=rate, standby=standby,
+                                 c_cp=c_cp, v_cp=v_cp, startup_excess=excess,
+                                 capture=ra.capture(), **ra.keywords())
+        except m.CycleSlip as exc:
+            v_iso, share, v_wake = m.wake_vctrl(v_lock, rate, standby, c, c_cp, v_cp)
+            return {"v_iso": v_iso, "v_wake": v_wake, "dv_share": share, "run": None,
+                    "relock_s": None, "freq_err_at": math.nan, "phase_err_at": math.nan,
+                    "slip": str(exc)}
 
     wake = wake_of(ring)
     # the wake's VCTRL within the ring's measured points: where the droop and the charge share
@@ -676,7 +689,9 @@ def main():
         ring = m.MeasuredRing(list(pts), list(pts.values()))
         wake = wake_of(ring)
     wake_run = wake["run"]
-    if wake["relock_s"] is None:
+    if wake_run is None:
+        t_relock = math.nan           # a cycle slip: printed as nan, with the reason
+    elif wake["relock_s"] is None:
         t_relock = len(wake_run["e"]) * m.T_REF
     else:
         t_relock = wake["relock_s"]
@@ -730,14 +745,11 @@ def main():
     print(f"* model loop with the realignment: a = 1 - rho - mu = {1 - ra.rho - ra.mu:.4f}, poles "
           + ", ".join(f"{p:.4f}" for p in poles) + f"; output transfer peaks at "
           f"{f_pk / 1e6:.2f} MHz ({pk_clean:.4f} dB with rho = 1, mu = 0)")
-    run_e = wake_run["e"]
-    print(f"* wake: first offset {wake['first_x'] * 1e12:.2f} ps at the mux (start-up "
-          f"{excess * 1e12:.2f} ps late over the first {min(n, len(ra.startup_periods))} periods), "
-          f"{wake['lost']} cycle(s) lost outside the capture range; errors of the first cycles "
-          f"(ps): " + " ".join(f"{x * 1e12:.1f}{'(lost)' if l else ''}"
-                               for x, l in zip(run_e[:8], wake_run["lost"][:8]))
-          + (f"; not relocked within {len(run_e)} cycles: relock_us is that limit, a lower "
-             f"bound" if wake["relock_s"] is None else ""))
+    if wake_run is None:
+        print(f"* wake: the model's recursion slips a cycle ({wake['slip']}): no relock; "
+              "relock_us, relock_freq_err_pct and relock_phase_err_ps print nan")
+    else:
+        print_wake(wake, excess, n, ra)
     print(f"* wake, simple form (droop alone, rho = 1, no capture range): e0 {e0_simple * 1e12:.2f} "
           f"ps, relock {t_simple * 1e6:.4f} us")
     print(f"* model: beta = {b:.4f}; sequence {seq} cycles + loop settling {k_settle} cycles "
@@ -792,10 +804,13 @@ def main():
     print(f"peaking_db = {pk:.4f}")
     if cold_point:
         print(f"cold_lock_us = {cold * 1e6:.4f}" if math.isfinite(cold) else "cold_lock_us = nan")
-    print(f"relock_us = {t_relock * 1e6:.4f}")
-    # 1 us after the wake the residue is printed to 1e-4 % and 1e-3 ps
-    print(f"relock_freq_err_pct = {round(wake['freq_err_at'] * 100, 4):.4f}")
-    print(f"relock_phase_err_ps = {round(wake['phase_err_at'] * 1e12, 3):.3f}")
+    if wake_run is None:
+        print("relock_us = nan\nrelock_freq_err_pct = nan\nrelock_phase_err_ps = nan")
+    else:
+        print(f"relock_us = {t_relock * 1e6:.4f}")
+        # 1 us after the wake the residue is printed to 1e-4 % and 1e-3 ps
+        print(f"relock_freq_err_pct = {round(wake['freq_err_at'] * 100, 4):.4f}")
+        print(f"relock_phase_err_ps = {round(wake['phase_err_at'] * 1e12, 3):.3f}")
     if noise is not None:
         for name, value in noise["figures"]:
             print(f"{name} = {value}")

@@ -2,17 +2,19 @@
 * bias, lpf, sampler), from which benches/pfd_post.py finds the static phase error after the trim
 * search, one mismatch sample a run.
 *
-* Set-up: the ring (ibrim_ring) runs at a VCTRL held by a source at the loop bench's operating
-* point: its band and the VCTRL at which the loop settles (tt band 0010 at 0.647 V, ss band 0000 at
-* 0.834 V, ff band 0110 at 0.636 V; until 20 Dec band 0011 at 0.72 V, 0000 at 0.70 V and 0111 at
-* 0.67 V, bands of an earlier ring, where the pump's output also sat away from the loop's: at ss
-* the closed loop then settled 28.6 ps off the trim that this bench found, at I = 101), with the select
-* counter (ibrim_selcnt, ratio N1 N0 = 00: N = 6), the PFD (ibrim_pfd) on the counter's REFD and
-* DIV, the pump (ibrim_pump at the loop bench's code: I = 010, Icp = 60 uA, at tt and ff, and
+* Set-up: the ring (ibrim_ring, its drawn layout's extraction) runs at a VCTRL held by a source at
+* the loop bench's operating point: its band and the VCTRL at which the loop settles (tt band 0010
+* at 0.595 V, ss band 0000 at 0.777 V, ff band 0110 at 0.587 V, the loop bench's runs of 21 Dec;
+* on the schematic with its wire-load estimates before 21 Dec 0.647, 0.834 and 0.636 V; until
+* 20 Dec band 0011 at 0.72 V, 0000 at 0.70 V and 0111 at 0.67 V, bands of an earlier ring, where
+* the pump's output also sat away from the loop's: at ss the closed loop then settled 28.6 ps off
+* the trim that this bench found, at I = 101), with the select counter (ibrim_selcnt, ratio
+* N1 N0 = 00: N = 6), the PFD (ibrim_pfd) on the counter's REFD and DIV, the pump (ibrim_pump at the loop bench's code: I = 010, Icp = 60 uA, at tt and ff, and
 * I = 101, 120 uA, at ss, where the loop runs on band 0000: the logic's ICP_BAND0) fed by ibrim_bias, and
 * the lpf (ibrim_lpf, ISO and PRE low) whose capacitor node is held at VCTRL's value by the
 * source Vcap: the current through Vcap is the pump's net current into the loop capacitor. The
-* sampler (ibrim_sampler) takes REFD and DIV as in ibrim_core. Wire loads as in ibrim_core.
+* sampler (ibrim_sampler) takes REFD and DIV as in ibrim_core. Wire loads between the blocks as in
+* ibrim_core.
 * N = 6, not the loop bench's 10: each reference cycle then lasts ~6 ns in place of ~10 ns, so
 * that one run holds six realignments inside its CPU budget. The ring's frequency, band, edges
 * and the PFD's, pump's and sampler's events are those of the 1.0 GHz loop; what changes is the
@@ -32,8 +34,8 @@
 * (edge 4) and 2 ns after edge 4 to -16 (edges 5, 6). EARLY of each edge (held, read at the next
 * stop) and its DIV - REFD narrow the sampler's bracket, which starts at -+ 16 ps; edges 4 to 6
 * sit at its middle (a bisection; with edge 1 near 0, four halvings: brackets of 1.8 to 3.4 ps in
-* the runs so far, 8.1 ps where the decision lay beyond +16 ps). The run stops 1.8 ns after
-* edge 6.
+* the runs so far, 8.1 ps where the decision lay beyond +16 ps). The run stops two ring
+* periods after edge 6.
 * A first transient (tran 1) measures the charge that the trim switching alone puts into Vcap,
 * with the ring and PFD parked (EN low) and the pump on: the same two switches (0 -> +15,
 * +15 -> -16), so that the post can take it out of the cycles that hold a switch.
@@ -42,21 +44,25 @@
 * the transients take 81 to 88 s at tt, 68 to 71 s at ss, 87 to 92 s at ff (two mismatch samples
 * each); a whole tt run with signoff's start-up and the post about 95 s.
 * The waveforms go to pfd_trim.txt (tran 1) and pfd.txt (tran 2) in the run folder.
+* The operating point is in named parameters, set by corner below (the model bench's trim run
+* sets its own through ibrim.deck.set_params): vc, VCTRL (V); vb3 .. vb0, the band bits, and
+* vi2 .. vi0, the pump code, each 0 or 1 (the source is that fraction of vdd).
 .param ss_c={vdd < 1.17 ? 1 : 0} ff_c={vdd > 1.23 ? 1 : 0}
-.param vc={0.647 + 0.187*ss_c - 0.011*ff_c}
-.param vb2={ff_c} vb1={1 - ss_c} vb0=0
+.param vc={0.595 + 0.182*ss_c - 0.008*ff_c}
+.param vb3=0 vb2={ff_c} vb1={1 - ss_c} vb0=0
+.param vi2={ss_c} vi1={1 - ss_c} vi0={ss_c}
 Vdd vdd 0 {vdd}
 Vref ref_src 0 pwl(0 0 1 0)
 Rref ref_src ref 50
-VB3 b3 0 0
+VB3 b3 0 {vb3*vdd}
 VB2 b2 0 {vb2*vdd}
 VB1 b1 0 {vb1*vdd}
 VB0 b0 0 {vb0*vdd}
 VN1 n1 0 0
 VN0 n0 0 0
-VI2 i2 0 {ss_c*vdd}
-VI1 i1 0 {(1 - ss_c)*vdd}
-VI0 i0 0 {ss_c*vdd}
+VI2 i2 0 {vi2*vdd}
+VI1 i1 0 {vi1*vdd}
+VI0 i0 0 {vi0*vdd}
 VT4 t4 0 pwl(0 0 1 0)
 VT3 t3 0 pwl(0 0 1 0)
 VT2 t2 0 pwl(0 0 1 0)
@@ -263,7 +269,9 @@ while k < 7
   echo "pfd cycle $&k: period $&tl REF edge $&rk asked $&dnext (sampler between DIV - REFD $&lo and $&hi, c $&cest)"
   let k = k + 1
 end
-let tc_stop = r[6] + 1.8n
+* two ring periods after the last REF edge: its own output edge and the one after it (0.2 ns more
+* than 1.8 ns at 1 GHz; at 600 MHz the output edge of the replacement comes 0.94 ns after REF)
+let tc_stop = r[6] + 2 * tl
 stop when time > $&tc_stop
 resume
 delete all

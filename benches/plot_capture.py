@@ -88,7 +88,7 @@ def main(argv):
     ax.set_xlabel("offset at the mux x = REFM - OWN (ps)")
     ax.set_ylabel("displacement at OUT e (ps)")
     cap = argv[5] if len(argv) == 6 else "signoff sim signoff/ibrim.toml capture --corner tt|ss|ff"
-    ax.set_title("Realignment: displacement against offset (schematic, ring and counter, N = 6)\n"
+    ax.set_title("Realignment: displacement against offset (the drawn ring extracted, the counter, N = 6)\n"
                  + cap, fontsize=8)
     ax.grid(alpha=0.3)
     ax.legend(fontsize=6.5, loc="upper left")

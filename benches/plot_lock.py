@@ -4,7 +4,8 @@
     python3 benches/plot_lock.py RUN_FOLDER OUT.png "COMMAND THAT MADE THE RUN"
 
 RUN_FOLDER holds lock_cycles.csv, written by benches/loop_post.py. The caption names the command
-and says the figure comes from the schematic (transistor loop, no extraction yet).
+and says where the figure comes from (the transistor loop: schematic blocks, the drawn ring's
+extraction).
 """
 import pathlib
 import sys
@@ -37,7 +38,8 @@ def main() -> int:
     b.plot(cycle, data[:, 3], "o-", ms=3, color="C1")
     b.set_ylabel("VCTRL at REF edge (V)")
     b.set_xlabel("reference cycle (100 MHz)")
-    fig.suptitle("ibrim lock transient, 1.0 GHz, N = 10 (schematic, all transistors)", fontsize=10)
+    fig.suptitle("ibrim lock transient, 1.0 GHz, N = 10 (all transistors: schematic blocks, "
+                 "the ring extracted)", fontsize=10)
     fig.text(0.01, 0.01, f"run: {command}; shaded: the 10 cycles the lock rows read",
              fontsize=7, color="0.3")
     fig.tight_layout(rect=(0, 0.03, 1, 0.97))

@@ -22,8 +22,8 @@
 *     restarted (the slow state of the ss loop). It is not shut by a timer: a late reference
 *     edge is waited for (the ring stalls at the mux until it comes), so the late side has no
 *     race with a closing window.
-*   Takeover. tkb = NAND(REF, fbi): once REF has risen while fbi is high (the ring's own edge
-*     has reached n1), SELB rises and n1 falls, two gates after n2 has made m rise, so n1 holds m
+*   Takeover. tkb = NAND(REF, fbt), fbt = FB through a small inverter of its own (XIt): once REF
+*     has risen while fbt is high (the ring's own edge has passed FB), SELB rises and n1 falls, two gates after n2 has made m rise, so n1 holds m
 *     high; seld falls a gate later (wp and wq both see tkb), n2 lets go, and m falls when fbi
 *     falls, through n1, with the ring's own timing. In the first cut m's fall after a replaced
 *     edge came from n2 at the window's end (or through a release gate), a path two gates longer
@@ -38,7 +38,14 @@
 *     already in the park; n2 is held by EN. When EN rises the ring waits at the mux and starts
 *     from REF's rising edge (the takeover then hands it to n1, as in a late realignment).
 *   Loads kept equal: the window's gate input on n1 has a dummy twin on n2 (XPd), and the
-*     takeover's and the escape's inputs on fbi have half-width twins on fbo (fbi's replica).
+*     escape's input on fbi has a half-width twin on fbo (fbi's replica).
+*   Why the takeover reads fbt, not fbi: REF is high for the first half of every reference cycle,
+*     and while it is high a takeover gate on fbi switched with fbi every ring cycle; the Miller
+*     charge of its output (it drives SELB, wp, wq and hset) loaded fbi then and not in the second
+*     half, so the free periods fell into two groups (about 1001 ps and 998 ps at tt, REF held high
+*     against held low +3.1 ps) and that pattern was the reference spur (-39.5 to -40.2 dBc). With
+*     fbt the REF dependence is 0.45 to 0.9 ps, through XIt's gate on FB (docs/notes/
+*     ring-redesign.md, section 1).
 *   What the realignment still does (capture bench and benches/dev/realign_probe.py, schematic):
 *     the replaced edge's displacement at OUT grows faster than the offset at the mux, above all
 *     on the early side: realign_factor about 1.2 at tt, 1.05 at ss, 1.4 at ff. The cause is the
@@ -75,9 +82,10 @@
 *   leaves no static path (tt, parked: 3.1 nA from VDD, op point).
 *
 * Band bank: on each of a1 and FB (one bank per node, same code B3..B0, B3 the MSB): bit k is
-*   2^k unit cap_cmim (3.5 x 3.5 um, ~19 fF each, top plate on the ring node) in series with an
+*   2^k unit cap_cmim (4 x 4 um, ~25 fF each, top plate on the ring node) in series with an
 *   nmos switch to VSS, gate = bit. B high adds capacitance (slower). B = 0000 is the fastest band,
-*   1111 the slowest. Plus one fixed cap_cmim of 2 x 2 um (~6 fF) on each node.
+*   1111 the slowest. No fixed capacitor: the drawn wiring (about 300 fF over the cell) takes its
+*   place at the fast end.
 *   Holders: with its bit low, a minimum pmos (0.15u/0.13u, gate on the bit) joins each bottom
 *   plate to the ring node, so the plate's DC level is the node's own mean. Without it the off
 *   plate floated on the switch's junction and made a second, slow state of the period (1.6 ps
@@ -85,56 +93,54 @@
 *   docs/notes/ring-second-state.md). A 0.3u/0.5u holder slowed the ring by 6 % (its channel
 *   loads the node while it is high); the minimum one by ~1.5 % (ring bench, tt).
 *
-* Sizes and their reasons (figures from the ring bench and the checks listed at the end):
-*   Range. Corners move the ring by x0.69 (ss, fast end) and x1.55 (ff, slow end), so the tt range
-*     is 340 to 1625 MHz: that keeps f_high >= 1000 MHz at ss (1126 MHz) and f_low <= 600 MHz at
-*     ff (526 MHz), each with ~12 % margin (an earlier sizing spanning 426 to 1411 MHz at tt gave
-*     998 MHz at the top at ss and 628 MHz at the bottom at ff). Unit cap 19 fF:
-*     15 units (285 fF) per node, against the node's own gate, drain, off-bank and wire cap, give
-*     the 4.8:1 range together with the per-band tuning ratio of 1.29 to 1.46.
-*   Fixed cap 6 fF per node: lowers the fastest band's step (band 0 -> 1) so that its overlap is
-*     50 % at tt (30 % at tt and 25 % at ss in a sizing without it); it is also the first thing
-*     to take out when extraction adds parasitic capacitance (worth ~7 % at the fast end).
-*   Bank switches: 0.55 um per unit cap, L = 0.13 um, two fingers (shared drain halves the
-*     junction of the off switch): R_on 1.4 kohm -> R_on x C_unit = 26 ps, against edges of
-*     150 to 500 ps on a1 and FB. Wider switches load the off bank: in an earlier sizing with
-*     8 fF units, 1 um per unit with one finger ran the fastest band 13 % slower than 0.3 um.
-*   Starved stages (inv1 = inv2): nmos switch 3u/0.26u; Mns 4u/0.26u (0.50 mA at VCTRL = 0.85 V,
-*     7 uA at 0.35 V); Mnf 1.25u/0.26u (~0.37 mA, the floor of the band); pmos side 1.5x the
-*     nmos currents (Mps 24u/0.26u = 12 x the diode Mmbp 2u/0.26u, fed by Mmbn 0.5u/0.26u = 1/8 of
-*     Mns; Mpf 6.25u/0.26u), which balances rise and fall: OUT duty 49.0 % at 1 GHz.
+* Sizes and their reasons (figures from the ring bench and the checks listed at the end; the
+* ring is drawn, layout/ibrim_ring.py, and every bench of signoff/ibrim.toml runs its extraction):
+*   Range. The drawn ring's wiring (about 300 fF, a1 and FB near 30 fF each) slows the fast end
+*     to about 0.88 of the bare schematic, and the corners move the ring by x0.69 (ss, fast end)
+*     and x1.55 (ff, slow end). The band plan on the extraction: the fixed capacitors out (worth
+*     about 7 % at the fast end), both starved stages 1.3 x wider than the first sizing (every
+*     device, the mirror's ratios kept), and 4 x 4 um units (25 fF) so that the slow end stays
+*     below 600 MHz at ff, -40 C. Each range row keeps at least 3 % of margin on the extraction
+*     (figures below).
+*   Bank switches: 0.55 to 0.56 um per unit cap, L = 0.13 um, two fingers (shared drain halves
+*     the junction of the off switch; B0's 0.56 um so that its two fingers fall on the 10 nm grid
+*     and are drawn as the schematic has them): R_on 1.4 kohm -> R_on x C_unit = 35 ps, against
+*     edges of 150 to 500 ps on a1 and FB. Wider switches load the off bank: in an earlier sizing
+*     with 8 fF units, 1 um per unit with one finger ran the fastest band 13 % slower than 0.3 um.
+*   Starved stages (inv1 = inv2): nmos switch 3.9u/0.26u; Mns 5.2u/0.26u; Mnf 1.63u/0.26u (the
+*     floor of the band); pmos side 1.5x the nmos currents (Mps 31.2u/0.26u in 12 fingers of the
+*     mirror diode's 2.6 um, = 12 x Mmbp 2.6u/0.26u, fed by Mmbn 0.65u/0.26u = 1/8 of Mns; Mpf
+*     8.13u/0.26u), which balances rise and fall. Mps has a dummy finger (XMpsd1, XMpsd2: gate,
+*     source and drain on VDD) at each end of its diffusion, so that every unit finger that
+*     mirrors Mmbp has a neighbour on both sides.
 *     L = 0.26 um (twice minimum, for flicker noise) for every starve, fixed and mirror device and
-*     the nmos switch. The pmos switch (6u) is at L = 0.13 um: at 0.26 um the fastest band drops
-*     to 1298 MHz at tt and 909 MHz at ss (below 1000 MHz), so speed does not allow it there.
-*   Mirror: Mmbn 0.5u/0.26u draws 1 / 17 / 62 uA at VCTRL 0.35 / 0.6 / 0.85 V (static, EN high).
-*     Mmbe 2u/0.13u (EN switch, drops 17 mV at 62 uA), Mmbo 0.3u/0.13u (pull-up of vbp when EN
-*     is low). The gates of the two Mps (12.5 um2) hold vbp. After EN rises the period is within
-*     0.2 % of its final value from the 5th period on (tt, 0.6 V); the bench skips three.
+*     the nmos switch. The pmos switch (7.8u) is at L = 0.13 um: at 0.26 um the fastest band fell
+*     below 1000 MHz at ss in the first sizing, so speed does not allow it there.
+*   Mirror: Mmbn 0.65u/0.26u (EN high, static); Mmbe 2u/0.13u (EN switch), Mmbo 0.3u/0.13u
+*     (pull-up of vbp when EN is low). The gates of the two Mps hold vbp.
 *   Mux: NAND3 nmos 4u (stack of 3), pmos 2.5u; NAND2 two stacks of 2.25u + 2.25u, pmos 4u: m
-*     drives inv1's input (3u/0.26u + 6u/0.13u of gate) in ~45 to 50 ps. inv0 2u/4u drives fbi
-*     (n1's input ~8 fF, the takeover's and the escape's inputs ~2 fF, 2 fF of wire).
-*     The replica inverter fbo 1u/2u: inv0 at half width for the half-width replica OWN, with half
-*     of fbi's wire and gate loads (1 fF and the dummies XTkd, XEsd), so that fbo's edge is fbi's
-*     in a free cycle; 3 um of gate on FB.
-*     Window latch: wp NAND4 (n1, SEL, hb, tkb; nmos 1.5u, pmos 0.5u and 1.5u on tkb), wq NAND4
-*     (seld, SEL, hb, tkb; 1.5u, 0.5u and 2u on tkb), seld NAND2 3u/4u (drives n2's middle input,
-*     ~8 fF, and SELB's gate); wp's n1 input is small (1.5u/0.5u, ~2 fF on n1; its twin XPd on
-*     n2). SELB NAND2 2u/3u drives n1's middle input. The takeover gate tkb NAND2 2u/1u (REF and
-*     fbi) drives SELB, wp, wq and hset. At ss the window's first sizing (tkb 1u/1u, wq's pull-up
-*     0.5u) shut n2 only after fbi had fallen, and the replaced edge's next half period ran on n2
-*     (+93 ps); these sizes shut it first at every corner. The hold latch and the escape are
-*     minimum-sized logic (0.3u to 0.5u nmos), off every timing edge.
-*   Buffer: 0.5u/1u (loads FB with ~2 fF) then 1u/2u (drives OUT's ~12 fF with 44 to 47 ps edges).
-*   Output timing (tt, VCTRL 0.672 V, measured with the mux input fbi as the port, before FB was
-*     moved to the ring node): fbi is the ring node through one inverter, OUT through two, so
-*     fbi's rising edge leads OUT's falling edge by 89 ps at 1003 MHz (band 3), 103 ps at 687 MHz
-*     (band 7) and 119 ps at 494 MHz (band 12). FB (the ring node) now falls one buffer delay
-*     before OUT falls.
-*   All gates at L = 0.13 um. Wire loads: 2 fF on each internal net between devices of different
-*     gates (shared-diffusion nodes inside a gate stack are left to the device junctions).
-*   Supply current at 1000 MHz (tt, band 3): 0.41 mA (0.49 mW), mirror included.
-*   Input capacitances (tt, parked, 10 MHz): REF 8.3 fF, SEL 10 fF, EN 19 fF, B3 9.7 fF (both
-*     banks; B2..B0 in binary proportion), VCTRL 27 fF.
+*     drives inv1's input (3.9u/0.26u + 7.8u/0.13u of gate). inv0 2u/4u drives fbi (n1's input,
+*     the escape's input and the drawn wire).
+*     The replica inverter fbo 1.4u/2.8u: inv0 at 0.7 of its width for the half-width replica
+*     OWN. The drawing gives fbo about fbi's wire, not half of it, and at half width OWN fell 15
+*     to 23 ps after n1 on the extraction; at 1.4u/2.8u the replicas sit within about 3.5 ps of
+*     the mux (replica_skew_ps, capture bench, below).
+*     Window latch: wp NAND4 (n1, SEL, hb, tkb; nmos 3u, pmos 0.5u and 1.5u on tkb), wq NAND4
+*     (seld, SEL, hb, tkb; 1.5u, 0.5u and 2u on tkb), seld NAND2 6u/8u (drives n2's middle input
+*     and SELB's gate through its drawn wire); wp's n1 input is small (0.5u pmos; its twin XPd on
+*     n2 has the same 3u stack). SELB NAND2 4u/6u drives n1's middle input. The takeover gate tkb
+*     NAND2 4u/2u (REF and fbt) drives SELB, wp, wq and hset through about 15 fF of drawn wire:
+*     the window must shut before fbi falls after a replaced edge, or the next half period runs on
+*     n2. wp's stack of 3u (1.5u before) sets the window's opening: with seld's wider driver on
+*     it, a 1.5u stack opened the window only about 45 ps ahead of the own edge at ss on the
+*     extraction (capture_early -50 ps); 3u opens it in time (-149 ps there). A 4u stack reached
+*     -187 ps but left 14.6 ps of memory at ss (n1 carries wp's input); SEL on the stack's top
+*     cost the fast end 0.7 % (docs/notes/ring-redesign.md, sections 6 and 7). The hold latch and
+*     the escape are minimum-sized logic (0.3u to 0.5u nmos), off every timing edge. XIt
+*     0.5u/1u: fbt only drives tkb's input.
+*   Buffer: 0.5u/1u (loads FB with ~2 fF of gate) then 1u/2u (drives OUT's load).
+*   All gates at L = 0.13 um. No wire-load estimates: the cell is drawn, and the benches run its
+*     extraction (capacitance only).
 *
 * .PININFO VDD:B VSS:B VCTRL:I REF:I SEL:I EN:I B3:I B2:I B1:I B0:I OUT:O FB:O OWN:O REFM:O
 *   OWN, REFM: the replicas of the mux's ring and reference paths (one NOR input each, ~5 fF);
@@ -172,15 +178,16 @@ Xm m n1 n2 VDD VSS ibrim_ring_nand2s
 * the window: a latch (seld) set at the ring's opposite edge (n1 rising, half a period before the
 * ring's own edge reaches the mux) while SEL arms the cycle; seld opens n2, and SELB = NOT seld
 * holds n1 (the ring's own edge waits)
-XP wp n1 SEL hb tkb VDD VSS ibrim_ring_nand4s wn=1.5u wp=0.5u wpd=1.5u
+XP wp n1 SEL hb tkb VDD VSS ibrim_ring_nand4s wn=3u wp=0.5u wpd=1.5u
 XQ wq seld SEL hb tkb VDD VSS ibrim_ring_nand4s wn=1.5u wp=0.5u wpd=2u
-XW seld wp wq VDD VSS ibrim_ring_nand2 wn=3u wp=4u
-* the takeover: once REF has risen while fbi is high (the ring's own edge has reached n1), SELB
-* lets n1 go low two gates after n2 has made m rise, so n1 holds m high; the window shuts (seld
-* falls a gate after SELB rises), n2 lets go of m, and m falls when fbi falls, through n1, with
-* the ring's own timing
-XTk tkb REF fbi VDD VSS ibrim_ring_nand2 wn=2u wp=1u
-XSb selb seld tkb VDD VSS ibrim_ring_nand2 wn=2u wp=3u
+XW seld wp wq VDD VSS ibrim_ring_nand2 wn=6u wp=8u
+* the takeover: once REF has risen while fbt (FB through its own inverter, XIt) is high (the
+* ring's own edge has passed FB), SELB lets n1 go low two gates after n2 has made m rise, so n1
+* holds m high; the window shuts (seld falls a gate after SELB rises), n2 lets go of m, and m
+* falls when fbi falls, through n1, with the ring's own timing
+XIt fbt FB VDD VSS ibrim_ring_inv wn=0.5u wp=1u
+XTk tkb REF fbt VDD VSS ibrim_ring_nand2 wn=4u wp=2u
+XSb selb seld tkb VDD VSS ibrim_ring_nand2 wn=4u wp=6u
 * the escape, for a reference edge so early that fbi never rises (the ring's own edge had not
 * reached FB): m high, a1 low (the replaced edge has passed the first stage) and fbi low shut the
 * window through hold, so that n2 cannot hold m high until REF falls
@@ -196,17 +203,16 @@ XIrb refb REF VDD VSS ibrim_ring_inv wn=0.3u wp=0.6u
 XHa hold refb holdx VDD VSS ibrim_ring_nor2 wn=0.5u wp=2u
 XHx holdx hset hset2 hold VDD VSS ibrim_ring_nor3 wn=0.5u wp=2.5u
 XIhb hb hold VDD VSS ibrim_ring_inv wn=0.5u wp=1u
-* dummy gate inputs: on n2 for the window's input on n1, on fbo for the takeover's and the
-* escape's inputs on fbi (at half width, as fbo is fbi's half-width replica)
-XPd wpd n2 VSS VDD VDD VDD VSS ibrim_ring_nand4s wn=1.5u wp=0.5u wpd=1.5u
-XTkd tkd VDD fbo VDD VSS ibrim_ring_nand2 wn=1u wp=0.5u
+* dummy gate inputs: on n2 for the window's input on n1, on fbo for the escape's input on fbi
+* (at half width, as OWN is n1's half-width replica)
+XPd wpd n2 VSS VDD VDD VDD VSS ibrim_ring_nand4s wn=3u wp=0.5u wpd=1.5u
 XEsd esd VSS fbo VSS VDD VSS ibrim_ring_nor3 wn=0.15u wp=0.4u
 * the mux's two paths again, always open, for the PFD and the sampler: OWN = n1 with SELB high,
 * REFM = n2 with SELD high (the same NAND3 at half width, the same input order, equal loads);
 * OWN's input fbo is fbi's replica (inv0 at half width from FB, half of fbi's wire and gate
 * loads), so that OWN keeps the free cycles' timing in the selected cycle, where n1 is held and
 * fbi runs lighter
-XIo fbo FB VDD VSS ibrim_ring_inv wn=1u wp=2u
+XIo fbo FB VDD VSS ibrim_ring_inv wn=1.4u wp=2.8u
 Xn1r OWN fbo VDD EN VDD VSS ibrim_ring_nand3h
 Xn2r REFM REF VDD EN VDD VSS ibrim_ring_nand3h
 * tuned stages and their band banks
@@ -219,38 +225,10 @@ XI0 fbi FB VDD VSS ibrim_ring_inv wn=2u wp=4u
 XIb1 ob FB VDD VSS ibrim_ring_inv wn=0.5u wp=1u
 XIb2 OUT ob VDD VSS ibrim_ring_inv wn=1u wp=2u
 * VCTRL -> vbp mirror for the pmos starve devices, cut when EN is low
-XMmbn vbp VCTRL mbs VSS sg13_lv_nmos w=0.5u l=0.26u ng=1
+XMmbn vbp VCTRL mbs VSS sg13_lv_nmos w=0.65u l=0.26u ng=1
 XMmbe mbs EN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XMmbp vbp vbp VDD VDD sg13_lv_pmos w=2u l=0.26u ng=1
+XMmbp vbp vbp VDD VDD sg13_lv_pmos w=2.6u l=0.26u ng=1
 XMmbo vbp EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-* wire load estimate (removed once the block is drawn)
-Cw_selb selb VSS 2f
-Cw_seld seld VSS 2f
-Cw_wp wp VSS 1f
-Cw_wq wq VSS 1f
-Cw_tkb tkb VSS 1f
-Cw_mb mb VSS 1f
-Cw_esc esc VSS 1f
-Cw_escn escn VSS 1f
-Cw_wb wb VSS 1f
-Cw_hset2 hset2 VSS 1f
-Cw_hset hset VSS 1f
-Cw_refb refb VSS 1f
-Cw_hold hold VSS 1f
-Cw_holdx holdx VSS 1f
-Cw_hb hb VSS 1f
-Cw_n1 n1 VSS 2f
-Cw_n2 n2 VSS 2f
-Cw_m m VSS 2f
-Cw_a1 a1 VSS 2f
-Cw_FB FB VSS 2f
-Cw_fbi fbi VSS 2f
-Cw_ob ob VSS 2f
-Cw_OUT OUT VSS 2f
-Cw_vbp vbp VSS 2f
-Cw_fbo fbo VSS 1f
-Cw_OWN OWN VSS 2f
-Cw_REFM REFM VSS 2f
 .ends ibrim_ring
 
 * plain inverter
@@ -339,36 +317,35 @@ XMp2 Y B VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
 
 * current-starved inverter: VCTRL-driven nmos and vbp-driven pmos, each with a fixed path beside it
 .subckt ibrim_ring_sinv Y A VCTRL VBP VDD VSS
-XMn Y A sn VSS sg13_lv_nmos w=3u l=0.26u ng=1
-XMns sn VCTRL VSS VSS sg13_lv_nmos w=4u l=0.26u ng=1
-XMnf sn VDD VSS VSS sg13_lv_nmos w=1.25u l=0.26u ng=1
-XMp Y A sp VDD sg13_lv_pmos w=6u l=0.13u ng=1
-XMps sp VBP VDD VDD sg13_lv_pmos w=24u l=0.26u ng=1
-XMpf sp VSS VDD VDD sg13_lv_pmos w=6.25u l=0.26u ng=1
-* wire load estimate (removed once the block is drawn)
-Cw_sn sn VSS 2f
-Cw_sp sp VSS 2f
+XMn Y A sn VSS sg13_lv_nmos w=3.9u l=0.26u ng=1
+XMns sn VCTRL VSS VSS sg13_lv_nmos w=5.2u l=0.26u ng=1
+XMnf sn VDD VSS VSS sg13_lv_nmos w=1.63u l=0.26u ng=1
+XMp Y A sp VDD sg13_lv_pmos w=7.8u l=0.13u ng=1
+XMps sp VBP VDD VDD sg13_lv_pmos w=31.2u l=0.26u ng=12
+* dummies at each end of Mps's fingers (the mirror's unit finger, gate, source and drain on VDD)
+XMpsd1 VDD VDD VDD VDD sg13_lv_pmos w=2.6u l=0.26u ng=1
+XMpsd2 VDD VDD VDD VDD sg13_lv_pmos w=2.6u l=0.26u ng=1
+XMpf sp VSS VDD VDD sg13_lv_pmos w=8.13u l=0.26u ng=1
 .ends ibrim_ring_sinv
 
 * band bank on node N: fixed cap, then 1/2/4/8 unit caps (3.5 x 3.5 um) switched to VSS by B0..B3
 .subckt ibrim_ring_bank N B3 B2 B1 B0 VSS VDD
-XCf N VSS cap_cmim w=2u l=2u
-XC0 N k0 cap_cmim w=3.5u l=3.5u
-XC1a N k1 cap_cmim w=3.5u l=3.5u
-XC1b N k1 cap_cmim w=3.5u l=3.5u
-XC2a N k2 cap_cmim w=3.5u l=3.5u
-XC2b N k2 cap_cmim w=3.5u l=3.5u
-XC2c N k2 cap_cmim w=3.5u l=3.5u
-XC2d N k2 cap_cmim w=3.5u l=3.5u
-XC3a N k3 cap_cmim w=3.5u l=3.5u
-XC3b N k3 cap_cmim w=3.5u l=3.5u
-XC3c N k3 cap_cmim w=3.5u l=3.5u
-XC3d N k3 cap_cmim w=3.5u l=3.5u
-XC3e N k3 cap_cmim w=3.5u l=3.5u
-XC3f N k3 cap_cmim w=3.5u l=3.5u
-XC3g N k3 cap_cmim w=3.5u l=3.5u
-XC3h N k3 cap_cmim w=3.5u l=3.5u
-XMs0 k0 B0 VSS VSS sg13_lv_nmos w=0.55u l=0.13u ng=2
+XC0 N k0 cap_cmim w=4u l=4u
+XC1a N k1 cap_cmim w=4u l=4u
+XC1b N k1 cap_cmim w=4u l=4u
+XC2a N k2 cap_cmim w=4u l=4u
+XC2b N k2 cap_cmim w=4u l=4u
+XC2c N k2 cap_cmim w=4u l=4u
+XC2d N k2 cap_cmim w=4u l=4u
+XC3a N k3 cap_cmim w=4u l=4u
+XC3b N k3 cap_cmim w=4u l=4u
+XC3c N k3 cap_cmim w=4u l=4u
+XC3d N k3 cap_cmim w=4u l=4u
+XC3e N k3 cap_cmim w=4u l=4u
+XC3f N k3 cap_cmim w=4u l=4u
+XC3g N k3 cap_cmim w=4u l=4u
+XC3h N k3 cap_cmim w=4u l=4u
+XMs0 k0 B0 VSS VSS sg13_lv_nmos w=0.56u l=0.13u ng=2
 XMs1 k1 B1 VSS VSS sg13_lv_nmos w=1.1u l=0.13u ng=2
 XMs2 k2 B2 VSS VSS sg13_lv_nmos w=2.2u l=0.13u ng=2
 XMs3 k3 B3 VSS VSS sg13_lv_nmos w=4.4u l=0.13u ng=2
@@ -378,9 +355,4 @@ XMh0 k0 B0 N VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
 XMh1 k1 B1 N VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
 XMh2 k2 B2 N VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
 XMh3 k3 B3 N VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
-* wire load estimate (removed once the block is drawn)
-Cw_k0 k0 VSS 2f
-Cw_k1 k1 VSS 2f
-Cw_k2 k2 VSS 2f
-Cw_k3 k3 VSS 2f
 .ends ibrim_ring_bank

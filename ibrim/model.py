@@ -105,7 +105,8 @@ Loop dynamics, jitter and timing (the functions after the plant, used by the mod
   |g_k / (T_ref - g_k)| <= 1 %; the figures 1 us after the wake are read at cycle 100. A run
   that does not relock within its cycles says so (relock_s None).
 - Phase step (the agreement bench): the reference's interval r_k in place of T_ref in
-  realign_run (step_response); with rho = 1, mu = 0 a REF edge Delta late gives e = Delta in its
+  realign_run (step_response, from the loop settled by settle_state; both hold the capture
+  range where one is given); with rho = 1, mu = 0 a REF edge Delta late gives e = Delta in its
   cycle and -beta Delta in the next, then the same (1 - beta)^k settling; with rho > 1 the step's
   cycle reads rho Delta and the next (a - beta) rho Delta, the over-correction's echo.
 
@@ -1035,6 +1036,21 @@ class Realign:
         return float(np.sum(sp - self.t_free))
 
 
+class CycleSlip(ValueError):
+    """realign_run's offset reached half a reference period: the ring's edge has slipped a whole
+    reference cycle against REF, which the recursion does not hold (the logic would see a loss of
+    lock)."""
+
+
+def wake_vctrl(v_lock, rate, standby, c, c_cp=0.0, v_cp=None):
+    """VCTRL at the wake (relock_wake): v_iso = v_lock + rate x standby, the charge share of CP
+    at ISO's release (c_cp / C)(v_cp - v_iso), and v_wake = v_iso + that share. Returns (v_iso,
+    share, v_wake), in V."""
+    v_iso = v_lock + rate * standby
+    share = (c_cp / c) * (v_cp - v_iso) if c_cp > 0 else 0.0
+    return v_iso, share, v_iso + share
+
+
 def realign_run(ring, v0, n, icp, intervals, c=C_LOOP, rho=1.0, mu=0.0, x0=0.0, x_os=0.0,
                 start="held", startup_excess=0.0, capture=None, curve=None):
     """The model's recursion with the realignment terms (module docstring, the realignment), on
@@ -1082,7 +1098,7 @@ def realign_run(ring, v0, n, icp, intervals, c=C_LOOP, rho=1.0, mu=0.0, x0=0.0, 
     elif start == "parked":
         p_prev, m_prev = -x0, 0.0                    # the start as a replacement at y = 0
     elif start == "settled":
-        pre = settle_state(ring, v0, n, icp, c, rho, mu, x0, x_os, curve)
+        pre = settle_state(ring, v0, n, icp, c, rho, mu, x0, x_os, curve, capture)
         v0, p_prev, m_prev = pre["v"], pre["p"], pre["m"]
     else:
         raise ValueError(f"realign run: start {start!r} is not 'held', 'parked' or 'settled'")
@@ -1098,8 +1114,8 @@ def realign_run(ring, v0, n, icp, intervals, c=C_LOOP, rho=1.0, mu=0.0, x0=0.0, 
         own = p_prev + n * period + m_prev + (startup_excess if k == 0 else 0.0)
         x = ref - own
         if abs(x) >= T_REF / 2:
-            raise ValueError(f"realign run: an offset of {x:g} s in cycle {k}: beyond half a "
-                             "reference period, a cycle slip the model does not hold")
+            raise CycleSlip(f"realign run: an offset of {x:g} s in cycle {k}: beyond half a "
+                            "reference period, a cycle slip the model does not hold")
         y = x - x0
         lost = capture is not None and not (capture[0] <= x <= capture[1])
         if lost:
@@ -1128,14 +1144,18 @@ SETTLE_LIMIT = 20000          # reference cycles that settle_state may run
 SETTLE_TOL = 1e-16            # s: the offset's change over a cycle that counts as settled
 
 
-def settle_state(ring, v0, n, icp, c=C_LOOP, rho=1.0, mu=0.0, x0=0.0, x_os=0.0, curve=None):
+def settle_state(ring, v0, n, icp, c=C_LOOP, rho=1.0, mu=0.0, x0=0.0, x_os=0.0, curve=None,
+                 capture=None):
     """The loop settled from v0: realign_run's recursion at T_ref intervals from the state held
     at v0, until the offset moves by less than SETTLE_TOL over a cycle and lies within it of
-    x_os. Returns {'v', 'p', 'm', 'cycles'}: VCTRL, the last replaced edge (the reference edge
-    at 0) and the memory, the state that realign_run's start 'settled' continues from. Fails
-    (ValueError) when it does not settle within SETTLE_LIMIT cycles."""
+    x_os. ``curve`` and ``capture`` as realign_run's: a cycle whose offset lies outside the
+    capture range is lost (the ring's own edge passes, no memory), and the loop's correction
+    brings the offset back; None holds every offset. Returns {'v', 'p', 'm', 'cycles'}: VCTRL,
+    the last replaced edge (the reference edge at 0) and the memory, the state that realign_run's
+    start 'settled' continues from. Fails (ValueError) when it does not settle within
+    SETTLE_LIMIT cycles, or when the recursion does (a cycle slip)."""
     run = realign_run(ring, v0, n, icp, np.full(SETTLE_LIMIT, T_REF), c, rho, mu, x0, x_os,
-                      curve=curve)
+                      capture=capture, curve=curve)
     x = run["x"]
     ok = (np.abs(np.diff(x)) < SETTLE_TOL) & (np.abs(x[1:] - x_os) < SETTLE_TOL)
     idx = np.nonzero(ok)[0]
@@ -1151,7 +1171,7 @@ def settle_state(ring, v0, n, icp, c=C_LOOP, rho=1.0, mu=0.0, x0=0.0, x_os=0.0, 
 def step_response(ring, v0, n, icp, intervals, c=C_LOOP, rho=1.0, mu=0.0, x0=0.0, curve=None,
                   capture=None):
     """The model's realignment errors at the output under given reference intervals (a phase
-    step is one interval of T_ref + Delta), no capture range. With rho = 1, mu = 0, x0 = 0 it is
+    step is one interval of T_ref + Delta). With rho = 1, mu = 0, x0 = 0 and no curve it is
     the recursion from v0 itself (v0: the settled point for a step from lock),
 
         e_k = r_k - N / f(v_k),     v_{k+1} = v_k - (Icp / C) e_k;
@@ -1159,8 +1179,9 @@ def step_response(ring, v0, n, icp, intervals, c=C_LOOP, rho=1.0, mu=0.0, x0=0.0
     with the realignment terms, realign_run from the loop settled near v0 (settle_state: x at
     the pump's zero, VCTRL moved from v0 by what the zero offset asks), so that a step starts
     from a settled loop. ``curve`` and ``capture`` as realign_run's (the measured curve and the
-    capture range; an offset outside the range loses its cycle). Returns the errors e_k (s),
-    one a reference interval of ``intervals``."""
+    capture range; an offset outside the range loses its cycle, in the settling before the
+    intervals as in them; None holds every offset). Returns the errors e_k (s), one a
+    reference interval of ``intervals``."""
     clean = rho == 1.0 and mu == 0.0 and x0 == 0.0 and curve is None
     return realign_run(ring, v0, n, icp, intervals, c, rho, mu, x0,
                        start="held" if clean else "settled", curve=curve,
@@ -1177,7 +1198,8 @@ def relock_wake(ring, v_lock, n, icp, c=C_LOOP, rate=0.0, standby=0.0, c_cp=0.0,
     (V), first_x (s, the first cycle's offset), lost (cycles lost), relock_s (the start of the
     first cycle from which every cycle is realigned and within both tolerances; None when the
     run does not get there), freq_err_at (fraction) and phase_err_at (s, |e|) at ``at`` after
-    the wake, and run (realign_run's dict)."""
+    the wake, and run (realign_run's dict). A cycle slip in the run raises CycleSlip (a
+    ValueError)."""
     for name, x in (("rate", rate), ("standby", standby), ("c_cp", c_cp)):
         if not (isinstance(x, (int, float, np.integer, np.floating)) and math.isfinite(x)):
             raise ValueError(f"relock: {name} = {x!r} is not a finite number")
@@ -1188,9 +1210,7 @@ def relock_wake(ring, v_lock, n, icp, c=C_LOOP, rate=0.0, standby=0.0, c_cp=0.0,
     k_at = int(round(at / T_REF))
     if not 0 <= k_at < cycles:
         raise ValueError(f"relock: {at!r} s is not inside the run of {cycles} cycles")
-    v_iso = v_lock + rate * standby
-    share = (c_cp / c) * (v_cp - v_iso) if c_cp > 0 else 0.0
-    v_wake = v_iso + share
+    v_iso, share, v_wake = wake_vctrl(v_lock, rate, standby, c, c_cp, v_cp)
     run = realign_run(ring, v_wake, n, icp, np.full(cycles, T_REF), c, rho, mu, x0, x_os,
                       start="parked", startup_excess=startup_excess, capture=capture,
                       curve=curve)

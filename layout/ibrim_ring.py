@@ -10,24 +10,33 @@ Sizes come from the netlist; positions and wires come from the tables below (doc
   row's rail to its supply track). A slot's nmos chains sit side by side under the row's line of
   nmos gate contacts (tops in line), its pmos chains side by side on the row's line of pmos gate
   contacts. A chain is one kit PCell (nmos or pmos, ng fingers) whose fingers are the devices of
-  CHAINS in order, so that a series stack or a parallel group shares its diffusion; a single device
-  wider than MAX_FINGER is drawn as equal fingers on the 10 nm grid (the bank switches keep the
-  schematic's two fingers where a finger falls on that grid).
+  CHAINS in order, so that a series stack or a parallel group shares its diffusion (and the
+  starved stages' dummies stand at both ends of Mps's fingers in its diffusion). A device keeps
+  the schematic's fingers where they fall on the 10 nm grid (the bank switches' two, Mps's twelve
+  of the mirror diode's width); another device wider than MAX_FINGER is drawn as equal fingers on
+  that grid. A dummy's gate (a pmos gate on VDD, an nmos gate on VSS) on a chain's end finger
+  joins the chain's outer column, its supply, on Metal1.
 - ROUTES: net by net, the Metal3 track (0 = lowest) that the net takes in each row it touches,
   and, for a net in two or more rows (or VCTRL and the band bits, which run to the bottom edge),
   the slot whose centre its Metal4 spine passes through, with an offset in um. A gate joins its
   net's track by a Metal2 stub from its contact; an nmos gate with the pmos gate of the same net
   right above it is one poly line with one contact, on the nmos line. A diffusion column joins
-  by a Metal2 strap across its device to a Metal2 riser at the chain's end. A supply's track ends
-  on the row's nearest post of that supply, or on the supply strap at the left edge.
-- ARRAY: each band bank's 4 x 4 array of unit capacitors, every bit's plates reaching column 0,
-  next to the switches, where the bit's Metal4 drop from its track lands; the node's TopMetal1
-  bands over the array rows, joined over column 0. Xk1's array stands beside its switches in
-  row 0, Xk2's above it, beside its switches in row 1.
+  by a Metal2 strap across its device to a Metal2 riser at the chain's end (RISER_SIDE sets the end
+  where the automatic choice would not do); an inner node on several columns (a stack of
+  multi-finger devices) is one strap without a riser. A supply's track ends on the row's nearest
+  post of that supply, or on the supply strap at the left edge.
+- ARRAY: each band bank's unit capacitors on a 4 x 4 grid (15 units, one position empty), every
+  bit's plates reaching column 0, next to the switches, where the bit's Metal4 drop from its track
+  lands; the node's TopMetal1 bands over the array rows, joined over column 0. The grid's pitch
+  and every offset in it come from the unit capacitor's PCell (its bottom plate and TopMetal1
+  square) and PLATE_GAP. Xk1's array stands beside its switches in row 0, Xk2's above it, beside
+  its switches in row 1.
+Ports: each is labelled on its metal with a pin shape (the layer's pin datatype) on the wire
+under the label: VCTRL and B3..B0 on Metal4 at the cell's bottom edge, VDD and VSS on row 0's
+rails (Metal1), the others on Metal3 at the left end of their track in their lowest row.
 The script stops on a device that no slot places, a net with no track in a row it touches, and
 two wires of different nets too close on Metal2, Metal3 or Metal4, so that the tables, not the
-script, decide every wire. The schematic's wire-load estimates (the ideal Cw_* capacitors) are
-not drawn.
+script, decide every wire. Ideal capacitors in the schematic (wire-load estimates) are not drawn.
 """
 
 import math
@@ -48,8 +57,11 @@ EDGE_PORTS = ("VCTRL", "B3", "B2", "B1", "B0")   # run on Metal4 to the cell's b
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
           "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
           "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
-          "TopMetal1": (126, 0)}
-LABEL_TYPE = 25
+          "TopMetal1": (126, 0), "NoMetFiller": (160, 0)}
+FILL_FREE = ("a1", "FB")  # the tuned nodes: the chip's metal fill is kept off their wires (NoMetFiller)
+LABEL_TYPE = 25         # a port's label (text) on its metal
+PIN_TYPE = 2            # a port's pin shape on its metal (the kit's layer map: Metal1 pin 8/2, Metal3 30/2, ...)
+PIN_REACH = 0.5         # a pin shape runs this far along its wire either side of the label
 
 # ---- the chains of each gate (devices of its subcircuit, in finger order): (nmos chains, pmos chains)
 CHAINS = {
@@ -61,23 +73,28 @@ CHAINS = {
     "ibrim_ring_nand4s": ([["XMn1", "XMn2", "XMn3", "XMn4"]], [["XMp1", "XMp2", "XMp3"], ["XMp4"]]),
     "ibrim_ring_nor2": ([["XMn1", "XMn2"]], [["XMp1", "XMp2"]]),
     "ibrim_ring_nor3": ([["XMn1", "XMn2", "XMn3"]], [["XMp1", "XMp2", "XMp3"]]),
-    "ibrim_ring_sinv": ([["XMn"], ["XMns"], ["XMnf"]], [["XMp"], ["XMps"], ["XMpf"]]),
+    "ibrim_ring_sinv": ([["XMn"], ["XMns"], ["XMnf"]], [["XMp"], ["XMpsd1", "XMps", "XMpsd2"], ["XMpf"]]),
 }
 
 # ---- placement: rows from the bottom, slots from the left. Row 0: the mux (n2's path on the
 # left, n1's on the right, each NAND3 with its window input beside it and its replica outside, m
 # between them), then the first starved stage and a1's bank switches; row 1: the window latch's
-# first NAND (XW), SELB, the takeover, inv0 and the escape above the mux, m's inverter, fbo's
-# inverter and the dummies on fbo, the buffer to OUT, the second starved stage and FB's bank
-# switches; row 2: the window latch's second NAND (XQ), the hold latch and the VCTRL mirror.
+# first NAND (XW), SELB, the takeover with its input inverter from FB (XIt, fbt), inv0 and the
+# escape above the mux, m's inverter, fbo's inverter and the escape's dummy on fbo, the buffer to
+# OUT, the second starved stage and FB's bank switches; row 2: the window latch's second NAND
+# (XQ), the hold latch and the VCTRL mirror.
 PLACE = [
     ["Xn2r", "XPd", "Xn2", "Xm", "Xn1", "XP", "Xn1r", "VDD", "Xs1", "VSS", "VDD",
      "Xk1:XMs0,XMh0", "Xk1:XMs1,XMh1", "Xk1:XMs2,XMh2", "Xk1:XMs3,XMh3"],
-    ["XW", "XSb", "XTk", "XI0", "XEs", "XImb", "XIo", "XTkd", "VDD", "XEsd", "VSS", "XIb1", "XIb2",
+    ["XW", "XSb", "XTk", "XIt", "XI0", "XEs", "XImb", "XIo", "VDD", "XEsd", "VSS", "XIb1", "XIb2",
      "Xs2", "VSS", "VDD", "Xk2:XMs0,XMh0", "Xk2:XMs1,XMh1", "Xk2:XMs2,XMh2", "Xk2:XMs3,XMh3"],
     ["XQ", "XIhb", "XIrb", "XHa", "XHx", "XIwb", "XHs", "XHs2", "XIes", "XMmbn XMmbe XMmbp XMmbo"],
 ]
 BANKS = {"Xk1": 0, "Xk2": 1}   # bank: the row of its switches (its array stands beside them)
+# risers set by hand (instance, n or p chain, net): side; elsewhere a net's riser stands at the
+# end of the chain where its edge column is, else the nearer end. m's pmos riser on the left keeps
+# it off the gates of n1 and n2 under it (in row 0 n1's and n2's tracks lie above and below m's)
+RISER_SIDE = {("Xm", "p", "m"): "L"}
 
 # ---- routes: net -> ({row: track}, spine) with spine = (slot, dx) for a net in two or more rows
 ROUTES = {
@@ -93,7 +110,7 @@ ROUTES = {
     "VCTRL": ({0: 4, 1: 2, 2: 0}, ("Xs2", -3.07)),
     "VDD": ({0: 2, 1: 0}, None),
     "VSS": ({0: 0, 1: 4}, None),
-    "Xk1.k0": ({0: 0}, None),
+    "Xk1.k0": ({0: 6}, None),
     "Xk1.k1": ({0: 2}, None),
     "Xk1.k2": ({0: 4}, None),
     "Xk1.k3": ({0: 5}, None),
@@ -103,9 +120,9 @@ ROUTES = {
     "fbi": ({0: 6, 1: 1}, ("XEs", -0.59)),
     "fbo": ({0: 3, 1: 3}, ("XEsd", 0.41)),
     "hb": ({0: 3, 2: 3}, ("Xn2r", 0.205)),
-    "m": ({0: 10, 1: 1}, ("XIb2", -0.19)),
-    "n1": ({0: 8}, None),
-    "n2": ({0: 9}, None),
+    "m": ({0: 9, 1: 1}, ("XIb2", -0.19)),
+    "n1": ({0: 10}, None),
+    "n2": ({0: 8}, None),
     "selb": ({0: 4, 1: 3}, ("XW", -1.49)),
     "seld": ({0: 7, 1: 4, 2: 2}, ("XSb", -0.255)),
     "tkb": ({0: 5, 1: 2, 2: 1}, ("XI0", 0.05)),
@@ -114,7 +131,7 @@ ROUTES = {
     "wpd": ({0: 5}, None),
     "FB": ({1: 5}, None),
     "OUT": ({1: 2}, None),
-    "Xk2.k0": ({1: 0}, None),
+    "Xk2.k0": ({1: 6}, None),
     "Xk2.k1": ({1: 3}, None),
     "Xk2.k2": ({1: 4}, None),
     "Xk2.k3": ({1: 2}, None),
@@ -124,7 +141,7 @@ ROUTES = {
     "esd": ({1: 2}, None),
     "mb": ({1: 6}, None),
     "ob": ({1: 2}, None),
-    "tkd": ({1: 2}, None),
+    "fbt": ({1: 1}, None),
     "wq": ({1: 1, 2: 5}, ("XW", -3.47)),
     "escn": ({2: 4}, None),
     "hold": ({2: 4}, None),
@@ -138,8 +155,8 @@ ROUTES = {
 
 
 # the array: (column from the switches' side, row from the bottom) of each capacitor; every bit's
-# plates reach column 0 (where its Metal4 drop lands); XCf's bottom plate is VSS
-ARRAY = {"XC0": (0, 0), "XCf": (1, 0), "XC3a": (2, 0), "XC3b": (3, 0),
+# plates reach column 0 (where its Metal4 drop lands); (1, 0) stays empty
+ARRAY = {"XC0": (0, 0), "XC3a": (2, 0), "XC3b": (3, 0),
          "XC1a": (0, 1), "XC1b": (1, 1), "XC2d": (2, 1), "XC3c": (3, 1),
          "XC2a": (0, 2), "XC2b": (1, 2), "XC2c": (2, 2), "XC3d": (3, 2),
          "XC3e": (0, 3), "XC3f": (1, 3), "XC3g": (2, 3), "XC3h": (3, 3)}
@@ -158,7 +175,9 @@ VIA = 0.19              # Via1..Via4
 ENDCAP = 0.05
 MIN_WIRE = 0.75         # shortest Metal2..Metal4 piece (minimum area 0.144 um2 at 0.2 um)
 ROW_GAP = 0.4           # from a row's NWell top to the next row's bottom
-CELL_PITCH = 5.3        # capacitor array pitch (4.7 um plate and 0.6 um gap)
+PLATE_GAP = 0.6         # between two unit capacitors' bottom plates (Metal5); pitch = plate + gap
+BRIDGE = 1.5            # a Metal5 bridge between two plates of one bit
+BAND = 1.64             # the node's TopMetal1 bands (the minimum TopMetal1 width)
 ARRAY_GAP = 2.6         # from a row's last slot to its array's Metal4 drops
 X_VDD, X_VSS = -1.0, -2.2   # the supply straps (Metal2), where the supply tracks end
 
@@ -240,7 +259,7 @@ def on_grid(w):
 
 def finger_count(dev):
     """The schematic's ng where its fingers fall on the 10 nm grid, else the fewest equal fingers
-    of at most MAX_FINGER on that grid (the bank's 0.55 um switch: one finger)."""
+    of at most MAX_FINGER on that grid."""
     if dev["ng"] > 1 and on_grid(dev["w"] / dev["ng"]):
         return dev["ng"]
     for n in range(max(1, math.ceil(dev["w"] / MAX_FINGER - 1e-9)), 9):
@@ -303,19 +322,30 @@ class Drawing:
         self.box(metal, *box)
         self.wires.append((metal, net) + box)
 
-    def label(self, metal, text, x, y):
+    def label(self, metal, text, x, y, under=None):
+        """A port: its label at (x, y) and its pin shape, the part of the wire under the label
+        within PIN_REACH of it (the wire: under, else the drawn Metal2..Metal4 wire of that net there)."""
         layer, _ = LAYERS[metal]
         self.top.shapes(self.layout.layer(layer, LABEL_TYPE)).insert(pya.Text(text, pya.Trans(int(round(x * 1000)), int(round(y * 1000)))))
+        if under is None:
+            under = next((w[2:] for w in self.wires if w[0] == metal and w[1] == text
+                          and w[2] <= x <= w[4] and w[3] <= y <= w[5]), None)
+            if under is None:
+                raise SystemExit(f"port {text}: no {metal} wire under its label at ({x:.2f}, {y:.2f})")
+        x0, y0, x1, y1 = under
+        nm = [int(round(v * 1000)) for v in (max(x0, x - PIN_REACH), max(y0, y - PIN_REACH), min(x1, x + PIN_REACH), min(y1, y + PIN_REACH))]
+        self.top.shapes(self.layout.layer(layer, PIN_TYPE)).insert(pya.Box(*nm))
 
     def variant(self, pcell, params):
-        """A kit PCell variant and its Activ, GatPoly and Metal1 boxes (um, in the variant's own frame)."""
+        """A kit PCell variant and its Activ, GatPoly, Metal1, Metal5 and TopMetal1 boxes (um, in the
+        variant's own frame)."""
         key = (pcell, tuple(sorted(params.items())))
         if key not in self.pcells:
             cell = self.layout.create_cell(pcell, LIB, params)
             if cell is None:
                 raise SystemExit(f"the kit's library {LIB} has no PCell {pcell}")
             shapes = {name: sorted((s.dbbox() for s in cell.shapes(self.index[name]).each()), key=lambda b: b.left)
-                      for name in ("Activ", "GatPoly", "Metal1")}
+                      for name in ("Activ", "GatPoly", "Metal1", "Metal5", "TopMetal1")}
             self.pcells[key] = (cell, shapes)
         return self.pcells[key]
 
@@ -517,12 +547,14 @@ def main(netlist="cells/ibrim_ring.sp", out="build/layout/ibrim_ring.gds", surve
         node = {c["nets"][0] for c in caps}
         if len(node) != 1:
             raise SystemExit(f"{bank}: the top plates are on {node}; one array takes one node")
-        arrays.append((bank, r, array_x, ay, caps, node.pop()))
-        ay = snap(ay + 4 * CELL_PITCH + 2.6)
+        if missing := [c["element"] for c in caps if c["element"] not in ARRAY]:
+            raise SystemExit(f"{bank}: ARRAY places no {' '.join(missing)}")
+        unit = unit_cell(d, caps)
+        arrays.append((bank, r, array_x, ay, caps, node.pop(), unit))
+        ay = snap(ay + (1 + max(rr for _, rr in ARRAY.values())) * unit["pitch"] + 2.6)
     spines = {}
-    drops = []
-    for bank, r, ax, ay, caps, node in arrays:
-        draw_array(d, bank, r, ax, ay, caps, node, geo, stubs, track_y, drops)
+    for bank, r, ax, ay, caps, node, unit in arrays:
+        draw_array(d, r, ax, ay, caps, node, unit, stubs, track_y)
 
     if survey is not None:
         survey.update(stubs=stubs, ends=d.ends, array_x=array_x, slots=[(s["name"], s["x0"], s["x1"], r) for r, row in enumerate(rows) for s in row],
@@ -592,8 +624,7 @@ def main(netlist="cells/ibrim_ring.sp", out="build/layout/ibrim_ring.gds", surve
     for g in geo:
         r = g["row"]
         end = right + 0.6
-        vss_end = max([x + 0.5 for x, rr in drops if rr == r] + [end])
-        d.box("Metal1", X_VSS - 0.4, g["base"], vss_end, g["base"] + RAIL)
+        d.box("Metal1", X_VSS - 0.4, g["base"], end, g["base"] + RAIL)
         d.box("Metal1", X_VDD - 0.4, g["vdd"], end, g["vdd"] + RAIL)
         d.box("NWell", X_VDD - 0.8, g["bp"] - 0.95, end + 0.3, g["vdd"] + RAIL + 0.3)
         pm = [c for s in rows[r] for c in s["p"]]   # one pSD band over the row's pmos (no narrow gaps)
@@ -607,8 +638,15 @@ def main(netlist="cells/ibrim_ring.sp", out="build/layout/ibrim_ring.gds", surve
             y = g["base"] + RAIL / 2 if net == "VSS" else g["vdd"] + RAIL / 2
             for dx in (-0.21, 0.21):
                 d.via(1, x + dx, y)
-    d.label("Metal1", "VSS", 0.5, geo[0]["base"] + RAIL / 2)
-    d.label("Metal1", "VDD", 0.5, geo[0]["vdd"] + RAIL / 2)
+    d.label("Metal1", "VSS", 0.5, geo[0]["base"] + RAIL / 2, (X_VSS - 0.4, geo[0]["base"], right + 0.6, geo[0]["base"] + RAIL))
+    d.label("Metal1", "VDD", 0.5, geo[0]["vdd"] + RAIL / 2, (X_VDD - 0.4, geo[0]["vdd"], right + 0.6, geo[0]["vdd"] + RAIL))
+
+    # no metal fill over the tuned nodes' wires either (their Metal2 to Metal4, grown by 1 um):
+    # with the arrays alone blocked, the kit's fill round these wires still added 2.5 fF to a1
+    # and 1.0 fF to FB (8 and 3 %), mostly Metal5 over a1's Metal4 riser
+    for metal, net, x0, y0, x1, y1 in d.wires:
+        if net in FILL_FREE:
+            d.box("NoMetFiller", x0 - 1.0, y0 - 1.0, x1 + 1.0, y1 + 1.0)
 
     d.check()
     os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
@@ -673,9 +711,13 @@ def decide_sides(ch, uses):
         first = edge[0] if edge else sig[0]
         other = sig[1] if first == sig[0] else sig[0]
         sides[other] = "R" if sides[first] == "L" else "L"
+    for net in sig:
+        sides[net] = RISER_SIDE.get((ch["devs"][0]["top"], ch["kind"], net), sides[net])
     if len(sig) > 2:
         raise SystemExit(f"chain {ch['params']}: {len(sig)} diffusion nets leave it (at most 2)")
     ch["sig"], ch["sides"] = sig, sides
+    # an inner node on two or more columns (a stack of multi-finger devices): one strap, no riser
+    ch["joins"] = [c for c in dict.fromkeys(cols) if c not in SUPPLIES and c not in sig and cols.count(c) > 1]
     ch["riser"] = {"L": "L" in sides.values(), "R": "R" in sides.values()}
     ch["gate_in"] = {"L": ch["polx"][0] - ch["act"][0], "R": ch["act"][2] - ch["polx"][-1]}
 
@@ -701,6 +743,7 @@ def draw_chain(d, ch, kind, g, stubs, track_y, through):
         hw = ch["poly_w"] / 2
         if (id(ch), i) in through and kind == "p":
             continue   # reached by the poly line from the nmos below
+        own = "VSS" if kind == "n" else "VDD"
         if kind == "n":
             d.box("GatPoly", gx - hw, y + ch["poly_y"][1] - 0.05, gx + hw, through.get((id(ch), i)) or p1)
         else:
@@ -708,6 +751,12 @@ def draw_chain(d, ch, kind, g, stubs, track_y, through):
         d.box("GatPoly", gx - 0.15, p0, gx + 0.15, p1)
         d.box("Cont", gx - 0.08, yc - 0.08, gx + 0.08, yc + 0.08)
         d.box("Metal1", gx - 0.13, yc - 0.18, gx + 0.13, yc + 0.18)
+        ends = [e for e in ((0, 0), (len(ch["gates"]) - 1, len(ch["cols"]) - 1)) if e[0] == i and ch["cols"][e[1]] == own]
+        if net == own and ends:   # a dummy's gate at the chain's end: on Metal1 to the chain's outer column (its supply)
+            cx = snap(x + ch["colx"][ends[0][1]])
+            d.box("Metal1", min(cx, gx) - 0.08, yc - 0.18, max(cx, gx) + 0.08, yc + 0.18)
+            d.box("Metal1", cx - 0.08, min(yc, bottom), cx + 0.08, max(yc, top))
+            continue
         d.via(1, gx, yc)
         ty = track_y(net, r)
         d.wire("Metal2", net, gx, yc, gx, ty)
@@ -716,13 +765,14 @@ def draw_chain(d, ch, kind, g, stubs, track_y, through):
         d.ends.append((net, r, gx, kind))
     # diffusion columns: supplies straight to their rail on Metal1; signals by a strap and a riser
     sig = ch["sig"]
+    straps = sig + ch["joins"]
     reach = {}
-    for net in sig:   # the x range of each strap, from its columns to its riser's end
+    for net in straps:   # the x range of each strap, from its columns to its riser's end
         idx = [i for i, c in enumerate(ch["cols"]) if c == net]
-        reach[net] = (0 if ch["sides"][net] == "L" else idx[0], len(ch["cols"]) if ch["sides"][net] == "R" else idx[-1])
-    one_level = len(sig) < 2 or reach[sig[0]][1] < reach[sig[1]][0] or reach[sig[1]][1] < reach[sig[0]][0]
-    if not one_level and top - bottom < 0.41 * (len(sig) + 1):
-        raise SystemExit(f"chain {ch['params']}: too short for {len(sig)} straps on one side")
+        reach[net] = (0 if ch["sides"].get(net) == "L" else idx[0], len(ch["cols"]) if ch["sides"].get(net) == "R" else idx[-1])
+    one_level = all(reach[a][1] < reach[b][0] or reach[b][1] < reach[a][0] for a in straps for b in straps if a != b)
+    if not one_level and top - bottom < 0.41 * (len(straps) + 1):
+        raise SystemExit(f"chain {ch['params']}: too short for {len(straps)} straps on one side")
     def pad(cx, ys):
         """A Metal1 pad (0.26 x 0.36, the minimum area) on a column, kept off the gate contacts."""
         lo = min(ys - 0.18, top - 0.36) if kind == "n" else max(ys - 0.18, bottom)
@@ -737,9 +787,15 @@ def draw_chain(d, ch, kind, g, stubs, track_y, through):
                 raise SystemExit(f"chain {ch['params']}: a {kind}mos column on {net}")
             edge = g["base"] + RAIL if net == "VSS" else g["vdd"]
             d.box("Metal1", cx - 0.08, min(bottom, edge), cx + 0.08, max(top, edge))
-    for i, net in enumerate(sig):
-        ys = snap((bottom + top) / 2 if one_level else bottom + (top - bottom) * (i + 1) / (len(sig) + 1))
+    for i, net in enumerate(straps):
+        ys = snap((bottom + top) / 2 if one_level else bottom + (top - bottom) * (i + 1) / (len(straps) + 1))
         xs = [snap(x + cx) for cx, c in zip(ch["colx"], ch["cols"]) if c == net]
+        if net in ch["joins"]:
+            for cx in xs:
+                pad(cx, ys)
+                d.via(1, cx, ys)
+            d.strap(net, xs, ys, xs[0])
+            continue
         rx = snap(x + act[0] - RISER) if ch["sides"][net] == "L" else snap(x + act[2] + RISER)
         for cx in xs:
             pad(cx, ys)
@@ -752,32 +808,60 @@ def draw_chain(d, ch, kind, g, stubs, track_y, through):
         d.ends.append((net, r, rx, kind))
 
 
-def draw_array(d, bank, r, ax, ay, caps, node, geo, stubs, track_y, drops):
-    """A bank's array at (ax, ay) (its lower left Metal5 corner): the plates, the bits' Metal5
+def unit_cell(d, caps):
+    """The array's cell, from the bank's one unit capacitor (the kit's cmim PCell of its size): the
+    bottom plate's (Metal5) size, the pitch (plate and PLATE_GAP), and the PCell's offset from the
+    plate's lower left corner and its TopMetal1 square's span, both in the plate's frame."""
+    sizes = {(c["w"], c["l"]) for c in caps}
+    if len(sizes) != 1:
+        raise SystemExit(f"the bank's capacitors are of {len(sizes)} sizes; its array takes one unit")
+    w, l = sizes.pop()
+    params = {"w": f"{w:.3f}u", "l": f"{l:.3f}u"}
+    _, shapes = d.variant("cmim", params)
+    plate, tm = shapes["Metal5"][0], shapes["TopMetal1"][0]
+    if abs(plate.width() - plate.height()) > 1e-6:
+        raise SystemExit(f"unit capacitor {w} x {l} um: the array is drawn for square units")
+    size = round(plate.width(), 3)
+    return {"params": params, "size": size, "pitch": snap(size + PLATE_GAP), "origin": (-plate.left, -plate.bottom),
+            "tm": (round(tm.left - plate.left, 3), round(tm.right - plate.left, 3))}
+
+
+def draw_array(d, r, ax, ay, caps, node, unit, stubs, track_y):
+    """A bank's array at (ax, ay) (its lower left plate corner): the plates, the bits' Metal5
     bridges, the node's TopMetal1 (the PCells' squares joined by a band over each array row and one
-    strip beside column 0), the bits' Metal4 drops from their tracks in row r, XCf's tie to VSS."""
+    strip over column 0), the bits' Metal4 drops from their tracks in row r. Every offset comes from
+    the unit capacitor's cell (unit_cell)."""
+    size, pitch = unit["size"], unit["pitch"]
+    mid, half = size / 2, BRIDGE / 2
     where = {}
     for c in caps:
         col, rr = ARRAY[c["element"]]
-        cx, cy = ax + col * CELL_PITCH, ay + rr * CELL_PITCH
-        inset = snap((4.7 - (c["w"] + 1.2)) / 2)
-        d.device("cmim", {"w": f"{c['w']:.3f}u", "l": f"{c['l']:.3f}u"}, cx + inset + 0.6, cy + inset + 0.6)
+        cx, cy = ax + col * pitch, ay + rr * pitch
+        d.device("cmim", unit["params"], cx + unit["origin"][0], cy + unit["origin"][1])
         where[col, rr] = c["nets"][1]
     for (col, rr), net in where.items():
-        cx, cy = ax + col * CELL_PITCH, ay + rr * CELL_PITCH
+        cx, cy = ax + col * pitch, ay + rr * pitch
         if where.get((col + 1, rr)) == net:
-            d.box("Metal5", cx + 4.6, cy + 1.6, cx + CELL_PITCH + 0.1, cy + 3.1)
+            d.box("Metal5", cx + size - 0.1, cy + mid - half, cx + pitch + 0.1, cy + mid + half)
         if where.get((col, rr + 1)) == net:
-            d.box("Metal5", cx + 1.6, cy + 4.6, cx + 3.1, cy + CELL_PITCH + 0.1)
-    # the node: TopMetal1 bands over the array rows, joined by bridges over column 0; the band
+            d.box("Metal5", cx + mid - half, cy + size - 0.1, cx + mid + half, cy + pitch + 0.1)
+    # the node: TopMetal1 bands over the array rows, joined by a strip over column 0; the band
     # nearest the node's track runs on past column 0 to the node's via stack (Metal3 track, Metal4
     # up or down to the band, Metal5 pad, TopVia1), outside the plates
     ny = track_y(node, r)
-    mids = [ay + rr * CELL_PITCH + 2.35 for rr in range(4)]
+    ncols = 1 + max(col for col, _ in where)
+    mids = [ay + rr * pitch + mid for rr in range(1 + max(rr for _, rr in where))]
     land = min(mids, key=lambda m: abs(m - ny))
-    for mid in mids:
-        d.box("TopMetal1", ax - 2.3 if mid == land else ax + 1.09, mid - 0.82, ax + 3 * CELL_PITCH + 3.61, mid + 0.82)
-    d.box("TopMetal1", ax + 2.35 - 0.82, mids[0], ax + 2.35 + 0.82, mids[-1])
+    for m in mids:
+        d.box("TopMetal1", ax - 2.3 if m == land else ax + unit["tm"][0], m - BAND / 2,
+              ax + (ncols - 1) * pitch + unit["tm"][1], m + BAND / 2)
+    d.box("TopMetal1", ax + mid - BAND / 2, mids[0], ax + mid + BAND / 2, mids[-1])
+    # no metal fill over the array, its node's bands and its bits' drops (the kit's NoMetFiller
+    # marker keeps the chip's fill of Metal1 to TopMetal2 out): the kit's fill there would add
+    # 5 to 6 fF (floating) to a1 and FB, 15 to 20 %, mostly TopMetal2 over the bands and Metal5
+    # between the units, and take the fast end below 1000 MHz at ss, 125 C
+    d.box("NoMetFiller", ax - 5.0, ay - 1.0, ax + (ncols - 1) * pitch + size + 1.0,
+          ay + len(mids) * pitch + 1.0)
     sx = snap(ax - 1.45)
     node_span = (min(ny, land), max(ny, land))
     d.via(3, sx, ny)
@@ -787,14 +871,14 @@ def draw_array(d, bank, r, ax, ay, caps, node, geo, stubs, track_y, drops):
     d.box("TopVia1", sx - 0.21, land - 0.21, sx + 0.21, land + 0.21)
     stubs[node, r].append(sx)
     # the bits: a drop from the track to column 0's plate of that bit (higher plates farther out)
-    bits = sorted({net for net in where.values() if net != "VSS"}, key=lambda n: min(rr for (col, rr), m in where.items() if m == n and col == 0))
+    bits = sorted(set(where.values()), key=lambda n: min(rr for (col, rr), m in where.items() if m == n and col == 0))
     for k, net in enumerate(bits):
         rr = min(rr for (col, rr), m in where.items() if m == net and col == 0)
         dx = snap(ax - 2.5 - 0.5 * k)
         ty = track_y(net, r)
         # the jog onto the plate: the point of the plate's rim nearest the track, off the node's via stack
-        cy = ay + rr * CELL_PITCH
-        spots = [snap(cy + 0.4 + 0.1 * i) for i in range(40)
+        cy = ay + rr * pitch
+        spots = [snap(cy + 0.4 + 0.1 * i) for i in range(int((size - 0.8) / 0.1) + 1)
                  if not node_span[0] - 0.8 < cy + 0.4 + 0.1 * i < node_span[1] + 0.8]
         py = min(spots, key=lambda v: abs(v - ty))
         d.via(3, dx, ty)
@@ -802,22 +886,6 @@ def draw_array(d, bank, r, ax, ay, caps, node, geo, stubs, track_y, drops):
         d.wire("Metal4", net, dx, py, ax + 0.3, py)
         d.via(4, ax + 0.3, py)
         stubs[net, r].append(dx)
-    # XCf: its bottom plate (VSS) down to the VSS rail of the row below it
-    for (col, rr), net in where.items():
-        if net != "VSS":
-            continue
-        cx, cy = ax + col * CELL_PITCH, ay + rr * CELL_PITCH
-        below = max((g for g in geo if g["base"] < cy), key=lambda g: g["base"])
-        inset = snap((4.7 - (next(c for c in caps if ARRAY[c["element"]] == (col, rr))["w"] + 1.2)) / 2)
-        tx, ty = snap(cx + inset + 0.3), snap(cy + inset + 0.3)
-        ry = below["base"] + RAIL / 2
-        d.via(4, tx, ty)
-        d.wire("Metal4", "VSS", tx, ry, tx, ty)
-        for n in (1, 2, 3):
-            d.via(n, tx, ry)
-        for metal in ("Metal2", "Metal3"):
-            d.box(metal, tx - 0.2, ry - 0.2, tx + 0.2, ry + 0.2)
-        drops.append((tx, below["row"]))
 
 
 def tap(d, kind, x0, x1, y):

@@ -234,3 +234,90 @@ faults 1 of 2), so make stops before signoff/ibrim_ring.toml. On the drawn ring:
 Next, on the branch: the trim run's line patterns, the capture range in the remaining realign
 runs (settle_state, step_response), the agreement's settling at ff, then the whole run again,
 the merge, and the README's table on the drawn ring.
+
+## 8. The redesign on main, drawn and in every bench (21 Dec)
+
+The branch of sections 6 and 7 was not in this checkout; its circuit and drawing were rebuilt on
+main from those sections and put into every bench of signoff/ibrim.toml through the ring's
+layout key (its extraction, capacitance only):
+- the circuit (cells/ibrim_ring.sp): tkb on fbt (XIt 0.5u / 1u) and XTkd out (section 1); the
+  fixed capacitors out, both starved stages 1.3 x (XMn 3.9u, XMns 5.2u, XMnf 1.63u, XMp 7.8u,
+  XMps 31.2u in 12 fingers of 2.6 um with a dummy at each end, XMpf 8.13u; the mirror 0.65u /
+  2.6u), 4 x 4 um units (section 5); XIo 1.4u / 2.8u, tkb 4u / 2u, seld 6u / 8u, SELB 4u / 6u
+  (section 6); wp's stack and XPd 3u (section 7); XMs0 0.56u in two fingers (0.55u could not be
+  drawn in two fingers on the 10 nm grid and was drawn as one); no wire-load estimates;
+- the drawing (layout/ibrim_ring.py): the tables for the new devices, the arrays derived from
+  the unit's PCell (5.8 um pitch), the dummies in Mps's diffusion with their gates on its VDD
+  column, pin shapes on every port, and n1, m, n2 on row 0's tracks 10, 9, 8 (mirrored gaps to
+  m, n1 and n2 not adjacent; with n1 and n2 side by side the same drawing read 1050.2 MHz at the
+  fast end, so the mirrored tracks cost 1.3 %). fbo still carries 0.93 of fbi's wiring (7.9
+  against 8.5 fF): moving its spine changed nothing, and a local fbo needs XIo in row 0, which
+  breaks the stages' fold; the wider XIo stands in for the half load.
+
+`signoff run signoff/ibrim_ring.toml` (development run): drc clean, lvs match (182 devices, 14
+ports), 79.5 x 50.3 um (3998 um2), 320.2 fF of wiring (a1 31.1, FB 32.4, fbi 8.5, fbo 7.9, n1
+11.1, n2 10.7, m 12.9, tkb 17.5, seld 17.0 fF), fault-layout caught by lvs; ring_range_high
+1036.8 MHz at ss, 125 C (1161.3 at ss, -40 C; tt 1382.7 / 1586.0; ff 1768.0 / 2085.4).
+
+Development runs on the extraction, each `signoff sim signoff/ibrim.toml BENCH --corner C`:
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| ring (both temperature ends) | f_high 1382.7 / 1586.0 MHz | f_high 1036.8 (125 C), least overlap 54.0 % (-40 C) | f_low 512.8 MHz (-40 C) |
+| capture: band, capture VCTRL | 0010, 0.5918 V | 0000, 0.7586 V | 0110, 0.5837 V |
+| capture_early / late (ps) | -181.8 / +405.8 | -135.2 / +393.6 | -189.8 / +386.4 |
+| realign_factor | 1.202 | 1.028 | 1.347 |
+| realign_memory_ps / pattern_ps | 5.19 / 1.35 | 5.76 / -2.31 | 4.34 / 1.12 |
+| replica_skew_ps | -0.94 | -1.75 | -1.04 |
+| pfd, no mismatch, at the loop's VCTRL: trim, zero at T = 0 | -4, +21.0 ps | +2, -13.0 ps | -11, +30.7 ps |
+| loop (trims -3 / +2 / -11): lock, spread, spur, power | 6.97 ps, 0.51, -40.6 dBc, 1.99 mW | 0.46 ps, 0.40, -47.7, 1.89 | 6.84 ps, 0.64, -42.9, 2.44 |
+| loop at tt with its trim at -4 | 2.96 ps, 0.48, -44.7 dBc, 2.00 mW | | |
+| loop: VCTRL settled (the ring alone's lock point) | 595.1 mV (587.0) | 777.0 (745.7) | 586.6 (582.7) |
+
+The replicas are within the aim of 3 ps at every corner on the extraction; the factor is as
+before (1.03 to 1.35), the memory 4.3 to 5.8 ps (missed) and the pattern 1.1 to 2.5 ps (its aim
+0.5 ps missed; the ss pattern's sign is the other way). Model points (`model --corner C --at
+ratio=R`): tt N = 10 cold lock 9.82 us, rj 0.55 ps, peaking 0.91 / 0.98 / 1.76 dB at 27 / -40 /
+125 C; tt N = 6 cold lock 9.76 us; ss N = 10 11.23 us, peaking 0.33 to 0.69 dB; ff N = 8
+peaking 5.73 / 6.07 dB, cold lock 9.67 us; relock 0.02 to 0.14 us everywhere that ran. The cycle
+slip that the branch's model bench met at tt, N = 10 did not appear.
+
+What failed on the way, and its fix:
+- The model bench's trim run at tt, N = 6 (band 1000 at 0.627 V, the ring at 600 MHz): "5
+  realignments measured, expected 6". benches/pfd.sp stopped 1.8 ns after its last REF edge,
+  which at 1 GHz holds the replacement's output edge (0.7 ns after REF) and the next one; at
+  600 MHz the replacement's edge comes 0.94 ns after REF and the next a period later, past the
+  stop. The deck now stops two ring periods after the last edge (2.0 ns at 1 GHz: the same
+  points, 0.2 ns more run). On main this point had run on a band whose ring was faster.
+- The loop bench's trim at tt: the pfd bench at the VCTRL first guessed for the loop (0.603 V)
+  gave -3; at the VCTRL where the tt loop then settled (0.595 V) it gives -4, and the loop bench
+  runs at -4.
+- The agreement bench's settling check at ss: "not settled before the early step, 0.521 mV
+  (at most 0.5)". Its VCTRL samples were taken 2 ns before each REF edge, the step's own edge
+  too, so the early run's last sample was taken 150 ps earlier in the ring's cycle than the
+  others; VCTRL carries the ring's gate kickback (about +-0.13 mV over a cycle on the extraction),
+  and the same loop read 0.307 mV in the late run. The step's edge is now sampled 2 ns before
+  the place that the period gives it (benches/agreement_bench.py, vctrl_spread; known answers
+  in tests/test_agreement_settle.py): 0.348 mV in both runs at ss, 0.251 at ff, 0.047 at tt.
+  The branch's ff failure (0.571 mV before the late step) read the same artefact.
+- The agreement at ff: 100.37 % on the early step. The model's capture limit at ff was the cheap
+  plan's last captured early point (-125 ps aimed, -139.5 ps at the mux; -165 ps aimed was
+  lost), so the model lost the -150 ps step's cycle where the transistors captured it (the dense
+  sweep captures to -189.8 ps there). The plan's early side beyond -125 ps is now a 20 ps grid
+  (-145, -165, -185 ps, was -165 and -210 ps): at ff it then captures to -182.2 ps. The agreement
+  then reads tt 2.92 %, ss 7.02 %, ff 55.14 % (the late steps 2.9 to 8.7 %): at ff the step's
+  cycle agrees (transistors -279.7 ps, model -261.5 ps), the next does not (+33.8 against
+  +202.1 ps). The step lands between the curve's last two early points (-139.5 and -182.2 ps,
+  the curve's slope 2.2 between them), where the model restarts the ring from the displaced
+  edge (P = O + e) with the memory extrapolated beyond -139.5 ps; the transistors' ring
+  restarts about 130 ps later than that. model_agreement stays on signoff/pending at ff with
+  this attempt recorded (one).
+
+Metal fill (development estimate, scripts not committed): the kit's fill generator run on a copy
+of the GDS inside a seal ring, the filled copy extracted with Magic and the floating fill
+reduced exactly. Without a no-fill marker, fill adds +6.1 fF to a1 and +5.0 fF to FB (floating;
++9.6 and +8.0 grounded), which by 1 / C takes the fast end from 1036.8 to about 883 MHz at ss,
+125 C. The layout now draws the kit's NoMetFiller (160/0) over both arrays (with it there alone:
++2.5 and +1.0 fF, about 982 MHz) and over every Metal2 to Metal4 wire of a1 and FB grown by 1 um:
++0.12 and +0.15 fF, about 1032 MHz. The cell's area grows to 4176.9 um2 with the marker's
+margin.
