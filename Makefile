@@ -102,3 +102,11 @@ layout:
 
 datasheet sweep-standby:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
+
+# The logic (rtl/ibrim_ctrl.sv) through the stock OpenROAD flow ($(FLOW_HOME), ihp-sg13g2) from
+# scratch into build/flow, then one OpenSTA session per corner (slow, fast) on the routed design;
+# prints route violations, the derate and the four slacks (flow/README.md). About 7 minutes of
+# 2 threads (11 CPU-minutes).
+.PHONY: flow
+flow:
+	$(PYTHON) flow/run_flow.py

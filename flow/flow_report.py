@@ -1,0 +1,153 @@
+"""Reader of the stock OpenROAD flow's reports for ibrim_ctrl (flow/run_flow.py).
+
+Each function takes the text of one report and returns its figure, or raises ReportError when
+the report lacks the section or holds a line it can't read: a figure is never guessed.
+
+    route_violations(text)  the detailed router's log (5_2_route.log): violations left after its
+                            last iteration, which a 'Complete detail routing' line must follow
+    derate_pct(text)        an SDC as OpenSTA's write_sdc writes it: the on-chip-variation derate
+                            on cell delays, in %, the smaller of late - 1 and 1 - early
+    worst_slacks(text)      an OpenSTA log with report_worst_slack -max and -min: (setup, hold) ns
+    cell_usage(text)        report_cell_usage: (cells, area in um2) without the physical-only
+                            cells (fillers, taps, end caps)
+"""
+import math
+import re
+
+
+class ReportError(Exception):
+    """A report is missing, lacks a section or holds a line that can't be read."""
+
+
+def _number(text, what):
+    try:
+        value = float(text)
+    except ValueError:
+        raise ReportError(f"{what}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise ReportError(f"{what}: {text!r} is not a finite number")
+    return value
+
+
+# --- detailed routing ------------------------------------------------------------------------
+_VIOLATIONS = re.compile(r"Number of violations\s*=\s*(\S+?)\.?\s*$")
+
+
+def route_violations(text):
+    """Violations after the detailed router's last iteration (its last 'Number of violations')."""
+    found, completed = [], False
+    for line in text.splitlines():
+        if "Number of violations" in line:
+            match = _VIOLATIONS.search(line)
+            if not match or not match.group(1).isdigit():
+                raise ReportError(f"route log: can't read {line.strip()!r}")
+            found.append(int(match.group(1)))
+            completed = False
+        elif "Complete detail routing" in line:
+            completed = True
+    if not found:
+        raise ReportError("route log: no 'Number of violations' line (did detailed routing run?)")
+    if not completed:
+        raise ReportError("route log: detailed routing did not complete after its last count")
+    return found[-1]
+
+
+# --- derate ----------------------------------------------------------------------------------
+_DERATE_TYPES = ("-cell_delay", "-net_delay", "-cell_check")
+
+
+def derate_pct(text):
+    """The OCV derate on cell delays, in %, from the set_timing_derate lines of an SDC.
+
+    A line with no -cell_delay, -net_delay or -cell_check applies to cell and net delays; with
+    no -early or -late to both; with no -data or -clock to both; with no -rise or -fall to both.
+    Every combination of early/late, data/clock and rise/fall must be set for cell delays (a
+    later line overrides an earlier one, as in SDC); the derate is the smallest margin among
+    them: late values less 1 and 1 less early values.
+    """
+    values = {}
+    lines = [line.strip() for line in text.splitlines()]
+    for line in lines:
+        if not line.startswith("set_timing_derate"):
+            continue
+        words = line.split()
+        flags = {w for w in words[1:] if w.startswith("-")}
+        rest = [w for w in words[1:] if not w.startswith("-")]
+        known = set(_DERATE_TYPES) | {"-early", "-late", "-data", "-clock", "-rise", "-fall"}
+        if flags - known or len(rest) != 1:
+            # an unknown option, objects (a derate on some cells only) or no value
+            raise ReportError(f"SDC: can't read {line!r}")
+        value = _number(rest[0], f"SDC {line!r}")
+        if value <= 0:
+            raise ReportError(f"SDC: derate {value} in {line!r} is not a factor")
+        types = flags & set(_DERATE_TYPES)
+        if types and "-cell_delay" not in types:
+            continue
+        for el in [f for f in ("-early", "-late") if f in flags] or ["-early", "-late"]:
+            for path in [f for f in ("-data", "-clock") if f in flags] or ["-data", "-clock"]:
+                for tr in [f for f in ("-rise", "-fall") if f in flags] or ["-rise", "-fall"]:
+                    values[(el, path, tr)] = value
+    if not any(line.startswith("create_clock") for line in lines):
+        raise ReportError("SDC: no create_clock line (not an SDC of this design)")
+    missing = [" ".join(key) for key in
+               [(el, p, t) for el in ("-early", "-late") for p in ("-data", "-clock")
+                for t in ("-rise", "-fall")] if key not in values]
+    if missing:
+        raise ReportError("SDC: no cell-delay derate for " + ", ".join(missing))
+    margins = [(v - 1.0) if key[0] == "-late" else (1.0 - v) for key, v in values.items()]
+    return 100.0 * min(margins)
+
+
+# --- slacks ----------------------------------------------------------------------------------
+_WORST = re.compile(r"^worst slack (max|min) (\S+)\s*$")
+
+
+def worst_slacks(text):
+    """(setup, hold) worst slack in ns from one session's report_worst_slack -max and -min."""
+    found = {"max": [], "min": []}
+    for line in text.splitlines():
+        if line.startswith("worst slack"):
+            match = _WORST.match(line)
+            if not match:
+                raise ReportError(f"STA log: can't read {line.strip()!r}")
+            found[match.group(1)].append(_number(match.group(2), f"STA log {line.strip()!r}"))
+    for kind, values in found.items():
+        if len(values) != 1:
+            raise ReportError(f"STA log: {len(values)} 'worst slack {kind}' lines, not one")
+    return found["max"][0], found["min"][0]
+
+
+# --- cells -----------------------------------------------------------------------------------
+PHYSICAL_ONLY = ("Fill cell", "Tap cell", "Endcap cell", "Well tie cell", "Antenna cell")
+_ROW = re.compile(r"^\s+(\S.*?)\s+(\d+)\s+(\S+)\s*$")
+
+
+def cell_usage(text):
+    """(cells, area um2) of report_cell_usage's Total less its physical-only rows."""
+    lines = text.splitlines()
+    starts = [i for i, line in enumerate(lines) if line.startswith("Cell type report:")]
+    if len(starts) != 1:
+        raise ReportError(f"cell report: {len(starts)} 'Cell type report' sections, not one")
+    rows = {}
+    for line in lines[starts[0] + 1:]:
+        match = _ROW.match(line)
+        if not match:
+            if not line.strip() or not line.startswith(" "):
+                break
+            raise ReportError(f"cell report: can't read {line.strip()!r}")
+        name = match.group(1)
+        rows[name] = (int(match.group(2)), _number(match.group(3), f"cell report {name!r}"))
+        if name == "Total":
+            break
+    if "Total" not in rows:
+        raise ReportError("cell report: no Total row")
+    count, area = rows.pop("Total")
+    if sum(c for c, _ in rows.values()) != count:
+        raise ReportError("cell report: the rows do not add up to the Total")
+    for name in PHYSICAL_ONLY:
+        if name in rows:
+            count -= rows[name][0]
+            area -= rows[name][1]
+    if count <= 0:
+        raise ReportError("cell report: no logic cells")
+    return count, area

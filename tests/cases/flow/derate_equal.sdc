@@ -1,0 +1,6 @@
+# made for tests/test_flow_report.py: the form OpenSTA's write_sdc gives equal early and late
+# derates on cell and net delays (no -cell_delay), 5 %
+current_design ibrim_ctrl
+create_clock -name clk_ref -period 10.0000 [get_ports {clk_ref}]
+set_timing_derate -early 0.9500
+set_timing_derate -late 1.0500
