@@ -100,8 +100,37 @@ layout:
 	mkdir -p build/layout
 	$(LAYOUT_PYTHON) layout/ibrim_ring.py cells/ibrim_ring.sp build/layout/ibrim_ring.gds
 
-datasheet sweep-standby:
+datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
+
+# The long standby and drift sweep (benches/sweep_standby.py; docs/sweep-standby.md): at each
+# corner and temperature end, the model bench's block and capture runs, the standby leakage, Icp
+# and the ring at T0 and T0 -+ 10 C, and the model's wake after 1 us to 10 ms of standby with the
+# die still, warming or cooling 1 C a millisecond (SWEEP_JOBS points side by side, one ngspice
+# thread each); the table (build/sweep-standby/sweep.csv) and its plot; then the transistor loop
+# once, at the worst case, from the VCTRL that the droop leaves, at the wake's temperature.
+# Long and not part of CI: 29 minutes wall and 37 CPU-minutes with SWEEP_JOBS=2 on the 8-core
+# machine of 21 Dec (the model points 2.3 to 3.9 CPU-minutes each, the transistor wake about 16
+# minutes of one thread); make exits non-zero if a run fails.
+SWEEP_OUT := build/sweep-standby
+SWEEP_JOBS ?= 4
+sweep-standby: build/.deps
+	@echo "make sweep-standby: the model sweep at tt, ss, ff and -40, 125 C ($(SWEEP_JOBS) points side by side), then one transistor wake"
+	@rc=0; \
+	signoff sim -j $(SWEEP_JOBS) signoff/ibrim.toml sweep_standby --corner tt,ss,ff --at temp=-40,125 \
+	  --out $(SWEEP_OUT)/model || rc=1; \
+	for d in $(SWEEP_OUT)/model/spec/sweep_standby/*/; do echo "-- $$d"; \
+	  grep -hE '^(\* |[a-z][a-z0-9_]* = )' $$d/command.log || rc=1; done; \
+	$(PYTHON) benches/sweep_standby.py collect $(SWEEP_OUT)/model $(SWEEP_OUT)/sweep.csv || rc=1; \
+	$(PYTHON) benches/sweep_standby.py plot $(SWEEP_OUT)/sweep.csv docs/plots/sweep_standby.png \
+	  "make sweep-standby (python3 benches/sweep_standby.py plot $(SWEEP_OUT)/sweep.csv docs/plots/sweep_standby.png)" || rc=1; \
+	args=$$($(PYTHON) benches/sweep_standby.py worst $(SWEEP_OUT)/sweep.csv) || rc=1; \
+	if [ -n "$$args" ]; then echo "== the transistor wake: signoff sim signoff/ibrim.toml sweep_standby $$args"; \
+	  signoff sim -j 1 signoff/ibrim.toml sweep_standby $$args --out $(SWEEP_OUT)/wake || rc=1; \
+	  for d in $(SWEEP_OUT)/wake/spec/sweep_standby/*/; do echo "-- $$d"; \
+	    grep -hE '^(\* (transistor|cycle|relock|the model slips| +[0-9])|wake_[a-z_]* = )' $$d/command.log || rc=1; done; \
+	else rc=1; fi; \
+	echo "make sweep-standby: exit status $$rc"; exit $$rc
 
 # The logic (rtl/ibrim_ctrl.sv) through the stock OpenROAD flow ($(FLOW_HOME), ihp-sg13g2) from
 # scratch into build/flow, then one OpenSTA session per corner (slow, fast) on the routed design;

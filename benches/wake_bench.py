@@ -54,6 +54,38 @@ def wake_deck(sp, band, code, v_iso, v_cp, edges, tstop):
     return deck.replace("* agreement bench:", "* wake bench:", 1)
 
 
+def transistor_wake(sp, band, code, v_iso, v_cp, title=None):
+    """The loop deck started parked from this wake (wake_deck: VCTRL at ``v_iso``, CP at
+    ``v_cp``), WAKE_CYCLES reference cycles, and its errors at CLKOUT: returns (t_e, e_t, fe_t,
+    broken, latency), the replaced edges' REF times, their realignment errors, each cycle's
+    frequency error (N times the mean free period against T_ref, NaN where the cycle lacks its
+    N - 1 free periods), the broken cycles' REF times and the REF-to-CLKOUT latency. ``title``
+    replaces the deck's first words. A failed run or a missing REF edge raises BenchError."""
+    edges = T_FIRST + m.T_REF * np.arange(WAKE_CYCLES + 1)
+    tstop = edges[-1] + 0.6 * m.T_REF
+    deck = wake_deck(sp, band, code, v_iso, v_cp, edges, tstop)
+    if title:
+        deck = deck.replace("* wake bench:", title, 1)
+    log = sp.ngspice("wake", deck)
+    bad = mb.ERRORS.search(log)
+    if bad:
+        raise mb.BenchError(f"ngspice wake: '{bad.group(0).strip()}' (see wake.log)")
+    w = wave.read_wrdata(sp.dir / "loop.txt", ab.NAMES)
+    h = sp.vdd / 2
+    t_ref = wave.crossings(*w["ref"], h, "rise")
+    t_clk = wave.crossings(*w["clkout"], h, "rise")
+    if t_ref.size != edges.size:
+        raise mb.BenchError(f"wake: {t_ref.size} REF edges, {edges.size} expected")
+    lat = measure.start_latency(t_clk, t_ref)
+    t_e, e_t, broken = measure.realignment_displacements(t_clk, t_ref, N, lat, strict=False)
+    fe_t = []
+    for t in t_e:
+        j = np.argmin(np.abs(t_clk - (t + lat)))
+        free = np.diff(t_clk[j - N:j]) if j >= N else np.array([])
+        fe_t.append(abs(N * free.mean() - m.T_REF) / m.T_REF if free.size == N - 1 else np.nan)
+    return t_e, e_t, np.array(fe_t), broken, lat
+
+
 def relock_cycle(e, fe, phase_tol=m.RELOCK_PHASE, freq_tol=m.RELOCK_FREQ):
     """The first index from which every later cycle is within both tolerances; None if the
     last one is not."""
@@ -86,26 +118,7 @@ def main():
     g_m = wake["run"]["g"][:WAKE_CYCLES]
     fe_m = np.abs(g_m / (m.T_REF - g_m))
 
-    edges = T_FIRST + m.T_REF * np.arange(WAKE_CYCLES + 1)
-    tstop = edges[-1] + 0.6 * m.T_REF
-    log = sp.ngspice("wake", wake_deck(sp, band, code, wake["v_iso"], v_cp, edges, tstop))
-    bad = mb.ERRORS.search(log)
-    if bad:
-        raise mb.BenchError(f"ngspice wake: '{bad.group(0).strip()}' (see wake.log)")
-    w = wave.read_wrdata(sp.dir / "loop.txt", ab.NAMES)
-    h = sp.vdd / 2
-    t_ref = wave.crossings(*w["ref"], h, "rise")
-    t_clk = wave.crossings(*w["clkout"], h, "rise")
-    if t_ref.size != edges.size:
-        raise mb.BenchError(f"wake: {t_ref.size} REF edges, {edges.size} expected")
-    lat = measure.start_latency(t_clk, t_ref)
-    t_e, e_t, broken = measure.realignment_displacements(t_clk, t_ref, N, lat, strict=False)
-    fe_t = []
-    for t in t_e:
-        j = np.argmin(np.abs(t_clk - (t + lat)))
-        free = np.diff(t_clk[j - N:j]) if j >= N else np.array([])
-        fe_t.append(abs(N * free.mean() - m.T_REF) / m.T_REF if free.size == N - 1 else np.nan)
-    fe_t = np.array(fe_t)
+    t_e, e_t, fe_t, broken, lat = transistor_wake(sp, band, code, wake["v_iso"], v_cp)
     k_t_relock = relock_cycle(e_t, np.nan_to_num(fe_t, nan=1.0))
     k_m_relock = relock_cycle(e_m, fe_m)
 
