@@ -100,8 +100,14 @@ layout:
 	mkdir -p build/layout
 	$(LAYOUT_PYTHON) layout/ibrim_ring.py cells/ibrim_ring.sp build/layout/ibrim_ring.gds
 
+# The datasheet (docs/datasheet.md) from one run of signoff/ibrim.toml, by default the whole
+# `signoff run signoff/ibrim.toml` in build/signoff/ibrim (its spec/table.md and spec/values.csv),
+# with the drawn ring's area and row from build/signoff/ibrim_ring (docs/datasheet.py). It
+# simulates nothing; a missing or garbled input fails and writes nothing.
+RUN ?= build/signoff/ibrim
+DATASHEET ?= docs/datasheet.md
 datasheet:
-	@echo "make $@: not built yet (see signoff/pending)"; exit 1
+	$(PYTHON) docs/datasheet.py $(RUN) $(DATASHEET)
 
 # The long standby and drift sweep (benches/sweep_standby.py; docs/sweep-standby.md): at each
 # corner and temperature end, the model bench's block and capture runs, the standby leakage, Icp

@@ -1,0 +1,1 @@
+* ibrim_bias (test input: a stand-in, never simulated)

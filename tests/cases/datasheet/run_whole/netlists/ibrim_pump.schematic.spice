@@ -1,0 +1,1 @@
+* ibrim_pump (test input: a stand-in, never simulated)

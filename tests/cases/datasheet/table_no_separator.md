@@ -1,0 +1,1 @@
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
