@@ -55,7 +55,7 @@ def main():
     ax.grid(True, which="both", alpha=0.3)
     ax.legend(fontsize=7, loc="lower left")
     ax.set_title("Phase noise by source at 1.0 GHz, N = 10, tt: an estimate from simulated\n"
-                 "sensitivities and device noise, schematic", fontsize=9)
+                 "sensitivities and device noise, schematic blocks, the ring extracted", fontsize=9)
     rj = head[1].split()
     if len(rj) != 8 or rj[0::2] != ["rj_ps", "ring_white", "ring_flicker", "pump"]:
         raise ValueError(f"phase_noise.csv: second header line {head[1]!r} is not the rj line")

@@ -23,9 +23,10 @@
 *     edge is waited for (the ring stalls at the mux until it comes), so the late side has no
 *     race with a closing window.
 *   Takeover. tkb = NAND(REF, fbt), fbt = FB through a small inverter of its own (XIt): once REF
-*     has risen while fbt is high (the ring's own edge has passed FB), SELB rises and n1 falls, two gates after n2 has made m rise, so n1 holds m
-*     high; seld falls a gate later (wp and wq both see tkb), n2 lets go, and m falls when fbi
-*     falls, through n1, with the ring's own timing. In the first cut m's fall after a replaced
+*     has risen while fbt is high (the ring's own edge has passed FB), SELB rises and n1 falls,
+*     two gates after n2 has made m rise, so n1 holds m high; seld falls a gate later (wp and
+*     wq both see tkb), n2 lets go, and m falls when fbi falls, through n1, with the ring's own
+*     timing. In the first cut m's fall after a replaced
 *     edge came from n2 at the window's end (or through a release gate), a path two gates longer
 *     or shorter than the ring's: the free periods after the replaced edge carried it (the mux
 *     alone now adds under 1 ps to the first free period, benches/dev/realign_probe.py).
@@ -46,24 +47,26 @@
 *     against held low +3.1 ps) and that pattern was the reference spur (-39.5 to -40.2 dBc). With
 *     fbt the REF dependence is 0.45 to 0.9 ps, through XIt's gate on FB (docs/notes/
 *     ring-redesign.md, section 1).
-*   What the realignment still does (capture bench and benches/dev/realign_probe.py, schematic):
-*     the replaced edge's displacement at OUT grows faster than the offset at the mux, above all
-*     on the early side: realign_factor about 1.2 at tt, 1.05 at ss, 1.4 at ff. The cause is the
+*   What the realignment still does (capture bench on the extraction, and
+*     benches/dev/realign_probe.py): the replaced edge's displacement at OUT grows faster than the
+*     offset at the mux, above all on the early side: realign_factor 1.20 at tt, 1.03 at ss, 1.35
+*     at ff. The cause is the
 *     starved stages' settling: an edge that comes early finds FB (and a1) not yet settled from
 *     the previous half period (at tt FB is still 0.11 V above VSS 200 ps after its mid-rail
 *     crossing), so its next transition starts nearer mid-rail and comes early; a late edge
 *     finds them more settled. The early limit of capture is set by FB too: a reference edge
 *     that reaches m before FB has crossed mid-rail makes a pulse at FB that the buffer to OUT
-*     does not pass, and the counter loses a count (about -150 ps at tt and ff, -175 ps at ss
-*     where the edge is held to the window's opening).
+*     does not pass, and the counter loses a count (-182 ps at tt, -190 ps at ff, -135 ps at ss
+*     on the extraction).
 *   Replicas of the mux's two paths (ports OWN and REFM, for the PFD and the sampler): OWN =
 *     NAND3(fbo, VDD, EN) falls when the ring's own edge reaches the mux, whatever SEL is; REFM =
 *     NAND3(REF, VDD, EN) falls when the reference's edge does. They are n1 and n2 with their
 *     window input tied high, at half width, each driving one NOR of the select counter (DIV from
 *     OWN, REFD from REFM) with equal wire: the PFD and the sampler compare the two edges where
-*     they meet at the mux. fbo is the replica of fbi: FB through its own inverter at half inv0's
-*     width with half of fbi's wire and gate loads, so that its edge is fbi's in a free cycle
-*     (OWN used to take fbi itself, which runs lighter in the selected cycle).
+*     they meet at the mux. fbo is the replica of fbi: FB through its own inverter (0.7 of
+*     inv0's width, for the drawn wire that fbo carries) with the escape's dummy load, so that
+*     its edge is fbi's in a free cycle (OWN used to take fbi itself, which runs lighter in the
+*     selected cycle).
 *   Mux symmetry: n1 and n2 are the same NAND3 (fbi and REF both on the top input); m is built as
 *     two half-width nmos stacks in opposite order (n1 over n2, n2 over n1), so both inputs see the
 *     same load and the same stack.
@@ -146,30 +149,29 @@
 *   OWN, REFM: the replicas of the mux's ring and reference paths (one NOR input each, ~5 fF);
 *   ports added to the block list's twelve for the PFD's and the sampler's matched inputs
 *
-* What was run (schematic, this netlist; 19 Dec):
-*   The ring bench, benches/ring.sp (16 bands x VCTRL 0.35/0.475/0.6/0.725/0.85 V, 10 fF on OUT and
-*     3 fF on FB), `signoff sim signoff/ibrim.toml ring --corner ss -j 2` and `--corner ff`, -40 C
-*     and 125 C: f_low 506.2 MHz (ff, -40 C), f_high 1025.4 MHz (ss, 125 C), least overlap 47.0 %
-*     (ss, -40 C; 62.0 % at ff, 125 C); tt not run here (CI runs every corner). Before the
-*     window's gates (commit 1c7b8f4, CI run of 9c5290c) 530.5 MHz, 1075.2 MHz and 47.8 %: the
-*     window's and the takeover's gate inputs on n1, m, fbi and a1 slowed the fast end by 4.6 %.
-*     Since 20 Dec the bench reads 3 VCTRL points a band and f over 4 periods (CI run of 4407850,
-*     every corner and temperature end): f_low 504.5 MHz (ff, -40 C), f_high 1025.1 MHz (ss,
-*     125 C), least overlap 46.9 % (ss, -40 C).
+* What was run (this netlist drawn by layout/ibrim_ring.py and extracted, capacitance only, in
+* every bench; 21 Dec; docs/notes/ring-redesign.md, section 8):
+*   signoff/ibrim_ring.toml: drc clean, lvs match (182 devices, 14 ports), 320.2 fF of wiring
+*     (a1 31.1, FB 32.4 fF), 4176.9 um2 with the no-fill marker's margin; the fast end 1036.8 MHz at
+*     ss, 125 C.
+*   The ring bench, benches/ring.sp (16 bands x VCTRL 0.35 / 0.6 / 0.85 V, 10 fF on OUT and 3 fF
+*     on FB), `signoff sim signoff/ibrim.toml ring --corner tt,ss,ff` at -40 C and 125 C: f_low
+*     512.8 MHz (ff, -40 C; 14.5 % margin), f_high 1036.8 MHz (ss, 125 C; 3.7 %), least overlap
+*     54.0 % (ss, -40 C). On the schematic with its wire-load estimates before the redesign: 504.5
+*     MHz, 1025.1 MHz and 46.9 %; that drawing's extraction read 906.2 MHz at the fast end.
 *   The capture bench (benches/capture_bench.py, `signoff sim signoff/ibrim.toml capture --corner
-*     C`, at the band and ring-alone lock VCTRL the model bench's search finds): tt band 2 at
-*     0.6286 V (K_T 0.867 ns/V): capture -182.3 / +385.8 ps, realign_factor 1.188,
-*     realign_memory 4.26 ps, x0 -3.3 ps; ss band 0 at 0.7847 V (0.454 ns/V): -127.6 / +382.2 ps,
-*     1.021, 4.0 ps, -3.7 ps; ff band 6 at 0.6257 V (0.947 ns/V): -172.3 / +374.4 ps, 1.349,
-*     4.46 ps, -2.4 ps. The late limits are the sweep's last points (every late point was
-*     captured). docs/plots/capture.png draws them.
+*     C`, at the band and the VCTRL where ring and counter run at 1.0 GHz): tt band 0010 at
+*     0.5918 V (K_T 1.019 ns/V): capture -181.8 / +405.8 ps, realign_factor 1.202, memory 5.19 ps,
+*     pattern 1.35 ps, replica_skew -0.94 ps; ss band 0000 at 0.7586 V (0.444 ns/V): -135.2 /
+*     +393.6 ps, 1.028, 5.76, -2.31, -1.75 ps; ff band 0110 at 0.5837 V (1.062 ns/V): -189.8 /
+*     +386.4 ps, 1.347, 4.34, 1.12, -1.04 ps. Every late point was captured. docs/plots/capture.png
+*     draws them.
 *   benches/dev/realign_probe.py (development runs, docs/notes/realignment-window.md): the
 *     timing of the window, the takeover and the ring nodes per offset.
-*   Not re-measured since the first cut (scratch decks the project does not hold): the mux
-*     delays and their symmetry, the output timing, the duty cycle, the supply current, the input
-*     capacitances (REF's has grown by the takeover's and hold's gates), the mirror's settling and
-*     the park and stop-start checks above. The ring's earlier states and their figures:
-*     docs/notes/ring-history.md.
+*   Not re-measured on this netlist (scratch decks the project does not hold): the mux delays
+*     and their symmetry, the output timing, the duty cycle, the supply current, the input
+*     capacitances, the mirror's settling and the park and stop-start checks. The ring's earlier
+*     states and their figures: docs/notes/ring-history.md.
 .subckt ibrim_ring VDD VSS VCTRL REF SEL EN B3 B2 B1 B0 OUT FB OWN REFM
 * realignment mux: n1 (the ring's path) and n2 (the reference's path) into m
 Xn1 n1 fbi selb EN VDD VSS ibrim_ring_nand3

@@ -15,7 +15,8 @@ ngspice; the controller (band search, offset trim, lock detection, standby, regi
 SystemVerilog with a self-checking bench around the model's plant. The model bench measures the
 blocks at each corner and runs the model (bandwidth, jitter, cold lock, relock), the pfd bench
 reads the static phase error under mismatch, and the block benches (`make blocks`) give every
-cell header's figures. The ring is drawn (layout/ibrim_ring.py) and judged on its own; it is not yet in the loop.
+cell header's figures. The ring is drawn (layout/ibrim_ring.py), judged on its own (DRC, LVS,
+extraction), and every bench runs its extraction (capacitance only) in place of its schematic.
 
 ## Block diagram
 
@@ -50,7 +51,8 @@ ibrim_core (cells/ibrim_core.sp) connects them, with three pins added at the end
 list's: FREE (to the counter), PRE (to the lpf) and PEN (the pump's enable, the logic's pump_en;
 EN, the logic's ring_en, gates ring, counter, prescaler and PFD). Each cell's header gives its topology, the reason
 for each size and what was simulated. The schematics carry junction areas (computed by the
-models) and wire-load estimates of 1 to 5 fF a net, marked as such.
+models) and wire-load estimates of 1 to 5 fF a net, marked as such; the drawn ring carries none,
+its extraction holds its wiring.
 
 The controller, rtl/ibrim_ctrl.sv (top ibrim_ctrl, the block list's ports plus two outputs:
 free_run, which drives ibrim_core's FREE so the ring runs free during the band search, and
@@ -63,65 +65,107 @@ timings are in docs/notes/logic-first-cut.md and tb/README.md.
 ## Results
 
 Every row of the specification, as the sign-off run of this release judges it: `signoff run
-signoff/ibrim.toml` in CI (`bash .ci/run`) on a clean clone of commit d6bd093 (SIGNOFF OPEN, 18 of
-26 spec items passed, faults 2 of 2; the whole `.ci/run`, with signoff/ibrim_ring.toml, 39.0
-minutes on 8 cores and 243.5 minutes of CPU on an 8-core AMD EPYC; docs/notes/ci-budget.md). Source: schematic = transistor netlists with wire-load estimates (the
-drawn ring is judged on its own, below); model = the discrete-time model fed by schematic block runs at
-that corner (the model bench). "Worst" is the worst over the corners (and the temperatures,
-ratios, mismatch samples) that the row runs at. The loop runs at a 10 ps time step: near lock its
-figures lie within 0.6 ps of a 5 ps run, and a large error during the start reads up to 4 % low
-(docs/notes/time-step.md).
+signoff/ibrim.toml` in CI (`bash .ci/run`) on a clean clone of commit 186bac2 (SIGNOFF OPEN, 23 of 26 spec items passed, faults 3 of 3; signoff/ibrim_ring.toml SIGNOFF PASS; the
+whole `.ci/run`, with signoff/ibrim_ring.toml, 52.0 minutes on 8 cores and 308.5 minutes of
+CPU; docs/notes/ci-budget.md). Source: "schematic, ring extracted" = transistor netlists, the
+eight schematic cells with their wire-load estimates and the drawn ring's extraction
+(capacitance only) in place of its schematic (signoff's own status words read "on the
+schematic" for such a run); "extracted layout" = the drawn ring's extraction alone; model = the
+discrete-time model fed by block runs at that corner (the model bench, on the same netlists).
+"Worst" is the worst over the corners (and the temperatures, ratios, mismatch samples) that the
+row runs at. The loop runs at a 10 ps time step: near lock its figures lie within 0.6 ps of a 5
+ps run, and a large error during the start reads up to 4 % low (docs/notes/time-step.md, on the
+schematic before the ring was drawn).
 
 | Row (the specification's words) | Limit | Figure | Source | Corner of the figure | Status |
 |---|---|---|---|---|---|
-| Output covered, slowest band, slow end (ring bench) | <= 600 MHz | 504.5 MHz | schematic | ff, -40 C | met |
-| Output covered, fastest band, fast end (ring bench) | >= 1000 MHz | 1025.1 MHz | schematic | ss, 125 C (2.5 % margin, before extraction) | met |
-| Adjacent bands overlap (ring bench) | >= 10 % | 46.9 % | schematic | ss, -40 C | met |
-| Static phase error after trim, under mismatch (pfd bench, at the loop's band and VCTRL) | <= 20 ps | 2.64 to 14.20 ps in 26 samples; 4 samples fail calibration | schematic, 10 mismatch samples a corner | tt 3.63 to 12.73 (9 samples; 1 fails calibration, margin -7.25 ps), ss 3.51 to 14.20 (10 of 10), ff 2.64 to 13.34 (7 samples; 3 fail calibration: the trim range does not reach the sampler's decision; the search without mismatch ends at -11 there), so the row reads "not measured" | missed |
-| Lock at typical (transistor loop) | <= 30 ps | 2.20 ps | schematic | tt | met |
-| Lock, every corner (transistor loop) | <= 30 ps | 2.20 ps | schematic | tt (ss 1.28, ff 0.64) | met |
-| Lock held, spread of the last 10 errors (transistor loop) | <= 5 ps | 0.85 ps | schematic | ff (tt 0.81, ss 0.04) | met |
-| Reference spur at 1.0 GHz (transistor loop) | <= -32 dBc | -40.04 dBc | schematic | ss (tt -40.34, ff -40.85) | met |
-| Reference spur, stretch | <= -35 dBc | -40.04 dBc | schematic | ss | met (stretch) |
-| Power at typical, 1.0 GHz (transistor loop) | <= 12 mW | 1.85 mW | schematic | tt (ss 1.78, ff 2.21 in the same run) | met |
-| Loop bandwidth, every corner and ratio (model) | 1 to 8 MHz | 1.72 to 4.13 MHz | model | 1.72 at ss, -40 C, N = 6; 4.13 at ff, 125 C, N = 8 | met |
-| Peaking of the output's jitter transfer (model) | <= 1 dB | 6.12 dB | model | ff, 125 C, N = 8 (9 of 18 points outside: tt at 125 C 1.69 to 2.06, ff 4.57 to 6.12; ss 0.30 to 0.61 and tt at -40 C 0.61 to 0.81 within) | missed |
-| Integrated random jitter 1 to 50 MHz (model estimate) | <= 8 ps rms | 0.62 ps | model estimate, with rho and mu | ss (tt 0.57, ff 0.52) | met |
-| Random jitter, stretch (model estimate) | <= 5 ps rms | 0.62 ps | model estimate | ss | met (stretch) |
-| Cold lock, band search and trim included (model) | <= 15 us | 11.21 us | model, the trim search's outcome from the pfd bench's deck at each point's band, pump code and VCTRL (without mismatch) | ss, N = 10 (all 9.59 to 11.21) | met |
-| Relock after 100 us of standby (model) | <= 1 us | 0.14 us | model | tt and ff, 125 C (the other four points 0.03 to 0.09 us) | met |
-| Frequency error 1 us after standby (model) | <= 1 % | 0.037 % | model | ss, 125 C (others from 0.017 %) | met |
-| Phase error 1 us after standby (model) | <= 30 ps | 3.69 ps | model | ss, 125 C (others from 1.64 ps) | met |
-| Model against the transistor loop, late and early phase steps | <= 20 % | 13.98 % | model and schematic (agreement bench) | ss, the early step (tt 5.54, ff 13.33; the late steps 3.43, 7.58, 6.81 %) | met |
+| Output covered, slowest band, slow end (ring bench) | <= 600 MHz | 512.8 MHz | extracted layout | ff, -40 C (14.5 % margin) | met |
+| Output covered, fastest band, fast end (ring bench) | >= 1000 MHz | 1036.8 MHz | extracted layout | ss, 125 C (3.7 % margin) | met |
+| Adjacent bands overlap (ring bench) | >= 10 % | 54.0 % | extracted layout | ss, -40 C | met |
+| Static phase error after trim, under mismatch (pfd bench, at the loop's band and VCTRL) | <= 20 ps | 0.09 to 20.39 ps in 29 samples; 1 sample fails calibration | schematic, ring extracted; 10 mismatch samples a corner | tt 0.10 to 12.66 (10 of 10), ss 0.09 to 11.48 (10 of 10), ff 2.76 to 20.39 (9 samples, sample 2 over the limit; sample 9 fails calibration: the trim range does not reach the sampler's decision, margin -13.90 ps), so the row reads "not measured" | missed |
+| Lock at typical (transistor loop) | <= 30 ps | 2.96 ps | schematic, ring extracted | tt | met |
+| Lock, every corner (transistor loop) | <= 30 ps | 6.84 ps | schematic, ring extracted | ff (tt 2.96, ss 0.46) | met |
+| Lock held, spread of the last 10 errors (transistor loop) | <= 5 ps | 0.64 ps | schematic, ring extracted | ff (tt 0.48, ss 0.40) | met |
+| Reference spur at 1.0 GHz (transistor loop) | <= -32 dBc | -42.87 dBc | schematic, ring extracted | ff (tt -44.70, ss -47.66) | met |
+| Reference spur, stretch | <= -35 dBc | -42.87 dBc | schematic, ring extracted | ff | met (stretch) |
+| Power at typical, 1.0 GHz (transistor loop) | <= 12 mW | 2.00 mW | schematic, ring extracted | tt (ss 1.89, ff 2.44 in the same run) | met |
+| Loop bandwidth, every corner and ratio (model) | 1 to 8 MHz | 1.89 to 4.07 MHz | model | 1.89 at ss, -40 C, N = 6; 4.07 at ff, 125 C, N = 8 | met |
+| Peaking of the output's jitter transfer (model) | <= 1 dB | 6.07 dB | model | ff, 125 C, N = 8 (11 of 18 points outside: tt 1.06 to 2.16 at five points, ff 5.15 to 6.07; ss 0.33 to 0.69 and tt at -40 C, N = 10 0.98 within) | missed |
+| Integrated random jitter 1 to 50 MHz (model estimate) | <= 8 ps rms | 0.57 ps | model estimate, with rho and mu | ss (tt 0.55, ff 0.53) | met |
+| Random jitter, stretch (model estimate) | <= 5 ps rms | 0.57 ps | model estimate | ss | met (stretch) |
+| Cold lock, band search and trim included (model) | <= 15 us | 11.25 us | model, the trim search's outcome from the pfd bench's deck at each point's band, pump code and VCTRL (without mismatch) | ss, N = 10 (all 9.67 to 11.25) | met |
+| Relock after 100 us of standby (model) | <= 1 us | 0.56 us | model | ff, 125 C (the other five points 0.04 to 0.14 us) | met |
+| Frequency error 1 us after standby (model) | <= 1 % | 0.017 % | model | tt, -40 C (others from 0.003 %) | met |
+| Phase error 1 us after standby (model) | <= 30 ps | 1.63 ps | model | tt, -40 C (others from 0.26 ps) | met |
+| Model against the transistor loop, late and early phase steps | <= 20 % | 55.14 % | model and transistor loop (agreement bench) | ff, the early step (tt 2.92, ss 7.02; ff's late step 8.70 %) | missed |
 | Logic bench failures / cases / unknowns after reset | 0 / >= 6 / 0 | 0 / 15 / 0 | RTL (Icarus, cocotb, against the model) | - | met |
-| Logic flow: violations, derate, slacks at slow and fast corners | 0, >= 5 %, >= 0 ns | - | - | - | not built |
-| Fastest band's fast end, the drawn ring alone (signoff/ibrim_ring.toml in the same CI run, ring bench's fast end) | >= 1000 MHz | 906.2 MHz | extracted layout (packed, capacitance only) | ss, 125 C (ss -40 C 1020.6, tt 125 C 1217.1, tt -40 C 1404.0, ff 1568.1 and 1861.1) | missed |
+| Logic flow: violations after detailed routing | 0 | 0 | stock OpenROAD flow (flow/run_flow.py) | - | met |
+| Logic flow: derate, read back from the flow's timing | >= 5 % | 5 % | stock OpenROAD flow | late and early, cell and net delays | met |
+| Logic flow: setup / hold slack, slow corner | >= 0 ns | +1.325 / +0.335 ns | stock OpenROAD flow, one OpenSTA session a corner | slow_1p08V_125C | met |
+| Logic flow: setup / hold slack, fast corner | >= 0 ns | +5.122 / +0.082 ns | stock OpenROAD flow | fast_1p32V_m40C | met |
+| Fastest band's fast end, the drawn ring alone (signoff/ibrim_ring.toml in the same CI run, ring bench's fast end) | >= 1000 MHz | 1036.8 MHz | extracted layout (capacitance only) | ss, 125 C (ss -40 C 1161.3, tt 1382.7 / 1586.0, ff 1768.0 / 2085.4) | met |
+
+The logic through the flow: 1,900 cells (besides the fill cells), 26,106 um2 of cells in a core of
+35 % utilisation, 0 violations and 0 antenna after detailed routing (`make flow`, the flow bench of
+the same CI run). The model points that no row reads are printed too: at ff, 125 C the model's
+wake (100 us of standby) lies at the edge of its capture range (relock 0.56 us at N = 10); at
+N = 6 it does not relock within its 20 us (a frequency error of 15.4 % there) and at N = 8 its
+recursion slips a cycle (printed as nan); the transistor loop at the standby sweep's worst case
+(ff, 125 C, 10 ms, docs/sweep-standby.md) relocks in 0.13 us where the model does not, so the
+model's late capture limit there (+269 ps, from the capture runs' cheap plan; the dense sweep
+captures to +386 ps) is pessimistic.
+
+The ring's tuning curves by band on its extraction (the ring bench at each corner and both
+temperature ends, `signoff sim -j 2 signoff/ibrim.toml ring --corner tt,ss,ff` of 21 Dec, the same
+figures as the CI run's range rows; drawn by `python3 benches/plot_tuning.py docs/plots/tuning.png
+COMMAND RUN_FOLDER ...`):
+
+![tuning curves by band](docs/plots/tuning.png)
 
 **The drawn ring** (layout/ibrim_ring.py, `make layout`: the kit's PCells placed by a table, its
-wires drawn by a table of routes; docs/notes/ring-layout.md) is 72.3 x 46.3 um (3348 um2); drc,
-lvs and pex pass in signoff/ibrim_ring.toml. Its extraction holds 296.3 fF of wiring (a1 28.5 fF,
-FB 26.8 fF, where the schematic estimates 2 fF each; the first draft held 464.3 fF), and the
-fastest band at ss, 125 C runs at 906.2 MHz against the schematic's 1025.1 MHz (0.88): the band
-plan is to be redesigned for the extracted wiring before the drawn ring goes into the loop
-(first development runs of variants, the fixed caps out and the starved stages 1.3 times wider:
-1045.7 MHz there, with f_low at 582 MHz at ff, -40 C; docs/notes/ring-layout.md). Every other row
-above is still on the schematic with its wire-load estimates. The layout (the GDS of `make layout`
-at commit d715f79, drawn by `python3 layout/plot_layout.py build/layout/ibrim_ring.gds
-docs/plots/ring_layout.png`; the logic rows on the left, a1's and FB's capacitor arrays on the
-right, each beside its switches):
+wires drawn by a table of routes; docs/notes/ring-layout.md, docs/notes/ring-redesign.md) is
+80.5 x 51.9 um (4176.9 um2, the no-fill marker's margin round the arrays included); drc, lvs
+(182 devices, 14 ports) and pex pass in signoff/ibrim_ring.toml, and its extraction holds
+320.2 fF of wiring (a1 31.1 fF, FB 32.4 fF). It is the ring redesigned for its drawn wiring: the
+fixed capacitors out, the starved stages 1.3 times wider, 4 x 4 um units drawn on a pitch taken
+from the unit, the takeover on a node of its own (fbt), the mux's replicas and window sized for the
+drawn loads, Mps in unit fingers with a dummy at each end, pin shapes on every port, and n1 and n2
+on tracks at mirrored gaps to m. Every bench of signoff/ibrim.toml runs this extraction
+(capacitance only) in place of the ring's schematic, which carries no wire-load estimates any
+more; the other eight cells are schematics with theirs (signoff's status words read "on the
+schematic" for such a run).
+
+Density: signoff's DRC of the drawn ring runs the kit's deck without its density rules, which
+fail at block level without fill (the chip's to add: the kit's minimum is 35 % on Metal1 to
+Metal5 and 25 % on TopMetal1 and TopMetal2). The layout draws the kit's no-fill marker
+(NoMetFiller, 160/0) over both capacitor arrays and over every Metal2 to Metal4 wire of a1 and FB
+grown by 1 um. A development estimate (the kit's fill generator run on a copy of the GDS inside a
+seal ring, the filled copy extracted with Magic and the floating fill reduced exactly; scripts
+not committed) gives what fill adds to a1 and FB:
+- with no marker: +6.1 and +5.0 fF floating (+19.5 and +15.4 %), +9.6 and +8.0 fF grounded; by
+  1 / C the fast end would fall from 1036.8 to about 883 MHz at ss, 125 C;
+- with the marker over the arrays alone: +2.5 and +1.0 fF (about 982 MHz);
+- with the marker as drawn: +0.12 and +0.15 fF floating (0.4 to 0.5 %), about 1032 MHz.
+
+With the marker as drawn, the kit's fill leaves the block at 12 to 15 % on Metal1 to Metal4, 39 %
+on Metal5, 25 % on TopMetal1 and 12 % on TopMetal2: the chip's fill must make up the rest around
+the block. The layout (the GDS of `make layout`, drawn by `python3 layout/plot_layout.py
+build/layout/ibrim_ring.gds docs/plots/ring_layout.png`; the logic rows on the left, a1's and FB's
+capacitor arrays on the right, each beside its switches, the hatched boxes the no-fill marker):
 
 ![the drawn ring, packed](docs/plots/ring_layout.png)
 
-The faults check plants two bugs in copies of the project: fault-logic (a wrong bit order in the
-band search's SAR) is caught by the logic bench; fault-model-row (the pump's reference diode with
-the UP mirror's finger count, Icp / 16) is caught by the cold-lock row that it names: the patched
-copy's loop settles in 80 to 487 cycles, past the logic's SETTLE_CYC of 64, and the model's cold
-lock misses at all nine points (the CI run of d6bd093, as those of e393acf, a3739ae and 7ce7bfe: faults 2 of 2; until then a listed miss,
-its cold lock 10.34 to 14.92 us under the row's 15 us).
-signoff/ibrim_ring.toml plants one more, fault-layout: the layout script without the TopVia1 of
-each bank's node landing, so both capacitor arrays are cut off from a1 and FB; the cell stays
-DRC-clean and lvs catches it (`signoff run signoff/ibrim_ring.toml`, after the CI run of
-d715f79: faults 1 of 1).
+The faults check plants three bugs in copies of the project (signoff/ibrim.toml): fault-logic (a
+wrong bit order in the band search's SAR) is caught by the logic bench; fault-model-row (the
+pump's reference diode with the UP mirror's finger count, Icp / 16) is caught by the cold-lock
+row that it names (the patched copy's loop settles past the logic's SETTLE_CYC of 64 at the
+row's nine points, so the model's cold lock misses); fault-circuit (the band bank's MSB switch
+written at a tenth of its width, 0.44u for 4.4u, redrawn by `make layout` from the netlist) is
+caught by band_overlap on the ring bench: its eight units hardly couple, and bands 0111 and 1000
+leave a gap (least overlap -154 to -216 % at all six points, a development run of the patched
+copy). signoff/ibrim_ring.toml plants one more, fault-layout: the layout script without the
+TopVia1 of each bank's node landing, so both capacitor arrays are cut off from a1 and FB; the
+cell stays DRC-clean and lvs catches it. The CI run above: faults 3 of 3 in signoff/ibrim.toml and 1 of 1 in signoff/ibrim_ring.toml.
 
 **The realignment.** The ring's mux (cells/ibrim_ring.sp; docs/notes/realignment-window.md) opens
 its own window at its opposite edge, half a period ahead of its own edge, inside the cycle that
@@ -130,57 +174,52 @@ the counter's SEL arms, waits for a late reference edge, and hands m back to the
 first mux opened its window from FB's rise through the counter's gates: at ss it reached the
 reference path only ~110 ps ahead of the own edge, an early edge was held to the opening and the
 ring's phase was not restarted, and that state of several reference cycles was the ringing of the
-ss loop. The capture bench (`signoff sim signoff/ibrim.toml capture --corner C`, schematic, at the
-band and VCTRL of lock at 1.0 GHz; `make blocks` runs it) reads:
+ss loop. The capture bench (`signoff sim signoff/ibrim.toml capture --corner C`, on the drawn
+ring's extraction with the counter and lpf as schematics, at the band and VCTRL of lock at 1.0
+GHz; `make blocks` runs it; development runs of 21 Dec) reads:
 
-| corner | capture_early_ps (aim <= -250) | capture_late_ps (aim >= 250) | realign_factor (aim 1 +- 0.05) | realign_memory_ps (aim <= 1) | realign_pattern_ps | replica_skew_ps (aim within 3, on the extraction) |
+| corner | capture_early_ps (aim <= -250) | capture_late_ps (aim >= 250) | realign_factor (aim 1 +- 0.05) | realign_memory_ps (aim <= 1) | realign_pattern_ps | replica_skew_ps (aim within 3) |
 |---|---|---|---|---|---|---|
-| tt, band 2 | -184.4 | +384.6 (every late point captured) | 1.187 | 1.52 | 3.81 | 3.29 |
-| ss, band 0 | -109.0 | +380.8 (every late point) | 1.014 | 1.36 | 3.66 | 4.01 |
-| ff, band 6 | -172.8 | +374.3 (every late point) | 1.348 | 2.31 | 4.15 | 2.14 |
-| tt, -40 C | -176.1 | +393.2 | 1.185 | 1.25 | 3.63 | not run |
-| tt, 125 C | -187.4 | +377.7 | 1.190 | 1.63 | 4.15 | not run |
-| ss, -40 C | -160.4 | +409.2 | 1.036 | (4.0 on the old definition) | not run | not run |
-| ff, 125 C | -187.3 | +378.0 | 1.345 | (5.0 on the old definition) | not run | not run |
+| tt, band 0010 at 0.5918 V | -181.8 | +405.8 (every late point captured) | 1.202 | 5.19 | 1.35 | -0.94 |
+| ss, band 0000 at 0.7586 V | -135.2 | +393.6 (every late point) | 1.028 | 5.76 | -2.31 | -1.75 |
+| ff, band 0110 at 0.5837 V | -189.8 | +386.4 (every late point) | 1.347 | 4.34 | 1.12 | -1.04 |
 
-(replica_skew_ps: the capture bench since 20 Dec, `signoff sim signoff/ibrim.toml capture --corner tt,ss,ff` on the schematic, the same figures otherwise; OWN falls after n1 by 3.3 / 4.0 / 2.1 ps and REFM after n2 by 2.2 / 3.3 / 1.3 ps at tt / ss / ff.) (Runs of 20 Dec, `signoff sim signoff/ibrim.toml capture --corner tt,ss,ff` and `--corner tt --at
-temp=-40,125`, with the sweeps at the VCTRL where ring and counter run at 1.0 GHz (tt 0.6381 V,
-ss 0.8054 V, ff 0.6289 V, 3 to 19 mV above the ring alone's lock point; capture_vctrl_v); the last
-two rows from earlier runs at the ring alone's lock point, on the definition of the memory as
-the free-period deviation of largest magnitude. The memory is the block list's: the largest
-spread of a free period over offsets of +-100 ps; the pattern the free periods' fixed part at the
-offset of zero displacement. The plot below is from the tt, ss and ff runs of the table, drawn by
-`python3 benches/plot_capture.py RUN_TT RUN_SS RUN_FF docs/plots/capture.png CAPTION`, each RUN
-the run's folder build/signoff/ibrim.sim.capture/spec/capture/C, at commit a6b5be2.)
+(The VCTRL is where ring and counter run at 1.0 GHz, 1 to 13 mV above the ring alone's lock
+point; capture_vctrl_v. On the schematic with its wire-load estimates, before the ring was
+drawn, the same bench read a factor of 1.19 / 1.01 / 1.35, a memory of 1.5 / 1.4 / 2.3 ps, a
+pattern of 3.8 / 3.7 / 4.2 ps and replicas 3.3 / 4.0 / 2.1 ps apart.) The memory is the block
+list's: the largest spread of a free period over offsets of +-100 ps; the pattern the free
+periods' fixed part at the offset of zero displacement. The plot below is from the tt, ss and ff
+runs of the table, drawn by `python3 benches/plot_capture.py RUN_TT RUN_SS RUN_FF
+docs/plots/capture.png CAPTION`, each RUN the run's folder.
 
-The late side is met; the factor at ss only; the early side and the memory are missed (the memory by 0.25 to 1.3 ps on its definition). The mux's
-own memory is gone (the first free period after a replaced edge lies within 1 ps of the others in
-the development probe); what remains is the starved stages': an early edge finds FB and a1 not
+The late side and the replicas are met; the factor at ss only; the early side, the memory and
+the pattern are missed (signoff/pending, realign-aims). The takeover on its own node (fbt) took
+the free periods' REF-dependent pattern from 3.6 to 4.2 ps down to 1.1 to 2.3 ps, and with it
+the spur 2 to 7 dB lower. What remains is the starved stages': an early edge finds FB and a1 not
 yet settled from the previous half period, so the replaced edge comes earlier still (the factor
 above 1, largest early), and an edge that reaches m before FB has fallen makes a runt that the
-buffer to OUT does not pass (the early limit). The last four rows are the corners' other
-temperature ends (`--at temp=T`): the factor follows the corner, not the temperature.
+buffer to OUT does not pass (the early limit).
 
 ![realignment: displacement against offset](docs/plots/capture.png)
 
-**The loop** (benches/loop.sp, all transistors, 1.0 GHz, N = 10) starts in the band that the
-logic's search finds at ibrim_lpf's VCTRL preset (tt 0010, ss 0000, ff 0110), 45 to 50 mV above
-its ring-alone lock point (the reference edge then comes late, which the ring waits for), at the
-logic's pump code (I = 010, and 101 at ss: on band 0000 the logic doubles the current, ICP_BAND0,
-where the slow ring locks with its least gain, so that beta at ss is 0.18 in place of 0.09) and at
-the trim code that the calibration leaves (the pfd bench's search without mismatch at the loop's
-band and settled VCTRL: tt -5, ss +4, ff -11 with the PFD's enable latch;
-docs/notes/pfd-operating-point.md, docs/notes/pfd-enable-latch.md). Its lock rows read the
-realignment error on CLKOUT: tt falls from +224 ps to +1.4 ps, ff from +280 ps to -0.2 ps, ss from
--108 ps to +1.2 ps within 20 cycles (the CI run of ed1b876); lock_hold is met at every corner
-(docs/notes/lock-attempts.md, attempt 5), and the spur meets its stretch limit at every corner.
+**The loop** (benches/loop.sp, all transistors, the ring as its extraction, 1.0 GHz, N = 10)
+starts in the band that the logic's search finds at ibrim_lpf's VCTRL preset (tt 0010, ss 0000,
+ff 0110), 45 to 46 mV above its ring-alone lock point (the reference edge then comes late, which
+the ring waits for), at the logic's pump code (I = 010, and 101 at ss: on band 0000 the logic
+doubles the current, ICP_BAND0, where the slow ring locks with its least gain) and at the trim
+code that the calibration leaves (the pfd bench's search without mismatch at the loop's band and
+settled VCTRL: tt -4, ss +2, ff -11; docs/notes/ring-redesign.md, section 8). Its lock rows read
+the realignment error on CLKOUT: lock 2.96 / 0.46 / 6.84 ps at tt / ss / ff, held within 0.40 to
+0.64 ps over the last 10 cycles; the spur meets its stretch limit at every corner (-44.70 /
+-47.66 / -42.87 dBc).
 
 **The model** carries the realignment factor rho, the memory slope mu and the zero offset x0 that
 the capture runs measure at the corner (at the band of lock at 1.0 GHz and the VCTRL where ring
 and counter run at that period; at N = 6 and 8 borrowed from
 N = 10's band, which the bench's realign_ratio and realign_band say), and since 20 Dec their
 measured curve: the displacement and the next own edge's shift at every captured and held point,
-out to +300 and -210 ps, piecewise linear, which the recursion takes in place of the straight
+out to +300 and -185 ps (the early side beyond -125 ps on a 20 ps grid), piecewise linear, which the recursion takes in place of the straight
 rho and mu (the linearised bandwidth and peaking keep the fitted rho and mu). Beyond the early
 limit the capture runs find two kinds of point: held ones at ss (the edge waits at the window's
 opening and the ring restarts from it) and stalls at tt and ff (the edge is lost and the cycles
@@ -200,10 +239,15 @@ and 0.13 us at ss (model 0.08 and 0.16 us at the time), but at ff it does not re
 cycles where the model relocks in 0.06 us: the model's wake is optimistic there; at ff, 125 C
 (20 Dec, the measured curve in the model) the transistors relock in 0.10 us and the model in 0.14
 us. The agreement bench (150 ps late and early steps of REF, each from a settled loop, `make
-agreement`; the CI run of e393acf, with the measured curve and the capture runs at the VCTRL
-where ring and counter run at 1.0 GHz, schematic): tt 5.54 %, ss 13.98 %, ff 13.33 %, met (41.89,
-42.59 and 62.36 % with the straight rho at the ring alone's lock point in the CI run of 7ce7bfe;
-docs/notes/agreement-second-cut.md, sections 6 and 7).
+agreement`; on the drawn ring's extraction, the runs of the CI run above): tt 2.92 %, ss 7.02 %,
+ff 55.14 %, missed at ff on the early step (its late step 8.70 %). There the step lands between
+the capture runs' last two early points (-139.5 and -182.2 ps at the mux), where the curve's slope
+is 2.2: the step's own cycle agrees (transistors -279.7 ps, model -261.5 ps), the next does not
+(+33.8 against +202.1 ps), because the model restarts the ring from the displaced edge with the
+memory extrapolated past its last point; on the schematic before the ring was drawn the row read
+5.54 / 13.98 / 13.33 %, met (docs/notes/ring-redesign.md, section 8). A cycle of the model's wake
+that slips (an offset beyond half a reference period) prints the relock figures as nan, so a row
+that reads such a wake fails.
 
 The spread and spur figures of the closed loop are from a noiseless transient: they are
 deterministic (settling, ripple, realignment disturbance), not random jitter. Random jitter and
@@ -212,13 +256,16 @@ the model bench (at N = 10) times charge kicks on the ring's loop nodes against 
 runs .noise on the ring frozen at phases of its cycle and on the pump into VCTRL, and feeds the
 model's jitter budget (benches/noise_runs.py, docs/notes/noise-first-cut.md); since 20 Dec the
 budget carries the realignment terms rho and mu (development runs at N = 10: rj 0.52 to 0.62 ps,
-0.55 to 0.63 ps with a clean replacement; docs/notes/model-realignment.md). The phase noise by source at typical (schematic; the CI run's model
+0.55 to 0.63 ps with a clean replacement; docs/notes/model-realignment.md; on the drawn ring 0.53
+to 0.57 ps). The phase noise by source at typical (the CI run's model
 point tt, N = 10, the same point as `signoff sim signoff/ibrim.toml model --corner tt --at
-ratio=10`; drawn by `python3 benches/plot_noise.py RUN_FOLDER docs/plots/phase_noise_tt.png`):
+ratio=10`, schematic blocks and the drawn ring's extraction; drawn by `python3
+benches/plot_noise.py RUN_FOLDER docs/plots/phase_noise_tt.png`):
 
 ![phase noise by source](docs/plots/phase_noise_tt.png)
 
-The lock transient at typical (schematic, all transistors; from the CI run above, corner tt):
+The lock transient at typical (all transistors, the ring extracted; from the CI run above,
+corner tt):
 
 ![lock transient](docs/plots/lock_tt.png)
 
@@ -265,24 +312,35 @@ On a fresh machine of this kind (ngspice, the ihp-sg13g2 kit under $PDK_ROOT, Ic
   ibrim_pump, ibrim_lpf, ibrim_bias, ibrim_pfd, ibrim_outbuf and ibrim_prescaler comes from them
   (docs/notes/block-benches.md).
 - `make layout` draws the ring's layout (layout/ibrim_ring.py, KLayout's Python with the
-  kit's PCells) into build/layout/ibrim_ring.gds, with the schematic that LVS compares with it
-  (the cell less its wire-load estimates); a few seconds (layout/README.md,
-  docs/notes/ring-layout.md).
+  kit's PCells) into build/layout/ibrim_ring.gds, which LVS compares with cells/ibrim_ring.sp;
+  a few seconds (layout/README.md, docs/notes/ring-layout.md).
+- `make flow` runs the logic through the stock OpenROAD flow (flow/run_flow.py on $FLOW_HOME's
+  ihp-sg13g2 platform; flow/README.md) and prints its violations, derate and slacks; about 7
+  minutes of 2 threads.
 - `make test` draws the layout, then passes the tests: pytest (measurement code, the model), then
   `signoff run` on every configuration in signoff/: signoff/ibrim.toml (the loop at three
   corners, the ring bench, the pfd bench over 10 mismatch samples a corner, the model bench, the
-  agreement bench, the logic bench, and the two planted bugs) and signoff/ibrim_ring.toml (drc,
+  agreement bench, the logic bench, the flow bench, and the three planted bugs) and
+  signoff/ibrim_ring.toml (drc,
   lvs and pex of the drawn ring, the ring bench's fast end, benches/ring_high.sp, on its
   extraction, and the planted layout bug). The
   targets install the Python packages they use (numpy, scipy, matplotlib, pytest, cocotb, from
-  PyPI); `.ci/run` calls `make test`. The whole of it took 39.3 minutes on 8 cores and 245.1
-  minutes of CPU (user plus sys) on a quiet 8-core AMD EPYC for 7ce7bfe (34.9 and 223.6 for
-  a3739ae, the same benches; 37.7 and 234.7 for ed1b876; 74.0 and 284.0 for d715f79 on a slower
-  machine). The aims are 30 minutes and 150 CPU-minutes, missed (docs/notes/ci-budget.md,
-  attempt 3).
-
-The other targets of the specification (`make datasheet`, `make sweep-standby`) say that they are
-not built yet and fail.
+  PyPI); `.ci/run` calls `make test`. The whole of it took 52.0 minutes on 8 cores and
+  308.5 minutes of CPU (user plus sys) for 186bac2, with the drawn ring in every bench, the
+  flow and the circuit fault added (39.0 and 243.5 for d6bd093 before them, 34.9 and 223.6 for
+  a3739ae). The aims are 30 minutes and 150 CPU-minutes, missed (docs/notes/ci-budget.md,
+  attempt 3; signoff/pending, ci-cpu).
+- `make sweep-standby` runs the long standby and drift sweep (benches/sweep_standby.py, the
+  command bench sweep_standby; docs/sweep-standby.md): at each corner and temperature end, the
+  model bench's block and capture runs, the standby leakage against VCTRL, Icp and the ring at
+  T0 and T0 -+ 10 C, and the model's wake after 1 us to 10 ms of standby with the die still,
+  warming or cooling 1 C a millisecond; then the transistor loop once at the worst case found.
+  Long and not part of CI: `make sweep-standby SWEEP_JOBS=2` took 29.2 minutes and 37.3 minutes
+  of CPU on 21 Dec (the model sweep 13.5 minutes, the transistor wake 15.7). Its record, failures
+  included, is docs/sweep-standby.md, with docs/plots/sweep_standby.png.
+- `make datasheet [RUN=build/signoff/ibrim]` writes docs/datasheet.md from a whole `signoff run
+  signoff/ibrim.toml` (its spec/table.md and spec/values.csv) and signoff/ibrim_ring.toml's run
+  (docs/datasheet.py); it simulates nothing, and a missing or garbled input fails.
 
 ## Sign-off
 
@@ -297,6 +355,7 @@ the specification's limits (signoff/ibrim.limits.toml, kept equal to ../shared/l
 
 - cells/: one SPICE file a block, and ibrim_core.
 - layout/: the drawn ring's script (ibrim_ring.py; its GDS goes to build/layout/).
+- flow/: the logic's OpenROAD flow script, its config.mk, SDC and report reader (flow/README.md).
 - benches/: the ngspice decks (loop.sp, ring.sp, pfd.sp and the block benches) and their post
   scripts, the model bench (model_bench.py), the agreement bench (agreement_bench.py), the capture
   bench (capture_bench.py) and the wake bench (wake_bench.py); benches/dev/ holds the behavioural development view (behav_blocks.sp),

@@ -346,3 +346,34 @@ The critical path is unchanged: the agreement's runs start after the model's 33 
 under way (20 minutes) and end at 33.4 minutes; the faults follow the spec. Both aims and the
 fallback of 200 CPU-minutes are missed; the longest run (17.8 minutes of one thread) is within
 30.
+
+## The CI run of 186bac2 (21 Dec): the drawn ring in every bench, the flow, the circuit fault
+
+No cut aimed at the budget; three parts added: the drawn ring's extraction in place of its
+schematic in every bench of signoff/ibrim.toml (the cell's devices plus 846 extracted
+capacitors), the logic's OpenROAD flow (the flow bench, 2 threads) and fault-circuit (the ring
+bench's six points on a patched copy, rebuilt by `make layout`). The clean-clone run (empty
+HOME, CI=true, a write-protected copy of shared/ beside it, nothing else running; an 8-core AMD
+EPYC): exit 0, signoff/ibrim.toml SIGNOFF OPEN (spec 23 of 26, faults 3 of 3),
+signoff/ibrim_ring.toml SIGNOFF PASS, **52.0 minutes on 8 cores and 308.5 CPU-minutes** (user
+306.2, sys 2.2). From the run's folders (the span of each run, first to last file; the
+agreement's runs hold two ngspice threads each, the flow two threads):
+
+| bench | runs | sum of spans (min) | started (min) | ended (min) | longest (min) |
+|---|---|---|---|---|---|
+| model | 33 points | 85.5 | 5.4 .. 20.4 | 22.5 | 4.1 |
+| loop | 3 | 45.4 | 5.1 .. 5.2 | 22.1 | 16.9 |
+| agreement | 3 (two step runs each) | 44.8 | 21.2 .. 21.4 | 38.8 | 17.4 |
+| pfd | 30 samples | 28.8 | 0.0 .. 5.1 | 6.2 | 1.2 |
+| ring | 6 points | 15.3 | 0.0 | 2.7 | 2.7 |
+| flow | 1 (2 threads) | 7.4 | 22.1 | 29.5 | 7.4 |
+| logic | 1 | 0.2 | 22.0 | 22.2 | 0.2 |
+| faults (fault-model-row's nine points, fault-circuit's six ring runs, fault-logic) | | 11.9 of wall time (712 s) | 38.8 | 50.7 | |
+
+(Times from the start of signoff/ibrim.toml's run, about 1.5 minutes after .ci/run began: the
+package check, pytest's 418 cases in 58 s and `make layout`.) The critical path: the agreement's
+runs start after the model's points are under way (21 minutes) and end at 38.8; the faults
+follow the spec and add 11.9 minutes, more than before (5.4) by fault-circuit's ring runs. Both
+aims and the fallback of 200 CPU-minutes are missed; the longest run (17.4 minutes of one
+thread, an agreement step run) is within 30. On 2 cores the same work (308.5 CPU-minutes) would
+take about 155 minutes, past CI's 120.

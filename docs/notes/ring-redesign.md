@@ -321,3 +321,16 @@ reduced exactly. Without a no-fill marker, fill adds +6.1 fF to a1 and +5.0 fF t
 +2.5 and +1.0 fF, about 982 MHz) and over every Metal2 to Metal4 wire of a1 and FB grown by 1 um:
 +0.12 and +0.15 fF, about 1032 MHz. The cell's area grows to 4176.9 um2 with the marker's
 margin.
+
+The whole run before commit (`signoff run signoff/ibrim.toml` on a copy of the tree) failed on
+one more: at ff, 125 C, N = 8 the model bench stopped ("realign run: an offset of 5.29 ns in
+cycle 91: beyond half a reference period"), so bandwidth and peaking had no value there. The
+wake's recursion after 100 us of standby slipped a cycle: at ff, 125 C the wake lands late, past
+the model's late capture limit (+269 ps, the cheap plan's last captured late point; the dense
+sweep captures to +386 ps), and the lost cycles ran away at N = 8 (at N = 10 the same wake
+relocks in 0.56 us, at N = 6 it does not relock within 20 us). The slip is now its own error
+(ibrim.model.CycleSlip); the model bench prints the wake's relock figures as nan where the
+wake slips (a row that reads them fails) and goes on to print the other figures. In the CI run
+of 186bac2: bandwidth 4.07 MHz and peaking 6.07 dB at that point; no relock row reads it. The
+standby sweep's transistor run at ff, 125 C (docs/sweep-standby.md) relocks where the model
+does not: the model's late limit there is pessimistic.
