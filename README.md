@@ -340,7 +340,9 @@ On a fresh machine of this kind (ngspice, the ihp-sg13g2 kit under $PDK_ROOT, Ic
   included, is docs/sweep-standby.md, with docs/plots/sweep_standby.png.
 - `make datasheet [RUN=build/signoff/ibrim]` writes docs/datasheet.md from a whole `signoff run
   signoff/ibrim.toml` (its spec/table.md and spec/values.csv) and signoff/ibrim_ring.toml's run
-  (docs/datasheet.py); it simulates nothing, and a missing or garbled input fails.
+  (docs/datasheet.py); it simulates nothing, and a missing or garbled input fails. The committed
+  docs/datasheet.md was written from the clean-clone CI run of 186bac2 (its build/signoff folders
+  copied into the tree).
 
 ## Sign-off
 
