@@ -43,10 +43,13 @@ SIGNOFF_VDD and SIGNOFF_RATIO (10 when unset), and prints `name = number` lines.
    measured f(VCTRL), with the realignment's terms, its measured curve and its capture range
    (Realign.capture: a cycle outside it is lost, in the settling before the intervals as in
    them); its first interval is T_ref, where the transistor run's holds the launch's own
-   delay). For each step, ibrim.measure.step_error_pct: each response less its
-   own value in the cycle before the step, over the window, 100 x rms(e_t - e_m) / rms(e_m).
+   delay). For each step, ibrim.measure.step_error_parts: each response less its
+   own value in the cycle before the step, 100 x rms(e_t - e_m) / rms(e_m) over the whole
+   window (the whole response) and over its cycles from k + 2 on, k the step's cycle (the
+   settling, where the loop's gain sets the response), printed as step_whole_late_pct,
+   step_settling_late_pct, step_whole_early_pct and step_settling_early_pct.
 
-   step_error_pct = the larger of the two steps' (ibrim.measure.larger_step_error)
+   step_error_pct = the largest of the four (ibrim.measure.larger_step_error)
 
 Diagnostics (`* ` lines): the model's parameters, the VCTRL samples, each step's errors (both,
 each less its cycle before) and percentage, one-pole fits e_{k+1} = a e_k + b of each response
@@ -361,7 +364,7 @@ def main():
         lo, hi = K1 - 2, k_last - 1      # array indices: the cycle before .. the window's end
         seg_t, seg_m = e_t[lo:hi + 1], e_m[lo:hi + 1]
         if np.all(np.isfinite(seg_t)):
-            pcts[name] = measure.step_error_pct(seg_t, seg_m, 1, tau_m)
+            pcts[name] = measure.step_error_parts(seg_t, seg_m, 1, tau_m)
             print(f"* {name} step (REF edges {K1} on), errors less the cycle before (edge "
                   f"{K1 - 1}), edges {K1} .. {k_last} (ps): transistor {ps(seg_t[1:] - seg_t[0])}")
             print(f"* {name} step, model {ps(seg_m[1:] - seg_m[0])}")
@@ -369,7 +372,8 @@ def main():
                            k_last - 1))
             print(fit_line(f"{name} step, model, edges {K1 + 1} .. {k_last}", e_m, K1,
                            k_last - 1))
-            print(f"* {name} step: step error {pcts[name]:.3f} %")
+            print(f"* {name} step: step error, whole response {pcts[name]['whole']:.3f} %, "
+                  f"settling (edges {K1 + 2} .. {k_last}) {pcts[name]['settling']:.3f} %")
     print(f"settle_vctrl_late_mv = {dvs['late'] * 1e3:.4f}")
     print(f"settle_vctrl_early_mv = {dvs['early'] * 1e3:.4f}")
     print(f"* ngspice CPU (user + system, s): block and capture runs with the launch beside them "
@@ -388,7 +392,11 @@ def main():
                             f"{SETTLE_V * 1e3:.1f} mV)")
     print(f"beta_model = {beta:.4f}")
     print(f"tau_model_cycles = {tau_m:.4f}")
-    print(f"step_error_pct = {measure.larger_step_error(pcts['late'], pcts['early']):.3f}")
+    parts = [pcts[name][part] for name in ("late", "early") for part in ("whole", "settling")]
+    for name in ("late", "early"):
+        for part in ("whole", "settling"):
+            print(f"step_{part}_{name}_pct = {pcts[name][part]:.3f}")
+    print(f"step_error_pct = {measure.larger_step_error(*parts):.3f}")
 
 
 if __name__ == "__main__":

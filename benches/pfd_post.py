@@ -89,7 +89,7 @@ def analyse(run, vdd):
     it: the logic's cal_fail), ``code`` (the code that the search ends on at the bracket's
     middle), ``error`` (s, the static phase error), ``d0`` (s, the zero at T = 0), ``d_s`` (s,
     the decision), ``step`` (s, a code's step), ``zeros`` and ``bracket`` (ibrim.pfd's
-    trim_zeros and decision_threshold), ``figures`` (name, value) in the order printed (empty when the cover is
+    trim_zeros and decision_threshold), ``fit`` ((a, b) of d = a + b Delta), ``figures`` (name, value) in the order printed (empty when the cover is
     negative). A missing or garbled input or a failed check raises PostError."""
     try:
         return _analyse(run, vdd)
@@ -197,7 +197,7 @@ def _analyse(run, vdd):
                    ("fit_rms_ps", f"{rms / PS:.4f}")]
     return {"lines": lines, "cover": res["cover"], "code": code_mid, "error": res["error"],
             "d0": d0, "d_s": res["d_s"], "step": step, "zeros": zeros, "bracket": bracket,
-            "figures": figures}
+            "fit": (a, b), "figures": figures}
 
 
 def main() -> int:

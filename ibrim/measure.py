@@ -317,21 +317,10 @@ def step_window(k_step, tau_model):
     return int(k_step), int(k_step) + max(m, 1)
 
 
-def step_error_pct(e_transistor, e_model, k_step, tau_model):
-    """The agreement of the transistor loop with the model on one phase step of the reference.
+SETTLING_FROM = 2            # the settling part starts this many cycles after the step's
 
-    ``e_transistor``, ``e_model``: realignment errors (s) of the same consecutive reference
-    cycles (the same REF intervals), one a cycle; ``k_step``: the index of the step's cycle
-    (the first cycle whose REF edge is displaced); ``tau_model``: the model's settling time
-    constant in reference cycles. Each response is taken less its own value in the cycle before
-    the step (index k_step - 1), over the cycles k_step .. k_step + ceil(3 tau_model)
-    (``step_window``). Returns 100 x rms(d_t - d_m) / rms(d_m), d_t and d_m the two responses
-    so taken: a whole-response comparison, which sees the sign of a pole, an added mode and
-    the step's own cycle, and grows linearly with a difference.
 
-    Raises ValueError on arrays that are not 1-D, of unequal length, too short for the window,
-    or hold a non-finite value, and on a model response that does not move in the window.
-    """
+def _step_inputs(e_transistor, e_model, k_step, tau_model):
     et = np.asarray(e_transistor, dtype=float)
     em = np.asarray(e_model, dtype=float)
     if et.ndim != 1 or em.shape != et.shape:
@@ -341,20 +330,58 @@ def step_error_pct(e_transistor, e_model, k_step, tau_model):
     if last >= et.size:
         raise ValueError(f"step error: {et.size} cycles, the window needs cycles {first - 1} .. "
                          f"{last} (tau_model {tau_model:.3f} cycles)")
+    if last < first + SETTLING_FROM:
+        raise ValueError(f"step error: a window of {last - first + 1} cycles holds no settling "
+                         f"part (cycles from k + {SETTLING_FROM} on)")
     if not (np.all(np.isfinite(et)) and np.all(np.isfinite(em))):
         raise ValueError("step error: a non-finite realignment error")
-    dt = et[first:last + 1] - et[first - 1]
-    dm = em[first:last + 1] - em[first - 1]
+    return et[first:last + 1] - et[first - 1], em[first:last + 1] - em[first - 1]
+
+
+def _pct(dt, dm, what):
     rms_m = float(np.sqrt(np.mean(dm ** 2)))
     if not rms_m > 1e-15:
-        raise ValueError("step error: the model's response does not move (no step)")
+        raise ValueError(f"step error: the model's {what} does not move (no step)")
     return float(100 * np.sqrt(np.mean((dt - dm) ** 2)) / rms_m)
 
 
-def larger_step_error(pct_late, pct_early):
-    """step_error_pct of the row: the larger of the two steps' figures (150 ps late and 150 ps
-    early). Each must be finite and >= 0 (ValueError otherwise)."""
-    for name, v in (("late", pct_late), ("early", pct_early)):
-        if not (isinstance(v, (int, float, np.integer, np.floating)) and np.isfinite(v) and v >= 0):
-            raise ValueError(f"step error of the {name} step = {v!r}: not a finite figure >= 0")
-    return float(max(pct_late, pct_early))
+def step_error_parts(e_transistor, e_model, k_step, tau_model):
+    """The agreement of the transistor loop with the model on one phase step of the reference,
+    in its two parts (the block list's step_error_pct).
+
+    ``e_transistor``, ``e_model``: realignment errors (s) of the same consecutive reference
+    cycles (the same REF intervals), one a cycle; ``k_step``: the index k of the step's cycle
+    (the first cycle whose REF edge is displaced); ``tau_model``: the model's settling time
+    constant in reference cycles. Each response is taken less its own value in the cycle before
+    the step (index k - 1), over the cycles k .. k + ceil(3 tau_model) (``step_window``). Returns
+    {'whole': ..., 'settling': ...}, each 100 x rms(d_t - d_m) / rms(d_m) over its cycles, d_t
+    and d_m the two responses so taken: 'whole' over every cycle of the window (it sees the sign
+    of a pole, an added mode and the step's own cycle), 'settling' over the same cycles from
+    k + 2 on (SETTLING_FROM), where the loop's gain sets the response and not the realignment of
+    the step's cycle and its echo in the next.
+
+    Raises ValueError on arrays that are not 1-D, of unequal length, too short for the window,
+    a window with no settling part, a non-finite value, and on a model response (whole or
+    settling) that does not move.
+    """
+    dt, dm = _step_inputs(e_transistor, e_model, k_step, tau_model)
+    return {"whole": _pct(dt, dm, "response"),
+            "settling": _pct(dt[SETTLING_FROM:], dm[SETTLING_FROM:], "settling")}
+
+
+def step_error_pct(e_transistor, e_model, k_step, tau_model):
+    """The whole-response part of step_error_parts (every cycle of the window)."""
+    return step_error_parts(e_transistor, e_model, k_step, tau_model)["whole"]
+
+
+def larger_step_error(*pcts):
+    """step_error_pct of the row: the largest of the steps' parts (the whole response and the
+    settling of the 150 ps late and the 150 ps early step: four figures). Two figures or more,
+    each finite and >= 0 (ValueError otherwise)."""
+    if len(pcts) < 2:
+        raise ValueError(f"step error: {len(pcts)} figure(s), two or more expected")
+    for k, v in enumerate(pcts):
+        if isinstance(v, bool) or not (isinstance(v, (int, float, np.integer, np.floating))
+                                       and np.isfinite(v) and v >= 0):
+            raise ValueError(f"step error, figure {k + 1} = {v!r}: not a finite figure >= 0")
+    return float(max(pcts))

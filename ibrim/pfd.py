@@ -258,3 +258,24 @@ def static_phase_error(zeros, threshold, fit):
     cover = min(d_s - d_lo, d_hi - d_s)
     return {"error": float(max(abs(e) for e in errs)), "codes": tuple(codes),
             "d_s": float(d_s), "cover": float(cover)}
+
+
+def dither_pair(zeros, threshold, fit):
+    """The two adjacent codes between which the logic's background trim toggles at lock, and
+    the realignment error at which the loop settles at each (the dither that the relock's phase
+    error carries). The search's code at the threshold's midpoint, T_f (sar_trim with EARLY = 1
+    where a code's zero lies below the midpoint), is one; the other is its neighbour on the far
+    side of the decision d_s: T_f + 1 when the loop's error at T_f lies at or below d_s (a higher
+    code raises the error), T_f - 1 when above it; at an end of the range the pair is the two
+    codes at that end. ``zeros``, ``threshold`` and ``fit`` as static_phase_error's. Returns
+    {'codes': (T_a, T_b), 'errors': (e_a, e_b) in s, 'd_s': s}, T_a < T_b."""
+    z, lo, hi = _search_inputs(zeros, threshold)
+    mid = 0.5 * (lo + hi)
+    t_f, _ = sar_trim(lambda T: int(z[T + 16] < mid))
+    d_s = settle_error(mid, fit)
+    if settle_error(z[t_f + 16], fit) <= d_s:
+        pair = (t_f, t_f + 1) if t_f < 15 else (14, 15)
+    else:
+        pair = (t_f - 1, t_f) if t_f > -16 else (-16, -15)
+    return {"codes": pair, "errors": tuple(float(settle_error(z[t + 16], fit)) for t in pair),
+            "d_s": float(d_s)}

@@ -202,3 +202,31 @@ def test_realignment_latency():
         pfd.realignment_latency(np.sort(out), ref + 3e-9, per)      # no edge in reach
     with pytest.raises(ValueError):
         pfd.realignment_latency(np.array([1e-9]), [], per)
+
+
+def test_dither_pair_straddles_the_decision():
+    # zeros 10 - 2 T ps, d = -5 ps - Delta: the error at code T is -15 + 2 T ps; a decision
+    # between 3 and 4 ps of Delta (d_s = -8.5 ps) puts the search on T = 3 (-9 ps) and the
+    # dither's other code on T = 4 (-7 ps)
+    res = pfd.dither_pair(linear_zeros(), (3.0 * PS, 4.0 * PS), (-5 * PS, -1.0))
+    assert res["codes"] == (3, 4)
+    assert res["errors"][0] == pytest.approx(-9 * PS, abs=1e-6 * PS)
+    assert res["errors"][1] == pytest.approx(-7 * PS, abs=1e-6 * PS)
+    assert res["d_s"] == pytest.approx(-8.5 * PS, abs=1e-6 * PS)
+    # a trim that steps backwards at its carry (T = 0's zero 3 ps below the line, at 7 ps): a
+    # decision at 9.5 ps ends the search on T = -1 (zero 12 ps, d = -17 ps) and the dither
+    # toggles to T = 0 (d = -12 ps), across d_s = -14.5 ps
+    z = linear_zeros()
+    z[16] -= 3 * PS
+    res = pfd.dither_pair(z, (9.0 * PS, 10.0 * PS), (-5 * PS, -1.0))
+    assert res["codes"] == (-1, 0)
+    assert res["errors"][0] == pytest.approx(-17 * PS, abs=1e-6 * PS)
+    assert res["errors"][1] == pytest.approx(-12 * PS, abs=1e-6 * PS)
+    assert res["errors"][0] <= res["d_s"] <= res["errors"][1]
+    # at the range's end the pair is the two end codes
+    far = pfd.dither_pair(linear_zeros(), (-60 * PS, -59 * PS), (-5 * PS, -1.0))
+    assert far["codes"] == (14, 15)
+    far = pfd.dither_pair(linear_zeros(), (60 * PS, 61 * PS), (-5 * PS, -1.0))
+    assert far["codes"] == (-16, -15)
+    with pytest.raises(ValueError):
+        pfd.dither_pair(linear_zeros()[:10], (3.0 * PS, 4.0 * PS), (-5 * PS, -1.0))

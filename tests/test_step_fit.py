@@ -1,11 +1,12 @@
-"""Tests of the step fit (ibrim.measure.one_pole_fit, a diagnostic), the whole-response step
-error (ibrim.measure.step_error_pct, step_window, larger_step_error) and the model's phase-step
+"""Tests of the step fit (ibrim.measure.one_pole_fit, a diagnostic), the step error in its two
+parts (ibrim.measure.step_error_parts, step_error_pct, step_window, larger_step_error) and the model's phase-step
 response (ibrim.model.step_response) on sequences with known answers."""
 import numpy as np
 import pytest
 
 from ibrim import model as m
-from ibrim.measure import larger_step_error, one_pole_fit, step_error_pct, step_window
+from ibrim.measure import (larger_step_error, one_pole_fit, step_error_parts, step_error_pct,
+                           step_window)
 
 T = 10e-9
 PS = 1e-12
@@ -148,16 +149,66 @@ def test_an_alternating_mode_reads_its_share_of_the_response():
 
 
 def test_a_factor_of_two_in_beta_and_the_step_own_cycle_are_seen():
-    # beta twice or half the model's: 18.8 % and 11.7 % (the step's own cycle, equal in both,
-    # holds most of the response's rms, so the figure is less than the factor's share)
+    # beta twice or half the model's: the whole response reads 18.8 % and 11.7 %, both under the
+    # row's 20 % (the step's own cycle, equal in both, holds most of the response's rms); the
+    # settling part (cycles k + 2 on) reads 45.9 % and 37.1 %: the row's largest part misses
     em = step(0.16)
-    assert step_error_pct(step(0.32), em, 4, TAU) == pytest.approx(18.8, abs=0.1)
-    assert step_error_pct(step(0.08), em, 4, TAU) == pytest.approx(11.7, abs=0.1)
-    # the step's own cycle 40 ps larger, the rest equal: 40 / sqrt(19) ps over 35.9 ps
+    up, down = step_error_parts(step(0.32), em, 4, TAU), step_error_parts(step(0.08), em, 4, TAU)
+    assert up["whole"] == pytest.approx(18.8, abs=0.1)
+    assert down["whole"] == pytest.approx(11.7, abs=0.1)
+    assert up["settling"] == pytest.approx(45.9, abs=0.1)
+    assert down["settling"] == pytest.approx(37.1, abs=0.1)
+    for parts in (up, down):
+        assert larger_step_error(*parts.values()) > 20
+    # 30 % more gain reads 17.2 % in the settling: a figure that can pass
+    assert step_error_parts(step(0.208), em, 4, TAU)["settling"] == pytest.approx(17.2, abs=0.1)
+    # the step's own cycle 40 ps larger, the rest equal: 40 / sqrt(19) ps over 35.9 ps in the
+    # whole response, nothing in the settling
     et = em.copy()
     et[4] += 40 * PS
-    assert step_error_pct(et, em, 4, TAU) == pytest.approx(100 * 40 / np.sqrt(19) / 35.9,
-                                                            rel=0.01)
+    parts = step_error_parts(et, em, 4, TAU)
+    assert parts["whole"] == pytest.approx(100 * 40 / np.sqrt(19) / 35.9, rel=0.01)
+    assert parts["settling"] == pytest.approx(0.0, abs=1e-9)
+    assert step_error_pct(et, em, 4, TAU) == parts["whole"]
+
+
+def test_the_settling_part_starts_two_cycles_after_the_step():
+    # a difference in cycle k + 1 (the echo) counts in the whole response only; one in k + 2
+    # counts in both; the settling's rms is that of the model's cycles k + 2 .. k + M
+    em = step(0.16)
+    et = em.copy()
+    et[5] += 10 * PS
+    assert step_error_parts(et, em, 4, TAU)["settling"] == pytest.approx(0.0, abs=1e-9)
+    et = em.copy()
+    et[6] += 10 * PS
+    d_m = em[6:23] - em[3]
+    want = 100 * np.sqrt(10 ** 2 / 17) * PS / np.sqrt(np.mean(d_m ** 2))
+    assert step_error_parts(et, em, 4, TAU)["settling"] == pytest.approx(want, rel=1e-9)
+
+
+def test_a_factor_of_two_in_beta_misses_with_the_realignment_terms():
+    # the model's recursion with rho 1.2, mu 0.03 (a ring of 0.9 ns/V at 1 GHz, C 3 pF, N 10):
+    # the loop gain halved or doubled reads 35.4 % and 38.3 % in the settling part, 8.8 % and
+    # 15.3 % in the whole response; rho 1.35 in place of 1.2 reads 108.5 % in the settling
+    v = np.array([0.55, 0.6, 0.65])
+    ring = m.MeasuredRing(v, 1.0 / (1e-9 + 0.9e-9 * (0.6 - v)))
+    n, c = 10, 3e-12
+    icp = 0.16 * c / (n * 0.9e-9)
+
+    def resp(i, rho=1.2):
+        r = np.full(40, T)
+        r[8] += 150 * PS
+        return m.step_response(ring, 0.6, n, i, r, c, rho=rho, mu=0.03, x0=5 * PS)
+
+    tau = -1 / np.log(max(abs(m.loop_poles(0.16, 1.2, 0.03))))
+    em = resp(icp)
+    half, double = (step_error_parts(resp(k * icp), em, 8, tau) for k in (0.5, 2.0))
+    assert half["settling"] == pytest.approx(35.4, abs=0.2)
+    assert double["settling"] == pytest.approx(38.3, abs=0.2)
+    assert half["whole"] == pytest.approx(8.8, abs=0.2)
+    assert double["whole"] == pytest.approx(15.3, abs=0.2)
+    assert step_error_parts(resp(icp, rho=1.35), em, 8, tau)["settling"] == pytest.approx(
+        108.5, abs=0.5)
 
 
 def test_only_the_window_counts():
@@ -196,12 +247,23 @@ def test_bad_step_inputs_fail(bad):
         step_error_pct(et, em, k, TAU)
 
 
-def test_the_larger_of_the_two_steps():
+def test_the_largest_of_the_four_parts():
+    import itertools
+    for order in itertools.permutations((12.0, 30.0, 7.5, 19.0)):
+        assert larger_step_error(*order) == 30.0
     assert larger_step_error(12.0, 30.0) == 30.0
     assert larger_step_error(30.0, 12.0) == 30.0
-    for bad in ((np.nan, 1.0), (1.0, np.inf), (-1.0, 2.0), (2.0, None)):
+    for bad in ((np.nan, 1.0), (1.0, np.inf), (-1.0, 2.0), (2.0, None), (5.0,), (),
+                (1.0, 2.0, True), (1.0, 2.0, "3")):
         with pytest.raises(ValueError):
             larger_step_error(*bad)
+
+
+def test_a_window_with_no_settling_part_fails():
+    em = step(0.16)
+    with pytest.raises(ValueError):
+        step_error_parts(em, em, 4, 0.3)          # M = 1: cycles k and k + 1 only
+    assert step_error_parts(em, em, 4, 0.7)["settling"] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_model_step_response_matches_the_linear_loop():
