@@ -252,11 +252,12 @@ def fit_line(who, e, lo, hi):
 # The model's realignment keywords (rho, mu, x0 of ibrim.model.step_response), measured by the
 # capture bench at this corner (benches.capture_bench.realign_runs). Until they are in, the model
 # runs without them: this is the one place where they are passed.
-def realign_keywords(sp, band, v_lock, k_t):
-    """The model's realignment terms (rho, mu, x0) at this band, from the model bench's capture
-    runs (benches/capture_bench.py, realign_runs, through model_bench._realign) at the VCTRL
-    where ring and counter run at the lock period (from v_lock with the period gain k_t)."""
-    return mb._realign(sp, band, v_lock, k_t)
+def realign_keywords(sp, band, v_lock, k_t, code):
+    """The model's realignment terms (rho, mu, x0, the curve, the capture range) and the PFD and
+    pump's delivered charge at this band and pump code, from the model bench's capture runs
+    (benches/capture_bench.py, realign_runs, through model_bench._realign) at the VCTRL where
+    ring and counter run at the lock period (from v_lock with the period gain k_t)."""
+    return mb._realign(sp, band, v_lock, k_t, code, N_OF_BENCH)
 
 
 def main():
@@ -274,15 +275,12 @@ def main():
     i_up, i_dn = mb.pump_current(sp, code, v_lock)
     icp = (i_up + i_dn) / 2
     c = mb.loop_cap(sp, band, code, v_lock)
-    beta = m.loop_beta(n, k_t, icp, c)
-    if not 0 < beta < 2 or beta == 1:
-        raise mb.BenchError(f"beta = {beta:.4f}: the model has no settling time constant")
     # 2, first part: the launch run needs only the band, the code and the preset, so it runs
     # beside the capture runs (which give the model's pole, and so the step runs' length)
     v0 = v_lock + LOOP_OFFSET_V[corner]
     launch = start_loops(sp, [("launch", band, code, v0, [T_FIRST], T_FIRST + 1.3 * m.T_REF)])
     try:
-        ra = realign_keywords(sp, band, v_lock, k_t)
+        ra = realign_keywords(sp, band, v_lock, k_t, code)
     except BaseException:
         for _, log, p in launch:
             p.wait()
@@ -290,6 +288,17 @@ def main():
         raise
     (w_launch,) = finish_loops(sp, launch)
     realign = ra.keywords()
+    # the model's loop gain from what the blocks deliver where the loop settles: the PFD and
+    # pump's charge per unit of offset (the capture runs) and the ring's period gain with its
+    # loads at the capture runs' VCTRL (model_bench.loop_ring)
+    if not (np.isfinite(ra.q_slope) and ra.q_slope > 0):
+        raise mb.BenchError("capture runs: no delivered charge (the PFD and pump were not in the "
+                            "runs)")
+    q_eff = ra.q_slope
+    lam, ring, k_loop = mb.loop_ring(sp, band, n, pts, ra)
+    beta = m.loop_beta(n, k_loop, q_eff, c)
+    if not 0 < beta < 2 or beta == 1:
+        raise mb.BenchError(f"beta = {beta:.4f}: the model has no settling time constant")
     # the model's settling time constant: its slowest pole with the realignment terms
     pole = float(np.max(np.abs(m.loop_poles(beta, ra.rho, ra.mu))))
     if not 0 < pole < 1:
@@ -310,12 +319,14 @@ def main():
     waves = dict(zip(steps, finish_loops(sp, start_loops(
         sp, [(f"loop_{name}", band, code, v0, edges[name], tstop[name]) for name in steps]))))
     cpu_step = cpu_children() - cpu_blocks
-    ring = m.MeasuredRing(list(pts), list(pts.values()))
 
     print(f"* agreement bench: corner {mb.env('SIGNOFF_CORNER', '?')} ({corner} by its supply), "
           f"{sp.vdd} V, {mb.env('SIGNOFF_TEMP', '?')} C, N = {n}")
     print(f"* model parameters (schematic block runs): band {band}, lock VCTRL {v_lock:.4f} V, "
-          f"K_T {k_t * 1e9:.4f} ns/V, Icp {icp * 1e6:.2f} uA (code {code}), C {c * 1e12:.4f} pF, "
+          f"K_T {k_t * 1e9:.4f} ns/V (ring alone), Icp {icp * 1e6:.2f} uA (code {code}, DC), "
+          f"C {c * 1e12:.4f} pF; the loop's pump gain, the charge PFD and pump deliver per unit "
+          f"of offset, {q_eff * 1e6:.2f} uA ({q_eff / icp:.3f} x Icp), the loop's ring with the "
+          f"loads' factor 1 + {lam:.5f}, K_T {k_loop * 1e9:.4f} ns/V at {ra.vctrl:.4f} V; "
           f"beta {beta:.4f}, tau {tau_m:.3f} cycles, window M = ceil(3 tau) = {w} cycles; "
           f"realignment keywords rho {ra.rho:.4f}, mu {ra.mu:.4f}, x0 {ra.x0 * 1e12:.2f} ps "
           f"(capture runs), slowest pole {pole:.4f}; the model's capture range "
@@ -347,7 +358,8 @@ def main():
         r = np.diff(t_ref)               # r[k - 1]: the interval that ends with REF edge k
         # 3. the model's response to the same reference intervals, from its lock point
         r_m = np.concatenate(([m.T_REF], r[1:]))
-        e_m = m.step_response(ring, v_lock, n, icp, r_m, c, capture=ra.capture(), **realign)
+        e_m = m.step_response(ring, ra.vctrl, n, q_eff, r_m, c, capture=ra.capture(),
+                              **realign)
         # 4. settled before the step
         t_v, v_v = wv["vctrl"]
         _, dvs[name] = vctrl_spread(t_v, v_v, t_ref, K1, steps[name])

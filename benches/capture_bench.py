@@ -35,8 +35,10 @@ period T0 of each free period in the cycle after a replaced edge. It prints:
 What it simulates (schematic, one ngspice thread a run):
   1. The band search and the lock point of the model bench (benches/model_bench.py, steps 1 and
      2: the ring alone, free-running): band, lock VCTRL, K_T.
-  2. realign_runs (below), the cheap version that the model bench calls: its figures are
-     printed as `* ` lines beside the dense ones, so each run compares the two.
+  2. realign_runs (below), the cheap version that the model bench calls (two transients on a
+     uniform grid of offsets, grid_plan; here without the PFD and pump, which the model bench's
+     runs can add with a pump code): its figures are printed as `* ` lines beside the dense
+     ones, so each run compares the two.
   3. The dense sweeps, ring with counter (N = 6), VCTRL held at the lock VCTRL, EN rising before
      REF's start edge (the parked start), at a 5 ps time step: a seek run (REF's start edge
      only: where the ring's own edge of cycle 1 reaches the mux, and its first periods), then
@@ -50,7 +52,8 @@ What it simulates (schematic, one ngspice thread a run):
      take the cycles whose previous cycle lay at x >= -20 ps (an early replacement leaves a
      free period several ps long, which would enter the next cycle's displacement).
 It writes capture_points.csv into SIGNOFF_DIR (one row a cycle: run, cycle, x, e, lag, captured,
-the N - 1 free-period deviations after it), prints the per-cycle table as `* ` lines, and exits
+the N - 1 free-period deviations after it; realign_runs' two runs as realign_runs_late and
+realign_runs_early), prints the per-cycle table as `* ` lines, and exits
 non-zero: printing no figure when a simulation fails or an edge is missing; printing band, K_T,
 T0, x0 and the capture limits first when the factor or the memory cannot be read (too few
 captured points within 100 ps of x0, or none reaching x0 - 50 ps or x0 + 50 ps). A failure of
@@ -76,27 +79,85 @@ T_START = 2e-9             # REF's start edge (EN rises 0.5 ns before)
 PRE_EARLY = -20e-12        # a fit point's previous cycle must lie at x >= this (s)
 MAX_TRIES = 2              # realign_runs: a start cycle that lands off is placed once more
 
-# realign_runs: one transient at a 20 ps time step, after the seek (against 10 ps on the same
-# netlists, tt / ss / ff: rho 1.1733 / 1.0201 / 1.3574 against 1.1746 / 1.0196 / 1.3727, x0 within
-# 0.7 ps, the capture limits within 2.2 ps, the memory within 0.2 ps, T0 2.3 to 3.7 ps longer,
-# the start-up's excess over T0 within 1.1 ps; 0.64 of the CPU; docs/notes/ci-budget.md).
-# (d, role) a cycle, d the
-# offset (s) from the ring's own edge that the cycle's REF interval N T0 + d aims at; the roles
-# say what the cycle is for (the fits take their points by measured offset, see fit_points)
-# Since 20 Dec the plan reaches out to the curve's ends: +150 ps (the agreement's late step) and
-# +300 ps on the late side, and on the early side beyond -125 ps, where the dense sweeps lose
-# their edges: the model reads the displacement curve through the captured points and the early
-# limit at the last one before the first lost point (docs/notes/model-realignment.md). Since 21
-# Dec (the drawn ring, whose dense sweeps lose their early edges beyond -135 to -190 ps) the early
-# side beyond -125 ps is a 20 ps grid, -145, -165 and -185 ps (was -165 and -210): with -165 ps
-# lost and -125 ps (-139.5 ps at the mux) the last captured point at ff, the model's early limit
-# lay 50 ps inside the dense sweep's (docs/notes/ring-redesign.md, section 8)
+# realign_runs: two transients at a 20 ps time step, after the seeks (against 10 ps on the same
+# netlists, tt / ss / ff, with the plan of 20 Dec: rho 1.1733 / 1.0201 / 1.3574 against 1.1746 /
+# 1.0196 / 1.3727, x0 within 0.7 ps, the capture limits within 2.2 ps, the memory within 0.2 ps,
+# T0 2.3 to 3.7 ps longer, the start-up's excess over T0 within 1.1 ps; 0.64 of the CPU;
+# docs/notes/ci-budget.md).
 CHEAP_STEP = 20e-12
-CHEAP_PLAN = [(0.0, "start"), (10e-12, "zero"), (45e-12, "fit"), (85e-12, "fit"),
-              (150e-12, "late"), (300e-12, "late"), (100e-12, "recover"), (-25e-12, "fit"),
-              (30e-12, "buffer"), (-55e-12, "fit"), (30e-12, "buffer"), (-85e-12, "fit"),
-              (30e-12, "buffer"), (-125e-12, "early"), (30e-12, "buffer"), (-145e-12, "early"),
-              (30e-12, "buffer"), (-165e-12, "early"), (30e-12, "buffer"), (-185e-12, "early")]
+# The plan (grid_plan): a uniform grid of offsets over the realignment's range, from the command
+# bench's own limits (its dense sweeps on the drawn ring's extraction, 21 Dec: capture_early_ps
+# tt / ss / ff -181.8 / -135.2 / -189.8, capture_late_ps +405.8 / +393.6 / +386.4; the late
+# figures are the dense late sweep's outermost point, every one captured), the outermost of them
+# at 1.0 GHz, scaled with the period, and reaching GRID_BEYOND beyond each at least, so that each
+# side ends in a lost cycle where the ring has one and the model's capture range is measured on
+# both sides. The points lie at (k + 1/2) GRID_STEP, so that six of them fall within the fit's
+# +-100 ps about x0 (+-17, +-51, +-85 ps), none on it; the placement moves a point by -20 to +18
+# ps (the REF interval's T0 from the seek, and the carry of the cycle before), and the outer two
+# still lie within the fit's window (at 38 ps, +-95 ps, they fell out of it on one side or the
+# other, and the factor read the one side's slope: 1.301 at ff, 1.0 GHz, in a development run of
+# realign_runs on the extraction, 21 Dec, against 1.347 from the command bench's dense sweeps,
+# `signoff sim signoff/ibrim.toml capture --corner ff`). 34 ps, not 30, for the CPU: 8 early
+# points (and 7 buffer cycles) pass -244.8 ps, 14 late points +445.8 ps (the note "The capture
+# runs' grid", section "The plan").
+GRID_STEP = 34e-12
+GRID_LIMITS = (-189.8e-12, 405.8e-12)     # the outermost dense limits at 1.0 GHz (s)
+GRID_BEYOND = 40e-12                      # the plan reaches at least this beyond each (s)
+GRID_PERIOD = 1e-9                        # the period that GRID_LIMITS were read at (s)
+# the early points land up to ~14 ps later than aimed (+13 to +14 ps at tt, -19 to +4 ps at ff,
+# development runs of realign_runs on the extraction, 21 Dec): the early side's reach takes this
+# margin more, so that its outermost point still lies GRID_BEYOND beyond the limit
+GRID_EARLY_MARGIN = 15e-12
+# the late side: the mux waits for a late edge (the note on the realignment window, "The fix
+# kept"); a development run of 21 Dec (sweep() at tt and ff on the extraction, 20 ps step, late
+# aims +35 to +735 ps in 35 ps steps, no PFD) captured every point to +744 ps at tt (the lag
+# within 1.1 ps) and to +603 ps at ff, held beyond (x 637 to 653 ps for aims +665 to +735 ps),
+# with no lost cycle: past the grid, GRID_LATE_EXTRA more points at twice the step look for the
+# late side's stall, and where there is none the late side is measured out to them
+GRID_LATE_EXTRA = 2
+GRID_BUFFER = 30e-12       # the buffer cycle after an early point (lands late, see realign_runs)
+
+
+def grid_plan(period=GRID_PERIOD, step=GRID_STEP, limits=GRID_LIMITS, beyond=GRID_BEYOND,
+              early_margin=GRID_EARLY_MARGIN, late_extra=GRID_LATE_EXTRA):
+    """The capture plan of realign_runs at ``period`` (s): {"late": [(d, role)], "early": [(d,
+    role)]}, one transient each, d the offset (s) that the cycle's REF interval N T0 + d aims at.
+    The grid: offsets (k + 1/2) ``step`` for integers k, over the range ``limits`` (s, read at
+    GRID_PERIOD; the same offsets at every period: the mux's window is timed from the ring's own
+    edge, and a range scaled with the period cost 1.7 times the cycles at 600 MHz, 21 Dec), out to
+    the first grid point ``beyond`` beyond each end (the early end ``early_margin`` more); then
+    ``late_extra`` late points ("search") at twice the step past the late end. The late run: a start
+    cycle on the ring's own edge, then every late point outward (each realignment restarts the
+    ring's phase, and a late point's carry into the next cycle is a few ps). The early run: a
+    start cycle, then the early points outward, each after a buffer cycle at +GRID_BUFFER (an
+    early replacement moves the next own edge; a fit point's previous cycle must lie at x >= x0
+    - 20 ps), the lost ones last. Raises ValueError on a period outside 0.5 to 2.5 ns, a step
+    outside 10 to 100 ps, limits that do not hold 0 or a negative reach."""
+    if not (isinstance(period, (int, float, np.floating)) and 0.5e-9 <= period <= 2.5e-9):
+        raise ValueError(f"grid plan: period {period!r} s outside 0.5 .. 2.5 ns")
+    if not 10e-12 <= step <= 100e-12:
+        raise ValueError(f"grid plan: step {step!r} s outside 10 .. 100 ps")
+    lo, hi = limits
+    if not lo < 0 < hi:
+        raise ValueError(f"grid plan: limits {limits!r} do not hold 0")
+    if beyond < 0 or early_margin < 0 or late_extra < 0:
+        raise ValueError("grid plan: a negative reach")
+    scale = 1.0
+    e_end = (lo - beyond - early_margin) * scale
+    l_end = (hi + beyond) * scale
+    n_e = int(np.ceil(-e_end / step - 0.5 - 1e-9))
+    n_l = int(np.ceil(l_end / step - 0.5 - 1e-9))
+    early = [-(k + 0.5) * step for k in range(n_e + 1)]
+    late = [(k + 0.5) * step for k in range(n_l + 1)]
+    plan_late = ([(0.0, "start")] + [(d, "late") for d in late]
+                 + [(late[-1] + 2 * step * scale * (k + 1), "search") for k in range(late_extra)])
+    plan_early = [(0.0, "start")]
+    for k, d in enumerate(early):
+        if k:
+            plan_early.append((GRID_BUFFER, "buffer"))
+        plan_early.append((d, "early"))
+    return {"late": plan_late, "early": plan_early}
+
 
 # the command bench's dense sweeps, at a 5 ps time step
 DENSE_STEP = 5e-12
@@ -118,11 +179,38 @@ Vn0 n0c 0 0
 xring vdd 0 vctrl ref sel en b3 b2 b1 b0 out fb own refm ibrim_ring
 xsel vdd 0 out fb n1c n0c en sel div own refm refd 0 ibrim_selcnt
 Cout out 0 10f
-Cdiv div 0 8f
-Crefd refd 0 8f
+{div_loads}
 Cown own 0 2f
 Crefm refm 0 2f
 .options method=trap rshunt=1e12 gminsteps=0"""
+DIV_EST = """Cdiv div 0 8f
+Crefd refd 0 8f"""
+# realign_runs with a pump code: the PFD on the counter's REFD and DIV (EN: the ring's and the
+# counter's), the sampler beside it as in ibrim_core, ibrim_bias and ibrim_pump (EN high, trim
+# T = 0) with its OUT held at VCTRL by Vcp (as benches/pfd.sp's Vcap holds ibrim_lpf's CP): the
+# current through Vcp is the pump's net current into the loop capacitor, positive for UP (it
+# would raise VCTRL). DIV and REFD carry these blocks and ibrim_core's wire estimates in place
+# of the 8 fF estimates.
+PFD_LOADS = """Cw_div div 0 4f
+Cw_refd refd 0 4f
+xpfd vdd 0 refd div en up upb dn dnb ibrim_pfd
+xsamp vdd 0 refd div early ibrim_sampler
+xbias vdd 0 ibias ibrim_bias
+xpump vdd 0 up upb dn dnb ibias i2 i1 i0 t4 t3 t2 t1 t0 pen cp ibrim_pump
+Vcp cp 0 {v:.6f}
+Vpen pen 0 {vdd}
+{icode}
+Vt4 t4 0 0
+Vt3 t3 0 0
+Vt2 t2 0 0
+Vt1 t1 0 0
+Vt0 t0 0 0
+Cearly early 0 10f
+Cw_up up 0 2f
+Cw_upb upb 0 2f
+Cw_dn dn 0 2f
+Cw_dnb dnb 0 2f
+Cw_ibias ibias 0 5f"""
 # gminsteps=0: the operating point goes from Newton's first tries straight to source stepping,
 # where ngspice ends up anyway after both its gmin steppings fail on this deck (about 2,400
 # Newton iterations, 5 s of CPU a run, against about 200 and 0.4 s; the same node voltages
@@ -157,30 +245,59 @@ def ref_pwl(edges, t0, vdd, high=3e-9, tr=50e-12):
     return " ".join(f"{t:.6e} {v:g}" for t, v in pts)
 
 
-def run_ref(sp, tag, band, v, t0, edges, tstop, step):
+def check_code(code):
+    """A pump code: None (no PFD or pump in the runs) or an integer 0 .. 7; else ValueError."""
+    if code is None:
+        return None
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code <= 7:
+        raise ValueError(f"pump code {code!r} is not an integer 0 .. 7")
+    return int(code)
+
+
+def cap_body(vdd, band, v, pwl, code=None):
+    """The deck of the capture runs: ring and counter (CAP_BODY), and with a pump code the PFD,
+    the sampler, the bias and the pump into Vcp (PFD_LOADS)."""
+    bits = [((band >> k) & 1) * vdd for k in (3, 2, 1, 0)]
+    code = check_code(code)
+    if code is None:
+        loads = DIV_EST
+    else:
+        icode = "\n".join(f"Vi{k} i{k} 0 {((code >> k) & 1) * vdd}" for k in (2, 1, 0))
+        loads = PFD_LOADS.format(v=v, vdd=vdd, icode=icode)
+    return CAP_BODY.format(vdd=vdd, v=v, pwl=pwl, b3=bits[0], b2=bits[1], b1=bits[2],
+                           b0=bits[3], div_loads=loads)
+
+
+def run_ref(sp, tag, band, v, t0, edges, tstop, step, code=None):
     """One transient of ring and counter with REF rising at t0 and at ``edges``, to ``tstop``,
     at a largest time step ``step``; returns the rising (REF, OUT) and falling (OWN, REFM, and
-    the mux's own paths n1 and n2, for the replica skew) crossings."""
-    bits = [((band >> k) & 1) * sp.vdd for k in (3, 2, 1, 0)]
-    body = CAP_BODY.format(vdd=sp.vdd, v=v, pwl=ref_pwl(edges, t0, sp.vdd), b3=bits[0],
-                           b2=bits[1], b1=bits[2], b0=bits[3])
+    the mux's own paths n1 and n2, for the replica skew) crossings, and with a pump ``code``
+    (cap_body) the current through Vcp as "icp": (t, i)."""
+    body = cap_body(sp.vdd, band, v, ref_pwl(edges, t0, sp.vdd), code)
+    vecs = "v(ref) v(out) v(own) v(refm) v(xring.n1) v(xring.n2)"
+    names = ["ref", "out", "own", "refm", "n1", "n2"]
+    if code is not None:
+        vecs += " i(vcp)"
+        names.append("icp")
     ctl = [f"tran {step / 5:.3e} {tstop:.4e} 0 {step:.3e}",
-           f"wrdata {tag}.txt v(ref) v(out) v(own) v(refm) v(xring.n1) v(xring.n2)",
+           f"wrdata {tag}.txt {vecs}",
            "echo done = 1"]
     vals, why = sp.run(tag, body, "\n".join(ctl), ["done"])
     if vals is None:
         raise _error(sp)(why)
-    w = wave.read_wrdata(sp.dir / f"{tag}.txt", ["ref", "out", "own", "refm", "n1", "n2"])
+    w = wave.read_wrdata(sp.dir / f"{tag}.txt", names)
     h = sp.vdd / 2
     x = {"ref": wave.crossings(*w["ref"], h, "rise"), "out": wave.crossings(*w["out"], h, "rise"),
          "own": wave.crossings(*w["own"], h, "fall"), "refm": wave.crossings(*w["refm"], h, "fall"),
          "n1": wave.crossings(*w["n1"], h, "fall"), "n2": wave.crossings(*w["n2"], h, "fall")}
     if x["ref"].size != len(edges) + 1:
         raise _error(sp)(f"{tag}: {x['ref'].size} REF edges, expected {len(edges) + 1}")
+    if code is not None:
+        x["icp"] = w["icp"]
     return x
 
 
-def seek(sp, band, v, t0, step, tag="seek"):
+def seek(sp, band, v, t0, step, tag="seek", period=None, code=None):
     """Where cycle 1's REF edge belongs, and the ring's first periods. One run with REF's start
     edge only, so that the window of cycle 1 gets no reference edge: OWN (the replica of the
     mux's ring path) falls each time the ring's own edge reaches the mux, REFM fell one
@@ -188,12 +305,15 @@ def seek(sp, band, v, t0, step, tag="seek"):
     period ending with the (N - 1)th own edge (an estimate of T0 for placing REF: the Nth
     period is longer by the window's opening, ~1.7 ps at tt), the REF-to-REFM delay,
     the Nth own edge's time at the mux, and the N periods at the mux from the start edge's REFM
-    fall to the Nth own edge (the first from REFM's fall to the first own edge)."""
-    # long enough for N_CAP periods of the ring at the lock point of 1.0 GHz, where every
-    # capture run is taken, and its longer first periods after the parked start (up to ~1.12 ns
-    # at ff); the ring waits at the mux after the Nth own edge
-    p_guess = N_CAP * 1.25e-9
-    x = run_ref(sp, tag, band, v, t0, [], t0 + 1.15 * p_guess + 0.6e-9, step)
+    fall to the Nth own edge (the first from REFM's fall to the first own edge). ``period``: the
+    period (s) that the ring runs near (T_LOCK when None); ``code``: the deck's pump code
+    (cap_body)."""
+    # long enough for N_CAP periods of the ring at the lock period (1.0 GHz for the command
+    # bench), and its longer first periods after the parked start (up to ~1.12 periods at ff);
+    # the ring waits at the mux after the Nth own edge
+    period = T_LOCK if period is None else period
+    p_guess = N_CAP * 1.25 * period
+    x = run_ref(sp, tag, band, v, t0, [], t0 + 1.15 * p_guess + 0.6e-9, step, code)
     if x["refm"].size < 1:
         raise _error(sp)("seek: no REFM fall")
     r0 = x["refm"][0]
@@ -202,7 +322,7 @@ def seek(sp, band, v, t0, step, tag="seek"):
         raise _error(sp)(f"seek: {own.size} OWN falls after the start, {N_CAP} expected")
     t_free = own[N_CAP - 2] - own[N_CAP - 3]
     ref_to_mux = r0 - x["ref"][0]
-    if not (0 < ref_to_mux < 0.3e-9 and 0.5e-9 < t_free < 2e-9):
+    if not (0 < ref_to_mux < 0.3e-9 and 0.5 * period < t_free < 2 * period):
         raise _error(sp)(f"seek: REF to REFM {ref_to_mux:.3e} s, free period {t_free:.3e} s")
     startup = np.diff(np.concatenate(([r0], own[:N_CAP])))
     return t_free, ref_to_mux, own[N_CAP - 1], startup
@@ -211,29 +331,32 @@ def seek(sp, band, v, t0, step, tag="seek"):
 T_LOCK = 1e-9              # the ring's period at the lock point of 1.0 GHz (s)
 
 
-def seek_at_lock(sp, band, v, k_t, step, tag):
-    """The seek at the VCTRL where ring and counter run at the lock period: a seek run at ``v``
-    (the ring alone's lock point), then, with ``k_t`` (the ring's period gain, s/V), VCTRL moved
-    by (t_free - T_LOCK) / k_t and the seek run again there; the counter's inputs on OUT and FB
-    slow the ring (the seek read T0 0.7 to 1.0 % long at the ring alone's lock point, 20 Dec), so
-    that the ring alone's lock point lies below the loop's. Without ``k_t`` the one seek at v.
-    Returns (VCTRL of the seek used, its seek tuple)."""
-    s = seek(sp, band, v, T_START, step, tag)
+def seek_at_lock(sp, band, v, k_t, step, tag, period=T_LOCK, code=None):
+    """The seek at the VCTRL where ring and counter run at the lock period ``period`` (s): a seek
+    run at ``v`` (the ring alone's lock point), then, with ``k_t`` (the ring's period gain, s/V),
+    VCTRL moved by (t_free - period) / k_t and the seek run again there; the counter's inputs on
+    OUT and FB slow the ring (the seek read T0 0.7 to 1.0 % long at the ring alone's lock point,
+    20 Dec), so that the ring alone's lock point lies below the loop's. Without ``k_t`` the one
+    seek at v. ``code``: the decks' pump code (cap_body). Returns (VCTRL of the seek used, its
+    seek tuple)."""
+    kw = {"period": period, "code": code}
+    s = seek(sp, band, v, T_START, step, tag, **kw)
     if k_t is None:
         return v, s
     if not (isinstance(k_t, (int, float, np.floating)) and np.isfinite(k_t) and k_t > 0):
         raise _error(sp)(f"seek: K_T {k_t!r} is not a positive period gain")
-    v1 = v + (s[0] - T_LOCK) / k_t
+    v1 = v + (s[0] - period) / k_t
     if not V_HOLD[0] <= v1 <= V_HOLD[1]:
         raise _error(sp)(f"seek: the lock period needs VCTRL {v1:.4f} V, outside "
                          f"{V_HOLD[0]} .. {V_HOLD[1]} V (from {v:.4f} V, T0 {s[0] * 1e12:.2f} ps)")
-    return v1, seek(sp, band, v1, T_START, step, tag + "_lock")
+    return v1, seek(sp, band, v1, T_START, step, tag + "_lock", **kw)
 
 
 V_HOLD = (0.3, 0.95)       # VCTRL that seek_at_lock accepts (the model bench's control window)
 
 
-def sweep(sp, tag, band, v, t0, s, d, step, short_after_loss=False, short_early=False):
+def sweep(sp, tag, band, v, t0, s, d, step, short_after_loss=False, short_early=False,
+          code=None, tail=2.2e-9):
     """One transient: cycle 1's REF edge on the ring's own edge (from the seek ``s``), then
     cycle k at offset d[k - 1] from the ring's phase after cycle k - 1. Returns the cycles
     (ibrim.realign.cycles) with the run's T0 and the crossings. A record that holds fewer
@@ -241,12 +364,15 @@ def sweep(sp, tag, band, v, t0, s, d, step, short_after_loss=False, short_early=
     whole) came before the missing ones (the ring may stall after it, and no cycle after a
     lost one enters a figure: valid_points), or unless ``short_early`` and every missing cycle
     was aimed beyond EARLY_UNREAD_AIM (mark_unreadable takes them as lost); the cycles dict then
-    holds ``placed``."""
+    holds ``placed``. ``code``: the deck's pump code (cap_body; the crossings then hold
+    "icp"). ``tail``: how long the run goes on after the last REF edge (s; its replaced edge
+    and the periods after it)."""
     t_free, ref_to_mux, t_own_n, _ = s
     period = N_CAP * t_free
     first = t_own_n - ref_to_mux + d[0]
     edges = first + np.concatenate(([0.0], np.cumsum(period + np.asarray(d[1:]))))
-    x = run_ref(sp, tag, band, v, t0, edges, edges[-1] + 2.2e-9, step)
+    kw = {} if code is None else {"code": code}
+    x = run_ref(sp, tag, band, v, t0, edges, edges[-1] + tail, step, **kw)
     lat = measure.start_latency(x["out"], x["ref"])
     j = np.argmin(np.abs(x["out"][:, None] - (x["ref"][1:] + lat)[None, :]), axis=0)
     t0_run = realign.free_period(x["out"], j, N_CAP)
@@ -433,64 +559,284 @@ def figures(cs):
     return out
 
 
-def realign_runs(sp, band, v_lock, k_t=None):
-    """The realignment figures at ``band`` and VCTRL held at ``v_lock`` (V), cheaply: a seek run
-    and one transient of ring and counter (N = 6) at a 20 ps time step, 20 cycles (CHEAP_PLAN:
-    a start cycle on the ring's own edge; +10, +45, +85 ps; +150 and +300 ps for the late side
-    (the mux holds a late edge out to +374 ps or more) and +100 ps to recover from them; then
-    the early side, each point after a buffer cycle at +30 ps (an early replacement lengthens or
-    shortens the next free periods by up to ~30 ps and moves the next own edge; the buffer lands
-    late, where that does no harm, and its own replacement leaves the next cycle clean, its carry
-    moving it ~10 ps earlier): -25, -55, -85 ps for the fit, then -125, -145, -165 and -185 ps, last,
-    outward to the early limit (a lost early point garbles the cycles after it, which enter no
-    figure; the record may end there); the fit's points so lie about evenly on both sides of
-    x0). ``sp`` is benches.model_bench.Spice (header, netlist, vdd, run folder). With ``k_t``
-    (s/V) the runs are taken at the VCTRL where ring and counter run at the lock period
-    (seek_at_lock), returned as vctrl_v; without it at ``v_lock``.
+CHARGE_LEAD = 1e-9          # a cycle's charge window opens this long before its REF edge (s)
+CHARGE_QUIET = 0.5e-6       # a clean window: the pump's net current below this at its ends (A)
+CHARGE_HALF = 100e-12       # the charge fit's half width about the charge's zero (s)
+CHARGE_SPAN = 40e-12        # its points must reach the zero -+ this (s)
+KT_STEP = 10e-3             # the loaded K_T: seeks at the run's VCTRL -+ this (V)
+
+
+def cycle_charges(t, i, t_ref, lead=CHARGE_LEAD, quiet=CHARGE_QUIET):
+    """The pump's net charge of each reference cycle: for REF edge k of ``t_ref`` (s, the cycles'
+    REF edges in order), the charge of the current ``i(t)`` (A, positive when it would raise
+    VCTRL) from ``lead`` before edge k to ``lead`` before edge k + 1 (benches/pfd_post.py's
+    windows; ibrim.pfd.cycle_charges). A window is clean when it lies within the record and the
+    current at both its ends is below ``quiet`` in magnitude (no PFD or pump event crosses its
+    ends); the last edge's window (no next edge) is not. Returns (q, clean): q (C, NaN where not
+    clean) and the flags. Raises ValueError on a garbled record (pfd.cycle_charges' checks) or
+    REF edges out of order."""
+    from ibrim import pfd
+    t = np.asarray(t, dtype=float)
+    i = np.asarray(i, dtype=float)
+    r = np.asarray(t_ref, dtype=float)
+    if (t.ndim != 1 or t.size < 2 or t.shape != i.shape or not np.all(np.isfinite(t))
+            or not np.all(np.isfinite(i))):
+        raise ValueError("cycle charges: a record of time and current of one length, finite")
+    if np.any(np.diff(t) < 0):
+        raise ValueError("cycle charges: the record's time decreases")
+    if r.ndim != 1 or r.size == 0 or not np.all(np.isfinite(r)) or np.any(np.diff(r) <= 0):
+        raise ValueError("cycle charges: the REF edges must be finite and rising")
+    q = np.full(r.size, np.nan)
+    clean = np.zeros(r.size, bool)
+    for k in range(r.size - 1):
+        lo, hi = r[k] - lead, r[k + 1] - lead
+        if lo < t[0] or hi > t[-1]:
+            continue
+        ends = np.interp([lo, hi], t, i)
+        if np.all(np.abs(ends) < quiet):
+            q[k] = pfd.cycle_charges(t, i, [lo], [hi])[0]
+            clean[k] = True
+    return q, clean
+
+
+def charge_fit(x, q, half=CHARGE_HALF, span=CHARGE_SPAN):
+    """The pump's charge per cycle against the offset: the least-squares line Q = -g (x - z)
+    over the points within ``half`` of its zero z (found with it: from the sign change of the
+    charge nearest zero offset, the selection is repeated until it stands, at most once a point;
+    a garbled point far off does not move it). Returns
+    (g, z, rms): g = -dQ/dx (A; > 0 for a working loop: a later reference edge, x > 0, means a
+    fast ring, and the pump takes charge off), z (s), the rms residual (C). Raises ValueError
+    with points that are not finite or differ in number, a charge that does not change sign,
+    fewer than 3 points within ``half`` of z, points that do not reach z -+ ``span``, or g <= 0
+    (UP and DN swapped, or a sign error)."""
+    x = np.asarray(x, dtype=float)
+    q = np.asarray(q, dtype=float)
+    if x.ndim != 1 or x.shape != q.shape or not (np.all(np.isfinite(x))
+                                                  and np.all(np.isfinite(q))):
+        raise ValueError("charge fit: offsets and charges must be finite, one of each a point")
+    if x.size < 3 or np.ptp(x) <= 0:
+        raise ValueError(f"charge fit: {x.size} points, at least 3 at different offsets needed")
+    # the first zero: the sign change of the charge nearest zero offset, interpolated
+    o = np.argsort(x, kind="stable")
+    xs, qs = x[o], q[o]
+    br = np.flatnonzero((qs[:-1] >= 0) != (qs[1:] >= 0))
+    if br.size == 0:
+        raise ValueError("charge fit: the charge does not change sign over the points")
+    zs = xs[br] - qs[br] * (xs[br + 1] - xs[br]) / (qs[br + 1] - qs[br])
+    z = zs[np.argmin(np.abs(zs))]
+    sel = None
+    for _ in range(x.size + 1):
+        new = np.abs(x - z) <= half
+        if sel is not None and np.array_equal(new, sel):
+            break
+        sel = new
+        if sel.sum() < 3:
+            raise ValueError(f"charge fit: {int(sel.sum())} points within "
+                             f"{half * 1e12:.0f} ps of the zero, at least 3 needed")
+        b, a = np.polyfit(x[sel], q[sel], 1)
+        if not b < 0:
+            raise ValueError(f"charge fit: the charge rises with the offset ({-b:.4g} A) "
+                             "about its zero: UP and DN swapped, or a sign error")
+        z = -a / b
+    else:
+        raise ValueError("charge fit: the selection about the zero does not settle")
+    xs = x[sel]
+    if xs.min() > z - span or xs.max() < z + span:
+        raise ValueError(f"charge fit: the points span {(xs.min() - z) * 1e12:.1f} to "
+                         f"{(xs.max() - z) * 1e12:.1f} ps about the zero, at least "
+                         f"-+{span * 1e12:.0f} ps needed")
+    rms = float(np.sqrt(np.mean((q[sel] - (a + b * xs)) ** 2)))
+    return float(-b), float(z), rms
+
+
+def charge_points(c, icp, early, late):
+    """The charge points of one run: the cycles (cycles dict ``c``, REF edges in c["t_ref"]) that
+    are whole, taken from a settled phase (valid_points with the early limit ``early``) and whose
+    charge window is clean (cycle_charges on ``icp`` = (t, i)). Returns (x, q, captured): the
+    measured offsets, the charges and whether each lies within ``early`` .. ``late``."""
+    if icp is None:
+        raise ValueError("charge points: the run has no record of the pump's current")
+    n = len(c["t_ref"])
+    q, clean = cycle_charges(icp[0], icp[1], c["t_ref"])
+    k = valid_points(dict(c, x=c["x"][:n], whole=c["whole"][:n]), early)
+    k = k[c["whole"][k] & clean[k]]
+    x = c["x"][k]
+    return x, q[k], (x >= early) & (x <= late)
+
+
+def cut_after_loss(c):
+    """The cycles of a run up to its first lost cycle after the start (not whole), that one
+    included: no cycle after a lost one enters a figure. A new cycles dict (``placed`` kept,
+    ``t_ref`` and ``j`` cut alike)."""
+    n = c["x"].size
+    lost = np.flatnonzero(~np.asarray(c["whole"], bool)[1:])
+    m = n if lost.size == 0 else int(lost[0]) + 2
+    out = dict(c)
+    for k in ("x", "e", "lag", "whole", "dev", "t_ref", "j"):
+        if k in c:
+            out[k] = np.asarray(c[k])[:m]
+    out["cut"] = n - m
+    return out
+
+
+BUFFER_LAG = 0.1            # a buffer cycle whose lag is off the start's by this much (periods)
+BUFFER_NEAR = 20e-12        # a buffer within this of zero may read a displacement of either sign
+
+
+def early_loss(c, aims, t_free):
+    """The early run's cycles up to its first lost one: the first cycle after the start that is
+    not whole, or a garbled buffer cycle (aimed late): one whose replaced edge lags its REF edge
+    more than BUFFER_LAG of the free period ``t_free`` (s) away from the start cycle's lag, or
+    whose displacement has the other sign than its offset (beyond BUFFER_NEAR of zero). Such a
+    buffer holds N periods but its edge is a period off (the counter lost a count): at tt,
+    125 C, 1.0 GHz, a buffer after a -194 ps point read x +312 ps, e -362 ps, lag 1085 ps
+    against the start's 586 ps; at ss, 125 C, 800 MHz, after -241 ps, x +600 ps, e -587 ps, lag
+    951 ps against 731 ps (the model bench's runs of 21 Dec; the buffers that were not garbled lay
+    within 23 ps of the start's lag). Where that cycle is a buffer after an early point, the early
+    point is taken as lost (its replacement garbled the ring: whole False, e and the free periods
+    NaN, its offset kept); the cycles after it are cut (cut_after_loss). ``aims``: the offsets
+    the cycles were aimed at, one a placed cycle."""
+    whole = np.asarray(c["whole"], bool)
+    lag = np.asarray(c["lag"], dtype=float)
+    n = whole.size
+    off = np.zeros(n, bool)
+    x = np.asarray(c["x"], dtype=float)
+    e = np.asarray(c["e"], dtype=float)
+    for k in range(1, n):
+        garbled = not (abs(lag[k] - lag[0]) <= BUFFER_LAG * t_free
+                       and (abs(x[k]) <= BUFFER_NEAR or e[k] * x[k] > 0))
+        off[k] = (not whole[k]) or (aims[k] > 0 and garbled)
+    lost = np.flatnonzero(off)
+    out = {key: (np.array(v, copy=True) if isinstance(v, np.ndarray) else v)
+           for key, v in c.items()}
+    if lost.size == 0:
+        return cut_after_loss(out)
+    k = int(lost[0])
+    if aims[k] > 0 and k >= 2 and aims[k - 1] < 0:
+        k -= 1
+    out["whole"][k] = False
+    out["e"][k] = np.nan
+    out["dev"][k] = np.nan
+    return cut_after_loss(out)
+
+
+def loaded_k_t(t_lo, t_hi, dv):
+    """-dT/dVCTRL (s/V) from the free periods ``t_lo`` at VCTRL - dv and ``t_hi`` at VCTRL + dv
+    (a centred difference). Raises ValueError when it is not positive and finite."""
+    k = (t_lo - t_hi) / (2 * dv)
+    if not (np.isfinite(k) and k > 0):
+        raise ValueError(f"loaded K_T {k!r} s/V from periods {t_lo!r} and {t_hi!r} s over "
+                         f"-+{dv * 1e3:.0f} mV: not a positive period gain")
+    return float(k)
+
+
+def realign_runs(sp, band, v_lock, k_t=None, code=None, period=T_LOCK):
+    """The realignment figures at ``band`` and VCTRL held at ``v_lock`` (V), cheaply: the seeks
+    and two transients of ring and counter (N = 6) at a 20 ps time step, on the plan of
+    grid_plan at ``period`` (s; T_LOCK, 1.0 GHz, unless given): the late run (a start cycle,
+    then the late grid outward; the record cut after its first lost cycle, if any:
+    cut_after_loss) and the early run (a start cycle, then the early grid outward, each point
+    after a buffer cycle at +30 ps; its record cut at the first lost cycle, an early point whose
+    next cycle lost its count taken as lost: early_loss; no cycle after a lost one enters a
+    figure). ``sp`` is benches.model_bench.Spice (header, netlist, vdd, run folder). With ``k_t``
+    (s/V) the runs are taken at the VCTRL where ring and counter run at ``period``
+    (seek_at_lock), returned as vctrl_v; without it at ``v_lock``. Two more seeks at vctrl_v -+
+    10 mV give the ring's period gain with the counter's loads there. With a pump ``code``
+    (0 .. 7) the early run's deck also holds the PFD on the counter's REFD and DIV, the sampler,
+    the bias and the pump at that code and T = 0, its OUT held at VCTRL (cap_body): that run's
+    cycles lie on both sides of zero (its early points, and its buffer cycles, which land late),
+    where the charge is fitted. The seeks and the late run keep the 8 fF estimates on DIV and
+    REFD: the counter's outputs do not load the ring (at tt, 1.0 GHz, on the extraction, 21 Dec:
+    a late run with the blocks and one without read the displacement at the same offset within
+    0.3 ps, the lag within 0.4 ps and T0 within 0.02 ps; the figures of realign_runs with the
+    blocks in the early run and without, rho within 0.0001, x0 within 0.01 ps), and they cost
+    half the CPU a cycle that the blocks' run does.
 
     Returns a dict, seconds unless named: capture_early_s, capture_late_s (the extreme
     captured offsets x; early_full / late_full say the side captured every point it had),
     realign_factor, realign_memory_s, memory_slope (dimensionless: s of the next own edge per
-    s of offset), zero_offset_s (x0), t_free_s (T0, the median last free period of the run's
-    cycles), startup_periods_s (the first N = 6 periods after the parked start, from the seek
+    s of offset), zero_offset_s (x0), t_free_s (T0, the mean of the two runs' median last free
+    periods), startup_periods_s (the first N = 6 periods after the parked start, from the seek
     run's first cycle, at the mux: REFM's fall of the start edge to the first own edge (OWN's
     fall), then own edge to own edge, to the 6th), cpu_s (the CPU time of its ngspice runs),
-    cycles (the run's ibrim.realign.cycles dict), plan, the curve (figures: curve_x_s,
-    curve_e_s, curve_mx_s, curve_m_s), and the replica skew (ibrim.realign.replica_skew over the
-    run: replica_skew_s, replica_skew_own_s, replica_skew_ref_s). A start cycle that is not whole or
-    lands more than 60 ps off zero is placed once more from the first run's own edge. Raises
-    the caller's BenchError when a run fails, and FigureError (a ValueError whose ``partial``
-    holds what was read: the capture limits and x0 where they were, T0, the start-up periods,
-    the CPU and the cycles) when a figure cannot be read."""
+    cycles ({"late": , "early": } the runs' ibrim.realign.cycles dicts, as cut), plan (the
+    (run, d, role) of every placed cycle), plan_d_s (the plan's offsets d in ps, in that order),
+    period_s, vctrl_v, k_t_loaded_s_per_v (-dT/dVCTRL at vctrl_v, a centred difference of the
+    seeks' periods), the curve (figures: curve_x_s, curve_e_s, curve_mx_s, curve_m_s), the held
+    points' reach and the stalls (figures), and the replica skew (ibrim.realign.replica_skew,
+    the larger in magnitude of the two runs': replica_skew_s, replica_skew_own_s,
+    replica_skew_ref_s). With ``code`` also: charge_x_s and charge_q_c (the offset and the pump's
+    net charge, C, positive when it would raise VCTRL, of each whole cycle of the early run from
+    a settled phase whose charge window is clean: charge_points, cycle_charges; sorted by
+    offset), charge_slope_a (charge_fit's g = -dQ/dx, A, over the captured points within 100 ps
+    of the charge's zero), charge_zero_s (that zero, at T = 0) and charge_fit_rms_c. A start
+    cycle that is not whole or lands more than 60 ps off zero is placed once more from the run's
+    own edge. Raises the caller's BenchError when a run fails or the seeks' period gain is not
+    positive, and FigureError (a ValueError whose ``partial`` holds what was read: the capture
+    limits and x0 where they were, T0, the start-up periods, vctrl_v, the CPU) when a figure
+    cannot be read; ValueError on a bad code or period."""
+    code = check_code(code)
+    plan = grid_plan(period)
     cpu0 = _cpu()
     t0 = T_START
-    v_lock, s = seek_at_lock(sp, band, v_lock, k_t, CHEAP_STEP, "seek_cheap")
-    d = [dd for dd, _ in CHEAP_PLAN]
-    for tries in range(MAX_TRIES):
-        c, t_free, x = sweep(sp, f"realign{tries}", band, v_lock, t0, s, d, CHEAP_STEP,
-                             short_after_loss=True, short_early=True)
-        c = mark_unreadable(c, d, t_free)
-        if c["whole"][0] and abs(c["x"][0]) <= 60e-12:
-            break
-        # place cycle 1 by the offset it had: shift the own edge by it
-        s = (s[0], s[1], s[2] - c["x"][0], s[3])
-    else:
-        raise _error(sp)(f"realign_runs: the start cycle landed at {c['x'][0] * 1e12:.1f} ps "
-                         f"(whole: {bool(c['whole'][0])}) in {MAX_TRIES} tries")
+    v_lock, s = seek_at_lock(sp, band, v_lock, k_t, CHEAP_STEP, "seek_cheap", period=period)
+    out = {"period_s": float(period), "vctrl_v": v_lock}
+    t_kt = [seek(sp, band, v_lock + dv, t0, CHEAP_STEP, f"seek_kt_{name}", period=period)[0]
+            for name, dv in (("lo", -KT_STEP), ("hi", KT_STEP))]
     try:
-        f = figures([c])
-        f["replica_skew_s"], f["replica_skew_own_s"], f["replica_skew_ref_s"] = \
-            realign.replica_skew(x["own"], x["n1"], x["refm"], x["n2"], t_free)
+        out["k_t_loaded_s_per_v"] = loaded_k_t(t_kt[0], t_kt[1], KT_STEP)
     except ValueError as exc:
-        pts = ", ".join(f"{a * 1e12:.1f} {b * 1e12:.1f} {int(w)}"
-                        for a, b, w in zip(c["x"], c["e"], c["whole"]))
+        raise _error(sp)(f"realign_runs: {exc}") from None
+    runs = {}
+    for name in ("late", "early"):
+        d = [dd for dd, _ in plan[name]]
+        s_run = s
+        for tries in range(MAX_TRIES):
+            c, t_free, x = sweep(sp, f"realign_{name}{tries}", band, v_lock, t0, s_run, d,
+                                 CHEAP_STEP, short_after_loss=True, short_early=(name == "early"),
+                                 code=code if name == "early" else None,
+                                 tail=2.2e-9 * period / T_LOCK)
+            c = mark_unreadable(c, d, t_free)
+            if c["whole"][0] and abs(c["x"][0]) <= 60e-12:
+                break
+            # place cycle 1 by the offset it had: shift the own edge by it
+            s_run = (s_run[0], s_run[1], s_run[2] - c["x"][0], s_run[3])
+        else:
+            raise _error(sp)(f"realign_runs: the {name} run's start cycle landed at "
+                             f"{c['x'][0] * 1e12:.1f} ps (whole: {bool(c['whole'][0])}) in "
+                             f"{MAX_TRIES} tries")
+        c = cut_after_loss(c) if name == "late" else early_loss(c, d, t_free)
+        runs[name] = (c, t_free, x)
+    cs = {name: r[0] for name, r in runs.items()}
+    t_free = float(np.mean([r[1] for r in runs.values()]))
+    out.update({"t_free_s": t_free, "startup_periods_s": [float(p) for p in s[3]],
+                "cycles": cs, "plan": [(name, dd, role) for name in ("late", "early")
+                                       for dd, role in plan[name]],
+                "plan_d_s": [dd * 1e12 for name in ("late", "early") for dd, _ in plan[name]]})
+    try:
+        f = figures([cs["late"], cs["early"]])
+        skews = [realign.replica_skew(x["own"], x["n1"], x["refm"], x["n2"], tf)
+                 for _, tf, x in runs.values()]
+        f["replica_skew_s"], f["replica_skew_own_s"], f["replica_skew_ref_s"] = \
+            max(skews, key=lambda k: abs(k[0]))
+        if code is not None:
+            c, _, x = runs["early"]
+            cx, cq, cap = charge_points(c, x.get("icp"), f["capture_early_s"],
+                                        f["capture_late_s"])
+            o = np.argsort(cx, kind="stable")
+            f["charge_x_s"], f["charge_q_c"] = cx[o], cq[o]
+            f["charge_slope_a"], f["charge_zero_s"], f["charge_fit_rms_c"] = charge_fit(
+                cx[cap], cq[cap])
+    except ValueError as exc:
+        pts = "; ".join(f"{name}: " + ", ".join(
+            f"{a * 1e12:.1f} {b * 1e12:.1f} {int(w)}" for a, b, w in zip(c["x"], c["e"],
+                                                                         c["whole"]))
+            for name, c in cs.items())
         msg = f"realign_runs: {exc}; cycles (x, e in ps, whole): {pts}"
-        part = dict(getattr(exc, "partial", {}), t_free_s=t_free,
-                    startup_periods_s=[float(p) for p in s[3]], cpu_s=_cpu() - cpu0,
-                    cycles=c)
+        part = dict(getattr(exc, "partial", {}), **out, cpu_s=_cpu() - cpu0)
         raise FigureError(msg, part) from None
-    f.update({"t_free_s": t_free, "startup_periods_s": [float(p) for p in s[3]],
-              "cpu_s": _cpu() - cpu0, "cycles": c, "plan": CHEAP_PLAN, "vctrl_v": v_lock})
+    f.update(out)
+    f["cpu_s"] = _cpu() - cpu0
     return f
 
 
@@ -546,7 +892,8 @@ def main():
     cpu1 = _cpu()
     runs, t_free, s, v_run, (skew, skews) = dense_runs(sp, band, v_lock, k_t)
     cpu_dense = _cpu() - cpu1
-    write_points(sp.dir / "capture_points.csv", runs + [("realign_runs", cheap["cycles"])])
+    write_points(sp.dir / "capture_points.csv",
+                 runs + [(f"realign_runs_{k}", c) for k, c in cheap.get("cycles", {}).items()])
     try:
         f, f_err = figures([c for _, c in runs]), None
     except FigureError as exc:
@@ -579,15 +926,20 @@ def main():
     def opt(d, k, scale, fmt, unit=""):
         return format(d[k] * scale, fmt) + unit if k in d else "not read"
     full = [f" ({k} side full)" for k in ("early", "late") if cheap.get(f"{k}_full")]
-    print(f"* realign_runs ({CHEAP_STEP * 1e12:.0f} ps step, {len(CHEAP_PLAN)} cycles, the model "
-          f"bench's): capture "
+    print(f"* realign_runs ({CHEAP_STEP * 1e12:.0f} ps step, {len(cheap.get('plan', []))} cycles "
+          f"in two runs, the model bench's; no PFD or pump): capture "
           f"{opt(cheap, 'capture_early_s', 1e12, '.1f')} / "
           f"{opt(cheap, 'capture_late_s', 1e12, '.1f', ' ps')}{''.join(full)}, factor "
           f"{opt(cheap, 'realign_factor', 1, '.4f')}, memory "
           f"{opt(cheap, 'realign_memory_s', 1e12, '.2f', ' ps')}, pattern "
           f"{opt(cheap, 'realign_pattern_s', 1e12, '.2f', ' ps')}, memory slope "
           f"{opt(cheap, 'memory_slope', 1, '.4f')}, x0 {opt(cheap, 'zero_offset_s', 1e12, '.2f', ' ps')}, "
-          f"T0 {opt(cheap, 't_free_s', 1e12, '.2f', ' ps')}, CPU {cheap['cpu_s']:.1f} s")
+          f"T0 {opt(cheap, 't_free_s', 1e12, '.2f', ' ps')}, held points to "
+          f"{opt(cheap, 'held_early_s', 1e12, '.1f')} / "
+          f"{opt(cheap, 'held_late_s', 1e12, '.1f', ' ps')}"
+          + "".join(f", {k} side: a stall beyond" for k in ("early", "late")
+                    if cheap.get(f"stall_{k}"))
+          + f", CPU {cheap['cpu_s']:.1f} s")
     if cheap_err:
         print(f"* realign_runs failed: {cheap_err}")
     print("* replica skew (OWN's fall less n1's in the free cycles, REFM's less n2's on the "

@@ -45,42 +45,49 @@ What it simulates (every deck includes the header and the netlist; one ngspice t
      an assumed figure: the PFD is not in this bench).
      From them the ring's white period jitter (sigma_stage = sigma_T / sqrt(5)), its flicker as
      a period deviation k_u / |f|, and the pump's charge noise a cycle.
-  7. The capture runs, at the band of lock at 1.0 GHz and the VCTRL where ring and counter run
-     at that period (from the ring alone's lock VCTRL with K_T: capture_bench.seek_at_lock; the
-     block list's realignment figures; at N = 6 and 8 a band search and lock point at N = 10
-     first, and the model borrows
-     the terms for this ratio's band: realign_ratio and realign_band say where they were
-     measured) (_realign: benches/capture_bench.py, realign_runs, which fails when they cannot
-     read a figure): the
-     ring and the counter with VCTRL held, the reference edge's offset at the mux swept: the
-     realignment factor rho, the memory slope mu, the zero offset x0, the capture range, the
-     held points' reach and the stalls beyond it, the measured curve (displacement and the next
-     own edge's shift at each point, which the model's recursion takes), the realign memory, the
-     free period and the first periods after the parked start. Printed as
-     `* ` lines and as realign_factor, realign_memory_ps, realign_pattern_ps, capture_early_ps,
-     capture_late_ps.
-  8. The trim search's outcome, at the cold-lock row's points only (the corner's own
-     temperature, no SIGNOFF_STANDBY) and only where the loop's settling lies within SETTLE:
-     the pfd bench's deck (benches/pfd.sp) at this point's band, pump code and the VCTRL where
-     ring and counter run at this ratio's period (the capture runs' seek at N = 10; at N = 6
-     and 8 the same fraction of the period from this band's lock point and K_T), without
-     mismatch (its counter at N = 6, as that bench runs it), read by benches/pfd_post.py's
-     analyse: the pump's zero per trim code and the sampler's decision, on which the logic's
-     search runs (ibrim.pfd.trim_cal_fails). About 45 s of CPU a point.
-Then the model (ibrim.model, its docstring has the equations): beta = N K_T Icp / C; the loop's
-stability with rho and mu (its two poles); bw_mhz, the -3 dB frequency of the loop's transfer
-with rho and mu (H_loop); peaking_db, the peak of the output's jitter transfer over all N edges of
-a reference cycle (h_out, output_peaking_db); cold_lock_us (the logic's sequence plus the
-loop's settling with rho and mu (and the measured curve) from the preset, the cycles outside
-the capture range lost (Realign.capture; until 20 Dec every offset was held); a settling that
-runs past the logic's SETTLE_CYC prints nan, a miss, since the trim search would
-then start on a loop still settling; a trim search that ends in cal_fail (step 8) prints nan
-too; printed at the cold-lock row's points only, where step 8 runs); relock_us, relock_freq_err_pct
-and relock_phase_err_ps from relock_wake: VCTRL at wake from the droop and CP's charge share
-(CP at its standby operating point), the parked start with the measured first periods, the
-capture range (a cycle outside it is lost; a side whose outermost capture point was captured has
-no limit, Realign.capture), read 1 us after the wake; a wake that does not relock within the run prints relock_us as the run's length,
-a lower bound, and says so. And at N = 10 rj_ps: the
+  7. The capture runs, at this ratio's band and the VCTRL where ring and counter run at this
+     ratio's lock period (600, 800 or 1000 MHz; from the ring alone's lock VCTRL with K_T:
+     capture_bench.seek_at_lock; the block list's realignment figures at N = 10) with the PFD
+     and the pump (its bias, this point's code, T = 0) on the counter's REFD and DIV and the
+     pump's OUT held at that VCTRL (_realign: benches/capture_bench.py, realign_runs, which fails
+     when they cannot read a figure): the reference edge's offset at the mux stepped over a grid
+     that reaches past the capture bench's limits on both sides: the realignment factor rho, the
+     memory slope mu, the zero offset x0, the capture range, the held points' reach and the
+     stalls beyond it, the measured curve (displacement and the next own edge's shift at each
+     point, which the model's recursion takes, not extrapolated past its outermost points), the
+     realign memory, the free period and the first periods after the parked start, and the
+     charge that PFD and pump deliver each cycle against the offset (its slope -dQ/dx about
+     its zero: the model's pump gain). Printed as `* ` lines and as realign_factor,
+     realign_memory_ps, realign_pattern_ps, capture_early_ps, capture_late_ps. Until 21 Dec N = 6
+     and 8 borrowed the N = 10 band's terms, and the pump gain was the DC current of step 3.
+     The loop's ring (loop_ring): the ring alone's points of step 2, measured DV above and below
+     the capture runs' VCTRL too where they do not reach it, with every period scaled by the
+     loads' factor that the capture runs' free period gives there; K_T is its slope at that
+     VCTRL, where the loop settles.
+  8. The trim search's outcome, at the cold-lock row's points (the corner's own temperature, no
+     SIGNOFF_STANDBY) and at the relock rows' points (N = 10, SIGNOFF_STANDBY set): the pfd
+     bench's deck (benches/pfd.sp) at this point's band, pump code and the capture runs' VCTRL,
+     without mismatch (its counter at N = 6, as that bench runs it), read by
+     benches/pfd_post.py's analyse: the pump's zero per trim code, the sampler's decision and the
+     displacement fit. About 45 to 90 s of CPU a point.
+Then the model (ibrim.model, its docstring has the equations): beta = N K_T q / C, q the
+delivered charge per unit of offset and K_T the loop's ring's (step 7); the loop's stability with
+rho and mu (its two poles); bw_mhz, the -3 dB frequency of the loop's transfer with rho and mu
+(H_loop); peaking_db, the peak of the output's jitter transfer over all N edges of a reference
+cycle (h_out, output_peaking_db); cold_lock_us, read from the logic itself (rtl_cold_lock: the
+RTL in Icarus closes its loop around ibrim.plant.MeasuredPlant on this point's measured band
+frequencies, loop ring, pump gain, C, realignment curve and capture range, start-up and trim run;
+tb/rtl_cold_lock.py), the time at which the RTL's lock rises and holds, its LOCK_DETECT,
+time-outs, recalibrations and cal_fail included; nan where it ends in cal_fail, a cycle slip or
+its bound of 10000 cycles (100 us) with no lock; printed at the cold-lock row's points only;
+relock_us, relock_freq_err_pct and relock_phase_err_ps from relock_wake: VCTRL at wake from the
+droop and CP's charge share (CP at its standby operating point), the parked start with the
+measured first periods, the capture range (a cycle outside it is lost), the loop settling where
+the pump's charge is zero at each of the background trim's two dither codes (ibrim.pfd.dither_pair
+on step 8's points; the worse of the two figure by figure; at a point with no trim run the pump's
+zero is taken at x0, and a trim run that ends in cal_fail prints nan), read 1 us after the wake;
+a wake that does not relock within the run prints relock_us as the run's length, a lower bound,
+and says so. And at N = 10 rj_ps: the
 integrated random jitter 1 to 50 MHz of the model's jitter budget (ibrim.model.rj_budget, with
 the capture runs' rho and mu since 20 Dec; the clean replacement's figure is printed beside) fed by
 step 6. rj_ps is an ESTIMATE: ngspice has no periodic noise analysis and its devices are silent in
@@ -96,10 +103,14 @@ and 3 % over (ff) on the ring before its inverters fbr and fbo (docs/notes/noise
 It exits non-zero, printing no figure, when a simulation fails, a measure finds no event, or a
 result is out of reach of the model (an unstable beta, no -3 dB point, a VCTRL off the band).
 """
+import fcntl
+import hashlib
+import json
 import math
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -132,6 +143,99 @@ class BenchError(Exception):
     pass
 
 
+# The run cache (Spice.ngspice): a deck run once is not run again. Its key is the deck's text
+# with the run folder's path taken out and every .include'd file's name replaced by its content's
+# digest (the header less its comment lines and the .param lines that neither the deck nor the
+# netlist names, so that the points of one corner, temperature and ratio share their decks);
+# an entry holds the log and the files the run wrote, and is written whole or not at all.
+CACHE_DIR = ROOT / "build" / "spice-cache"
+_INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.M)
+_PARAM = re.compile(r"^\.param\s+([A-Za-z_]\w*)\s*=", re.I)
+
+
+def _include_digest(path, deck_text):
+    try:
+        lines = Path(path).read_text(errors="replace").splitlines()
+    except OSError as exc:
+        raise BenchError(f"run cache: {path} cannot be read ({exc})") from None
+    keep = []
+    for line in lines:
+        if line.startswith("*"):
+            continue
+        pm = _PARAM.match(line)
+        if pm and not re.search(r"\b" + re.escape(pm.group(1)) + r"\b", deck_text):
+            continue
+        keep.append(line)
+    return hashlib.sha256("\n".join(keep).encode()).hexdigest()
+
+
+def deck_key(text, run_dir):
+    """The run cache's key of a deck: a digest of its text with the run folder's path replaced
+    and each .include line replaced by the digest of the included file (_include_digest: a
+    .param line counts only where the deck or another included file names it)."""
+    incs = _INCLUDE.findall(text)
+    contents = {}
+    for path in incs:
+        try:
+            contents[path] = Path(path).read_text(errors="replace")
+        except OSError as exc:
+            raise BenchError(f"run cache: {path} cannot be read ({exc})") from None
+
+    def digest(mo):
+        others = text + "".join(c for q, c in contents.items() if q != mo.group(1))
+        return ".include " + _include_digest(mo.group(1), others)
+    key_text = _INCLUDE.sub(digest, text).replace(str(run_dir), "<run>")
+    return hashlib.sha256(key_text.encode()).hexdigest()
+
+
+class cache_lock:
+    """An exclusive lock on one key (a file lock), so that two points that need the same deck
+    run it once: the second waits and reads the first's entry."""
+
+    def __init__(self, key):
+        self.key = key
+
+    def __enter__(self):
+        CACHE_DIR.mkdir(parents=True, exist_ok=True)
+        self.f = open(CACHE_DIR / f"{self.key}.lock", "w")
+        fcntl.flock(self.f, fcntl.LOCK_EX)
+        return self
+
+    def __exit__(self, *exc):
+        fcntl.flock(self.f, fcntl.LOCK_UN)
+        self.f.close()
+        return False
+
+
+def cache_get(key, run_dir):
+    """The log of a cached run, with the files it wrote copied into ``run_dir``; None on a miss.
+    An entry that lacks its log or its list of files is a miss."""
+    entry = CACHE_DIR / key
+    try:
+        log = (entry / "log").read_text()
+        names = json.loads((entry / "files.json").read_text())
+    except (OSError, ValueError):
+        return None
+    for n in names:
+        shutil.copyfile(entry / "files" / n, run_dir / n)
+    return log
+
+
+def cache_put(key, log, files):
+    """Store a run: its log and the files it wrote (written to a temporary folder, then moved
+    into place, so that an entry is whole or absent)."""
+    entry = CACHE_DIR / key
+    tmp = CACHE_DIR / f"{key}.tmp{os.getpid()}"
+    shutil.rmtree(tmp, ignore_errors=True)
+    (tmp / "files").mkdir(parents=True)
+    for f in files:
+        shutil.copyfile(f, tmp / "files" / f.name)
+    (tmp / "files.json").write_text(json.dumps([f.name for f in files]))
+    (tmp / "log").write_text(log)
+    shutil.rmtree(entry, ignore_errors=True)
+    os.replace(tmp, entry)
+
+
 def env(name, default=None):
     v = os.environ.get(name)
     if v is None or v == "":
@@ -151,6 +255,7 @@ class Spice:
                 raise BenchError(f"{p} is missing")
         self.vdd = float(env("SIGNOFF_VDD"))
         self.runs = 0
+        self.cached = 0           # runs whose results came from the run cache
         self.cpu = {}             # CPU (user + system, s) of the ngspice runs, by deck name
 
     def cpu_line(self):
@@ -160,27 +265,45 @@ class Spice:
         for name, t in self.cpu.items():
             k = re.sub(r"(_b\d+|\d+)$", "", name)
             kinds[k] = kinds.get(k, 0.0) + t
-        return (f"* ngspice runs: {self.runs}, CPU (user + system) {sum(kinds.values()):.1f} s: "
+        return (f"* ngspice runs: {self.runs} ({self.cached} of them from the run cache, no CPU), "
+                f"CPU (user + system) {sum(kinds.values()):.1f} s: "
                 + ", ".join(f"{k} {t:.1f}" for k, t in sorted(kinds.items(), key=lambda kv: -kv[1])))
 
     def ngspice(self, name, text):
         """Write ``text`` as deck ``name``.sp in the run folder, run ngspice on it, keep its log
-        as ``name``.log and return the log; a non-zero exit raises BenchError."""
+        as ``name``.log and return the log; a non-zero exit raises BenchError. A deck that an
+        earlier run ran already, to the byte (deck_key: its text, and the content of the files
+        it includes), is not run again: its log and the files it wrote come from the run cache
+        (ngspice is deterministic on the same input; the model bench's points at the same
+        corner, temperature and ratio run the same block and capture decks)."""
         deck = self.dir / f"{name}.sp"
         deck.write_text(text)
         self.runs += 1
-        # no wall-clock limit here: the runs are limited by count (steps, tries), and the
-        # sign-off's bench time-out (minutes) bounds the whole bench
-        r0 = resource.getrusage(resource.RUSAGE_CHILDREN)
-        p = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.dir, capture_output=True,
-                           text=True)
-        r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.cpu[name] = self.cpu.get(name, 0.0) + (r1.ru_utime + r1.ru_stime
-                                                    - r0.ru_utime - r0.ru_stime)
-        log = p.stdout + p.stderr
-        (self.dir / f"{name}.log").write_text(log)
-        if p.returncode != 0:
-            raise BenchError(f"ngspice {name}: exit {p.returncode} (see {name}.log)")
+        key = deck_key(text, self.dir)
+        with cache_lock(key):
+            hit = cache_get(key, self.dir)
+            if hit is not None:
+                self.cached += 1
+                (self.dir / f"{name}.log").write_text(hit)
+                self.cpu.setdefault(name, 0.0)
+                return hit
+            before = {f.name: f.stat().st_mtime_ns for f in self.dir.iterdir() if f.is_file()}
+            # no wall-clock limit here: the runs are limited by count (steps, tries), and the
+            # sign-off's bench time-out (minutes) bounds the whole bench
+            r0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+            p = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.dir, capture_output=True,
+                               text=True)
+            r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+            self.cpu[name] = self.cpu.get(name, 0.0) + (r1.ru_utime + r1.ru_stime
+                                                        - r0.ru_utime - r0.ru_stime)
+            log = p.stdout + p.stderr
+            (self.dir / f"{name}.log").write_text(log)
+            if p.returncode != 0:
+                raise BenchError(f"ngspice {name}: exit {p.returncode} (see {name}.log)")
+            written = [f for f in self.dir.iterdir() if f.is_file()
+                       and f.name not in (deck.name, f"{name}.log")
+                       and before.get(f.name) != f.stat().st_mtime_ns]
+            cache_put(key, log, written)
         return log
 
     def run(self, name, body, control, want):
@@ -431,9 +554,11 @@ def cp_cap(sp, band, code, v, v_cp):
 NOISE_RATIO = 10              # the jitter rows' ratio: the noise runs run there only
 
 
-def _realign(sp, band, v_lock, k_t):
-    """The realignment's parameters at this band and VCTRL: the capture runs of the capture bench
-    (benches/capture_bench.py, realign_runs(sp, band, v_lock) -> dict with capture_early_s,
+def _realign(sp, band, v_lock, k_t, code=None, n=NOISE_RATIO):
+    """The realignment's parameters at this band and VCTRL, at the lock period of ratio ``n``, with
+    the PFD and pump at code ``code`` in the runs (their delivered charge against the offset):
+    the capture runs of the capture bench (benches/capture_bench.py, realign_runs(sp, band,
+    v_lock, k_t, code=, period=) -> dict with capture_early_s,
     capture_late_s, realign_factor, realign_memory_s, memory_slope, zero_offset_s, t_free_s,
     startup_periods_s), checked by ibrim.model.Realign.from_runs. A missing function, a run that
     fails or a dict that does not hold the figures raises BenchError (no default takes their
@@ -445,13 +570,47 @@ def _realign(sp, band, v_lock, k_t):
         raise BenchError(f"capture runs: benches/capture_bench.py has no realign_runs ({exc}); "
                          "the model's realignment terms cannot be measured") from None
     try:
-        d = runs(sp, band, v_lock, k_t)
+        d = runs(sp, band, v_lock, k_t, code=code, period=1 / (n * F_REF))
     except (getattr(capture_bench, "BenchError", BenchError), ValueError) as exc:
         raise BenchError(f"capture runs: {exc}") from None
     try:
         return m.Realign.from_runs(d)
     except ValueError as exc:
         raise BenchError(str(exc)) from None
+
+
+def scaled_ring(pts, lam):
+    """The ring as the loop runs it: the ring alone's measured points ``pts`` ({VCTRL: Hz}) with
+    every period longer by the factor 1 + ``lam`` (the counter's and the PFD's loads on OUT, FB,
+    DIV and REFD, measured where the loop settles)."""
+    return m.MeasuredRing(list(pts), [f / (1 + lam) for f in pts.values()])
+
+
+def period_gain(ring, v, dv=1e-4):
+    """K_T = -dT/dVCTRL (s/V) of a MeasuredRing at v (central difference)."""
+    return (1 / ring.f(v - dv) - 1 / ring.f(v + dv)) / (2 * dv)
+
+
+def loop_ring(sp, band, n, pts, ra):
+    """The ring of the model's recursion and its period gain where the loop settles: at the
+    capture runs' VCTRL (ra.vctrl, where ring and counter run at this ratio's period), the ring
+    alone is measured DV above it too where its points do not reach that far (so that the slope
+    there is a measured one: at ss the loop's VCTRL lay beyond the lock pair, where the band's
+    slope falls), and its periods are scaled by the loads' factor 1 + lam, lam = t_free / T_alone
+    - 1 at that VCTRL (t_free the capture runs' free period with the counter's loads). Returns
+    (lam, the scaled ring, K_T of the scaled ring at ra.vctrl)."""
+    v_c = ra.vctrl
+    if not (math.isfinite(v_c) and V_WINDOW[0] <= v_c <= V_WINDOW[1] - DV):
+        raise BenchError(f"loop ring: the capture runs' VCTRL {v_c!r} is not in the window")
+    for v in (v_c + DV, v_c - DV):
+        if not min(pts) - DV / 2 <= v <= max(pts) + DV / 2:
+            pts[v] = ring_freqs(sp, band, [v], 1 / (n * F_REF), "looppt")[0]
+    alone = m.MeasuredRing(list(pts), list(pts.values()))
+    lam = ra.t_free * alone.f(v_c) - 1
+    if not -0.05 < lam < 0.05:
+        raise BenchError(f"loop ring: the loads' factor {lam:+.4f} is not a load's")
+    ring = scaled_ring(pts, lam)
+    return lam, ring, period_gain(ring, v_c)
 
 
 def pfd_params(band, code, v):
@@ -494,6 +653,118 @@ def trim_search(sp, band, code, v):
     except (pfd_post.PostError, ValueError) as exc:
         raise BenchError(f"trim run: {exc}") from None
     return fails, out, codes
+
+
+COLD_BANDS = 4                # bands that the RTL's search may try beyond the bench's own trials
+
+
+def rtl_cold_lock(sp, n, band, f06, ring, code, q_eff, c, ra, trim_out):
+    """The cold lock read from the logic (module docstring, the cold lock): the RTL in Icarus
+    (tb/rtl_cold_lock.py, tb/test_cold_lock.py) closes its loop around ibrim.plant.MeasuredPlant
+    on this point's measured figures: the band search's frequencies at the preset (``f06``, the
+    bands counted), the loop's ring on ``band`` (``ring``, a MeasuredRing), the delivered charge
+    per unit offset ``q_eff`` and C, the realignment's terms and capture range, the start-up's
+    excess, and the trim run's pump zeros per code and the sampler's decision (``trim_out``,
+    benches/pfd_post.py's analysis). Where the RTL's search (which compares DIV32 counts) tries a
+    band that the bench's (which compares frequencies) did not count, that band is counted at
+    the preset and the run made again, up to COLD_BANDS times. Returns (the plant's parameters,
+    the run's result). A failed build or run, or a garbled result, raises BenchError."""
+    from ibrim import pfd as pfd_mod
+    point = {"n": n, "t_ref": m.T_REF, "v_preset": v_preset(sp),
+             "f_preset": {str(b): float(f) for b, f in f06.items()}, "band": band,
+             "ring_v": [float(v) for v in ring.v], "ring_f": [float(f) for f in ring.fv],
+             "icp_code": code, "icp_eff": float(q_eff), "c": float(c),
+             "rho": ra.rho, "mu": ra.mu, "x0": ra.x0,
+             "curve_x": [float(x) for x in ra.curve.x], "curve_e": [float(x) for x in ra.curve.ev],
+             "curve_mx": [float(x) for x in ra.curve.mx],
+             "curve_m": [float(x) for x in ra.curve.mv],
+             "capture_lo": ra.capture()[0], "capture_hi": ra.capture()[1],
+             "startup_excess": ra.startup_excess(n),
+             "zeros": [float(z) for z in trim_out["zeros"]],
+             "mid": float(0.5 * (trim_out["bracket"][0] + trim_out["bracket"][1])),
+             "x_q": float(ra.x0 + pfd_mod.settle_error(trim_out["zeros"][16], trim_out["fit"])
+                          / ra.rho)}
+    try:
+        return point, _rtl_run(sp, n, f06, point, "cold_lock")
+    except (RuntimeError, ValueError) as exc:
+        raise BenchError(f"cold lock: {exc}") from None
+
+
+def _rtl_run(sp, n, f06, point, tag, bound=None):
+    """tb/rtl_cold_lock.py's run on ``point``; where the RTL's band search (which compares DIV32
+    counts) tries a band that the bench's (which compares frequencies) did not count, that band
+    is counted at the preset and the run made again, up to COLD_BANDS times. Returns the run's
+    result; an error that is not of that kind raises it (RuntimeError or ValueError)."""
+    sys.path.insert(0, str(ROOT / "tb"))
+    try:
+        import rtl_cold_lock as rcl
+    except ImportError as exc:
+        raise BenchError(f"cold lock: tb/rtl_cold_lock.py cannot be imported ({exc})") from None
+    kw = {} if bound is None else {"bound": bound}
+    for _ in range(COLD_BANDS + 1):
+        try:
+            return rcl.run(point, sp.dir / tag, **kw)
+        except (RuntimeError, ValueError) as exc:
+            found = re.search(r"drives band (\d+), which the model bench did not count", str(exc))
+            if not found or str(int(found.group(1))) in point["f_preset"]:
+                raise
+            b = int(found.group(1))
+            f06[b] = f_at_preset(sp, b, n * F_REF)
+            point["f_preset"][str(b)] = float(f06[b])
+    raise BenchError(f"cold lock: the RTL's search tried more than {COLD_BANDS} bands that the "
+                     "bench's did not")
+
+
+PROBE_CYCLES = 700            # the band probe's bound: past the band search (4 or 5 windows)
+
+
+def rtl_band(sp, n, f06, band, code_of):
+    """The band that the logic's own search chooses on the frequencies at the preset (the RTL in
+    Icarus, tb/rtl_cold_lock.py, to PROBE_CYCLES cycles, past its band search): its search
+    compares DIV32 counts over 128 reference cycles, integers (one edge is 2.5 % at N = 10), where
+    the bench's SAR compares the frequencies those counts estimate, so near a band's edge the two
+    may choose neighbouring bands; the loop runs on the logic's. The plant of this probe has the
+    bench's band (``band``) and stand-in loop figures (only its band search is read); a loop that
+    closes on another band stops it, and that band is the logic's. ``code_of(b)`` is the logic's
+    pump code on band b. Returns the logic's band."""
+    fp = f06[band]
+    xs = [-500e-12, 0.0, 500e-12]
+    point = {"n": n, "t_ref": m.T_REF, "v_preset": v_preset(sp),
+             "f_preset": {str(b): float(f) for b, f in f06.items()}, "band": band,
+             "ring_v": [v_preset(sp) - 0.05, v_preset(sp) + 0.05],
+             "ring_f": [0.95 * fp, 1.05 * fp], "icp_code": code_of(band), "icp_eff": 1e-6,
+             "c": 3e-12, "rho": 1.0, "mu": 0.0, "x0": 0.0, "curve_x": xs, "curve_e": xs,
+             "curve_mx": xs, "curve_m": [0.0, 0.0, 0.0], "capture_lo": -500e-12,
+             "capture_hi": 500e-12, "startup_excess": 0.0,
+             "zeros": [10e-12 - 3e-12 * t for t in range(-16, 16)], "mid": 0.0, "x_q": 0.0}
+    try:
+        res = _rtl_run(sp, n, f06, point, "band_probe", bound=PROBE_CYCLES)
+    except (RuntimeError, ValueError) as exc:
+        found = re.search(r"the loop closes on band (\d+); the plant's ring is band", str(exc))
+        if not found:
+            raise BenchError(f"band probe: {exc}") from None
+        return int(found.group(1))
+    if res["outcome"] == "cal_fail":
+        raise BenchError(f"band probe: the logic's band search ends in cal_fail on the bench's "
+                         f"frequencies ({res.get('state_changes')})")
+    return band
+
+
+def cold_line(res):
+    """The cold lock's `* ` line: the RTL run's outcome and its states."""
+    out = res["outcome"]
+    head = {"lock": f"lock at cycle {res['lock_cycle']} ({res['lock_s'] * 1e6:.3f} us)"
+                    if res.get("lock_s") is not None else "lock",
+            "cal_fail": "cal_fail", "cycle_slip": f"a cycle slip ({res.get('error')})",
+            "bound": f"no lock or cal_fail within {res['cycles']} cycles"}.get(out, out)
+    recal = res.get("recalibrations") or []
+    return (f"* cold lock from the RTL (Icarus, tb/test_cold_lock.py, on this point's measured "
+            f"plant, ibrim.plant): {head}; band found {res['band_found']}, trim found "
+            f"{res['trim_found']}, {len(recal)} recalibration(s)"
+            + (" at cycles " + ", ".join(str(r.get("cycle")) for r in recal) if recal else "")
+            + f", {res['lost_cycles']} cycle(s) lost, states: "
+            + " ".join(f"{name}@{cyc}" for cyc, name in res["state_changes"][:24])
+            + f"; CPU {res.get('cpu_s', float('nan')):.1f} s")
 
 
 def curve_line(ra):
@@ -608,6 +879,9 @@ def main():
     sp = Spice()
 
     band, f06, windows = band_search(sp, n)
+    # the loop runs on the band that the logic's own search chooses (rtl_band)
+    band_sar = band
+    band = rtl_band(sp, n, f06, band, lambda b: m.icp_code(rtl, n, b))
     code = m.icp_code(rtl, n, band)       # the logic's pump code on this band
     v_lock, k_t, pts = lock_point(sp, band, n, f06[band])
     i_up, i_dn = pump_current(sp, code, v_lock)
@@ -618,19 +892,17 @@ def main():
     c_cp = cp_cap(sp, band, code, v_lock, v_cp)
 
     # the realignment's terms are the block list's realignment figures, at the band and VCTRL of
-    # lock at 1.0 GHz: at N = 6 and 8 the capture runs take the N = 10 band's lock point, and the
-    # model borrows its terms for this ratio's band (the figures realign_ratio and realign_band
-    # say so): the capture runs' plan is laid out for 1 GHz, and at 600 and 800 MHz its fit
-    # points did not reach x0 -+ 50 ps at every corner (ff at N = 6, ss -40 C at N = 8; a
-    # development run of 20 Dec, docs/notes/model-realignment.md)
-    if n == NOISE_RATIO:
-        band_r, v_r, k_r = band, v_lock, k_t
-    else:
-        band_r, f06_r, _ = band_search(sp, NOISE_RATIO)
-        v_r, k_r, _ = lock_point(sp, band_r, NOISE_RATIO, f06_r[band_r])
-    ra = _realign(sp, band_r, v_r, k_r)
+    # lock at this ratio's period (600, 800 or 1000 MHz), with the PFD and the pump at this
+    # point's code in the runs: their delivered charge per unit of offset is the model's pump
+    # gain (until 21 Dec the pump's DC current, and N = 6 and 8 borrowed the N = 10 band's terms)
+    ra = _realign(sp, band, v_lock, k_t, code, n)
+    if not (math.isfinite(ra.q_slope) and ra.q_slope > 0):
+        raise BenchError("capture runs: no delivered charge (the PFD and pump were not in the runs)")
+    q_eff = ra.q_slope
+    lam, ring, k_loop = loop_ring(sp, band, n, pts, ra)
+    v_loop = ra.vctrl
 
-    b = m.loop_beta(n, k_t, icp, c)
+    b = m.loop_beta(n, k_loop, q_eff, c)
     try:
         m.check_loop(b, ra.rho, ra.mu)
     except ValueError as exc:
@@ -640,42 +912,74 @@ def main():
     bw = m.bandwidth_3db(f, h)
     pk, f_pk = m.output_peaking_db(n, b, ra.rho, ra.mu)
     pk_clean, _ = m.output_peaking_db(n, b)
-    ring = m.MeasuredRing(list(pts), list(pts.values()))
-    k_settle = m.settling_cycles(ring, v_preset(sp), n, icp, c, rho=ra.rho, mu=ra.mu,
-                                 curve=ra.curve, capture=ra.capture())
+    # the model's own settling from the preset (a diagnostic since the cold lock is the RTL's)
+    try:
+        k_settle = m.settling_cycles(ring, v_preset(sp), n, q_eff, c, rho=ra.rho, mu=ra.mu,
+                                     curve=ra.curve, capture=ra.capture())
+    except ValueError as exc:
+        k_settle = f"none ({exc})"
     seq = m.sequence_cycles(rtl, windows)
-    cold = m.cold_lock_time(seq, k_settle, rtl["SETTLE_CYC"])
-    # the trim search's outcome (step 8), where the cold-lock row reads the figure: the
-    # corner's own temperature, no standby; a settling that already fails needs no trim run
+    # the trim search's outcome (step 8) at the cold-lock row's points (the corner's own
+    # temperature, no standby), where the RTL's cold lock runs on it, and at the relock rows'
+    # points (N = 10 after a set standby), where the wake settles at the pump's zero of the
+    # trim's two dither codes
     cold_point = (not standby_set and float(env("SIGNOFF_TEMP", "nan"))
                   == corner_temp(env("SIGNOFF_CORNER", "?")))
+    relock_point = standby_set and n == NOISE_RATIO
     trim = None
-    if cold_point and math.isfinite(cold):
+    cold, cold_res = math.nan, None
+    if cold_point or relock_point:
         # the VCTRL where ring and counter run at this ratio's period: the capture runs' seek
-        # at N = 10 (ra.vctrl); at N = 6 and 8 the same fraction of the period, from this band's
-        # lock VCTRL with its K_T
-        frac = (ra.vctrl - v_r) * k_r * NOISE_RATIO * F_REF
-        v_trim = ra.vctrl if n == NOISE_RATIO else v_lock + frac / (n * F_REF * k_t)
-        if not V_WINDOW[0] <= v_trim <= V_WINDOW[1]:
-            raise BenchError(f"trim run: VCTRL {v_trim:.3f} V outside the control window")
+        v_trim = ra.vctrl
         cal_fail, trim_out, trim_codes = trim_search(sp, band, code, v_trim)
         trim = (v_trim, cal_fail, trim_out, trim_codes)
-        cold = m.cold_lock_time(seq, k_settle, rtl["SETTLE_CYC"], cal_fail=cal_fail)
+        if cold_point:
+            _, cold_res = rtl_cold_lock(sp, n, band, f06, ring, code, q_eff, c, ra, trim_out)
+            if cold_res["outcome"] == "lock":
+                cold = cold_res["lock_s"]
     excess = ra.startup_excess(n)
+    # the pump's zero at the wake: the offset at the mux where the loop settles at each of the
+    # background trim's two dither codes (ibrim.pfd.dither_pair on the trim run's points; the
+    # realignment error d there taken to the offset through the curve's slope about x0,
+    # x_os = x0 + d / rho, within the +-100 ps over which rho is fitted); without a trim run
+    # (no relock row here) the pump's zero is taken at x0
+    dither = None
+    x_os_list = [0.0]
+    if trim is not None and not trim[1]:
+        from ibrim import pfd as pfd_mod
+        dither = pfd_mod.dither_pair(trim[2]["zeros"], trim[2]["bracket"], trim[2]["fit"])
+        x_os_list = [ra.x0 + d / ra.rho for d in dither["errors"]]
 
-    def wake_of(ring_now):
-        """The model's wake; where its recursion slips a cycle (m.CycleSlip), the wake's VCTRL
-        with no run, relock_s None and nan errors at 1 us: the model cannot say that this wake
-        relocks, so a row that reads it fails."""
+    def wake_one(ring_now, x_os):
         try:
-            return m.relock_wake(ring_now, v_lock, n, icp, c, rate=rate, standby=standby,
+            return m.relock_wake(ring_now, v_loop, n, q_eff, c, rate=rate, standby=standby,
                                  c_cp=c_cp, v_cp=v_cp, startup_excess=excess,
-                                 capture=ra.capture(), **ra.keywords())
+                                 capture=ra.capture(), x_os=x_os, **ra.keywords())
         except m.CycleSlip as exc:
-            v_iso, share, v_wake = m.wake_vctrl(v_lock, rate, standby, c, c_cp, v_cp)
+            v_iso, share, v_wake = m.wake_vctrl(v_loop, rate, standby, c, c_cp, v_cp)
             return {"v_iso": v_iso, "v_wake": v_wake, "dv_share": share, "run": None,
                     "relock_s": None, "freq_err_at": math.nan, "phase_err_at": math.nan,
                     "slip": str(exc)}
+
+    def wake_of(ring_now):
+        """The model's wake at each of the pump's zeros in x_os_list (the dither's two codes),
+        the worse of them figure by figure: the latest relock (None, not relocked, when either
+        is), the larger errors 1 us after the wake; the run printed is the one of the larger
+        phase error. Where its recursion slips a cycle (m.CycleSlip), the wake's VCTRL with no
+        run, relock_s None and nan errors at 1 us: the model cannot say that this wake relocks,
+        so a row that reads it fails."""
+        ws = [wake_one(ring_now, x) for x in x_os_list]
+        slips = [w for w in ws if w["run"] is None]
+        if slips:
+            return slips[0]
+        worst = max(ws, key=lambda w: w["phase_err_at"])
+        out = dict(worst)
+        out["relock_s"] = (None if any(w["relock_s"] is None for w in ws)
+                           else max(w["relock_s"] for w in ws))
+        out["freq_err_at"] = max(w["freq_err_at"] for w in ws)
+        out["phase_err_at"] = max(w["phase_err_at"] for w in ws)
+        out["each"] = ws
+        return out
 
     wake = wake_of(ring)
     # the wake's VCTRL within the ring's measured points: where the droop and the charge share
@@ -686,7 +990,7 @@ def main():
         if not V_WINDOW[0] <= wake_point <= V_WINDOW[1]:
             raise BenchError(f"wake: VCTRL {wake_point:.3f} V outside the control window")
         pts[wake_point] = ring_freqs(sp, band, [wake_point], 1 / (n * F_REF), "wakept")[0]
-        ring = m.MeasuredRing(list(pts), list(pts.values()))
+        ring = scaled_ring(pts, lam)
         wake = wake_of(ring)
     wake_run = wake["run"]
     if wake_run is None:
@@ -696,7 +1000,7 @@ def main():
     else:
         t_relock = wake["relock_s"]
     # the simple form (droop alone, rho = 1, no capture range), printed beside
-    e0_simple, t_simple, _, _ = m.relock(n, k_t, b, rate, standby)
+    e0_simple, t_simple, _, _ = m.relock(n, k_loop, b, rate, standby)
 
     print(f"* model bench: corner {env('SIGNOFF_CORNER', '?')}, {sp.vdd} V, "
           f"{env('SIGNOFF_TEMP', '?')} C, N = {n}, standby {standby:g} s"
@@ -704,8 +1008,10 @@ def main():
     print("* measured (schematic block runs at this corner, through $SIGNOFF_HEADER and "
           "$SIGNOFF_NETLIST):")
     print(f"* band search: trials at {v_preset(sp):.3f} V " + ", ".join(
-        f"B{k} {v / 1e6:.1f} MHz" for k, v in f06.items()) + f"; band {band} chosen, "
-        f"{windows} windows")
+        f"B{k} {v / 1e6:.1f} MHz" for k, v in f06.items()) + f"; band {band} chosen by the "
+        f"logic's search (the RTL on these frequencies"
+        + ("" if band == band_sar else f"; the bench's SAR on the frequencies chose {band_sar}")
+        + f"), {windows} windows")
     print(f"* ring band {band}: " + ", ".join(f"{v:.3f} V {fv / 1e6:.1f} MHz"
                                            for v, fv in sorted(pts.items()))
           + ("" if wake_point is None else f" (the point at {wake_point:.3f} V measured for the "
@@ -714,7 +1020,8 @@ def main():
           f"(df/dV {k_t * (n * F_REF) ** 2 / 1e6:.0f} MHz/V)")
     print(f"* pump code I = {code} (the logic's code on band {band}: ICP_TABLE, ICP_BAND0 on "
           f"band 0): UP {i_up * 1e6:.2f} uA, DN {i_dn * 1e6:.2f} uA "
-          f"at {v_lock:.3f} V, Icp {icp * 1e6:.2f} uA")
+          f"at {v_lock:.3f} V, Icp {icp * 1e6:.2f} uA (the DC current; the model's pump gain is "
+          f"the charge that PFD and pump deliver, below)")
     print(f"* loop node capacitance (AC, 1 MHz) {c * 1e12:.4f} pF")
     print(f"* standby: leakage into VCTRL {i_leak * 1e12:.2f} pA at {v_lock:.3f} V (CP at "
           f"{v_cp:.3f} V), rate {rate:.4g} V/s, VCTRL moves {rate * standby * 1e3:.3f} mV")
@@ -723,10 +1030,9 @@ def main():
           f"simulated); at ISO's release it shares {wake['dv_share'] * 1e3:.2f} mV onto VCTRL "
           f"(c_cp / C of CP's {v_cp:.3f} V less VCTRL's {wake['v_iso']:.4f} V); VCTRL at wake "
           f"{wake['v_wake']:.4f} V")
-    print(f"* realignment (capture runs at band {band_r}, VCTRL {ra.vctrl:.4f} V, where ring and "
-          f"counter run at the lock period of 1.0 GHz (the ring alone's lock point {v_r:.4f} V), "
-          f"schematic" + ("" if n == NOISE_RATIO else
-                                   f"; borrowed for this point's N = {n}, band {band}") + "): "
+    print(f"* realignment (capture runs at band {band}, VCTRL {ra.vctrl:.4f} V, where ring and "
+          f"counter run at the lock period of {1e-6 / ra.period:.0f} MHz (the ring alone's lock "
+          f"point {v_lock:.4f} V), the PFD and pump at code {code} in the runs): "
           f"realign_factor {ra.rho:.4f}, memory_slope {ra.mu:.4f}, zero offset "
           f"{ra.x0 * 1e12:.2f} ps, capture range {ra.capture_early * 1e12:.1f} to "
           f"{ra.capture_late * 1e12:.1f} ps at the mux"
@@ -734,13 +1040,26 @@ def main():
                     for side, full in (("early", ra.early_full), ("late", ra.late_full)) if full)
           + "; held points to " + f"{ra.held_early * 1e12:.1f} / {ra.held_late * 1e12:.1f} ps, "
           + ", ".join(f"{side} side: " + ("a stall beyond, lost there" if st else
-                                          "no stall, no limit in the model")
+                                          "no stall: the plan fell short of the limit, and the "
+                                          "model loses a cycle beyond its outermost point")
                       for side, st in (("early", ra.stall_early), ("late", ra.stall_late)))
+          + ", the model's range "
+          + " to ".join(f"{x * 1e12:.1f}" for x in ra.capture()) + " ps"
           + f", realign_memory {ra.memory * 1e12:.2f} ps, realign_pattern "
           f"{ra.pattern * 1e12:.2f} ps, "
           f"free period {ra.t_free * 1e12:.2f} ps, first periods after the parked start "
           + " ".join(f"{t * 1e12:.1f}" for t in ra.startup_periods) + " ps")
     print(f"* {curve_line(ra)}")
+    print(f"* the loop's pump gain: the charge that PFD and pump deliver a cycle per unit of "
+          f"offset, -dQ/dx = {q_eff * 1e6:.2f} uA ({q_eff / icp:.3f} x Icp; zero at "
+          f"{ra.q_zero * 1e12:.2f} ps, fit rms {ra.q_rms * 1e15:.3f} fC; capture runs at T = 0); "
+          f"the loop's ring: the ring alone's points with the loads' factor 1 + {lam:.5f} on "
+          f"every period (the capture runs' free period at {ra.vctrl:.4f} V), K_T there "
+          f"{k_loop * 1e9:.4f} ns/V (the ring alone at its lock point {k_t * 1e9:.4f} ns/V"
+          + (f"; the seeks with the counter's loads {ra.k_t_seek * 1e9:.4f} ns/V"
+             if math.isfinite(ra.k_t_seek) else "") + f"); beta = N K_T q / C = {b:.4f} "
+          f"(with Icp and the ring alone's K_T it would be "
+          f"{m.loop_beta(n, k_t, icp, c):.4f})")
     poles = m.loop_poles(b, ra.rho, ra.mu)
     print(f"* model loop with the realignment: a = 1 - rho - mu = {1 - ra.rho - ra.mu:.4f}, poles "
           + ", ".join(f"{p:.4f}" for p in poles) + f"; output transfer peaks at "
@@ -750,18 +1069,29 @@ def main():
               "relock_us, relock_freq_err_pct and relock_phase_err_ps print nan")
     else:
         print_wake(wake, excess, n, ra)
+    if dither is None:
+        print("* wake: the pump's zero taken at x0 (no trim run at this point"
+              + (", or its calibration fails" if trim is not None else "")
+              + "): the relock figures leave out the static phase error and the trim's dither")
+    else:
+        print(f"* wake at the pump's zero of each of the background trim's dither codes T = "
+              f"{dither['codes'][0]} and {dither['codes'][1]} (the loop settles at d = "
+              + " and ".join(f"{d * 1e12:.2f}" for d in dither["errors"])
+              + f" ps, the sampler's decision {dither['d_s'] * 1e12:.2f} ps; x_os "
+              + " and ".join(f"{x * 1e12:.2f}" for x in x_os_list) + " ps at the mux): "
+              + "; ".join(f"T = {t}: relock "
+                          + ("none" if w["relock_s"] is None else f"{w['relock_s'] * 1e6:.3f} us")
+                          + f", at 1 us {w['freq_err_at'] * 100:.4f} % and "
+                            f"{w['phase_err_at'] * 1e12:.3f} ps"
+                          for t, w in zip(dither["codes"], wake.get("each", [])))
+              + "; the figures are the worse of the two")
     print(f"* wake, simple form (droop alone, rho = 1, no capture range): e0 {e0_simple * 1e12:.2f} "
           f"ps, relock {t_simple * 1e6:.4f} us")
-    print(f"* model: beta = {b:.4f}; sequence {seq} cycles + loop settling {k_settle} cycles "
-          f"from {v_preset(sp):.3f} V to within {m.LOCK_TOL * 1e12:.1f} ps (rho and mu in, the "
-          f"capture range held)")
-    if k_settle > rtl["SETTLE_CYC"]:
-        # the logic's SETTLE state closes the loop for SETTLE_CYC cycles and then starts the
-        # trim search, which votes the sampler's EARLY on a loop it takes as settled
-        print(f"* cold lock fails: the loop's settling ({k_settle} cycles) runs past the logic's "
-              f"SETTLE ({rtl['SETTLE_CYC']} cycles), so the trim search would start on a loop "
-              f"still settling; cold_lock_us is printed as nan (the row misses)"
-              + ("; the trim run was not made" if cold_point else ""))
+    print(f"* model: beta = {b:.4f}; the RTL's fixed sequence {seq} cycles; the model's own "
+          f"settling from {v_preset(sp):.3f} V to within {m.LOCK_TOL * 1e12:.1f} ps: {k_settle} "
+          f"cycles (a diagnostic: the cold lock is read from the RTL)")
+    if cold_res is not None:
+        print(cold_line(cold_res))
     if trim is not None:
         v_trim, cal_fail, out, codes = trim
         print(f"* trim search (benches/pfd.sp's deck at band {band}, pump code I = {code}, VCTRL "
@@ -772,7 +1102,10 @@ def main():
               f"and {codes[1]} (the bracket's ends)"
               + (f", static phase error {out['error'] * 1e12:.2f} ps" if not cal_fail else
                  ": cal_fail, the trim range does not reach the sampler's decision; "
-                 "cold_lock_us is printed as nan (the row misses)"))
+                 + ("the RTL's own search on these points ends in cal_fail too" if cold_point
+                    else
+                    "the loop never locks, so there is no wake to relock from: relock_us, "
+                    "relock_freq_err_pct and relock_phase_err_ps print nan")))
         for line in out["lines"]:
             print(f"*   trim run:{line[1:]}")
     # the noise runs: at N = 10 (the jitter rows' ratio) and the corner's own temperature (the
@@ -780,9 +1113,9 @@ def main():
     # the other points, and each noise run costs about 35 s of CPU
     run_noise = (n == NOISE_RATIO and not standby_set
                  and float(env("SIGNOFF_TEMP", "nan")) == corner_temp(env("SIGNOFF_CORNER", "?")))
-    noise = noise_estimate(sp, band, code, v_lock, n, k_t, c, b, ra) if run_noise else None
+    noise = noise_estimate(sp, band, code, v_lock, n, k_loop, c, b, ra) if run_noise else None
     if not cold_point:
-        print("* cold_lock_us not printed: the trim run (step 8) runs at the corner's own "
+        print("* cold_lock_us not printed: the RTL's cold lock runs at the corner's own "
               "temperature and without SIGNOFF_STANDBY only, where the cold-lock row reads it")
     if noise is None:
         print(f"* rj_ps not printed: the noise runs run at N = {NOISE_RATIO}, at the corner's "
@@ -790,8 +1123,8 @@ def main():
     else:
         for line in noise["lines"]:
             print(line)
-    print(f"realign_ratio = {NOISE_RATIO}")
-    print(f"realign_band = {band_r}")
+    print(f"realign_ratio = {n}")
+    print(f"realign_band = {band}")
     print(f"realign_factor = {ra.rho:.4f}")
     print(f"realign_memory_ps = {ra.memory * 1e12:.3f}")
     if math.isfinite(ra.pattern):
@@ -804,7 +1137,7 @@ def main():
     print(f"peaking_db = {pk:.4f}")
     if cold_point:
         print(f"cold_lock_us = {cold * 1e6:.4f}" if math.isfinite(cold) else "cold_lock_us = nan")
-    if wake_run is None:
+    if wake_run is None or (relock_point and trim is not None and trim[1]):
         print("relock_us = nan\nrelock_freq_err_pct = nan\nrelock_phase_err_ps = nan")
     else:
         print(f"relock_us = {t_relock * 1e6:.4f}")

@@ -165,21 +165,24 @@ late limit the window closes before the reference edge comes, and past the early
 reference edge is not taken, or taken late, and the ring's own edge passes at the window's close
 (the capture bench's runs). The model does not hold that last delay (a long period up to the
 window's close), which moves the phase further early: it is optimistic there. The limits are
-measured, not the ends of a sweep: where the capture runs captured every point of a side, that
-side has no limit in the model (Realign.capture), and an offset beyond the outermost point there
-is realigned.
+measured, not the ends of a sweep: the capture runs' plan is a grid that reaches past the
+capture bench's limits, so that each side ends in a stall. The model does not extrapolate the
+measured curve: an offset beyond the outermost measured point of either side loses its cycle
+(Realign.capture), and on a side where the runs met no stall (the plan fell short of the limit)
+the bench says so.
 The measured curve (RealignCurve; realign_run's ``curve``): in place of the straight rho y_k and
 mu y_k, the capture runs' own points, piecewise linear in x between them,
     e_k = E(x_k) - E(x0),     m_k = M(x_k) - M(x0),     P_k = O_k + e_k,
 E the measured displacement and M the measured shift of the next own edge (the sum of the free
-periods' deviations after the replaced edge) at each captured point; beyond the outermost captured
-point, the line of the outermost segment goes on. Beyond the capture limits the capture runs
+periods' deviations after the replaced edge) at each captured point; not beyond the outermost
+point (the curve is not extrapolated). Beyond the capture limits the capture runs
 hold two kinds of point: held ones, whose cycle still holds N periods (the reference edge came
 before the window opened, the edge waited at the opening and the ring restarts from it: its
 displacement no longer follows the offset), and stalls, which do not (the edge made a runt, the
 ring's phase carries and the cycles after it are garbled). The curve takes the held points; an
 offset beyond the outermost whole point of a side where a stall came next is lost (the capture
-range above: Realign.capture); a side with no stall has no limit. The linearised transfers above
+range above: Realign.capture), and so is one beyond the outermost point of a side with no
+stall. The linearised transfers above
 keep the fitted rho and mu (the curve's slope about x0).
 
 Units: seconds, hertz, volts, amperes, farads.
@@ -857,9 +860,8 @@ def settling_cycles(ring, v0, n, icp, c=C_LOOP, tol=LOCK_TOL, t_ref=T_REF, limit
 class RealignCurve:
     """The measured realignment curve (module docstring, the measured curve): the displacement
     E(x) and the next own edge's shift M(x) at the capture runs' captured and held points,
-    piecewise linear between them, and beyond the outermost point on either side the line of
-    the outermost segment (for a side whose points all follow the reference, about rho; for a
-    side that ends in held points, whose edge waits at the window's opening, about 0). Points
+    piecewise linear between them and not extrapolated past the outermost point on either side
+    (an offset there raises: the recursion loses a cycle beyond it, Realign.capture). Points
     at one offset are averaged. e(x) and m(x) return the values less those at x0 (so
     e(x0) = m(x0) = 0, as with the straight rho y and mu y). rho and mu are kept for the
     recursion's check that the curve belongs to its terms."""
@@ -893,15 +895,14 @@ class RealignCurve:
 
     @staticmethod
     def _at(xs, ys, x):
-        """The piecewise-linear curve at x; beyond the ends, the outermost segment's line."""
+        """The piecewise-linear curve at x, inside its outermost points; an offset beyond them
+        raises ValueError (the curve is not extrapolated: the recursion's capture range ends at
+        the outermost points, Realign.capture, and a cycle beyond is lost)."""
         if not math.isfinite(x):
             raise ValueError(f"realign curve: offset {x!r} is not a finite number")
-        if x < xs[0]:
-            s0 = (ys[1] - ys[0]) / (xs[1] - xs[0])
-            return float(ys[0] + s0 * (x - xs[0]))
-        if x > xs[-1]:
-            s1 = (ys[-1] - ys[-2]) / (xs[-1] - xs[-2])
-            return float(ys[-1] + s1 * (x - xs[-1]))
+        if x < xs[0] or x > xs[-1]:
+            raise ValueError(f"realign curve: offset {x * 1e12:.2f} ps beyond the measured points "
+                             f"{xs[0] * 1e12:.2f} .. {xs[-1] * 1e12:.2f} ps (not extrapolated)")
         return float(np.interp(x, xs, ys))
 
     def e(self, x):
@@ -930,7 +931,11 @@ class Realign:
     (RealignCurve) through the captured and held points, which realign_run takes in place of the
     straight rho y and mu y; vctrl (V), the VCTRL at which the capture runs were taken
     (printed; nan where the runs did not give it); replica_skew (s), the replicas' error
-    (ibrim.realign.replica_skew; printed; nan where the runs did not give it)."""
+    (ibrim.realign.replica_skew; printed; nan where the runs did not give it); q_slope (A), the
+    PFD and pump's delivered charge a cycle per unit of offset, -dQ/dx about its zero, q_zero (s)
+    that zero and q_rms (C) the fit's residual (nan where the runs had no PFD and pump); k_t_seek
+    (s/V), the ring's period gain with the counter's loads from the seeks (printed beside the
+    model's; nan where not given); period (s), the lock period of the runs."""
     rho: float
     mu: float
     x0: float
@@ -949,6 +954,13 @@ class Realign:
     stall_late: bool = False
     vctrl: float = math.nan
     replica_skew: float = math.nan
+    q_slope: float = math.nan
+    q_zero: float = math.nan
+    q_rms: float = math.nan
+    k_t_seek: float = math.nan
+    period: float = 1e-9
+
+    CHARGE = ("charge_slope_a", "charge_zero_s", "charge_fit_rms_c")
 
     KEYS = ("capture_early_s", "capture_late_s", "realign_factor", "realign_memory_s",
             "memory_slope", "zero_offset_s", "t_free_s", "early_full", "late_full",
@@ -994,6 +1006,26 @@ class Realign:
         _check_realign(vals["realign_factor"], vals["memory_slope"])
         curve = RealignCurve(d["curve_x_s"], d["curve_e_s"], d["curve_mx_s"], d["curve_m_s"],
                              vals["zero_offset_s"], vals["realign_factor"], vals["memory_slope"])
+        charge = {}
+        if any(k in d for k in cls.CHARGE):
+            # the PFD and pump's delivered charge against the offset, where the runs had them
+            for k in cls.CHARGE:
+                x = d.get(k)
+                if not (isinstance(x, (int, float, np.integer, np.floating)) and math.isfinite(x)):
+                    raise ValueError(f"capture runs: {k} = {x!r} is not a finite number")
+                charge[k] = float(x)
+            if not charge["charge_slope_a"] > 0:
+                raise ValueError(f"capture runs: charge_slope_a = {charge['charge_slope_a']!r}: "
+                                 "the pump's charge does not fall as the offset rises (a swapped "
+                                 "sign or no pump)")
+        for k in ("k_t_loaded_s_per_v", "period_s"):
+            x = d.get(k, 1e-9 if k == "period_s" else math.nan)
+            if not (isinstance(x, (int, float, np.integer, np.floating))
+                    and (math.isfinite(x) or (k != "period_s" and k not in d))):
+                raise ValueError(f"capture runs: {k} = {x!r} is not a finite number")
+        period = float(d.get("period_s", 1e-9))
+        if not 0.5e-9 <= period <= 2e-9:
+            raise ValueError(f"capture runs: period_s = {period!r}")
         lo, hi = d["held_early_s"], d["held_late_s"]
         for k, v in (("held_early_s", lo), ("held_late_s", hi)):
             if not (isinstance(v, (int, float, np.integer, np.floating)) and math.isfinite(v)):
@@ -1013,19 +1045,29 @@ class Realign:
                    held_early=float(lo), held_late=float(hi),
                    stall_early=bool(d["stall_early"]), stall_late=bool(d["stall_late"]),
                    vctrl=float(d.get("vctrl_v", math.nan)),
-                   replica_skew=float(d.get("replica_skew_s", math.nan)))
+                   replica_skew=float(d.get("replica_skew_s", math.nan)),
+                   q_slope=charge.get("charge_slope_a", math.nan),
+                   q_zero=charge.get("charge_zero_s", math.nan),
+                   q_rms=charge.get("charge_fit_rms_c", math.nan),
+                   k_t_seek=float(d.get("k_t_loaded_s_per_v", math.nan)), period=period)
 
     def keywords(self):
         """The keywords of step_response and realign_run: rho, mu, x0 and the curve."""
         return {"rho": self.rho, "mu": self.mu, "x0": self.x0, "curve": self.curve}
 
     def capture(self):
-        """The range that the model's recursion holds (s): on a side where the capture runs
-        met a stall, its limit is the outermost point whose cycle still held N periods
-        (captured or held; a cycle beyond it is lost); a side with no stall has no limit (-inf
-        or +inf): its captured and held points are the curve, which goes on past them."""
-        return (self.held_early if self.stall_early else -math.inf,
-                self.held_late if self.stall_late else math.inf)
+        """The range that the model's recursion holds (s): on each side the outermost measured
+        point whose cycle still held N periods (captured or held), within the curve's points; a
+        cycle beyond it is lost. On a side where the capture runs met a stall that is the
+        measured limit; on a side with none (stall_early or stall_late False) the runs did not
+        reach the limit, and the model, which does not extrapolate the curve past its outermost
+        point, takes a cycle beyond it as lost too (the bench says so: a plan that reaches the
+        stall on both sides measures the range)."""
+        lo, hi = self.held_early, self.held_late
+        if self.curve is not None:
+            lo = max(lo, self.curve.x[0], self.curve.mx[0])
+            hi = min(hi, self.curve.x[-1], self.curve.mx[-1])
+        return (float(lo), float(hi))
 
     def startup_excess(self, n):
         """How much later than N free periods the first own edge after the parked start comes:
@@ -1064,7 +1106,8 @@ def realign_run(ring, v0, n, icp, intervals, c=C_LOOP, rho=1.0, mu=0.0, x0=0.0, 
         v_(k+1) = v_k - (Icp / C)(x_k - x_os)
 
     (with ``curve``, a RealignCurve at this x0: captured, e_k = curve.e(x_k), m_k = curve.m(x_k)
-    and P_k = O_k + e_k)
+    and P_k = O_k + e_k; the capture range is then at most the curve's outermost points, which
+    are not extrapolated)
 
     from VCTRL v0. ``start``: "held", the state before cycle 0 is the offset the realignment
     holds with v held at v0 (x - x0 = (T_ref - N / f(v0)) / (rho + mu); with v0 the lock point
@@ -1088,6 +1131,11 @@ def realign_run(ring, v0, n, icp, intervals, c=C_LOOP, rho=1.0, mu=0.0, x0=0.0, 
     if curve is not None and not (isinstance(curve, RealignCurve) and curve.x0 == x0
                                   and curve.rho == rho and curve.mu == mu):
         raise ValueError("realign run: a curve that is not a RealignCurve of this x0, rho and mu")
+    if curve is not None:
+        # the curve is not extrapolated: an offset beyond its outermost points loses its cycle
+        span = (max(curve.x[0], curve.mx[0]), min(curve.x[-1], curve.mx[-1]))
+        capture = span if capture is None else (max(capture[0], span[0]),
+                                                min(capture[1], span[1]))
     if start == "held":
         f0 = ring.f(v0)
         if f0 <= 0:

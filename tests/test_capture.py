@@ -28,11 +28,65 @@ PLAN = [0.0, 60e-12, 10e-12, 300e-12, 100e-12, -50e-12, 30e-12, -65e-12, 30e-12,
         30e-12, -125e-12]
 
 
-def test_cheap_plan_starts_on_zero_and_ends_early():
-    d = [v for v, _ in cb.CHEAP_PLAN]
-    assert d[0] == 0.0 and cb.CHEAP_PLAN[0][1] == "start"
-    first_early = min(i for i, v in enumerate(d) if v < 0)
-    assert all(v <= 100e-12 for v in d[first_early:])      # no late sweep after the early one
+def _offsets(run):
+    return np.array([d for d, _ in run])
+
+
+def test_grid_plan_spacing_reach_and_runs():
+    """The plan at 1.0 GHz: a uniform 34 ps grid at half steps, the early side's outermost point
+    at least 40 ps (and the margin) beyond -189.8 ps, the late side's beyond +405.8 ps, then the
+    search points; the late run outward, the early run outward with a buffer before each early
+    point but the first."""
+    g = cb.grid_plan(1e-9)
+    late, early = g["late"], g["early"]
+    assert late[0] == (0.0, "start") and early[0] == (0.0, "start")
+    grid_l = _offsets([c for c in late if c[1] == "late"])
+    grid_e = _offsets([c for c in early if c[1] == "early"])
+    assert np.allclose(np.diff(grid_l), 34e-12, rtol=0, atol=1e-18)
+    assert np.allclose(np.diff(grid_e), -34e-12, rtol=0, atol=1e-18)
+    assert 30e-12 <= cb.GRID_STEP <= 40e-12
+    assert grid_l[0] == pytest.approx(17e-12) and grid_e[0] == pytest.approx(-17e-12)
+    # six points within the fit's +-100 ps, none on zero
+    both = np.concatenate((grid_l, grid_e))
+    assert np.sum(np.abs(both) <= 100e-12) == 6 and np.all(both != 0)
+    # the reach: the outermost grid point beyond the limit by GRID_BEYOND (early: and the
+    # margin), the one before it not (the grid stops at the first point past it)
+    assert grid_e[-1] <= -189.8e-12 - 40e-12 - cb.GRID_EARLY_MARGIN < grid_e[-2]
+    assert grid_l[-1] >= 405.8e-12 + 40e-12 > grid_l[-2]
+    assert grid_e[-1] == pytest.approx(-255e-12) and grid_l[-1] == pytest.approx(459e-12)
+    # the search points: past the grid at twice the step
+    search = _offsets([c for c in late if c[1] == "search"])
+    assert search.size == cb.GRID_LATE_EXTRA
+    assert np.allclose(np.diff(np.concatenate(([grid_l[-1]], search))), 68e-12, atol=1e-18)
+    # the runs: the late run rises, every cycle after the start late; the early run alternates
+    # early point and buffer, the buffer late, its early points falling
+    assert np.all(np.diff(_offsets(late)) > 0)
+    roles = [r for _, r in early[1:]]
+    assert roles == ["early"] + ["buffer", "early"] * (grid_e.size - 1)
+    assert all(d == cb.GRID_BUFFER > 0 for d, r in early if r == "buffer")
+
+
+def test_grid_plan_is_the_same_at_every_period():
+    """At 800 and 600 MHz the plan's offsets are the 1.0 GHz plan's (the range is not scaled with
+    the period: it cost 1.7 times the cycles at 600 MHz)."""
+    base = cb.grid_plan(1e-9)
+    for period in (1.25e-9, 1e-9 / 0.6):
+        g = cb.grid_plan(period)
+        assert g == base
+        grid_l = _offsets([c for c in g["late"] if c[1] == "late"])
+        assert np.allclose(np.diff(grid_l), 34e-12, atol=1e-18)
+        assert grid_l[-1] >= 405.8e-12 + 40e-12 > grid_l[-2]
+    # given limits: the reach follows them
+    g = cb.grid_plan(1e-9, limits=(-100e-12, 200e-12), beyond=50e-12, early_margin=0.0,
+                     late_extra=0)
+    e = _offsets([c for c in g["early"] if c[1] == "early"])
+    l_ = _offsets([c for c in g["late"] if c[1] == "late"])
+    assert e[-1] == pytest.approx(-153e-12) and l_[-1] == pytest.approx(255e-12)
+    assert not [c for c in g["late"] if c[1] == "search"]
+    for bad in (dict(period=0.3e-9), dict(period=3e-9), dict(period=float("nan")),
+                dict(step=5e-12), dict(limits=(10e-12, 200e-12)), dict(beyond=-1e-12)):
+        with pytest.raises(ValueError):
+            cb.grid_plan(**{"period": 1e-9, **bad})
 
 
 def cycles(plan=PLAN, **kw):
@@ -234,13 +288,28 @@ def test_the_walk_ends_at_an_unreadable_early_cycle():
     assert f["first_lost_early_s"] < f["capture_early_s"] < -80e-12
 
 
+def test_the_seek_moves_vctrl_to_another_period(monkeypatch):
+    """seek_at_lock at 800 MHz: VCTRL moved by (T0 - 1.25 ns) / K_T, the period and the code
+    handed to both seeks."""
+    seen = []
+
+    def fake_seek(sp, band, v, t0, step, tag="seek", period=None, code=None):
+        seen.append((v, period, code))
+        return (1.260e-9 - 0.5e-9 * (v - 0.6), 0.1e-9, 8e-9, np.ones(6) * 1.25e-9)
+    monkeypatch.setattr(cb, "seek", fake_seek)
+    v1, s = cb.seek_at_lock(_Sp(), 2, 0.6, 0.5e-9, 20e-12, "seek_cheap", period=1.25e-9, code=3)
+    assert v1 == pytest.approx(0.62, abs=1e-9) and s[0] == pytest.approx(1.25e-9, abs=1e-15)
+    assert seen == [(0.6, 1.25e-9, 3), (pytest.approx(0.62), 1.25e-9, 3)]
+
+
 def test_the_seek_moves_vctrl_to_the_lock_period(monkeypatch):
     """seek_at_lock: one seek at the ring alone's lock point, then VCTRL moved by
     (T0 - T_LOCK) / K_T (a period 10 ps long at K_T = 0.5 ns/V asks 20 mV more) and the seek
     run there; no K_T, no move; a move out of the window or a bad K_T fails."""
     seen = []
 
-    def fake_seek(sp, band, v, t0, step, tag="seek"):
+    def fake_seek(sp, band, v, t0, step, tag="seek", period=None, code=None):
+        assert period == 1e-9 and code is None
         seen.append(v)
         return (1.010e-9 - 0.5e-9 * (v - 0.6), 0.1e-9, 8e-9, np.ones(6) * 1e-9)
     monkeypatch.setattr(cb, "seek", fake_seek)
@@ -253,3 +322,380 @@ def test_the_seek_moves_vctrl_to_the_lock_period(monkeypatch):
     for bad_v, bad_k in ((0.6, 0.02e-9), (0.6, -0.5e-9), (0.6, float("nan")), (0.3, 0.01e-9)):
         with pytest.raises(RuntimeError):
             cb.seek_at_lock(_Sp(), 2, bad_v, bad_k, 20e-12, "seek_cheap")
+
+
+# --- the pump's charge a cycle
+
+G = 70e-6                   # charge slope of the synthetic pump (A: C a second of offset)
+Z = 12e-12                  # its zero (s)
+
+
+def pump_record(t_ref, x, g=G, z=Z, i_on=60e-6, at=0.3e-9, tail=None, sign=1.0):
+    """A synthetic record of the pump's net current: after each REF edge, a pulse of i_on (UP,
+    positive) or -i_on (DN) whose width gives the charge -g (x - z) of that cycle's offset,
+    drawn with vertical edges (two samples at each edge's time); ``tail`` (s after the edge)
+    moves the second cycle's pulse there instead."""
+    pts = [(t_ref[0] - 2e-9, 0.0)]
+    for k, (r, xx) in enumerate(zip(t_ref, x)):
+        q = -g * (xx - z)
+        w = abs(q) / i_on
+        a = r + (at if tail is None or k != 1 else tail)
+        v = sign * np.sign(q) * i_on
+        pts += [(a, 0.0), (a, v), (a + w, v), (a + w, 0.0)]
+    pts.append((t_ref[-1] + 2e-9, 0.0))
+    t, i = np.array(pts).T
+    return t, i
+
+
+def test_charge_fit_known_answers():
+    x = np.arange(-150e-12, 151e-12, 19e-12)
+    q = -G * (x - Z)
+    g, z, rms = cb.charge_fit(x, q)
+    assert g == pytest.approx(G, rel=1e-9) and z == pytest.approx(Z, abs=1e-16)
+    assert rms < 1e-21
+    # a pump at twice the current reads twice the slope, the zero unmoved
+    g2, z2, _ = cb.charge_fit(x, 2 * q)
+    assert g2 == pytest.approx(2 * G, rel=1e-9) and z2 == pytest.approx(Z, abs=1e-16)
+    # the fit takes the points within 100 ps of the zero only: a pump that saturates beyond
+    # (the charge flat past +-110 ps about z) reads the same slope
+    sat = -G * np.clip(x - Z, -110e-12, 110e-12)
+    assert cb.charge_fit(x, sat)[0] == pytest.approx(G, rel=1e-9)
+    # a garbled point far off (a cycle a period late: +600 ps, +63 fC) does not move the fit
+    gx, gq = np.append(x, 600e-12), np.append(q, 63e-15)
+    g4, z4, _ = cb.charge_fit(gx, gq)
+    assert g4 == pytest.approx(G, rel=1e-9) and z4 == pytest.approx(Z, abs=1e-16)
+    # noise: the slope within its standard error, the rms read back
+    rng = np.random.default_rng(3)
+    n = rng.normal(0, 0.05e-15, x.size)
+    g3, z3, rms3 = cb.charge_fit(x, q + n)
+    assert g3 == pytest.approx(G, rel=0.02) and z3 == pytest.approx(Z, abs=2e-12)
+    assert 0.01e-15 < rms3 < 0.1e-15
+
+
+def test_charge_fit_fails_on_a_swapped_sign_and_garbled_points():
+    x = np.arange(-150e-12, 151e-12, 19e-12)
+    q = -G * (x - Z)
+    with pytest.raises(ValueError, match="swapped"):
+        cb.charge_fit(x, -q)                      # UP and DN swapped
+    with pytest.raises(ValueError, match="sign"):
+        cb.charge_fit(x, np.abs(q) + 1e-15)       # no zero
+    for bx, bq in ((x[:-1], q), (np.where(x > 0, np.nan, x), q), (x, np.full_like(q, np.nan)),
+                   (x[:2], q[:2]), (np.zeros(5), np.arange(5.0))):
+        with pytest.raises(ValueError):
+            cb.charge_fit(bx, bq)
+    # points on one side of the zero only: they do not reach z - 50 ps
+    one = np.arange(-20e-12, 151e-12, 19e-12)
+    with pytest.raises(ValueError, match="span"):
+        cb.charge_fit(one, -G * (one - Z))
+    # the span: points to 45 ps below the zero pass (the early run at ff, 600 MHz, reached -45.6
+    # ps about it), to 35 ps below do not
+    for lo, ok in ((Z - 45e-12, True), (Z - 35e-12, False)):
+        pts = np.array([lo, Z + 32e-12, Z + 70e-12, Z + 120e-12])
+        if ok:
+            assert cb.charge_fit(pts, -G * (pts - Z))[0] == pytest.approx(G, rel=1e-9)
+        else:
+            with pytest.raises(ValueError, match="span"):
+                cb.charge_fit(pts, -G * (pts - Z))
+
+
+def test_cycle_charges_take_each_cycle_in_its_own_window():
+    t_ref = 2e-9 + 6e-9 * np.arange(6)
+    x = np.array([0, 40, -60, 90, -20, 10]) * 1e-12
+    t, i = pump_record(t_ref, x)
+    q, clean = cb.cycle_charges(t, i, t_ref)
+    # each window is the cycle's own (distinct charges: a window shifted by an edge would read
+    # its neighbour's); the last edge has no next one
+    assert np.all(clean[:-1]) and not clean[-1] and np.isnan(q[-1])
+    assert np.allclose(q[:-1], -G * (x[:-1] - Z), rtol=0, atol=0.002e-15)
+    # the sign: a current of the other sign reads the other charge
+    q_neg, _ = cb.cycle_charges(t, -i, t_ref)
+    assert np.allclose(q_neg[:-1], G * (x[:-1] - Z), rtol=0, atol=0.002e-15)
+    # a pulse across a window's end (1 ns before the next edge) leaves both cycles unclean
+    t2, i2 = pump_record(t_ref, x, tail=6e-9 - 1e-9 - 0.05e-12)
+    q2, clean2 = cb.cycle_charges(t2, i2, t_ref)
+    assert not clean2[1] and not clean2[2] and clean2[0] and clean2[3]
+    # a record that ends before a window does: that cycle not clean
+    cut = t < t_ref[3] - 1.5e-9
+    _, clean3 = cb.cycle_charges(t[cut], i[cut], t_ref)
+    assert list(clean3) == [True, True, False, False, False, False]
+
+
+def test_cycle_charges_fail_on_a_garbled_record():
+    t_ref = 2e-9 + 6e-9 * np.arange(4)
+    t, i = pump_record(t_ref, np.zeros(4))
+    for bt, bi, br in ((t, i[:-1], t_ref), (t, np.where(t > 5e-9, np.nan, i), t_ref),
+                       (t[::-1], i, t_ref), (t, i, t_ref[::-1]), (t, i, np.array([])),
+                       (t[:1], i[:1], t_ref)):
+        with pytest.raises(ValueError):
+            cb.cycle_charges(bt, bi, br)
+
+
+def test_cut_after_loss_and_loaded_k_t():
+    c = _cyc([1.5, 40, 80, 120, 160, 200], [1, 1, 1, 0, 1, 1])
+    out = cb.cut_after_loss(c)
+    assert out["x"].size == 4 and not out["whole"][-1] and out["cut"] == 2
+    assert out["t_ref"].size == 4 and out["dev"].shape[0] == 4
+    assert cb.cut_after_loss(_cyc([1, 2, 3], [1, 1, 1]))["x"].size == 3
+    # a start cycle that is not whole does not cut (the start is placed again)
+    assert cb.cut_after_loss(_cyc([1, 2, 3], [0, 1, 1]))["x"].size == 3
+    # -dT/dV: 1.010 ns at -10 mV and 0.990 ns at +10 mV is 1 ns/V; reversed or flat fails
+    assert cb.loaded_k_t(1.010e-9, 0.990e-9, 10e-3) == pytest.approx(1e-9, rel=1e-9)
+    for lo, hi in ((0.990e-9, 1.010e-9), (1e-9, 1e-9), (float("nan"), 1e-9)):
+        with pytest.raises(ValueError):
+            cb.loaded_k_t(lo, hi, 10e-3)
+
+
+def test_check_code():
+    assert cb.check_code(None) is None and cb.check_code(5) == 5
+    for bad in (-1, 8, 2.0, True, "2"):
+        with pytest.raises(ValueError):
+            cb.check_code(bad)
+    body = cb.cap_body(1.2, 2, 0.6, "0 0", code=5)
+    assert "xpfd vdd 0 refd div en" in body and "Vcp cp 0 0.600000" in body
+    assert "Vi2 i2 0 1.2" in body and "Vi1 i1 0 0" in body and "Vi0 i0 0 1.2" in body
+    assert "Cdiv div 0 8f" not in body
+    plain = cb.cap_body(1.2, 2, 0.6, "0 0")
+    assert "xpfd" not in plain and "Cdiv div 0 8f" in plain and "Crefd refd 0 8f" in plain
+
+
+def _mock_runs(monkeypatch, icp=True, garble=None, lost_below=-200e-12):
+    """realign_runs on synthetic runs: the seeks give T0 = 1 ns at the lock VCTRL and 1 ns/V
+    about it, each transient is tests/test_realign.py's ring on the plan (the early side held
+    beyond -170 ps, its cycles beyond ``lost_below`` lost), with a pump of slope G and zero Z
+    on the offsets (pump_record); ``garble`` garbles that record."""
+    calls = []
+
+    def fake_seek(sp, band, v, t0, step, tag="seek", period=None, code=None):
+        calls.append((tag, v, period, code))
+        return (1e-9 - 1e-9 * (v - 0.6), 0.1e-9, 8e-9, np.full(N, 1e-9))
+
+    def fake_sweep(sp, tag, band, v, t0, s, d, step, short_after_loss=False,
+                   short_early=False, code=None, tail=2.2e-9):
+        t_out, t_ref, t_own, t_refm, _ = ring(d, rep=lambda x: rep(x, early_lim=-170e-12),
+                                              mem=early_memory)
+        c = ra.cycles(t_out, t_ref, t_own, t_refm, N, T0)
+        lost = c["x"] < lost_below
+        c["whole"][lost] = False
+        c["e"][lost] = np.nan
+        c["dev"][lost] = np.nan
+        c["placed"] = len(d)
+        calls.append((tag, v, tail, code))
+        x = {"own": t_own, "n1": t_own, "refm": t_refm, "n2": t_refm}
+        if code is not None and icp:
+            t, i = pump_record(c["t_ref"], c["x"])
+            if garble == "nan":
+                i[len(i) // 2] = np.nan
+            if garble == "sign":
+                i = -i
+            x["icp"] = (t, i)
+        return c, T0, x
+    monkeypatch.setattr(cb, "seek", fake_seek)
+    monkeypatch.setattr(cb, "sweep", fake_sweep)
+    monkeypatch.setattr(cb.realign, "replica_skew", lambda *a, **k: (0.0, 0.0, 0.0))
+    return calls
+
+
+def test_realign_runs_reads_the_charge_on_synthetic_runs(monkeypatch):
+    calls = _mock_runs(monkeypatch)
+    f = cb.realign_runs(_Sp(), 2, 0.6, 1e-9, code=2)
+    assert f["charge_slope_a"] == pytest.approx(G, rel=1e-6)
+    assert f["charge_zero_s"] == pytest.approx(Z, abs=0.01e-12)
+    assert f["charge_fit_rms_c"] < 1e-19
+    assert np.all(np.diff(f["charge_x_s"]) >= 0) and f["charge_x_s"].size == f["charge_q_c"].size
+    assert np.allclose(f["charge_q_c"], -G * (f["charge_x_s"] - Z), atol=0.002e-15)
+    # the start cycles and the early run's cycles after its loss have no charge point
+    assert f["charge_x_s"].min() > -200e-12
+    # the loaded K_T from the seeks at VCTRL -+ 10 mV (1 ns/V here), at the lock VCTRL
+    assert f["k_t_loaded_s_per_v"] == pytest.approx(1e-9, rel=1e-9)
+    assert f["vctrl_v"] == pytest.approx(0.6, abs=1e-12) and f["period_s"] == 1e-9
+    tags = [t for t, *_ in calls]
+    assert tags == ["seek_cheap", "seek_cheap_lock", "seek_kt_lo", "seek_kt_hi",
+                    "realign_late0", "realign_early0"]
+    # the seeks and the late run without the PFD, the early run with it
+    assert all(cd is None and p == 1e-9 for _, _, p, cd in calls[:4])
+    assert calls[4][3] is None and calls[5][3] == 2
+    assert f["plan_d_s"] == [d * 1e12 for run in ("late", "early")
+                             for d, _ in cb.grid_plan(1e-9)[run]]
+    # both sides measured: the early side ends in its stall; every key of the model's reader
+    assert f["stall_early"] and not f["early_full"]
+    from ibrim import model as m
+    ra_ = m.Realign.from_runs(f)
+    assert ra_.capture()[0] == f["held_early_s"] < -150e-12
+
+
+def test_realign_runs_without_a_code_has_no_charge(monkeypatch):
+    calls = _mock_runs(monkeypatch)
+    f = cb.realign_runs(_Sp(), 2, 0.6, 1e-9)
+    assert not [k for k in f if k.startswith("charge_")]
+    assert f["k_t_loaded_s_per_v"] == pytest.approx(1e-9, rel=1e-9)
+    assert [t for t, *_ in calls][:4] == ["seek_cheap", "seek_cheap_lock", "seek_kt_lo",
+                                          "seek_kt_hi"]
+    assert {"capture_early_s", "realign_factor", "cycles", "plan", "cpu_s"} <= set(f)
+
+
+def test_realign_runs_fails_on_a_missing_or_garbled_charge_record(monkeypatch):
+    for kw in (dict(icp=False), dict(garble="nan"), dict(garble="sign")):
+        _mock_runs(monkeypatch, **kw)
+        with pytest.raises(ValueError):
+            cb.realign_runs(_Sp(), 2, 0.6, 1e-9, code=2)
+    _mock_runs(monkeypatch)
+    for bad in (8, -1, 1.5):
+        with pytest.raises(ValueError):
+            cb.realign_runs(_Sp(), 2, 0.6, 1e-9, code=bad)
+
+
+def _mock_runs(monkeypatch, icp=True, garble=None, lost_below=-200e-12):
+    """realign_runs on synthetic runs: the seeks give T0 = 1 ns at the lock VCTRL and 1 ns/V
+    about it, each transient is tests/test_realign.py's ring on the plan (the early side held
+    beyond -170 ps, its cycles beyond ``lost_below`` lost), with a pump of slope G and zero Z
+    on the offsets (pump_record); ``garble`` garbles that record."""
+    calls = []
+
+    def fake_seek(sp, band, v, t0, step, tag="seek", period=None, code=None):
+        calls.append((tag, v, period, code))
+        return (1e-9 - 1e-9 * (v - 0.6), 0.1e-9, 8e-9, np.full(N, 1e-9))
+
+    def fake_sweep(sp, tag, band, v, t0, s, d, step, short_after_loss=False,
+                   short_early=False, code=None, tail=2.2e-9):
+        t_out, t_ref, t_own, t_refm, _ = ring(d, rep=lambda x: rep(x, early_lim=-170e-12),
+                                              mem=early_memory)
+        c = ra.cycles(t_out, t_ref, t_own, t_refm, N, T0)
+        lost = c["x"] < lost_below
+        c["whole"][lost] = False
+        c["e"][lost] = np.nan
+        c["dev"][lost] = np.nan
+        c["placed"] = len(d)
+        calls.append((tag, v, tail, code))
+        x = {"own": t_own, "n1": t_own, "refm": t_refm, "n2": t_refm}
+        if code is not None and icp:
+            t, i = pump_record(c["t_ref"], c["x"])
+            if garble == "nan":
+                i[len(i) // 2] = np.nan
+            if garble == "sign":
+                i = -i
+            x["icp"] = (t, i)
+        return c, T0, x
+    monkeypatch.setattr(cb, "seek", fake_seek)
+    monkeypatch.setattr(cb, "sweep", fake_sweep)
+    monkeypatch.setattr(cb.realign, "replica_skew", lambda *a, **k: (0.0, 0.0, 0.0))
+    return calls
+
+
+def test_realign_runs_reads_the_charge_on_synthetic_runs(monkeypatch):
+    calls = _mock_runs(monkeypatch)
+    f = cb.realign_runs(_Sp(), 2, 0.6, 1e-9, code=2)
+    assert f["charge_slope_a"] == pytest.approx(G, rel=1e-6)
+    assert f["charge_zero_s"] == pytest.approx(Z, abs=0.01e-12)
+    assert f["charge_fit_rms_c"] < 1e-19
+    assert np.all(np.diff(f["charge_x_s"]) >= 0) and f["charge_x_s"].size == f["charge_q_c"].size
+    assert np.allclose(f["charge_q_c"], -G * (f["charge_x_s"] - Z), atol=0.002e-15)
+    # the start cycles and the early run's cycles after its loss have no charge point
+    assert f["charge_x_s"].min() > -200e-12
+    # the loaded K_T from the seeks at VCTRL -+ 10 mV (1 ns/V here), at the lock VCTRL
+    assert f["k_t_loaded_s_per_v"] == pytest.approx(1e-9, rel=1e-9)
+    assert f["vctrl_v"] == pytest.approx(0.6, abs=1e-12) and f["period_s"] == 1e-9
+    tags = [t for t, *_ in calls]
+    assert tags == ["seek_cheap", "seek_cheap_lock", "seek_kt_lo", "seek_kt_hi",
+                    "realign_late0", "realign_early0"]
+    # the seeks and the late run without the PFD, the early run with it
+    assert all(cd is None and p == 1e-9 for _, _, p, cd in calls[:4])
+    assert calls[4][3] is None and calls[5][3] == 2
+    assert f["plan_d_s"] == [d * 1e12 for run in ("late", "early")
+                             for d, _ in cb.grid_plan(1e-9)[run]]
+    # both sides measured: the early side ends in its stall; every key of the model's reader
+    assert f["stall_early"] and not f["early_full"]
+    from ibrim import model as m
+    ra_ = m.Realign.from_runs(f)
+    assert ra_.capture()[0] == f["held_early_s"] < -150e-12
+
+
+def test_realign_runs_without_a_code_has_no_charge(monkeypatch):
+    calls = _mock_runs(monkeypatch)
+    f = cb.realign_runs(_Sp(), 2, 0.6, 1e-9)
+    assert not [k for k in f if k.startswith("charge_")]
+    assert f["k_t_loaded_s_per_v"] == pytest.approx(1e-9, rel=1e-9)
+    assert [t for t, *_ in calls][:4] == ["seek_cheap", "seek_cheap_lock", "seek_kt_lo",
+                                          "seek_kt_hi"]
+    assert {"capture_early_s", "realign_factor", "cycles", "plan", "cpu_s"} <= set(f)
+
+
+def test_realign_runs_fails_on_a_missing_or_garbled_charge_record(monkeypatch):
+    for kw in (dict(icp=False), dict(garble="nan"), dict(garble="sign")):
+        _mock_runs(monkeypatch, **kw)
+        with pytest.raises(ValueError):
+            cb.realign_runs(_Sp(), 2, 0.6, 1e-9, code=2)
+    _mock_runs(monkeypatch)
+    for bad in (8, -1, 1.5):
+        with pytest.raises(ValueError):
+            cb.realign_runs(_Sp(), 2, 0.6, 1e-9, code=bad)
+
+
+def test_early_loss_takes_the_point_before_a_lost_buffer():
+    aims = np.array([0, -19, 30, -57, 30, -95, 30, -133]) * 1e-12
+    # the buffer after -95 ps (index 6) lost its count: the -95 ps point is the loss, cut there
+    c = _cyc([1.5, -3, 50, -43, 60, -208, 38, 10], [1, 1, 1, 1, 1, 1, 0, 1])
+    out = cb.early_loss(c, aims)
+    assert out["x"].size == 6 and not out["whole"][5] and np.isnan(out["e"][5])
+    assert out["x"][5] == pytest.approx(-208e-12) and np.all(out["whole"][:5])
+    assert c["whole"][5]                                   # the input is left as it was
+    # an early point lost itself: cut after it, the point before untouched
+    c2 = _cyc([1.5, -3, 50, -43, 60, -208, 38], [1, 1, 1, 1, 1, 0, 1])
+    out2 = cb.early_loss(c2, aims[:7])
+    assert out2["x"].size == 6 and not out2["whole"][5] and out2["whole"][4]
+    # no loss: nothing cut
+    assert cb.early_loss(_cyc([1.5, -3, 50], [1, 1, 1]), aims[:3])["x"].size == 3
+
+
+def test_realign_runs_at_800_mhz_scale_the_seeks_and_the_runs(monkeypatch):
+    """At a period of 1.25 ns the seeks get that period, the runs the plan at it and a tail
+    after their last REF edge 1.25 times as long."""
+    calls = _mock_runs(monkeypatch)
+    # the synthetic ring runs at 1 ns whatever the period: it takes the 1 ns plan
+    asked = []
+    monkeypatch.setattr(cb, "grid_plan", lambda period: asked.append(period) or GRID_1NS)
+    f = cb.realign_runs(_Sp(), 2, 0.6, 1e-9, code=2, period=1.25e-9)
+    assert asked == [1.25e-9]
+    seeks = [c for c in calls if c[0].startswith("seek")]
+    runs = [c for c in calls if c[0].startswith("realign")]
+    assert [p for _, _, p, _ in seeks] == [1.25e-9] * 4
+    assert [t for _, _, t, _ in runs] == [pytest.approx(2.75e-9)] * 2
+    assert f["period_s"] == 1.25e-9
+    # VCTRL moved to where the (synthetic) ring runs at 1.25 ns: 1 ns/V, 250 ps longer
+    assert f["vctrl_v"] == pytest.approx(0.35, abs=1e-9)
+
+
+GRID_1NS = cb.grid_plan(1e-9)
+
+
+def test_early_loss_takes_the_point_before_a_lost_buffer():
+    aims = np.array([0, -19, 30, -57, 30, -95, 30, -133]) * 1e-12
+    # the buffer after -95 ps (index 6) lost its count: the -95 ps point is the loss, cut there
+    c = _cyc([1.5, -3, 50, -43, 60, -208, 38, 10], [1, 1, 1, 1, 1, 1, 0, 1])
+    out = cb.early_loss(c, aims, 1e-9)
+    assert out["x"].size == 6 and not out["whole"][5] and np.isnan(out["e"][5])
+    assert out["x"][5] == pytest.approx(-208e-12) and np.all(out["whole"][:5])
+    assert c["whole"][5]                                   # the input is left as it was
+    # a buffer that holds N periods but lags a period off the start (the count lost): the same
+    c3 = _cyc([1.5, -3, 50, -43, 60, -194, 312, 287], [1, 1, 1, 1, 1, 1, 1, 0])
+    c3["lag"] = np.array([586, 583, 591, 573, 592, 461, 1085, 301]) * 1e-12
+    out3 = cb.early_loss(c3, aims, 1e-9)
+    assert out3["x"].size == 6 and not out3["whole"][5] and np.all(out3["whole"][:5])
+    # a buffer 0.05 period off the start's lag is not (a late buffer's lag moves a little)
+    c3["lag"][6] = 636e-12
+    c3["whole"][7] = True
+    c3["e"][7] = 1.1 * c3["x"][7]
+    assert cb.early_loss(c3, aims, 1e-9)["x"].size == 8
+    # but one whose displacement has the other sign than its offset is garbled
+    c3["e"][6] = -0.4e-9
+    out4 = cb.early_loss(c3, aims, 1e-9)
+    assert out4["x"].size == 6 and not out4["whole"][5]
+    # near zero either sign passes
+    c5 = _cyc([1.5, -3, 15, -43], [1, 1, 1, 1])
+    c5["e"][2] = -2e-12
+    assert cb.early_loss(c5, aims[:4], 1e-9)["x"].size == 4
+    # an early point lost itself: cut after it, the point before untouched
+    c2 = _cyc([1.5, -3, 50, -43, 60, -208, 38], [1, 1, 1, 1, 1, 0, 1])
+    out2 = cb.early_loss(c2, aims[:7], 1e-9)
+    assert out2["x"].size == 6 and not out2["whole"][5] and out2["whole"][4]
+    # no loss: nothing cut
+    assert cb.early_loss(_cyc([1.5, -3, 50], [1, 1, 1]), aims[:3], 1e-9)["x"].size == 3

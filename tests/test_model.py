@@ -282,15 +282,15 @@ def test_relock_bad_input_fails():
 
 def test_settling_holds_the_capture_range():
     """A start 2.6 % slow (about -260 ps a reference cycle) on a curve whose early end
-    over-corrects (slope 3 beyond -100 ps): with every offset held the realignment rings between
-    the steep early end and the late side; with the range that the capture runs measured (a
+    over-corrects (slope 3 beyond -100 ps): with the range that the capture runs measured (a
     stall beyond -120 ps), the cycles beyond it are lost (the ring's own edge passes) until the
-    loop's correction pulls the ring in, and the loop settles in another count. Where every
-    offset lies inside the range the range changes nothing."""
+    loop's correction pulls the ring in, and the loop settles. Without a range given the curve's
+    own outermost point (-120 ps) bounds it the same way (the curve is not extrapolated), so the
+    count is the same. Where every offset lies inside the range the range changes nothing."""
     f0, slope, n, icp, c = 1e9, 0.85e9, 10, 60e-6, 3e-12
     ring = m.MeasuredRing([0.4, 0.8], [f0 + slope * (0.4 - 0.6), f0 + slope * (0.8 - 0.6)])
-    x = np.array([-120.0, -100.0, -50.0, 0.0, 50.0, 100.0]) * PS
-    e = np.array([-160.0, -100.0, -50.0, 0.0, 50.0, 100.0]) * PS
+    x = np.array([-120.0, -100.0, -50.0, 0.0, 50.0, 100.0, 400.0]) * PS
+    e = np.array([-160.0, -100.0, -50.0, 0.0, 50.0, 100.0, 400.0]) * PS
     cv = m.RealignCurve(x, e, x, np.zeros_like(x), 0.0, 1.0, 0.0)
     cap = (-120 * PS, math.inf)
     v0 = 0.6 - 0.03
@@ -298,7 +298,7 @@ def test_settling_holds_the_capture_range():
     assert run["lost"][:3].all() and run["x"][1] < run["x"][0] < -120 * PS   # lost, drifting
     k_cap = m.settling_cycles(ring, v0, n, icp, c, tol=1 * PS, curve=cv, capture=cap)
     k_all = m.settling_cycles(ring, v0, n, icp, c, tol=1 * PS, curve=cv)
-    assert 0 < k_cap < 200 and k_cap != k_all
+    assert 0 < k_cap < 200 and k_cap == k_all
     v1 = 0.6 - 0.002
     assert (m.settling_cycles(ring, v1, n, icp, c, tol=1 * PS, curve=cv, capture=cap)
             == m.settling_cycles(ring, v1, n, icp, c, tol=1 * PS, curve=cv))

@@ -29,17 +29,19 @@ def ring():
 
 def steep_curve():
     """The displacement follows the offset (rho = 1) from -100 ps on, and over-corrects with a
-    slope of 20 beyond it (e(-120 ps) = -500 ps; the outermost segment's line goes on past
-    -120 ps); no memory."""
-    x = np.array([-120, -100, -50, 0, 50, 100, 200]) * PS
-    e = np.array([-500, -100, -50, 0, 50, 100, 200]) * PS
+    slope of 20 beyond it (e(-120 ps) = -500 ps; not extrapolated past -120 ps); no memory."""
+    x = np.array([-120, -100, -50, 0, 50, 100, 200, 400]) * PS
+    e = np.array([-500, -100, -50, 0, 50, 100, 200, 400]) * PS
     return m.RealignCurve(x, e, x, np.zeros_like(x), 0.0, 1.0, 0.0)
 
 
 def test_the_steep_curve():
     cv = steep_curve()
     assert cv.e(-110 * PS) == pytest.approx(-300 * PS, rel=1e-9)
-    assert cv.e(-140 * PS) == pytest.approx(-900 * PS, rel=1e-9)
+    for x in (-140 * PS, -120.001 * PS, 400.001 * PS):
+        with pytest.raises(ValueError, match="not extrapolated"):
+            cv.e(x)
+    assert cv.e(-120 * PS) == pytest.approx(-500 * PS, rel=1e-9)
     assert cv.e(80 * PS) == pytest.approx(80 * PS, rel=1e-9)
 
 
@@ -47,15 +49,15 @@ V_SLOW = V_LOCK - 0.033          # the ring 3 % slow: N periods 306 ps over T_re
 
 
 def test_settle_state_holds_the_capture_range():
-    """From a start 306 ps slow a cycle (held: x = -306 ps), every offset held runs the steep
-    early end into a cycle slip; with the capture range the first cycles (beyond -120 ps) are
-    lost, the pump pulls the ring in, and the loop settles at the lock point."""
+    """From a start 306 ps slow a cycle (held: x = -306 ps), the first cycles (beyond -120 ps)
+    are lost, the pump pulls the ring in, and the loop settles at the lock point; without a
+    range given, the curve's outermost point bounds the recursion the same way (the curve is not
+    extrapolated, so the steep early end is never run past -120 ps into a cycle slip)."""
     cv = steep_curve()
     g0 = T - N / ring().f(V_SLOW)
     assert g0 == pytest.approx(-306 * PS, rel=0.01)
-    with pytest.raises(ValueError, match="cycle slip"):
-        m.settle_state(ring(), V_SLOW, N, ICP, C, curve=cv)
     st = m.settle_state(ring(), V_SLOW, N, ICP, C, curve=cv, capture=CAPTURE)
+    assert m.settle_state(ring(), V_SLOW, N, ICP, C, curve=cv) == st
     # settled at the ring's lock point (x0 = x_os = 0: the offset at the pump's zero)
     assert st["v"] == pytest.approx(V_LOCK, abs=1e-7)
     assert abs(st["p"]) < 1e-15 and st["m"] == 0.0
@@ -76,13 +78,14 @@ def test_settle_state_holds_the_capture_range():
 
 def test_the_settled_start_passes_the_capture_range_on():
     """realign_run's start 'settled' and step_response settle with the capture range they are
-    given: from the slow start they start settled (errors 0), without it they slip."""
+    given: from the slow start they start settled (errors 0); a range narrower than the curve's
+    points is the one that counts."""
     cv = steep_curve()
     r = np.full(12, T)
-    with pytest.raises(ValueError, match="cycle slip"):
-        m.realign_run(ring(), V_SLOW, N, ICP, r, C, curve=cv, start="settled")
-    with pytest.raises(ValueError, match="cycle slip"):
-        m.step_response(ring(), V_SLOW, N, ICP, r, C, curve=cv)
+    lost = [np.count_nonzero(m.realign_run(ring(), V_SLOW, N, ICP, np.full(60, T), C, curve=cv,
+                                           capture=cap)["lost"])
+            for cap in ((LIMIT, 250 * PS), CAPTURE)]
+    assert lost[0] > lost[1] > 0
     run = m.realign_run(ring(), V_SLOW, N, ICP, r, C, curve=cv, start="settled",
                         capture=CAPTURE)
     assert np.max(np.abs(run["x"])) < 1e-15 and not run["lost"].any()
@@ -94,13 +97,14 @@ def test_a_step_beyond_the_limit_loses_exactly_its_cycle():
     """A REF edge 140 ps early on the settled loop: with the capture range the step's cycle is
     lost (e = x = -140 ps), the pump's answer (beta x 140 = 28 ps) brings the next offset to
     -112 ps, inside the range, where the curve realigns it (e = -100 + 20 x (-12) = -340 ps), and
-    the loop settles; with every offset held the steep end over-corrects, the offsets grow from
-    one early excursion to the next, and the run slips a cycle."""
+    the loop settles; without a range given the curve's outermost point (-120 ps) is the range
+    (the curve is not extrapolated): the same response."""
     cv = steep_curve()
     r = np.full(30, T)
     r[5] -= 140 * PS
-    with pytest.raises(ValueError, match="cycle slip"):
-        m.step_response(ring(), V_LOCK, N, ICP, r, C, curve=cv)
+    assert np.array_equal(m.step_response(ring(), V_LOCK, N, ICP, r, C, curve=cv),
+                          m.step_response(ring(), V_LOCK, N, ICP, r, C, curve=cv,
+                                          capture=CAPTURE))
     run = m.realign_run(ring(), V_LOCK, N, ICP, r, C, curve=cv, start="settled",
                         capture=CAPTURE)
     assert np.nonzero(run["lost"])[0].tolist() == [5]

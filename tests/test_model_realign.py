@@ -243,7 +243,7 @@ def test_wake_charge_share_startup_and_a_row_that_fails():
             m.relock_wake(ring, 0.6, n, icp, c, **bad)
 
 
-def test_a_wake_beyond_the_last_captured_point_of_a_full_side_relocks():
+def test_a_wake_beyond_the_last_measured_point_loses_its_cycle():
     ring, n, c = linear_ring(), 10, 3e-12
     icp = icp_for(0.2, n)
     w = m.relock_wake(ring, 0.6, n, icp, c, c_cp=0.1e-12, v_cp=1.0)
@@ -255,13 +255,13 @@ def test_a_wake_beyond_the_last_captured_point_of_a_full_side_relocks():
     full = m.Realign.from_runs(dict(runs, late_full=True, stall_late=False))
     cut = m.Realign.from_runs(dict(runs, late_full=False, stall_late=True))
     kw = dict(c_cp=0.1e-12, v_cp=1.0)
-    # every late point of the sweep captured: no limit there, the wake is realigned and relocks
-    w_full = m.relock_wake(ring, 0.6, n, icp, c, capture=full.capture(), **kw)
-    assert w_full["lost"] == 0 and w_full["relock_s"] == approx(w["relock_s"])
-    # a lost point at the sweep's end: the first cycle lies beyond it and is lost
-    w_cut = m.relock_wake(ring, 0.6, n, icp, c, capture=cut.capture(), **kw)
-    assert w_cut["run"]["lost"][0] and w_cut["lost"] >= 1
-    assert w_cut["relock_s"] is None or w_cut["relock_s"] > w["relock_s"]
+    # the curve is not extrapolated: with every late point captured (no stall) or with a stall
+    # after the last, the first cycle lies beyond the outermost point and is lost, the same way
+    assert full.capture() == cut.capture() == (-33e-12, 0.5 * w["first_x"])
+    for ra in (full, cut):
+        w_cut = m.relock_wake(ring, 0.6, n, icp, c, capture=ra.capture(), **kw)
+        assert w_cut["run"]["lost"][0] and w_cut["lost"] >= 1
+        assert w_cut["relock_s"] is None or w_cut["relock_s"] > w["relock_s"]
     for bad in ((math.inf, 1.0), (-1.0, -math.inf), (0.0, float("nan")), (1.0, -1.0)):
         with pytest.raises(ValueError):
             m.realign_run(ring, 0.6, n, icp, np.full(5, T), c, capture=bad)
@@ -298,11 +298,13 @@ def test_realign_from_runs():
     assert ra.startup_excess(6) == approx(48e-12, rel=1e-9)
     short = dict(GOOD, startup_periods_s=[1037e-12, 1011e-12])
     assert m.Realign.from_runs(short).startup_excess(10) == approx(48e-12, rel=1e-9)
-    # a side with no stall sets no limit; a side where one came keeps its outermost whole point
-    assert m.Realign.from_runs(dict(GOOD, stall_late=False)).capture() == (-33e-12, math.inf)
-    assert m.Realign.from_runs(dict(GOOD, stall_early=False)).capture() == (-math.inf, 189e-12)
-    assert m.Realign.from_runs(dict(GOOD, stall_early=False, stall_late=False)).capture() == (
-        -math.inf, math.inf)
+    # a side with no stall ends at its outermost measured point too (the curve is not
+    # extrapolated); a side where one came keeps its outermost whole point
+    assert m.Realign.from_runs(dict(GOOD, stall_late=False)).capture() == (-33e-12, 189e-12)
+    assert m.Realign.from_runs(dict(GOOD, stall_early=False)).capture() == (-33e-12, 189e-12)
+    # the range is never wider than the curve's points
+    narrow = dict(GOOD, **curve_keys(1.22, -0.1, 3e-12, -20e-12, 150e-12))
+    assert m.Realign.from_runs(narrow).capture() == (-20e-12, 150e-12)
     # held points beyond the early limit: the limit is the outermost of them
     held = dict(GOOD, held_early_s=-80e-12, **curve_keys(1.22, -0.1, 3e-12, -80e-12, 189e-12))
     assert m.Realign.from_runs(held).capture() == (-80e-12, 189e-12)
@@ -353,18 +355,21 @@ def test_realign_passes_the_runs_through_and_checks_them(monkeypatch):
     mod.BenchError = type("OtherBenchError", (Exception,), {})
     seen = []
 
-    def runs(sp, band, v_lock, k_t):
-        seen.append((sp, band, v_lock, k_t))
+    def runs(sp, band, v_lock, k_t, code=None, period=None):
+        seen.append((sp, band, v_lock, k_t, code, period))
         return dict(GOOD)
     mod.realign_runs = runs
     monkeypatch.setitem(sys.modules, "capture_bench", mod)
     ra = mb._realign("sp", 3, 0.7, 0.9e-9)
-    assert seen == [("sp", 3, 0.7, 0.9e-9)] and ra.rho == 1.22
-    mod.realign_runs = lambda sp, band, v, k: dict(GOOD, realign_factor=float("nan"))
+    assert seen == [("sp", 3, 0.7, 0.9e-9, None, pytest.approx(1e-9))] and ra.rho == 1.22
+    # the pump code and the ratio's lock period reach the runs (N = 8: 1.25 ns)
+    mb._realign("sp", 3, 0.7, 0.9e-9, 2, 8)
+    assert seen[-1] == ("sp", 3, 0.7, 0.9e-9, 2, pytest.approx(1.25e-9))
+    mod.realign_runs = lambda sp, band, v, k, **kw: dict(GOOD, realign_factor=float("nan"))
     with pytest.raises(mb.BenchError):
         mb._realign("sp", 3, 0.7, 0.9e-9)
 
-    def broken(sp, band, v, k):
+    def broken(sp, band, v, k, **kw):
         raise mod.BenchError("seek: no edge")
     mod.realign_runs = broken
     with pytest.raises(mb.BenchError, match="seek"):
@@ -400,9 +405,10 @@ def test_the_curve_sets_the_large_offsets_and_rho_the_small():
     cv = m.RealignCurve(x, e, x, np.zeros_like(x), x0, rho, mu)
     assert cv.e(150 * PS) == approx(120 * PS + 80 * PS, rel=1e-9)
     assert cv.e(-150 * PS) == approx(-180 * PS, rel=1e-9)
-    # beyond the outermost point the outermost segment's line goes on (1.6 here, not rho)
-    assert cv.e(400 * PS) == approx(e[-1] + 1.6 * 100 * PS, rel=1e-9)
-    assert cv.e(-300 * PS) == approx(-360 * PS, rel=1e-9)
+    # beyond the outermost point the curve is not extrapolated
+    for xb in (400 * PS, -300 * PS):
+        with pytest.raises(ValueError, match="not extrapolated"):
+            cv.e(xb)
     r = np.full(30, T)
     r[5] += 150 * PS
     straight = m.step_response(ring, 0.6, n, icp, r, c, rho, mu, x0)
@@ -524,3 +530,21 @@ def test_the_relock_frequency_criterion_is_seen_and_can_miss():
     weak = m.relock_wake(ring, 0.6, n, 1e-12, c, **kw)
     assert weak["freq_err_at"] == approx(0.012, rel=0.03)
     assert weak["freq_err_at"] > 0.01 and weak["relock_s"] is None
+
+
+def test_realign_from_runs_takes_the_delivered_charge():
+    ra = m.Realign.from_runs(GOOD)
+    assert math.isnan(ra.q_slope) and ra.period == 1e-9
+    runs = dict(GOOD, charge_slope_a=70e-6, charge_zero_s=-4e-12, charge_fit_rms_c=0.1e-15,
+                k_t_loaded_s_per_v=1.7e-9, period_s=1.25e-9)
+    ra = m.Realign.from_runs(runs)
+    assert (ra.q_slope, ra.q_zero, ra.q_rms) == (70e-6, -4e-12, 0.1e-15)
+    assert (ra.k_t_seek, ra.period) == (1.7e-9, 1.25e-9)
+    # a slope of the wrong sign (the pump's charge rising with the offset), a missing part of
+    # the charge's keys, a figure that is not a number and a period off the ratios all fail
+    for bad in (dict(runs, charge_slope_a=-70e-6), dict(runs, charge_slope_a=0.0),
+                {k: v for k, v in runs.items() if k != "charge_zero_s"},
+                dict(runs, charge_fit_rms_c=float("nan")), dict(runs, charge_slope_a="70e-6"),
+                dict(runs, period_s=10e-9), dict(runs, k_t_loaded_s_per_v=float("nan"))):
+        with pytest.raises(ValueError):
+            m.Realign.from_runs(bad)

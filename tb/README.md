@@ -17,6 +17,16 @@ missing from cocotb's result file, or a result file is missing or unreadable. Wh
 - `reset_tb.sv`: the reset test, plain SystemVerilog: counts the output bits of ibrim_ctrl that
   are X or Z while rst_n is low and for 40 cycles after, with reg_rdata read at every address.
 - `run_logic.py`: builds and runs both.
+- `test_cold_lock.py` and `rtl_cold_lock.py`: the cold lock read from the logic for the model
+  bench (benches/model_bench.py, cold_lock_us; not a case of the logic bench). The RTL closes its
+  loop around ibrim.plant.MeasuredPlant, a plant built from one corner point's measured figures
+  (the band frequencies at the preset, the loop's ring, the delivered pump charge, C, the
+  realignment curve and capture range, the start-up, the trim run's pump zeros and sampler
+  decision), with the logic bench's harness; `rtl_cold_lock.run(point, workdir)` builds and runs
+  it and returns the lock's time (or cal_fail, a cycle slip, or no lock within its bound of 10000
+  cycles). Known answers in tests/test_rtl_cold_lock.py (a lock at the sequence's 953 cycles, a
+  lock after a time-out and a recalibration past 15 us, a cal_fail); the plant's own in
+  tests/test_plant.py.
 
 | Case | What it checks (each bounded in reference cycles) |
 |---|---|
