@@ -607,7 +607,8 @@ def charge_fit(x, q, half=CHARGE_HALF, span=CHARGE_SPAN):
     (g, z, rms): g = -dQ/dx (A; > 0 for a working loop: a later reference edge, x > 0, means a
     fast ring, and the pump takes charge off), z (s), the rms residual (C). Raises ValueError
     with points that are not finite or differ in number, a charge that does not change sign,
-    fewer than 3 points within ``half`` of z, points that do not reach z -+ ``span``, or g <= 0
+    fewer than 3 points within ``half`` of z, points that do not hold z between them or spread
+    over less than 2 ``span``, or g <= 0
     (UP and DN swapped, or a sign error)."""
     x = np.asarray(x, dtype=float)
     q = np.asarray(q, dtype=float)
@@ -641,10 +642,13 @@ def charge_fit(x, q, half=CHARGE_HALF, span=CHARGE_SPAN):
     else:
         raise ValueError("charge fit: the selection about the zero does not settle")
     xs = x[sel]
-    if xs.min() > z - span or xs.max() < z + span:
+    # the points must hold the zero between them and spread over 2 x span (not -+span each
+    # side: a pump whose zero lies far from zero offset, a weak one, keeps its points on one side
+    # of the plan's grid; with Icp / 16 the zero lay 80 to 100 ps late, 21 Dec)
+    if not (xs.min() < z < xs.max()) or xs.max() - xs.min() < 2 * span:
         raise ValueError(f"charge fit: the points span {(xs.min() - z) * 1e12:.1f} to "
-                         f"{(xs.max() - z) * 1e12:.1f} ps about the zero, at least "
-                         f"-+{span * 1e12:.0f} ps needed")
+                         f"{(xs.max() - z) * 1e12:.1f} ps about the zero: they must hold it "
+                         f"and spread over at least {2 * span * 1e12:.0f} ps")
     rms = float(np.sqrt(np.mean((q[sel] - (a + b * xs)) ** 2)))
     return float(-b), float(z), rms
 

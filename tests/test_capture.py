@@ -383,18 +383,21 @@ def test_charge_fit_fails_on_a_swapped_sign_and_garbled_points():
                    (x[:2], q[:2]), (np.zeros(5), np.arange(5.0))):
         with pytest.raises(ValueError):
             cb.charge_fit(bx, bq)
-    # points on one side of the zero only: they do not reach z - 50 ps
-    one = np.arange(-20e-12, 151e-12, 19e-12)
-    with pytest.raises(ValueError, match="span"):
+    # points on one side of the zero only: no sign change, no zero
+    one = Z + np.arange(5e-12, 151e-12, 19e-12)
+    with pytest.raises(ValueError, match="sign"):
         cb.charge_fit(one, -G * (one - Z))
-    # the span: points to 45 ps below the zero pass (the early run at ff, 600 MHz, reached -45.6
-    # ps about it), to 35 ps below do not
-    for lo, ok in ((Z - 45e-12, True), (Z - 35e-12, False)):
-        pts = np.array([lo, Z + 32e-12, Z + 70e-12, Z + 120e-12])
+    # the spread: points that hold the zero and spread over 80 ps pass, over 60 ps do not; a
+    # zero near the end of the points (a weak pump's, far from zero offset) passes where they
+    # hold it (Icp / 16: the points reached 96 ps below the zero and 16 ps above)
+    for pts, ok in (([Z - 10e-12, Z + 20e-12, Z + 75e-12], True),
+                    ([Z - 10e-12, Z + 20e-12, Z + 50e-12], False),
+                    ([Z - 96e-12, Z - 60e-12, Z - 25e-12, Z + 16e-12], True)):
+        pts = np.array(pts)
         if ok:
             assert cb.charge_fit(pts, -G * (pts - Z))[0] == pytest.approx(G, rel=1e-9)
         else:
-            with pytest.raises(ValueError, match="span"):
+            with pytest.raises(ValueError, match="spread"):
                 cb.charge_fit(pts, -G * (pts - Z))
 
 

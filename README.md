@@ -214,40 +214,38 @@ the realignment error on CLKOUT: lock 2.96 / 0.46 / 6.84 ps at tt / ss / ff, hel
 0.64 ps over the last 10 cycles; the spur meets its stretch limit at every corner (-44.70 /
 -47.66 / -42.87 dBc).
 
-**The model** carries the realignment factor rho, the memory slope mu and the zero offset x0 that
-the capture runs measure at the corner (at the band of lock at 1.0 GHz and the VCTRL where ring
-and counter run at that period; at N = 6 and 8 borrowed from
-N = 10's band, which the bench's realign_ratio and realign_band say), and since 20 Dec their
-measured curve: the displacement and the next own edge's shift at every captured and held point,
-out to +300 and -185 ps (the early side beyond -125 ps on a 20 ps grid), piecewise linear, which the recursion takes in place of the straight
-rho and mu (the linearised bandwidth and peaking keep the fitted rho and mu). Beyond the early
-limit the capture runs find two kinds of point: held ones at ss (the edge waits at the window's
-opening and the ring restarts from it) and stalls at tt and ff (the edge is lost and the cycles
-after it garbled); a cycle beyond the last whole point before a stall is lost in the model, and a
-side with no stall has no limit (docs/notes/model-realignment.md). The output's jitter transfer
-over all N edges gives peaking_db; the wake has CP's charge share at ISO's release, the ring's
-first periods after EN and that range, and the ring is measured at the wake's VCTRL where that
-lies outside its other points. On these definitions peaking misses at tt and ff (the output's
-transfer peaks even with a clean replacement, growing with the per-cycle gain), and the relock
-rows are met at every point. The cold lock misses (prints nan) when the loop's settling runs past
-the logic's SETTLE_CYC, or when the logic's trim search ends in cal_fail: at each of the row's
-points the model bench runs the pfd bench's deck (benches/pfd.sp) at that point's band, pump code
-and VCTRL, without mismatch, and runs the logic's search on its points (ibrim.pfd.trim_cal_fails;
-mismatch is the static-phase-error row's, on the pfd bench). Checked once on the transistors (`make wake CORNER=C`, not in CI,
-docs/notes/wake-check.md): the transistor loop relocks after 100 us of standby in 0.23 us at tt
-and 0.13 us at ss (model 0.08 and 0.16 us at the time), but at ff it does not relock within 30
-cycles where the model relocks in 0.06 us: the model's wake is optimistic there; at ff, 125 C
-(20 Dec, the measured curve in the model) the transistors relock in 0.10 us and the model in 0.14
-us. The agreement bench (150 ps late and early steps of REF, each from a settled loop, `make
-agreement`; on the drawn ring's extraction, the runs of the CI run above): tt 2.92 %, ss 7.02 %,
-ff 55.14 %, missed at ff on the early step (its late step 8.70 %). There the step lands between
-the capture runs' last two early points (-139.5 and -182.2 ps at the mux), where the curve's slope
-is 2.2: the step's own cycle agrees (transistors -279.7 ps, model -261.5 ps), the next does not
-(+33.8 against +202.1 ps), because the model restarts the ring from the displaced edge with the
-memory extrapolated past its last point; on the schematic before the ring was drawn the row read
-5.54 / 13.98 / 13.33 %, met (docs/notes/ring-redesign.md, section 8). A cycle of the model's wake
-that slips (an offset beyond half a reference period) prints the relock figures as nan, so a row
-that reads such a wake fails.
+**The model** (benches/model_bench.py; docs/notes/model-loop-gain.md) takes its parameters from
+what the blocks deliver where the loop settles. Its pump gain is the charge that the PFD and pump
+deliver a cycle per unit of offset at the mux, measured in the capture runs with the PFD,
+sampler, bias and pump at the point's code (1.10 to 1.32 times the pump's DC current at 1.0 GHz:
+the both-on time and the switches' edges); its K_T is the loop ring's (the ring alone's points
+with the counter's and PFD's loads, 0.3 to 0.6 % on the period, at the VCTRL where ring and
+counter run at the lock period). The realignment factor rho, the memory slope mu, the zero offset
+x0 and the measured curve (the displacement and the next own edge's shift at every captured and
+held point) come from the capture runs at each ratio's own band and lock period, on a 34 ps grid
+from -255 to +459 ps with two search points to +595 ps (docs/notes/capture-grid.md); the curve is
+piecewise linear and not extrapolated: an offset beyond its outermost measured point loses its
+cycle. The late side met no stall at any corner (the mux waits for a late edge). The loop runs on
+the band that the logic's own search chooses (the RTL on the bench's frequencies at the preset;
+its integer counts chose the band next to the bench's SAR's at some points, ff, N = 8 among
+them, in the runs of 21 Dec). The output's jitter transfer over all N edges gives peaking_db. The cold lock is read
+from the logic itself: the RTL in Icarus closes its loop around a plant built from the point's
+measured figures and the trim run's pump zeros and sampler decision (ibrim.plant,
+tb/rtl_cold_lock.py), and cold_lock_us is the time at which its lock rises and holds, its lock
+detector, time-outs, recalibrations and cal_fail included. The wake has CP's charge share at
+ISO's release, the ring's first periods after EN, the capture range, and settles at the pump's
+zero of each of the background trim's two dither codes (the trim run at the relock rows' points;
+the worse of the two). On these definitions peaking misses at every corner (the output's transfer
+peaks even with a clean replacement, growing with the per-cycle gain and with rho + mu), and the
+bandwidth, cold-lock and relock rows are met. Checked on the transistors (`make wake CORNER=C`,
+not in CI, docs/notes/wake-check.md, 21 Dec, with the model of 9c07e9b): the transistor loop
+relocks after 100 us of standby in 0.02 us at ff, -40 C, 0.10 us at ff, 125 C, 0.22 us at tt and
+0.07 us at ss, -40 C. The agreement bench (150 ps late and early steps of REF, each from a
+settled loop, `make agreement`) reads the largest of four parts, each step's whole response and
+its settling from the step's cycle k + 2 on; with the loop gain halved or doubled the settling
+part reads 35 to 46 % in its known answers. A cycle of the model's wake that slips (an offset
+beyond half a reference period) prints the relock figures as nan, so a row that reads such a wake
+fails.
 
 The spread and spur figures of the closed loop are from a noiseless transient: they are
 deterministic (settling, ripple, realignment disturbance), not random jitter. Random jitter and
