@@ -158,8 +158,9 @@ capacitor arrays on the right, each beside its switches, the hatched boxes the n
 The faults check plants three bugs in copies of the project (signoff/ibrim.toml): fault-logic (a
 wrong bit order in the band search's SAR) is caught by the logic bench; fault-model-row (the
 pump's reference diode with the UP mirror's finger count, Icp / 16) is caught by the cold-lock
-row that it names (the patched copy's loop settles past the logic's SETTLE_CYC of 64 at the
-row's nine points, so the model's cold lock misses); fault-circuit (the band bank's MSB switch
+row that it names (the patched pump's own zero moves out to about +100 ps, beyond the trim's
+reach, and the RTL's cold lock on that measured plant ends in cal_fail at tt and ff, N = 10, in
+development runs of the patched copy); fault-circuit (the band bank's MSB switch
 written at a tenth of its width, 0.44u for 4.4u, redrawn by `make layout` from the netlist) is
 caught by band_overlap on the ring bench: its eight units hardly couple, and bands 0111 and 1000
 leave a gap (least overlap -154 to -216 % at all six points, a development run of the patched
