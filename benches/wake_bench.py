@@ -86,6 +86,21 @@ def transistor_wake(sp, band, code, v_iso, v_cp, title=None):
     return t_e, e_t, np.array(fe_t), broken, lat
 
 
+def by_ref_edge(t_ref, t_e, e, fe):
+    """Errors and frequency errors by cycle k = 1 .. len(t_ref) - 1, cycle k the one whose
+    replaced edge belongs to REF edge k (``t_ref`` the placed REF edges, edge 0 the launch):
+    a cycle that ``t_e`` (the replaced edges' REF times) does not hold is nan. A replaced edge
+    more than a tenth of a period from every REF edge raises BenchError."""
+    n = len(t_ref) - 1
+    e_k, fe_k = np.full(n, np.nan), np.full(n, np.nan)
+    for t, x, f in zip(t_e, e, fe):
+        k = int(np.argmin(np.abs(t_ref - t)))
+        if abs(t_ref[k] - t) > 0.1 * m.T_REF or k == 0:
+            raise mb.BenchError(f"wake: a replaced edge at {t:.4e} s belongs to no REF edge")
+        e_k[k - 1], fe_k[k - 1] = x, f
+    return e_k, fe_k
+
+
 def relock_cycle(e, fe, phase_tol=m.RELOCK_PHASE, freq_tol=m.RELOCK_FREQ):
     """The first index from which every later cycle is within both tolerances; None if the
     last one is not."""
@@ -108,10 +123,15 @@ def main():
     c = mb.loop_cap(sp, band, code, v_lock)
     i_leak, v_cp = mb.standby_leak(sp, band, code, v_lock)
     c_cp = mb.cp_cap(sp, band, code, v_lock, v_cp)
-    ra = mb._realign(sp, band, v_lock, k_t)
+    # the model bench's model (benches/model_bench.py): the pump gain from the charge that PFD
+    # and pump deliver, the loop ring and its lock VCTRL where ring and counter run at 1.0 GHz
+    ra = mb._realign(sp, band, v_lock, k_t, code, N)
+    if not (np.isfinite(ra.q_slope) and ra.q_slope > 0):
+        raise mb.BenchError("capture runs: no delivered charge")
+    q_eff = ra.q_slope
+    _, ring, _ = mb.loop_ring(sp, band, N, pts, ra)
     rate = i_leak / c
-    ring = m.MeasuredRing(list(pts), list(pts.values()))
-    wake = m.relock_wake(ring, v_lock, N, icp, c, rate=rate, standby=standby, c_cp=c_cp,
+    wake = m.relock_wake(ring, ra.vctrl, N, q_eff, c, rate=rate, standby=standby, c_cp=c_cp,
                          v_cp=v_cp, startup_excess=ra.startup_excess(N), capture=ra.capture(),
                          cycles=WAKE_CYCLES + 1, at=0.0, **ra.keywords())
     e_m = wake["run"]["e"][:WAKE_CYCLES]
@@ -119,15 +139,20 @@ def main():
     fe_m = np.abs(g_m / (m.T_REF - g_m))
 
     t_e, e_t, fe_t, broken, lat = transistor_wake(sp, band, code, wake["v_iso"], v_cp)
-    k_t_relock = relock_cycle(e_t, np.nan_to_num(fe_t, nan=1.0))
+    # the transistors' cycles by REF edge (cycle k is the replaced edge at REF edge k, edge 0
+    # the launch): a cycle without its N periods is a gap (nan), so that both columns stay
+    # cycle by cycle where cycles are lost
+    e_t, fe_t = by_ref_edge(T_FIRST + m.T_REF * np.arange(WAKE_CYCLES + 1), t_e, e_t, fe_t)
+    k_t_relock = relock_cycle(np.nan_to_num(e_t, nan=1.0), np.nan_to_num(fe_t, nan=1.0))
     k_m_relock = relock_cycle(e_m, fe_m)
 
     def when(k):
         return "not within the run" if k is None else f"{k * m.T_REF * 1e6:.2f} us"
     print(f"* wake bench: corner {mb.env('SIGNOFF_CORNER', '?')}, {sp.vdd} V, "
           f"{mb.env('SIGNOFF_TEMP', '?')} C, N = {N}, standby {standby:g} s; band {band}, lock "
-          f"VCTRL {v_lock:.4f} V, K_T {k_t * 1e9:.4f} ns/V, Icp {icp * 1e6:.2f} uA, C "
-          f"{c * 1e12:.4f} pF (schematic block runs)")
+          f"VCTRL {v_lock:.4f} V (ring alone; the loop's {ra.vctrl:.4f} V), K_T "
+          f"{k_t * 1e9:.4f} ns/V, Icp {icp * 1e6:.2f} uA (the model's pump gain, the delivered "
+          f"charge, {q_eff * 1e6:.2f} uA), C {c * 1e12:.4f} pF (schematic block runs)")
     print(f"* standby: droop rate {rate:.4g} V/s, VCTRL isolated at {wake['v_iso']:.4f} V; CP at "
           f"{v_cp:.4f} V ({c_cp * 1e15:.1f} fF); the model's VCTRL at wake {wake['v_wake']:.4f} V")
     print(f"* realignment terms (capture runs): rho {ra.rho:.4f}, mu {ra.mu:.4f}, x0 "
@@ -139,7 +164,8 @@ def main():
     print("* cycle  transistor e_ps  freq_err_pct   model e_ps  freq_err_pct")
     for k in range(min(len(e_t), len(e_m))):
         print(f"* {k + 1:3d}  {e_t[k] * 1e12:10.2f}  {fe_t[k] * 100:10.4f}   "
-              f"{e_m[k] * 1e12:10.2f}  {fe_m[k] * 100:10.4f}")
+              if np.isfinite(e_t[k]) else f"* {k + 1:3d}  {'(no N periods)':>22s}   ", end="")
+        print(f"{e_m[k] * 1e12:10.2f}  {fe_m[k] * 100:10.4f}")
     print(f"* relock (every later cycle within 30 ps and 1 %): transistors {when(k_t_relock)}, "
           f"model {when(k_m_relock)} (from the first REF edge)")
     print(f"wake_relock_transistor_us = "
