@@ -6,6 +6,13 @@ the standby (so after 10 ms it sits 10 C from where the loop was calibrated); th
 transistor loop once, at the worst case found, started from the VCTRL that the droop leaves.
 Long (see the run below) and not part of CI; no row reads it.
 
+Not rerun since 21 Dec: the run below is of commit 4b2970b, whose model took the pump's DC current
+and the ring alone, borrowed N = 10's realignment terms and carried the measured curve past its
+outermost points. The model bench's model now takes the charge that PFD and pump deliver, the loop
+ring with its loads, each ratio's own terms, and loses a cycle beyond the curve's points
+(docs/notes/model-loop-gain.md); benches/sweep_standby.py still builds its model the earlier way
+(the DC current and the ring alone), so its figures below are that model's.
+
 ## What runs
 
 `make sweep-standby` (benches/sweep_standby.py, the command bench `sweep_standby` of

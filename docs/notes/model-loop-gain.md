@@ -94,5 +94,32 @@ where the measured next-edge shift jumps from -9.2 to +170.7 ps: the curve's lin
 there puts about +46 ps of memory at -150 ps, which the transistors do not show. A denser grid at
 the early end (17 ps beyond -119 ps) is the next attempt; it was not run.
 
+The model bench at every point (`signoff sim -j 8 signoff/ibrim.toml model --corner tt,ss,ff`,
+development run of 21 Dec with the grid's range the same at every ratio; 27 runs, 132.7 minutes
+of CPU in its ngspice runs, the six relock points' decks read from the run cache but for their
+trim runs):
+
+| point | q (uA) | q / Icp | K_T (ns/V) | beta (with Icp and the ring alone's K_T) | bw_mhz | peaking_db | cold_lock_us |
+|---|---|---|---|---|---|---|---|
+| tt, 27 C, N = 10 | 70.97 | 1.184 | 1.0010 | 0.2254 (0.1938) | 3.38 | 1.12 | 9.56 |
+| ss, 125 C, N = 10 | 149.72 | 1.095 | 0.4235 | 0.1833 (0.1753) | 3.07 | 0.55 | 10.93 |
+| ff, -40 C, N = 10 | 75.01 | 1.317 | 1.0514 | 0.2764 (0.2120) | 3.29 | 6.02 | 9.56 |
+| tt, 27 C, N = 6 | 71.37 | 1.189 | 1.7337 | 0.2354 (0.1990) | 2.94 | 4.22 | 9.56 |
+| tt, 27 C, N = 8 | 92.29 | 1.158 | 1.2679 | 0.2970 (0.2590) | 4.09 | 3.04 | 9.56 |
+
+Over the 18 bandwidth and peaking points bw_mhz reads 2.22 to 4.36 MHz (met) and peaking_db 0.54
+to 25.03 dB (13 outside; ff, N = 6 on band 15 with realign_factor 1.60 reads 17.1 and 25.0 dB);
+the cold lock 9.56 to 10.93 us at its nine points (the RTL locks at its sequence's 953 cycles but
+at ss, N = 10, 1090 cycles, with 6 cycles lost in the settling); relock 0.08 to 0.13 us,
+0.042 to 0.100 % and 3.97 to 9.70 ps at 1 us (met). The logic's search chose the band next to the
+bench's SAR's at ff, N = 8 (9 for 10) and at two N = 6 points.
+
+fault-model-row (Icp / 16) on the patched copy (development runs at N = 10): the patched pump's
+zero lies at +96 ps (tt) and +112 ps (ff) and its delivered charge is 2.5 to 3.0 times its DC
+current (its switches' charge against a sixteenth of the current); the trim does not reach its
+zero and the RTL's cold lock ends in cal_fail at tt and ff; at ss (zero +31 ps) it locks at
+14.77 us. The charge fit first refused that zero (its points did not reach 40 ps on each side of
+it); it now asks that they hold it and spread over 80 ps.
+
 This is the agreement row's second recorded attempt (the first: the capture plan's early side on a
 20 ps grid, docs/notes/ring-redesign.md, section 8).
