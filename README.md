@@ -65,8 +65,8 @@ timings are in docs/notes/logic-first-cut.md and tb/README.md.
 ## Results
 
 Every row of the specification, as the sign-off run of this release judges it: `signoff run
-signoff/ibrim.toml` in CI (`bash .ci/run`) on a clean clone of commit 186bac2 (SIGNOFF OPEN, 23 of 26 spec items passed, faults 3 of 3; signoff/ibrim_ring.toml SIGNOFF PASS; the
-whole `.ci/run`, with signoff/ibrim_ring.toml, 52.0 minutes on 8 cores and 308.5 minutes of
+signoff/ibrim.toml` in CI (`bash .ci/run`) on a clean clone of commit 7cf69cb (SIGNOFF OPEN, 23 of 26 spec items passed, faults 3 of 3; signoff/ibrim_ring.toml SIGNOFF PASS; the
+whole `.ci/run`, with signoff/ibrim_ring.toml, 74.6 minutes on 8 cores and 387.1 minutes of
 CPU; docs/notes/ci-budget.md). Source: "schematic, ring extracted" = transistor netlists, the
 eight schematic cells with their wire-load estimates and the drawn ring's extraction
 (capacitance only) in place of its schematic (signoff's own status words read "on the
@@ -89,15 +89,15 @@ schematic before the ring was drawn).
 | Reference spur at 1.0 GHz (transistor loop) | <= -32 dBc | -42.87 dBc | schematic, ring extracted | ff (tt -44.70, ss -47.66) | met |
 | Reference spur, stretch | <= -35 dBc | -42.87 dBc | schematic, ring extracted | ff | met (stretch) |
 | Power at typical, 1.0 GHz (transistor loop) | <= 12 mW | 2.00 mW | schematic, ring extracted | tt (ss 1.89, ff 2.44 in the same run) | met |
-| Loop bandwidth, every corner and ratio (model) | 1 to 8 MHz | 1.89 to 4.07 MHz | model | 1.89 at ss, -40 C, N = 6; 4.07 at ff, 125 C, N = 8 | met |
-| Peaking of the output's jitter transfer (model) | <= 1 dB | 6.07 dB | model | ff, 125 C, N = 8 (11 of 18 points outside: tt 1.06 to 2.16 at five points, ff 5.15 to 6.07; ss 0.33 to 0.69 and tt at -40 C, N = 10 0.98 within) | missed |
-| Integrated random jitter 1 to 50 MHz (model estimate) | <= 8 ps rms | 0.57 ps | model estimate, with rho and mu | ss (tt 0.55, ff 0.53) | met |
+| Loop bandwidth, every corner and ratio (model) | 1 to 8 MHz | 2.22 to 4.36 MHz | model (the loop gain from the delivered charge) | 2.22 at ss, -40 C, N = 6; 4.36 at ss, -40 C, N = 10 | met |
+| Peaking of the output's jitter transfer (model) | <= 1 dB | 25.03 dB | model | ff, 125 C, N = 6 (13 of 18 points outside: ff 4.74 to 25.03, N = 6 on band 15 with realign_factor 1.60; tt 1.30 to 5.96; ss 0.54 to 0.96 within at five points, 1.53 at 125 C, N = 6) | missed |
+| Integrated random jitter 1 to 50 MHz (model estimate) | <= 8 ps rms | 0.57 ps | model estimate, with rho and mu | ss (tt 0.55, ff 0.56) | met |
 | Random jitter, stretch (model estimate) | <= 5 ps rms | 0.57 ps | model estimate | ss | met (stretch) |
-| Cold lock, band search and trim included (model) | <= 15 us | 11.25 us | model, the trim search's outcome from the pfd bench's deck at each point's band, pump code and VCTRL (without mismatch) | ss, N = 10 (all 9.67 to 11.25) | met |
-| Relock after 100 us of standby (model) | <= 1 us | 0.56 us | model | ff, 125 C (the other five points 0.04 to 0.14 us) | met |
-| Frequency error 1 us after standby (model) | <= 1 % | 0.017 % | model | tt, -40 C (others from 0.003 %) | met |
-| Phase error 1 us after standby (model) | <= 30 ps | 1.63 ps | model | tt, -40 C (others from 0.26 ps) | met |
-| Model against the transistor loop, late and early phase steps | <= 20 % | 55.14 % | model and transistor loop (agreement bench) | ff, the early step (tt 2.92, ss 7.02; ff's late step 8.70 %) | missed |
+| Cold lock, band search and trim included (model) | <= 15 us | 10.93 us | the RTL (Icarus) closed around the model on the point's measured plant, with the trim run's pump zeros and sampler decision (pfd bench's deck, without mismatch) | ss, N = 10 (the other eight 9.56: the RTL's sequence of 953 cycles) | met |
+| Relock after 100 us of standby (model) | <= 1 us | 0.13 us | model, settling at the pump's zero of the trim's two dither codes | tt, 125 C (the other five 0.08 to 0.12 us) | met |
+| Frequency error 1 us after standby (model) | <= 1 % | 0.100 % | model | ss, 125 C (others 0.042 to 0.068 %) | met |
+| Phase error 1 us after standby (model) | <= 30 ps | 9.70 ps | model, the pump's zero and the trim's dither in | ss, 125 C (others 3.97 to 6.56 ps) | met |
+| Model against the transistor loop, late and early phase steps (the largest of each step's whole response and its settling) | <= 20 % | 99.52 % | model and transistor loop (agreement bench) | ff, the early step's whole response (the model loses the step's cycle beyond its early limit); tt 44.97 % (the early step's settling), ss 17.87 % | missed |
 | Logic bench failures / cases / unknowns after reset | 0 / >= 6 / 0 | 0 / 15 / 0 | RTL (Icarus, cocotb, against the model) | - | met |
 | Logic flow: violations after detailed routing | 0 | 0 | stock OpenROAD flow (flow/run_flow.py) | - | met |
 | Logic flow: derate, read back from the flow's timing | >= 5 % | 5 % | stock OpenROAD flow | late and early, cell and net delays | met |
@@ -107,13 +107,10 @@ schematic before the ring was drawn).
 
 The logic through the flow: 1,900 cells (besides the fill cells), 26,106 um2 of cells in a core of
 35 % utilisation, 0 violations and 0 antenna after detailed routing (`make flow`, the flow bench of
-the same CI run). The model points that no row reads are printed too: at ff, 125 C the model's
-wake (100 us of standby) lies at the edge of its capture range (relock 0.56 us at N = 10); at
-N = 6 it does not relock within its 20 us (a frequency error of 15.4 % there) and at N = 8 its
-recursion slips a cycle (printed as nan); the transistor loop at the standby sweep's worst case
-(ff, 125 C, 10 ms, docs/sweep-standby.md) relocks in 0.13 us where the model does not, so the
-model's late capture limit there (+269 ps, from the capture runs' cheap plan; the dense sweep
-captures to +386 ps) is pessimistic.
+the same CI run). The model points that no row reads are printed too: the model's wake after 100 us of standby
+relocks within 0.14 us at every one of them (at ff, 125 C, N = 6 and 8 too, where the model of the
+last release did not relock or slipped a cycle: its late capture limit then was the aftermath of
+an early point, and the curve's late side now reaches +547 to +604 ps).
 
 The ring's tuning curves by band on its extraction (the ring bench at each corner and both
 temperature ends, `signoff sim -j 2 signoff/ibrim.toml ring --corner tt,ss,ff` of 21 Dec, the same
@@ -324,11 +321,12 @@ On a fresh machine of this kind (ngspice, the ihp-sg13g2 kit under $PDK_ROOT, Ic
   lvs and pex of the drawn ring, the ring bench's fast end, benches/ring_high.sp, on its
   extraction, and the planted layout bug). The
   targets install the Python packages they use (numpy, scipy, matplotlib, pytest, cocotb, from
-  PyPI); `.ci/run` calls `make test`. The whole of it took 52.0 minutes on 8 cores and
-  308.5 minutes of CPU (user plus sys) for 186bac2, with the drawn ring in every bench, the
-  flow and the circuit fault added (39.0 and 243.5 for d6bd093 before them, 34.9 and 223.6 for
-  a3739ae). The aims are 30 minutes and 150 CPU-minutes, missed (docs/notes/ci-budget.md,
-  attempt 3; signoff/pending, ci-cpu).
+  PyPI); `.ci/run` calls `make test`. The whole of it took 74.6 minutes on 8 cores and
+  387.1 minutes of CPU (user plus sys) for 7cf69cb, with the PFD and pump in the model's capture
+  runs, a capture grid, every ratio on its own band's terms, the trim run at the relock rows'
+  points and the RTL's cold lock added (52.0 and 308.5 for 186bac2 before them, 34.9 and 223.6
+  for a3739ae). The aims are 30 minutes and 150 CPU-minutes, missed (docs/notes/ci-budget.md;
+  signoff/pending, ci-cpu).
 - `make sweep-standby` runs the long standby and drift sweep (benches/sweep_standby.py, the
   command bench sweep_standby; docs/sweep-standby.md): at each corner and temperature end, the
   model bench's block and capture runs, the standby leakage against VCTRL, Icp and the ring at
@@ -340,7 +338,7 @@ On a fresh machine of this kind (ngspice, the ihp-sg13g2 kit under $PDK_ROOT, Ic
 - `make datasheet [RUN=build/signoff/ibrim]` writes docs/datasheet.md from a whole `signoff run
   signoff/ibrim.toml` (its spec/table.md and spec/values.csv) and signoff/ibrim_ring.toml's run
   (docs/datasheet.py); it simulates nothing, and a missing or garbled input fails. The committed
-  docs/datasheet.md was written from the clean-clone CI run of 186bac2 (its build/signoff folders
+  docs/datasheet.md was written from the clean-clone CI run of 7cf69cb (its build/signoff folders
   copied into the tree).
 
 ## Sign-off

@@ -377,3 +377,42 @@ follow the spec and add 11.9 minutes, more than before (5.4) by fault-circuit's 
 aims and the fallback of 200 CPU-minutes are missed; the longest run (17.4 minutes of one
 thread, an agreement step run) is within 30. On 2 cores the same work (308.5 CPU-minutes) would
 take about 155 minutes, past CI's 120.
+
+## The CI run of 7cf69cb (21 Dec): the model's loop gain from what the blocks deliver
+
+No cut aimed at the budget; added: the PFD, sampler, bias and pump in the model's capture runs
+(their early transient), a capture grid of 34 ps on both sides with its range the same at every
+ratio (the first version scaled it with the period and took about 550 s a point at N = 6), every
+ratio on its own band's terms (N = 6 and 8 no longer run a band search and lock point at N = 10
+first), the trim run at the six relock points, the RTL's band probe and cold lock (about 2 s of
+Icarus each). One cut of CPU came with it: the run cache (model_bench.Spice.ngspice), which reads
+a deck that the run already ran back from build/spice-cache; the six relock points then cost only
+their trim runs (0 to 62 s each). The clean-clone run (empty HOME, CI=true, a write-protected copy
+of shared/ beside it, nothing else running; the same 8-core AMD EPYC): exit 0, signoff/ibrim.toml
+SIGNOFF OPEN (spec 23 of 26, faults 3 of 3), signoff/ibrim_ring.toml SIGNOFF PASS, **74.6 minutes
+on 8 cores and 387.1 CPU-minutes** (user 384.5, sys 2.6); 524 pytest cases in 82 s. From the run's
+folders (each run's span, first to last file; minutes from the spec check's start):
+
+| bench | runs | sum of spans (min) | started | ended | longest (min) |
+|---|---|---|---|---|---|
+| model | 33 points | 139.0 | 6.0 | 34.9 | 8.8 |
+| loop | 3 | 56.0 | 5.9 | 26.9 | 20.8 |
+| agreement | 3 (two step runs each) | 37.4 | 28.2 | 42.1 | 13.5 |
+| pfd | 30 samples | 32.4 | 0.0 | 7.2 | 1.3 |
+| ring | 6 points | 17.6 | 0.0 | 3.0 | 3.0 |
+| flow | 1 (2 threads) | 8.2 | 29.3 | 37.5 | 8.2 |
+| logic | 1 | 0.3 | 29.0 | 29.3 | 0.3 |
+| faults | fault-model-row's nine points, fault-circuit's six ring runs, fault-logic | 30.8 of wall time (1845 s) | 42.1 | 72.9 | |
+
+The spec check took 42.1 minutes (2527 s) and the faults 30.8. What grew: the model's points (139
+thread-minutes against 85.5; 4 to 9 minutes a point, the capture runs' early transient with the
+PFD and pump 118 to 200 s of it) and fault-model-row, whose nine points on the patched copy run
+the same benches (about 6 to 7 minutes each; the run cache does not help there, since every deck
+includes the whole netlist, the patched pump with it). The agreement's runs started only at 28.2
+minutes, when signoff gave them their cores, and set the spec check's end. Both aims and the
+fallback of 200 CPU-minutes are missed, and so is the 60 minutes that the release asks for; the
+longest run (20.8 minutes of one thread, a loop run) is within 30. What would cut it: the PFD and
+pump in a short run of their own (about 9 cycles) beside plain grid transients, which the fault's
+copy could then read from the cache for the ring-only decks if the cache's key took only the
+subcircuits a deck instantiates; fewer late grid points beyond +250 ps (the curve is straight
+there); the noise runs left out of the fault's copy. Not tried.
