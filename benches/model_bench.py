@@ -209,15 +209,18 @@ class cache_lock:
 
 def cache_get(key, run_dir):
     """The log of a cached run, with the files it wrote copied into ``run_dir``; None on a miss.
-    An entry that lacks its log or its list of files is a miss."""
+    An entry that lacks its log, its list of files or one of those files is a miss."""
     entry = CACHE_DIR / key
     try:
         log = (entry / "log").read_text()
         names = json.loads((entry / "files.json").read_text())
     except (OSError, ValueError):
         return None
-    for n in names:
-        shutil.copyfile(entry / "files" / n, run_dir / n)
+    try:
+        for n in names:
+            shutil.copyfile(entry / "files" / n, run_dir / n)
+    except (OSError, TypeError):
+        return None
     return log
 
 

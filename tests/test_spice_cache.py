@@ -109,3 +109,13 @@ def test_a_garbled_entry_is_a_miss(fake, tmp_path):
     b = spice(tmp_path, "b")
     b.ngspice("ring", deck(b))
     assert len(fake) == 2
+
+
+def test_an_entry_that_lost_a_file_is_a_miss(fake, tmp_path):
+    a = spice(tmp_path, "a")
+    a.ngspice("ring", deck(a))
+    key = mb.deck_key(deck(a), a.dir)
+    (mb.CACHE_DIR / key / "files" / "out.txt").unlink()
+    b = spice(tmp_path, "b")
+    b.ngspice("ring", deck(b))
+    assert len(fake) == 2 and (b.dir / "out.txt").read_text() == "wave of run 2\n"
