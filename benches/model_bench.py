@@ -144,35 +144,106 @@ class BenchError(Exception):
 
 
 # The run cache (Spice.ngspice): a deck run once is not run again. Its key is the deck's text
-# with the run folder's path taken out and every .include'd file's name replaced by its content's
-# digest (the header less its comment lines and the .param lines that neither the deck nor the
-# netlist names, so that the points of one corner, temperature and ratio share their decks);
-# an entry holds the log and the files the run wrote, and is written whole or not at all.
+# with the run folder's path taken out and every .include'd file's name replaced by a digest of
+# the part of its content that the deck uses: its lines outside subcircuits (less comment lines
+# and the .param lines that neither the deck nor another included file names, so that the points
+# of one corner, temperature and ratio share their decks) and the subcircuits that the deck
+# instantiates, directly or through other subcircuits (so that a deck of the ring and counter
+# alone keeps its key when the netlist's pump changes); an entry holds the log and the files the
+# run wrote, and is written whole or not at all.
 CACHE_DIR = ROOT / "build" / "spice-cache"
 _INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.M)
 _PARAM = re.compile(r"^\.param\s+([A-Za-z_]\w*)\s*=", re.I)
 
 
-def _include_digest(path, deck_text):
-    try:
-        lines = Path(path).read_text(errors="replace").splitlines()
-    except OSError as exc:
-        raise BenchError(f"run cache: {path} cannot be read ({exc})") from None
-    keep = []
+def _logical_lines(text):
+    """The lines of a netlist with each continuation line ('+') joined to the line it continues."""
+    out = []
+    for line in text.splitlines():
+        if line.startswith("+") and out:
+            out[-1] += " " + line[1:]
+        else:
+            out.append(line)
+    return out
+
+
+def _split_subckts(text):
+    """(top, subckts): the logical lines outside any .subckt block, and {name (lower case): the
+    block's logical lines from .subckt to .ends} in the file's order."""
+    top, subckts, cur, name = [], {}, None, None
+    for line in _logical_lines(text):
+        word = line.split()[0].lower() if line.split() else ""
+        if cur is None and word == ".subckt" and len(line.split()) > 1:
+            name, cur = line.split()[1].lower(), [line]
+        elif cur is not None:
+            cur.append(line)
+            if word == ".ends":
+                subckts[name] = cur
+                cur = None
+        else:
+            top.append(line)
+    if cur is not None:
+        raise BenchError(f"run cache: subcircuit {name} has no .ends")
+    return top, subckts
+
+
+def _instance_refs(lines):
+    """The subcircuit names (lower case) that the X lines among ``lines`` instantiate: the last
+    word of the line that is not a parameter (name=value)."""
+    refs = set()
     for line in lines:
+        words = line.split()
+        if not words or words[0][0] not in "xX":
+            continue
+        names = [w for w in words[1:] if "=" not in w]
+        if names:
+            refs.add(names[-1].lower())
+    return refs
+
+
+def _used_subckts(deck_text, contents):
+    """The names of the subcircuits that the deck uses: those its own lines and the included
+    files' lines outside subcircuits instantiate, and those that they instantiate in turn."""
+    defs = {}
+    roots = _instance_refs(_logical_lines(deck_text))
+    for text in contents.values():
+        top, subs = _split_subckts(text)
+        roots |= _instance_refs(top)
+        defs.update(subs)
+    used, todo = set(), list(roots)
+    while todo:
+        n = todo.pop()
+        if n in used or n not in defs:
+            continue
+        used.add(n)
+        todo.extend(_instance_refs(defs[n][1:]))
+    return used
+
+
+def _include_digest(text, others, used):
+    """The digest of an included file's used part: its lines outside subcircuits (less comment
+    lines and the .param lines that ``others``, the deck and the other included files, does not
+    name) and, in the file's order, the subcircuits named in ``used``."""
+    top, subs = _split_subckts(text)
+    keep = []
+    for line in top:
         if line.startswith("*"):
             continue
         pm = _PARAM.match(line)
-        if pm and not re.search(r"\b" + re.escape(pm.group(1)) + r"\b", deck_text):
+        if pm and not re.search(r"\b" + re.escape(pm.group(1)) + r"\b", others):
             continue
         keep.append(line)
+    for name, block in subs.items():
+        if name in used:
+            keep.extend(block)
     return hashlib.sha256("\n".join(keep).encode()).hexdigest()
 
 
 def deck_key(text, run_dir):
     """The run cache's key of a deck: a digest of its text with the run folder's path replaced
-    and each .include line replaced by the digest of the included file (_include_digest: a
-    .param line counts only where the deck or another included file names it)."""
+    and each .include line replaced by the digest of the part of the included file that the deck
+    uses (_include_digest, _used_subckts: a .param line counts only where the deck or another
+    included file names it; a subcircuit only where the deck instantiates it)."""
     incs = _INCLUDE.findall(text)
     contents = {}
     for path in incs:
@@ -180,10 +251,11 @@ def deck_key(text, run_dir):
             contents[path] = Path(path).read_text(errors="replace")
         except OSError as exc:
             raise BenchError(f"run cache: {path} cannot be read ({exc})") from None
+    used = _used_subckts(text, contents)
 
     def digest(mo):
         others = text + "".join(c for q, c in contents.items() if q != mo.group(1))
-        return ".include " + _include_digest(mo.group(1), others)
+        return ".include " + _include_digest(contents[mo.group(1)], others, used)
     key_text = _INCLUDE.sub(digest, text).replace(str(run_dir), "<run>")
     return hashlib.sha256(key_text.encode()).hexdigest()
 

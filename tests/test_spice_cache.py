@@ -45,7 +45,7 @@ def spice(tmp_path, name, header="* tt\n.lib x mos_tt\n.temp 27\n.param ratio=10
 
 
 def deck(sp, extra=""):
-    return (f"* deck\n.include {sp.header}\n.include {sp.netlist}\nV1 1 0 1\n{extra}"
+    return (f"* deck\n.include {sp.header}\n.include {sp.netlist}\nV1 1 0 1\nXa 1 2 a\n{extra}"
             f".control\nwrdata {sp.dir}/out.txt v(1)\n.endc\n.end\n")
 
 
@@ -119,3 +119,38 @@ def test_an_entry_that_lost_a_file_is_a_miss(fake, tmp_path):
     b = spice(tmp_path, "b")
     b.ngspice("ring", deck(b))
     assert len(fake) == 2 and (b.dir / "out.txt").read_text() == "wave of run 2\n"
+
+
+NETLIST = (".subckt a 1 2\nXb 1 2 b w=1u\n.ends\n.subckt b 1 2\nR1 1 2 1k\n.ends\n"
+           ".subckt c 1 2\nR1 1 2 2k\n.ends\n")
+
+
+def test_a_subcircuit_the_deck_does_not_use_does_not_count(fake, tmp_path):
+    # the deck uses a, and b through a; c (say, the pump under a deck of the ring alone) may
+    # change without a run
+    a = spice(tmp_path, "a", netlist=NETLIST)
+    a.ngspice("ring", deck(a))
+    b = spice(tmp_path, "b", netlist=NETLIST.replace("R1 1 2 2k", "R1 1 2 7k"))
+    b.ngspice("ring", deck(b))
+    assert len(fake) == 1 and b.cached == 1
+    # a change in b, which a instantiates, or in a itself, is a miss
+    c = spice(tmp_path, "c", netlist=NETLIST.replace("R1 1 2 1k", "R1 1 2 3k"))
+    c.ngspice("ring", deck(c))
+    d = spice(tmp_path, "d", netlist=NETLIST.replace("Xb 1 2 b w=1u", "Xb 1 2 b w=2u"))
+    d.ngspice("ring", deck(d))
+    assert len(fake) == 3
+    # a deck that instantiates c (on a continuation line's end) counts c's change
+    e = spice(tmp_path, "e", netlist=NETLIST)
+    e.ngspice("pump", deck(e, "Xc 1\n+ 0 c\n"))
+    f = spice(tmp_path, "f", netlist=NETLIST.replace("R1 1 2 2k", "R1 1 2 7k"))
+    f.ngspice("pump", deck(f, "Xc 1\n+ 0 c\n"))
+    assert len(fake) == 5
+
+
+def test_the_used_subcircuits_are_found_through_the_hierarchy():
+    contents = {"n": NETLIST}
+    assert mb._used_subckts("Xa 1 2 a\n", contents) == {"a", "b"}
+    assert mb._used_subckts("XC 1 2 C m=2\n", contents) == {"c"}
+    assert mb._used_subckts("V1 1 0 1\n", contents) == set()
+    with pytest.raises(mb.BenchError):
+        mb._split_subckts(".subckt a 1 2\nR1 1 2 1k\n")
