@@ -1198,9 +1198,27 @@ def main():
     else:
         for line in noise["lines"]:
             print(line)
+    # the loop gain against its window at this point's rho and mu (ibrim.model.beta_window:
+    # peaking_db at most 1 dB and bw_mhz within 1 to 8 MHz)
+    win = m.beta_window(n, ra.rho, ra.mu)
+    if win is None:
+        print(f"* loop gain: beta = {b:.4f} at pump code I = {code}; no beta meets peaking_db <= 1 "
+              f"dB with bw_mhz within 1 to 8 MHz at rho = {ra.rho:.4f}, mu = {ra.mu:.4f}")
+    else:
+        where = ("inside" if win[0] <= b <= win[1] else
+                 "below" if b < win[0] else "above")
+        print(f"* loop gain: beta = {b:.4f} at pump code I = {code}, {where} its window "
+              f"{win[0]:.4f} .. {win[1]:.4f} (peaking_db <= 1 dB and bw_mhz within 1 to 8 MHz at "
+              f"rho = {ra.rho:.4f}, mu = {ra.mu:.4f}: ibrim.model.beta_window)")
     print(f"realign_ratio = {n}")
     print(f"realign_band = {band}")
+    print(f"pump_code = {code}")
+    print(f"loop_beta = {b:.4f}")
+    if win is not None:
+        print(f"beta_window_lo = {win[0]:.4f}")
+        print(f"beta_window_hi = {win[1]:.4f}")
     print(f"realign_factor = {ra.rho:.4f}")
+    print(f"realign_mu = {ra.mu:.4f}")
     print(f"realign_memory_ps = {ra.memory * 1e12:.3f}")
     if math.isfinite(ra.pattern):
         print(f"realign_pattern_ps = {ra.pattern * 1e12:.3f}")

@@ -453,6 +453,50 @@ def core_utilization(config_mk):
     return float(found[0])
 
 
+MODEL_POINT = re.compile(r"^(?P<corner>[a-z]+)_ratio_(?P<ratio>\d+)(?:_standby_(?P<standby>[^_]+))?"
+                         r"(?:_temp_(?P<temp>-?\d+(?:\.\d+)?))?$")
+MODEL_FIGURES = ("realign_band", "pump_code", "loop_beta", "realign_factor", "realign_mu", "bw_mhz",
+                 "peaking_db")
+
+
+def model_points(run):
+    """The loop gain at each point of the model bench in RUN/spec/model/POINT/command.log (the
+    points without a standby, one a corner, ratio and temperature): a list of dicts with corner,
+    ratio, temp (None at the corner's own), the figures of MODEL_FIGURES and beta_window_lo/hi
+    (None where the log says there is no window). [] when the run has no model bench. A point
+    folder whose name does not parse, a log that is missing or lacks one of the figures, or a
+    figure that is not a number fails."""
+    folder = Path(run) / "spec/model"
+    if not folder.is_dir():
+        return []
+    points = []
+    for d in sorted(folder.iterdir()):
+        if not d.is_dir():
+            continue
+        mo = MODEL_POINT.match(d.name)
+        if mo is None:
+            raise DatasheetError(f"{d}: a model point folder whose name does not parse")
+        if mo["standby"] is not None:
+            continue
+        log = _read(d / "command.log")
+        figs = {}
+        for name in MODEL_FIGURES + ("beta_window_lo", "beta_window_hi"):
+            found = re.findall(rf"^{name} = (\S+)\s*$", log, re.M)
+            if len(found) > 1:
+                raise DatasheetError(f"{d / 'command.log'}: {name} printed {len(found)} times")
+            if not found:
+                if name in MODEL_FIGURES:
+                    raise DatasheetError(f"{d / 'command.log'}: no {name}")
+                figs[name] = None
+                continue
+            figs[name] = _number(found[0], f"{d / 'command.log'}: {name}")
+        if (figs["beta_window_lo"] is None) != (figs["beta_window_hi"] is None):
+            raise DatasheetError(f"{d / 'command.log'}: one edge of the beta window without the other")
+        points.append({"corner": mo["corner"], "ratio": int(mo["ratio"]),
+                       "temp": float(mo["temp"]) if mo["temp"] is not None else None, **figs})
+    return points
+
+
 def read_report(path):
     """signoff's report.json: a dict with verdict, name and checks."""
     try:
@@ -836,6 +880,34 @@ def generate(run, root=ROOT, ring_run=None, commit=None, out_name="docs/datashee
         out += [f"`signoff run signoff/ibrim_ring.toml` in {_show(ring_run, root)} (verdict SIGNOFF {verdict}): "
                 "DRC, LVS and extraction of the drawn ring, and its row on the extracted ring alone:", "",
                 *ring["lines"], ""]
+
+    # the loop gain at each model point
+    points = model_points(run)
+    out += ["### The loop gain at each model point", ""]
+    if not points:
+        out += ["Not in this run: it holds no model bench.", ""]
+    else:
+        out += [f"The model bench in {shown} (RUN/spec/model/POINT/command.log, points without standby), from the "
+                "block and capture runs of that point: the band the logic's search picks, the pump code of the "
+                "logic's table, the loop gain beta = N K_T q / C (q the charge that PFD and pump deliver a cycle per "
+                "unit of offset, K_T the loop ring's), the window of beta in which peaking_db is at most 1 dB and "
+                "bw_mhz within 1 to 8 MHz at that point's realignment factor rho and memory slope mu "
+                "(ibrim.model.beta_window), bw_mhz and peaking_db. A model figure, not a transistor one.", "",
+                "| Corner | Temp (C) | N | Band | I | beta | beta window | rho | mu | bw (MHz) | peaking (dB) |",
+                "|---|---|---|---|---|---|---|---|---|---|---|"]
+        for pt in sorted(points, key=lambda q: (q["corner"], q["temp"] if q["temp"] is not None else 1e9,
+                                                q["ratio"])):
+            temp = "corner's own" if pt["temp"] is None else f"{pt['temp']:g}"
+            if pt["beta_window_lo"] is None:
+                window = "none"
+            else:
+                inside = pt["beta_window_lo"] <= pt["loop_beta"] <= pt["beta_window_hi"]
+                window = (f"{pt['beta_window_lo']:.3f} .. {pt['beta_window_hi']:.3f}"
+                          + ("" if inside else " (outside)"))
+            out.append(f"| {pt['corner']} | {temp} | {pt['ratio']} | {pt['realign_band']:.0f} | {pt['pump_code']:.0f} | "
+                       f"{pt['loop_beta']:.3f} | {window} | {pt['realign_factor']:.3f} | {pt['realign_mu']:.3f} | "
+                       f"{pt['bw_mhz']:.2f} | {pt['peaking_db']:.2f} |")
+        out.append("")
 
     # area
     total = 0.0

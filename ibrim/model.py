@@ -583,6 +583,56 @@ def output_peaking_db(n, b, rho=1.0, mu=0.0, f_ref=F_REF, points=20001):
     return peaking_db(f, h), float(f[i])
 
 
+def _window_ok(n, b, rho, mu, peak_max, bw_lo, bw_hi, f_ref, points):
+    """Whether beta ``b`` lies in the loop gain's window: stable, peaking_db at most
+    ``peak_max`` and the loop's -3 dB bandwidth within ``bw_lo`` .. ``bw_hi`` (Hz)."""
+    try:
+        check_loop(b, rho, mu)
+    except ValueError:
+        return False
+    f = transfer_grid(f_ref, points)
+    try:
+        bw = bandwidth_3db(f, h_ref(f, b, f_ref, rho, mu))
+    except ValueError:
+        return False
+    pk, _ = output_peaking_db(n, b, rho, mu, f_ref, points)
+    return pk <= peak_max and bw_lo <= bw <= bw_hi
+
+
+def beta_window(n, rho=1.0, mu=0.0, peak_max=1.0, bw_lo=1e6, bw_hi=8e6, f_ref=F_REF,
+                points=4001, step=0.01, tol=1e-4):
+    """The window of the loop gain beta at ratio ``n`` with the realignment terms rho and mu:
+    the betas whose output jitter transfer peaks by at most ``peak_max`` dB (output_peaking_db)
+    and whose loop bandwidth (bandwidth_3db of h_ref, as the model bench reads bw_mhz) lies in
+    ``bw_lo`` .. ``bw_hi`` Hz (the specification's 1 to 8 MHz). Returns (lo, hi), each edge found
+    on a grid of ``step`` over 0 < beta < 2 and then to within ``tol`` by bisection, or None when
+    no beta qualifies. Raises ValueError when the qualifying betas on the grid are not one
+    interval, or on a bad rho or mu."""
+    _check_realign(rho, mu)
+    grid = np.arange(step, 2.0, step)
+    ok = np.array([_window_ok(n, float(b), rho, mu, peak_max, bw_lo, bw_hi, f_ref, points)
+                   for b in grid])
+    idx = np.flatnonzero(ok)
+    if idx.size == 0:
+        return None
+    if idx[-1] - idx[0] + 1 != idx.size:
+        raise ValueError(f"beta window at N = {n}, rho = {rho}, mu = {mu}: the betas that "
+                         "qualify are not one interval")
+
+    def edge(inside, outside):
+        while abs(outside - inside) > tol:
+            mid = 0.5 * (inside + outside)
+            if _window_ok(n, mid, rho, mu, peak_max, bw_lo, bw_hi, f_ref, points):
+                inside = mid
+            else:
+                outside = mid
+        return inside
+    lo = grid[idx[0]]
+    lo = edge(lo, grid[idx[0] - 1] if idx[0] > 0 else 0.0)
+    hi = edge(grid[idx[-1]], grid[idx[-1] + 1] if idx[-1] + 1 < grid.size else 2.0)
+    return float(lo), float(hi)
+
+
 def h_ring(f, b, f_ref=F_REF):
     """Ring-to-realignment-error transfer (z - 1) / (z - (1 - beta)) = 1 - h_ref."""
     _check_beta(b)

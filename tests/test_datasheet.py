@@ -268,3 +268,42 @@ def test_main_writes(tmp_path):
     out = tmp_path / "datasheet.md"
     assert ds.main([str(CASES / "run_whole"), str(out), "--ring-run", str(CASES / "ring_run")]) == 0
     assert out.read_text().startswith("# ibrim datasheet\n")
+
+
+# --- the loop gain at each model point ---------------------------------------------------------
+def test_model_points_read_with_known_figures():
+    pts = {(p["corner"], p["ratio"], p["temp"]): p for p in ds.model_points(CASES / "run_whole")}
+    # the standby point is left out; the corner's own temperature has temp None
+    assert sorted(pts) == [("ff", 8, 125.0), ("ss", 6, -40.0), ("tt", 10, None)]
+    assert pts[("tt", 10, None)]["loop_beta"] == 0.2254
+    assert pts[("tt", 10, None)]["beta_window_hi"] == 0.28
+    assert pts[("ss", 6, -40.0)]["beta_window_lo"] is None
+    assert pts[("ff", 8, 125.0)]["realign_mu"] == 0.032
+
+
+def test_model_points_in_the_datasheet():
+    text = ds.generate(CASES / "run_whole", ROOT, CASES / "ring_run")
+    assert "| tt | corner's own | 10 | 2 | 2 | 0.225 | 0.065 .. 0.280 | 1.143 | 0.031 | 3.38 | 1.12 |" in text
+    assert "| ff | 125 | 8 | 9 | 3 | 0.372 | 0.070 .. 0.250 (outside) | 1.098 | 0.032 | 4.18 | 1.54 |" in text
+    assert "| ss | -40 | 6 | 4 | 2 | 0.148 | none | 1.203 | 0.030 | 2.22 | 1.54 |" in text
+    assert "0.9999" not in text and "1.000 |" not in text
+
+
+@pytest.mark.parametrize("damage", ["no_beta", "bad_name", "one_edge", "twice", "garbled"])
+def test_model_points_garbled_fail(tmp_path, damage):
+    run = tmp_path / "run"
+    shutil.copytree(CASES / "run_whole", run)
+    log = run / "spec/model/tt_ratio_10/command.log"
+    text = log.read_text()
+    if damage == "no_beta":
+        log.write_text(text.replace("loop_beta = 0.2254\n", ""))
+    elif damage == "bad_name":
+        (run / "spec/model/tt_ratio_10").rename(run / "spec/model/tt_N_10")
+    elif damage == "one_edge":
+        log.write_text(text.replace("beta_window_lo = 0.0650\n", ""))
+    elif damage == "twice":
+        log.write_text(text + "loop_beta = 0.3\n")
+    else:
+        log.write_text(text.replace("loop_beta = 0.2254", "loop_beta = 0.2x54"))
+    with pytest.raises(DatasheetError):
+        ds.model_points(run)

@@ -302,3 +302,31 @@ def test_settling_holds_the_capture_range():
     v1 = 0.6 - 0.002
     assert (m.settling_cycles(ring, v1, n, icp, c, tol=1 * PS, curve=cv, capture=cap)
             == m.settling_cycles(ring, v1, n, icp, c, tol=1 * PS, curve=cv))
+
+
+def test_beta_window_edges_are_the_bandwidth_and_the_peaking():
+    # rho = 1, mu = 0: the low edge is where the one-pole loop's bandwidth is 1 MHz
+    # (bw_closed_form), the high edge where the output's peaking reaches 1 dB
+    lo, hi = m.beta_window(10)
+    assert abs(m.bw_closed_form(lo) - 1e6) < 0.01e6
+    assert m.bw_closed_form(lo * 0.97) < 1e6 < m.bw_closed_form(lo * 1.03)
+    pk = lambda b: m.output_peaking_db(10, b, points=4001)[0]
+    assert pk(hi - 0.002) <= 1.0 < pk(hi + 0.002)
+    assert 0.30 < hi < 0.34 and 0.05 < lo < 0.07
+
+
+def test_beta_window_shrinks_with_the_realignment_factor_and_closes():
+    w1 = m.beta_window(8, 1.02, 0.03)
+    w2 = m.beta_window(8, 1.10, 0.03)
+    assert w2[1] < w1[1] - 0.05 and w2[0] > w1[0]
+    assert m.beta_window(8, 1.20, 0.03) is None
+    # a tighter peaking bound narrows it; a looser bandwidth floor widens it downward
+    assert m.beta_window(8, 1.02, 0.03, peak_max=0.5)[1] < w1[1]
+    assert m.beta_window(8, 1.02, 0.03, bw_lo=0.5e6)[0] < w1[0] / 1.5
+
+
+def test_beta_window_refuses_a_bad_realignment():
+    with pytest.raises(ValueError):
+        m.beta_window(10, -1.0, 0.0)
+    with pytest.raises(ValueError):
+        m.beta_window(10, 1.0, float("nan"))
