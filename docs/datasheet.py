@@ -453,7 +453,7 @@ def core_utilization(config_mk):
     return float(found[0])
 
 
-MODEL_POINT = re.compile(r"^(?P<corner>[a-z]+)_ratio_(?P<ratio>\d+)(?:_standby_(?P<standby>[^_]+))?"
+MODEL_POINT = re.compile(r"^(?P<corner>[a-z]+)_ratio_(?P<ratio>\d+)(?:\.0)?(?:_standby_(?P<standby>[^_]+))?"
                          r"(?:_temp_(?P<temp>-?\d+(?:\.\d+)?))?$")
 MODEL_FIGURES = ("realign_band", "pump_code", "loop_beta", "realign_factor", "realign_mu", "bw_mhz",
                  "peaking_db")

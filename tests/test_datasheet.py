@@ -307,3 +307,12 @@ def test_model_points_garbled_fail(tmp_path, damage):
         log.write_text(text.replace("loop_beta = 0.2254", "loop_beta = 0.2x54"))
     with pytest.raises(DatasheetError):
         ds.model_points(run)
+
+
+def test_model_point_named_by_a_sim_with_a_float_ratio(tmp_path):
+    # `signoff sim ... --at ratio=10` names the folder tt_ratio_10.0_temp_-40
+    run = tmp_path / "run"
+    shutil.copytree(CASES / "run_whole", run)
+    (run / "spec/model/tt_ratio_10").rename(run / "spec/model/tt_ratio_10.0_temp_-40")
+    pts = {(p["corner"], p["ratio"], p["temp"]) for p in ds.model_points(run)}
+    assert ("tt", 10, -40.0) in pts and ("tt", 10, None) not in pts
