@@ -116,6 +116,21 @@ GRID_EARLY_MARGIN = 15e-12
 # late side's stall, and where there is none the late side is measured out to them
 GRID_LATE_EXTRA = 2
 GRID_BUFFER = 30e-12       # the buffer cycle after an early point (lands late, see realign_runs)
+# The early end, finer (fill_plan): the grid reads the early limit only to within its step (34 ps,
+# 65 ps where a point between was garbled), and a reference edge that lands between the last
+# captured point and the first lost one was lost in the model whatever the transistors did (the
+# agreement bench's early step at ff, 21 Dec: the model lost the step's cycle at -150 ps, beyond
+# its limit at -132.7 ps with the first lost point at -198.1 ps, where the transistors realigned
+# it). realign_runs therefore runs FILL_POINTS more short transients of ring and counter where
+# the early run ended in a loss, each a start cycle, one point between the two and a buffer
+# cycle (which holds the point's free periods: the model's curve takes no point without them), so that the
+# limit and the curve at the early end are read to within a fraction of that gap. One run a
+# point: in one run the buffer cycle after a point near the limit lands late by more than 100 ps
+# and carries the next point 30 to 50 ps off its aim (a development run at ff, 21 Dec: aimed
+# -151 ps, landed -199 ps), while a point right after the start lands as the early run's first
+# point does (its measured offset less its aim).
+FILL_POINTS = 3
+FILL_MIN_GAP = 12e-12      # a gap narrower than this (s) is not filled
 
 
 def grid_plan(period=GRID_PERIOD, step=GRID_STEP, limits=GRID_LIMITS, beyond=GRID_BEYOND,
@@ -734,6 +749,69 @@ def loaded_k_t(t_lo, t_hi, dv):
     return float(k)
 
 
+def fill_plan(captured, lost, shift, points=None, min_gap=None):
+    """The early end's fill runs (FILL_POINTS): ``points`` offsets evenly between the last
+    captured early offset ``captured`` and the first lost one ``lost`` (s, measured), outward,
+    each aimed ``shift`` (s: the early run's first point's measured offset less its aim, the
+    placement's carry after a start cycle) earlier than it is to land, and followed by a buffer
+    cycle at +GRID_BUFFER (it holds the point's free periods, which give its next own edge's
+    shift, and a garbled buffer marks the point lost, as in the early run). Returns the plans,
+    one a run: [[(0, "start"), (d, "fill"), (GRID_BUFFER, "buffer")], ...], or None when the
+    gap is narrower than ``min_gap``
+    or an input is not a finite number. Raises ValueError when ``lost`` is not earlier than
+    ``captured`` or ``points`` is below 1."""
+    points = FILL_POINTS if points is None else points
+    min_gap = FILL_MIN_GAP if min_gap is None else min_gap
+    vals = (captured, lost, shift)
+    if not all(isinstance(v, (int, float, np.floating)) and np.isfinite(v) for v in vals):
+        return None
+    if points < 1:
+        raise ValueError(f"fill plan: {points} points")
+    if not lost < captured:
+        raise ValueError(f"fill plan: the first lost offset {lost!r} is not earlier than the "
+                         f"last captured one {captured!r}")
+    gap = captured - lost
+    if gap < min_gap:
+        return None
+    return [[(0.0, "start"), (captured - gap * k / (points + 1) - shift, "fill"),
+             (GRID_BUFFER, "buffer")] for k in range(1, points + 1)]
+
+
+def _fill_run(sp, band, v_lock, t0, s, early_plan, c_early, f, period):
+    """realign_runs' fill runs (FILL_POINTS) after an early run whose capture walk ended in a
+    lost point (figures ``f``: capture_early_s, first_lost_early_s): the plans of fill_plan, the
+    aims shifted by the early run's first point's placement (its measured offset less its aim in
+    ``early_plan``), each run and cut as the early run is. Returns ([(cycles, T0, crossings)],
+    [plan]), one a run, or None where there is nothing to fill (the early side captured every
+    point, the gap is narrow, or the early run's first point was not read)."""
+    if f["early_full"] or c_early["x"].size < 2 or early_plan[1][1] != "early":
+        return None
+    if not c_early["whole"][1]:
+        return None
+    fplans = fill_plan(f["capture_early_s"], f["first_lost_early_s"],
+                       c_early["x"][1] - early_plan[1][0])
+    if fplans is None:
+        return None
+    runs = []
+    for k, fplan in enumerate(fplans):
+        d = [dd for dd, _ in fplan]
+        s_run = s
+        for tries in range(MAX_TRIES):
+            c, t_free, x = sweep(sp, f"realign_fill{k}_{tries}", band, v_lock, t0, s_run, d,
+                                 CHEAP_STEP, short_after_loss=True, short_early=True,
+                                 tail=2.2e-9 * period / T_LOCK)
+            c = mark_unreadable(c, d, t_free)
+            if c["whole"][0] and abs(c["x"][0]) <= 60e-12:
+                break
+            s_run = (s_run[0], s_run[1], s_run[2] - c["x"][0], s_run[3])
+        else:
+            raise _error(sp)(f"realign_runs: fill run {k}'s start cycle landed at "
+                             f"{c['x'][0] * 1e12:.1f} ps (whole: {bool(c['whole'][0])}) in "
+                             f"{MAX_TRIES} tries")
+        runs.append((early_loss(c, d, t_free), t_free, x))
+    return runs, fplans
+
+
 def realign_runs(sp, band, v_lock, k_t=None, code=None, period=T_LOCK):
     """The realignment figures at ``band`` and VCTRL held at ``v_lock`` (V), cheaply: the seeks
     and two transients of ring and counter (N = 6) at a 20 ps time step, on the plan of
@@ -819,8 +897,16 @@ def realign_runs(sp, band, v_lock, k_t=None, code=None, period=T_LOCK):
                 "plan_d_s": [dd * 1e12 for name in ("late", "early") for dd, _ in plan[name]]})
     try:
         f = figures([cs["late"], cs["early"]])
+        fill = _fill_run(sp, band, v_lock, t0, s, plan["early"], cs["early"], f, period)
+        if fill is not None:
+            for k, (r, fplan) in enumerate(zip(*fill)):
+                runs[f"fill{k}"] = r
+                cs[f"fill{k}"] = r[0]
+                out["plan"] += [(f"fill{k}", dd, role) for dd, role in fplan]
+                out["plan_d_s"] += [dd * 1e12 for dd, _ in fplan]
+            f = figures(list(cs.values()))
         skews = [realign.replica_skew(x["own"], x["n1"], x["refm"], x["n2"], tf)
-                 for _, tf, x in runs.values()]
+                 for _, tf, x in (runs["late"], runs["early"])]
         f["replica_skew_s"], f["replica_skew_own_s"], f["replica_skew_ref_s"] = \
             max(skews, key=lambda k: abs(k[0]))
         if code is not None:

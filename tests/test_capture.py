@@ -513,12 +513,14 @@ def test_realign_runs_reads_the_charge_on_synthetic_runs(monkeypatch):
     assert f["vctrl_v"] == pytest.approx(0.6, abs=1e-12) and f["period_s"] == 1e-9
     tags = [t for t, *_ in calls]
     assert tags == ["seek_cheap", "seek_cheap_lock", "seek_kt_lo", "seek_kt_hi",
-                    "realign_late0", "realign_early0"]
-    # the seeks and the late run without the PFD, the early run with it
+                    "realign_late0", "realign_early0", "realign_fill0_0", "realign_fill1_0",
+                    "realign_fill2_0"]
+    # the seeks, the late run and the fill runs without the PFD, the early run with it
     assert all(cd is None and p == 1e-9 for _, _, p, cd in calls[:4])
-    assert calls[4][3] is None and calls[5][3] == 2
+    assert calls[4][3] is None and calls[5][3] == 2 and all(c[3] is None for c in calls[6:])
+    fill = [d * 1e12 for run, d, _ in f["plan"] if run.startswith("fill")]
     assert f["plan_d_s"] == [d * 1e12 for run in ("late", "early")
-                             for d, _ in cb.grid_plan(1e-9)[run]]
+                             for d, _ in cb.grid_plan(1e-9)[run]] + fill
     # both sides measured: the early side ends in its stall; every key of the model's reader
     assert f["stall_early"] and not f["early_full"]
     from ibrim import model as m
@@ -559,7 +561,7 @@ def test_realign_runs_at_800_mhz_scale_the_seeks_and_the_runs(monkeypatch):
     seeks = [c for c in calls if c[0].startswith("seek")]
     runs = [c for c in calls if c[0].startswith("realign")]
     assert [p for _, _, p, _ in seeks] == [1.25e-9] * 4
-    assert [t for _, _, t, _ in runs] == [pytest.approx(2.75e-9)] * 2
+    assert [t for _, _, t, _ in runs] == [pytest.approx(2.75e-9)] * 5
     assert f["period_s"] == 1.25e-9
     # VCTRL moved to where the (synthetic) ring runs at 1.25 ns: 1 ns/V, 250 ps longer
     assert f["vctrl_v"] == pytest.approx(0.35, abs=1e-9)
@@ -600,3 +602,53 @@ def test_early_loss_takes_the_point_before_a_lost_buffer():
     assert out2["x"].size == 6 and not out2["whole"][5] and out2["whole"][4]
     # no loss: nothing cut
     assert cb.early_loss(_cyc([1.5, -3, 50], [1, 1, 1]), aims[:3], 1e-9)["x"].size == 3
+
+
+
+def test_fill_plan_places_the_points_between_the_limit_and_the_loss():
+    plans = cb.fill_plan(-132.7e-12, -198.1e-12, 13e-12)
+    assert len(plans) == 3 and all([r for _, r in p] == ["start", "fill", "buffer"] for p in plans)
+    assert all(p[2][0] == cb.GRID_BUFFER for p in plans)
+    aims = [p[1][0] for p in plans]
+    # a quarter, a half and three quarters of the 65.4 ps gap, each aimed 13 ps earlier
+    assert aims == pytest.approx([(-132.7 - 16.35 - 13) * 1e-12, (-132.7 - 32.7 - 13) * 1e-12,
+                                  (-132.7 - 49.05 - 13) * 1e-12], abs=1e-15)
+    assert all(p[0] == (0.0, "start") for p in plans)
+    # a gap below FILL_MIN_GAP, or an end that is not a number: nothing to fill
+    assert cb.fill_plan(-132.7e-12, -140e-12, 0.0) is None
+    assert cb.fill_plan(-132.7e-12, float("nan"), 0.0) is None
+    assert cb.fill_plan(-132.7e-12, -float("inf"), 0.0) is None
+    # the ends swapped, or no point: refused
+    with pytest.raises(ValueError):
+        cb.fill_plan(-198.1e-12, -132.7e-12, 0.0)
+    with pytest.raises(ValueError):
+        cb.fill_plan(-132.7e-12, -198.1e-12, 0.0, points=0)
+
+
+def test_realign_runs_fill_reads_the_early_end_finer(monkeypatch):
+    """The synthetic ring is captured to about -170 ps (held beyond, lost beyond -200 ps): the
+    grid's early end reads the limit only at its own points; the fill runs' points lie about the
+    gap between the grid's limit and its first lost point, at least one inside it, and the limit
+    does not move inward."""
+    _mock_runs(monkeypatch)
+    monkeypatch.setattr(cb, "FILL_POINTS", 3)
+    f = cb.realign_runs(_Sp(), 2, 0.6, 1e-9, code=2)
+    # the same runs without the fill (no gap is wide enough)
+    _mock_runs(monkeypatch)
+    monkeypatch.setattr(cb, "FILL_MIN_GAP", 1.0)
+    g = cb.realign_runs(_Sp(), 2, 0.6, 1e-9, code=2)
+    assert not [r for r, *_ in g["plan"] if r.startswith("fill")]
+    assert not [k for k in g["cycles"] if k.startswith("fill")]
+    lo, hi = g["first_lost_early_s"], g["capture_early_s"]
+    filled = [f["cycles"][f"fill{k}"]["x"][1] for k in range(3)]
+    # the placement carries a few ps, so the points land about the gap, at least one inside it;
+    # the limit never moves inward
+    assert all(lo - 20e-12 < x < hi + 20e-12 for x in filled)
+    assert any(lo < x < hi for x in filled)
+    assert lo - 5e-12 <= f["capture_early_s"] <= hi
+    # a fill point's free periods are read (its buffer cycle holds them): the model's curve of
+    # next-edge shifts takes fill points, and reaches past the grid's limit
+    from ibrim import model as m
+    ra_ = m.Realign.from_runs(f)
+    assert any(np.any(np.abs(ra_.curve.mx - x) < 1e-15) for x in filled)
+    assert ra_.curve.mx[0] < hi
