@@ -11,8 +11,9 @@
 *      0.6 V, and the largest deviation of either current over the window from its 0.6 V value.
 *   2. I = 4: OUT swept 0.10-1.20 V in 5 mV steps; the window edges are the lowest and highest
 *      OUT around 0.6 V at which both currents stay within 10 % of their 0.6 V values.
-*   3. Trim unit at I = 0, 4, 7, OUT = 0.6 V: UP from T = 0 to T = +15 (T3..T0 set), / 15; DN
-*      from T = 0 to T = -16 (T4 alone), / 16; in % of the T = 0 current of that side.
+*   3. Trim unit at I = 0, 4, 7, OUT = 0.6 V, UP on (every trim bit acts on the UP source since
+*      21 Dec): from T = 0 to T = +15 (T3..T0 set), / 15; from T = 0 to T = -16 (T4 alone), / 16;
+*      and the major carry, from T = -1 (all bits set) to T = 0; in % of Iup at T = 0.
 *   4. Supply current of the pump at I = 4, OUT = 0.6 V, UP and DN idle, EN high and EN low; and
 *      the current into OUT with EN low and UP/DN held on (leakage of the gated pump).
 *   5. Replica node (xpump.vrep) minus OUT, I = 4, UP and DN idle (both currents steered to the
@@ -21,8 +22,8 @@
 * figure, and quits with exit code 1.
 * Figures ("name = number"): ibias_ua; icp<k>_ua (mean of Iup and Idn at 0.6 V, k = I code),
 * updn<k>_pct (Iup / Idn - 1 at 0.6 V, %), dev<k>_pct (largest deviation over 0.30-0.95 V, %),
-* dev_worst_pct (over all codes), win_lo_v, win_hi_v (I = 4), trim_up_pct, trim_dn_pct (I = 4,
-* unit in % of Icp), idd_ua, idd_off_ua (pump supply, EN high / low, I = 4), leak_off_na (EN low,
+* dev_worst_pct (over all codes), win_lo_v, win_hi_v (I = 4), trim_up_pct, trim_msb_pct, trim_carry_pct
+* (I = 4, in % of Icp), idd_ua, idd_off_ua (pump supply, EN high / low, I = 4), leak_off_na (EN low,
 * the larger of the two), rep_err_mv (largest |replica node - OUT| over OUT = 0.30-0.90 V).
 * Table lines start with '*'.
 .include cells/ibrim_bias.sp
@@ -226,6 +227,7 @@ echo "* I = 4, within 10 % of the 0.6 V value (sweep 0.10-1.20 V): UP $&a to $&b
 compose tcodes values 0 4 7
 let tu = vector(3)
 let td = vector(3)
+let tk = vector(3)
 let j = 0
 while j < 3
   let n = tcodes[j]
@@ -254,34 +256,36 @@ while j < 3
   alter vt2 dc = 0
   alter vt1 dc = 0
   alter vt0 dc = 0
-  * DN on: T = 0, then T = -16
-  alter vup dc = 0
-  alter vupb dc = $&vddv
-  alter vdn dc = $&vddv
-  alter vdnb dc = 0
-  op
-  let d0 = -i(vout)
-  destroy all
+  * UP on: T = -16 (T4 alone), then T = -1 (all bits): the MSB and the major carry, both on UP
   alter vt4 dc = $&vddv
   op
-  let d16 = -i(vout)
+  let d16 = i(vout)
+  destroy all
+  alter vt3 dc = $&vddv
+  alter vt2 dc = $&vddv
+  alter vt1 dc = $&vddv
+  alter vt0 dc = $&vddv
+  op
+  let d0 = i(vout)
   destroy all
   alter vt4 dc = 0
+  alter vt3 dc = 0
+  alter vt2 dc = 0
+  alter vt1 dc = 0
+  alter vt0 dc = 0
   if u0 < 5e-6
     echo "ERROR: pump bench: trim run, UP current $&u0 A"
     quit 1
   end
-  if d0 < 5e-6
-    echo "ERROR: pump bench: trim run, DN current $&d0 A"
-    quit 1
-  end
   let tu[j] = 100 * (u15 - u0) / 15 / u0
-  let td[j] = 100 * (d16 - d0) / 16 / d0
+  let td[j] = 100 * (u0 - d16) / 16 / u0
+  let tk[j] = 100 * (u0 - d0) / u0
   let a = tu[j]
   let b = td[j]
+  let c = tk[j]
   let ua = 1e9 * (u15 - u0) / 15
-  let da = 1e9 * (d16 - d0) / 16
-  echo "* trim unit at I = $&n: UP $&ua nA ($&a % of Iup), DN $&da nA ($&b % of Idn)"
+  let da = 1e9 * (u0 - d16) / 16
+  echo "* trim unit at I = $&n: T 0 -> +15: $&ua nA ($&a % of Iup) a code; T 0 -> -16: $&da nA ($&b %) a code; T -1 -> 0 (the major carry): $&c %"
   let j = j + 1
 end
 
@@ -402,7 +406,8 @@ echo "updn7_pct = $&a"
 let a = dev[7]
 echo "dev7_pct = $&a"
 let trim_up = tu[1]
-let trim_dn = td[1]
+let trim_msb = td[1]
+let trim_carry = tk[1]
 let idd_ua = 1e6 * idd
 let iddoff_ua = 1e6 * iddoff
 echo "ibias_ua = $&ibias_ua"
@@ -410,7 +415,8 @@ echo "dev_worst_pct = $&worst"
 echo "win_lo_v = $&lo"
 echo "win_hi_v = $&hi"
 echo "trim_up_pct = $&trim_up"
-echo "trim_dn_pct = $&trim_dn"
+echo "trim_msb_pct = $&trim_msb"
+echo "trim_carry_pct = $&trim_carry"
 echo "idd_ua = $&idd_ua"
 echo "idd_off_ua = $&iddoff_ua"
 echo "leak_off_na = $&leak_na"

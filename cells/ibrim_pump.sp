@@ -1,4 +1,5 @@
-* ibrim_pump: charge pump of the ibrim MDLL (schematic, first cut)
+* ibrim_pump: charge pump of the ibrim MDLL (schematic; second cut: trim on the UP side alone,
+* ratio loop)
 *
 * Topology
 *   Reference: IBIAS (about 20 uA sourced by ibrim_bias) flows into the diode-connected
@@ -8,10 +9,21 @@
 *   and the weights 1, 2, 4 each have a series nmos switch gated by Sk = Ik AND EN
 *   (NAND + inverter) or by EN for the base unit.
 *   DN side: nmos bank (copy B, weights 1+1+2+4) -> code switches -> node nd.
-*   UP side: an identical nmos bank (copy A) -> code switches -> XSAR -> pmos diode XMP1
-*   (node pg); the UP source XMUP is a 1:1 mirror of XMP1 (100 fingers each) -> node nu.
-*   XSAR is an always-on copy of the DN steering switch (same size, same current), so copy A
-*   sees the drain voltage copy B sees at OUT = 0.6 V (UP/DN matching).
+*   UP side: a half-scale nmos bank (copy A, 3 fingers a unit) -> code switches -> XSAR -> pmos
+*   diode XMP1 (50 fingers, node pg); the UP source XMUP (84 fingers) and the trim sources (1, 2,
+*   4, 8, 16 fingers) are copies of XMP1 on pg, so that 100 fingers carry Icp: 1 finger = 1 %.
+*   Ratio loop (sets pg so that UP = DN at the loop's own VCTRL): a half-scale replica of both
+*   output paths, XMPR (50 fingers on pg) -> XSUR (copy of the UP steering switch, on) -> xr ->
+*   XSDR (copy of the DN steering switch) -> copy C of the DN bank with its code switches; a
+*   transconductor (nmos-input and pmos-input pairs, outputs summed into pg, tails gated by EN)
+*   compares xr with OUT and adds or takes current at pg (the diode XMP1 sets pg's nominal
+*   level and keeps it a low-impedance node), so that the replica's pmos carries what copy C
+*   sinks with its drain where the UP source's drain sits, and its nmos where the DN bank's
+*   sits. The dominant pole is at xr (XCX, 2.4 pF); pg is the fast node (the diode). The loop
+*   takes out the UP/DN error of the drain voltages (channel-length modulation, the pmos's
+*   headroom at ss) that a plain mirror leaves: before it, Iup/Idn - 1 at the loop's operating
+*   points read +1.2 / -3.8 / +3.8 % (tt / ss / ff, benches/dev/pump_ratio.py on the committed
+*   cell of 4bb838a).
 *   Steering switches: pmos pair nu -> OUT (XSU) / nu -> vrep (XSUD); nmos pair
 *   nd -> OUT (XSD) / nd -> vrep (XSDD). Each switch gate is driven by one local inverter
 *   (ibrim_pump_drv) from the complementary inputs: XSU by NOT(UP), XSUD by NOT(UPB),
@@ -22,65 +34,120 @@
 *   0.3 to 0.9 V; stage 2: pmos common source XMPO with nmos sink XMNO; Miller XCC with XRZ),
 *   plus a 0.2 pF reservoir XCR on vrep. nu and nd therefore stay at the same voltage whether
 *   the current goes to OUT or to vrep, and little charge is shared at each switching edge.
-*   Trim T[4:0] (two's complement -16..15): UP gets 8*T3+4*T2+2*T1+T0 units from pmos copies
-*   of XMP1 (1 unit = 1 finger of the 100 of XMUP = 1 % of Icp) through pmos switches into nu;
-*   DN gets 16*T4 units from small nmos copies (0.48u/2u, 16 % of each code weight, with
-*   the same code switches) through XST4 into nd. Both join the steered current, so they
-*   act only while the UP (DN) switch is on, and they scale with the I code.
-*   EN low: all code switches open, XMPU pulls pg to VDD: no current reaches nu or nd.
-*   The replica buffer stays biased (it needs no EN).
+*   Trim T[4:0] (two's complement -16..15), offset binary on the UP side alone: UP gets
+*   84 + (T + 16) units, the bits 1, 2, 4, 8 (T0..T3 high) and 16 (T4 low) each steered to nu
+*   or, when off, to vrep (pmos pairs XSTk / XSTDk), so that no trim source ever stops and pg
+*   sees no step when the code changes. T = 0 gives 100 units = Icp (Icp/100 a code).
+*   Why it is monotonic whatever the UP/DN on-time difference: every code's units join the UP
+*   source in nu and reach OUT through the one switch XSU, so each code step adds or removes
+*   whole units of the same mirror over the same UP on-time, whatever that on-time is against
+*   the DN switch's; the DN side does not move with T. The major carry (T = -1 -> 0: the 16-unit
+*   source on, the 15 units of T3..T0 off) is one unit of the same source, short only by the
+*   fingers' own mismatch (16 against 15 fingers of 0.6u/1u, a small fraction of a unit). Until
+*   21 Dec, T4 put 16 units on the DN side (over the DN switch's on-time) against 15 UP units
+*   (over the UP switch's): a UP on-time longer than the DN one by more than 1/15 (tens of ps
+*   under mismatch) made T = -1 -> 0 step backwards (11 of the CI run's 30 samples by the post's zero
+*   list, docs/notes/pump-trim.md).
+*   EN low: all code switches open, XMPU pulls pg to VDD, the transconductor's tails and its
+*   nmos mirror are open: no current reaches nu or nd. The replica buffer stays biased (it
+*   needs no EN).
 *
 * Sizes and their reasons
 *   XMREF, banks, tails: nmos 0.5u/2u fingers, 6 per 20 uA unit: Vgs = 0.513 V at tt
 *     (0.615 ss, 0.447 ff: V(IBIAS), bias bench); L = 2u because the drain-induced loss of
 *     current of this nmos sets both the window's low end and the UP/DN match (DN stays within
-*     10 % of its 0.6 V value down to OUT = 0.23 V at tt, I = 4: pump bench). Equal 0.5u
-*     fingers everywhere keep the trim ratio (0.48u fingers) free of narrow-width error.
-*   Code switches: nmos 4u/0.13u per unit, a small drop beside the sources' Vds (the drops are
-*     not measured by a committed bench).
+*     10 % of its 0.6 V value down to OUT = 0.23 V at tt, I = 4: pump bench).
+*   Copies A and C at half scale (3 fingers a unit, code switches 2u a unit, XSAR, XSUR and
+*     XSDR 6u): the same current density and drops as the full-scale paths at half the current,
+*     so the two replicas together draw what the full-scale copy A drew before.
+*   Code switches: nmos 4u/0.13u per unit, a small drop beside the sources' Vds.
 *   Steering switches: 12u/0.13u nmos and pmos; equal widths so that the gate feedthrough of
 *     the UP and DN switches cancels when both pulse together. pmos fingers stay at or below
 *     12u (a single wide pmos finger shows a higher threshold in this model:
 *     docs/notes/pump-bias-lpf-first-cut.md, failure 8).
-*   XMP1 / XMUP: pmos 0.6u/1u x 100 (60u total): at I = 4 the UP current stays within 10 %
-*     of its 0.6 V value up to OUT = 1.03 V at tt, 0.93 V at ss, 1.105 V at ff (pump bench).
-*     UP trim units: 0.6u/1u x 1, 2, 4, 8.
-*   DN trim: nmos 0.48u/2u per code weight = 16 % of the 3u of a unit.
+*   XMP1 / XMPR / XMUP / trim: pmos 0.6u/1u fingers (50 / 50 / 84 / 1+2+4+8+16): at I = 4 the UP
+*     current stays within 10 % of its 0.6 V value up to OUT = 1.05 V at tt, 0.945 V at ss,
+*     1.14 V at ff (pump bench; the loop holds it as the pmos nears triode).
+*   Trim switches: pmos 0.5u/0.13u per unit, both of a pair switched together (break before make
+*     within an inverter's delay); a unit is 1 % of Icp: the step is no coarser than the
+*     first cut's (the first cut's unit was the same 1 %).
+*   Ratio loop: transconductor tails 2 fingers each (about 6.7 uA at tt), inputs nmos 8u/0.5u
+*     and pmos 2x8u/0.5u, loads pmos 2x4u/1u and nmos 2u/2u (the replica buffer's stage 1 at a
+*     third of its current): its reach at pg is about +-13 uA against the about 4 uA it takes
+*     from pg at ss, I = 7 (its largest correction). Doubling the tails from one finger took the
+*     ss error at I = 5 from -1.26 to -1.02 % (benches/dev/pump_ratio.py).
+*     XCX 40x40 um cap_cmim (2.4 pF) on xr: the dominant pole, so that a 2 uA step into xr
+*     settles within 2 % in 29 to 94 ns, with at most 5 % overshoot, at every corner and I code
+*     (benches/dev/pump_loop_step.py); the loop is slow against a reference cycle and sees the
+*     mean of OUT. Start-up from xr at 0 V with the supply ramped and from xr at VDD with pg at
+*     0 V ends on the operating point's state at every corner and I code (no second state:
+*     benches/dev/pump_loop_start.py).
 *   Drivers: nmos 3u / pmos 6u: pmos/nmos ratio chosen so that the net charge of a UP and
-*     a DN pulse of equal width is near zero at tt (the sizing runs: docs/notes/
-*     pump-bias-lpf-first-cut.md, failure 3; the net charge with the PFD's own pulses is the
-*     pfd_pulse bench's, below).
+*     a DN pulse of equal width is near zero at tt (docs/notes/pump-bias-lpf-first-cut.md,
+*     failure 3).
 *   Replica op-amp: tails 20 uA each (one unit), inputs nmos 8u/0.5u and pmos 2x8u/0.5u
 *     (weak inversion, gm ~0.25 mS each, estimated), loads pmos 2x4u/1u and nmos 2u/2u, output
-*     pmos 6x4u/0.5u with a 60 uA sink (3 units); XCC 20x20 um (0.6 pF) with XRZ 12 squares
-*     (about 3 kohm) for its phase margin (the step response is not measured by a committed
-*     bench; the first-cut runs are in docs/notes/pump-bias-lpf-first-cut.md, failure 7).
-*     Tracking: pump bench, below.
+*     pmos 6x4u/0.5u with a 60 uA sink (3 units: it also takes the trim units that are off, at
+*     most 31 % of Icp, 49 uA at I = 7); XCC 20x20 um (0.6 pF) with XRZ 12 squares (about
+*     3 kohm) for its phase margin (docs/notes/pump-bias-lpf-first-cut.md, failure 7).
 *
 * .PININFO VDD:B VSS:B UP:I UPB:I DN:I DNB:I IBIAS:I I2:I I1:I I0:I T4:I T3:I T2:I T1:I T0:I EN:I OUT:O
 *   IBIAS: current input (about 20 uA into the diode, sits at ~0.5 V). OUT: current output.
 *
-* Simulated (schematic, `make blocks CORNER=tt`, `CORNER=ss`, `CORNER=ff`: the pump bench,
-*   benches/pump.sp, with ibrim_bias feeding IBIAS (not an ideal 20 uA) and OUT held by a
-*   source; UP/DN and the codes static; figures tt / ss / ff):
-*   IBIAS 19.75 / 23.56 / 18.18 uA. Icp (mean of UP and DN at OUT = 0.6 V): I = 0: 20.15 /
-*   23.37 / 19.15 uA; I = 4: 99.38 / 114.8 / 94.49 uA; I = 7: 157.8 / 181.5 / 150.1 uA.
-*   UP/DN - 1 at 0.6 V: I = 0: +2.26 / +1.07 / +4.75 %; I = 4: +0.32 / -1.18 / +2.58 %;
-*   I = 7: -0.67 / -2.79 / +1.60 %.
+* Simulated (schematic: `signoff sim signoff/ibrim.toml pump --corner C -j 1 --out
+*   build/h/pump_C`, C = tt, ss, ff: the pump bench, benches/pump.sp, with ibrim_bias feeding
+*   IBIAS and OUT held by a source; UP/DN and the codes static; figures tt / ss / ff; 21 Dec):
+*   IBIAS 19.75 / 23.56 / 18.18 uA. Icp (mean of UP and DN at OUT = 0.6 V): I = 0: 19.92 /
+*   23.23 / 18.72 uA; I = 4: 99.13 / 115.3 / 93.31 uA; I = 7: 158.1 / 183.5 / 148.9 uA.
+*   UP/DN - 1 at 0.6 V: I = 0: -0.02 / -0.13 / +0.14 %; I = 4: -0.17 / -0.35 / +0.06 %;
+*   I = 7: -0.28 / -0.61 / -0.01 % (first cut: +2.26 / +1.07 / +4.75, +0.32 / -1.18 / +2.58,
+*   -0.67 / -2.79 / +1.60 %).
 *   Largest deviation of either current from its 0.6 V value over OUT = 0.30-0.95 V: 5.6-5.9 %
-*   at tt and 6.5-6.7 % at ff for every code; at ss 8.6 % (I = 0) rising to 12.9 % (I = 4) and
-*   22.0 % (I = 7): at ss, codes 4 to 7 leave the 10 % band below 0.95 V (UP source; window at
-*   I = 4: 0.23-1.03 V tt, 0.295-0.93 V ss, 0.21-1.105 V ff).
-*   Trim unit (UP T = 0 -> +15, DN T = 0 -> -16) at I = 0, 4, 7: 0.97-1.00 % of Icp at every
-*   corner (I = 4: UP 0.993 / 0.989 / 0.994 %, DN 0.987 / 0.979 / 0.995 %).
-*   Replica node - OUT, I = 4: at most 5.4 mV over 0.3-0.9 V at tt; at ss -24 mV at 0.9 V, at
-*   ff +33 mV at 0.3 V (the bench's table lines give 0.2, 0.3, 0.6, 0.9 and 1.0 V).
-*   Supply at I = 4, UP and DN idle: 316 / 363 / 301 uA; EN low 117 / 132 / 112 uA; current
-*   into OUT with EN low at most 0.78 / 10.0 / 0.09 nA.
-*   Net charge per reference cycle with the PFD's pulses at zero offset (I = 4, the pfd_pulse
-*   bench): -1.56 / +5.65 / -0.10 fC.
-*   Not run by a committed bench: the replica's step response, the switch drops, mismatch.
-
+*   at tt and 6.5-6.7 % at ff for every code; at ss 8.6 % (I = 0) rising to 10.8 % (I = 4) and
+*   21.5 % (I = 7), set by the DN bank at the window's low end and the UP source's headroom at
+*   its high end (window at I = 4: 0.23-1.05 V tt, 0.295-0.945 V ss, 0.21-1.14 V ff; the first
+*   cut's 0.23-1.03, 0.295-0.93, 0.21-1.105 V).
+*   Trim at I = 4, UP held on, in % of Iup a code: T 0 -> +15 0.993 / 0.989 / 0.994; T 0 -> -16
+*   0.994 / 0.992 / 0.995; the major carry T -1 -> 0 0.994 / 0.991 / 0.995 (I = 0 and 7: 0.976
+*   to 0.998).
+*   Replica node - OUT, I = 4: at most 7.2 / 2.3 / 38.5 mV over 0.3-0.9 V (the largest at 0.3
+*   V; at 1.0 V -3.1 / -56 / -0.1 mV).
+*   Supply at I = 4, UP and DN idle: 335.6 / 385.2 / 318.0 uA (first cut 316 / 363 / 301: the
+*   ratio loop's transconductor); EN low 117.5 / 132.2 / 112.3 uA; current into OUT with EN low
+*   at most 0.71 / 10.8 / 0.17 nA.
+*   The loop's operating points (benches/dev/pump_ratio.py, UP or DN held on, T = 0; tt 0.595 V
+*   I = 2, ss 0.777 V I = 5, ff 0.587 V I = 2): Iup/Idn - 1 = -0.09 / -1.02 / +0.12 % (first cut
+*   +1.22 / -3.80 / +3.76 %); over VCTRL +-0.1 V about each: +0.05..-0.21 / -0.57..-4.59
+*   (0.70..0.875 V) / +0.23..-0.03 %. Under mismatch (benches/dev/pump_ratio_mc.py, seeds 1..20):
+*   mean +0.07 / -1.06 / +0.28 %, sd 1.79 / 1.01 / 1.97 % (first cut: +1.29 / -3.25 / +3.78 %, sd
+*   1.78 / 1.35 / 2.05 %).
+*   The pump's zero with ideal UP and DN pulses of the PFD's both-on width (509 / 720 / 369 ps;
+*   benches/dev/pump_pulse_offset.py, T = 0): DIV - REF = -4.3 / +6.0 / -9.6 ps (first cut -9.2
+*   / +28.5 / -19.0 ps).
+*   UP current after a trim switch (benches/dev/pump_trim_kick.py, T 0 -> +15 -> -16 -> 0): within
+*   0.42 % of its final value 2 ns after the switch at every corner (first cut, ff: 2.2 %).
+*   Ratio loop: a 2 uA step into xr settles within 2 % in 29 to 94 ns, overshoot at most 5 % (ff,
+*   I = 0), every corner and I code (benches/dev/pump_loop_step.py); start-up from both extremes
+*   ends on the operating point (benches/dev/pump_loop_start.py); xr - OUT at the operating
+*   point +6.4..-4.6 mV tt, +3.8..-62.7 mV ss (I = 0..7), +8.1..+9.5 mV ff.
+* Simulated with the PFD, counter, sampler and the drawn ring's extraction (the pfd bench,
+*   `signoff sim signoff/ibrim.toml pfd --corner C -j 2 --out build/h/pfd_C`, 10 mismatch
+*   samples a corner; benches/dev/pfd_summary.py; figures tt / ss / ff):
+*   static_phase_error_ps at most 11.38 / 11.79 / 16.21 (mean 6.75 / 7.20 / 7.59), no sample
+*   failing calibration (the clean-clone CI run of 7cf69cb: 12.66 / 11.48 / 20.39 and ff sample 9 failing
+*   calibration). Trim step 4.50 / 5.76 / 3.33 ps a code (4.44 / 6.85 / 2.76). The zero at
+*   T = 0: mean +9.9 / +0.7 / +14.0 ps, sd 24.5 / 27.2 / 28.9 ps (+14.3 / -18.8 / +19.1, sd 20.6 /
+*   19.2 / 19.9; the sd is the PFD's and the sampler's, redrawn by any netlist edit: the pump's
+*   own sd above is unchanged). The zero list never steps backwards at the carry (11 of the 30
+*   CI samples did). Least trim cover 28.2 / 44.5 / 2.9 ps (ff sample 3, its zero at -35 ps).
+*   Without mismatch (benches/dev/pfd_nominal.py): the zero at T = 0 at +14.9 / +9.7 / +18.2 ps,
+*   the search ending at T = -1 / -1 / -4 (first cut +21.0 / -13.0 / +30.7 ps, T = -4 / +2 /
+*   -11).
+*   The zero against T, one realignment a code (benches/dev/pfd_trim_codes.py, samples 4 of
+*   each corner and ff sample 3): monotonic in every run, single-code steps 3.4 to 5.1 ps at tt,
+*   5.7 to 8.3 ps at ss, 1.3 to 4.0 ps at ff (a point of that probe carries about +-1 ps).
+*   Not run by a committed bench: the loop's and the replica's step responses, the switch drops,
+*   the pump's own mismatch (development probes above).
 .subckt ibrim_pump_inv VDD VSS A Y
 XMN Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMP Y A VDD VDD sg13_lv_pmos w=1u l=0.13u
@@ -112,6 +179,7 @@ XIT0 VDD VSS T0 t0b ibrim_pump_inv
 XIT1 VDD VSS T1 t1b ibrim_pump_inv
 XIT2 VDD VSS T2 t2b ibrim_pump_inv
 XIT3 VDD VSS T3 t3b ibrim_pump_inv
+XIT4 VDD VSS T4 t4b ibrim_pump_inv
 * DN bank (copy B): weights 1 (base), 1, 2, 4
 XMDB ndb IBIAS VSS VSS sg13_lv_nmos w=0.5u l=2u m=6
 XMD0 nd0 IBIAS VSS VSS sg13_lv_nmos w=0.5u l=2u m=6
@@ -121,40 +189,71 @@ XSDB nd EN ndb VSS sg13_lv_nmos w=4u l=0.13u m=1
 XSD0 nd s0 nd0 VSS sg13_lv_nmos w=4u l=0.13u m=1
 XSD1 nd s1 nd1 VSS sg13_lv_nmos w=4u l=0.13u m=2
 XSD2 nd s2 nd2 VSS sg13_lv_nmos w=4u l=0.13u m=4
-* UP reference bank (copy A) into the pmos diode pg
-XMAB nab IBIAS VSS VSS sg13_lv_nmos w=0.5u l=2u m=6
-XMA0 na0 IBIAS VSS VSS sg13_lv_nmos w=0.5u l=2u m=6
-XMA1 na1 IBIAS VSS VSS sg13_lv_nmos w=0.5u l=2u m=12
-XMA2 na2 IBIAS VSS VSS sg13_lv_nmos w=0.5u l=2u m=24
-XSAB pga EN nab VSS sg13_lv_nmos w=4u l=0.13u m=1
-XSA0 pga s0 na0 VSS sg13_lv_nmos w=4u l=0.13u m=1
-XSA1 pga s1 na1 VSS sg13_lv_nmos w=4u l=0.13u m=2
-XSA2 pga s2 na2 VSS sg13_lv_nmos w=4u l=0.13u m=4
-* always-on copy of the DN steering switch (same drop in the UP reference path)
-XSAR pg VDD pga VSS sg13_lv_nmos w=12u l=0.13u
-XMP1 pg pg VDD VDD sg13_lv_pmos w=0.6u l=1u m=100
+* UP reference bank (copy A, half scale) into the pmos diode pg
+XMAB nab IBIAS VSS VSS sg13_lv_nmos w=0.5u l=2u m=3
+XMA0 na0 IBIAS VSS VSS sg13_lv_nmos w=0.5u l=2u m=3
+XMA1 na1 IBIAS VSS VSS sg13_lv_nmos w=0.5u l=2u m=6
+XMA2 na2 IBIAS VSS VSS sg13_lv_nmos w=0.5u l=2u m=12
+XSAB pga EN nab VSS sg13_lv_nmos w=2u l=0.13u m=1
+XSA0 pga s0 na0 VSS sg13_lv_nmos w=2u l=0.13u m=1
+XSA1 pga s1 na1 VSS sg13_lv_nmos w=2u l=0.13u m=2
+XSA2 pga s2 na2 VSS sg13_lv_nmos w=2u l=0.13u m=4
+XSAR pg VDD pga VSS sg13_lv_nmos w=6u l=0.13u
+XMP1 pg pg VDD VDD sg13_lv_pmos w=0.6u l=1u m=50
 XMPU pg EN VDD VDD sg13_lv_pmos w=1u l=0.13u
-* UP source (1:1 with XMP1)
-XMUP nu pg VDD VDD sg13_lv_pmos w=0.6u l=1u m=100
-* UP trim: 1, 2, 4, 8 units of 1 % of the UP source
+* ratio loop, replica branch (half scale, on with EN): pmos XMPR (a copy of the UP source) -> XSUR
+* (copy of the UP steering switch, on) -> xr -> XSDR (copy of the DN steering switch) -> copy C of
+* the DN bank with its code switches
+XMPR nur pg VDD VDD sg13_lv_pmos w=0.6u l=1u m=50
+XSUR xr VSS nur VDD sg13_lv_pmos w=6u l=0.13u
+XSDR xr EN ndr VSS sg13_lv_nmos w=6u l=0.13u
+XMCB ncb IBIAS VSS VSS sg13_lv_nmos w=0.5u l=2u m=3
+XMC0 nc0 IBIAS VSS VSS sg13_lv_nmos w=0.5u l=2u m=3
+XMC1 nc1 IBIAS VSS VSS sg13_lv_nmos w=0.5u l=2u m=6
+XMC2 nc2 IBIAS VSS VSS sg13_lv_nmos w=0.5u l=2u m=12
+XSCB ndr EN ncb VSS sg13_lv_nmos w=2u l=0.13u m=1
+XSC0 ndr s0 nc0 VSS sg13_lv_nmos w=2u l=0.13u m=1
+XSC1 ndr s1 nc1 VSS sg13_lv_nmos w=2u l=0.13u m=2
+XSC2 ndr s2 nc2 VSS sg13_lv_nmos w=2u l=0.13u m=4
+XCX xr VSS cap_cmim w=40u l=40u
+* ratio loop, transconductor: nmos-input and pmos-input pairs (xr on the mirror's diode side, OUT
+* on its output side) whose outputs sum into pg: xr above OUT sources current into pg (less UP);
+* its tails are gated by EN
+XMRNT rnts IBIAS VSS VSS sg13_lv_nmos w=0.5u l=2u m=2
+XMRNE rnt EN rnts VSS sg13_lv_nmos w=2u l=0.13u
+XMRN1 rna xr rnt VSS sg13_lv_nmos w=8u l=0.5u
+XMRN2 pg OUT rnt VSS sg13_lv_nmos w=8u l=0.5u
+XMRL1 rna rna VDD VDD sg13_lv_pmos w=4u l=1u m=2
+XMRL2 pg rna VDD VDD sg13_lv_pmos w=4u l=1u m=2
+XMRNB rpbs IBIAS VSS VSS sg13_lv_nmos w=0.5u l=2u m=2
+XMRPE rpb EN rpbs VSS sg13_lv_nmos w=2u l=0.13u
+XMRPB rpb rpb VDD VDD sg13_lv_pmos w=4u l=1u
+XMRPT rpt rpb VDD VDD sg13_lv_pmos w=4u l=1u
+XMRP3 rpa xr rpt VDD sg13_lv_pmos w=8u l=0.5u m=2
+XMRP4 pg OUT rpt VDD sg13_lv_pmos w=8u l=0.5u m=2
+XMRM1 rpa rpa rms VSS sg13_lv_nmos w=2u l=2u
+XMRM2 pg rpa rms VSS sg13_lv_nmos w=2u l=2u
+XMRME rms EN VSS VSS sg13_lv_nmos w=2u l=0.13u
+* UP source: 84 units (1 unit = 1 % of Icp = one 0.6u/1u finger against the replica's 50)
+XMUP nu pg VDD VDD sg13_lv_pmos w=0.6u l=1u m=84
+* UP trim, offset binary u = T + 16 in units of 1 %: 1, 2, 4, 8 (to nu when T0..T3 high) and 16
+* (to nu when T4 low), all from pmos copies on pg; a unit that is off is steered to vrep (which
+* sits at OUT), so that no trim source ever stops and pg sees no step when the code changes
 XMT0 nt0 pg VDD VDD sg13_lv_pmos w=0.6u l=1u m=1
 XMT1 nt1 pg VDD VDD sg13_lv_pmos w=0.6u l=1u m=2
 XMT2 nt2 pg VDD VDD sg13_lv_pmos w=0.6u l=1u m=4
 XMT3 nt3 pg VDD VDD sg13_lv_pmos w=0.6u l=1u m=8
+XMT4 nt4 pg VDD VDD sg13_lv_pmos w=0.6u l=1u m=16
 XST0 nu t0b nt0 VDD sg13_lv_pmos w=0.5u l=0.13u m=1
 XST1 nu t1b nt1 VDD sg13_lv_pmos w=0.5u l=0.13u m=2
 XST2 nu t2b nt2 VDD sg13_lv_pmos w=0.5u l=0.13u m=4
 XST3 nu t3b nt3 VDD sg13_lv_pmos w=0.5u l=0.13u m=8
-* DN trim: 16 units = 16 % of the DN bank, one copy per code weight
-XMDTB ntb IBIAS VSS VSS sg13_lv_nmos w=0.48u l=2u m=1
-XMDT0 nt0d IBIAS VSS VSS sg13_lv_nmos w=0.48u l=2u m=1
-XMDT1 nt1d IBIAS VSS VSS sg13_lv_nmos w=0.48u l=2u m=2
-XMDT2 nt2d IBIAS VSS VSS sg13_lv_nmos w=0.48u l=2u m=4
-XSDTB ndt EN ntb VSS sg13_lv_nmos w=0.5u l=0.13u m=1
-XSDT0 ndt s0 nt0d VSS sg13_lv_nmos w=0.5u l=0.13u m=1
-XSDT1 ndt s1 nt1d VSS sg13_lv_nmos w=0.5u l=0.13u m=2
-XSDT2 ndt s2 nt2d VSS sg13_lv_nmos w=0.5u l=0.13u m=4
-XST4 nd T4 ndt VSS sg13_lv_nmos w=2u l=0.13u
+XST4 nu T4 nt4 VDD sg13_lv_pmos w=0.5u l=0.13u m=16
+XSTD0 vrep T0 nt0 VDD sg13_lv_pmos w=0.5u l=0.13u m=1
+XSTD1 vrep T1 nt1 VDD sg13_lv_pmos w=0.5u l=0.13u m=2
+XSTD2 vrep T2 nt2 VDD sg13_lv_pmos w=0.5u l=0.13u m=4
+XSTD3 vrep T3 nt3 VDD sg13_lv_pmos w=0.5u l=0.13u m=8
+XSTD4 vrep t4b nt4 VDD sg13_lv_pmos w=0.5u l=0.13u m=16
 * local switch drivers (one inverter per input)
 XDU VDD VSS UP gum ibrim_pump_drv
 XDUB VDD VSS UPB gud ibrim_pump_drv
@@ -203,7 +302,6 @@ Cw_pb pb VSS 2f
 Cw_ntail ntail VSS 2f
 Cw_ptail ptail VSS 2f
 Cw_ncz ncz VSS 2f
-Cw_ndt ndt VSS 2f
 Cw_ndb ndb VSS 2f
 Cw_nd0 nd0 VSS 2f
 Cw_nd1 nd1 VSS 2f
@@ -216,10 +314,6 @@ Cw_nt0 nt0 VSS 2f
 Cw_nt1 nt1 VSS 2f
 Cw_nt2 nt2 VSS 2f
 Cw_nt3 nt3 VSS 2f
-Cw_ntb ntb VSS 2f
-Cw_nt0d nt0d VSS 2f
-Cw_nt1d nt1d VSS 2f
-Cw_nt2d nt2d VSS 2f
 Cw_s0 s0 VSS 2f
 Cw_s1 s1 VSS 2f
 Cw_s2 s2 VSS 2f
@@ -230,4 +324,21 @@ Cw_t0b t0b VSS 2f
 Cw_t1b t1b VSS 2f
 Cw_t2b t2b VSS 2f
 Cw_t3b t3b VSS 2f
+Cw_t4b t4b VSS 2f
+Cw_nt4 nt4 VSS 2f
+Cw_xr xr VSS 2f
+Cw_nur nur VSS 2f
+Cw_ndr ndr VSS 2f
+Cw_ncb ncb VSS 2f
+Cw_nc0 nc0 VSS 2f
+Cw_nc1 nc1 VSS 2f
+Cw_nc2 nc2 VSS 2f
+Cw_rnt rnt VSS 2f
+Cw_rnts rnts VSS 2f
+Cw_rpbs rpbs VSS 2f
+Cw_rna rna VSS 2f
+Cw_rpb rpb VSS 2f
+Cw_rpt rpt VSS 2f
+Cw_rpa rpa VSS 2f
+Cw_rms rms VSS 2f
 .ends ibrim_pump

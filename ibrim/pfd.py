@@ -117,8 +117,9 @@ def trim_zeros(g, delta0, dq15, dqm16):
     """Delta (s) where Q = 0 at every trim code -16..15 (index T + 16).
 
     The UP bits T3..T0 add (T & 15)/15 of the charge of code +15 (binary-weighted copies of one
-    unit); T4 adds the charge of code -16 (the DN copy).  A more positive charge moves the zero to
-    a smaller Delta."""
+    unit); T4 adds the charge of code -16 (since 21 Dec the 16 UP units that T4 steers off the
+    UP source, cells/ibrim_pump.sp; until then a DN copy).  A more positive charge moves the zero
+    to a smaller Delta."""
     if not g > 0:
         raise ValueError("charge slope must be > 0")
     codes = np.arange(TRIM_MIN, TRIM_MAX + 1)
