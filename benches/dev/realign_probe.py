@@ -30,6 +30,7 @@ class DevSpice(Spice):
         proc, vdd, t, pas = CORNERS[corner]
         t = t if temp is None else temp
         models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models"
+        out = out.resolve()
         out.mkdir(parents=True, exist_ok=True)
         self.dir = out
         self.header = out / "header.spice"
@@ -46,6 +47,7 @@ class DevSpice(Spice):
         os.environ["SPICE_USERINIT_DIR"] = str(out)
         self.vdd = vdd
         self.runs = 0
+        self.cached = 0
         self.cpu = {}
 
 
@@ -79,7 +81,8 @@ def main():
     names = ["ref", "out", "own", "refm"] + extra
     bits = [((a.band >> k) & 1) * sp.vdd for k in (3, 2, 1, 0)]
     body = cb.CAP_BODY.format(vdd=sp.vdd, v=a.vctrl, pwl=cb.ref_pwl(edges, t0, sp.vdd),
-                              b3=bits[0], b2=bits[1], b1=bits[2], b0=bits[3])
+                              b3=bits[0], b2=bits[1], b1=bits[2], b0=bits[3],
+                              div_loads=cb.DIV_EST)
     tstop = edges[-1] + 1.5e-9
     vec = " ".join(f"v({n})" if "." not in n else f"v({n})" for n in names)
     ctl = [f"tran 1p {tstop:.4e} 0 5p", f"wrdata probe.txt {vec}", "echo done = 1"]

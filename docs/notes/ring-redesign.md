@@ -334,3 +334,154 @@ wake slips (a row that reads them fails) and goes on to print the other figures.
 of 186bac2: bandwidth 4.07 MHz and peaking 6.07 dB at that point; no relock row reads it. The
 standby sweep's transistor run at ff, 125 C (docs/sweep-standby.md) relocks where the model
 does not: the model's late limit there is pessimistic.
+
+## 9. The realignment factor, attempt 3: the pull-up of the replaced edge doubled (21 Dec)
+
+The aim: realign_factor + memory_slope (rho + mu, what the model's peaking reads) within 1 +- 0.05
+at every corner at the capture bench's point, with the band plan's 3 % of margin kept and the
+other realignment figures no worse. Attempts 1 (the nmos switch at L = 0.13 um) and 2 (finishers
+on FB and a1, section 2) are not repeated. Development runs: benches/dev/realign_probe.py (ff,
+band 0110, VCTRL 0.5837 V, N = 6, offsets -100 / 0 / +100 ps, 1 ps step) on the drawn ring's
+extraction (`signoff run signoff/ibrim_ring.toml`, its netlists/ibrim_ring.spice) with devices
+added to it or resized in it (benches/dev/stage_scale.py for the resized stages); the slope is
+the probe's e over x between its outermost points, so it reads the excess of the early side
+where the capture bench's fit weighs both sides (drawn ring as before: probe 1.38, capture bench
+1.347). The fast end with benches/ring_high.sp's deck run on the same netlists (ss, 125 C).
+
+What was tried first, and why it failed (each an aid of FB, or of its stage, active only in the
+cycle that SEL arms, so that the free cycles keep their speed):
+
+| variant (added to the extraction) | probe slope | e - x at the probe's three offsets (ps) |
+|---|---|---|
+| drawn ring as before | 1.381 | -54.9 / +3.5 / +20.8 at x = -96 / +7 / +102 |
+| FB to VSS through SEL, mb, ob in series, 4u each (m not yet risen, FB past the buffer) | 1.514 | -64.4 / +21.5 / +37.5 at -114 / -4 / +85 |
+| the same with fast gate inverters of their own (m, FB), 4u / 8u | 1.511 / 1.613 | -68.6 / +20.0 / +33.8 at -118 / -11 / +82 (4u) |
+| FB to VSS through SEL, a1, NOT FB (the finisher's gating, selected cycle only), 4u / 8u | 1.410 / 1.466 | -48.8 / +21.3 / +33.0 at -121 / -18 / +79 (4u) |
+| inv2's nmos source node to VSS through SEL (the stage unstarved in the armed cycle), 2u / 6u | 1.269 / 1.214 | -74.3 / -33.4 / -20.6 at -63 / +38 / +137 (2u) |
+| both banks on a1 (band 0110 / 1011) | 1.680 / 1.874 | T0 810 / 938 ps |
+| both banks on FB (band 0110) | 1.594 | T0 781 ps |
+
+Cause: an early reference edge reaches the mux only tens of ps after FB's own crossing (at x =
+-100 ps, m rises while FB is still at 0.47 V, ff). An aid that starts at FB's crossing and stops
+when the replaced edge starts has no time on the early side and a whole half period on the late
+side: it settles the late edges only, which moves them later (e - x +20 to +34 ps near x = 0,
+against +3.5 as drawn) and steepens the slope. An aid that starts with a1's rise (inv2 unstarved in the armed cycle) does settle FB,
+but it makes the armed cycle's own fall early: OWN falls earlier than in a free cycle and the
+offset of zero displacement moves to about +40 ps (e - x -33 ps at x = 0), which the sampler's
+trim would take for static phase error (it zeroes the offset at the mux, and the error at OUT is
+then -rho x0). The bank's load moved wholly onto one node makes that node's tail, and the
+factor, worse.
+
+What worked: the stages' balance. In the starved stages the replaced edge runs a1 falling (inv1's
+nmos side) and FB rising (inv2's pmos side); FB's rise starts from where FB's fall has got to,
+and how far its crossing moves with that starting level is C / I_p (the node's capacitance over
+the pull-up current). Resizing the extraction's stages in place (stage_scale.py KN2 KP2 KN1 KP1;
+slopes over the probe's outermost points, T0 at band 0110; Mpf scaled with the rest of the pmos
+side in these rows):
+
+| nmos / pmos side (inv2; inv1) | T0 (ps) | probe slope (x window) |
+|---|---|---|
+| 1 / 1; 1 / 1 (as drawn) | 1000.0 | 1.381 (-96 .. +102) |
+| 1.5 / 0.8; 1 / 1 | 980.4 | 1.548 (-98 .. +100) |
+| 0.8 / 1.5; 1 / 1 | 1001.4 | 1.242 (-85 .. +114) |
+| 0.8 / 1.5; 1.5 / 0.8 | 983.5 | 1.279 (-88 .. +110) |
+| 0.8 / 1.5; 0.8 / 1.5 | 1004.9 | 1.219 (-99 .. +100) |
+| 0.8 / 2.0; 0.8 / 2.0 | 973.4 | 1.165 (-99 .. +100) |
+| 1 / 2.0; 1 / 2.0 (band 0111) | 937.9 | 1.138 (-68 .. +132) |
+| 1 / 2.5; 1 / 2.5 (band 0111) | 922.9 | 1.074 (-25 .. +175) |
+
+(The probe places its reference edges from a seek of the free ring; with a stronger pull-up the
+armed cycle's offsets land later, so some rows' windows are not centred; the centred rows, -99 ..
++100, are the ones to compare.)
+
+So the lever is the pull-up of both stages (FB's rise reads less of FB's tail, and a1 settles high
+sooner before m rises: inv1's pull-up weakened, row 4, undid part of inv2's gain); a stronger
+pull-down goes the other way. The fast end (ss, 125 C, same netlists, both stages resized):
+1036.8 MHz as drawn; 1015.0 at 0.8 / 1.5, 1013.9 at 0.8 / 2.0, 1047.0 at 0.9 / 2.0, 1074.7 at 1 /
+2.0, 1064.3 at 1 / 2.5: the nmos side must keep its size. The slow end went the other way: with
+Mpf (the fixed pmos, gate on VSS) doubled too, the slowest band (1111 at 0.35 V) read 610.2 MHz
+at ff, -40 C on the drawn ring (at most 600; benches/ring_high.sp's deck with that band and
+VCTRL); Mpf kept at 8.13u, 534.3 MHz (the ring bench: 535.9).
+
+The change (cells/ibrim_ring.sp, ibrim_ring_sinv; drawn by layout/ibrim_ring.py from the netlist):
+the pmos switch 7.8u -> 15.6u (L = 0.13 um, four fingers), Mps 31.2u in 12 fingers -> 62.4u in 24
+fingers of the mirror diode's 2.6 um (its dummies kept at both ends), Mpf 8.13u kept, the nmos side
+and the mirror (Mmbn 0.65u, Mmbp 2.6u) kept. Why 2 x: the same change at 3 x (switch 23.4u, Mps
+in 36 fingers), drawn and signed off on a copy of the tree, reads a fast end of 1002.4 MHz at ss,
+125 C (the wider pmos switch is gate load on m and a1 and junction on a1 and FB, and the rows
+grow by 17 um), below the band plan's 1030; at 2 x with Mpf doubled too the drawn fast end read
+1056.7 MHz. The rows 0 and 1 grow by 8.7 um at 2 x; the gain rises (K_T at 1 GHz 1.21 ns/V at tt,
+1.02 before; 1.28 at ff, 1.06 before; 0.63 at ss, 0.44 before).
+
+A bench fix that the change needed (benches/ring.sp): each VCTRL point's first transient lasted
+10.5 periods of the point before it; with the wider VCTRL range (band 0 at ss, -40 C: 1178.1,
+906.3, 841.5 MHz at 0.85, 0.6, 0.35 V) that no longer held 8 rising edges after the start, the
+retry measured the point, but signoff reads the failed first measure in the log as a missing
+value and the three ring rows read "not measured" at ss, -40 C. The first try at a band's lower
+VCTRL points now runs 1.5 x as long with the same time step (the figures are the retry's; every
+run of the ring bench below has no failed measure). The bench's CPU grows by about a third.
+
+Figures on the drawn ring's extraction (each `signoff sim signoff/ibrim.toml BENCH --corner C
+-j 1 --out build/h/...`; the first band plan's from section 8; capture_early and late: the figure
+and, in brackets, whether it is a measured limit or the sweep's end with every point captured):
+
+| figure | tt before | tt now | ss before | ss now | ff before | ff now |
+|---|---|---|---|---|---|---|
+| band, capture VCTRL | 0010, 0.5918 V | 0011, 0.6538 V | 0000, 0.7586 V | 0000, 0.7562 V | 0110, 0.5837 V | 1000, 0.6259 V |
+| realign_factor | 1.202 | 1.106 | 1.028 | 1.000 | 1.347 | 1.191 |
+| memory_slope | 0.013 | 0.008 | 0.013 | 0.011 | 0.021 | 0.012 |
+| rho + mu (aim 1 +- 0.05) | 1.215 | 1.114 | 1.041 | 1.011 | 1.368 | 1.203 |
+| capture_early_ps | -181.8 (sweep end) | -150.1 (sweep end) | -135.2 (limit) | -141.1 (limit) | -189.8 (sweep end) | -205.6 (sweep end) |
+| capture_late_ps | +405.8 (limit) | +537.1 (sweep end) | +393.6 (sweep end) | +468.9 (sweep end) | +386.4 (limit) | +473.6 (limit) |
+| realign_memory_ps | 5.19 | 3.76 | 5.76 | 3.16 | 4.34 | 2.78 |
+| realign_pattern_ps | 1.35 | 1.18 | -2.31 | -2.23 | 1.12 | 0.93 |
+| replica_skew_ps | -0.94 | -0.98 | -1.75 | -1.17 | -1.04 | -1.01 |
+| zero_offset_ps | -1.92 | -1.99 | -0.33 | -0.17 | -1.04 | -0.62 |
+| K_T (ns/V) | 1.019 | 1.213 | 0.444 | 0.629 | 1.062 | 1.280 |
+
+| ring bench (-40 / 125 C) | tt | ss | ff |
+|---|---|---|---|
+| f_low_mhz (at most 600; 582 with 3 %) | 366.5 / 339.8 | 239.8 / 224.1 | 535.9 / 492.3 (was 512.8 at -40 C) |
+| f_high_mhz (at least 1000; 1030 with 3 %) | 1602.3 / 1391.1 | 1178.1 / 1046.3 (was 1036.8 at 125 C) | 2101.4 / 1771.5 |
+| overlap_pct (at least 10) | 73.95 / 73.64 | 70.22 / 70.63 (was 54.0 at -40 C) | 77.00 / 76.83 |
+
+`signoff run signoff/ibrim_ring.toml --out build/h/ring_signoff`: SIGNOFF PASS (drc clean, lvs
+match, pex 342.7 fF, fault-layout caught, ring_range_high 1046.3 MHz at ss, 125 C), 4628.4 um2.
+
+What this attempt reaches: rho + mu within 1 +- 0.05 at ss (1.011), not at tt (1.114) or ff
+(1.203), where it fell by 0.10 and 0.17; memory, pattern and late capture better at every
+corner, the replicas as before (within 0.04 ps, better at ss), the zero offset as before, the band
+plan with more margin at its fast end and its overlap and less at its slow end (10.7 % under
+600 MHz). capture_early_ps at tt reads -150.1 against -181.8: neither is a limit (every early
+point of both sweeps was captured, no stall); the sweep's early reach moved (with this ring the
+armed cycle's offsets land later against the seek's placement, as in the probe), so the figure is
+not a worse limit but reads worse as printed; at ss, where it is a limit, it improved. The ff factor's excess is still the early side (the probe's e
+- x at x = -99 ps: -22.6 ps at 0.8 / 2 against -54.9 as drawn).
+
+What the change moves elsewhere (not run here): the ring runs faster at a given VCTRL and band
+(the lock at 1 GHz moved to bands 0011 at tt and 1000 at ff), so the operating points held in
+benches/pfd.sp (tt band 0010 at 0.595 V, ss 0000 at 0.777 V, ff 0110 at 0.587 V) and the presets of
+benches/loop.sp (the same bands, VCTRL 0.633 / 0.79 / 0.628 V) are the first band plan's and must
+come from loop runs on this ring (the capture bench's ring-alone lock points: tt band 0011 at
+0.6496 V, ss 0000 at 0.7467 V, ff 1000 at 0.6254 V); the model's loop gain reads K_T where the loop
+settles, which is 19 to 42 % higher.
+
+Next, for the factor at tt and ff: the fast end no longer allows more pull-up (3 x: 1002 MHz);
+what is left is the early side, where the reference edge reaches the mux while FB is still
+falling. More, faster stages (each node lighter, so that FB settles within the half period), or
+a path from FB to the mux one or two gates longer with the stages faster to keep the period (FB
+then transitions earlier against the mux's edge), are the ways not yet tried; both redraw the
+ring. The development variants' netlists and probe logs are in build/dev (cx_*, rp_ff_*.log).
+
+
+Where this attempt stands on main (21 Dec): not committed into the cell. It moves the loop's
+operating points (bands, the loop bench's presets, the pfd bench's VCTRL and the trims that
+follow them) and raises K_T by 19 to 49 % at the 1.0 GHz bands, so that the logic's pump codes
+must come down with it (at the old codes beta would reach about 0.45 at ff, 125 C, N = 8, a
+bandwidth near 9.7 MHz, over the 8 MHz limit). A first try at the codes one unit lower
+(ICP_TABLE 1, 2, 1 and ICP_BAND0 3, 5, 3) failed three of the logic bench's fifteen cases
+(standby_wake, trim_drift, trim_nearest: the bench's behavioural loop runs at the table's code)
+and the cold-lock tests' plants, measured at code 2. That retuning, with loop runs at the new
+operating points, is the work that lands it; the change itself is the one given above (the pmos
+switch 7.8u -> 15.6u, Mps 62.4u in 24 fingers, the ring bench's longer first try), so that the
+ring of this attempt can be rebuilt from this section.
