@@ -7,10 +7,11 @@
 * (the logic's ICP_TABLE and ICP_BAND0), trim T at the code that the calibration leaves (the pfd
 * bench's trim search without mismatch at this bench's band and settled VCTRL, on the drawn
 * ring's extraction, `signoff sim signoff/ibrim.toml pfd --corner C --samples 0`, 21 Dec): tt -2,
-* ss -1, ff -3 with the PFD's set/reset latches and the pump's offset-binary UP trim and UP/DN
-* ratio loop, the zero at T = 0 at +14.8, +15.7 and +9.7 ps (docs/notes/pfd-flop.md,
-* docs/notes/pump-trim.md); with the six-NAND flops and the pump's first cut -4, +2 and -11, the
-* zero at +21.0, -13.0 and +30.7 ps),
+* ss -2, ff -1 with the sampler's wider race devices (docs/notes/sampler-offset.md), the PFD's
+* set/reset latches and the pump's offset-binary UP trim and UP/DN ratio loop, the zero at T = 0
+* at +12.9, +16.0 and +10.6 ps; with the sampler's earlier sizes tt -2, ss -1, ff -3, the zero at
+* +14.8, +15.7 and +9.7 ps (docs/notes/pfd-flop.md, docs/notes/pump-trim.md); with the six-NAND
+* flops and the pump's first cut -4, +2 and -11, the zero at +21.0, -13.0 and +30.7 ps),
 * ISO, FREE and PRE low, PEN with EN; EN rises at 4.5 ns,
 * before the first REF edge (5.5 ns), as the start-up sequencer raises it, so the parked ring starts from a REF
 * edge. VCTRL starts preset off its lock value, so that the first realignment error is 100 ps or
@@ -33,7 +34,7 @@
 .param ss_c={vdd < 1.17 ? 1 : 0} ff_c={vdd > 1.23 ? 1 : 0}
 .param tstop=406n vctrl0={0.633 + 0.157*ss_c - 0.005*ff_c} vi2={ss_c} vi1={1 - ss_c} vi0={ss_c}
 .param vb3=0 vb2={ff_c} vb1={1 - ss_c} vb0=0
-.param vt4=1 vt3=1 vt2=1 vt1={1 - ff_c} vt0={ss_c + ff_c}
+.param vt4=1 vt3=1 vt2=1 vt1=1 vt0={ff_c}
 Vdd vdd 0 {vdd}
 Vref ref_src 0 pulse(0 {vdd} 5.5n 50p 50p 4.95n 10n)
 Rref ref_src ref 50

@@ -22,18 +22,33 @@
 *     inverter each; with both grants low (between decisions, and while the arbiter resolves) it
 *     holds, so EARLY stays stable through the reference cycle in which the logic reads it.
 *     EARLY = NOT(latch's complement) through one inverter.
-* Sizes (L = 0.13 um everywhere)
-*   Input inverters n1.0/p2.0 (an estimated ~4 fF on REF and on DIV, the same on both): twice
-*     minimum and more, so that their threshold mismatch is small against the input edge (10-50 %
-*     in ~40 to 50 ps at the counter's NORs, pfd bench, tt).
-*   Request NAND (the set side) n1.0/p1.0; the hold NAND n0.5/p0.5 (it only holds).
-*   Arbiter NAND3s n2.0/p1.0: the deciding devices, wider than minimum for low threshold mismatch
-*     (the three-high nmos stack is 2 um wide so that it is not slower than the input stages).
+* Sizes (L = 0.13 um except the pulse delay inverters)
+*   The race that decides which request wins first runs through the input inverter, the request
+*   NAND and the arbiter's NAND3s; each of these is a self-loaded chain (each drives the next), so
+*   its decision offset under mismatch is about (stage delay) x (relative current mismatch): the
+*   width alone is scaled (x3 to x4 at L = 0.13 um, Pelgrom sigma(Vt) ~ 1/sqrt(W L) halves at x4)
+*   so that the stage delays stay as they were while the Vt / mobility mismatch falls by about
+*   half. A longer L would also cut the kit's length mismatch (2 nm, not area-scaled) but, at the
+*   same W/L, would make each stage four times slower and the time offset no smaller.
+*   (docs/notes/sampler-offset.md: in the pfd bench with the mismatch of the sampler alone, the
+*   inverters, the NAND2s and the NAND3s each moved the decision by several ps at ss.)
+*   Input inverters n3.0/p6.0 (were n1.0/p2.0): ~14 fF on REF and on DIV (the same on both, about
+*   9 fF more than before). Its cost on the pins, pfd bench, tt, no mismatch (build/h/pfd_C0_tt):
+*   REFD 10-50 % in 54 ps (was 39), 10-90 % in 175 ps (was 116); the DIV pulse peaks at 1.05 V
+*   (was 1.18 V), so it no longer reaches the rail; REFD and DIV slow equally (both from the
+*   counter's equal NORs).
+*   Request NAND (the set side) n4.0/p4.0 (was n1.0/p1.0); the hold NAND n1.5/p1.5 (was
+*   n0.5/p0.5): it must flip reqb against the request NAND's larger B gate within the clear pulse.
+*   Arbiter NAND3s n8.0/p4.0 (were n2.0/p1.0).
 *   Filter pmos 1.0u, nmos 0.5u; grant inverters n0.5/p1.0; latch NAND2s n0.6/p0.6; EARLY
 *     inverter n0.8/p1.6 (EARLY drives ~10 fF: a logic input and its wire).
-*   Pulse delay inverters n0.3/p0.6 with 3 fF of wire estimate each: a clear pulse of three slow
-*     gate delays (not measured alone), longer than the two gates that reset the latches. Clear buffer n0.5/p1.0 then
-*     n1.0/p2.0 (four clear inputs and wire); the DIV side's dummy load 6 fF.
+*   Clear pulse: three delay inverters n0.3/p0.6 at L = 0.26 um (were L = 0.13 um) with 3 fF of
+*     wire estimate each, and the pulse NAND n1.0/p1.0 (was n0.5/p0.5): with the first cut of the
+*     larger race devices and the old pulse the clear did not reset the requests (CLRB dipped but
+*     the arbiter stayed latched on DIV, EARLY stuck at 1 in every sample: the attempt in
+*     docs/notes/sampler-offset.md). Clear buffer n1.0/p2.0 then n3.0/p6.0 (were n0.5/p1.0 and
+*     n1.0/p2.0): CLRB drives the NAND3s' and hold NANDs' clear inputs, ~27 um of gate (was 8);
+*     the DIV side's equal buffer drives a dummy load of 20 fF (was 6 fF).
 * Decision offset (DIV - REF at the pins where EARLY flips; EARLY = 1 below it):
 *   At its pins, equal edges (REF clock and 150 ps DIV pulses through 100 ohm into 4 fF each, 40 ps
 *   ramps; `python3 benches/dev/sampler_pins.py --corner C --tmax 0.5 [--seed N]`, a development
@@ -42,6 +57,24 @@
 *   Mismatch samples at tt: seed 1 between +2 and +3 ps (the other seeds: docs/notes/
 *   sampler-and-pfd-bench.md). The same runs at 2 ps steps put the tt decision at -4 to -3 ps:
 *   the arbiter's race needs sub-ps steps with ideal, fast edges.
+*   These sizes, in the pfd bench (benches/pfd.sp, the ring's extraction, the other blocks as
+*   schematics, with the PFD's set/reset latches and the pump's offset-binary trim and ratio
+*   loop; `signoff sim signoff/ibrim.toml pfd --corner tt,ss,ff -j 5 --out build/h/pfd_C`, ten
+*   mismatch samples a corner, all calibrate): the decision at the pins (sampler_delta_ps) lay
+*   at -3.7 to +5.0 ps, sd 2.9 (tt), -6.6 to +4.9, sd 3.7 (ss), -3.5 to +3.3, sd 2.4 (ff); with
+*   the earlier sizes (n1/p2 inverters, n1/p1 request NANDs, n2/p1 NAND3s) and the same PFD and
+*   pump, sd 4.1 / 3.9 / 3.0: the spread fell by 28 / 5 / 20 %, not by half (the kit's length
+*   mismatch does not scale with width; the slower input edges). The static phase error read
+*   0.25 to 17.78 ps (tt), 2.63 to 16.75 (ss), 0.90 to 15.79 (ff; was up to 22.93). Its largest
+*   term is not this cell's: the offset between these pins and OUT (fit_offset_ps, +13 ps in
+*   sample 2 at every corner, before and after the edit; docs/notes/sampler-offset.md).
+*   No mismatch (`--samples 0`, build/h/pfd_C0_tt and build/h/pfd_C0): the decision at the pins
+*   -1.06 / +2.05 / -0.32 ps, static phase error 4.53 / 4.71 / 2.38 ps, trim code -2 / -2 / -1
+*   at tt / ss / ff (the earlier sizes: -1.34 / -1.82 / +1.52 ps, -2 / -1 / -3).
+*   EARLY flips 0.36 to 0.50 ns after REFD's mid-crossing (tt) and 0.59 to 0.63 ns (ss) in those
+*   no-mismatch runs (the earlier sizes, build/dev/pfd0_both: 0.48 to 0.62 and 0.64 to 0.92 ns;
+*   the post reads EARLY 1.6 ns after the edge), from the 20 ps samples of pfd.txt.
+*   The figures below are of the earlier sizes.
 *   In ibrim_core (the pfd bench, benches/pfd.sp, `signoff sim signoff/ibrim.toml pfd --corner C
 *   -j 2 --samples 10`, schematic, with the PFD's enable flop on REFD and its load twin XFED on
 *   DIV, which the enable latch replaced on 20 Dec; the README's static phase error row gives
@@ -65,36 +98,36 @@
 * .PININFO VDD:B VSS:B REF:I DIV:I EARLY:O
 *   In ibrim_core REF is the select counter's REFD, the reference edge as it meets the ring's own
 *   at the mux (see ibrim_pfd).
-.subckt ibrim_sampler_inv VDD VSS A Y wn=0.5u wp=1u
-XMN Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1
-XMP Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1
+.subckt ibrim_sampler_inv VDD VSS A Y wn=0.5u wp=1u lch=0.13u
+XMN Y A VSS VSS sg13_lv_nmos w={wn} l={lch} ng=1
+XMP Y A VDD VDD sg13_lv_pmos w={wp} l={lch} ng=1
 .ends ibrim_sampler_inv
 
-.subckt ibrim_sampler_nand2 VDD VSS A B Y wn=1u wp=1u
-XMNA Y A n VSS sg13_lv_nmos w={wn} l=0.13u ng=1
-XMNB n B VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1
-XMPA Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1
-XMPB Y B VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1
+.subckt ibrim_sampler_nand2 VDD VSS A B Y wn=1u wp=1u lch=0.13u
+XMNA Y A n VSS sg13_lv_nmos w={wn} l={lch} ng=1
+XMNB n B VSS VSS sg13_lv_nmos w={wn} l={lch} ng=1
+XMPA Y A VDD VDD sg13_lv_pmos w={wp} l={lch} ng=1
+XMPB Y B VDD VDD sg13_lv_pmos w={wp} l={lch} ng=1
 .ends ibrim_sampler_nand2
 
-.subckt ibrim_sampler_nand3 VDD VSS A B C Y wn=2u wp=1u
-XMNA Y A n1 VSS sg13_lv_nmos w={wn} l=0.13u ng=1
-XMNB n1 B n2 VSS sg13_lv_nmos w={wn} l=0.13u ng=1
-XMNC n2 C VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1
-XMPA Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1
-XMPB Y B VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1
-XMPC Y C VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1
+.subckt ibrim_sampler_nand3 VDD VSS A B C Y wn=2u wp=1u lch=0.13u
+XMNA Y A n1 VSS sg13_lv_nmos w={wn} l={lch} ng=1
+XMNB n1 B n2 VSS sg13_lv_nmos w={wn} l={lch} ng=1
+XMNC n2 C VSS VSS sg13_lv_nmos w={wn} l={lch} ng=1
+XMPA Y A VDD VDD sg13_lv_pmos w={wp} l={lch} ng=1
+XMPB Y B VDD VDD sg13_lv_pmos w={wp} l={lch} ng=1
+XMPC Y C VDD VDD sg13_lv_pmos w={wp} l={lch} ng=1
 .ends ibrim_sampler_nand3
 
 * input stage (one per input, identical): inverter, set-dominant request latch, falling-edge pulse
 .subckt ibrim_sampler_in VDD VSS IN CLRB REQ CLRP
-XI VDD VSS IN x1 ibrim_sampler_inv wn=1u wp=2u
-XQ VDD VSS x1 reqb REQ ibrim_sampler_nand2 wn=1u wp=1u
-XQB VDD VSS CLRB REQ reqb ibrim_sampler_nand2 wn=0.5u wp=0.5u
-XD1 VDD VSS x1 x1a ibrim_sampler_inv wn=0.3u wp=0.6u
-XD2 VDD VSS x1a x1b ibrim_sampler_inv wn=0.3u wp=0.6u
-XD3 VDD VSS x1b x1d ibrim_sampler_inv wn=0.3u wp=0.6u
-XP VDD VSS x1 x1d CLRP ibrim_sampler_nand2 wn=0.5u wp=0.5u
+XI VDD VSS IN x1 ibrim_sampler_inv wn=3u wp=6u
+XQ VDD VSS x1 reqb REQ ibrim_sampler_nand2 wn=4u wp=4u
+XQB VDD VSS CLRB REQ reqb ibrim_sampler_nand2 wn=1.5u wp=1.5u
+XD1 VDD VSS x1 x1a ibrim_sampler_inv wn=0.3u wp=0.6u lch=0.26u
+XD2 VDD VSS x1a x1b ibrim_sampler_inv wn=0.3u wp=0.6u lch=0.26u
+XD3 VDD VSS x1b x1d ibrim_sampler_inv wn=0.3u wp=0.6u lch=0.26u
+XP VDD VSS x1 x1d CLRP ibrim_sampler_nand2 wn=1u wp=1u
 Cw_x1 x1 VSS 1f
 Cw_reqb reqb VSS 1f
 Cw_x1a x1a VSS 3f
@@ -107,14 +140,14 @@ Cw_clrp CLRP VSS 1f
 XSR VDD VSS REF CLRB reqr clrpr ibrim_sampler_in
 XSD VDD VSS DIV CLRB reqd clrpd ibrim_sampler_in
 * clear: REF's falling-edge pulse, buffered; DIV's pulse drives an equal dummy buffer
-XCR1 VDD VSS clrpr clrr1 ibrim_sampler_inv wn=0.5u wp=1u
-XCR2 VDD VSS clrr1 CLRB ibrim_sampler_inv wn=1u wp=2u
-XCD1 VDD VSS clrpd clrd1 ibrim_sampler_inv wn=0.5u wp=1u
-XCD2 VDD VSS clrd1 clrdum ibrim_sampler_inv wn=1u wp=2u
-Cdum clrdum VSS 6f
+XCR1 VDD VSS clrpr clrr1 ibrim_sampler_inv wn=1u wp=2u
+XCR2 VDD VSS clrr1 CLRB ibrim_sampler_inv wn=3u wp=6u
+XCD1 VDD VSS clrpd clrd1 ibrim_sampler_inv wn=1u wp=2u
+XCD2 VDD VSS clrd1 clrdum ibrim_sampler_inv wn=3u wp=6u
+Cdum clrdum VSS 20f
 * arbiter (mutual exclusion element): cross-coupled NAND3s, cleared by CLRB
-XMA VDD VSS reqr b CLRB a ibrim_sampler_nand3 wn=2u wp=1u
-XMB VDD VSS reqd a CLRB b ibrim_sampler_nand3 wn=2u wp=1u
+XMA VDD VSS reqr b CLRB a ibrim_sampler_nand3 wn=8u wp=4u
+XMB VDD VSS reqd a CLRB b ibrim_sampler_nand3 wn=8u wp=4u
 * metastability filter: gr high only when a lies a pmos threshold below b
 XFRP gr a b VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XFRN gr a VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
