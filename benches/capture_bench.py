@@ -371,15 +371,17 @@ V_HOLD = (0.3, 0.95)       # VCTRL that seek_at_lock accepts (the model bench's 
 
 
 def sweep(sp, tag, band, v, t0, s, d, step, short_after_loss=False, short_early=False,
-          code=None, tail=2.2e-9):
+          code=None, tail=2.2e-9, short_any=False):
     """One transient: cycle 1's REF edge on the ring's own edge (from the seek ``s``), then
     cycle k at offset d[k - 1] from the ring's phase after cycle k - 1. Returns the cycles
     (ibrim.realign.cycles) with the run's T0 and the crossings. A record that holds fewer
     cycles than placed raises, unless ``short_after_loss`` and a cycle that lost its edge (not
     whole) came before the missing ones (the ring may stall after it, and no cycle after a
     lost one enters a figure: valid_points), or unless ``short_early`` and every missing cycle
-    was aimed beyond EARLY_UNREAD_AIM (mark_unreadable takes them as lost); the cycles dict then
-    holds ``placed``. ``code``: the deck's pump code (cap_body; the crossings then hold
+    was aimed beyond EARLY_UNREAD_AIM (mark_unreadable takes them as lost), or unless
+    ``short_any`` (the fill runs: a fill point near the early limit may stall the ring before its
+    buffer cycle's replaced edge, and mark_unreadable and early_loss then take the point as lost);
+    the cycles dict then holds ``placed``. ``code``: the deck's pump code (cap_body; the crossings then hold
     "icp"). ``tail``: how long the run goes on after the last REF edge (s; its replaced edge
     and the periods after it)."""
     t_free, ref_to_mux, t_own_n, _ = s
@@ -394,7 +396,7 @@ def sweep(sp, tag, band, v, t0, s, d, step, short_after_loss=False, short_early=
     c = realign.cycles(x["out"], x["ref"], x["own"], x["refm"], N_CAP, t0_run)
     if c["x"].size != len(d):
         short = c["x"].size < len(d)
-        if not (short and ((short_after_loss and not np.all(c["whole"]))
+        if not (short and (short_any or (short_after_loss and not np.all(c["whole"]))
                            or (short_early and all(dd <= EARLY_UNREAD_AIM
                                                    for dd in d[c["x"].size:])))):
             raise _error(sp)(f"{tag}: {c['x'].size} cycles measured, {len(d)} placed")
@@ -799,7 +801,7 @@ def _fill_run(sp, band, v_lock, t0, s, early_plan, c_early, f, period):
         for tries in range(MAX_TRIES):
             c, t_free, x = sweep(sp, f"realign_fill{k}_{tries}", band, v_lock, t0, s_run, d,
                                  CHEAP_STEP, short_after_loss=True, short_early=True,
-                                 tail=2.2e-9 * period / T_LOCK)
+                                 tail=2.2e-9 * period / T_LOCK, short_any=True)
             c = mark_unreadable(c, d, t_free)
             if c["whole"][0] and abs(c["x"][0]) <= 60e-12:
                 break

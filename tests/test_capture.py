@@ -473,7 +473,7 @@ def _mock_runs(monkeypatch, icp=True, garble=None, lost_below=-200e-12):
         return (1e-9 - 1e-9 * (v - 0.6), 0.1e-9, 8e-9, np.full(N, 1e-9))
 
     def fake_sweep(sp, tag, band, v, t0, s, d, step, short_after_loss=False,
-                   short_early=False, code=None, tail=2.2e-9):
+                   short_early=False, code=None, tail=2.2e-9, short_any=False):
         t_out, t_ref, t_own, t_refm, _ = ring(d, rep=lambda x: rep(x, early_lim=-170e-12),
                                               mem=early_memory)
         c = ra.cycles(t_out, t_ref, t_own, t_refm, N, T0)
@@ -652,3 +652,19 @@ def test_realign_runs_fill_reads_the_early_end_finer(monkeypatch):
     ra_ = m.Realign.from_runs(f)
     assert any(np.any(np.abs(ra_.curve.mx - x) < 1e-15) for x in filled)
     assert ra_.curve.mx[0] < hi
+
+
+def test_a_fill_run_that_ends_before_its_buffer_takes_its_point_as_lost(monkeypatch):
+    # a fill run (start, a point near the early limit, a buffer cycle): the ring stalled after the
+    # point, so the record holds two of three cycles; sweep accepts it only with short_any, and
+    # mark_unreadable with early_loss then take the point as lost (its buffer never came)
+    d = [0.0, -160e-12, cb.GRID_BUFFER]
+    with pytest.raises(RuntimeError):
+        _short_sweep(monkeypatch, [1, 1], 3, d=d, short_after_loss=True, short_early=True)
+    c, _, _ = _short_sweep(monkeypatch, [1, 1], 3, d=d, short_after_loss=True, short_early=True,
+                           short_any=True)
+    assert c["placed"] == 3 and c["x"].size == 2
+    c = _cyc([1.5, -158], [1, 1])
+    out = cb.early_loss(cb.mark_unreadable(c, np.array(d), 1.0e-9), np.array(d), 1.0e-9)
+    assert not out["whole"][1] and out["x"][1] == pytest.approx(-158e-12)
+    assert out["whole"][0]
