@@ -416,3 +416,31 @@ pump in a short run of their own (about 9 cycles) beside plain grid transients, 
 copy could then read from the cache for the ring-only decks if the cache's key took only the
 subcircuits a deck instantiates; fewer late grid points beyond +250 ps (the curve is straight
 there); the noise runs left out of the fault's copy. Not tried.
+
+## 21 Dec, later: the run cache keyed by the subcircuits a deck uses; what was not cut
+
+One cut, aimed at the faults' time: the run cache's key (model_bench.deck_key) now holds only the
+part of each included file that the deck uses, its lines outside subcircuits and the subcircuits
+it instantiates through the hierarchy (_used_subckts). In fault-model-row's copy the patched pump
+changes only the decks that hold the pump, so the decks of the ring and counter alone (the late
+capture run, the seeks, the band search, the ring's noise runs: 175 of the 377 s of CPU of the
+fault's tt, N = 10 point in the CI run of 7cf69cb) are read from the main run's cache, which the
+copy carries in its build folder (checked on that run's decks: 16 of 23 keys equal between the
+spec's tt, N = 10 point and the fault's). fault-model-row runs with two cores (signoff's -j 2 for
+a fault), so its nine points set the faults' wall time.
+
+Considered and not done:
+- The PFD and pump in a short charge run of their own beside a plain early grid: at 6.8 s of CPU a
+  cycle with the blocks against 3.4 s without (tt, N = 10), a charge run that still holds the
+  points the fit needs within 100 ps of zero (about ten cycles, the fault's zero at +100 ps
+  included) costs about what it saves: the main run would gain nothing, only the fault's copy.
+- Fewer loop cycles: the loop bench's runs settle to within 3 ps only after about 30 of their 40
+  cycles at tt (the CI run of 7cf69cb, lock_cycles.csv), and the row reads the last ten.
+
+Added since: the early end's fill runs (docs/notes/agreement-early-end.md, about 33 s of CPU a
+point where the early side ends in a loss), and the pump's ratio loop, the PFD's latches (88
+devices for 134) and the sampler's wider race in every deck that holds them.
+
+The clean-clone CI run of 68422e4 (21 Dec, the same 8-core AMD EPYC) ended its spec check in
+2565 s (42.8 minutes) with six model points stopped by a fill run whose record ended before its
+buffer cycle (mended in ef3be2c); it was stopped in its faults, so it gives no whole time.
