@@ -77,6 +77,19 @@ row runs at. The loop runs at a 10 ps time step: near lock its figures lie withi
 ps run, and a large error during the start reads up to 4 % low (docs/notes/time-step.md, on the
 schematic before the ring was drawn).
 
+Since that run the PFD (set/reset latches), the pump (a monotonic, offset-binary UP trim and an
+UP/DN ratio loop) and the sampler (a wider race) changed, and the capture runs read the early end
+finer (fill runs); the table below is still the run of 7cf69cb. What development runs of 21 Dec
+read on the new cells (the drawn ring's extraction, the other cells their schematics): the pfd
+bench's 30 samples 0.25 to 17.78 ps, met (`signoff sim signoff/ibrim.toml pfd --corner
+tt,ss,ff`); the loop bench lock_error_ps 4.69 / 0.45 / 7.21 at tt / ss / ff, lock_spread_ps 1.34 /
+0.47 / 0.96, spur_dbc -42.5 / -47.0 / -42.2, power_mw 2.04 / 1.94 / 2.49 (`signoff sim
+signoff/ibrim.toml loop --corner tt,ss,ff`); the agreement bench no figure, the loop not settled
+before its steps (signoff/pending, pump-startup). The model bench prints the loop gain beta at
+each point with the window of beta in which peaking_db is at most 1 dB and bw_mhz within 1 to 8
+MHz at that point's rho and mu (pump_code, loop_beta, beta_window_lo and _hi, realign_mu); `make
+datasheet` tabulates them by point.
+
 | Row (the specification's words) | Limit | Figure | Source | Corner of the figure | Status |
 |---|---|---|---|---|---|
 | Output covered, slowest band, slow end (ring bench) | <= 600 MHz | 512.8 MHz | extracted layout | ff, -40 C (14.5 % margin) | met |
