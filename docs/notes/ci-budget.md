@@ -444,3 +444,10 @@ devices for 134) and the sampler's wider race in every deck that holds them.
 The clean-clone CI run of 68422e4 (21 Dec, the same 8-core AMD EPYC) ended its spec check in
 2565 s (42.8 minutes) with six model points stopped by a fill run whose record ended before its
 buffer cycle (mended in ef3be2c); it was stopped in its faults, so it gives no whole time.
+
+The clean-clone CI run of ef3be2c (the same machine, nothing else running): exit 0,
+signoff/ibrim.toml SIGNOFF OPEN (spec 24 of 26, faults 3 of 3), signoff/ibrim_ring.toml SIGNOFF
+PASS, **58.0 minutes on 8 cores and 338.0 CPU-minutes** (user 335.7, sys 2.3); the spec check
+2374 s (39.6 minutes), the faults 1002 s (16.7 minutes, against 30.8 in the run of 7cf69cb). The
+wall time is within 60 minutes for the first time since the drawn ring; the CPU aim of 150 and
+the fallback of 200 CPU-minutes are still missed.
