@@ -27,6 +27,8 @@ sys.path.insert(0, str(ROOT / "benches/dev"))
 from pump_ratio import spinit  # noqa: E402
 sys.path.insert(0, str(ROOT))
 from ibrim import measure, pfd, wave  # noqa: E402
+sys.path.insert(0, str(ROOT / "benches"))
+from pfd_post import switch_times  # noqa: E402  (the pfd bench's own reading of the trim switches)
 
 CODES = [-16, -9, -2, -1, 0, 1, 2, 9, 15]
 N_REAL = 3 + len(CODES) + 1        # the last edge only closes the last charge window
@@ -77,16 +79,6 @@ def codes_at(w, times, vdd):
     for t in times:
         b = [int(float(np.interp(t, *w[n])) > vdd / 2) for n in ("t4", "t3", "t2", "t1", "t0")]
         out.append(-16 * b[0] + 8 * b[1] + 4 * b[2] + 2 * b[3] + b[4])
-    return out
-
-
-def switch_times(w, vdd):
-    ts = sorted(float(x) for n in ("t4", "t3", "t2", "t1", "t0")
-                for e in ("rise", "fall") for x in wave.crossings(*w[n], vdd / 2, e))
-    out = []
-    for t in ts:
-        if not out or t - out[-1] > 0.2e-9:
-            out.append(t)
     return out
 
 
