@@ -7,10 +7,25 @@
 *     set-dominant request latch of two NAND2s (REQ = NAND(NOT IN, REQB), REQB = NAND(CLRB, REQ)):
 *     REQ rises two gates after the input's rising edge and stays high after the input falls (DIV
 *     is a ~150 ps pulse, REF a 50 % clock) until the common clear CLRB. Each stage also makes a
-*     falling-edge pulse of its input (NAND of NOT IN and NOT IN delayed by three inverters).
+*     falling-edge pulse of its input (NAND of NOT IN and NOT IN delayed by three inverters), but
+*     only of an input that stays high longer than those three inverters: REF does; DIV's ~150 ps
+*     pulse does not (below).
 *   Clear: REF's falling-edge pulse (~5 ns after the decision at 100 MHz, when both inputs are low)
-*     is buffered by two inverters into CLRB; DIV's pulse drives an equal buffer into a dummy
-*     load, so that both inputs carry the same gates.
+*     is buffered by two inverters into CLRB; DIV's stage drives an equal buffer into a dummy
+*     load, so that both inputs carry the same gates. The dummy buffer never switches: DIV falls
+*     before the third delay inverter has risen, so its pulse NAND sees no overlap (the pins probe
+*     below: the dummy's output stays at VDD in every decision at tt, ss and ff; at tt the second
+*     delay inverter's output dips to 0.53 V and the third stays within 0.05 V of VSS; in
+*     ibrim_core DIV is as short and peaks lower, at 1.05 V, not read node by node there). What
+*     DIV's side does switch is one-sided and falls inside the decision window: DIV's fall turns
+*     its input inverter back (x1 rises 177 ps after DIV's rising mid-crossing, tt, in that probe)
+*     and with it the first delay inverter, the second half-way, while the REF side's stage holds
+*     until REF falls (1 ns later in the probe, 5 ns in ibrim_core, where REF's clear fires); a
+*     near decision is still resolving then (EARLY changes 0.35 to 0.54 ns after REF's edge at
+*     tt). The coupling of those nodes through the cell's own capacitances is simulated; the part
+*     that would travel on the supply and ground (their switching current through the rails'
+*     resistance, into the arbiter's sources) is hidden by the ideal supplies of every bench of
+*     this cell (the pins probe, benches/pfd.sp, benches/loop.sp). Not measured.
 *   Arbiter (mutual-exclusion element): two cross-coupled NAND3s, a = NAND(REQR, b, CLRB),
 *     b = NAND(REQD, a, CLRB). The first request pulls its side low and holds the other high; the
 *     requests stay up until the clear, so the loser never wins later. CLRB low forces a = b = 1
@@ -50,13 +65,24 @@
 *     n1.0/p2.0): CLRB drives the NAND3s' and hold NANDs' clear inputs, ~27 um of gate (was 8);
 *     the DIV side's equal buffer drives a dummy load of 20 fF (was 6 fF).
 * Decision offset (DIV - REF at the pins where EARLY flips; EARLY = 1 below it):
-*   At its pins, equal edges (REF clock and 150 ps DIV pulses through 100 ohm into 4 fF each, 40 ps
-*   ramps; `python3 benches/dev/sampler_pins.py --corner C --tmax 0.5 [--seed N]`, a development
-*   run, 0.5 ps steps): no mismatch, between -0.5 and 0 ps at tt and at ff; at ss the decision at
-*   -2 ps resolved late (EARLY 1.025 V 0.9 ns after the edge), so the ss bracket was not read.
-*   Mismatch samples at tt: seed 1 between +2 and +3 ps (the other seeds: docs/notes/
-*   sampler-and-pfd-bench.md). The same runs at 2 ps steps put the tt decision at -4 to -3 ps:
+*   At its pins, equal edges (a development probe, schematic, ideal supply: REF clock and 150 ps DIV
+*   pulses through 100 ohm into 4 fF each, 40 ps ramps, offsets of 0.5 to 20 ps either way, at most
+*   0.5 ps time steps; `python3 benches/dev/sampler_pins.py --corner C [--seed N] --out
+*   build/h/hdr/pins_C`, C = tt, ss, ff): no mismatch, between -0.5 and 0 ps at tt, ss and ff.
+*   Mismatch samples at tt (--seed 1, 2, 3): between +2 and +3 ps, -2 and -1 ps (-1.96 and -0.96 at
+*   the pins), +0.5 and +1 ps. At tt 1 ps and 0.25 ps steps read the same bracket and EARLY's times
+*   within 0.2 ps; at 2 ps steps ngspice stops ("Timestep too small", 19 ns, the decision at -3 ps):
 *   the arbiter's race needs sub-ps steps with ideal, fast edges.
+*   Resolution (the same runs, no mismatch; EARLY's half-supply crossing from REF's at its pin,
+*   tt / ss / ff): 0.35 / 0.50 / 0.25 ns at DIV - REF = +20 ps; at the last offsets on either
+*   side of the threshold, 0.54 / 0.78 / 0.38 ns at -0.5 ps (EARLY = 1) and 0.49 / 0.72 / 0.35
+*   ns at +0.5 ps (EARLY = 0); near the threshold each halving of the offset adds about 30 / 44 /
+*   21 ps (a regeneration time constant of about 43 / 63 / 30 ps, from those steps). The logic
+*   reads EARLY a reference cycle later. No bench measures the resolution closer to the
+*   threshold than 0.5 ps, the chance that EARLY is still unresolved when it is read, or the
+*   clear's margin: CLRB stays below half the supply for 312 / 465 / 217 ps at each clear in
+*   those runs, but no run shortens the clear to find where the requests stop resetting (the
+*   failure of the first sizing attempt, docs/notes/sampler-offset.md).
 *   These sizes, in the pfd bench (benches/pfd.sp, the ring's extraction, the other blocks as
 *   schematics, with the PFD's set/reset latches and the pump's offset-binary trim and ratio
 *   loop; `signoff sim signoff/ibrim.toml pfd --corner tt,ss,ff -j 5 --out build/h/pfd_C`, ten
@@ -86,14 +112,15 @@
 *   --samples 2, 19 Dec 11:00): REFD then carried the PFD's enable flop as well, and its
 *   slower edge reached this cell's first gate later than DIV's from equal mid-crossings (a
 *   scratch probe of the pfd bench: docs/notes/static-phase-error-attempt-2.md).
-*   Time: EARLY settles ~0.45 ns after the inputs' edges (sampler_pins.py, tt, 2 ps steps), later
-*   near the threshold.
-* Simulated: the pin runs above (tt, ss, ff without mismatch; tt seeds 1 to 3; tt with more load
-*   on REF) and the pfd bench at tt, ss, ff, ten mismatch samples each with XFED (until 20 Dec; static phase
-*   error tt 0.55 to 19.27 ps, ss 1.28 to 20.97, ff 4.24 to 17.14 in 7 samples, 3 failing
-*   calibration: the trim range, docs/notes/static-phase-error-attempt-2.md), and before XFED
-*   in the CI run of commit cec6de9 (27.2 to 50.6 ps). The closed loop (benches/loop.sp) holds
-*   this cell, but no bench reads EARLY there.
+* Simulated: the pin runs above (tt, ss, ff without mismatch; tt seeds 1 to 3; the runs with more
+*   load on REF were of the earlier sizes: docs/notes/sampler-and-pfd-bench.md); the pfd bench with
+*   these sizes (above; the clean-clone CI run of ef3be2c, the same netlists, read the row's 30
+*   samples at 0.253 to 17.775 ps, the largest in tt sample 2, none failing calibration) and, with
+*   the earlier sizes, at tt, ss, ff, ten mismatch samples each with XFED (until 20 Dec; static
+*   phase error tt 0.55 to 19.27 ps, ss 1.28 to 20.97, ff 4.24 to 17.14 in 7 samples, 3 failing
+*   calibration: the trim range, docs/notes/static-phase-error-attempt-2.md), and before XFED in the
+*   CI run of commit cec6de9 (27.2 to 50.6 ps). The closed loop (benches/loop.sp) holds this cell,
+*   but no bench reads EARLY there.
 *
 * .PININFO VDD:B VSS:B REF:I DIV:I EARLY:O
 *   In ibrim_core REF is the select counter's REFD, the reference edge as it meets the ring's own

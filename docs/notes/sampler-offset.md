@@ -72,9 +72,11 @@ NAND's 8 um B gate, so the requests were never reset. **Fix:** the hold NAND n1.
 pulse NAND n1/p1 and the delay inverters at L = 0.26 um (a longer clear pulse). The rerun of the
 same sample with the fix (build/h/dbg3) cleared every cycle and decided both ways.
 
-(The pin bench benches/dev/sampler_pins.py aborts today with "Timestep too small" at about
+(The pin bench benches/dev/sampler_pins.py stopped then with "Timestep too small" at about
 19 to 20 ns, for the committed sampler as well as the new one: `python3
-benches/dev/sampler_pins.py --corner tt --out build/h/pins_old_tt`; it was not used here.)
+benches/dev/sampler_pins.py --corner tt --out build/h/pins_old_tt`; it was not used here. At
+most 0.5 ps steps since 21 Dec, it runs: these sizes decide between -0.5 and 0 ps at tt, ss and
+ff, `python3 benches/dev/sampler_pins.py --corner C --out build/h/hdr/pins_C`.)
 
 ### Attempt 2: the sizes in the cell
 
