@@ -78,8 +78,13 @@
 *     ss error at I = 5 from -1.26 to -1.02 % (benches/dev/pump_ratio.py).
 *     XCX 40x40 um cap_cmim (2.4 pF) on xr: the dominant pole, so that a 2 uA step into xr
 *     settles within 2 % in 29 to 94 ns, with at most 5 % overshoot, at every corner and I code
-*     (benches/dev/pump_loop_step.py); the loop is slow against a reference cycle and sees the
-*     mean of OUT. Start-up from xr at 0 V with the supply ramped and from xr at VDD with pg at
+*     (a development probe with OUT on an ideal source: `python3 benches/dev/pump_loop_step.py
+*     OUTDIR`); the loop is slow against a reference cycle at xr, but XCX filters xr alone: OUT
+*     drives the transconductor's other inputs (XMRN2, XMRP4) directly, so each cycle's step of
+*     OUT on the loop filter reaches pg with only the transconductor's own bandwidth. No
+*     bench measures what that does to the UP current (every pump bench and probe holds OUT on
+*     an ideal source; the closed loop, benches/loop.sp, holds the cell but reads no pump node).
+*     Start-up from xr at 0 V with the supply ramped and from xr at VDD with pg at
 *     0 V ends on the operating point's state at every corner and I code (no second state:
 *     benches/dev/pump_loop_start.py).
 *   Drivers: nmos 3u / pmos 6u: pmos/nmos ratio chosen so that the net charge of a UP and
@@ -115,37 +120,39 @@
 *   Supply at I = 4, UP and DN idle: 335.6 / 385.2 / 318.0 uA (first cut 316 / 363 / 301: the
 *   ratio loop's transconductor); EN low 117.5 / 132.2 / 112.3 uA; current into OUT with EN low
 *   at most 0.71 / 10.8 / 0.17 nA.
-*   The loop's operating points (benches/dev/pump_ratio.py, UP or DN held on, T = 0; tt 0.595 V
-*   I = 2, ss 0.777 V I = 5, ff 0.587 V I = 2): Iup/Idn - 1 = -0.09 / -1.02 / +0.12 % (first cut
-*   +1.22 / -3.80 / +3.76 %); over VCTRL +-0.1 V about each: +0.05..-0.21 / -0.57..-4.59
-*   (0.70..0.875 V) / +0.23..-0.03 %. Under mismatch (benches/dev/pump_ratio_mc.py, seeds 1..20):
-*   mean +0.07 / -1.06 / +0.28 %, sd 1.79 / 1.01 / 1.97 % (first cut: +1.29 / -3.25 / +3.78 %, sd
-*   1.78 / 1.35 / 2.05 %).
-*   The pump's zero with ideal UP and DN pulses of the PFD's both-on width (509 / 720 / 369 ps;
-*   benches/dev/pump_pulse_offset.py, T = 0): DIV - REF = -4.3 / +6.0 / -9.6 ps (first cut -9.2
-*   / +28.5 / -19.0 ps).
-*   UP current after a trim switch (benches/dev/pump_trim_kick.py, T 0 -> +15 -> -16 -> 0): within
-*   0.42 % of its final value 2 ns after the switch at every corner (first cut, ff: 2.2 %).
+* Development probes (benches/dev/, schematic, the pump fed by ibrim_bias, OUT held by an ideal
+*   source at the loop's operating point: tt 0.595 V I = 2, ss 0.777 V I = 5, ff 0.587 V I = 2;
+*   one ngspice thread; no row reads them; figures tt / ss / ff):
+*   The loop's operating points (`python3 benches/dev/pump_ratio.py OUTDIR`, UP or DN held on,
+*   T = 0): Iup/Idn - 1 = -0.09 / -1.02 / +0.12 % (first cut +1.22 / -3.80 / +3.76 %); over
+*   VCTRL +-0.1 V about each: +0.05..-0.21 / -0.57..-4.59 (0.70..0.875 V) / +0.23..-0.03 %.
+*   Under mismatch (`python3 benches/dev/pump_ratio_mc.py OUTDIR 20`, seeds 1..20): mean +0.07 /
+*   -1.06 / +0.28 %, sd 1.79 / 1.01 / 1.97 % (first cut: +1.29 / -3.25 / +3.78 %, sd 1.78 / 1.35
+*   / 2.05 %).
+*   The pump's zero with ideal UP and DN pulses of the PFD's both-on width (485 / 734 / 340 ps,
+*   the pfd_pulse bench on the PFD of 46421d8; `python3 benches/dev/pump_pulse_offset.py
+*   build/h/hdr/ppo_head`, T = 0, 21 Dec): DIV - REF = -4.1 / +6.2 / -9.6 ps (at the earlier
+*   both-on widths 509 / 720 / 369 ps -4.3 / +6.0 / -9.6 ps, the first cut -9.2 / +28.5 / -19.0).
+*   UP current after a trim switch (`python3 benches/dev/pump_trim_kick.py OUTDIR`, T 0 -> +15 ->
+*   -16 -> 0): within 0.42 % of its final value 2 ns after the switch at every corner (first
+*   cut, ff: 2.2 %).
 *   Ratio loop: a 2 uA step into xr settles within 2 % in 29 to 94 ns, overshoot at most 5 % (ff,
-*   I = 0), every corner and I code (benches/dev/pump_loop_step.py); start-up from both extremes
-*   ends on the operating point (benches/dev/pump_loop_start.py); xr - OUT at the operating
-*   point +6.4..-4.6 mV tt, +3.8..-62.7 mV ss (I = 0..7), +8.1..+9.5 mV ff.
+*   I = 0), every corner and I code (`python3 benches/dev/pump_loop_step.py OUTDIR`); start-up
+*   from both extremes ends on the operating point (benches/dev/pump_loop_start.py); xr - OUT at
+*   the operating point +6.4..-4.6 mV tt, +3.8..-62.7 mV ss (I = 0..7), +8.1..+9.5 mV ff.
 * Simulated with the PFD, counter, sampler and the drawn ring's extraction (the pfd bench,
-*   `signoff sim signoff/ibrim.toml pfd --corner C -j 2 --out build/h/pfd_C`, 10 mismatch
-*   samples a corner; benches/dev/pfd_summary.py; figures tt / ss / ff):
-*   static_phase_error_ps at most 11.38 / 11.79 / 16.21 (mean 6.75 / 7.20 / 7.59), no sample
-*   failing calibration (the clean-clone CI run of 7cf69cb: 12.66 / 11.48 / 20.39 and ff sample 9 failing
-*   calibration). Trim step 4.50 / 5.76 / 3.33 ps a code (4.44 / 6.85 / 2.76). The zero at
-*   T = 0: mean +9.9 / +0.7 / +14.0 ps, sd 24.5 / 27.2 / 28.9 ps (+14.3 / -18.8 / +19.1, sd 20.6 /
-*   19.2 / 19.9; the sd is the PFD's and the sampler's, redrawn by any netlist edit: the pump's
-*   own sd above is unchanged). The zero list never steps backwards at the carry (11 of the 30
-*   CI samples did). Least trim cover 28.2 / 44.5 / 2.9 ps (ff sample 3, its zero at -35 ps).
-*   Without mismatch (benches/dev/pfd_nominal.py): the zero at T = 0 at +14.9 / +9.7 / +18.2 ps,
-*   the search ending at T = -1 / -1 / -4 (first cut +21.0 / -13.0 / +30.7 ps, T = -4 / +2 /
-*   -11).
-*   The zero against T, one realignment a code (benches/dev/pfd_trim_codes.py, samples 4 of
-*   each corner and ff sample 3): monotonic in every run, single-code steps 3.4 to 5.1 ps at tt,
-*   5.7 to 8.3 ps at ss, 1.3 to 4.0 ps at ff (a point of that probe carries about +-1 ps).
+*   benches/pfd.sp, the other blocks as schematics; figures tt / ss / ff): the clean-clone CI run
+*   of ef3be2c (the PFD, pump and sampler netlists of this header's commit; 10 mismatch samples
+*   a corner) read static_phase_error_ps at 0.253 to 17.775 ps over the 30 samples, the largest in
+*   tt sample 2, no sample failing calibration. Without mismatch (`signoff sim signoff/ibrim.toml
+*   pfd --corner tt --samples 0 -j 1 --out build/h/hdr/pfd0`, 21 Dec): the search ends at T = -2,
+*   static error 4.53 ps, the zero at T = 0 at +12.87 ps (realignment error), trim step 4.54 ps a
+*   code, trim cover 63.8 ps; at ss and ff (the runs of ibrim_sampler's header, the same
+*   netlists) T = -2 / -1, the zero at T = 0 at +16.0 / +10.6 ps: benches/loop.sp's trim presets
+*   (tt -2, ss -2, ff -1). The trim step, the zero's spread and the trim cover under mismatch,
+*   the carry's direction in the zero list and the zero against T (benches/dev/
+*   pfd_trim_codes.py) were read with the earlier PFD (six-NAND flops) and the earlier sampler
+*   (docs/notes/pump-trim.md) and have not been read again on these netlists.
 *   Not run by a committed bench: the loop's and the replica's step responses, the switch drops,
 *   the pump's own mismatch (development probes above).
 .subckt ibrim_pump_inv VDD VSS A Y

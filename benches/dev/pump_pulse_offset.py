@@ -1,14 +1,15 @@
 #!/usr/bin/env python3
 """Development probe: the pump's own dynamic offset with ideal UP and DN pulses.
 
-The pump (cells/ibrim_pump.sp) fed by ibrim_bias, OUT held at the corner's VCTRL and I code (the
-points of benches/dev/pump_ratio.py); UP/UPB and DN/DNB complementary ideal pulses of equal width
-W (the PFD's both-on time at that corner: 509 / 720 / 369 ps at tt / ss / ff, the pfd
-bench's runs of 4bb838a) and 40 ps edges; DN starts dt = -20, 0, +20 ps after UP and ends with it (as
-the tri-state PFD's DN when DIV comes dt after REF); five cycles of 10 ns, the
-last three averaged. Prints the net charge into OUT per cycle (fC, UP positive) and the
-equivalent timing offset dt0 (ps) where the charge is zero, by a line through the three shifts;
-T = 0. Usage: python3 benches/dev/pump_pulse_offset.py [OUTDIR] [tt ss ff].
+The pump (cells/ibrim_pump.sp, or the file PUMP_CELL names) fed by ibrim_bias, OUT held at the
+corner's VCTRL and I code (the points of benches/dev/pump_ratio.py); UP/UPB and DN/DNB
+complementary ideal pulses of equal width W (the PFD's both-on time at that corner: 485 / 734 /
+340 ps at tt / ss / ff, the pfd_pulse bench on the PFD cell of 46421d8) and 40 ps edges; DN
+starts dt = -20, 0, +20 ps after UP and ends with it (as the tri-state PFD's DN when DIV comes dt
+after REF); five cycles of 10 ns, the last three averaged. Prints the net charge into OUT per
+cycle (fC, UP positive) and the equivalent timing offset dt0 (ps) where the charge is zero, by a
+line through the three shifts; T = 0. Stops when ngspice fails. Usage: python3
+benches/dev/pump_pulse_offset.py [OUTDIR] [tt ss ff].
 """
 import os
 import pathlib
@@ -21,7 +22,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches/dev"))
 from pump_ratio import CORNERS, MOD, spinit  # noqa: E402
 
-WIDTH = {"tt": 509e-12, "ss": 720e-12, "ff": 369e-12}
+WIDTH = {"tt": 485e-12, "ss": 734e-12, "ff": 340e-12}
 EDGE, PER, NCYC = 40e-12, 10e-9, 5
 
 
@@ -78,7 +79,11 @@ def main():
             d = out / f"{c}_{dt * 1e12:+.0f}"
             d.mkdir(parents=True, exist_ok=True)
             (d / "p.sp").write_text(deck(c, dt))
-            subprocess.run(["ngspice", "-b", "p.sp"], cwd=d, capture_output=True, env=env)
+            (d / "q.txt").unlink(missing_ok=True)
+            r = subprocess.run(["ngspice", "-b", "p.sp"], cwd=d, capture_output=True, env=env)
+            if r.returncode != 0 or not (d / "q.txt").is_file():
+                sys.exit(f"pump_pulse_offset.py: ngspice failed at {c}, dt {dt * 1e12:+.0f} ps "
+                         f"(exit {r.returncode}); see {d}")
             a = np.loadtxt(d / "q.txt")
             t, i = a[:, 0], a[:, 1]
             q = []

@@ -123,6 +123,12 @@ the counts are not paired; the spreads are given.
 | v10 (final) ss | 10 | 0 | 0 | 11.79 / 7.20 | +0.7 / 27.2 (10) | 5.76 | 0 | +1.1 / 5.3 | 44.5 |
 | v10 (final) ff | 10 | 0 | 0 | 16.21 / 7.59 | +14.0 / 28.9 (10) | 3.33 | 0 | +3.2 / 5.7 | 2.9 |
 
+These rows are of the six-NAND-flop PFD and the earlier sampler; with the PFD's set/reset
+latches and the wider sampler the clean-clone CI run of ef3be2c read the 30 samples at 0.253 to
+17.775 ps, none failing calibration, and without mismatch at tt (`signoff sim signoff/ibrim.toml
+pfd --corner tt --samples 0 -j 1 --out build/h/hdr/pfd0`) T = -2, the zero at T = 0 +12.87 ps,
+trim step 4.54 ps, cover 63.8 ps.
+
 "carry backwards": the post's zero list (in DIV - REFD) at T = -1 below the one at T = 0. The
 v8 and v10 netlists differ only in two EN switches in the transconductor (nothing that acts with
 EN high), yet ss sample 6 read 21.38 ps in v8 (its sampler decision at -14.2 ps) and the ss
@@ -150,6 +156,7 @@ PFD's and the sampler's timing.
 |---|---|
 | first cut | -9.2 / +28.5 / -19.0 |
 | v10 | -4.3 / +6.0 / -9.6 |
+| v10, the set/reset-latch PFD's both-on widths 485 / 734 / 340 ps (`python3 benches/dev/pump_pulse_offset.py build/h/hdr/ppo_head`) | -4.1 / +6.2 / -9.6 |
 
 UP and DN pulses of the PFD's both-on width (509 / 720 / 369 ps), 40 ps edges, DN starting dt
 after UP and ending with it, T = 0, per-cycle charge steady from the first cycle. At ss most of
