@@ -65,7 +65,7 @@ wake: build/.deps
 # minutes of one ngspice thread at tt (the capture bench about 8, the ring bench at its rows' two
 # temperature ends about 3, the other block benches about 3), and about 8 more for each of the
 # capture bench's temperature ends (two at tt, one at ss and ff).
-BLOCK_BENCHES := pump lpf bias pfd_pulse outbuf prescaler ring capture
+BLOCK_BENCHES := pump pump_start lpf bias pfd_pulse outbuf prescaler ring capture
 BLOCK_TEMPS := lpf bias capture
 TEMP_ENDS_tt := -40,125
 TEMP_ENDS_ss := -40

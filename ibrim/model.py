@@ -102,8 +102,10 @@ Loop dynamics, jitter and timing (the functions after the plant, used by the mod
   startup_excess = sum_i (startup_i - t_free) later than N T(v_wake) would put it; (3) the
   capture range, as above. Then realign_run over `cycles` reference cycles; relock is the first
   cycle from which every cycle is realigned, |e| <= 30 ps and the ring's frequency error
-  |g_k / (T_ref - g_k)| <= 1 %; the figures 1 us after the wake are read at cycle 100. A run
-  that does not relock within its cycles says so (relock_s None).
+  |g_k / (T_ref - g_k)| <= 1 %; the logic's PUMP_PREP (prep_cycles: 25 reference cycles from
+  the wake to the ring's start, VCTRL held) comes first, so relock counts it and the figures
+  1 us after the wake are read at the ring's cycle 100 - 25. A run that does not relock within
+  its cycles says so (relock_s None).
 - Phase step (the agreement bench): the reference's interval r_k in place of T_ref in
   realign_run (step_response, from the loop settled by settle_state; both hold the capture
   range where one is given); with rho = 1, mu = 0 a REF edge Delta late gives e = Delta in its
@@ -465,8 +467,8 @@ def trim_for(e_pfd, sampler_offset, trim_step=TRIM_STEP):
 RING_STAGES = 5               # inverting stages in the ring's loop (mux, two starved, inv0)
 RESET_RELEASE = 2             # clk_ref cycles of the reset release (two flops) before RESET
 TRIM_BITS = 5                 # trim code T[4:0]: 5 SAR trials, then one more vote
-RTL_CONSTANTS = ("RST_CYC", "BS_WAIT", "BS_WIN", "SETTLE_CYC", "TR_SETTLE", "TR_VOTE",
-                 "BG_PER", "LD_REV")
+RTL_CONSTANTS = ("RST_CYC", "BS_WAIT", "BS_WIN", "PREP_CYC", "SETTLE_CYC", "TR_SETTLE",
+                 "TR_VOTE", "BG_PER", "LD_REV")
 LOCK_TOL = TRIM_STEP / 2      # the loop's settling before the trim: within half a trim step
 RELOCK_FREQ = 0.01            # relock: frequency error within 1 %
 RELOCK_PHASE = 30e-12         # and realignment error within 30 ps
@@ -824,16 +826,27 @@ def icp_code(k, n, band):
     return k["ICP_BAND0" if band == 0 else "ICP_TABLE"][n]
 
 
+def prep_cycles(k):
+    """Reference cycles of the logic's PUMP_PREP (RTL constant PREP_CYC): the capacitor joins in
+    its first cycle, pump_en rises in its second and ring_en PREP_CYC cycles after that, so the
+    ring starts PREP_CYC + 1 cycles after the capacitor joined (after the band search, or at
+    the wake from standby)."""
+    p = k["PREP_CYC"]
+    if not (isinstance(p, (int, np.integer)) and not isinstance(p, bool) and p >= 1):
+        raise ValueError(f"PREP_CYC = {p!r} is not a whole number of cycles >= 1")
+    return int(p) + 1
+
+
 def sequence_cycles(k, windows=4):
     """The logic's cold-lock sequence in reference cycles, from the RTL constants ``k``:
-    RESET_RELEASE + RST_CYC + windows (BS_WAIT + BS_WIN + 1) + SETTLE_CYC
+    RESET_RELEASE + RST_CYC + windows (BS_WAIT + BS_WIN + 1) + (PREP_CYC + 1) + SETTLE_CYC
     + (TRIM_BITS + 1)(TR_SETTLE + TR_VOTE) + (1 + LD_REV) BG_PER - 1
-    (4 windows; 5 when the band search ends on band 0). With the constants of the first cut:
-    2 + 4 + 4 x 137 + 64 + 6 x 40 + 3 x 32 - 1 = 953."""
+    (4 windows; 5 when the band search ends on band 0). With the constants of the first cut and
+    the pump's prep of 24: 2 + 4 + 4 x 137 + 25 + 64 + 6 x 40 + 3 x 32 - 1 = 978."""
     if windows not in (4, 5):
         raise ValueError(f"windows = {windows!r}: the band search counts 4 or 5 windows")
     return (RESET_RELEASE + k["RST_CYC"] + windows * (k["BS_WAIT"] + k["BS_WIN"] + 1)
-            + k["SETTLE_CYC"] + (TRIM_BITS + 1) * (k["TR_SETTLE"] + k["TR_VOTE"])
+            + prep_cycles(k) + k["SETTLE_CYC"] + (TRIM_BITS + 1) * (k["TR_SETTLE"] + k["TR_VOTE"])
             + (1 + k["LD_REV"]) * k["BG_PER"] - 1)
 
 
@@ -1288,7 +1301,8 @@ def step_response(ring, v0, n, icp, intervals, c=C_LOOP, rho=1.0, mu=0.0, x0=0.0
 
 def relock_wake(ring, v_lock, n, icp, c=C_LOOP, rate=0.0, standby=0.0, c_cp=0.0, v_cp=None,
                 startup_excess=0.0, capture=None, rho=1.0, mu=0.0, x0=0.0, x_os=0.0,
-                curve=None, at=1e-6, freq_tol=RELOCK_FREQ, phase_tol=RELOCK_PHASE, cycles=2000):
+                curve=None, at=1e-6, freq_tol=RELOCK_FREQ, phase_tol=RELOCK_PHASE, cycles=2000,
+                prep=0):
     """Relock after ``standby`` seconds (module docstring, relock after standby): VCTRL at wake
     v_wake = v_iso + (c_cp / C)(v_cp - v_iso), v_iso = v_lock + rate x standby; then
     realign_run from the parked start (its first own edge ``startup_excess`` late) over
@@ -1296,8 +1310,10 @@ def relock_wake(ring, v_lock, n, icp, c=C_LOOP, rate=0.0, standby=0.0, c_cp=0.0,
     (V), first_x (s, the first cycle's offset), lost (cycles lost), relock_s (the start of the
     first cycle from which every cycle is realigned and within both tolerances; None when the
     run does not get there), freq_err_at (fraction) and phase_err_at (s, |e|) at ``at`` after
-    the wake, and run (realign_run's dict). A cycle slip in the run raises CycleSlip (a
-    ValueError)."""
+    the wake, and run (realign_run's dict). ``prep``: reference cycles from the wake (the
+    capacitor joined) to the ring's start, the logic's PUMP_PREP (prep_cycles), in which VCTRL
+    holds (the pump on, the PFD held); relock_s and the figures at ``at`` count from the wake,
+    so they hold them. A cycle slip in the run raises CycleSlip (a ValueError)."""
     for name, x in (("rate", rate), ("standby", standby), ("c_cp", c_cp)):
         if not (isinstance(x, (int, float, np.integer, np.floating)) and math.isfinite(x)):
             raise ValueError(f"relock: {name} = {x!r} is not a finite number")
@@ -1305,9 +1321,12 @@ def relock_wake(ring, v_lock, n, icp, c=C_LOOP, rate=0.0, standby=0.0, c_cp=0.0,
         raise ValueError(f"relock: standby {standby!r}, c_cp {c_cp!r}, C {c!r}")
     if c_cp > 0 and (v_cp is None or not math.isfinite(v_cp)):
         raise ValueError("relock: c_cp given without a finite v_cp")
-    k_at = int(round(at / T_REF))
+    if not (isinstance(prep, (int, np.integer)) and not isinstance(prep, bool) and prep >= 0):
+        raise ValueError(f"relock: prep = {prep!r} is not a whole number of cycles >= 0")
+    k_at = int(round(at / T_REF)) - int(prep)
     if not 0 <= k_at < cycles:
-        raise ValueError(f"relock: {at!r} s is not inside the run of {cycles} cycles")
+        raise ValueError(f"relock: {at!r} s is not inside the run of {cycles} cycles after "
+                         f"a prep of {prep} cycles")
     v_iso, share, v_wake = wake_vctrl(v_lock, rate, standby, c, c_cp, v_cp)
     run = realign_run(ring, v_wake, n, icp, np.full(cycles, T_REF), c, rho, mu, x0, x_os,
                       start="parked", startup_excess=startup_excess, capture=capture,
@@ -1324,7 +1343,7 @@ def relock_wake(ring, v_lock, n, icp, c=C_LOOP, rate=0.0, standby=0.0, c_cp=0.0,
         k_relock = int(bad[-1] + 1)
     return {"v_iso": v_iso, "v_wake": v_wake, "dv_share": share, "first_x": float(run["x"][0]),
             "lost": int(np.count_nonzero(lost)),
-            "relock_s": None if k_relock is None else k_relock * T_REF,
+            "relock_s": None if k_relock is None else (k_relock + int(prep)) * T_REF,
             "freq_err_at": float(fe[k_at]), "phase_err_at": float(abs(e[k_at])), "run": run}
 
 

@@ -37,7 +37,9 @@
 // EARLY = 1 when the ring's replaced edge came before the reference edge (the error lies above
 // the sampler's threshold).
 // The analog outputs (band, ratio, icp, trim, ring_en, pump_en, cap_iso, free_run, vc_preset)
-// and lock, lol, cal_fail are flops; reg_rdata is a combinational read of reg_addr.
+// and lock, lol, cal_fail are flops; reg_rdata is a combinational read of reg_addr. All but
+// ring_en change on clk_ref's rising edge; ring_en changes on its falling edge (half a cycle
+// later, with REF low), so that the parked ring starts from the next REF edge.
 //
 // Sequencer (status register bits [7:4]):
 //   0 RESET       RST_CYC cycles; ring parked (ring_en 0), pump off, VCTRL preset.
@@ -53,6 +55,20 @@
 //                 trial counted, a fifth window counts it. cal_fail when that count is off the
 //                 target by more than target / 8 (3, 4, 5 edges for N = 6, 8, 10).
 //                 With the band override on, the search is skipped.
+//   8 PUMP_PREP   before every closing of the loop (after the band search or with the band
+//                 override, and on every wake): ring_en 0 (ring parked, PFD held), cap_iso 0 from
+//                 its first cycle, pump_en 1 from its second, for PREP_CYC = 24 cycles of pump_en
+//                 before ring_en rises; after a band search VCTRL stays on its preset (vc_preset 1,
+//                 free_run 1), with the band override it stays where it was, on a wake it is the
+//                 held capacitor. The pump's UP/DN ratio loop
+//                 starts from its off state whenever pump_en rises; with the PFD held its currents
+//                 go to the pump's replica node, so the loop settles before the PFD's first armed
+//                 REF edge and its start leaves VCTRL within 1 mV (the pump_start bench,
+//                 benches/pump_start.sp, prints pump_start_dv_mv at tt, ss, ff and I = 2, 3, 5, 7;
+//                 ss is the slowest, its ratio loop's node within 1.4 mV of its end after 16 cycles,
+//                 hence 24). It costs PREP_CYC + 1 = 25 reference cycles (0.25 us) of every cold
+//                 lock and relock, and no standby current. A failed band search goes to FAIL, whose
+//                 loop is not relied on, with no prep.
 //   2 SETTLE      loop closed (free_run 0, vc_preset 0, pump_en 1) for SETTLE_CYC cycles.
 //   3 TRIM        the calibration trim: SAR over the trim in offset binary, from T = 0: each trial
 //                 code waits TR_SETTLE cycles, then EARLY is voted over TR_VOTE cycles; a trial
@@ -88,9 +104,9 @@
 //                 output edges a reference cycle.)
 //   6 STANDBY     entered from any state but RESET while standby is high: ring_en 0, pump_en 0,
 //                 cap_iso 1, band and trim held, lock 0, the background trim stopped with its
-//                 history held. On wake (standby low): ring_en 1, cap_iso 0, pump_en 1 and
-//                 straight to LOCK_DETECT, with no band search, when a calibration had finished
-//                 its trim; otherwise a full calibration. After a wake from LOCKED the anchor is
+//                 history held. On wake (standby low): PUMP_PREP (cap_iso 0, then pump_en 1, the
+//                 ring still parked), then ring_en 1 and LOCK_DETECT, with no band search, when a
+//                 calibration had finished its trim; otherwise a full calibration. After a wake from LOCKED the anchor is
 //                 the held code and the count starts at LD_REV - 1 reversals: one update that
 //                 reverses the held direction and stays within one code gives lock again;
 //                 otherwise the count goes on as in a cold lock detection.
@@ -104,9 +120,10 @@
 // 2 x BG_PER = 64 reference cycles (0.64 us) in a noiseless loop.
 //
 // Timings in reference cycles (clk_ref): RESET 4 (after the 2-cycle reset release);
-// BAND_SEARCH 4 windows of 137 = 548 (5 = 685 when the SAR ends on band 0); SETTLE 64; TRIM 6
-// votes of 40 = 240; LOCK_DETECT at least 3 updates of 32 = 96 (1 update after a wake from
-// LOCKED). In the logic bench (cocotb against the model) lock rose 953 cycles after rst_n at
+// BAND_SEARCH 4 windows of 137 = 548 (5 = 685 when the SAR ends on band 0); PUMP_PREP 25;
+// SETTLE 64; TRIM 6 votes of 40 = 240; LOCK_DETECT at least 3 updates of 32 = 96 (1 update
+// after a wake from LOCKED); a wake: 2 cycles of the standby synchroniser, PUMP_PREP 25, then
+// LOCK_DETECT. In the logic bench (cocotb against the model) lock rose 953 cycles after rst_n at
 // N = 6, 8 and 10, with a noiseless sampler and with 3 ps rms of noise at it, and 34 cycles after
 // the wake from 100 us of standby.
 //
@@ -216,11 +233,15 @@ module ibrim_ctrl (
 );
   // ---- states
   localparam logic [3:0] S_RESET = 4'd0, S_BAND = 4'd1, S_SETTLE = 4'd2, S_TRIM = 4'd3,
-                         S_LOCKDET = 4'd4, S_LOCKED = 4'd5, S_STANDBY = 4'd6, S_FAIL = 4'd7;
+                         S_LOCKDET = 4'd4, S_LOCKED = 4'd5, S_STANDBY = 4'd6, S_FAIL = 4'd7,
+                         S_PREP = 4'd8;
+  // ---- where PUMP_PREP goes when it ends
+  localparam logic P_SETTLE = 1'b0, P_WAKE = 1'b1;
   // ---- waits, in reference cycles
   localparam int RST_CYC = 4;
   localparam int BS_WAIT = 8;
   localparam int BS_WIN = 128;
+  localparam int PREP_CYC = 24;       // pump_en high, ring and PFD held, before ring_en rises
   localparam int SETTLE_CYC = 64;
   localparam int TR_SETTLE = 24;
   localparam int TR_VOTE = 16;
@@ -349,6 +370,8 @@ module ibrim_ctrl (
   logic [4:0] anchor;        // lock detection: the anchor code
   logic [1:0] nrev;          // reversals within one code of the anchor (saturating)
   logic       was_locked;    // LOCKED was left for STANDBY (held through standby)
+  logic       prep_to;       // PUMP_PREP's next state: P_SETTLE or P_WAKE
+  logic       prep_pre;      // PUMP_PREP follows a band search: VCTRL stays on its preset
 
   // ---- decisions (combinational)
   logic [7:0] win;
@@ -412,7 +435,9 @@ module ibrim_ctrl (
 
   // a new calibration; with the band override on it starts at SETTLE (no search, no preset)
   task automatic go_band();
-    state      <= band_ovr ? S_SETTLE : S_BAND;
+    state      <= band_ovr ? S_PREP : S_BAND;
+    prep_to    <= P_SETTLE;
+    prep_pre   <= 1'b0;
     tmr        <= '0;
     verify     <= 1'b0;
     sar_bit    <= 3'd3;
@@ -421,6 +446,14 @@ module ibrim_ctrl (
     cal_fail_q <= 1'b0;
     calibrated <= 1'b0;
     was_locked <= 1'b0;
+  endtask
+
+  // the pump's prep, then SETTLE (a calibration) or LOCK_DETECT (a wake)
+  task automatic go_prep(input logic to, input logic pre);
+    state    <= S_PREP;
+    prep_to  <= to;
+    prep_pre <= pre;
+    tmr      <= '0;
   endtask
 
   task automatic go_settle();
@@ -505,6 +538,8 @@ module ibrim_ctrl (
       anchor      <= 5'd0;
       nrev        <= '0;
       was_locked  <= 1'b0;
+      prep_to     <= P_SETTLE;
+      prep_pre    <= 1'b0;
     end else begin
       // the background trim runs in LOCK_DETECT and LOCKED
       if (state == S_LOCKDET || state == S_LOCKED) begin
@@ -546,7 +581,7 @@ module ibrim_ctrl (
           else tmr <= tmr + 1'b1;
 
           S_BAND:
-          if (band_ovr) go_settle();
+          if (band_ovr) go_prep(P_SETTLE, 1'b1);
           else begin
             tmr <= tmr + 1'b1;
             if (tmr == 10'(BS_WAIT)) cnt_start <= cnt_now;
@@ -567,16 +602,22 @@ module ibrim_ctrl (
                   band_cal    <= bs_fin;
                   count_found <= bs_cnt;
                   if (bs_out) go_fail();
-                  else go_settle();
+                  else go_prep(P_SETTLE, 1'b1);
                 end
               end else begin
                 count_found <= win;
                 band_cal    <= band_try;
                 if ((win > target + tol) || (win + tol < target)) go_fail();
-                else go_settle();
+                else go_prep(P_SETTLE, 1'b1);
               end
             end
           end
+
+          S_PREP:
+          if (tmr == 10'(PREP_CYC)) begin
+            if (prep_to == P_WAKE) go_lockdet_wake();
+            else go_settle();
+          end else tmr <= tmr + 1'b1;
 
           S_SETTLE: begin
             // with TRIM_OVR the loop settles on the TRIM register's code, where its trim starts
@@ -647,7 +688,7 @@ module ibrim_ctrl (
 
           S_STANDBY:
           if (!standby_s) begin
-            if (calibrated) go_lockdet_wake();
+            if (calibrated) go_prep(P_WAKE, 1'b0);
             else go_band();
           end
 
@@ -686,6 +727,14 @@ module ibrim_ctrl (
         pump_en_n = 1'b0;
         cap_iso_n = 1'b1;
       end
+      S_PREP: begin
+        // the capacitor joined in the first cycle, the pump on from the second, ring and PFD
+        // held; after a band search VCTRL stays on its preset
+        ring_en_n   = 1'b0;
+        pump_en_n   = (tmr != 10'd0);
+        free_run_n  = prep_pre;
+        vc_preset_n = prep_pre;
+      end
       default: ;
     endcase
     band_n = band_ovr ? r_band : ((state == S_BAND) ? band_try : band_cal);
@@ -699,7 +748,6 @@ module ibrim_ctrl (
       band      <= 4'd0;
       trim      <= 5'd0;
       icp       <= ICP_TABLE[8:6];
-      ring_en   <= 1'b0;
       pump_en   <= 1'b0;
       cap_iso   <= 1'b0;
       free_run  <= 1'b1;
@@ -708,12 +756,20 @@ module ibrim_ctrl (
       band      <= band_n;
       trim      <= trim_n;
       icp       <= icp_n;
-      ring_en   <= ring_en_n;
       pump_en   <= pump_en_n;
       cap_iso   <= cap_iso_n;
       free_run  <= free_run_n;
       vc_preset <= vc_preset_n;
     end
+
+  // ring_en is retimed on clk_ref's falling edge: it rises half a reference cycle after the
+  // state that raises it, while REF is low, so the parked ring (and the PFD, whose EN it is) is
+  // launched by the next REF rising edge. A ring_en that rose a clock-to-Q after REF's rising
+  // edge met REF high at the ring's mux and started the ring at once, a period error of the
+  // whole first cycle (docs/notes/pump-prep.md).
+  always_ff @(negedge clk_ref or negedge rst_i_n)
+    if (!rst_i_n) ring_en <= 1'b0;
+    else ring_en <= ring_en_n;
 
   assign ratio    = r_ratio;
   assign lock     = lock_q;

@@ -34,7 +34,7 @@ COLD = m.read_ring_table(ROOT / "tests/cases/ring_tt_temp_-40.txt")
 HOT = m.read_ring_table(ROOT / "tests/cases/ring_tt_temp_125.txt")
 
 # states of the sequencer (status register [7:4])
-S_RESET, S_BAND, S_SETTLE, S_TRIM, S_LOCKDET, S_LOCKED, S_STANDBY, S_FAIL = range(8)
+S_RESET, S_BAND, S_SETTLE, S_TRIM, S_LOCKDET, S_LOCKED, S_STANDBY, S_FAIL, S_PREP = range(9)
 # register addresses
 (A_CTRL, A_BAND, A_RATIO, A_ICP, A_TRIM, A_STATUS, A_BAND_FOUND, A_TRIM_FOUND, A_COUNT,
  A_TRIM_NOW) = range(10)
@@ -50,6 +50,8 @@ RATIO_CODE = {6: 0, 8: 1, 10: 2}
 # the logic's timing, as its header states it (reference cycles)
 BS_WAIT, BS_WIN = 8, 128
 BG_PER = 32
+PREP_CYC = 24             # PUMP_PREP: cycles of pump_en before ring_en rises
+PREP = PREP_CYC + 1       # cycles of PUMP_PREP in the state register
 
 COLD_LOCK_BOUND = 1500    # cycles: 15 us, the cold-lock limit of the specification
 RELOCK_BOUND = 100        # cycles: 1 us after wake
@@ -250,6 +252,56 @@ def lock_now(b):
     return int(b.dut.lock.value) == 1
 
 
+def first_cycle(b, after, key):
+    """The first recorded cycle at or after ``after`` whose record satisfies ``key``."""
+    for x in b.trace:
+        if x["cycle"] >= after and key(x):
+            return x["cycle"]
+    return None
+
+
+def check_prep(b, label, after, preset):
+    """The pump's prep, the first from cycle ``after`` on, as the logic's header gives it. The
+    bench reads the state and the pins at each falling edge, and the pins are flops of the state
+    a rising edge before: at the first cycle c_prep that reads PUMP_PREP the pins still hold the
+    state before it; from c_prep + 1 ring_en and cap_iso are low (the ring parked, the capacitor
+    joined), pump_en rises at c_prep + 2, and ring_en at c_prep + 2 + PREP_CYC, with vc_preset
+    and free_run high through the prep after a band search (``preset`` True) and low on a wake
+    and with the band override;
+    the state reads PUMP_PREP for PREP_CYC + 1 cycles. Returns (c_prep, the cycle where ring_en
+    rose), or None."""
+    c_prep = first_cycle(b, after, lambda x: x["state"] == S_PREP)
+    if not b.check(c_prep is not None, f"{label}: no PUMP_PREP state recorded"):
+        return None
+    c_pen = first_cycle(b, c_prep + 1, lambda x: x["c"].pump_en)
+    c_en = first_cycle(b, c_prep + 1, lambda x: x["c"].ring_en)
+    if not b.check(None not in (c_pen, c_en),
+                   f"{label}: pump_en high {c_pen}, ring_en high {c_en} after the prep's "
+                   f"first cycle {c_prep}: an edge of the prep is missing"):
+        return None
+    b.check(c_pen == c_prep + 2, f"{label}: pump_en rose at cycle {c_pen}, the prep began at "
+            f"{c_prep}: not two cycles after it")
+    b.check(c_en == c_pen + PREP_CYC, f"{label}: ring_en rose {c_en - c_pen} cycles after "
+            f"pump_en, not {PREP_CYC}")
+    prep = [x for x in b.trace if c_prep + 1 <= x["cycle"] < c_en]
+    b.check(all(not x["c"].ring_en and not x["c"].cap_iso for x in prep),
+            f"{label}: ring_en high or cap_iso high inside the prep")
+    b.check(all(x["c"].pump_en for x in prep if x["cycle"] >= c_pen),
+            f"{label}: pump_en fell inside the prep")
+    want = 1 if preset else 0
+    b.check(all(x["c"].vc_preset == want and x["c"].free_run == want for x in prep),
+            f"{label}: vc_preset and free_run not {want} through the prep")
+    at_en = [x for x in b.trace if x["cycle"] == c_en]
+    b.check(bool(at_en) and not at_en[0]["c"].vc_preset and not at_en[0]["c"].free_run
+            and at_en[0]["c"].pump_en and not at_en[0]["c"].cap_iso,
+            f"{label}: vc_preset, free_run or cap_iso high, or pump_en low, when ring_en rose")
+    states = [x["state"] for x in b.trace if c_prep <= x["cycle"] <= c_prep + PREP_CYC + 1]
+    b.check(states == [S_PREP] * (PREP_CYC + 1) + [states[-1]] and states[-1] != S_PREP,
+            f"{label}: the state read PUMP_PREP ({S_PREP}) for "
+            f"{sum(1 for x in states if x == S_PREP)} cycles, not {PREP_CYC + 1}")
+    return c_prep, c_en
+
+
 def state_entries(b, t0):
     return [(x["cycle"] - t0, x["state"]) for i, x in enumerate(b.trace)
             if x["cycle"] > t0 and i > 0 and x["state"] != b.trace[i - 1]["state"]]
@@ -383,14 +435,23 @@ async def standby_wake(dut):
     dut.standby.value = 0
     t_wake = b.cycle
     k = await b.wait_for(lambda: lock_now(b), RELOCK_BOUND)
+    # the pump's prep: the state reads PUMP_PREP three cycles after standby falls (two
+    # synchroniser flops, then the state), cap_iso falls a cycle later, pump_en one after it,
+    # ring_en PREP_CYC after that
+    prep = check_prep(b, "wake", t_wake, preset=False)
+    if prep is not None:
+        b.check(prep[0] == t_wake + 3, f"wake: the prep began {prep[0] - t_wake} cycles after "
+                "standby fell, not 3")
+        b.check(first_cycle(b, t_wake, lambda x: not x["c"].cap_iso) == prep[0] + 1,
+                "wake: cap_iso did not fall in the prep's first cycle")
     b.check(k is not None, f"wake: no lock within {RELOCK_BOUND} cycles")
     if k is not None:
         dut._log.info("wake: lock %d cycles after standby fell (VCTRL %.4f V at standby, "
                       "%.4f V at the wake)", b.cycle - t_wake, v_sb, v_before)
         # the rule after a wake from LOCKED: one update that reverses the held direction
-        b.check(b.cycle - t_wake <= BG_PER + 8,
-                f"wake: lock {b.cycle - t_wake} cycles after the wake, later than the first "
-                "update")
+        b.check(b.cycle - t_wake <= PREP_CYC + 1 + BG_PER + 8,
+                f"wake: lock {b.cycle - t_wake} cycles after the wake, later than the prep "
+                "and the first update")
         es = b.errors_before(b.cycle, 8)
         b.check(all(abs(e - b.loop.sampler_offset) <= 2 * m.TRIM_STEP for e in es),
                 f"wake: error at relock {[round(e / PS, 1) for e in es]} ps")
@@ -406,8 +467,9 @@ async def standby_wake(dut):
             f"wake: trim {sorted(set(trims))} after relock, held code {signed5(trim0)}")
     b.check(not b.seen_since(t_l, lambda x: x["lock"] == 0 or x["lol"] == 1),
             "wake: lock fell or lol rose within 300 cycles of relock")
-    b.check(not b.seen_since(t_wake + 4, lambda x: not x["c"].ring_en or not x["c"].pump_en
-                             or x["c"].cap_iso), "wake: ring_en 1, pump_en 1, cap_iso 0")
+    if prep is not None:
+        b.check(not b.seen_since(prep[1], lambda x: not x["c"].ring_en or not x["c"].pump_en
+                                 or x["c"].cap_iso), "wake: ring_en 1, pump_en 1, cap_iso 0")
     # standby during a band search: the wake runs a full calibration
     await b.write(A_CTRL, 0x01)
     await b.cycles(200)
@@ -425,6 +487,49 @@ async def standby_wake(dut):
         dut._log.info("wake after standby in a band search: lock %d cycles after the wake",
                       b.cycle - t_w2)
     b.done()
+
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+async def pump_prep(dut):
+    """The pump's prep before the loop closes: after the band search of a cold lock (the ring
+    parked, VCTRL on its preset, pump_en a cycle later, ring_en PREP_CYC after pump_en, then
+    SETTLE) and with the band override (from RESET); the pump is off through the band search;
+    the cold lock's sequence then holds the prep's cycles (ibrim.model.sequence_cycles)."""
+    b = Bench(dut, COLD, e_pfd=12 * PS, seed=501)
+    await b.start()
+    t = await check_cold_lock(b, 10, "cold lock", t0=0)
+    band_end = max((x["cycle"] for x in b.trace if x["state"] == S_BAND), default=None)
+    if b.check(band_end is not None, "cold lock: no band search recorded"):
+        b.check(not any(x["c"].pump_en for x in b.trace if x["cycle"] <= band_end),
+                "cold lock: pump_en high during reset or the band search")
+        # the band search's last cycle, then the prep with the ring parked
+        prep = check_prep(b, "cold lock", band_end, preset=True)
+        if prep is not None:
+            b.check(prep[0] == band_end + 1, f"cold lock: the prep began at cycle {prep[0]}, the "
+                    f"band search's last at {band_end}")
+            c_park = first_cycle(b, band_end, lambda x: not x["c"].ring_en)
+            b.check(c_park == prep[0] + 1, f"cold lock: ring parked at cycle {c_park}, the "
+                    f"prep began at {prep[0]}")
+            st = [x["state"] for x in b.trace if x["cycle"] == prep[0] + PREP_CYC + 1]
+            b.check(st == [S_SETTLE], f"cold lock: state {st} after the prep, not SETTLE")
+    if t is not None:
+        b.check(t == m.sequence_cycles(m.read_rtl_constants(ROOT / "rtl" / "ibrim_ctrl.sv")),
+                f"cold lock: {t} cycles, ibrim.model.sequence_cycles reads "
+                f"{m.sequence_cycles(m.read_rtl_constants(ROOT / 'rtl' / 'ibrim_ctrl.sv'))}")
+    # the band override: RESET, then the prep, then SETTLE, with no band search
+    band_lock = int(dut.band.value) if t is not None else 5
+    b2 = Bench(dut, COLD, e_pfd=12 * PS, seed=502)
+    await b2.start()
+    await b2.write(A_BAND, band_lock)
+    await b2.write(A_CTRL, 0x03)            # BAND_OVR and a restart
+    t_r = b2.cycle
+    k = await b2.wait_for(lambda: lock_now(b2), COLD_LOCK_BOUND)
+    b2.check(k is not None, "band override: no lock")
+    check_prep(b2, "band override", t_r, preset=False)
+    b2.check(not b2.seen_since(t_r + 2, lambda x: x["state"] == S_BAND),
+             "band override: a band search ran")
+    b.done()
+    b2.done()
 
 
 @cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
@@ -502,10 +607,12 @@ async def registers(dut):
     await b.cycles(2)
     b.check(int(dut.band.value) == 5, "BAND_OVR: band pins not the BAND register")
     b.check(int(dut.icp.value) == 7, "ICP_OVR: icp pins not the ICP register")
-    # BAND_OVR ends the band search (SETTLE); TRIM_OVR: no trim search, the trim starts at the
+    # BAND_OVR ends the band search (the pump's prep, then SETTLE); TRIM_OVR: no trim search,
+    # the trim starts at the
     # TRIM register's code
-    k = await b.wait_for(lambda: int(dut.state.value) == S_LOCKDET, 64 + 8)
-    if b.check(k is not None, "overrides: no LOCK_DETECT within 72 cycles of BAND_OVR, TRIM_OVR"):
+    k = await b.wait_for(lambda: int(dut.state.value) == S_LOCKDET, PREP + 64 + 8)
+    if b.check(k is not None, f"overrides: no LOCK_DETECT within {PREP + 72} cycles of BAND_OVR, "
+               "TRIM_OVR"):
         await b.cycles(2)
         b.check(int(dut.trim.value) == 0x1B, "TRIM_OVR: trim does not start at the TRIM register")
         b.check(signed5(await b.read(A_TRIM_FOUND)) == signed5(0x1B),
@@ -528,7 +635,7 @@ async def registers(dut):
     await b.write(A_TRIM, trim_m & 0x1F)
     await b.write(A_CTRL, 0x06 | 0x01)       # BAND_OVR, TRIM_OVR, restart; ICP from the table
     t0 = b.cycle
-    k = await b.wait_for(lambda: lock_now(b), 64 + 512 + 8)
+    k = await b.wait_for(lambda: lock_now(b), PREP + 64 + 512 + 8)
     b.check(k is not None, "overrides: no lock with the model's band and trim")
     bad = b.seen_since(t0 + 3, lambda x: x["c"].free_run or x["c"].vc_preset
                        or x["state"] == S_TRIM)
@@ -641,7 +748,7 @@ async def lock_detect_bounded(dut):
     does not. The lock detector times out, recalibrates once and ends in cal_fail."""
     b = Bench(dut, COLD, e_pfd=36 * PS, seed=701, early_force=lambda k: k & 1)
     await b.start()
-    bound = 2 * (6 + 548 + 64 + 240 + 512) + 16
+    bound = 2 * (6 + 548 + PREP + 64 + 240 + 512) + 16
     k = await b.wait_for(lambda: int(dut.cal_fail.value) == 1, bound - b.cycle)
     b.check(k is not None, f"no cal_fail within {bound} cycles")
     b.check(not b.seen_since(0, lambda x: x["lock"] == 1), "lock rose with EARLY toggling")
@@ -873,7 +980,7 @@ async def script_run(dut, label, start, votes, extra=0):
     await b.write(A_BAND, 2)
     await b.write(A_TRIM, start & 0x1F)
     await b.write(A_CTRL, 0x07)
-    k = await b.wait_for(lambda: sc.c_e is not None, 64 + 16)
+    k = await b.wait_for(lambda: sc.c_e is not None, PREP + 64 + 16)
     if not b.check(k is not None, f"{label}: no LOCK_DETECT"):
         return b, None, [], None, None
     n_upd = len(votes) + extra

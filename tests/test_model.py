@@ -175,15 +175,19 @@ def test_ring_rj_scales_with_sigma_and_depends_on_beta():
 
 def test_sequence_cycles_of_the_rtl():
     k = m.read_rtl_constants(RTL)
-    expect = (2 + k["RST_CYC"] + 4 * (k["BS_WAIT"] + k["BS_WIN"] + 1) + k["SETTLE_CYC"]
-              + 6 * (k["TR_SETTLE"] + k["TR_VOTE"]) + 3 * k["BG_PER"] - 1)
+    expect = (2 + k["RST_CYC"] + 4 * (k["BS_WAIT"] + k["BS_WIN"] + 1) + k["PREP_CYC"] + 1
+              + k["SETTLE_CYC"] + 6 * (k["TR_SETTLE"] + k["TR_VOTE"]) + 3 * k["BG_PER"] - 1)
     assert m.sequence_cycles(k) == expect
-    const = {"RST_CYC": 4, "BS_WAIT": 8, "BS_WIN": 128, "SETTLE_CYC": 64, "TR_SETTLE": 24,
-             "TR_VOTE": 16, "BG_PER": 32, "LD_REV": 2}
-    assert m.sequence_cycles(const) == 953                 # the logic bench's cold lock
-    assert m.sequence_cycles(const, windows=5) == 1090     # and on band 0
+    const = {"RST_CYC": 4, "BS_WAIT": 8, "BS_WIN": 128, "PREP_CYC": 24, "SETTLE_CYC": 64,
+             "TR_SETTLE": 24, "TR_VOTE": 16, "BG_PER": 32, "LD_REV": 2}
+    assert m.sequence_cycles(const) == 978                 # the logic bench's cold lock
+    assert m.sequence_cycles(const, windows=5) == 1115     # and on band 0
+    assert m.prep_cycles(const) == 25
     with pytest.raises(ValueError):
         m.sequence_cycles(const, windows=3)
+    for bad in (0, -1, 2.5, True, "24"):
+        with pytest.raises((ValueError, TypeError)):
+            m.prep_cycles({**const, "PREP_CYC": bad})
     assert set(k["ICP_TABLE"]) == {6, 8, 10}
     assert set(k["ICP_BAND0"]) == {6, 8, 10}
 

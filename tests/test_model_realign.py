@@ -548,3 +548,25 @@ def test_realign_from_runs_takes_the_delivered_charge():
                 dict(runs, period_s=10e-9), dict(runs, k_t_loaded_s_per_v=float("nan"))):
         with pytest.raises(ValueError):
             m.Realign.from_runs(bad)
+
+
+def test_wake_counts_the_pump_prep():
+    """The logic's PUMP_PREP comes between the wake and the ring's start: relock counts its
+    cycles (25 more), the figures 1 us after the wake are the ring's at cycle 100 - 25, and a
+    prep that is not a whole number of cycles fails."""
+    ring, n, c = linear_ring(), 10, 3e-12
+    b = 0.1
+    icp = icp_for(b, n)
+    w0 = m.relock_wake(ring, 0.6, n, icp, c, rate=100.0, standby=100e-6)
+    w = m.relock_wake(ring, 0.6, n, icp, c, rate=100.0, standby=100e-6, prep=25)
+    assert w["relock_s"] == approx(w0["relock_s"] + 25 * m.T_REF, rel=1e-12)
+    at = m.relock_wake(ring, 0.6, n, icp, c, rate=100.0, standby=100e-6, at=75 * m.T_REF)
+    assert w["phase_err_at"] == approx(at["phase_err_at"], rel=1e-12)
+    assert w["freq_err_at"] == approx(at["freq_err_at"], rel=1e-12)
+    # the ring settles, so the figures read 25 cycles earlier in its run are larger
+    assert w["phase_err_at"] > w0["phase_err_at"]
+    for bad in (-1, 2.5, True, "25"):
+        with pytest.raises(ValueError):
+            m.relock_wake(ring, 0.6, n, icp, c, rate=100.0, standby=100e-6, prep=bad)
+    with pytest.raises(ValueError):       # 1 us is not after a prep of 120 cycles
+        m.relock_wake(ring, 0.6, n, icp, c, rate=100.0, standby=100e-6, prep=120)

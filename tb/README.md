@@ -24,7 +24,7 @@ missing from cocotb's result file, or a result file is missing or unreadable. Wh
   realignment curve and capture range, the start-up, the trim run's pump zeros and sampler
   decision), with the logic bench's harness; `rtl_cold_lock.run(point, workdir)` builds and runs
   it and returns the lock's time (or cal_fail, a cycle slip, or no lock within its bound of 10000
-  cycles). Known answers in tests/test_rtl_cold_lock.py (a lock at the sequence's 953 cycles, a
+  cycles). Known answers in tests/test_rtl_cold_lock.py (a lock at the sequence's 978 cycles, a
   lock after a time-out and a recalibration past 15 us, a cal_fail); the plant's own in
   tests/test_plant.py.
 
