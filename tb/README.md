@@ -31,7 +31,8 @@ missing from cocotb's result file, or a result file is missing or unreadable. Wh
 | Case | What it checks (each bounded in reference cycles) |
 |---|---|
 | cold_lock_n6, cold_lock_n8, cold_lock_n10 | noiseless, at -40 C and 125 C: lock within 1500 cycles of rst_n; band among those whose preset-point count is within one edge of the nearest to 4 x N; trim and TRIM_FOUND within one code of the model's; mean realignment error over the 16 cycles before lock within 5 ps of the sampler offset; COUNT equal to the chosen band's window count, edge by edge, and within one edge of the model's preset count; BAND_FOUND, TRIM_NOW, STATUS, ratio and icp pins; lock held for 600 cycles |
-| standby_wake | 100 us of standby at N = 10: gates, band and trim held; relock within 100 cycles of the wake and at its first background update (32 + 8 cycles), with no band search or trim search; then the trim dithers over two codes within one of the held code for 300 cycles with lock held; standby during a band search wakes to a full calibration |
+| standby_wake | 100 us of standby at N = 10: gates, band and trim held; the wake's pump prep (PUMP_PREP three cycles after standby falls, cap_iso low a cycle later, pump_en a cycle after that, ring_en 24 cycles after pump_en, vc_preset and free_run low); relock within 100 cycles of the wake and at its first background update after the prep (25 + 32 + 8 cycles), with no band search or trim search; then the trim dithers over two codes within one of the held code for 300 cycles with lock held; standby during a band search wakes to a full calibration |
+| pump_prep | the pump's prep after a cold lock's band search (the prep begins the cycle after the search's last, the ring parked a cycle later, pump_en two cycles after the prep begins, ring_en 24 after pump_en, vc_preset and free_run high through it, the state PUMP_PREP for 25 cycles, then SETTLE; pump_en low through reset and the band search; the cold lock at ibrim.model.sequence_cycles) and with the band override after reset (the prep with vc_preset low, no band search, lock) |
 | loss_of_lock | N = 8, 125 C: the ring jumps 40 % faster; lol within four background updates (136 cycles) with the trim three or four codes down (the walk rule), lock low, a new band search, lock again on a slower band, lol low |
 | registers | reset values, every read-write register, read-only and unused addresses, the ratio table of Icp, BAND_OVR and ICP_OVR on the pins, TRIM_OVR (no trim search, the TRIM register's code on the pins through SETTLE and as TRIM_FOUND, the trim within one code of it while locked), restart |
 | cal_fail_band | a ring at half speed (N = 10) and at twice (N = 6): cal_fail within 900 cycles, FAIL state, band 0 or 15, trim still in FAIL; a restart runs and fails again. The two sides of the count's tolerance (5 edges at N = 10): band 0 counting 33 at the preset gives cal_fail with COUNT equal to band 0's window count; 36 calibrates and locks on band 0 (the cold-lock checks) |

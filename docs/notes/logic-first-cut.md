@@ -176,7 +176,22 @@ ICP_OVR comes from one table per ratio. The first cut held placeholders, I = 5 (
 bench's expectation follows the table.
 
 **States** (STATUS[7:4]): 0 RESET, 1 BAND_SEARCH, 2 SETTLE, 3 TRIM, 4 LOCK_DETECT, 5 LOCKED,
-6 STANDBY, 7 FAIL.
+6 STANDBY, 7 FAIL, 8 PUMP_PREP.
+
+**The pump's prep (PUMP_PREP, added 21 Dec).** Before the loop closes, after every band search,
+band override and wake, the logic holds the ring and the PFD (ring_en 0), joins the capacitor
+(cap_iso 0) in the prep's first cycle, raises pump_en in its second and keeps it high for
+PREP_CYC = 24 reference cycles before ring_en rises; after a band search VCTRL stays on its
+preset through the prep. Reason: the pump's UP/DN ratio loop starts from its off state whenever
+pump_en rises and takes about 200 ns to settle (at ss); with the PFD held every pump current
+goes to its replica node, so the loop settles without charging VCTRL, and the first armed REF
+edge meets a settled pump (the pump_start bench reads VCTRL's move over the prep at +0.19 to
++0.28 mV, aim 1 mV; docs/notes/pump-prep.md). Cost: 25 cycles (0.25 us) of every cold lock and
+relock; no standby current. A failed band search goes straight to FAIL (its loop is not relied
+on). ring_en is retimed on clk_ref's falling edge since the same day: a ring_en that rose a
+clock-to-Q after REF's rising edge met REF high at the ring's mux and started the parked ring at
+once, not from a REF edge (docs/notes/pump-prep.md); every other output changes on the rising
+edge.
 
 ## Timings (reference cycles, the logic bench's run of the revision)
 
@@ -187,25 +202,29 @@ the trim. The specification's limit for the cold lock is 15 us, 1500 cycles.
 |---|---|
 | reset release + RESET | 2 + 4 (BAND_SEARCH entered at cycle 6 after rst_n) |
 | band search | 548 (4 windows of 137); 685 when the SAR ends on band 0 |
+| pump prep | 25 (pump_en from its second cycle, ring_en 24 cycles after pump_en) |
 | settle | 64 |
 | calibration trim | 240 (6 votes of 40) |
 | lock detection | 95 (lock at the third background update in every run) |
-| cold lock, N = 6 | 953 at -40 C and at 125 C |
-| cold lock, N = 8 | 953 at -40 C and at 125 C |
-| cold lock, N = 10 | 953 at -40 C and at 125 C; 953 with 3 ps rms at the sampler (-40 C) |
-| cold lock on band 0 (ring slowed, band 0 4 edges short of the target, N = 10) | 1090 (band search 685) |
-| relock after 100 us of standby (N = 10, droop 1 mV per 100 us) | 34 after standby falls |
-| standby during a band search, then wake | a full calibration: lock 950 after the wake |
-| lol after a 40 % ring jump (N = 8, 125 C) | 87 after the jump (walk rule: trim 2 before, -1 at lol); lock again 948 after lol, on band 7 (band 4 before) |
-| lol with the offset drifting past the trim's range (N = 10, +1 ps per 100 cycles) | lol at cycle 3833 with the trim at -16, 32 cycles after the offset passed the trim's reach; cal_fail 852 after lol |
+| cold lock, N = 6 | 978 at -40 C and at 125 C |
+| cold lock, N = 8 | 978 at -40 C and at 125 C |
+| cold lock, N = 10 | 978 at -40 C and at 125 C; 978 with 3 ps rms at the sampler (-40 C) |
+| cold lock on band 0 (ring slowed, band 0 4 edges short of the target, N = 10) | 1115 (band search 685) |
+| relock after 100 us of standby (N = 10, droop 1 mV per 100 us) | 59 after standby falls (the prep begins 3 cycles after it: two synchroniser flops, then the state) |
+| standby during a band search, then wake | a full calibration: lock 975 after the wake |
+| lol after a 40 % ring jump (N = 8, 125 C) | 87 after the jump (walk rule); lock again 973 after lol, on a slower band |
+| lol with the offset drifting past the trim's range (N = 10, +1 ps per 100 cycles) | lol at cycle 3858, 57 cycles after the offset passed the trim's reach; cal_fail 877 after lol |
 | cal_fail, ring at half speed (SAR ends on band 0) | 690 |
 | cal_fail, ring at twice the speed (band 15) | 553 |
 | cal_fail, band 0 7 edges short of the target | 692 |
-| cal_fail, offset beyond the trim's range (+120 ps, -110 ps) | 857 |
-| cal_fail, EARLY toggling every cycle (lock detection times out twice) | 2733 |
+| cal_fail, offset beyond the trim's range (+120 ps, -110 ps) | 882 |
+| cal_fail, EARLY toggling every cycle (lock detection times out twice) | 2783 |
 
-The first cut's figures, for comparison: cold lock 1042 at N = 6, 8 and 10 (3 ps rms at the
-sampler), relock 50 after the wake, lol 257 after the jump.
+These are the logic bench's run of 21 Dec with the pump's prep (`python3 tb/run_logic.py`, 16
+cases, none failed). Before the prep: cold lock 953, band 0 1090, relock 34 after standby falls,
+lock again 948 after lol, cal_fail 857 (offset) and 2733 (EARLY toggling). The first cut's
+figures, for comparison: cold lock 1042 at N = 6, 8 and 10 (3 ps rms at the sampler), relock 50
+after the wake, lol 257 after the jump.
 
 ## What the bench catches and what it does not
 

@@ -201,6 +201,11 @@ without it.
 - The logic needs no change: the code's meaning (two's complement, T > 0 more UP charge, 1 % of
   Icp a code, T = 0 nominal) is the same, and ibrim.pfd.trim_zeros's model (T3..T0 as (T & 15)/15
   of code +15's charge, T4 as code -16's) is exact for the new cell, where all bits are UP units.
-- Not measured: the switch drops and the replica buffer's step response (as before), the loop's
-  transient on a wake from standby (xr is held by XCX while EN is low; the loop settles in under
-  100 ns against the 1 us of the relock figures).
+- Not measured: the switch drops and the replica buffer's step response (as before). The loop's
+  transient on a start was not measured here either, and this note said it settled in under
+  100 ns with xr held by XCX while EN is low: that was wrong. xr floats while EN is low (XSDR is
+  open), and from there the ratio loop took about 200 ns to settle at ss (xr within 1.4 mV of
+  its end 145 ns after EN), while its transconductor's inputs on OUT took about 22 fC from the
+  loop capacitor at every start: VCTRL fell 7 to 12 mV, and the loop was not settled eight
+  cycles after a start. docs/notes/pump-prep.md has the fix (the logic's PUMP_PREP, the
+  transconductor on vrep) and the pump_start bench that measures it.
