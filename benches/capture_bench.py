@@ -287,13 +287,14 @@ def run_ref(sp, tag, band, v, t0, edges, tstop, step, code=None):
     """One transient of ring and counter with REF rising at t0 and at ``edges``, to ``tstop``,
     at a largest time step ``step``; returns the rising (REF, OUT) and falling (OWN, REFM, and
     the mux's own paths n1 and n2, for the replica skew) crossings, and with a pump ``code``
-    (cap_body) the current through Vcp as "icp": (t, i)."""
+    (cap_body) the current through Vcp as "icp": (t, i), and the PFD's outputs as "up" and
+    "dn": (t, v) (the PFD's both-on time: pump_on)."""
     body = cap_body(sp.vdd, band, v, ref_pwl(edges, t0, sp.vdd), code)
     vecs = "v(ref) v(out) v(own) v(refm) v(xring.n1) v(xring.n2)"
     names = ["ref", "out", "own", "refm", "n1", "n2"]
     if code is not None:
-        vecs += " i(vcp)"
-        names.append("icp")
+        vecs += " i(vcp) v(up) v(dn)"
+        names += ["icp", "up", "dn"]
     ctl = [f"tran {step / 5:.3e} {tstop:.4e} 0 {step:.3e}",
            f"wrdata {tag}.txt {vecs}",
            "echo done = 1"]
@@ -308,7 +309,7 @@ def run_ref(sp, tag, band, v, t0, edges, tstop, step, code=None):
     if x["ref"].size != len(edges) + 1:
         raise _error(sp)(f"{tag}: {x['ref'].size} REF edges, expected {len(edges) + 1}")
     if code is not None:
-        x["icp"] = w["icp"]
+        x.update({k: w[k] for k in ("icp", "up", "dn")})
     return x
 
 
@@ -685,6 +686,33 @@ def charge_points(c, icp, early, late):
     return x, q[k], (x >= early) & (x <= late)
 
 
+def pump_on(c, x, vdd, lead=CHARGE_LEAD):
+    """The PFD's both-on time in a run with the PFD and pump: ibrim.pfd.both_on_width (the mean
+    of UP's and DN's widths at VDD / 2 in the cycle nearest zero offset at the PFD, as the
+    pfd_pulse bench defines both_on_ps) on the run's records "up" and "dn" (run_ref, ``x``) over
+    the windows of its whole cycles (cycles dict ``c``, REF edges in c["t_ref"]: from ``lead``
+    before a cycle's REF edge to ``lead`` before the next, cycle_charges' windows), at supply
+    ``vdd`` (V). Returns (width, the offset at the PFD there), s. Raises ValueError when the run
+    has no record of UP or DN, the supply is not a positive number, the two records differ in
+    time, no whole cycle has a next, or
+    both_on_width fails (no such cycle within ibrim.pfd.BOTH_ON_NEAR of zero, a garbled record)."""
+    from ibrim import pfd
+    if "up" not in x or "dn" not in x:
+        raise ValueError("the run has no record of the PFD's UP and DN")
+    if not (isinstance(vdd, (int, float, np.floating)) and np.isfinite(vdd) and vdd > 0):
+        raise ValueError(f"supply {vdd!r} is not a positive number")
+    (t, up), (t_dn, dn) = x["up"], x["dn"]
+    if np.shape(t) != np.shape(t_dn) or not np.array_equal(t, t_dn):
+        raise ValueError("the records of UP and DN differ in time")
+    r = np.asarray(c["t_ref"], dtype=float)
+    whole = np.asarray(c["whole"], bool)[:r.size]
+    k = np.flatnonzero(whole[:-1])
+    if k.size == 0:
+        raise ValueError("no whole cycle with a next one to read UP and DN in")
+    width, off, _ = pfd.both_on_width(t, up, dn, vdd / 2, r[k] - lead, r[k + 1] - lead)
+    return width, off
+
+
 def cut_after_loss(c):
     """The cycles of a run up to its first lost cycle after the start (not whole), that one
     included: no cycle after a lost one enters a figure. A new cycles dict (``placed`` kept,
@@ -853,7 +881,10 @@ def realign_runs(sp, band, v_lock, k_t=None, code=None, period=T_LOCK):
     net charge, C, positive when it would raise VCTRL, of each whole cycle of the early run from
     a settled phase whose charge window is clean: charge_points, cycle_charges; sorted by
     offset), charge_slope_a (charge_fit's g = -dQ/dx, A, over the captured points within 100 ps
-    of the charge's zero), charge_zero_s (that zero, at T = 0) and charge_fit_rms_c. A start
+    of the charge's zero), charge_zero_s (that zero, at T = 0), charge_fit_rms_c, and the PFD's
+    both-on time in the early run (pump_on) as pump_on_s and pump_on_offset_s (the offset at the
+    PFD of the cycle it was read in), or where it cannot be read pump_on_error (the reason; the
+    model bench's noise runs fail on it, the other figures do not need it). A start
     cycle that is not whole or lands more than 60 ps off zero is placed once more from the run's
     own edge. Raises the caller's BenchError when a run fails or the seeks' period gain is not
     positive, and FigureError (a ValueError whose ``partial`` holds what was read: the capture
@@ -919,6 +950,11 @@ def realign_runs(sp, band, v_lock, k_t=None, code=None, period=T_LOCK):
             f["charge_x_s"], f["charge_q_c"] = cx[o], cq[o]
             f["charge_slope_a"], f["charge_zero_s"], f["charge_fit_rms_c"] = charge_fit(
                 cx[cap], cq[cap])
+            # the PFD's both-on time, for the noise runs' pump (which fail where it is missing)
+            try:
+                f["pump_on_s"], f["pump_on_offset_s"] = pump_on(c, x, getattr(sp, "vdd", None))
+            except ValueError as exc:
+                f["pump_on_error"] = f"the early run's UP and DN: {exc}"
     except ValueError as exc:
         pts = "; ".join(f"{name}: " + ", ".join(
             f"{a * 1e12:.1f} {b * 1e12:.1f} {int(w)}" for a, b, w in zip(c["x"], c["e"],

@@ -41,8 +41,9 @@ What it simulates (every deck includes the header and the netlist; one ngspice t
      of each node against phase; .noise of the ring frozen at 6 uniform phases of that cycle
      and at the fast nodes' transitions (its loop nodes held by sources) gives each device's
      current noise at each node, fitted as white + flicker; .noise of the pump (fed by the
-     bias) and lpf into the held VCTRL, idle and with UP and DN on (for PUMP_ON_TIME a cycle,
-     an assumed figure: the PFD is not in this bench).
+     bias) and lpf into the held VCTRL, idle and with UP and DN on (for the PFD's both-on time
+     a cycle, read on UP and DN in the early capture run of step 7, which holds the PFD and
+     pump: printed as pump_on_ps; the noise runs fail where it cannot be read).
      From them the ring's white period jitter (sigma_stage = sigma_T / sqrt(5)), its flicker as
      a period deviation k_u / |f|, and the pump's charge noise a cycle.
   7. The capture runs, at this ratio's band and the VCTRL where ring and counter run at this
@@ -95,7 +96,8 @@ transient, so it is built from simulated sensitivities and device noise (schemat
 model's assumptions (white noise per period, flicker as a period deviation constant over a
 reference cycle, a clean reference). Its parts are printed as diagnostics, one name each:
 sigma_stage_fs, rj_ring_ps (ring, white), rj_flicker_ps (ring, flicker), rj_pump_ps (pump, bias
-and lpf); phase_noise.csv in SIGNOFF_DIR holds L(f) by source (benches/plot_noise.py draws it).
+and lpf), pump_on_ps (the PFD's both-on time a cycle that the pump's part takes, read in step 7's
+early run); phase_noise.csv in SIGNOFF_DIR holds L(f) by source (benches/plot_noise.py draws it).
 14 kicks are a coarse sampling of the sensitivity: against dense development runs (228 kicks, the
 same points) the bench read rj 0.4 % over them at tt and 4.5 % over at ff, and 3 % under (tt)
 and 3 % over (ff) on the ring before its inverters fbr and fbo (docs/notes/noise-first-cut.md).
@@ -629,7 +631,7 @@ def cp_cap(sp, band, code, v, v_cp):
 NOISE_RATIO = 10              # the jitter rows' ratio: the noise runs run there only
 
 
-def _realign(sp, band, v_lock, k_t, code=None, n=NOISE_RATIO):
+def _realign(sp, band, v_lock, k_t, code=None, n=NOISE_RATIO, keep=None):
     """The realignment's parameters at this band and VCTRL, at the lock period of ratio ``n``, with
     the PFD and pump at code ``code`` in the runs (their delivered charge against the offset):
     the capture runs of the capture bench (benches/capture_bench.py, realign_runs(sp, band,
@@ -637,7 +639,8 @@ def _realign(sp, band, v_lock, k_t, code=None, n=NOISE_RATIO):
     capture_late_s, realign_factor, realign_memory_s, memory_slope, zero_offset_s, t_free_s,
     startup_periods_s), checked by ibrim.model.Realign.from_runs. A missing function, a run that
     fails or a dict that does not hold the figures raises BenchError (no default takes their
-    place)."""
+    place). ``keep``: a dict that takes the runs' whole dict (the PFD's both-on time for the noise
+    runs: pump_on_s)."""
     try:
         import capture_bench
         runs = capture_bench.realign_runs
@@ -648,6 +651,8 @@ def _realign(sp, band, v_lock, k_t, code=None, n=NOISE_RATIO):
         d = runs(sp, band, v_lock, k_t, code=code, period=1 / (n * F_REF))
     except (getattr(capture_bench, "BenchError", BenchError), ValueError) as exc:
         raise BenchError(f"capture runs: {exc}") from None
+    if keep is not None:
+        keep.update(d)
     try:
         return m.Realign.from_runs(d)
     except ValueError as exc:
@@ -865,11 +870,13 @@ def corner_temp(corner):
     raise BenchError(f"corner {corner!r} is not in signoff/ibrim.limits.toml")
 
 
-def noise_estimate(sp, band, code, v_lock, n, k_t, c, b, ra):
+def noise_estimate(sp, band, code, v_lock, n, k_t, c, b, ra, ra_runs):
     """Random jitter, an estimate (module docstring, step 6): the noise runs (noise_runs.py),
-    then the model's jitter budget with the realignment terms of ``ra`` (rho, mu). Writes
-    phase_noise.csv (L(f) by source) in SIGNOFF_DIR."""
+    then the model's jitter budget with the realignment terms of ``ra`` (rho, mu) and the PFD's
+    both-on time that the capture runs read (``ra_runs``, their dict: noise_runs.pump_on_time).
+    Writes phase_noise.csv (L(f) by source) in SIGNOFF_DIR."""
     try:
+        tau, tau_off = noise_runs.pump_on_time(ra_runs)
         r = noise_runs.measure(sp, band, v_lock, n, F_REF,
                                node_body(sp, band, code, v_lock, pen=sp.vdd, iso=0))
     except noise_runs.NoiseError as exc:
@@ -878,7 +885,6 @@ def noise_estimate(sp, band, code, v_lock, n, k_t, c, b, ra):
         raise BenchError(f"noise runs: the ring's loop has {len(r['loop'])} stages, the model "
                          f"{m.RING_STAGES}")
     sigma_stage = math.sqrt(r["sigma_t2"] / m.RING_STAGES)
-    tau = noise_runs.PUMP_ON_TIME
     (a_i, b_i), (a_o, b_o) = r["pump"]["idle"], r["pump"]["on"]
     var_q, k_q = nz.charge_noise_per_cycle([(m.T_REF - tau, a_i, b_i), (tau, a_o, b_o)], F_REF)
     gain = k_t / c                      # period step (s) a coulomb on the loop capacitor
@@ -891,7 +897,8 @@ def noise_estimate(sp, band, code, v_lock, n, k_t, c, b, ra):
                  f"VCTRL {v_lock:.4f} V; L(f) in dBc/Hz by source, an estimate from simulated "
                  f"sensitivities and device noise, schematic\n")
         fh.write(f"# rj_ps {rj['total'] * 1e12:.4f} ring_white {rj['ring_white'] * 1e12:.4f} "
-                 f"ring_flicker {rj['ring_flicker'] * 1e12:.4f} pump {rj['vctrl'] * 1e12:.4f}\n")
+                 f"ring_flicker {rj['ring_flicker'] * 1e12:.4f} pump {rj['vctrl'] * 1e12:.4f} "
+                 f"pump_on_ps {tau * 1e12:.1f}\n")
         fh.write("f_hz,ring_white,ring_flicker,pump,total\n")
         tot = rj["s_ring_white"] + rj["s_ring_flicker"] + rj["s_vctrl"]
         cols = [rj["s_ring_white"], rj["s_ring_flicker"], rj["s_vctrl"], tot]
@@ -917,8 +924,9 @@ def noise_estimate(sp, band, code, v_lock, n, k_t, c, b, ra):
             f"{k} {w / r['sigma_t2'] * 100:.1f} %" for k, (w, _) in st[:5]),
         f"* pump, bias and lpf into VCTRL: idle {math.sqrt(a_i) * 1e15:.3g} fA/rtHz, UP and DN on "
         f"{math.sqrt(a_o) * 1e12:.3g} pA/rtHz white (flicker b {b_o:.3g} A^2) for "
-        f"{tau * 1e12:.0f} ps a cycle (assumed, the PFD is not simulated here): "
-        f"sigma_w {sigma_w * 1e15:.3f} fs a cycle",
+        f"{tau * 1e12:.1f} ps a cycle (the PFD's both-on time, read on UP and DN in the early "
+        f"capture run: the mean of their widths at VDD/2 in its cycle nearest zero offset at the "
+        f"PFD, {tau_off * 1e12:+.1f} ps there): sigma_w {sigma_w * 1e15:.3f} fs a cycle",
         f"* rj 1 to 50 MHz: ring white {rj['ring_white'] * 1e12:.4f} ps, ring flicker "
         f"{rj['ring_flicker'] * 1e12:.4f} ps, pump {rj['vctrl'] * 1e12:.4f} ps; total (the "
         f"model's estimate, with rho {ra.rho:.4f} and mu {ra.mu:.4f}) {rj['total'] * 1e12:.4f} "
@@ -927,7 +935,8 @@ def noise_estimate(sp, band, code, v_lock, n, k_t, c, b, ra):
                ("sigma_stage_fs", f"{sigma_stage * 1e15:.2f}"),
                ("rj_ring_ps", f"{rj['ring_white'] * 1e12:.4f}"),
                ("rj_flicker_ps", f"{rj['ring_flicker'] * 1e12:.4f}"),
-               ("rj_pump_ps", f"{rj['vctrl'] * 1e12:.4f}")]
+               ("rj_pump_ps", f"{rj['vctrl'] * 1e12:.4f}"),
+               ("pump_on_ps", f"{tau * 1e12:.1f}")]
     return {"lines": lines, "figures": figures}
 
 
@@ -970,7 +979,8 @@ def main():
     # lock at this ratio's period (600, 800 or 1000 MHz), with the PFD and the pump at this
     # point's code in the runs: their delivered charge per unit of offset is the model's pump
     # gain (until 21 Dec the pump's DC current, and N = 6 and 8 borrowed the N = 10 band's terms)
-    ra = _realign(sp, band, v_lock, k_t, code, n)
+    ra_runs = {}
+    ra = _realign(sp, band, v_lock, k_t, code, n, keep=ra_runs)
     if not (math.isfinite(ra.q_slope) and ra.q_slope > 0):
         raise BenchError("capture runs: no delivered charge (the PFD and pump were not in the runs)")
     q_eff = ra.q_slope
@@ -1188,7 +1198,8 @@ def main():
     # the other points, and each noise run costs about 35 s of CPU
     run_noise = (n == NOISE_RATIO and not standby_set
                  and float(env("SIGNOFF_TEMP", "nan")) == corner_temp(env("SIGNOFF_CORNER", "?")))
-    noise = noise_estimate(sp, band, code, v_lock, n, k_loop, c, b, ra) if run_noise else None
+    noise = (noise_estimate(sp, band, code, v_lock, n, k_loop, c, b, ra, ra_runs) if run_noise
+             else None)
     if not cold_point:
         print("* cold_lock_us not printed: the RTL's cold lock runs at the corner's own "
               "temperature and without SIGNOFF_STANDBY only, where the cold-lock row reads it")

@@ -47,8 +47,14 @@ Runs (one ngspice process each, one thread):
      phase goes straight to gmin stepping (noopiter): the direct Newton iteration failed at
      every held phase and only cost time (the same spectra, 7.7 s of CPU against 12.0 s at ff).
   4. pump: the pump (fed by ibrim_bias) and ibrim_lpf with VCTRL held at the lock VCTRL: .noise
-     of the holding source's current with UP and DN both off (idle) and both on (for
-     PUMP_ON_TIME a cycle, the PFD's both-on time), fitted as a + b / f.
+     of the holding source's current with UP and DN both off (idle) and both on, fitted as
+     a + b / f. The both-on state lasts the PFD's both-on time a cycle (pump_on_time), which
+     this bench does not simulate: the model bench reads it at the same point in its early
+     capture run (benches/capture_bench.py, realign_runs with the pump code: the PFD and pump
+     on the counter's REFD and DIV), as the pfd_pulse bench defines both_on_ps: the mean of UP's
+     and DN's widths at VDD/2, in that run's whole cycle nearest zero offset at the PFD (within
+     25 ps, ibrim.pfd.both_on_width). Until 21 Dec it was an assumed 200 ps; the pfd_pulse
+     bench reads 485 / 734 / 340 ps at tt / ss / ff on the cells of 46421d8.
 Checked by hand, not in the bench (docs/notes/noise-first-cut.md): the kicks' linearity (1, 2 and
 4 fC at tt) and the sampling against dense development runs (tt; ff, 138 kicks).
 """
@@ -96,8 +102,7 @@ FROZEN_PHASES = 6              # uniform phases of the frozen-ring .noise runs (
                                # lies 6 % under the bench's at tt and 20 % under at ff)
 STEPS_PER_PERIOD = 200
 NOISE_SWEEP = "dec 1 1e3 1e9"  # 7 points
-PUMP_ON_TIME = 200e-12         # UP and DN both on each cycle (the PFD's reset delay: ~190 ps at
-                               # tt in the PFD's header; the PFD is not part of this bench)
+PUMP_ON_RANGE = (20e-12, 3e-9)  # a both-on time a cycle outside this (s) is not a PFD's reset
 READ_SHARE = 0.999             # share of a held node's noise that the devices read must carry
 DEVICE_MODELS = {"sg13_lv_nmos": "nsg13_lv_nmos", "sg13_lv_pmos": "nsg13_lv_pmos"}
 
@@ -569,6 +574,29 @@ def frozen_volts(waves, loop, t1, t2, phases):
 
 
 PUMP_HOLD = "Hh oh 0 Vhold 1"
+
+
+def pump_on_time(runs):
+    """The PFD's both-on time a cycle (s), for the pump's both-on state (module docstring, run
+    4), and the offset at the PFD of the cycle it was read in (s), from the capture runs' dict
+    ``runs`` (benches/capture_bench.py, realign_runs with a pump code: pump_on_s and
+    pump_on_offset_s, or pump_on_error where they could not be read). Raises NoiseError where
+    the time is missing, is not a finite number or lies outside PUMP_ON_RANGE: no default takes
+    its place."""
+    if not isinstance(runs, dict):
+        raise NoiseError("the PFD's both-on time: no capture runs' dict")
+    if "pump_on_s" not in runs:
+        why = runs.get("pump_on_error", "the capture runs did not read it (no PFD in the runs?)")
+        raise NoiseError(f"the PFD's both-on time: {why}")
+    tau, off = runs["pump_on_s"], runs.get("pump_on_offset_s")
+    for name, v in (("pump_on_s", tau), ("pump_on_offset_s", off)):
+        if isinstance(v, bool) or not (isinstance(v, (int, float, np.floating))
+                                       and np.isfinite(v)):
+            raise NoiseError(f"the PFD's both-on time: {name} = {v!r} is not a finite number")
+    if not PUMP_ON_RANGE[0] <= tau <= PUMP_ON_RANGE[1]:
+        raise NoiseError(f"the PFD's both-on time {tau * 1e12:.1f} ps lies outside "
+                         f"{PUMP_ON_RANGE[0] * 1e12:.0f} .. {PUMP_ON_RANGE[1] * 1e12:.0f} ps")
+    return float(tau), float(off)
 
 
 def pump_noise(sp, pump_body):

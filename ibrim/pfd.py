@@ -14,6 +14,8 @@ trial code's settling point.  Units: seconds and coulombs unless a name says oth
 """
 import numpy as np
 
+from ibrim import wave
+
 TRIM_MIN, TRIM_MAX = -16, 15
 TR_VOTE = 16          # votes of one trial in rtl/ibrim_ctrl.sv (TR_VOTE)
 
@@ -280,3 +282,79 @@ def dither_pair(zeros, threshold, fit):
         pair = (t_f - 1, t_f) if t_f > -16 else (-16, -15)
     return {"codes": pair, "errors": tuple(float(settle_error(z[t + 16], fit)) for t in pair),
             "d_s": float(d_s)}
+
+
+# --- the PFD's both-on time, from a record of its outputs UP and DN
+
+BOTH_ON_NEAR = 25e-12   # the window read lies within this of zero offset at the PFD (s): the
+                        # pfd_pulse bench's mean width rises by 0.5 ps at -+10 ps and by 9.5 ps
+                        # at -+40 ps at tt (benches/pfd_pulse.sp on the cells of 46421d8)
+
+
+def pulse_pairs(t, up, dn, level, starts, stops):
+    """The UP and DN pulses of each window [starts[k], stops[k]] (s) of a record of the PFD's
+    outputs: ``t`` (s), ``up`` and ``dn`` (V) sampled on it, crossings of ``level`` (V: VDD / 2)
+    linearly interpolated. Returns an array of rows (UP's rise, UP's width, DN's rise, DN's
+    width), s, one a window; a row is NaN where the window does not hold exactly one whole pulse
+    of each: the output low at both of the window's ends, one rise inside it and one fall after
+    that rise. Raises ValueError on a garbled record (fewer than 2 samples, lengths that differ,
+    a value that is not finite, time that decreases), a level that is not finite, windows that
+    differ in number, are empty or lie outside the record."""
+    t = _vec(t, "time", 2)
+    u = _vec(up, "UP", 2)
+    d = _vec(dn, "DN", 2)
+    if not (t.shape == u.shape == d.shape):
+        raise ValueError("time, UP and DN differ in length")
+    if np.any(np.diff(t) < 0):
+        raise ValueError("time decreases")
+    if not np.isfinite(level):
+        raise ValueError(f"level {level!r} is not a finite number")
+    a = _vec(starts, "window starts")
+    b = _vec(stops, "window stops")
+    if a.shape != b.shape:
+        raise ValueError("window starts and stops differ in number")
+    edges = {}
+    for name, v in (("up", u), ("dn", d)):
+        edges[name] = (wave.crossings(t, v, level, "rise"), wave.crossings(t, v, level, "fall"))
+    out = np.full((a.size, 4), np.nan)
+    for k, (lo, hi) in enumerate(zip(a, b)):
+        if not hi > lo:
+            raise ValueError(f"empty window [{lo}, {hi}] s")
+        if lo < t[0] or hi > t[-1]:
+            raise ValueError(f"window [{lo}, {hi}] s outside the record [{t[0]}, {t[-1]}] s")
+        row = []
+        for name, v in (("up", u), ("dn", d)):
+            rise, fall = edges[name]
+            r = rise[(rise > lo) & (rise < hi)]
+            f = fall[(fall > lo) & (fall < hi)]
+            ends_low = np.all(np.interp([lo, hi], t, v) < level)
+            if not (ends_low and r.size == 1 and f.size == 1 and f[0] > r[0]):
+                break
+            row += [r[0], f[0] - r[0]]
+        else:
+            out[k] = row
+    return out
+
+
+def both_on_width(t, up, dn, level, starts, stops, near=BOTH_ON_NEAR):
+    """The PFD's both-on time as the pfd_pulse bench (benches/pfd_pulse.sp) defines both_on_ps:
+    the mean of UP's and DN's widths at ``level`` (V: VDD / 2) near zero offset, here in the
+    window (pulse_pairs: ``t``, ``up``, ``dn``, ``starts``, ``stops``) whose offset at the PFD,
+    DN's rise less UP's rise (> 0 when the reference came first: DIV - REF), lies nearest zero,
+    within ``near`` (s). Returns (width, that offset, the window's index), s. Raises ValueError
+    on a garbled record or windows (pulse_pairs), when no window holds a pair of pulses, or when
+    none lies within ``near`` of zero offset."""
+    if not (np.isfinite(near) and near > 0):
+        raise ValueError(f"near {near!r} is not a positive number")
+    p = pulse_pairs(t, up, dn, level, starts, stops)
+    ok = np.flatnonzero(np.isfinite(p[:, 0]))
+    if ok.size == 0:
+        raise ValueError(f"none of the {p.shape[0]} windows holds one whole UP and one whole DN "
+                         "pulse")
+    off = p[ok, 2] - p[ok, 0]
+    j = int(np.argmin(np.abs(off)))
+    if abs(off[j]) > near:
+        raise ValueError(f"no window with UP and DN pulses lies within {near * 1e12:.0f} ps of "
+                         f"zero offset at the PFD (the nearest {off[j] * 1e12:+.1f} ps)")
+    k = int(ok[j])
+    return float(0.5 * (p[k, 1] + p[k, 3])), float(off[j]), k

@@ -97,8 +97,9 @@ them; that was not checked with another step.
 
 ## Not done
 
-- The PFD's both-on time (200 ps) is assumed, not simulated here (the PFD is not among the
-  bench's cells); the pump's part is the smallest of the three.
+- The PFD's both-on time was an assumed 200 ps (the PFD was not among the bench's cells); since
+  21 Dec it is read at each point in the early capture run (the section "The pump's both-on
+  time, measured" below). The pump's part is the smallest of the three.
 - The reference's own noise is not in rj_ps (taken as clean); nor is the select counter's, the
   output buffer's or the supply's.
 - White noise is taken as white at every frequency (a + b / f fitted to 1 kHz to 1 GHz); the
@@ -236,3 +237,52 @@ Kick size at the ff point (the bench's 14 kicks, a development driver): rj 0.597
   neighbouring nodes' slopes) was not tried.
 - The noise runs run twice a corner under `--at ratio=10`: at the corner's own temperature given
   explicitly and at the default temperature, the same point (ss: temp=125 and the unmarked point).
+
+## The pump's both-on time, measured
+
+The pump's both-on state (UP and DN on, run 4 of benches/noise_runs.py) lasted an assumed 200 ps
+a cycle, the reset delay of the PFD's header before its set/reset latches. The pfd_pulse bench
+(benches/pfd_pulse.sp, on the cells of 46421d8) reads both_on_ps 485 / 734 / 340 ps at tt / ss /
+ff, so the pump's part read low by about the square root of the ratio. The bench shares no
+result with another bench, so the model bench now reads the time itself at each point, in a run
+it already makes: the early capture run (benches/capture_bench.py, realign_runs with the pump
+code) holds the PFD and the pump on the counter's REFD and DIV, and now writes v(up) and v(dn)
+beside the pump's current. capture_bench.pump_on hands ibrim.pfd.both_on_width the windows of
+the run's whole cycles (from 1 ns before a cycle's REF edge to 1 ns before the next, the charge's
+windows); it takes the cycle whose offset at the PFD (DN's rise less UP's, at VDD/2) lies nearest
+zero, within 25 ps, and the mean of UP's and DN's widths there, as the pfd_pulse bench defines
+both_on_ps. The noise runs take it (noise_runs.pump_on_time) for their both-on state, and the
+bench prints it as pump_on_ps beside rj_pump_ps. Where UP and DN were not recorded, no window
+holds one whole pulse of each, or none lies within 25 ps of zero, the noise runs fail: no
+default takes its place (the other figures of a point, which do not use it, still print).
+
+Cost: no run of its own. The early run's deck, run again by hand side by side with and without
+the two saved vectors (tt, 27 C, the point below), took 66.2 and 68.9 s of CPU (the shared
+machine's spread; the simulation is the same), and its record grew from 1.31 to 1.68 MB; the
+reading takes milliseconds.
+
+The 20 ps step of the capture runs against the pfd_pulse bench's 10 ps (tt, 27 C, the cycles of
+the run below): mean widths 487.8 ps at +1.1 ps, 486.2 at +2.0, 495.2 at +40.5 and 498.7 at -49.1
+ps at the PFD, against the pfd_pulse bench's 485.3 at 0, 485.8 at -10, 494.8 at +40 and 494.7 at
+-40 ps (its DIV from ideal sources through the counter's NOR, here the counter's own). The
+cycle read at each point of that run was the start cycle, +1.1 ps (27 C), +1.4 ps (-40 C) and
++0.7 ps (125 C) from zero at the PFD, where it read 487.8, 446.0 and 561.4 ps (the two
+temperature ends read by hand on their early runs' records with the same functions; the noise
+runs run at the corner's own temperature only).
+
+Figures: `signoff sim signoff/ibrim.toml model --corner tt --at ratio=10 -j 2` (model estimate;
+schematic blocks, the drawn ring's extraction in place of the ring's schematic; the tree of
+commit dc82e39 with this change), the point at 27 C:
+
+| both-on time | rj_ps | ring white | ring flicker | pump (rj_pump_ps) | sigma_w a cycle |
+|---|---|---|---|---|---|
+| 487.8 ps, read (pump_on_ps) | 0.5630 | 0.4729 | 0.2602 | 0.1602 | 30.9 fs |
+| 200 ps, assumed until now | 0.5494 | 0.4729 | 0.2602 | 0.1023 | 19.8 fs |
+
+(ps rms, 1 to 50 MHz.) The 200 ps row is the same run's spectra and printed figures taken again
+with that time by a development probe, `python3 benches/dev/pump_on_recompute.py
+<the point's folder> 200`, which reproduces the bench's row to its last digit at 487.8 ps. The
+pump's part grows by 1.57, close to the square root of 487.8 / 200 (1.56): the both-on state
+carries nearly all of it (6.3 pA/rtHz white against 5.19 fA/rtHz idle). ss and ff were not run
+with this change; from the pfd_pulse bench's times their pump parts should grow by about 1.9
+and 1.3 (an inference, not a run).
