@@ -409,7 +409,8 @@ def transistor_wake(mb, sp_w, band, code, v_iso, v_cp, wake_model, standby, drif
         print(f"* {k + 1:3d}  {e_t[k] * 1e12:10.2f}  {fe_t[k] * 100:10.4f}   "
               f"{e_m[k] * 1e12:10.2f}  {fe_m[k] * 100:10.4f}")
     print(f"* relock (every later cycle within 30 ps and 1 %): transistors {when(k_t)}, model "
-          f"{when(k_m)} (from the first REF edge)")
+          f"{when(k_m)} (from the launch, the REF edge that starts the ring after the logic's "
+          f"prep of {wb.PREP_CYC} cycles of pump_en)")
     print(f"wake_relock_transistor_us = "
           f"{'nan' if k_t is None else f'{k_t * m.T_REF * 1e6:.3f}'}")
     if wake_model is None:

@@ -14,13 +14,18 @@ What it simulates (schematic, one ngspice thread a run):
      start, the capture range.
   2. The loop bench's deck (benches/loop.sp, all transistors, N = 10, its trim and pump presets)
      in the band of step 1, started parked with VCTRL at the droop's level and CP at its standby
-     level (ISO low from the start, so the two share their charge as ISO's release does), EN
-     rising before the first REF edge as in the loop bench, for WAKE_CYCLES reference cycles.
+     level (ISO low from the start, so the two share their charge as ISO's release does), then
+     the logic's PUMP_PREP as its flops step it: PEN rising at the first REF edge plus a flop's
+     clock-to-Q (half a cycle after ISO's release, where the logic has a whole cycle), EN on
+     REF's falling edge PREP_CYC - 1 cycles later plus the clock-to-Q, so that the ring starts
+     from the REF edge PREP_CYC cycles after PEN's (the launch); WAKE_CYCLES reference cycles from
+     the launch.
 Per reference cycle it prints the realignment error at CLKOUT (the block list's definition) and
 the ring's frequency error (N times the mean free period against the reference period), the
 model's for the same cycles beside them, and for each the first cycle from which every later one
-is within 30 ps and 1 % (relock within the run). It exits non-zero when a run fails or an edge
-is missing; it prints no row figure.
+is within 30 ps and 1 % (relock within the run), counted from the launch and from the wake (the
+prep's PREP_CYC + 1 = 25 cycles before the launch added). It exits non-zero when a run fails or an
+edge is missing; it prints no row figure.
 """
 import re
 import sys
@@ -43,14 +48,31 @@ WAKE_CYCLES = 30
 T_FIRST = ab.T_FIRST
 
 
-def wake_deck(sp, band, code, v_iso, v_cp, edges, tstop):
-    """The loop deck (agreement_bench.loop_deck) with VCTRL and CP started apart: VCTRL at the
-    droop's level, CP at its standby level."""
+PREP_CYC = int(m.read_rtl_constants(ROOT / "rtl" / "ibrim_ctrl.sv")["PREP_CYC"])
+
+
+def wake_deck(sp, band, code, v_iso, v_cp, edges, tstop, prep=PREP_CYC):
+    """The loop deck (agreement_bench.loop_deck) with VCTRL and CP started apart (VCTRL at the
+    droop's level, CP at its standby level) and the logic's prep: PEN rises at REF edge 0 plus
+    the deck's clock-to-Q (tcq_r), EN on the fall of REF edge ``prep`` - 1 plus it, so that REF
+    edge ``prep`` launches the ring. ``edges`` are every REF rising edge (ramp starts) from edge
+    0. A line not found once raises BenchError."""
+    if len(edges) <= prep:
+        raise mb.BenchError(f"wake deck: {len(edges)} REF edges, the prep needs more than {prep}")
     deck = ab.loop_deck(sp, band, code, v_iso, edges, tstop)
     deck, n = re.subn(r"^\.ic .*$", f".ic v(xcore.vctrl)={v_iso:.6f} v(xcore.cp)={v_cp:.6f}",
                       deck, flags=re.M)
     if n != 1:
         raise mb.BenchError("benches/loop.sp: no single .ic line")
+    t_pen = edges[0]
+    t_en = edges[prep - 1] + ab.EDGE + ab.HIGH       # REF's fall before the launch edge
+    for pat, line in ((r"^VPEN pen 0 .*$", f"VPEN pen 0 pulse(0 {{vdd}} {{{t_pen:.6e} + tcq_r}} "
+                       "50p 50p 1 2)"),
+                      (r"^VEN en 0 .*$", f"VEN en 0 pulse(0 {{vdd}} {{{t_en:.6e} + tcq_r}} "
+                       "50p 50p 1 2)")):
+        deck, n = re.subn(pat, line, deck, flags=re.M)
+        if n != 1:
+            raise mb.BenchError(f"benches/loop.sp: no single '{pat[1:9]}' source line")
     return deck.replace("* agreement bench:", "* wake bench:", 1)
 
 
@@ -61,7 +83,7 @@ def transistor_wake(sp, band, code, v_iso, v_cp, title=None):
     frequency error (N times the mean free period against T_ref, NaN where the cycle lacks its
     N - 1 free periods), the broken cycles' REF times and the REF-to-CLKOUT latency. ``title``
     replaces the deck's first words. A failed run or a missing REF edge raises BenchError."""
-    edges = T_FIRST + m.T_REF * np.arange(WAKE_CYCLES + 1)
+    edges = T_FIRST + m.T_REF * np.arange(PREP_CYC + WAKE_CYCLES + 1)
     tstop = edges[-1] + 0.6 * m.T_REF
     deck = wake_deck(sp, band, code, v_iso, v_cp, edges, tstop)
     if title:
@@ -76,6 +98,7 @@ def transistor_wake(sp, band, code, v_iso, v_cp, title=None):
     t_clk = wave.crossings(*w["clkout"], h, "rise")
     if t_ref.size != edges.size:
         raise mb.BenchError(f"wake: {t_ref.size} REF edges, {edges.size} expected")
+    t_ref = t_ref[PREP_CYC:]             # from the launch: the ring is parked through the prep
     lat = measure.start_latency(t_clk, t_ref)
     t_e, e_t, broken = measure.realignment_displacements(t_clk, t_ref, N, lat, strict=False)
     fe_t = []
@@ -142,12 +165,16 @@ def main():
     # the transistors' cycles by REF edge (cycle k is the replaced edge at REF edge k, edge 0
     # the launch): a cycle without its N periods is a gap (nan), so that both columns stay
     # cycle by cycle where cycles are lost
-    e_t, fe_t = by_ref_edge(T_FIRST + m.T_REF * np.arange(WAKE_CYCLES + 1), t_e, e_t, fe_t)
+    e_t, fe_t = by_ref_edge(T_FIRST + m.T_REF * np.arange(PREP_CYC, PREP_CYC + WAKE_CYCLES + 1),
+                            t_e, e_t, fe_t)
     k_t_relock = relock_cycle(np.nan_to_num(e_t, nan=1.0), np.nan_to_num(fe_t, nan=1.0))
     k_m_relock = relock_cycle(e_m, fe_m)
 
+    prep = m.prep_cycles(rtl)
+
     def when(k):
-        return "not within the run" if k is None else f"{k * m.T_REF * 1e6:.2f} us"
+        return ("not within the run" if k is None else f"{k * m.T_REF * 1e6:.2f} us from the "
+                f"launch, {(k + prep) * m.T_REF * 1e6:.2f} us from the wake")
     print(f"* wake bench: corner {mb.env('SIGNOFF_CORNER', '?')}, {sp.vdd} V, "
           f"{mb.env('SIGNOFF_TEMP', '?')} C, N = {N}, standby {standby:g} s; band {band}, lock "
           f"VCTRL {v_lock:.4f} V (ring alone; the loop's {ra.vctrl:.4f} V), K_T "
@@ -167,11 +194,16 @@ def main():
               if np.isfinite(e_t[k]) else f"* {k + 1:3d}  {'(no N periods)':>22s}   ", end="")
         print(f"{e_m[k] * 1e12:10.2f}  {fe_m[k] * 100:10.4f}")
     print(f"* relock (every later cycle within 30 ps and 1 %): transistors {when(k_t_relock)}, "
-          f"model {when(k_m_relock)} (from the first REF edge)")
+          f"model {when(k_m_relock)} (the launch is the REF edge that starts the ring, {prep} "
+          f"cycles after ISO's release: the logic's PUMP_PREP)")
+    lost_t = int(np.count_nonzero(~np.isfinite(e_t)))
+    lost_m = int(wake["lost"])
+    print(f"* cycles lost (no N periods, or outside the capture range): transistors {lost_t}, "
+          f"model {lost_m}")
     print(f"wake_relock_transistor_us = "
-          f"{'nan' if k_t_relock is None else f'{k_t_relock * m.T_REF * 1e6:.3f}'}")
+          f"{'nan' if k_t_relock is None else f'{(k_t_relock + prep) * m.T_REF * 1e6:.3f}'}")
     print(f"wake_relock_model_us = "
-          f"{'nan' if k_m_relock is None else f'{k_m_relock * m.T_REF * 1e6:.3f}'}")
+          f"{'nan' if k_m_relock is None else f'{(k_m_relock + prep) * m.T_REF * 1e6:.3f}'}")
     print(f"* ngspice runs: {sp.runs}")
 
 

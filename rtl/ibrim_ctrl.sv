@@ -37,9 +37,7 @@
 // EARLY = 1 when the ring's replaced edge came before the reference edge (the error lies above
 // the sampler's threshold).
 // The analog outputs (band, ratio, icp, trim, ring_en, pump_en, cap_iso, free_run, vc_preset)
-// and lock, lol, cal_fail are flops; reg_rdata is a combinational read of reg_addr. All but
-// ring_en change on clk_ref's rising edge; ring_en changes on its falling edge (half a cycle
-// later, with REF low), so that the parked ring starts from the next REF edge.
+// and lock, lol, cal_fail are flops; reg_rdata is a combinational read of reg_addr.
 //
 // Sequencer (status register bits [7:4]):
 //   0 RESET       RST_CYC cycles; ring parked (ring_en 0), pump off, VCTRL preset.
@@ -748,6 +746,7 @@ module ibrim_ctrl (
       band      <= 4'd0;
       trim      <= 5'd0;
       icp       <= ICP_TABLE[8:6];
+      ring_en   <= 1'b0;
       pump_en   <= 1'b0;
       cap_iso   <= 1'b0;
       free_run  <= 1'b1;
@@ -756,20 +755,12 @@ module ibrim_ctrl (
       band      <= band_n;
       trim      <= trim_n;
       icp       <= icp_n;
+      ring_en   <= ring_en_n;
       pump_en   <= pump_en_n;
       cap_iso   <= cap_iso_n;
       free_run  <= free_run_n;
       vc_preset <= vc_preset_n;
     end
-
-  // ring_en is retimed on clk_ref's falling edge: it rises half a reference cycle after the
-  // state that raises it, while REF is low, so the parked ring (and the PFD, whose EN it is) is
-  // launched by the next REF rising edge. A ring_en that rose a clock-to-Q after REF's rising
-  // edge met REF high at the ring's mux and started the ring at once, a period error of the
-  // whole first cycle (docs/notes/pump-prep.md).
-  always_ff @(negedge clk_ref or negedge rst_i_n)
-    if (!rst_i_n) ring_en <= 1'b0;
-    else ring_en <= ring_en_n;
 
   assign ratio    = r_ratio;
   assign lock     = lock_q;

@@ -188,10 +188,7 @@ goes to its replica node, so the loop settles without charging VCTRL, and the fi
 edge meets a settled pump (the pump_start bench reads VCTRL's move over the prep at +0.19 to
 +0.28 mV, aim 1 mV; docs/notes/pump-prep.md). Cost: 25 cycles (0.25 us) of every cold lock and
 relock; no standby current. A failed band search goes straight to FAIL (its loop is not relied
-on). ring_en is retimed on clk_ref's falling edge since the same day: a ring_en that rose a
-clock-to-Q after REF's rising edge met REF high at the ring's mux and started the parked ring at
-once, not from a REF edge (docs/notes/pump-prep.md); every other output changes on the rising
-edge.
+on).
 
 ## Timings (reference cycles, the logic bench's run of the revision)
 
