@@ -22,101 +22,116 @@
 *   NOT ENA), so the clear lets go one reset delay after ENA rises: the REF edge that starts the
 *   ring (the ring's mux passes it while the select counter holds SEL high) only arms the PFD
 *   and sets no UP pulse, because its edge pulse (and DIV's, if one comes with it) has ended
-*   before the clear lets go (arm_margin_ps of the pfd_pulse bench: 164 / 223 / 120 ps at tt /
-*   ss / ff). With the pump on a pure capacitor, an unanswered UP pulse would last a whole
+*   before the clear lets go (arm_margin_ps of the pfd_pulse bench: 158.6 / 213.6 / 116.5 ps at
+*   tt / ss / ff). With the pump on a pure capacitor, an unanswered UP pulse would last a whole
 *   reference cycle. A twin of ENSET's NAND on divp (output unused) gives the two pulses the same
 *   load.
+*   When EN rises (see Simulated for each figure): the logic's ring_en is a flop clocked by
+*   clk_ref, so EN rises a clock-to-Q after the reference (sg13g2_dfrbp_1 in the kit's Liberty:
+*   287 / 429 / 195 ps).
+*   In ibrim_core this cell's REF is REFD, and the ring's replica REFM = NAND3(REF, VDD, EN) is
+*   gated by the same EN, so REFD cannot rise before EN: it rises a NAND and a NOR after it
+*   (en_lead_ps 127.6 / 176.6 / 91.4 ps), and the enable latch is set from the pulse's leading
+*   edge. Where REF does not wait for EN (the PFD alone), the enable latch is a synchronizer
+*   with its race inside REF's edge pulse: EN rising up to +294.7 / +423.3 / +208.8 ps after REF
+*   (enable_race_ps) arms the PFD on that edge, later on the next one, and near the race the
+*   outcome is decided inside the pulse (arming_margin_ps -95.4 / -131.8 / -69.6 ps). That race
+*   lies within 14 ps of the flop's clock-to-Q at each corner (and below it in some mismatch
+*   samples at every corner), so the cell relies on REFD's gate: the PFD's EN may lag the
+*   ring's by up to the lead plus the race (about 300 ps at ff) before the race is reached.
+*   Clear's high time (CLR's reset pulse at VDD / 2): 361.5 / 508.3 / 258.4 ps, the reset loop
+*   (CLR -> Q falls -> NAND(QU, QD) -> CLR0 -> XR1's short pmos -> XR2 -> CLR) through five
+*   gates. It is longer than DN's latch margin (122.3 / 185.9 / 81.9 ps, below), so an edge that
+*   comes as the clear starts does not set its latch after the clear (clear_margin_ps -239.2 /
+*   -322.4 / -176.5 ps): such an edge is lost.
 *   Outputs (the output stage of the earlier flop, unchanged, on QO): UP = QO through two
 *   inverters, UPB = QO through a transmission gate (always on) and one inverter, so the
 *   complementary pair crosses with a small skew (the pump steers its current with UP/UPB and
 *   DN/DNB); the same on the DN side. (Fed from QB with its outputs swapped, UP through the pass
-*   gate, the stage moved the pump's zero by +38 ps at ss: docs/notes/pfd-flop.md.)
+*   gate, the stage moved the pump's zero at ss: docs/notes/pfd-flop.md, attempt 5.)
 *   88 MOS devices (every loop, agreement and pfd bench run pays each at every timepoint).
 *   Until 21 Dec each detector was the six-NAND edge-triggered flip-flop (74-series D flop, D
-*   tied high) clocked by the edge pulse, 134 devices: its Q, loaded by the outputs and the
-*   reset, rose in 253 / 334 / 198 ps (10-90 %) while the pulse lasted 186 / 269 / 129 ps, so
-*   the output latch flipped after its clock had ended (by 103 / 130 / 86 ps at tt / ss / ff on
-*   the pfd_pulse bench as it now drives DIV), so the PFD's zero moved with the pulse's width,
-*   which mismatch set through the minimum-length delay inverters (docs/notes/pfd-flop.md).
-*   Until 20 Dec the enable was a third six-NAND flop (docs/notes/pfd-enable-latch.md).
+*   tied high) clocked by the edge pulse, 134 devices: its output latch flipped after its clock
+*   had ended, so the PFD's zero moved with the pulse's width, which mismatch set through the
+*   minimum-length delay inverters (docs/notes/pfd-flop.md). Until 20 Dec the enable was a third
+*   six-NAND flop (docs/notes/pfd-enable-latch.md).
 * Sizes (L = 0.13 um unless given)
 *   Edge pulse: XD1 n0.3/p0.6, XD2 n0.4/p0.8 at L = 0.3 um, XD3 n0.3/p0.6, the NAND n1.0/p0.8
 *     (the input on the nmos next to the output), refp's inverter n0.3/p0.6. REF and DIV each
-*     drive only XD1 and one NAND input (the same load as before 21 Dec: equal loads on the two
-*     inputs, which in ibrim_core come from equal NORs of the select counter; the sampler takes
-*     them too). XD2 sets the width: 256 / 366 / 181 ps at tt / ss / ff (pulse_ps); at 0.3 um
-*     its threshold mismatch (3.9 mV um / sqrt(WL)) is 11 mV in place of the 20 mV of the
-*     minimum n0.3/0.13 device; in 10 mismatch samples the width spreads by sd 11 / 17 / 8 ps
-*     (see Simulated), which moves nothing but the margin. The width's reason: the latch flips
-*     (YB's fall to QB's fall, at mid-rail) in 101 / 142 / 72 ps at tt / ss / ff, and DN's
-*     pulse is cut by DIV's own fall (DIV is 233 / 336 / 159 ps wide from the counter), so the
-*     least margin is DN's, set by DIV's width: flop_margin_ps 125 / 185 / 83 ps (ss: 185 ps
-*     over a 142 ps flip; ff, the narrowest pulse: 83 ps over a 72 ps flip, and 79.6 ps
-*     at least in 10 mismatch samples; UP's margin, from the pulse's own width, is 155 / 224 /
-*     109 ps). A wider pulse would not widen DN's, and it must end before the arming clear lets
-*     go (arm_margin_ps above); a pulse is about half the both-on time, so it has ended when a
-*     late edge's own clear comes.
-*   Latch (AOI21): the set pull-up YB-pmos 3u in series with CLR-pmos 3u (Q rises in 86 / 117 /
-*     63 ps, 10-90 %, into XB, the reset NAND and 2 fF); the hold devices (QB-pmos 0.5u, the
-*     series YB/QB nmos 0.5u) only hold; CLR-nmos 1.0u clears. XB n1.5/p1.5 drives QB (the two
-*     hold gates and XO); XO n0.6/p1.2 drives the output stage (~4 fF).
+*     drive only XD1 and one NAND input (equal loads on the two inputs, which in ibrim_core come
+*     from equal NORs of the select counter; the sampler takes them too). XD2 sets the width:
+*     266.1 / 381.3 / 187.2 ps at tt / ss / ff (pulse_ps); at 0.3 um its threshold mismatch
+*     (computed, 3.9 mV um / sqrt(WL)) is 11 mV in place of the 20 mV of the minimum n0.3/0.13
+*     device; in 10 mismatch samples the width spreads by sd 13.0 / 19.2 / 8.7 ps (see
+*     Simulated), which moves nothing but the margin. The width's reason: the latch flips (YB's
+*     fall to QB's fall, at mid-rail; pulse_ps less UP's latch margin in cycle 3) in 104.6 /
+*     147.5 / 74.1 ps at tt / ss / ff, and DN's pulse is cut by DIV's own fall (DIV 219.5 / 323.4
+*     / 146.0 ps wide at the PFD's pin on the bench, div_ps), so the least margin is DN's, set by
+*     DIV's width: flop_margin_ps 122.3 / 185.9 / 81.9 ps (75.7 ps at least at ff in 10 mismatch
+*     samples; UP's margin, from the pulse's own width, 161.4 / 233.8 / 113.2 ps in cycle 3). A
+*     wider pulse would not widen DN's, and it must end before the arming clear lets go
+*     (arm_margin_ps above); a pulse is about half the both-on time, so it has ended when a late
+*     edge's own clear comes.
+*   Latch (AOI21): the set pull-up YB-pmos 3u in series with CLR-pmos 3u (Q rises in 87.2 /
+*     117.9 / 64.2 ps, 10-90 %, into XB, the reset NAND and 2 fF; qu_rise_ps); the hold devices
+*     (QB-pmos 0.5u, the series YB/QB nmos 0.5u) only hold; CLR-nmos 1.0u clears. XB n1.5/p1.5
+*     drives QB (the two hold gates and XO); XO n0.6/p1.2 drives the output stage (~4 fF).
 *   Enable latch and ENSET (and its twin): NAND2s n1.0/p0.8.
 *   Reset path: NAND(QU, QD) n0.5/p0.4 (small, on Q), the enable NAND n1.0/p0.8, XR1 n0.3/p0.3
 *     with its nmos at L = 0.9 um (the delay; its fall sets the both-on time, and at 0.9 um its
-*     mismatch moves the time little: sd 7 / 11 / 5 ps in 10 samples; the clear's end, through
-*     the short pmos, is quick), and XR2 n1.0/p2.0, which drives the two latches' clear gates
-*     (~8 fF + 3 fF wire) with a sharp edge: UP and DN fall from the same edge. Both-on time (UP
-*     and DN widths at zero offset) 485 / 734 / 340 ps at tt / ss / ff (until 21 Dec 509 / 720 /
-*     369): the pump's first-cut charge test showed that 100 ps pulses come out as runts at ss,
-*     so it is kept above ~150 ps there, and the trim's step in ps scales with it, so it is kept
-*     near its earlier value.
+*     mismatch moves the time little: in 10 mismatch samples the both-on time spreads by sd 7.3 /
+*     10.7 / 5.1 ps; the clear's end, through the short pmos, is quicker), and XR2 n1.0/p2.0,
+*     which drives the two latches' clear gates (~8 fF + 3 fF wire) with a sharp edge: UP and DN
+*     fall from the same edge. Both-on time (UP and DN widths at zero offset) 485.2 / 734.4 /
+*     340.4 ps at tt / ss / ff: the pump's first-cut charge test showed that short pulses come
+*     out as runts at ss (docs/notes/pump-bias-lpf-first-cut.md), so it is kept well above that
+*     there, and the trim's step in ps scales with it, so it is kept near its earlier value.
 *   Output stage n0.4/p0.8 then n0.8/p1.6 (UP), pass gate n0.4/p0.8 then n0.8/p1.6 (UPB): the
 *     pump's switch drivers are its load, ~5 fF each.
 * Simulated, schematic (the pfd_pulse bench, benches/pfd_pulse.sp: REF and DIV from copies of
-*   the select counter's output NOR, DIV as wide as the counter makes it at the corner, the
-*   sampler on both, the PFD driving ibrim_pump at I = 4 with OUT held at 0.6 V; offsets
-*   DIV - REF of -40, -10, 0, +10, +40 ps, one reference cycle each; `signoff sim
-*   signoff/ibrim.toml pfd_pulse --corner tt,ss,ff`, 21 Dec), tt / ss / ff:
-*   both-on time 485.2 / 734.5 / 340.3 ps; UP - DN width at zero offset +0.68 / +0.88 / +0.54 ps
-*   (the six-NAND flop on the same bench: +7.1 / +6.2 / +14.9 ps); zero net charge at DIV - REF
-*   = -12.5 / -8.8 / -13.1 ps (before the trim); charge against offset 0.104 / 0.120 / 0.113
-*   fC/ps over -40..+40 ps and 0.115 / 0.118 / 0.116 fC/ps over -10..+10 ps (no dead zone);
-*   edge pulse 255.8 / 366.4 / 180.7 ps; QU's rise 85.7 / 116.6 / 63.1 ps; latch margin
-*   (flop_margin_ps) 124.9 / 185.3 / 83.3 ps; arming margin 164.5 / 222.6 / 120.0 ps.
+*   the select counter's output NOR behind NAND2 gates on EN (the ring's replicas), DIV's window
+*   set by corner, the sampler on both, the PFD driving ibrim_pump at I = 4 with OUT held at
+*   0.6 V; EN rising the logic flop's clock-to-Q after the reference; offsets
+*   DIV - REF of -40, -10, 0, +10, +40 ps, one reference cycle each; then the EN sweep with the
+*   gates held open, EN at -1.0 .. +0.5 ns about REF. `signoff sim signoff/ibrim.toml pfd_pulse
+*   --corner tt,ss,ff`, 21 Dec, with the pump, bias, sampler and counter NOR of commit 1483603),
+*   tt / ss / ff:
+*   both-on time 485.2 / 734.4 / 340.4 ps; UP - DN width at zero offset +0.56 / +0.73 / +0.25 ps;
+*   zero net charge at DIV - REF = -10.80 / -16.57 / -7.12 ps (before the trim); charge against
+*   offset 0.108 / 0.121 / 0.111 fC/ps over -40..+40 ps and 0.120 / 0.125 / 0.123 fC/ps over
+*   -10..+10 ps (no dead zone); DIV at the PFD's pin 219.5 / 323.4 / 146.0 ps; edge pulse 266.1 /
+*   381.3 / 187.2 ps; QU's rise 87.2 / 117.9 / 64.2 ps; latch margin (flop_margin_ps, DN's)
+*   122.3 / 185.9 / 81.9 ps; the enabling edge (cycle 0): REF rises en_lead_ps 127.6 / 176.6 /
+*   91.4 ps after EN at the PFD, the enable latch's set margin 173.9 / 257.9 / 118.8 ps, the
+*   clear's release margin (arm_margin_ps) 158.6 / 213.6 / 116.5 ps, no UP or DN pulse.
+*   The EN sweep (the gates open, REF independent of EN), seven points: arming margin at least
+*   158.6 / 214.4 / 111.5 ps for EN up to +0.1 ns after REF; at +0.25 ns 53.3 / 193.5 ps at tt /
+*   ss, while at ff EN rose 31.3 ps before REF's pulse ended and that edge lost it (-31.3 ps); at
+*   +0.5 ns tt arms on REF edge 1 (96.6 ps), while at ss EN rose 63.2 ps before the pulse ended
+*   and that edge lost it (-63.2 ps), ff on edge 1 (115.3 ps); the arming edge changes from REF
+*   edge 0 to edge 1 at enable_race_ps +294.7 / +423.3 / +208.8 ps, where the halvings
+*   read arming_margin_ps -95.4 / -131.8 / -69.6 ps; arming_pulses 0 (no UP or DN pulse in any
+*   arming cycle); clear's high time (clear_high_ps) 361.5 / 508.3 / 258.4 ps, clear_margin_ps
+*   -239.2 / -322.4 / -176.5 ps. With the gates on EN (`--at swgate=1`, the same day), REF
+*   follows a late EN and the arming edge is REF edge 0 over the whole sweep: arming_margin_ps
+*   158.5 / 213.6 / 116.5 ps.
 *   Mismatch, 10 samples a corner (`signoff sim signoff/ibrim.toml pfd_pulse --corner tt,ss,ff
-*   --samples 10`), tt / ss / ff, range (sd): latch margin 119.3..132.0 (4.7) / 176.8..197.2
-*   (7.2) / 79.6..88.2 (3.3) ps; edge pulse sd 11.4 / 17.0 / 7.6 ps; arming margin at least
-*   143.0 / 191.4 / 105.2 ps; UP - DN at zero offset sd 5.9 / 8.3 / 4.3 ps; zero net charge at
-*   DIV - REF sd 9.6 / 15.6 / 5.2 ps (with only the PFD's devices drawn: 9.6 ps at ss, 4.7
-*   ps at ff, UP - DN sd 10.1 and 4.6 ps; with only the pump's: 5.9 and 3.3 ps;
-*   benches/dev/pfd_mismatch_split.py).
-*   The pfd bench (benches/pfd.sp: the drawn ring's extraction with the counter, this cell, the
-*   pump and the sampler; `signoff sim signoff/ibrim.toml pfd --corner tt,ss,ff`, 10 mismatch
-*   samples a corner, 21 Dec), tt / ss / ff: static phase error 3.48..11.07 / 1.37..12.31 /
-*   2.21..17.06 ps, no failed calibration (with the six-NAND flops: 0.10..12.66 / 0.09..11.48 /
-*   2.76..20.39 ps and one failed calibration at ff); the pump's zero at T = 0 (realignment
-*   error) mean +25.6 / -1.6 / +24.7 ps, sd 12.4 / 15.9 / 8.0 ps (with the flops: +14.3 / -18.8
-*   / +23.8, sd 20.6 / 19.2 / 23.9 ps); least trim cover 36.4 / 87.5 / 10.2 ps; without
-*   mismatch (`--samples 0`) the zero lies at +21.4 / -9.1 / +21.8 ps and the trim search ends
-*   on codes -4 / +1 / -10 (the flops: +21.0 / -13.0 / +30.7 ps, -4 / +2 / -11).
-*   The loop bench (benches/loop.sp at the new trim codes, with the pump's first cut, `signoff sim
-*   signoff/ibrim.toml loop --corner C`, 21 Dec), tt / ss / ff: lock_error_ps 4.63 / 2.26 / 6.85, lock_spread_ps 0.85 /
-*   0.53 / 0.82, spur_dbc -42.7 / -45.2 / -43.2, power_mw 1.98 / 1.88 / 2.42 (with the flops, the
-*   clean-clone CI run of 7cf69cb: 2.96 / 0.46 / 6.84 ps, 0.48 / 0.40 / 0.64 ps, -44.7 / -47.7 / -42.9
-*   dBc, 2.00 / 1.89 / 2.44 mW).
-*   With the pump's second cut (offset-binary UP trim, UP/DN ratio loop; docs/notes/pump-trim.md)
-*   beside this cell, 21 Dec, tt / ss / ff: the pfd bench's 30 samples (`signoff sim
-*   signoff/ibrim.toml pfd --corner tt,ss,ff -j 5`) static phase error 3.02..16.21 / 0.91..14.48 /
-*   0.72..22.93 ps, no failed calibration, the zero at T = 0 sd 8.9 / 14.1 / 8.9 ps; ff sample 2
-*   over the limit with the sampler's own decision at +18.4 ps (its offset, not this cell's); the
-*   search without mismatch ends on -2 / -1 / -3 (zero +14.8 / +15.7 / +9.7 ps); the loop bench at
-*   those codes: lock_error_ps 4.89 / 7.51 / 0.66, lock_spread_ps 1.19 / 0.51 / 0.79, spur_dbc
-*   -42.2 / -46.3 / -51.8, power_mw 1.99 / 1.90 / 2.43.
+*   --samples 10`, 21 Dec, the same commit), tt / ss / ff, range (sd): latch margin 114.5..130.7
+*   (5.1) / 173.4..199.4 (8.0) / 75.7..87.4 (3.5) ps; edge pulse sd 13.0 / 19.2 / 8.7 ps; DIV sd
+*   4.8 / 6.1 / 3.8 ps; both-on time sd 7.3 / 10.7 / 5.1 ps; arm_margin_ps at least 136.3 / 181.9
+*   / 101.1 ps, the cycle 0 set margin at least 142.3 / 211.4 / 97.2 ps; UP - DN at zero offset
+*   sd 5.5 / 7.4 / 4.2 ps; zero net charge at DIV - REF -20.9..+13.7 (11.3) / -27.5..+26.5
+*   (16.2) / -19.8..+10.0 (9.2) ps; enable_race_ps 271.2..310.4 (11.2) / 380.9..447.1 (18.3) /
+*   190.0..218.2 (8.2) ps; arming_margin_ps at most -91.1 / -129.4 / -66.2 ps; clear_margin_ps
+*   at most -232.9 / -311.9 / -171.4 ps.
+*   The pfd and loop benches' figures for this cell (the static phase error, the pump's zero at
+*   T = 0, lock) come from the next CI run; those of 21 Dec, before the sampler's wider race,
+*   are in docs/notes/pfd-flop.md and docs/notes/pump-trim.md.
 *
 * .PININFO VDD:B VSS:B REF:I DIV:I EN:I UP:O UPB:O DN:O DNB:O
 *   In ibrim_core REF is the select counter's REFD (the reference edge through the replica of the
-*   mux's REF path and the same NOR as DIV), so both inputs come from the same gate and carry
-*   the same load (see Sizes).
+*   mux's REF path, which EN gates, and the same NOR as DIV), so both inputs come from the same
+*   gate and carry the same load (see Sizes).
 .subckt ibrim_pfd VDD VSS REF DIV EN UP UPB DN DNB
 * both inputs become short active-low pulses of their rising edges (identical circuits)
 XPU VDD VSS REF refpb refp ibrim_pfd_edge

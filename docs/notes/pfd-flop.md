@@ -201,3 +201,16 @@ benches/loop.sp's trim codes are the final design's calibration (tt -4, ss +1, f
 
 Every loop row is met at the three corners, with EN raised before the first REF edge as the
 sequencer does (the PFD's enable in the loop).
+
+## The pfd_pulse bench since 21 Dec: EN from the logic's flop, the EN sweep, the clear
+
+The bench now raises EN a flop's clock-to-Q after the reference, gates REFM and OWN by EN as the
+ring's replicas do, sweeps EN's rise from -1.0 to +0.5 ns about REF and reads the clear's high
+time (docs/notes/pfd-enable-latch.md, last section). Its run of 21 Dec (`signoff sim
+signoff/ibrim.toml pfd_pulse --corner tt,ss,ff -j 2 --out build/h/pfd/pulse`, commit 1483603's
+cells, after the sampler's wider race) reads, tt / ss / ff: DIV at the PFD's pin 219.5 / 323.4 /
+146.0 ps, edge pulse 266.1 / 381.3 / 187.2 ps, flop_margin_ps 122.3 / 185.9 / 81.9 ps,
+arm_margin_ps 158.6 / 213.6 / 116.5 ps, both-on time 485.2 / 734.4 / 340.4 ps, zero net charge at
+DIV - REF -10.80 / -16.57 / -7.12 ps; the clear's high time 361.5 / 508.3 / 258.4 ps, longer than
+DN's latch margin at every corner (clear_margin_ps -239.2 / -322.4 / -176.5 ps). The tables above
+are the runs of the final design before the sampler's change.
