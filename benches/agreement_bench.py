@@ -15,9 +15,12 @@ SIGNOFF_VDD and SIGNOFF_RATIO (10 when unset), and prints `name = number` lines.
    The window of each step is its cycle and the M = ceil(3 tau) cycles after it
    (ibrim.measure.step_window).
 2. The transistor loop: benches/loop.sp (ibrim_core, every block as transistors, its sources,
-   loads, options and time step), with the band and pump code of step 1, VCTRL preset at the
-   ring's lock VCTRL plus the loop's own offset by corner (LOOP_OFFSET_V, below), and REF in
-   place of the deck's pulse: 100 MHz edges (50 ps, through 50 ohm), in three runs.
+   loads, options and time step, and its start: the pump settled with PEN high from the
+   operating point, as the logic's PUMP_PREP leaves it, and EN 1 ns before the launch edge, which
+   is not the logic's timing: benches/loop.sp and signoff/pending, loop-start), with the band and
+   pump code of step 1, VCTRL preset at the ring's lock VCTRL plus the loop's own offset by
+   corner (LOOP_OFFSET_V, below), and REF in place of the deck's pulse: 100 MHz edges (50 ps,
+   through 50 ohm), in three runs.
    - The launch run (beside step 1's capture runs, which it does not need): REF's launch edge
      alone (the parked ring starts from it), to 1.3 reference periods: DIV's rise in the first
      window (the ring's own edge at the mux, through its replica) less the REF-to-REFD delay on
@@ -75,8 +78,13 @@ for p in (ROOT, ROOT / "benches"):
 from ibrim import deck, measure, model as m, wave  # noqa: E402
 import model_bench as mb  # noqa: E402
 
-T_FIRST = 5.5e-9      # first REF edge (launches the parked ring), as in benches/loop.sp
-K1 = 9                # the step's first REF edge, late or early: edges 1 .. 8 settle the loop
+T_FIRST = 5.5e-9      # first REF rising edge (launches the parked ring), as in benches/loop.sp
+K1 = 10               # the step's first REF edge, late or early: edges 1 .. 9 settle the loop
+                      # (since 21 Dec, with the pump settled from the start, as the logic's
+                      # prep leaves it, K1 = 9 read 0.69 / 0.61 mV at ss / ff over edges 4 .. 9
+                      # with the loop offsets of the runs before: the start's first realignment
+                      # moves VCTRL by -0.6 to -1.4 mV and the loop's slow pole took it back);
+                      # before: edges 1 .. 8 settle the loop
                       # from the launch (VCTRL dips by ~0.8 mV at edge 2 and recovers at ~0.1 mV
                       # a cycle, ss; the preset is the loop's settled VCTRL). Since 20 Dec each
                       # step has its own run from the preset: with K1 = 8 the ss run read
@@ -93,15 +101,19 @@ VSAMPLE = 2e-9        # VCTRL is sampled this long before each REF edge
 EDGE = 50e-12         # REF's 10-90 % edges and high time as in the loop bench
 HIGH = 4.95e-9
 # VCTRL of the loop's lock point minus the ring-alone lock point of the same band (the ring
-# bench's loads against the loop's, and the realigned cycle's own periods), by corner: where the
-# loop settled in the loop bench's runs of 21 Dec on the drawn ring's extraction (`signoff sim
-# signoff/ibrim.toml loop --corner C`, trims tt -3, ss +2, ff -11): 595.1, 777.0 and 586.6 mV,
-# that is tt 8.1 mV, ss 31.3 mV, ff 3.9 mV over the ring-alone lock points 587.0, 745.7 and
-# 582.7 mV that the block runs find (f over 4 periods). On the schematic with its wire-load
-# estimates (20 Dec, trims -5, +4, -11) tt 16.4, ss 48.0 and ff 9.7 mV. The corners are told by
-# their supply. The bench prints where the loop settled against this table (a `* ` line), so that
-# a changed circuit shows.
-LOOP_OFFSET_V = {"tt": 0.0081, "ss": 0.0313, "ff": 0.0039}
+# bench's loads against the loop's, and the realigned cycle's own periods), by corner, plus the
+# move of the start's first realignment, so that the loop starts where it settles after it: the
+# development runs of 21 Dec with the pump settled from the start (`signoff sim
+# signoff/ibrim.toml agreement --corner tt,ss,ff` and `... loop --corner tt,ss,ff`, the drawn
+# ring's extraction, trims tt -4, ss -2, ff -2) settled at 593.7, 777.25 and 587.5 mV, that is
+# 6.7, 31.55 and 4.8 mV over the ring-alone lock points 587.0, 745.7 and 582.7 mV that the block
+# runs find (f over 4 periods), and the start moved VCTRL by -0.6, -1.4 and -0.55 mV in its first
+# cycle: 7.3, 33.0 and 5.4 mV. Until 21 Dec: 8.1, 31.3 and 3.9 mV (the loop bench's runs of 21
+# Dec, trims tt -3, ss +2, ff -11, no start move added); on the schematic with its wire-load
+# estimates (20 Dec, trims -5, +4, -11) 16.4, 48.0 and 9.7 mV. The corners are told by their
+# supply. The bench prints where the loop settled against this table (a `* ` line), so that a
+# changed circuit shows.
+LOOP_OFFSET_V = {"tt": 0.0073, "ss": 0.0330, "ff": 0.0054}
 NAMES = ["ref", "refd", "div", "clkout", "vctrl", "isup"]
 
 

@@ -6,15 +6,25 @@
 * I = 010 (Icp = 60 uA) at tt and ff and I = 101 (120 uA) at ss, where the loop runs on band 0000
 * (the logic's ICP_TABLE and ICP_BAND0), trim T at the code that the calibration leaves (the pfd
 * bench's trim search without mismatch at this bench's band and settled VCTRL, on the drawn
-* ring's extraction, `signoff sim signoff/ibrim.toml pfd --corner C --samples 0`, 21 Dec): tt -2,
-* ss -2, ff -1 with the sampler's wider race devices (docs/notes/sampler-offset.md), the PFD's
-* set/reset latches and the pump's offset-binary UP trim and UP/DN ratio loop, the zero at T = 0
-* at +12.9, +16.0 and +10.6 ps; with the sampler's earlier sizes tt -2, ss -1, ff -3, the zero at
+* ring's extraction, `signoff sim signoff/ibrim.toml pfd --corner C --samples 0`, 21 Dec): tt -4,
+* ss -2, ff -2 with the pump's ratio loop reading vrep (docs/notes/pump-prep.md), the zero at
+* T = 0 at +15.3, +17.3 and +12.6 ps; with the ratio loop reading OUT tt -2, ss -2, ff -1 (the
+* sampler's wider race devices, docs/notes/sampler-offset.md, the PFD's set/reset latches and the
+* pump's offset-binary UP trim), the zero at +12.9, +16.0 and +10.6 ps; with the sampler's earlier
+* sizes tt -2, ss -1, ff -3, the zero at
 * +14.8, +15.7 and +9.7 ps (docs/notes/pfd-flop.md, docs/notes/pump-trim.md); with the six-NAND
 * flops and the pump's first cut -4, +2 and -11, the zero at +21.0, -13.0 and +30.7 ps),
-* ISO, FREE and PRE low, PEN with EN; EN rises at 4.5 ns,
-* before the first REF edge (5.5 ns), as the start-up sequencer raises it, so the parked ring starts from a REF
-* edge. VCTRL starts preset off its lock value, so that the first realignment error is 100 ps or
+* ISO, FREE and PRE low. PEN (pump_en) is high from the operating point on, the pump's ratio loop
+* settled there, as the logic's PUMP_PREP leaves it (pump_en high for 24 reference cycles with the
+* ring and PFD held before ring_en rises; the pump_start bench, benches/pump_start.sp, reads that
+* prep moving VCTRL by under 0.3 mV and the ratio loop's node within 0.005 mV of its end at every
+* corner and code). EN (ring_en: the ring's, the counter's, the prescaler's and the PFD's enable)
+* rises at 4.5 ns, 1 ns before the first REF edge (5.5 ns), with REF low from the start, so that
+* the parked ring starts from that REF edge. That is not the logic's timing: its ring_en flop
+* rises a clock-to-Q after a REF rising edge (0.2 to 0.43 ns), where the parked ring starts at EN
+* itself and the PFD is armed inside REFD's edge pulse; the loop does not settle in this bench's
+* 40 cycles from that start (docs/notes/pump-prep.md, section 2; signoff/pending, loop-start).
+* VCTRL starts preset off its lock value, so that the first realignment error is 100 ps or
 * more; the run lasts 40 reference cycles from the first REF edge, with a time step of 10 ps at
 * most (100 steps an output cycle) and trtol = 1 (docs/notes/time-step.md: at lock its figures
 * lie within 0.6 ps of a 5 ps run at every corner, for 0.6 of the CPU). CLKOUT drives 200 fF, DIV32 and EARLY 10 fF each (a logic
@@ -34,7 +44,7 @@
 .param ss_c={vdd < 1.17 ? 1 : 0} ff_c={vdd > 1.23 ? 1 : 0}
 .param tstop=406n vctrl0={0.633 + 0.157*ss_c - 0.005*ff_c} vi2={ss_c} vi1={1 - ss_c} vi0={ss_c}
 .param vb3=0 vb2={ff_c} vb1={1 - ss_c} vb0=0
-.param vt4=1 vt3=1 vt2=1 vt1=1 vt0={ff_c}
+.param vt4=1 vt3=1 vt2=1 vt1={ss_c + ff_c} vt0=0
 Vdd vdd 0 {vdd}
 Vref ref_src 0 pulse(0 {vdd} 5.5n 50p 50p 4.95n 10n)
 Rref ref_src ref 50
@@ -54,7 +64,8 @@ VT1 t1 0 {vt1*vdd}
 VT0 t0 0 {vt0*vdd}
 VEN en 0 pulse(0 {vdd} 4.5n 50p 50p 1 2)
 VISO iso 0 0
-xcore vdd 0 ref clkout div32 early b3 b2 b1 b0 n1 n0 i2 i1 i0 t4 t3 t2 t1 t0 en iso 0 0 en ibrim_core
+xcore vdd 0 ref clkout div32 early b3 b2 b1 b0 n1 n0 i2 i1 i0 t4 t3 t2 t1 t0 en iso 0 0 pen ibrim_core
+VPEN pen 0 {vdd}
 Cload clkout 0 200f
 Cdiv32 div32 0 10f
 Cearly early 0 10f

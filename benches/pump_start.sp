@@ -11,15 +11,15 @@
 * elsewhere in standby: this bench reads the pump's own start).
 * The enables step as the logic's flops step them (rtl/ibrim_ctrl.sv, the wake from STANDBY
 * through PUMP_PREP): each is a source through 100 ohm and two inverters (n1u/p2u, n2u/p4u),
-* timed at a REF edge (REF's falling edge for EN) plus the clock-to-Q of the kit's flop
+* timed at a REF edge plus the clock-to-Q of the kit's flop
 * sg13g2_dfrbp_1 at that corner (its Liberty, CLK to Q at a 97 ps clock slew and 23 fF: rise
 * 0.287 / 0.429 / 0.195 ns, fall 0.262 / 0.398 / 0.182 ns at typ / slow / fast; the clock tree's
 * insertion delay is not included; the two inverters add about 40 ps, not subtracted):
 *   REF edge 0 (5.5 ns): ISO falls (cap_iso 0), the pump still off;
 *   REF edge 1: PEN rises (pump_en 1), the PFD and the ring still held;
-*   REF's falling edge after REF edge P (P = prep, the logic's PREP_CYC = 24): EN rises
-*     (ring_en, a flop on clk_ref's falling edge);
-*   REF edge P + 1: the first REF edge that the PFD is armed for, P cycles after PEN rose.
+*   REF edge P + 1 (P = prep, the logic's PREP_CYC = 24): EN rises (ring_en);
+*   REF edge P + 2: the first REF edge after EN, P + 1 cycles after PEN rose (the PFD, whose EN
+*     is latched on REF's edge pulse, is armed for it at the latest).
 * Figures (the worst over the four codes, each code's on a table line):
 *   pump_start_dv_mv: VCTRL at the first armed REF edge less VCTRL just before PEN rises, the
 *     largest in magnitude (signed); the aim is at most 1 mV.
@@ -41,8 +41,8 @@
 .param prep=24 tref0=5.5n tper=10n
 .param vi2=0 vi1=1 vi0=0
 .param vt4=1 vt3=1 vt2=1 vt1=1 vt0={ff_c}
-.param tiso={tref0 + tcq_f} tpen={tref0 + tper + tcq_r} ten={tref0 + prep*tper + 5n + tcq_r}
-.param tarm={tref0 + (prep + 1)*tper}
+.param tiso={tref0 + tcq_f} tpen={tref0 + tper + tcq_r} ten={tref0 + (prep + 1)*tper + tcq_r}
+.param tarm={tref0 + (prep + 2)*tper}
 .param tstop={tarm + 0.2n}
 Vdd vdd 0 {vdd}
 Xbias vdd 0 ibias ibrim_bias

@@ -16,9 +16,9 @@ What it simulates (schematic, one ngspice thread a run):
      in the band of step 1, started parked with VCTRL at the droop's level and CP at its standby
      level (ISO low from the start, so the two share their charge as ISO's release does), then
      the logic's PUMP_PREP as its flops step it: PEN rising at the first REF edge plus a flop's
-     clock-to-Q (half a cycle after ISO's release, where the logic has a whole cycle), EN at the
-     REF edge PREP_CYC cycles later plus the clock-to-Q (the launch: the loop bench's start);
-     WAKE_CYCLES reference cycles from the launch.
+     clock-to-Q (half a cycle after ISO's release, where the logic has a whole cycle), EN 1 ns
+     before the REF edge PREP_CYC cycles later (the launch: the loop bench's start, not the
+     logic's timing, benches/loop.sp); WAKE_CYCLES reference cycles from the launch.
 Per reference cycle it prints the realignment error at CLKOUT (the block list's definition) and
 the ring's frequency error (N times the mean free period against the reference period), the
 model's for the same cycles beside them, and for each the first cycle from which every later one
@@ -53,9 +53,11 @@ PREP_CYC = int(m.read_rtl_constants(ROOT / "rtl" / "ibrim_ctrl.sv")["PREP_CYC"])
 def wake_deck(sp, band, code, v_iso, v_cp, edges, tstop, prep=PREP_CYC):
     """The loop deck (agreement_bench.loop_deck) with VCTRL and CP started apart (VCTRL at the
     droop's level, CP at its standby level) and the logic's prep: PEN rises at REF edge 0 plus
-    the deck's clock-to-Q (tcq_r), EN at REF edge ``prep`` plus it (the ring starts at EN, as in
-    the loop bench, and REF edge ``prep`` + 1 is the first to realign it). ``edges`` are every
-    REF rising edge (ramp starts) from edge 0. A line not found once raises BenchError."""
+    the kit flop's clock-to-Q (tcq_r: 0.287 / 0.429 / 0.195 ns at tt / ss / ff, its Liberty), EN
+    1 ns before REF edge ``prep`` (the loop bench's start: the
+    parked ring starts from that REF edge, not the logic's timing; benches/loop.sp). ``edges``
+    are every REF rising edge (ramp starts) from edge 0. A line not found once raises
+    BenchError."""
     if len(edges) <= prep:
         raise mb.BenchError(f"wake deck: {len(edges)} REF edges, the prep needs more than {prep}")
     deck = ab.loop_deck(sp, band, code, v_iso, edges, tstop)
@@ -64,11 +66,10 @@ def wake_deck(sp, band, code, v_iso, v_cp, edges, tstop, prep=PREP_CYC):
     if n != 1:
         raise mb.BenchError("benches/loop.sp: no single .ic line")
     t_pen = edges[0]
-    t_en = edges[prep]
-    for pat, line in ((r"^VPEN pen 0 .*$", f"VPEN pen 0 pulse(0 {{vdd}} {{{t_pen:.6e} + tcq_r}} "
-                       "50p 50p 1 2)"),
-                      (r"^VEN en 0 .*$", f"VEN en 0 pulse(0 {{vdd}} {{{t_en:.6e} + tcq_r}} "
-                       "50p 50p 1 2)")):
+    t_en = edges[prep] - 1e-9
+    for pat, line in ((r"^VPEN pen 0 .*$", ".param tcq_r={0.287n + 0.142n*ss_c - 0.092n*ff_c}\n"
+                       f"VPEN pen 0 pulse(0 {{vdd}} {{{t_pen:.6e} + tcq_r}} 50p 50p 1 2)"),
+                      (r"^VEN en 0 .*$", f"VEN en 0 pulse(0 {{vdd}} {t_en:.6e} 50p 50p 1 2)")):
         deck, n = re.subn(pat, line, deck, flags=re.M)
         if n != 1:
             raise mb.BenchError(f"benches/loop.sp: no single '{pat[1:9]}' source line")

@@ -16,7 +16,8 @@
 *   output paths, XMPR (50 fingers on pg) -> XSUR (copy of the UP steering switch, on) -> xr ->
 *   XSDR (copy of the DN steering switch) -> copy C of the DN bank with its code switches; a
 *   transconductor (nmos-input and pmos-input pairs, outputs summed into pg, tails gated by EN)
-*   compares xr with OUT and adds or takes current at pg (the diode XMP1 sets pg's nominal
+*   compares xr with vrep (the replica buffer's copy of OUT, below) and adds or takes current at
+*   pg (the diode XMP1 sets pg's nominal
 *   level and keeps it a low-impedance node), so that the replica's pmos carries what copy C
 *   sinks with its drain where the UP source's drain sits, and its nmos where the DN bank's
 *   sits. The dominant pole is at xr (XCX, 2.4 pF); pg is the fast node (the diode). The loop
@@ -51,6 +52,30 @@
 *   EN low: all code switches open, XMPU pulls pg to VDD, the transconductor's tails and its
 *   nmos mirror are open: no current reaches nu or nd. The replica buffer stays biased (it
 *   needs no EN).
+*   Start: whenever EN rises the ratio loop starts from that off state (xr floating, pg at VDD)
+*   and takes up to about 200 ns to settle (xr slews from where it floated: at ss, I = 2, from
+*   1.127 V to 0.7715 V, within 1.4 mV of its end 145 ns after EN, within 0.2 mV after 185 ns).
+*   The logic therefore raises the pump's EN (pump_en) 24 reference cycles before it arms the PFD
+*   (PUMP_PREP in rtl/ibrim_ctrl.sv: after every band search, band override and wake, the ring
+*   and PFD held, UP and DN off so that every current goes to vrep), at the cost of 0.25 us of
+*   every cold lock and relock and no standby current; keeping the loop biased through standby
+*   was the other way, at about 20 uA of standby current, and would still leave pg's swing from
+*   VDD at EN. The transconductor's inputs read vrep, not OUT: on OUT, the two input devices
+*   (8u and 2 x 8u at L = 0.5 um) changed their channel charge as their tails turned on and the
+*   loop slewed, and took 22 fC from the loop capacitor at every start (VCTRL -7.35 to -7.68 mV
+*   at tt, I = 2..7, with the PFD held; -6.5 mV with the tails kept on; +0.07 mV with those two
+*   gates on a fixed source: development runs of the pump_start bench, 21 Dec). On vrep that
+*   charge lands on the replica buffer, which holds vrep at OUT; vrep sits within a few mV of OUT
+*   at the operating points (below), a drain-voltage error far inside the ratio loop's
+*   correction. The pump_start bench (benches/pump_start.sp, `signoff sim signoff/ibrim.toml
+*   pump_start --corner C`, 21 Dec; the enables as the logic steps them, the PFD held, the pump
+*   on the lpf's 3 pF at the loop's lock point, I = 2, 3, 5, 7) reads VCTRL's move from the
+*   pump's enable to the first armed REF edge, pump_start_dv_mv, at +0.189 / +0.283 / +0.193 mV
+*   worst over the codes at tt / ss / ff (aim 1 mV; the ss figure holds 250 ns of the
+*   capacitor's leakage at 125 C), xr's move over the last cycle before it at most 0.0048 mV
+*   (ss, I = 2), and VCTRL's largest excursion inside the prep at 5.6 / 4.0 / 8.2 mV (I = 7: the
+*   replica buffer's input pair coupling vrep's kick back onto OUT while the buffer recovers; it
+*   is gone by the armed edge).
 *
 * Sizes and their reasons
 *   XMREF, banks, tails: nmos 0.5u/2u fingers, 6 per 20 uA unit: Vgs = 0.513 V at tt
@@ -79,14 +104,17 @@
 *     XCX 40x40 um cap_cmim (2.4 pF) on xr: the dominant pole, so that a 2 uA step into xr
 *     settles within 2 % in 29 to 94 ns, with at most 5 % overshoot, at every corner and I code
 *     (a development probe with OUT on an ideal source: `python3 benches/dev/pump_loop_step.py
-*     OUTDIR`); the loop is slow against a reference cycle at xr, but XCX filters xr alone: OUT
-*     drives the transconductor's other inputs (XMRN2, XMRP4) directly, so each cycle's step of
-*     OUT on the loop filter reaches pg with only the transconductor's own bandwidth. No
-*     bench measures what that does to the UP current (every pump bench and probe holds OUT on
-*     an ideal source; the closed loop, benches/loop.sp, holds the cell but reads no pump node).
-*     Start-up from xr at 0 V with the supply ramped and from xr at VDD with pg at
-*     0 V ends on the operating point's state at every corner and I code (no second state:
-*     benches/dev/pump_loop_start.py).
+*     OUTDIR`, a probe of the cell before its transconductor read vrep); the loop is slow
+*     against a reference cycle at xr, but XCX filters xr alone: vrep, which follows OUT through
+*     the replica buffer, drives the transconductor's other inputs (XMRN2, XMRP4), so each
+*     cycle's step of OUT on the loop filter, and vrep's glitch at each switching edge, reach pg
+*     with only the transconductor's own bandwidth. No bench measures what that does to the UP
+*     current (every pump bench and probe holds OUT on an ideal source; the closed loop,
+*     benches/loop.sp, holds the cell but reads no pump node).
+*     Start-up (a development probe, `python3 benches/dev/pump_loop_start.py`, on the cell before
+*     its transconductor read vrep): from xr at 0 V with the supply ramped and from xr at VDD
+*     with pg at 0 V it ends on the operating point's state at every corner and I code (no
+*     second state); the start in the logic's sequence is the pump_start bench's (above).
 *   Drivers: nmos 3u / pmos 6u: pmos/nmos ratio chosen so that the net charge of a UP and
 *     a DN pulse of equal width is near zero at tt (docs/notes/pump-bias-lpf-first-cut.md,
 *     failure 3).
@@ -139,7 +167,8 @@
 *   Ratio loop: a 2 uA step into xr settles within 2 % in 29 to 94 ns, overshoot at most 5 % (ff,
 *   I = 0), every corner and I code (`python3 benches/dev/pump_loop_step.py OUTDIR`); start-up
 *   from both extremes ends on the operating point (benches/dev/pump_loop_start.py); xr - OUT at
-*   the operating point +6.4..-4.6 mV tt, +3.8..-62.7 mV ss (I = 0..7), +8.1..+9.5 mV ff.
+*   the operating point +6.4..-4.6 mV tt, +3.8..-62.7 mV ss (I = 0..7), +8.1..+9.5 mV ff (these
+*   three probes on the cell before the transconductor read vrep).
 * Simulated with the PFD, counter, sampler and the drawn ring's extraction (the pfd bench,
 *   benches/pfd.sp, the other blocks as schematics; figures tt / ss / ff): the clean-clone CI run
 *   of ef3be2c (the PFD, pump and sampler netlists of this header's commit; 10 mismatch samples
@@ -223,13 +252,14 @@ XSC0 ndr s0 nc0 VSS sg13_lv_nmos w=2u l=0.13u m=1
 XSC1 ndr s1 nc1 VSS sg13_lv_nmos w=2u l=0.13u m=2
 XSC2 ndr s2 nc2 VSS sg13_lv_nmos w=2u l=0.13u m=4
 XCX xr VSS cap_cmim w=40u l=40u
-* ratio loop, transconductor: nmos-input and pmos-input pairs (xr on the mirror's diode side, OUT
-* on its output side) whose outputs sum into pg: xr above OUT sources current into pg (less UP);
-* its tails are gated by EN
+* ratio loop, transconductor: nmos-input and pmos-input pairs (xr on the mirror's diode side, vrep
+* on its output side) whose outputs sum into pg: xr above vrep sources current into pg (less UP);
+* its tails are gated by EN; vrep (the replica buffer's copy of OUT) in place of OUT, so that the
+* charge its input devices take as the pump starts does not come from the loop capacitor
 XMRNT rnts IBIAS VSS VSS sg13_lv_nmos w=0.5u l=2u m=2
 XMRNE rnt EN rnts VSS sg13_lv_nmos w=2u l=0.13u
 XMRN1 rna xr rnt VSS sg13_lv_nmos w=8u l=0.5u
-XMRN2 pg OUT rnt VSS sg13_lv_nmos w=8u l=0.5u
+XMRN2 pg vrep rnt VSS sg13_lv_nmos w=8u l=0.5u
 XMRL1 rna rna VDD VDD sg13_lv_pmos w=4u l=1u m=2
 XMRL2 pg rna VDD VDD sg13_lv_pmos w=4u l=1u m=2
 XMRNB rpbs IBIAS VSS VSS sg13_lv_nmos w=0.5u l=2u m=2
@@ -237,7 +267,7 @@ XMRPE rpb EN rpbs VSS sg13_lv_nmos w=2u l=0.13u
 XMRPB rpb rpb VDD VDD sg13_lv_pmos w=4u l=1u
 XMRPT rpt rpb VDD VDD sg13_lv_pmos w=4u l=1u
 XMRP3 rpa xr rpt VDD sg13_lv_pmos w=8u l=0.5u m=2
-XMRP4 pg OUT rpt VDD sg13_lv_pmos w=8u l=0.5u m=2
+XMRP4 pg vrep rpt VDD sg13_lv_pmos w=8u l=0.5u m=2
 XMRM1 rpa rpa rms VSS sg13_lv_nmos w=2u l=2u
 XMRM2 pg rpa rms VSS sg13_lv_nmos w=2u l=2u
 XMRME rms EN VSS VSS sg13_lv_nmos w=2u l=0.13u
