@@ -237,3 +237,39 @@ and REFM in the loop, which the transistors' start-up excess at the mux and thei
 would need (here only estimated through the curve); the capture runs' late side past +280 ps and
 an early point followed by a clean cycle; ff at 27 C, tt at its temperature ends, ss at 125 C;
 mismatch; any other standby.
+
+## The four points again with the pump's prep (21 Dec, later)
+
+**Runs** (the committed tree of ca26737, from the project's root; the drawn ring's extraction, the
+other cells as schematics; one ngspice thread each):
+
+    signoff sim -j 1 signoff/ibrim.toml wake --corner ff --at temp=-40 --out build/h/me/wake_ff_-40
+    signoff sim -j 1 signoff/ibrim.toml wake --corner ff --at temp=125 --out build/h/me/wake_ff_125
+    signoff sim -j 1 signoff/ibrim.toml wake --corner tt --out build/h/me/wake_tt_27
+    signoff sim -j 1 signoff/ibrim.toml wake --corner ss --at temp=-40 --out build/h/me/wake_ss_-40
+
+What changed since the runs above: the logic's PUMP_PREP (pump_en 24 reference cycles before
+ring_en, the ring and PFD held) and the pump's ratio loop reading vrep (docs/notes/pump-prep.md).
+The wake deck now starts with CP and VCTRL apart (ISO low from the start, so they share their
+charge), raises PEN at the first REF edge plus the kit flop's clock-to-Q and EN 1 ns before the
+REF edge 24 cycles later, which launches the ring (the loop bench's start, not the logic's
+ring_en timing: signoff/pending, loop-start); the prep's transient is simulated. Beside it, the
+model of the same commit (the delivered charge, the loop ring, the grid and fill runs, the prep's
+25 cycles counted). Relock is every later cycle within 30 ps and 1 %, from the wake (the launch
+plus 25 cycles):
+
+| point | first errors, transistors (ps) | first errors, model (ps) | relock, transistors | relock, model | cycles lost |
+|---|---|---|---|---|---|
+| ff, -40 C | -146.3, +154.7, +43.3 | -251.1, +238.9, +25.9 | 0.31 us | 0.30 us | none, none |
+| ff, 125 C | +412.0, +420.4, +346.4 | +372.9, +458.2, +348.8 | 0.38 us | 0.38 us | none, none |
+| tt, 27 C | -135.1, +144.2, +81.0 | -156.4, +210.0, +106.9 | 0.32 us | 0.34 us | none, none |
+| ss, -40 C | -163.5, +63.5, +77.7 | -108.9, +160.8, +114.7 | 0.32 us | 0.33 us | none, none |
+
+**What it shows.** With the pump settled before it drives, the transistors lose no cycle at any
+of the four points (at tt they lost cycles 2 to 5 before the prep) and relock within 0.01 to
+0.02 us of the model; both relock within the row's 1 us, 0.25 us of it the prep. The model's
+first errors still differ from the transistors' by up to 105 ps (ff, -40 C, cycle 1; ss, -40 C,
+cycle 2): its parked start (its first own edge late by the start-up excess, a replacement at
+zero displacement) is the part that is approximate, as before; from the third cycle on the two
+lie within 26 ps of each other. Not checked: the wake as the logic's ring_en flop times it
+(loop-start), and the wake after standby at the other temperatures and ratios (the model alone).
