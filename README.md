@@ -42,7 +42,7 @@ extraction), and every bench runs its extraction (capacitance only) in place of 
 | ibrim_selcnt | VDD VSS CLK FB N1 N0 EN SEL DIV **OWN REFM REFD FREE** | TSPC Johnson counter, N = 6, 8, 10; SEL arms every Nth cycle (the ring opens and shuts its window inside it); DIV = NOR(OWN, window delayed), REFD = NOR(REFM, VSS): the same gate and load, so DIV and REFD meet as the edges meet at the mux (ports added for them); FREE high keeps the window shut, so the ring runs free (the logic's free_run, added) |
 | ibrim_prescaler | VDD VSS IN EN OUT | five TSPC divide-by-2 stages (/32) |
 | ibrim_pfd | VDD VSS REF DIV EN UP UPB DN DNB | tri-state PFD of two set/reset latches (clear dominant) set by edge pulses, delayed reset, EN retimed by REF in a latch on REF's edge pulse (88 devices); its REF is REFD in ibrim_core |
-| ibrim_pump | VDD VSS UP UPB DN DNB IBIAS I2 I1 I0 T4 T3 T2 T1 T0 EN OUT | current-steering charge pump, Icp = 20 uA x (1 + I), trim T (two's complement, 1 % steps, every bit on the UP source), UP/DN ratio loop, replica buffer |
+| ibrim_pump | VDD VSS UP UPB DN DNB IBIAS I2 I1 I0 T4 T3 T2 T1 T0 EN OUT | current-steering charge pump, Icp = 20 uA x (1 + I), trim T (two's complement, 1 % steps, every bit on the UP source), UP/DN ratio loop (its transconductor on the replica node vrep, so that its start takes no charge from the loop capacitor), replica buffer |
 | ibrim_lpf | VDD VSS CP VCTRL ISO **PRE** | 3 pF cap_cmim and the standby isolation switch; PRE high ties CP (and VCTRL through the switch) to a preset, the Vgs of a small diode-connected nmos fed through an rppd resistor (0.61 to 0.67 V over the corners; the logic's vc_preset, added) |
 | ibrim_sampler | VDD VSS REF DIV EARLY | arbiter (mutual-exclusion element: cross-coupled NAND3s) fed by two identical input stages with request latches, a metastability filter and an output latch that holds EARLY between decisions; re-armed by REF's falling edge; its REF is REFD in ibrim_core |
 | ibrim_outbuf | VDD VSS IN OUT | four-stage inverter buffer into 200 fF |
@@ -59,8 +59,12 @@ free_run, which drives ibrim_core's FREE so the ring runs free during the band s
 vc_preset, which drives PRE so VCTRL sits at its preset then; pump_en drives PEN): start-up
 sequencer, binary band search (DIV32 edges counted in their own domain with a Gray-code counter
 over 128 reference cycles), sampler-driven calibration trim and a slow background trim whose
-dither gives lock and loss of lock, register block, standby. Its register map, states and
-timings are in docs/notes/logic-first-cut.md and tb/README.md.
+dither gives lock and loss of lock, register block, standby, and the pump's prep (PUMP_PREP: before
+every closing of the loop, after a band search, a band override or a wake, pump_en rises 24
+reference cycles before ring_en with the ring and the PFD held, so that the pump's UP/DN ratio
+loop settles before the PFD's first armed edge; 25 cycles of every cold lock and relock;
+docs/notes/pump-prep.md). Its register map, states and timings are in
+docs/notes/logic-first-cut.md and tb/README.md.
 
 ## Results
 
