@@ -115,6 +115,14 @@ GRID_EARLY_MARGIN = 15e-12
 # with no lost cycle: past the grid, GRID_LATE_EXTRA more points at twice the step look for the
 # late side's stall, and where there is none the late side is measured out to them
 GRID_LATE_EXTRA = 2
+# ... and at a longer period, as many more of those search points as reach GRID_LATE_REACH of the
+# period: at 600 MHz (N = 6) the plan's late end at +595 ps fell short of the late limit (every
+# point captured), and the model, which loses a cycle beyond its outermost point, lost the
+# cold lock's first cycles at ss, N = 6 (the preset 8.5 % fast, the first offsets +412 and
+# +668 ps) and swung through lost cycles into a cycle slip, where a late limit of +700 ps or more
+# pulls in with no cycle lost (the measured plant of the clean-clone CI run of 3b1f8d5, stepped
+# by hand, 22 Dec); at 1.0 GHz and 800 MHz the two search points already reach it
+GRID_LATE_REACH = 0.45
 GRID_BUFFER = 30e-12       # the buffer cycle after an early point (lands late, see realign_runs)
 # The early end, finer (fill_plan): the grid reads the early limit only to within its step (34 ps,
 # 65 ps where a point between was garbled), and a reference edge that lands between the last
@@ -134,14 +142,16 @@ FILL_MIN_GAP = 12e-12      # a gap narrower than this (s) is not filled
 
 
 def grid_plan(period=GRID_PERIOD, step=GRID_STEP, limits=GRID_LIMITS, beyond=GRID_BEYOND,
-              early_margin=GRID_EARLY_MARGIN, late_extra=GRID_LATE_EXTRA):
+              early_margin=GRID_EARLY_MARGIN, late_extra=GRID_LATE_EXTRA,
+              late_reach=GRID_LATE_REACH):
     """The capture plan of realign_runs at ``period`` (s): {"late": [(d, role)], "early": [(d,
     role)]}, one transient each, d the offset (s) that the cycle's REF interval N T0 + d aims at.
     The grid: offsets (k + 1/2) ``step`` for integers k, over the range ``limits`` (s, read at
     GRID_PERIOD; the same offsets at every period: the mux's window is timed from the ring's own
     edge, and a range scaled with the period cost 1.7 times the cycles at 600 MHz, 21 Dec), out to
     the first grid point ``beyond`` beyond each end (the early end ``early_margin`` more); then
-    ``late_extra`` late points ("search") at twice the step past the late end. The late run: a start
+    ``late_extra`` late points ("search") at twice the step past the late end, and more of them
+    until the last reaches ``late_reach`` x ``period``. The late run: a start
     cycle on the ring's own edge, then every late point outward (each realignment restarts the
     ring's phase, and a late point's carry into the next cycle is a few ps). The early run: a
     start cycle, then the early points outward, each after a buffer cycle at +GRID_BUFFER (an
@@ -155,8 +165,8 @@ def grid_plan(period=GRID_PERIOD, step=GRID_STEP, limits=GRID_LIMITS, beyond=GRI
     lo, hi = limits
     if not lo < 0 < hi:
         raise ValueError(f"grid plan: limits {limits!r} do not hold 0")
-    if beyond < 0 or early_margin < 0 or late_extra < 0:
-        raise ValueError("grid plan: a negative reach")
+    if beyond < 0 or early_margin < 0 or late_extra < 0 or not 0 <= late_reach < 1:
+        raise ValueError("grid plan: a negative reach, or a late reach outside 0 .. 1 period")
     scale = 1.0
     e_end = (lo - beyond - early_margin) * scale
     l_end = (hi + beyond) * scale
@@ -164,8 +174,11 @@ def grid_plan(period=GRID_PERIOD, step=GRID_STEP, limits=GRID_LIMITS, beyond=GRI
     n_l = int(np.ceil(l_end / step - 0.5 - 1e-9))
     early = [-(k + 0.5) * step for k in range(n_e + 1)]
     late = [(k + 0.5) * step for k in range(n_l + 1)]
+    search = [late[-1] + 2 * step * scale * (k + 1) for k in range(late_extra)]
+    while (search[-1] if search else late[-1]) < late_reach * period:
+        search.append((search[-1] if search else late[-1]) + 2 * step * scale)
     plan_late = ([(0.0, "start")] + [(d, "late") for d in late]
-                 + [(late[-1] + 2 * step * scale * (k + 1), "search") for k in range(late_extra)])
+                 + [(d, "search") for d in search])
     plan_early = [(0.0, "start")]
     for k, d in enumerate(early):
         if k:

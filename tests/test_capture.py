@@ -67,24 +67,37 @@ def test_grid_plan_spacing_reach_and_runs():
 
 
 def test_grid_plan_is_the_same_at_every_period():
-    """At 800 and 600 MHz the plan's offsets are the 1.0 GHz plan's (the range is not scaled with
-    the period: it cost 1.7 times the cycles at 600 MHz)."""
+    """At 800 and 600 MHz the plan's grid is the 1.0 GHz plan's (the range is not scaled with
+    the period: it cost 1.7 times the cycles at 600 MHz); at 800 MHz the whole plan is, and at
+    600 MHz the late search goes on at twice the step until it reaches GRID_LATE_REACH of the
+    period (0.45 x 1.667 ns = 750 ps: five search points, the last at +799 ps)."""
     base = cb.grid_plan(1e-9)
+    assert cb.grid_plan(1.25e-9) == base
     for period in (1.25e-9, 1e-9 / 0.6):
         g = cb.grid_plan(period)
-        assert g == base
+        assert g["early"] == base["early"]
+        assert [c for c in g["late"] if c[1] != "search"] == [c for c in base["late"]
+                                                               if c[1] != "search"]
         grid_l = _offsets([c for c in g["late"] if c[1] == "late"])
         assert np.allclose(np.diff(grid_l), 34e-12, atol=1e-18)
         assert grid_l[-1] >= 405.8e-12 + 40e-12 > grid_l[-2]
+        search = _offsets([c for c in g["late"] if c[1] == "search"])
+        assert np.allclose(np.diff(np.concatenate(([grid_l[-1]], search))), 68e-12, atol=1e-18)
+        assert search[-1] >= cb.GRID_LATE_REACH * period > search[-2] or search.size == 2
+    s6 = _offsets([c for c in cb.grid_plan(1e-9 / 0.6)["late"] if c[1] == "search"])
+    assert s6.size == 5 and s6[-1] == pytest.approx(799e-12)
+    # no reach asked: the two search points alone
+    assert cb.grid_plan(1e-9 / 0.6, late_reach=0.0)["late"] == base["late"]
     # given limits: the reach follows them
     g = cb.grid_plan(1e-9, limits=(-100e-12, 200e-12), beyond=50e-12, early_margin=0.0,
-                     late_extra=0)
+                     late_extra=0, late_reach=0.0)
     e = _offsets([c for c in g["early"] if c[1] == "early"])
     l_ = _offsets([c for c in g["late"] if c[1] == "late"])
     assert e[-1] == pytest.approx(-153e-12) and l_[-1] == pytest.approx(255e-12)
     assert not [c for c in g["late"] if c[1] == "search"]
     for bad in (dict(period=0.3e-9), dict(period=3e-9), dict(period=float("nan")),
-                dict(step=5e-12), dict(limits=(10e-12, 200e-12)), dict(beyond=-1e-12)):
+                dict(step=5e-12), dict(limits=(10e-12, 200e-12)), dict(beyond=-1e-12),
+                dict(late_reach=-0.1), dict(late_reach=1.0)):
         with pytest.raises(ValueError):
             cb.grid_plan(**{"period": 1e-9, **bad})
 
