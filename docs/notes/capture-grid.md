@@ -210,3 +210,28 @@ zero from +14.6 to +11.7 ps (its rms from 0.07 to 0.29 fC) and the loaded K_T fr
   corner.
 - The late side does not stall within the plan at any point run (the mux waits): the model's
   late limit is the outermost measured point, and the curve beyond it is the model's.
+
+## The late search reaches 0.45 of the period (22 Dec)
+
+**What failed.** The clean-clone CI run of 3b1f8d5 read no cold lock at ss, N = 6 (cold_lock_us
+nan): the RTL's cold lock on the point's measured plant ended in a cycle slip after 675 lost
+cycles. There the logic's band search leaves band 3, whose ring runs 650.7 MHz at the preset
+against the 600 MHz of lock (8.5 % fast), and the plant's first offsets at the mux read +412 and
++668 ps, while the plan's late side ended at +595 ps (+575 ps measured, every point captured):
+the model loses a cycle beyond its outermost point, and a loop that loses its cycles is the pump
+on one capacitor alone, which does not damp. Stepped by hand on that run's plant.json (the
+plant alone, the trim held), the offsets swung between -1.76 and +1.78 ns with a period of about
+fourteen cycles, captured only on their way through the range.
+
+**Cause.** The plan's offsets are the same at every period (the grid is not scaled with it), so at
+600 MHz, where the mux's late window is longer, the late side was measured only as far as at
+1.0 GHz; the model's late limit is the outermost measured point.
+
+**Fix.** grid_plan's late search goes on at twice the step until it reaches GRID_LATE_REACH = 0.45
+of the period: five search points to +799 ps at 600 MHz, the two of before at 800 MHz and 1.0
+GHz. With the plant's late limit moved by hand to +700 ps or more the same pull-in lost no cycle
+at 0.9 to 1.1 times its pump gain, and at +600 ps it still swung at the measured gain. The model
+bench at that point with the fix (`signoff sim -j 2 signoff/ibrim.toml model --corner ss --at
+ratio=6 --at temp=125`, 22 Dec): capture_late_ps +777.3 (every point captured), cold lock 9.81 us
+(lock at cycle 978, no cycle lost), the model's range and figures at N = 6 otherwise as before
+(bandwidth 2.83 MHz, relock 0.40 us). Cost: three more late points in each N = 6 point's late run.
