@@ -451,3 +451,16 @@ PASS, **58.0 minutes on 8 cores and 338.0 CPU-minutes** (user 335.7, sys 2.3); t
 2374 s (39.6 minutes), the faults 1002 s (16.7 minutes, against 30.8 in the run of 7cf69cb). The
 wall time is within 60 minutes for the first time since the drawn ring; the CPU aim of 150 and
 the fallback of 200 CPU-minutes are still missed.
+
+The clean-clone CI runs of 22 Dec (the same machine, nothing else running; the pump's prep, the
+ratio loop on vrep, the capture runs saving UP and DN for the noise runs' both-on time):
+- 3b1f8d5: exit 2 after 40.9 minutes and 241.2 CPU-minutes (user 239.2, sys 1.7); the spec check
+  1694 s (28.2 minutes) failed on the cold lock at ss, N = 6 (docs/notes/capture-grid.md, the
+  late search's reach), the faults 700 s (fault-model-row could catch nothing with its row
+  failing without the fault), signoff/ibrim_ring.toml not run.
+- 9d7e768 (the late search to 0.45 of the period): exit 0, signoff/ibrim.toml SIGNOFF OPEN
+  (spec 24 of 26, faults 3 of 3), signoff/ibrim_ring.toml SIGNOFF PASS, **42.9 minutes on 8
+  cores and 254.0 CPU-minutes** (user 252.3, sys 1.7); the spec check 1789 s (29.8 minutes), the
+  faults 700 s (11.7 minutes). Against ef3be2c's 58.0 and 338.0: the spec check 9.8 minutes and
+  the faults 5.0 minutes shorter. Not split run by run here; the CPU aim of 150 and the fallback
+  of 200 CPU-minutes are still missed.
