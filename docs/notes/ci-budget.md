@@ -454,7 +454,7 @@ the fallback of 200 CPU-minutes are still missed.
 
 The clean-clone CI runs of 22 Dec (the same machine, nothing else running; the pump's prep, the
 ratio loop on vrep, the capture runs saving UP and DN for the noise runs' both-on time):
-- 3b1f8d5: exit 2 after 40.9 minutes and 241.2 CPU-minutes (user 239.2, sys 1.7); the spec check
+- 3b1f8d5: exit 2 after 40.9 minutes and 240.9 CPU-minutes (user 239.2, sys 1.7); the spec check
   1694 s (28.2 minutes) failed on the cold lock at ss, N = 6 (docs/notes/capture-grid.md, the
   late search's reach), the faults 700 s (fault-model-row could catch nothing with its row
   failing without the fault), signoff/ibrim_ring.toml not run.
