@@ -69,65 +69,56 @@ docs/notes/logic-first-cut.md and tb/README.md.
 ## Results
 
 Every row of the specification, as the sign-off run of this release judges it: `signoff run
-signoff/ibrim.toml` in CI (`bash .ci/run`) on a clean clone of commit 7cf69cb (SIGNOFF OPEN, 23 of 26 spec items passed, faults 3 of 3; signoff/ibrim_ring.toml SIGNOFF PASS; the
-whole `.ci/run`, with signoff/ibrim_ring.toml, 74.6 minutes on 8 cores and 387.1 minutes of
-CPU; docs/notes/ci-budget.md). Source: "schematic, ring extracted" = transistor netlists, the
-eight schematic cells with their wire-load estimates and the drawn ring's extraction
-(capacitance only) in place of its schematic (signoff's own status words read "on the
-schematic" for such a run); "extracted layout" = the drawn ring's extraction alone; model = the
-discrete-time model fed by block runs at that corner (the model bench, on the same netlists).
-"Worst" is the worst over the corners (and the temperatures, ratios, mismatch samples) that the
-row runs at. The loop runs at a 10 ps time step: near lock its figures lie within 0.6 ps of a 5
-ps run, and a large error during the start reads up to 4 % low (docs/notes/time-step.md, on the
-schematic before the ring was drawn).
-
-Since that run the PFD (set/reset latches), the pump (a monotonic, offset-binary UP trim and an
-UP/DN ratio loop) and the sampler (a wider race) changed, and the capture runs read the early end
-finer (fill runs); the table below is still the run of 7cf69cb. What development runs of 21 Dec
-read on the new cells (the drawn ring's extraction, the other cells their schematics): the pfd
-bench's 30 samples 0.25 to 17.78 ps, met (`signoff sim signoff/ibrim.toml pfd --corner
-tt,ss,ff`); the loop bench lock_error_ps 4.69 / 0.45 / 7.21 at tt / ss / ff, lock_spread_ps 1.34 /
-0.47 / 0.96, spur_dbc -42.5 / -47.0 / -42.2, power_mw 2.04 / 1.94 / 2.49 (`signoff sim
-signoff/ibrim.toml loop --corner tt,ss,ff`); the agreement bench no figure, the loop not settled
-before its steps (signoff/pending, pump-startup). The model bench prints the loop gain beta at
-each point with the window of beta in which peaking_db is at most 1 dB and bw_mhz within 1 to 8
-MHz at that point's rho and mu (pump_code, loop_beta, beta_window_lo and _hi, realign_mu); `make
-datasheet` tabulates them by point.
+signoff/ibrim.toml` in CI (`bash .ci/run`) on a clean clone of commit 9d7e768 (SIGNOFF OPEN, 24
+of 26 spec items passed, faults 3 of 3; signoff/ibrim_ring.toml SIGNOFF PASS; the whole
+`.ci/run`, with signoff/ibrim_ring.toml, 42.9 minutes on 8 cores and 254.0 minutes of CPU;
+docs/notes/ci-budget.md). Source: "schematic, ring extracted" = transistor netlists, the eight
+schematic cells with their wire-load estimates and the drawn ring's extraction (capacitance only)
+in place of its schematic (signoff's own status words read "on the schematic" for such a run);
+"extracted layout" = the drawn ring's extraction alone; model = the discrete-time model fed by
+block runs at that corner (the model bench, on the same netlists). "Worst" is the worst over the
+corners (and the temperatures, ratios, mismatch samples) that the row runs at. The loop runs at a
+10 ps time step: near lock its figures lie within 0.6 ps of a 5 ps run, and a large error during
+the start reads up to 4 % low (docs/notes/time-step.md, on the schematic before the ring was
+drawn). The transistor loop starts with the pump settled, as the logic's PUMP_PREP leaves it, and
+EN 1 ns before its first REF edge, which is not the logic's ring_en timing (signoff/pending,
+loop-start; docs/notes/pump-prep.md). The model bench prints the loop gain beta at each point with
+the window of beta in which peaking_db is at most 1 dB and bw_mhz within 1 to 8 MHz at that
+point's rho and mu (pump_code, loop_beta, beta_window_lo and _hi, realign_mu); `make datasheet`
+tabulates them by point (docs/datasheet.md, from this run).
 
 | Row (the specification's words) | Limit | Figure | Source | Corner of the figure | Status |
 |---|---|---|---|---|---|
 | Output covered, slowest band, slow end (ring bench) | <= 600 MHz | 512.8 MHz | extracted layout | ff, -40 C (14.5 % margin) | met |
 | Output covered, fastest band, fast end (ring bench) | >= 1000 MHz | 1036.8 MHz | extracted layout | ss, 125 C (3.7 % margin) | met |
 | Adjacent bands overlap (ring bench) | >= 10 % | 54.0 % | extracted layout | ss, -40 C | met |
-| Static phase error after trim, under mismatch (pfd bench, at the loop's band and VCTRL) | <= 20 ps | 0.09 to 20.39 ps in 29 samples; 1 sample fails calibration | schematic, ring extracted; 10 mismatch samples a corner | tt 0.10 to 12.66 (10 of 10), ss 0.09 to 11.48 (10 of 10), ff 2.76 to 20.39 (9 samples, sample 2 over the limit; sample 9 fails calibration: the trim range does not reach the sampler's decision, margin -13.90 ps), so the row reads "not measured" | missed |
-| Lock at typical (transistor loop) | <= 30 ps | 2.96 ps | schematic, ring extracted | tt | met |
-| Lock, every corner (transistor loop) | <= 30 ps | 6.84 ps | schematic, ring extracted | ff (tt 2.96, ss 0.46) | met |
-| Lock held, spread of the last 10 errors (transistor loop) | <= 5 ps | 0.64 ps | schematic, ring extracted | ff (tt 0.48, ss 0.40) | met |
-| Reference spur at 1.0 GHz (transistor loop) | <= -32 dBc | -42.87 dBc | schematic, ring extracted | ff (tt -44.70, ss -47.66) | met |
-| Reference spur, stretch | <= -35 dBc | -42.87 dBc | schematic, ring extracted | ff | met (stretch) |
-| Power at typical, 1.0 GHz (transistor loop) | <= 12 mW | 2.00 mW | schematic, ring extracted | tt (ss 1.89, ff 2.44 in the same run) | met |
-| Loop bandwidth, every corner and ratio (model) | 1 to 8 MHz | 2.22 to 4.36 MHz | model (the loop gain from the delivered charge) | 2.22 at ss, -40 C, N = 6; 4.36 at ss, -40 C, N = 10 | met |
-| Peaking of the output's jitter transfer (model) | <= 1 dB | 25.03 dB | model | ff, 125 C, N = 6 (13 of 18 points outside: ff 4.74 to 25.03, N = 6 on band 15 with realign_factor 1.60; tt 1.30 to 5.96; ss 0.54 to 0.96 within at five points, 1.53 at 125 C, N = 6) | missed |
-| Integrated random jitter 1 to 50 MHz (model estimate) | <= 8 ps rms | 0.57 ps | model estimate, with rho and mu | ss (tt 0.55, ff 0.56) | met |
-| Random jitter, stretch (model estimate) | <= 5 ps rms | 0.57 ps | model estimate | ss | met (stretch) |
-| Cold lock, band search and trim included (model) | <= 15 us | 10.93 us | the RTL (Icarus) closed around the model on the point's measured plant, with the trim run's pump zeros and sampler decision (pfd bench's deck, without mismatch) | ss, N = 10 (the other eight 9.56: the RTL's sequence of 953 cycles) | met |
-| Relock after 100 us of standby (model) | <= 1 us | 0.13 us | model, settling at the pump's zero of the trim's two dither codes | tt, 125 C (the other five 0.08 to 0.12 us) | met |
-| Frequency error 1 us after standby (model) | <= 1 % | 0.100 % | model | ss, 125 C (others 0.042 to 0.068 %) | met |
-| Phase error 1 us after standby (model) | <= 30 ps | 9.70 ps | model, the pump's zero and the trim's dither in | ss, 125 C (others 3.97 to 6.56 ps) | met |
-| Model against the transistor loop, late and early phase steps (the largest of each step's whole response and its settling) | <= 20 % | 99.52 % | model and transistor loop (agreement bench) | ff, the early step's whole response (the model loses the step's cycle beyond its early limit); tt 44.97 % (the early step's settling), ss 17.87 % | missed |
-| Logic bench failures / cases / unknowns after reset | 0 / >= 6 / 0 | 0 / 15 / 0 | RTL (Icarus, cocotb, against the model) | - | met |
+| Static phase error after trim, under mismatch (pfd bench, at the loop's band and VCTRL) | <= 20 ps | 18.85 ps | schematic, ring extracted; 10 mismatch samples a corner | ff sample 2 (tt 3.05 to 18.16, ss 3.58 to 15.74, ff 2.34 to 18.85; 30 of 30 samples calibrate) | met |
+| Lock at typical (transistor loop) | <= 30 ps | 6.03 ps | schematic, ring extracted | tt | met |
+| Lock, every corner (transistor loop) | <= 30 ps | 6.03 ps | schematic, ring extracted | tt (ss 1.05, ff 4.72) | met |
+| Lock held, spread of the last 10 errors (transistor loop) | <= 5 ps | 1.28 ps | schematic, ring extracted | tt (ss 0.29, ff 1.11) | met |
+| Reference spur at 1.0 GHz (transistor loop) | <= -32 dBc | -44.82 dBc | schematic, ring extracted | ff (tt -47.24, ss -49.34) | met |
+| Reference spur, stretch | <= -35 dBc | -44.82 dBc | schematic, ring extracted | ff | met (stretch) |
+| Power at typical, 1.0 GHz (transistor loop) | <= 12 mW | 2.04 mW | schematic, ring extracted | tt | met |
+| Loop bandwidth, every corner and ratio (model) | 1 to 8 MHz | 1.98 to 3.98 MHz | model (the loop gain from the delivered charge) | 1.98 at ss, -40 C, N = 6; 3.98 at ss, -40 C, N = 10 | met |
+| Peaking of the output's jitter transfer (model) | <= 1 dB | 23.92 dB | model | ff, 125 C, N = 6 (13 of 18 points outside: ff 4.52 to 23.92, tt 1.22 to 5.85; ss 0.49 to 0.87 within at five points, 1.44 at 125 C, N = 6) | missed; out of reach in the specified ring (docs/notes/peaking-reach.md) |
+| Integrated random jitter 1 to 50 MHz (model estimate) | <= 8 ps rms | 0.58 ps | model estimate, with rho and mu and the PFD's both-on time read at each corner | ss (tt 0.56, ff 0.55) | met |
+| Random jitter, stretch (model estimate) | <= 5 ps rms | 0.58 ps | model estimate | ss | met (stretch) |
+| Cold lock, band search and trim included (model) | <= 15 us | 11.18 us | the RTL (Icarus) closed around the model on the point's measured plant, with the trim run's pump zeros and sampler decision (pfd bench's deck, without mismatch) | ss, N = 10 (the other eight 9.81: the RTL's sequence of 978 cycles, the pump's prep in it) | met |
+| Relock after 100 us of standby (model) | <= 1 us | 0.39 us | model, settling at the pump's zero of the trim's two dither codes, the pump's prep of 0.25 us counted | tt and ff, 125 C (the other four 0.30 to 0.35 us) | met |
+| Frequency error 1 us after standby (model) | <= 1 % | 0.069 % | model | tt, 125 C (others 0.027 to 0.069 %) | met |
+| Phase error 1 us after standby (model) | <= 30 ps | 6.61 ps | model, the pump's zero and the trim's dither in | tt, 125 C (others 2.63 to 6.61 ps) | met |
+| Model against the transistor loop, late and early phase steps (the largest of each step's whole response and its settling) | <= 20 % | 31.78 % | model and transistor loop (agreement bench) | tt, the early step's settling; ff 26.93 % (the late step's settling), ss 8.11 %; every whole response 3.7 to 9.6 % | missed |
+| Logic bench failures / cases / unknowns after reset | 0 / >= 6 / 0 | 0 / 16 / 0 | RTL (Icarus, cocotb, against the model) | - | met |
 | Logic flow: violations after detailed routing | 0 | 0 | stock OpenROAD flow (flow/run_flow.py) | - | met |
 | Logic flow: derate, read back from the flow's timing | >= 5 % | 5 % | stock OpenROAD flow | late and early, cell and net delays | met |
-| Logic flow: setup / hold slack, slow corner | >= 0 ns | +1.325 / +0.335 ns | stock OpenROAD flow, one OpenSTA session a corner | slow_1p08V_125C | met |
-| Logic flow: setup / hold slack, fast corner | >= 0 ns | +5.122 / +0.082 ns | stock OpenROAD flow | fast_1p32V_m40C | met |
-| Fastest band's fast end, the drawn ring alone (signoff/ibrim_ring.toml in the same CI run, ring bench's fast end) | >= 1000 MHz | 1036.8 MHz | extracted layout (capacitance only) | ss, 125 C (ss -40 C 1161.3, tt 1382.7 / 1586.0, ff 1768.0 / 2085.4) | met |
+| Logic flow: setup / hold slack, slow corner | >= 0 ns | +1.080 / +0.326 ns | stock OpenROAD flow, one OpenSTA session a corner | slow_1p08V_125C | met |
+| Logic flow: setup / hold slack, fast corner | >= 0 ns | +4.994 / +0.080 ns | stock OpenROAD flow | fast_1p32V_m40C | met |
+| Fastest band's fast end, the drawn ring alone (signoff/ibrim_ring.toml in the same CI run, ring bench's fast end) | >= 1000 MHz | 1036.8 MHz | extracted layout (capacitance only) | ss, 125 C | met |
 
-The logic through the flow: 1,900 cells (besides the fill cells), 26,106 um2 of cells in a core of
-35 % utilisation, 0 violations and 0 antenna after detailed routing (`make flow`, the flow bench of
-the same CI run). The model points that no row reads are printed too: the model's wake after 100 us of standby
-relocks within 0.14 us at every one of them (at ff, 125 C, N = 6 and 8 too, where the model of the
-last release did not relock or slipped a cycle: its late capture limit then was the aftermath of
-an early point, and the curve's late side now reaches +547 to +604 ps).
+The logic through the flow: 1,946 cells, 26,595 um2 of cells (less fillers and taps), 0
+violations after detailed routing (`make flow`, the flow bench of the same CI run). The model
+points that no row reads are printed too: the model's wake after 100 us of standby relocks
+within 0.41 us at every one of them, 0.25 us of it the pump's prep (ss, N = 6 the latest).
 
 The ring's tuning curves by band on its extraction (the ring bench at each corner and both
 temperature ends, `signoff sim -j 2 signoff/ibrim.toml ring --corner tt,ss,ff` of 21 Dec, the same
@@ -314,16 +305,19 @@ On a fresh machine of this kind (ngspice, the ihp-sg13g2 kit under $PDK_ROOT, Ic
   cycles; both error sequences and relock times are printed; about 20 minutes of one thread; not
   part of CI (docs/notes/wake-check.md).
 - `make blocks CORNER=tt` (or `ss`, `ff`) runs the block benches at that corner through
-  `signoff sim signoff/ibrim.toml BENCH --corner tt`: pump, lpf, bias, pfd_pulse, outbuf,
-  prescaler (benches/<bench>.sp), the ring bench and the capture bench (the realignment's
+  `signoff sim signoff/ibrim.toml BENCH --corner tt`: pump, pump_start (the pump's start in the
+  logic's sequence: pump_start_dv_mv, VCTRL's move from the pump's enable to the first armed REF
+  edge, +0.19 / +0.28 / +0.19 mV worst over I = 2, 3, 5, 7 at tt / ss / ff against an aim of
+  1 mV, schematic, 22 Dec), lpf, bias, pfd_pulse, outbuf, prescaler (benches/<bench>.sp), the
+  ring bench and the capture bench (the realignment's
   capture range, factor and memory, and K_T, benches/capture_bench.py; docs/plots/capture.png),
   and lpf, bias and the capture bench again at the corner's other temperature ends
   (`--at temp=...`). It prints every figure (`name = number`) and table line of
   each run and exits non-zero if any run fails; about 14 minutes of one ngspice thread at tt
   (the capture bench about 8, the ring bench about 3). No row reads the block benches or the
-  capture bench, so `signoff run` does not run them. Every figure in the cell headers of
-  ibrim_pump, ibrim_lpf, ibrim_bias, ibrim_pfd, ibrim_outbuf and ibrim_prescaler comes from them
-  (docs/notes/block-benches.md).
+  capture bench, so `signoff run` does not run them. The figures in the cell headers of
+  ibrim_pump, ibrim_lpf, ibrim_bias, ibrim_pfd, ibrim_outbuf and ibrim_prescaler come from them,
+  or name the development probe (benches/dev/) that made them (docs/notes/block-benches.md).
 - `make layout` draws the ring's layout (layout/ibrim_ring.py, KLayout's Python with the
   kit's PCells) into build/layout/ibrim_ring.gds, which LVS compares with cells/ibrim_ring.sp;
   a few seconds (layout/README.md, docs/notes/ring-layout.md).
@@ -338,12 +332,10 @@ On a fresh machine of this kind (ngspice, the ihp-sg13g2 kit under $PDK_ROOT, Ic
   lvs and pex of the drawn ring, the ring bench's fast end, benches/ring_high.sp, on its
   extraction, and the planted layout bug). The
   targets install the Python packages they use (numpy, scipy, matplotlib, pytest, cocotb, from
-  PyPI); `.ci/run` calls `make test`. The whole of it took 74.6 minutes on 8 cores and
-  387.1 minutes of CPU (user plus sys) for 7cf69cb, with the PFD and pump in the model's capture
-  runs, a capture grid, every ratio on its own band's terms, the trim run at the relock rows'
-  points and the RTL's cold lock added (52.0 and 308.5 for 186bac2 before them, 34.9 and 223.6
-  for a3739ae). The aims are 30 minutes and 150 CPU-minutes, missed (docs/notes/ci-budget.md;
-  signoff/pending, ci-cpu).
+  PyPI); `.ci/run` calls `make test`. The whole of it took 42.9 minutes on 8 cores and
+  254.0 minutes of CPU (user plus sys) for 9d7e768 (58.0 and 338.0 for ef3be2c, 74.6 and 387.1
+  for 7cf69cb, 34.9 and 223.6 for a3739ae). The aims are 30 minutes and 150 CPU-minutes, missed
+  (docs/notes/ci-budget.md; signoff/pending, ci-cpu).
 - `make sweep-standby` runs the long standby and drift sweep (benches/sweep_standby.py, the
   command bench sweep_standby; docs/sweep-standby.md): at each corner and temperature end, the
   model bench's block and capture runs, the standby leakage against VCTRL, Icp and the ring at
@@ -355,7 +347,7 @@ On a fresh machine of this kind (ngspice, the ihp-sg13g2 kit under $PDK_ROOT, Ic
 - `make datasheet [RUN=build/signoff/ibrim]` writes docs/datasheet.md from a whole `signoff run
   signoff/ibrim.toml` (its spec/table.md and spec/values.csv) and signoff/ibrim_ring.toml's run
   (docs/datasheet.py); it simulates nothing, and a missing or garbled input fails. The committed
-  docs/datasheet.md was written from the clean-clone CI run of 7cf69cb (its build/signoff folders
+  docs/datasheet.md was written from the clean-clone CI run of 9d7e768 (its build/signoff folders
   copied into the tree).
 
 ## Sign-off
