@@ -171,14 +171,16 @@
 *   three probes on the cell before the transconductor read vrep).
 * Simulated with the PFD, counter, sampler and the drawn ring's extraction (the pfd bench,
 *   benches/pfd.sp, the other blocks as schematics; figures tt / ss / ff): the clean-clone CI run
-*   of ef3be2c (the PFD, pump and sampler netlists of this header's commit; 10 mismatch samples
-*   a corner) read static_phase_error_ps at 0.253 to 17.775 ps over the 30 samples, the largest in
-*   tt sample 2, no sample failing calibration. Without mismatch (`signoff sim signoff/ibrim.toml
-*   pfd --corner tt --samples 0 -j 1 --out build/h/hdr/pfd0`, 21 Dec): the search ends at T = -2,
-*   static error 4.53 ps, the zero at T = 0 at +12.87 ps (realignment error), trim step 4.54 ps a
-*   code, trim cover 63.8 ps; at ss and ff (the runs of ibrim_sampler's header, the same
-*   netlists) T = -2 / -1, the zero at T = 0 at +16.0 / +10.6 ps: benches/loop.sp's trim presets
-*   (tt -2, ss -2, ff -1). The trim step, the zero's spread and the trim cover under mismatch,
+*   of 9d7e768 (this cell's netlist, the transconductor on vrep; 10 mismatch samples a corner)
+*   read static_phase_error_ps at 2.34 to 18.85 ps over the 30 samples (tt 3.05 to 18.16, ss
+*   3.58 to 15.74, ff 2.34 to 18.85), the largest in ff sample 2, no sample failing calibration
+*   (the CI run of ef3be2c, the transconductor on OUT: 0.253 to 17.775 ps). Without mismatch
+*   (`signoff sim signoff/ibrim.toml pfd --corner C --samples 0`, 21 Dec, this netlist): the
+*   search ends at T = -4 / -2 / -2, static error 5.11 / 2.79 / 6.11 ps, the zero at T = 0 at
+*   +15.28 / +17.26 / +12.55 ps (realignment error), trim step 4.29 / 6.48 / 3.47 ps a code, trim
+*   cover 55.5 / 93.4 / 49.5 ps: benches/loop.sp's trim presets (tt -4, ss -2, ff -2); with the
+*   transconductor on OUT at tt (`... --out build/h/hdr/pfd0`) T = -2, 4.53 ps, +12.87 ps, 4.54
+*   ps a code, 63.8 ps. The trim step, the zero's spread and the trim cover under mismatch,
 *   the carry's direction in the zero list and the zero against T (benches/dev/
 *   pfd_trim_codes.py) were read with the earlier PFD (six-NAND flops) and the earlier sampler
 *   (docs/notes/pump-trim.md) and have not been read again on these netlists.

@@ -91,7 +91,9 @@
 *   the earlier sizes (n1/p2 inverters, n1/p1 request NANDs, n2/p1 NAND3s) and the same PFD and
 *   pump, sd 4.1 / 3.9 / 3.0: the spread fell by 28 / 5 / 20 %, not by half (the kit's length
 *   mismatch does not scale with width; the slower input edges). The static phase error read
-*   0.25 to 17.78 ps (tt), 2.63 to 16.75 (ss), 0.90 to 15.79 (ff; was up to 22.93). Its largest
+*   0.25 to 17.78 ps (tt), 2.63 to 16.75 (ss), 0.90 to 15.79 (ff; was up to 22.93), with the
+*   pump's ratio loop then reading OUT (the clean-clone CI run of 9d7e768, the loop reading vrep:
+*   3.05 to 18.16, 3.58 to 15.74, 2.34 to 18.85 ps, every sample calibrating). Its largest
 *   term is not this cell's: the offset between these pins and OUT (fit_offset_ps, +13 ps in
 *   sample 2 at every corner, before and after the edit; docs/notes/sampler-offset.md).
 *   No mismatch (`--samples 0`, build/h/pfd_C0_tt and build/h/pfd_C0): the decision at the pins
