@@ -49,3 +49,28 @@ the clean-clone CI run's (signoff/pending).
 
 Cost: three runs of three cycles each, about 33 s of CPU a model point where the early side ends
 in a loss (development runs of the model bench at tt and ff, N = 10, 21 Dec).
+
+## The agreement measured again with the pump settled (22 Dec)
+
+Since the pump's prep (docs/notes/pump-prep.md) the bench's runs start with the pump's ratio loop
+settled (PEN high from the operating point), K1 = 10, and the loop offsets hold the start's move
+(benches/agreement_bench.py, LOOP_OFFSET_V). The clean-clone CI run of 9d7e768 (`signoff run
+signoff/ibrim.toml`, the drawn ring's extraction, the other cells as schematics) settles before
+every step (VCTRL over the five cycles before it: 0.091 / 0.008 / 0.024 mV at tt / ss / ff,
+bound 0.5 mV) and reads:
+
+| corner | whole, late (%) | settling, late (%) | whole, early (%) | settling, early (%) | step_error_pct |
+|---|---|---|---|---|---|
+| tt | 5.67 | 6.25 | 7.52 | 31.78 | 31.78 |
+| ss | 4.64 | 4.09 | 8.11 | 7.71 | 8.11 |
+| ff | 9.59 | 26.93 | 3.68 | 21.70 | 26.93 |
+
+What misses: the settling parts at tt (the early step) and ff (both steps); every whole response
+is within 20 %, and the loop's own decay agrees (at tt the late step's errors from k + 6 on lie
+within 0.7 ps of the model's). In the cycles k + 2 to k + 4 the model's echo of the step is larger
+than the transistors': ff's late step reads -74.1, +1.9, -28.3 ps on the transistors from k + 1
+against -88.6, +10.9, -36.0 in the model (rho 1.383, mu 0.023: its pole at 1 - rho - mu = -0.41
+rings harder than the transistors do), and tt's early step, whose cycle lands at -219 ps near the
+early limit of capture, +9.1, +12.0, +9.6 against +17.0, +16.6, +13.1 ps. The model's curve about
+the steps' own offsets (-219 ps at tt, +173 ps at ff) sets that echo; reading it finer there is
+not tried.
