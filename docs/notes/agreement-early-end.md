@@ -70,7 +70,7 @@ is within 20 %, and the loop's own decay agrees (at tt the late step's errors fr
 within 0.7 ps of the model's). In the cycles k + 2 to k + 4 the model's echo of the step is larger
 than the transistors': ff's late step reads -74.1, +1.9, -28.3 ps on the transistors from k + 1
 against -88.6, +10.9, -36.0 in the model (rho 1.383, mu 0.023: its pole at 1 - rho - mu = -0.41
-rings harder than the transistors do), and tt's early step, whose cycle lands at -219 ps near the
-early limit of capture, +9.1, +12.0, +9.6 against +17.0, +16.6, +13.1 ps. The model's curve about
-the steps' own offsets (-219 ps at tt, +173 ps at ff) sets that echo; reading it finer there is
+rings harder than the transistors do), and tt's early step, whose cycle (150 ps early at the mux, a displacement of -219 ps) lies near
+the early limit of capture (-175 ps in the model), +9.1, +12.0, +9.6 against +17.0, +16.6, +13.1 ps. The model's curve about
+the steps' own offsets (about -150 ps at tt, +150 ps at ff) sets that echo; reading it finer there is
 not tried.
