@@ -464,3 +464,6 @@ ratio loop on vrep, the capture runs saving UP and DN for the noise runs' both-o
   faults 700 s (11.7 minutes). Against ef3be2c's 58.0 and 338.0: the spec check 9.8 minutes and
   the faults 5.0 minutes shorter. Not split run by run here; the CPU aim of 150 and the fallback
   of 200 CPU-minutes are still missed.
+- 7c369d5 (9d7e768 with text and comments only after it): exit 0, the same verdicts and the same
+  figures row by row (spec/values.csv equal), **43.9 minutes on 8 cores and 246.8 CPU-minutes**
+  (user 245.0, sys 1.8); the spec check 1765 s (29.4 minutes), the faults 807 s (13.5 minutes).
