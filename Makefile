@@ -7,9 +7,39 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PIP_PKGS := numpy scipy matplotlib pytest cocotb
 
-.PHONY: all deps loop test blocks model agreement wake layout datasheet sweep-standby
+.PHONY: all help deps loop test blocks model agreement wake layout datasheet sweep-standby
 
 all: test
+
+# Every target, what it runs and about how long it takes (times from runs on the 8-core machine of
+# 21 and 22 Dec, each named in the target's own comment below or in docs/notes/ci-budget.md)
+help:
+	@echo "make targets (CORNER=tt|ss|ff, RATIO=6|8|10, STANDBY=seconds where they apply):"
+	@echo "  make test           the README's test command, what .ci/run calls: pytest on tests/, prints"
+	@echo "                      signoff/pending, then signoff run on every configuration in signoff/"
+	@echo "                      (about 44 minutes on 8 cores, 250 CPU-minutes)"
+	@echo "  make all            the same as make test"
+	@echo "  make deps           the Python packages that the code imports, from PyPI (a minute, once)"
+	@echo "  make layout         the drawn ring into build/layout/ibrim_ring.gds (seconds)"
+	@echo "  make blocks         the block benches at CORNER: pump, pump_start, lpf, bias, pfd_pulse,"
+	@echo "                      outbuf, prescaler, ring, capture (about 14 minutes of one thread at tt,"
+	@echo "                      about 8 more for each of the capture bench's temperature ends)"
+	@echo "  make loop           the closed loop, all transistors, at CORNER, 40 reference cycles, and"
+	@echo "                      its lock plot (one thread, 10 to 25 minutes)"
+	@echo "  make model          the model bench at CORNER, RATIO, STANDBY: block and capture runs, the"
+	@echo "                      trim run, the RTL's cold lock, the model (about 5 minutes on 3 threads)"
+	@echo "  make agreement      the model against the transistor loop on a phase step at CORNER"
+	@echo "                      (N = 10; about 11 minutes on 2 threads)"
+	@echo "  make wake           the model's wake once on the transistor loop at CORNER (N = 10, 100 us"
+	@echo "                      of standby; about 20 minutes of one thread; not part of CI)"
+	@echo "  make flow           the logic through the stock OpenROAD flow and OpenSTA at slow and"
+	@echo "                      fast (about 7 minutes of 2 threads)"
+	@echo "  make datasheet      docs/datasheet.md from a whole signoff run (RUN=build/signoff/ibrim;"
+	@echo "                      seconds, simulates nothing)"
+	@echo "  make sweep-standby  the long standby and drift sweep, model at every corner and"
+	@echo "                      temperature end, then one transistor wake (about 29 minutes with"
+	@echo "                      SWEEP_JOBS=2; not part of CI)"
+	@echo "  make help           this list"
 
 # Python packages that the measurement code, the plots and the tests import (from PyPI)
 build/.deps:
