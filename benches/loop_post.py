@@ -15,10 +15,12 @@ the edge that the reference replaced, minus the mean of the N - 1 free-running p
 (positive when the reference edge came later than the ring's own would have;
 ibrim.measure.realignment_displacements). The replaced edge is the CLKOUT edge nearest to its REF
 edge plus the REF-to-CLKOUT latency, read on the start (the parked ring is launched by the first
-REF edge). A cycle that does not hold N output periods (a start that lost an edge) is printed
-and left out; one in the last 20 reference cycles stops the script. Edges are read at half the
-supply. It also writes
-lock_cycles.csv (reference edge time, realignment error, DIV - REFD, VCTRL at that edge) for the
+REF edge); that choice is checked: read at the CLKOUT edges just before and just after the
+replaced ones, the same measure must come out smaller, so a latency one output period off (a
+start whose first edge was lost) stops the script instead of reading a small error. A cycle
+that does not hold N output periods (a start that lost an edge) is printed and left out; one
+in the last 20 reference cycles stops the script. Edges are read at half the supply. It also
+writes lock_cycles.csv (reference edge time, realignment error, DIV - REFD, VCTRL at that edge) for the
 lock-transient plot. Any missing or garbled input stops it with a non-zero exit.
 """
 import os

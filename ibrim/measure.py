@@ -77,7 +77,8 @@ def realignment_errors(t_ref, t_div, period):
     return ref, t_div[paired] - ref
 
 
-def realignment_displacements(t_clk, t_ref, ratio, latency, strict=True):
+def realignment_displacements(t_clk, t_ref, ratio, latency, strict=True,
+                              check_latency=True):
     """Per-cycle realignment error at the output clock (the mux's displacement).
 
     ``t_clk``: rising-crossing times (s) of the output clock (CLKOUT, or the
@@ -102,7 +103,14 @@ def realignment_displacements(t_clk, t_ref, ratio, latency, strict=True):
     and their REF edges are returned in ``broken``.  Empty or unordered
     inputs, a ratio below 2, a negative latency, or no cycle left to measure
     raise ValueError.  A cycle whose replaced edge has fewer than N output
-    edges before it (the start) gives no error.
+    edges before it (the start) gives no error.  The latency's choice is
+    checked (``_check_replaced_edge``): the same measure read at the output
+    edges just before and just after the replaced ones must come out smaller,
+    so a latency one output period off raises ValueError instead of reading a
+    small error.  ``check_latency=False`` leaves that check out: for records
+    whose REF edges are placed at offsets of their own, cycle by cycle, out to
+    the capture range's limits (the capture runs), where the memory in the
+    first free period after a replaced edge can exceed its displacement.
 
     Returns ``(t_ref_edge, error_s)``, or with ``strict=False``
     ``(t_ref_edge, error_s, broken)``.
@@ -129,15 +137,63 @@ def realignment_displacements(t_clk, t_ref, ratio, latency, strict=True):
     broken = t_ref[bad]
     keep = j >= n
     keep[bad] = False
-    t_ref, j = t_ref[keep], j[keep]
-    if t_ref.size == 0:
+    if not keep.any():
         raise ValueError(f"no reference cycle with {n} output edges ahead of "
                          "its replaced edge")
-    replaced = t_clk[j] - t_clk[j - 1]
-    free = (t_clk[j - 1] - t_clk[j - n]) / (n - 1)
+    if check_latency:
+        _check_replaced_edge(t_clk, j, keep, n, latency)
+    t_ref, j = t_ref[keep], j[keep]
+    err = _displacement(t_clk, j, n)
     if strict:
-        return t_ref, replaced - free
-    return t_ref, replaced - free, broken
+        return t_ref, err
+    return t_ref, err, broken
+
+
+def _displacement(t_clk, j, n):
+    """The period that ends with edge j, minus the mean of the N - 1 periods before it."""
+    return (t_clk[j] - t_clk[j - 1]) - (t_clk[j - 1] - t_clk[j - n]) / (n - 1)
+
+
+DISPLACEMENT_FLOOR = 10e-15   # s rms: below it the replaced edges do not stand out from the
+                              # edges next to them (crossings are read to ~fs, the benches'
+                              # records carry 10 ps rms or more)
+
+
+def _check_replaced_edge(t_clk, j, keep, n, latency):
+    """The latency's choice of the replaced edges ``t_clk[j]`` checked: read at the output edge
+    just before or just after each replaced edge instead, the same measure (``_displacement``)
+    must come out smaller, rms over the cycles where both readings lie in whole cycles (``keep``:
+    the cycle holds its N periods and N edges before its replaced edge; the edge after needs the
+    next cycle whole too or the record's free-running end, the edge before the cycle before).
+    At the replaced edge the measure is the displacement d; one edge later or earlier the
+    displaced period is among the N - 1 free ones and, with d alike from cycle to cycle, it reads
+    about -d / (N - 1), so a latency one output period off would read a small error; here it raises
+    ValueError, as it does when either neighbour reads as much or more for another reason, when
+    the picked edges read no more than DISPLACEMENT_FLOOR (no displacement to tell the replaced
+    edge by) or when no cycle has a neighbour to compare with."""
+    last = j.size - 1
+    nxt = np.zeros(j.size, dtype=bool)            # the next cycle whole, or the record's end
+    nxt[:-1] = keep[1:]
+    nxt[last] = True
+    prv = np.zeros(j.size, dtype=bool)
+    prv[1:] = keep[:-1]
+    checked = False
+    for step, where, ok in ((-1, "before", keep & prv & (j - 1 - n >= 0)),
+                            (1, "after", keep & nxt & (j + 1 < t_clk.size))):
+        if not ok.any():
+            continue
+        checked = True
+        rms_at = float(np.sqrt(np.mean(_displacement(t_clk, j[ok], n) ** 2)))
+        rms_nb = float(np.sqrt(np.mean(_displacement(t_clk, j[ok] + step, n) ** 2)))
+        if not (rms_nb < rms_at and rms_at > DISPLACEMENT_FLOOR):
+            raise ValueError(
+                f"the latency {latency:.6e} s does not pick the replaced edges: the output "
+                f"edges one {where} them read {rms_nb * 1e12:.3f} ps rms of displacement, "
+                f"the picked ones {rms_at * 1e12:.3f} ps (a latency one output period off, "
+                f"or no displacement to tell the replaced edge by)")
+    if not checked:
+        raise ValueError("no output edge next to a replaced edge in whole cycles: the "
+                         "latency's choice of the replaced edges can't be checked")
 
 
 def start_latency(t_clk, t_ref):

@@ -65,7 +65,12 @@ def cycles(t_out, t_ref, t_own, t_refm, n, t0, max_mux_delay=0.3e-9):
     if t_ref.size < 2:
         raise ValueError("no REF edge after the launch")
     lat = measure.start_latency(t_out, t_ref)
-    te, err, broken = measure.realignment_displacements(t_out, t_ref, n, lat, strict=False)
+    # the runs place each cycle's REF edge at an offset of its own, out to the capture range's
+    # limits, where the first free period's memory can exceed the displacement: the check of the
+    # latency's choice against the neighbouring edges (measure._check_replaced_edge) does not
+    # hold there and is left out
+    te, err, broken = measure.realignment_displacements(t_out, t_ref, n, lat, strict=False,
+                                                        check_latency=False)
     refs = t_ref[1:][t_ref[1:] + lat <= t_out[-1]]
     if refs.size == 0:
         raise ValueError("no REF edge after the launch has an output edge after it")

@@ -116,3 +116,16 @@ def test_lost_edge_in_the_last_cycles_fails(tmp_path):
     res = run_post(tmp_path)
     assert res.returncode != 0
     assert "does not hold N = 10 output periods" in res.stderr
+
+
+def test_latency_one_period_off_fails(tmp_path):
+    # 25 ps every cycle, and the parked start's first CLKOUT edge lost: the latency read on the
+    # start is one output period late, which would read -2.78 ps and pass; the post must stop
+    err = np.full(40, 25 * PS)
+    edges, _ = synthetic_run(tmp_path, err)
+    w = np.loadtxt(tmp_path / "loop.txt")
+    w[:, 7] = clock_wave(edges[1:], w[:, 0])
+    np.savetxt(tmp_path / "loop.txt", w, fmt="% .8e")
+    res = run_post(tmp_path)
+    assert res.returncode != 0
+    assert "does not pick the replaced edges" in res.stderr

@@ -335,6 +335,43 @@ def test_displacement_latency_near_or_past_a_period(latency):
         measured_displacements(edges, r, seed=14, latency=latency - 0.5e-9)
 
 
+@pytest.mark.parametrize("off", [-1, 1])
+def test_displacement_latency_one_period_off_fails(off):
+    # 25 ps every cycle: one output period late or early, the edge read would be a free one and
+    # the displaced period one of the N - 1 before it: the error -25 / 9 = -2.78 ps; must raise
+    lat = 1.3e-9
+    d = np.full(12, 25 * PS)
+    edges, r = mdll_edges(d, latency=lat)
+    _, got = measured_displacements(edges, r, seed=15, latency=lat)
+    np.testing.assert_allclose(got, 25 * PS, atol=0.1 * PS)
+    with pytest.raises(ValueError, match="does not pick the replaced edges"):
+        realignment_displacements(edges, r, N_RATIO, lat + off * 1e-9, strict=False)
+    # left out on request (the capture runs), the latency one period off reads a small error
+    _, small, _ = realignment_displacements(edges, r, N_RATIO, lat + off * 1e-9, strict=False,
+                                            check_latency=False)
+    np.testing.assert_allclose(small[1:-1], -25 * PS / 9, atol=0.1 * PS)
+
+
+def test_displacement_latency_a_late_first_edge_fails():
+    # the parked start's first output edge lost (a runt): start_latency comes a period late
+    d = np.concatenate(([0.0], 60 * PS * 0.7 ** np.arange(12)))
+    edges, r = mdll_edges(d)
+    lat = start_latency(edges[1:], r)
+    assert lat == pytest.approx(LATENCY + (T_REF - d[1]) / N_RATIO, abs=1e-15)
+    with pytest.raises(ValueError, match="does not pick the replaced edges"):
+        realignment_displacements(edges[1:], r, N_RATIO, lat, strict=False)
+
+
+def test_displacement_latency_unchecked_without_displacement_fails():
+    edges, r = mdll_edges(np.zeros(8))
+    with pytest.raises(ValueError, match="does not pick the replaced edges"):
+        realignment_displacements(edges, r, N_RATIO, LATENCY)
+    # no output edge after the last replaced one and none in whole cycles before: no check
+    edges, r = mdll_edges(np.full(2, 10 * PS))
+    with pytest.raises(ValueError, match="can't be checked"):
+        realignment_displacements(edges[:N_RATIO + 1], r, N_RATIO, LATENCY)
+
+
 def test_start_latency_needs_a_parked_start():
     edges, r = mdll_edges(np.zeros(3))
     with pytest.raises(ValueError, match="the ring was not parked"):
