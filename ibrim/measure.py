@@ -299,7 +299,9 @@ def mean_power_w(t, i_supply, vdd, t_start, t_stop):
     + terminal, so a supply delivering power has negative current; the power
     is -i * vdd (``vdd`` in V), averaged in time by trapezoidal integration
     of the linearly interpolated waveform, window ends included.  Raises
-    ValueError on an empty window or one outside the data.
+    ValueError on an empty window or one outside the data, and on a mean
+    power that is not a finite number above zero (the supply takes power in,
+    or delivers none: a swapped sign or a dead supply, never a figure).
     """
     t, i = _wave(t, i_supply, "power")
     _window(t, t_start, t_stop, "power")
@@ -309,7 +311,11 @@ def mean_power_w(t, i_supply, vdd, t_start, t_stop):
                          [np.interp(t_stop, t, i)]))
     p = -ii * vdd
     energy = np.sum(0.5 * (p[1:] + p[:-1]) * np.diff(tt))
-    return float(energy / (t_stop - t_start))
+    mean = float(energy / (t_stop - t_start))
+    if not (np.isfinite(mean) and mean > 0):
+        raise ValueError(f"power: mean power {mean!r} W over [{t_start}, {t_stop}] s is not a "
+                         "finite number above 0 (the supply must deliver power)")
+    return mean
 
 
 def one_pole_fit(errors_s, intervals_s):

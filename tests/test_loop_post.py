@@ -129,3 +129,12 @@ def test_latency_one_period_off_fails(tmp_path):
     res = run_post(tmp_path)
     assert res.returncode != 0
     assert "does not pick the replaced edges" in res.stderr
+
+
+@pytest.mark.parametrize("i_mean", [4e-3, 0.0])
+def test_negative_or_zero_power_fails(tmp_path, i_mean):
+    # a supply that takes power in (a swapped sign) or delivers none must stop the post
+    synthetic_run(tmp_path, np.full(40, 5 * PS), i_mean=i_mean)
+    res = run_post(tmp_path)
+    assert res.returncode != 0
+    assert "not a finite number above 0" in res.stderr

@@ -222,7 +222,18 @@ def test_mean_power_pulse_train():
     expected = VDD * (i0 + ip * (tw + tr) / tp)             # 20 whole pulse periods
     got = mean_power_w(t, i, VDD, t_start, t_start + 20 * tp)
     assert got == pytest.approx(expected, rel=1e-3)
-    assert mean_power_w(t, -i, VDD, t_start, t_start + 20 * tp) == pytest.approx(-expected, rel=1e-3)
+    # the supply taking power in (a swapped sign) is no figure
+    with pytest.raises(ValueError, match="not a finite number above 0"):
+        mean_power_w(t, -i, VDD, t_start, t_start + 20 * tp)
+
+
+@pytest.mark.parametrize("i_value,vdd", [(1e-3, VDD), (0.0, VDD), (-1e-3, float("nan")),
+                                         (-1e-3, -VDD), (-1e-3, float("inf"))])
+def test_mean_power_negative_zero_or_non_finite_fails(i_value, vdd):
+    t = np.linspace(0, 10e-9, 101)
+    with pytest.raises(ValueError, match="not a finite number above 0"):
+        mean_power_w(t, i_value + 0 * t, vdd, 1e-9, 9e-9)
+    assert mean_power_w(t, -1e-3 + 0 * t, VDD, 1e-9, 9e-9) == pytest.approx(1.2e-3, rel=1e-12)
 
 
 def test_mean_power_empty_window_raises():
