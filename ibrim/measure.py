@@ -229,6 +229,11 @@ def lock_figures(errors_s, last=10):
             "lock_spread_ps": float((e.max() - e.min()) * 1e12)}
 
 
+SIDEBAND_FLOOR = 1e-10        # sideband over carrier (-200 dBc), and carrier over the record's
+                              # amplitude: below it a level is the DFT's rounding residue (~1e-15),
+                              # not a line
+
+
 def spur_levels(t, v, f0, f_ref, t_start, t_stop, samples_per_period=1024,
                 tol=1e-6):
     """Carrier and reference sidebands of the output clock ``v(t)``.
@@ -252,6 +257,10 @@ def spur_levels(t, v, f0, f_ref, t_start, t_stop, samples_per_period=1024,
     Returns ``{'carrier': peak amplitude at f0 (units of v),
     'lower_dbc': level at f0 - f_ref, 'upper_dbc': level at f0 + f_ref}``,
     sideband levels in dB relative to the carrier (20 log10 of the ratio).
+    A carrier that is not finite or at most SIDEBAND_FLOOR of the record's
+    largest |v - mean| (zero, or a rounding residue), and a sideband that is
+    not finite or at most SIDEBAND_FLOOR of the carrier (a zero would read
+    -inf dBc and pass a spur bound), raise ValueError.
     """
     t, v = _wave(t, v, "spur")
     if not (f_ref > 0 and f0 > 0):
@@ -275,10 +284,15 @@ def spur_levels(t, v, f0, f_ref, t_start, t_stop, samples_per_period=1024,
     spec = np.fft.rfft(x)
     amp = 2 * np.abs(spec[[n_ref * mult, n_ref * (mult - 1),
                            n_ref * (mult + 1)]]) / n
-    if not amp[0] > 0:
-        raise ValueError(f"no carrier at f0 = {f0} Hz")
-    with np.errstate(divide="ignore"):
-        lower, upper = 20 * np.log10(amp[1:] / amp[0])
+    if not (np.all(np.isfinite(amp)) and amp[0] > SIDEBAND_FLOOR * np.max(np.abs(x))):
+        raise ValueError(f"no finite carrier at f0 = {f0} Hz (amplitude {amp[0]!r}: zero, a "
+                         "rounding residue of the record or not finite)")
+    rel = amp[1:] / amp[0]
+    if not np.all(rel > SIDEBAND_FLOOR):
+        raise ValueError(f"spur: a sideband at f0 -+ f_ref of {rel.min():.3g} of the carrier, "
+                         f"at or below the method's floor {SIDEBAND_FLOOR:g} (no sideband to "
+                         "read: a zero or a numerical residue, no level in dBc)")
+    lower, upper = 20 * np.log10(rel)
     return {"carrier": float(amp[0]), "lower_dbc": float(lower),
             "upper_dbc": float(upper)}
 

@@ -197,6 +197,34 @@ def test_spur_factor_two_is_six_db():
     assert spur_dbc(t, 3 * tone(0.005), F0, F_REF, T0, T1) == pytest.approx(one, abs=1e-6)
 
 
+def test_spur_zero_or_non_finite_sideband_or_carrier_fails():
+    # sampled where spur_levels resamples (1024 points an output period), so that a clean
+    # carrier's sidebands are zero but for the DFT's rounding (-inf or ~-300 dBc)
+    n = 10 * 10 * 1024
+    t = T0 + np.arange(n + 2) * ((T1 - T0) / n)
+    tone = np.cos(2 * np.pi * F0 * t)
+    with pytest.raises(ValueError, match="no sideband to read"):
+        spur_levels(t, tone, F0, F_REF, T0, T1)
+    with pytest.raises(ValueError, match="no sideband to read"):
+        spur_dbc(t, tone, F0, F_REF, T0, T1)
+    # a carrier too large for the DFT (inf) and none at all
+    big = 1e308 * (tone + 0.005 * np.cos(2 * np.pi * (F0 + F_REF) * t))
+    with pytest.raises(ValueError, match="no finite carrier"), \
+            np.errstate(over="ignore", invalid="ignore"):
+        spur_levels(t, big, F0, F_REF, T0, T1)
+    with pytest.raises(ValueError, match="no finite carrier"):
+        spur_levels(t, 0.005 * np.cos(2 * np.pi * (F0 + F_REF) * t), F0, F_REF, T0, T1)
+    # one sideband, the other zero: fails too (its -inf would not be the larger, but it is no
+    # level); with both it reads
+    one = tone + 0.005 * np.cos(2 * np.pi * (F0 + F_REF) * t)
+    with pytest.raises(ValueError, match="no sideband to read"):
+        spur_levels(t, one, F0, F_REF, T0, T1)
+    both = one + 0.002 * np.cos(2 * np.pi * (F0 - F_REF) * t)
+    s = spur_levels(t, both, F0, F_REF, T0, T1)
+    assert s["upper_dbc"] == pytest.approx(20 * np.log10(0.005), abs=0.05)
+    assert s["lower_dbc"] == pytest.approx(20 * np.log10(0.002), abs=0.05)
+
+
 def test_spur_non_integer_window_raises():
     t, v = clock(0.02)
     with pytest.raises(ValueError, match="not an integer number"):
