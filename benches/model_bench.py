@@ -125,7 +125,6 @@ if str(ROOT) not in sys.path:
 
 from ibrim import deck  # noqa: E402
 from ibrim import model as m  # noqa: E402
-from ibrim import noise as nz  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import noise_runs  # noqa: E402
@@ -887,8 +886,11 @@ def noise_estimate(sp, band, code, v_lock, n, k_t, c, b, ra, ra_runs):
         raise BenchError(f"noise runs: the ring's loop has {len(r['loop'])} stages, the model "
                          f"{m.RING_STAGES}")
     sigma_stage = math.sqrt(r["sigma_t2"] / m.RING_STAGES)
+    try:
+        var_q, k_q = noise_runs.pump_charge(r["pump"], tau, F_REF)
+    except noise_runs.NoiseError as exc:
+        raise BenchError(f"noise runs: {exc}") from None
     (a_i, b_i), (a_o, b_o) = r["pump"]["idle"], r["pump"]["on"]
-    var_q, k_q = nz.charge_noise_per_cycle([(m.T_REF - tau, a_i, b_i), (tau, a_o, b_o)], F_REF)
     gain = k_t / c                      # period step (s) a coulomb on the loop capacitor
     sigma_w, k_w = gain * math.sqrt(var_q), gain ** 2 * k_q
     rj = m.rj_budget(n, b, sigma_stage, r["k_u"], sigma_w, k_w, rho=ra.rho, mu=ra.mu)

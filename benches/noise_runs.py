@@ -58,6 +58,7 @@ Runs (one ngspice process each, one thread):
 Checked by hand, not in the bench (docs/notes/noise-first-cut.md): the kicks' linearity (1, 2 and
 4 fC at tt) and the sampling against dense development runs (tt; ff, 138 kicks).
 """
+import math
 from pathlib import Path
 
 import numpy as np
@@ -623,8 +624,62 @@ def pump_noise(sp, pump_body):
         if "onoise_spectrum" not in data:
             raise NoiseError(f"pumpnoise_{state}.dat: no onoise_spectrum")
         f, x = data["onoise_spectrum"]
-        out[state] = nz.fit_white_flicker(f, x ** 2)
+        out[state] = _fit(f, x ** 2, f"pumpnoise_{state}.dat")
     return out
+
+
+def _fit(f, s, what):
+    try:
+        return nz.fit_white_flicker(f, s)
+    except ValueError as exc:
+        raise NoiseError(f"{what}: {exc}") from None
+
+
+def device_fit(f, s, what):
+    """(a, b) of one device's contribution to a held node's current (fit_white_flicker). A
+    device that does not reach the node (the held nodes' sources stand between them) gives an
+    all-zero spectrum, which is (0, 0) here: no noise at that node, which read_noise's share of
+    the total has already weighed (a node whose devices all read zero fails there). Any other
+    spectrum is fitted, and a garbled one raises NoiseError."""
+    s = np.asarray(s, dtype=float)
+    if s.ndim == 1 and s.size >= 2 and np.all(s == 0):
+        return 0.0, 0.0
+    return _fit(f, s, what)
+
+
+PUMP_STATES = ("idle", "on")
+
+
+def pump_charge(pump, tau, f_ref):
+    """The pump's share of the jitter estimate: the charge noise that pump, bias and lpf put on
+    the loop capacitor in one reference cycle (ibrim.noise.charge_noise_per_cycle), idle for
+    1 / f_ref - ``tau`` and with UP and DN both on for ``tau`` (pump_on_time). ``pump``:
+    pump_noise's {state: (a, b)}, one-sided S = a + b / f (A^2/Hz). Returns (sigma_q^2 in C^2,
+    k_q in C^2). Raises NoiseError on a missing or an extra state, a state that is not a pair of
+    finite numbers >= 0, a state with no noise at all (a = b = 0: no spectrum was read), or a
+    both-on time outside [0, 1 / f_ref]: no default takes the place of any."""
+    if not isinstance(pump, dict) or set(pump) != set(PUMP_STATES):
+        got = sorted(pump) if isinstance(pump, dict) else repr(pump)
+        raise NoiseError(f"pump noise: states {got}, expected {list(PUMP_STATES)}")
+    states = {}
+    for name in PUMP_STATES:
+        v = pump[name]
+        if not (isinstance(v, (tuple, list)) and len(v) == 2
+                and all(not isinstance(x, bool) and isinstance(x, (int, float, np.floating))
+                        and math.isfinite(x) and x >= 0 for x in v)):
+            raise NoiseError(f"pump noise, state {name}: {v!r} is not (a, b), two finite "
+                             "numbers >= 0")
+        if not (v[0] > 0 or v[1] > 0):
+            raise NoiseError(f"pump noise, state {name}: no noise (a = b = 0)")
+        states[name] = (float(v[0]), float(v[1]))
+    if isinstance(tau, bool) or not (isinstance(tau, (int, float, np.floating))
+                                     and math.isfinite(tau) and 0 <= tau <= 1 / f_ref):
+        raise NoiseError(f"pump noise: both-on time {tau!r} s is not within one reference cycle")
+    try:
+        return nz.charge_noise_per_cycle([(1 / f_ref - tau, *states["idle"]),
+                                          (tau, *states["on"])], f_ref)
+    except ValueError as exc:
+        raise NoiseError(f"pump noise: {exc}") from None
 
 
 def _kick_start(fb, period):
@@ -718,7 +773,7 @@ def measure(sp, band, v_lock, n, f_ref, pump_body, grid=200):
             _, dens, sh = read_noise(sp.dir / f"frozen_p{p}_n{j}.dat", devices)
             least = min(least, sh)
             for dev, (f, s) in dens.items():
-                a, b = nz.fit_white_flicker(f, s)
+                a, b = device_fit(f, s, f"{dev} at {node}")
                 white.setdefault(dev, {}).setdefault(node, []).append((ph, a))
                 flick.setdefault(dev, {}).setdefault(node, []).append((ph, b))
 

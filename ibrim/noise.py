@@ -230,7 +230,9 @@ def slope_isf(phases, h, wave_phase, slope, grid):
 def fit_white_flicker(f, s):
     """Fit S(f) = a + b / f (one-sided density, any unit) to a spectrum, least squares in the
     relative error. a, b >= 0: a part that comes out negative is set to 0 and the other refitted.
-    Returns (a, b). Fails on a garbled spectrum (length, order, non-finite, negative, all zero)."""
+    Returns (a, b). Fails on a garbled spectrum (length, order, non-finite, negative) and on an
+    all-zero one (there is nothing to fit: a caller that can meet a silent source says so itself,
+    as the noise runs do for a device that does not reach a held node)."""
     f = _finite_1d(f, "frequencies", 2)
     s = _finite_1d(s, "spectrum", 2)
     if f.shape != s.shape:
@@ -240,7 +242,7 @@ def fit_white_flicker(f, s):
     if np.any(s < 0):
         raise ValueError("spectrum: negative density")
     if not np.any(s > 0):
-        return 0.0, 0.0
+        raise ValueError("spectrum: all zero, nothing to fit")
     w = 1.0 / np.maximum(s, s.max() * 1e-30)
     A = np.column_stack((np.ones_like(f), 1.0 / f)) * w[:, None]
     (a, b), *_ = np.linalg.lstsq(A, s * w, rcond=None)

@@ -74,6 +74,9 @@ def test_fit_white_flicker_known_answers():
             nz.fit_white_flicker(f, s)
     with pytest.raises(ValueError):
         nz.fit_white_flicker(f[::-1], 1e-23 * np.ones(7))
+    # an all-zero spectrum has nothing to fit: no (0, 0)
+    with pytest.raises(ValueError, match="all zero"):
+        nz.fit_white_flicker(f, np.zeros(7))
 
 
 def test_period_noise_known_answers():

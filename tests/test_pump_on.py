@@ -1,6 +1,9 @@
 """Known answers for the PFD's both-on time (ibrim.pfd.pulse_pairs and both_on_width), its reading
 in the capture runs (benches/capture_bench.py, pump_on) and its check before the noise runs'
 pump takes it (benches/noise_runs.py, pump_on_time), on synthetic UP and DN records."""
+import math
+import types
+
 import numpy as np
 import pytest
 
@@ -142,3 +145,70 @@ def test_noise_runs_take_the_both_on_time_or_fail():
             nr.pump_on_time(bad)
     with pytest.raises(nr.NoiseError, match="no window"):
         nr.pump_on_time({"pump_on_error": "no window"})
+
+
+def _pump_run(tmp_path, spectra):
+    """A stand-in for the noise runs' ngspice (sp.run, sp.dir, sp.vdd) that writes the pump's
+    two spectra (V/rtHz, 1 V = 1 A) as wrdata does."""
+    f = np.geomspace(1e3, 1e9, 13)
+    for state, dens in spectra.items():
+        rows = "\n".join(f" {x:.8e}  {math.sqrt(d):.8e}" for x, d in zip(f, dens(f)))
+        (tmp_path / f"pumpnoise_{state}.dat").write_text(
+            " frequency        onoise_spectrum\n" + rows + "\n")
+    body = "Vhold a 0 0\nVup b 0 0\nVupb c 0 0\nVdn d 0 0\nVdnb e 0 0\n"
+    sp = types.SimpleNamespace(dir=tmp_path, vdd=1.2, run=lambda *a: ({"pumpnoise_done": 1}, ""))
+    return nr.pump_noise(sp, body)
+
+
+def test_pump_noise_fits_each_state_and_fails_on_an_all_zero_spectrum(tmp_path):
+    got = _pump_run(tmp_path, {"idle": lambda f: 1e-28 + 0 * f,
+                               "on": lambda f: 4e-23 + 1e-16 / f})
+    assert got["idle"] == (pytest.approx(1e-28, rel=1e-6), pytest.approx(0.0, abs=1e-40))
+    assert got["on"] == (pytest.approx(4e-23, rel=1e-6), pytest.approx(1e-16, rel=1e-6))
+    with pytest.raises(nr.NoiseError, match="pumpnoise_on.dat: spectrum: all zero"):
+        _pump_run(tmp_path, {"idle": lambda f: 1e-28 + 0 * f, "on": lambda f: 0 * f})
+
+
+def test_device_fit_takes_a_silent_device_as_zero_and_fits_the_others():
+    f = np.geomspace(1e3, 1e9, 7)
+    assert nr.device_fit(f, np.zeros(7), "d at n") == (0.0, 0.0)
+    a, b = nr.device_fit(f, 2e-23 + 3e-16 / f, "d at n")
+    assert (a, b) == (pytest.approx(2e-23, rel=1e-6), pytest.approx(3e-16, rel=1e-6))
+    for bad in (np.full(7, np.nan), -np.ones(7), np.ones(6)):
+        with pytest.raises(nr.NoiseError, match="d at n"):
+            nr.device_fit(f, bad, "d at n")
+
+
+PUMP = {"idle": (1e-28, 0.0), "on": (4e-23, 1e-16)}
+
+
+def test_pump_charge_known_answer():
+    # idle for 9.8 ns, both on for 0.2 ns: white sum tau a / 2, flicker (sum tau sqrt(b))^2 / 2
+    var, k = nr.pump_charge(PUMP, 0.2e-9, 100e6)
+    assert var == pytest.approx(9.8e-9 * 1e-28 / 2 + 0.2e-9 * 4e-23 / 2, rel=1e-12)
+    assert k == pytest.approx((0.2e-9 * 1e-8) ** 2 / 2, rel=1e-12)
+    # the states' durations follow tau: the on state's share doubles with it
+    var2, k2 = nr.pump_charge(PUMP, 0.4e-9, 100e6)
+    assert var2 == pytest.approx(9.6e-9 * 1e-28 / 2 + 0.4e-9 * 4e-23 / 2, rel=1e-12)
+    assert k2 == pytest.approx(4 * k, rel=1e-12)
+    # idle and on swapped would read another answer
+    var_s, _ = nr.pump_charge({"idle": PUMP["on"], "on": PUMP["idle"]}, 0.2e-9, 100e6)
+    assert var_s > 10 * var
+
+
+@pytest.mark.parametrize("pump,tau", [
+    ({"idle": (1e-28, 0.0)}, 0.2e-9),                                # a state missing
+    ({**PUMP, "up": (1e-23, 0.0)}, 0.2e-9),                          # an extra state
+    ({"idle": (1e-28, 0.0), "on": (-4e-23, 1e-16)}, 0.2e-9),         # negative
+    ({"idle": (1e-28, -1e-20), "on": (4e-23, 1e-16)}, 0.2e-9),
+    ({"idle": (1e-28, 0.0), "on": (float("nan"), 1e-16)}, 0.2e-9),   # garbled
+    ({"idle": (1e-28, 0.0), "on": (4e-23, 1e-16, 0.0)}, 0.2e-9),
+    ({"idle": (1e-28, 0.0), "on": "4e-23 1e-16"}, 0.2e-9),
+    ({"idle": (1e-28, 0.0), "on": (True, 1e-16)}, 0.2e-9),
+    ({"idle": (1e-28, 0.0), "on": (0.0, 0.0)}, 0.2e-9),              # silent
+    (None, 0.2e-9),
+    (PUMP, -1e-12), (PUMP, 11e-9), (PUMP, float("nan")), (PUMP, None),
+])
+def test_pump_charge_fails_on_a_missing_negative_or_garbled_share(pump, tau):
+    with pytest.raises(nr.NoiseError):
+        nr.pump_charge(pump, tau, 100e6)
