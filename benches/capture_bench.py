@@ -954,7 +954,7 @@ def realign_runs(sp, band, v_lock, k_t=None, code=None, period=T_LOCK):
         skews = [realign.replica_skew(x["own"], x["n1"], x["refm"], x["n2"], tf)
                  for _, tf, x in (runs["late"], runs["early"])]
         f["replica_skew_s"], f["replica_skew_own_s"], f["replica_skew_ref_s"] = \
-            max(skews, key=lambda k: abs(k[0]))
+            larger_skew(skews)
         if code is not None:
             c, _, x = runs["early"]
             cx, cq, cap = charge_points(c, x.get("icp"), f["capture_early_s"],
@@ -1003,8 +1003,22 @@ def dense_runs(sp, band, v_lock, k_t=None):
         skews.append(realign.replica_skew(x["own"], x["n1"], x["refm"], x["n2"], tf))
     # the replica skew: the larger in magnitude of the two runs' (each run's own and reference
     # parts printed)
-    skew = max(skews, key=lambda k: abs(k[0]))
+    skew = larger_skew(skews)
     return runs, float(np.mean(t_free)), s, v_lock, (skew, skews)
+
+
+def larger_skew(skews):
+    """The replica skew of the figure: of the runs' (skew, own part, reference part), each from
+    realign.replica_skew, the one whose skew is the larger in magnitude, sign kept (the first of
+    equal ones). Raises ValueError on fewer than two runs or a skew that is not a finite
+    number."""
+    if len(skews) < 2:
+        raise ValueError(f"replica skew: {len(skews)} run(s), two expected (late and early)")
+    for k in skews:
+        if len(k) != 3 or not all(isinstance(v, (int, float, np.floating)) and np.isfinite(v)
+                                  for v in k):
+            raise ValueError(f"replica skew: {k!r} is not three finite numbers")
+    return max(skews, key=lambda k: abs(k[0]))
 
 
 def write_points(path, runs):

@@ -385,6 +385,30 @@ def test_charge_fit_known_answers():
     assert 0.01e-15 < rms3 < 0.1e-15
 
 
+@pytest.mark.parametrize("far", [-600e-12, 600e-12])
+def test_charge_fit_takes_the_zero_nearest_zero_offset_on_either_side(far):
+    # a second sign change far off, on the late or the early side (a garbled cycle's charge of
+    # the other sign beyond the last point): the zero read is the one nearest zero offset
+    x = np.arange(-150e-12, 151e-12, 19e-12)
+    q = -G * (x - Z)
+    gx = np.append(x, [far, far + np.sign(far) * 20e-12])
+    gq = np.append(q, [-np.sign(far) * 63e-15, np.sign(far) * 63e-15])
+    assert np.count_nonzero(np.diff(np.sign(gq[np.argsort(gx)])) != 0) == 2
+    g, z, _ = cb.charge_fit(gx, gq)
+    assert g == pytest.approx(G, rel=1e-9) and z == pytest.approx(Z, abs=1e-16)
+
+
+def test_larger_skew_in_both_orders():
+    a, b = (-5e-12, 2e-12, -5e-12), (3e-12, 3e-12, 1e-12)
+    assert cb.larger_skew([a, b]) == a
+    assert cb.larger_skew([b, a]) == a
+    c = (6e-12, 6e-12, -1e-12)
+    assert cb.larger_skew([a, c]) == c and cb.larger_skew([c, a]) == c
+    for bad in ([a], [], [a, (np.nan, 0.0, 0.0)], [a, (1e-12, 0.0)]):
+        with pytest.raises(ValueError):
+            cb.larger_skew(bad)
+
+
 def test_charge_fit_fails_on_a_swapped_sign_and_garbled_points():
     x = np.arange(-150e-12, 151e-12, 19e-12)
     q = -G * (x - Z)

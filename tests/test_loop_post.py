@@ -1,6 +1,7 @@
 """benches/loop_post.py on a synthetic loop run with known figures, and on broken runs."""
 import os
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -138,3 +139,26 @@ def test_negative_or_zero_power_fails(tmp_path, i_mean):
     res = run_post(tmp_path)
     assert res.returncode != 0
     assert "not a finite number above 0" in res.stderr
+
+
+def sidebands(stdout):
+    line = next(x for x in stdout.splitlines() if x.startswith("* sidebands:"))
+    lo, up = (float(v) for v in re.findall(r"(-?[\d.]+) dBc", line))
+    return lo, up
+
+
+@pytest.mark.parametrize("m_am, larger", [(0.04, "upper"), (-0.04, "lower")])
+def test_spur_takes_the_larger_sideband_in_both_orders(tmp_path, m_am, larger):
+    # 30 ps of displacement every cycle (PM sidebands near -30 dBc) and AM of 4 % at f_ref in
+    # quadrature: the AM adds to one sideband and takes from the other (by ~12 dB), its sign
+    # says which
+    synthetic_run(tmp_path, np.full(40, 30 * PS))
+    w = np.loadtxt(tmp_path / "loop.txt")
+    w[:, 7] *= 1 + m_am * np.cos(2 * np.pi / T_REF * w[:, 0] + np.pi / 2)
+    np.savetxt(tmp_path / "loop.txt", w, fmt="% .8e")
+    res = run_post(tmp_path)
+    assert res.returncode == 0, res.stderr
+    lo, up = sidebands(res.stdout)
+    assert abs(up - lo) > 10
+    assert (up > lo) is (larger == "upper")
+    assert figures(res.stdout)["spur_dbc"] == pytest.approx(max(lo, up), abs=0.01)

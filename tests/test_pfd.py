@@ -162,6 +162,35 @@ def test_static_phase_error_takes_the_worse_end_and_flags_no_cover():
     assert far["codes"] == (15, 15)
 
 
+@pytest.mark.parametrize("a_ps, worse, other", [(-5.0, 11.0, 9.0), (25.0, 21.0, 19.0)])
+def test_static_phase_error_takes_the_worse_end_in_both_orders(a_ps, worse, other):
+    # the bracket of the test above ends on T = 3 at lo and T = 2 at hi (zeros 4 and 6 ps);
+    # d = a - Delta: with a = -5 ps they settle at -9 / -11 ps (hi worse), with a = +25 ps at
+    # +21 / +19 ps (lo worse): the figure is the worse end either way, never the other
+    res = pfd.static_phase_error(linear_zeros(), (3.9 * PS, 4.1 * PS), (a_ps * PS, -1.0))
+    assert res["codes"] == (3, 2)
+    assert res["error"] == pytest.approx(worse * PS, abs=1e-6 * PS)
+    assert res["error"] != pytest.approx(other * PS, abs=0.5 * PS)
+
+
+@pytest.mark.parametrize("lo_ps, hi_ps, cover_ps", [
+    (3.0, 4.0, 23.5),        # mid 3.5 ps: d_s - d(-16) = 38.5, d(+15) - d_s = 23.5 (the +15 side)
+    (29.5, 30.5, 12.0),      # mid 30 ps: 12 on the -16 side, 50 on the +15 side
+])
+def test_static_phase_error_cover_is_the_nearer_end_in_both_orders(lo_ps, hi_ps, cover_ps):
+    # zeros 10 - 2 T ps (-16: 42 ps, +15: -20 ps), d = -5 ps - Delta
+    res = pfd.static_phase_error(linear_zeros(), (lo_ps * PS, hi_ps * PS), (-5 * PS, -1.0))
+    assert res["cover"] == pytest.approx(cover_ps * PS, abs=1e-6 * PS)
+
+
+def test_decision_threshold_in_any_order_of_the_points():
+    delta = np.array([-9.0, -3.0, 1.0, 2.0, 6.0]) * PS
+    early = np.array([1, 1, 1, 0, 0])
+    for order in (np.arange(5), np.arange(5)[::-1], np.array([3, 0, 4, 2, 1])):
+        lo, hi = pfd.decision_threshold(delta[order], early[order])
+        assert (lo, hi) == (pytest.approx(1.0 * PS), pytest.approx(2.0 * PS))
+
+
 @pytest.mark.parametrize("lo_ps, hi_ps, fails, codes", [
     (3.0, 4.0, False, (3, 3)),          # inside: the search ends on T = 3
     (-19.5, -19.0, False, (14, 14)),    # above +15's zero (-20 ps): EARLY high at +15, met

@@ -70,6 +70,28 @@ def test_both_on_width_takes_the_cycle_nearest_zero_offset():
     assert kc == 1 and wc == pytest.approx(495 * PS, abs=1 * PS)
 
 
+def _cycles_of(offsets_ps, widths_ps):
+    """UP and DN pulses of the three cycles: DN's rise offsets_ps after UP's (UP at 0.3 ns after
+    the REF edge), both widths_ps wide."""
+    up, dn = [], []
+    for r, o, w in zip(T_REF[:3], offsets_ps, widths_ps):
+        u = r + 0.3e-9
+        up.append((u, u + w * PS))
+        dn.append((u + o * PS, u + o * PS + w * PS))
+    return up, dn
+
+
+@pytest.mark.parametrize("offsets, k", [((4.0, -20.0, 35.0), 0), ((35.0, -20.0, -4.0), 2),
+                                        ((-30.0, 7.0, 22.0), 1)])
+def test_both_on_width_takes_the_nearest_first_middle_or_last(offsets, k):
+    up, dn = _cycles_of(offsets, (470.0, 480.0, 490.0))
+    t, u, d = record(up=up, dn=dn)
+    w, off, kk = pfd.both_on_width(t, u, d, VDD / 2, *windows())
+    assert kk == k
+    assert off == pytest.approx(offsets[k] * PS, abs=0.01 * PS)
+    assert w == pytest.approx((470.0 + 10 * k) * PS, abs=0.01 * PS)
+
+
 def test_both_on_width_is_the_width_not_the_gap_nor_twice_it():
     """A width read from a fall to the next rise (a swapped edge) or doubled would miss."""
     t, u, d = record()
