@@ -167,3 +167,49 @@ def test_the_realignment_terms_move_the_jitter():
     assert over > clean and under != approx(clean, rel=1e-3)
     with pytest.raises(ValueError):
         m.rj_budget(n, b, sig, 0.0, 0.0, rho=2.5)
+
+
+def _loop_closed_form(f, n, b, f_ref=F_REF):
+    """The loop term of ring_jitter_psd with a clean replacement (rho = 1, mu = 0), from the
+    module docstring's H_d: -(beta / N) R(w) / (W - (1 - beta)), R(w) = sum_{j=1..N-1} j e^{-j w j},
+    w = 2 pi f / f_out, W = e^{j w N}."""
+    w = 2 * np.pi * np.asarray(f) / (n * f_ref)
+    j = np.arange(1, n)
+    r = np.exp(-1j * np.outer(w, j)) @ j
+    return -(b / n) * r / (np.exp(1j * w * n) - (1 - b))
+
+
+@pytest.mark.parametrize("n", [6, 8, 10])
+@pytest.mark.parametrize("b", [0.05, 0.3, 1.0, 1.7])
+def test_ring_jitter_psd_loop_term_known_answers(n, b):
+    sigma = 40e-15
+    f_out = n * F_REF
+    st2 = m.RING_STAGES * sigma ** 2
+    # f -> 0: the direct part of edge j from period i is 1 for j >= i (N - i edges), the loop's
+    # -(N - 1) / 2 for every edge whatever beta (R(0) = N (N - 1) / 2, H_d(1) = -1 / N), so
+    # S_x(0) = sigma_T^2 / (N f_out) sum_k (k - (N - 1) / 2)^2 = sigma_T^2 (N^2 - 1) / (12 f_out);
+    # a loop term twice as large reads 2 (2N - 1) / (N + 1) times that, of the other sign or
+    # none more still
+    s0 = m.ring_jitter_psd(np.array([1.0]), n, b, sigma)[0]
+    assert s0 == pytest.approx(st2 * (n * n - 1) / (12 * f_out), rel=0.01)
+    # the loop term itself at mid frequencies, and the whole spectrum from it
+    f = np.array([0.3e6, 2e6, 13e6, 49e6])
+    loop = _loop_closed_form(f, n, b)
+    np.testing.assert_allclose(m._noise_loop_part(f, n, b, 1.0, 0.0, 1.0, 0.0, F_REF), loop,
+                               rtol=0.01)
+    w = 2 * np.pi * f / f_out
+    total = sum(np.abs(np.exp(-1j * np.outer(w, np.arange(i, n))).sum(axis=1) + loop) ** 2
+                for i in range(1, n + 1))
+    np.testing.assert_allclose(m.ring_jitter_psd(f, n, b, sigma), st2 * total / (n * f_out),
+                               rtol=0.01)
+
+
+def test_ring_jitter_psd_open_loop_limit():
+    # beta -> 0: the loop term vanishes and the spectrum is the accumulation alone
+    n, sigma = 8, 40e-15
+    f = np.array([2e6, 13e6, 49e6])
+    w = 2 * np.pi * f / (n * F_REF)
+    direct = sum(np.abs(np.exp(-1j * np.outer(w, np.arange(i, n))).sum(axis=1)) ** 2
+                 for i in range(1, n + 1))
+    np.testing.assert_allclose(m.ring_jitter_psd(f, n, 1e-9, sigma),
+                               m.RING_STAGES * sigma ** 2 * direct / (n * n * F_REF), rtol=1e-6)
