@@ -275,6 +275,18 @@ def test_relock_known_answer():
     assert t0 == 0.0
 
 
+def test_relock_frequency_or_phase_sets_the_time():
+    # e0 = -100 ps, beta = 0.25: |e_k| = 100 x 0.75^k ps. The phase (30 ps) first holds at k = 5;
+    # a frequency tolerance of 0.08 % (|e| <= ~8 ps) first at k = 9 (7.5 ps; k = 8: 10.0 ps):
+    # there the frequency sets the time, not the phase
+    _, t_phase, _, _ = m.relock(10, 1e-9, 0.25, -100.0, 100e-6)
+    _, t_freq, _, _ = m.relock(10, 1e-9, 0.25, -100.0, 100e-6, freq_tol=8e-4)
+    assert t_phase == approx(5 * m.T_REF) and t_freq == approx(9 * m.T_REF)
+    # and the phase sets it when its tolerance is the tighter: 5 ps at k = 11 (4.2 ps)
+    _, t_tight, _, _ = m.relock(10, 1e-9, 0.25, -100.0, 100e-6, freq_tol=8e-4, phase_tol=5e-12)
+    assert t_tight == approx(11 * m.T_REF)
+
+
 def test_relock_bad_input_fails():
     with pytest.raises(ValueError):
         m.relock(10, 1e-9, 0.25, float("nan"), 100e-6)

@@ -212,6 +212,52 @@ def test_wake_with_nothing_added_is_the_simple_relock():
     assert w["phase_err_at"] < 1e-15 and w["freq_err_at"] < 1e-9
 
 
+def period_ring(n=10, k_t=0.5e-9, v0=0.6):
+    """A ring whose period is linear in VCTRL, T = T_ref / N - k_t (v - v0): the clean loop's
+    offsets are then exactly geometric."""
+    return types.SimpleNamespace(f=lambda v: 1.0 / (m.T_REF / n - k_t * (v - v0)))
+
+
+def test_wake_relock_set_by_the_phase_or_by_the_frequency():
+    # rho = 1, mu = 0, x0 = x_os = 0, a parked start: x_k = e_k = g_k = (1 - beta)^k g_0, the
+    # frequency error |g / (T_ref - g)|. g_0 = N K dv = 200 ps, beta = 0.5: 200, 100, 50, 25 ps;
+    # the phase (30 ps) holds from k = 3, the frequency (1 %: g <= 99 ps) from k = 2
+    n, k_t, c = 10, 0.5e-9, 3e-12
+    icp = 0.5 * c / (n * k_t)
+    ring = period_ring(n, k_t)
+    dv = 200 * PS / (n * k_t)
+    w = m.relock_wake(ring, 0.6 + dv, n, icp, c, cycles=200)
+    np.testing.assert_allclose(w["run"]["e"][:6], 200 * PS * 0.5 ** np.arange(6), rtol=1e-9)
+    assert w["relock_s"] == approx(3 * T, rel=1e-12)
+    # a frequency tolerance of 0.1 % (g <= ~10 ps): from k = 5 (6.25 ps; k = 4, 12.5 ps, fails)
+    w = m.relock_wake(ring, 0.6 + dv, n, icp, c, cycles=200, freq_tol=1e-3)
+    assert w["relock_s"] == approx(5 * T, rel=1e-12)
+    # the prep's cycles come first in either
+    w = m.relock_wake(ring, 0.6 + dv, n, icp, c, cycles=200, freq_tol=1e-3, prep=25)
+    assert w["relock_s"] == approx(30 * T, rel=1e-12)
+
+
+def test_wake_relock_set_by_the_frequency_with_a_small_realignment_factor():
+    # rho = 0.25, mu = 0.75 (a = 1 - rho - mu = 0), x0 = x_os = 0, parked: the module
+    # docstring's x_k = a x_(k-1) + g_k = g_k, g_(k+1) = (1 - beta) g_k, and the output's error
+    # e_k = rho g_k, a quarter of the ring's. g_0 = 300 ps, beta = 0.3: g = 300, 210, 147, 102.9,
+    # 72.0 ps; e = 75, 52.5, 36.8, 25.7 ps holds 30 ps from k = 3, the frequency (1 %: g <= 99 ps)
+    # only from k = 4: the frequency sets the relock, at the default tolerances
+    n, k_t, c, b = 10, 0.5e-9, 3e-12, 0.3
+    icp = b * c / (n * k_t)
+    g0 = 300 * PS
+    w = m.relock_wake(period_ring(n, k_t), 0.6 + g0 / (n * k_t), n, icp, c, rho=0.25, mu=0.75,
+                      cycles=200)
+    g = g0 * 0.7 ** np.arange(6)
+    np.testing.assert_allclose(w["run"]["e"][:6], 0.25 * g, rtol=1e-9)
+    np.testing.assert_allclose(w["run"]["g"][:6], g, rtol=1e-9)
+    assert w["relock_s"] == approx(4 * T, rel=1e-12)
+    # with the frequency's tolerance eased to 1.1 %, the phase sets it: k = 3
+    w = m.relock_wake(period_ring(n, k_t), 0.6 + g0 / (n * k_t), n, icp, c, rho=0.25, mu=0.75,
+                      cycles=200, freq_tol=0.011)
+    assert w["relock_s"] == approx(3 * T, rel=1e-12)
+
+
 def test_wake_charge_share_startup_and_a_row_that_fails():
     ring, n, c = linear_ring(), 10, 3e-12
     icp = icp_for(0.2, n)
@@ -238,7 +284,7 @@ def test_wake_charge_share_startup_and_a_row_that_fails():
     assert w4["lost"] >= 100 and w4["relock_s"] is None
     assert w4["phase_err_at"] > 30 * PS
     for bad in (dict(c_cp=0.1e-12), dict(standby=-1.0), dict(rate=float("nan")),
-                dict(at=50e-6, cycles=100)):
+                dict(at=50e-6, cycles=200)):
         with pytest.raises(ValueError):
             m.relock_wake(ring, 0.6, n, icp, c, **bad)
 
