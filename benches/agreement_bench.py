@@ -223,6 +223,42 @@ def first_edge_at_coincidence(sp, w):
 N_OF_BENCH = 10
 
 
+def step_edges(t1, k_last, delta):
+    """REF's rising edges of a step run: the launch edge T_FIRST (it starts the parked ring),
+    REF's first realigning edge ``t1`` (edge 1) and one every reference period after it to edge
+    ``k_last``, edges K1 on moved by ``delta`` (s: > 0 late, < 0 early). Returns k_last + 1
+    times (s). Raises ValueError on a k_last that leaves no cycle after K1 or a t1 that is not
+    after the launch."""
+    if not (isinstance(k_last, (int, np.integer)) and k_last > K1):
+        raise ValueError(f"step edges: k_last = {k_last!r}, after K1 = {K1} expected")
+    if not (np.isfinite(t1) and t1 > T_FIRST and np.isfinite(delta)):
+        raise ValueError(f"step edges: t1 = {t1!r} s, delta = {delta!r} s")
+    return [T_FIRST] + [t1 + (k - 1) * m.T_REF + (delta if k >= K1 else 0.0)
+                        for k in range(1, k_last + 1)]
+
+
+def transistor_errors(t_clk, t_ref, k_last):
+    """The transistor loop's realignment errors at CLKOUT (ibrim.measure.realignment_displacements,
+    the latency read on the parked start) of cycles 1 .. k_last, index k - 1 for REF edge k
+    (``t_ref[k]``; t_ref[0] the launch), NaN where a cycle has none; and the cycles from the
+    step's cycle before (K1 - 1) on that hold no error or do not hold N output periods (a list of
+    k). Returns (errors in s, lost)."""
+    latency = measure.start_latency(t_clk, t_ref)
+    t_edge, err, broken = measure.realignment_displacements(t_clk, t_ref, N_OF_BENCH, latency,
+                                                            strict=False)
+    # the transistor's errors of cycles 1 .. k_last (index k - 1 for REF edge k); every
+    # cycle from the step's cycle before on must hold its N periods and its error
+    e_t = np.full(k_last, np.nan)
+    for k in range(1, k_last + 1):
+        i = int(np.argmin(np.abs(t_edge - t_ref[k]))) if t_edge.size else -1
+        if i >= 0 and abs(t_edge[i] - t_ref[k]) < 1e-12:
+            e_t[k - 1] = err[i]
+    lost = [k for k in range(K1 - 1, k_last + 1)
+            if not np.isfinite(e_t[k - 1])
+            or (broken.size and np.min(np.abs(broken - t_ref[k])) < 1e-12)]
+    return e_t, lost
+
+
 def cpu_children():
     """CPU (s, user plus system) of the finished child processes (the ngspice runs)."""
     r = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -325,8 +361,7 @@ def main():
     # realigning edge at coincidence and its step from edge K1 on
     t1, d_r = first_edge_at_coincidence(sp, w_launch)
     steps = {"late": DELTA, "early": -DELTA}
-    edges = {name: [T_FIRST] + [t1 + (k - 1) * m.T_REF + (d if k >= K1 else 0.0)
-                                for k in range(1, k_last + 1)] for name, d in steps.items()}
+    edges = {name: step_edges(t1, k_last, d) for name, d in steps.items()}
     tstop = {name: e[k_last] + 3e-9 for name, e in edges.items()}
     waves = dict(zip(steps, finish_loops(sp, start_loops(
         sp, [(f"loop_{name}", band, code, v0, edges[name], tstop[name]) for name in steps]))))
@@ -354,19 +389,8 @@ def main():
         t_clk = wave.crossings(*wv["clkout"], sp.vdd / 2, "rise")
         if t_ref.size != k_last + 1:
             raise mb.BenchError(f"loop_{name}: {t_ref.size} REF edges, {k_last + 1} placed")
-        latency = measure.start_latency(t_clk, t_ref)
-        t_edge, err, broken = measure.realignment_displacements(t_clk, t_ref, N_OF_BENCH,
-                                                                latency, strict=False)
-        # the transistor's errors of cycles 1 .. k_last (index k - 1 for REF edge k); every
-        # cycle from the step's cycle before on must hold its N periods and its error
-        e_t = np.full(k_last, np.nan)
-        for k in range(1, k_last + 1):
-            i = int(np.argmin(np.abs(t_edge - t_ref[k]))) if t_edge.size else -1
-            if i >= 0 and abs(t_edge[i] - t_ref[k]) < 1e-12:
-                e_t[k - 1] = err[i]
-        lost_all += [f"{name} {k}" for k in range(K1 - 1, k_last + 1)
-                     if not np.isfinite(e_t[k - 1])
-                     or (broken.size and np.min(np.abs(broken - t_ref[k])) < 1e-12)]
+        e_t, lost = transistor_errors(t_clk, t_ref, k_last)
+        lost_all += [f"{name} {k}" for k in lost]
         r = np.diff(t_ref)               # r[k - 1]: the interval that ends with REF edge k
         # 3. the model's response to the same reference intervals, from its lock point
         r_m = np.concatenate(([m.T_REF], r[1:]))
