@@ -2,16 +2,28 @@
 //
 // It holds the start-up sequencer, the binary band search (prescaled ring edges counted over 128
 // reference cycles), the sampler-driven static-offset trim (a one-shot calibration trim, then a
-// slow bang-bang background trim while the loop runs), lock and loss-of-lock detection from the
-// background trim's dither, the register block and standby (gates ring and pump, holds band and
-// trim, isolates the capacitor).
+// slow bang-bang background trim while lock is detected, and at lock a hold of the trim on one
+// code with a periodic one-code probe), lock detection from the background trim's dither, loss
+// of lock from the hold, bounded recalibration, the register block with sticky status, the
+// clock enable of the output buffer, and standby (gates ring and pump, holds band and trim,
+// isolates the capacitor).
 //
 // Ports: inputs clk_ref, rst_n, div32, early, standby, reg_we, reg_addr[3:0], reg_wdata[7:0];
 // outputs reg_rdata[7:0], band[3:0], ratio[1:0], icp[2:0], trim[4:0], ring_en, pump_en, cap_iso,
-// lock, lol, cal_fail, and two more outputs for which the analog blocks get pins:
+// lock, lol, cal_fail, and three more outputs for which the analog blocks get pins:
 //   free_run  high: the select counter holds SEL low, so the ring runs free with no realignment,
 //             and the pump is off (band search).
 //   vc_preset high: VCTRL is tied to its preset voltage, near the middle of the control window.
+//   clk_en    the output buffer's enable (CLKOUT held low while it is low; the buffer
+//             synchronises it to the ring's clock and is reset while the ring is parked). High
+//             only while locked: from the cycle after lock rises, in LOCKED with lock high; it
+//             falls at once (at the same clk_ref edge as lock) at loss of lock, a restart, FAIL
+//             and a standby request, and at the edge that takes a ratio write, one cycle before
+//             the ratio pins change. On a standby request it falls one reference cycle before
+//             ring_en, so that the buffer's synchroniser clocks the low level through before the
+//             ring parks. Low through reset, the band search, the prep, SETTLE, TRIM and
+//             LOCK_DETECT, so that the free-running ring (up to about 1.4 GHz for about 9.5 us)
+//             never reaches the spine.
 //
 // Clocks and crossings
 //   clk_ref: the 100 MHz reference; every register but the edge counter runs on it.
@@ -20,8 +32,13 @@
 //            value crosses into clk_ref through two flops and is decoded there. A window's count is
 //            the difference of two decoded samples taken BS_WIN reference cycles apart, so no edge
 //            is lost and the window is exact to one edge. The counter runs free (no enable): only
-//            differences are used.
-//   rst_n:   asynchronous active-low reset, asserted at once, released through two clk_ref flops.
+//            differences are used. The difference of the decoded sample and the window's start
+//            is registered every cycle (BS_DEC = 1), and the band decision reads that register a
+//            cycle after the window's end, so that the Gray decode and the subtraction sit in
+//            one cycle and the decision in the next.
+//   rst_n:   asynchronous active-low reset, asserted at once (every flop and so every output,
+//            clk_en and ring_en among them, drops at once, with no clock), released through two
+//            clk_ref flops.
 //            The edge counter is reset by rst_n directly: the ring (and so div32) is parked while
 //            rst_n is low and for the RESET state after it, so its release never meets a div32
 //            edge.
@@ -36,14 +53,16 @@
 // settled realignment error rises by one trim step, about 5 ps, per code).
 // EARLY = 1 when the ring's replaced edge came before the reference edge (the error lies above
 // the sampler's threshold).
-// The analog outputs (band, ratio, icp, trim, ring_en, pump_en, cap_iso, free_run, vc_preset)
-// and lock, lol, cal_fail are flops; reg_rdata is a combinational read of reg_addr.
+// The analog outputs (band, ratio, icp, trim, ring_en, pump_en, cap_iso, free_run, vc_preset,
+// clk_en) and lock, lol, cal_fail are flops; reg_rdata is a combinational read of reg_addr.
 //
 // Sequencer (status register bits [7:4]):
 //   0 RESET       RST_CYC cycles; ring parked (ring_en 0), pump off, VCTRL preset.
 //   1 BAND_SEARCH ring free-running at the VCTRL preset (free_run 1, vc_preset 1, pump_en 0).
 //                 SAR over B3..B0, MSB first: each trial band waits BS_WAIT cycles, then DIV32
-//                 edges are counted over BS_WIN = 128 cycles. Target = 4 x N (24, 32, 40).
+//                 edges are counted over BS_WIN = 128 cycles, and the trial is decided BS_DEC + 1
+//                 cycles later (BS_WAIT + BS_WIN + 1 + BS_DEC = 138 cycles a trial). Target =
+//                 4 x N (24, 32, 40).
 //                 Rule: a trial keeps its bit (slower) when count >= target, so the SAR ends on
 //                 the slowest band B whose count reached the target; the trials of B and of B + 1
 //                 are always among those made (B's at its lowest set bit, B + 1's at B's lowest
@@ -51,8 +70,8 @@
 //                 target (ties, B = 0 and B = 15 keep B). The chosen band's count is the one of
 //                 its own trial (the count register); only when the SAR ends on band 0, which no
 //                 trial counted, a fifth window counts it. cal_fail when that count is off the
-//                 target by more than target / 8 (3, 4, 5 edges for N = 6, 8, 10).
-//                 With the band override on, the search is skipped.
+//                 target by more than target / 8 (3, 4, 5 edges for N = 6, 8, 10; FAIL_CAUSE 1).
+//                 With the band override in effect, the search is skipped.
 //   8 PUMP_PREP   before every closing of the loop (after the band search or with the band
 //                 override, and on every wake): ring_en 0 (ring parked, PFD held), cap_iso 0 from
 //                 its first cycle, pump_en 1 from its second, for PREP_CYC = 24 cycles of pump_en
@@ -76,71 +95,126 @@
 //                 code is +15 and EARLY was low in more than half (still pushing up) or -16 and
 //                 high in more than half (still pushing down). With the trim override on, the
 //                 search is skipped: the trim pins carry the TRIM register's code from SETTLE on
-//                 and the background trim starts from it.
-//   4 LOCK_DETECT and 5 LOCKED run the background trim: every BG_PER = 32 cycles, EARLY is voted
+//                 and the background trim starts from it. A trim at an end: FAIL_CAUSE 2.
+//   4 LOCK_DETECT runs the background trim: every BG_PER = 32 cycles (an update), EARLY is voted
 //                 over the last BG_VOTE = 16 of them (the first BG_SETTLE = 16 let the loop settle
 //                 on the last step) and the trim steps one code: down when EARLY was high in more
 //                 than half of the votes, up when it was low in more than half, not at a tie. At
 //                 the sampler's zero the trim so dithers between two adjacent codes, and EARLY
 //                 toggles, with or without noise at the sampler. A step is a reversal when it goes
 //                 the other way from the step before it (a tie between them does not matter).
-//   4 LOCK_DETECT lock rises at the update that makes the LD_REV = 2nd reversal with the trim
+//                 Lock rises at the update that makes the LD_REV = 2nd reversal with the trim
 //                 within one code of an anchor (so after three updates at least: a step, then two
 //                 reversals). The anchor starts as the calibration's code; an update that takes
 //                 the trim more than one code from it makes the code the step came from the
 //                 anchor, and the count of reversals starts again (so a dither over three codes,
 //                 about the middle one, is lock too). No lock within LD_MAX cycles: a new
-//                 calibration, and after CAL_TRIES such time-outs in a row, cal_fail.
-//   5 LOCKED      loss of lock (lol rises, lock falls, a new calibration starts at BAND_SEARCH)
-//                 when (a) WALK_LOL = 4 steps in a row go one way (the trim walked 4 codes, about
-//                 20 ps, with no reversal; an EARLY that holds one value does that within 4
-//                 updates, 128 cycles, so this is also the rule for a long run of one EARLY
-//                 value), or (b) the vote pushes past an end of the trim's range (up at +15 or
-//                 down at -16); the new calibration's trim then ends in cal_fail if the offset is
-//                 still out of range. lol stays high until lock rises again. (A DIV32 count can't
-//                 see a lost lock: with realignment on, the select counter passes exactly N
-//                 output edges a reference cycle.)
+//                 calibration, and after CAL_TRIES such time-outs in a row, cal_fail (FAIL_CAUSE
+//                 3).
+//   5 LOCKED      the hold: the trim stays on a held code h. s is the vote's direction last seen
+//                 at h (up: EARLY low in more than half of the votes; down; none: a tie). At lock,
+//                 h is one of the two codes of the reversal that made lock: the calibration's code
+//                 (TRIM_FOUND) when it is one of them, else the anchor when it is, else the code
+//                 the step went to; s points from h to the other code (so the two straddle the
+//                 sampler's zero). At every update (the same vote as above):
+//                 - on h: a tie does nothing; a vote equal to s advances a counter, and the
+//                   PROBE_PER = 16th such vote makes a probe: the trim steps to h + s for one
+//                   update; a vote against s (the zero has crossed h) sets s to it and probes at
+//                   once; with no s (a tie was last seen), a vote sets s and counts as the first.
+//                   The first vote after the trim came back to h (a return, or a lock on the
+//                   code the lock update stepped to) is taken while the loop still settles from
+//                   the other code, on that code's side of h (BG_SETTLE cycles leave about a
+//                   seventh of a step): a vote against s then does nothing. (Without it a zero
+//                   that lies within that residual of h's offset made the vote after every
+//                   return point back, and the hold walked over three codes every update.)
+//                 - on the probe code h + s: a vote back (against s): the two codes still
+//                   straddle the zero; the trim returns to h and the counter restarts. A vote
+//                   onward (equal to s): the zero has moved; h becomes the probe code and the next
+//                   code is probed at once (a walk, one code an update). A tie: h becomes the
+//                   probe code, with no s, and holds.
+//                 Loss of lock (lol rises, lock and clk_en fall, a new calibration starts at
+//                 BAND_SEARCH) when (a) WALK_LOL = 4 onward votes in a row move h (the trim
+//                 walked 4 codes, about 20 ps, from the code it held), or (b) a probe would go
+//                 past an end of the trim's range (+15 up, -16 down); the new calibration's trim
+//                 then ends in cal_fail if the offset is still out of range. Latency: with the
+//                 vote against s, 1 + WALK_LOL = 5 updates (160 cycles; 6 when the first is the
+//                 vote after a return); with it, up to PROBE_PER + WALK_LOL = 20 updates
+//                 (640 cycles), the first PROBE_PER of them before the probe. (A DIV32 count can't see a lost lock: with realignment on,
+//                 the select counter passes exactly N output edges a reference cycle.)
+//                 Bounded recalibration: a count of loss-of-lock recalibrations that a lock does
+//                 not clear until it has held LOCK_CLR = 65536 cycles (0.66 ms); after
+//                 RECAL_MAX = 3 recalibrations, each lost within that, the next loss of lock ends
+//                 in FAIL with cal_fail (FAIL_CAUSE 4) in place of a recalibration. The count of
+//                 lock-detection time-outs (CAL_TRIES) is cleared at every lock, as before.
 //   6 STANDBY     entered from any state but RESET while standby is high: ring_en 0, pump_en 0,
-//                 cap_iso 1, band and trim held, lock 0, the background trim stopped with its
-//                 history held. On wake (standby low): PUMP_PREP (cap_iso 0, then pump_en 1, the
-//                 ring still parked), then ring_en 1 and LOCK_DETECT, with no band search, when a
-//                 calibration had finished its trim; otherwise a full calibration. After a wake from LOCKED the anchor is
-//                 the held code and the count starts at LD_REV - 1 reversals: one update that
-//                 reverses the held direction and stays within one code gives lock again;
-//                 otherwise the count goes on as in a cold lock detection.
-//   7 FAIL        cal_fail 1, loop closed on the last band and trim (no background trim); left by a
-//                 restart, a ratio write or standby. Every other wait is bounded by a counter.
-//   A restart (control register bit 0, or a valid ratio write) starts a new calibration from
-//   BAND_SEARCH in any state but RESET; in STANDBY it makes the wake do a full calibration.
+//                 cap_iso 1, band and trim held (the pins as they were), lock 0, clk_en 0 at the
+//                 entry and ring_en a cycle later; the background trim and the hold stop as they
+//                 are (an update due in the entry's cycle is not made). On wake (standby low):
+//                 PUMP_PREP (cap_iso 0, then pump_en 1, the ring still parked), then ring_en 1 and
+//                 LOCK_DETECT, with no band search, when a calibration had finished its trim;
+//                 otherwise a full calibration. After a wake from the hold (LOCKED) the trim goes
+//                 back to h at the wake (a probe under way when standby came is dropped), h and s
+//                 are kept, and the first update decides: a vote equal to s or a tie is lock
+//                 again, on h, and the first probe comes at the next update (so the straddle is
+//                 checked within two updates of the prep); a vote against s steps the trim as the
+//                 lock detector does, with h as the anchor and LD_REV - 1 reversals counted, so
+//                 that the next reversal within one code of h is lock; otherwise lock detection
+//                 goes on as in a cold lock.
+//   7 FAIL        cal_fail 1, loop closed on the last band and trim (no background trim), clk_en 0;
+//                 left by a restart, a ratio write or standby. Every other wait is bounded by a
+//                 counter. FAIL_CAUSE gives the cause: 1 band (the band search's count off its
+//                 target), 2 trim (the calibration trim at an end of its range, still pushing),
+//                 3 time-out (no lock within CAL_TRIES lock detections), 4 lock lost
+//                 RECAL_MAX + 1 times.
+//   A restart (control register bit 0, a valid ratio write, or a write that clears BAND_OVR
+//   while the band override is in effect) starts a new calibration from BAND_SEARCH in any state
+//   but RESET; in STANDBY it makes the wake do a full calibration. Every new calibration (the
+//   end of RESET, a restart, a loss of lock, a time-out, a wake to a full calibration) captures
+//   the overrides (BAND_OVR with BAND, TRIM_OVR with TRIM, ICP_OVR with ICP) and the ratio: they
+//   take effect then, not at the write, so that the loop never runs closed on a band, trim or
+//   current changed under it. A restart (bit 0 or a ratio write) clears the count of
+//   recalibrations; lol and cal_fail stay set (sticky status).
 //
-// The background trim's dither moves the static phase offset between two adjacent trim codes,
-// one step (about 5 ps) apart: a square wave of +-2.5 ps about the sampler's zero with a period of
-// 2 x BG_PER = 64 reference cycles (0.64 us) in a noiseless loop.
+// The hold's probe: with nothing moving and no noise, the trim sits on h and steps one code
+// (one trim step, about 5 ps of static phase offset) to h + s for one update (BG_PER = 32
+// reference cycles, 0.32 us) every PROBE_PER + 1 = 17 updates (544 reference cycles, 5.44 us):
+// a pulse of one trim step with a duty of 1/17, a period of 544 reference cycles (a repetition
+// rate of 183.8 kHz) and a width of 32 reference cycles. (It replaced the dither of the first
+// cut, which moved the offset by +-half a step at 1.56 MHz, inside the jitter's 1-50 MHz band.)
 //
 // Timings in reference cycles (clk_ref): RESET 4 (after the 2-cycle reset release);
-// BAND_SEARCH 4 windows of 137 = 548 (5 = 685 when the SAR ends on band 0); PUMP_PREP 25;
+// BAND_SEARCH 4 windows of 138 = 552 (5 = 690 when the SAR ends on band 0); PUMP_PREP 25;
 // SETTLE 64; TRIM 6 votes of 40 = 240; LOCK_DETECT at least 3 updates of 32 = 96 (1 update
 // after a wake from LOCKED); a wake: 2 cycles of the standby synchroniser, PUMP_PREP 25, then
-// LOCK_DETECT. In the logic bench (cocotb against the model) lock rose 953 cycles after rst_n at
-// N = 6, 8 and 10, with a noiseless sampler and with 3 ps rms of noise at it, and 34 cycles after
-// the wake from 100 us of standby.
+// LOCK_DETECT. In the logic bench (cocotb against the model; the run of this revision) lock rose
+// 982 cycles after rst_n at N = 6, 8 and 10 (ibrim.model.sequence_cycles), with a noiseless
+// sampler and with 3 ps rms of noise at it, and 59 cycles after the wake from 100 us of standby.
 //
 // Register map (8-bit, reg_addr[3:0]; writes on clk_ref when reg_we; reads combinational):
-//   0x0 CTRL        RW [0] RESTART (write 1: restart calibration; reads 0), [1] BAND_OVR (use the
-//                      BAND register instead of the band search's band), [2] TRIM_OVR (a
-//                      calibration skips its trim search and starts the trim at the TRIM
-//                      register's code; the background trim runs from there), [3] ICP_OVR (use
-//                      the ICP register instead of the ratio's table current). Reset 0.
+//   0x0 CTRL        RW [0] RESTART (write 1: restart calibration; reads 0), [1] BAND_OVR (a
+//                      calibration uses the BAND register instead of the band search's band),
+//                      [2] TRIM_OVR (a calibration skips its trim search and starts the trim at
+//                      the TRIM register's code; the background trim runs from there),
+//                      [3] ICP_OVR (the ICP register instead of the ratio's table current). Each
+//                      override (with its value register) takes effect at the next calibration's
+//                      start; a write that clears BAND_OVR while it is in effect is a restart.
+//                      Reset 0.
 //   0x1 BAND        RW [3:0] band override value. Reset 0.
 //   0x2 RATIO       RW [1:0] ratio code (a write of 11 is ignored; a valid write restarts
-//                      calibration). Reset 10 (N = 10).
+//                      calibration, and the ratio pins take it at the restart). Reset 10 (N = 10).
 //   0x3 ICP         RW [2:0] pump current override value. Reset 2 (the table's value for N = 10).
 //   0x4 TRIM        RW [4:0] trim start code for TRIM_OVR, two's complement. Reset 0.
-//   0x5 STATUS      RO [0] lock, [1] lol, [2] cal_fail, [3] calibrated, [7:4] state.
+//   0x5 STATUS      RW1C [0] lock (RO), [1] lol, [2] cal_fail (each sticky: set by its event,
+//                      cleared by a write of 1 to its bit; a write of 0 leaves it; an event in
+//                      the cycle of the write sets it), [3] calibrated (RO), [7:4] state (RO).
 //   0x6 BAND_FOUND  RO [3:0] the band that calibration found.
 //   0x7 TRIM_FOUND  RO [4:0] the trim that the calibration trim found (or the TRIM_OVR start).
 //   0x8 COUNT       RO [7:0] DIV32 edges of the chosen band's window in the band search.
-//   0x9 TRIM_NOW    RO [4:0] the trim code on the pins now (the background trim's code).
+//   0x9 TRIM_NOW    RO [4:0] the trim code on the pins now (the background trim's or the hold's).
+//   0xA LOL_COUNT   RW [7:0] losses of lock, saturating at 255; a write of any value clears it.
+//                      Reset 0.
+//   0xB FAIL_CAUSE  RO [2:0] the cause of the last failure: 0 none, 1 band, 2 trim, 3 time-out,
+//                      4 lock lost RECAL_MAX + 1 times (FAIL above). Reset 0.
 //   other addresses read 0; writes to RO or unused addresses are ignored. Registers take writes
 //   from the third clk_ref edge after rst_n rises (the reset release holds them before).
 //
@@ -227,7 +301,8 @@ module ibrim_ctrl (
     output logic       lol,
     output logic       cal_fail,
     output logic       free_run,
-    output logic       vc_preset
+    output logic       vc_preset,
+    output logic       clk_en
 );
   // ---- states
   localparam logic [3:0] S_RESET = 4'd0, S_BAND = 4'd1, S_SETTLE = 4'd2, S_TRIM = 4'd3,
@@ -235,10 +310,14 @@ module ibrim_ctrl (
                          S_PREP = 4'd8;
   // ---- where PUMP_PREP goes when it ends
   localparam logic P_SETTLE = 1'b0, P_WAKE = 1'b1;
+  // ---- causes of a failure (FAIL_CAUSE)
+  localparam logic [2:0] F_NONE = 3'd0, F_BAND = 3'd1, F_TRIM = 3'd2, F_TIMEOUT = 3'd3,
+                         F_LOL = 3'd4;
   // ---- waits, in reference cycles
   localparam int RST_CYC = 4;
   localparam int BS_WAIT = 8;
   localparam int BS_WIN = 128;
+  localparam int BS_DEC = 1;          // the window's count registered before the band decision
   localparam int PREP_CYC = 24;       // pump_en high, ring and PFD held, before ring_en rises
   localparam int SETTLE_CYC = 64;
   localparam int TR_SETTLE = 24;
@@ -248,8 +327,11 @@ module ibrim_ctrl (
   localparam int BG_VOTE = BG_PER - BG_SETTLE;
   localparam int LD_REV = 2;          // lock: reversals within one code of the anchor
   localparam int LD_MAX = 512;
-  localparam int WALK_LOL = 4;        // lol: steps in a row one way
+  localparam int WALK_LOL = 4;        // lol: codes walked in a row one way
+  localparam int PROBE_PER = 16;      // hold: updates voting s between probes
   localparam int CAL_TRIES = 2;
+  localparam int RECAL_MAX = 3;       // lol recalibrations before FAIL, unless a lock held
+  localparam int LOCK_CLR = 65536;    // cycles of a held lock that clear the recalibrations
   // ---- pump current per ratio: [8:6] N = 10, [5:3] N = 8, [2:0] N = 6; chosen by the model bench
   // (bw of 1 to 8 MHz at tt, ss, ff, -40 and 125 C; N = 8 misses 1 MHz at ss, -40 C with any code)
   localparam logic [8:0] ICP_TABLE = {3'd2, 3'd3, 3'd2};
@@ -262,7 +344,8 @@ module ibrim_ctrl (
   // ---- register addresses
   localparam logic [3:0] A_CTRL = 4'h0, A_BAND = 4'h1, A_RATIO = 4'h2, A_ICP = 4'h3,
                          A_TRIM = 4'h4, A_STATUS = 4'h5, A_BAND_FOUND = 4'h6,
-                         A_TRIM_FOUND = 4'h7, A_COUNT = 4'h8, A_TRIM_NOW = 4'h9;
+                         A_TRIM_FOUND = 4'h7, A_COUNT = 4'h8, A_TRIM_NOW = 4'h9,
+                         A_LOL_COUNT = 4'hA, A_FAIL_CAUSE = 4'hB;
 
   // ---- reset release
   logic [1:0] rst_pipe;
@@ -289,6 +372,20 @@ module ibrim_ctrl (
   logic [1:0] r_ratio;
   logic [2:0] r_icp;
   logic [4:0] r_trim;
+  // the overrides as a calibration's start captured them (in effect until the next restart)
+  logic band_ovr_c, trim_ovr_c, icp_ovr_c;
+  logic [3:0] r_band_c;
+  logic [1:0] ratio_c;
+  logic [2:0] r_icp_c;
+  logic [4:0] r_trim_c;
+  // writes that the sequencer acts on
+  logic w_ctrl, w_ratio, w_status, w_lolcnt, w1c_lol, w1c_fail;
+  assign w_ctrl   = reg_we && (reg_addr == A_CTRL);
+  assign w_ratio  = reg_we && (reg_addr == A_RATIO) && (reg_wdata[1:0] != 2'b11);
+  assign w_status = reg_we && (reg_addr == A_STATUS);
+  assign w_lolcnt = reg_we && (reg_addr == A_LOL_COUNT);
+  assign w1c_lol  = w_status && reg_wdata[1];
+  assign w1c_fail = w_status && reg_wdata[2];
 
   always_ff @(posedge clk_ref or negedge rst_i_n)
     if (!rst_i_n) begin
@@ -305,7 +402,9 @@ module ibrim_ctrl (
       if (reg_we) begin
         case (reg_addr)
           A_CTRL: begin
-            restart_req <= reg_wdata[0];
+            // a restart, or the band override cleared while it is in effect (its band is on the
+            // pins with the loop closed: a new calibration searches the band)
+            restart_req <= reg_wdata[0] || (band_ovr_c && !reg_wdata[1]);
             band_ovr    <= reg_wdata[1];
             trim_ovr    <= reg_wdata[2];
             icp_ovr     <= reg_wdata[3];
@@ -323,11 +422,11 @@ module ibrim_ctrl (
       end
     end
 
-  // ---- per-ratio values
+  // ---- per-ratio values (of the ratio on the pins)
   logic [2:0] icp_tab, icp_fast;
   logic [7:0] target, tol;
   always_comb begin
-    case (r_ratio)
+    case (ratio_c)
       2'b00: begin
         icp_tab  = ICP_TABLE[2:0];
         icp_fast = ICP_BAND0[2:0];
@@ -353,21 +452,33 @@ module ibrim_ctrl (
   logic [2:0] sar_bit;
   logic       verify;
   logic [3:0] band_try, band_cal;
-  logic [7:0] cnt_start, c_keep, c_rej, count_found;
+  logic [7:0] cnt_start, win_q, c_keep, c_rej, count_found;
   logic [4:0] u_try, trim_cal;
   logic [4:0] ones, o_keep, o_rej;
-  logic       lock_q, lol_q, cal_fail_q, calibrated;
+  logic       lock_q, lol_q, cal_fail_q, calibrated, clk_en_q;
   logic [1:0] tries;
-  // background trim and its lock detector
+  logic [1:0] recal;         // lol recalibrations not cleared by a held lock
+  logic [15:0] lk_tmr;       // cycles of the present lock (to LOCK_CLR - 1)
+  logic [7:0] lol_cnt;       // lock losses (saturating)
+  logic [2:0] fail_cause;
+  // background trim and its lock detector (LOCK_DETECT)
   logic [4:0] trim_bg;       // the trim code outside TRIM (two's complement)
   logic [4:0] bg_tmr;        // 0 .. BG_PER - 1
   logic [4:0] bg_ones;       // EARLY-high votes of the present update
   logic       has_dir;       // a step has been made since the calibration trim
   logic       last_up;       // direction of the last step (1: up)
-  logic [2:0] walk;          // steps in a row one way (saturating)
+  logic [2:0] walk;          // steps (LOCK_DETECT) or moves of the hold (LOCKED) in a row
   logic [4:0] anchor;        // lock detection: the anchor code
   logic [1:0] nrev;          // reversals within one code of the anchor (saturating)
-  logic       was_locked;    // LOCKED was left for STANDBY (held through standby)
+  // the hold (LOCKED)
+  logic [4:0] hold_h;        // the held code
+  logic       s_up, s_dn;    // s: the vote last seen at the held code (neither: a tie)
+  logic       probing;       // the trim is on the probe code hold_h + s
+  logic [4:0] pcnt;          // updates voting s since the last probe
+  logic       pforce;        // the first probe after a relock comes at the next update
+  logic       hsettle;       // the trim stepped to h at the last update: its vote is settling
+  logic       wake_hold;     // lock detection after a wake from LOCKED: the hold's rule first
+  logic       was_locked;    // STANDBY was entered from the hold (LOCKED, or its wake)
   logic       prep_to;       // PUMP_PREP's next state: P_SETTLE or P_WAKE
   logic       prep_pre;      // PUMP_PREP follows a band search: VCTRL stays on its preset
 
@@ -379,13 +490,15 @@ module ibrim_ctrl (
   logic [4:0] ones_fin, tr_nk, tr_nr, tr_base, tr_bit;
   logic       tr_keep, tr_up, early_maj, early_min;
   logic [4:0] bg_ones_fin, trim_step;
-  logic       bg_upd, bg_vup, bg_vdn, bg_at_max, bg_at_min, bg_pin, bg_sup, bg_sdn, bg_step;
+  logic       bg_upd, bg_vup, bg_vdn, bg_tie, bg_at_max, bg_at_min, bg_sup, bg_sdn, bg_step;
   logic       bg_rev, bg_in, bg_lock;
   logic [2:0] walk_next;
   logic [5:0] bg_diff;
   logic [1:0] nrev_next;
+  logic [4:0] lk_h;
+  logic       lk_up;
   always_comb begin
-    win     = cnt_now - cnt_start;
+    win     = win_q;
     bs_bit  = 4'b0001 << sar_bit;
     bs_keep = (win >= target);
     bs_base = bs_keep ? band_try : (band_try & ~bs_bit);
@@ -415,9 +528,9 @@ module ibrim_ctrl (
     bg_ones_fin = bg_ones + {4'd0, early_s};
     bg_vup      = ({1'b0, bg_ones_fin} < 6'(BG_VOTE / 2));   // EARLY low in more than half
     bg_vdn      = ({1'b0, bg_ones_fin} > 6'(BG_VOTE / 2));   // EARLY high in more than half
+    bg_tie      = !bg_vup && !bg_vdn;
     bg_at_max   = (trim_bg == 5'b01111);
     bg_at_min   = (trim_bg == 5'b10000);
-    bg_pin      = (bg_vup && bg_at_max) || (bg_vdn && bg_at_min);  // pushed past an end
     bg_sup      = bg_vup && !bg_at_max;
     bg_sdn      = bg_vdn && !bg_at_min;
     bg_step     = bg_sup || bg_sdn;
@@ -429,9 +542,99 @@ module ibrim_ctrl (
     bg_in       = (bg_diff == 6'd0) || (bg_diff == 6'd1) || (bg_diff == 6'h3F);
     nrev_next   = (bg_rev && nrev != 2'd3) ? nrev + 2'd1 : nrev;
     bg_lock     = bg_in && (nrev_next >= 2'(LD_REV));
+    // the held code at lock: of the two codes of the reversal that made lock (trim_bg and
+    // trim_step), the calibration's code, else the anchor, else the code on the pins; s points
+    // from it to the other code
+    if (trim_cal == trim_bg || trim_cal == trim_step) lk_h = trim_cal;
+    else if (anchor == trim_bg || anchor == trim_step) lk_h = anchor;
+    else lk_h = trim_step;
+    lk_up = (lk_h == trim_bg) ? bg_sup : !bg_sup;
   end
 
-  // a new calibration; with the band override on it starts at SETTLE (no search, no preset)
+  // the hold's update (LOCKED, at bg_upd): next held code, s, probe, trim and loss of lock
+  logic [4:0] hd_h, hd_trim, hd_pcnt, hd_p, hd_pp;
+  logic       hd_sup, hd_sdn, hd_probing, hd_lol, hd_vs, hd_vop, hd_settle;
+  logic [2:0] hd_walk;
+  logic       h_top, h_bot, p_top, p_bot;
+  always_comb begin
+    hd_vs   = (s_up && bg_vup) || (s_dn && bg_vdn);       // the vote is s
+    hd_vop  = (s_up && bg_vdn) || (s_dn && bg_vup);       // the vote is against s
+    h_top   = (hold_h == 5'b01111);
+    h_bot   = (hold_h == 5'b10000);
+    hd_p    = s_up ? hold_h + 5'd1 : hold_h - 5'd1;       // the probe code h + s
+    p_top   = (hd_p == 5'b01111);
+    p_bot   = (hd_p == 5'b10000);
+    hd_pp   = s_up ? hd_p + 5'd1 : hd_p - 5'd1;           // the code after it
+    hd_h       = hold_h;
+    hd_sup     = s_up;
+    hd_sdn     = s_dn;
+    hd_probing = probing;
+    hd_pcnt    = pcnt;
+    hd_walk    = walk;
+    hd_trim    = trim_bg;
+    hd_lol     = 1'b0;
+    hd_settle  = 1'b0;
+    if (!probing) begin
+      if (hd_vop && hsettle) begin
+        // the first vote after the trim came back to h: the loop is still settling from the
+        // probe code, on its side of h, so a vote against s is not the zero's; nothing
+      end else if (hd_vop || (!s_up && !s_dn && !bg_tie && pforce)) begin
+        // against s (the zero crossed h), or a first direction where a probe is due: s takes
+        // the vote and the trim probes at once
+        hd_sup = bg_vup;
+        hd_sdn = bg_vdn;
+        if ((bg_vup && h_top) || (bg_vdn && h_bot)) hd_lol = 1'b1;
+        else begin
+          hd_trim    = bg_vup ? hold_h + 5'd1 : hold_h - 5'd1;
+          hd_probing = 1'b1;
+          hd_pcnt    = '0;
+          hd_walk    = '0;
+        end
+      end else if (!s_up && !s_dn && !bg_tie) begin
+        // a first direction at h: s takes it, and it is the first of PROBE_PER
+        hd_sup  = bg_vup;
+        hd_sdn  = bg_vdn;
+        hd_pcnt = 5'd1;
+      end else if (hd_vs || (pforce && bg_tie && (s_up || s_dn))) begin
+        if (pforce || hd_pcnt == 5'(PROBE_PER - 1)) begin
+          if ((s_up && h_top) || (s_dn && h_bot)) hd_lol = 1'b1;
+          else begin
+            hd_trim    = hd_p;
+            hd_probing = 1'b1;
+            hd_pcnt    = '0;
+            hd_walk    = '0;
+          end
+        end else hd_pcnt = pcnt + 5'd1;
+      end
+      // a tie at h: nothing
+    end else begin
+      if (hd_vop) begin
+        // back toward h: the two codes straddle the zero; the trim returns to h
+        hd_trim    = hold_h;
+        hd_probing = 1'b0;
+        hd_pcnt    = '0;
+        hd_walk    = '0;
+        hd_settle  = 1'b1;
+      end else if (hd_vs) begin
+        // onward: the zero moved; the probe code is held and the next probe follows at once
+        hd_h    = hd_p;
+        hd_walk = walk + 3'd1;
+        if (walk + 3'd1 >= 3'(WALK_LOL) || (s_up && p_top) || (s_dn && p_bot)) hd_lol = 1'b1;
+        else hd_trim = hd_pp;
+      end else begin
+        // a tie at the probe code: it is the held code
+        hd_h       = hd_p;
+        hd_sup     = 1'b0;
+        hd_sdn     = 1'b0;
+        hd_probing = 1'b0;
+        hd_pcnt    = '0;
+        hd_walk    = '0;
+      end
+    end
+  end
+
+  // a new calibration: the overrides and the ratio are captured; with the band override on it
+  // starts at PUMP_PREP (no search, no preset)
   task automatic go_band();
     state      <= band_ovr ? S_PREP : S_BAND;
     prep_to    <= P_SETTLE;
@@ -441,9 +644,17 @@ module ibrim_ctrl (
     sar_bit    <= 3'd3;
     band_try   <= 4'b1000;
     lock_q     <= 1'b0;
-    cal_fail_q <= 1'b0;
+    clk_en_q   <= 1'b0;
     calibrated <= 1'b0;
     was_locked <= 1'b0;
+    wake_hold  <= 1'b0;
+    band_ovr_c <= band_ovr;
+    trim_ovr_c <= trim_ovr;
+    icp_ovr_c  <= icp_ovr;
+    r_band_c   <= r_band;
+    r_trim_c   <= r_trim;
+    r_icp_c    <= r_icp;
+    ratio_c    <= r_ratio;
   endtask
 
   // the pump's prep, then SETTLE (a calibration) or LOCK_DETECT (a wake)
@@ -481,28 +692,49 @@ module ibrim_ctrl (
     has_dir    <= 1'b0;
     walk       <= '0;
     nrev       <= '0;
+    wake_hold  <= 1'b0;
   endtask
 
-  // lock detection after a wake: the trim and its history as held in standby
+  // lock detection after a wake: after one from the hold, the held code is the anchor with
+  // LD_REV - 1 reversals counted, and the first update takes the hold's rule
   task automatic go_lockdet_wake();
     state   <= S_LOCKDET;
     tmr     <= '0;
     bg_tmr  <= '0;
     bg_ones <= '0;
     if (was_locked) begin
-      anchor <= trim_bg;
-      nrev   <= 2'(LD_REV - 1);
-    end
+      trim_bg   <= hold_h;
+      anchor    <= hold_h;
+      nrev      <= 2'(LD_REV - 1);
+      has_dir   <= 1'b0;
+      walk      <= '0;
+      probing   <= 1'b0;
+      wake_hold <= 1'b1;
+    end else wake_hold <= 1'b0;
     was_locked <= 1'b0;
   endtask
 
-  task automatic go_fail();
+  task automatic go_fail(input logic [2:0] cause);
     state      <= S_FAIL;
     tmr        <= '0;
     lock_q     <= 1'b0;
+    clk_en_q   <= 1'b0;
     cal_fail_q <= 1'b1;
+    fail_cause <= cause;
     calibrated <= 1'b0;
     was_locked <= 1'b0;
+    wake_hold  <= 1'b0;
+  endtask
+
+  // loss of lock: a new calibration, or FAIL after RECAL_MAX recalibrations not cleared
+  task automatic go_lol();
+    lol_q   <= 1'b1;
+    lol_cnt <= w_lolcnt ? 8'd1 : ((lol_cnt == 8'hFF) ? lol_cnt : lol_cnt + 8'd1);
+    if (recal == 2'(RECAL_MAX)) go_fail(F_LOL);
+    else begin
+      recal <= recal + 2'd1;
+      go_band();
+    end
   endtask
 
   always_ff @(posedge clk_ref or negedge rst_i_n)
@@ -514,6 +746,7 @@ module ibrim_ctrl (
       band_try    <= 4'b1000;
       band_cal    <= 4'd0;
       cnt_start   <= '0;
+      win_q       <= '0;
       c_keep      <= '0;
       c_rej       <= '0;
       count_found <= '0;
@@ -525,8 +758,13 @@ module ibrim_ctrl (
       lock_q      <= 1'b0;
       lol_q       <= 1'b0;
       cal_fail_q  <= 1'b0;
+      clk_en_q    <= 1'b0;
       calibrated  <= 1'b0;
       tries       <= '0;
+      recal       <= '0;
+      lk_tmr      <= '0;
+      lol_cnt     <= '0;
+      fail_cause  <= F_NONE;
       trim_bg     <= 5'd0;
       bg_tmr      <= '0;
       bg_ones     <= '0;
@@ -535,21 +773,41 @@ module ibrim_ctrl (
       walk        <= '0;
       anchor      <= 5'd0;
       nrev        <= '0;
+      hold_h      <= 5'd0;
+      s_up        <= 1'b0;
+      s_dn        <= 1'b0;
+      probing     <= 1'b0;
+      pcnt        <= '0;
+      pforce      <= 1'b0;
+      hsettle     <= 1'b0;
+      wake_hold   <= 1'b0;
       was_locked  <= 1'b0;
       prep_to     <= P_SETTLE;
       prep_pre    <= 1'b0;
+      band_ovr_c  <= 1'b0;
+      trim_ovr_c  <= 1'b0;
+      icp_ovr_c   <= 1'b0;
+      r_band_c    <= 4'd0;
+      r_trim_c    <= 5'd0;
+      r_icp_c     <= ICP_TABLE[8:6];
+      ratio_c     <= 2'b10;
     end else begin
-      // the background trim runs in LOCK_DETECT and LOCKED
+      // the band search's window count, registered: the decision reads it a cycle later
+      win_q <= cnt_now - cnt_start;
+      // clk_en: high from the cycle after lock rises; every exit from the hold clears it at once
+      clk_en_q <= (state == S_LOCKED) && lock_q;
+      // sticky status: cleared by a write of 1 (a new event in the same cycle sets it again)
+      if (w1c_lol) lol_q <= 1'b0;
+      if (w1c_fail) cal_fail_q <= 1'b0;
+      if (w_lolcnt) lol_cnt <= '0;
+      // a ratio write: the clock to the spine stops now, before the ratio reaches the pins
+      if (w_ratio) clk_en_q <= 1'b0;
+
+      // the background trim's vote runs in LOCK_DETECT and LOCKED
       if (state == S_LOCKDET || state == S_LOCKED) begin
         if (bg_upd) begin
           bg_tmr  <= '0;
           bg_ones <= '0;
-          trim_bg <= trim_step;
-          walk    <= walk_next;
-          if (bg_step) begin
-            has_dir <= 1'b1;
-            last_up <= bg_sup;
-          end
         end else begin
           bg_tmr <= bg_tmr + 1'b1;
           if (bg_tmr >= 5'(BG_SETTLE)) bg_ones <= bg_ones_fin;
@@ -557,17 +815,15 @@ module ibrim_ctrl (
       end
 
       if (state != S_RESET && state != S_STANDBY && standby_s) begin
-        state  <= S_STANDBY;
-        tmr    <= '0;
-        lock_q <= 1'b0;
-        was_locked <= (state == S_LOCKED);
         // the background trim stops as it is: an update due in this cycle is not made
-        trim_bg <= trim_bg;
-        walk    <= walk;
-        has_dir <= has_dir;
-        last_up <= last_up;
+        state      <= S_STANDBY;
+        tmr        <= '0;
+        lock_q     <= 1'b0;
+        clk_en_q   <= 1'b0;
+        was_locked <= (state == S_LOCKED) || (state == S_LOCKDET && wake_hold);
       end else if (state != S_RESET && restart_req) begin
         tries <= '0;
+        recal <= '0;
         if (state == S_STANDBY) begin
           calibrated <= 1'b0;
           was_locked <= 1'b0;
@@ -578,12 +834,10 @@ module ibrim_ctrl (
           if (tmr == 10'(RST_CYC - 1)) go_band();
           else tmr <= tmr + 1'b1;
 
-          S_BAND:
-          if (band_ovr) go_prep(P_SETTLE, 1'b1);
-          else begin
+          S_BAND: begin
             tmr <= tmr + 1'b1;
             if (tmr == 10'(BS_WAIT)) cnt_start <= cnt_now;
-            if (tmr == 10'(BS_WAIT + BS_WIN)) begin
+            if (tmr == 10'(BS_WAIT + BS_WIN + BS_DEC)) begin
               tmr <= '0;
               if (!verify) begin
                 if (bs_keep) c_keep <= win;
@@ -599,13 +853,13 @@ module ibrim_ctrl (
                   band_try    <= bs_fin;
                   band_cal    <= bs_fin;
                   count_found <= bs_cnt;
-                  if (bs_out) go_fail();
+                  if (bs_out) go_fail(F_BAND);
                   else go_prep(P_SETTLE, 1'b1);
                 end
               end else begin
                 count_found <= win;
                 band_cal    <= band_try;
-                if ((win > target + tol) || (win + tol < target)) go_fail();
+                if ((win > target + tol) || (win + tol < target)) go_fail(F_BAND);
                 else go_prep(P_SETTLE, 1'b1);
               end
             end
@@ -619,15 +873,15 @@ module ibrim_ctrl (
 
           S_SETTLE: begin
             // with TRIM_OVR the loop settles on the TRIM register's code, where its trim starts
-            if (trim_ovr) trim_bg <= r_trim;
+            if (trim_ovr_c) trim_bg <= r_trim_c;
             if (tmr == 10'(SETTLE_CYC - 1)) begin
-              if (trim_ovr) go_lockdet_cal(r_trim);
+              if (trim_ovr_c) go_lockdet_cal(r_trim_c);
               else go_trim();
             end else tmr <= tmr + 1'b1;
           end
 
           S_TRIM:
-          if (trim_ovr) go_lockdet_cal(r_trim);
+          if (trim_ovr_c) go_lockdet_cal(r_trim_c);
           else begin
             tmr <= tmr + 1'b1;
             if (tmr >= 10'(TR_SETTLE)) ones <= ones_fin;
@@ -647,7 +901,8 @@ module ibrim_ctrl (
               end else begin
                 trim_cal <= u_try ^ 5'b10000;  // offset binary to two's complement
                 trim_bg  <= u_try ^ 5'b10000;
-                if ((u_try == 5'd31 && early_min) || (u_try == 5'd0 && early_maj)) go_fail();
+                if ((u_try == 5'd31 && early_min) || (u_try == 5'd0 && early_maj))
+                  go_fail(F_TRIM);
                 else go_lockdet_cal(u_try ^ 5'b10000);
               end
             end
@@ -655,44 +910,94 @@ module ibrim_ctrl (
 
           S_LOCKDET: begin
             tmr <= tmr + 1'b1;
-            if (bg_upd) begin
-              if (bg_in) nrev <= nrev_next;
-              else begin
-                // left the anchor's reach: the code the step came from is the new anchor, and
-                // the count of reversals starts again
-                anchor <= trim_bg;
-                nrev   <= '0;
+            if (bg_upd && wake_hold && (hd_vs || bg_tie)) begin
+              // a wake from the hold: the vote is s or a tie, so h still straddles the zero
+              // with h + s: lock again on h, and the first probe at the next update
+              state     <= S_LOCKED;
+              lock_q    <= 1'b1;
+              lk_tmr    <= '0;
+              probing   <= 1'b0;
+              pcnt      <= '0;
+              walk      <= '0;
+              pforce    <= 1'b1;
+              hsettle   <= 1'b0;
+              wake_hold <= 1'b0;
+            end else if (bg_upd && bg_lock) begin
+              // lock: the hold starts on lk_h, s toward the other code of the reversal
+              state     <= S_LOCKED;
+              lock_q    <= 1'b1;
+              lk_tmr    <= '0;
+              tries     <= '0;
+              trim_bg   <= lk_h;
+              hold_h    <= lk_h;
+              s_up      <= lk_up;
+              s_dn      <= !lk_up;
+              probing   <= 1'b0;
+              pcnt      <= '0;
+              walk      <= '0;
+              pforce    <= 1'b0;
+              hsettle   <= (lk_h != trim_bg);    // the trim steps to h at this update
+              wake_hold <= 1'b0;
+            end else begin
+              if (bg_upd) begin
+                // the dither: one code a step
+                wake_hold <= 1'b0;
+                trim_bg   <= trim_step;
+                walk      <= walk_next;
+                if (bg_step) begin
+                  has_dir <= 1'b1;
+                  last_up <= bg_sup;
+                end
+                if (bg_in) nrev <= nrev_next;
+                else begin
+                  // left the anchor's reach: the code the step came from is the new anchor,
+                  // and the count of reversals starts again
+                  anchor <= trim_bg;
+                  nrev   <= '0;
+                end
               end
-            end
-            if (bg_upd && bg_lock) begin
-              state  <= S_LOCKED;
-              lock_q <= 1'b1;
-              lol_q  <= 1'b0;
-              tries  <= '0;
-            end else if (tmr == 10'(LD_MAX - 1)) begin
-              if (tries == 2'(CAL_TRIES - 1)) go_fail();
-              else begin
-                tries <= tries + 1'b1;
-                go_band();
+              if (tmr == 10'(LD_MAX - 1)) begin
+                if (tries == 2'(CAL_TRIES - 1)) go_fail(F_TIMEOUT);
+                else begin
+                  tries <= tries + 1'b1;
+                  go_band();
+                end
               end
             end
           end
 
-          S_LOCKED:
-          if (bg_upd && (bg_pin || walk_next >= 3'(WALK_LOL))) begin
-            lol_q <= 1'b1;
-            go_band();
+          S_LOCKED: begin
+            // a lock held for LOCK_CLR cycles clears the count of recalibrations
+            if (lk_tmr == 16'(LOCK_CLR - 1)) recal <= '0;
+            else lk_tmr <= lk_tmr + 16'd1;
+            if (bg_upd) begin
+              pforce <= 1'b0;
+              if (hd_lol) go_lol();
+              else begin
+                hold_h  <= hd_h;
+                s_up    <= hd_sup;
+                s_dn    <= hd_sdn;
+                probing <= hd_probing;
+                pcnt    <= hd_pcnt;
+                walk    <= hd_walk;
+                trim_bg <= hd_trim;
+                hsettle <= hd_settle;
+              end
+            end
           end
 
           S_STANDBY:
           if (!standby_s) begin
-            if (calibrated) go_prep(P_WAKE, 1'b0);
-            else go_band();
+            if (calibrated) begin
+              go_prep(P_WAKE, 1'b0);
+              // after the hold, the trim is back on its held code before the pump starts
+              if (was_locked) trim_bg <= hold_h;
+            end else go_band();
           end
 
           S_FAIL: ;
 
-          default: go_fail();
+          default: go_fail(F_NONE);
         endcase
       end
     end
@@ -735,9 +1040,9 @@ module ibrim_ctrl (
       end
       default: ;
     endcase
-    band_n = band_ovr ? r_band : ((state == S_BAND) ? band_try : band_cal);
+    band_n = band_ovr_c ? r_band_c : ((state == S_BAND) ? band_try : band_cal);
     trim_n = (state == S_TRIM) ? (u_try ^ 5'b10000) : trim_bg;
-    icp_n  = icp_ovr ? r_icp
+    icp_n  = icp_ovr_c ? r_icp_c
              : ((band_n == 4'd0 && state != S_RESET && state != S_BAND) ? icp_fast : icp_tab);
   end
 
@@ -762,10 +1067,11 @@ module ibrim_ctrl (
       vc_preset <= vc_preset_n;
     end
 
-  assign ratio    = r_ratio;
+  assign ratio    = ratio_c;
   assign lock     = lock_q;
   assign lol      = lol_q;
   assign cal_fail = cal_fail_q;
+  assign clk_en   = clk_en_q;
 
   // ---- register read (combinational)
   always_comb begin
@@ -780,6 +1086,8 @@ module ibrim_ctrl (
       A_TRIM_FOUND: reg_rdata = {3'd0, trim_cal};
       A_COUNT:      reg_rdata = count_found;
       A_TRIM_NOW:   reg_rdata = {3'd0, trim};
+      A_LOL_COUNT:  reg_rdata = lol_cnt;
+      A_FAIL_CAUSE: reg_rdata = {5'd0, fail_cause};
       default:      reg_rdata = 8'd0;
     endcase
   end

@@ -1,8 +1,13 @@
 // Reset test of ibrim_ctrl (Icarus): every output bit must be 0 or 1 (no X, no Z) while rst_n is
 // low (from the second clk_ref edge on) and for 40 reference cycles after its release, with
-// reg_rdata read at every address. The inputs are held at 0 (div32 still: the ring is parked), and
-// every flop of the RTL starts unknown, as Icarus starts it. Prints the number of output bits that
-// were unknown at one sample or more, as "reset_unknowns = N".
+// reg_rdata read at every address. Every flop of the RTL starts unknown, as Icarus starts it. The
+// inputs toggle while rst_n is low and after its release: div32, early, standby, reg_we,
+// reg_addr and reg_wdata take fixed-seed pseudo-random values (a 32-bit xorshift from a fixed
+// seed, a new value at every falling clk_ref edge; div32 also toggles between clk_ref edges),
+// so that no output is defined only because its inputs were still. After the release each
+// sample reads reg_rdata at every address (reg_addr set by the test for the read, reg_we low
+// for it). Prints the number of output bits that were unknown at one sample or more, as
+// "reset_unknowns = N".
 `timescale 1ns / 1ps
 module reset_tb;
   logic clk_ref = 1'b0, rst_n = 1'b0, div32 = 1'b0, early = 1'b0, standby = 1'b0;
@@ -14,16 +19,40 @@ module reset_tb;
   logic [1:0] ratio;
   logic [2:0] icp;
   logic [4:0] trim;
-  logic ring_en, pump_en, cap_iso, lock, lol, cal_fail, free_run, vc_preset;
+  logic ring_en, pump_en, cap_iso, lock, lol, cal_fail, free_run, vc_preset, clk_en;
 
   ibrim_ctrl dut (.*);
 
   always #5 clk_ref = ~clk_ref;
+  // div32 toggles on its own (about 37 MHz), asynchronous to clk_ref
+  always #13.37 div32 = ~div32;
 
-  localparam int NB = 8 + 4 + 2 + 3 + 5 + 8;
+  localparam int NB = 8 + 4 + 2 + 3 + 5 + 9;
   logic [NB-1:0] outs, seen;
   assign outs = {reg_rdata, band, ratio, icp, trim, ring_en, pump_en, cap_iso, lock, lol,
-                 cal_fail, free_run, vc_preset};
+                 cal_fail, free_run, vc_preset, clk_en};
+
+  // fixed-seed pseudo-random inputs (xorshift32)
+  logic [31:0] rng = 32'h1BAD_5EED;
+  function automatic logic [31:0] xorshift(input logic [31:0] x);
+    x = x ^ (x << 13);
+    x = x ^ (x >> 17);
+    x = x ^ (x << 5);
+    return x;
+  endfunction
+  bit drive = 1'b1;          // the random drive of the bus (off while a sample reads it)
+  int toggles = 0;
+  always @(negedge clk_ref) begin
+    rng = xorshift(rng);
+    early   <= rng[0];
+    standby <= rng[1] & rng[2];     // a quarter of the cycles
+    if (drive) begin
+      reg_we    <= rng[3];
+      reg_addr  <= rng[7:4];
+      reg_wdata <= rng[15:8];
+    end
+    toggles++;
+  end
 
   int samples = 0;
   task automatic sample();
@@ -37,22 +66,38 @@ module reset_tb;
     seen = '0;
     repeat (2) @(posedge clk_ref);
     #1;
-    for (int a = 0; a < 16; a++) begin
-      reg_addr = a[3:0];
+    // rst_n low: the outputs with the bus toggling, then with it read at every address
+    repeat (8) begin
+      @(posedge clk_ref);
       #1 sample();
     end
+    drive = 1'b0;
+    @(posedge clk_ref);
+    #1 reg_we = 1'b0;
+    for (int a = 0; a < 16; a++) begin
+      reg_addr = a[3:0];
+      #0.2 sample();
+    end
+    drive = 1'b1;
     @(negedge clk_ref) rst_n = 1'b1;
     repeat (40) begin
+      // a cycle of random writes and inputs, then a read of every address
+      @(posedge clk_ref);
+      #1 sample();
+      drive = 1'b0;
       @(negedge clk_ref);
+      #0.1 reg_we = 1'b0;
       for (int a = 0; a < 16; a++) begin
         reg_addr = a[3:0];
         #0.1 sample();
       end
+      drive = 1'b1;
     end
     n = 0;
     for (int i = 0; i < NB; i++) if (seen[i]) n++;
-    $display("reset test: %0d samples of %0d output bits", samples, NB);
-    if (n != 0) $display("reset test: unknown bits (bit order reg_rdata..vc_preset) %b", seen);
+    $display("reset test: %0d samples of %0d output bits, %0d input changes", samples, NB,
+             toggles);
+    if (n != 0) $display("reset test: unknown bits (bit order reg_rdata..clk_en) %b", seen);
     $display("reset_unknowns = %0d", n);
     $display("reset test done");
     $finish;

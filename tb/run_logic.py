@@ -27,8 +27,9 @@ TOP = "ibrim_ctrl"
 TEST_MODULE = "test_ibrim_ctrl"
 # every case of the bench: a case absent from the results is an error, never a pass
 CASES = ["cold_lock_n6", "cold_lock_n8", "cold_lock_n10", "standby_wake", "pump_prep", "loss_of_lock",
-         "registers", "cal_fail_band", "cal_fail_trim", "lock_detect_bounded", "trim_dither",
-         "trim_drift", "cold_lock_noise", "trim_nearest", "count_window", "lock_rules"]
+         "registers", "cal_fail_band", "cal_fail_trim", "lock_detect_bounded", "trim_hold",
+         "trim_drift", "cold_lock_noise", "trim_nearest", "count_window", "lock_rules",
+         "recal_bounded", "overrides_restart", "clk_en_gate", "standby_droop", "standby_update"]
 
 
 def fail(msg):

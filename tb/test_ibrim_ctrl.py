@@ -37,7 +37,9 @@ HOT = m.read_ring_table(ROOT / "tests/cases/ring_tt_temp_125.txt")
 S_RESET, S_BAND, S_SETTLE, S_TRIM, S_LOCKDET, S_LOCKED, S_STANDBY, S_FAIL, S_PREP = range(9)
 # register addresses
 (A_CTRL, A_BAND, A_RATIO, A_ICP, A_TRIM, A_STATUS, A_BAND_FOUND, A_TRIM_FOUND, A_COUNT,
- A_TRIM_NOW) = range(10)
+ A_TRIM_NOW, A_LOL_COUNT, A_FAIL_CAUSE) = range(12)
+# causes of a failure (FAIL_CAUSE)
+F_NONE, F_BAND, F_TRIM, F_TIMEOUT, F_LOL = range(5)
 ICP_FOR_RATIO = {0: 2, 1: 3, 2: 2}     # the logic's table (ICP_TABLE, chosen with the model bench)
 ICP_BAND0_FOR_RATIO = {0: 5, 1: 7, 2: 5}   # on band 0000 with the loop closed (ICP_BAND0)
 
@@ -47,9 +49,21 @@ def icp_expected(ratio_code, band):
     return (ICP_BAND0_FOR_RATIO if band == 0 else ICP_FOR_RATIO)[ratio_code]
 RATIO_CODE = {6: 0, 8: 1, 10: 2}
 
-# the logic's timing, as its header states it (reference cycles)
+# the logic's timing, as its header states it (reference cycles); the rules' constants read from
+# the RTL's localparams, so that a bound derived from them follows the design
+_K = {name: int(v) for name, v in
+      m._LOCALPARAM.findall((ROOT / "rtl" / "ibrim_ctrl.sv").read_text())}
 BS_WAIT, BS_WIN = 8, 128
+BS_DEC = 1                # the band decision reads the window's count a cycle later
+WINDOW = BS_WAIT + BS_WIN + 1 + BS_DEC     # cycles of one band-search trial (138)
 BG_PER = 32
+PROBE_PER = _K["PROBE_PER"]   # the hold: updates voting s between probes (16)
+WALK_LOL = _K["WALK_LOL"]     # codes walked in a row that are loss of lock (4)
+RECAL_MAX = _K["RECAL_MAX"]   # lol recalibrations before FAIL (3)
+LD_MAX = _K["LD_MAX"]         # the lock detector's time-out (512)
+PROBE_CYC = (PROBE_PER + 1) * BG_PER   # a probe's period in the hold, noiseless (544)
+assert (BS_WAIT, BS_WIN, BS_DEC, BG_PER) == (_K["BS_WAIT"], _K["BS_WIN"], _K["BS_DEC"],
+                                             _K["BG_PER"]), "the RTL's timing moved"
 PREP_CYC = 24             # PUMP_PREP: cycles of pump_en before ring_en rises
 PREP = PREP_CYC + 1       # cycles of PUMP_PREP in the state register
 
@@ -72,7 +86,8 @@ class Bench:
         self.dut = dut
         self.loop = m.Loop(table, e_pfd=e_pfd, sampler_offset=s_off, noise_rms=noise,
                            seed=seed, droop=droop, drift=drift)
-        self.early_force = early_force     # None, or cycle -> EARLY driven in place of the model's
+        # None, or cycle -> EARLY driven in place of the model's (None from it: the model's)
+        self.early_force = early_force
         self.cycle = 0
         self.trace = []
         self.div_x = 0.0          # share of the present DIV32 half period gone
@@ -100,6 +115,7 @@ class Bench:
         while _running:
             _running.pop().cancel()
         d.rst_n.value = 0
+        self.reset_clk_en = []    # clk_en at the falling edges while rst_n is low (after the first)
         d.div32.value = 0
         d.early.value = 0
         d.standby.value = 0
@@ -107,8 +123,10 @@ class Bench:
         d.reg_addr.value = 0
         d.reg_wdata.value = 0
         _running.append(Clock(d.clk_ref, T_REF_PS, unit="ps").start())
-        for _ in range(3):
+        for i in range(3):
             await FallingEdge(d.clk_ref)
+            if i > 0:
+                self.reset_clk_en.append(str(d.clk_en.value))
         d.rst_n.value = 1
         _running.append(cocotb.start_soon(self._plant()))
         for _ in range(3):
@@ -131,10 +149,12 @@ class Bench:
             self.fall_ps[self.cycle] = t_fall
             c = self.outputs()
             cy = self.loop.step(c)
-            early = cy.early if self.early_force is None else self.early_force(self.cycle)
+            forced = None if self.early_force is None else self.early_force(self.cycle)
+            early = cy.early if forced is None else forced
             d.early.value = early
             self.trace.append(dict(cycle=self.cycle, e=cy.e, early=early, v=cy.v, c=c,
                                    state=int(d.state.value), lock=int(d.lock.value),
+                                   clk_en=int(d.clk_en.value),
                                    lol=int(d.lol.value), cal_fail=int(d.cal_fail.value),
                                    e_pfd=self.loop.e_pfd))
             # DIV32 toggles until the next falling edge
@@ -302,6 +322,25 @@ def check_prep(b, label, after, preset):
     return c_prep, c_en
 
 
+def check_clk_en_lock(b, label, t0, t_end):
+    """clk_en over a calibration from cycle t0 to t_end: low in every state before lock (reset,
+    band search, prep, settle, trim, lock detection) and high from the cycle after lock rose on,
+    while lock holds. Returns the cycle at which lock rose (None if it did not)."""
+    c_lock = first_cycle(b, t0, lambda x: x["lock"] == 1)
+    if not b.check(c_lock is not None and c_lock <= t_end, f"{label}: no lock for clk_en"):
+        return None
+    early_on = [x["cycle"] for x in b.trace if t0 <= x["cycle"] <= c_lock and x["clk_en"]]
+    b.check(not early_on, f"{label}: clk_en high before lock (cycles {early_on[:3]}, lock at "
+            f"{c_lock}), states {sorted({x['state'] for x in b.trace if x['cycle'] in early_on})}")
+    held = [x for x in b.trace if c_lock + 1 <= x["cycle"] <= t_end]
+    off = [x["cycle"] for x in held if x["lock"] and not x["clk_en"]]
+    b.check(bool(held) and not off, f"{label}: clk_en low while locked from the cycle after "
+            f"lock rose at {c_lock} (cycles {off[:3]})")
+    on_unlocked = [x["cycle"] for x in held if x["clk_en"] and not x["lock"]]
+    b.check(not on_unlocked, f"{label}: clk_en high with lock low (cycles {on_unlocked[:3]})")
+    return c_lock
+
+
 def state_entries(b, t0):
     return [(x["cycle"] - t0, x["state"]) for i, x in enumerate(b.trace)
             if x["cycle"] > t0 and i > 0 and x["state"] != b.trace[i - 1]["state"]]
@@ -321,11 +360,12 @@ async def check_count(b, label, band, t0):
     return cnt, exact, short
 
 
-async def check_cold_lock(b, n, label, t0=None):
+async def check_cold_lock(b, n, label, t0=None, lol_set=False, icp_ovr=None):
     """From a calibration's start (cycle t0, default now): lock within the bound, band and trim
     as the model expects, the realignment error at lock within one trim step of the sampler's
     offset, COUNT equal to the chosen band's window count edge by edge, the registers as the
-    pins."""
+    pins. ``lol_set``: lol is expected set (sticky, from a loss of lock before); ``icp_ovr``: the
+    ICP register's code in effect in place of the table's."""
     t0 = b.cycle if t0 is None else t0
     k = await b.wait_for(lambda: lock_now(b), COLD_LOCK_BOUND - (b.cycle - t0))
     if not b.check(k is not None, f"{label}: no lock within {COLD_LOCK_BOUND} cycles"):
@@ -362,9 +402,12 @@ async def check_cold_lock(b, n, label, t0=None):
             f"{label}: COUNT {cnt}, model's preset count of band {band} is {counts[band]:.2f}")
     b.dut._log.info("%s: COUNT %d, window count %s (127 cycles: %s)", label, cnt, exact, short)
     st = await b.read(A_STATUS)
-    b.check(st == (S_LOCKED << 4) | 0b1001, f"{label}: STATUS {st:#04x}, expected locked 0x59")
+    want = (S_LOCKED << 4) | 0b1001 | (0b0010 if lol_set else 0)
+    b.check(st == want, f"{label}: STATUS {st:#04x}, expected locked {want:#04x}")
     b.check(int(b.dut.ratio.value) == RATIO_CODE[n], f"{label}: ratio pins")
-    b.check(int(b.dut.icp.value) == icp_expected(RATIO_CODE[n], band), f"{label}: icp pins")
+    icp_want = icp_expected(RATIO_CODE[n], band) if icp_ovr is None else icp_ovr
+    b.check(int(b.dut.icp.value) == icp_want, f"{label}: icp pins {int(b.dut.icp.value)}, "
+            f"expected {icp_want}")
     return t_lock
 
 
@@ -382,6 +425,7 @@ async def cold_lock_case(dut, n, runs):
             await b.cycles(600)
             b.check(not b.seen_since(t1, lambda x: x["lock"] == 0 or x["lol"] == 1),
                     f"N = {n}, {temp} C: lock fell or lol rose within 600 cycles of lock")
+            check_clk_en_lock(b, f"N = {n}, {temp} C", 1, b.cycle - 1)
         times.append(t)
         dut._log.info("N = %d, %s C: cold lock in %s reference cycles", n, temp, t)
         b.done()
@@ -432,6 +476,12 @@ async def standby_wake(dut):
                              or not x["c"].cap_iso), "standby: gates held for 100 us")
     b.check(not b.seen_since(t_sb, lambda x: x["c"].band != band0 or
                              (x["c"].trim & 0x1F) != trim0), "standby: band and trim held")
+    # clk_en falls first, the ring parks one cycle later
+    c_clk = first_cycle(b, t_sb, lambda x: not x["clk_en"])
+    c_park = first_cycle(b, t_sb, lambda x: not x["c"].ring_en)
+    b.check(None not in (c_clk, c_park) and c_park == c_clk + 1,
+            f"standby: clk_en fell at cycle {c_clk}, ring_en at {c_park}: not one cycle before")
+    b.check(not b.seen_since(c_clk, lambda x: x["clk_en"]), "standby: clk_en high in standby")
     dut.standby.value = 0
     t_wake = b.cycle
     k = await b.wait_for(lambda: lock_now(b), RELOCK_BOUND)
@@ -458,13 +508,20 @@ async def standby_wake(dut):
     b.check(not b.seen_since(t_wake, lambda x: x["c"].free_run or x["c"].vc_preset
                              or x["state"] in (S_BAND, S_TRIM)), "wake: a band search or trim ran")
     b.check(int(dut.band.value) == band0, "wake: band changed")
-    # the background trim resumes: it dithers within one code of the held code (from the cycle
-    # after the one that showed lock: the plant's record of that cycle may come after it)
+    # the hold resumes on the held code, and its first probe comes at the update after the
+    # relock: one code off for one update, then back (from the cycle after the one that showed
+    # lock: the plant's record of that cycle may come after it)
     t_l = b.cycle + 1
     await b.cycles(300)
     trims = [signed5(x["c"].trim & 0x1F) for x in b.since(t_l)]
-    b.check(max(abs(t - signed5(trim0)) for t in trims) <= 1 and len(set(trims)) == 2,
-            f"wake: trim {sorted(set(trims))} after relock, held code {signed5(trim0)}")
+    off = [i for i, t in enumerate(trims) if t != signed5(trim0)]
+    b.check(max(abs(t - signed5(trim0)) for t in trims) <= 1 and len(set(trims)) == 2
+            and len(off) == BG_PER and off[-1] - off[0] == BG_PER - 1
+            and BG_PER - 2 <= off[0] <= BG_PER + 2,
+            f"wake: trim {sorted(set(trims))} after relock, held code {signed5(trim0)}; "
+            f"{len(off)} cycles off it, from {off[:1]} cycles after the relock (the probe: "
+            f"{BG_PER} cycles from the next update)")
+    check_clk_en_lock(b, "wake", t_wake, b.cycle - 1)
     b.check(not b.seen_since(t_l, lambda x: x["lock"] == 0 or x["lol"] == 1),
             "wake: lock fell or lol rose within 300 cycles of relock")
     if prep is not None:
@@ -532,46 +589,101 @@ async def pump_prep(dut):
     b2.done()
 
 
+async def first_probe(b, label, bound):
+    """After lock: waits for the hold's probe (the trim pins one code off the held code) and its
+    return; returns (held code, probe direction s as +1 or -1, the cycle of the return), or
+    None."""
+    d = b.dut
+    h = signed5(int(d.trim.value))
+    k = await b.wait_for(lambda: signed5(int(d.trim.value)) != h, bound)
+    if not b.check(k is not None, f"{label}: no probe within {bound} cycles of lock"):
+        return None
+    p = signed5(int(d.trim.value))
+    k = await b.wait_for(lambda: signed5(int(d.trim.value)) != p, 2 * BG_PER)
+    if not b.check(k is not None and abs(p - h) == 1 and signed5(int(d.trim.value)) == h,
+                   f"{label}: the probe from {h} to {p} did not return to {h} within "
+                   f"{2 * BG_PER} cycles"):
+        return None
+    return h, p - h, b.cycle
+
+
 @cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
 async def loss_of_lock(dut):
-    """N = 8, 125 C: the ring jumps 40 % faster (beyond what VCTRL can take back); lol rises,
-    lock falls, the band search runs again and the loop locks on a slower band; lol falls at the
-    new lock."""
-    b = Bench(dut, HOT, e_pfd=-12 * PS, seed=301)
-    await b.start()
-    await b.write(A_RATIO, RATIO_CODE[8])
-    if await check_cold_lock(b, 8, "before the jump", t0=0) is None:
+    """N = 8, 125 C: the ring jumps 40 % faster, and in a second run 40 % slower (each beyond
+    what VCTRL can take back), just after a probe of the hold returned (its counter at 0). The
+    vote then goes one way: against the hold's s, it probes at the second update (the first,
+    right after the return, is the settling vote that does nothing) and walks, lol at the
+    (2 + WALK_LOL)th update; with s, it probes at the PROBE_PER-th and walks, lol at the
+    (PROBE_PER + WALK_LOL)th (the hold's loss-of-lock latency). lol with the trim WALK_LOL codes
+    from the held code, lock and clk_en low at once, a new band search, lock again on a slower
+    (faster) band; lol stays high (sticky) until written 1 to clear, and LOL_COUNT counts it.
+    The two runs must cover both directions against s."""
+    seen = set()
+    for scale, seed, slower_band in ((1.4, 301, True), (0.6, 302, False)):
+        label = f"ring x {scale}"
+        b = Bench(dut, HOT, e_pfd=-12 * PS, seed=seed)
+        await b.start()
+        await b.write(A_RATIO, RATIO_CODE[8])
+        if await check_cold_lock(b, 8, f"{label}: before the jump", t0=0) is None:
+            b.done()
+        band0 = int(dut.band.value)
+        pr = await first_probe(b, label, PROBE_CYC + BG_PER)
+        if pr is None:
+            b.done()
+        h, s_dir, t_ret = pr
+        b.loop.ring_scale = scale
+        t_jump = b.cycle
+        bound = (PROBE_PER + WALK_LOL) * BG_PER + 8
+        k = await b.wait_for(lambda: int(dut.lol.value) == 1, bound + 8)
+        if b.check(k is not None, f"{label}: lol did not rise within {bound + 8} cycles of "
+                   "the jump"):
+            t_lol = b.cycle
+            await b.cycles(2)                 # the trim pins show the last update a cycle later
+            trim_l = signed5(int(dut.trim.value))
+            w_dir = 1 if trim_l > h else -1
+            with_s = (w_dir == s_dir)
+            seen.add(with_s)
+            # the jump comes just after a return to h, whose first vote against s is settling
+            # and does nothing: against s, the probe comes at the second update
+            n_upd = (2 + WALK_LOL) if not with_s else (PROBE_PER + WALK_LOL)
+            dut._log.info("%s: held code %d, s %+d; the vote went %+d (%s s): lol %d cycles "
+                          "after the jump (%d updates by the rule), trim %d at lol", label, h,
+                          s_dir, w_dir, "with" if with_s else "against", t_lol - t_jump,
+                          n_upd, trim_l)
+            b.check((n_upd - 1) * BG_PER <= t_lol - t_jump <= n_upd * BG_PER + 8,
+                    f"{label}: lol {t_lol - t_jump} cycles after the jump, the hold's rule "
+                    f"({'with' if with_s else 'against'} s) gives {n_upd} updates")
+            b.check(trim_l - h == WALK_LOL * w_dir,
+                    f"{label}: lol with the trim at {trim_l}, held code {h}: not {WALK_LOL} "
+                    "codes from it")
+            by = {x["cycle"]: x for x in b.trace}
+            c1 = first_cycle(b, t_jump, lambda x: x["lol"] == 1)
+            b.check(c1 is not None and by[c1]["lock"] == 0 and by[c1]["clk_en"] == 0
+                    and by[c1 - 1]["clk_en"] == 1 and by[c1 - 1]["lock"] == 1,
+                    f"{label}: lock and clk_en did not fall with lol's rise")
+            b.check(not b.seen_since(t_jump, lambda x: x["lol"] == 1 and x["lock"] == 1),
+                    f"{label}: lock and lol high together before the new lock")
+            await b.cycles(1)
+            b.check(int(dut.free_run.value) == 1, f"{label}: no band search after lol")
+            t = await check_cold_lock(b, 8, f"{label}: after the jump", t0=t_lol, lol_set=True)
+            if t is not None:
+                dut._log.info("%s: lock again %d cycles after lol", label, t)
+                band1 = int(dut.band.value)
+                b.check(band1 > band0 if slower_band else band1 < band0,
+                        f"{label}: new band {band1}, before {band0}")
+                # sticky lol: held through the new lock, a write of 0 leaves it, of 1 clears it
+                b.check(int(dut.lol.value) == 1, f"{label}: lol fell at the new lock")
+                b.check((await b.read(A_LOL_COUNT)) == 1, f"{label}: LOL_COUNT not 1")
+                await b.write(A_STATUS, 0x00)
+                b.check(int(dut.lol.value) == 1, f"{label}: a write of 0 cleared lol")
+                await b.write(A_STATUS, 0x02)
+                b.check(int(dut.lol.value) == 0 and (await b.read(A_STATUS)) & 0x02 == 0,
+                        f"{label}: a write of 1 to STATUS bit 1 did not clear lol")
+                b.check(int(dut.lock.value) == 1, f"{label}: clearing lol dropped lock")
+                await b.write(A_LOL_COUNT, 0x5A)
+                b.check((await b.read(A_LOL_COUNT)) == 0, f"{label}: LOL_COUNT not cleared")
         b.done()
-    band0 = int(dut.band.value)
-    await b.cycles(100)
-    trim0 = signed5(int(dut.trim.value))
-    b.loop.ring_scale = 1.4
-    t_jump = b.cycle
-    k = await b.wait_for(lambda: int(dut.lol.value) == 1, 400)
-    if b.check(k is not None, "lol did not rise within 400 cycles of the jump"):
-        t_lol = b.cycle
-        await b.cycles(2)                    # the trim pins show the last update a cycle later
-        trim_l = signed5(int(dut.trim.value))
-        dut._log.info("lol %d cycles after the jump; trim %d before, %d at lol", t_lol - t_jump,
-                      trim0, trim_l)
-        # by the walk rule: EARLY stays high, the trim steps down every update, and the fourth
-        # step down in a row is lol (three or four updates after the jump)
-        b.check(t_lol - t_jump <= 4 * BG_PER + 8,
-                f"lol {t_lol - t_jump} cycles after the jump, more than four updates")
-        b.check(trim0 - trim_l in (3, 4),
-                f"lol with the trim at {trim_l}, from {trim0} before the jump: not three or four "
-                "codes down")
-        b.check(int(dut.lock.value) == 0, "lock still high with lol")
-        b.check(not b.seen_since(t_jump, lambda x: x["lol"] == 1 and x["lock"] == 1),
-                "lock and lol high together")
-        await b.cycles(1)
-        b.check(int(dut.free_run.value) == 1, "no band search after lol")
-        t = await check_cold_lock(b, 8, "after the jump", t0=t_lol)
-        if t is not None:
-            dut._log.info("lock again %d cycles after lol", t)
-            b.check(int(dut.lol.value) == 0, "lol still high after the new lock")
-            b.check(int(dut.band.value) > band0, "the new band is not slower")
-    b.done()
+    assert seen == {True, False}, f"the jumps covered with s: {seen}, not both directions"
 
 
 @cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
@@ -581,11 +693,11 @@ async def registers(dut):
     await b.start()
     await b.cycles(1)
     reset_vals = {A_CTRL: 0, A_BAND: 0, A_RATIO: 2, A_ICP: 2, A_TRIM: 0, A_BAND_FOUND: 0,
-                  A_TRIM_FOUND: 0, A_COUNT: 0, A_TRIM_NOW: 0}
+                  A_TRIM_FOUND: 0, A_COUNT: 0, A_TRIM_NOW: 0, A_LOL_COUNT: 0, A_FAIL_CAUSE: 0}
     for a, v in reset_vals.items():
         r = await b.read(a)
         b.check(r == v, f"reset value of register {a}: {r:#04x}, expected {v:#04x}")
-    for a in range(10, 16):
+    for a in range(12, 16):
         b.check((await b.read(a)) == 0, f"unused address {a} reads non-zero")
     b.check(int(dut.ratio.value) == 2 and int(dut.icp.value) == 2, "reset ratio 10 and icp 2")
     # read-write registers
@@ -601,15 +713,22 @@ async def registers(dut):
         b.check(int(dut.icp.value) == ICP_FOR_RATIO[code], f"icp pins from the table, ratio {code}")
     await b.write(A_RATIO, 3)
     b.check((await b.read(A_RATIO)) == 2, "a write of ratio 11 is not ignored")
+    # the overrides take effect at a restart: written during the band search, nothing changes
+    band_b, icp_b = int(dut.band.value), int(dut.icp.value)
     await b.write(A_CTRL, 0x0E)
-    t_ovr = b.cycle
     b.check((await b.read(A_CTRL)) == 0x0E, "CTRL overrides read back")
+    await b.cycles(20)
+    b.check(int(dut.state.value) == S_BAND and int(dut.icp.value) == icp_b
+            and int(dut.band.value) != 5,
+            f"overrides without a restart: state {int(dut.state.value)}, band "
+            f"{int(dut.band.value)} (was {band_b}), icp {int(dut.icp.value)} (was {icp_b})")
+    await b.write(A_CTRL, 0x0F)
+    t_ovr = b.cycle
     await b.cycles(2)
-    b.check(int(dut.band.value) == 5, "BAND_OVR: band pins not the BAND register")
-    b.check(int(dut.icp.value) == 7, "ICP_OVR: icp pins not the ICP register")
-    # BAND_OVR ends the band search (the pump's prep, then SETTLE); TRIM_OVR: no trim search,
-    # the trim starts at the
-    # TRIM register's code
+    b.check(int(dut.band.value) == 5, "BAND_OVR: band pins not the BAND register at the restart")
+    b.check(int(dut.icp.value) == 7, "ICP_OVR: icp pins not the ICP register at the restart")
+    # BAND_OVR: no band search (the pump's prep, then SETTLE); TRIM_OVR: no trim search, the
+    # trim starts at the TRIM register's code
     k = await b.wait_for(lambda: int(dut.state.value) == S_LOCKDET, PREP + 64 + 8)
     if b.check(k is not None, f"overrides: no LOCK_DETECT within {PREP + 72} cycles of BAND_OVR, "
                "TRIM_OVR"):
@@ -619,13 +738,13 @@ async def registers(dut):
                 "TRIM_OVR: TRIM_FOUND is not the start code")
         b.check(not b.seen_since(t_ovr, lambda x: x["state"] == S_TRIM),
                 "TRIM_OVR: the trim search ran")
-    for a in (A_STATUS, A_BAND_FOUND, A_TRIM_FOUND, A_COUNT, A_TRIM_NOW, 10, 15):
+    for a in (A_STATUS, A_BAND_FOUND, A_TRIM_FOUND, A_COUNT, A_TRIM_NOW, A_FAIL_CAUSE, 12, 15):
         before = await b.read(a)
         await b.write(a, 0x5A)
         after = await b.read(a)
         b.check(after == before or a in (A_STATUS, A_TRIM_NOW),
                 f"read-only register {a} changed by a write")
-        b.check(a not in (10, 15) or after == 0, f"unused address {a} reads {after:#04x}")
+        b.check(a not in (12, 15) or after == 0, f"unused address {a} reads {after:#04x}")
     # restart with the overrides set to the model's band and trim: no search, lock, the trim
     # starts at the register and dithers within one code of it
     bands, _ = b.expected_bands(10)
@@ -641,7 +760,7 @@ async def registers(dut):
                        or x["state"] == S_TRIM)
     b.check(not bad, "overrides: band search or trim ran" +
             (f" (cycle {bad[0]['cycle']}, state {bad[0]['state']}, t0 {t0})" if bad else ""))
-    b.check(not b.seen_since(t0 + 2, lambda x: x["c"].band != band_m),
+    b.check(not b.seen_since(t0 + 3, lambda x: x["c"].band != band_m),
             "overrides: band pins left the BAND register")
     settle = [x for i, x in enumerate(b.trace) if x["cycle"] >= t0 and i >= 2
               and all(y["state"] == S_SETTLE for y in b.trace[i - 2:i + 1])]
@@ -663,7 +782,7 @@ async def registers(dut):
     b.done()
 
 
-async def fail_run(b, n, label, bound, expect_band=None, expect_trim=None, t0=None):
+async def fail_run(b, n, label, bound, cause, expect_band=None, expect_trim=None, t0=None):
     t0 = b.cycle if t0 is None else t0
     k = await b.wait_for(lambda: int(b.dut.cal_fail.value) == 1, bound - (b.cycle - t0))
     if not b.check(k is not None, f"{label}: no cal_fail within {bound} cycles"):
@@ -673,6 +792,9 @@ async def fail_run(b, n, label, bound, expect_band=None, expect_trim=None, t0=No
     st = await b.read(A_STATUS)
     b.check(st >> 4 == S_FAIL and st & 0b0101 == 0b0100,
             f"{label}: STATUS {st:#04x}, expected FAIL with cal_fail, no lock")
+    fc = await b.read(A_FAIL_CAUSE)
+    b.check(fc == cause, f"{label}: FAIL_CAUSE {fc}, expected {cause}")
+    b.check(int(b.dut.clk_en.value) == 0, f"{label}: clk_en high in FAIL")
     if expect_band is not None:
         b.check(int(b.dut.band.value) == expect_band, f"{label}: band {int(b.dut.band.value)}")
     if expect_trim is not None:
@@ -685,8 +807,15 @@ async def fail_run(b, n, label, bound, expect_band=None, expect_trim=None, t0=No
     b.check(len({x["c"].trim for x in b.since(t_f)}) == 1, f"{label}: trim moved in FAIL")
     await b.write(A_CTRL, 0x01)
     await b.cycles(3)
-    b.check(int(b.dut.cal_fail.value) == 0 and (await b.read(A_STATUS)) >> 4 == S_BAND,
+    b.check((await b.read(A_STATUS)) >> 4 == S_BAND,
             f"{label}: restart did not start a new calibration")
+    # cal_fail is sticky: a restart and a write of 0 leave it, a write of 1 to bit 2 clears it
+    b.check(int(b.dut.cal_fail.value) == 1, f"{label}: the restart cleared cal_fail")
+    await b.write(A_STATUS, 0x00)
+    b.check(int(b.dut.cal_fail.value) == 1, f"{label}: a write of 0 cleared cal_fail")
+    await b.write(A_STATUS, 0x04)
+    b.check(int(b.dut.cal_fail.value) == 0 and (await b.read(A_STATUS)) & 0x04 == 0,
+            f"{label}: a write of 1 to STATUS bit 2 did not clear cal_fail")
     k = await b.wait_for(lambda: int(b.dut.cal_fail.value) == 1, bound)
     b.check(k is not None, f"{label}: no cal_fail again after the restart")
 
@@ -701,7 +830,7 @@ async def cal_fail_band(dut):
     b = Bench(dut, COLD, seed=501)
     b.loop.ring_scale = 0.5
     await b.start()
-    await fail_run(b, 10, "ring too slow", FAIL_BOUND, expect_band=0, t0=0)
+    await fail_run(b, 10, "ring too slow", FAIL_BOUND, F_BAND, expect_band=0, t0=0)
     b.done()
     b = Bench(dut, COLD, seed=503)
     b.loop.ring_scale = 33 / m.preset_count(COLD, 0)
@@ -724,7 +853,7 @@ async def cal_fail_band(dut):
     b.loop.ring_scale = 2.0
     await b.start()
     await b.write(A_RATIO, RATIO_CODE[6])
-    await fail_run(b, 6, "ring too fast", FAIL_BOUND, expect_band=15, t0=0)
+    await fail_run(b, 6, "ring too fast", FAIL_BOUND, F_BAND, expect_band=15, t0=0)
     b.done()
 
 
@@ -735,8 +864,8 @@ async def cal_fail_trim(dut):
     for e_pfd, t_end, seed in ((120 * PS, -16, 601), (-110 * PS, 15, 602)):
         b = Bench(dut, COLD, e_pfd=e_pfd, seed=seed)
         await b.start()
-        await fail_run(b, 10, f"offset {e_pfd / PS:+.0f} ps", COLD_LOCK_BOUND, expect_trim=t_end,
-                       t0=0)
+        await fail_run(b, 10, f"offset {e_pfd / PS:+.0f} ps", COLD_LOCK_BOUND, F_TRIM,
+                       expect_trim=t_end, t0=0)
         b.done()
 
 
@@ -748,7 +877,7 @@ async def lock_detect_bounded(dut):
     does not. The lock detector times out, recalibrates once and ends in cal_fail."""
     b = Bench(dut, COLD, e_pfd=36 * PS, seed=701, early_force=lambda k: k & 1)
     await b.start()
-    bound = 2 * (6 + 548 + PREP + 64 + 240 + 512) + 16
+    bound = 2 * (6 + 4 * WINDOW + PREP + 64 + 240 + LD_MAX) + 16
     k = await b.wait_for(lambda: int(dut.cal_fail.value) == 1, bound - b.cycle)
     b.check(k is not None, f"no cal_fail within {bound} cycles")
     b.check(not b.seen_since(0, lambda x: x["lock"] == 1), "lock rose with EARLY toggling")
@@ -760,70 +889,96 @@ async def lock_detect_bounded(dut):
             "lock detection: the trim was not held at +15 (ties must not step)")
     if k is not None:
         dut._log.info("EARLY toggling every cycle: cal_fail after %d cycles", b.cycle)
+        fc = await b.read(A_FAIL_CAUSE)
+        b.check(fc == F_TIMEOUT, f"FAIL_CAUSE {fc}, expected {F_TIMEOUT} (time-out)")
     b.done()
 
 
+def off_runs(trims, h):
+    """Runs of the trim off the held code h: [(index of the first cycle, length, code)]."""
+    runs, i = [], 0
+    while i < len(trims):
+        if trims[i] != h:
+            j = i
+            while j < len(trims) and trims[j] == trims[i]:
+                j += 1
+            runs.append((i, j - i, trims[i]))
+            i = j
+        else:
+            i += 1
+    return runs
+
+
 @cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
-async def trim_dither(dut):
-    """N = 8, 125 C, noiseless: for 2000 cycles after lock the trim stays within one code of
-    TRIM_FOUND and toggles between two adjacent codes, one update every 32 cycles at most; EARLY
-    toggles; the error stays between the two codes' offsets."""
+async def trim_hold(dut):
+    """The hold at lock (it replaced the background trim's dither in LOCKED; the case was
+    trim_dither). N = 8, 125 C, noiseless: after lock the trim stays on one code, TRIM_FOUND's
+    (the calibration's code, one of the two codes of the dither that made lock), except one-update
+    probes to the other code of the straddle: each BG_PER cycles long and returning, the first
+    PROBE_PER updates after lock, then exactly every PROBE_PER + 1 updates (PROBE_CYC cycles);
+    EARLY holds one value at the held code and takes the other in each probe (two toggles a
+    probe, inside it and the settling after it); the error stays between the two codes' offsets;
+    lock and clk_en held, no lol."""
     b = Bench(dut, HOT, e_pfd=-12 * PS, seed=801)
     await b.start()
     await b.write(A_RATIO, RATIO_CODE[8])
-    if await check_cold_lock(b, 8, "dither", t0=0) is None:
+    if await check_cold_lock(b, 8, "hold", t0=0) is None:
         b.done()
     found = signed5(await b.read(A_TRIM_FOUND))
+    c_lock = first_cycle(b, 0, lambda x: x["lock"] == 1)
     t_l = b.cycle
-    await b.cycles(2000)
-    tr = b.since(t_l)
+    n_probe = 5
+    # to the middle of the hold after the n_probe-th probe
+    await b.cycles(PROBE_PER * BG_PER + (n_probe - 1) * PROBE_CYC + BG_PER + PROBE_CYC // 2
+                   - (t_l - c_lock))
+    tr = b.since(c_lock + 2)           # the pins show the lock update's code a cycle after it
     trims = [x["c"].trim for x in tr]
-    codes = sorted(set(trims))
-    b.check(all(abs(t - found) <= 1 for t in trims),
-            f"dither: trim took {codes}, TRIM_FOUND {found}")
-    b.check(len(codes) == 2 and codes[1] - codes[0] == 1,
-            f"dither: trim took {codes}, not two adjacent codes")
-    changes = [i for i in range(1, len(trims)) if trims[i] != trims[i - 1]]
-    gaps = [changes[i] - changes[i - 1] for i in range(1, len(changes))]
-    b.check(len(changes) >= 2000 // (2 * BG_PER), f"dither: {len(changes)} trim changes in 2000 "
-            f"cycles, expected at least {2000 // (2 * BG_PER)}")
-    b.check(bool(gaps) and min(gaps) >= BG_PER, f"dither: trim changes {min(gaps or [0])} "
-            f"cycles apart, less than the update period {BG_PER}")
+    h = max(set(trims), key=trims.count)
+    b.check(h == found, f"hold: held code {h}, TRIM_FOUND {found}")
+    runs = off_runs(trims, h)
+    codes = sorted({c for _, _, c in runs})
+    b.check(len(codes) == 1 and abs(codes[0] - h) == 1,
+            f"hold: probes to {codes}, held code {h}: not one adjacent code")
+    b.check(len(runs) == n_probe, f"hold: {len(runs)} probes, expected {n_probe}")
+    b.check(all(n == BG_PER for _, n, _ in runs),
+            f"hold: probe lengths {[n for _, n, _ in runs]}, not {BG_PER} cycles each")
+    starts = [tr[i]["cycle"] for i, _, _ in runs]
+    gaps = [starts[k] - starts[k - 1] for k in range(1, len(starts))]
+    b.check(bool(gaps) and all(g == PROBE_CYC for g in gaps),
+            f"hold: probes {gaps} cycles apart, not every {PROBE_CYC} (PROBE_PER + 1 updates)")
+    b.check(bool(starts) and abs(starts[0] - c_lock - PROBE_PER * BG_PER) <= 2,
+            f"hold: the first probe {starts[:1]} cycles, lock at {c_lock}: not PROBE_PER "
+            "updates after it")
+    # EARLY: one value on the held code, the other in each probe
     early = [x["early"] for x in tr]
-    toggles = sum(1 for i in range(1, len(early)) if early[i] != early[i - 1])
-    runs, r = [], 1
-    for i in range(1, len(early)):
-        if early[i] == early[i - 1]:
-            r += 1
-        else:
-            runs.append(r)
-            r = 1
-    runs.append(r)
-    b.check(toggles >= 2000 // (2 * BG_PER), f"dither: EARLY toggled {toggles} times")
-    b.check(max(runs) <= 2 * BG_PER, f"dither: EARLY held one value for {max(runs)} cycles")
-    b.check(not any(x["lock"] == 0 or x["lol"] == 1 for x in tr), "dither: lock fell or lol rose")
-    lo = m.e_offset(b.loop.e_pfd, codes[0])
-    hi = m.e_offset(b.loop.e_pfd, codes[-1])
+    tog = [k for k in range(1, len(early)) if early[k] != early[k - 1]]
+    in_probe = all(any(i <= k < i + BG_PER + 16 for i, _, _ in runs) for k in tog)
+    b.check(len(tog) == 2 * len(runs) and in_probe,
+            f"hold: EARLY toggled {len(tog)} times (at {tog[:6]}), probes from {starts[:3]}: "
+            "not twice a probe, inside it and its settling")
+    b.check(not any(x["lock"] == 0 or x["lol"] == 1 or x["clk_en"] == 0 for x in tr),
+            "hold: lock or clk_en fell or lol rose")
+    lo = m.e_offset(b.loop.e_pfd, min(h, *codes))
+    hi = m.e_offset(b.loop.e_pfd, max(h, *codes))
     es = [x["e"] for x in tr]
     b.check(all(lo - 0.5 * PS <= e <= hi + 0.5 * PS for e in es),
-            f"dither: error {min(es) / PS:.2f} .. {max(es) / PS:.2f} ps, offsets of the codes "
+            f"hold: error {min(es) / PS:.2f} .. {max(es) / PS:.2f} ps, offsets of the codes "
             f"{lo / PS:.2f} and {hi / PS:.2f} ps")
-    mean = {c: sum(x["e"] for x in tr if x["c"].trim == c) / max(1, trims.count(c))
-            for c in codes}
-    dut._log.info("dither: codes %s, %d trim changes (gaps %d..%d cycles), EARLY toggled %d "
-                  "times (longest run %d), error %.2f .. %.2f ps, mean error per code %s ps",
-                  codes, len(changes), min(gaps or [0]), max(gaps or [0]), toggles, max(runs),
-                  min(es) / PS, max(es) / PS, {c: round(v / PS, 2) for c, v in mean.items()})
+    dut._log.info("hold: held code %d (TRIM_FOUND %d), probes to %s at %s cycles after lock "
+                  "(gaps %s), EARLY toggled %d times, error %.2f .. %.2f ps", h, found, codes,
+                  [c - c_lock for c in starts], gaps, len(tog), min(es) / PS, max(es) / PS)
     b.done()
 
 
 @cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
 async def trim_drift(dut):
     """N = 10, -40 C, noiseless, the PFD and pump offset drifting at +1 ps per 100 cycles: the
-    background trim follows it down for 2500 cycles after lock with lock held and no lol, the
-    error within one trim step of the sampler offset. Then the offset runs past the trim's range:
-    the vote pushes below -16, lol rises and a new calibration starts; its trim ends at -16 still
-    pushing, cal_fail."""
+    hold follows it down for 2500 cycles after lock with lock held and no lol. By the hold's
+    rule the held code lags the sampler's zero by at most one code plus the drift over a probe's
+    period ((PROBE_PER + 1) BG_PER cycles): the error stays within that lag (and 0.5 ps of
+    settling) of the sampler offset, and the trim's move within it (and the probe's code) of the
+    offset's. Then the offset runs past the trim's range: a probe past -16, lol rises and a new
+    calibration starts; its trim ends at -16 still pushing, cal_fail."""
     b = Bench(dut, COLD, e_pfd=42 * PS, seed=901, drift=0.01 * PS)
     await b.start()
     if await check_cold_lock(b, 10, "drift", t0=0) is None:
@@ -836,17 +991,21 @@ async def trim_drift(dut):
             "drift: lock fell or lol rose while the trim could follow")
     trim_e = signed5(int(dut.trim.value))
     want = 2500 * 0.01 * PS / m.TRIM_STEP                    # codes the offset moved
-    b.check(abs((trim_l - trim_e) - want) <= 1.5,
-            f"drift: trim went from {trim_l} to {trim_e}, the offset moved {want:.1f} codes")
+    lag = m.TRIM_STEP + b.loop.drift * (PROBE_CYC + 2 * BG_PER)   # the hold's lag (s)
+    b.check(abs((trim_l - trim_e) - want) <= lag / m.TRIM_STEP + 1,
+            f"drift: trim went from {trim_l} to {trim_e}, the offset moved {want:.1f} codes "
+            f"(bound: the lag {lag / m.TRIM_STEP:.2f} codes and the probe's code)")
     trims = [x["c"].trim for x in tr]
     b.check(all(abs(trims[i] - trims[i - 1]) <= 1 for i in range(1, len(trims))),
             "drift: the trim jumped")
     es = [x["e"] for x in tr]
-    b.check(all(abs(e - b.loop.sampler_offset) <= m.TRIM_STEP + 0.5 * PS for e in es),
-            f"drift: error {min(es) / PS:.2f} .. {max(es) / PS:.2f} ps while following")
+    b.check(all(abs(e - b.loop.sampler_offset) <= lag + 0.5 * PS for e in es),
+            f"drift: error {min(es) / PS:.2f} .. {max(es) / PS:.2f} ps while following, the "
+            f"hold's lag {lag / PS:.2f} ps")
     early = [x["early"] for x in tr]
     toggles = sum(1 for i in range(1, len(early)) if early[i] != early[i - 1])
-    b.check(toggles >= 2500 // (4 * BG_PER), f"drift: EARLY toggled {toggles} times")
+    b.check(toggles >= 2 * (2500 // PROBE_CYC), f"drift: EARLY toggled {toggles} times, fewer "
+            f"than twice a probe's period")
     dut._log.info("drift: trim %d -> %d over 2500 cycles (offset %.1f codes), EARLY toggled %d "
                   "times, error %.2f .. %.2f ps", trim_l, trim_e, want, toggles,
                   min(es) / PS, max(es) / PS)
@@ -858,13 +1017,15 @@ async def trim_drift(dut):
         b.check(pushed[-2]["c"].trim == -16, f"drift: lol with the trim at {pushed[-2]['c'].trim}"
                 ", not at the end -16")
         # the offset at -16 passes the sampler's threshold at cycle t_x; from a few cycles on
-        # (the loop's lag is drift / beta, about 0.05 ps) EARLY is high at -16, and the next
-        # update or the one after pushes past the end; an update just before t_x may too, when
-        # the error, settling from -15, is still above the threshold in its votes
+        # (the loop's lag is drift / beta, about 0.05 ps) EARLY is high at -16: held on -16
+        # (s up), the next vote is against s and probes past the end at once; held on -15
+        # (s down), the probe to -16 comes within PROBE_PER updates of the last return, and the
+        # vote onward there probes past the end; an update just before t_x may act too, when
+        # the error, settling, is still above the threshold in its votes
         t_x = next((x["cycle"] for x in b.trace if x["cycle"] > t_l and x["e_pfd"]
                     + m.TRIM_MIN * m.TRIM_STEP > b.loop.sampler_offset), None)
         t_lolc = pushed[-1]["cycle"]
-        b.check(t_x is not None and t_x - BG_PER <= t_lolc <= t_x + 2 * BG_PER + 16,
+        b.check(t_x is not None and t_x - BG_PER <= t_lolc <= t_x + PROBE_CYC + 2 * BG_PER + 16,
                 f"drift: lol at cycle {t_lolc}, the offset passed the end of the trim's reach at "
                 f"cycle {t_x}")
         dut._log.info("drift: lol at cycle %d, the offset passed the trim's reach at cycle %s",
@@ -876,6 +1037,8 @@ async def trim_drift(dut):
         b.check(k is not None, "drift: no cal_fail after lol with the offset out of range")
         if k is not None:
             b.check(signed5(int(dut.trim.value)) == -16, "drift: cal_fail with the trim not -16")
+            fc = await b.read(A_FAIL_CAUSE)
+            b.check(fc == F_TRIM, f"drift: FAIL_CAUSE {fc}, expected {F_TRIM} (trim)")
             dut._log.info("drift: cal_fail %d cycles after lol", b.cycle - t_lol)
     b.done()
 
@@ -926,10 +1089,13 @@ async def trim_nearest(dut):
 @cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
 async def count_window(dut):
     """COUNT edge by edge on a plant chosen so that the chosen band's window holds a DIV32
-    edge in its 128th cycle (N = 8, the 125 C table): 128 and 127 cycles give different counts
-    there, and COUNT must be the 128-cycle one. The case checks that its plant has that
-    property; without it, it fails."""
+    edge in its 128th cycle (N = 8, the 125 C table, the ring 0.2 % slow): 128 and 127 cycles
+    give different counts there, and COUNT must be the 128-cycle one. The case checks that its
+    plant has that property; without it, it fails."""
     b = Bench(dut, HOT, e_pfd=-12 * PS, seed=1201)
+    # the ring 0.2 % slow: with trials of 138 cycles the unscaled table's window no longer holds
+    # an edge in its 128th cycle (31 edges in both); at x 0.998 it does (31 and 30)
+    b.loop.ring_scale = 0.998
     await b.start()
     await b.write(A_RATIO, RATIO_CODE[8])
     k = await b.wait_for(lambda: int(dut.state.value) == S_SETTLE, FAIL_BOUND)
@@ -1012,47 +1178,365 @@ async def script_run(dut, label, start, votes, extra=0):
 
 @cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
 async def lock_rules(dut):
-    """The background trim's lock and loss-of-lock rules, update by update, with a scripted
-    sampler (N = 10, band and trim start from the registers)."""
+    """The lock detector's rules and the hold's, update by update, with a scripted sampler
+    (N = 10, band and trim start from the registers, trim start 0 unless stated). Lock detection
+    as the first cut's; at lock the hold takes the calibration's code (the start code here) when
+    it is one of the two codes of the reversal that made lock, else the anchor, with s toward
+    the other code; then a vote against s probes at once, the PROBE_PER-th vote equal to s
+    probes, a vote back at the probe code returns, a vote onward moves the held code and probes
+    the next one (WALK_LOL moves in a row: lol), a tie at the probe code holds it with s = 0, a
+    probe past an end of the range is lol."""
     b, c_e, tr, lk, ll = await script_run(dut, "dither", 0, "UDU")
-    b.check(tr == [1, 0, 1] and lk == 2 and ll is None,
-            f"dither U D U: trim {tr}, lock at update {lk}, expected [1, 0, 1] and lock at 2")
+    b.check(tr == [1, 0, 0] and lk == 2 and ll is None,
+            f"dither U D U: trim {tr}, lock at update {lk}, expected [1, 0, 0] and lock at 2 "
+            "(held on the start code 0)")
     b.done()
     b, c_e, tr, lk, ll = await script_run(dut, "three codes", 0, "UUDDUUDD")
-    b.check(tr == [1, 2, 1, 0, 1, 2, 1, 0] and lk == 4 and ll is None,
+    b.check(tr == [1, 2, 1, 0, 0, 0, -1, -2] and lk == 4 and ll is None,
             f"three codes: trim {tr}, lock at update {lk}, lol {ll}; expected lock at 4 "
-            "(anchor 1 from the second update)")
+            "(anchor 1 from the second update), held on 0 with s up, then a vote against s "
+            "probing -1 and one onward moving to -1 and probing -2")
     b.done()
     b, c_e, tr, lk, ll = await script_run(dut, "wide", 0, "UDDDUD")
-    b.check(tr == [1, 0, -1, -2, -1, -2] and lk == 5,
+    b.check(tr == [1, 0, -1, -2, -1, -1] and lk == 5,
             f"wide: trim {tr}, lock at update {lk}; expected lock at 5 (the reversal at update 1 "
-            "is lost when the trim leaves the anchor 0; anchor -1 from update 3)")
+            "is lost when the trim leaves the anchor 0; anchor -1 from update 3), held on the "
+            "anchor -1")
     b.done()
     b, c_e, tr, lk, ll = await script_run(dut, "ties", 0, "UTDTU")
-    b.check(tr == [1, 1, 0, 0, 1] and lk == 4,
-            f"ties: trim {tr}, lock at update {lk}, expected [1, 1, 0, 0, 1] and lock at 4")
+    b.check(tr == [1, 1, 0, 0, 0] and lk == 4,
+            f"ties: trim {tr}, lock at update {lk}, expected [1, 1, 0, 0, 0] and lock at 4")
     b.done()
     b, c_e, tr, lk, ll = await script_run(dut, "walk", 0, "U" * 14, extra=2)
     b.check(tr[:14] == list(range(1, 15)) and lk is None,
             f"walk: trim {tr}, lock at update {lk}; expected 1 .. 14 and no lock")
     if c_e is not None:
         left = [x["cycle"] for x in b.since(c_e) if x["state"] != S_LOCKDET]
-        b.check(bool(left) and left[0] == c_e + 512,
-                f"walk: lock detection left at cycle {left[:1]}, expected {c_e + 512} "
-                "(its time-out of 512 cycles)")
+        b.check(bool(left) and left[0] == c_e + LD_MAX,
+                f"walk: lock detection left at cycle {left[:1]}, expected {c_e + LD_MAX} "
+                "(its time-out)")
     b.done()
-    b, c_e, tr, lk, ll = await script_run(dut, "walk away", 0, "UDU" + "DU" + "DDDD")
-    b.check(lk == 2 and ll == 8 and tr[:8] == [1, 0, 1, 0, 1, 0, -1, -2],
-            f"walk away: trim {tr}, lock at {lk}, lol at {ll}; expected lock at 2 and lol at 8 "
-            "(the fourth step down in a row)")
+    votes = "UDU" + "U" * PROBE_PER + "D" + "UUU"
+    want = [1, 0, 0] + [0] * (PROBE_PER - 1) + [1, 0] + [0, 0, 0]
+    b, c_e, tr, lk, ll = await script_run(dut, "probe", 0, votes)
+    b.check(tr == want and lk == 2 and ll is None,
+            f"probe: trim {tr}, lock at {lk}, lol at {ll}; expected {want}: the probe at the "
+            f"PROBE_PER-th vote equal to s, back at the next")
+    b.done()
+    votes = "UDU" + "U" * PROBE_PER + "D" + "DD"
+    want = [1, 0, 0] + [0] * (PROBE_PER - 1) + [1, 0] + [0, -1]
+    b, c_e, tr, lk, ll = await script_run(dut, "settling", 0, votes)
+    b.check(tr == want and lk == 2 and ll is None,
+            f"settling: trim {tr}, lock at {lk}, lol at {ll}; expected {want}: the first vote "
+            "after the return, against s, does nothing; the second probes at once")
+    b.done()
+    b, c_e, tr, lk, ll = await script_run(dut, "walk away", 0, "UDU" + "D" + "DDDD")
+    b.check(lk == 2 and ll == 7 and tr[:7] == [1, 0, 0, -1, -2, -3, -4],
+            f"walk away: trim {tr}, lock at {lk}, lol at {ll}; expected lock at 2, the probe "
+            f"at once against s, then lol at 7 (the {WALK_LOL}th move in a row)")
     if ll is not None:
-        b.check(tr[8] == -3, f"walk away: trim at lol {tr[8]}, expected -3")
-        b.check(bool(b.seen_since(c_e + BG_PER * 9 + 1,
+        b.check(tr[7] == -4, f"walk away: trim at lol {tr[7]}, expected -4")
+        b.check(bool(b.seen_since(c_e + BG_PER * 8 + 1,
                                   lambda x: x["state"] in (S_BAND, S_SETTLE))),
                 "walk away: no new calibration after lol")
     b.done()
-    b, c_e, tr, lk, ll = await script_run(dut, "end", 14, "UDU" + "DU" + "U")
-    b.check(lk == 2 and ll == 5 and tr[:5] == [15, 14, 15, 14, 15],
-            f"end: trim {tr}, lock at {lk}, lol at {ll}; expected lock at 2 and lol at 5 (the "
-            "vote pushing past +15)")
+    b, c_e, tr, lk, ll = await script_run(dut, "tie at the probe", 0, "UDU" + "DTTTUD")
+    b.check(lk == 2 and ll is None and tr == [1, 0, 0, -1, -1, -1, -1, -1, -2],
+            f"tie at the probe: trim {tr}, lock at {lk}, lol at {ll}; expected the probe code "
+            "-1 held after the tie, s taken from the next vote, a probe at once against it")
     b.done()
+    votes = "UDU" + "U" * PROBE_PER + "U"
+    want = [15, 14, 14] + [14] * (PROBE_PER - 1) + [15]
+    b, c_e, tr, lk, ll = await script_run(dut, "end", 14, votes)
+    b.check(lk == 2 and ll == len(votes) - 1 and tr[:len(want)] == want,
+            f"end: trim {tr}, lock at {lk}, lol at {ll}; expected lock at 2, held on 14, the "
+            f"probe to 15 at update {len(want) - 1} and lol at {len(votes) - 1} (the next probe "
+            "past +15)")
+    b.done()
+
+
+class LoseLock:
+    """EARLY forced high (the vote pushes the trim down) from ``holds[i]`` cycles after the
+    (i + 1)-th rise of lock (the last entry for every later one) until lock falls; the model's
+    EARLY otherwise."""
+
+    def __init__(self, dut, holds):
+        self.dut = dut
+        self.holds = holds
+        self.locks = 0
+        self.since = None
+
+    def __call__(self, cycle):
+        if int(self.dut.lock.value):
+            if self.since is None:
+                self.since = cycle
+                self.locks += 1
+            if cycle - self.since >= self.holds[min(self.locks, len(self.holds)) - 1]:
+                return 1
+            return None
+        self.since = None
+        return None
+
+
+@cocotb.test(timeout_time=2000, timeout_unit="us")
+async def recal_bounded(dut):
+    """Bounded recalibration (N = 10, -40 C): EARLY forced high 100 cycles after every lock, so
+    every lock is lost (lol) within LOCK_CLR cycles: after RECAL_MAX recalibrations the next loss
+    of lock ends in FAIL with cal_fail, FAIL_CAUSE 4, LOL_COUNT RECAL_MAX + 1 and exactly
+    RECAL_MAX band searches after the first. Then the two sides of LOCK_CLR: with the last lock
+    held LOCK_CLR / 2 cycles before it is lost, FAIL as well; held LOCK_CLR + 4 updates, the
+    count was cleared and the loss of lock recalibrates (no cal_fail)."""
+    lock_clr = _K["LOCK_CLR"]
+    for holds, fails, label in (([100], True, "every lock lost after 100 cycles"),
+                                ([100] * RECAL_MAX + [lock_clr // 2], True,
+                                 f"the last lock held {lock_clr // 2} cycles"),
+                                ([100] * RECAL_MAX + [lock_clr + 4 * BG_PER], False,
+                                 f"the last lock held {lock_clr + 4 * BG_PER} cycles")):
+        force = LoseLock(dut, holds)
+        b = Bench(dut, COLD, e_pfd=36 * PS, seed=1501, early_force=force)
+        await b.start()
+        bound = (RECAL_MAX + 1) * (COLD_LOCK_BOUND + 100 + (PROBE_PER + WALK_LOL + 1) * BG_PER) \
+            + holds[-1]
+        if fails:
+            k = await b.wait_for(lambda: int(dut.cal_fail.value) == 1, bound)
+            if b.check(k is not None, f"{label}: no cal_fail within {bound} cycles"):
+                await b.cycles(2)
+                st = await b.read(A_STATUS)
+                fc = await b.read(A_FAIL_CAUSE)
+                n_lol = await b.read(A_LOL_COUNT)
+                searches = sum(1 for i in range(1, len(b.trace)) if b.trace[i]["state"] == S_BAND
+                               and b.trace[i - 1]["state"] != S_BAND)
+                locks = sum(1 for i in range(1, len(b.trace)) if b.trace[i]["lock"]
+                            and not b.trace[i - 1]["lock"])
+                b.check(st >> 4 == S_FAIL and st & 0b0111 == 0b0110,
+                        f"{label}: STATUS {st:#04x}, expected FAIL with lol and cal_fail")
+                b.check(fc == F_LOL, f"{label}: FAIL_CAUSE {fc}, expected {F_LOL}")
+                b.check(n_lol == RECAL_MAX + 1, f"{label}: LOL_COUNT {n_lol}")
+                b.check(searches == 1 + RECAL_MAX and locks == RECAL_MAX + 1,
+                        f"{label}: {searches} band searches and {locks} locks, expected "
+                        f"{1 + RECAL_MAX} and {RECAL_MAX + 1}")
+                dut._log.info("%s: cal_fail at cycle %d after %d locks and %d recalibrations",
+                              label, b.cycle, locks, searches - 1)
+        else:
+            k = await b.wait_for(lambda: force.locks == RECAL_MAX + 2, bound + COLD_LOCK_BOUND)
+            if b.check(k is not None, f"{label}: no lock after the {RECAL_MAX + 1}th loss"):
+                n_lol = await b.read(A_LOL_COUNT)
+                b.check(int(dut.cal_fail.value) == 0 and n_lol == RECAL_MAX + 1,
+                        f"{label}: cal_fail {int(dut.cal_fail.value)}, LOL_COUNT {n_lol}")
+                b.check(not b.seen_since(0, lambda x: x["state"] == S_FAIL),
+                        f"{label}: FAIL entered")
+                dut._log.info("%s: the %dth loss of lock recalibrated; lock again at cycle %d",
+                              label, RECAL_MAX + 1, b.cycle)
+        b.done()
+
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+async def overrides_restart(dut):
+    """The overrides take effect at a restart (N = 10, -40 C): BAND_OVR and ICP_OVR written while
+    locked change nothing (band and icp pins, state, lock) until a restart; the restart then
+    uses them (no band search, the BAND and ICP registers on the pins); clearing BAND_OVR while
+    it is in effect restarts with a band search; clearing ICP_OVR waits for the next restart."""
+    b = Bench(dut, COLD, e_pfd=36 * PS, seed=1401)
+    await b.start()
+    if await check_cold_lock(b, 10, "before the overrides", t0=0) is None:
+        b.done()
+    band0, icp0 = int(dut.band.value), int(dut.icp.value)
+    icp_o = 3 if icp0 != 3 else 4
+    await b.write(A_BAND, (band0 + 3) % 16)
+    await b.write(A_ICP, icp_o)
+    t_w = b.cycle
+    await b.write(A_CTRL, 0x0A)              # BAND_OVR and ICP_OVR, no restart
+    await b.cycles(300)
+    b.check(not b.seen_since(t_w, lambda x: x["c"].band != band0 or x["c"].icp != icp0
+                             or x["state"] != S_LOCKED or not x["lock"]),
+            "overrides written while locked changed the pins, the state or lock")
+    # a restart takes them: the BAND register's band, no band search
+    await b.write(A_BAND, band0)
+    await b.write(A_CTRL, 0x0B)
+    t_r = b.cycle
+    await b.cycles(2)                        # lock falls at the restart, a cycle after the write
+    b.check(int(dut.lock.value) == 0, "restart with the overrides: lock still high")
+    k = await b.wait_for(lambda: lock_now(b), PREP + 64 + 240 + LD_MAX)
+    b.check(k is not None, "restart with BAND_OVR: no lock")
+    b.check(not b.seen_since(t_r + 2, lambda x: x["state"] == S_BAND or x["c"].free_run),
+            "restart with BAND_OVR: a band search ran")
+    b.check(bool(b.seen_since(t_r, lambda x: x["state"] == S_PREP)), "restart: no prep")
+    b.check(not b.seen_since(t_r + 3, lambda x: x["c"].icp != icp_o),
+            f"restart with ICP_OVR: icp pins not the ICP register {icp_o}")
+    # clearing BAND_OVR while it is in effect: a restart with a band search
+    await b.cycles(50)
+    t_c = b.cycle
+    await b.write(A_CTRL, 0x08)              # ICP_OVR stays, BAND_OVR cleared, no restart bit
+    await b.cycles(4)
+    b.check(int(dut.state.value) == S_BAND and int(dut.lock.value) == 0
+            and int(dut.free_run.value) == 1,
+            f"clearing BAND_OVR in effect: state {int(dut.state.value)}, not a band search")
+    t = await check_cold_lock(b, 10, "after clearing BAND_OVR", t0=t_c + 1, icp_ovr=icp_o)
+    b.check(int(dut.icp.value) == icp_o, "ICP_OVR held through the new calibration")
+    if t is not None:
+        # clearing ICP_OVR (BAND_OVR not in effect): nothing until the next restart
+        t_i = b.cycle
+        await b.write(A_CTRL, 0x00)
+        await b.cycles(100)
+        b.check(not b.seen_since(t_i, lambda x: x["c"].icp != icp_o or x["state"] != S_LOCKED),
+                "clearing ICP_OVR changed the icp pins or the state before a restart")
+        await b.write(A_CTRL, 0x01)
+        await b.cycles(4)
+        b.check(int(dut.icp.value) == icp_expected(2, int(dut.band.value)) or
+                int(dut.state.value) == S_BAND and int(dut.icp.value) == icp_expected(2, 1),
+                f"restart: icp {int(dut.icp.value)}, not the table's")
+    b.done()
+
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+async def clk_en_gate(dut):
+    """clk_en (N = 10, -40 C): low while rst_n is low and through the cold lock's band search,
+    prep, settle, trim and lock detection, high from the cycle after lock rises; at a restart it
+    falls with lock; at a ratio write it falls at the write, a cycle before the ratio pins change
+    and lock falls; rst_n low drops it at once (asynchronous), with ring_en. (Loss of lock:
+    loss_of_lock; standby, one cycle before ring_en: standby_wake.)"""
+    b = Bench(dut, COLD, e_pfd=36 * PS, seed=1601)
+    await b.start()
+    b.check(b.reset_clk_en == ["0", "0"], f"clk_en {b.reset_clk_en} while rst_n was low")
+    if await check_cold_lock(b, 10, "clk_en", t0=0) is None:
+        b.done()
+    await b.cycles(40)
+    check_clk_en_lock(b, "cold lock", 1, b.cycle - 1)
+    # a restart
+    t_r = b.cycle
+    await b.write(A_CTRL, 0x01)
+    await b.cycles(4)
+    c_off = first_cycle(b, t_r, lambda x: not x["clk_en"])
+    c_unl = first_cycle(b, t_r, lambda x: not x["lock"])
+    b.check(c_off is not None and c_off == c_unl,
+            f"restart: clk_en fell at cycle {c_off}, lock at {c_unl}: not together")
+    t = await check_cold_lock(b, 10, "after the restart", t0=t_r)
+    if t is not None:
+        await b.cycles(40)
+        check_clk_en_lock(b, "after the restart", t_r + 4, b.cycle - 1)
+    # a ratio write: clk_en falls first
+    t_q = b.cycle
+    await b.write(A_RATIO, RATIO_CODE[8])
+    await b.cycles(4)
+    c_off = first_cycle(b, t_q, lambda x: not x["clk_en"])
+    c_rat = first_cycle(b, t_q, lambda x: x["c"].ratio == RATIO_CODE[8])
+    c_unl = first_cycle(b, t_q, lambda x: not x["lock"])
+    b.check(None not in (c_off, c_rat, c_unl) and c_rat == c_off + 1 and c_unl == c_off + 1,
+            f"ratio write: clk_en fell at cycle {c_off}, ratio pins at {c_rat}, lock at {c_unl}")
+    t = await check_cold_lock(b, 8, "after the ratio write", t0=t_q)
+    if t is not None:
+        # rst_n low: everything at once
+        await Timer(2000, unit="ps")
+        dut.rst_n.value = 0
+        await Timer(1, unit="ps")
+        b.check(int(dut.clk_en.value) == 0 and int(dut.ring_en.value) == 0
+                and int(dut.lock.value) == 0,
+                "rst_n low: clk_en, ring_en or lock not low at once")
+        dut.rst_n.value = 1
+    b.done()
+
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+async def standby_droop(dut):
+    """The lpf bench's worst standby droop, 57 mV in 100 us at 125 C (N = 10, the 125 C table):
+    100 us of standby from LOCKED with that droop, then the wake. The logic's response: VCTRL
+    wakes 57 mV low, the loop closes with no band search and relocks by the wake's rule within
+    RELOCK_BOUND cycles; the trim stays within one code of the held code and lock holds 300
+    cycles, within one code of the model's nearest. (Were the droop out of the loop's reach, loss of lock would follow and a band
+    search; this case fails then and says so.)"""
+    droop = 0.057 / 100e-6                    # V/s
+    b = Bench(dut, HOT, e_pfd=-20 * PS, seed=1701, droop=droop)
+    await b.start()
+    if await check_cold_lock(b, 10, "droop: before standby", t0=0) is None:
+        b.done()
+    await b.cycles(100)
+    band0, trim0 = int(dut.band.value), signed5(int(dut.trim.value))
+    v_sb = b.loop.v
+    dut.standby.value = 1
+    await b.cycles(10000)
+    v_w = b.loop.v
+    dut.standby.value = 0
+    t_wake = b.cycle
+    k = await b.wait_for(lambda: lock_now(b), RELOCK_BOUND)
+    searched = bool(b.seen_since(t_wake, lambda x: x["state"] == S_BAND or x["lol"]))
+    dut._log.info("droop: VCTRL %.4f V at standby, %.4f V at the wake (%.1f mV); relock %s "
+                  "cycles after the wake; band search %s", v_sb, v_w, (v_sb - v_w) * 1e3,
+                  None if k is None else b.cycle - t_wake, searched)
+    b.check(abs((v_sb - v_w) - 0.057) < 0.002, f"droop: VCTRL fell {(v_sb - v_w) * 1e3:.1f} mV")
+    b.check(k is not None and not searched,
+            f"droop: no relock within {RELOCK_BOUND} cycles of the wake, or a band search")
+    if k is not None:
+        t_l = b.cycle + 1
+        await b.cycles(300)
+        tr = b.since(t_l)
+        b.check(not any(x["lock"] == 0 for x in tr) and int(dut.band.value) == band0,
+                "droop: lock fell or the band changed after the relock")
+        t_m = b.expected_trim()
+        b.check(all(abs(x["c"].trim - t_m) <= 1 for x in tr),
+                f"droop: trim {sorted({x['c'].trim for x in tr})}, held code {trim0} before "
+                f"standby, the model's nearest {t_m}")
+    b.done()
+
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+async def standby_update(dut):
+    """A standby request whose state change lands on the hold's update cycle at which a probe is
+    due, one cycle before it and one after (N = 10, -40 C). On and before the update: the update
+    is not made, the trim stays on the held code through standby; after it: the probe was made
+    and the trim stays on the probe code through standby. Band held in every case; at the wake
+    the trim is back on the held code by the time the ring starts, lock again at the first
+    update after the prep with no band search or trim search, and the hold goes on (probes
+    within one code of the held code, returning) for 300 cycles."""
+    for off in (-1, 0, 1):
+        label = f"standby at the update {off:+d}"
+        b = Bench(dut, COLD, e_pfd=36 * PS, seed=1801 + off)
+        await b.start()
+        if await check_cold_lock(b, 10, label, t0=0) is None:
+            b.done()
+        # the request at a falling edge reaches the state three rising edges later, when the
+        # update counter has moved two more: the update (bg_tmr = BG_PER - 1) is at the entry
+        # when the request comes at bg_tmr = BG_PER - 3
+        v = BG_PER - 3 + off
+        k = await b.wait_for(lambda: int(dut.probing.value) == 0
+                             and int(dut.pcnt.value) == PROBE_PER - 1
+                             and int(dut.bg_tmr.value) == v, PROBE_CYC + BG_PER)
+        if not b.check(k is not None, f"{label}: no probe due within {PROBE_CYC + BG_PER} cycles"):
+            b.done()
+            continue
+        h = int(dut.hold_h.value)
+        h = h - 32 if h & 0x10 else h
+        p = h + (1 if int(dut.s_up.value) else -1)
+        band0 = int(dut.band.value)
+        dut.standby.value = 1
+        t_sb = b.cycle
+        await b.cycles(200)
+        want = p if off > 0 else h
+        sb = [x for x in b.trace if x["state"] == S_STANDBY and x["cycle"] > t_sb]
+        b.check(bool(sb) and all(x["c"].trim == want and x["c"].band == band0 for x in sb),
+                f"{label}: trim {sorted({x['c'].trim for x in sb})} in standby, expected {want} "
+                f"(held {h}, probe {p}); band {sorted({x['c'].band for x in sb})}, was {band0}")
+        b.check(int(dut.hold_h.value) & 0x1F == h & 0x1F, f"{label}: the held code moved")
+        dut.standby.value = 0
+        t_wake = b.cycle
+        k = await b.wait_for(lambda: lock_now(b), RELOCK_BOUND)
+        c_en = first_cycle(b, t_wake, lambda x: x["c"].ring_en)
+        b.check(c_en is not None and all(x["c"].trim == h for x in b.trace
+                                         if c_en <= x["cycle"] <= b.cycle),
+                f"{label}: trim not on the held code {h} from the ring's start to the relock")
+        b.check(k is not None and b.cycle - t_wake <= PREP_CYC + 1 + BG_PER + 8,
+                f"{label}: relock {None if k is None else b.cycle - t_wake} cycles after the "
+                "wake, not at the first update after the prep")
+        b.check(not b.seen_since(t_wake, lambda x: x["state"] in (S_BAND, S_TRIM)),
+                f"{label}: a band search or trim search at the wake")
+        if k is not None:
+            t_l = b.cycle + 1
+            await b.cycles(300)
+            tr = b.since(t_l)
+            b.check(not any(x["lock"] == 0 or x["c"].band != band0 for x in tr),
+                    f"{label}: lock fell or the band changed after the relock")
+            b.check({x["c"].trim for x in tr} == {h, p},
+                    f"{label}: trim {sorted({x['c'].trim for x in tr})} after the relock, "
+                    f"expected the held code {h} and the probe {p}")
+            dut._log.info("%s: trim %d in standby (held %d, probe %d), relock %d cycles after "
+                          "the wake", label, want, h, p, t_l - 1 - t_wake)
+        b.done()

@@ -20,7 +20,7 @@ import rtl_cold_lock  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 K = m.read_rtl_constants(ROOT / "rtl" / "ibrim_ctrl.sv")
 BG_PER = K["BG_PER"]
-WINDOW = K["BS_WAIT"] + K["BS_WIN"] + 1
+WINDOW = K["BS_WAIT"] + K["BS_WIN"] + 1 + K["BS_DEC"]   # a band-search trial (138)
 BAND_AT = m.RESET_RELEASE + K["RST_CYC"] - 1          # the band search's first cycle (5)
 TRIM_LEN = (m.TRIM_BITS + 1) * (K["TR_SETTLE"] + K["TR_VOTE"])
 PREP = m.prep_cycles(K)                                # the pump's prep (PUMP_PREP, 25)
@@ -35,7 +35,8 @@ def first(res, state):
 def test_lock_at_the_sequence(tmp_path):
     """The synthetic tt plant (beta 0.16): one calibration, each state entered at the cycle that
     the RTL's constants give, lock at the third background update, which is
-    ibrim.model.sequence_cycles exactly (978), and well within 15 us. The error over the 16
+    ibrim.model.sequence_cycles exactly (982: four trials of 138 cycles, each with the registered
+    decision's cycle), and well within 15 us. The error over the 16
     cycles before lock lies between the curve's errors at the two codes of the dither (trim 3
     and 4: x_os 29.9 and 33.2 ps, e = 1.2 (x - 15 ps) = 17.9 and 21.8 ps)."""
     res = rtl_cold_lock.run(synthetic(), tmp_path)
@@ -48,7 +49,7 @@ def test_lock_at_the_sequence(tmp_path):
     assert first(res, "LOCK_DETECT") == [BAND_AT + 4 * WINDOW + PREP + K["SETTLE_CYC"]
                                          + TRIM_LEN]
     assert abs(res["lock_cycle"] - seq) <= 2 * BG_PER
-    assert res["lock_cycle"] == seq == 978
+    assert res["lock_cycle"] == seq == 982
     assert res["lock_s"] == pytest.approx((seq + 3) * m.T_REF, abs=1e-12)
     assert res["lock_s"] < 15e-6
     assert res["recalibrations"] == [] and res["lol"] == []
@@ -74,7 +75,9 @@ def test_lock_after_a_time_out(tmp_path):
     ld = first(res, "LOCK_DETECT")
     assert len(ld) == 2 and first(res, "BAND_SEARCH")[1] == ld[0] + LD_MAX
     assert 0 < res["lock_cycle"] - ld[1] < LD_MAX and (res["lock_cycle"] - ld[1]) % BG_PER == 0
-    assert res["lock_cycle"] == 2655          # two calibrations, each with its prep of 25
+    # two calibrations, each with its prep of 25 and four band-search trials of 138 cycles
+    # (2655 before the band decision was registered: 8 cycles more)
+    assert res["lock_cycle"] == 2663
     # the second SETTLE ran on the code the time-out left, not on 0
     settle2 = first(res, "SETTLE")[1]
     trim_then = [t for c, t in res["trim_changes"] if c <= settle2 + 1][-1]
