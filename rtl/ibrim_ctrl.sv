@@ -121,12 +121,14 @@
 //                   PROBE_PER = 16th such vote makes a probe: the trim steps to h + s for one
 //                   update; a vote against s (the zero has crossed h) sets s to it and probes at
 //                   once; with no s (a tie was last seen), a vote sets s and counts as the first.
-//                   The first vote after the trim came back to h (a return, or a lock on the
-//                   code the lock update stepped to) is taken while the loop still settles from
-//                   the other code, on that code's side of h (BG_SETTLE cycles leave about a
-//                   seventh of a step): a vote against s then does nothing. (Without it a zero
-//                   that lies within that residual of h's offset made the vote after every
-//                   return point back, and the hold walked over three codes every update.)
+//                   Once probes on both sides of h have come back in a row (no move between),
+//                   the zero lies at h within the loop's settling residual, and a vote on h is
+//                   the settling from the last probe: a vote against s then sets s and counts
+//                   as the first of PROBE_PER (no probe at once), so the probes alternate sides
+//                   every PROBE_PER + 1 updates; a move of h (onward, or a tie at the probe
+//                   code), a lock and a wake clear that. (Without it, a zero on h's offset made
+//                   every vote after a return point back and the trim went over three codes,
+//                   one code every update.)
 //                 - on the probe code h + s: a vote back (against s): the two codes still
 //                   straddle the zero; the trim returns to h and the counter restarts. A vote
 //                   onward (equal to s): the zero has moved; h becomes the probe code and the next
@@ -137,10 +139,11 @@
 //                 walked 4 codes, about 20 ps, from the code it held), or (b) a probe would go
 //                 past an end of the trim's range (+15 up, -16 down); the new calibration's trim
 //                 then ends in cal_fail if the offset is still out of range. Latency: with the
-//                 vote against s, 1 + WALK_LOL = 5 updates (160 cycles; 6 when the first is the
-//                 vote after a return); with it, up to PROBE_PER + WALK_LOL = 20 updates
-//                 (640 cycles), the first PROBE_PER of them before the probe. (A DIV32 count can't see a lost lock: with realignment on,
-//                 the select counter passes exactly N output edges a reference cycle.)
+//                 vote against s, 1 + WALK_LOL = 5 updates (160 cycles), and as with it once
+//                 both sides of h came back; with it, up to PROBE_PER + WALK_LOL = 20 updates
+//                 (640 cycles), the first PROBE_PER of them before the probe. (A DIV32 count
+//                 can't see a lost lock: with realignment on, the select counter passes exactly
+//                 N output edges a reference cycle.)
 //                 Bounded recalibration: a count of loss-of-lock recalibrations that a lock does
 //                 not clear until it has held LOCK_CLR = 65536 cycles (0.66 ms); after
 //                 RECAL_MAX = 3 recalibrations, each lost within that, the next loss of lock ends
@@ -476,7 +479,8 @@ module ibrim_ctrl (
   logic       probing;       // the trim is on the probe code hold_h + s
   logic [4:0] pcnt;          // updates voting s since the last probe
   logic       pforce;        // the first probe after a relock comes at the next update
-  logic       hsettle;       // the trim stepped to h at the last update: its vote is settling
+  logic       hret, hret_up; // the last probe from h returned (no move since), and its side
+  logic       hcen;          // probes on both sides of h came back in a row: the zero is at h
   logic       wake_hold;     // lock detection after a wake from LOCKED: the hold's rule first
   logic       was_locked;    // STANDBY was entered from the hold (LOCKED, or its wake)
   logic       prep_to;       // PUMP_PREP's next state: P_SETTLE or P_WAKE
@@ -553,7 +557,7 @@ module ibrim_ctrl (
 
   // the hold's update (LOCKED, at bg_upd): next held code, s, probe, trim and loss of lock
   logic [4:0] hd_h, hd_trim, hd_pcnt, hd_p, hd_pp;
-  logic       hd_sup, hd_sdn, hd_probing, hd_lol, hd_vs, hd_vop, hd_settle;
+  logic       hd_sup, hd_sdn, hd_probing, hd_lol, hd_vs, hd_vop, hd_ret, hd_ret_up, hd_cen;
   logic [2:0] hd_walk;
   logic       h_top, h_bot, p_top, p_bot;
   always_comb begin
@@ -573,11 +577,16 @@ module ibrim_ctrl (
     hd_walk    = walk;
     hd_trim    = trim_bg;
     hd_lol     = 1'b0;
-    hd_settle  = 1'b0;
+    hd_ret     = hret;
+    hd_ret_up  = hret_up;
+    hd_cen     = hcen;
     if (!probing) begin
-      if (hd_vop && hsettle) begin
-        // the first vote after the trim came back to h: the loop is still settling from the
-        // probe code, on its side of h, so a vote against s is not the zero's; nothing
+      if (hd_vop && hcen) begin
+        // both neighbours of h came back: the zero lies at h, and a vote against s is the
+        // loop's settling from the last probe, not a crossing: s takes it, as the first count
+        hd_sup  = bg_vup;
+        hd_sdn  = bg_vdn;
+        hd_pcnt = 5'd1;
       end else if (hd_vop || (!s_up && !s_dn && !bg_tie && pforce)) begin
         // against s (the zero crossed h), or a first direction where a probe is due: s takes
         // the vote and the trim probes at once
@@ -614,11 +623,15 @@ module ibrim_ctrl (
         hd_probing = 1'b0;
         hd_pcnt    = '0;
         hd_walk    = '0;
-        hd_settle  = 1'b1;
+        hd_ret     = 1'b1;
+        hd_ret_up  = s_up;
+        if (hret && (hret_up != s_up)) hd_cen = 1'b1;
       end else if (hd_vs) begin
         // onward: the zero moved; the probe code is held and the next probe follows at once
         hd_h    = hd_p;
         hd_walk = walk + 3'd1;
+        hd_ret  = 1'b0;
+        hd_cen  = 1'b0;
         if (walk + 3'd1 >= 3'(WALK_LOL) || (s_up && p_top) || (s_dn && p_bot)) hd_lol = 1'b1;
         else hd_trim = hd_pp;
       end else begin
@@ -629,6 +642,8 @@ module ibrim_ctrl (
         hd_probing = 1'b0;
         hd_pcnt    = '0;
         hd_walk    = '0;
+        hd_ret     = 1'b0;
+        hd_cen     = 1'b0;
       end
     end
   end
@@ -779,7 +794,9 @@ module ibrim_ctrl (
       probing     <= 1'b0;
       pcnt        <= '0;
       pforce      <= 1'b0;
-      hsettle     <= 1'b0;
+      hret        <= 1'b0;
+      hret_up     <= 1'b0;
+      hcen        <= 1'b0;
       wake_hold   <= 1'b0;
       was_locked  <= 1'b0;
       prep_to     <= P_SETTLE;
@@ -920,7 +937,8 @@ module ibrim_ctrl (
               pcnt      <= '0;
               walk      <= '0;
               pforce    <= 1'b1;
-              hsettle   <= 1'b0;
+              hret      <= 1'b0;
+              hcen      <= 1'b0;
               wake_hold <= 1'b0;
             end else if (bg_upd && bg_lock) begin
               // lock: the hold starts on lk_h, s toward the other code of the reversal
@@ -936,7 +954,8 @@ module ibrim_ctrl (
               pcnt      <= '0;
               walk      <= '0;
               pforce    <= 1'b0;
-              hsettle   <= (lk_h != trim_bg);    // the trim steps to h at this update
+              hret      <= 1'b0;
+              hcen      <= 1'b0;
               wake_hold <= 1'b0;
             end else begin
               if (bg_upd) begin
@@ -981,7 +1000,9 @@ module ibrim_ctrl (
                 pcnt    <= hd_pcnt;
                 walk    <= hd_walk;
                 trim_bg <= hd_trim;
-                hsettle <= hd_settle;
+                hret    <= hd_ret;
+                hret_up <= hd_ret_up;
+                hcen    <= hd_cen;
               end
             end
           end

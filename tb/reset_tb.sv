@@ -1,6 +1,7 @@
 // Reset test of ibrim_ctrl (Icarus): every output bit must be 0 or 1 (no X, no Z) while rst_n is
-// low (from the second clk_ref edge on) and for 40 reference cycles after its release, with
-// reg_rdata read at every address. Every flop of the RTL starts unknown, as Icarus starts it. The
+// low (from the second clk_ref edge on; rst_n falls before the first) and for 40 reference
+// cycles after its release, with reg_rdata read at every address. Every flop of the RTL starts
+// unknown, as Icarus starts it. The
 // inputs toggle while rst_n is low and after its release: div32, early, standby, reg_we,
 // reg_addr and reg_wdata take fixed-seed pseudo-random values (a 32-bit xorshift from a fixed
 // seed, a new value at every falling clk_ref edge; div32 also toggles between clk_ref edges),
@@ -10,7 +11,7 @@
 // "reset_unknowns = N".
 `timescale 1ns / 1ps
 module reset_tb;
-  logic clk_ref = 1'b0, rst_n = 1'b0, div32 = 1'b0, early = 1'b0, standby = 1'b0;
+  logic clk_ref = 1'b0, rst_n = 1'b1, div32 = 1'b0, early = 1'b0, standby = 1'b0;
   logic reg_we = 1'b0;
   logic [3:0] reg_addr = 4'd0;
   logic [7:0] reg_wdata = 8'd0;
@@ -24,6 +25,10 @@ module reset_tb;
   ibrim_ctrl dut (.*);
 
   always #5 clk_ref = ~clk_ref;
+  // rst_n falls at 1 ns, before the first clk_ref edge: the reset is asserted asynchronously,
+  // so that no flop takes a value from an edge that met an unknown reset (a flop without a
+  // reset then stays unknown, and is counted)
+  initial #1 rst_n = 1'b0;
   // div32 toggles on its own (about 37 MHz), asynchronous to clk_ref
   always #13.37 div32 = ~div32;
 

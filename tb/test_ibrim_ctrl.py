@@ -611,9 +611,8 @@ async def first_probe(b, label, bound):
 async def loss_of_lock(dut):
     """N = 8, 125 C: the ring jumps 40 % faster, and in a second run 40 % slower (each beyond
     what VCTRL can take back), just after a probe of the hold returned (its counter at 0). The
-    vote then goes one way: against the hold's s, it probes at the second update (the first,
-    right after the return, is the settling vote that does nothing) and walks, lol at the
-    (2 + WALK_LOL)th update; with s, it probes at the PROBE_PER-th and walks, lol at the
+    vote then goes one way: against the hold's s, it probes at once and walks, lol at the
+    (1 + WALK_LOL)th update; with s, it probes at the PROBE_PER-th and walks, lol at the
     (PROBE_PER + WALK_LOL)th (the hold's loss-of-lock latency). lol with the trim WALK_LOL codes
     from the held code, lock and clk_en low at once, a new band search, lock again on a slower
     (faster) band; lol stays high (sticky) until written 1 to clear, and LOL_COUNT counts it.
@@ -643,9 +642,7 @@ async def loss_of_lock(dut):
             w_dir = 1 if trim_l > h else -1
             with_s = (w_dir == s_dir)
             seen.add(with_s)
-            # the jump comes just after a return to h, whose first vote against s is settling
-            # and does nothing: against s, the probe comes at the second update
-            n_upd = (2 + WALK_LOL) if not with_s else (PROBE_PER + WALK_LOL)
+            n_upd = (1 + WALK_LOL) if not with_s else (PROBE_PER + WALK_LOL)
             dut._log.info("%s: held code %d, s %+d; the vote went %+d (%s s): lol %d cycles "
                           "after the jump (%d updates by the rule), trim %d at lol", label, h,
                           s_dir, w_dir, "with" if with_s else "against", t_lol - t_jump,
@@ -1223,12 +1220,15 @@ async def lock_rules(dut):
             f"probe: trim {tr}, lock at {lk}, lol at {ll}; expected {want}: the probe at the "
             f"PROBE_PER-th vote equal to s, back at the next")
     b.done()
-    votes = "UDU" + "U" * PROBE_PER + "D" + "DD"
-    want = [1, 0, 0] + [0] * (PROBE_PER - 1) + [1, 0] + [0, -1]
-    b, c_e, tr, lk, ll = await script_run(dut, "settling", 0, votes)
+    votes = ("UDU" + "U" * PROBE_PER + "D" + "D" + "U" + "U" + "U" * (PROBE_PER - 2) + "U"
+             + "D")
+    want = ([1, 0, 0] + [0] * (PROBE_PER - 1) + [1, 0] + [-1, 0] + [0] + [0] * (PROBE_PER - 2)
+            + [1, 0])
+    b, c_e, tr, lk, ll = await script_run(dut, "both sides", 0, votes)
     b.check(tr == want and lk == 2 and ll is None,
-            f"settling: trim {tr}, lock at {lk}, lol at {ll}; expected {want}: the first vote "
-            "after the return, against s, does nothing; the second probes at once")
+            f"both sides: trim {tr}, lock at {lk}, lol at {ll}; expected {want}: after the probes "
+            "on both sides came back, a vote against s sets s and counts (no probe at once), the "
+            "probe after PROBE_PER votes")
     b.done()
     b, c_e, tr, lk, ll = await script_run(dut, "walk away", 0, "UDU" + "D" + "DDDD")
     b.check(lk == 2 and ll == 7 and tr[:7] == [1, 0, 0, -1, -2, -3, -4],
@@ -1441,8 +1441,9 @@ async def standby_droop(dut):
     """The lpf bench's worst standby droop, 57 mV in 100 us at 125 C (N = 10, the 125 C table):
     100 us of standby from LOCKED with that droop, then the wake. The logic's response: VCTRL
     wakes 57 mV low, the loop closes with no band search and relocks by the wake's rule within
-    RELOCK_BOUND cycles; the trim stays within one code of the held code and lock holds 300
-    cycles, within one code of the model's nearest. (Were the droop out of the loop's reach, loss of lock would follow and a band
+    RELOCK_BOUND cycles; lock holds for 300 cycles and a probe's period more, the trim within
+    one code of the model's nearest, and in the last probe period on one code but for one
+    probe. (Were the droop out of the loop's reach, loss of lock would follow and a band
     search; this case fails then and says so.)"""
     droop = 0.057 / 100e-6                    # V/s
     b = Bench(dut, HOT, e_pfd=-20 * PS, seed=1701, droop=droop)
@@ -1467,10 +1468,16 @@ async def standby_droop(dut):
             f"droop: no relock within {RELOCK_BOUND} cycles of the wake, or a band search")
     if k is not None:
         t_l = b.cycle + 1
-        await b.cycles(300)
+        await b.cycles(300 + PROBE_CYC)
         tr = b.since(t_l)
         b.check(not any(x["lock"] == 0 for x in tr) and int(dut.band.value) == band0,
                 "droop: lock fell or the band changed after the relock")
+        # settled: in the last probe period one code, but for one probe of BG_PER cycles
+        last = [x["c"].trim for x in tr[-PROBE_CYC:]]
+        h = max(set(last), key=last.count)
+        b.check(sum(1 for t in last if t != h) <= BG_PER,
+                f"droop: {sum(1 for t in last if t != h)} of the last {PROBE_CYC} cycles off the "
+                f"held code {h} (codes {sorted(set(last))}): the hold did not settle")
         t_m = b.expected_trim()
         b.check(all(abs(x["c"].trim - t_m) <= 1 for x in tr),
                 f"droop: trim {sorted({x['c'].trim for x in tr})}, held code {trim0} before "
@@ -1484,9 +1491,9 @@ async def standby_update(dut):
     due, one cycle before it and one after (N = 10, -40 C). On and before the update: the update
     is not made, the trim stays on the held code through standby; after it: the probe was made
     and the trim stays on the probe code through standby. Band held in every case; at the wake
-    the trim is back on the held code by the time the ring starts, lock again at the first
-    update after the prep with no band search or trim search, and the hold goes on (probes
-    within one code of the held code, returning) for 300 cycles."""
+    the trim is back on the held code by the time the pump starts in the prep, lock again at the
+    first update after the prep with no band search or trim search, and the hold goes on
+    (probes within one code of the held code, returning) for 300 cycles."""
     for off in (-1, 0, 1):
         label = f"standby at the update {off:+d}"
         b = Bench(dut, COLD, e_pfd=36 * PS, seed=1801 + off)
@@ -1519,10 +1526,11 @@ async def standby_update(dut):
         dut.standby.value = 0
         t_wake = b.cycle
         k = await b.wait_for(lambda: lock_now(b), RELOCK_BOUND)
-        c_en = first_cycle(b, t_wake, lambda x: x["c"].ring_en)
-        b.check(c_en is not None and all(x["c"].trim == h for x in b.trace
-                                         if c_en <= x["cycle"] <= b.cycle),
-                f"{label}: trim not on the held code {h} from the ring's start to the relock")
+        c_pen = first_cycle(b, t_wake, lambda x: x["c"].pump_en)
+        b.check(c_pen is not None and all(x["c"].trim == h for x in b.trace
+                                          if c_pen <= x["cycle"] <= b.cycle),
+                f"{label}: trim not on the held code {h} from the pump's start in the prep to "
+                "the relock")
         b.check(k is not None and b.cycle - t_wake <= PREP_CYC + 1 + BG_PER + 8,
                 f"{label}: relock {None if k is None else b.cycle - t_wake} cycles after the "
                 "wake, not at the first update after the prep")
