@@ -54,17 +54,24 @@ for each size and what was simulated. The schematics carry junction areas (compu
 models) and wire-load estimates of 1 to 5 fF a net, marked as such; the drawn ring carries none,
 its extraction holds its wiring.
 
-The controller, rtl/ibrim_ctrl.sv (top ibrim_ctrl, the block list's ports plus two outputs:
-free_run, which drives ibrim_core's FREE so the ring runs free during the band search, and
-vc_preset, which drives PRE so VCTRL sits at its preset then; pump_en drives PEN): start-up
+The controller, rtl/ibrim_ctrl.sv (top ibrim_ctrl, the block list's ports plus three outputs:
+free_run, which drives ibrim_core's FREE so the ring runs free during the band search,
+vc_preset, which drives PRE so VCTRL sits at its preset then, and clk_en, the output buffer's
+enable, high only while locked, so that CLKOUT stays low through the calibration's free-running
+ring, and falling a reference cycle before ring_en at standby; pump_en drives PEN): start-up
 sequencer, binary band search (DIV32 edges counted in their own domain with a Gray-code counter
-over 128 reference cycles), sampler-driven calibration trim and a slow background trim whose
-dither gives lock and loss of lock, register block, standby, and the pump's prep (PUMP_PREP: before
+over 128 reference cycles, the window's count registered before the decision), sampler-driven
+calibration trim, a slow background trim whose dither gives lock, and at lock a hold of the trim
+on one code with a one-code probe of 32 reference cycles every 544 (loss of lock from the hold),
+a bound of three loss-of-lock recalibrations, register block (sticky lol and cal_fail, a count of
+lock losses, the cause of the last failure; overrides taken at a restart), standby, and the
+pump's prep (PUMP_PREP: before
 every closing of the loop, after a band search, a band override or a wake, pump_en rises 24
 reference cycles before ring_en with the ring and the PFD held, so that the pump's UP/DN ratio
 loop settles before the PFD's first armed edge; 25 cycles of every cold lock and relock;
-docs/notes/pump-prep.md). Its register map, states and timings are in
-docs/notes/logic-first-cut.md and tb/README.md.
+docs/notes/pump-prep.md). Its register map, states and timings are in its header, in
+docs/notes/logic-first-cut.md with the second cut's repairs in docs/notes/logic-second-cut.md,
+and in tb/README.md.
 
 ## Results
 
@@ -115,8 +122,12 @@ tabulates them by point (docs/datasheet.md, from this run).
 | Logic flow: setup / hold slack, fast corner | >= 0 ns | +4.994 / +0.080 ns | stock OpenROAD flow | fast_1p32V_m40C | met |
 | Fastest band's fast end, the drawn ring alone (signoff/ibrim_ring.toml in the same CI run, ring bench's fast end) | >= 1000 MHz | 1036.8 MHz | extracted layout (capacitance only) | ss, 125 C | met |
 
-The logic through the flow: 1,946 cells, 26,595 um2 of cells (less fillers and taps), 0
-violations after detailed routing (`make flow`, the flow bench of the same CI run). The model
+The logic through the flow, on its second cut (`signoff sim signoff/ibrim.toml flow --out
+build/h/flow3`, a run of 22 Dec outside CI): 2,468 cells, 36,259 um2 of cells (less fillers and
+taps), 0 violations after detailed routing, derate 5 %, setup / hold slack +2.964 / +0.270 ns at
+the slow corner and +5.071 / +0.051 ns at the fast one; the logic bench on it (`signoff sim
+signoff/ibrim.toml logic --corner tt`): 0 failures of 21 cases, 0 unknowns after reset. The
+table's logic and flow rows are the CI run's, of the first cut (1,946 cells, 26,595 um2). The model
 points that no row reads are printed too: the model's wake after 100 us of standby relocks
 within 0.41 us at every one of them, 0.25 us of it the pump's prep (ss, N = 6 the latest).
 

@@ -6,6 +6,11 @@ ring bench's band tables at tt), `tb/` (cocotb cases, reset test, run script), t
 `tests/faults/logic_sar_bit_order.patch`, and the bench `logic` and fault `fault-logic` in
 signoff/ibrim.toml.
 
+The second cut (the note "Logic: second cut") replaced the background trim's dither in LOCKED by
+a hold with a periodic probe, bounded the recalibrations, made lol and cal_fail sticky, took the
+overrides at a restart, added clk_en and registered the band decision (a trial of 138 cycles,
+the cold lock 982); the figures below are the first cut's.
+
 This note covers the first cut and its revision: a background trim after the calibration trim,
 and lock and loss of lock from that trim's dither (section "Lock needed noise at the sampler").
 
