@@ -575,10 +575,11 @@ CTRL_PINS = {
     "pump_en": ("runs the pump", "ibrim_core.PEN"),
     "cap_iso": ("isolates the loop capacitor in standby", "ibrim_core.ISO"),
     "lock": ("lock detected", "the PHY (status; also register 0x5)"),
-    "lol": ("loss of lock, high until lock rises again", "the PHY (status; also register 0x5)"),
-    "cal_fail": ("calibration failed (band or trim out of range)", "the PHY (status; also register 0x5)"),
+    "lol": ("loss of lock, sticky: high until written 1 to clear (register 0x5 bit 1)", "the PHY (status; also register 0x5)"),
+    "cal_fail": ("calibration failed (band, trim, time-out or lock lost four times; register 0xB), sticky: high until written 1 to clear (register 0x5 bit 2)", "the PHY (status; also register 0x5)"),
     "free_run": ("the ring runs free, with no realignment (band search)", "ibrim_core.FREE"),
     "vc_preset": ("VCTRL held at its preset (band search)", "ibrim_core.PRE"),
+    "clk_en": ("high only while locked: CLKOUT held low otherwise; falls a reference cycle before ring_en at standby", "the output buffer's enable"),
 }
 
 # The plots in docs/plots/, each with what it shows, the command that drew it, the run it was
