@@ -98,8 +98,12 @@ transient, so it is built from simulated sensitivities and device noise (schemat
 model's assumptions (white noise per period, flicker as a period deviation constant over a
 reference cycle, a clean reference). Its parts are printed as diagnostics, one name each:
 sigma_stage_fs, rj_ring_ps (ring, white), rj_flicker_ps (ring, flicker), rj_pump_ps (pump, bias
-and lpf), pump_on_ps (the PFD's both-on time a cycle that the pump's part takes, read in step 7's
-early run); phase_noise.csv in SIGNOFF_DIR holds L(f) by source (benches/plot_noise.py draws it).
+and lpf), rj_noise_ps (the three together), rj_trim_ps (the background trim's probe at lock: one
+code for one update every PROBE_PER + 1 updates, a deterministic pattern added in power into
+rj_ps; ibrim.model.trim_probe_jitter on step 8's step per code), trim_spur_dbc and trim_spur_khz
+(the probe's largest line as a sideband of the output), pump_on_ps (the PFD's both-on time a
+cycle that the pump's part takes, read in step 7's early run); phase_noise.csv in SIGNOFF_DIR
+holds L(f) by source (benches/plot_noise.py draws it).
 14 kicks are a coarse sampling of the sensitivity: against dense development runs (228 kicks, the
 same points) the bench read rj 0.4 % over them at tt and 4.5 % over at ff, and 3 % under (tt)
 and 3 % over (ff) on the ring before its inverters fbr and fbo (docs/notes/noise-first-cut.md).
@@ -796,7 +800,9 @@ def _rtl_run(sp, n, f06, point, tag, bound=None):
                      "bench's did not")
 
 
-PROBE_CYCLES = 700            # the band probe's bound: past the band search (4 or 5 windows)
+# the band probe's bound: past the band search (4 or 5 windows) and the prep, where the loop
+# closes (at cycle 721 after 5 windows, 583 after 4)
+PROBE_CYCLES = 800
 
 
 def rtl_band(sp, n, f06, band, code_of):
@@ -871,11 +877,14 @@ def corner_temp(corner):
     raise BenchError(f"corner {corner!r} is not in signoff/ibrim.limits.toml")
 
 
-def noise_estimate(sp, band, code, v_lock, n, k_t, c, b, ra, ra_runs):
+def noise_estimate(sp, band, code, v_lock, n, k_t, c, b, ra, ra_runs, probe):
     """Random jitter, an estimate (module docstring, step 6): the noise runs (noise_runs.py),
     then the model's jitter budget with the realignment terms of ``ra`` (rho, mu) and the PFD's
     both-on time that the capture runs read (``ra_runs``, their dict: noise_runs.pump_on_time).
-    Writes phase_noise.csv (L(f) by source) in SIGNOFF_DIR."""
+    rj_ps adds in power the background trim's probe at lock (``probe``: its step at the mux
+    'step' (s), the RTL's PROBE_PER and BG_PER, and 'source', what the step was read from;
+    ibrim.model.trim_probe_jitter), a deterministic pattern, not noise; its largest line is
+    printed as trim_spur_dbc. Writes phase_noise.csv (L(f) by source) in SIGNOFF_DIR."""
     try:
         tau, tau_off = noise_runs.pump_on_time(ra_runs)
         r = noise_runs.measure(sp, band, v_lock, n, F_REF,
@@ -895,6 +904,9 @@ def noise_estimate(sp, band, code, v_lock, n, k_t, c, b, ra, ra_runs):
     sigma_w, k_w = gain * math.sqrt(var_q), gain ** 2 * k_q
     rj = m.rj_budget(n, b, sigma_stage, r["k_u"], sigma_w, k_w, rho=ra.rho, mu=ra.mu)
     rj_clean = m.rj_budget(n, b, sigma_stage, r["k_u"], sigma_w, k_w)["total"]
+    tp = m.trim_probe_jitter(n, b, probe["step"], probe["probe_per"], probe["bg_per"],
+                             rho=ra.rho, mu=ra.mu)
+    rj_all = math.hypot(rj["total"], tp["rj"])
     f_out = n * F_REF
     with open(sp.dir / "phase_noise.csv", "w") as fh:
         fh.write(f"# model bench, corner {env('SIGNOFF_CORNER', '?')}, N = {n}, band {band}, "
@@ -902,7 +914,8 @@ def noise_estimate(sp, band, code, v_lock, n, k_t, c, b, ra, ra_runs):
                  f"sensitivities and device noise, schematic\n")
         fh.write(f"# rj_ps {rj['total'] * 1e12:.4f} ring_white {rj['ring_white'] * 1e12:.4f} "
                  f"ring_flicker {rj['ring_flicker'] * 1e12:.4f} pump {rj['vctrl'] * 1e12:.4f} "
-                 f"pump_on_ps {tau * 1e12:.1f}\n")
+                 f"pump_on_ps {tau * 1e12:.1f} trim_probe {tp['rj'] * 1e12:.4f} (rj_ps with it "
+                 f"{rj_all * 1e12:.4f}; the rows below are the noise alone)\n")
         fh.write("f_hz,ring_white,ring_flicker,pump,total\n")
         tot = rj["s_ring_white"] + rj["s_ring_flicker"] + rj["s_vctrl"]
         cols = [rj["s_ring_white"], rj["s_ring_flicker"], rj["s_vctrl"], tot]
@@ -934,8 +947,20 @@ def noise_estimate(sp, band, code, v_lock, n, k_t, c, b, ra, ra_runs):
         f"* rj 1 to 50 MHz: ring white {rj['ring_white'] * 1e12:.4f} ps, ring flicker "
         f"{rj['ring_flicker'] * 1e12:.4f} ps, pump {rj['vctrl'] * 1e12:.4f} ps; total (the "
         f"model's estimate, with rho {ra.rho:.4f} and mu {ra.mu:.4f}) {rj['total'] * 1e12:.4f} "
-        f"ps ({rj_clean * 1e12:.4f} ps with a clean replacement, rho = 1, mu = 0)"]
-    figures = [("rj_ps", f"{rj['total'] * 1e12:.4f}"),
+        f"ps ({rj_clean * 1e12:.4f} ps with a clean replacement, rho = 1, mu = 0)",
+        f"* the trim's probe at lock (ibrim.model.trim_probe_jitter; the RTL's hold: one code "
+        f"for one update of {probe['bg_per']} cycles every {probe['probe_per'] + 1} updates, "
+        f"{tp['period_s'] * 1e6:.2f} us apart, the worse of probes on one side and on "
+        f"alternating sides): a step of {probe['step'] * 1e12:.3f} ps "
+        f"at the mux ({probe['source']}), {tp['rj'] * 1e12:.4f} ps rms of edge-time error "
+        f"within 1 to 50 MHz, its largest line {tp['spur_dbc']:.2f} dBc at "
+        f"{tp['spur_hz'] / 1e3:.1f} kHz; deterministic, added in power: rj_ps "
+        f"{rj_all * 1e12:.4f} ps"]
+    figures = [("rj_ps", f"{rj_all * 1e12:.4f}"),
+               ("rj_noise_ps", f"{rj['total'] * 1e12:.4f}"),
+               ("rj_trim_ps", f"{tp['rj'] * 1e12:.4f}"),
+               ("trim_spur_dbc", f"{tp['spur_dbc']:.2f}"),
+               ("trim_spur_khz", f"{tp['spur_hz'] / 1e3:.1f}"),
                ("sigma_stage_fs", f"{sigma_stage * 1e15:.2f}"),
                ("rj_ring_ps", f"{rj['ring_white'] * 1e12:.4f}"),
                ("rj_flicker_ps", f"{rj['ring_flicker'] * 1e12:.4f}"),
@@ -1203,8 +1228,18 @@ def main():
     # the other points, and each noise run costs about 35 s of CPU
     run_noise = (n == NOISE_RATIO and not standby_set
                  and float(env("SIGNOFF_TEMP", "nan")) == corner_temp(env("SIGNOFF_CORNER", "?")))
-    noise = (noise_estimate(sp, band, code, v_lock, n, k_loop, c, b, ra, ra_runs) if run_noise
-             else None)
+    noise = None
+    if run_noise:
+        # the trim's probe: a code's step of the trim run at this point (the pump's zero per
+        # code in DIV - REFD, the offset that the PFD sees); where the trim run ends in cal_fail
+        # (no lock, so no hold) the model's nominal step TRIM_STEP, the larger
+        if trim is not None and not trim[1] and trim[2]["step"] > 0:
+            p_step, p_src = trim[2]["step"], "the trim run's step per code, in DIV - REFD"
+        else:
+            p_step, p_src = m.TRIM_STEP, "the model's nominal TRIM_STEP: no trim run's step here"
+        probe = {"step": abs(p_step), "probe_per": rtl["PROBE_PER"], "bg_per": rtl["BG_PER"],
+                 "source": p_src}
+        noise = noise_estimate(sp, band, code, v_lock, n, k_loop, c, b, ra, ra_runs, probe)
     if not cold_point:
         print("* cold_lock_us not printed: the RTL's cold lock runs at the corner's own "
               "temperature and without SIGNOFF_STANDBY only, where the cold-lock row reads it")

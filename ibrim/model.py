@@ -1441,7 +1441,8 @@ def psd_rj(f, s_x, f_out, f1=1e6, f2=50e6):
     return rms_jitter(f, l_dbc, f_out, f1, f2)
 
 
-def trim_probe_lines(n, b, step, probe_per, bg_per, f_ref=F_REF, rho=1.0, mu=0.0):
+def trim_probe_lines(n, b, step, probe_per, bg_per, f_ref=F_REF, rho=1.0, mu=0.0,
+                     alternate=False):
     """The lines of the output's edge-time error from the background trim's probe at lock.
 
     In hold the logic (ibrim_ctrl) keeps the trim on one code and, when nothing moves, probes
@@ -1453,8 +1454,10 @@ def trim_probe_lines(n, b, step, probe_per, bg_per, f_ref=F_REF, rho=1.0, mu=0.0
     noise), so its line m, at f_m = m f_ref / L, has the edge-time amplitude
         X_m = (beta / N) P_m G_w(f_m) / N,   P_m = (1 / L) sum_k p_k e^{-j 2 pi m k / L},
     G_w the 'vctrl' path's gain (_cycle_gain, time-averaged over the N edges of a cycle; at
-    f -> 0 a held w gives X = p (N - 1) / (2 N) with rho = 1, mu = 0). Returns (f_m, |X_m|) for
-    m = 1 .. floor(L / 2) (two-sided: each line has its twin at -f_m)."""
+    f -> 0 a held w gives X = p (N - 1) / (2 N) with rho = 1, mu = 0). With ``alternate`` the
+    probes alternate sides (the logic's hold when the zero sits on h): +step, then -step
+    L cycles later, a pattern of 2 L cycles. Returns (f_m, |X_m|) for m = 1 .. floor(length / 2)
+    (two-sided: each line has its twin at -f_m)."""
     for name, x in (("probe_per", probe_per), ("bg_per", bg_per)):
         if not (isinstance(x, (int, np.integer)) and x >= 1):
             raise ValueError(f"{name} = {x!r} is not an integer >= 1")
@@ -1462,9 +1465,11 @@ def trim_probe_lines(n, b, step, probe_per, bg_per, f_ref=F_REF, rho=1.0, mu=0.0
             and step > 0):
         raise ValueError(f"step = {step!r} is not a positive finite number")
     _check_beta(b)
-    length = (probe_per + 1) * bg_per
+    length = (probe_per + 1) * bg_per * (2 if alternate else 1)
     p = np.zeros(length)
     p[:bg_per] = step
+    if alternate:
+        p[length // 2:length // 2 + bg_per] = -step
     pm = np.fft.fft(p) / length
     m_idx = np.arange(1, length // 2 + 1)
     f_m = m_idx * f_ref / length
@@ -1475,19 +1480,32 @@ def trim_probe_lines(n, b, step, probe_per, bg_per, f_ref=F_REF, rho=1.0, mu=0.0
 
 def trim_probe_jitter(n, b, step, probe_per, bg_per, f1=1e6, f2=50e6, f_ref=F_REF, rho=1.0,
                       mu=0.0):
-    """The trim's probe at lock (trim_probe_lines) as jitter and spur: {'rj': rms edge-time
-    error (s) of its lines within f1..f2, sqrt(2 sum |X_m|^2), the twins counted; 'spur_dbc':
-    its largest line as a phase-modulation sideband of the output, 20 log10(2 pi f_out |X_m|)
-    (the small-angle sideband of a two-sided line), at 'spur_hz', over every line up to f_ref / 2;
-    'period_s': the pattern's period L / f_ref}. Deterministic, not random: rj_ps adds it in
-    power to the noise's estimate."""
-    f_m, x_m = trim_probe_lines(n, b, step, probe_per, bg_per, f_ref, rho, mu)
-    inside = (f_m >= f1) & (f_m <= f2)
-    rj = math.sqrt(2 * float(np.sum(x_m[inside] ** 2)))
-    k = int(np.argmax(x_m))
+    """The trim's probe at lock (trim_probe_lines) as jitter and spur, the worse of its two
+    patterns (probes on one side, and alternating sides): {'rj': rms edge-time error (s) of the
+    lines within f1..f2, sqrt(2 sum |X_m|^2), the twins counted, the larger of the two;
+    'spur_dbc': the largest line of either as a phase-modulation sideband of the output,
+    20 log10(2 pi f_out |X_m|) (the small-angle sideband of a two-sided line), at 'spur_hz',
+    over every line up to half the pattern's sample rate; 'period_s': the probes' spacing
+    (probe_per + 1) bg_per / f_ref; 'alternate': which pattern gave rj}. Deterministic, not
+    random: rj_ps adds it in power to the noise's estimate."""
     f_out = n * f_ref
-    return {"rj": rj, "spur_dbc": 20 * math.log10(2 * math.pi * f_out * x_m[k]),
-            "spur_hz": float(f_m[k]), "period_s": (probe_per + 1) * bg_per / f_ref}
+    best = None
+    for alt in (False, True):
+        f_m, x_m = trim_probe_lines(n, b, step, probe_per, bg_per, f_ref, rho, mu, alt)
+        inside = (f_m >= f1) & (f_m <= f2)
+        rj = math.sqrt(2 * float(np.sum(x_m[inside] ** 2)))
+        k = int(np.argmax(x_m))
+        one = {"rj": rj, "spur_dbc": 20 * math.log10(2 * math.pi * f_out * x_m[k]),
+               "spur_hz": float(f_m[k]), "alternate": alt}
+        if best is None:
+            best = one
+        else:
+            if one["spur_dbc"] > best["spur_dbc"]:
+                best["spur_dbc"], best["spur_hz"] = one["spur_dbc"], one["spur_hz"]
+            if one["rj"] > best["rj"]:
+                best["rj"], best["alternate"] = one["rj"], alt
+    best["period_s"] = (probe_per + 1) * bg_per / f_ref
+    return best
 
 
 def rj_budget(n, b, sigma_stage, k_u, sigma_w, k_w=0.0, f1=1e6, f2=50e6, f_ref=F_REF,
