@@ -129,3 +129,21 @@ both-sides rule; build/h/flow2, with the first try at it) gave +2.372 and +3.321
 slack, every row met. The SDC is unchanged: div32 its own clock at 12.5 ns, the Gray crossing's
 max-delay of 12.5 ns to u_cnt.gray_s1*/D (the decode now feeds a register of its own, so the
 path from gray_s2 to the decision is cut in two).
+
+## The probe in the jitter
+
+The hold leaves one residual pattern: the probe, one code for one update every PROBE_PER + 1 =
+17 updates. The model carries it into rj_ps (ibrim.model.trim_probe_jitter, printed by the model
+bench as rj_trim_ps, added in power to the noise's rj_noise_ps) and prints its largest line as
+trim_spur_dbc. It enters the loop as a step of the pump's zero by a code's step for 32 cycles and
+takes the worse of the two patterns that the hold makes (probes on one side, and alternating
+sides when the zero sits on h).
+
+`signoff sim -j 3 signoff/ibrim.toml model --corner tt --at ratio=10 --out build/h/model_tt`
+(22 Dec, the drawn ring's extraction, the other cells as schematics, the model; the trim run's
+step per code 4.278 ps, beta 0.2095, rho 1.1429, mu 0.0092): rj_trim_ps 0.2017 (probes on one
+side; that run predates the alternating pattern, which gives 0.2153 ps on the same figures by
+`python3 -c` on ibrim.model), trim_spur_dbc -64.79 at 183.8 kHz, rj_noise_ps 0.5623, rj_ps
+0.5974. The first cut's dither, the same step every other update (a square wave at 1.5625 MHz),
+gives 0.650 ps within 1 to 50 MHz and -51.0 dBc at 1.5625 MHz on the same figures (the same
+function with PROBE_PER = 1, probes on one side): no figure included it before.
