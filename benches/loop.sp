@@ -64,8 +64,14 @@ VT1 t1 0 {vt1*vdd}
 VT0 t0 0 {vt0*vdd}
 VEN en 0 pulse(0 {vdd} 4.5n 50p 50p 1 2)
 VISO iso 0 0
-xcore vdd 0 ref clkout div32 early b3 b2 b1 b0 n1 n0 i2 i1 i0 t4 t3 t2 t1 t0 en iso 0 0 pen ibrim_core
+xcore vdd 0 ref clkout div32 early b3 b2 b1 b0 n1 n0 i2 i1 i0 t4 t3 t2 t1 t0 en iso 0 0 pen cken
++ ibrim_core
 VPEN pen 0 {vdd}
+* CKEN (clk_en) high from the operating point: the bench runs the loop as the logic runs it once
+* locked, with CLKOUT enabled. With EN low at the operating point the output buffer's flops hold
+* CKEN's high, so CLKOUT follows the ring from its first cycle after the parked start, as the
+* REF-to-CLKOUT latency and every reference cycle's displacement here are read.
+VCKEN cken 0 {vdd}
 Cload clkout 0 200f
 Cdiv32 div32 0 10f
 Cearly early 0 10f

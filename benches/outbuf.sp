@@ -1,17 +1,39 @@
-* ibrim outbuf bench: ibrim_outbuf at 1 GHz into 200 fF; delay, rise and fall, duty, supply power
+* ibrim outbuf bench: ibrim_outbuf at 1 GHz into 200 fF; delay, rise and fall, duty, supply power;
+* its enable (CKEN stepped across the IN period at 1 GHz and 1.4 GHz, EN low with IN parked)
 *
-* Set-up: IN comes from an ideal 1 GHz square wave (40 ps edges) through 100 ohm and two inverters
-* sized as the ring's output buffer (n0.5u/p1u, n1u/p2u), with 8 fF more on IN for the select
-* counter's and the prescaler's inputs that share the ring's OUT in ibrim_core. OUT drives 200 fF
-* (the clock spine). The buffer has its own supply source Vddo. One transient of 8 ns, time step
-* at most 2 ps (500 a cycle, trap); cycles 5 to 7 are read (crossings at VDD / 2, 10-90 %).
+* Set-up: IN comes from an ideal square wave (40 ps edges) through 100 ohm and two inverters sized
+* as the ring's output buffer (n0.5u/p1u, n1u/p2u), with 8 fF more on IN for the select counter's
+* and the prescaler's inputs that share the ring's OUT in ibrim_core. OUT drives 200 fF (the clock
+* spine). One transient of 129 ns, time step at most 2 ps (500 a 1 GHz cycle, trap), holds five
+* copies of the buffer, each with its own driver, 8 fF and 200 fF:
+* - Xdut (1 GHz, its own supply source Vddo): CKEN high throughout, EN low at the operating point
+*   (it loads CKEN into the flops: a defined state) and high from 0.1 ns, before IN's first edge;
+*   cycles 5 to 7 are read (crossings at VDD / 2, 10-90 %).
+* - Xg1 (1 GHz) and Xg14 (1.4 GHz, the fastest free-running ring, at ff; a 357 ps half period):
+*   EN as Xdut's; CKEN (50 ps edges) starts low and is a square wave of period 16 1/8 IN periods,
+*   high for 8 1/16 of them, from IN period 4 on: its rising edges walk across the IN period in
+*   steps of 1/8, its falling edges on the phases half a step between them (8 and 8 at 1 GHz, 11
+*   and 11 at 1.4 GHz within the run, which ends with CKEN low and OUT settled).
+* - Xph and Xpl: EN low throughout, IN parked high (Xph) and low (Xpl), CKEN toggling as Xg1's.
 * Figures: delay_rise_ps (IN rising to OUT rising), delay_fall_ps, delay_ps (their mean), rise_ps,
 * fall_ps (10-90 % at OUT), duty_pct (OUT high time / period), power_mw (mean supply power of the
-* buffer over cycles 5 to 7, vdd x current).
+* buffer over cycles 5 to 7, vdd x current), from Xdut in the deck's measures; the enable's figures
+* from the waveforms in gate.txt by benches/outbuf_post.py (ibrim.gate): for each of Xg1 (gate1g_)
+* and Xg14 (gate1g4_) min_high_ps and min_low_ps (the shortest high and low pulse on OUT at
+* VDD / 2 over the whole run, against half a period), runts (OUT excursions across 20 % of VDD
+* that turn back before 80 %, or across 80 % that turn back before 20 %), on_cycles_min/_max
+* (the ring cycle, IN rising edges counted from a CKEN rising edge, whose pulse is OUT's first)
+* and off_cycles_min/_max (counted from a CKEN falling edge, the cycle whose pulse is OUT's
+* last; 0 if no pulse starts after the edge), settle_ps (the longest
+* time from IN's falling edge to the gate node gb within 10 % of VDD of its new level) and
+* settle_margin_ps (the least time from that to IN's next rising edge); gate_off_high_mv and
+* gate_off_low_mv (the highest OUT of Xph and Xpl over the run).
 * Every measure is checked (it must find its event); a failed check prints ERROR, no figure, and
-* quits with exit code 1. Table lines start with '*'.
+* quits with exit code 1; the post script exits non-zero, with no figure, on a waveform that it
+* can't read. Table lines start with '*'.
 .include cells/ibrim_outbuf.sp
 
+.param per14={1/1.4e9}
 Vdd vdd 0 {vdd}
 Vddo vddo 0 {vdd}
 Vin in_s 0 pulse(0 {vdd} 0.2n 40p 40p 460p 1n)
@@ -19,8 +41,43 @@ Rin in_s in_r 100
 Xi1 vdd 0 in_r in_m ibrim_outbufb_inv1
 Xi2 vdd 0 in_m in ibrim_outbufb_inv2
 Cin_other in 0 8f
-Xdut vddo 0 in out ibrim_outbuf
+Ven en 0 pwl(0 0 0.1n 0 0.15n {vdd})
+Vcken_hi cken_hi 0 {vdd}
+Xdut vddo 0 in out cken_hi en ibrim_outbuf
 Cload out 0 200f
+* the enable at 1 GHz
+Vin1 in1_s 0 pulse(0 {vdd} 0.2n 40p 40p 460p 1n)
+Rin1 in1_s in1_r 100
+Xi1g vdd 0 in1_r in1_m ibrim_outbufb_inv1
+Xi2g vdd 0 in1_m in1 ibrim_outbufb_inv2
+Cin1_other in1 0 8f
+Vck1 ck1 0 pulse(0 {vdd} 4n 50p 50p {8.0625n - 50p} 16.125n)
+Xg1 vdd 0 in1 out1 ck1 en ibrim_outbuf
+Cload1 out1 0 200f
+* the enable at 1.4 GHz
+Vin14 in14_s 0 pulse(0 {vdd} 0.2n 40p 40p {per14/2 - 40p} {per14})
+Rin14 in14_s in14_r 100
+Xi114 vdd 0 in14_r in14_m ibrim_outbufb_inv1
+Xi214 vdd 0 in14_m in14 ibrim_outbufb_inv2
+Cin14_other in14 0 8f
+Vck14 ck14 0 pulse(0 {vdd} {4*per14} 50p 50p {8.0625*per14 - 50p} {16.125*per14})
+Xg14 vdd 0 in14 out14 ck14 en ibrim_outbuf
+Cload14 out14 0 200f
+* EN low, IN parked high and low
+Vpark_h ph_s 0 {vdd}
+Rph ph_s ph_r 100
+Xi1ph vdd 0 ph_r ph_m ibrim_outbufb_inv1
+Xi2ph vdd 0 ph_m inph ibrim_outbufb_inv2
+Cinph_other inph 0 8f
+Xph vdd 0 inph outph ck1 0 ibrim_outbuf
+Cloadph outph 0 200f
+Vpark_l pl_s 0 0
+Rpl pl_s pl_r 100
+Xi1pl vdd 0 pl_r pl_m ibrim_outbufb_inv1
+Xi2pl vdd 0 pl_m inpl ibrim_outbufb_inv2
+Cinpl_other inpl 0 8f
+Xpl vdd 0 inpl outpl ck1 0 ibrim_outbuf
+Cloadpl outpl 0 200f
 
 .subckt ibrim_outbufb_inv1 VDD VSS A Y
 XMN Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u
@@ -32,7 +89,8 @@ XMP Y A VDD VDD sg13_lv_pmos w=2u l=0.13u
 .ends ibrim_outbufb_inv2
 
 .options method=trap
-.save v(in) v(out) i(vddo)
+.save v(in) v(out) i(vddo) v(in1) v(out1) v(ck1) v(xg1.gb) v(in14) v(out14) v(ck14) v(xg14.gb)
++ v(inph) v(outph) v(inpl) v(outpl)
 
 .control
 let vddv = @vdd[dc]
@@ -50,7 +108,7 @@ let t90 = -1
 let t90f = -1
 let t10f = -1
 let iav = 0
-tran 1p 8n 0 2p
+tran 1p 129n 0 2p
 meas tran tir when v(in)=$&vth rise=5
 meas tran tif when v(in)=$&vth fall=5
 meas tran tor when v(out)=$&vth rise=1 from=$&tir
@@ -63,6 +121,7 @@ meas tran t10f when v(out)=$&v10 fall=1 from=$&tif
 let ta = tir
 let tb = tir + 3e-9
 meas tran iav avg i(vddo) from=$&ta to=$&tb
+wrdata gate.txt v(in1) v(out1) v(ck1) v(xg1.gb) v(in14) v(out14) v(ck14) v(xg14.gb) v(outph) v(outpl)
 destroy all
 let bad = 0
 if tir < 0

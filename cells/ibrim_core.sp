@@ -11,17 +11,22 @@
 *     through the same replica gate and NOR as DIV, not REF at its pin)
 *   pfd.UP/UPB/DN/DNB -> pump;  bias.IBIAS -> pump.IBIAS;  pump.OUT (CP) -> lpf.CP;  lpf.VCTRL -> ring
 *   CLKOUT = outbuf.OUT, DIV32 = prescaler.OUT, EARLY = sampler.EARLY
+*   CKEN -> outbuf.CKEN;  EN -> outbuf.EN
 * EN (the logic's ring_en) gates ring, counter, prescaler and PFD; PEN (pump_en) gates the pump;
 * ISO isolates the loop capacitor (standby). FREE (free_run) holds the counter's window shut so the
 * ring runs free, and PRE (vc_preset) ties CP, and VCTRL through the isolation switch, to the
-* lpf's preset: the band search runs with FREE and PRE high and PEN low. FREE, PRE and PEN are
-* pins added to the block list's ibrim_core, for the logic's controls.
+* lpf's preset: the band search runs with FREE and PRE high and PEN low. CKEN (the logic's clk_en,
+* high only while locked) enables CLKOUT: the output buffer passes whole pulses of the ring's OUT
+* from the second or third ring cycle after CKEN rises, and holds CLKOUT low while CKEN is low or
+* EN is low (CKEN retimed by two flops on OUT's falling edge inside the buffer; EN low loads CKEN
+* into them and holds CLKOUT low). FREE, PRE, PEN and CKEN are pins added to the block list's
+* ibrim_core, for the logic's controls.
 * The inter-block nets carry wire load estimates of a few fF (the blocks are not drawn yet).
 *
 * .PININFO VDD:B VSS:B REF:I CLKOUT:O DIV32:O EARLY:O B3:I B2:I B1:I B0:I N1:I N0:I I2:I I1:I I0:I
-* .PININFO T4:I T3:I T2:I T1:I T0:I EN:I ISO:I FREE:I PRE:I PEN:I
+* .PININFO T4:I T3:I T2:I T1:I T0:I EN:I ISO:I FREE:I PRE:I PEN:I CKEN:I
 .subckt ibrim_core VDD VSS REF CLKOUT DIV32 EARLY B3 B2 B1 B0 N1 N0 I2 I1 I0 T4 T3 T2 T1 T0 EN ISO
-+ FREE PRE PEN
++ FREE PRE PEN CKEN
 xbias VDD VSS ibias ibrim_bias
 xring VDD VSS vctrl REF sel EN B3 B2 B1 B0 out fb own refm ibrim_ring
 xselcnt VDD VSS out fb N1 N0 EN sel div own refm refd FREE ibrim_selcnt
@@ -30,7 +35,7 @@ xpfd VDD VSS refd div EN up upb dn dnb ibrim_pfd
 xpump VDD VSS up upb dn dnb ibias I2 I1 I0 T4 T3 T2 T1 T0 PEN cp ibrim_pump
 xlpf VDD VSS cp vctrl ISO PRE ibrim_lpf
 xsamp VDD VSS refd div EARLY ibrim_sampler
-xobuf VDD VSS out CLKOUT ibrim_outbuf
+xobuf VDD VSS out CLKOUT CKEN EN ibrim_outbuf
 * wire load estimate (removed once the blocks are drawn)
 Cw_out out VSS 4f
 Cw_fb fb VSS 2f

@@ -540,7 +540,9 @@ CORE_PINS = [
     ("VSS", "ground", "ground of every block", "the chip's ground"),
     ("REF", "1.2 V CMOS clock, 100 MHz", "reference: the mux's clean edge, and through the counter's replica "
      "gate (REFD) the PFD's and the sampler's reference", "the PHY's reference clock (outside the IP); also ibrim_ctrl.clk_ref"),
-    ("CLKOUT", "1.2 V CMOS clock, 600 / 800 / 1000 MHz", "the output clock (ibrim_outbuf, four inverters)",
+    ("CLKOUT", "1.2 V CMOS clock, 600 / 800 / 1000 MHz", "the output clock (ibrim_outbuf: an inverter, a NOR "
+     "gate and two inverters; low while CKEN or EN is low, whole pulses from the second or third ring "
+     "cycle after CKEN rises)",
      "drives up to 200 fF of clock spine"),
     ("DIV32", "1.2 V CMOS, the output / 32", "ibrim_prescaler's output (five TSPC divide-by-2 stages)", "drives ibrim_ctrl.div32"),
     ("EARLY", "1.2 V CMOS, held between decisions", "ibrim_sampler: high when the replaced ring edge came "
@@ -555,6 +557,8 @@ CORE_PINS = [
     ("PRE", "1.2 V CMOS", "high ties CP, and VCTRL through the isolation switch, to the lpf's preset "
      "(0.61 to 0.67 V over the corners)", "ibrim_ctrl.vc_preset"),
     ("PEN", "1.2 V CMOS", "the pump's enable", "ibrim_ctrl.pump_en"),
+    ("CKEN", "1.2 V CMOS, asynchronous to the ring", "the output clock's enable: CLKOUT runs while it is "
+     "high (retimed by two flops on the ring's falling edge inside ibrim_outbuf)", "ibrim_ctrl.clk_en"),
 ]
 
 CTRL_PINS = {

@@ -150,8 +150,9 @@ Ada [qb] [EARLY] ibrim_bh_dac
 Ib VDD IBIAS 20u
 .ends
 
-* --- output buffer: four stages into the 200 fF
-.subckt ibrim_outbuf_bh VDD VSS IN OUT
+* --- output buffer: four stages into the 200 fF (CKEN and EN, the enable, are not modelled: the
+* view always passes IN)
+.subckt ibrim_outbuf_bh VDD VSS IN OUT CKEN EN
 x1 VDD VSS IN a ibrim_bh_inv
 x2 VDD VSS a OUT ibrim_bh_inv g=34m
 .ends

@@ -56,7 +56,7 @@ Vn0 n0c 0 0
 xring vdd 0 vctrl ref sel en b3 b2 b1 b0 out fb own refm ibrim_ring
 xsel vdd 0 out fb n1c n0c en sel div own refm refd 0 ibrim_selcnt
 xpre vdd 0 out en d32 ibrim_prescaler
-xob vdd 0 out clkout ibrim_outbuf
+xob vdd 0 out clkout vdd en ibrim_outbuf
 Cl clkout 0 200f
 Cd div 0 8f
 Cr refd 0 8f
