@@ -91,9 +91,10 @@ wake: build/.deps
 # ring bench; lpf, bias and the capture bench also run at the temperature ends that the corner
 # does not sit at.
 # Each run's figures ("name = number") and table lines ("* ...") are printed from its log (a
-# deck's run.log, a command bench's command.log); make exits non-zero if any run fails. About 14
-# minutes of one ngspice thread at tt (the capture bench about 8, the ring bench at its rows' two
-# temperature ends about 3, the other block benches about 3), and about 8 more for each of the
+# deck's run.log, a command bench's command.log); make exits non-zero if any run fails. About 22
+# minutes of one ngspice thread at tt (the capture bench about 8, the outbuf bench with its
+# enable's 129 ns run about 8, the ring bench at its rows' two temperature ends about 3, the other
+# block benches about 3), and about 8 more for each of the
 # capture bench's temperature ends (two at tt, one at ss and ff).
 BLOCK_BENCHES := pump pump_start lpf bias pfd_pulse outbuf prescaler ring capture
 BLOCK_TEMPS := lpf bias capture

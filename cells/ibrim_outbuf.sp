@@ -70,6 +70,11 @@
 *   90 ps there), no runt follows, and the first pulse after each enabling edge is 339.1 ps against
 *   about 347 ps for the others. EN low, IN parked high or low, CKEN toggling: OUT at most 0.0046 /
 *   0.0042 / 0.0055 mV (parked high) and 0.0025 / 0.0025 / 0.0036 mV (parked low).
+*   At the corners' other temperature ends (`signoff sim signoff/ibrim.toml outbuf --corner ss
+*   --at temp=-40` and `--corner ff --at temp=125`, 22 Dec), ss -40 C / ff 125 C: delay 347.4 / 202.1
+*   ps, duty 49.3 / 49.7 %, power 0.513 / 0.660 mW; no runt; shortest high at 1.4 GHz 343.2 / 351.8
+*   ps; first pulse the 2nd or 3rd ring cycle, last the 1st or 2nd; gb settled at most 419.5 / 239.3
+*   ps after IN's fall at 1.4 GHz, -63.8 / +118.5 ps before IN's rise (+80.3 / +261.4 ps at 1 GHz).
 *   Not run by a committed bench: mismatch; CKEN phases finer than 1/16 of the period (the first
 *   flop's metastability was probed at ss, 1.4 GHz, 10 ps apart about its sampling instant in a
 *   development run only); an EN fall while CKEN is high (an asynchronous reset).

@@ -45,11 +45,18 @@ extraction), and every bench runs its extraction (capacitance only) in place of 
 | ibrim_pump | VDD VSS UP UPB DN DNB IBIAS I2 I1 I0 T4 T3 T2 T1 T0 EN OUT | current-steering charge pump, Icp = 20 uA x (1 + I), trim T (two's complement, 1 % steps, every bit on the UP source), UP/DN ratio loop (its transconductor on the replica node vrep, so that its start takes no charge from the loop capacitor), replica buffer |
 | ibrim_lpf | VDD VSS CP VCTRL ISO **PRE** | 3 pF cap_cmim and the standby isolation switch; PRE high ties CP (and VCTRL through the switch) to a preset, the Vgs of a small diode-connected nmos fed through an rppd resistor (0.61 to 0.67 V over the corners; the logic's vc_preset, added) |
 | ibrim_sampler | VDD VSS REF DIV EARLY | arbiter (mutual-exclusion element: cross-coupled NAND3s) fed by two identical input stages with request latches, a metastability filter and an output latch that holds EARLY between decisions; re-armed by REF's falling edge; its REF is REFD in ibrim_core |
-| ibrim_outbuf | VDD VSS IN OUT | four-stage inverter buffer into 200 fF |
+| ibrim_outbuf | VDD VSS IN OUT **CKEN EN** | four-stage buffer into 200 fF (an inverter, a NOR gate, two inverters) with a glitch-free enable: CLKOUT = IN AND q2, q2 being CKEN (the logic's clk_en, added) retimed by two static flops on IN's falling edge, so CLKOUT starts and stops on whole pulses; EN (the ring's enable, added) low loads CKEN into the flops and holds CLKOUT low |
 
-ibrim_core (cells/ibrim_core.sp) connects them, with three pins added at the end of the block
-list's: FREE (to the counter), PRE (to the lpf) and PEN (the pump's enable, the logic's pump_en;
-EN, the logic's ring_en, gates ring, counter, prescaler and PFD). Each cell's header gives its topology, the reason
+ibrim_core (cells/ibrim_core.sp) connects them, with four pins added at the end of the block
+list's: FREE (to the counter), PRE (to the lpf), PEN (the pump's enable, the logic's pump_en;
+EN, the logic's ring_en, gates ring, counter, prescaler, PFD and the output buffer) and CKEN (the
+output buffer's enable, the logic's clk_en, high only while locked). What the PHY sees on CLKOUT:
+low from reset until lock (EN low holds it low, and after EN rises the buffer's flops hold the
+low clk_en had while EN was low); whole pulses from the second or third ring cycle after clk_en
+rises; low again, after the first or second ring cycle, once clk_en falls at loss of lock, a
+restart or standby (clk_en falls a reference cycle before the ring parks). An asynchronous reset
+that drops ring_en and clk_en at once stops the ring and CLKOUT together, and may cut the pulse
+in flight. Each cell's header gives its topology, the reason
 for each size and what was simulated. The schematics carry junction areas (computed by the
 models) and wire-load estimates of 1 to 5 fF a net, marked as such; the drawn ring carries none,
 its extraction holds its wiring.
@@ -89,7 +96,8 @@ corners (and the temperatures, ratios, mismatch samples) that the row runs at. T
 the start reads up to 4 % low (docs/notes/time-step.md, on the schematic before the ring was
 drawn). The transistor loop starts with the pump settled, as the logic's PUMP_PREP leaves it, and
 EN 1 ns before its first REF edge, which is not the logic's ring_en timing (signoff/pending,
-loop-start; docs/notes/pump-prep.md). The model bench prints the loop gain beta at each point with
+loop-start; docs/notes/pump-prep.md), and with CKEN (clk_en) high from its operating point, as
+once locked, so that CLKOUT runs from the ring's first cycle. The model bench prints the loop gain beta at each point with
 the window of beta in which peaking_db is at most 1 dB and bw_mhz within 1 to 8 MHz at that
 point's rho and mu (pump_code, loop_beta, beta_window_lo and _hi, realign_mu); `make datasheet`
 tabulates them by point (docs/datasheet.md, from this run).
@@ -324,8 +332,8 @@ On a fresh machine of this kind (ngspice, the ihp-sg13g2 kit under $PDK_ROOT, Ic
   capture range, factor and memory, and K_T, benches/capture_bench.py; docs/plots/capture.png),
   and lpf, bias and the capture bench again at the corner's other temperature ends
   (`--at temp=...`). It prints every figure (`name = number`) and table line of
-  each run and exits non-zero if any run fails; about 14 minutes of one ngspice thread at tt
-  (the capture bench about 8, the ring bench about 3). No row reads the block benches or the
+  each run and exits non-zero if any run fails; about 22 minutes of one ngspice thread at tt
+  (the capture bench about 8, the outbuf bench about 8, the ring bench about 3). No row reads the block benches or the
   capture bench, so `signoff run` does not run them. The figures in the cell headers of
   ibrim_pump, ibrim_lpf, ibrim_bias, ibrim_pfd, ibrim_outbuf and ibrim_prescaler come from them,
   or name the development probe (benches/dev/) that made them (docs/notes/block-benches.md).
