@@ -55,4 +55,8 @@ The loop bench (`signoff sim signoff/ibrim.toml loop --corner tt --out build/h/l
 blocks and the drawn ring's extraction, 22 Dec), the enable in the core and CKEN high from the
 operating point: lock_error_ps 5.84 (6.03 in the last CI run), lock_spread_ps 1.16 (1.28),
 spur_dbc -47.39 (-47.24 at tt), power_mw 2.079 (2.04); every cycle holds N = 10 CLKOUT periods,
-REF-to-CLKOUT latency at the start 913.4 ps.
+REF-to-CLKOUT latency at the start 913.4 ps. At ss and ff (`--corner ss`, `--corner ff`, one run
+each): lock_error_ps 1.12 / 4.52 (1.05 / 4.72 in the last CI run), lock_spread_ps 0.32 / 1.37
+(0.29 / 1.11), spur_dbc -49.26 / -45.10 (-49.34 / -44.82), power_mw 1.978 / 2.532; no broken
+cycle, latency 1013.7 / 830.6 ps. The agreement and wake benches take the same deck and were not
+run with the enable.
