@@ -575,7 +575,7 @@ CTRL_PINS = {
     "ratio": ("ratio code (N = 6, 8, 10)", "ibrim_core.N1 N0"),
     "icp": ("pump current code", "ibrim_core.I2..I0"),
     "trim": ("offset trim code", "ibrim_core.T4..T0"),
-    "ring_en": ("runs the ring, counter, prescaler and PFD", "ibrim_core.EN"),
+    "ring_en": ("runs the ring, counter, prescaler and PFD, and lets the output buffer run", "ibrim_core.EN"),
     "pump_en": ("runs the pump", "ibrim_core.PEN"),
     "cap_iso": ("isolates the loop capacitor in standby", "ibrim_core.ISO"),
     "lock": ("lock detected", "the PHY (status; also register 0x5)"),
@@ -583,7 +583,7 @@ CTRL_PINS = {
     "cal_fail": ("calibration failed (band, trim, time-out or lock lost four times; register 0xB), sticky: high until written 1 to clear (register 0x5 bit 2)", "the PHY (status; also register 0x5)"),
     "free_run": ("the ring runs free, with no realignment (band search)", "ibrim_core.FREE"),
     "vc_preset": ("VCTRL held at its preset (band search)", "ibrim_core.PRE"),
-    "clk_en": ("high only while locked: CLKOUT held low otherwise; falls a reference cycle before ring_en at standby", "the output buffer's enable"),
+    "clk_en": ("high only while locked: CLKOUT held low otherwise; falls a reference cycle before ring_en at standby", "ibrim_core.CKEN"),
 }
 
 # The plots in docs/plots/, each with what it shows, the command that drew it, the run it was
