@@ -83,9 +83,9 @@ and in tb/README.md.
 ## Results
 
 Every row of the specification, as the sign-off run of this release judges it: `signoff run
-signoff/ibrim.toml` in CI (`bash .ci/run`) on a clean clone of commit 9d7e768 (SIGNOFF OPEN, 24
+signoff/ibrim.toml` in CI (`bash .ci/run`) on a clean clone of commit 0afe403 (SIGNOFF OPEN, 24
 of 26 spec items passed, faults 3 of 3; signoff/ibrim_ring.toml SIGNOFF PASS; the whole
-`.ci/run`, with signoff/ibrim_ring.toml, 42.9 minutes on 8 cores and 254.0 minutes of CPU;
+`.ci/run`, with signoff/ibrim_ring.toml, 48.6 minutes on 8 cores and 285.8 minutes of CPU;
 docs/notes/ci-budget.md). Source: "schematic, ring extracted" = transistor netlists, the eight
 schematic cells with their wire-load estimates and the drawn ring's extraction (capacitance only)
 in place of its schematic (signoff's own status words read "on the schematic" for such a run);
@@ -108,36 +108,33 @@ tabulates them by point (docs/datasheet.md, from this run).
 | Output covered, fastest band, fast end (ring bench) | >= 1000 MHz | 1036.8 MHz | extracted layout | ss, 125 C (3.7 % margin) | met |
 | Adjacent bands overlap (ring bench) | >= 10 % | 54.0 % | extracted layout | ss, -40 C | met |
 | Static phase error after trim, under mismatch (pfd bench, at the loop's band and VCTRL) | <= 20 ps | 18.85 ps | schematic, ring extracted; 10 mismatch samples a corner | ff sample 2 (tt 3.05 to 18.16, ss 3.58 to 15.74, ff 2.34 to 18.85; 30 of 30 samples calibrate) | met |
-| Lock at typical (transistor loop) | <= 30 ps | 6.03 ps | schematic, ring extracted | tt | met |
-| Lock, every corner (transistor loop) | <= 30 ps | 6.03 ps | schematic, ring extracted | tt (ss 1.05, ff 4.72) | met |
-| Lock held, spread of the last 10 errors (transistor loop) | <= 5 ps | 1.28 ps | schematic, ring extracted | tt (ss 0.29, ff 1.11) | met |
-| Reference spur at 1.0 GHz (transistor loop) | <= -32 dBc | -44.82 dBc | schematic, ring extracted | ff (tt -47.24, ss -49.34) | met |
-| Reference spur, stretch | <= -35 dBc | -44.82 dBc | schematic, ring extracted | ff | met (stretch) |
-| Power at typical, 1.0 GHz (transistor loop) | <= 12 mW | 2.04 mW | schematic, ring extracted | tt | met |
-| Loop bandwidth, every corner and ratio (model) | 1 to 8 MHz | 1.98 to 3.98 MHz | model (the loop gain from the delivered charge) | 1.98 at ss, -40 C, N = 6; 3.98 at ss, -40 C, N = 10 | met |
-| Peaking of the output's jitter transfer (model) | <= 1 dB | 23.92 dB | model | ff, 125 C, N = 6 (13 of 18 points outside: ff 4.52 to 23.92, tt 1.22 to 5.85; ss 0.49 to 0.87 within at five points, 1.44 at 125 C, N = 6) | missed; out of reach in the specified ring (docs/notes/peaking-reach.md) |
-| Integrated random jitter 1 to 50 MHz (model estimate) | <= 8 ps rms | 0.58 ps | model estimate, with rho and mu and the PFD's both-on time read at each corner | ss (tt 0.56, ff 0.55) | met |
-| Random jitter, stretch (model estimate) | <= 5 ps rms | 0.58 ps | model estimate | ss | met (stretch) |
-| Cold lock, band search and trim included (model) | <= 15 us | 11.18 us | the RTL (Icarus) closed around the model on the point's measured plant, with the trim run's pump zeros and sampler decision (pfd bench's deck, without mismatch) | ss, N = 10 (the other eight 9.81: the RTL's sequence of 978 cycles, the pump's prep in it) | met |
-| Relock after 100 us of standby (model) | <= 1 us | 0.39 us | model, settling at the pump's zero of the trim's two dither codes, the pump's prep of 0.25 us counted | tt and ff, 125 C (the other four 0.30 to 0.35 us) | met |
-| Frequency error 1 us after standby (model) | <= 1 % | 0.069 % | model | tt, 125 C (others 0.027 to 0.069 %) | met |
-| Phase error 1 us after standby (model) | <= 30 ps | 6.61 ps | model, the pump's zero and the trim's dither in | tt, 125 C (others 2.63 to 6.61 ps) | met |
-| Model against the transistor loop, late and early phase steps (the largest of each step's whole response and its settling) | <= 20 % | 31.78 % | model and transistor loop (agreement bench) | tt, the early step's settling; ff 26.93 % (the late step's settling), ss 8.11 %; every whole response 3.7 to 9.6 % | missed |
-| Logic bench failures / cases / unknowns after reset | 0 / >= 6 / 0 | 0 / 16 / 0 | RTL (Icarus, cocotb, against the model) | - | met |
+| Lock at typical (transistor loop) | <= 30 ps | 5.84 ps | schematic, ring extracted | tt | met |
+| Lock, every corner (transistor loop) | <= 30 ps | 5.84 ps | schematic, ring extracted | tt (ss 1.12, ff 4.52) | met |
+| Lock held, spread of the last 10 errors (transistor loop) | <= 5 ps | 1.37 ps | schematic, ring extracted | ff (tt 1.16, ss 0.32) | met |
+| Reference spur at 1.0 GHz (transistor loop) | <= -32 dBc | -45.10 dBc | schematic, ring extracted | ff (tt -47.39, ss -49.26) | met |
+| Reference spur, stretch | <= -35 dBc | -45.10 dBc | schematic, ring extracted | ff | met (stretch) |
+| Power at typical, 1.0 GHz (transistor loop) | <= 12 mW | 2.08 mW | schematic, ring extracted | tt | met |
+| Loop bandwidth, every corner and ratio (model) | 1 to 8 MHz | 1.83 to 3.98 MHz | model (the loop gain from the delivered charge) | 1.83 at ss, 125 C, N = 6 (on band 4, which the logic's search picked in this run: 570.2 MHz at the preset against band 3's 650.7; the CI run of 9d7e768 had it on band 3 at 2.83 MHz); 3.98 at ss, -40 C, N = 10 | met |
+| Peaking of the output's jitter transfer (model) | <= 1 dB | 23.92 dB | model | ff, 125 C, N = 6 (13 of 18 points outside: ff 4.52 to 23.92, tt 1.22 to 5.85; ss 0.49 to 0.87 within at five points, 1.56 at 125 C, N = 6) | missed; out of reach in the specified ring (docs/notes/peaking-reach.md) |
+| Integrated random jitter 1 to 50 MHz (model estimate) | <= 8 ps rms | 0.69 ps | model estimate, with rho and mu and the PFD's both-on time read at each corner, and the trim's probe at lock added in power (rj_trim_ps 0.37 / 0.22 / 0.11 ps at ss / tt / ff, its largest line -59.98 / -64.74 / -70.87 dBc at 91.9 or 183.8 kHz) | ss (tt 0.60, ff 0.56; the noise alone 0.58, 0.56, 0.55) | met |
+| Random jitter, stretch (model estimate) | <= 5 ps rms | 0.69 ps | model estimate | ss | met (stretch) |
+| Cold lock, band search and trim included (model) | <= 15 us | 11.23 us | the RTL (Icarus) closed around the model on the point's measured plant, with the trim run's pump zeros and sampler decision (pfd bench's deck, without mismatch) | ss, N = 10 (the other eight 9.85: the RTL's sequence of 982 cycles, the pump's prep in it) | met |
+| Relock after 100 us of standby (model) | <= 1 us | 0.39 us | model, settling at the pump's zero of the two trim codes about the sampler's zero (the hold's code is one of them), the pump's prep of 0.25 us counted | tt and ff, 125 C (the other four 0.30 to 0.35 us) | met |
+| Frequency error 1 us after standby (model) | <= 1 % | 0.069 % | model | tt, 125 C (others 0.027 to 0.065 %) | met |
+| Phase error 1 us after standby (model) | <= 30 ps | 6.61 ps | model, the pump's zero and the trim's two codes in | tt, 125 C (others 2.63 to 6.36 ps) | met |
+| Model against the transistor loop, late and early phase steps (the largest of each step's whole response and its settling) | <= 20 % | 32.19 % | model and transistor loop (agreement bench) | tt, the early step's settling; ff 26.91 % (the late step's settling), ss 8.70 %; every whole response within 20 % | missed |
+| Logic bench failures / cases / unknowns after reset | 0 / >= 6 / 0 | 0 / 21 / 0 | RTL (Icarus, cocotb, against the model) | - | met |
 | Logic flow: violations after detailed routing | 0 | 0 | stock OpenROAD flow (flow/run_flow.py) | - | met |
 | Logic flow: derate, read back from the flow's timing | >= 5 % | 5 % | stock OpenROAD flow | late and early, cell and net delays | met |
-| Logic flow: setup / hold slack, slow corner | >= 0 ns | +1.080 / +0.326 ns | stock OpenROAD flow, one OpenSTA session a corner | slow_1p08V_125C | met |
-| Logic flow: setup / hold slack, fast corner | >= 0 ns | +4.994 / +0.080 ns | stock OpenROAD flow | fast_1p32V_m40C | met |
+| Logic flow: setup / hold slack, slow corner | >= 0 ns | +2.964 / +0.270 ns | stock OpenROAD flow, one OpenSTA session a corner | slow_1p08V_125C | met |
+| Logic flow: setup / hold slack, fast corner | >= 0 ns | +5.071 / +0.051 ns | stock OpenROAD flow | fast_1p32V_m40C | met |
 | Fastest band's fast end, the drawn ring alone (signoff/ibrim_ring.toml in the same CI run, ring bench's fast end) | >= 1000 MHz | 1036.8 MHz | extracted layout (capacitance only) | ss, 125 C | met |
 
-The logic through the flow, on its second cut (`signoff sim signoff/ibrim.toml flow --out
-build/h/flow3`, a run of 22 Dec outside CI): 2,468 cells, 36,259 um2 of cells (less fillers and
-taps), 0 violations after detailed routing, derate 5 %, setup / hold slack +2.964 / +0.270 ns at
-the slow corner and +5.071 / +0.051 ns at the fast one; the logic bench on it (`signoff sim
-signoff/ibrim.toml logic --corner tt`): 0 failures of 21 cases, 0 unknowns after reset. The
-table's logic and flow rows are the CI run's, of the first cut (1,946 cells, 26,595 um2). The model
+The logic through the flow, on its second cut (the flow bench of the same CI run): 2,468 cells,
+36,259 um2 of cells (less fillers and taps), 0 violations after detailed routing, derate 5 %;
+the first cut gave 1,946 cells and 26,595 um2. The model
 points that no row reads are printed too: the model's wake after 100 us of standby relocks
-within 0.41 us at every one of them, 0.25 us of it the pump's prep (ss, N = 6 the latest).
+within 0.42 us at every one of them, 0.25 us of it the pump's prep (ss, N = 6 the latest).
 
 The ring's tuning curves by band on its extraction (the ring bench at each corner and both
 temperature ends, `signoff sim -j 2 signoff/ibrim.toml ring --corner tt,ss,ff` of 21 Dec, the same
@@ -351,8 +348,8 @@ On a fresh machine of this kind (ngspice, the ihp-sg13g2 kit under $PDK_ROOT, Ic
   lvs and pex of the drawn ring, the ring bench's fast end, benches/ring_high.sp, on its
   extraction, and the planted layout bug). The
   targets install the Python packages they use (numpy, scipy, matplotlib, pytest, cocotb, from
-  PyPI); `.ci/run` calls `make test`. The whole of it took 42.9 minutes on 8 cores and
-  254.0 minutes of CPU (user plus sys) for 9d7e768 (58.0 and 338.0 for ef3be2c, 74.6 and 387.1
+  PyPI); `.ci/run` calls `make test`. The whole of it took 48.6 minutes on 8 cores and
+  285.8 minutes of CPU (user plus sys) for 0afe403 (42.9 and 254.0 for 9d7e768, 58.0 and 338.0 for ef3be2c, 74.6 and 387.1
   for 7cf69cb, 34.9 and 223.6 for a3739ae). The aims are 30 minutes and 150 CPU-minutes, missed
   (docs/notes/ci-budget.md; signoff/pending, ci-cpu).
 - `make sweep-standby` runs the long standby and drift sweep (benches/sweep_standby.py, the
@@ -366,7 +363,7 @@ On a fresh machine of this kind (ngspice, the ihp-sg13g2 kit under $PDK_ROOT, Ic
 - `make datasheet [RUN=build/signoff/ibrim]` writes docs/datasheet.md from a whole `signoff run
   signoff/ibrim.toml` (its spec/table.md and spec/values.csv) and signoff/ibrim_ring.toml's run
   (docs/datasheet.py); it simulates nothing, and a missing or garbled input fails. The committed
-  docs/datasheet.md was written from the clean-clone CI run of 9d7e768 (its build/signoff folders
+  docs/datasheet.md was written from the clean-clone CI run of 0afe403 (its build/signoff folders
   copied into the tree).
 
 ## Sign-off

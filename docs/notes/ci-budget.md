@@ -467,3 +467,13 @@ ratio loop on vrep, the capture runs saving UP and DN for the noise runs' both-o
 - 7c369d5 (9d7e768 with text and comments only after it): exit 0, the same verdicts and the same
   figures row by row (spec/values.csv equal), **43.9 minutes on 8 cores and 246.8 CPU-minutes**
   (user 245.0, sys 1.8); the spec check 1765 s (29.4 minutes), the faults 807 s (13.5 minutes).
+- 0afe403 (the logic's second cut with its hold, sticky status and clk_en; the output buffer's
+  enable, two flops and a NOR gate, in every whole-loop deck; the measurement code's input
+  checks; the trim's probe in the model's rj_ps): exit 0, signoff/ibrim.toml SIGNOFF OPEN (spec
+  24 of 26, faults 3 of 3), signoff/ibrim_ring.toml SIGNOFF PASS, **48.6 minutes on 8 cores and
+  285.8 CPU-minutes** (user 283.6, sys 2.3); the spec check 2005 s (33.4 minutes), the faults
+  802 s (13.4 minutes). Against 7c369d5's 43.9 and 246.8: the spec check 240 s longer, 39.0
+  CPU-minutes more. Not split run by run here, so which bench took the added CPU is not known
+  (the model bench's ngspice runs read 6230.9 s of CPU over its 33 points, the agreement
+  bench's 1293.9 / 1059.3 / 1138.3 s at its three corners, from their own logs). The CPU aim of
+  150 and the fallback of 200 CPU-minutes are still missed; the wall time is within 60.
