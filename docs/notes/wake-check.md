@@ -273,3 +273,10 @@ cycle 2): its parked start (its first own edge late by the start-up excess, a re
 zero displacement) is the part that is approximate, as before; from the third cycle on the two
 lie within 26 ps of each other. Not checked: the wake as the logic's ring_en flop times it
 (loop-start), and the wake after standby at the other temperatures and ratios (the model alone).
+
+**Again on the logic's second cut and the output buffer's enable** (`signoff sim -j 2
+signoff/ibrim.toml wake --corner tt --out build/h/wake_tt`, 22 Dec, at commit 9d234a4: the
+output buffer with its CKEN flops, CKEN high from the operating point as in the loop deck, the
+wake bench's reading now with the latency check of ibrim.measure): the transistors relock 0.32
+us from the wake, the model 0.34 us, no cycle lost on either, the same as the run above at tt.
+The other three points were not run again.
