@@ -1,32 +1,22 @@
 """benches/loop_post.py on a synthetic loop run with known figures, and on broken runs."""
-import os
 import pathlib
 import re
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
-from test_measure import (N_RATIO, PS, T_REF, VDD, clock_wave, grid, mdll_edges, pulses,
-                          write_wrdata)
+from test_measure import (N_RATIO, PS, T_REF, VDD, clock_wave, grid, mdll_edges, printed_figures,
+                          pulses, run_post_script, write_wrdata)
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 POST = ROOT / "benches" / "loop_post.py"
 
 
 def run_post(folder, vdd=VDD):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(vdd))
-    return subprocess.run([sys.executable, str(POST)], env=env, capture_output=True, text=True)
+    return run_post_script(POST, folder, vdd)
 
 
-def figures(stdout):
-    out = {}
-    for line in stdout.splitlines():
-        if "=" in line and not line.startswith("*"):
-            name, value = line.split("=")
-            out[name.strip()] = float(value)
-    return out
+figures = printed_figures
 
 
 def synthetic_run(folder, errors, div_offset=-32 * PS, i_mean=-4e-3):

@@ -52,6 +52,26 @@ def write_wrdata(path, vectors, header=True):
         np.savetxt(f, np.column_stack(cols), fmt="% .8e")
 
 
+def run_post_script(post, folder, vdd=VDD):
+    """Run a bench's post-processing script ``post`` on the run folder ``folder``, as signoff
+    runs it (SIGNOFF_DIR, SIGNOFF_VDD); the finished process."""
+    import os
+    import subprocess
+    import sys
+    env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(vdd))
+    return subprocess.run([sys.executable, str(post)], env=env, capture_output=True, text=True)
+
+
+def printed_figures(stdout):
+    """The `name = number` figures of a bench's output ({name: float}), `* ` lines left out."""
+    out = {}
+    for line in stdout.splitlines():
+        if "=" in line and not line.startswith("*"):
+            name, value = line.split("=", 1)
+            out[name.strip()] = float(value)
+    return out
+
+
 # ---------------------------------------------------------------- timing
 
 def test_constant_late_error():

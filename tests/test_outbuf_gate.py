@@ -1,15 +1,12 @@
 """ibrim.gate and benches/outbuf_post.py (the output buffer's enable) on signals with known
 answers, and on broken inputs."""
-import os
 import pathlib
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
 from ibrim import gate
-from test_measure import VDD, grid, pulses, write_wrdata
+from test_measure import VDD, grid, printed_figures, pulses, run_post_script, write_wrdata
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 POST = ROOT / "benches" / "outbuf_post.py"
@@ -190,17 +187,10 @@ def write_gate(folder, garble=None):
 
 
 def run_post(folder):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(VDD))
-    return subprocess.run([sys.executable, str(POST)], env=env, capture_output=True, text=True)
+    return run_post_script(POST, folder, VDD)
 
 
-def figures(stdout):
-    out = {}
-    for line in stdout.splitlines():
-        if " = " in line and not line.startswith("*"):
-            name, value = line.split(" = ")
-            out[name.strip()] = float(value)
-    return out
+figures = printed_figures
 
 
 def test_post_known_figures(tmp_path):
