@@ -111,14 +111,10 @@ and 3 % over (ff) on the ring before its inverters fbr and fbo (docs/notes/noise
 It exits non-zero, printing no figure, when a simulation fails, a measure finds no event, or a
 result is out of reach of the model (an unstable beta, no -3 dB point, a VCTRL off the band).
 """
-import fcntl
-import hashlib
-import json
 import math
 import os
 import re
 import resource
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -150,174 +146,6 @@ class BenchError(Exception):
     pass
 
 
-# The run cache (Spice.ngspice): a deck run once is not run again. Its key is the deck's text
-# with the run folder's path taken out and every .include'd file's name replaced by a digest of
-# the part of its content that the deck uses: its lines outside subcircuits (less comment lines
-# and the .param lines that neither the deck nor another included file names, so that the points
-# of one corner, temperature and ratio share their decks) and the subcircuits that the deck
-# instantiates, directly or through other subcircuits (so that a deck of the ring and counter
-# alone keeps its key when the netlist's pump changes); an entry holds the log and the files the
-# run wrote, and is written whole or not at all.
-CACHE_DIR = ROOT / "build" / "spice-cache"
-_INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.M)
-_PARAM = re.compile(r"^\.param\s+([A-Za-z_]\w*)\s*=", re.I)
-
-
-def _logical_lines(text):
-    """The lines of a netlist with each continuation line ('+') joined to the line it continues."""
-    out = []
-    for line in text.splitlines():
-        if line.startswith("+") and out:
-            out[-1] += " " + line[1:]
-        else:
-            out.append(line)
-    return out
-
-
-def _split_subckts(text):
-    """(top, subckts): the logical lines outside any .subckt block, and {name (lower case): the
-    block's logical lines from .subckt to .ends} in the file's order."""
-    top, subckts, cur, name = [], {}, None, None
-    for line in _logical_lines(text):
-        word = line.split()[0].lower() if line.split() else ""
-        if cur is None and word == ".subckt" and len(line.split()) > 1:
-            name, cur = line.split()[1].lower(), [line]
-        elif cur is not None:
-            cur.append(line)
-            if word == ".ends":
-                subckts[name] = cur
-                cur = None
-        else:
-            top.append(line)
-    if cur is not None:
-        raise BenchError(f"run cache: subcircuit {name} has no .ends")
-    return top, subckts
-
-
-def _instance_refs(lines):
-    """The subcircuit names (lower case) that the X lines among ``lines`` instantiate: the last
-    word of the line that is not a parameter (name=value)."""
-    refs = set()
-    for line in lines:
-        words = line.split()
-        if not words or words[0][0] not in "xX":
-            continue
-        names = [w for w in words[1:] if "=" not in w]
-        if names:
-            refs.add(names[-1].lower())
-    return refs
-
-
-def _used_subckts(deck_text, contents):
-    """The names of the subcircuits that the deck uses: those its own lines and the included
-    files' lines outside subcircuits instantiate, and those that they instantiate in turn."""
-    defs = {}
-    roots = _instance_refs(_logical_lines(deck_text))
-    for text in contents.values():
-        top, subs = _split_subckts(text)
-        roots |= _instance_refs(top)
-        defs.update(subs)
-    used, todo = set(), list(roots)
-    while todo:
-        n = todo.pop()
-        if n in used or n not in defs:
-            continue
-        used.add(n)
-        todo.extend(_instance_refs(defs[n][1:]))
-    return used
-
-
-def _include_digest(text, others, used):
-    """The digest of an included file's used part: its lines outside subcircuits (less comment
-    lines and the .param lines that ``others``, the deck and the other included files, does not
-    name) and, in the file's order, the subcircuits named in ``used``."""
-    top, subs = _split_subckts(text)
-    keep = []
-    for line in top:
-        if line.startswith("*"):
-            continue
-        pm = _PARAM.match(line)
-        if pm and not re.search(r"\b" + re.escape(pm.group(1)) + r"\b", others):
-            continue
-        keep.append(line)
-    for name, block in subs.items():
-        if name in used:
-            keep.extend(block)
-    return hashlib.sha256("\n".join(keep).encode()).hexdigest()
-
-
-def deck_key(text, run_dir):
-    """The run cache's key of a deck: a digest of its text with the run folder's path replaced
-    and each .include line replaced by the digest of the part of the included file that the deck
-    uses (_include_digest, _used_subckts: a .param line counts only where the deck or another
-    included file names it; a subcircuit only where the deck instantiates it)."""
-    incs = _INCLUDE.findall(text)
-    contents = {}
-    for path in incs:
-        try:
-            contents[path] = Path(path).read_text(errors="replace")
-        except OSError as exc:
-            raise BenchError(f"run cache: {path} cannot be read ({exc})") from None
-    used = _used_subckts(text, contents)
-
-    def digest(mo):
-        others = text + "".join(c for q, c in contents.items() if q != mo.group(1))
-        return ".include " + _include_digest(contents[mo.group(1)], others, used)
-    key_text = _INCLUDE.sub(digest, text).replace(str(run_dir), "<run>")
-    return hashlib.sha256(key_text.encode()).hexdigest()
-
-
-class cache_lock:
-    """An exclusive lock on one key (a file lock), so that two points that need the same deck
-    run it once: the second waits and reads the first's entry."""
-
-    def __init__(self, key):
-        self.key = key
-
-    def __enter__(self):
-        CACHE_DIR.mkdir(parents=True, exist_ok=True)
-        self.f = open(CACHE_DIR / f"{self.key}.lock", "w")
-        fcntl.flock(self.f, fcntl.LOCK_EX)
-        return self
-
-    def __exit__(self, *exc):
-        fcntl.flock(self.f, fcntl.LOCK_UN)
-        self.f.close()
-        return False
-
-
-def cache_get(key, run_dir):
-    """The log of a cached run, with the files it wrote copied into ``run_dir``; None on a miss.
-    An entry that lacks its log, its list of files or one of those files is a miss."""
-    entry = CACHE_DIR / key
-    try:
-        log = (entry / "log").read_text()
-        names = json.loads((entry / "files.json").read_text())
-    except (OSError, ValueError):
-        return None
-    try:
-        for n in names:
-            shutil.copyfile(entry / "files" / n, run_dir / n)
-    except (OSError, TypeError):
-        return None
-    return log
-
-
-def cache_put(key, log, files):
-    """Store a run: its log and the files it wrote (written to a temporary folder, then moved
-    into place, so that an entry is whole or absent)."""
-    entry = CACHE_DIR / key
-    tmp = CACHE_DIR / f"{key}.tmp{os.getpid()}"
-    shutil.rmtree(tmp, ignore_errors=True)
-    (tmp / "files").mkdir(parents=True)
-    for f in files:
-        shutil.copyfile(f, tmp / "files" / f.name)
-    (tmp / "files.json").write_text(json.dumps([f.name for f in files]))
-    (tmp / "log").write_text(log)
-    shutil.rmtree(entry, ignore_errors=True)
-    os.replace(tmp, entry)
-
-
 def env(name, default=None):
     v = os.environ.get(name)
     if v is None or v == "":
@@ -337,7 +165,6 @@ class Spice:
                 raise BenchError(f"{p} is missing")
         self.vdd = float(env("SIGNOFF_VDD"))
         self.runs = 0
-        self.cached = 0           # runs whose results came from the run cache
         self.cpu = {}             # CPU (user + system, s) of the ngspice runs, by deck name
 
     def cpu_line(self):
@@ -347,45 +174,29 @@ class Spice:
         for name, t in self.cpu.items():
             k = re.sub(r"(_b\d+|\d+)$", "", name)
             kinds[k] = kinds.get(k, 0.0) + t
-        return (f"* ngspice runs: {self.runs} ({self.cached} of them from the run cache, no CPU), "
+        return (f"* ngspice runs: {self.runs}, every one simulated here, "
                 f"CPU (user + system) {sum(kinds.values()):.1f} s: "
                 + ", ".join(f"{k} {t:.1f}" for k, t in sorted(kinds.items(), key=lambda kv: -kv[1])))
 
     def ngspice(self, name, text):
         """Write ``text`` as deck ``name``.sp in the run folder, run ngspice on it, keep its log
-        as ``name``.log and return the log; a non-zero exit raises BenchError. A deck that an
-        earlier run ran already, to the byte (deck_key: its text, and the content of the files
-        it includes), is not run again: its log and the files it wrote come from the run cache
-        (ngspice is deterministic on the same input; the model bench's points at the same
-        corner, temperature and ratio run the same block and capture decks)."""
+        as ``name``.log and return the log; a non-zero exit raises BenchError. Every deck is
+        simulated: no result is kept for another point or bench."""
         deck = self.dir / f"{name}.sp"
         deck.write_text(text)
         self.runs += 1
-        key = deck_key(text, self.dir)
-        with cache_lock(key):
-            hit = cache_get(key, self.dir)
-            if hit is not None:
-                self.cached += 1
-                (self.dir / f"{name}.log").write_text(hit)
-                self.cpu.setdefault(name, 0.0)
-                return hit
-            before = {f.name: f.stat().st_mtime_ns for f in self.dir.iterdir() if f.is_file()}
-            # no wall-clock limit here: the runs are limited by count (steps, tries), and the
-            # sign-off's bench time-out (minutes) bounds the whole bench
-            r0 = resource.getrusage(resource.RUSAGE_CHILDREN)
-            p = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.dir, capture_output=True,
-                               text=True)
-            r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
-            self.cpu[name] = self.cpu.get(name, 0.0) + (r1.ru_utime + r1.ru_stime
-                                                        - r0.ru_utime - r0.ru_stime)
-            log = p.stdout + p.stderr
-            (self.dir / f"{name}.log").write_text(log)
-            if p.returncode != 0:
-                raise BenchError(f"ngspice {name}: exit {p.returncode} (see {name}.log)")
-            written = [f for f in self.dir.iterdir() if f.is_file()
-                       and f.name not in (deck.name, f"{name}.log")
-                       and before.get(f.name) != f.stat().st_mtime_ns]
-            cache_put(key, log, written)
+        # no wall-clock limit here: the runs are limited by count (steps, tries), and the
+        # sign-off's bench time-out (minutes) bounds the whole bench
+        r0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+        p = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.dir, capture_output=True,
+                           text=True)
+        r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu[name] = self.cpu.get(name, 0.0) + (r1.ru_utime + r1.ru_stime
+                                                    - r0.ru_utime - r0.ru_stime)
+        log = p.stdout + p.stderr
+        (self.dir / f"{name}.log").write_text(log)
+        if p.returncode != 0:
+            raise BenchError(f"ngspice {name}: exit {p.returncode} (see {name}.log)")
         return log
 
     def run(self, name, body, control, want):

@@ -95,7 +95,7 @@ class _CapSpice(mb.Spice):
         (folder / "cells.spice").write_text("* no cells\n")
         self.dir, self.header = folder, folder / "header.spice"
         self.netlist = folder / "cells.spice"
-        self.vdd, self.runs, self.cached, self.cpu = 1.2, 0, 0, {}
+        self.vdd, self.runs, self.cpu = 1.2, 0, {}
         self.c = c
 
     def run(self, name, body, control, want):
@@ -111,14 +111,12 @@ class _CapSpice(mb.Spice):
 
 @pytest.mark.parametrize("c", [3e-12, 1.5e-12, 4.4e-12])
 def test_loop_cap_reads_a_known_capacitor(tmp_path, monkeypatch, c):
-    monkeypatch.setattr(mb, "CACHE_DIR", tmp_path / "cache")
     sp = _CapSpice(tmp_path / "run", c)
     assert mb.loop_cap(sp, 3, 2, 0.6) == pytest.approx(c, rel=1e-6)
     assert mb.cp_cap(sp, 3, 2, 0.6, 0.9) == pytest.approx(c, rel=1e-6)
 
 
 def test_loop_cap_fails_outside_a_loop_capacitor(tmp_path, monkeypatch):
-    monkeypatch.setattr(mb, "CACHE_DIR", tmp_path / "cache")
     for c in (0.3e-12, 30e-12):
         with pytest.raises(mb.BenchError, match="is not a loop capacitor"):
             mb.loop_cap(_CapSpice(tmp_path / f"run{c}", c), 3, 2, 0.6)

@@ -47,7 +47,6 @@ class DevSpice(Spice):
         os.environ["SPICE_USERINIT_DIR"] = str(out)
         self.vdd = vdd
         self.runs = 0
-        self.cached = 0
         self.cpu = {}
 
 
