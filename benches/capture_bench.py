@@ -187,6 +187,68 @@ def grid_plan(period=GRID_PERIOD, step=GRID_STEP, limits=GRID_LIMITS, beyond=GRI
     return {"late": plan_late, "early": plan_early}
 
 
+# The narrow plan (narrow_plan): for points that only the small-signal rows read (bandwidth and
+# peaking: rho and mu over +-100 ps of x0, the delivered charge's slope about its zero, the
+# loop's K_T), the full plan's first cycles: the grid's points aimed within NARROW_HALF of zero
+# (+-17 .. +-187 ps at the 34 ps step), the early run ending on the buffer cycle after its last
+# point (which holds that point's free periods), with no search points and no fill runs. Each of
+# its runs is a prefix of the full plan's, cycle for cycle. 200 ps, not 120: the placement lands
+# the points off their aims (the late points at 0.68 of their aim at ff, 125 C, N = 6; every
+# point about +55 ps late at ss, -40 C, N = 10, in the CI run of 0afe403), and with the points
+# aimed within +-120 ps the fits' +-100 ps about x0 lost points that the full plan has (rho
+# 1.6447 for 1.6077 at ff, 125 C, N = 6; no memory at ss, -40 C, N = 10: those runs' records cut
+# to the narrower plan's cycles). Its capture range is only the plan's reach (every point
+# captured): the model loses a cycle beyond its outermost points, as it does beyond the full
+# plan's. Where its measured points do not reach NARROW_MARGIN beyond the fits' window on either
+# side, realign_runs runs the full plan (and says so).
+NARROW_HALF = 200e-12
+NARROW_MARGIN = 10e-12
+
+
+def narrow_plan(step=GRID_STEP, half=NARROW_HALF):
+    """The narrow plan of realign_runs: {"late": [(d, role)], "early": [(d, role)]} as grid_plan
+    gives them, with only the grid's points (k + 1/2) ``step`` aimed within ``half`` of zero: the
+    late run a start cycle, then those late points outward; the early run a start cycle, then
+    those early points outward, each followed by a buffer cycle at +GRID_BUFFER (the last one
+    too, so that the last point's free periods are read). Each run is a prefix of grid_plan's.
+    Raises ValueError on a step outside 10 to 100 ps or a half width that holds no grid point or
+    is more than 300 ps (the plan is meant for the fits about zero)."""
+    if not 10e-12 <= step <= 100e-12:
+        raise ValueError(f"narrow plan: step {step!r} s outside 10 .. 100 ps")
+    if not 0.5 * step <= half <= 300e-12:
+        raise ValueError(f"narrow plan: half width {half!r} s holds no grid point or is over "
+                         "300 ps")
+    k_max = int(np.floor(half / step - 0.5 + 1e-9))
+    pts = [(k + 0.5) * step for k in range(k_max + 1)]
+    plan_late = [(0.0, "start")] + [(d, "late") for d in pts]
+    plan_early = [(0.0, "start")]
+    for d in pts:
+        plan_early += [(-d, "early"), (GRID_BUFFER, "buffer")]
+    return {"late": plan_late, "early": plan_early}
+
+
+def narrow_reach(cs, x0, half=None, margin=NARROW_MARGIN):
+    """Whether the narrow plan's runs reach past the fits' window on both sides: the late run's
+    outermost whole cycle at x0 + half + margin or beyond, and the early run's outermost whole
+    early cycle whose free periods were read at x0 - half - margin or beyond (``half``:
+    ibrim.realign.FIT_HALF unless given). ``cs``: {"late": cycles, "early": cycles} as cut.
+    Returns None where they do, else the reason (for the log)."""
+    half = realign.FIT_HALF if half is None else half
+    late, early = cs["late"], cs["early"]
+    lx = np.asarray(late["x"], dtype=float)[np.asarray(late["whole"], bool)]
+    ok = np.asarray(early["whole"], bool) & np.all(np.isfinite(early["dev"]), axis=1)
+    ex = np.asarray(early["x"], dtype=float)[ok]
+    why = []
+    if not (lx.size and np.nanmax(lx) >= x0 + half + margin):
+        why.append(f"the late run reached {np.nanmax(lx) * 1e12 if lx.size else float('nan'):.1f}"
+                   f" ps, short of {(x0 + half + margin) * 1e12:.1f}")
+    if not (ex.size and np.nanmin(ex) <= x0 - half - margin):
+        why.append(f"the early run's points with their free periods reached "
+                   f"{np.nanmin(ex) * 1e12 if ex.size else float('nan'):.1f} ps, short of "
+                   f"{(x0 - half - margin) * 1e12:.1f}")
+    return "; ".join(why) or None
+
+
 # the command bench's dense sweeps, at a 5 ps time step
 DENSE_STEP = 5e-12
 LATE_D = [30e-12 * k for k in range(1, 14)]          # +30 .. +390 ps
@@ -855,7 +917,7 @@ def _fill_run(sp, band, v_lock, t0, s, early_plan, c_early, f, period):
     return runs, fplans
 
 
-def realign_runs(sp, band, v_lock, k_t=None, code=None, period=T_LOCK):
+def realign_runs(sp, band, v_lock, k_t=None, code=None, period=T_LOCK, plan="full"):
     """The realignment figures at ``band`` and VCTRL held at ``v_lock`` (V), cheaply: the seeks
     and two transients of ring and counter (N = 6) at a 20 ps time step, on the plan of
     grid_plan at ``period`` (s; T_LOCK, 1.0 GHz, unless given): the late run (a start cycle,
@@ -902,39 +964,70 @@ def realign_runs(sp, band, v_lock, k_t=None, code=None, period=T_LOCK):
     own edge. Raises the caller's BenchError when a run fails or the seeks' period gain is not
     positive, and FigureError (a ValueError whose ``partial`` holds what was read: the capture
     limits and x0 where they were, T0, the start-up periods, vctrl_v, the CPU) when a figure
-    cannot be read; ValueError on a bad code or period."""
+    cannot be read; ValueError on a bad code or period.
+
+    ``plan``: "full", grid_plan at ``period`` and the fill runs; or "narrow", narrow_plan (the
+    grid's points within NARROW_HALF of zero) with no fill runs, for points that only the
+    small-signal rows read; the dict then holds plan_kind "narrow", and its capture limits are
+    the plan's reach (early_full and late_full where every point was captured). Where the narrow
+    plan's points do not reach past the fits' window on both sides (narrow_reach) or a figure
+    cannot be read on them, the full plan is run as well and taken: plan_kind "full" and
+    narrow_fallback (the reason). Any other value raises ValueError."""
     code = check_code(code)
-    plan = grid_plan(period)
+    if plan not in ("full", "narrow"):
+        raise ValueError(f"realign_runs: plan {plan!r} is not 'full' or 'narrow'")
+    kind = plan
+    plan = grid_plan(period) if kind == "full" else narrow_plan()
     cpu0 = _cpu()
     t0 = T_START
     v_lock, s = seek_at_lock(sp, band, v_lock, k_t, CHEAP_STEP, "seek_cheap", period=period)
-    out = {"period_s": float(period), "vctrl_v": v_lock}
+    out = {"period_s": float(period), "vctrl_v": v_lock, "plan_kind": kind}
     t_kt = [seek(sp, band, v_lock + dv, t0, CHEAP_STEP, f"seek_kt_{name}", period=period)[0]
             for name, dv in (("lo", -KT_STEP), ("hi", KT_STEP))]
     try:
         out["k_t_loaded_s_per_v"] = loaded_k_t(t_kt[0], t_kt[1], KT_STEP)
     except ValueError as exc:
         raise _error(sp)(f"realign_runs: {exc}") from None
-    runs = {}
-    for name in ("late", "early"):
-        d = [dd for dd, _ in plan[name]]
-        s_run = s
-        for tries in range(MAX_TRIES):
-            c, t_free, x = sweep(sp, f"realign_{name}{tries}", band, v_lock, t0, s_run, d,
-                                 CHEAP_STEP, short_after_loss=True, short_early=(name == "early"),
-                                 code=code if name == "early" else None,
-                                 tail=2.2e-9 * period / T_LOCK)
-            c = mark_unreadable(c, d, t_free)
-            if c["whole"][0] and abs(c["x"][0]) <= 60e-12:
-                break
-            # place cycle 1 by the offset it had: shift the own edge by it
-            s_run = (s_run[0], s_run[1], s_run[2] - c["x"][0], s_run[3])
-        else:
-            raise _error(sp)(f"realign_runs: the {name} run's start cycle landed at "
-                             f"{c['x'][0] * 1e12:.1f} ps (whole: {bool(c['whole'][0])}) in "
-                             f"{MAX_TRIES} tries")
-        c = cut_after_loss(c) if name == "late" else early_loss(c, d, t_free)
-        runs[name] = (c, t_free, x)
+
+    def transients(plan, tag=""):
+        """The late and the early run on ``plan`` (deck names realign_late<tag><try>, ...)."""
+        runs = {}
+        for name in ("late", "early"):
+            d = [dd for dd, _ in plan[name]]
+            s_run = s
+            for tries in range(MAX_TRIES):
+                c, t_free, x = sweep(sp, f"realign_{name}{tag}{tries}", band, v_lock, t0,
+                                     s_run, d, CHEAP_STEP, short_after_loss=True,
+                                     short_early=(name == "early"),
+                                     code=code if name == "early" else None,
+                                     tail=2.2e-9 * period / T_LOCK)
+                c = mark_unreadable(c, d, t_free)
+                if c["whole"][0] and abs(c["x"][0]) <= 60e-12:
+                    break
+                # place cycle 1 by the offset it had: shift the own edge by it
+                s_run = (s_run[0], s_run[1], s_run[2] - c["x"][0], s_run[3])
+            else:
+                raise _error(sp)(f"realign_runs: the {name} run's start cycle landed at "
+                                 f"{c['x'][0] * 1e12:.1f} ps (whole: {bool(c['whole'][0])}) in "
+                                 f"{MAX_TRIES} tries")
+            c = cut_after_loss(c) if name == "late" else early_loss(c, d, t_free)
+            runs[name] = (c, t_free, x)
+        return runs
+
+    runs = transients(plan)
+    if kind == "narrow":
+        # the narrow plan must reach past the fits' window on both sides (narrow_reach); where it
+        # does not, or a figure cannot be read on it, the full plan is run and its figures taken
+        cs = {name: r[0] for name, r in runs.items()}
+        try:
+            why = narrow_reach(cs, figures([cs["late"], cs["early"]])["zero_offset_s"])
+        except ValueError as exc:
+            why = f"a figure could not be read on it ({exc})"
+        if why is not None:
+            out["narrow_fallback"] = why
+            kind = out["plan_kind"] = "full"
+            plan = grid_plan(period)
+            runs = transients(plan, "_full")
     cs = {name: r[0] for name, r in runs.items()}
     t_free = float(np.mean([r[1] for r in runs.values()]))
     out.update({"t_free_s": t_free, "startup_periods_s": [float(p) for p in s[3]],
@@ -943,7 +1036,8 @@ def realign_runs(sp, band, v_lock, k_t=None, code=None, period=T_LOCK):
                 "plan_d_s": [dd * 1e12 for name in ("late", "early") for dd, _ in plan[name]]})
     try:
         f = figures([cs["late"], cs["early"]])
-        fill = _fill_run(sp, band, v_lock, t0, s, plan["early"], cs["early"], f, period)
+        fill = (_fill_run(sp, band, v_lock, t0, s, plan["early"], cs["early"], f, period)
+                if kind == "full" else None)
         if fill is not None:
             for k, (r, fplan) in enumerate(zip(*fill)):
                 runs[f"fill{k}"] = r

@@ -7,6 +7,15 @@ corner and `at` point). It reads SIGNOFF_HEADER (the kit's models at the corner,
 SIGNOFF_NETLIST (the cells' netlists), SIGNOFF_DIR (its working folder), SIGNOFF_VDD,
 SIGNOFF_RATIO (N = 6, 8 or 10; 10 when unset) and SIGNOFF_STANDBY (seconds; 100e-6 when unset).
 
+Each point simulates what the rows that read it need (point_rows, capture_plan; its first
+`* this point:` line says what it runs): bandwidth and peaking at every point; cold_lock at the
+corner's own temperature without SIGNOFF_STANDBY (the wide capture plan, the trim run, the RTL's
+cold lock), with jitter there at N = 10 (the noise runs); relock and its frequency and phase rows
+at N = 10 with SIGNOFF_STANDBY set (the wide capture plan, the trim run, the droop and the wake).
+Every deck is simulated by this point: no result is kept for, or read from, another point or
+bench. A point at a temperature end that equals the corner's own (ff at -40 C, ss at 125 C)
+cannot be told from the corner's own point and runs the same work.
+
 What it simulates (every deck includes the header and the netlist; one ngspice thread each):
   1. Band search, as the logic does it: the ring free-running (SEL low, REF low, EN stepped high)
      at ibrim_lpf's VCTRL preset (an operating point of the lpf with PRE high, 0.61 to 0.67 V),
@@ -27,7 +36,8 @@ What it simulates (every deck includes the header and the netlist; one ngspice t
      UP on and DN off, then DN on and UP off; Icp = the mean of the two magnitudes.
   4. C: AC (1 MHz) at the lock VCTRL of ibrim_lpf (ISO low) with the pump's OUT on CP (EN high,
      UP and DN off) and the ring's VCTRL input (parked): C = -Im(I) / (2 pi f V).
-  5. Standby droop: operating point of ibrim_lpf with ISO high, VCTRL held at the lock VCTRL, CP
+  5. Standby droop, at the relock rows' points only: operating point of ibrim_lpf with ISO
+     high, VCTRL held at the lock VCTRL, CP
      on the pump's OUT with EN low (bias on), the ring parked on VCTRL: the current the holding
      source gives is the leakage; rate = I / C (V/s, positive when VCTRL would rise).
   6. Noise runs, at N = 10 and the corner's own temperature only, not at the standby points
@@ -59,7 +69,13 @@ What it simulates (every deck includes the header and the netlist; one ngspice t
      realign memory, the free period and the first periods after the parked start, and the
      charge that PFD and pump deliver each cycle against the offset (its slope -dQ/dx about
      its zero: the model's pump gain). Printed as `* ` lines and as realign_factor,
-     realign_memory_ps, realign_pattern_ps, capture_early_ps, capture_late_ps. Until 21 Dec N = 6
+     realign_memory_ps, realign_pattern_ps, capture_early_ps, capture_late_ps. The plan: the
+     full one (grid_plan, its late search points and the early end's fill runs) at the cold-lock
+     and relock rows' points; at the points that only the bandwidth and peaking rows read, the
+     narrow one (narrow_plan: the full plan's first cycles, its grid's points aimed within
+     +-200 ps of zero, no search points, no fill runs; the full plan where its points fall short
+     of the fits' window), whose capture range is its own reach, so capture_early_ps and
+     capture_late_ps are not printed there. Until 21 Dec N = 6
      and 8 borrowed the N = 10 band's terms, and the pump gain was the DC current of step 3.
      The loop's ring (loop_ring): the ring alone's points of step 2, measured DV above and below
      the capture runs' VCTRL too where they do not reach it, with every period scaled by the
@@ -81,8 +97,9 @@ frequencies, loop ring, pump gain, C, realignment curve and capture range, start
 tb/rtl_cold_lock.py), the time at which the RTL's lock rises and holds, its LOCK_DETECT,
 time-outs, recalibrations and cal_fail included; nan where it ends in cal_fail, a cycle slip or
 its bound of 10000 cycles (100 us) with no lock; printed at the cold-lock row's points only;
-relock_us, relock_freq_err_pct and relock_phase_err_ps from relock_wake: VCTRL at wake from the
-droop and CP's charge share (CP at its standby operating point), the parked start with the
+relock_us, relock_freq_err_pct and relock_phase_err_ps (at the relock rows' points only) from
+relock_wake: VCTRL at wake from the droop and CP's charge share (CP at its standby operating
+point), the parked start with the
 measured first periods, the capture range (a cycle outside it is lost), the loop settling where
 the pump's charge is zero at each of the background trim's two dither codes (ibrim.pfd.dither_pair
 on step 8's points; the worse of the two figure by figure; at a point with no trim run the pump's
@@ -447,7 +464,54 @@ def cp_cap(sp, band, code, v, v_cp):
 NOISE_RATIO = 10              # the jitter rows' ratio: the noise runs run there only
 
 
-def _realign(sp, band, v_lock, k_t, code=None, n=NOISE_RATIO, keep=None):
+def point_rows(n, standby_set, temp, own_temp):
+    """The rows of signoff/ibrim.limits.toml that read this point (ratio ``n``, SIGNOFF_STANDBY
+    set or not, SIGNOFF_TEMP ``temp``, the corner's own temperature ``own_temp``), as flags:
+    bandwidth and peaking at every point; cold_lock at the corner's own temperature without
+    standby; jitter there too at N = 10; relock (and its frequency and phase rows) at N = 10
+    with the standby set. A point at a temperature end that equals the corner's own (ff at
+    -40 C, ss at 125 C) cannot be told from the corner's own point, and does the same work."""
+    if not (isinstance(temp, (int, float)) and math.isfinite(temp)
+            and math.isfinite(own_temp)):
+        raise BenchError(f"the point's temperature {temp!r} or the corner's {own_temp!r} is not "
+                         "a number: the point's rows cannot be told")
+    own = not standby_set and temp == own_temp
+    return {"bandwidth": True, "peaking": True, "cold_lock": own,
+            "jitter": own and n == NOISE_RATIO, "relock": standby_set and n == NOISE_RATIO}
+
+
+# the narrow plan's points are aimed within this of zero (capture_bench.narrow_plan, NARROW_HALF)
+NARROW_HALF_PS = 200
+
+
+def capture_plan(rows):
+    """The capture runs' plan for a point's ``rows`` (point_rows): "full" where a row reads the
+    wide capture range and curve (the cold lock, from the preset: its first offsets reach +412
+    and +668 ps at ss, N = 6; the wake from the standby's droop: its first cycles land at -251
+    to +440 ps in the CI run of 0afe403), "narrow" where only the small-signal rows read the
+    point (bandwidth, peaking: rho and mu about x0, the delivered charge's slope, the loop's
+    K_T). Returns (plan, the reason, for the log)."""
+    if rows["cold_lock"]:
+        return "full", "the cold lock reads the wide capture range and curve"
+    if rows["relock"]:
+        return "full", ("the wake from the droop lands beyond the narrow plan (-251 to +440 ps "
+                        "in the CI run of 0afe403)")
+    return "narrow", (f"only the small-signal rows read this point: the full plan's first "
+                      f"cycles, its grid's points aimed within +-{NARROW_HALF_PS} ps of zero, no "
+                      f"search points, no fill runs")
+
+
+def point_line(rows, plan, why):
+    """The `* ` line that says what this point simulates, and why."""
+    read = [k for k in ("bandwidth", "peaking", "cold_lock", "jitter", "relock") if rows[k]]
+    return (f"* this point: rows {', '.join(read)}; capture plan {plan} ({why}); trim run "
+            + ("yes" if rows["cold_lock"] or rows["relock"] else "no")
+            + "; RTL cold lock " + ("yes" if rows["cold_lock"] else "no")
+            + "; noise runs " + ("yes" if rows["jitter"] else "no")
+            + "; standby droop, CP's share and the wake " + ("yes" if rows["relock"] else "no"))
+
+
+def _realign(sp, band, v_lock, k_t, code=None, n=NOISE_RATIO, keep=None, plan="full"):
     """The realignment's parameters at this band and VCTRL, at the lock period of ratio ``n``, with
     the PFD and pump at code ``code`` in the runs (their delivered charge against the offset):
     the capture runs of the capture bench (benches/capture_bench.py, realign_runs(sp, band,
@@ -456,7 +520,7 @@ def _realign(sp, band, v_lock, k_t, code=None, n=NOISE_RATIO, keep=None):
     startup_periods_s), checked by ibrim.model.Realign.from_runs. A missing function, a run that
     fails or a dict that does not hold the figures raises BenchError (no default takes their
     place). ``keep``: a dict that takes the runs' whole dict (the PFD's both-on time for the noise
-    runs: pump_on_s)."""
+    runs: pump_on_s). ``plan``: the capture runs' plan, "full" or "narrow" (capture_plan)."""
     try:
         import capture_bench
         runs = capture_bench.realign_runs
@@ -464,7 +528,7 @@ def _realign(sp, band, v_lock, k_t, code=None, n=NOISE_RATIO, keep=None):
         raise BenchError(f"capture runs: benches/capture_bench.py has no realign_runs ({exc}); "
                          "the model's realignment terms cannot be measured") from None
     try:
-        d = runs(sp, band, v_lock, k_t, code=code, period=1 / (n * F_REF))
+        d = runs(sp, band, v_lock, k_t, code=code, period=1 / (n * F_REF), plan=plan)
     except (getattr(capture_bench, "BenchError", BenchError), ValueError) as exc:
         raise BenchError(f"capture runs: {exc}") from None
     if keep is not None:
@@ -800,7 +864,13 @@ def main():
     standby_set = os.environ.get("SIGNOFF_STANDBY", "") != ""
     standby = float(env("SIGNOFF_STANDBY", "100e-6"))
     rtl = m.read_rtl_constants(ROOT / "rtl" / "ibrim_ctrl.sv")
+    corner = env("SIGNOFF_CORNER", "?")
+    temp = float(env("SIGNOFF_TEMP", "nan"))
+    rows = point_rows(n, standby_set, temp, corner_temp(corner))
+    cold_point, relock_point, run_noise = rows["cold_lock"], rows["relock"], rows["jitter"]
+    plan, plan_why = capture_plan(rows)
     sp = Spice()
+    print(point_line(rows, plan, plan_why))
 
     band, f06, windows = band_search(sp, n)
     # the loop runs on the band that the logic's own search chooses (rtl_band)
@@ -811,16 +881,22 @@ def main():
     i_up, i_dn = pump_current(sp, code, v_lock)
     icp = (i_up + i_dn) / 2
     c = loop_cap(sp, band, code, v_lock)
-    i_leak, v_cp = standby_leak(sp, band, code, v_lock)
-    rate = i_leak / c
-    c_cp = cp_cap(sp, band, code, v_lock, v_cp)
+    if relock_point:
+        # the standby's droop and CP's charge share: the wake's, at the relock rows' points only
+        i_leak, v_cp = standby_leak(sp, band, code, v_lock)
+        rate = i_leak / c
+        c_cp = cp_cap(sp, band, code, v_lock, v_cp)
 
     # the realignment's terms are the block list's realignment figures, at the band and VCTRL of
     # lock at this ratio's period (600, 800 or 1000 MHz), with the PFD and the pump at this
     # point's code in the runs: their delivered charge per unit of offset is the model's pump
     # gain (until 21 Dec the pump's DC current, and N = 6 and 8 borrowed the N = 10 band's terms)
     ra_runs = {}
-    ra = _realign(sp, band, v_lock, k_t, code, n, keep=ra_runs)
+    ra = _realign(sp, band, v_lock, k_t, code, n, keep=ra_runs, plan=plan)
+    if ra_runs.get("narrow_fallback"):
+        print(f"* capture plan: the narrow plan fell short ({ra_runs['narrow_fallback']}); the "
+              "full plan was run too, and its figures are taken")
+    plan = ra_runs.get("plan_kind", plan)
     if not (math.isfinite(ra.q_slope) and ra.q_slope > 0):
         raise BenchError("capture runs: no delivered charge (the PFD and pump were not in the runs)")
     q_eff = ra.q_slope
@@ -848,9 +924,6 @@ def main():
     # temperature, no standby), where the RTL's cold lock runs on it, and at the relock rows'
     # points (N = 10 after a set standby), where the wake settles at the pump's zero of the
     # trim's two dither codes
-    cold_point = (not standby_set and float(env("SIGNOFF_TEMP", "nan"))
-                  == corner_temp(env("SIGNOFF_CORNER", "?")))
-    relock_point = standby_set and n == NOISE_RATIO
     trim = None
     cold, cold_res = math.nan, None
     if cold_point or relock_point:
@@ -907,30 +980,32 @@ def main():
         out["each"] = ws
         return out
 
-    wake = wake_of(ring)
-    # the wake's VCTRL within the ring's measured points: where the droop and the charge share
-    # leave it outside them, the ring is measured there too and the wake run again on it
-    wake_point = None
-    if not min(pts) <= wake["v_wake"] <= max(pts):
-        wake_point = wake["v_wake"]
-        if not V_WINDOW[0] <= wake_point <= V_WINDOW[1]:
-            raise BenchError(f"wake: VCTRL {wake_point:.3f} V outside the control window")
-        pts[wake_point] = ring_freqs(sp, band, [wake_point], 1 / (n * F_REF), "wakept")[0]
-        ring = scaled_ring(pts, lam)
+    wake, wake_point, wake_run = None, None, None
+    if relock_point:
         wake = wake_of(ring)
-    wake_run = wake["run"]
-    if wake_run is None:
-        t_relock = math.nan           # a cycle slip: printed as nan, with the reason
-    elif wake["relock_s"] is None:
-        t_relock = len(wake_run["e"]) * m.T_REF
-    else:
-        t_relock = wake["relock_s"]
-    # the simple form (droop alone, rho = 1, no capture range), printed beside
-    e0_simple, t_simple, _, _ = m.relock(n, k_loop, b, rate, standby)
+        # the wake's VCTRL within the ring's measured points: where the droop and the charge share
+        # leave it outside them, the ring is measured there too and the wake run again on it
+        wake_point = None
+        if not min(pts) <= wake["v_wake"] <= max(pts):
+            wake_point = wake["v_wake"]
+            if not V_WINDOW[0] <= wake_point <= V_WINDOW[1]:
+                raise BenchError(f"wake: VCTRL {wake_point:.3f} V outside the control window")
+            pts[wake_point] = ring_freqs(sp, band, [wake_point], 1 / (n * F_REF), "wakept")[0]
+            ring = scaled_ring(pts, lam)
+            wake = wake_of(ring)
+        wake_run = wake["run"]
+        if wake_run is None:
+            t_relock = math.nan           # a cycle slip: printed as nan, with the reason
+        elif wake["relock_s"] is None:
+            t_relock = len(wake_run["e"]) * m.T_REF
+        else:
+            t_relock = wake["relock_s"]
+        # the simple form (droop alone, rho = 1, no capture range), printed beside
+        e0_simple, t_simple, _, _ = m.relock(n, k_loop, b, rate, standby)
 
     print(f"* model bench: corner {env('SIGNOFF_CORNER', '?')}, {sp.vdd} V, "
-          f"{env('SIGNOFF_TEMP', '?')} C, N = {n}, standby {standby:g} s"
-          + ("" if standby_set else " (SIGNOFF_STANDBY unset: 100e-6 s assumed)"))
+          f"{env('SIGNOFF_TEMP', '?')} C, N = {n}, "
+          + (f"standby {standby:g} s" if standby_set else "SIGNOFF_STANDBY unset"))
     print("* measured (schematic block runs at this corner, through $SIGNOFF_HEADER and "
           "$SIGNOFF_NETLIST):")
     print(f"* band search: trials at {v_preset(sp):.3f} V " + ", ".join(
@@ -949,13 +1024,18 @@ def main():
           f"at {v_lock:.3f} V, Icp {icp * 1e6:.2f} uA (the DC current; the model's pump gain is "
           f"the charge that PFD and pump deliver, below)")
     print(f"* loop node capacitance (AC, 1 MHz) {c * 1e12:.4f} pF")
-    print(f"* standby: leakage into VCTRL {i_leak * 1e12:.2f} pA at {v_lock:.3f} V (CP at "
-          f"{v_cp:.3f} V), rate {rate:.4g} V/s, VCTRL moves {rate * standby * 1e3:.3f} mV")
-    print(f"* CP in standby: {c_cp * 1e15:.1f} fF at {v_cp:.3f} V (its operating point with the "
-          f"pump gated, taken as reached by the wake: CP's drift over the standby was not "
-          f"simulated); at ISO's release it shares {wake['dv_share'] * 1e3:.2f} mV onto VCTRL "
-          f"(c_cp / C of CP's {v_cp:.3f} V less VCTRL's {wake['v_iso']:.4f} V); VCTRL at wake "
-          f"{wake['v_wake']:.4f} V")
+    if not relock_point:
+        print("* standby, CP's charge share and the wake not simulated: no relock row reads this "
+              "point (the relock rows' points are N = 10 with SIGNOFF_STANDBY set)")
+    else:
+        print(f"* standby: leakage into VCTRL {i_leak * 1e12:.2f} pA at {v_lock:.3f} V (CP at "
+              f"{v_cp:.3f} V), rate {rate:.4g} V/s, VCTRL moves {rate * standby * 1e3:.3f} mV")
+        print(f"* CP in standby: {c_cp * 1e15:.1f} fF at {v_cp:.3f} V (its operating point "
+              f"with the "
+              f"pump gated, taken as reached by the wake: CP's drift over the standby was not "
+              f"simulated); at ISO's release it shares {wake['dv_share'] * 1e3:.2f} mV onto VCTRL "
+              f"(c_cp / C of CP's {v_cp:.3f} V less VCTRL's {wake['v_iso']:.4f} V); VCTRL at wake "
+              f"{wake['v_wake']:.4f} V")
     print(f"* realignment (capture runs at band {band}, VCTRL {ra.vctrl:.4f} V, where ring and "
           f"counter run at the lock period of {1e-6 / ra.period:.0f} MHz (the ring alone's lock "
           f"point {v_lock:.4f} V), the PFD and pump at code {code} in the runs): "
@@ -990,29 +1070,31 @@ def main():
     print(f"* model loop with the realignment: a = 1 - rho - mu = {1 - ra.rho - ra.mu:.4f}, poles "
           + ", ".join(f"{p:.4f}" for p in poles) + f"; output transfer peaks at "
           f"{f_pk / 1e6:.2f} MHz ({pk_clean:.4f} dB with rho = 1, mu = 0)")
-    if wake_run is None:
-        print(f"* wake: the model's recursion slips a cycle ({wake['slip']}): no relock; "
-              "relock_us, relock_freq_err_pct and relock_phase_err_ps print nan")
-    else:
-        print_wake(wake, excess, n, ra)
-    if dither is None:
-        print("* wake: the pump's zero taken at x0 (no trim run at this point"
-              + (", or its calibration fails" if trim is not None else "")
-              + "): the relock figures leave out the static phase error and the trim's dither")
-    else:
-        print(f"* wake at the pump's zero of each of the background trim's dither codes T = "
-              f"{dither['codes'][0]} and {dither['codes'][1]} (the loop settles at d = "
-              + " and ".join(f"{d * 1e12:.2f}" for d in dither["errors"])
-              + f" ps, the sampler's decision {dither['d_s'] * 1e12:.2f} ps; x_os "
-              + " and ".join(f"{x * 1e12:.2f}" for x in x_os_list) + " ps at the mux): "
-              + "; ".join(f"T = {t}: relock "
-                          + ("none" if w["relock_s"] is None else f"{w['relock_s'] * 1e6:.3f} us")
-                          + f", at 1 us {w['freq_err_at'] * 100:.4f} % and "
-                            f"{w['phase_err_at'] * 1e12:.3f} ps"
-                          for t, w in zip(dither["codes"], wake.get("each", [])))
-              + "; the figures are the worse of the two")
-    print(f"* wake, simple form (droop alone, rho = 1, no capture range): e0 {e0_simple * 1e12:.2f} "
-          f"ps, relock {t_simple * 1e6:.4f} us")
+    if relock_point:
+        if wake_run is None:
+            print(f"* wake: the model's recursion slips a cycle ({wake['slip']}): no relock; "
+                  "relock_us, relock_freq_err_pct and relock_phase_err_ps print nan")
+        else:
+            print_wake(wake, excess, n, ra)
+        if dither is None:
+            print("* wake: the pump's zero taken at x0 (no trim run at this point"
+                  + (", or its calibration fails" if trim is not None else "")
+                  + "): the relock figures leave out the static phase error and the trim's dither")
+        else:
+            print(f"* wake at the pump's zero of each of the background trim's dither codes T = "
+                  f"{dither['codes'][0]} and {dither['codes'][1]} (the loop settles at d = "
+                  + " and ".join(f"{d * 1e12:.2f}" for d in dither["errors"])
+                  + f" ps, the sampler's decision {dither['d_s'] * 1e12:.2f} ps; x_os "
+                  + " and ".join(f"{x * 1e12:.2f}" for x in x_os_list) + " ps at the mux): "
+                  + "; ".join(f"T = {t}: relock "
+                              + ("none" if w["relock_s"] is None
+                                 else f"{w['relock_s'] * 1e6:.3f} us")
+                              + f", at 1 us {w['freq_err_at'] * 100:.4f} % and "
+                                f"{w['phase_err_at'] * 1e12:.3f} ps"
+                              for t, w in zip(dither["codes"], wake.get("each", [])))
+                  + "; the figures are the worse of the two")
+        print(f"* wake, simple form (droop alone, rho = 1, no capture range): e0 "
+              f"{e0_simple * 1e12:.2f} ps, relock {t_simple * 1e6:.4f} us")
     print(f"* model: beta = {b:.4f}; the RTL's fixed sequence {seq} cycles; the model's own "
           f"settling from {v_preset(sp):.3f} V to within {m.LOCK_TOL * 1e12:.1f} ps: {k_settle} "
           f"cycles (a diagnostic: the cold lock is read from the RTL)")
@@ -1037,8 +1119,6 @@ def main():
     # the noise runs: at N = 10 (the jitter rows' ratio) and the corner's own temperature (the
     # jitter rows have no temperature ends), not at the standby points: no row reads rj_ps at
     # the other points, and each noise run costs about 35 s of CPU
-    run_noise = (n == NOISE_RATIO and not standby_set
-                 and float(env("SIGNOFF_TEMP", "nan")) == corner_temp(env("SIGNOFF_CORNER", "?")))
     noise = None
     if run_noise:
         # the trim's probe: a code's step of the trim run at this point (the pump's zero per
@@ -1051,6 +1131,9 @@ def main():
         probe = {"step": abs(p_step), "probe_per": rtl["PROBE_PER"], "bg_per": rtl["BG_PER"],
                  "source": p_src}
         noise = noise_estimate(sp, band, code, v_lock, n, k_loop, c, b, ra, ra_runs, probe)
+    if plan == "narrow":
+        print(f"* capture_early_ps and capture_late_ps not printed: the narrow plan reaches "
+              f"{ra.held_early * 1e12:.1f} / {ra.held_late * 1e12:.1f} ps, not the limits")
     if not cold_point:
         print("* cold_lock_us not printed: the RTL's cold lock runs at the corner's own "
               "temperature and without SIGNOFF_STANDBY only, where the cold-lock row reads it")
@@ -1086,15 +1169,16 @@ def main():
         print(f"realign_pattern_ps = {ra.pattern * 1e12:.3f}")
     if math.isfinite(ra.replica_skew):
         print(f"replica_skew_ps = {ra.replica_skew * 1e12:.2f}")
-    print(f"capture_early_ps = {ra.capture_early * 1e12:.2f}")
-    print(f"capture_late_ps = {ra.capture_late * 1e12:.2f}")
+    if plan == "full":
+        print(f"capture_early_ps = {ra.capture_early * 1e12:.2f}")
+        print(f"capture_late_ps = {ra.capture_late * 1e12:.2f}")
     print(f"bw_mhz = {bw / 1e6:.4f}")
     print(f"peaking_db = {pk:.4f}")
     if cold_point:
         print(f"cold_lock_us = {cold * 1e6:.4f}" if math.isfinite(cold) else "cold_lock_us = nan")
-    if wake_run is None or (relock_point and trim is not None and trim[1]):
+    if relock_point and (wake_run is None or (trim is not None and trim[1])):
         print("relock_us = nan\nrelock_freq_err_pct = nan\nrelock_phase_err_ps = nan")
-    else:
+    elif relock_point:
         print(f"relock_us = {t_relock * 1e6:.4f}")
         # 1 us after the wake the residue is printed to 1e-4 % and 1e-3 ps
         print(f"relock_freq_err_pct = {round(wake['freq_err_at'] * 100, 4):.4f}")

@@ -705,3 +705,80 @@ def test_a_fill_run_that_ends_before_its_buffer_takes_its_point_as_lost(monkeypa
     out = cb.early_loss(cb.mark_unreadable(c, np.array(d), 1.0e-9), np.array(d), 1.0e-9)
     assert not out["whole"][1] and out["x"][1] == pytest.approx(-158e-12)
     assert out["whole"][0]
+
+
+# --- the narrow plan (narrow_plan, narrow_reach, realign_runs with plan="narrow")
+
+def test_narrow_plan_is_a_prefix_of_the_full_plan():
+    full, nar = cb.grid_plan(1e-9), cb.narrow_plan()
+    assert [round(d * 1e12, 6) for d, _ in nar["late"]] == [0, 17, 51, 85, 119, 153, 187]
+    assert [r for _, r in nar["late"]] == ["start"] + ["late"] * 6
+    # the early run: each point followed by its buffer cycle, the last one too
+    assert [round(d * 1e12, 6) for d, _ in nar["early"]] == [
+        0, -17, 30, -51, 30, -85, 30, -119, 30, -153, 30, -187, 30]
+    for run in ("late", "early"):
+        assert full[run][:len(nar[run])] == nar[run], run
+    # no search point, and the full plan's reach is wider on both sides
+    assert "search" not in {r for _, r in nar["late"]}
+    assert min(d for d, _ in full["early"]) < -187e-12 and max(d for d, _ in full["late"]) > 187e-12
+    # a narrower half width takes fewer points; one that holds no point, or a wide one, fails
+    assert [round(d * 1e12) for d, _ in cb.narrow_plan(half=100e-12)["late"]] == [0, 17, 51, 85]
+    for bad in (dict(half=10e-12), dict(half=400e-12), dict(step=5e-12)):
+        with pytest.raises(ValueError):
+            cb.narrow_plan(**bad)
+
+
+def _reach_cycles(late_x, early_x, early_dev_ok=None):
+    def c(xs, ok):
+        xs = np.asarray(xs, dtype=float) * 1e-12
+        dev = np.zeros((xs.size, N - 1))
+        if ok is not None:
+            dev[~np.asarray(ok, bool)] = np.nan
+        return {"x": xs, "whole": np.ones(xs.size, bool), "dev": dev}
+    return {"late": c(late_x, None), "early": c(early_x, early_dev_ok)}
+
+
+def test_narrow_reach_needs_both_sides_past_the_window():
+    x0 = 2e-12
+    assert cb.narrow_reach(_reach_cycles([0, 60, 115], [0, -50, 40, -110]), x0) is None
+    # the late side short of x0 + 100 + 10 ps
+    why = cb.narrow_reach(_reach_cycles([0, 60, 111], [0, -50, 40, -110]), x0)
+    assert "late run reached 111.0" in why and "early" not in why
+    # the early side's outermost point without its free periods does not count
+    why = cb.narrow_reach(_reach_cycles([0, 60, 115], [0, -50, 40, -140], [1, 1, 1, 0]), x0)
+    assert "early run's points" in why and "-50.0" in why
+    # the window moves with x0: the same points fall short on the early side at x0 = +5 ps
+    assert "early" in cb.narrow_reach(_reach_cycles([0, 60, 125], [0, -50, 40, -104]), 5e-12)
+
+
+def test_realign_runs_narrow_runs_the_narrow_plan_without_fills(monkeypatch):
+    calls = _mock_runs(monkeypatch)
+    f = cb.realign_runs(_Sp(), 2, 0.6, 1e-9, code=2, plan="narrow")
+    tags = [t for t, *_ in calls]
+    assert tags == ["seek_cheap", "seek_cheap_lock", "seek_kt_lo", "seek_kt_hi",
+                    "realign_late0", "realign_early0"]
+    assert f["plan_kind"] == "narrow" and "narrow_fallback" not in f
+    nar = cb.narrow_plan()
+    assert f["plan_d_s"] == [d * 1e12 for run in ("late", "early") for d, _ in nar[run]]
+    # the same fits as the full plan's on this ring, and every point captured on both sides
+    full = cb.realign_runs(_Sp(), 2, 0.6, 1e-9, code=2)
+    for k in ("realign_factor", "zero_offset_s", "memory_slope", "charge_slope_a"):
+        assert f[k] == pytest.approx(full[k], rel=1e-6, abs=1e-15), k
+    assert f["late_full"] and not full["late_full"]
+    assert f["capture_late_s"] < full["capture_late_s"]
+    with pytest.raises(ValueError):
+        cb.realign_runs(_Sp(), 2, 0.6, 1e-9, code=2, plan="wide")
+
+
+def test_realign_runs_narrow_falls_back_to_the_full_plan(monkeypatch):
+    calls = _mock_runs(monkeypatch)
+    orig = cb.narrow_plan
+    # points aimed within +-90 ps only: the late run reaches +85 ps, short of x0 + 110 ps
+    monkeypatch.setattr(cb, "narrow_plan", lambda: orig(half=90e-12))
+    f = cb.realign_runs(_Sp(), 2, 0.6, 1e-9, code=2, plan="narrow")
+    tags = [t for t, *_ in calls]
+    assert tags[4:8] == ["realign_late0", "realign_early0", "realign_late_full0",
+                         "realign_early_full0"]
+    assert f["plan_kind"] == "full" and "late run reached" in f["narrow_fallback"]
+    assert f["plan_d_s"][:len(cb.grid_plan(1e-9)["late"])] == [
+        d * 1e12 for d, _ in cb.grid_plan(1e-9)["late"]]
