@@ -272,7 +272,7 @@ Cout out 0 10f
 {div_loads}
 Cown own 0 2f
 Crefm refm 0 2f
-.options method=trap rshunt=1e12 gminsteps=0"""
+.options method=trap rshunt=1e12 gminsteps=0 klu"""
 DIV_EST = """Cdiv div 0 8f
 Crefd refd 0 8f"""
 # realign_runs with a pump code: the PFD on the counter's REFD and DIV (EN: the ring's and the
@@ -301,6 +301,9 @@ Cw_upb upb 0 2f
 Cw_dn dn 0 2f
 Cw_dnb dnb 0 2f
 Cw_ibias ibias 0 5f"""
+# klu: KLU as the matrix solver (about 15 % less CPU in the loop deck; the capture and seek decks
+# read the same figures with it: the note on the CI budget, section "22 Dec: the run cache
+# removed"). These decks run no .noise, which KLU breaks.
 # gminsteps=0: the operating point goes from Newton's first tries straight to source stepping,
 # where ngspice ends up anyway after both its gmin steppings fail on this deck (about 2,400
 # Newton iterations, 5 s of CPU a run, against about 200 and 0.4 s; the same node voltages
@@ -917,7 +920,8 @@ def _fill_run(sp, band, v_lock, t0, s, early_plan, c_early, f, period):
     return runs, fplans
 
 
-def realign_runs(sp, band, v_lock, k_t=None, code=None, period=T_LOCK, plan="full"):
+def realign_runs(sp, band, v_lock, k_t=None, code=None, period=T_LOCK, plan="full",
+                 kt_seeks=True):
     """The realignment figures at ``band`` and VCTRL held at ``v_lock`` (V), cheaply: the seeks
     and two transients of ring and counter (N = 6) at a 20 ps time step, on the plan of
     grid_plan at ``period`` (s; T_LOCK, 1.0 GHz, unless given): the late run (a start cycle,
@@ -972,7 +976,9 @@ def realign_runs(sp, band, v_lock, k_t=None, code=None, period=T_LOCK, plan="ful
     the plan's reach (early_full and late_full where every point was captured). Where the narrow
     plan's points do not reach past the fits' window on both sides (narrow_reach) or a figure
     cannot be read on them, the full plan is run as well and taken: plan_kind "full" and
-    narrow_fallback (the reason). Any other value raises ValueError."""
+    narrow_fallback (the reason). Any other value raises ValueError. ``kt_seeks``: False leaves
+    out the two seeks at vctrl_v -+ 10 mV and k_t_loaded_s_per_v (a diagnostic that no figure of
+    the model bench reads: the loop's K_T is the ring alone's, scaled by the loads' factor)."""
     code = check_code(code)
     if plan not in ("full", "narrow"):
         raise ValueError(f"realign_runs: plan {plan!r} is not 'full' or 'narrow'")
@@ -982,12 +988,13 @@ def realign_runs(sp, band, v_lock, k_t=None, code=None, period=T_LOCK, plan="ful
     t0 = T_START
     v_lock, s = seek_at_lock(sp, band, v_lock, k_t, CHEAP_STEP, "seek_cheap", period=period)
     out = {"period_s": float(period), "vctrl_v": v_lock, "plan_kind": kind}
-    t_kt = [seek(sp, band, v_lock + dv, t0, CHEAP_STEP, f"seek_kt_{name}", period=period)[0]
-            for name, dv in (("lo", -KT_STEP), ("hi", KT_STEP))]
-    try:
-        out["k_t_loaded_s_per_v"] = loaded_k_t(t_kt[0], t_kt[1], KT_STEP)
-    except ValueError as exc:
-        raise _error(sp)(f"realign_runs: {exc}") from None
+    if kt_seeks:
+        t_kt = [seek(sp, band, v_lock + dv, t0, CHEAP_STEP, f"seek_kt_{name}",
+                     period=period)[0] for name, dv in (("lo", -KT_STEP), ("hi", KT_STEP))]
+        try:
+            out["k_t_loaded_s_per_v"] = loaded_k_t(t_kt[0], t_kt[1], KT_STEP)
+        except ValueError as exc:
+            raise _error(sp)(f"realign_runs: {exc}") from None
 
     def transients(plan, tag=""):
         """The late and the early run on ``plan`` (deck names realign_late<tag><try>, ...)."""

@@ -75,8 +75,10 @@ What it simulates (every deck includes the header and the netlist; one ngspice t
      narrow one (narrow_plan: the full plan's first cycles, its grid's points aimed within
      +-200 ps of zero, no search points, no fill runs; the full plan where its points fall short
      of the fits' window), whose capture range is its own reach, so capture_early_ps and
-     capture_late_ps are not printed there. Until 21 Dec N = 6
-     and 8 borrowed the N = 10 band's terms, and the pump gain was the DC current of step 3.
+     capture_late_ps are not printed there. The two seeks at that VCTRL -+ 10 mV for the
+     period gain with the counter's loads (realign_runs' kt_seeks, a diagnostic) are not run:
+     no figure reads it. Until 21 Dec N = 6 and 8 borrowed the N = 10 band's terms, and the
+     pump gain was the DC current of step 3.
      The loop's ring (loop_ring): the ring alone's points of step 2, measured DV above and below
      the capture runs' VCTRL too where they do not reach it, with every period scaled by the
      loads' factor that the capture runs' free period gives there; K_T is its slope at that
@@ -511,7 +513,8 @@ def point_line(rows, plan, why):
             + "; standby droop, CP's share and the wake " + ("yes" if rows["relock"] else "no"))
 
 
-def _realign(sp, band, v_lock, k_t, code=None, n=NOISE_RATIO, keep=None, plan="full"):
+def _realign(sp, band, v_lock, k_t, code=None, n=NOISE_RATIO, keep=None, plan="full",
+             kt_seeks=False):
     """The realignment's parameters at this band and VCTRL, at the lock period of ratio ``n``, with
     the PFD and pump at code ``code`` in the runs (their delivered charge against the offset):
     the capture runs of the capture bench (benches/capture_bench.py, realign_runs(sp, band,
@@ -520,7 +523,10 @@ def _realign(sp, band, v_lock, k_t, code=None, n=NOISE_RATIO, keep=None, plan="f
     startup_periods_s), checked by ibrim.model.Realign.from_runs. A missing function, a run that
     fails or a dict that does not hold the figures raises BenchError (no default takes their
     place). ``keep``: a dict that takes the runs' whole dict (the PFD's both-on time for the noise
-    runs: pump_on_s). ``plan``: the capture runs' plan, "full" or "narrow" (capture_plan)."""
+    runs: pump_on_s). ``plan``: the capture runs' plan, "full" or "narrow" (capture_plan).
+    ``kt_seeks``: the two seeks for the period gain with the counter's loads (realign_runs'
+    k_t_loaded_s_per_v), off unless asked for: no figure reads it (the loop's K_T is
+    loop_ring's), so the model's points do not run them."""
     try:
         import capture_bench
         runs = capture_bench.realign_runs
@@ -528,7 +534,8 @@ def _realign(sp, band, v_lock, k_t, code=None, n=NOISE_RATIO, keep=None, plan="f
         raise BenchError(f"capture runs: benches/capture_bench.py has no realign_runs ({exc}); "
                          "the model's realignment terms cannot be measured") from None
     try:
-        d = runs(sp, band, v_lock, k_t, code=code, period=1 / (n * F_REF), plan=plan)
+        d = runs(sp, band, v_lock, k_t, code=code, period=1 / (n * F_REF), plan=plan,
+                 kt_seeks=kt_seeks)
     except (getattr(capture_bench, "BenchError", BenchError), ValueError) as exc:
         raise BenchError(f"capture runs: {exc}") from None
     if keep is not None:

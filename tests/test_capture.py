@@ -782,3 +782,13 @@ def test_realign_runs_narrow_falls_back_to_the_full_plan(monkeypatch):
     assert f["plan_kind"] == "full" and "late run reached" in f["narrow_fallback"]
     assert f["plan_d_s"][:len(cb.grid_plan(1e-9)["late"])] == [
         d * 1e12 for d, _ in cb.grid_plan(1e-9)["late"]]
+
+
+def test_realign_runs_without_the_kt_seeks(monkeypatch):
+    calls = _mock_runs(monkeypatch)
+    f = cb.realign_runs(_Sp(), 2, 0.6, 1e-9, code=2, plan="narrow", kt_seeks=False)
+    assert [t for t, *_ in calls] == ["seek_cheap", "seek_cheap_lock", "realign_late0",
+                                      "realign_early0"]
+    assert "k_t_loaded_s_per_v" not in f
+    from ibrim import model as m
+    assert np.isnan(m.Realign.from_runs(f).k_t_seek)

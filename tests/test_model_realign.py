@@ -401,16 +401,20 @@ def test_realign_passes_the_runs_through_and_checks_them(monkeypatch):
     mod.BenchError = type("OtherBenchError", (Exception,), {})
     seen = []
 
-    def runs(sp, band, v_lock, k_t, code=None, period=None, plan=None):
-        seen.append((sp, band, v_lock, k_t, code, period, plan))
+    def runs(sp, band, v_lock, k_t, code=None, period=None, plan=None, kt_seeks=None):
+        seen.append((sp, band, v_lock, k_t, code, period, plan, kt_seeks))
         return dict(GOOD)
     mod.realign_runs = runs
     monkeypatch.setitem(sys.modules, "capture_bench", mod)
     ra = mb._realign("sp", 3, 0.7, 0.9e-9)
-    assert seen == [("sp", 3, 0.7, 0.9e-9, None, pytest.approx(1e-9), "full")] and ra.rho == 1.22
+    assert seen == [("sp", 3, 0.7, 0.9e-9, None, pytest.approx(1e-9), "full", False)]
+    assert ra.rho == 1.22
     # the pump code, the ratio's lock period and the plan reach the runs (N = 8: 1.25 ns)
     mb._realign("sp", 3, 0.7, 0.9e-9, 2, 8, plan="narrow")
-    assert seen[-1] == ("sp", 3, 0.7, 0.9e-9, 2, pytest.approx(1.25e-9), "narrow")
+    assert seen[-1] == ("sp", 3, 0.7, 0.9e-9, 2, pytest.approx(1.25e-9), "narrow", False)
+    # the seeks for the loaded K_T only where asked for
+    mb._realign("sp", 3, 0.7, 0.9e-9, kt_seeks=True)
+    assert seen[-1][-1] is True
     mod.realign_runs = lambda sp, band, v, k, **kw: dict(GOOD, realign_factor=float("nan"))
     with pytest.raises(mb.BenchError):
         mb._realign("sp", 3, 0.7, 0.9e-9)
