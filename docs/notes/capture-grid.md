@@ -153,8 +153,9 @@ development script (tt, N = 6's band 8, 0.6188 V, 1.7424 ns/V, code 2) read: cap
 +933.1 ps (early stall, -307.7 lost; late full), rho 1.3105, mu 0.0297, x0 -0.54 ps, charge slope
 71.36 uA (Icp 60.02 uA: 1.189), zero +14.6 ps, rms 0.070 fC, K_T loaded 1.7201 ns/V (ring alone
 1.7424). The ff N = 8 points at -40 C stopped in the model's cold lock (its plant's band), after
-the capture runs. The ff N = 10 runs at -40 C came from signoff's run cache (the decks of an
-earlier, stopped run of the same code).
+the capture runs. The ff N = 10 runs at -40 C came from the model bench's run cache of that time (the decks of
+an earlier, stopped run of the same code; the cache was removed on 22 Dec: the note on the CI
+budget, section "22 Dec: the run cache removed").
 
 That second ss run, alone on the machine (load about 6), took every point through the capture
 runs: ss N = 6 at -40 C read rho 1.1446, mu -0.0214, x0 -2.99 ps, capture -236.3 .. +971.7 ps,

@@ -380,6 +380,9 @@ take about 155 minutes, past CI's 120.
 
 ## The CI run of 7cf69cb (21 Dec): the model's loop gain from what the blocks deliver
 
+(The run cache described in this section and the next was removed on 22 Dec: section "22 Dec:
+the run cache removed".)
+
 No cut aimed at the budget; added: the PFD, sampler, bias and pump in the model's capture runs
 (their early transient), a capture grid of 34 ps on both sides with its range the same at every
 ratio (the first version scaled it with the period and took about 550 s a point at N = 6), every
@@ -477,3 +480,113 @@ ratio loop on vrep, the capture runs saving UP and DN for the noise runs' both-o
   (the model bench's ngspice runs read 6230.9 s of CPU over its 33 points, the agreement
   bench's 1293.9 / 1059.3 / 1138.3 s at its three corners, from their own logs). The CPU aim of
   150 and the fallback of 200 CPU-minutes are still missed; the wall time is within 60.
+
+## 22 Dec: the run cache removed
+
+**Why.** The run cache (model_bench.Spice.ngspice, build/spice-cache) read a deck that an earlier
+point had run back from disk, with the files it wrote: across the model bench's points at one
+corner, temperature and ratio, and from the main run into fault-model-row's copy. Benches share no
+results: every bench simulates what it reports. The cache is gone (its code, its tests, its keys),
+and nothing else keeps a result for another point or bench; tests/test_spice_runs.py checks that the
+same deck at two points, or twice at one, is simulated each time. Without it every point pays for
+all it needs: the standby points (0 to 49 s of CPU each in the CI run of 0afe403, their decks read
+from the cache but for the trim run) and the second copy of the corner's own conditions at ff
+(-40 C) and ss (125 C), whose points signoff runs twice.
+
+**The cuts.** Each point now simulates what its rows read (model_bench.point_rows, capture_plan; its
+first `* this point:` line says what it runs):
+- The narrow capture plan (capture_bench.narrow_plan) at the twelve points that only bandwidth and
+  peaking read (the temperature ends other than the corner's own): the full plan's first cycles, its
+  grid's points aimed within +-200 ps of zero (late run: 7 cycles for 17 to 22; early run: 13 for
+  16, ending on the buffer cycle after its last point), no search points, no fill runs. Each run is
+  a prefix of the full plan's, so the fits about x0 take the same cycles. +-120 ps was tried first
+  and dropped: the placement lands the points off their aims (the late points at about 0.68 of their
+  aim at ff, 125 C, N = 6; every point about 55 ps late at ss, -40 C, N = 10), and with the records
+  of the CI run of 0afe403 cut to that plan's cycles rho read 1.6447 for 1.6077 at ff, 125 C, N = 6
+  (a point at +102 ps left the fit) and the memory could not be read at ss, -40 C, N = 10. Where the
+  narrow plan's measured points do not reach 10 ps past the fits' +-100 ps about x0 on either side,
+  or a figure cannot be read on them, the full plan is run too and taken
+  (capture_bench.narrow_reach; printed). The capture range there is only the plan's reach, so
+  capture_early_ps and capture_late_ps are not printed at those points; no row reads them. The
+  cold-lock points (the RTL's cold lock from the preset needs the wide range and curve) and the
+  standby points (the wake's first cycles land at -251 to +440 ps in the CI run of 0afe403) keep the
+  full plan.
+- The standby droop, CP's capacitance and the wake (the droop, cpcap and wakept decks, 3 to 8 s a
+  point) run at the relock rows' points only; the other points print no relock figures.
+- The two seeks at the capture VCTRL -+ 10 mV for the loaded K_T (seek_kt_lo, seek_kt_hi, 10 to 20 s
+  a point) are left out at every model point: that K_T was a diagnostic beside the loop's K_T (the
+  ring alone's points scaled by the loads' factor), which no figure reads.
+- KLU (`.options klu`) in the capture and seek decks (capture_bench.cap_body), never in a noise run.
+  The same deck with and without it, run side by side on two cores (the decks of the tt, N = 10
+  point below, schematic blocks and the ring's extraction): the early run 78.3 s without, 74.7 s
+  with; the late run 44.5 and 41.8 s (about 5 % less; one at a time on the loaded machine the seek
+  read 5.9 and 5.3 s and the early run 85.3 and 95.1 s, so the gain is small and within the load's
+  scatter).
+
+**The figures before and after** (model, schematic blocks and the drawn ring's extraction, `signoff
+sim signoff/ibrim.toml model --corner C --at ratio=N [--at temp=T] -j 2 --out build/h/...`, 22 Dec,
+against the clean-clone CI run of 0afe403; the full-plan runs of the narrow points are development
+runs, benches/dev/plan_probe.py on the same point's header and netlist):
+
+| point | run | rho | mu | x0 (ps) | -dQ/dx (uA) | bw_mhz | peaking_db |
+|---|---|---|---|---|---|---|---|
+| tt, -40 C, N = 6 | CI (full, no KLU) | 1.3705 | 0.0227 | -1.29 | 50.48 | 2.1901 | 4.9979 |
+| | full, KLU (probe) | 1.3705 | 0.0226 | -1.29 | 50.49 | 2.1902 | 4.9976 |
+| | narrow, KLU | 1.3705 | 0.0233 | -1.29 | 50.49 | 2.1889 | 5.0127 |
+| ff, 125 C, N = 10 | CI (full, no KLU) | 1.3112 | 0.0289 | 0.87 | 107.99 | 3.4248 | 4.5179 |
+| | full, KLU (probe) | 1.3112 | 0.0289 | 0.87 | 107.99 | 3.4248 | 4.5179 |
+| | narrow, KLU | 1.3112 | 0.0294 | 0.87 | 107.99 | 3.4233 | 4.5288 |
+
+K_T (1.9292 and 0.7191 ns/V) and beta are the same in all three runs of each point. Narrowing moves only mu (and through
+it the memory, peaking and bw), through T0: each run's free period is the median of its cycles' last
+free periods, over 6 late cycles in place of 16 to 21, and a shift of that median between the late
+and the early run tilts the sum of the free periods against the offset. The CI run's records cut to
+the narrow plan's cycles at all twelve narrow points (a check on the same simulations, no new run;
+peaking_db from the CI run's beta with the new rho and mu): rho and x0 unchanged at all twelve,
+-dQ/dx within 0.2 % but at ss, -40 C, N = 6 (39.39 for 39.92 uA, 1.3 %: the full early run's later
+buffer cycles enter the charge fit), mu within -0.0021 .. +0.0027, peaking_db within -0.061 (ff, 125
+C, N = 6: 23.860 for 23.921) .. +0.038 dB (tt, 125 C, N = 6); no point's peaking crosses its row's
+limit of 1 dB (the nearest: ss, -40 C, N = 10, 0.709 both; tt, -40 C, N = 10, 1.224 and 1.225). The
+run of the narrow tt, 125 C, N = 10 point read mu 0.0254 for 0.0273 and peaking_db 1.9806 for
+2.0102, as the cut records say. The KLU check: at the full-plan points run (tt, 27 C, N = 10; tt,
+125 C and -40 C, N = 10 with standby; ff, -40 C, N = 10, with and without standby; ff, 125 C, N = 10
+with standby) every printed figure equals the CI run's but bw_mhz at ff, -40 C (2.8508 for 2.8507,
+with and without standby) and the tt, -40 C standby point's, which moved a little (rho 1.1776 for
+1.1775, bw_mhz 2.2086 for 2.2090, peaking_db 1.2256 for 1.2243, relock_freq_err_pct 0.0283 for
+0.0279, relock_phase_err_ps 2.834 for 2.788). cold_lock_us (tt 9.85, ff 9.85), rj_ps (tt 0.6021, ff
+0.5617) and the other relock figures are the CI run's.
+
+**CPU a point** (ngspice, user + system, from the runs' own `* ngspice runs` lines; the CI run on an
+idle machine, the runs of 22 Dec with other runs on the machine, load 8 to 10 on 8 cores, which
+lengthened some decks by up to half; the tt, N = 10 rows from `signoff sim signoff/ibrim.toml model
+--corner tt --at ratio=10 -j 2 --out build/h/cpu_tt10_final` on the code with every cut, the others
+from `--corner tt --at ratio=6 --at temp=-40` and `--corner ff --at ratio=10` before the loaded-K_T
+seeks were cut):
+
+| point | CI of 0afe403 (with the cache) | 22 Dec, no cache |
+|---|---|---|
+| tt, 27 C, N = 10 (full, noise runs, trim, cold lock) | 326.2 | 232.8 |
+| tt, -40 C, N = 10 (narrow) | 215.5 | 117.6 |
+| tt, 125 C, N = 10 (narrow) | 198.8 | 111.9 |
+| tt, -40 C, N = 6 (narrow) | 326.8 | 208.8 (with the loaded-K_T seeks, 22.5 s) |
+| tt, N = 10, standby, -40 C (full, trim) | 44.0 (the rest from the cache) | 217.8 |
+| tt, N = 10, standby, 125 C | 41.0 | 203.4 |
+| ff, -40 C, N = 10 (full, noise runs, trim, cold lock) | 43.5 (the rest from the cache) | 297.1 (with the seeks, 12.9 s) |
+| ff, 125 C, N = 10 (narrow) | 228.8 | 144.0 (with the seeks, 10.7 s) |
+| ff, N = 10, standby, -40 C | 0.0 (all from the cache) | 249.6 (with the seeks, 10.7 s) |
+| ff, N = 10, standby, 125 C | 48.8 | 223.9 (with the seeks, 9.3 s) |
+
+The whole model bench, an estimate from the CI run's deck-by-deck CPU (each cached deck at its
+twin's CPU; the narrow runs scaled by their cycles, the cut decks left out, KLU at 5 % of the
+capture and seek decks; not a run): 103.8 CPU-minutes with the cache, 160.0 without it and no cut,
+127.5 with the cuts (the twelve narrow points 258 s a point on average before, 140 after; the
+fifteen cold-lock points 327 and 300; the six standby points 267 and 245). fault-model-row's nine
+points read 127 to 224 s each from the cache in that run; without it they pay their whole decks,
+about 300 s each (15 to 25 CPU-minutes more). With the rest of the CI as in the run of 0afe403
+(285.8 CPU-minutes) that makes about 310 CPU-minutes with the model's points and about 325 to 335
+with the fault's, more than before: the cache saved more than the cuts do. The CPU aim of 150 and
+the fallback of 200 CPU-minutes stay missed; the whole CI was not run here.
+
+Not done: KLU in the ring-alone decks (band search, lock pair: about 20 s a point) and in the noise
+runs' transients, unchecked; the noise runs and the trim run left out of fault-model-row's copy (the
+bench cannot tell a fault's copy from the specification's run).

@@ -66,7 +66,9 @@ schematics; "model" figures come from the model bench's block and capture runs a
   relock rows' points the trim run runs too; the loop settles where the realignment error is the
   trim run's settling error at each of the two codes the background trim toggles between, the
   figures the worse of the two runs.
-- **A run cache** (model_bench.Spice.ngspice): a deck that an earlier run of the same signoff run
+- **A run cache** (removed on 22 Dec, since benches share no results: the note on the CI budget,
+  section "22 Dec: the run cache removed") (model_bench.Spice.ngspice): a deck that an earlier
+  run of the same signoff run
   ran to the byte (its text and the content of its includes, the header less its comments and
   unnamed parameters) is read back with the files it wrote, so that the model points at one
   corner, temperature and ratio (the peaking, relock, jitter and cold-lock rows' points) and the
@@ -96,8 +98,8 @@ the early end (17 ps beyond -119 ps) is the next attempt; it was not run.
 
 The model bench at every point (`signoff sim -j 8 signoff/ibrim.toml model --corner tt,ss,ff`,
 development run of 21 Dec with the grid's range the same at every ratio; 27 runs, 132.7 minutes
-of CPU in its ngspice runs, the six relock points' decks read from the run cache but for their
-trim runs):
+of CPU in its ngspice runs, the six relock points' decks read from the run cache of that time, since removed, but for
+their trim runs):
 
 | point | q (uA) | q / Icp | K_T (ns/V) | beta (with Icp and the ring alone's K_T) | bw_mhz | peaking_db | cold_lock_us |
 |---|---|---|---|---|---|---|---|
