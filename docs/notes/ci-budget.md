@@ -561,7 +561,8 @@ idle machine, the runs of 22 Dec with other runs on the machine, load 8 to 10 on
 lengthened some decks by up to half; the tt, N = 10 rows from `signoff sim signoff/ibrim.toml model
 --corner tt --at ratio=10 -j 2 --out build/h/cpu_tt10_final` on the code with every cut, the others
 from `--corner tt --at ratio=6 --at temp=-40` and `--corner ff --at ratio=10` before the loaded-K_T
-seeks were cut):
+seeks were cut, and "with every cut" from `--corner ff --at ratio=10 --at temp=-40 -j 2 --out
+build/h/cpu_ff10m40_final`, whose figures are the CI run's but bw_mhz 2.8508 for 2.8507):
 
 | point | CI of 0afe403 (with the cache) | 22 Dec, no cache |
 |---|---|---|
@@ -571,9 +572,9 @@ seeks were cut):
 | tt, -40 C, N = 6 (narrow) | 326.8 | 208.8 (with the loaded-K_T seeks, 22.5 s) |
 | tt, N = 10, standby, -40 C (full, trim) | 44.0 (the rest from the cache) | 217.8 |
 | tt, N = 10, standby, 125 C | 41.0 | 203.4 |
-| ff, -40 C, N = 10 (full, noise runs, trim, cold lock) | 43.5 (the rest from the cache) | 297.1 (with the seeks, 12.9 s) |
+| ff, -40 C, N = 10 (full, noise runs, trim, cold lock) | 43.5 and 293.4 (the two points, decks of one read from the other's) | 297.1 (with the seeks, 12.9 s); 238.3 with every cut |
 | ff, 125 C, N = 10 (narrow) | 228.8 | 144.0 (with the seeks, 10.7 s) |
-| ff, N = 10, standby, -40 C | 0.0 (all from the cache) | 249.6 (with the seeks, 10.7 s) |
+| ff, N = 10, standby, -40 C | 0.0 (all from the cache) | 249.6 (with the seeks, 10.7 s); 207.3 with every cut |
 | ff, N = 10, standby, 125 C | 48.8 | 223.9 (with the seeks, 9.3 s) |
 
 The whole model bench, an estimate from the CI run's deck-by-deck CPU (each cached deck at its
