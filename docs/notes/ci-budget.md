@@ -572,7 +572,7 @@ build/h/cpu_ff10m40_final`, whose figures are the CI run's but bw_mhz 2.8508 for
 | tt, -40 C, N = 6 (narrow) | 326.8 | 208.8 (with the loaded-K_T seeks, 22.5 s) |
 | tt, N = 10, standby, -40 C (full, trim) | 44.0 (the rest from the cache) | 217.8 |
 | tt, N = 10, standby, 125 C | 41.0 | 203.4 |
-| ff, -40 C, N = 10 (full, noise runs, trim, cold lock) | 43.5 and 293.4 (the two points, decks of one read from the other's) | 297.1 (with the seeks, 12.9 s); 238.3 with every cut |
+| ff, -40 C, N = 10 (full, noise runs, trim, cold lock) | 43.5 and 293.6 (the two points, decks of one read from the other's) | 297.1 (with the seeks, 12.9 s); 238.3 with every cut |
 | ff, 125 C, N = 10 (narrow) | 228.8 | 144.0 (with the seeks, 10.7 s) |
 | ff, N = 10, standby, -40 C | 0.0 (all from the cache) | 249.6 (with the seeks, 10.7 s); 207.3 with every cut |
 | ff, N = 10, standby, 125 C | 48.8 | 223.9 (with the seeks, 9.3 s) |
