@@ -43,17 +43,18 @@ What it simulates (every deck includes the header and the netlist; one ngspice t
   6. Noise runs, at N = 10 and the corner's own temperature only, not at the standby points
      (benches/noise_runs.py, whose docstring has the details): at the band and the lock
      VCTRL, a short coarse run that sizes the next one, a run of one unkicked copy of the free
-     ring (max step T/200, trap) that gives the ring's transitions and the edges the kicks are
+     ring (max step T/100, trap) that gives the ring's transitions and the edges the kicks are
      timed on, then one transient of two more copies on the same step taking 14 charge kicks
      of 1 fC in all (on the nodes of the ring's loop, read from the netlist: 4 on each slow
      node, one on each transition of a fast node; each must land within 0.005 of a period of
      its target): the kicks' edge shifts against the unkicked copy give the timing sensitivity
      of each node against phase; .noise of the ring frozen at 6 uniform phases of that cycle
-     and at the fast nodes' transitions (its loop nodes held by sources) gives each device's
-     current noise at each node, fitted as white + flicker; .noise of the pump (fed by the
-     bias) and lpf into the held VCTRL, idle and with UP and DN on (for the PFD's both-on time
-     a cycle, read on UP and DN in the early capture run of step 7, which holds the PFD and
-     pump: printed as pump_on_ps; the noise runs fail where it cannot be read).
+     (the slow nodes) and at the fast nodes' transitions (that node), its loop nodes held by
+     sources, gives each device's current noise at each node, fitted as white + flicker;
+     .noise of the pump (fed by the bias) and lpf into the held VCTRL, idle and with UP and
+     DN on (for the PFD's both-on time a cycle, read on UP and DN in the early capture run of
+     step 7, which holds the PFD and pump: printed as pump_on_ps; the noise runs fail where it
+     cannot be read).
      From them the ring's white period jitter (sigma_stage = sigma_T / sqrt(5)), its flicker as
      a period deviation k_u / |f|, and the pump's charge noise a cycle.
   7. The capture runs, at this ratio's band and the VCTRL where ring and counter run at this
@@ -125,7 +126,10 @@ cycle that the pump's part takes, read in step 7's early run); phase_noise.csv i
 holds L(f) by source (benches/plot_noise.py draws it).
 14 kicks are a coarse sampling of the sensitivity: against dense development runs (228 kicks, the
 same points) the bench read rj 0.4 % over them at tt and 4.5 % over at ff, and 3 % under (tt)
-and 3 % over (ff) on the ring before its inverters fbr and fbo (docs/notes/noise-first-cut.md).
+and 3 % over (ff) on the ring before its inverters fbr and fbo (docs/notes/noise-first-cut.md);
+those runs had max step T/200 and read the fast nodes at the uniform phases too; the third cut
+(T/100, the fast nodes at their crossings only) reads rj 1.8 / 2.0 / 0.7 % under that second
+cut at tt / ss / ff on the drawn ring's extraction (dense runs not repeated).
 
 It exits non-zero, printing no figure, when a simulation fails, a measure finds no event, or a
 result is out of reach of the model (an unstable beta, no -3 dB point, a VCTRL off the band).

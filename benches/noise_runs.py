@@ -41,9 +41,11 @@ Runs (one ngspice process each, one thread):
      the node driving it moves and a tail while the node it drives does (m's over a1's
      transition); dense runs at tt and ff put the whole estimate 2 to 7 % under theirs.
   3. frozen: the ring with its loop nodes held by sources at their voltages (from copy r's last
-     period) at FROZEN_PHASES uniform phases, and at each fast node's two crossings (that node
-     only); .noise of the current of each holding source (through a unit transresistance), 1 kHz
-     to 1 GHz; each device's contribution is fitted as a + b / f. The operating point of each
+     period) at FROZEN_PHASES uniform phases, where the slow nodes are read, and at each fast
+     node's two crossings, where that node alone is read (frozen_points: its sensitivity, its
+     slope's shape, is nought away from them; until 22 Dec the fast nodes were read at the
+     uniform phases too); .noise of the current of each holding source (through a unit
+     transresistance), 1 kHz to 1 GHz; each device's contribution is fitted as a + b / f. The operating point of each
      phase goes straight to gmin stepping (noopiter): the direct Newton iteration failed at
      every held phase and only cost time (the same spectra, 7.7 s of CPU against 12.0 s at ff).
   4. pump: the pump (fed by ibrim_bias) and ibrim_lpf with VCTRL held at the lock VCTRL: .noise
@@ -101,7 +103,11 @@ KICK_AIM = 0.005               # a kick must land within this share of a period 
 FROZEN_PHASES = 6              # uniform phases of the frozen-ring .noise runs (against 8: rj
                                # -0.1 % at ff, +3 % at tt, k_u moving most; the dense runs' k_u
                                # lies 6 % under the bench's at tt and 20 % under at ff)
-STEPS_PER_PERIOD = 200
+STEPS_PER_PERIOD = 100         # max step of runs 1 and 2: T/100 (T/200 until 22 Dec: rj -0.3 /
+                               # -0.6 / +1.0 % at tt / ss / ff; the noise note's third cut)
+FAST_UNIFORM = False           # a fast node's noise read at its crossings only, not at the
+                               # uniform phases too (with T/100: rj -1.8 / -2.0 / -0.7 % at tt / ss
+                               # / ff against the second cut; frozen_points)
 NOISE_SWEEP = "dec 1 1e3 1e9"  # 7 points
 PUMP_ON_RANGE = (20e-12, 3e-9)  # a both-on time a cycle outside this (s) is not a PFD's reset
 READ_SHARE = 0.999             # share of a held node's noise that the devices read must carry
@@ -394,8 +400,8 @@ def prerun(sp, band, v, period, loop):
 
 
 def reference_run(sp, band, v, period, loop, t_end):
-    """The unkicked copy r alone, from the same start and on the kicks run's step (max T/200,
-    trap) to ``t_end``: its FB falling edges time the kicks exactly (no extrapolation of a short
+    """The unkicked copy r alone, from the same start and on the kicks run's step (max
+    T/STEPS_PER_PERIOD, trap) to ``t_end``: its FB falling edges time the kicks exactly (no extrapolation of a short
     run's period), and its edges are the reference the kicked copies' edges are read against.
     Returns its waves (keys as the kicks run's, copy r)."""
     body = RING_COPIES.format(v=v, bits=_bits(band, sp.vdd), copies=COPY.format(c="r"))
@@ -562,6 +568,34 @@ def read_noise(path, devices, least=READ_SHARE):
         raise NoiseError(f"{path}: the devices read carry {share.min():.3f} to {share.max():.3f} "
                          f"of the total noise (at least {least} expected)")
     return tot_f, out, float(share.min())
+
+
+def frozen_points(loop, fast, prof, phases=None, fast_uniform=None):
+    """[(phase, [loop nodes read there])] of the frozen-ring .noise runs: ``phases`` uniform
+    phases ((p + 0.5) / phases; FROZEN_PHASES when None) where every slow node is read, then
+    each fast node (``fast``: {node: ...}) at its own two VDD/2 crossings (``prof``:
+    transitions' {node: {'rise': (phase, duration), 'fall': (...)}}), that node alone. A fast node's sensitivity follows its slope
+    (slope_isf), nought away from its transitions, so its noise is read at its crossings only;
+    with ``fast_uniform`` true (FAST_UNIFORM when None) it is read at the uniform phases too,
+    as until 22 Dec. Fails on a fast node that is not in the loop or has no crossings."""
+    if fast_uniform is None:
+        fast_uniform = FAST_UNIFORM
+    if phases is None:
+        phases = FROZEN_PHASES
+    if isinstance(phases, bool) or not isinstance(phases, int) or phases < 2:
+        raise NoiseError(f"frozen phases: {phases!r}, at least 2 expected")
+    for node in fast:
+        if node not in loop:
+            raise NoiseError(f"frozen phases: fast node {node} is not in the loop {loop}")
+        if node not in prof or any(e not in prof[node] for e in ("rise", "fall")):
+            raise NoiseError(f"frozen phases: fast node {node} has no rising and falling crossing")
+    slow = [nd for nd in loop if fast_uniform or nd not in fast]
+    if not slow:
+        raise NoiseError("frozen phases: no node to read at the uniform phases")
+    points = [((p + 0.5) / phases, list(slow)) for p in range(phases)]
+    for node in fast:
+        points += [(float(prof[node][e][0]), [node]) for e in ("rise", "fall")]
+    return points
 
 
 def frozen_volts(waves, loop, t1, t2, phases):
@@ -753,11 +787,7 @@ def measure(sp, band, v_lock, n, f_ref, pump_body, grid=200):
         else:
             h_grid[node] = nz.periodic_interp(*isf[node], g)
 
-    # frozen phases: FROZEN_PHASES uniform ones for every node, and each fast node's two
-    # crossings for that node
-    points = [((p + 0.5) / FROZEN_PHASES, list(loop)) for p in range(FROZEN_PHASES)]
-    for node in fast:
-        points += [(prof[node][e][0], [node]) for e in ("rise", "fall")]
+    points = frozen_points(loop, fast, prof)
     volts = frozen_volts(waves, loop, t1, t2, [p for p, _ in points])
     body, ctl = frozen_deck(sp, band, v_lock, loop, list(zip(volts, [r for _, r in points])),
                             devices)

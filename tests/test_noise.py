@@ -330,3 +330,30 @@ def test_ring_loop_of_a_flat_extraction_comes_from_the_schematic(tmp_path):
     # an extraction that lacks one of the schematic's loop nets fails
     with pytest.raises(NoiseError):
         ring_loop(_flat_ring_text(drop="m").replace(" m ", " mx "), sch)
+
+
+def test_frozen_points_read_a_fast_node_at_its_crossings_only():
+    from benches.noise_runs import NoiseError, frozen_points
+    loop = ["fb", "fbi", "n1", "m", "a1"]
+    fast = {"fbi": None, "m": None}
+    prof = {"fbi": {"rise": (0.12, 0.03), "fall": (0.62, 0.04)},
+            "m": {"rise": (0.81, 0.02), "fall": (0.30, 0.03)},
+            "fb": {"rise": (0.5, 0.2), "fall": (0.0, 0.2)}}
+    pts = frozen_points(loop, fast, prof, phases=4, fast_uniform=False)
+    # four uniform phases with the slow nodes (n1 is not fast here), then each fast node's own
+    # rising and falling crossings, that node alone (unequal phases: a swapped edge shows)
+    assert [p for p, _ in pts[:4]] == approx([0.125, 0.375, 0.625, 0.875], rel=1e-12)
+    assert all(r == ["fb", "n1", "a1"] for _, r in pts[:4])
+    assert pts[4:] == [(0.12, ["fbi"]), (0.62, ["fbi"]), (0.81, ["m"]), (0.30, ["m"])]
+    # with fast_uniform every node is read at the uniform phases, as the second cut did
+    both = frozen_points(loop, fast, prof, phases=4, fast_uniform=True)
+    assert all(r == loop for _, r in both[:4]) and both[4:] == pts[4:]
+    assert len(frozen_points(loop, {}, prof, phases=6, fast_uniform=False)) == 6
+    # garbled inputs fail: a fast node outside the loop or with no crossing, too few phases,
+    # every node fast
+    for args in ((loop, {"x9": None}, prof, 4, False), (loop, {"n1": None}, prof, 4, False),
+                 (loop, {"fbi": None}, {"fbi": {"rise": (0.1, 0.03)}}, 4, False),
+                 (loop, fast, prof, 1, False), (loop, fast, prof, 2.5, False),
+                 (["fbi", "m"], fast, prof, 4, False)):
+        with pytest.raises(NoiseError):
+            frozen_points(*args)

@@ -286,3 +286,57 @@ pump's part grows by 1.57, close to the square root of 487.8 / 200 (1.56): the b
 carries nearly all of it (6.3 pA/rtHz white against 5.19 fA/rtHz idle). ss and ff were not run
 with this change; from the pfd_pulse bench's times their pump parts should grow by about 1.9
 and 1.3 (an inference, not a run).
+
+## Third cut: the CPU aim
+
+The noise part of a point cost 34 to 36 s of CPU (the second cut's figures above) against the 25 s
+aimed at. Cuts tried at the three corners' noise points, each a development probe that runs the
+point's noise decks again with no run cache (`python3 benches/dev/noise_cut.py POINT OUT
+[options]`, on the folders of `signoff sim signoff/ibrim.toml model --corner C --at ratio=10
+--at temp=T -j 1`: tt 27 C band 3, ss 125 C band 0, ff -40 C band 6; the model on the drawn
+ring's extraction; 22 Dec, the tree of 2d25147), rj_noise_ps (the noise alone, without the trim's
+probe) against the second cut's:
+
+| cut | tt | ss | ff | CPU |
+|---|---|---|---|---|
+| second cut (T/200, fast nodes at the uniform phases too) | 0.5623 | 0.5829 | 0.5518 | 28.3 to 38.1 s |
+| KLU in the three transient decks (never in .noise) | - | 0.5829 (the same) | - | 36.1 s (36.3 without): no gain |
+| max step T/100 | 0.5605 (-0.3 %) | 0.5792 (-0.6 %) | 0.5573 (+1.0 %) | 26 to 28 s |
+| max step T/80 | 0.5584 (-0.7 %) | 0.5800 (-0.5 %) | 0.5785 (+4.8 %) | 20 to 23 s |
+| T/100, fast nodes at their crossings only (kept) | 0.5519 (-1.8 %) | 0.5710 (-2.0 %) | 0.5482 (-0.7 %) | 18.0 to 21.0 s |
+
+KLU leaves the transients' cost where it was: the kit's PSP devices' evaluation, not the matrix,
+takes it. T/80 moves ff's flicker part by +11.5 %. The kept cut: runs 1 and 2 at max step T/100
+(STEPS_PER_PERIOD), and a fast node's noise read at its own two crossings only (frozen_points;
+FAST_UNIFORM), which halves the frozen .noise runs (36 to 18 at today's loop: the slow nodes FB
+and a1 at 6 phases, fbi, n1 and m at their crossings): a fast node's sensitivity in the bench is
+its slope's shape, nought away from its transitions, so its noise away from them weighed nothing
+but through the interpolation next to its crossings. The kicks still land within 0.005 of a
+period of their targets at all three corners. The first cut's doubt above, that the shifts'
+step error was not checked with another step, is answered for T/100 and T/80: under 1 % in rj at
+tt and ss, 1.0 and 4.8 % at ff.
+
+CPU of the noise part, the second and the third cut side by side at the same load (two runs each,
+load average 8.1 to 8.7, the probe above, all decks simulated):
+
+| corner | second cut | third cut | prerun, reference, kicks, frozen, pump (third cut, first run) |
+|---|---|---|---|
+| tt | 32.5, 35.7 s | 18.5, 21.0 s | 1.4, 3.3, 7.7, 4.3, 1.9 |
+| ss | 29.0, 28.3 s | 18.0, 18.4 s | 1.5, 3.1, 7.3, 4.6, 1.4 |
+| ff | 38.1, 31.5 s | 20.8, 19.7 s | 1.6, 3.8, 8.3, 5.0, 2.0 |
+
+Figures after the third cut (`signoff sim signoff/ibrim.toml model --corner C --at ratio=10 --at
+temp=T -j 1`, the model on the drawn ring's extraction, at each corner's own temperature; an
+estimate from simulated sensitivities and device noise), against the same runs before it:
+
+| corner | rj_ps before | rj_ps after | ring white | ring flicker | pump |
+|---|---|---|---|---|---|
+| tt, 27 C | 0.6021 | 0.5924 | 0.4602 | 0.2605 | 0.1582 |
+| ss, 125 C | 0.6888 | 0.6788 | 0.4844 | 0.2794 | 0.1158 |
+| ff, -40 C | 0.5617 | 0.5582 | 0.4766 | 0.2482 | 0.1086 |
+
+(ps rms, 1 to 50 MHz; rj_ps holds the trim's probe, 0.22 / 0.37 / 0.11 ps at tt / ss / ff,
+which the cut does not touch.) Not done: dense runs on this netlist (the dense runs above were on the schematic
+ring); the comparison is against the second cut's sampling, which read +0.4 % (tt) and +4.5 %
+(ff) against the dense runs on the schematic ring. The bench's own CPU line counts a deck that
+the run cache returns as no CPU (the prerun and the pump's decks, which the cut leaves alone).
