@@ -178,10 +178,11 @@ capacitor arrays on the right, each beside its switches, the hatched boxes the n
 
 The faults check plants three bugs in copies of the project (signoff/ibrim.toml): fault-logic (a
 wrong bit order in the band search's SAR) is caught by the logic bench; fault-model-row (the
-pump's reference diode with the UP mirror's finger count, Icp / 16) is caught by the cold-lock
-row that it names (the patched pump's own zero moves out to about +100 ps, beyond the trim's
-reach, and the RTL's cold lock on that measured plant ends in cal_fail at tt and ff, N = 10, in
-development runs of the patched copy); fault-circuit (the band bank's MSB switch
+pump's reference diode with the UP mirror's finger count, Icp / 16) is caught by the
+relock-phase row that it names, six model points where the cold-lock row has nine (the patched
+pump's own zero moves out to about +100 ps, beyond the trim's reach: cal_fail and no relock at
+ff, -40 C, and 33.4 ps at 1 us against 30 at ss, 125 C; the bench stops with an error at the
+other four points; development runs of the patched copy, 22 Dec); fault-circuit (the band bank's MSB switch
 written at a tenth of its width, 0.44u for 4.4u, redrawn by `make layout` from the netlist) is
 caught by band_overlap on the ring bench: its eight units hardly couple, and bands 0111 and 1000
 leave a gap (least overlap -154 to -216 % at all six points, a development run of the patched
