@@ -95,6 +95,15 @@ K1 = 10               # the step's first REF edge, late or early: edges 1 .. 9 s
 DELTA = 150e-12       # the phase step: well inside the late capture range at every corner
                       # (+189 to +288 ps, docs/notes/capture-range.md); the early step meets the
                       # loop settled from its preset, as the late step does
+# the capture runs read the model's curve at the step's own offsets too (realign_keywords,
+# step_points): one point a run at each of +-DELTA about the model's settled offset, plus and less
+# STEP_SPREAD, so that the curve is read where the step's cycle lands in the model and, within
+# the spread, in the transistor loop (which settles a few ps off the model's offset: its pump's
+# zero at the loop deck's trim). The grid's 34 ps left the step's cycle on a straight line
+# between two points: at tt the early step's -150 ps lay between -139.0 and -175.3 ps, where the
+# next own edge's shift read -9.3 and +170.3 ps and the line gave the model 45 ps against the
+# transistors' 26 ps (the note "model_agreement, fourth attempt")
+STEP_SPREAD = (-12e-12, -4e-12, 4e-12, 12e-12)
 SETTLE_V = 0.5e-3     # settled: VCTRL moves by at most this over the five cycles before a step
 SETTLE_CYCLES = 5
 VSAMPLE = 2e-9        # VCTRL is sampled this long before each REF edge
@@ -300,12 +309,25 @@ def fit_line(who, e, lo, hi):
 # The model's realignment keywords (rho, mu, x0 of ibrim.model.step_response), measured by the
 # capture bench at this corner (benches.capture_bench.realign_runs). Until they are in, the model
 # runs without them: this is the one place where they are passed.
+def step_points(delta=DELTA, spread=STEP_SPREAD):
+    """The offsets (s) at which this bench's capture runs read the curve beside their grid: the
+    early and the late step's offsets about the model's settled offset (-delta and +delta), each
+    plus every value of ``spread``, early ones first. Raises ValueError on a step that is not a
+    positive number or a spread wider than half the step."""
+    if not (isinstance(delta, (int, float)) and np.isfinite(delta) and delta > 0):
+        raise ValueError(f"step points: step {delta!r}")
+    if not all(np.isfinite(d) and abs(d) < delta / 2 for d in spread):
+        raise ValueError(f"step points: spread {spread!r} for a step of {delta!r}")
+    return [side * delta + d for side in (-1.0, 1.0) for d in spread]
+
+
 def realign_keywords(sp, band, v_lock, k_t, code):
     """The model's realignment terms (rho, mu, x0, the curve, the capture range) and the PFD and
     pump's delivered charge at this band and pump code, from the model bench's capture runs
     (benches/capture_bench.py, realign_runs, through model_bench._realign) at the VCTRL where
-    ring and counter run at the lock period (from v_lock with the period gain k_t)."""
-    return mb._realign(sp, band, v_lock, k_t, code, N_OF_BENCH)
+    ring and counter run at the lock period (from v_lock with the period gain k_t), with this
+    bench's own points at the steps' offsets (step_points) beside the grid."""
+    return mb._realign(sp, band, v_lock, k_t, code, N_OF_BENCH, points=step_points())
 
 
 def main():

@@ -139,6 +139,14 @@ GRID_BUFFER = 30e-12       # the buffer cycle after an early point (lands late, 
 # point does (its measured offset less its aim).
 FILL_POINTS = 3
 FILL_MIN_GAP = 12e-12      # a gap narrower than this (s) is not filled
+# Points at given offsets (point_plan; realign_runs' ``points``): a caller that needs the curve
+# read where its own cycles land (the agreement bench: the phase step's offsets, +-150 ps from the
+# settled offset, where the grid's 34 ps leaves the next own edge's shift to a straight line
+# between two points; at tt on the extraction the early step's cycle reached -150 ps between the
+# grid's points at -139.0 and -175.3 ps, which read -9.3 and +170.3 ps of shift, and the line gave
+# 45 ps where the transistor loop's cycle showed 26 ps) runs one short transient a point, as the
+# fill runs: a start cycle, the point and a buffer cycle at +GRID_BUFFER that holds its free
+# periods (and enters no figure). The model bench passes none and pays nothing.
 
 
 def grid_plan(period=GRID_PERIOD, step=GRID_STEP, limits=GRID_LIMITS, beyond=GRID_BEYOND,
@@ -885,6 +893,61 @@ def fill_plan(captured, lost, shift, points=None, min_gap=None):
              (GRID_BUFFER, "buffer")] for k in range(1, points + 1)]
 
 
+def point_plan(aims, shift_early, shift_late):
+    """The runs of realign_runs' ``points``: one a point, [(0, "start"), (d, "point"),
+    (GRID_BUFFER, "buffer")], d the offset that the point is to land at (s, from ``aims``) less
+    the placement's carry after a start cycle on its side (``shift_early`` for an offset below
+    zero, ``shift_late`` otherwise: the early or the late run's first point's measured offset
+    less its aim), in the order of ``aims``. Returns [] for no aims. Raises ValueError on an aim
+    or a shift that is not a finite number, or an aim beyond half the grid's reach on either side
+    (GRID_LIMITS with GRID_BEYOND: the plan holds the grid's range, no more)."""
+    vals = list(aims) + [shift_early, shift_late]
+    if not all(isinstance(v, (int, float, np.floating)) and np.isfinite(v) for v in vals):
+        raise ValueError(f"point plan: aims {list(aims)!r}, shifts {shift_early!r}, "
+                         f"{shift_late!r}: each a finite number")
+    lo, hi = GRID_LIMITS[0] - GRID_BEYOND, GRID_LIMITS[1] + GRID_BEYOND
+    bad = [a for a in aims if not lo <= a <= hi]
+    if bad:
+        raise ValueError(f"point plan: aims {bad!r} s outside the grid's range {lo!r} .. {hi!r}")
+    return [[(0.0, "start"), (a - (shift_early if a < 0 else shift_late), "point"),
+             (GRID_BUFFER, "buffer")] for a in aims]
+
+
+def _point_runs(sp, band, v_lock, t0, s, plans, period, tag, keep_buffer=True):
+    """Short runs of ring and counter on ``plans`` (fill_plan's or point_plan's runs), each run,
+    placed and cut as a fill run: a start cycle that lands off is placed once more from its own
+    edge; the record may end early (a point near the early limit may stall the ring), its
+    unreadable cycles are lost on their aimed side (mark_unreadable) and it is cut at its first
+    loss (early_loss). Without ``keep_buffer`` each run's cycles are then cut after its point
+    (its buffer cycle has given the point's free periods and its garbling, and enters no figure:
+    after a late point it would enter the fit about x0). Returns [(cycles, T0, crossings)], one
+    a run."""
+    runs = []
+    for k, plan in enumerate(plans):
+        d = [dd for dd, _ in plan]
+        s_run = s
+        for tries in range(MAX_TRIES):
+            c, t_free, x = sweep(sp, f"realign_{tag}{k}_{tries}", band, v_lock, t0, s_run, d,
+                                 CHEAP_STEP, short_after_loss=True, short_early=True,
+                                 tail=2.2e-9 * period / T_LOCK, short_any=True)
+            c = mark_unreadable(c, d, t_free)
+            if c["whole"][0] and abs(c["x"][0]) <= 60e-12:
+                break
+            s_run = (s_run[0], s_run[1], s_run[2] - c["x"][0], s_run[3])
+        else:
+            raise _error(sp)(f"realign_runs: {tag} run {k}'s start cycle landed at "
+                             f"{c['x'][0] * 1e12:.1f} ps (whole: {bool(c['whole'][0])}) in "
+                             f"{MAX_TRIES} tries")
+        c = early_loss(c, d, t_free)
+        if not keep_buffer:
+            c = dict(c)
+            for key in ("x", "e", "lag", "whole", "dev", "t_ref", "j"):
+                if key in c:
+                    c[key] = np.asarray(c[key])[:2]
+        runs.append((c, t_free, x))
+    return runs
+
+
 def _fill_run(sp, band, v_lock, t0, s, early_plan, c_early, f, period):
     """realign_runs' fill runs (FILL_POINTS) after an early run whose capture walk ended in a
     lost point (figures ``f``: capture_early_s, first_lost_early_s): the plans of fill_plan, the
@@ -900,28 +963,12 @@ def _fill_run(sp, band, v_lock, t0, s, early_plan, c_early, f, period):
                        c_early["x"][1] - early_plan[1][0])
     if fplans is None:
         return None
-    runs = []
-    for k, fplan in enumerate(fplans):
-        d = [dd for dd, _ in fplan]
-        s_run = s
-        for tries in range(MAX_TRIES):
-            c, t_free, x = sweep(sp, f"realign_fill{k}_{tries}", band, v_lock, t0, s_run, d,
-                                 CHEAP_STEP, short_after_loss=True, short_early=True,
-                                 tail=2.2e-9 * period / T_LOCK, short_any=True)
-            c = mark_unreadable(c, d, t_free)
-            if c["whole"][0] and abs(c["x"][0]) <= 60e-12:
-                break
-            s_run = (s_run[0], s_run[1], s_run[2] - c["x"][0], s_run[3])
-        else:
-            raise _error(sp)(f"realign_runs: fill run {k}'s start cycle landed at "
-                             f"{c['x'][0] * 1e12:.1f} ps (whole: {bool(c['whole'][0])}) in "
-                             f"{MAX_TRIES} tries")
-        runs.append((early_loss(c, d, t_free), t_free, x))
+    runs = _point_runs(sp, band, v_lock, t0, s, fplans, period, "fill")
     return runs, fplans
 
 
 def realign_runs(sp, band, v_lock, k_t=None, code=None, period=T_LOCK, plan="full",
-                 kt_seeks=True):
+                 kt_seeks=True, points=None):
     """The realignment figures at ``band`` and VCTRL held at ``v_lock`` (V), cheaply: the seeks
     and two transients of ring and counter (N = 6) at a 20 ps time step, on the plan of
     grid_plan at ``period`` (s; T_LOCK, 1.0 GHz, unless given): the late run (a start cycle,
@@ -929,7 +976,9 @@ def realign_runs(sp, band, v_lock, k_t=None, code=None, period=T_LOCK, plan="ful
     cut_after_loss) and the early run (a start cycle, then the early grid outward, each point
     after a buffer cycle at +30 ps; its record cut at the first lost cycle, an early point whose
     next cycle lost its count taken as lost: early_loss; no cycle after a lost one enters a
-    figure). ``sp`` is benches.model_bench.Spice (header, netlist, vdd, run folder). With ``k_t``
+    figure). With ``points`` (offsets, s) one short run a point after them (point_plan,
+    _point_runs: the curve read at a caller's own offsets). ``sp`` is benches.model_bench.Spice
+    (header, netlist, vdd, run folder). With ``k_t``
     (s/V) the runs are taken at the VCTRL where ring and counter run at ``period``
     (seek_at_lock), returned as vctrl_v; without it at ``v_lock``. Two more seeks at vctrl_v -+
     10 mV give the ring's period gain with the counter's loads there. With a pump ``code``
@@ -1051,6 +1100,25 @@ def realign_runs(sp, band, v_lock, k_t=None, code=None, period=T_LOCK, plan="ful
                 cs[f"fill{k}"] = r[0]
                 out["plan"] += [(f"fill{k}", dd, role) for dd, role in fplan]
                 out["plan_d_s"] += [dd * 1e12 for dd, _ in fplan]
+            f = figures(list(cs.values()))
+        if points:
+            # the caller's own points (point_plan), aimed by the first grid point's carry on
+            # each side
+            shift = {}
+            for name in ("early", "late"):
+                c = cs[name]
+                if c["x"].size < 2 or not c["whole"][1] or plan[name][1][1] != name:
+                    raise ValueError(f"the {name} run's first point was not read: the points "
+                                     "cannot be aimed")
+                shift[name] = c["x"][1] - plan[name][1][0]
+            pplans = point_plan(points, shift["early"], shift["late"])
+            for k, (r, pplan) in enumerate(zip(_point_runs(sp, band, v_lock, t0, s, pplans,
+                                                           period, "point", False),
+                                          pplans)):
+                runs[f"point{k}"] = r
+                cs[f"point{k}"] = r[0]
+                out["plan"] += [(f"point{k}", dd, role) for dd, role in pplan]
+                out["plan_d_s"] += [dd * 1e12 for dd, _ in pplan]
             f = figures(list(cs.values()))
         skews = [realign.replica_skew(x["own"], x["n1"], x["refm"], x["n2"], tf)
                  for _, tf, x in (runs["late"], runs["early"])]

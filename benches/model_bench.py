@@ -518,7 +518,7 @@ def point_line(rows, plan, why):
 
 
 def _realign(sp, band, v_lock, k_t, code=None, n=NOISE_RATIO, keep=None, plan="full",
-             kt_seeks=False):
+             kt_seeks=False, points=None):
     """The realignment's parameters at this band and VCTRL, at the lock period of ratio ``n``, with
     the PFD and pump at code ``code`` in the runs (their delivered charge against the offset):
     the capture runs of the capture bench (benches/capture_bench.py, realign_runs(sp, band,
@@ -530,7 +530,9 @@ def _realign(sp, band, v_lock, k_t, code=None, n=NOISE_RATIO, keep=None, plan="f
     runs: pump_on_s). ``plan``: the capture runs' plan, "full" or "narrow" (capture_plan).
     ``kt_seeks``: the two seeks for the period gain with the counter's loads (realign_runs'
     k_t_loaded_s_per_v), off unless asked for: no figure reads it (the loop's K_T is
-    loop_ring's), so the model's points do not run them."""
+    loop_ring's), so the model's points do not run them. ``points``: offsets (s) at which the
+    capture runs read the curve beside their grid (realign_runs' points; the agreement bench's
+    step offsets), None for none."""
     try:
         import capture_bench
         runs = capture_bench.realign_runs
@@ -538,8 +540,9 @@ def _realign(sp, band, v_lock, k_t, code=None, n=NOISE_RATIO, keep=None, plan="f
         raise BenchError(f"capture runs: benches/capture_bench.py has no realign_runs ({exc}); "
                          "the model's realignment terms cannot be measured") from None
     try:
+        kw = {} if points is None else {"points": points}
         d = runs(sp, band, v_lock, k_t, code=code, period=1 / (n * F_REF), plan=plan,
-                 kt_seeks=kt_seeks)
+                 kt_seeks=kt_seeks, **kw)
     except (getattr(capture_bench, "BenchError", BenchError), ValueError) as exc:
         raise BenchError(f"capture runs: {exc}") from None
     if keep is not None:

@@ -84,3 +84,24 @@ def test_transistor_errors_name_a_cycle_that_lost_an_edge():
     e_t, lost = ab.transistor_errors(np.delete(clk, j + 4), t_ref, k_last)
     assert K1 + 2 in lost and K1 + 1 not in lost
     assert np.isnan(e_t[K1 + 1]) and np.isfinite(e_t[K1])
+
+
+def test_step_points_lie_about_both_steps_offsets():
+    pts = ab.step_points(150 * PS, (-12 * PS, 4 * PS))
+    assert pts == pytest.approx([-162 * PS, -146 * PS, 138 * PS, 154 * PS], abs=1e-18)
+    # the bench's own: every point within the spread of -DELTA or +DELTA, both sides, early first
+    pts = ab.step_points()
+    half = len(pts) // 2
+    assert all(abs(x + ab.DELTA) <= max(map(abs, ab.STEP_SPREAD)) + 1e-18 for x in pts[:half])
+    assert all(abs(x - ab.DELTA) <= max(map(abs, ab.STEP_SPREAD)) + 1e-18 for x in pts[half:])
+    for bad in ((0.0, (0.0,)), (-150 * PS, (0.0,)), (150 * PS, (80 * PS,)),
+                (150 * PS, (float("nan"),))):
+        with pytest.raises(ValueError):
+            ab.step_points(*bad)
+
+
+def test_the_bench_asks_the_capture_runs_for_its_step_points(monkeypatch):
+    seen = []
+    monkeypatch.setattr(ab.mb, "_realign", lambda *a, **kw: seen.append((a, kw)) or "ra")
+    assert ab.realign_keywords("sp", 2, 0.59, 1e-9, 2) == "ra"
+    assert seen == [(("sp", 2, 0.59, 1e-9, 2, ab.N_OF_BENCH), {"points": ab.step_points()})]

@@ -498,7 +498,7 @@ def test_check_code():
     assert "xpfd" not in plain and "Cdiv div 0 8f" in plain and "Crefd refd 0 8f" in plain
 
 
-def _mock_runs(monkeypatch, icp=True, garble=None, lost_below=-200e-12):
+def _mock_runs(monkeypatch, icp=True, garble=None, lost_below=-200e-12, mem=None):
     """realign_runs on synthetic runs: the seeks give T0 = 1 ns at the lock VCTRL and 1 ns/V
     about it, each transient is tests/test_realign.py's ring on the plan (the early side held
     beyond -170 ps, its cycles beyond ``lost_below`` lost), with a pump of slope G and zero Z
@@ -512,7 +512,7 @@ def _mock_runs(monkeypatch, icp=True, garble=None, lost_below=-200e-12):
     def fake_sweep(sp, tag, band, v, t0, s, d, step, short_after_loss=False,
                    short_early=False, code=None, tail=2.2e-9, short_any=False):
         t_out, t_ref, t_own, t_refm, _ = ring(d, rep=lambda x: rep(x, early_lim=-170e-12),
-                                              mem=early_memory)
+                                              mem=early_memory if mem is None else mem)
         c = ra.cycles(t_out, t_ref, t_own, t_refm, N, T0)
         lost = c["x"] < lost_below
         c["whole"][lost] = False
@@ -792,3 +792,55 @@ def test_realign_runs_without_the_kt_seeks(monkeypatch):
     assert "k_t_loaded_s_per_v" not in f
     from ibrim import model as m
     assert np.isnan(m.Realign.from_runs(f).k_t_seek)
+
+
+def test_point_plan_aims_each_point_by_its_sides_carry():
+    plans = cb.point_plan([-150e-12, -138e-12, 150e-12], 13e-12, -2e-12)
+    assert len(plans) == 3
+    assert all([r for _, r in p] == ["start", "point", "buffer"] for p in plans)
+    assert all(p[0] == (0.0, "start") and p[2] == (cb.GRID_BUFFER, "buffer") for p in plans)
+    # an early point aimed by the early run's carry, a late one by the late run's (not swapped)
+    assert [p[1][0] for p in plans] == pytest.approx([-163e-12, -151e-12, 152e-12], abs=1e-18)
+    assert cb.point_plan([], 0.0, 0.0) == []
+    for bad in (([float("nan")], 0.0, 0.0), ([-150e-12], float("inf"), 0.0),
+                ([-400e-12], 0.0, 0.0), ([600e-12], 0.0, 0.0)):
+        with pytest.raises(ValueError):
+            cb.point_plan(*bad)
+
+
+def kinked_memory(x):
+    """The next own edge's shift after a replacement: none down to -140 ps, then 2 ps a ps
+    beyond (the ring's memory turns up near the early limit)."""
+    m = np.zeros(N - 1)
+    m[0] = -2.0 * (x + 140e-12) if x < -140e-12 else 0.0
+    return m
+
+
+def test_realign_runs_points_read_the_curve_where_the_grid_does_not(monkeypatch):
+    """The synthetic ring's memory turns up at -140 ps, between the grid's points at -119 and
+    -153 ps: the grid's straight line puts about twice the ring's shift at -145 ps; a point run
+    there reads it; points beyond the fit's +-100 ps change neither x0, the factor nor the capture
+    range."""
+    _mock_runs(monkeypatch, mem=kinked_memory)
+    g = cb.realign_runs(_Sp(), 2, 0.6, 1e-9, code=2)
+    calls = _mock_runs(monkeypatch, mem=kinked_memory)
+    f = cb.realign_runs(_Sp(), 2, 0.6, 1e-9, code=2, points=[-145e-12, 150e-12])
+    from ibrim import model as m
+    cg, cf = m.Realign.from_runs(g).curve, m.Realign.from_runs(f).curve
+    truth = -2.0 * (-145e-12 + 140e-12)                  # 10 ps
+    assert abs(cg.m(-145e-12) - truth) > 5e-12
+    assert cf.m(-145e-12) == pytest.approx(truth, abs=0.5e-12)
+    # the points' runs: one a point, start, point, buffer, after the grid's runs and the fill's
+    tags = [t for t, *_ in calls]
+    assert tags[-2:] == ["realign_point0_0", "realign_point1_0"]
+    pts = [(run, role) for run, _, role in f["plan"] if run.startswith("point")]
+    assert pts == [(f"point{k}", r) for k in range(2) for r in ("start", "point", "buffer")]
+    assert [f["cycles"][f"point{k}"]["x"][1] for k in range(2)] == pytest.approx(
+        [-145e-12, 150e-12], abs=3e-12)
+    for key in ("zero_offset_s", "realign_factor", "capture_early_s", "capture_late_s"):
+        assert f[key] == pytest.approx(g[key], abs=1e-15)
+    # no points, or none asked for: the grid's runs alone (the model bench's)
+    calls = _mock_runs(monkeypatch, mem=kinked_memory)
+    h = cb.realign_runs(_Sp(), 2, 0.6, 1e-9, code=2, points=[])
+    assert not [t for t, *_ in calls if "point" in t]
+    assert h["plan"] == g["plan"]

@@ -415,6 +415,13 @@ def test_realign_passes_the_runs_through_and_checks_them(monkeypatch):
     # the seeks for the loaded K_T only where asked for
     mb._realign("sp", 3, 0.7, 0.9e-9, kt_seeks=True)
     assert seen[-1][-1] is True
+    # a caller's points reach the runs; without them the runs are called as the model bench
+    # calls them (no points keyword)
+    got = []
+    mod.realign_runs = lambda sp, band, v, k, **kw: got.append(kw) or dict(GOOD)
+    mb._realign("sp", 3, 0.7, 0.9e-9, 2, 10, points=[-150e-12, 150e-12])
+    mb._realign("sp", 3, 0.7, 0.9e-9, 2, 10)
+    assert got[0]["points"] == [-150e-12, 150e-12] and "points" not in got[1]
     mod.realign_runs = lambda sp, band, v, k, **kw: dict(GOOD, realign_factor=float("nan"))
     with pytest.raises(mb.BenchError):
         mb._realign("sp", 3, 0.7, 0.9e-9)
