@@ -43,7 +43,8 @@ SIGNOFF_VDD and SIGNOFF_RATIO (10 when unset), and prints `name = number` lines.
 4. The responses: the realignment errors at CLKOUT (ibrim.measure.realignment_displacements,
    as the loop bench reads them) of cycles 1 .. K1 + M of each run, and the model's errors for
    the same reference intervals from its own lock point (ibrim.model.step_response on the ring's
-   measured f(VCTRL), with the realignment's terms, its measured curve and its capture range
+   measured f(VCTRL), with the realignment's terms, its measured curve (the capture runs' grid
+   with this bench's own points at the steps' offsets, step_points) and its capture range
    (Realign.capture: a cycle outside it is lost, in the settling before the intervals as in
    them); its first interval is T_ref, where the transistor run's holds the launch's own
    delay). For each step, ibrim.measure.step_error_parts: each response less its
