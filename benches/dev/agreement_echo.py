@@ -6,10 +6,11 @@
 RUN_FOLDER is a finished agreement bench's folder (spec/agreement/CORNER_ratio_10 of a `signoff
 sim signoff/ibrim.toml agreement --corner C` run: its header.spice, cells.spice and the step runs'
 loop_late.txt and loop_early.txt). The probe runs benches/agreement_bench.py's main once more in
-SCRATCH (default: RUN_FOLDER/../echo_probe), with its block and capture runs read from the run
-cache (the same decks; the bench's step points beside the grid are run where they are not
-cached, and left out with --grid-only, as the bench ran before them) and its launch and step
-runs read from RUN_FOLDER's records in place of ngspice runs, and takes the model's recursion's
+SCRATCH (default: RUN_FOLDER/../echo_probe), with its block and capture runs simulated again
+there (the same decks as the bench's; the project keeps no run cache, so they cost what the
+bench's own do; the bench's step points beside the grid are left out with --grid-only, as the
+bench ran before them) and its launch and step runs read from RUN_FOLDER's records in place of
+ngspice runs, and takes the model's recursion's
 inputs from its call of ibrim.model.step_response. For each step it prints, for the cycles from
 the one before the step to k + 6, each less the cycle before the step's:
   x     the offset: transistors REFD's rise less DIV's nearest rise at the PFD's inputs (the
