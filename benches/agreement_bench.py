@@ -16,8 +16,10 @@ SIGNOFF_VDD and SIGNOFF_RATIO (10 when unset), and prints `name = number` lines.
    (ibrim.measure.step_window).
 2. The transistor loop: benches/loop.sp (ibrim_core, every block as transistors, its sources,
    loads, options and time step, and its start: the pump settled with PEN high from the
-   operating point, as the logic's PUMP_PREP leaves it, and EN 1 ns before the launch edge, which
-   is not the logic's timing: benches/loop.sp and signoff/pending, loop-start), with the band and
+   operating point, as the logic's PUMP_PREP leaves it, and EN as the logic's ring_en flop puts
+   it, a clock-to-Q after REF's edge at T_ISSUE, passed by the select counter's enable retimer in
+   REF's low half, so that the parked ring starts from the next REF edge, the launch at T_FIRST:
+   benches/loop.sp), with the band and
    pump code of step 1, VCTRL preset at the ring's lock VCTRL plus the loop's own offset by
    corner (LOOP_OFFSET_V, below), and REF in place of the deck's pulse: 100 MHz edges (50 ps,
    through 50 ohm), in three runs.
@@ -79,7 +81,8 @@ for p in (ROOT, ROOT / "benches"):
 from ibrim import deck, measure, model as m, wave  # noqa: E402
 import model_bench as mb  # noqa: E402
 
-T_FIRST = 5.5e-9      # first REF rising edge (launches the parked ring), as in benches/loop.sp
+T_ISSUE = 0.5e-9      # REF's first rising edge: it clocks the logic's ring_en (benches/loop.sp)
+T_FIRST = 10.5e-9     # the next REF rising edge, which launches the parked ring (benches/loop.sp)
 K1 = 10               # the step's first REF edge, late or early: edges 1 .. 9 settle the loop
                       # (since 21 Dec, with the pump settled from the start, as the logic's
                       # prep leaves it, K1 = 9 read 0.69 / 0.61 mV at ss / ff over edges 4 .. 9
@@ -159,8 +162,8 @@ def loop_deck(sp, band, code, v0, edges, tstop, wave_file="loop.txt"):
         rest = deck.set_params(rest, loop_params(band, code, v0, tstop))
     except ValueError as exc:
         raise mb.BenchError(f"benches/loop.sp: {exc}") from None
-    rest, n = re.subn(r"^Vref ref_src 0 .*$", f"Vref ref_src 0 {ref_pwl(sp.vdd, edges)}", rest,
-                      flags=re.M)
+    rest, n = re.subn(r"^Vref ref_src 0 .*$",
+                      f"Vref ref_src 0 {ref_pwl(sp.vdd, [T_ISSUE] + list(edges))}", rest, flags=re.M)
     if n != 1:
         raise mb.BenchError("benches/loop.sp: no 'Vref ref_src 0' source line")
     rest, n = re.subn(r"^\.control\n", ".control\nset num_threads=1\n", rest, flags=re.M)
@@ -207,11 +210,21 @@ def finish_loops(sp, procs):
     return [wave.read_wrdata(sp.dir / f"{name}.txt", NAMES) for name, *_ in procs]
 
 
+def launch_edges(w, vdd, who):
+    """REF's rising edges of a loop deck's run (loop_deck) from the launch on: the first, at
+    T_ISSUE, clocks the logic's ring_en and is left out. A run whose first edge is not there
+    raises BenchError."""
+    t = wave.crossings(*w["ref"], vdd / 2, "rise")
+    if t.size < 1 or abs(t[0] - T_ISSUE) > 0.5e-9:
+        raise mb.BenchError(f"{who}: no REF edge at {T_ISSUE:.2e} s (the one that clocks ring_en)")
+    return t[1:]
+
+
 def first_edge_at_coincidence(sp, w):
     """From the launch run (REF's launch edge only): the time at which REF's first realigning
     edge makes REFD coincide with DIV, the ring's own edge at the mux (through the replicas):
     DIV's rise in the first window, less the REF-to-REFD delay read on the launch edge."""
-    t_ref = wave.crossings(*w["ref"], sp.vdd / 2, "rise")
+    t_ref = launch_edges(w, sp.vdd, "launch run")
     t_refd = wave.crossings(*w["refd"], sp.vdd / 2, "rise")
     t_div = wave.crossings(*w["div"], sp.vdd / 2, "rise")
     if t_ref.size != 1 or t_refd.size < 1:
@@ -408,7 +421,7 @@ def main():
           f"{k_last} come {DELTA * 1e12:.0f} ps late (loop_late) or early (loop_early)")
     dvs, pcts, lost_all = {}, {}, []
     for name, wv in waves.items():
-        t_ref = wave.crossings(*wv["ref"], sp.vdd / 2, "rise")
+        t_ref = launch_edges(wv, sp.vdd, f"loop_{name}")
         t_clk = wave.crossings(*wv["clkout"], sp.vdd / 2, "rise")
         if t_ref.size != k_last + 1:
             raise mb.BenchError(f"loop_{name}: {t_ref.size} REF edges, {k_last + 1} placed")

@@ -275,7 +275,7 @@ Vb0 b0 0 {b0}
 Vn1 n1c 0 0
 Vn0 n0c 0 0
 xring vdd 0 vctrl ref sel en b3 b2 b1 b0 out fb own refm ibrim_ring
-xsel vdd 0 out fb n1c n0c en sel div own refm refd 0 ibrim_selcnt
+xsel vdd 0 out fb n1c n0c en sel div own refm refd 0 ref en enr_unused ibrim_selcnt
 Cout out 0 10f
 {div_loads}
 Cown own 0 2f

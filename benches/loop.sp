@@ -18,14 +18,15 @@
 * settled there, as the logic's PUMP_PREP leaves it (pump_en high for 24 reference cycles with the
 * ring and PFD held before ring_en rises; the pump_start bench, benches/pump_start.sp, reads that
 * prep moving VCTRL by under 0.3 mV and the ratio loop's node within 0.005 mV of its end at every
-* corner and code). EN (ring_en: the ring's, the counter's, the prescaler's and the PFD's enable)
-* rises at 4.5 ns, 1 ns before the first REF edge (5.5 ns), with REF low from the start, so that
-* the parked ring starts from that REF edge. That is not the logic's timing: its ring_en flop
-* rises a clock-to-Q after a REF rising edge (0.2 to 0.43 ns), where the parked ring starts at EN
-* itself and the PFD is armed inside REFD's edge pulse; the loop does not settle in this bench's
-* 40 cycles from that start (docs/notes/pump-prep.md, section 2; signoff/pending, loop-start).
+* corner and code). EN (ring_en: through the select counter's enable retimer, the enable of the
+* ring, the counter, the prescaler, the PFD and the output buffer) comes as the logic's ring_en
+* flop puts it: REF's first rising edge (0.5 ns) clocks it, and EN rises a clock-to-Q after that
+* edge's mid-rail crossing (tcq_r, the kit's sg13g2_dfrbp_1 Liberty: 0.287 / 0.429 / 0.195 ns at
+* tt / ss / ff), with 50 ps edges through 50 ohm like REF. The retimer passes it after REF's fall
+* (1.5 to 3.4 ns after, over the corners), so the parked ring starts from the second REF edge
+* (10.5 ns), the launch (docs/notes/pump-prep.md, section 2).
 * VCTRL starts preset off its lock value, so that the first realignment error is 100 ps or
-* more; the run lasts 40 reference cycles from the first REF edge, with a time step of 10 ps at
+* more; the run lasts 40 reference cycles from the launch, with a time step of 10 ps at
 * most (100 steps an output cycle) and trtol = 1 (docs/notes/time-step.md: at lock its figures
 * lie within 0.6 ps of a 5 ps run at every corner, for 0.6 of the CPU). CLKOUT drives 200 fF, DIV32 and EARLY 10 fF each (a logic
 * input and its wire).
@@ -42,11 +43,11 @@
 * comes late at the start: the ring's window waits for a late reference edge, while the early
 * side of the capture reaches only -135 to -190 ps (docs/notes/realignment-window.md).
 .param ss_c={vdd < 1.17 ? 1 : 0} ff_c={vdd > 1.23 ? 1 : 0}
-.param tstop=406n vctrl0={0.633 + 0.157*ss_c - 0.005*ff_c} vi2={ss_c} vi1={1 - ss_c} vi0={ss_c}
+.param tstop=411n vctrl0={0.633 + 0.157*ss_c - 0.005*ff_c} vi2={ss_c} vi1={1 - ss_c} vi0={ss_c}
 .param vb3=0 vb2={ff_c} vb1={1 - ss_c} vb0=0
 .param vt4=1 vt3=1 vt2=1 vt1={ss_c + ff_c} vt0=0
 Vdd vdd 0 {vdd}
-Vref ref_src 0 pulse(0 {vdd} 5.5n 50p 50p 4.95n 10n)
+Vref ref_src 0 pulse(0 {vdd} 0.5n 50p 50p 4.95n 10n)
 Rref ref_src ref 50
 VB3 b3 0 {vb3*vdd}
 VB2 b2 0 {vb2*vdd}
@@ -62,7 +63,10 @@ VT3 t3 0 {vt3*vdd}
 VT2 t2 0 {vt2*vdd}
 VT1 t1 0 {vt1*vdd}
 VT0 t0 0 {vt0*vdd}
-VEN en 0 pulse(0 {vdd} 4.5n 50p 50p 1 2)
+* the logic's ring_en: its mid-rail crossing tcq_r after REF's first one (0.525 ns)
+.param tcq_r={0.287n + 0.142n*ss_c - 0.092n*ff_c}
+VEN en_src 0 pulse(0 {vdd} {0.5n + tcq_r} 50p 50p 1 2)
+Ren en_src en 50
 VISO iso 0 0
 xcore vdd 0 ref clkout div32 early b3 b2 b1 b0 n1 n0 i2 i1 i0 t4 t3 t2 t1 t0 en iso 0 0 pen cken
 + ibrim_core

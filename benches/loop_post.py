@@ -14,8 +14,11 @@ The realignment error of a cycle is measured where it acts, on CLKOUT: the perio
 the edge that the reference replaced, minus the mean of the N - 1 free-running periods before it
 (positive when the reference edge came later than the ring's own would have;
 ibrim.measure.realignment_displacements). The replaced edge is the CLKOUT edge nearest to its REF
-edge plus the REF-to-CLKOUT latency, read on the start (the parked ring is launched by the first
-REF edge); that choice is checked: read at the CLKOUT edges just before and just after the
+edge plus the REF-to-CLKOUT latency, read on the start. The bench starts as the logic does: REF's
+first rising edge clocks the logic's ring_en, which the select counter's enable retimer passes in
+REF's low half, and the parked ring is launched by the second REF edge (LAUNCH_EDGE); every
+figure counts from it, and a CLKOUT edge before it (a ring that started at its enable, not at a
+REF edge) stops the script. The latency's choice is checked: read at the CLKOUT edges just before and just after the
 replaced ones, the same measure must come out smaller, so a latency one output period off (a
 start whose first edge was lost) stops the script instead of reading a small error. A cycle
 that does not hold N output periods (a start that lost an edge) is printed and left out; one
@@ -38,6 +41,7 @@ F0 = RATIO * F_REF     # output frequency (Hz)
 LAST_LOCK = 10         # reference cycles that the lock figures read
 SPUR_CYCLES = 20       # reference periods of the spur and power window
 NAMES = ["ref", "refd", "div", "clkout", "vctrl", "isup"]
+LAUNCH_EDGE = 1        # REF edge 0 clocks ring_en; edge 1 launches the parked ring
 
 
 def main() -> int:
@@ -46,10 +50,17 @@ def main() -> int:
                 or wave.deck_vdd(run, ("run.sp", "loop.sp"), "loop_post"))
     w = wave.read_wrdata(run / "loop.txt", NAMES)
     t_ref = wave.crossings(*w["ref"], vdd / 2, "rise")
+    if t_ref.size <= LAUNCH_EDGE + 1:
+        raise SystemExit(f"loop_post: {t_ref.size} REF edges; the start needs more than "
+                         f"{LAUNCH_EDGE + 1}")
+    t_ref = t_ref[LAUNCH_EDGE:]          # from the launch: the ring is parked before it
     t_refd = wave.crossings(*w["refd"], vdd / 2, "rise")
     t_div = wave.crossings(*w["div"], vdd / 2, "rise")
     t_clk = wave.crossings(*w["clkout"], vdd / 2, "rise")
-    latency = measure.start_latency(t_clk, t_ref)
+    try:
+        latency = measure.start_latency(t_clk, t_ref)
+    except ValueError as exc:
+        raise SystemExit(f"loop_post: {exc} (the launch is REF edge {LAUNCH_EDGE})") from None
     t_edge, err, broken = measure.realignment_displacements(t_clk, t_ref, RATIO, latency,
                                                             strict=False)
     # the lock figures and the spur read the last cycles: each must hold N output periods

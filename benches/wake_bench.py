@@ -16,14 +16,17 @@ What it simulates (schematic, one ngspice thread a run):
      in the band of step 1, started parked with VCTRL at the droop's level and CP at its standby
      level (ISO low from the start, so the two share their charge as ISO's release does), then
      the logic's PUMP_PREP as its flops step it: PEN rising at the first REF edge plus a flop's
-     clock-to-Q (half a cycle after ISO's release, where the logic has a whole cycle), EN 1 ns
-     before the REF edge PREP_CYC cycles later (the launch: the loop bench's start, not the
-     logic's timing, benches/loop.sp); WAKE_CYCLES reference cycles from the launch.
+     clock-to-Q (half a cycle after ISO's release, where the logic has a whole cycle), EN (the
+     logic's ring_en) a clock-to-Q after the REF edge PREP_CYC cycles later, which the select
+     counter's enable retimer passes in REF's low half, so that the parked ring starts from the
+     REF edge after it (the launch, as in benches/loop.sp); WAKE_CYCLES reference cycles from
+     the launch.
 Per reference cycle it prints the realignment error at CLKOUT (the block list's definition) and
 the ring's frequency error (N times the mean free period against the reference period), the
 model's for the same cycles beside them, and for each the first cycle from which every later one
 is within 30 ps and 1 % (relock within the run), counted from the launch and from the wake (the
-prep's PREP_CYC + 1 = 25 cycles before the launch added). It exits non-zero when a run fails or an
+prep's PREP_CYC + 1 = 25 cycles and the retimer's one cycle before the launch added). It exits
+non-zero when a run fails or an
 edge is missing; it prints no row figure.
 """
 import re
@@ -53,23 +56,25 @@ PREP_CYC = int(m.read_rtl_constants(ROOT / "rtl" / "ibrim_ctrl.sv")["PREP_CYC"])
 def wake_deck(sp, band, code, v_iso, v_cp, edges, tstop, prep=PREP_CYC):
     """The loop deck (agreement_bench.loop_deck) with VCTRL and CP started apart (VCTRL at the
     droop's level, CP at its standby level) and the logic's prep: PEN rises at REF edge 0 plus
-    the kit flop's clock-to-Q (tcq_r: 0.287 / 0.429 / 0.195 ns at tt / ss / ff, its Liberty), EN
-    1 ns before REF edge ``prep`` (the loop bench's start: the
-    parked ring starts from that REF edge, not the logic's timing; benches/loop.sp). ``edges``
-    are every REF rising edge (ramp starts) from edge 0. A line not found once raises
-    BenchError."""
-    if len(edges) <= prep:
-        raise mb.BenchError(f"wake deck: {len(edges)} REF edges, the prep needs more than {prep}")
+    the kit flop's clock-to-Q (tcq_r, benches/loop.sp: 0.287 / 0.429 / 0.195 ns at tt / ss / ff,
+    its Liberty), EN (ring_en) at REF edge ``prep`` plus the same clock-to-Q, through the loop
+    deck's 50 ohm; the enable retimer passes it in that cycle's low half, and the parked ring
+    starts from REF edge ``prep`` + 1 (the launch; benches/loop.sp). ``edges`` are every REF
+    rising edge (ramp starts) from edge 0. A line not found once raises BenchError."""
+    if len(edges) <= prep + 1:
+        raise mb.BenchError(f"wake deck: {len(edges)} REF edges, the prep needs more than "
+                            f"{prep + 1}")
     deck = ab.loop_deck(sp, band, code, v_iso, edges, tstop)
     deck, n = re.subn(r"^\.ic .*$", f".ic v(xcore.vctrl)={v_iso:.6f} v(xcore.cp)={v_cp:.6f}",
                       deck, flags=re.M)
     if n != 1:
         raise mb.BenchError("benches/loop.sp: no single .ic line")
     t_pen = edges[0]
-    t_en = edges[prep] - 1e-9
-    for pat, line in ((r"^VPEN pen 0 .*$", ".param tcq_r={0.287n + 0.142n*ss_c - 0.092n*ff_c}\n"
+    t_en = edges[prep]
+    for pat, line in ((r"^VPEN pen 0 .*$",
                        f"VPEN pen 0 pulse(0 {{vdd}} {{{t_pen:.6e} + tcq_r}} 50p 50p 1 2)"),
-                      (r"^VEN en 0 .*$", f"VEN en 0 pulse(0 {{vdd}} {t_en:.6e} 50p 50p 1 2)")):
+                      (r"^VEN en_src 0 .*$",
+                       f"VEN en_src 0 pulse(0 {{vdd}} {{{t_en:.6e} + tcq_r}} 50p 50p 1 2)")):
         deck, n = re.subn(pat, line, deck, flags=re.M)
         if n != 1:
             raise mb.BenchError(f"benches/loop.sp: no single '{pat[1:9]}' source line")
@@ -83,7 +88,7 @@ def transistor_wake(sp, band, code, v_iso, v_cp, title=None):
     frequency error (N times the mean free period against T_ref, NaN where the cycle lacks its
     N - 1 free periods), the broken cycles' REF times and the REF-to-CLKOUT latency. ``title``
     replaces the deck's first words. A failed run or a missing REF edge raises BenchError."""
-    edges = T_FIRST + m.T_REF * np.arange(PREP_CYC + WAKE_CYCLES + 1)
+    edges = T_FIRST + m.T_REF * np.arange(PREP_CYC + 1 + WAKE_CYCLES + 1)
     tstop = edges[-1] + 0.6 * m.T_REF
     deck = wake_deck(sp, band, code, v_iso, v_cp, edges, tstop)
     if title:
@@ -94,11 +99,11 @@ def transistor_wake(sp, band, code, v_iso, v_cp, title=None):
         raise mb.BenchError(f"ngspice wake: '{bad.group(0).strip()}' (see wake.log)")
     w = wave.read_wrdata(sp.dir / "loop.txt", ab.NAMES)
     h = sp.vdd / 2
-    t_ref = wave.crossings(*w["ref"], h, "rise")
+    t_ref = ab.launch_edges(w, sp.vdd, "wake")   # from edge 0 (PEN's); the deck's T_ISSUE edge left out
     t_clk = wave.crossings(*w["clkout"], h, "rise")
     if t_ref.size != edges.size:
         raise mb.BenchError(f"wake: {t_ref.size} REF edges, {edges.size} expected")
-    t_ref = t_ref[PREP_CYC:]             # from the launch: the ring is parked through the prep
+    t_ref = t_ref[PREP_CYC + 1:]         # from the launch: the ring is parked through the prep
     lat = measure.start_latency(t_clk, t_ref)
     t_e, e_t, broken = measure.realignment_displacements(t_clk, t_ref, N, lat, strict=False)
     fe_t = []
@@ -165,12 +170,13 @@ def main():
     # the transistors' cycles by REF edge (cycle k is the replaced edge at REF edge k, edge 0
     # the launch): a cycle without its N periods is a gap (nan), so that both columns stay
     # cycle by cycle where cycles are lost
-    e_t, fe_t = by_ref_edge(T_FIRST + m.T_REF * np.arange(PREP_CYC, PREP_CYC + WAKE_CYCLES + 1),
+    e_t, fe_t = by_ref_edge(T_FIRST + m.T_REF * np.arange(PREP_CYC + 1,
+                                                           PREP_CYC + 1 + WAKE_CYCLES + 1),
                             t_e, e_t, fe_t)
     k_t_relock = relock_cycle(np.nan_to_num(e_t, nan=1.0), np.nan_to_num(fe_t, nan=1.0))
     k_m_relock = relock_cycle(e_m, fe_m)
 
-    prep = m.prep_cycles(rtl)
+    prep = m.prep_cycles(rtl) + 1         # the enable retimer's cycle: ring_en to the launch
 
     def when(k):
         return ("not within the run" if k is None else f"{k * m.T_REF * 1e6:.2f} us from the "

@@ -11,8 +11,13 @@
 *     through the same replica gate and NOR as DIV, not REF at its pin)
 *   pfd.UP/UPB/DN/DNB -> pump;  bias.IBIAS -> pump.IBIAS;  pump.OUT (CP) -> lpf.CP;  lpf.VCTRL -> ring
 *   CLKOUT = outbuf.OUT, DIV32 = prescaler.OUT, EARLY = sampler.EARLY
-*   CKEN -> outbuf.CKEN;  EN -> outbuf.EN
-* EN (the logic's ring_en) gates ring, counter, prescaler and PFD; PEN (pump_en) gates the pump;
+*   CKEN -> outbuf.CKEN;  EN -> selcnt.ENI, REF -> selcnt.REF; selcnt.ENR (enr) -> the EN of
+*     ring, selcnt, prescaler, PFD and outbuf
+* EN (the logic's ring_en) gates ring, counter, prescaler, PFD and output buffer through the select
+* counter's enable retimer: enr is EN sampled at REF's falling edge and delayed 1.5 to 3.4 ns, so
+* that every block sees its enable change inside REF's low half, where the parked ring waits for
+* the next REF rising edge (the logic's ring_en changes a flop's clock-to-Q after REF's rise,
+* where the ring would start at EN itself; docs/notes/pump-prep.md, section 2); PEN (pump_en) gates the pump;
 * ISO isolates the loop capacitor (standby). FREE (free_run) holds the counter's window shut so the
 * ring runs free, and PRE (vc_preset) ties CP, and VCTRL through the isolation switch, to the
 * lpf's preset: the band search runs with FREE and PRE high and PEN low. CKEN (the logic's clk_en,
@@ -28,14 +33,14 @@
 .subckt ibrim_core VDD VSS REF CLKOUT DIV32 EARLY B3 B2 B1 B0 N1 N0 I2 I1 I0 T4 T3 T2 T1 T0 EN ISO
 + FREE PRE PEN CKEN
 xbias VDD VSS ibias ibrim_bias
-xring VDD VSS vctrl REF sel EN B3 B2 B1 B0 out fb own refm ibrim_ring
-xselcnt VDD VSS out fb N1 N0 EN sel div own refm refd FREE ibrim_selcnt
-xpresc VDD VSS out EN DIV32 ibrim_prescaler
-xpfd VDD VSS refd div EN up upb dn dnb ibrim_pfd
+xring VDD VSS vctrl REF sel enr B3 B2 B1 B0 out fb own refm ibrim_ring
+xselcnt VDD VSS out fb N1 N0 enr sel div own refm refd FREE REF EN enr ibrim_selcnt
+xpresc VDD VSS out enr DIV32 ibrim_prescaler
+xpfd VDD VSS refd div enr up upb dn dnb ibrim_pfd
 xpump VDD VSS up upb dn dnb ibias I2 I1 I0 T4 T3 T2 T1 T0 PEN cp ibrim_pump
 xlpf VDD VSS cp vctrl ISO PRE ibrim_lpf
 xsamp VDD VSS refd div EARLY ibrim_sampler
-xobuf VDD VSS out CLKOUT CKEN EN ibrim_outbuf
+xobuf VDD VSS out CLKOUT CKEN enr ibrim_outbuf
 * wire load estimate (removed once the blocks are drawn)
 Cw_out out VSS 4f
 Cw_fb fb VSS 2f
@@ -50,5 +55,6 @@ Cw_dn dn VSS 2f
 Cw_dnb dnb VSS 2f
 Cw_cp cp VSS 5f
 Cw_vctrl vctrl VSS 5f
+Cw_enr enr VSS 5f
 Cw_ibias ibias VSS 5f
 .ends ibrim_core

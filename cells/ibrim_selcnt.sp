@@ -1,7 +1,8 @@
 * ibrim_selcnt: TSPC select counter of ring edges (SEL arms every Nth cycle, DIV = the ring's own
 * edge inside the window)
 *
-* .PININFO VDD:B VSS:B CLK:I FB:I N1:I N0:I EN:I SEL:O DIV:O OWN:I REFM:I REFD:O FREE:I
+* .PININFO VDD:B VSS:B CLK:I FB:I N1:I N0:I EN:I SEL:O DIV:O OWN:I REFM:I REFD:O FREE:I REF:I
+* .PININFO ENI:I ENR:O
 *   CLK   the ring's buffered OUT (600 to 1000 MHz in use)
 *   FB    the ring node ahead of the mux's FB inverter: OUT's polarity, leading OUT by the ring's
 *         two-inverter buffer (~80 ps at tt); its FALLING edge is the ring's own edge that the
@@ -17,10 +18,54 @@
 *   REFD  NOT REFM through the same NOR as DIV: the reference edge for the PFD and the sampler
 *   FREE  high: the window never opens, so SEL stays low after the start and the ring runs free
 *         (the logic's free_run, during the band search); DIV stays low then
+*   REF   the reference at the IP's pin (ungated: the enable retimer's clock; ~1.5 fF, one
+*         inverter's gate)
+*   ENI   the logic's ring_en (ibrim_core's EN pin): changes a flop's clock-to-Q after a REF
+*         rising edge (0.2 to 0.43 ns)
+*   ENR   ENI retimed into REF's low half (below): in ibrim_core the enable of the ring, this
+*         counter (its EN), the prescaler, the PFD and the output buffer (~40 fF with its wire)
 *   (OWN, REFM and REFD are ports added to the block list's nine, for the matched PFD inputs;
-*   FREE is added for the logic's band search)
+*   FREE is added for the logic's band search; REF, ENI and ENR are added for the enable's
+*   retimer, which lives here as the one leaf cell beside the ring that can take REF itself: the
+*   PFD and the sampler see only REFD, which EN gates, and a retimer clocked by a gated REF would
+*   never start. The retimer is a separate part of the cell: the counter's own EN is its port,
+*   which ibrim_core ties to ENR, so benches that drive the ring and counter directly (the pfd
+*   and capture benches) keep their own EN and leave ENR unused)
 *
 * Topology
+*   Enable retimer (REF, ENI -> ENR). Why: the parked ring starts at its EN, not at a REF edge,
+*     when EN rises while REF is high or less than about 1 ns after REF's fall, and the logic's
+*     ring_en rises a clock-to-Q after REF's rise; the ring waits for the next REF rising edge
+*     (the start the loop is built for) when EN rises at least about 1 ns after REF's fall
+*     (docs/notes/pump-prep.md, section 2). So ENI is sampled at REF's falling edge by a static
+*     master-slave flop and delayed by four long-channel inverters, and ENR changes 1.54 to
+*     3.42 ns after REF's fall (ff, -40 C to ss, 125 C; the retimer bench, under Simulated),
+*     inside REF's 5 ns low half. ENI falling (standby) takes the same path, so the ring, counter and
+*     prescaler park at the same place of REF's cycle.
+*     Clocks: rfb = NOT REF, rfa = NOT rfb (two inverters n0.3/p0.6).
+*     Master (transparent while REF is high): ENI -> enib -> enid (two inverters, n0.3/p0.6) ->
+*     transmission gate (nmos rfa, pmos rfb) -> x; y = NOT x; held while REF is low through
+*     f = NOR(y, enib) = x AND ENI and a second gate (nmos rfb, pmos rfa). The NOR clears the
+*     master while ENI is low whatever REF does, so the operating point with ENI low is one state
+*     (x = 0), not a latch left to the solver; and ENI rising while REF is low is held off until
+*     REF's next high half. Slave (transparent while REF is low): y -> gate (nmos rfb, pmos rfa)
+*     -> z; q = NOT z = x; held while REF is high through g = NOT q and a gate (nmos rfa, pmos
+*     rfb). With REF low at the operating point and ENI low, q = 0.
+*     Timing: ENI changing at any time in REF's high half (or in the low half before it, where the
+*     master is shut and cleared) reaches q at REF's next fall; the flop's only race is ENI
+*     changing within a gate delay of REF's fall, 4.5 ns after the logic's ring_en changes. At
+*     REF's rise the slave's nmos is shut by rfb one inverter after REF, when the master's pmos
+*     opens; x then needs its inverter y and the slave's pmos (shut one inverter later) to reach
+*     z, and ENI itself two more inverters: ENI from 0.3 ns before REF's rise to 0.1 ns after
+*     it still went to ENR after that high half's fall at tt, ss, ff, ss -40 C and ff 125 C (a
+*     development sweep on a first copy without wire estimates, docs/notes/loop-start-retimer.md),
+*     and at the REF edge itself in the retimer bench.
+*     Delay: q -> four inverters n0.3/p0.6 at L = 1 um (XD1..XD4) -> two buffers n0.5/p1 and
+*     n1.5/p3 at L = 0.13 um -> ENR. Long channels set the delay with little spread over the
+*     corners (1.54 to 3.42 ns, a ratio of 2.2), with no bias and no static current, and a
+*     small threshold mismatch (a 0.3 x 1 um nmos: computed 3.9 mV um / sqrt(WL) = 7 mV; not
+*     simulated); the buffers give ENR a sharp edge into the EN net (35 fF in the retimer bench,
+*     the value that matches ENR's rise in the whole loop at tt).
 *   Start: ENF = EN retimed by FB's first rising edge and ENC = EN retimed by CLK's first rising
 *     edge (two reset-to-0 TSPC flops, reset while EN is low). While ENF is low SEL is held high,
 *     so when EN rises the ring's mux takes REF: the ring starts from a REF rising edge, and ENF
@@ -82,7 +127,25 @@
 *   XDN NOR2 n0.6/p3 (FB on the pmos next to the output, the late input): its pull-up through two
 *     3 um pmos drives DIV (~6 fF + 2 fF wire) in about the delay of the ring's FB inverter
 *     (2u/4u into ~10 fF).
+*   Retimer: clock inverters XRT1, XRT2 n0.3/p0.6 (REF sees one minimum gate pair; rfa and rfb
+*     each drive four 0.3 um gates); ENI's inverters XRE1, XRE2 n0.3/p0.6; transmission gates
+*     0.3 um (inputs) and 0.2 um (feedback: weaker than the input gates, so nothing fights a
+*     change); y's inverter n0.3/p0.6, the NOR n0.2/p0.4, g's inverter n0.2/p0.3 (hold only);
+*     XD1..XD4 n0.3/p0.6 at L = 1 um: each drives the next one's 0.9 um2 of gate (about 10 fF,
+*     estimated from the gate area) with the current of a 1 um channel, about 0.3 to 0.7 ns a
+*     stage; L = 1 um and four stages keep the delay above 1.5 ns at ff, -40 C (the aim: above
+*     about 1 ns) and 1.58 ns short of REF's next rise at ss, 125 C; XRB1 n0.5/p1,
+*     XRB2 n1.5/p3 drive ENR (~40 fF) at a fan-out of about 3 a stage.
 *
+* Simulated, the enable retimer (the retimer bench, benches/retimer.sp, `signoff sim
+*   signoff/ibrim.toml retimer --corner tt,ss,ff` and `--at temp=-40` / `--at temp=125`, 22 Dec;
+*   schematic, ENR into 35 fF, REF and ENI through 50 ohm; docs/notes/loop-start-retimer.md):
+*   ENR's rise / fall after REF's fall 2.151 / 2.328 ns at tt, 3.203 / 3.418 at ss, 1.540 / 1.676
+*   at ff; 1.834 / 1.995 at tt, -40 C, 2.666 / 2.838 at tt, 125 C, 2.256 / 2.450 at ss, -40 C,
+*   2.293 / 2.431 at ff, 125 C; ENI rising 1 ns before a REF rise, or at the REF edge itself, is
+*   passed at that high half's fall, as at the logic's clock-to-Q. In the whole loop (the loop
+*   bench at tt and ss) the ring starts from the REF edge after ring_en's, no cycle lost.
+*   Not simulated: mismatch of the retimer.
 * Simulated: the first cut (DIV = FB AND SEL, window from CLK) in scratch benches at tt, ss, ff
 *   (see docs/notes/selcnt-prescaler-first-cut.md); this version in the closed loop
 *   (benches/dev/swap.py, ring and counter as transistors, tt): locks, see
@@ -92,6 +155,18 @@
 XMN Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1
 XMP Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1
 .ends ibrim_selcnt_inv
+
+* inverter with its channel length as a parameter (the retimer's delay stages)
+.subckt ibrim_selcnt_invl A Y VDD VSS wn=0.3u wp=0.6u lc=1u
+XMN Y A VSS VSS sg13_lv_nmos w={wn} l={lc} ng=1
+XMP Y A VDD VDD sg13_lv_pmos w={wp} l={lc} ng=1
+.ends ibrim_selcnt_invl
+
+* transmission gate A - Y, on while G is high (GB low)
+.subckt ibrim_selcnt_tg A Y G GB VDD VSS w=0.3u
+XMN A G Y VSS sg13_lv_nmos w={w} l=0.13u ng=1
+XMP A GB Y VDD sg13_lv_pmos w={w} l=0.13u ng=1
+.ends ibrim_selcnt_tg
 
 * NAND2: A on the nmos next to the output (the later, timing input)
 .subckt ibrim_selcnt_nand2 A B Y VDD VSS wn=0.6u wp=0.6u
@@ -201,7 +276,30 @@ Cw_p P VSS 1f
 Cw_q Q VSS 1.5f
 .ends ibrim_selcnt_dff0
 
-.subckt ibrim_selcnt VDD VSS CLK FB N1 N0 EN SEL DIV OWN REFM REFD FREE
+.subckt ibrim_selcnt VDD VSS CLK FB N1 N0 EN SEL DIV OWN REFM REFD FREE REF ENI ENR
+* enable retimer: ENR = ENI sampled at REF's falling edge (static master-slave flop), then
+* delayed by four long-channel inverters (1.54 to 3.42 ns after REF's fall over the corners)
+XRT1 REF rfb VDD VSS ibrim_selcnt_inv wn=0.3u wp=0.6u
+XRT2 rfb rfa VDD VSS ibrim_selcnt_inv wn=0.3u wp=0.6u
+XRE1 ENI enib VDD VSS ibrim_selcnt_inv wn=0.3u wp=0.6u
+XRE2 enib enid VDD VSS ibrim_selcnt_inv wn=0.3u wp=0.6u
+* master, transparent while REF is high; cleared while ENI is low (f = x AND ENI)
+XRTM enid rx rfa rfb VDD VSS ibrim_selcnt_tg w=0.3u
+XRMY rx ry VDD VSS ibrim_selcnt_inv wn=0.3u wp=0.6u
+XRMF ry enib rf VDD VSS ibrim_selcnt_nor2 wn=0.2u wp=0.4u
+XRTF rf rx rfb rfa VDD VSS ibrim_selcnt_tg w=0.2u
+* slave, transparent while REF is low
+XRTS ry rz rfb rfa VDD VSS ibrim_selcnt_tg w=0.3u
+XRSQ rz rq VDD VSS ibrim_selcnt_inv wn=0.3u wp=0.6u
+XRSG rq rg VDD VSS ibrim_selcnt_inv wn=0.2u wp=0.3u
+XRTG rg rz rfa rfb VDD VSS ibrim_selcnt_tg w=0.2u
+* delay: four inverters at L = 1 um, then two buffers
+XD1 rq rd1 VDD VSS ibrim_selcnt_invl wn=0.3u wp=0.6u lc=1u
+XD2 rd1 rd2 VDD VSS ibrim_selcnt_invl wn=0.3u wp=0.6u lc=1u
+XD3 rd2 rd3 VDD VSS ibrim_selcnt_invl wn=0.3u wp=0.6u lc=1u
+XD4 rd3 rd4 VDD VSS ibrim_selcnt_invl wn=0.3u wp=0.6u lc=1u
+XRB1 rd4 rb1 VDD VSS ibrim_selcnt_inv wn=0.5u wp=1u
+XRB2 rb1 ENR VDD VSS ibrim_selcnt_inv wn=1.5u wp=3u
 * enable and ratio decode (static): S6 = N1'N0', S8 = N1'N0, N1 selects 10 (so 11 -> 10)
 XIEN EN ENB VDD VSS ibrim_selcnt_inv wn=0.4u wp=0.8u
 XIN0 N0 N0B VDD VSS ibrim_selcnt_inv wn=0.3u wp=0.6u
@@ -274,4 +372,15 @@ Cw_div DIV VSS 2f
 Cw_refd REFD VSS 2f
 Cw_selnx SELNX VSS 1f
 Cw_selnd SELND VSS 1f
+Cw_rfb rfb VSS 1f
+Cw_rfa rfa VSS 1f
+Cw_rx rx VSS 1f
+Cw_ry ry VSS 1f
+Cw_rz rz VSS 1f
+Cw_rq rq VSS 1f
+Cw_rd1 rd1 VSS 1f
+Cw_rd2 rd2 VSS 1f
+Cw_rd3 rd3 VSS 1f
+Cw_rd4 rd4 VSS 1f
+Cw_rb1 rb1 VSS 1f
 .ends ibrim_selcnt

@@ -19,16 +19,23 @@ def run_post(folder, vdd=VDD):
 figures = printed_figures
 
 
-def synthetic_run(folder, errors, div_offset=-32 * PS, i_mean=-4e-3):
-    """A loop run: REF, a 1 GHz MDLL CLKOUT whose replaced edges are displaced by `errors` (s;
-    errors[0] is the start), REFD 110 ps after REF, DIV `div_offset` after REFD, VCTRL flat, and a
-    supply current of mean i_mean (A, negative: delivered).  Returns the CLKOUT rising edges."""
-    edges, r = mdll_edges(errors, t0=2e-9)
+def synthetic_run(folder, errors, div_offset=-32 * PS, i_mean=-4e-3, early_clk=None):
+    """A loop run started as the bench starts it: REF edge 0 (2 ns) clocks the logic's ring_en and
+    edge 1 launches the parked ring; a 1 GHz MDLL CLKOUT whose replaced edges are displaced by
+    `errors` (s; errors[0] is the launch), REFD 110 ps after REF from the launch on (REFM is gated
+    by the enable), DIV `div_offset` after REFD, VCTRL flat, and a supply current of mean i_mean
+    (A, negative: delivered); `early_clk` (s) adds one CLKOUT pulse there (a ring started at its
+    enable).  Returns the CLKOUT rising edges."""
+    edges, r = mdll_edges(errors, t0=2e-9 + T_REF)
+    if early_clk is not None:
+        edges = np.concatenate(([early_clk], edges))
     t = grid(0.0, r[-1] + T_REF - 1e-9, 1e-12, 4e-12, seed=7)
+    r_all = np.concatenate(([r[0] - T_REF], r))
     rd = r + 110e-12                     # REFD: REF through the replica of the mux's REF path
     d = rd + div_offset
     isup = i_mean * (1 + 0.5 * np.sin(2 * np.pi * 1e9 * t))
-    vecs = [("ref", t, pulses(t, r, r + T_REF / 2)), ("refd", t, pulses(t, rd, rd + T_REF / 2)),
+    vecs = [("ref", t, pulses(t, r_all, r_all + T_REF / 2)),
+            ("refd", t, pulses(t, rd, rd + T_REF / 2)),
             ("div", t, pulses(t, d, d + 300e-12)),
             ("clkout", t, clock_wave(edges, t)), ("vctrl", t, 0.6 + 0 * t), ("isup", t, isup)]
     write_wrdata(folder / "loop.txt", vecs, header=False)
@@ -65,6 +72,26 @@ def test_known_figures(tmp_path):
     csv = np.loadtxt(tmp_path / "lock_cycles.csv", delimiter=",", skiprows=1)
     np.testing.assert_allclose(csv[:, 1], err[1:] / PS, atol=0.1)
     np.testing.assert_allclose(csv[:, 2], -32.0, atol=0.1)
+
+
+def test_ring_started_before_the_launch_fails(tmp_path):
+    # a CLKOUT edge 3 ns after REF edge 0 (the ring started at its enable, before the launch
+    # edge): the post must stop, not read the start from it
+    synthetic_run(tmp_path, np.full(40, 5 * PS), early_clk=2e-9 + 3e-9)
+    res = run_post(tmp_path)
+    assert res.returncode != 0
+    assert "the ring was not parked" in res.stderr
+
+
+def test_too_few_ref_edges_fail(tmp_path):
+    # the ring_en edge and the launch alone: no cycle to read
+    synthetic_run(tmp_path, np.full(40, 5 * PS))
+    w = np.loadtxt(tmp_path / "loop.txt")
+    w = w[w[:, 0] < 2e-9 + 1.5 * T_REF]
+    np.savetxt(tmp_path / "loop.txt", w, fmt="% .8e")
+    res = run_post(tmp_path)
+    assert res.returncode != 0
+    assert "REF edges; the start needs more than 2" in res.stderr
 
 
 def test_constant_displacement_spur(tmp_path):

@@ -54,7 +54,7 @@ Vb0 b0 0 {b[3]}
 Vn1 n1c 0 {vdd}
 Vn0 n0c 0 0
 xring vdd 0 vctrl ref sel en b3 b2 b1 b0 out fb own refm ibrim_ring
-xsel vdd 0 out fb n1c n0c en sel div own refm refd 0 ibrim_selcnt
+xsel vdd 0 out fb n1c n0c en sel div own refm refd 0 ref en enr_unused ibrim_selcnt
 xpre vdd 0 out en d32 ibrim_prescaler
 xob vdd 0 out clkout vdd en ibrim_outbuf
 Cl clkout 0 200f
