@@ -24,7 +24,7 @@
 * edge's mid-rail crossing (tcq_r, the kit's sg13g2_dfrbp_1 Liberty: 0.287 / 0.429 / 0.195 ns at
 * tt / ss / ff), with 50 ps edges through 50 ohm like REF. The retimer passes it after REF's fall
 * (1.5 to 3.4 ns after, over the corners), so the parked ring starts from the second REF edge
-* (10.5 ns), the launch (docs/notes/pump-prep.md, section 2).
+* (10.5 ns), the launch (The pump settled before it drives, section 2).
 * VCTRL starts preset off its lock value, so that the first realignment error is 100 ps or
 * more; the run lasts 40 reference cycles from the launch, with a time step of 10 ps at
 * most (100 steps an output cycle) and trtol = 1 (docs/notes/time-step.md: at lock its figures

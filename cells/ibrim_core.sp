@@ -17,7 +17,7 @@
 * counter's enable retimer: enr is EN sampled at REF's falling edge and delayed 1.5 to 3.4 ns, so
 * that every block sees its enable change inside REF's low half, where the parked ring waits for
 * the next REF rising edge (the logic's ring_en changes a flop's clock-to-Q after REF's rise,
-* where the ring would start at EN itself; docs/notes/pump-prep.md, section 2); PEN (pump_en) gates the pump;
+* where the ring would start at EN itself; The pump settled before it drives, section 2); PEN (pump_en) gates the pump;
 * ISO isolates the loop capacitor (standby). FREE (free_run) holds the counter's window shut so the
 * ring runs free, and PRE (vc_preset) ties CP, and VCTRL through the isolation switch, to the
 * lpf's preset: the band search runs with FREE and PRE high and PEN low. CKEN (the logic's clk_en,

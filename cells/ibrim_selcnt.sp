@@ -37,7 +37,7 @@
 *     when EN rises while REF is high or less than about 1 ns after REF's fall, and the logic's
 *     ring_en rises a clock-to-Q after REF's rise; the ring waits for the next REF rising edge
 *     (the start the loop is built for) when EN rises at least about 1 ns after REF's fall
-*     (docs/notes/pump-prep.md, section 2). So ENI is sampled at REF's falling edge by a static
+*     (The pump settled before it drives, section 2). So ENI is sampled at REF's falling edge by a static
 *     master-slave flop and delayed by four long-channel inverters, and ENR changes 1.54 to
 *     3.42 ns after REF's fall (ff, -40 C to ss, 125 C; the retimer bench, under Simulated),
 *     inside REF's 5 ns low half. ENI falling (standby) takes the same path, so the ring, counter and
@@ -58,7 +58,7 @@
 *     opens; x then needs its inverter y and the slave's pmos (shut one inverter later) to reach
 *     z, and ENI itself two more inverters: ENI from 0.3 ns before REF's rise to 0.1 ns after
 *     it still went to ENR after that high half's fall at tt, ss, ff, ss -40 C and ff 125 C (a
-*     development sweep on a first copy without wire estimates, docs/notes/loop-start-retimer.md),
+*     development sweep on a first copy without wire estimates; The loop started as the logic's flops start it: the enable retimer),
 *     and at the REF edge itself in the retimer bench.
 *     Delay: q -> four inverters n0.3/p0.6 at L = 1 um (XD1..XD4) -> two buffers n0.5/p1 and
 *     n1.5/p3 at L = 0.13 um -> ENR. Long channels set the delay with little spread over the
@@ -139,7 +139,7 @@
 *
 * Simulated, the enable retimer (the retimer bench, benches/retimer.sp, `signoff sim
 *   signoff/ibrim.toml retimer --corner tt,ss,ff` and `--at temp=-40` / `--at temp=125`, 22 Dec;
-*   schematic, ENR into 35 fF, REF and ENI through 50 ohm; docs/notes/loop-start-retimer.md):
+*   schematic, ENR into 35 fF, REF and ENI through 50 ohm; The loop started as the logic's flops start it: the enable retimer):
 *   ENR's rise / fall after REF's fall 2.151 / 2.328 ns at tt, 3.203 / 3.418 at ss, 1.540 / 1.676
 *   at ff; 1.834 / 1.995 at tt, -40 C, 2.666 / 2.838 at tt, 125 C, 2.256 / 2.450 at ss, -40 C,
 *   2.293 / 2.431 at ff, 125 C; ENI rising 1 ns before a REF rise, or at the REF edge itself, is

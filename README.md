@@ -39,7 +39,7 @@ extraction), and every bench runs its extraction (capacitance only) in place of 
 |---|---|---|
 | ibrim_bias | VDD VSS IBIAS | beta-multiplier with an rppd resistor and a start-up; sources ~20 uA into the pump |
 | ibrim_ring | VDD VSS VCTRL REF SEL EN B3 B2 B1 B0 OUT FB **OWN REFM** | NAND realignment mux with its own window: a latch set at the ring's opposite edge (half a period ahead of its own edge) inside the cycle SEL arms, shut after the replaced edge by a takeover that hands m to the ring's own path (so m falls with the ring's timing), waiting for a late reference edge; two lightly starved inverters, 4-bit cap_cmim band bank with a holder on each off plate; FB is the ring node whose falling edge is the ring's own edge; OWN and REFM (ports added to the block list's) are half-width replicas of the mux's two NAND3 paths, always open, for the PFD and the sampler |
-| ibrim_selcnt | VDD VSS CLK FB N1 N0 EN SEL DIV **OWN REFM REFD FREE** | TSPC Johnson counter, N = 6, 8, 10; SEL arms every Nth cycle (the ring opens and shuts its window inside it); DIV = NOR(OWN, window delayed), REFD = NOR(REFM, VSS): the same gate and load, so DIV and REFD meet as the edges meet at the mux (ports added for them); FREE high keeps the window shut, so the ring runs free (the logic's free_run, added) |
+| ibrim_selcnt | VDD VSS CLK FB N1 N0 EN SEL DIV **OWN REFM REFD FREE REF ENI ENR** | TSPC Johnson counter, N = 6, 8, 10; SEL arms every Nth cycle (the ring opens and shuts its window inside it); DIV = NOR(OWN, window delayed), REFD = NOR(REFM, VSS): the same gate and load, so DIV and REFD meet as the edges meet at the mux (ports added for them); FREE high keeps the window shut, so the ring runs free (the logic's free_run, added); REF, ENI and ENR (added) are its enable retimer: ENR = ENI (the logic's ring_en) sampled at REF's falling edge by a static flop and delayed by four long-channel inverters, 1.5 to 3.4 ns after REF's fall over the corners, so that the ring and every block it enables see the enable change inside REF's low half (The loop started as the logic's flops start it: the enable retimer) |
 | ibrim_prescaler | VDD VSS IN EN OUT | five TSPC divide-by-2 stages (/32) |
 | ibrim_pfd | VDD VSS REF DIV EN UP UPB DN DNB | tri-state PFD of two set/reset latches (clear dominant) set by edge pulses, delayed reset, EN retimed by REF in a latch on REF's edge pulse (88 devices); its REF is REFD in ibrim_core |
 | ibrim_pump | VDD VSS UP UPB DN DNB IBIAS I2 I1 I0 T4 T3 T2 T1 T0 EN OUT | current-steering charge pump, Icp = 20 uA x (1 + I), trim T (two's complement, 1 % steps, every bit on the UP source), UP/DN ratio loop (its transconductor on the replica node vrep, so that its start takes no charge from the loop capacitor), replica buffer |
@@ -49,7 +49,8 @@ extraction), and every bench runs its extraction (capacitance only) in place of 
 
 ibrim_core (cells/ibrim_core.sp) connects them, with four pins added at the end of the block
 list's: FREE (to the counter), PRE (to the lpf), PEN (the pump's enable, the logic's pump_en;
-EN, the logic's ring_en, gates ring, counter, prescaler, PFD and the output buffer) and CKEN (the
+EN, the logic's ring_en, gates ring, counter, prescaler, PFD and the output buffer through the
+select counter's enable retimer, net enr) and CKEN (the
 output buffer's enable, the logic's clk_en, high only while locked). What the PHY sees on CLKOUT:
 low from reset until lock (EN low holds it low, and after EN rises the buffer's flops hold the
 low clk_en had while EN was low); whole pulses from the second or third ring cycle after clk_en
@@ -95,8 +96,14 @@ corners (and the temperatures, ratios, mismatch samples) that the row runs at. T
 10 ps time step: near lock its figures lie within 0.6 ps of a 5 ps run, and a large error during
 the start reads up to 4 % low (docs/notes/time-step.md, on the schematic before the ring was
 drawn). The transistor loop starts with the pump settled, as the logic's PUMP_PREP leaves it, and
-EN 1 ns before its first REF edge, which is not the logic's ring_en timing (signoff/pending,
-loop-start; docs/notes/pump-prep.md), and with CKEN (clk_en) high from its operating point, as
+EN as the logic's ring_en flop puts it, a clock-to-Q after a REF rising edge, which the select
+counter's enable retimer passes in REF's low half, so that the parked ring starts from the next
+REF edge (the note The loop started as the logic's flops start it: the enable retimer; the
+figures in this table are from the run of 0afe403, with the earlier start, EN 1 ns before the
+first REF edge; with the new start the loop bench, `signoff sim signoff/ibrim.toml loop --corner
+C -j 1` of 22 Dec, read lock_error 5.81 / 1.07 / 4.26 ps, lock_hold 1.02 / 0.26 / 1.20 ps, spur
+-47.25 / -49.18 / -45.33 dBc and power 2.080 / 1.979 / 2.534 mW at tt / ss / ff, no cycle
+lost), and with CKEN (clk_en) high from its operating point, as
 once locked, so that CLKOUT runs from the ring's first cycle. The model bench prints the loop gain beta at each point with
 the window of beta in which peaking_db is at most 1 dB and bw_mhz within 1 to 8 MHz at that
 point's rho and mu (pump_code, loop_beta, beta_window_lo and _hi, realign_mu); `make datasheet`

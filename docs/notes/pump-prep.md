@@ -63,7 +63,7 @@ leakage at 125 C (about +0.035 mV a 100 ns there). The excursion inside the prep
 buffer's input pair coupling vrep's start-up kick back onto OUT while the buffer recovers; it is
 gone by the armed edge, and the ring and PFD are held while it lasts.
 
-## 2. The loop bench started as the logic's flops start it did not settle (open)
+## 2. The loop bench started as the logic's flops start it did not settle (fixed: the enable retimer)
 
 **What failed.** With the loop bench's EN moved to where the logic's ring_en flop puts it (a REF
 rising edge plus the flop's clock-to-Q, 0.287 ns at tt from the kit's sg13g2_dfrbp_1 Liberty),
@@ -92,12 +92,17 @@ then rises 0.2 to 0.43 ns after REF's fall, where the ring still starts at EN (t
 0.27 ns above), 5 ns before the REF edge it should meet (the agreement bench's launch run put
 the ring's first window at 11.1 ns against the 15.5 ns it expects, and stopped).
 
-**Not fixed.** What would serve: EN reaching the ring at least about 1 ns after REF's fall and
-before its rise, for example ring_en from a falling-edge flop through about 1 ns of delay, or
-retimed in the analog top where REF's fall can time it; the PFD armed the same way. Neither is
-built. The loop, agreement and wake benches keep the start they had (EN 1 ns before the first REF
-edge, REF low before it), which is not the logic's timing, and say so; signoff/pending lists it
-(loop-start). The model's wake takes the same REF-launched start.
+**Fixed** (the note The loop started as the logic's flops start it: the enable retimer, in
+these notes). ring_en is now retimed inside the analog IP: the select
+counter samples it at REF's falling edge with a static flop and delays it by four long-channel
+inverters, so that the ring, counter, prescaler, PFD and output buffer see it change 1.5 to
+3.4 ns after REF's fall (the retimer bench at tt, ss, ff and both temperature ends), and the
+parked ring starts from the next REF rising edge. The loop, agreement and wake benches now take
+EN at the logic's timing (a clock-to-Q after a REF rising edge, through 50 ohm). The loop bench
+with that start (`signoff sim signoff/ibrim.toml loop --corner C -j 1`, 22 Dec, schematic cells
+and the drawn ring's extraction) lost no cycle and met its rows at tt (lock_error_ps 5.81,
+lock_spread_ps 1.02, spur_dbc -47.25, power_mw 2.080), ss (1.07, 0.26, -49.18, 1.979) and ff
+(4.26, 1.20, -45.33, 2.534).
 
 ## What the loop benches take as given
 
