@@ -127,6 +127,17 @@ so step_error_pct 32.567 (the row's limit 20 %; 32.19 % at tt in the clean-clone
 0afe403 with the earlier start: the same miss, the early step's settling). REF's first
 realigning edge at 20.5884 ns, a reference period after the launch at 10.5 ns, as before.
 
+## The wake bench on the new start
+
+`signoff sim signoff/ibrim.toml wake --corner tt -j 1` (22 Dec; 100 us of standby, N = 10):
+REF-to-CLKOUT latency at the launch 882.5 ps, no cycle lost (transistors and model); relock
+(every later cycle within 30 ps and 1 %) 0.06 us from the launch and 0.32 us from the wake on
+the transistors, 0.09 and 0.35 us in the model, both counted with the launch 26 cycles after
+ISO's release (the prep's 25 and the retimer's one). Before, with EN 1 ns before the launch
+(Wake checked on the transistors, in these notes): 0.32 and 0.34 us from the wake with the
+launch 25 cycles after the release. The model's own wake (the model bench's relock rows) still
+counts 25 cycles.
+
 ## What was not run
 
 Mismatch of the retimer; the agreement bench at ss and ff; the loop bench at the other
