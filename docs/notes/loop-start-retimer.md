@@ -134,7 +134,7 @@ REF-to-CLKOUT latency at the launch 882.5 ps, no cycle lost (transistors and mod
 (every later cycle within 30 ps and 1 %) 0.06 us from the launch and 0.32 us from the wake on
 the transistors, 0.09 and 0.35 us in the model, both counted with the launch 26 cycles after
 ISO's release (the prep's 25 and the retimer's one). Before, with EN 1 ns before the launch
-(Wake checked on the transistors, in these notes): 0.32 and 0.34 us from the wake with the
+(The model's wake checked once against the transistors, in these notes): 0.32 and 0.34 us from the wake with the
 launch 25 cycles after the release. The model's own wake (the model bench's relock rows) still
 counts 25 cycles.
 
