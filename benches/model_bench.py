@@ -107,8 +107,8 @@ measured first periods, the capture range (a cycle outside it is lost), the loop
 the pump's charge is zero at each of the background trim's two dither codes (ibrim.pfd.dither_pair
 on step 8's points; the worse of the two figure by figure; at a point with no trim run the pump's
 zero is taken at x0, and a trim run that ends in cal_fail prints nan), the logic's PUMP_PREP of
-25 reference cycles (ibrim.model.prep_cycles, VCTRL held) before the ring starts counted in the
-relock and in the 1 us, read 1 us after the wake;
+25 reference cycles and the enable retimer's one (ibrim.model.launch_cycles, VCTRL held) before
+the ring starts counted in the relock and in the 1 us, read 1 us after the wake;
 a wake that does not relock within the run prints relock_us as the run's length, a lower bound,
 and says so. And at N = 10 rj_ps: the
 integrated random jitter 1 to 50 MHz of the model's jitter budget (ibrim.model.rj_budget, with
@@ -966,7 +966,7 @@ def main():
         try:
             return m.relock_wake(ring_now, v_loop, n, q_eff, c, rate=rate, standby=standby,
                                  c_cp=c_cp, v_cp=v_cp, startup_excess=excess,
-                                 capture=ra.capture(), x_os=x_os, prep=m.prep_cycles(rtl),
+                                 capture=ra.capture(), x_os=x_os, prep=m.launch_cycles(rtl),
                                  **ra.keywords())
         except m.CycleSlip as exc:
             v_iso, share, v_wake = m.wake_vctrl(v_loop, rate, standby, c, c_cp, v_cp)

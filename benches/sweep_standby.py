@@ -520,7 +520,7 @@ def bench():
         try:
             wake = m.relock_wake(ring, v_lock, N, icp_w, c, rate=rate_eff, standby=sb,
                                  c_cp=c_cp, v_cp=cs["v_cp"], startup_excess=excess,
-                                 capture=cap, cycles=2000, prep=m.prep_cycles(rtl),
+                                 capture=cap, cycles=2000, prep=m.launch_cycles(rtl),
                                  **ra.keywords())
         except ValueError as exc:
             slip, why_slip = True, str(exc)
@@ -610,7 +610,7 @@ def bench():
     # VCTRL; the ring on the same points at T0), beside the sweep's case without drift
     ref = m.relock_wake(ring_at(vs, f_by, temps, t0), v_lock, N, icp0, c, rate=i_leak0 / c,
                         standby=100e-6, c_cp=c_cp, v_cp=v_cp0, startup_excess=excess,
-                        capture=cap, cycles=2000, prep=m.prep_cycles(rtl), **ra.keywords())
+                        capture=cap, cycles=2000, prep=m.launch_cycles(rtl), **ra.keywords())
     r100 = next(r for r in rows if r["standby_s"] == 100e-6 and r["drift_c_per_ms"] == 0)
     t_ref_form = ("not within the run" if ref["relock_s"] is None
                   else f"{ref['relock_s'] * 1e6:.3f} us")

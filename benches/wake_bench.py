@@ -176,7 +176,7 @@ def main():
     k_t_relock = relock_cycle(np.nan_to_num(e_t, nan=1.0), np.nan_to_num(fe_t, nan=1.0))
     k_m_relock = relock_cycle(e_m, fe_m)
 
-    prep = m.prep_cycles(rtl) + 1         # the enable retimer's cycle: ring_en to the launch
+    prep = m.launch_cycles(rtl)           # the prep and the enable retimer's cycle: to the launch
 
     def when(k):
         return ("not within the run" if k is None else f"{k * m.T_REF * 1e6:.2f} us from the "

@@ -103,8 +103,10 @@ Loop dynamics, jitter and timing (the functions after the plant, used by the mod
   capture range, as above. Then realign_run over `cycles` reference cycles; relock is the first
   cycle from which every cycle is realigned, |e| <= 30 ps and the ring's frequency error
   |g_k / (T_ref - g_k)| <= 1 %; the logic's PUMP_PREP (prep_cycles: 25 reference cycles from
-  the wake to the ring's start, VCTRL held) comes first, so relock counts it and the figures
-  1 us after the wake are read at the ring's cycle 100 - 25. A run that does not relock within
+  the wake to ring_en, VCTRL held) and the analog top's enable retimer (RETIME_CYCLES: ring_en
+  reaches the ring at REF's next fall, so the ring launches on the REF edge after the one that
+  ring_en followed) come first: launch_cycles, 26 in all, so relock counts them and the figures
+  1 us after the wake are read at the ring's cycle 100 - 26. A run that does not relock within
   its cycles says so (relock_s None).
 - Phase step (the agreement bench): the reference's interval r_k in place of T_ref in
   realign_run (step_response, from the loop settled by settle_state; both hold the capture
@@ -386,7 +388,8 @@ class Cycle:
 class Loop:
     """The loop around the logic: ring, pump and capacitor, sampler and prescaler.
 
-    ``step(controls)`` advances one reference cycle. ``ring_scale`` multiplies every ring
+    ``step(controls)`` advances one reference cycle; the ring runs from the second cycle of
+    ring_en high (the enable retimer, RETIME_CYCLES). ``ring_scale`` multiplies every ring
     frequency (a ring that jumps in frequency, or one that can't reach its target); ``drift``
     (s per reference cycle) is added to ``e_pfd`` after every cycle.
     """
@@ -408,6 +411,9 @@ class Loop:
         self.t_ref = t_ref
         self.ring_scale = 1.0
         self.early = 0
+        # cycles in a row with ring_en high (the enable retimer); a new loop is taken as enabled
+        # already, and a cycle with ring_en low parks it until ring_en has passed the retimer
+        self.en_run = RETIME_CYCLES + 1
 
     def f_ring(self, band, v):
         return self.ring_scale * self.table.f(band, v)
@@ -418,7 +424,9 @@ class Loop:
             self.v = self.v_preset
         v = self.v
         e = None
-        if not ctl.ring_en:
+        # the ring runs once ring_en has passed the enable retimer (RETIME_CYCLES)
+        self.en_run = self.en_run + 1 if ctl.ring_en else 0
+        if self.en_run <= RETIME_CYCLES:
             f_out = 0.0
         elif ctl.free_run:
             f_out = self.f_ring(ctl.band, v)
@@ -835,6 +843,21 @@ def prep_cycles(k):
     if not (isinstance(p, (int, np.integer)) and not isinstance(p, bool) and p >= 1):
         raise ValueError(f"PREP_CYC = {p!r} is not a whole number of cycles >= 1")
     return int(p) + 1
+
+
+# The enable retimer in ibrim_selcnt (cells/ibrim_selcnt.sp): the logic's ring_en, which changes
+# a clock-to-Q after a REF rising edge, is sampled at REF's next falling edge and reaches the
+# ring, counter, prescaler, PFD and output buffer about 1.5 to 3.2 ns later, inside REF's low half;
+# the ring therefore launches on the REF edge after the one that ring_en followed, one reference
+# cycle later than ring_en's own cycle (docs/notes/loop-start-retimer.md).
+RETIME_CYCLES = 1
+
+
+def launch_cycles(k):
+    """Reference cycles from the capacitor joining (after the band search, or at the wake from
+    standby) to the ring's launch: the logic's prep (prep_cycles) and the enable retimer's cycle
+    (RETIME_CYCLES)."""
+    return prep_cycles(k) + RETIME_CYCLES
 
 
 def sequence_cycles(k, windows=4):

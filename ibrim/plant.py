@@ -11,7 +11,10 @@ States and equations, in the terms of ibrim.model's docstring (the realignment).
 MeasuredPlant.step is one reference cycle k, with the controls that the logic drives then
 (ibrim.model.Controls):
 
-  ring off (ring_en 0):   no output edges (f_out = 0), no realignment, EARLY held.
+  ring off (ring_en 0, or its first RETIME_CYCLES cycles high: the analog top's enable
+  retimer passes ring_en to the ring at REF's next fall, so the ring launches on the REF edge
+  after the one that ring_en followed, ibrim.model.RETIME_CYCLES):
+                          no output edges (f_out = 0), no realignment, EARLY held.
   band search (ring_en 1, free_run 1; VCTRL preset, pump gated):
                           f_out = f_preset[band], the ring's free-running frequency at the
                           preset that the model bench measured for its SAR's trial bands; a band
@@ -202,6 +205,9 @@ class MeasuredPlant:
         self.v = self.v_preset
         self.early = 0
         self.closed = False       # the last cycle ran with the loop closed
+        # cycles in a row with ring_en high (the enable retimer); a new plant is taken as enabled
+        # already, and a cycle with ring_en low parks it until ring_en has passed the retimer
+        self.en_run = m.RETIME_CYCLES + 1
         self.p_rel = 0.0          # P_(k-1) - R_(k-1): the last replaced edge against its reference
         self.m_prev = 0.0
         self.x = None
@@ -245,9 +251,12 @@ class MeasuredPlant:
         if ctl.vc_preset:
             self.v = self.v_preset
         v = self.v
-        closed = bool(ctl.ring_en and not ctl.free_run)
+        # the ring runs once ring_en has passed the enable retimer
+        self.en_run = self.en_run + 1 if ctl.ring_en else 0
+        ring_on = self.en_run > m.RETIME_CYCLES
+        closed = bool(ring_on and not ctl.free_run)
         e, x, lost = None, None, False
-        if not ctl.ring_en:
+        if not ring_on:
             f_out = 0.0
         elif ctl.free_run:
             if ctl.band not in self.f_preset:

@@ -1086,13 +1086,16 @@ async def trim_nearest(dut):
 @cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
 async def count_window(dut):
     """COUNT edge by edge on a plant chosen so that the chosen band's window holds a DIV32
-    edge in its 128th cycle (N = 8, the 125 C table, the ring 0.2 % slow): 128 and 127 cycles
+    edge in its 128th cycle (N = 8, the 125 C table, the ring 0.1 % slow): 128 and 127 cycles
     give different counts there, and COUNT must be the 128-cycle one. The case checks that its
     plant has that property; without it, it fails."""
     b = Bench(dut, HOT, e_pfd=-12 * PS, seed=1201)
-    # the ring 0.2 % slow: with trials of 138 cycles the unscaled table's window no longer holds
-    # an edge in its 128th cycle (31 edges in both); at x 0.998 it does (31 and 30)
-    b.loop.ring_scale = 0.998
+    # the ring 0.1 % slow: with trials of 138 cycles the unscaled table's window no longer holds
+    # an edge in its 128th cycle (31 edges in both); at x 0.998 it did (31 and 30) until the
+    # enable retimer started the ring a cycle after ring_en (ibrim.model.RETIME_CYCLES), which
+    # moves DIV32's phase in the window: there x 0.998 reads 30 and 30, x 0.999 31 and 30
+    # (x 0.996, 0.997, 0.9975, 0.998 and 0.9985 read equal counts, 22 Dec)
+    b.loop.ring_scale = 0.999
     await b.start()
     await b.write(A_RATIO, RATIO_CODE[8])
     k = await b.wait_for(lambda: int(dut.state.value) == S_SETTLE, FAIL_BOUND)

@@ -231,3 +231,25 @@ def test_garbled_table_fails(tmp_path, kind):
 def test_missing_table_fails(tmp_path):
     with pytest.raises(OSError):
         m.read_ring_table(tmp_path / "absent.txt")
+
+
+def test_ring_runs_a_cycle_after_ring_en_rises():
+    """The enable retimer (RETIME_CYCLES = 1): after a cycle with ring_en low, the first cycle
+    with it high has no edge and no realignment, and the VCTRL holds; the next one runs. A
+    retimer of two cycles, or none, would fail here."""
+    assert m.RETIME_CYCLES == 1
+    t = m.read_ring_table(COLD)
+    lp = m.Loop(t, v0=0.70)
+    off = m.Controls(band=3, ratio=2, icp=2, trim=0, ring_en=0, pump_en=1, cap_iso=0,
+                     free_run=0, vc_preset=0)
+    assert lp.step(off).f_out == 0.0
+    first = lp.step(closed())
+    assert first.f_out == 0.0 and first.e is None and lp.v == 0.70
+    second = lp.step(closed())
+    assert second.f_out > 0 and second.e is not None and lp.v != 0.70
+    # the band search's free run waits the same cycle
+    free = m.Controls(band=3, ratio=2, icp=2, trim=0, ring_en=1, pump_en=0, cap_iso=0,
+                      free_run=1, vc_preset=0)
+    lp.step(off)
+    assert lp.step(free).f_out == 0.0 and lp.step(free).f_out > 0
+    assert m.launch_cycles({"PREP_CYC": 24}) == 26

@@ -140,10 +140,14 @@ def test_restart_parks_again():
     ref = reference(p, 60)
     assert np.max(np.abs(np.array([c.e for c in cyc]) - ref["e"])) <= 1e-18
     assert plant.starts == 2
-    # the ring enabled from off (ring_en rising, no band search between) is a start too
+    # the ring enabled from off (ring_en rising, no band search between) is a start too, one
+    # cycle after ring_en rose (the enable retimer: the ring launches on the REF edge after the
+    # one that ring_en followed), with no edge and no realignment in that cycle
     plant.step(ctl(ring_en=0, pump_en=0))
-    plant.step(ctl())
-    assert plant.starts == 3
+    first = plant.step(ctl())
+    assert plant.starts == 2 and first.f_out == 0.0 and first.e is None
+    second = plant.step(ctl())
+    assert plant.starts == 3 and second.f_out > 0 and second.e is not None
 
 
 def test_trim_mapping_matches_sar_trim():

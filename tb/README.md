@@ -49,7 +49,7 @@ missing from cocotb's result file, or a result file is missing or unreadable. Wh
 | trim_drift | N = 10, -40 C, noiseless, the offset drifting +1 ps per 100 cycles: for 2500 cycles after lock, lock held and no lol; the bounds from the hold's rule: the lag is at most one code plus the drift over (PROBE_PER + 1) x BG_PER cycles (and two updates of the walk), so the error within that lag and 0.5 ps of the sampler offset and the trim's move within it and the probe's code of the offset's; the trim moves one code at a time; EARLY toggles at least twice a probe's period; then lol at -16, from one update before to PROBE_CYC + 2 updates and 16 cycles after the offset passes the trim's reach, and cal_fail with the trim at -16 after the new calibration (FAIL_CAUSE 2) |
 | cold_lock_noise | N = 10, -40 C, 3 ps rms of sampler noise: the cold-lock checks, then 3000 cycles with lock held, no lol and the trim within one code of the model's |
 | trim_nearest | N = 10, -40 C, 1.5 ps rms of sampler noise: TRIM_FOUND is the model's nearest code exactly, where u + 1 is nearer (offset 36 ps) and where u is (39 ps) |
-| count_window | N = 8, 125 C, the ring 0.2 % slow: COUNT equal to the chosen band's 128-cycle window count, on a plant whose 127-cycle count differs (the case fails if it does not; the unscaled ring no longer had that property once a trial took 138 cycles) |
+| count_window | N = 8, 125 C, the ring 0.1 % slow (0.2 % until the enable retimer moved the ring's start a cycle later): COUNT equal to the chosen band's 128-cycle window count, on a plant whose 127-cycle count differs (the case fails if it does not; the unscaled ring no longer had that property once a trial took 138 cycles) |
 | lock_rules | scripted sampler, band and trim from the registers: lock at the third update of a two-code dither, at the fifth of a three-code dither, at the sixth when the trim leaves its anchor, at the fifth with ties between; the held code at lock (the start code when it is one of the reversal's two codes, else the anchor); no lock on a walk and the lock detector's time-out at 512 cycles; the hold's rules update by update: the probe at the PROBE_PER-th vote equal to s and the return, a vote against s probing at once, and after probes on both sides came back a vote against s setting s and counting (no probe at once), WALK_LOL moves onward in a row as lol, a tie at the probe code holding it, a probe past +15 as lol; lock and lol change only at updates |
 | recal_bounded | N = 10, -40 C, EARLY forced high 100 cycles after every lock: after RECAL_MAX = 3 recalibrations the fourth loss of lock ends in FAIL with lol and cal_fail set, FAIL_CAUSE 4, LOL_COUNT 4, four locks and four band searches; with the fourth lock held LOCK_CLR / 2 cycles, FAIL as well; held LOCK_CLR + 4 updates, the count is cleared and the fourth loss recalibrates (no FAIL) |
 | overrides_restart | N = 10, -40 C, locked: BAND_OVR and ICP_OVR written change nothing (pins, state, lock) for 300 cycles; a restart takes them (no band search, the prep, the ICP register on the icp pins, lock); clearing BAND_OVR while it is in effect restarts with a band search (lock again, ICP_OVR still in effect); clearing ICP_OVR changes nothing until the next restart |

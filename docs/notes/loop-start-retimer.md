@@ -32,9 +32,13 @@ ring, its layout and the PFD's cell are unchanged.
 
 So the ring starts from the REF edge after the one that clocks ring_en: one reference cycle
 (10 ns) more from ring_en to the launch than the benches took before. The logic's sequence is
-unchanged; the model's prep count (ibrim.model.prep_cycles, PREP_CYC + 1 cycles from the
-capacitor's join to the ring's start) does not hold that cycle yet (the wake bench adds it to
-its own count).
+unchanged. The model holds that cycle since 22 Dec: ibrim.model.RETIME_CYCLES = 1, and
+launch_cycles (the prep's PREP_CYC + 1 and the retimer's one, 26 cycles from the capacitor's
+join to the ring's launch) sets the wake's start in the model bench's relock rows, the wake
+bench and the standby sweep; the logic bench's loop (ibrim.model.Loop) and the measured plant
+of the RTL's cold lock (ibrim.plant) leave the ring off for the first cycle of ring_en high
+(tests/test_model_core.py, tests/test_plant.py). The logic bench's count_window case then
+needed its plant chosen again (the ring 0.1 % slow for 0.2 %: tb/README.md).
 
 ## The benches moved to the logic's timing
 
@@ -135,8 +139,8 @@ REF-to-CLKOUT latency at the launch 882.5 ps, no cycle lost (transistors and mod
 the transistors, 0.09 and 0.35 us in the model, both counted with the launch 26 cycles after
 ISO's release (the prep's 25 and the retimer's one). Before, with EN 1 ns before the launch
 (The model's wake checked once against the transistors, in these notes): 0.32 and 0.34 us from the wake with the
-launch 25 cycles after the release. The model's own wake (the model bench's relock rows) still
-counts 25 cycles.
+launch 25 cycles after the release. The model's own wake (the model bench's relock rows)
+counts the 26 cycles since 22 Dec (ibrim.model.launch_cycles); it was not run again here.
 
 ## What was not run
 
