@@ -37,8 +37,9 @@
 * Per cycle: UP and DN widths at VDD / 2, the net charge into OUT (integral of i(vout) from
 * 10k + 1 ns to 10k + 11 ns), each detector latch's margin (the time from its feedback node QB
 * falling through VDD / 2, the latch holding from there on, to the end of its edge pulse, the
-* pulse node rising through VDD / 2), and the clear's high time (CLR's reset pulse, rise to fall
-* at VDD / 2).
+* pulse node rising through VDD / 2), the clear's high time (CLR's reset pulse, rise to fall
+* at VDD / 2), and the clear's end (CLR falling through VDD / 2) less the later of the two edge
+* pulses' ends (rising through VDD / 2).
 * The EN sweep (truncated enables): seven runs with EN's rise at REF + dt at the PFD's pins, dt
 * = -1.0, -0.5, -0.25, 0, +0.1, +0.25, +0.5 ns about REF's 50 % point at cycle 0 as the
 * calibration run reads it, with the replica gates held open (REF independent of EN: the PFD
@@ -48,8 +49,8 @@
 * EN - REF at the pins. The arming edge is the first REF edge after which the enable latch holds
 * (ENA above VDD / 2 at 3.9 ns: edge 0, else edge 1). Per point:
 *   the enable latch's set margin: on the arming edge, the time from ENAB falling through VDD / 2
-*     (the latch holds) to ENSET rising through VDD / 2 (the set, REF's pulse through ENSET's
-*     NAND, ends); negative where the latch held only after its set had ended;
+*     (the latch holds) to ENSET rising through VDD / 2 (the set through ENSET's NAND ends);
+*     negative where the latch held only after its set had ended;
 *   the clear's release margin: on the arming edge, the time from the later of REF's and DIV's
 *     edge pulses ending (rising through VDD / 2) to the clear letting go (CLR falling through
 *     VDD / 2); negative where the arming edge could set a detector latch;
@@ -79,13 +80,15 @@
 * within 2 ps; printed only where it lies inside the sweep), clear_high_ps (the largest clear
 * high time over cycles 1..5 and the sweep's comparing cycles), clear_margin_ps (dn_margin_ps -
 * clear_high_ps: an edge that comes as the clear starts still sets its latch after the clear
-* only while this is positive). The PFD's internal nodes read: refpb and divpb (the edge pulses,
-* active low), refp (REF's pulse, active high), enset, ena and enab (the enable latch), qu (the
-* UP latch's Q), xlu.qb and xld.qb (the latches' QB), clr.
+* only while this is positive), pulse_end_margin_ps (the least, over cycles 1..5, of the clear's
+* end less the later edge pulse's end: a set pulse still on when the clear ends would set its
+* latch again). The PFD's internal nodes read: refpb and divpb (the edge pulses, active low),
+* refp (REF's pulse, active high), enset, ena and enab (the enable latch), qu (the UP latch's
+* Q), xlu.qb and xld.qb (the latches' QB), clr.
 * Every measure is checked (it must find its event; the gain must be positive; the latch and
-* cycle 0 margins must be positive; cycle 0 must hold no UP or DN pulse and must arm the PFD); a
-* failed check prints ERROR, no figure, and quits with exit code 1. The sweep's margins are
-* printed as they come, negative or not. Table lines start with '*'.
+* cycle 0 margins and pulse_end_margin_ps must be positive; cycle 0 must hold no UP or DN pulse
+* and must arm the PFD); a failed check prints ERROR, no figure, and quits with exit code 1. The
+* sweep's margins are printed as they come, negative or not. Table lines start with '*'.
 .include cells/ibrim_bias.sp
 .include cells/ibrim_pump.sp
 .include cells/ibrim_pfd.sp
@@ -187,6 +190,7 @@ let wd = vector(6)
 let mg = 1e6
 let mgd = 1e6
 let chmax = -1
+let pem = 1e6
 let nerr = 0
 let nmg = 0
 let den1 = -1
@@ -324,6 +328,7 @@ while k < 6
   let tcu = -1
   let tcd = -1
   let chk = -1
+  let tce = -1
   meas tran qk integ i(vout) from=$&ta to=$&tb
   meas tran wuk trig v(up) val=$&vth td=$&ta rise=1 targ v(up) val=$&vth td=$&ta fall=1
   meas tran wdk trig v(dn) val=$&vth td=$&ta rise=1 targ v(dn) val=$&vth td=$&ta fall=1
@@ -332,6 +337,7 @@ while k < 6
   meas tran tcu when v(xpfd.xlu.qb)=$&vth fall=1 td=$&ta
   meas tran tcd when v(xpfd.xld.qb)=$&vth fall=1 td=$&ta
   meas tran chk trig v(xpfd.clr) val=$&vth td=$&ta rise=1 targ v(xpfd.clr) val=$&vth td=$&ta fall=1
+  meas tran tce when v(xpfd.clr)=$&vth fall=1 td=$&ta
   if qk > 1
     let nerr = nerr + 1
   end
@@ -362,6 +368,17 @@ while k < 6
   if tcd < ta
     let nmg = nmg + 1
   end
+  if tce < ta
+    let nmg = nmg + 1
+  end
+  let tpl = tpu
+  if tpd > tpl
+    let tpl = tpd
+  end
+  let pe = 1e12 * (tce - tpl)
+  if pe < pem
+    let pem = pe
+  end
   let mu = 1e12 * (tpu - tcu)
   let md = 1e12 * (tpd - tcd)
   let ch = 1e12 * chk
@@ -384,7 +401,7 @@ while k < 6
   let a = q[k]
   let b = wu[k]
   let c = wd[k]
-  echo "* cycle $&k, DIV - REF $&o ps: UP $&b ps, DN $&c ps, net charge $&a fC, latch margin UP $&mu ps, DN $&md ps, clear high $&ch ps"
+  echo "* cycle $&k, DIV - REF $&o ps: UP $&b ps, DN $&c ps, net charge $&a fC, latch margin UP $&mu ps, DN $&md ps, clear high $&ch ps, clear end after the pulses $&pe ps"
   let k = k + 1
 end
 let pw = -1
@@ -469,6 +486,10 @@ if nmg > 0
 end
 if mg <= 0
   echo "ERROR: pfd_pulse bench: a detector latch had not flipped when its edge pulse ended (margin $&mg ps)"
+  quit 1
+end
+if pem <= 0
+  echo "ERROR: pfd_pulse bench: an edge pulse outlasted the clear, which sets its latch again (margin $&pem ps)"
   quit 1
 end
 if pw <= 0
@@ -713,6 +734,7 @@ echo "arming_margin_ps = $&amg"
 echo "arming_pulses = $&npul"
 echo "clear_high_ps = $&chmax"
 echo "clear_margin_ps = $&clear_margin"
+echo "pulse_end_margin_ps = $&pem"
 if jend > nsw
   let race = (loa + hia) / 2
   echo "enable_race_ps = $&race"
