@@ -2,90 +2,91 @@
 *
 * Topology
 *   Two set/reset latches, cleared together: REF's rising edge sets UP, DIV's rising edge sets DN.
-*   Each input first becomes a short active-low pulse of its rising edge (ibrim_pfd_edge: YB =
-*   NAND(A, A delayed and inverted by three inverters), the same circuit on both inputs), and the
-*   pulse sets its latch directly: Q = NOT((YB AND QB) OR CLR), an AOI21 whose clear wins, with
-*   QB = NOT Q from the buffer XB (ibrim_pfd_half). The set is level-sensitive, so the latch only
-*   has to flip inside the pulse: its timing is the pulse's leading edge (REF -> YB -> Q), and
-*   the pulse's width only has to exceed the flip time (see Sizes). Q is loaded only by XB, the
-*   reset NAND and the latch's own drains, QB by the latch's two hold gates and XO, whose output
-*   QO (= Q) feeds the output stage.
+*   Each input first becomes an active-low set pulse of its rising edge (ibrim_pfd_edge, the same
+*   circuit on both inputs), and the pulse sets its latch directly: Q = NOT((YB AND QB) OR CLR),
+*   an AOI21 whose clear wins, with QB = NOT Q from the buffer XB (ibrim_pfd_half). The set is
+*   level-sensitive, so the latch only has to flip inside the pulse: its timing is the pulse's
+*   leading edge (REF -> YB -> Q). Q is loaded only by XB, the reset NAND and the latch's own
+*   drains, QB by the latch's two hold gates and XO, whose output QO (= Q) feeds the output stage.
+*   The set pulse is self-timed: YB = NOT((A OR Y) AND A3), an OAI21, with Y = NOT YB and the
+*   delay chain A1 = NOR(A, Y), A2 = NOT A1 (the long XD2), A3 = NOT A2. A's rise pulls YB low;
+*   Y then holds YB and the chain's input low whatever A does, and the pulse ends when A3 falls,
+*   one chain delay after the edge. So the pulse's width is the chain's, not cut by a narrow
+*   input (the counter's DIV is 147 ps wide at ff, the pulse 421 ps), and it outlasts the clear:
+*   an edge that comes as the clear starts is held by its pulse and sets its latch when the clear
+*   ends (clear_margin_ps below). It still ends before the clear ends, so a latch is never set
+*   twice by one edge (pulse_end_margin_ps below). The sizes make the chain's DC state unique
+*   (see Sizes).
 *   When both are set, NAND(QU, QD) falls and CLR0 = NAND(that, ENA) rises; through the reset
 *   delay (a long inverter XR1 and the driver XR2) CLR clears both latches: UP and DN are both on
 *   for the delay every cycle, which removes the dead zone (the pump's switches have time to turn
-*   fully on before the difference of the two pulses is integrated). The edge pulses have ended
-*   before the clear comes (a pulse is about half the both-on time), so the two latches are
-*   cleared in the same state.
-*   Enable: ENA = EN retimed by REF, a NAND set/reset latch (ENA = NAND(ENSET, ENAB), ENAB =
-*   NAND(ENA, EN)) set through ENSET = NAND(refp, EN) by REF's edge pulse (refp = NOT YB) while EN
-*   is high and cleared while EN is low. ENA enters the reset ahead of its delay (CLR0 = both OR
-*   NOT ENA), so the clear lets go one reset delay after ENA rises: the REF edge that starts the
-*   ring (the ring's mux passes it while the select counter holds SEL high) only arms the PFD
-*   and sets no UP pulse, because its edge pulse (and DIV's, if one comes with it) has ended
-*   before the clear lets go (arm_margin_ps of the pfd_pulse bench: 158.6 / 213.6 / 116.5 ps at
-*   tt / ss / ff). With the pump on a pure capacitor, an unanswered UP pulse would last a whole
-*   reference cycle. A twin of ENSET's NAND on divp (output unused) gives the two pulses the same
-*   load.
-*   When EN rises (see Simulated for each figure): the logic's ring_en is a flop clocked by
-*   clk_ref, so EN rises a clock-to-Q after the reference (sg13g2_dfrbp_1 in the kit's Liberty:
-*   287 / 429 / 195 ps).
-*   In ibrim_core this cell's REF is REFD, and the ring's replica REFM = NAND3(REF, VDD, EN) is
-*   gated by the same EN, so REFD cannot rise before EN: it rises a NAND and a NOR after it
-*   (en_lead_ps 127.6 / 176.6 / 91.4 ps), and the enable latch is set from the pulse's leading
-*   edge. Where REF does not wait for EN (the PFD alone), the enable latch is a synchronizer
-*   with its race inside REF's edge pulse: EN rising up to +294.7 / +423.3 / +208.8 ps after REF
-*   (enable_race_ps) arms the PFD on that edge, later on the next one, and near the race the
-*   outcome is decided inside the pulse (arming_margin_ps -95.4 / -131.8 / -69.6 ps). That race
-*   lies within 14 ps of the flop's clock-to-Q at each corner (and below it in some mismatch
-*   samples at every corner), so the cell relies on REFD's gate: the PFD's EN may lag the
-*   ring's by up to the lead plus the race (about 300 ps at ff) before the race is reached.
-*   Clear's high time (CLR's reset pulse at VDD / 2): 361.5 / 508.3 / 258.4 ps, the reset loop
-*   (CLR -> Q falls -> NAND(QU, QD) -> CLR0 -> XR1's short pmos -> XR2 -> CLR) through five
-*   gates. It is longer than DN's latch margin (122.3 / 185.9 / 81.9 ps, below), so an edge that
-*   comes as the clear starts does not set its latch after the clear (clear_margin_ps -239.2 /
-*   -322.4 / -176.5 ps): such an edge is lost.
+*   fully on before the difference of the two pulses is integrated).
+*   Enable: ENA is a NAND set/reset latch (ENA = NAND(ENSET, ENAB), ENAB = NAND(ENA, EN)) set
+*   through ENSET = NAND(refa4, EN) and cleared while EN is low. refa4 = NOT A3 of REF's pulse
+*   circuit (XA4) is REF's level from the end of REF's set pulse to REF's fall (plus the chain's
+*   delay): ENA rises when EN is high and REF is high with its pulse over, whichever comes last,
+*   so there is no race at REF's rising edge. ENA enters the reset ahead of its delay (CLR0 =
+*   both OR NOT ENA), so the clear lets go one reset delay after ENA rises: the REF edge that
+*   starts the ring (the ring's mux passes it while the select counter holds SEL high) only arms
+*   the PFD and sets no UP pulse, because its set pulse (and DIV's, if one comes with it) has
+*   ended before the clear lets go (arm_margin_ps). With the pump on a pure capacitor, an
+*   unanswered UP pulse would last a whole reference cycle. For EN anywhere from before REF to
+*   its high half, REF's edge 0 arms the PFD with the same margin (arming_margin_ps); EN decides
+*   between two REF edges only where it rises near REF's fall (the enable latch's set margin,
+*   about 5 ns, is the distance to it). In ibrim_core this cell's REF is REFD, which EN gates
+*   (REFM = NAND3(REF, VDD, EN)), so REFD is low while EN is low and the first REFD edge after
+*   EN arms the PFD wherever EN rises.
+*   Only REF's pulse circuit drives XA4 (DIV's has no twin of it): XA4 loads A3, the chain's
+*   end, which sets when the pulse ends and nothing of the set's timing (A -> YB), so the two
+*   inputs still see the same circuit where the set is decided.
 *   Outputs (the output stage of the earlier flop, unchanged, on QO): UP = QO through two
 *   inverters, UPB = QO through a transmission gate (always on) and one inverter, so the
 *   complementary pair crosses with a small skew (the pump steers its current with UP/UPB and
 *   DN/DNB); the same on the DN side. (Fed from QB with its outputs swapped, UP through the pass
-*   gate, the stage moved the pump's zero at ss: docs/notes/pfd-flop.md, attempt 5.)
-*   88 MOS devices (every loop, agreement and pfd bench run pays each at every timepoint).
-*   Until 21 Dec each detector was the six-NAND edge-triggered flip-flop (74-series D flop, D
-*   tied high) clocked by the edge pulse, 134 devices: its output latch flipped after its clock
-*   had ended, so the PFD's zero moved with the pulse's width, which mismatch set through the
-*   minimum-length delay inverters (docs/notes/pfd-flop.md). Until 20 Dec the enable was a third
-*   six-NAND flop (docs/notes/pfd-enable-latch.md).
+*   gate, the stage moved the pump's zero at ss: the PFD detectors' note, attempt 5.)
+*   94 MOS devices (every loop, agreement and pfd bench run pays each at every timepoint; 88
+*   until 22 Dec, when the set pulse was NAND(A, A delayed) and the enable latch was set by
+*   REF's pulse: the note "The PFD's set pulse and enable: an edge held through the clear, no
+*   race at REF's edge"). Until 21 Dec each detector was the six-NAND edge-triggered flip-flop
+*   clocked by the edge pulse, 134 devices (the note "The PFD's detectors: set/reset latches on
+*   the edge pulses in place of six-NAND flops"). Until 20 Dec the enable was a third six-NAND
+*   flop (the note "The PFD's enable: a latch on REF's edge pulse in place of two six-NAND
+*   flops").
 * Sizes (L = 0.13 um unless given)
-*   Edge pulse: XD1 n0.3/p0.6, XD2 n0.4/p0.8 at L = 0.3 um, XD3 n0.3/p0.6, the NAND n1.0/p0.8
-*     (the input on the nmos next to the output), refp's inverter n0.3/p0.6. REF and DIV each
-*     drive only XD1 and one NAND input (equal loads on the two inputs, which in ibrim_core come
-*     from equal NORs of the select counter; the sampler takes them too). XD2 sets the width:
-*     266.1 / 381.3 / 187.2 ps at tt / ss / ff (pulse_ps); at 0.3 um its threshold mismatch
-*     (computed, 3.9 mV um / sqrt(WL)) is 11 mV in place of the 20 mV of the minimum n0.3/0.13
-*     device; in 10 mismatch samples the width spreads by sd 13.0 / 19.2 / 8.7 ps (see
-*     Simulated), which moves nothing but the margin. The width's reason: the latch flips (YB's
-*     fall to QB's fall, at mid-rail; pulse_ps less UP's latch margin in cycle 3) in 104.6 /
-*     147.5 / 74.1 ps at tt / ss / ff, and DN's pulse is cut by DIV's own fall (DIV 219.5 / 323.4
-*     / 146.0 ps wide at the PFD's pin on the bench, div_ps), so the least margin is DN's, set by
-*     DIV's width: flop_margin_ps 122.3 / 185.9 / 81.9 ps (75.7 ps at least at ff in 10 mismatch
-*     samples; UP's margin, from the pulse's own width, 161.4 / 233.8 / 113.2 ps in cycle 3). A
-*     wider pulse would not widen DN's, and it must end before the arming clear lets go
-*     (arm_margin_ps above); a pulse is about half the both-on time, so it has ended when a late
-*     edge's own clear comes.
-*   Latch (AOI21): the set pull-up YB-pmos 3u in series with CLR-pmos 3u (Q rises in 87.2 /
-*     117.9 / 64.2 ps, 10-90 %, into XB, the reset NAND and 2 fF; qu_rise_ps); the hold devices
+*   Set pulse: the NOR n0.3 (A) / n0.6 (Y), its series pmos 0.3u each; XD2 n0.4/p0.8 at L = 1.0
+*     um; XD3 n0.3/p0.6; the OAI21 n1.0 (A) in parallel with n0.3 (Y), next to the output, in
+*     series with n1.0 (A3), pull-up p0.8 (A3) in parallel with p0.8 (A) in series with p0.5 (Y);
+*     XI (Y) n0.4/p0.8. REF and DIV each drive one NOR input (n0.3/p0.3) and one OAI input
+*     (n1.0/p0.8); the inputs come from equal NORs of the select counter in ibrim_core, and the
+*     sampler takes them too. The A path into YB keeps the earlier NAND's devices (n1.0 next to
+*     the output, in series with n1.0). XD2's length sets the width: 583.7 /
+*     836.1 / 420.8 ps at tt / ss / ff (pulse_ps); it lies between the two bounds that the clear
+*     sets: the latch's flip (YB's fall to QB's fall at mid-rail, pulse_ps less UP's latch margin
+*     in cycle 3: 105.6 / 149.1 / 74.9 ps) plus the clear's high time, which an edge that comes as
+*     the clear starts must outlast (clear_margin_ps 99.6 / 151.0 / 77.0 ps), and the time from
+*     the later edge to the clear's end (pulse_end_margin_ps 232.2 / 360.2 / 152.8 ps). Under
+*     mismatch the width spreads by sd 12.2 / 18.2 / 8.4 ps, 2 % of it (see Simulated).
+*     The chain's DC state: with A low, the loop Y -> A1 -> A2 -> A3 -> YB -> Y also has a
+*     state at mid-rail when the OAI's Y nmos can pull YB down while A3 is still high; the
+*     NOR's strong Y nmos (A3 falls early as Y rises) and the OAI's weak one (0.3u) leave Y = 0
+*     the only state (a by-hand DC probe of the loop cut at Y, A low: YB at least 1.155 / 1.104
+*     / 1.197 V at tt / ss / ff for every Y). With the NOR's Y nmos at 0.3u, its pmos at 0.6u
+*     and the OAI's Y nmos at 1.0u, YB fell to 0.03 V in that probe, and the EN sweep's runs
+*     (XD2 at L = 0.8 um) began with DIV's pulse circuit at mid-rail.
+*   Latch (AOI21): the set pull-up YB-pmos 3u in series with CLR-pmos 3u (Q rises in 87.8 /
+*     118.9 / 65.2 ps, 10-90 %, into XB, the reset NAND and 2 fF; qu_rise_ps); the hold devices
 *     (QB-pmos 0.5u, the series YB/QB nmos 0.5u) only hold; CLR-nmos 1.0u clears. XB n1.5/p1.5
 *     drives QB (the two hold gates and XO); XO n0.6/p1.2 drives the output stage (~4 fF).
-*   Enable latch and ENSET (and its twin): NAND2s n1.0/p0.8.
+*   Enable latch and ENSET: NAND2s n1.0/p0.8; XA4 n0.3/p0.6.
 *   Reset path: NAND(QU, QD) n0.5/p0.4 (small, on Q), the enable NAND n1.0/p0.8, XR1 n0.3/p0.3
 *     with its nmos at L = 0.9 um (the delay; its fall sets the both-on time, and at 0.9 um its
-*     mismatch moves the time little: in 10 mismatch samples the both-on time spreads by sd 7.3 /
-*     10.7 / 5.1 ps; the clear's end, through the short pmos, is quicker), and XR2 n1.0/p2.0,
-*     which drives the two latches' clear gates (~8 fF + 3 fF wire) with a sharp edge: UP and DN
-*     fall from the same edge. Both-on time (UP and DN widths at zero offset) 485.2 / 734.4 /
-*     340.4 ps at tt / ss / ff: the pump's first-cut charge test showed that short pulses come
-*     out as runts at ss (docs/notes/pump-bias-lpf-first-cut.md), so it is kept well above that
-*     there, and the trim's step in ps scales with it, so it is kept near its earlier value.
+*     mismatch moves the time little; the clear's end, through the short pmos, is quicker), and
+*     XR2 n1.0/p2.0, which drives the two latches' clear gates (~8 fF + 3 fF wire) with a sharp
+*     edge: UP and DN fall from the same edge. Both-on time (UP and DN widths at zero offset)
+*     480.0 / 727.7 / 336.5 ps at tt / ss / ff: the pump's first-cut charge test showed that
+*     short pulses come out as runts at ss (the note "Pump, bias and loop filter: first cut"), so
+*     it is kept well above that there, and the trim's step in ps scales with it, so it is kept
+*     near its earlier value (485.2 / 734.4 / 340.4 ps with the earlier set pulse).
 *   Output stage n0.4/p0.8 then n0.8/p1.6 (UP), pass gate n0.4/p0.8 then n0.8/p1.6 (UPB): the
 *     pump's switch drivers are its load, ~5 fF each.
 * Simulated, schematic (the pfd_pulse bench, benches/pfd_pulse.sp: REF and DIV from copies of
@@ -94,55 +95,58 @@
 *   0.6 V; EN rising the logic flop's clock-to-Q after the reference; offsets
 *   DIV - REF of -40, -10, 0, +10, +40 ps, one reference cycle each; then the EN sweep with the
 *   gates held open, EN at -1.0 .. +0.5 ns about REF. `signoff sim signoff/ibrim.toml pfd_pulse
-*   --corner tt,ss,ff`, 21 Dec, with the pump, bias, sampler and counter NOR of commit 1483603),
-*   tt / ss / ff:
-*   both-on time 485.2 / 734.4 / 340.4 ps; UP - DN width at zero offset +0.56 / +0.73 / +0.25 ps;
-*   zero net charge at DIV - REF = -10.80 / -16.57 / -7.12 ps (before the trim); charge against
-*   offset 0.108 / 0.121 / 0.111 fC/ps over -40..+40 ps and 0.120 / 0.125 / 0.123 fC/ps over
-*   -10..+10 ps (no dead zone); DIV at the PFD's pin 219.5 / 323.4 / 146.0 ps; edge pulse 266.1 /
-*   381.3 / 187.2 ps; QU's rise 87.2 / 117.9 / 64.2 ps; latch margin (flop_margin_ps, DN's)
-*   122.3 / 185.9 / 81.9 ps; the enabling edge (cycle 0): REF rises en_lead_ps 127.6 / 176.6 /
-*   91.4 ps after EN at the PFD, the enable latch's set margin 173.9 / 257.9 / 118.8 ps, the
-*   clear's release margin (arm_margin_ps) 158.6 / 213.6 / 116.5 ps, no UP or DN pulse.
-*   The EN sweep (the gates open, REF independent of EN), seven points: arming margin at least
-*   158.6 / 214.4 / 111.5 ps for EN up to +0.1 ns after REF; at +0.25 ns 53.3 / 193.5 ps at tt /
-*   ss, while at ff EN rose 31.3 ps before REF's pulse ended and that edge lost it (-31.3 ps); at
-*   +0.5 ns tt arms on REF edge 1 (96.6 ps), while at ss EN rose 63.2 ps before the pulse ended
-*   and that edge lost it (-63.2 ps), ff on edge 1 (115.3 ps); the arming edge changes from REF
-*   edge 0 to edge 1 at enable_race_ps +294.7 / +423.3 / +208.8 ps, where the halvings
-*   read arming_margin_ps -95.4 / -131.8 / -69.6 ps; arming_pulses 0 (no UP or DN pulse in any
-*   arming cycle); clear's high time (clear_high_ps) 361.5 / 508.3 / 258.4 ps, clear_margin_ps
-*   -239.2 / -322.4 / -176.5 ps. With the gates on EN (`--at swgate=1`, the same day), REF
-*   follows a late EN and the arming edge is REF edge 0 over the whole sweep: arming_margin_ps
-*   158.5 / 213.6 / 116.5 ps.
+*   --corner tt,ss,ff -j 2`, 22 Dec), tt / ss / ff:
+*   both-on time 480.0 / 727.7 / 336.5 ps; UP - DN width at zero offset +0.13 / -0.02 / +0.05 ps;
+*   zero net charge at DIV - REF = -10.30 / -15.90 / -7.42 ps (before the trim); charge against
+*   offset 0.110 / 0.126 / 0.110 fC/ps over -40..+40 ps and 0.123 / 0.139 / 0.114 fC/ps over
+*   -10..+10 ps (no dead zone); DIV at the PFD's pin 220.6 / 324.7 / 146.9 ps; set pulse 583.7 /
+*   836.1 / 420.8 ps; QU's rise 87.8 / 118.9 / 65.2 ps; latch margin (flop_margin_ps, DN's)
+*   454.4 / 650.2 / 330.5 ps; the enabling edge (cycle 0): REF rises en_lead_ps 123.9 / 172.0 /
+*   88.7 ps after EN at the PFD, the enable latch's set margin 4841 / 4801 / 4871 ps (its set
+*   ends at REF's fall), the clear's release margin (arm_margin_ps) 328.2 / 461.1 / 234.2 ps, no
+*   UP or DN pulse.
+*   The EN sweep (the gates open, REF independent of EN), seven points: REF edge 0 arms the PFD
+*   at every point, arming_margin_ps 328.2 / 461.1 / 234.2 ps (the least; +0.5 ns reads 328.7 /
+*   461.1 / 282.3 ps, EN after the pulse's end), no race inside the sweep (enable_race_ps not
+*   printed); arming_pulses 0; clear's high time (clear_high_ps) 354.8 / 499.2 / 253.5 ps,
+*   clear_margin_ps +99.6 / +151.0 / +77.0 ps; the clear's end after the later pulse's end
+*   (pulse_end_margin_ps) 232.2 / 360.2 / 152.8 ps.
 *   Mismatch, 10 samples a corner (`signoff sim signoff/ibrim.toml pfd_pulse --corner tt,ss,ff
-*   --samples 10`, 21 Dec, the same commit), tt / ss / ff, range (sd): latch margin 114.5..130.7
-*   (5.1) / 173.4..199.4 (8.0) / 75.7..87.4 (3.5) ps; edge pulse sd 13.0 / 19.2 / 8.7 ps; DIV sd
-*   4.8 / 6.1 / 3.8 ps; both-on time sd 7.3 / 10.7 / 5.1 ps; arm_margin_ps at least 136.3 / 181.9
-*   / 101.1 ps, the cycle 0 set margin at least 142.3 / 211.4 / 97.2 ps; UP - DN at zero offset
-*   sd 5.5 / 7.4 / 4.2 ps; zero net charge at DIV - REF -20.9..+13.7 (11.3) / -27.5..+26.5
-*   (16.2) / -19.8..+10.0 (9.2) ps; enable_race_ps 271.2..310.4 (11.2) / 380.9..447.1 (18.3) /
-*   190.0..218.2 (8.2) ps; arming_margin_ps at most -91.1 / -129.4 / -66.2 ps; clear_margin_ps
-*   at most -232.9 / -311.9 / -171.4 ps.
-*   The pfd and loop benches' figures for this cell (the static phase error, the pump's zero at
-*   T = 0, lock) come from the next CI run; those of 21 Dec, before the sampler's wider race,
-*   are in docs/notes/pfd-flop.md and docs/notes/pump-trim.md.
+*   --samples 10 -j 1`, 22 Dec), tt / ss / ff, range (sd): REF edge 0 arms the PFD over the
+*   whole sweep in every sample, arming_pulses 0; arming_margin_ps 323.3..337.5 (4.6) /
+*   453.5..475.0 (6.5) / 230.8..240.4 (3.1) ps; clear_margin_ps 77.7..118.5 (12.2) /
+*   119.8..179.0 (17.2) / 61.5..91.1 (9.1) ps; pulse_end_margin_ps at least 195.4 / 301.9 /
+*   129.0 ps; set pulse sd 12.2 / 18.2 / 8.4 ps; both-on time sd 9.3 / 13.8 / 6.5 ps; UP - DN
+*   at zero offset sd 11.6 / 17.6 / 7.8 ps (5.5 / 7.4 / 4.2 ps with the earlier set pulse, other
+*   draws; with the PFD's mismatch alone 5.4 ps at tt); zero net charge at DIV - REF
+*   -22.7..+17.6 (13.1) / -33.9..+22.2 (19.2) / -15.4..+13.2 (8.1) ps (sd 11.3 / 16.2 / 9.2
+*   before).
+*   The pfd bench (`signoff sim signoff/ibrim.toml pfd --corner ff -j 2` and `--corner tt,ss`,
+*   10 mismatch samples a corner, 22 Dec, the ring's extraction): static_phase_error_ps at most
+*   14.47 / 12.25 / 13.07 ps (tt sample 2, ss sample 3, ff sample 9; 18.16 / 15.74 / 18.85 ps in
+*   the CI run of 0afe403 with the earlier set pulse, other draws); the pump's zero at T = 0
+*   (pfd_zero_t0_ps) +23.6 / +21.7 / +17.3 ps mean, sd 9.4 / 10.7 / 6.9 ps; least trim cover
+*   35.3 / 69.1 / 19.7 ps. Without mismatch (`--samples 0`): zero at T = 0 +14.5 / +16.0 / +9.6
+*   ps, trim code -3 / -2 / -2, static phase error 6.16 / 2.81 / 7.17 ps (the earlier cell, the
+*   same day: +15.3 / +17.3 / +12.6 ps, codes -4 / -2 / -2, 5.11 / 2.79 / 6.11 ps).
+*   The loop bench (`signoff sim signoff/ibrim.toml loop --corner C -j 1`, 22 Dec, T = -3 / -2 /
+*   -2): lock_error_ps 1.43 / 0.79 / 4.24, lock_spread_ps 1.09 / 0.28 / 1.14, spur_dbc -48.4 /
+*   -48.8 / -46.0, power_mw 2.083 / 1.981 / 2.537 at tt / ss / ff.
 *
 * .PININFO VDD:B VSS:B REF:I DIV:I EN:I UP:O UPB:O DN:O DNB:O
 *   In ibrim_core REF is the select counter's REFD (the reference edge through the replica of the
 *   mux's REF path, which EN gates, and the same NOR as DIV), so both inputs come from the same
 *   gate and carry the same load (see Sizes).
 .subckt ibrim_pfd VDD VSS REF DIV EN UP UPB DN DNB
-* both inputs become short active-low pulses of their rising edges (identical circuits)
-XPU VDD VSS REF refpb refp ibrim_pfd_edge
-XPD VDD VSS DIV divpb divp ibrim_pfd_edge
-* enable retimed by REF: a NAND latch set by REF's edge pulse while EN is high, cleared while EN
-* is low (ENA rises with the first REF edge after EN)
-XES VDD VSS refp EN enset ibrim_pfd_nand2
+* both inputs become active-low set pulses of their rising edges, self-timed (identical circuits)
+XPU VDD VSS REF refpb refp refa3 ibrim_pfd_edge
+XPD VDD VSS DIV divpb divp diva3 ibrim_pfd_edge
+* enable retimed by REF's level after its pulse: refa4 = NOT refa3 is high from the end of REF's
+* set pulse to REF's fall; a NAND latch set while refa4 and EN are high, cleared while EN is low
+XA4 VDD VSS refa3 refa4 ibrim_pfd_inv wn=0.3u wp=0.6u
+XES VDD VSS refa4 EN enset ibrim_pfd_nand2
 XEL VDD VSS enset ENAB ENA ibrim_pfd_nand2
 XELB VDD VSS ENA EN ENAB ibrim_pfd_nand2
-* its load twin on DIV's pulse, output unused: the same load on the two pulses
-XESD VDD VSS divp EN ensetd ibrim_pfd_nand2
 * the two detector latches: set by the pulse, cleared (dominant) by CLR
 XLU VDD VSS refpb CLR QU UP UPB ibrim_pfd_half
 XLD VDD VSS divpb CLR QD DN DNB ibrim_pfd_half
@@ -164,7 +168,7 @@ Cw_refpb refpb VSS 1f
 Cw_divpb divpb VSS 1f
 Cw_ena ENA VSS 1f
 Cw_enset enset VSS 1f
-Cw_ensetd ensetd VSS 1f
+Cw_refa4 refa4 VSS 1f
 Cw_up UP VSS 2f
 Cw_upb UPB VSS 2f
 Cw_dn DN VSS 2f
@@ -220,16 +224,26 @@ XMN Y A VSS VSS sg13_lv_nmos w={wn} l={l} ng=1
 XMP Y A VDD VDD sg13_lv_pmos w={wp} l={lp} ng=1
 .ends ibrim_pfd_inv
 
-* rising-edge pulse, active low: YB = NAND(A, A delayed and inverted by three inverters, the
-* middle one long); Y = NOT YB (for the enable latch)
-.subckt ibrim_pfd_edge VDD VSS A YB Y
-XD1 VDD VSS A a1 ibrim_pfd_inv wn=0.3u wp=0.6u
-XD2 VDD VSS a1 a2 ibrim_pfd_inv wn=0.4u wp=0.8u l=0.3u lp=0.3u
-XD3 VDD VSS a2 a3 ibrim_pfd_inv wn=0.3u wp=0.6u
-XN VDD VSS A a3 YB ibrim_pfd_nand2
-XI VDD VSS YB Y ibrim_pfd_inv wn=0.3u wp=0.6u
+* rising-edge set pulse, active low and self-timed: YB = NOT((A OR Y) AND A3), Y = NOT YB, the
+* delay chain A1 = NOR(A, Y), A2 = NOT A1 (long), A3 = NOT A2: YB falls on A's rise, Y then holds
+* it and the chain's input low whatever A does, and the pulse ends when A3 falls, one chain delay
+* after the edge (not cut by a narrow A)
+.subckt ibrim_pfd_edge VDD VSS A YB Y A3
+XMN1A a1 A VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMN1Y a1 Y VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMP1Y a1 Y p1 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMP1A p1 A VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XD2 VDD VSS a1 a2 ibrim_pfd_inv wn=0.4u wp=0.8u l=1.0u lp=1.0u
+XD3 VDD VSS a2 A3 ibrim_pfd_inv wn=0.3u wp=0.6u
+XMNA YB A nn VSS sg13_lv_nmos w=1.0u l=0.13u ng=1
+XMNY YB Y nn VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMN3 nn A3 VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=1
+XMP3 YB A3 VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
+XMPA YB A pp VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
+XMPY pp Y VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XI VDD VSS YB Y ibrim_pfd_inv wn=0.4u wp=0.8u
 * wire load estimate (removed once the block is drawn)
 Cw_a1 a1 VSS 2f
 Cw_a2 a2 VSS 2f
-Cw_a3 a3 VSS 2f
+Cw_a3 A3 VSS 2f
 .ends ibrim_pfd_edge

@@ -41,7 +41,7 @@ extraction), and every bench runs its extraction (capacitance only) in place of 
 | ibrim_ring | VDD VSS VCTRL REF SEL EN B3 B2 B1 B0 OUT FB **OWN REFM** | NAND realignment mux with its own window: a latch set at the ring's opposite edge (half a period ahead of its own edge) inside the cycle SEL arms, shut after the replaced edge by a takeover that hands m to the ring's own path (so m falls with the ring's timing), waiting for a late reference edge; two lightly starved inverters, 4-bit cap_cmim band bank with a holder on each off plate; FB is the ring node whose falling edge is the ring's own edge; OWN and REFM (ports added to the block list's) are half-width replicas of the mux's two NAND3 paths, always open, for the PFD and the sampler |
 | ibrim_selcnt | VDD VSS CLK FB N1 N0 EN SEL DIV **OWN REFM REFD FREE REF ENI ENR** | TSPC Johnson counter, N = 6, 8, 10; SEL arms every Nth cycle (the ring opens and shuts its window inside it); DIV = NOR(OWN, window delayed), REFD = NOR(REFM, VSS): the same gate and load, so DIV and REFD meet as the edges meet at the mux (ports added for them); FREE high keeps the window shut, so the ring runs free (the logic's free_run, added); REF, ENI and ENR (added) are its enable retimer: ENR = ENI (the logic's ring_en) sampled at REF's falling edge by a static flop and delayed by four long-channel inverters, 1.5 to 3.4 ns after REF's fall over the corners, so that the ring and every block it enables see the enable change inside REF's low half (The loop started as the logic's flops start it: the enable retimer) |
 | ibrim_prescaler | VDD VSS IN EN OUT | five TSPC divide-by-2 stages (/32) |
-| ibrim_pfd | VDD VSS REF DIV EN UP UPB DN DNB | tri-state PFD of two set/reset latches (clear dominant) set by edge pulses, delayed reset, EN retimed by REF in a latch on REF's edge pulse (88 devices); its REF is REFD in ibrim_core |
+| ibrim_pfd | VDD VSS REF DIV EN UP UPB DN DNB | tri-state PFD of two set/reset latches (clear dominant) set by self-timed edge pulses that outlast the clear, delayed reset, EN retimed by REF in a latch set by REF's level after its pulse (94 devices); its REF is REFD in ibrim_core |
 | ibrim_pump | VDD VSS UP UPB DN DNB IBIAS I2 I1 I0 T4 T3 T2 T1 T0 EN OUT | current-steering charge pump, Icp = 20 uA x (1 + I), trim T (two's complement, 1 % steps, every bit on the UP source), UP/DN ratio loop (its transconductor on the replica node vrep, so that its start takes no charge from the loop capacitor), replica buffer |
 | ibrim_lpf | VDD VSS CP VCTRL ISO **PRE** | 3 pF cap_cmim and the standby isolation switch; PRE high ties CP (and VCTRL through the switch) to a preset, the Vgs of a small diode-connected nmos fed through an rppd resistor (0.61 to 0.67 V over the corners; the logic's vc_preset, added) |
 | ibrim_sampler | VDD VSS REF DIV EARLY | arbiter (mutual-exclusion element: cross-coupled NAND3s) fed by two identical input stages with request latches, a metastability filter and an output latch that holds EARLY between decisions; re-armed by REF's falling edge; its REF is REFD in ibrim_core |

@@ -123,3 +123,6 @@ clear (and XR1's pmos was made small so that the clear lets go late enough for t
 margin; attempt 3 of docs/notes/pfd-flop.md). Not done: the cell is unchanged. In lock each
 input has one edge a reference cycle, so an edge comes during a clear only when the two inputs
 are nearly a whole reference cycle apart (a slip while the loop acquires); such an edge is lost.
+
+Since 22 Dec both aims are met with another set pulse and enable (the note "The PFD's set pulse
+and enable: an edge held through the clear, no race at REF's edge").
