@@ -6,9 +6,10 @@
 * I = 010 (Icp = 60 uA) at tt and ff and I = 101 (120 uA) at ss, where the loop runs on band 0000
 * (the logic's ICP_TABLE and ICP_BAND0), trim T at the code that the calibration leaves (the pfd
 * bench's trim search without mismatch at this bench's band and settled VCTRL, on the drawn
-* ring's extraction, `signoff sim signoff/ibrim.toml pfd --corner C --samples 0`, 21 Dec): tt -4,
-* ss -2, ff -2 with the pump's ratio loop reading vrep (docs/notes/pump-prep.md), the zero at
-* T = 0 at +15.3, +17.3 and +12.6 ps; with the ratio loop reading OUT tt -2, ss -2, ff -1 (the
+* ring's extraction, `signoff sim signoff/ibrim.toml pfd --corner C --samples 0`, 22 Dec): tt -3,
+* ss -2, ff -2 with the PFD's self-timed set pulse, the zero at T = 0 at +14.5, +16.0 and +9.6
+* ps; with its earlier set pulse (21 Dec) tt -4, ss -2, ff -2 with the pump's ratio loop reading
+* vrep (docs/notes/pump-prep.md), the zero at T = 0 at +15.3, +17.3 and +12.6 ps; with the ratio loop reading OUT tt -2, ss -2, ff -1 (the
 * sampler's wider race devices, docs/notes/sampler-offset.md, the PFD's set/reset latches and the
 * pump's offset-binary UP trim), the zero at +12.9, +16.0 and +10.6 ps; with the sampler's earlier
 * sizes tt -2, ss -1, ff -3, the zero at
@@ -45,7 +46,7 @@
 .param ss_c={vdd < 1.17 ? 1 : 0} ff_c={vdd > 1.23 ? 1 : 0}
 .param tstop=411n vctrl0={0.633 + 0.157*ss_c - 0.005*ff_c} vi2={ss_c} vi1={1 - ss_c} vi0={ss_c}
 .param vb3=0 vb2={ff_c} vb1={1 - ss_c} vb0=0
-.param vt4=1 vt3=1 vt2=1 vt1={ss_c + ff_c} vt0=0
+.param vt4=1 vt3=1 vt2=1 vt1={ss_c + ff_c} vt0={1 - ss_c - ff_c}
 Vdd vdd 0 {vdd}
 Vref ref_src 0 pulse(0 {vdd} 0.5n 50p 50p 4.95n 10n)
 Rref ref_src ref 50
