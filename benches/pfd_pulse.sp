@@ -47,7 +47,9 @@
 * ibrim_core, where REF then follows a late EN), each 14.5 ns (REF edges 0 and 1), or 24.5 ns
 * where REF edge 0 did not arm the PFD (edges 0 to 2); each table line gives dt and the run's own
 * EN - REF at the pins. The arming edge is the first REF edge after which the enable latch holds
-* (ENA above VDD / 2 at 3.9 ns: edge 0, else edge 1). Per point:
+* (ENA above VDD / 2 at 9 ns, before REF edge 1, in a sweep point's run, at 3.9 ns in a halving's
+* 4.5 ns run: edge 0, else edge 1; until 22 Dec at 3.9 ns in both, which a late gated REF with a
+* long set pulse at ss passes before ENA rises). Per point:
 *   the enable latch's set margin: on the arming edge, the time from ENAB falling through VDD / 2
 *     (the latch holds) to ENSET rising through VDD / 2 (the set through ENSET's NAND ends);
 *     negative where the latch held only after its set had ended;
@@ -226,6 +228,7 @@ let tst = 0
 let ts = 0
 let tenp = 0
 let ka = 0
+let tka = 0
 let tw = 0
 let m = 0
 let mmiss = 0
@@ -551,7 +554,11 @@ while jj < jend
   reset
   tran 1p $&tst 0 10p
   let en39 = -1
-  meas tran en39 find v(xpfd.ena) at=3.9n
+  let tka = 3.9e-9
+  if jj < nsw
+    let tka = 9e-9
+  end
+  meas tran en39 find v(xpfd.ena) at=$&tka
   if en39 < 0
     let nbad = nbad + 1
   end

@@ -110,7 +110,9 @@
 *   461.1 / 282.3 ps, EN after the pulse's end), no race inside the sweep (enable_race_ps not
 *   printed); arming_pulses 0; clear's high time (clear_high_ps) 354.8 / 499.2 / 253.5 ps,
 *   clear_margin_ps +99.6 / +151.0 / +77.0 ps; the clear's end after the later pulse's end
-*   (pulse_end_margin_ps) 232.2 / 360.2 / 152.8 ps.
+*   (pulse_end_margin_ps) 232.2 / 360.2 / 152.8 ps. With the gates on EN (`--at swgate=1`, the
+*   same day), REF follows a late EN and the arming edge is REF edge 0 over the whole sweep:
+*   arming_margin_ps 328.2 / 461.1 / 234.1 ps, arming_pulses 0.
 *   Mismatch, 10 samples a corner (`signoff sim signoff/ibrim.toml pfd_pulse --corner tt,ss,ff
 *   --samples 10 -j 1`, 22 Dec), tt / ss / ff, range (sd): REF edge 0 arms the PFD over the
 *   whole sweep in every sample, arming_pulses 0; arming_margin_ps 323.3..337.5 (4.6) /

@@ -74,6 +74,16 @@ path and the output stages are unchanged. 94 MOS devices in place of 88.
 | QU's rise, 10-90 % (ps) | 87.2 | 87.8 | 117.9 | 118.9 | 64.2 | 65.2 |
 
 ("before": the 21 Dec run of the earlier cell, the same bench without pulse_end_margin_ps.)
+
+The sweep with the replica gates on EN (`--at swgate=1 --out build/h/pfd_pulse_gated`) first
+failed at ss: at +0.5 ns the gated REF rises 2.85 ns into the run and its 836 ps pulse ends
+after the bench's fixed probe of ENA at 3.9 ns, so the bench took REF edge 1 for the arming edge
+and found no set in that cycle (ERROR, 5 edges not found). ENA is now read at 9 ns (before REF
+edge 1) in a sweep point's run, at 3.9 ns still in a halving's 4.5 ns run; the earlier cell's
+points read the same edge either way (where edge 0 lost EN, ENA stays low until edge 1). Then:
+REF edge 0 arms the PFD over the whole gated sweep, arming_margin_ps 328.2 / 461.1 / 234.1 ps,
+arming_pulses 0; the run with the gates open gives the same figures as before the change (the
+table above, rerun).
 The both-on time is 1 % shorter with the reset path unchanged (the cause was not split; the
 set pulse is still on when the clear starts, which it was not before).
 
@@ -153,6 +163,5 @@ met.
   previous edge is not seen as a new edge; with one edge a reference cycle at each input this
   only matters while the loop slips by nearly a cycle.
 - The clear's high time (five gates) is unchanged; the pulse outlasts it by design.
-- Not run: the EN sweep with the replica gates on EN (`--at swgate=1`), and the enable latch's
-  race near REF's fall, which lies outside the sweep (the set margin of about 5 ns is the
-  distance to it; no bench places EN there).
+- Not run: the enable latch's race near REF's fall, which lies outside the sweep (the set
+  margin of about 5 ns is the distance to it; no bench places EN there).
