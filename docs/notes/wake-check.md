@@ -280,3 +280,9 @@ output buffer with its CKEN flops, CKEN high from the operating point as in the 
 wake bench's reading now with the latency check of ibrim.measure): the transistors relock 0.32
 us from the wake, the model 0.34 us, no cycle lost on either, the same as the run above at tt.
 The other three points were not run again.
+
+**With the logic's ring_en timing** (22 Dec): the wake bench's EN now rises a clock-to-Q after a
+REF edge and reaches the ring through the enable retimer in ibrim_selcnt, which launches the
+ring on the next REF edge (docs/notes/loop-start-retimer.md, "The wake bench on the new start":
+at tt the transistors relock 0.32 us after the wake, the model 0.35 us, no cycle lost). The other
+three points of the table above were not run again on it.
