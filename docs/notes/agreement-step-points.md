@@ -157,3 +157,108 @@ figures at these points (its loop-gain table and rows), to the digits printed. T
 corners and ratios of the model bench were not run.
 
 This is the row's fourth recorded attempt.
+
+## Attempt 5: the loop's large-signal gain in the step's cycle
+
+The row's fifth recorded attempt: the two levers of section 4 as the blocks' own measured
+physics, not fitted to the figure. Neither holds at all three corners, and the code is not in
+the project (it makes tt worse); what was run and what it read is here. Every figure is on the
+drawn ring's extraction (capacitance only) with the other cells' schematics; "model" figures
+come from the agreement bench's block and capture runs at that corner.
+
+What was tried (development code, not committed):
+- The pump where the offset is large: the charge fit's line about the pump's zero within
+  +-100 ps (its slope, the small-signal gain that the decay and the model bench's small-signal
+  rows read, unchanged), and beyond it on each side a line of that side's own slope from the
+  join, continuous there: the least-squares slope of the capture runs' charge points at least
+  20 ps past the join (nearer ones carry the points' scatter), taken about the fit's own zero.
+  The recursion moves VCTRL by that charge over C. A first form, the line plus a quadratic
+  term from the join, was dropped before any bench run: it extrapolates past the outermost
+  point (at ff it turns back at 156 ps late), and at tt, with a point 0.7 ps past the late join,
+  the recursion slipped a cycle.
+- The ring's period gain over a VCTRL step as large as the loop's: one more ring-alone deck
+  (the model bench's ring_freqs) at the capture runs' VCTRL and at it -+3.5 mV, with the loads'
+  factor, in place of the lock points' slope there.
+
+### Which lever moves which corner (development probe)
+
+On fresh records of the current main (`signoff sim signoff/ibrim.toml agreement --corner ff -j 2`
+and `... --corner tt -j 2` on c9bb4ec: ff 9.667 / 27.319 / 5.456 / 25.309 %, tt 4.680 / 5.347 /
+9.825 / 16.856 % for late whole, late settling, early whole, early settling: attempt 4's
+figures to the digit), a development probe (benches/dev/agreement_gain.py, not committed: it
+replays the bench as benches/dev/agreement_echo.py does and runs the model's recursion with each
+lever) read:
+
+| corner | model | whole, late | settling, late | whole, early | settling, early |
+|---|---|---|---|---|---|
+| ff | the bench's (line, lock points' K_T) | 9.67 | 27.32 | 5.46 | 25.31 |
+| ff | pump, quadratic tail (dropped) | 5.74 | 25.33 | 4.12 | 23.05 |
+| ff | ring, the pair's K_T | 11.07 | 29.98 | 5.91 | 26.69 |
+| tt | the bench's | 4.68 | 5.35 | 9.82 | 16.86 |
+| tt | pump, the sides' slopes | 4.68 | 5.35 | 8.99 | 38.20 |
+| tt | ring, the pair's K_T | 4.47 | 5.55 | 9.69 | 16.65 |
+
+- The ring: the pair reads K_T 1.0931 ns/V at ff (the lock points' slope 1.0514: 4.0 % more)
+  and 0.9908 ns/V at tt (1.0010: 1.0 % less). The ring's static gain over a few mV is not the
+  6 % shortfall of section 4: the transistors' period change in cycle k + 1 builds over the
+  first free periods (+2.7 to +3.3 ps, section 1), a lag of the ring's response to VCTRL's
+  step that neither the ring-alone points nor a seek pair hold. At ff it makes the figure worse.
+- The pump: at ff its capture runs hold one point at least 20 ps past each join (-142.3 and
+  +137.9 ps from the zero), whose slopes beyond are 32.03 and 43.23 uA against the line's
+  65.49 uA; at 150 ps the model's charge is 8.15 / 8.71 fC (early / late) against the line's
+  9.82 fC, and its VCTRL move in the late step's cycle 3.06 mV against the line's 3.45 and the
+  transistors' 3.10 mV. At tt there is no late point past the reach (the late step is
+  unchanged) and the early slope is 48.43 uA (the line 65.94): the early step's move falls from
+  3.14 to 2.86 mV (the transistors' 2.39 mV, section 1), and the residue from k + 2 on falls
+  below the transistors' (+5.0, +10.5, +7.5 ps in the probe against +9.2, +11.9, +9.5 ps; the
+  line's +7.3, +12.1, +8.9). So at tt the line's larger move in the step's cycle stands in for
+  another term of the transistors' settling; the probe does not show which (the echo in k + 1
+  is 92.6 ps in the model against 72.8 ps).
+
+### The figures with the pump's sides' slopes in the bench
+
+Each `signoff sim signoff/ibrim.toml agreement --corner C -j 2` on c9bb4ec with the
+uncommitted change (the agreement bench's model only; the model bench unchanged):
+
+| corner | whole, late (%) | settling, late (%) | whole, early (%) | settling, early (%) | step_error_pct |
+|---|---|---|---|---|---|
+| ff | 6.237 | 24.133 | 4.428 | 24.430 | 24.43 (missed) |
+| tt | 4.680 | 5.347 | 8.992 | 38.199 | 38.20 (missed) |
+| ss | 4.680 | 3.619 | 8.525 | 7.228 | 8.53 (met) |
+
+(ss: before, attempt 4: 4.68 / 3.62 / 8.68 / 7.54 %; the early slope beyond the join 4 points, the late side none past the reach.)
+
+The loop settled before every step as in section 3 (VCTRL over the five cycles before it: ff
+0.056 / 0.056 mV, tt 0.107 / 0.107 mV, ss 0.024 / 0.024 mV). At ff the change takes the late step's echo in k + 1
+from -88.9 to -81.5 ps (the transistors' -74.3 ps) and both settling parts to about 24 %; the
+model's one-pole fit after the step's cycle still reads a = -0.234 against the transistors'
+-0.098 (late). At tt it leaves the late step unchanged and takes the early settling from
+16.86 to 38.20 %; ss stays met (8.53 %). So the code would make tt worse, and it is left out; the row's figures stay
+those of attempt 4 (sections 3 and 4).
+
+### What is left
+
+- A term of the transistors' settling at tt that the model does not hold, for which the line's
+  over-large pump move in the step's cycle stands in: until it is found, making the model's
+  charge the pump's own moves tt away from the transistors.
+- The ring's lag over its first free periods after VCTRL's step (at ff the period change rises
+  from +2.7 to +3.3 ps over the second to the sixth free periods, section 1): a dynamic term
+  that the recursion's single T(v) per cycle does not hold.
+- The settled offset (section 4, unchanged).
+
+### The model bench
+
+The model bench's code is unchanged (its wake and cold lock keep the line; the change above
+was only in the agreement bench's model). `signoff sim signoff/ibrim.toml model --corner ff
+--at ratio=10 -j 1 --out build/h/a5_model_ff` on c9bb4ec (one thread, beside the agreement
+runs; the uncommitted change lay in the tree, and the model bench does not call it):
+N = 10 beta 0.2414 / 0.2717 at -40 / 125 C (ff's own temperature is -40 C: its point reads the same), bw_mhz
+2.8508 / 3.4233 (3.4248 at the 125 C standby point), peaking_db 5.7354 / 4.5288 (the peaking
+row's limit of 1 dB: missed at both), cold_lock_us 9.85, rj_ps 0.5582, and after 100 us of standby
+relock_us 0.30 / 0.39, relock_freq_err_pct 0.0267 / 0.0412 and relock_phase_err_ps 2.633 /
+4.047 at -40 / 125 C. Attempt 4 did not run the model bench at ff; against the CI run of
+0afe403 as the note on the CI budget gives it, bw_mhz at -40 C (2.8508 for 2.8507) and
+cold_lock_us (9.85) are the same, and rj_ps reads 0.5582 for 0.5617; the other figures were not
+compared (that note does not give them at ff). The tt corner of the model bench was not run.
+
+This is the row's fifth recorded attempt.
