@@ -280,7 +280,7 @@ Cout out 0 10f
 {div_loads}
 Cown own 0 2f
 Crefm refm 0 2f
-.options method=trap rshunt=1e12 gminsteps=0 klu"""
+.options method=trap rshunt=1e12 gminsteps=0"""
 DIV_EST = """Cdiv div 0 8f
 Crefd refd 0 8f"""
 # realign_runs with a pump code: the PFD on the counter's REFD and DIV (EN: the ring's and the
@@ -309,9 +309,9 @@ Cw_upb upb 0 2f
 Cw_dn dn 0 2f
 Cw_dnb dnb 0 2f
 Cw_ibias ibias 0 5f"""
-# klu: KLU as the matrix solver (about 15 % less CPU in the loop deck; the capture and seek decks
-# read the same figures with it: the note on the CI budget, section "22 Dec: the run cache
-# removed"). These decks run no .noise, which KLU breaks.
+# No KLU here: with it (about 5 % less CPU on these decks) the seek's operating point failed at
+# ss, -40 C, N = 10 after standby ("timestep too small", node ref) in the clean-clone CI run of
+# 545b9c8 (22 Dec), where the default solver had converged at every point.
 # gminsteps=0: the operating point goes from Newton's first tries straight to source stepping,
 # where ngspice ends up anyway after both its gmin steppings fail on this deck (about 2,400
 # Newton iterations, 5 s of CPU a run, against about 200 and 0.4 s; the same node voltages
@@ -483,9 +483,16 @@ def sweep(sp, tag, band, v, t0, s, d, step, short_after_loss=False, short_early=
     c = realign.cycles(x["out"], x["ref"], x["own"], x["refm"], N_CAP, t0_run)
     if c["x"].size != len(d):
         short = c["x"].size < len(d)
+        missing = list(d[c["x"].size:])
+        # the narrow plan's last cycle is the buffer of an early point near the limit: the ring
+        # may stall after that point before the buffer's replaced edge, as after a fill point
+        # (mark_unreadable and early_loss then take the point as lost)
+        if (short_early and missing and len(d) >= 2 and missing[-1] == GRID_BUFFER
+                and d[-2] <= EARLY_UNREAD_AIM):
+            missing = missing[:-1]
         if not (short and (short_any or (short_after_loss and not np.all(c["whole"]))
                            or (short_early and all(dd <= EARLY_UNREAD_AIM
-                                                   for dd in d[c["x"].size:])))):
+                                                   for dd in missing)))):
             raise _error(sp)(f"{tag}: {c['x'].size} cycles measured, {len(d)} placed")
     c["placed"] = len(d)
     return c, t0_run, x

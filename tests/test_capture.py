@@ -247,10 +247,20 @@ def test_a_short_record_passes_after_early_aims_alone(monkeypatch):
     d = [0.0, 30e-12, -125e-12, 30e-12, -210e-12]
     c, _, _ = _short_sweep(monkeypatch, [1, 1, 1, 1], 5, d=d, short_early=True)
     assert c["placed"] == 5 and c["x"].size == 4
-    # a missing cycle aimed late, or near zero, still fails
-    for bad in ([0.0, 30e-12, -125e-12, -210e-12, 30e-12], [0.0, 30e-12, -125e-12, 30e-12, -50e-12]):
+    # the narrow plan's end: the buffer cycle after an early point aimed beyond -100 ps is
+    # missing (the ring stalled after that point): accepted, and mark_unreadable then pads it as
+    # unreadable, which early_loss takes as the point's loss
+    d = [0.0, -125e-12, 30e-12, -187e-12, cb.GRID_BUFFER]
+    c, _, _ = _short_sweep(monkeypatch, [1, 1, 1, 1], 5, d=d, short_early=True)
+    assert c["placed"] == 5 and c["x"].size == 4
+    # a missing cycle aimed late that is not such a buffer, a buffer after a point near zero,
+    # a cycle aimed near zero, or a buffer without short_early, still fails
+    for bad, kw in (([0.0, 30e-12, -125e-12, -210e-12, 60e-12], {"short_early": True}),
+                    ([0.0, 30e-12, -125e-12, -50e-12, cb.GRID_BUFFER], {"short_early": True}),
+                    ([0.0, 30e-12, -125e-12, 30e-12, -50e-12], {"short_early": True}),
+                    ([0.0, -125e-12, 30e-12, -187e-12, cb.GRID_BUFFER], {})):
         with pytest.raises(RuntimeError):
-            _short_sweep(monkeypatch, [1, 1, 1, 1], 5, d=bad, short_early=True)
+            _short_sweep(monkeypatch, [1, 1, 1, 1], 5, d=bad, **kw)
 
 
 def _cyc(x, whole):
@@ -693,13 +703,16 @@ def test_realign_runs_fill_reads_the_early_end_finer(monkeypatch):
 
 def test_a_fill_run_that_ends_before_its_buffer_takes_its_point_as_lost(monkeypatch):
     # a fill run (start, a point near the early limit, a buffer cycle): the ring stalled after the
-    # point, so the record holds two of three cycles; sweep accepts it only with short_any, and
-    # mark_unreadable with early_loss then take the point as lost (its buffer never came)
+    # point, so the record holds two of three cycles; sweep accepts it with short_any, or with
+    # short_early (the buffer after a point aimed beyond -100 ps, as at the narrow plan's end),
+    # not with short_after_loss alone, and mark_unreadable with early_loss then take the point
+    # as lost (its buffer never came)
     d = [0.0, -160e-12, cb.GRID_BUFFER]
     with pytest.raises(RuntimeError):
-        _short_sweep(monkeypatch, [1, 1], 3, d=d, short_after_loss=True, short_early=True)
-    c, _, _ = _short_sweep(monkeypatch, [1, 1], 3, d=d, short_after_loss=True, short_early=True,
-                           short_any=True)
+        _short_sweep(monkeypatch, [1, 1], 3, d=d, short_after_loss=True)
+    c, _, _ = _short_sweep(monkeypatch, [1, 1], 3, d=d, short_after_loss=True, short_early=True)
+    assert c["placed"] == 3 and c["x"].size == 2
+    c, _, _ = _short_sweep(monkeypatch, [1, 1], 3, d=d, short_after_loss=True, short_any=True)
     assert c["placed"] == 3 and c["x"].size == 2
     c = _cyc([1.5, -158], [1, 1])
     out = cb.early_loss(cb.mark_unreadable(c, np.array(d), 1.0e-9), np.array(d), 1.0e-9)
