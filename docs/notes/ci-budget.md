@@ -516,7 +516,8 @@ first `* this point:` line says what it runs):
 - The two seeks at the capture VCTRL -+ 10 mV for the loaded K_T (seek_kt_lo, seek_kt_hi, 10 to 20 s
   a point) are left out at every model point: that K_T was a diagnostic beside the loop's K_T (the
   ring alone's points scaled by the loads' factor), which no figure reads.
-- KLU (`.options klu`) in the capture and seek decks (capture_bench.cap_body), never in a noise run.
+- KLU (`.options klu`) in the capture and seek decks (capture_bench.cap_body), never in a noise run
+  (taken back in dda988c: the clean-clone CI run of 545b9c8, below).
   The same deck with and without it, run side by side on two cores (the decks of the tt, N = 10
   point below, schematic blocks and the ring's extraction): the early run 78.3 s without, 74.7 s
   with; the late run 44.5 and 41.8 s (about 5 % less; one at a time on the loaded machine the seek
@@ -591,3 +592,26 @@ the fallback of 200 CPU-minutes stay missed; the whole CI was not run here.
 Not done: KLU in the ring-alone decks (band search, lock pair: about 20 s a point) and in the noise
 runs' transients, unchecked; the noise runs and the trim run left out of fault-model-row's copy (the
 bench cannot tell a fault's copy from the specification's run).
+
+## The clean-clone CI run of 545b9c8 (22 Dec): two failures of the cuts
+
+The first whole CI without the run cache (545b9c8: the cuts above, the enable retimer, the PFD's
+self-timed set pulses, the noise runs' third cut, fault-model-row on relock_phase; the same 8-core
+AMD EPYC, nothing else running) ended its spec check in 1978 s with signoff/ibrim.toml's spec at
+ERROR (20 of 26 items passed), and was stopped in its faults. What failed, and the fix (dda988c):
+- **bandwidth: 5 of 18 runs gave no value**, at narrow-plan points (tt, -40 C, N = 8 among them):
+  "capture runs: realign_early0: 12 cycles measured, 13 placed". The narrow early run ends on the
+  buffer cycle after its point aimed at -187 ps, beyond the early limit of capture at most of these
+  points; the ring stalled after that point, the record ended before the buffer's replaced edge,
+  and sweep() refused a record short by a cycle aimed late. The full plan ends on its outermost
+  early point, so it never met this. Fix: a record may lack that last buffer cycle when the point
+  before it was aimed beyond EARLY_UNREAD_AIM (-100 ps), as a fill run may; mark_unreadable pads it
+  and early_loss then takes the point as lost (tests/test_capture.py, both orders of the rule's
+  cases). No other missing cycle is accepted.
+- **relock, relock_frequency, relock_phase: 1 of 6 runs gave no value**, at ss, -40 C, N = 10 after
+  standby: the seek deck's operating point failed with KLU ("timestep too small", node ref), where
+  the default solver had converged at every point of every CI run before. Fix: KLU taken out of the
+  capture and seek decks (it saved about 5 % there).
+- The other rows read as before: lock 3.94 ps (ff), lock_hold 1.00 ps (tt), spur -46.16 dBc (ff),
+  power 2.08 mW (tt), static_phase_error met, cold_lock and jitter met, model_agreement 27.90 % at ff
+  (missed, pending), peaking out of reach.
