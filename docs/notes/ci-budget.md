@@ -612,6 +612,7 @@ ERROR (20 of 26 items passed), and was stopped in its faults. What failed, and t
   standby: the seek deck's operating point failed with KLU ("timestep too small", node ref), where
   the default solver had converged at every point of every CI run before. Fix: KLU taken out of the
   capture and seek decks (it saved about 5 % there).
-- The other rows read as before: lock 3.94 ps (ff), lock_hold 1.00 ps (tt), spur -46.16 dBc (ff),
-  power 2.08 mW (tt), static_phase_error met, cold_lock and jitter met, model_agreement 27.90 % at ff
-  (missed, pending), peaking out of reach.
+- Of the other items, as read in that run's log before it was stopped: 20 passed; peaking errored
+  as before (the locked out_of_reach record read as file paths); model_agreement missed at 27.898 %
+  (ff; 3 values from 8.77); spur -46.16 dBc at ff (-48.73 to -46.16) and jitter 0.6776 ps at ss
+  (0.5587 to 0.6776). The run's folder was removed by the next run's clone.
