@@ -280,7 +280,7 @@ Cout out 0 10f
 {div_loads}
 Cown own 0 2f
 Crefm refm 0 2f
-.options method=trap rshunt=1e12 gminsteps=0"""
+.options method=trap rshunt=1e12"""
 DIV_EST = """Cdiv div 0 8f
 Crefd refd 0 8f"""
 # realign_runs with a pump code: the PFD on the counter's REFD and DIV (EN: the ring's and the
@@ -312,11 +312,13 @@ Cw_ibias ibias 0 5f"""
 # No KLU here: with it (about 5 % less CPU on these decks) the seek's operating point failed at
 # ss, -40 C, N = 10 after standby ("timestep too small", node ref) in the clean-clone CI run of
 # 545b9c8 (22 Dec), where the default solver had converged at every point.
-# gminsteps=0: the operating point goes from Newton's first tries straight to source stepping,
-# where ngspice ends up anyway after both its gmin steppings fail on this deck (about 2,400
-# Newton iterations, 5 s of CPU a run, against about 200 and 0.4 s; the same node voltages
-# within 0.1 nV at tt, and every seek and capture deck of a CI run's 33 model points converged
-# in at most 326 iterations, 20 Dec)
+# ngspice's own operating-point sequence (gmin stepping, then source stepping). Until 22 Dec these
+# decks set gminsteps=0 (straight to source stepping, cheaper on the decks of 20 Dec); with the
+# enable retimer on REF and the PFD's self-timed set pulses, the transient's operating point
+# then failed ("timestep too small", node ref) in the early run at tt, -40 C, N = 10 and ss,
+# -40 C, N = 8 and 10 in the clean-clone CI run of dda988c, and a 3 ns run of those decks
+# converges with the default sequence (about 2.5 s for the operating point with the models'
+# load, the same as with gminsteps=0 and KLU).
 
 
 def _error(sp):
