@@ -616,3 +616,18 @@ ERROR (20 of 26 items passed), and was stopped in its faults. What failed, and t
   as before (the locked out_of_reach record read as file paths); model_agreement missed at 27.898 %
   (ff; 3 values from 8.77); spur -46.16 dBc at ff (-48.73 to -46.16) and jitter 0.6776 ps at ss
   (0.5587 to 0.6776). The run's folder was removed by the next run's clone.
+
+## The clean-clone CI run of dda988c (22 Dec): the capture decks' operating point
+
+With KLU out of the capture and seek decks, the early run's transient operating point failed
+("Transient op failed, timestep too small ... trouble with node ref") at tt, -40 C, N = 10 and at
+ss, -40 C, N = 8 and 10 (narrow-plan points, the decks that hold the PFD, the sampler, the bias and
+the pump beside ring and counter). The run was stopped in its spec check. Cause: the decks' option
+gminsteps=0 (straight to source stepping, chosen on 20 Dec because ngspice's gmin stepping failed
+there first and cost about 5 s a run) no longer converges on these decks with the enable retimer on
+REF and the PFD's self-timed set pulses. On the failing tt deck, cut to 3 ns (ngspice -b with
+signoff's start-up file, one thread): gminsteps=0 failed (10.5 s), ngspice's own sequence
+converged (4.2 s in all, the operating point about 2.5 s with the models' load), gminsteps=0 with
+KLU converged (3.8 s); the two ss decks converged with ngspice's own sequence. KLU had already
+failed the seek at ss, -40 C after standby (above), so the fix (06a487d) is ngspice's own
+operating-point sequence in every capture and seek deck.
