@@ -84,9 +84,9 @@ and in tb/README.md.
 ## Results
 
 Every row of the specification, as the sign-off run of this release judges it: `signoff run
-signoff/ibrim.toml` in CI (`bash .ci/run`) on a clean clone of commit 0afe403 (SIGNOFF OPEN, 24
+signoff/ibrim.toml` in CI (`bash .ci/run`) on a clean clone of commit 06a487d (SIGNOFF OPEN, 24
 of 26 spec items passed, faults 3 of 3; signoff/ibrim_ring.toml SIGNOFF PASS; the whole
-`.ci/run`, with signoff/ibrim_ring.toml, 48.6 minutes on 8 cores and 285.8 minutes of CPU;
+`.ci/run`, with signoff/ibrim_ring.toml, 48.0 minutes on 8 cores and 280.6 minutes of CPU;
 docs/notes/ci-budget.md). Source: "schematic, ring extracted" = transistor netlists, the eight
 schematic cells with their wire-load estimates and the drawn ring's extraction (capacitance only)
 in place of its schematic (signoff's own status words read "on the schematic" for such a run);
@@ -99,11 +99,8 @@ drawn). The transistor loop starts with the pump settled, as the logic's PUMP_PR
 EN as the logic's ring_en flop puts it, a clock-to-Q after a REF rising edge, which the select
 counter's enable retimer passes in REF's low half, so that the parked ring starts from the next
 REF edge (the note The loop started as the logic's flops start it: the enable retimer; the
-figures in this table are from the run of 0afe403, with the earlier start, EN 1 ns before the
-first REF edge; with the new start the loop bench, `signoff sim signoff/ibrim.toml loop --corner
-C -j 1` of 22 Dec, read lock_error 5.81 / 1.07 / 4.26 ps, lock_hold 1.02 / 0.26 / 1.20 ps, spur
--47.25 / -49.18 / -45.33 dBc and power 2.080 / 1.979 / 2.534 mW at tt / ss / ff, no cycle
-lost), and with CKEN (clk_en) high from its operating point, as
+figures in this table are from the run of 06a487d, with that start), and with CKEN (clk_en)
+high from its operating point, as
 once locked, so that CLKOUT runs from the ring's first cycle. The model bench prints the loop gain beta at each point with
 the window of beta in which peaking_db is at most 1 dB and bw_mhz within 1 to 8 MHz at that
 point's rho and mu (pump_code, loop_beta, beta_window_lo and _hi, realign_mu); `make datasheet`
@@ -114,22 +111,22 @@ tabulates them by point (docs/datasheet.md, from this run).
 | Output covered, slowest band, slow end (ring bench) | <= 600 MHz | 512.8 MHz | extracted layout | ff, -40 C (14.5 % margin) | met |
 | Output covered, fastest band, fast end (ring bench) | >= 1000 MHz | 1036.8 MHz | extracted layout | ss, 125 C (3.7 % margin) | met |
 | Adjacent bands overlap (ring bench) | >= 10 % | 54.0 % | extracted layout | ss, -40 C | met |
-| Static phase error after trim, under mismatch (pfd bench, at the loop's band and VCTRL) | <= 20 ps | 18.85 ps | schematic, ring extracted; 10 mismatch samples a corner | ff sample 2 (tt 3.05 to 18.16, ss 3.58 to 15.74, ff 2.34 to 18.85; 30 of 30 samples calibrate) | met |
-| Lock at typical (transistor loop) | <= 30 ps | 5.84 ps | schematic, ring extracted | tt | met |
-| Lock, every corner (transistor loop) | <= 30 ps | 5.84 ps | schematic, ring extracted | tt (ss 1.12, ff 4.52) | met |
-| Lock held, spread of the last 10 errors (transistor loop) | <= 5 ps | 1.37 ps | schematic, ring extracted | ff (tt 1.16, ss 0.32) | met |
-| Reference spur at 1.0 GHz (transistor loop) | <= -32 dBc | -45.10 dBc | schematic, ring extracted | ff (tt -47.39, ss -49.26) | met |
-| Reference spur, stretch | <= -35 dBc | -45.10 dBc | schematic, ring extracted | ff | met (stretch) |
-| Power at typical, 1.0 GHz (transistor loop) | <= 12 mW | 2.08 mW | schematic, ring extracted | tt | met |
-| Loop bandwidth, every corner and ratio (model) | 1 to 8 MHz | 1.83 to 3.98 MHz | model (the loop gain from the delivered charge) | 1.83 at ss, 125 C, N = 6 (on band 4, which the logic's search picked in this run: 570.2 MHz at the preset against band 3's 650.7; the CI run of 9d7e768 had it on band 3 at 2.83 MHz); 3.98 at ss, -40 C, N = 10 | met |
-| Peaking of the output's jitter transfer (model) | <= 1 dB | 23.92 dB | model | ff, 125 C, N = 6 (13 of 18 points outside: ff 4.52 to 23.92, tt 1.22 to 5.85; ss 0.49 to 0.87 within at five points, 1.56 at 125 C, N = 6) | missed; out of reach in the specified ring (docs/notes/peaking-reach.md) |
-| Integrated random jitter 1 to 50 MHz (model estimate) | <= 8 ps rms | 0.69 ps | model estimate, with rho and mu and the PFD's both-on time read at each corner, and the trim's probe at lock added in power (rj_trim_ps 0.37 / 0.22 / 0.11 ps at ss / tt / ff, its largest line -59.98 / -64.74 / -70.87 dBc at 91.9 or 183.8 kHz) | ss (tt 0.60, ff 0.56; the noise alone 0.58, 0.56, 0.55) | met |
-| Random jitter, stretch (model estimate) | <= 5 ps rms | 0.69 ps | model estimate | ss | met (stretch) |
+| Static phase error after trim, under mismatch (pfd bench, at the loop's band and VCTRL) | <= 20 ps | 17.60 ps | schematic, ring extracted; 10 mismatch samples a corner | ff sample 3 (tt 2.13 to 16.58, ss 0.77 to 15.94, ff 3.37 to 17.60) | met |
+| Lock at typical (transistor loop) | <= 30 ps | 1.40 ps | schematic, ring extracted | tt | met |
+| Lock, every corner (transistor loop) | <= 30 ps | 3.94 ps | schematic, ring extracted | ff (tt 1.40, ss 0.76) | met |
+| Lock held, spread of the last 10 errors (transistor loop) | <= 5 ps | 1.00 ps | schematic, ring extracted | tt (ss 0.23, ff 0.99) | met |
+| Reference spur at 1.0 GHz (transistor loop) | <= -32 dBc | -46.16 dBc | schematic, ring extracted | ff (tt -48.41, ss -48.73) | met |
+| Reference spur, stretch | <= -35 dBc | -46.16 dBc | schematic, ring extracted | ff | met (stretch) |
+| Power at typical, 1.0 GHz (transistor loop) | <= 12 mW | 2.08 mW | schematic, ring extracted | tt (2.0846) | met |
+| Loop bandwidth, every corner and ratio (model) | 1 to 8 MHz | 2.00 to 4.12 MHz | model (the loop gain from the delivered charge) | 2.00 at ss, -40 C, N = 6; 4.12 at ss, -40 C, N = 10 (ss, 125 C, N = 6 on band 3 in this run, 2.91 MHz) | met |
+| Peaking of the output's jitter transfer (model) | <= 1 dB | 24.47 dB | model | ff, 125 C, N = 6 (13 of 18 points outside: ff 4.58 to 24.47, tt 1.24 to 5.93; ss 0.51 to 0.89 within at five points, 1.46 at 125 C, N = 6) | missed; out of reach in the specified ring (docs/notes/peaking-reach.md) |
+| Integrated random jitter 1 to 50 MHz (model estimate) | <= 8 ps rms | 0.68 ps | model estimate, with rho and mu and the PFD's both-on time read at each corner, and the trim's probe at lock added in power (rj_trim_ps 0.37 / 0.22 / 0.10 ps at ss / tt / ff, its largest line -60.06 / -64.52 / -71.44 dBc) | ss (tt 0.59, ff 0.56; the noise alone 0.57, 0.55, 0.55) | met |
+| Random jitter, stretch (model estimate) | <= 5 ps rms | 0.68 ps | model estimate | ss | met (stretch) |
 | Cold lock, band search and trim included (model) | <= 15 us | 11.23 us | the RTL (Icarus) closed around the model on the point's measured plant, with the trim run's pump zeros and sampler decision (pfd bench's deck, without mismatch) | ss, N = 10 (the other eight 9.85: the RTL's sequence of 982 cycles, the pump's prep in it) | met |
-| Relock after 100 us of standby (model) | <= 1 us | 0.39 us | model, settling at the pump's zero of the two trim codes about the sampler's zero (the hold's code is one of them), the pump's prep of 0.25 us counted | tt and ff, 125 C (the other four 0.30 to 0.35 us) | met |
-| Frequency error 1 us after standby (model) | <= 1 % | 0.069 % | model | tt, 125 C (others 0.027 to 0.065 %) | met |
-| Phase error 1 us after standby (model) | <= 30 ps | 6.61 ps | model, the pump's zero and the trim's two codes in | tt, 125 C (others 2.63 to 6.36 ps) | met |
-| Model against the transistor loop, late and early phase steps (the largest of each step's whole response and its settling) | <= 20 % | 32.19 % | model and transistor loop (agreement bench) | tt, the early step's settling; ff 26.91 % (the late step's settling), ss 8.70 %; every whole response within 20 % | missed |
+| Relock after 100 us of standby (model) | <= 1 us | 0.40 us | model, settling at the pump's zero of the two trim codes about the sampler's zero (the hold's code is one of them), the pump's prep of 0.25 us and the enable retimer's cycle counted | tt, 125 C (the other five 0.32 to 0.39 us) | met |
+| Frequency error 1 us after standby (model) | <= 1 % | 0.063 % | model | ff, -40 C (others 0.033 to 0.062 %) | met |
+| Phase error 1 us after standby (model) | <= 30 ps | 6.17 ps | model, the pump's zero and the trim's two codes in | ff, -40 C (others 3.25 to 5.93 ps) | met |
+| Model against the transistor loop, late and early phase steps (the largest of each step's whole response and its settling) | <= 20 % | 27.90 % | model and transistor loop (agreement bench) | ff, the late step's settling (its early settling 27.14 %); tt 27.78 % (the early step's settling), ss 8.77 %; every whole response within 20 % (4.6 to 10.0 %) | missed |
 | Logic bench failures / cases / unknowns after reset | 0 / >= 6 / 0 | 0 / 21 / 0 | RTL (Icarus, cocotb, against the model) | - | met |
 | Logic flow: violations after detailed routing | 0 | 0 | stock OpenROAD flow (flow/run_flow.py) | - | met |
 | Logic flow: derate, read back from the flow's timing | >= 5 % | 5 % | stock OpenROAD flow | late and early, cell and net delays | met |
@@ -356,8 +353,9 @@ On a fresh machine of this kind (ngspice, the ihp-sg13g2 kit under $PDK_ROOT, Ic
   lvs and pex of the drawn ring, the ring bench's fast end, benches/ring_high.sp, on its
   extraction, and the planted layout bug). The
   targets install the Python packages they use (numpy, scipy, matplotlib, pytest, cocotb, from
-  PyPI); `.ci/run` calls `make test`. The whole of it took 48.6 minutes on 8 cores and
-  285.8 minutes of CPU (user plus sys) for 0afe403 (42.9 and 254.0 for 9d7e768, 58.0 and 338.0 for ef3be2c, 74.6 and 387.1
+  PyPI); `.ci/run` calls `make test`. The whole of it took 48.0 minutes on 8 cores and
+  280.6 minutes of CPU (user plus sys) for 06a487d, with no run cache (48.6 and 285.8 for 0afe403
+  with it, 42.9 and 254.0 for 9d7e768, 58.0 and 338.0 for ef3be2c, 74.6 and 387.1
   for 7cf69cb, 34.9 and 223.6 for a3739ae). The aims are 30 minutes and 150 CPU-minutes, missed
   (docs/notes/ci-budget.md; signoff/pending, ci-cpu).
 - `make sweep-standby` runs the long standby and drift sweep (benches/sweep_standby.py, the
@@ -371,7 +369,7 @@ On a fresh machine of this kind (ngspice, the ihp-sg13g2 kit under $PDK_ROOT, Ic
 - `make datasheet [RUN=build/signoff/ibrim]` writes docs/datasheet.md from a whole `signoff run
   signoff/ibrim.toml` (its spec/table.md and spec/values.csv) and signoff/ibrim_ring.toml's run
   (docs/datasheet.py); it simulates nothing, and a missing or garbled input fails. The committed
-  docs/datasheet.md was written from the clean-clone CI run of 0afe403 (its build/signoff folders
+  docs/datasheet.md was written from the clean-clone CI run of 06a487d (its build/signoff folders
   copied into the tree).
 
 ## Sign-off

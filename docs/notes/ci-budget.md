@@ -631,3 +631,13 @@ converged (4.2 s in all, the operating point about 2.5 s with the models' load),
 KLU converged (3.8 s); the two ss decks converged with ngspice's own sequence. KLU had already
 failed the seek at ss, -40 C after standby (above), so the fix (06a487d) is ngspice's own
 operating-point sequence in every capture and seek deck.
+
+## The clean-clone CI run of 06a487d (22 Dec)
+
+The same 8-core AMD EPYC, nothing else running, empty HOME, CI=true: exit 0, signoff/ibrim.toml
+SIGNOFF OPEN (spec 24 of 26, faults 3 of 3), signoff/ibrim_ring.toml SIGNOFF PASS, **48.0 minutes
+on 8 cores and 280.6 CPU-minutes** (user 278.7, sys 2.0); the spec check 2088 s (34.8 minutes),
+the faults 680 s (11.3 minutes, fault-model-row on the six relock points). Against 0afe403's 48.6
+and 285.8 with the run cache: about the same, now with every point simulating what it reports.
+Not split run by run. The CPU aim of 150 and the fallback of 200 CPU-minutes are still missed;
+the wall time is within 60.
