@@ -25,8 +25,6 @@ import argparse
 import math
 import os
 import re
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -54,7 +52,8 @@ TRANSIENTS = ("prerun", "reference", "kicks")
 
 
 class Spice(mb.Spice):
-    """The model bench's runner without its run cache, timing every run."""
+    """The model bench's runner (it keeps no run cache and times every run), with KLU optional in
+    the transient decks."""
 
     klu = False
 
@@ -63,21 +62,10 @@ class Spice(mb.Spice):
             if ".options method=trap" not in text:
                 raise SystemExit(f"{name}: no '.options method=trap' line to add klu to")
             text = text.replace(".options method=trap", ".options method=trap klu", 1)
-        deck = self.dir / f"{name}.sp"
-        deck.write_text(text)
-        self.runs += 1
-        r0 = resource.getrusage(resource.RUSAGE_CHILDREN)
-        p = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.dir, capture_output=True,
-                           text=True)
-        r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.cpu[name] = self.cpu.get(name, 0.0) + (r1.ru_utime + r1.ru_stime
-                                                    - r0.ru_utime - r0.ru_stime)
-        log = p.stdout + p.stderr
-        (self.dir / f"{name}.log").write_text(log)
-        if p.returncode != 0:
-            raise SystemExit(f"ngspice {name}: exit {p.returncode} (see {self.dir}/{name}.log)")
-        return log
-
+        try:
+            return super().ngspice(name, text)
+        except mb.BenchError as exc:
+            raise SystemExit(str(exc)) from None
 
 def point(folder):
     """(figures, band, v_lock, pump body) of a noise point's folder."""
