@@ -6,6 +6,9 @@ STANDBY ?= 100e-6
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PIP_PKGS := numpy scipy matplotlib pytest cocotb
+# The drawn ring, which every bench simulates extracted, and what it is drawn from (`make layout`)
+RING_GDS := build/layout/ibrim_ring.gds
+RING_LAYOUT_SOURCES := layout/ibrim_ring.py cells/ibrim_ring.sp
 
 .PHONY: all help deps loop test blocks model agreement wake layout datasheet sweep-standby
 
@@ -53,7 +56,7 @@ deps: build/.deps
 # signoff sim exits non-zero when a row is missed: the plot is still drawn from what the run left,
 # the rows are printed, and make then exits with the run's status.
 LOOP_RUN := build/signoff/ibrim.sim.loop/spec/loop/$(CORNER)
-loop: build/.deps
+loop: build/.deps $(RING_GDS)
 	@echo "make loop: the closed loop at corner $(CORNER), all transistors, 40 reference cycles:"
 	@echo "  one ngspice thread for about 15 to 25 minutes; nothing is printed until it ends"
 	@echo "  (the run's log grows in $(LOOP_RUN)/run.log)."
@@ -72,19 +75,19 @@ test: build/.deps layout
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 # The model bench at one corner and point: block runs of ring, pump, lpf and bias, then the model
-model: build/.deps
+model: build/.deps $(RING_GDS)
 	signoff sim -j 3 signoff/ibrim.toml model --corner $(CORNER) --at ratio=$(RATIO) --at standby=$(STANDBY)
 
 # The model against the transistor loop on a phase step of REF, at one corner (N = 10): the model
 # bench's block runs, a launch run and the step run of the loop deck; about 7 minutes of one thread
-agreement: build/.deps
+agreement: build/.deps $(RING_GDS)
 	signoff sim signoff/ibrim.toml agreement --corner $(CORNER)
 
 # The model's wake checked once on the transistor loop at one corner (N = 10, 100 us of standby):
 # the model bench's block and capture runs, then the loop deck started parked with VCTRL at its
 # droop and CP at its standby level, 30 reference cycles; about 20 minutes of one thread. Not
 # part of CI (docs/notes/wake-check.md).
-wake: build/.deps
+wake: build/.deps $(RING_GDS)
 	signoff sim signoff/ibrim.toml wake --corner $(CORNER)
 
 # The block benches at one corner (benches/<bench>.sp through their [[bench]] entries), then the
@@ -102,7 +105,7 @@ TEMP_ENDS_tt := -40,125
 TEMP_ENDS_ss := -40
 TEMP_ENDS_ff := 125
 BLOCKS_OUT := build/signoff/blocks/$(CORNER)
-blocks:
+blocks: $(RING_GDS)
 	@echo "make blocks: the block benches at corner $(CORNER), one ngspice thread each (runs in $(BLOCKS_OUT))"
 	@test -n "$(TEMP_ENDS_$(CORNER))" || { echo "make blocks: unknown corner $(CORNER) (tt, ss or ff)"; exit 1; }
 	@rc=0; \
@@ -126,10 +129,15 @@ blocks:
 # The ring's drawn layout (layout/ibrim_ring.py: the kit's PCells through KLayout's Python module)
 # into build/layout/ibrim_ring.gds, which signoff/ibrim_ring.toml judges against cells/ibrim_ring.sp
 # and which every bench of signoff/ibrim.toml simulates extracted. A few seconds of one thread.
+# `make layout` always draws it; every target that simulates the ring depends on the file
+# $(RING_GDS), which make draws first when it is missing or older than the script or the netlist.
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 layout:
 	mkdir -p build/layout
-	$(LAYOUT_PYTHON) layout/ibrim_ring.py cells/ibrim_ring.sp build/layout/ibrim_ring.gds
+	$(LAYOUT_PYTHON) layout/ibrim_ring.py cells/ibrim_ring.sp $(RING_GDS)
+$(RING_GDS): $(RING_LAYOUT_SOURCES)
+	mkdir -p build/layout
+	$(LAYOUT_PYTHON) layout/ibrim_ring.py cells/ibrim_ring.sp $(RING_GDS)
 
 # The datasheet (docs/datasheet.md) from one run of signoff/ibrim.toml, by default the whole
 # `signoff run signoff/ibrim.toml` in build/signoff/ibrim (its spec/table.md and spec/values.csv),
@@ -151,7 +159,7 @@ datasheet:
 # minutes of one thread); make exits non-zero if a run fails.
 SWEEP_OUT := build/sweep-standby
 SWEEP_JOBS ?= 4
-sweep-standby: build/.deps
+sweep-standby: build/.deps $(RING_GDS)
 	@echo "make sweep-standby: the model sweep at tt, ss, ff and -40, 125 C ($(SWEEP_JOBS) points side by side), then one transistor wake"
 	@rc=0; \
 	signoff sim -j $(SWEEP_JOBS) signoff/ibrim.toml sweep_standby --corner tt,ss,ff --at temp=-40,125 \
