@@ -35,9 +35,13 @@ MeasuredPlant.step is one reference cycle k, with the controls that the logic dr
     band search ending) starts the ring parked, as realign_run's start="parked": the reference
     edge before it is a replacement at zero displacement (P = R - x0, m = 0), and the first own
     edge comes startup_excess later than N periods put it.
-  VCTRL: v = v_preset while vc_preset is high (and at the cycle after it); held while the pump
-  is off; there is no clamp (as realign_run: the measured ring extrapolates its outer segments),
-  and a ring frequency that falls to 0 or below raises ValueError.
+  VCTRL: while vc_preset is high, v moves toward v_preset by 1 - exp(-t_ref / preset_tau) of
+  its distance each reference cycle (the lpf's preset, a resistor and a diode on the loop
+  capacitor, settles as one time constant: PRESET_TAU_S below); held while the pump is off;
+  there is no clamp (as realign_run: the measured ring extrapolates its outer segments), and a
+  ring frequency that falls to 0 or below raises ValueError. f_preset was measured at the
+  preset only: a band-search cycle with the ring running while v lies more than PRESET_TOL
+  (1 mV) from v_preset raises ValueError (the plant can't say what the ring counts there).
 
 The trim and the sampler, from the pfd deck's trim run (ibrim.pfd): zeros[T + 16] is the
 DIV - REFD at which the pump's charge is zero at code T (trim_zeros), mid the middle of the
@@ -68,7 +72,8 @@ non-finite or out-of-range one):
   icp_code (0..7), icp_eff (A), c (F), rho, mu, x0 (s), curve_x, curve_e, curve_mx, curve_m (s;
   RealignCurve), capture_lo and capture_hi (s; an unbounded side is the string "-inf" or "inf",
   or a float infinity in a dict built in Python; JSON null is refused, as a missing figure),
-  startup_excess (s), zeros (32 values, s), mid (s), x_q (s).
+  startup_excess (s), zeros (32 values, s), mid (s), x_q (s). Optional: preset_tau (s, the
+  preset's time constant at the corner; PRESET_TAU_S when absent).
 """
 import json
 import math
@@ -80,7 +85,14 @@ from ibrim import model as m
 KEYS = ("n", "t_ref", "v_preset", "f_preset", "band", "ring_v", "ring_f", "icp_code", "icp_eff",
         "c", "rho", "mu", "x0", "curve_x", "curve_e", "curve_mx", "curve_m", "capture_lo",
         "capture_hi", "startup_excess", "zeros", "mid", "x_q")
+OPTIONAL = ("preset_tau",)
 N_ZEROS = m.TRIM_MAX - m.TRIM_MIN + 1
+# The preset's time constant: ibrim_lpf's header gives the lpf bench's settling of VCTRL from
+# 0.3 V to within 1 mV of the preset as 0.57 to 0.81 us over the corners and their temperature
+# ends (0.58 / 0.76 / 0.44 us at tt / ss / ff); taken as one time constant from the slowest,
+# 0.81 us for a step of 0.388 V (ss's preset 0.688 V less 0.3 V) to 1 mV: 0.81 us / ln(388).
+PRESET_TAU_S = 0.81e-6 / math.log(0.388 / 1e-3)
+PRESET_TOL = 1e-3          # V: the band search's counts hold within this of the preset
 
 
 def _number(p, key):
@@ -154,7 +166,7 @@ class MeasuredPlant:
         missing = [k for k in KEYS if k not in params]
         if missing:
             raise ValueError(f"plant: parameters missing: {missing}")
-        extra = [k for k in params if k not in KEYS]
+        extra = [k for k in params if k not in KEYS and k not in OPTIONAL]
         if extra:
             raise ValueError(f"plant: unknown parameters: {extra}")
         p = params
@@ -200,6 +212,8 @@ class MeasuredPlant:
         self.mid = _number(p, "mid")
         self.x_q = _number(p, "x_q")
         self.x_s = self.x_q - (self.mid - self.zeros[16])
+        self.preset_tau = (_positive(p, "preset_tau") if "preset_tau" in p else PRESET_TAU_S)
+        self.k_pre = 1.0 - math.exp(-self.t_ref / self.preset_tau)
         self.params = dict(params)
         # state
         self.v = self.v_preset
@@ -248,8 +262,6 @@ class MeasuredPlant:
         if ctl.ring_en and n != self.n:
             raise ValueError(f"plant: the logic drives N = {n} with the ring on; the plant's "
                              f"figures are for N = {self.n}")
-        if ctl.vc_preset:
-            self.v = self.v_preset
         v = self.v
         # the ring runs once ring_en has passed the enable retimer
         self.en_run = self.en_run + 1 if ctl.ring_en else 0
@@ -259,6 +271,11 @@ class MeasuredPlant:
         if not ring_on:
             f_out = 0.0
         elif ctl.free_run:
+            if abs(v - self.v_preset) > PRESET_TOL:
+                raise ValueError(f"plant: the band search runs the ring on band {ctl.band} at "
+                                 f"VCTRL {v:.4f} V, {abs(v - self.v_preset) * 1e3:.1f} mV off "
+                                 f"the preset {self.v_preset:.4f} V (cycle {self.cycles}): "
+                                 "f_preset holds the preset only")
             if ctl.band not in self.f_preset:
                 raise ValueError(f"plant: the band search drives band {ctl.band}, which the "
                                  f"model bench did not count (f_preset has "
@@ -293,7 +310,7 @@ class MeasuredPlant:
             self.early = self.early_of(x)
             f_out = self.n / self.t_ref
         if ctl.vc_preset:
-            v_next = self.v_preset
+            v_next = v + (self.v_preset - v) * self.k_pre
         elif closed and ctl.pump_en:
             if ctl.icp != self.icp_code:
                 raise ValueError(f"plant: the pump runs at code {ctl.icp}; icp_eff was measured "

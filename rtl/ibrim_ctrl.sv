@@ -283,6 +283,43 @@ module ibrim_edge_counter #(
   assign count = gray2bin(gray_s2);
 endmodule
 
+// The lost-reference watchdog, in the div32 domain (it needs no clk_ref): a toggle that the clk_ref
+// domain flips every REFWD_DIV reference cycles crosses into div32 through two flops; ref_lost
+// rises when REFWD_MAX div32 rising edges have passed with no change of it, and falls when the
+// clk_ref domain acknowledges it (clr high, an asynchronous clear: the clk_ref domain sees
+// ref_lost through its own two flops once the reference is back). Every flop is reset by rst_n
+// directly (asynchronous), as the edge counter.
+module ibrim_ref_watch #(
+    parameter int MAXC = 12
+) (
+    input  logic div32,
+    input  logic rst_n,
+    input  logic tog,        // from the clk_ref domain
+    input  logic clr,        // from the clk_ref domain: the loss was seen
+    output logic ref_lost
+);
+  logic t1, t2, t3;
+  logic [4:0] wd;
+  logic wd_rst_n;
+  assign wd_rst_n = rst_n && !clr;
+  always_ff @(posedge div32 or negedge wd_rst_n)
+    if (!wd_rst_n) begin
+      t1       <= 1'b0;
+      t2       <= 1'b0;
+      t3       <= 1'b0;
+      wd       <= '0;
+      ref_lost <= 1'b0;
+    end else begin
+      t1 <= tog;
+      t2 <= t1;
+      t3 <= t2;
+      if (t2 != t3) wd <= '0;
+      else if (wd != 5'(MAXC)) wd <= wd + 5'd1;
+      if (t2 != t3) ref_lost <= 1'b0;
+      else if (wd == 5'(MAXC - 1)) ref_lost <= 1'b1;
+    end
+endmodule
+
 module ibrim_ctrl (
     input  logic       clk_ref,
     input  logic       rst_n,
@@ -310,14 +347,15 @@ module ibrim_ctrl (
   // ---- states
   localparam logic [3:0] S_RESET = 4'd0, S_BAND = 4'd1, S_SETTLE = 4'd2, S_TRIM = 4'd3,
                          S_LOCKDET = 4'd4, S_LOCKED = 4'd5, S_STANDBY = 4'd6, S_FAIL = 4'd7,
-                         S_PREP = 4'd8;
+                         S_PREP = 4'd8, S_PRESET = 4'd9;
   // ---- where PUMP_PREP goes when it ends
   localparam logic P_SETTLE = 1'b0, P_WAKE = 1'b1;
   // ---- causes of a failure (FAIL_CAUSE)
   localparam logic [2:0] F_NONE = 3'd0, F_BAND = 3'd1, F_TRIM = 3'd2, F_TIMEOUT = 3'd3,
-                         F_LOL = 3'd4;
+                         F_LOL = 3'd4, F_STATE = 3'd5;
   // ---- waits, in reference cycles
   localparam int RST_CYC = 4;
+  localparam int PRESET_CYC = 96;     // PRESET_WAIT: the ring parked, VCTRL on its preset
   localparam int BS_WAIT = 8;
   localparam int BS_WIN = 128;
   localparam int BS_DEC = 1;          // the window's count registered before the band decision
@@ -335,6 +373,8 @@ module ibrim_ctrl (
   localparam int CAL_TRIES = 2;
   localparam int RECAL_MAX = 3;       // lol recalibrations before FAIL, unless a lock held
   localparam int LOCK_CLR = 65536;    // cycles of a held lock that clear the recalibrations
+  localparam int REFWD_DIV = 8;       // lost reference: the watchdog's toggle flips every 8 cycles
+  localparam int REFWD_MAX = 12;      // div32 edges with no flip that are a lost reference
   // ---- pump current per ratio: [8:6] N = 10, [5:3] N = 8, [2:0] N = 6; chosen by the model bench
   // (bw of 1 to 8 MHz at tt, ss, ff, -40 and 125 C; N = 8 misses 1 MHz at ss, -40 C with any code)
   localparam logic [8:0] ICP_TABLE = {3'd2, 3'd3, 3'd2};
@@ -348,7 +388,7 @@ module ibrim_ctrl (
   localparam logic [3:0] A_CTRL = 4'h0, A_BAND = 4'h1, A_RATIO = 4'h2, A_ICP = 4'h3,
                          A_TRIM = 4'h4, A_STATUS = 4'h5, A_BAND_FOUND = 4'h6,
                          A_TRIM_FOUND = 4'h7, A_COUNT = 4'h8, A_TRIM_NOW = 4'h9,
-                         A_LOL_COUNT = 4'hA, A_FAIL_CAUSE = 4'hB;
+                         A_LOL_COUNT = 4'hA, A_FAIL_CAUSE = 4'hB, A_EVENTS = 4'hC;
 
   // ---- reset release
   logic [1:0] rst_pipe;
@@ -368,6 +408,27 @@ module ibrim_ctrl (
   ibrim_edge_counter #(.W(8)) u_cnt (
       .div32(div32), .rst_n(rst_n), .clk_ref(clk_ref), .rst_ref_n(rst_i_n), .count(cnt_now)
   );
+
+  // ---- lost reference: the watchdog's toggle and its acknowledgement (clk_ref domain)
+  logic [2:0] wd_div;
+  logic wd_tog, wd_clr, ref_lost, ref_lost_s, ref_lost_q, ref_lost_rise, ref_lost_st;
+  always_ff @(posedge clk_ref or negedge rst_i_n)
+    if (!rst_i_n) begin
+      wd_div     <= '0;
+      wd_tog     <= 1'b0;
+      wd_clr     <= 1'b0;
+      ref_lost_q <= 1'b0;
+    end else begin
+      wd_div <= wd_div + 3'd1;
+      if (wd_div == 3'(REFWD_DIV - 1)) wd_tog <= !wd_tog;
+      wd_clr     <= ref_lost_s;
+      ref_lost_q <= ref_lost_s;
+    end
+  ibrim_ref_watch #(.MAXC(REFWD_MAX)) u_refwd (
+      .div32(div32), .rst_n(rst_n), .tog(wd_tog), .clr(wd_clr), .ref_lost(ref_lost)
+  );
+  ibrim_sync2 u_sync_lost (.clk(clk_ref), .rst_n(rst_i_n), .d(ref_lost), .q(ref_lost_s));
+  assign ref_lost_rise = ref_lost_s && !ref_lost_q;
 
   // ---- register block
   logic band_ovr, trim_ovr, icp_ovr, restart_req;
@@ -389,6 +450,8 @@ module ibrim_ctrl (
   assign w_lolcnt = reg_we && (reg_addr == A_LOL_COUNT);
   assign w1c_lol  = w_status && reg_wdata[1];
   assign w1c_fail = w_status && reg_wdata[2];
+  logic w1c_ref;
+  assign w1c_ref  = reg_we && (reg_addr == A_EVENTS) && reg_wdata[0];
 
   always_ff @(posedge clk_ref or negedge rst_i_n)
     if (!rst_i_n) begin
@@ -481,6 +544,7 @@ module ibrim_ctrl (
   logic       pforce;        // the first probe after a relock comes at the next update
   logic       hret, hret_up; // the last probe from h returned (no move since), and its side
   logic       hcen;          // probes on both sides of h came back in a row: the zero is at h
+  logic       pnow;          // the probe under way was made at once, on a vote against s
   logic       wake_hold;     // lock detection after a wake from LOCKED: the hold's rule first
   logic       was_locked;    // STANDBY was entered from the hold (LOCKED, or its wake)
   logic       prep_to;       // PUMP_PREP's next state: P_SETTLE or P_WAKE
@@ -558,6 +622,7 @@ module ibrim_ctrl (
   // the hold's update (LOCKED, at bg_upd): next held code, s, probe, trim and loss of lock
   logic [4:0] hd_h, hd_trim, hd_pcnt, hd_p, hd_pp;
   logic       hd_sup, hd_sdn, hd_probing, hd_lol, hd_vs, hd_vop, hd_ret, hd_ret_up, hd_cen;
+  logic       hd_pnow;
   logic [2:0] hd_walk;
   logic       h_top, h_bot, p_top, p_bot;
   always_comb begin
@@ -580,6 +645,7 @@ module ibrim_ctrl (
     hd_ret     = hret;
     hd_ret_up  = hret_up;
     hd_cen     = hcen;
+    hd_pnow    = pnow;
     if (!probing) begin
       if (hd_vop && hcen) begin
         // both neighbours of h came back: the zero lies at h, and a vote against s is the
@@ -598,6 +664,7 @@ module ibrim_ctrl (
           hd_probing = 1'b1;
           hd_pcnt    = '0;
           hd_walk    = '0;
+          hd_pnow    = hd_vop;
         end
       end else if (!s_up && !s_dn && !bg_tie) begin
         // a first direction at h: s takes it, and it is the first of PROBE_PER
@@ -612,6 +679,7 @@ module ibrim_ctrl (
             hd_probing = 1'b1;
             hd_pcnt    = '0;
             hd_walk    = '0;
+            hd_pnow    = 1'b0;
           end
         end else hd_pcnt = pcnt + 5'd1;
       end
@@ -625,14 +693,18 @@ module ibrim_ctrl (
         hd_walk    = '0;
         hd_ret     = 1'b1;
         hd_ret_up  = s_up;
+        hd_pnow    = 1'b0;
         if (hret && (hret_up != s_up)) hd_cen = 1'b1;
       end else if (hd_vs) begin
         // onward: the zero moved; the probe code is held and the next probe follows at once
+        // (a gross loss: onward from a probe made at once on a vote against s, the zero moved
+        // past a code within two updates, far beyond a drift: lol at once)
         hd_h    = hd_p;
         hd_walk = walk + 3'd1;
         hd_ret  = 1'b0;
         hd_cen  = 1'b0;
-        if (walk + 3'd1 >= 3'(WALK_LOL) || (s_up && p_top) || (s_dn && p_bot)) hd_lol = 1'b1;
+        if (pnow || walk + 3'd1 >= 3'(WALK_LOL) || (s_up && p_top) || (s_dn && p_bot))
+          hd_lol = 1'b1;
         else hd_trim = hd_pp;
       end else begin
         // a tie at the probe code: it is the held code
@@ -644,6 +716,7 @@ module ibrim_ctrl (
         hd_walk    = '0;
         hd_ret     = 1'b0;
         hd_cen     = 1'b0;
+        hd_pnow    = 1'b0;
       end
     end
   end
@@ -651,7 +724,7 @@ module ibrim_ctrl (
   // a new calibration: the overrides and the ratio are captured; with the band override on it
   // starts at PUMP_PREP (no search, no preset)
   task automatic go_band();
-    state      <= band_ovr ? S_PREP : S_BAND;
+    state      <= band_ovr ? S_PREP : S_PRESET;
     prep_to    <= P_SETTLE;
     prep_pre   <= 1'b0;
     tmr        <= '0;
@@ -732,6 +805,7 @@ module ibrim_ctrl (
   task automatic go_fail(input logic [2:0] cause);
     state      <= S_FAIL;
     tmr        <= '0;
+    probing    <= 1'b0;
     lock_q     <= 1'b0;
     clk_en_q   <= 1'b0;
     cal_fail_q <= 1'b1;
@@ -797,6 +871,8 @@ module ibrim_ctrl (
       hret        <= 1'b0;
       hret_up     <= 1'b0;
       hcen        <= 1'b0;
+      pnow        <= 1'b0;
+      ref_lost_st <= 1'b0;
       wake_hold   <= 1'b0;
       was_locked  <= 1'b0;
       prep_to     <= P_SETTLE;
@@ -815,7 +891,12 @@ module ibrim_ctrl (
       clk_en_q <= (state == S_LOCKED) && lock_q;
       // sticky status: cleared by a write of 1 (a new event in the same cycle sets it again)
       if (w1c_lol) lol_q <= 1'b0;
-      if (w1c_fail) cal_fail_q <= 1'b0;
+      if (w1c_fail) begin
+        cal_fail_q <= 1'b0;
+        fail_cause <= F_NONE;
+      end
+      if (w1c_ref) ref_lost_st <= 1'b0;
+      if (ref_lost_rise) ref_lost_st <= 1'b1;
       if (w_lolcnt) lol_cnt <= '0;
       // a ratio write: the clock to the spine stops now, before the ratio reaches the pins
       if (w_ratio) clk_en_q <= 1'b0;
@@ -837,8 +918,18 @@ module ibrim_ctrl (
         tmr        <= '0;
         lock_q     <= 1'b0;
         clk_en_q   <= 1'b0;
-        was_locked <= (state == S_LOCKED) || (state == S_LOCKDET && wake_hold);
-      end else if (state != S_RESET && restart_req) begin
+        // the hold's history is kept through a second standby inside the wake's prep
+        was_locked <= (state == S_LOCKED) || (state == S_LOCKDET && wake_hold) ||
+                      (state == S_PREP && prep_to == P_WAKE && was_locked);
+        if (restart_req || ref_lost_rise) begin
+          // a restart (or a lost reference) in the cycle that standby is taken: kept, the wake
+          // runs a full calibration
+          tries      <= '0;
+          recal      <= '0;
+          calibrated <= 1'b0;
+          was_locked <= 1'b0;
+        end
+      end else if (state != S_RESET && (restart_req || ref_lost_rise)) begin
         tries <= '0;
         recal <= '0;
         if (state == S_STANDBY) begin
@@ -848,8 +939,19 @@ module ibrim_ctrl (
       end else begin
         case (state)
           S_RESET:
-          if (tmr == 10'(RST_CYC - 1)) go_band();
-          else tmr <= tmr + 1'b1;
+          if (tmr == 10'(RST_CYC - 1)) begin
+            if (standby_s) begin
+              // standby held through reset: parked at once, a full calibration at the wake
+              state <= S_STANDBY;
+              tmr   <= '0;
+            end else go_band();
+          end else tmr <= tmr + 1'b1;
+
+          S_PRESET:
+          if (tmr == 10'(PRESET_CYC - 1)) begin
+            state <= S_BAND;
+            tmr   <= '0;
+          end else tmr <= tmr + 1'b1;
 
           S_BAND: begin
             tmr <= tmr + 1'b1;
@@ -939,6 +1041,7 @@ module ibrim_ctrl (
               pforce    <= 1'b1;
               hret      <= 1'b0;
               hcen      <= 1'b0;
+              pnow      <= 1'b0;
               wake_hold <= 1'b0;
             end else if (bg_upd && bg_lock) begin
               // lock: the hold starts on lk_h, s toward the other code of the reversal
@@ -956,6 +1059,7 @@ module ibrim_ctrl (
               pforce    <= 1'b0;
               hret      <= 1'b0;
               hcen      <= 1'b0;
+              pnow      <= 1'b0;
               wake_hold <= 1'b0;
             end else begin
               if (bg_upd) begin
@@ -1003,12 +1107,14 @@ module ibrim_ctrl (
                 hret    <= hd_ret;
                 hret_up <= hd_ret_up;
                 hcen    <= hd_cen;
+                pnow    <= hd_pnow;
               end
             end
           end
 
           S_STANDBY:
-          if (!standby_s) begin
+          if (tmr == '0) tmr <= 10'd1;
+          else if (!standby_s) begin
             if (calibrated) begin
               go_prep(P_WAKE, 1'b0);
               // after the hold, the trim is back on its held code before the pump starts
@@ -1016,9 +1122,10 @@ module ibrim_ctrl (
             end else go_band();
           end
 
-          S_FAIL: ;
+          S_FAIL:
+          if (tmr == '0) tmr <= 10'd1;
 
-          default: go_fail(F_NONE);
+          default: go_fail(F_STATE);
         endcase
       end
     end
@@ -1027,6 +1134,7 @@ module ibrim_ctrl (
   logic [3:0] band_n;
   logic [4:0] trim_n;
   logic [2:0] icp_n;
+  logic [1:0] ratio_n;
   logic ring_en_n, pump_en_n, cap_iso_n, free_run_n, vc_preset_n;
   always_comb begin
     ring_en_n   = 1'b1;
@@ -1041,15 +1149,45 @@ module ibrim_ctrl (
         free_run_n  = 1'b1;
         vc_preset_n = 1'b1;
       end
+      S_PRESET: begin
+        // the ring parked while VCTRL settles on its preset
+        ring_en_n   = 1'b0;
+        pump_en_n   = 1'b0;
+        free_run_n  = 1'b1;
+        vc_preset_n = 1'b1;
+      end
       S_BAND: begin
         pump_en_n   = 1'b0;
         free_run_n  = 1'b1;
         vc_preset_n = 1'b1;
       end
       S_STANDBY: begin
+        // the ring parks first; pump_en and cap_iso (and the preset, free_run) change a
+        // reference cycle later, with the ring parked
         ring_en_n = 1'b0;
-        pump_en_n = 1'b0;
-        cap_iso_n = 1'b1;
+        if (tmr == '0) begin
+          pump_en_n   = pump_en;
+          cap_iso_n   = cap_iso;
+          free_run_n  = free_run;
+          vc_preset_n = vc_preset;
+        end else begin
+          pump_en_n = 1'b0;
+          cap_iso_n = 1'b1;
+        end
+      end
+      S_FAIL: begin
+        // parked: the ring first, then the pump off and VCTRL tied to its preset, a reference
+        // cycle later
+        ring_en_n = 1'b0;
+        if (tmr == '0) begin
+          pump_en_n   = pump_en;
+          free_run_n  = free_run;
+          vc_preset_n = vc_preset;
+        end else begin
+          pump_en_n   = 1'b0;
+          free_run_n  = 1'b1;
+          vc_preset_n = 1'b1;
+        end
       end
       S_PREP: begin
         // the capacitor joined in the first cycle, the pump on from the second, ring and PFD
@@ -1061,10 +1199,21 @@ module ibrim_ctrl (
       end
       default: ;
     endcase
-    band_n = band_ovr_c ? r_band_c : ((state == S_BAND) ? band_try : band_cal);
+    band_n = band_ovr_c ? r_band_c
+             : ((state == S_BAND || state == S_PRESET) ? band_try : band_cal);
     trim_n = (state == S_TRIM) ? (u_try ^ 5'b10000) : trim_bg;
+    // standby holds the band and trim pins as they were (also from the band search's and the
+    // calibration trim's trial codes)
+    if (state == S_STANDBY) begin
+      band_n = band;
+      trim_n = trim;
+    end
+    // the ratio pins change only with the ring parked (ring_en low for a cycle: the enable
+    // retimer has parked it at REF's fall), so the loop is open before N changes
+    ratio_n = (!ring_en && !ring_en_n) ? ratio_c : ratio;
     icp_n  = icp_ovr_c ? r_icp_c
-             : ((band_n == 4'd0 && state != S_RESET && state != S_BAND) ? icp_fast : icp_tab);
+             : ((band_n == 4'd0 && state != S_RESET && state != S_BAND && state != S_PRESET)
+                ? icp_fast : icp_tab);
   end
 
   always_ff @(posedge clk_ref or negedge rst_i_n)
@@ -1072,6 +1221,7 @@ module ibrim_ctrl (
       band      <= 4'd0;
       trim      <= 5'd0;
       icp       <= ICP_TABLE[8:6];
+      ratio     <= 2'b10;
       ring_en   <= 1'b0;
       pump_en   <= 1'b0;
       cap_iso   <= 1'b0;
@@ -1081,6 +1231,7 @@ module ibrim_ctrl (
       band      <= band_n;
       trim      <= trim_n;
       icp       <= icp_n;
+      ratio     <= ratio_n;
       ring_en   <= ring_en_n;
       pump_en   <= pump_en_n;
       cap_iso   <= cap_iso_n;
@@ -1088,11 +1239,11 @@ module ibrim_ctrl (
       vc_preset <= vc_preset_n;
     end
 
-  assign ratio    = ratio_c;
-  assign lock     = lock_q;
+  // lock and clk_en fall at once, with no clk_ref, when the watchdog finds the reference lost
+  assign lock     = lock_q && !ref_lost;
   assign lol      = lol_q;
   assign cal_fail = cal_fail_q;
-  assign clk_en   = clk_en_q;
+  assign clk_en   = clk_en_q && !ref_lost;
 
   // ---- register read (combinational)
   always_comb begin
@@ -1102,13 +1253,14 @@ module ibrim_ctrl (
       A_RATIO:      reg_rdata = {6'd0, r_ratio};
       A_ICP:        reg_rdata = {5'd0, r_icp};
       A_TRIM:       reg_rdata = {3'd0, r_trim};
-      A_STATUS:     reg_rdata = {state, calibrated, cal_fail_q, lol_q, lock_q};
+      A_STATUS:     reg_rdata = {state, calibrated, cal_fail_q, lol_q, lock};
       A_BAND_FOUND: reg_rdata = {4'd0, band_cal};
       A_TRIM_FOUND: reg_rdata = {3'd0, trim_cal};
       A_COUNT:      reg_rdata = count_found;
       A_TRIM_NOW:   reg_rdata = {3'd0, trim};
       A_LOL_COUNT:  reg_rdata = lol_cnt;
       A_FAIL_CAUSE: reg_rdata = {5'd0, fail_cause};
+      A_EVENTS:     reg_rdata = {7'd0, ref_lost_st || ref_lost};
       default:      reg_rdata = 8'd0;
     endcase
   end

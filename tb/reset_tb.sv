@@ -1,13 +1,17 @@
-// Reset test of ibrim_ctrl (Icarus): every output bit must be 0 or 1 (no X, no Z) while rst_n is
-// low (from the second clk_ref edge on; rst_n falls before the first) and for 40 reference
-// cycles after its release, with reg_rdata read at every address. Every flop of the RTL starts
-// unknown, as Icarus starts it. The
-// inputs toggle while rst_n is low and after its release: div32, early, standby, reg_we,
-// reg_addr and reg_wdata take fixed-seed pseudo-random values (a 32-bit xorshift from a fixed
-// seed, a new value at every falling clk_ref edge; div32 also toggles between clk_ref edges),
-// so that no output is defined only because its inputs were still. After the release each
-// sample reads reg_rdata at every address (reg_addr set by the test for the read, reg_we low
-// for it). Prints the number of output bits that were unknown at one sample or more, as
+// Reset test of ibrim_ctrl (Icarus): every output bit must be 0 or 1 (no X, no Z) from rst_n's
+// fall on, before any clk_ref edge (rst_n falls at 1 ns, the first clk_ref rising edge is at
+// 5 ns), while rst_n is low and for 40 reference cycles after its release, with reg_rdata read at
+// every address; then again after a reset asserted in mid-run (rst_n falling 3.3 ns after a
+// rising clk_ref edge, 200 cycles after the first release), from that fall, through it and for
+// 40 cycles after. Every flop of the RTL starts unknown, as Icarus starts it, so a flop without
+// a reset is still unknown at the samples before the first clk_ref edge, and is counted (a flop
+// with no reset that a clock edge in reset defines would pass a test that sampled only after
+// the edges). The inputs toggle while rst_n is low and after its release: div32, early, standby,
+// reg_we, reg_addr and reg_wdata take fixed-seed pseudo-random values (a 32-bit xorshift from a
+// fixed seed, a new value at every falling clk_ref edge; div32 also toggles between clk_ref
+// edges), so that no output is defined only because its inputs were still. After a release each
+// sample reads reg_rdata at every address (reg_addr set by the test for the read, reg_we low for
+// it). Prints the number of output bits that were unknown at one sample or more, as
 // "reset_unknowns = N".
 `timescale 1ns / 1ps
 module reset_tb;
@@ -25,10 +29,6 @@ module reset_tb;
   ibrim_ctrl dut (.*);
 
   always #5 clk_ref = ~clk_ref;
-  // rst_n falls at 1 ns, before the first clk_ref edge: the reset is asserted asynchronously,
-  // so that no flop takes a value from an edge that met an unknown reset (a flop without a
-  // reset then stays unknown, and is counted)
-  initial #1 rst_n = 1'b0;
   // div32 toggles on its own (about 37 MHz), asynchronous to clk_ref
   always #13.37 div32 = ~div32;
 
@@ -59,19 +59,26 @@ module reset_tb;
     toggles++;
   end
 
-  int samples = 0;
+  int samples = 0, early_samples = 0;
   task automatic sample();
     for (int i = 0; i < NB; i++)
       if (outs[i] !== 1'b0 && outs[i] !== 1'b1) seen[i] = 1'b1;
     samples++;
   endtask
 
-  initial begin
-    int n;
-    seen = '0;
-    repeat (2) @(posedge clk_ref);
-    #1;
-    // rst_n low: the outputs with the bus toggling, then with it read at every address
+  // rst_n low: samples from its fall on (the first before any clk_ref edge), then with the bus
+  // read at every address; then the release and 40 cycles of samples and reads
+  task automatic in_reset();
+    #0.1 sample();
+    early_samples++;
+    // reads of every address before the first clock edge after the fall
+    drive = 1'b0;
+    reg_we = 1'b0;
+    for (int a = 0; a < 16; a++) begin
+      reg_addr = a[3:0];
+      #0.05 sample();
+    end
+    drive = 1'b1;
     repeat (8) begin
       @(posedge clk_ref);
       #1 sample();
@@ -98,10 +105,22 @@ module reset_tb;
       end
       drive = 1'b1;
     end
+  endtask
+
+  initial begin
+    int n;
+    seen = '0;
+    // the first reset: rst_n falls at 1 ns, before the first clk_ref edge (5 ns)
+    #1 rst_n = 1'b0;
+    in_reset();
+    // a run of 200 cycles with the random inputs, then a reset asserted in mid-run
+    repeat (200) @(posedge clk_ref);
+    #3.3 rst_n = 1'b0;
+    in_reset();
     n = 0;
     for (int i = 0; i < NB; i++) if (seen[i]) n++;
-    $display("reset test: %0d samples of %0d output bits, %0d input changes", samples, NB,
-             toggles);
+    $display("reset test: %0d samples of %0d output bits (%0d at a reset's fall), %0d input changes",
+             samples, NB, early_samples, toggles);
     if (n != 0) $display("reset test: unknown bits (bit order reg_rdata..clk_en) %b", seen);
     $display("reset_unknowns = %0d", n);
     $display("reset test done");

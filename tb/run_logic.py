@@ -29,7 +29,10 @@ TEST_MODULE = "test_ibrim_ctrl"
 CASES = ["cold_lock_n6", "cold_lock_n8", "cold_lock_n10", "standby_wake", "pump_prep", "loss_of_lock",
          "registers", "cal_fail_band", "cal_fail_trim", "lock_detect_bounded", "trim_hold",
          "trim_drift", "cold_lock_noise", "trim_nearest", "count_window", "lock_rules",
-         "recal_bounded", "overrides_restart", "clk_en_gate", "standby_droop", "standby_update"]
+         "recal_bounded", "overrides_restart", "clk_en_gate", "standby_droop", "standby_update",
+         "ref_lost", "gross_lol", "restart_at_standby", "standby_twice", "standby_states",
+         "standby_reset", "ratio_band_ovr", "reset_midrun", "lol_count_sat", "fail_cause_state",
+         "preset_wait"]
 
 
 def fail(msg):

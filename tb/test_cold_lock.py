@@ -56,7 +56,8 @@ import test_ibrim_ctrl as ctrl  # noqa: E402
 
 STATE_NAMES = {ctrl.S_RESET: "RESET", ctrl.S_BAND: "BAND_SEARCH", ctrl.S_SETTLE: "SETTLE",
                ctrl.S_TRIM: "TRIM", ctrl.S_LOCKDET: "LOCK_DETECT", ctrl.S_LOCKED: "LOCKED",
-               ctrl.S_STANDBY: "STANDBY", ctrl.S_FAIL: "FAIL", ctrl.S_PREP: "PUMP_PREP"}
+               ctrl.S_STANDBY: "STANDBY", ctrl.S_FAIL: "FAIL", ctrl.S_PREP: "PUMP_PREP",
+               ctrl.S_PRESET: "PRESET_WAIT"}
 ENV = ("IBRIM_COLD_LOCK_PLANT", "IBRIM_COLD_LOCK_RESULT", "IBRIM_COLD_LOCK_BOUND",
        "IBRIM_COLD_LOCK_HOLD")
 
@@ -122,7 +123,11 @@ def summary(trace):
     recal = []
     for i, (c, s) in enumerate(changes):
         if s == ctrl.S_BAND and i > 0 and c != entries["BAND_SEARCH"][0]:
-            before = changes[i - 1][1]
+            # the state that the new calibration left (before its PRESET_WAIT)
+            j = i - 1
+            while j > 0 and changes[j][1] == ctrl.S_PRESET:
+                j -= 1
+            before = changes[j][1]
             why = {ctrl.S_LOCKDET: "lock detection timed out", ctrl.S_LOCKED: "loss of lock"}
             recal.append({"cycle": c, "after": why.get(before, STATE_NAMES.get(before, "?"))})
     return changes, entries, lol, recal

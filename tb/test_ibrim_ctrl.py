@@ -12,14 +12,16 @@ Plant of the bench (its own choices, not measured figures): ring band tables of 
 tt, -40 C and 125 C; a noiseless sampler unless a case states its noise (then from a fixed seed
 per case); PFD and pump offsets e_pfd, and their drift, as each case states.
 """
+import math
 import os
 import sys
 from bisect import bisect_right
+from dataclasses import replace
 from pathlib import Path
 
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import FallingEdge, Timer
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 ROOT = Path(os.environ.get("IBRIM_ROOT", Path(__file__).resolve().parents[1]))
@@ -27,6 +29,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from ibrim import model as m  # noqa: E402
+from ibrim import plant as pl  # noqa: E402
 
 PS = 1e-12
 T_REF_PS = 10000
@@ -34,12 +37,13 @@ COLD = m.read_ring_table(ROOT / "tests/cases/ring_tt_temp_-40.txt")
 HOT = m.read_ring_table(ROOT / "tests/cases/ring_tt_temp_125.txt")
 
 # states of the sequencer (status register [7:4])
-S_RESET, S_BAND, S_SETTLE, S_TRIM, S_LOCKDET, S_LOCKED, S_STANDBY, S_FAIL, S_PREP = range(9)
+S_RESET, S_BAND, S_SETTLE, S_TRIM, S_LOCKDET, S_LOCKED, S_STANDBY, S_FAIL, S_PREP, S_PRESET = \
+    range(10)
 # register addresses
 (A_CTRL, A_BAND, A_RATIO, A_ICP, A_TRIM, A_STATUS, A_BAND_FOUND, A_TRIM_FOUND, A_COUNT,
- A_TRIM_NOW, A_LOL_COUNT, A_FAIL_CAUSE) = range(12)
+ A_TRIM_NOW, A_LOL_COUNT, A_FAIL_CAUSE, A_EVENTS) = range(13)
 # causes of a failure (FAIL_CAUSE)
-F_NONE, F_BAND, F_TRIM, F_TIMEOUT, F_LOL = range(5)
+F_NONE, F_BAND, F_TRIM, F_TIMEOUT, F_LOL, F_STATE = range(6)
 ICP_FOR_RATIO = {0: 2, 1: 3, 2: 2}     # the logic's table (ICP_TABLE, chosen with the model bench)
 ICP_BAND0_FOR_RATIO = {0: 5, 1: 7, 2: 5}   # on band 0000 with the loop closed (ICP_BAND0)
 
@@ -66,6 +70,18 @@ assert (BS_WAIT, BS_WIN, BS_DEC, BG_PER) == (_K["BS_WAIT"], _K["BS_WIN"], _K["BS
                                              _K["BG_PER"]), "the RTL's timing moved"
 PREP_CYC = 24             # PUMP_PREP: cycles of pump_en before ring_en rises
 PREP = PREP_CYC + 1       # cycles of PUMP_PREP in the state register
+PRESET_CYC = _K["PRESET_CYC"]   # PRESET_WAIT: the ring parked, VCTRL settling on its preset
+REFWD_DIV = _K["REFWD_DIV"]     # the lost-reference watchdog's toggle: every REFWD_DIV cycles
+REFWD_MAX = _K["REFWD_MAX"]     # div32 edges with no toggle that are a lost reference
+assert PREP_CYC == _K["PREP_CYC"], "the RTL's prep moved"
+
+
+def sequence_expected():
+    """The cold lock's sequence in cycles from rst_n's release: ibrim.model.sequence_cycles and,
+    where that does not count it yet, PRESET_WAIT's PRESET_CYC cycles."""
+    k = m.read_rtl_constants(ROOT / "rtl" / "ibrim_ctrl.sv")
+    extra = 0 if "PRESET_CYC" in m.RTL_CONSTANTS else PRESET_CYC
+    return m.sequence_cycles(k) + extra
 
 COLD_LOCK_BOUND = 1500    # cycles: 15 us, the cold-lock limit of the specification
 RELOCK_BOUND = 100        # cycles: 1 us after wake
@@ -80,12 +96,31 @@ def signed5(x):
     return x - 32 if x & 0x10 else x
 
 
+class PresetLoop(m.Loop):
+    """ibrim.model.Loop with the preset's time constant: while vc_preset is high VCTRL moves
+    toward the preset by 1 - exp(-T_ref / tau) of its distance a reference cycle (tau
+    ibrim.plant.PRESET_TAU_S, the lpf bench's slowest settling), in place of reaching it at once;
+    the ring of that cycle runs at the VCTRL of the cycle's start."""
+
+    def __init__(self, *args, preset_tau=pl.PRESET_TAU_S, **kw):
+        super().__init__(*args, **kw)
+        self.k_pre = 1.0 - math.exp(-self.t_ref / preset_tau)
+
+    def step(self, ctl):
+        if not ctl.vc_preset:
+            return super().step(ctl)
+        v0 = self.v
+        cy = super().step(replace(ctl, vc_preset=0, pump_en=0, cap_iso=0))
+        self.v = self.table.clamp(v0 + (self.v_preset - v0) * self.k_pre)
+        return cy
+
+
 class Bench:
     def __init__(self, dut, table, *, e_pfd=0.0, s_off=0.0, noise=0.0, seed=1,
-                 droop=m.DROOP, drift=0.0, early_force=None):
+                 droop=m.DROOP, drift=0.0, early_force=None, v0=m.V_PRESET):
         self.dut = dut
-        self.loop = m.Loop(table, e_pfd=e_pfd, sampler_offset=s_off, noise_rms=noise,
-                           seed=seed, droop=droop, drift=drift)
+        self.loop = PresetLoop(table, e_pfd=e_pfd, sampler_offset=s_off, noise_rms=noise,
+                               seed=seed, droop=droop, drift=drift, v0=v0)
         # None, or cycle -> EARLY driven in place of the model's (None from it: the model's)
         self.early_force = early_force
         self.cycle = 0
@@ -107,10 +142,11 @@ class Bench:
         assert not self.errors, "; ".join(self.errors)
 
     # ---- start, reset, plant
-    async def start(self):
+    async def start(self, standby=0):
         """A fresh run: stops the clock and plant of the case's previous run, resets the logic
         for three cycles and releases rst_n; registers are written from the fourth cycle on
-        (the logic's reset release takes two cycles)."""
+        (the logic's reset release takes two cycles). ``standby``: the standby pin through the
+        reset."""
         d = self.dut
         while _running:
             _running.pop().cancel()
@@ -118,11 +154,12 @@ class Bench:
         self.reset_clk_en = []    # clk_en at the falling edges while rst_n is low (after the first)
         d.div32.value = 0
         d.early.value = 0
-        d.standby.value = 0
+        d.standby.value = standby
         d.reg_we.value = 0
         d.reg_addr.value = 0
         d.reg_wdata.value = 0
-        _running.append(Clock(d.clk_ref, T_REF_PS, unit="ps").start())
+        self.clock = Clock(d.clk_ref, T_REF_PS, unit="ps").start()
+        _running.append(self.clock)
         for i in range(3):
             await FallingEdge(d.clk_ref)
             if i > 0:
@@ -465,14 +502,14 @@ async def standby_wake(dut):
     dut.standby.value = 1
     t_sb = b.cycle
     v_sb = b.loop.v
-    await b.cycles(4)
+    await b.cycles(5)
     b.check(int(dut.ring_en.value) == 0 and int(dut.pump_en.value) == 0
             and int(dut.cap_iso.value) == 1, "standby: ring_en 0, pump_en 0, cap_iso 1")
     b.check(int(dut.lock.value) == 0, "standby: lock low")
     b.check((await b.read(A_STATUS)) >> 4 == S_STANDBY, "standby: state STANDBY")
-    await b.cycles(10000 - 6)       # 100 us in all
+    await b.cycles(10000 - 7)       # 100 us in all
     v_before = b.loop.v
-    b.check(not b.seen_since(t_sb + 5, lambda x: x["c"].ring_en or x["c"].pump_en
+    b.check(not b.seen_since(t_sb + 6, lambda x: x["c"].ring_en or x["c"].pump_en
                              or not x["c"].cap_iso), "standby: gates held for 100 us")
     b.check(not b.seen_since(t_sb, lambda x: x["c"].band != band0 or
                              (x["c"].trim & 0x1F) != trim0), "standby: band and trim held")
@@ -481,6 +518,11 @@ async def standby_wake(dut):
     c_park = first_cycle(b, t_sb, lambda x: not x["c"].ring_en)
     b.check(None not in (c_clk, c_park) and c_park == c_clk + 1,
             f"standby: clk_en fell at cycle {c_clk}, ring_en at {c_park}: not one cycle before")
+    c_pump = first_cycle(b, t_sb, lambda x: not x["c"].pump_en)
+    c_iso = first_cycle(b, t_sb, lambda x: x["c"].cap_iso)
+    b.check(None not in (c_park, c_pump, c_iso) and c_pump == c_iso == c_park + 1,
+            f"standby: ring_en fell at cycle {c_park}, pump_en at {c_pump}, cap_iso rose at "
+            f"{c_iso}: not a cycle after ring_en")
     b.check(not b.seen_since(c_clk, lambda x: x["clk_en"]), "standby: clk_en high in standby")
     dut.standby.value = 0
     t_wake = b.cycle
@@ -570,9 +612,9 @@ async def pump_prep(dut):
             st = [x["state"] for x in b.trace if x["cycle"] == prep[0] + PREP_CYC + 1]
             b.check(st == [S_SETTLE], f"cold lock: state {st} after the prep, not SETTLE")
     if t is not None:
-        b.check(t == m.sequence_cycles(m.read_rtl_constants(ROOT / "rtl" / "ibrim_ctrl.sv")),
-                f"cold lock: {t} cycles, ibrim.model.sequence_cycles reads "
-                f"{m.sequence_cycles(m.read_rtl_constants(ROOT / 'rtl' / 'ibrim_ctrl.sv'))}")
+        b.check(t == sequence_expected(),
+                f"cold lock: {t} cycles, the sequence (ibrim.model.sequence_cycles with "
+                f"PRESET_WAIT) reads {sequence_expected()}")
     # the band override: RESET, then the prep, then SETTLE, with no band search
     band_lock = int(dut.band.value) if t is not None else 5
     b2 = Bench(dut, COLD, e_pfd=12 * PS, seed=502)
@@ -632,7 +674,7 @@ async def loss_of_lock(dut):
         h, s_dir, t_ret = pr
         b.loop.ring_scale = scale
         t_jump = b.cycle
-        bound = (PROBE_PER + WALK_LOL) * BG_PER + 8
+        bound = (PROBE_PER + WALK_LOL) * BG_PER + 8      # the slower side (with s)
         k = await b.wait_for(lambda: int(dut.lol.value) == 1, bound + 8)
         if b.check(k is not None, f"{label}: lol did not rise within {bound + 8} cycles of "
                    "the jump"):
@@ -642,7 +684,10 @@ async def loss_of_lock(dut):
             w_dir = 1 if trim_l > h else -1
             with_s = (w_dir == s_dir)
             seen.add(with_s)
-            n_upd = (1 + WALK_LOL) if not with_s else (PROBE_PER + WALK_LOL)
+            # against s: the probe at once, then its onward vote is a gross loss (lol at the
+            # second update); with s: the probe at the PROBE_PER-th vote, then the walk
+            n_upd = 2 if not with_s else (PROBE_PER + WALK_LOL)
+            n_codes = 1 if not with_s else WALK_LOL
             dut._log.info("%s: held code %d, s %+d; the vote went %+d (%s s): lol %d cycles "
                           "after the jump (%d updates by the rule), trim %d at lol", label, h,
                           s_dir, w_dir, "with" if with_s else "against", t_lol - t_jump,
@@ -650,8 +695,8 @@ async def loss_of_lock(dut):
             b.check((n_upd - 1) * BG_PER <= t_lol - t_jump <= n_upd * BG_PER + 8,
                     f"{label}: lol {t_lol - t_jump} cycles after the jump, the hold's rule "
                     f"({'with' if with_s else 'against'} s) gives {n_upd} updates")
-            b.check(trim_l - h == WALK_LOL * w_dir,
-                    f"{label}: lol with the trim at {trim_l}, held code {h}: not {WALK_LOL} "
+            b.check(trim_l - h == n_codes * w_dir,
+                    f"{label}: lol with the trim at {trim_l}, held code {h}: not {n_codes} "
                     "codes from it")
             by = {x["cycle"]: x for x in b.trace}
             c1 = first_cycle(b, t_jump, lambda x: x["lol"] == 1)
@@ -690,11 +735,12 @@ async def registers(dut):
     await b.start()
     await b.cycles(1)
     reset_vals = {A_CTRL: 0, A_BAND: 0, A_RATIO: 2, A_ICP: 2, A_TRIM: 0, A_BAND_FOUND: 0,
-                  A_TRIM_FOUND: 0, A_COUNT: 0, A_TRIM_NOW: 0, A_LOL_COUNT: 0, A_FAIL_CAUSE: 0}
+                  A_TRIM_FOUND: 0, A_COUNT: 0, A_TRIM_NOW: 0, A_LOL_COUNT: 0, A_FAIL_CAUSE: 0,
+                  A_EVENTS: 0}
     for a, v in reset_vals.items():
         r = await b.read(a)
         b.check(r == v, f"reset value of register {a}: {r:#04x}, expected {v:#04x}")
-    for a in range(12, 16):
+    for a in range(13, 16):
         b.check((await b.read(a)) == 0, f"unused address {a} reads non-zero")
     b.check(int(dut.ratio.value) == 2 and int(dut.icp.value) == 2, "reset ratio 10 and icp 2")
     # read-write registers
@@ -705,7 +751,7 @@ async def registers(dut):
     for code in (1, 0, 2):
         await b.write(A_RATIO, code)
         b.check((await b.read(A_RATIO)) == code, f"RATIO reads back {code}")
-        await b.cycles(2)
+        await b.cycles(4)
         b.check(int(dut.ratio.value) == code, f"ratio pins follow RATIO = {code}")
         b.check(int(dut.icp.value) == ICP_FOR_RATIO[code], f"icp pins from the table, ratio {code}")
     await b.write(A_RATIO, 3)
@@ -715,7 +761,7 @@ async def registers(dut):
     await b.write(A_CTRL, 0x0E)
     b.check((await b.read(A_CTRL)) == 0x0E, "CTRL overrides read back")
     await b.cycles(20)
-    b.check(int(dut.state.value) == S_BAND and int(dut.icp.value) == icp_b
+    b.check(int(dut.state.value) in (S_PRESET, S_BAND) and int(dut.icp.value) == icp_b
             and int(dut.band.value) != 5,
             f"overrides without a restart: state {int(dut.state.value)}, band "
             f"{int(dut.band.value)} (was {band_b}), icp {int(dut.icp.value)} (was {icp_b})")
@@ -735,13 +781,14 @@ async def registers(dut):
                 "TRIM_OVR: TRIM_FOUND is not the start code")
         b.check(not b.seen_since(t_ovr, lambda x: x["state"] == S_TRIM),
                 "TRIM_OVR: the trim search ran")
-    for a in (A_STATUS, A_BAND_FOUND, A_TRIM_FOUND, A_COUNT, A_TRIM_NOW, A_FAIL_CAUSE, 12, 15):
+    for a in (A_STATUS, A_BAND_FOUND, A_TRIM_FOUND, A_COUNT, A_TRIM_NOW, A_FAIL_CAUSE, A_EVENTS,
+              13, 15):
         before = await b.read(a)
         await b.write(a, 0x5A)
         after = await b.read(a)
         b.check(after == before or a in (A_STATUS, A_TRIM_NOW),
                 f"read-only register {a} changed by a write")
-        b.check(a not in (12, 15) or after == 0, f"unused address {a} reads {after:#04x}")
+        b.check(a not in (13, 15) or after == 0, f"unused address {a} reads {after:#04x}")
     # restart with the overrides set to the model's band and trim: no search, lock, the trim
     # starts at the register and dithers within one code of it
     bands, _ = b.expected_bands(10)
@@ -773,7 +820,7 @@ async def registers(dut):
     # overrides off and restart: a full calibration
     await b.write(A_CTRL, 0x01)
     await b.cycles(3)
-    b.check((await b.read(A_STATUS)) >> 4 == S_BAND, "RESTART: state not BAND_SEARCH")
+    b.check((await b.read(A_STATUS)) >> 4 == S_PRESET, "RESTART: state not PRESET_WAIT")
     b.check((await b.read(A_CTRL)) == 0x00, "CTRL bit 0 does not read 0")
     await check_cold_lock(b, 10, "after restart")
     b.done()
@@ -802,17 +849,38 @@ async def fail_run(b, n, label, bound, cause, expect_band=None, expect_trim=None
     await b.cycles(300)
     b.check((await b.read(A_STATUS)) >> 4 == S_FAIL, f"{label}: left FAIL by itself")
     b.check(len({x["c"].trim for x in b.since(t_f)}) == 1, f"{label}: trim moved in FAIL")
+    # FAIL parks the loop: the ring parked first, then the pump off and VCTRL on its preset a
+    # cycle later; at rest VCTRL lies on the preset
+    c_fail = first_cycle(b, t0, lambda x: x["state"] == S_FAIL)
+    by = {x["cycle"]: x for x in b.trace}
+    if b.check(c_fail is not None and c_fail + 2 in by, f"{label}: no FAIL state recorded"):
+        b.check(not any(x["c"].ring_en for x in b.since(c_fail + 1)),
+                f"{label}: ring_en high in FAIL")
+        b.check(all(not x["c"].pump_en and x["c"].vc_preset and not x["c"].cap_iso
+                    for x in b.since(c_fail + 2)),
+                f"{label}: pump_en high, vc_preset low or cap_iso high in FAIL after its first "
+                "cycle")
+        b.check(by[c_fail + 1]["c"].pump_en == by[c_fail]["c"].pump_en,
+                f"{label}: pump_en changed with ring_en at FAIL's entry")
+    v_rest = b.trace[-1]["v"]
+    b.check(abs(v_rest - b.loop.v_preset) < 1e-3,
+            f"{label}: VCTRL {v_rest:.4f} V at rest in FAIL, the preset {b.loop.v_preset:.4f} V")
+    b.dut._log.info("%s: VCTRL at rest in FAIL %.4f V (preset %.4f V)", label, v_rest,
+                    b.loop.v_preset)
     await b.write(A_CTRL, 0x01)
     await b.cycles(3)
-    b.check((await b.read(A_STATUS)) >> 4 == S_BAND,
+    b.check((await b.read(A_STATUS)) >> 4 == S_PRESET,
             f"{label}: restart did not start a new calibration")
     # cal_fail is sticky: a restart and a write of 0 leave it, a write of 1 to bit 2 clears it
     b.check(int(b.dut.cal_fail.value) == 1, f"{label}: the restart cleared cal_fail")
     await b.write(A_STATUS, 0x00)
     b.check(int(b.dut.cal_fail.value) == 1, f"{label}: a write of 0 cleared cal_fail")
+    b.check((await b.read(A_FAIL_CAUSE)) == cause, f"{label}: FAIL_CAUSE cleared before cal_fail")
     await b.write(A_STATUS, 0x04)
     b.check(int(b.dut.cal_fail.value) == 0 and (await b.read(A_STATUS)) & 0x04 == 0,
             f"{label}: a write of 1 to STATUS bit 2 did not clear cal_fail")
+    b.check((await b.read(A_FAIL_CAUSE)) == F_NONE,
+            f"{label}: FAIL_CAUSE not cleared with cal_fail")
     k = await b.wait_for(lambda: int(b.dut.cal_fail.value) == 1, bound)
     b.check(k is not None, f"{label}: no cal_fail again after the restart")
 
@@ -874,7 +942,7 @@ async def lock_detect_bounded(dut):
     does not. The lock detector times out, recalibrates once and ends in cal_fail."""
     b = Bench(dut, COLD, e_pfd=36 * PS, seed=701, early_force=lambda k: k & 1)
     await b.start()
-    bound = 2 * (6 + 4 * WINDOW + PREP + 64 + 240 + LD_MAX) + 16
+    bound = 2 * (6 + PRESET_CYC + 4 * WINDOW + PREP + 64 + 240 + LD_MAX) + 16
     k = await b.wait_for(lambda: int(dut.cal_fail.value) == 1, bound - b.cycle)
     b.check(k is not None, f"no cal_fail within {bound} cycles")
     b.check(not b.seen_since(0, lambda x: x["lock"] == 1), "lock rose with EARLY toggling")
@@ -1192,10 +1260,10 @@ async def lock_rules(dut):
             "(held on the start code 0)")
     b.done()
     b, c_e, tr, lk, ll = await script_run(dut, "three codes", 0, "UUDDUUDD")
-    b.check(tr == [1, 2, 1, 0, 0, 0, -1, -2] and lk == 4 and ll is None,
+    b.check(tr[:7] == [1, 2, 1, 0, 0, 0, -1] and lk == 4 and ll == 7,
             f"three codes: trim {tr}, lock at update {lk}, lol {ll}; expected lock at 4 "
             "(anchor 1 from the second update), held on 0 with s up, then a vote against s "
-            "probing -1 and one onward moving to -1 and probing -2")
+            "probing -1 at once and the vote onward there: a gross loss, lol at 7")
     b.done()
     b, c_e, tr, lk, ll = await script_run(dut, "wide", 0, "UDDDUD")
     b.check(tr == [1, 0, -1, -2, -1, -1] and lk == 5,
@@ -1234,14 +1302,23 @@ async def lock_rules(dut):
             "probe after PROBE_PER votes")
     b.done()
     b, c_e, tr, lk, ll = await script_run(dut, "walk away", 0, "UDU" + "D" + "DDDD")
-    b.check(lk == 2 and ll == 7 and tr[:7] == [1, 0, 0, -1, -2, -3, -4],
+    b.check(lk == 2 and ll == 4 and tr[:5] == [1, 0, 0, -1, -1],
             f"walk away: trim {tr}, lock at {lk}, lol at {ll}; expected lock at 2, the probe "
-            f"at once against s, then lol at 7 (the {WALK_LOL}th move in a row)")
+            "at once against s, then its onward vote a gross loss: lol at 4, the trim on the "
+            "probe code -1")
     if ll is not None:
-        b.check(tr[7] == -4, f"walk away: trim at lol {tr[7]}, expected -4")
-        b.check(bool(b.seen_since(c_e + BG_PER * 8 + 1,
-                                  lambda x: x["state"] in (S_BAND, S_SETTLE))),
+        b.check(bool(b.seen_since(c_e + BG_PER * 5 + 1,
+                                  lambda x: x["state"] in (S_PRESET, S_BAND, S_SETTLE))),
                 "walk away: no new calibration after lol")
+    b.done()
+    # the drift's walk (after a probe due by the count, not one made at once): WALK_LOL moves
+    votes = "UDU" + "U" * PROBE_PER + "U" * WALK_LOL
+    b, c_e, tr, lk, ll = await script_run(dut, "walk on", 0, votes)
+    want = [1, 0, 0] + [0] * (PROBE_PER - 1) + [1, 2, 3, 4]
+    b.check(lk == 2 and ll == len(votes) - 1 and tr[:len(want)] == want,
+            f"walk on: trim {tr}, lock at {lk}, lol at {ll}; expected {want} and lol at "
+            f"{len(votes) - 1} (the {WALK_LOL}th move onward in a row after a probe due by "
+            "the count)")
     b.done()
     b, c_e, tr, lk, ll = await script_run(dut, "tie at the probe", 0, "UDU" + "DTTTUD")
     b.check(lk == 2 and ll is None and tr == [1, 0, 0, -1, -1, -1, -1, -1, -2],
@@ -1361,7 +1438,8 @@ async def overrides_restart(dut):
     b.check(int(dut.lock.value) == 0, "restart with the overrides: lock still high")
     k = await b.wait_for(lambda: lock_now(b), PREP + 64 + 240 + LD_MAX)
     b.check(k is not None, "restart with BAND_OVR: no lock")
-    b.check(not b.seen_since(t_r + 2, lambda x: x["state"] == S_BAND or x["c"].free_run),
+    b.check(not b.seen_since(t_r + 2, lambda x: x["state"] in (S_BAND, S_PRESET)
+                             or x["c"].free_run),
             "restart with BAND_OVR: a band search ran")
     b.check(bool(b.seen_since(t_r, lambda x: x["state"] == S_PREP)), "restart: no prep")
     b.check(not b.seen_since(t_r + 3, lambda x: x["c"].icp != icp_o),
@@ -1371,9 +1449,10 @@ async def overrides_restart(dut):
     t_c = b.cycle
     await b.write(A_CTRL, 0x08)              # ICP_OVR stays, BAND_OVR cleared, no restart bit
     await b.cycles(4)
-    b.check(int(dut.state.value) == S_BAND and int(dut.lock.value) == 0
-            and int(dut.free_run.value) == 1,
-            f"clearing BAND_OVR in effect: state {int(dut.state.value)}, not a band search")
+    b.check(int(dut.state.value) == S_PRESET and int(dut.lock.value) == 0
+            and int(dut.free_run.value) == 1 and int(dut.vc_preset.value) == 1,
+            f"clearing BAND_OVR in effect: state {int(dut.state.value)}, not a band search's "
+            "PRESET_WAIT")
     t = await check_cold_lock(b, 10, "after clearing BAND_OVR", t0=t_c + 1, icp_ovr=icp_o)
     b.check(int(dut.icp.value) == icp_o, "ICP_OVR held through the new calibration")
     if t is not None:
@@ -1386,7 +1465,8 @@ async def overrides_restart(dut):
         await b.write(A_CTRL, 0x01)
         await b.cycles(4)
         b.check(int(dut.icp.value) == icp_expected(2, int(dut.band.value)) or
-                int(dut.state.value) == S_BAND and int(dut.icp.value) == icp_expected(2, 1),
+                int(dut.state.value) in (S_BAND, S_PRESET)
+                and int(dut.icp.value) == icp_expected(2, 1),
                 f"restart: icp {int(dut.icp.value)}, not the table's")
     b.done()
 
@@ -1424,8 +1504,11 @@ async def clk_en_gate(dut):
     c_off = first_cycle(b, t_q, lambda x: not x["clk_en"])
     c_rat = first_cycle(b, t_q, lambda x: x["c"].ratio == RATIO_CODE[8])
     c_unl = first_cycle(b, t_q, lambda x: not x["lock"])
-    b.check(None not in (c_off, c_rat, c_unl) and c_rat == c_off + 1 and c_unl == c_off + 1,
-            f"ratio write: clk_en fell at cycle {c_off}, ratio pins at {c_rat}, lock at {c_unl}")
+    c_park = first_cycle(b, t_q, lambda x: not x["c"].ring_en)
+    b.check(None not in (c_off, c_rat, c_unl, c_park) and c_unl == c_off + 1
+            and c_park == c_off + 2 and c_rat == c_park + 1,
+            f"ratio write: clk_en fell at cycle {c_off}, lock at {c_unl}, ring_en at {c_park}, "
+            f"ratio pins at {c_rat}: not clk_en, lock, the park, then N a cycle apart")
     t = await check_cold_lock(b, 8, "after the ratio write", t0=t_q)
     if t is not None:
         # rst_n low: everything at once
@@ -1551,3 +1634,556 @@ async def standby_update(dut):
             dut._log.info("%s: trim %d in standby (held %d, probe %d), relock %d cycles after "
                           "the wake", label, want, h, p, t_l - 1 - t_wake)
         b.done()
+
+
+# ---- the third cut's cases: reset and a lost reference; standby, restart and FAIL
+
+def check_standby_entry(b, label, c_sb):
+    """Standby's entry from the first cycle c_sb that reads STANDBY: clk_en low from c_sb on,
+    ring_en low from c_sb + 1; pump_en and cap_iso keep their values at c_sb + 1 and are low and
+    high from c_sb + 2 (a reference cycle after the ring parked)."""
+    by = {x["cycle"]: x for x in b.trace}
+    if not b.check(all(c in by for c in (c_sb, c_sb + 1, c_sb + 2)),
+                   f"{label}: standby's entry cycles not recorded"):
+        return
+    b.check(not any(x["clk_en"] for x in b.since(c_sb)), f"{label}: clk_en high in standby")
+    b.check(not any(x["c"].ring_en for x in b.since(c_sb + 1) if x["state"] == S_STANDBY),
+            f"{label}: ring_en high in standby")
+    b.check(by[c_sb + 1]["c"].pump_en == by[c_sb]["c"].pump_en
+            and by[c_sb + 1]["c"].cap_iso == by[c_sb]["c"].cap_iso,
+            f"{label}: pump_en or cap_iso changed with ring_en at standby's entry")
+    b.check(all(not x["c"].pump_en and x["c"].cap_iso for x in b.since(c_sb + 2)
+                if x["state"] == S_STANDBY),
+            f"{label}: pump_en high or cap_iso low in standby from its second cycle")
+
+
+async def ref_stop(b, high, ns, div_hz):
+    """Stops clk_ref at its high (``high``) or low level for ``ns`` nanoseconds, DIV32 toggling
+    at ``div_hz`` meanwhile (None: DIV32 stopped too), then starts it again at the same phase.
+    Returns (time of the last rising clk_ref edge, times at which lock and clk_en fell (None if
+    they did not), EVENTS read with clk_ref stopped) in ps."""
+    d = b.dut
+    if high:
+        await RisingEdge(d.clk_ref)
+    else:
+        await FallingEdge(d.clk_ref)
+    t_edge = int(get_sim_time(unit="ps")) - (0 if high else T_REF_PS // 2)
+    b.clock.cancel()
+    d.clk_ref.value = 1 if high else 0
+    await Timer(T_REF_PS, unit="ps")      # the plant's DIV32 edges of the cycle under way
+    t_lock = t_clk = None
+    half = None if div_hz is None else int(round(0.5e12 / div_hz))
+    ev = None
+    next_div = half
+    t = 0
+    step = 1000                           # polled every ns
+    while t < ns * 1000:
+        await Timer(step, unit="ps")
+        t += step
+        now = int(get_sim_time(unit="ps"))
+        if half is not None and t >= next_div:
+            b.div_level ^= 1
+            d.div32.value = b.div_level
+            if b.div_level:
+                b.rise_ps.append(now)
+            next_div += half
+        if t_lock is None and int(d.lock.value) == 0:
+            t_lock = now
+        if t_clk is None and int(d.clk_en.value) == 0:
+            t_clk = now
+        if ev is None and t >= ns * 1000 - 5000:
+            d.reg_we.value = 0
+            d.reg_addr.value = A_EVENTS
+            await Timer(1, unit="ps")
+            ev = int(d.reg_rdata.value)
+    b.clock = cocotb.start_soon(Clock(d.clk_ref, T_REF_PS, unit="ps").start(start_high=high))
+    _running.append(b.clock)
+    return t_edge, t_lock, t_clk, ev
+
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+async def ref_lost(dut):
+    """A lost reference, N = 10 and N = 6 (-40 C): clk_ref stopped while locked (held high and
+    held low), DIV32 running on at the ring's slowest (VCTRL at the bottom of its range, as the
+    transistor loop with REF held showed): lock and clk_en fall with no clk_ref edge within the
+    watchdog's bound ((REFWD_MAX + 3) DIV32 periods of the last clk_ref rise), EVENTS bit 0
+    reads 1 with clk_ref stopped; clk_ref started again: the logic recalibrates (PRESET_WAIT,
+    a band search, lock), EVENTS bit 0 stays set (sticky) until a write of 1 clears it. With
+    DIV32 running at the lock rate the same; with no DIV32 edge (not seen on the transistors)
+    the watchdog has no clock and lock is held: recorded as a figure, not a pass."""
+    for n, high, seed in ((10, True, 2101), (10, False, 2102), (6, True, 2103)):
+        label = f"N = {n}, clk_ref held {'high' if high else 'low'}"
+        b = Bench(dut, COLD, e_pfd=36 * PS, seed=seed)
+        await b.start()
+        if n != 10:
+            await b.write(A_RATIO, RATIO_CODE[n])
+        if await check_cold_lock(b, n, f"{label}: before", t0=0) is None:
+            b.done()
+            continue
+        await b.cycles(100)
+        band = int(dut.band.value)
+        f_slow = b.loop.ring_scale * b.loop.table.f(band, b.loop.table.v_min)
+        div_hz = f_slow / m.PRESCALE
+        t_edge, t_lock, t_clk, ev = await ref_stop(b, high, 3000, div_hz)
+        t_div = 1e12 / div_hz
+        bound = (REFWD_MAX + 3) * t_div
+        if b.check(t_lock is not None and t_clk is not None,
+                   f"{label}: lock {t_lock}, clk_en {t_clk}: not low with clk_ref stopped"):
+            lat = t_lock - t_edge
+            b.check(t_lock == t_clk, f"{label}: lock fell at {t_lock} ps, clk_en at {t_clk} ps")
+            b.check((REFWD_MAX - 1) * t_div - REFWD_DIV * T_REF_PS <= lat <= bound,
+                    f"{label}: lock fell {lat / 1e3:.1f} ns after the last clk_ref rise, the "
+                    f"watchdog's bound {bound / 1e3:.1f} ns (DIV32 at {div_hz / 1e6:.2f} MHz)")
+            dut._log.info("%s: lost-reference latency %.1f ns (DIV32 at %.2f MHz, the ring at "
+                          "%.1f MHz)", label, lat / 1e3, div_hz / 1e6, f_slow / 1e6)
+        b.check(ev == 1, f"{label}: EVENTS {ev} with clk_ref stopped, expected bit 0 set")
+        t_back = b.cycle
+        k = await b.wait_for(lambda: int(dut.state.value) == S_PRESET, 8)
+        b.check(k is not None, f"{label}: no recalibration when clk_ref came back")
+        t = await check_cold_lock(b, n, f"{label}: after", t0=t_back)
+        if t is not None:
+            dut._log.info("%s: lock again %d cycles after clk_ref came back", label, t)
+            b.check((await b.read(A_EVENTS)) == 1, f"{label}: EVENTS bit 0 not sticky")
+            await b.write(A_EVENTS, 0x00)
+            b.check((await b.read(A_EVENTS)) == 1, f"{label}: a write of 0 cleared EVENTS")
+            await b.write(A_EVENTS, 0x01)
+            b.check((await b.read(A_EVENTS)) == 0, f"{label}: a write of 1 left EVENTS set")
+            b.check(lock_now(b) and int(dut.clk_en.value) == 1,
+                    f"{label}: lock or clk_en low after the relock")
+        b.done()
+    # no DIV32 edge while clk_ref is stopped: nothing in the logic has a clock
+    b = Bench(dut, COLD, e_pfd=36 * PS, seed=2104)
+    await b.start()
+    if await check_cold_lock(b, 10, "DIV32 stopped too: before", t0=0) is not None:
+        await b.cycles(100)
+        _, t_lock, _, ev = await ref_stop(b, True, 2000, None)
+        dut._log.info("clk_ref and DIV32 both stopped for 2 us: lock %s (the watchdog has no "
+                      "clock), EVENTS %s", "held" if t_lock is None else "fell", ev)
+    b.done()
+
+
+def gross_scales(b, band):
+    """Ring scales at which the lock band's ring is 5 % off N f_ref at the end of VCTRL's range
+    that would correct it: (5 % fast at the bottom, 5 % slow at the top)."""
+    t = b.loop.table
+    f_target = 10 / m.T_REF
+    return 1.05 * f_target / t.f(band, t.v_min), 0.95 * f_target / t.f(band, t.v_max)
+
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+async def gross_lol(dut):
+    """A gross loss of lock (N = 10, -40 C): just after a probe of the hold returned, the ring
+    jumps to 5 % off beyond what VCTRL can take back (5 % fast at the bottom of its range, and
+    in a second run 5 % slow at the top). Against s the hold probes at once and the vote there
+    goes on: lol, lock and clk_en low within 100 cycles (1 us) of the jump; with s the hold's
+    rule: lol at the (PROBE_PER + WALK_LOL)th update. Both directions must occur."""
+    seen = {}
+    for fast, seed in ((True, 2201), (False, 2202)):
+        label = f"ring 5 % {'fast' if fast else 'slow'}"
+        b = Bench(dut, COLD, e_pfd=36 * PS, seed=seed)
+        await b.start()
+        if await check_cold_lock(b, 10, f"{label}: before", t0=0) is None:
+            b.done()
+            continue
+        pr = await first_probe(b, label, PROBE_CYC + BG_PER)
+        if pr is None:
+            b.done()
+            continue
+        h, s_dir, _ = pr
+        sc_fast, sc_slow = gross_scales(b, int(dut.band.value))
+        b.loop.ring_scale = sc_fast if fast else sc_slow
+        t_jump = b.cycle
+        bound = (PROBE_PER + WALK_LOL) * BG_PER + 8
+        k = await b.wait_for(lambda: int(dut.lol.value) == 1, bound + 8)
+        if b.check(k is not None, f"{label}: no lol within {bound + 8} cycles"):
+            t_lol = b.cycle
+            await b.cycles(2)                  # the plant's record of the lol cycle
+            w_dir = -1 if fast else 1          # fast: EARLY high, the vote pushes the trim down
+            with_s = (w_dir == s_dir)
+            lat = t_lol - t_jump
+            seen[with_s] = lat
+            es = [x["e"] for x in b.since(t_jump + 2) if x["e"] is not None]
+            b.check(bool(es) and min(abs(e) for e in es) > 0.045 * m.T_REF,
+                    f"{label}: the error after the jump {min(abs(e) for e in es) / PS:.0f} ps "
+                    "at least, not a ring 5 % off")
+            if with_s:
+                n_upd = PROBE_PER + WALK_LOL
+                b.check((n_upd - 1) * BG_PER <= lat <= n_upd * BG_PER + 8,
+                        f"{label}: lol {lat} cycles after the jump (with s), the hold's rule "
+                        f"gives {n_upd} updates")
+            else:
+                b.check(lat <= 100, f"{label}: lol {lat} cycles after the jump (against s), "
+                        "more than 100 (1 us)")
+            by = {x["cycle"]: x for x in b.trace}
+            c1 = first_cycle(b, t_jump, lambda x: x["lol"] == 1)
+            b.check(c1 is not None and by[c1]["lock"] == 0 and by[c1]["clk_en"] == 0
+                    and by[c1 - 1]["clk_en"] == 1,
+                    f"{label}: lock and clk_en did not fall with lol (lol at cycle {c1})")
+            dut._log.info("%s: held code %d, s %+d, the vote %+d (%s s): lol, lock and clk_en "
+                          "low %d cycles after the jump", label, h, s_dir, w_dir,
+                          "with" if with_s else "against", lat)
+        b.done()
+    assert set(seen) == {True, False}, f"the jumps covered with s: {sorted(seen)}, not both"
+
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+async def restart_at_standby(dut):
+    """A restart that lands in the cycle standby is taken (N = 10 locked, -40 C): a RATIO write
+    (N = 8) whose restart reaches the state machine at standby's entry, and one whose write
+    itself lands there; and CTRL's restart bit at the entry. Each is kept: after 100 cycles of
+    standby the wake runs a full calibration (PRESET_WAIT, a band search) and locks at the
+    written ratio, with the ratio pins, the RATIO register and the band at the new N."""
+    for what, off, seed in (("RATIO", 0, 2301), ("RATIO", 1, 2302), ("CTRL", 0, 2303)):
+        label = f"{what} write, {'the write' if off else 'its restart'} at standby's entry"
+        b = Bench(dut, COLD, e_pfd=36 * PS, seed=seed)
+        await b.start()
+        if await check_cold_lock(b, 10, f"{label}: before", t0=0) is None:
+            b.done()
+            continue
+        await b.cycles(50)
+        # standby set at a falling edge F reaches the state at the rising edge F + 2.5; a write
+        # set up at F + 1 + off is taken at F + 1.5 + off, its restart at F + 2.5 + off
+        dut.standby.value = 1
+        if off:
+            await b.cycles(1)
+        await b.write(A_RATIO if what == "RATIO" else A_CTRL,
+                      RATIO_CODE[8] if what == "RATIO" else 0x01)
+        rq = []
+        for _ in range(4):
+            rq.append((int(dut.restart_req.value), int(dut.state.value)))
+            await FallingEdge(dut.clk_ref)
+        rq.append((int(dut.restart_req.value), int(dut.state.value)))
+        # the entry: the first sample reading STANDBY; the restart was high one sample before it
+        # (the rising edge between them took both) or (off) at the sample that reads STANDBY
+        i_sb = next((i for i, (_, st) in enumerate(rq) if st == S_STANDBY), None)
+        j_rq = next((i for i, (r, _) in enumerate(rq) if r), None)
+        b.check(i_sb is not None and j_rq is not None and j_rq == i_sb - 1 + off,
+                f"{label}: restart_req and state {rq}: the restart did not land where it "
+                "should")
+        await b.cycles(100)
+        dut.standby.value = 0
+        t_w = b.cycle
+        n_new = 8 if what == "RATIO" else 10
+        t = await check_cold_lock(b, n_new, f"{label}: after the wake", t0=t_w)
+        b.check(bool(b.seen_since(t_w, lambda x: x["state"] == S_BAND)),
+                f"{label}: no band search after the wake")
+        if t is not None:
+            b.check((await b.read(A_RATIO)) == RATIO_CODE[n_new], f"{label}: RATIO register")
+            dut._log.info("%s: the wake ran a full calibration, lock at N = %d %d cycles after "
+                          "it", label, n_new, t)
+        b.done()
+
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+async def standby_twice(dut):
+    """A second standby inside the wake's PUMP_PREP (N = 10, -40 C; the offset drifted five
+    codes first, and the hold followed it, so that the held code lies far from the lock
+    detector's anchor): the first wake from the hold, standby again in its prep for 100 cycles,
+    then the wake. The hold's history is kept:
+    the trim on the held code from the pump's start, relock at the first update after the prep
+    (within PREP + BG_PER + 8 cycles of the second wake) with no band or trim search, the hold
+    for 300 cycles after; and the entry's order (ring_en, then pump_en and cap_iso) both times."""
+    b = Bench(dut, COLD, e_pfd=42 * PS, seed=2401, drift=0.01 * PS)
+    await b.start()
+    if await check_cold_lock(b, 10, "before standby", t0=0) is None:
+        b.done()
+    # the offset drifts 25 ps (five codes) in 2500 cycles and the hold follows it, so that the
+    # held code lies far from the lock detector's anchor; then it stops and the hold settles
+    found = signed5(await b.read(A_TRIM_FOUND))
+    await b.cycles(2500)
+    b.loop.drift = 0.0
+    await b.cycles(2 * PROBE_CYC)
+    h = signed5(int(dut.hold_h.value))
+    b.check(abs(h - found) >= 4, f"the held code {h} lies within 3 codes of TRIM_FOUND {found}: "
+            "the drift did not move it")
+    band0 = int(dut.band.value)
+    dut.standby.value = 1
+    t1 = b.cycle
+    await b.cycles(100)
+    check_standby_entry(b, "first standby", first_cycle(b, t1, lambda x: x["state"] == S_STANDBY))
+    dut.standby.value = 0
+    k = await b.wait_for(lambda: int(dut.state.value) == S_PREP, 8)
+    b.check(k is not None, "first wake: no PUMP_PREP")
+    await b.cycles(6)
+    dut.standby.value = 1
+    t2 = b.cycle
+    await b.cycles(100)
+    c2 = first_cycle(b, t2, lambda x: x["state"] == S_STANDBY)
+    b.check(c2 is not None and b.trace[[x["cycle"] for x in b.trace].index(c2) - 1]["state"]
+            == S_PREP, "second standby: not entered from the wake's prep")
+    if c2 is not None:
+        check_standby_entry(b, "second standby", c2)
+    dut.standby.value = 0
+    t_w = b.cycle
+    k = await b.wait_for(lambda: lock_now(b), RELOCK_BOUND)
+    b.check(k is not None and b.cycle - t_w <= PREP_CYC + 1 + BG_PER + 8,
+            f"second wake: relock {None if k is None else b.cycle - t_w} cycles after it, not "
+            "at the first update after the prep (the hold's history lost)")
+    b.check(not b.seen_since(t1, lambda x: x["state"] in (S_BAND, S_TRIM, S_PRESET)),
+            "a band search or trim search after the standbys")
+    c_pen = first_cycle(b, t_w, lambda x: x["c"].pump_en)
+    b.check(c_pen is not None and all(x["c"].trim == h for x in b.trace
+                                      if c_pen <= x["cycle"] <= b.cycle),
+            f"second wake: trim not on the held code {h} from the pump's start to the relock")
+    if k is not None:
+        dut._log.info("standby twice: relock %d cycles after the second wake", b.cycle - t_w)
+        t_l = b.cycle + 1
+        await b.cycles(300)
+        b.check(not any(x["lock"] == 0 or x["c"].band != band0 for x in b.since(t_l)),
+                "after the second wake: lock fell or the band changed")
+    b.done()
+
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+async def standby_states(dut):
+    """Standby during PRESET_WAIT, PUMP_PREP (after the band search), SETTLE, TRIM, a cold
+    LOCK_DETECT and FAIL (N = 10, -40 C), 200 cycles each, then the wake: the entry's order
+    (clk_en low, ring_en low, pump_en and cap_iso a cycle later), band and trim held in standby;
+    at the wake a full calibration (a band search) from every state before the calibration's
+    trim had ended and from FAIL (which fails again on its plant, the ring at half speed), and
+    from the cold LOCK_DETECT the wake's prep and lock detection with no band search."""
+    for st, after, seed in ((S_PRESET, 20, 2501), (S_PREP, 5, 2502), (S_SETTLE, 20, 2503),
+                            (S_TRIM, 100, 2504), (S_LOCKDET, 40, 2505), (S_FAIL, 20, 2506)):
+        label = f"standby in state {st}"
+        b = Bench(dut, COLD, e_pfd=36 * PS, seed=seed)
+        if st == S_FAIL:
+            b.loop.ring_scale = 0.5
+        await b.start()
+        k = await b.wait_for(lambda: int(dut.state.value) == st, COLD_LOCK_BOUND)
+        if not b.check(k is not None, f"{label}: the state was not reached"):
+            b.done()
+            continue
+        await b.cycles(after)
+        b.check(int(dut.state.value) == st, f"{label}: left the state before standby")
+        band0, trim0 = int(dut.band.value), int(dut.trim.value)
+        dut.standby.value = 1
+        t_sb = b.cycle
+        await b.cycles(200)
+        c_sb = first_cycle(b, t_sb, lambda x: x["state"] == S_STANDBY)
+        if b.check(c_sb is not None, f"{label}: no standby"):
+            check_standby_entry(b, label, c_sb)
+            sb = [x for x in b.since(c_sb) if x["state"] == S_STANDBY]
+            b.check(all(x["c"].band == band0 and (x["c"].trim & 0x1F) == trim0 for x in sb),
+                    f"{label}: band or trim moved in standby")
+        dut.standby.value = 0
+        t_w = b.cycle
+        if st == S_FAIL:
+            k = await b.wait_for(lambda: int(dut.state.value) == S_FAIL, FAIL_BOUND)
+            b.check(k is not None and bool(b.seen_since(t_w, lambda x: x["state"] == S_BAND)),
+                    f"{label}: the wake did not run a band search to FAIL again")
+        elif st == S_LOCKDET:
+            k = await b.wait_for(lambda: lock_now(b), PREP + 8 + LD_MAX)
+            b.check(k is not None, f"{label}: no lock after the wake")
+            b.check(not b.seen_since(t_w, lambda x: x["state"] in (S_BAND, S_PRESET, S_TRIM)),
+                    f"{label}: a band or trim search after the wake")
+            b.check(bool(b.seen_since(t_w, lambda x: x["state"] == S_PREP)),
+                    f"{label}: no prep at the wake")
+        else:
+            t = await check_cold_lock(b, 10, f"{label}: after the wake", t0=t_w)
+            b.check(bool(b.seen_since(t_w, lambda x: x["state"] == S_BAND)),
+                    f"{label}: the wake did not run a full calibration")
+            if t is not None:
+                dut._log.info("%s: lock %d cycles after the wake", label, t)
+        b.done()
+
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+async def standby_reset(dut):
+    """Standby held through reset (N = 10, -40 C): RESET goes to STANDBY with ring_en low
+    throughout (no pulse), cap_iso high a cycle after; the wake runs a full calibration and
+    locks."""
+    b = Bench(dut, COLD, e_pfd=36 * PS, seed=2601)
+    await b.start(standby=1)
+    await b.cycles(100)
+    states = [x["state"] for x in b.trace]
+    b.check(not any(x["c"].ring_en for x in b.trace),
+            f"standby through reset: ring_en high (states {sorted(set(states))})")
+    b.check(S_BAND not in states and S_PRESET not in states and states[-1] == S_STANDBY,
+            f"standby through reset: states {sorted(set(states))}, not RESET then STANDBY")
+    c_sb = first_cycle(b, 0, lambda x: x["state"] == S_STANDBY)
+    if b.check(c_sb is not None, "standby through reset: no STANDBY"):
+        check_standby_entry(b, "standby through reset", c_sb)
+    dut.standby.value = 0
+    t_w = b.cycle
+    await check_cold_lock(b, 10, "wake after standby through reset", t0=t_w)
+    b.done()
+
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+async def ratio_band_ovr(dut):
+    """A RATIO write with BAND_OVR in effect (-40 C, the ring 3 % fast so that band 4 reaches
+    1 GHz and 800 MHz):
+    locked at N = 10 on the BAND register's band, RATIO written to N = 8: clk_en and lock fall,
+    the ring parks, and only then (a cycle later) the ratio pins change; no cycle runs the
+    closed loop at the new N before the prep, VCTRL moves by less than 1 mV from the last closed
+    cycle at N = 10 to the first at N = 8, and the loop locks at N = 8 with no band search."""
+    b = Bench(dut, COLD, e_pfd=36 * PS, seed=2701)
+    # the ring 3 % fast, so that one band of the -40 C table spans 800 MHz to 1 GHz
+    b.loop.ring_scale = 1.03
+    t = b.loop.table
+    bands = [k for k in range(16) if t.vctrl_for(k, 1e9 / 1.03) is not None
+             and t.vctrl_for(k, 0.8e9 / 1.03) is not None]
+    if not b.check(bool(bands), "no band of the table reaches 800 MHz and 1 GHz"):
+        b.done()
+    band = bands[0]
+    await b.start()
+    await b.write(A_BAND, band)
+    await b.write(A_CTRL, 0x03)
+    k = await b.wait_for(lambda: lock_now(b), PRESET_CYC + PREP + 64 + 240 + LD_MAX)
+    if not b.check(k is not None, f"BAND_OVR on band {band}: no lock at N = 10"):
+        b.done()
+    await b.cycles(200)
+    t_q = b.cycle
+    await b.write(A_RATIO, RATIO_CODE[8])
+    await b.cycles(3)                   # lock falls at the restart, a cycle after the write
+    k = await b.wait_for(lambda: lock_now(b), PREP + 64 + 240 + LD_MAX + 16)
+    b.check(k is not None, "no lock at N = 8 after the ratio write")
+    tr = b.since(t_q)
+    c_rat = first_cycle(b, t_q, lambda x: x["c"].ratio == RATIO_CODE[8])
+    c_park = first_cycle(b, t_q, lambda x: not x["c"].ring_en)
+    b.check(None not in (c_rat, c_park) and c_rat == c_park + 1,
+            f"ratio pins changed at cycle {c_rat}, the ring parked at {c_park}")
+    closed_new = [x["cycle"] for x in tr if x["c"].ratio == RATIO_CODE[8] and x["c"].ring_en
+                  and not x["c"].free_run and x["state"] not in (S_SETTLE, S_TRIM, S_LOCKDET,
+                                                                 S_LOCKED)]
+    b.check(not closed_new, f"the closed loop ran at the new N before the prep (cycles "
+            f"{closed_new[:3]})")
+    last10 = [x for x in tr if x["c"].ratio == RATIO_CODE[10] and x["e"] is not None]
+    first8 = [x for x in tr if x["c"].ratio == RATIO_CODE[8] and x["e"] is not None
+              and x["state"] in (S_SETTLE, S_TRIM, S_LOCKDET, S_LOCKED)]
+    if b.check(bool(last10) and bool(first8), "no closed cycles on one side of the write"):
+        dv = first8[0]["v"] - last10[-1]["v"]
+        b.check(abs(dv) < 1e-3, f"VCTRL moved {dv * 1e3:.1f} mV between the last closed cycle "
+                "at N = 10 and the first at N = 8")
+        dut._log.info("ratio write with BAND_OVR: VCTRL moved %.3f mV from the last closed "
+                      "cycle at N = 10 to the first after the prep at N = 8, whose error is "
+                      "%.1f ps", dv * 1e3, first8[0]["e"] / PS)
+    b.check(not b.seen_since(t_q, lambda x: x["state"] in (S_BAND, S_PRESET)),
+            "a band search after the ratio write with BAND_OVR")
+    b.done()
+
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+async def reset_midrun(dut):
+    """A reset asserted in mid-run (N = 8 locked, -40 C; rst_n low 3.3 cycles from mid-cycle):
+    ring_en, clk_en, lock and pump_en low at once; the registers back to their reset values
+    (RATIO N = 10); after the release the cold lock at N = 10 as from power-up."""
+    b = Bench(dut, COLD, e_pfd=-22 * PS, seed=2801)
+    await b.start()
+    await b.write(A_RATIO, RATIO_CODE[8])
+    if await check_cold_lock(b, 8, "before the reset", t0=0) is None:
+        b.done()
+    await b.cycles(50)
+    await Timer(3300, unit="ps")
+    dut.rst_n.value = 0
+    await Timer(1, unit="ps")
+    b.check(all(int(getattr(dut, p).value) == 0 for p in ("ring_en", "clk_en", "lock",
+                                                          "pump_en", "cap_iso")),
+            "mid-run reset: ring_en, clk_en, lock, pump_en or cap_iso not low at once")
+    await Timer(3 * T_REF_PS, unit="ps")
+    b.check((await b.read(A_RATIO)) == RATIO_CODE[10] and int(dut.ratio.value) == 2,
+            "mid-run reset: RATIO not back to N = 10")
+    dut.rst_n.value = 1
+    t_r = b.cycle
+    t = await check_cold_lock(b, 10, "after the mid-run reset", t0=t_r)
+    if t is not None:
+        dut._log.info("mid-run reset: lock %d cycles after the release", t)
+    b.done()
+
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+async def lol_count_sat(dut):
+    """LOL_COUNT saturates at 255 (N = 10, -40 C): the count set to 253 after the first lock
+    (a deposit into the register), then EARLY forced high 100 cycles after every lock: the
+    four losses of lock to FAIL read 254, 255, 255, 255 (a wrapping count reads 0 and 1)."""
+    force = LoseLock(dut, [100])
+    b = Bench(dut, COLD, e_pfd=36 * PS, seed=2901, early_force=force)
+    await b.start()
+    k = await b.wait_for(lambda: lock_now(b), COLD_LOCK_BOUND)
+    if not b.check(k is not None, "no first lock"):
+        b.done()
+    dut.lol_cnt.value = 253
+    await b.cycles(2)
+    b.check((await b.read(A_LOL_COUNT)) == 253, "LOL_COUNT does not read the deposit 253")
+    seen = []
+    bound = (RECAL_MAX + 1) * (COLD_LOCK_BOUND + 100 + (PROBE_PER + WALK_LOL + 1) * BG_PER)
+    for _ in range(RECAL_MAX + 1):
+        k = await b.wait_for(lambda: int(dut.lol_cnt.value) != (seen[-1] if seen else 253),
+                             bound)
+        if not b.check(k is not None, f"LOL_COUNT stayed at {seen[-1:] or [253]}"):
+            break
+        seen.append(int(dut.lol_cnt.value))
+        if len(seen) >= 2 and seen[-1] == 255:
+            break
+    await b.wait_for(lambda: int(dut.cal_fail.value) == 1, bound)
+    final = await b.read(A_LOL_COUNT)
+    b.check(seen[:2] == [254, 255] and final == 255,
+            f"LOL_COUNT read {seen} and {final} at FAIL: not 254, 255, then held at 255")
+    b.check(int(dut.cal_fail.value) == 1, "no FAIL after RECAL_MAX + 1 losses")
+    dut._log.info("LOL_COUNT from 253: %s, %d at FAIL", seen, final)
+    b.done()
+
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+async def fail_cause_state(dut):
+    """An illegal state (a deposit of 12 into the state register, N = 10 locked): FAIL at the
+    next edge with cal_fail, FAIL_CAUSE 5 (an illegal state) and the loop parked; a write of 1
+    to STATUS bit 2 clears cal_fail and FAIL_CAUSE (0); a restart recalibrates and locks."""
+    b = Bench(dut, COLD, e_pfd=36 * PS, seed=3001)
+    await b.start()
+    if await check_cold_lock(b, 10, "before", t0=0) is None:
+        b.done()
+    dut.state.value = 12
+    await b.cycles(4)
+    st = await b.read(A_STATUS)
+    b.check(st >> 4 == S_FAIL and st & 0b0101 == 0b0100, f"illegal state: STATUS {st:#04x}")
+    b.check((await b.read(A_FAIL_CAUSE)) == F_STATE, "illegal state: FAIL_CAUSE not 5")
+    b.check(int(dut.ring_en.value) == 0 and int(dut.pump_en.value) == 0
+            and int(dut.clk_en.value) == 0, "illegal state: the loop not parked in FAIL")
+    await b.write(A_STATUS, 0x04)
+    b.check((await b.read(A_FAIL_CAUSE)) == F_NONE and int(dut.cal_fail.value) == 0,
+            "illegal state: cal_fail or FAIL_CAUSE not cleared by the write of 1")
+    await b.write(A_CTRL, 0x01)
+    t_r = b.cycle
+    await check_cold_lock(b, 10, "restart after the illegal state", t0=t_r)
+    b.done()
+
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+async def preset_wait(dut):
+    """The band search's first window waits for the preset (N = 10, -40 C, the bench's VCTRL
+    moving to its preset with the lpf bench's slowest time constant): from a capacitor at 0 V at
+    power-up, and at a restart from lock (VCTRL at its lock value). VCTRL lies within 1 mV of the
+    preset in every cycle of the band search with the ring running, and the first trial's window
+    count is within one edge of its preset count."""
+    b = Bench(dut, COLD, e_pfd=36 * PS, seed=3101, v0=0.0)
+    await b.start()
+    t = await check_cold_lock(b, 10, "from 0 V", t0=0)
+    starts = [0]
+    if t is not None:
+        await b.cycles(50)
+        v_l = b.loop.v
+        t_r = b.cycle
+        await b.write(A_CTRL, 0x01)
+        await b.cycles(3)
+        starts.append(t_r)
+        t = await check_cold_lock(b, 10, "restart from lock", t0=t_r)
+        dut._log.info("preset wait: VCTRL %.3f V at lock before the restart", v_l)
+    for s0 in starts:
+        label = "from 0 V" if s0 == 0 else "restart"
+        c_end = first_cycle(b, s0 + 1, lambda x: x["state"] == S_PREP)
+        run = [x for x in b.trace if s0 <= x["cycle"] <= (c_end or 0) and x["c"].free_run
+               and x["c"].ring_en]
+        off = max((abs(x["v"] - m.V_PRESET) for x in run), default=None)
+        b.check(bool(run) and off < 1e-3, f"{label}: VCTRL {off} V off the preset while the "
+                "band search ran the ring")
+        c1 = b.trial_start(8, s0)
+        if b.check(c1 is not None, f"{label}: no trial of band 8"):
+            cnt = b.window_count(c1)
+            want = m.preset_count(b.loop.table, 8)
+            b.check(abs(cnt - want) <= 1.0, f"{label}: the first window counted {cnt}, band 8's "
+                    f"preset count {want:.2f}")
+            dut._log.info("%s: the first window counted %d (preset count %.2f); VCTRL at most "
+                          "%.3f mV off the preset with the ring running", label, cnt, want,
+                          (off or 0) * 1e3)
+    b.done()

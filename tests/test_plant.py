@@ -11,6 +11,7 @@ import pytest
 
 from ibrim import model as m
 from ibrim import pfd
+from ibrim import plant as plant_mod
 from ibrim.plant import KEYS, MeasuredPlant, params_json
 
 PS = 1e-12
@@ -133,9 +134,12 @@ def test_start_excess_and_sign():
 def test_restart_parks_again():
     """Band search, closed loop, band search again, closed loop: the second start is parked
     again (realign_run's errors from the start, not a continuation)."""
-    p = synthetic()
+    p = synthetic(preset_tau=1e-9)
     plant = MeasuredPlant(p)
     run_closed(plant, 50, trim=3)
+    # the logic's PRESET_WAIT: the ring parked while VCTRL settles on the preset
+    for _ in range(120):
+        plant.step(ctl(ring_en=0, pump_en=0, free_run=1, vc_preset=1))
     cyc = run_closed(plant, 60)
     ref = reference(p, 60)
     assert np.max(np.abs(np.array([c.e for c in cyc]) - ref["e"])) <= 1e-18
@@ -181,6 +185,44 @@ def test_trim_direction():
     # the decision: x_q - (mid - zeros[16]) = 20 - (-1.6 - 10) ps
     assert plant.x_s == pytest.approx(31.6 * PS, abs=1e-20)
     assert plant.early_of(31.61 * PS) == 1 and plant.early_of(31.59 * PS) == 0
+
+
+def test_preset_time_constant():
+    """VCTRL under vc_preset: one time constant, v_k = vp + (v0 - vp) exp(-k T / tau); the
+    default tau is the lpf bench's slowest (0.81 us from 0.3 V to 1 mV: tau = 0.136 us)."""
+    assert plant_mod.PRESET_TAU_S == pytest.approx(0.81e-6 / math.log(388), rel=1e-12)
+    assert 0.13e-6 < plant_mod.PRESET_TAU_S < 0.14e-6
+    for tau in (None, 50e-9):
+        p = synthetic() if tau is None else synthetic(preset_tau=tau)
+        t = plant_mod.PRESET_TAU_S if tau is None else tau
+        plant = MeasuredPlant(p)
+        plant.v = 0.30
+        vs = [plant.step(ctl(ring_en=0, pump_en=0, free_run=1, vc_preset=1)).v
+              for _ in range(40)]
+        want = [0.60 + (0.30 - 0.60) * math.exp(-k * 10e-9 / t) for k in range(40)]
+        assert vs == pytest.approx(want, abs=1e-12)
+    # not a jump: after one cycle VCTRL is still far from the preset (a factor of 2 in tau moves
+    # the 10th cycle's value by more than 10 mV)
+    plant = MeasuredPlant(synthetic())
+    plant.v = 0.30
+    v1 = plant.step(ctl(ring_en=0, pump_en=0, free_run=1, vc_preset=1))
+    assert plant.v < 0.33 and v1.v == 0.30
+
+
+def test_band_search_off_the_preset_raises():
+    """A band-search cycle with the ring running while VCTRL is more than 1 mV off the preset
+    (the count would not be f_preset's) raises; within 1 mV it counts f_preset."""
+    plant = MeasuredPlant(synthetic())
+    plant.v = 0.6 + 1.5e-3
+    with pytest.raises(ValueError, match="off the preset"):
+        plant.step(ctl(band=8, **SEARCH))
+    plant = MeasuredPlant(synthetic())
+    plant.v = 0.6 - 0.9e-3
+    assert plant.step(ctl(band=8, **SEARCH)).f_out == pytest.approx(1.006e9 * 1.06 ** -2)
+    # the ring parked under the preset: no check (nothing is counted)
+    plant = MeasuredPlant(synthetic())
+    plant.v = 0.2
+    assert plant.step(ctl(ring_en=0, pump_en=0, free_run=1, vc_preset=1)).f_out == 0.0
 
 
 def test_band_search_table():
@@ -242,6 +284,7 @@ def test_missing_key_raises(key):
     ("capture_lo", None), ("capture_lo", "inf"), ("capture_hi", "-inf"), ("capture_hi", math.nan),
     ("capture_lo", 20 * PS), ("startup_excess", math.inf), ("zeros", [0.0] * 31),
     ("zeros", [0.0] * 31 + [math.nan]), ("mid", None), ("x_q", math.nan),
+    ("preset_tau", 0.0), ("preset_tau", -1e-7), ("preset_tau", math.nan), ("preset_tau", "1e-7"),
 ])
 def test_garbled_key_raises(key, value):
     with pytest.raises(ValueError):

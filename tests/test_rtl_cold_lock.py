@@ -21,7 +21,13 @@ ROOT = Path(__file__).resolve().parents[1]
 K = m.read_rtl_constants(ROOT / "rtl" / "ibrim_ctrl.sv")
 BG_PER = K["BG_PER"]
 WINDOW = K["BS_WAIT"] + K["BS_WIN"] + 1 + K["BS_DEC"]   # a band-search trial (138)
-BAND_AT = m.RESET_RELEASE + K["RST_CYC"] - 1          # the band search's first cycle (5)
+# PRESET_WAIT before every band search: the ring parked while VCTRL settles on its preset (an
+# RTL localparam that ibrim.model.sequence_cycles may not count yet)
+PRESET_CYC = int(dict(m._LOCALPARAM.findall((ROOT / "rtl" / "ibrim_ctrl.sv").read_text()))
+                 ["PRESET_CYC"])
+PRESET_AT = m.RESET_RELEASE + K["RST_CYC"] - 1        # PRESET_WAIT's first cycle (5)
+BAND_AT = PRESET_AT + PRESET_CYC                      # the band search's first cycle (101)
+SEQ = m.sequence_cycles(K, 4) + (0 if "PRESET_CYC" in m.RTL_CONSTANTS else PRESET_CYC)
 TRIM_LEN = (m.TRIM_BITS + 1) * (K["TR_SETTLE"] + K["TR_VOTE"])
 PREP = m.prep_cycles(K)                                # the pump's prep (PUMP_PREP, 25)
 # the lock detector's time-out, from the RTL's own localparam (not among RTL_CONSTANTS)
@@ -35,13 +41,15 @@ def first(res, state):
 def test_lock_at_the_sequence(tmp_path):
     """The synthetic tt plant (beta 0.16): one calibration, each state entered at the cycle that
     the RTL's constants give, lock at the third background update, which is
-    ibrim.model.sequence_cycles exactly (982: four trials of 138 cycles, each with the registered
-    decision's cycle), and well within 15 us. The error over the 16
+    ibrim.model.sequence_cycles with PRESET_WAIT's 96 exactly (1078: PRESET_WAIT, four trials of
+    138 cycles, each with the registered decision's cycle), and well within 15 us. The error
+    over the 16
     cycles before lock lies between the curve's errors at the two codes of the dither (trim 3
     and 4: x_os 29.9 and 33.2 ps, e = 1.2 (x - 15 ps) = 17.9 and 21.8 ps)."""
     res = rtl_cold_lock.run(synthetic(), tmp_path)
-    seq = m.sequence_cycles(K, 4)
+    seq = SEQ
     assert res["outcome"] == "lock" and not res["cal_fail"]
+    assert first(res, "PRESET_WAIT") == [PRESET_AT]
     assert first(res, "BAND_SEARCH") == [BAND_AT]
     assert first(res, "PUMP_PREP") == [BAND_AT + 4 * WINDOW]
     assert first(res, "SETTLE") == [BAND_AT + 4 * WINDOW + PREP]
@@ -49,7 +57,7 @@ def test_lock_at_the_sequence(tmp_path):
     assert first(res, "LOCK_DETECT") == [BAND_AT + 4 * WINDOW + PREP + K["SETTLE_CYC"]
                                          + TRIM_LEN]
     assert abs(res["lock_cycle"] - seq) <= 2 * BG_PER
-    assert res["lock_cycle"] == seq == 982
+    assert res["lock_cycle"] == seq == 1078
     assert res["lock_s"] == pytest.approx((seq + 3) * m.T_REF, abs=1e-12)
     assert res["lock_s"] < 15e-6
     assert res["recalibrations"] == [] and res["lol"] == []
@@ -73,11 +81,12 @@ def test_lock_after_a_time_out(tmp_path):
     assert res["recalibrations"] == [{"cycle": first(res, "BAND_SEARCH")[1],
                                       "after": "lock detection timed out"}]
     ld = first(res, "LOCK_DETECT")
-    assert len(ld) == 2 and first(res, "BAND_SEARCH")[1] == ld[0] + LD_MAX
+    assert len(ld) == 2 and first(res, "BAND_SEARCH")[1] == ld[0] + LD_MAX + PRESET_CYC
+    assert first(res, "PRESET_WAIT")[1] == ld[0] + LD_MAX
     assert 0 < res["lock_cycle"] - ld[1] < LD_MAX and (res["lock_cycle"] - ld[1]) % BG_PER == 0
-    # two calibrations, each with its prep of 25 and four band-search trials of 138 cycles
-    # (2655 before the band decision was registered: 8 cycles more)
-    assert res["lock_cycle"] == 2663
+    # two calibrations, each with PRESET_WAIT's 96, its prep of 25 and four band-search trials
+    # of 138 cycles (2663 before PRESET_WAIT; 2655 before the band decision was registered)
+    assert res["lock_cycle"] == 2663 + 2 * PRESET_CYC
     # the second SETTLE ran on the code the time-out left, not on 0
     settle2 = first(res, "SETTLE")[1]
     trim_then = [t for c, t in res["trim_changes"] if c <= settle2 + 1][-1]
@@ -116,7 +125,7 @@ def test_ratio_8(tmp_path):
     p["ring_f"] = [0.8 * f for f in p["ring_f"]]
     res = rtl_cold_lock.run(p, tmp_path)
     assert res["outcome"] == "lock" and res["n"] == 8
-    assert res["lock_cycle"] == m.sequence_cycles(K, 4)
+    assert res["lock_cycle"] == SEQ
     assert res["band_found"] == 6
 
 
