@@ -39,7 +39,14 @@ What it simulates (every deck includes the header and the netlist; one ngspice t
   5. Standby droop, at the relock rows' points only: operating point of ibrim_lpf with ISO
      high, VCTRL held at the lock VCTRL, CP
      on the pump's OUT with EN low (bias on), the ring parked on VCTRL: the current the holding
-     source gives is the leakage; rate = I / C (V/s, positive when VCTRL would rise).
+     source gives is the leakage; rate = I / C (V/s, positive when VCTRL would rise). And
+     standby's entry (entry_step), at the same points: a transient of the same blocks from
+     VCTRL = CP = the capture runs' VCTRL (where the wake starts from) with the pump on at this
+     point's code (T = 0, UP and DN off: the ring parked a reference cycle before, as the logic
+     sequences it), in which PEN falls and ISO rises at a REF edge, each a flop's clock-to-Q
+     later (TCQ, the corner's), through 100 ohm and two inverters; the step that the two edges
+     leave on the isolated capacitor (VCTRL 3 ns after the REF edge less VCTRL at it, signed) is
+     printed as entry_step_mv, and the droop starts from the lock VCTRL plus that step.
   6. Noise runs, at N = 10 and the corner's own temperature only, not at the standby points
      (benches/noise_runs.py, whose docstring has the details): at the band and the lock
      VCTRL, a short coarse run that sizes the next one, a run of one unkicked copy of the free
@@ -101,8 +108,8 @@ tb/rtl_cold_lock.py), the time at which the RTL's lock rises and holds, its LOCK
 time-outs, recalibrations and cal_fail included; nan where it ends in cal_fail, a cycle slip or
 its bound of 10000 cycles (100 us) with no lock; printed at the cold-lock row's points only;
 relock_us, relock_freq_err_pct and relock_phase_err_ps (at the relock rows' points only) from
-relock_wake: VCTRL at wake from the droop and CP's charge share (CP at its standby operating
-point), the parked start with the
+relock_wake: VCTRL at wake from standby's entry step, the droop and CP's charge share (CP at
+its standby operating point), the parked start with the
 measured first periods, the capture range (a cycle outside it is lost), the loop settling where
 the pump's charge is zero at each of the background trim's two dither codes (ibrim.pfd.dither_pair
 on step 8's points; the worse of the two figure by figure; at a point with no trim run the pump's
@@ -465,6 +472,94 @@ def cp_cap(sp, band, code, v, v_cp):
     if vals is None:
         raise BenchError(why)
     return vals["ccp"]
+
+
+# The clock-to-Q of the logic's flops (the kit's sg13g2_dfrbp_1, its Liberty at a 97 ps clock
+# slew and 23 fF: rise, fall at typ / slow / fast; the clock tree's insertion delay not included),
+# by corner, for standby's entry (entry_step); the lpf and pump_start benches take the same
+TCQ = {"tt": (0.287e-9, 0.262e-9), "ss": (0.429e-9, 0.398e-9), "ff": (0.195e-9, 0.182e-9)}
+ENTRY_EDGE = 5e-9             # the entry's REF edge in its transient (s)
+ENTRY_READ = 3e-9             # the step is read this long after the REF edge (s)
+ENTRY_MAXSTEP = 5e-12         # the transient's largest time step (s): at tt, -40 C (band 3,
+                              # I = 2, 0.595 V) 20 / 10 / 5 / 2 / 1 ps gave -0.987 / -0.952 /
+                              # -0.942 / -0.939 / -0.939 mV (development runs of entry_step)
+
+ENTRY_BODY = """Vdd vdd 0 {vdd}
+Xbias vdd 0 ibias ibrim_bias
+Xpump vdd 0 up upb dn dnb ibias i2 i1 i0 t4 t3 t2 t1 t0 pen cp ibrim_pump
+Vup up 0 0
+Vupb upb 0 {vdd}
+Vdn dn 0 0
+Vdnb dnb 0 {vdd}
+Xlpf vdd 0 cp vctrl iso 0 ibrim_lpf
+Xring vdd 0 vctrl 0 0 0 {b3} {b2} {b1} {b0} out fb own refm ibrim_ring
+Cload_out out 0 10f
+Cload_fb fb 0 3f
+Cload_own own 0 5f
+Cload_refm refm 0 5f
+Viso iso_s 0 pwl(0 0 {tiso:.4e} 0 {tiso2:.4e} {vdd})
+Riso iso_s iso_r 100
+Xiso1 vdd 0 iso_r iso_m ibrim_mbe_inv1
+Xiso2 vdd 0 iso_m iso ibrim_mbe_inv2
+Vpen pen_s 0 pwl(0 {vdd} {tpen:.4e} {vdd} {tpen2:.4e} {pen_end})
+Rpen pen_s pen_r 100
+Xpen1 vdd 0 pen_r pen_m ibrim_mbe_inv1
+Xpen2 vdd 0 pen_m pen ibrim_mbe_inv2
+.subckt ibrim_mbe_inv1 VDD VSS A Y
+XMN Y A VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMP Y A VDD VDD sg13_lv_pmos w=2u l=0.13u
+.ends ibrim_mbe_inv1
+.subckt ibrim_mbe_inv2 VDD VSS A Y
+XMN Y A VSS VSS sg13_lv_nmos w=2u l=0.13u
+XMP Y A VDD VDD sg13_lv_pmos w=4u l=0.13u
+.ends ibrim_mbe_inv2
+.ic v(vctrl)={v} v(cp)={v}
+.options method=trap
+.save v(vctrl) v(iso) v(pen)
+{icode}
+{tcode}"""
+
+
+def entry_step(sp, band, code, v, corner, pen_falls=True):
+    """Standby's entry (module docstring, step 5): the step that ISO's rising edge and PEN's
+    falling one, at the same REF edge a reference cycle after ring_en fell (the ring parked, the
+    PFD idle: UP and DN off), leave on the isolated capacitor, from VCTRL = CP = ``v`` with the
+    pump on at ``code`` (T = 0). Each edge is a flop's clock-to-Q (TCQ at ``corner``) after the
+    REF edge, an ideal 40 ps edge through 100 ohm and two inverters, as in the lpf bench. Returns
+    (step in V, signed: VCTRL 3 ns after the REF edge less VCTRL at it, and the two edges' times
+    at VDD / 2 after the REF edge, s). ``pen_falls`` False holds PEN high: ISO's edge alone."""
+    if corner not in TCQ:
+        raise BenchError(f"entry: no clock-to-Q for corner {corner!r} (TCQ has {sorted(TCQ)})")
+    t_r, t_f = TCQ[corner]
+    b = [((band >> k) & 1) * sp.vdd for k in (3, 2, 1, 0)]
+    body = ENTRY_BODY.format(vdd=sp.vdd, v=f"{v:.6f}", b3=b[0], b2=b[1], b1=b[2], b0=b[3],
+                             tiso=ENTRY_EDGE + t_r, tiso2=ENTRY_EDGE + t_r + 40e-12,
+                             tpen=ENTRY_EDGE + t_f, tpen2=ENTRY_EDGE + t_f + 40e-12,
+                             pen_end=0 if pen_falls else sp.vdd,
+                             icode=bits_src("I", code, 3, sp.vdd),
+                             tcode=bits_src("T", 0, 5, sp.vdd))
+    half = sp.vdd / 2
+    ctl = [f"tran 2p {ENTRY_EDGE + ENTRY_READ + 1e-9:.4e} 0 {ENTRY_MAXSTEP:.4e}",
+           f"meas tran tiso when v(iso)={half} rise=1",
+           f"meas tran vbefore find v(vctrl) at={ENTRY_EDGE:.4e}",
+           f"meas tran vafter find v(vctrl) at={ENTRY_EDGE + ENTRY_READ:.4e}"]
+    want = ["tiso", "vbefore", "vafter"]
+    if pen_falls:
+        ctl.append(f"meas tran tpen when v(pen)={half} fall=1")
+        want.append("tpen")
+    name = "entry" if pen_falls else "entryiso"
+    vals, why = sp.run(name, body, "\n".join(ctl), want)
+    if vals is None:
+        raise BenchError(why)
+    t_iso = vals["tiso"] - ENTRY_EDGE
+    t_pen = vals["tpen"] - ENTRY_EDGE if pen_falls else math.nan
+    if not 0 < t_iso < ENTRY_READ or (pen_falls and not 0 < t_pen < ENTRY_READ):
+        raise BenchError(f"entry: ISO at {t_iso * 1e12:.1f} ps, PEN at {t_pen * 1e12:.1f} ps "
+                         f"after the REF edge: not between it and the read")
+    if abs(vals["vbefore"] - v) > 0.01:
+        raise BenchError(f"entry: VCTRL {vals['vbefore']:.4f} V at the REF edge, not near the "
+                         f"start {v:.4f} V")
+    return vals["vafter"] - vals["vbefore"], t_iso, t_pen
 
 
 NOISE_RATIO = 10              # the jitter rows' ratio: the noise runs run there only
@@ -916,6 +1011,9 @@ def main():
     q_eff = ra.q_slope
     lam, ring, k_loop = loop_ring(sp, band, n, pts, ra)
     v_loop = ra.vctrl
+    if relock_point:
+        # standby's entry step on the isolated capacitor, at the VCTRL where the wake starts
+        step, t_iso, t_pen = entry_step(sp, band, code, v_loop, corner)
 
     b = m.loop_beta(n, k_loop, q_eff, c)
     try:
@@ -962,26 +1060,28 @@ def main():
         dither = pfd_mod.dither_pair(trim[2]["zeros"], trim[2]["bracket"], trim[2]["fit"])
         x_os_list = [ra.x0 + d / ra.rho for d in dither["errors"]]
 
-    def wake_one(ring_now, x_os):
+    def wake_one(ring_now, x_os, with_step=True):
+        s_in = step if with_step else 0.0
         try:
             return m.relock_wake(ring_now, v_loop, n, q_eff, c, rate=rate, standby=standby,
                                  c_cp=c_cp, v_cp=v_cp, startup_excess=excess,
                                  capture=ra.capture(), x_os=x_os, prep=m.launch_cycles(rtl),
-                                 **ra.keywords())
+                                 entry_step=s_in, **ra.keywords())
         except m.CycleSlip as exc:
-            v_iso, share, v_wake = m.wake_vctrl(v_loop, rate, standby, c, c_cp, v_cp)
+            v_iso, share, v_wake = m.wake_vctrl(v_loop, rate, standby, c, c_cp, v_cp, s_in)
             return {"v_iso": v_iso, "v_wake": v_wake, "dv_share": share, "run": None,
                     "relock_s": None, "freq_err_at": math.nan, "phase_err_at": math.nan,
                     "slip": str(exc)}
 
-    def wake_of(ring_now):
+    def wake_of(ring_now, with_step=True):
         """The model's wake at each of the pump's zeros in x_os_list (the dither's two codes),
         the worse of them figure by figure: the latest relock (None, not relocked, when either
         is), the larger errors 1 us after the wake; the run printed is the one of the larger
         phase error. Where its recursion slips a cycle (m.CycleSlip), the wake's VCTRL with no
         run, relock_s None and nan errors at 1 us: the model cannot say that this wake relocks,
-        so a row that reads it fails."""
-        ws = [wake_one(ring_now, x) for x in x_os_list]
+        so a row that reads it fails. ``with_step`` False leaves standby's entry step out (the
+        wake as the model had it before the step, printed as a diagnostic)."""
+        ws = [wake_one(ring_now, x, with_step) for x in x_os_list]
         slips = [w for w in ws if w["run"] is None]
         if slips:
             return slips[0]
@@ -1008,6 +1108,8 @@ def main():
             ring = scaled_ring(pts, lam)
             wake = wake_of(ring)
         wake_run = wake["run"]
+        # the same wake without the entry's step (a diagnostic, on the same ring)
+        wake_nostep = wake_of(ring, with_step=False)
         if wake_run is None:
             t_relock = math.nan           # a cycle slip: printed as nan, with the reason
         elif wake["relock_s"] is None:
@@ -1042,6 +1144,10 @@ def main():
         print("* standby, CP's charge share and the wake not simulated: no relock row reads this "
               "point (the relock rows' points are N = 10 with SIGNOFF_STANDBY set)")
     else:
+        print(f"* standby's entry (PEN falls and ISO rises a flop's clock-to-Q after a REF edge, "
+              f"ISO at VDD / 2 {t_iso * 1e12:.1f} ps and PEN {t_pen * 1e12:.1f} ps after it, the "
+              f"pump on at I = {code}, T = 0, UP and DN off, from {v_loop:.4f} V): the isolated "
+              f"VCTRL steps {step * 1e3:.4f} mV")
         print(f"* standby: leakage into VCTRL {i_leak * 1e12:.2f} pA at {v_lock:.3f} V (CP at "
               f"{v_cp:.3f} V), rate {rate:.4g} V/s, VCTRL moves {rate * standby * 1e3:.3f} mV")
         print(f"* CP in standby: {c_cp * 1e15:.1f} fF at {v_cp:.3f} V (its operating point "
@@ -1107,6 +1213,12 @@ def main():
                                 f"{w['phase_err_at'] * 1e12:.3f} ps"
                               for t, w in zip(dither["codes"], wake.get("each", [])))
                   + "; the figures are the worse of the two")
+        w0 = wake_nostep
+        print("* wake without the entry's step (the model before it, the same runs): VCTRL at "
+              f"wake {w0['v_wake']:.4f} V, relock "
+              + ("none" if w0["relock_s"] is None else f"{w0['relock_s'] * 1e6:.4f} us")
+              + f", at 1 us {w0['freq_err_at'] * 100:.4f} % and "
+              f"{w0['phase_err_at'] * 1e12:.3f} ps")
         print(f"* wake, simple form (droop alone, rho = 1, no capture range): e0 "
               f"{e0_simple * 1e12:.2f} ps, relock {t_simple * 1e6:.4f} us")
     print(f"* model: beta = {b:.4f}; the RTL's fixed sequence {seq} cycles; the model's own "
@@ -1190,6 +1302,8 @@ def main():
     print(f"peaking_db = {pk:.4f}")
     if cold_point:
         print(f"cold_lock_us = {cold * 1e6:.4f}" if math.isfinite(cold) else "cold_lock_us = nan")
+    if relock_point:
+        print(f"entry_step_mv = {step * 1e3:.4f}")
     if relock_point and (wake_run is None or (trim is not None and trim[1])):
         print("relock_us = nan\nrelock_freq_err_pct = nan\nrelock_phase_err_ps = nan")
     elif relock_point:

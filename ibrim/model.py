@@ -93,10 +93,13 @@ Loop dynamics, jitter and timing (the functions after the plant, used by the mod
   within the lock tolerance (settling_cycles, the nonlinear loop on a measured f(VCTRL)).
 - Relock after standby, the simple form (relock): VCTRL drifts by dv = rate x standby; at wake
   e_0 = N K_T dv, removed as e_k = (1 - beta)^k e_0, frequency error e_k / (T_ref - e_k). It
-  leaves out the wake's own parts, so the bench uses relock_wake: (1) VCTRL at wake: the droop
-  dv, then the charge that CP shares when ISO lets go: CP (c_cp) sat at v_cp in standby, VCTRL's
-  side at v_iso = v_lock + dv (C - c_cp, C the loop node with CP, as the bench measures it), so
-  v_wake = v_iso + (c_cp / C)(v_cp - v_iso); (2) the ring's first periods after EN: the ring
+  leaves out the wake's own parts, so the bench uses relock_wake: (1) VCTRL at wake: the step
+  that standby's entry leaves on the isolated capacitor (entry_step: ISO's rising edge with
+  PEN's falling one at the same REF edge, a reference cycle after ring_en fell, as the lpf bench
+  and the model bench measure it), the droop dv from there, then the charge that CP shares when
+  ISO lets go: CP (c_cp) sat at v_cp in standby, VCTRL's side at
+  v_iso = v_lock + entry_step + dv (C - c_cp, C the loop node with CP, as the bench measures
+  it), so v_wake = v_iso + (c_cp / C)(v_cp - v_iso); (2) the ring's first periods after EN: the ring
   starts from a reference edge (taken as a replacement at zero displacement, y = 0) and its
   first periods are the capture runs' startup_periods_s, so the first own edge comes
   startup_excess = sum_i (startup_i - t_free) later than N T(v_wake) would put it; (3) the
@@ -1172,11 +1175,15 @@ class CycleSlip(ValueError):
     lock)."""
 
 
-def wake_vctrl(v_lock, rate, standby, c, c_cp=0.0, v_cp=None):
-    """VCTRL at the wake (relock_wake): v_iso = v_lock + rate x standby, the charge share of CP
-    at ISO's release (c_cp / C)(v_cp - v_iso), and v_wake = v_iso + that share. Returns (v_iso,
-    share, v_wake), in V."""
-    v_iso = v_lock + rate * standby
+def wake_vctrl(v_lock, rate, standby, c, c_cp=0.0, v_cp=None, entry_step=0.0):
+    """VCTRL at the wake (relock_wake): v_iso = v_lock + entry_step + rate x standby (the
+    capacitor isolated at v_lock takes standby's entry step, signed, and droops from there), the
+    charge share of CP at ISO's release (c_cp / C)(v_cp - v_iso), and v_wake = v_iso + that
+    share. Returns (v_iso, share, v_wake), in V."""
+    if not (isinstance(entry_step, (int, float, np.integer, np.floating))
+            and not isinstance(entry_step, bool) and math.isfinite(entry_step)):
+        raise ValueError(f"wake: entry_step = {entry_step!r} is not a finite number")
+    v_iso = v_lock + entry_step + rate * standby
     share = (c_cp / c) * (v_cp - v_iso) if c_cp > 0 else 0.0
     return v_iso, share, v_iso + share
 
@@ -1327,19 +1334,22 @@ def step_response(ring, v0, n, icp, intervals, c=C_LOOP, rho=1.0, mu=0.0, x0=0.0
 def relock_wake(ring, v_lock, n, icp, c=C_LOOP, rate=0.0, standby=0.0, c_cp=0.0, v_cp=None,
                 startup_excess=0.0, capture=None, rho=1.0, mu=0.0, x0=0.0, x_os=0.0,
                 curve=None, at=1e-6, freq_tol=RELOCK_FREQ, phase_tol=RELOCK_PHASE, cycles=2000,
-                prep=0):
+                prep=0, entry_step=0.0):
     """Relock after ``standby`` seconds (module docstring, relock after standby): VCTRL at wake
-    v_wake = v_iso + (c_cp / C)(v_cp - v_iso), v_iso = v_lock + rate x standby; then
-    realign_run from the parked start (its first own edge ``startup_excess`` late) over
-    ``cycles`` reference cycles with the capture range. Returns a dict: v_iso, v_wake, dv_share
-    (V), first_x (s, the first cycle's offset), lost (cycles lost), relock_s (the start of the
-    first cycle from which every cycle is realigned and within both tolerances; None when the
-    run does not get there), freq_err_at (fraction) and phase_err_at (s, |e|) at ``at`` after
-    the wake, and run (realign_run's dict). ``prep``: reference cycles from the wake (the
-    capacitor joined) to the ring's start, the logic's PUMP_PREP (prep_cycles), in which VCTRL
-    holds (the pump on, the PFD held); relock_s and the figures at ``at`` count from the wake,
-    so they hold them. A cycle slip in the run raises CycleSlip (a ValueError)."""
-    for name, x in (("rate", rate), ("standby", standby), ("c_cp", c_cp)):
+    v_wake = v_iso + (c_cp / C)(v_cp - v_iso), v_iso = v_lock + entry_step + rate x standby
+    (``entry_step``, V, signed: the step that standby's entry leaves on the isolated capacitor,
+    wake_vctrl); then realign_run from the parked start (its first own edge ``startup_excess``
+    late) over ``cycles`` reference cycles with the capture range. Returns a dict: v_iso,
+    v_wake, dv_share, entry_step (V), first_x (s, the first cycle's offset), lost (cycles
+    lost), relock_s (the start of the first cycle from which every cycle is realigned and
+    within both tolerances; None when the run does not get there), freq_err_at (fraction) and
+    phase_err_at (s, |e|) at ``at`` after the wake, and run (realign_run's dict). ``prep``:
+    reference cycles from the wake (the capacitor joined) to the ring's start, the logic's
+    PUMP_PREP (prep_cycles), in which VCTRL holds (the pump on, the PFD held); relock_s and
+    the figures at ``at`` count from the wake, so they hold them. A cycle slip in the run
+    raises CycleSlip (a ValueError)."""
+    for name, x in (("rate", rate), ("standby", standby), ("c_cp", c_cp),
+                    ("entry_step", entry_step)):
         if not (isinstance(x, (int, float, np.integer, np.floating)) and math.isfinite(x)):
             raise ValueError(f"relock: {name} = {x!r} is not a finite number")
     if standby < 0 or c_cp < 0 or not c > c_cp:
@@ -1352,7 +1362,7 @@ def relock_wake(ring, v_lock, n, icp, c=C_LOOP, rate=0.0, standby=0.0, c_cp=0.0,
     if not 0 <= k_at < cycles:
         raise ValueError(f"relock: {at!r} s is not inside the run of {cycles} cycles after "
                          f"a prep of {prep} cycles")
-    v_iso, share, v_wake = wake_vctrl(v_lock, rate, standby, c, c_cp, v_cp)
+    v_iso, share, v_wake = wake_vctrl(v_lock, rate, standby, c, c_cp, v_cp, entry_step)
     run = realign_run(ring, v_wake, n, icp, np.full(cycles, T_REF), c, rho, mu, x0, x_os,
                       start="parked", startup_excess=startup_excess, capture=capture,
                       curve=curve)
@@ -1366,7 +1376,8 @@ def relock_wake(ring, v_lock, n, icp, c=C_LOOP, rate=0.0, standby=0.0, c_cp=0.0,
         k_relock = None
     else:
         k_relock = int(bad[-1] + 1)
-    return {"v_iso": v_iso, "v_wake": v_wake, "dv_share": share, "first_x": float(run["x"][0]),
+    return {"v_iso": v_iso, "v_wake": v_wake, "dv_share": share, "entry_step": entry_step,
+            "first_x": float(run["x"][0]),
             "lost": int(np.count_nonzero(lost)),
             "relock_s": None if k_relock is None else (k_relock + int(prep)) * T_REF,
             "freq_err_at": float(fe[k_at]), "phase_err_at": float(abs(e[k_at])), "run": run}
