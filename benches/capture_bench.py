@@ -275,7 +275,11 @@ Vb0 b0 0 {b0}
 Vn1 n1c 0 0
 Vn0 n0c 0 0
 xring vdd 0 vctrl ref sel en b3 b2 b1 b0 out fb own refm ibrim_ring
-xsel vdd 0 out fb n1c n0c en sel div own refm refd 0 ref en enr_unused ibrim_selcnt
+* the retimer's RSTN (the chip's reset; the retimer's ENR is unused here): low at the operating
+* point, high from 0.15 ns on, through 50 ohm
+VRSTN rstn_src 0 pwl(0 0 0.1n 0 0.15n {vdd})
+Rrstn rstn_src rstn 50
+xsel vdd 0 out fb n1c n0c en sel div own refm refd 0 ref en enr_unused rstn ibrim_selcnt
 Cout out 0 10f
 {div_loads}
 Cown own 0 2f

@@ -69,8 +69,12 @@ VT0 t0 0 {vt0*vdd}
 VEN en_src 0 pulse(0 {vdd} {0.5n + tcq_r} 50p 50p 1 2)
 Ren en_src en 50
 VISO iso 0 0
+* the chip's reset (ibrim_core's RSTN, the logic's rst_n): low at the operating point, high from
+* 0.15 ns on, through 50 ohm
+VRSTN rstn_src 0 pwl(0 0 0.1n 0 0.15n {vdd})
+Rrstn rstn_src rstn 50
 xcore vdd 0 ref clkout div32 early b3 b2 b1 b0 n1 n0 i2 i1 i0 t4 t3 t2 t1 t0 en iso 0 0 pen cken
-+ ibrim_core
++ rstn ibrim_core
 VPEN pen 0 {vdd}
 * CKEN (clk_en) high from the operating point: the bench runs the loop as the logic runs it once
 * locked, with CLKOUT enabled. With EN low at the operating point the output buffer's flops hold

@@ -73,7 +73,11 @@ VPEN pen 0 {vdd}
 Vvc vctrl 0 {vc}
 Vcap vcap 0 {vc}
 xring vdd 0 vctrl ref sel en b3 b2 b1 b0 out fb own refm ibrim_ring
-xselcnt vdd 0 out fb n1 n0 en sel div own refm refd 0 ref en enr_unused ibrim_selcnt
+* the retimer's RSTN (the chip's reset; the retimer's ENR is unused here): low at the operating
+* point, high from 0.15 ns on, through 50 ohm
+VRSTN rstn_src 0 pwl(0 0 0.1n 0 0.15n {vdd})
+Rrstn rstn_src rstn 50
+xselcnt vdd 0 out fb n1 n0 en sel div own refm refd 0 ref en enr_unused rstn ibrim_selcnt
 xpfd vdd 0 refd div en up upb dn dnb ibrim_pfd
 xbias vdd 0 ibias ibrim_bias
 xpump vdd 0 up upb dn dnb ibias i2 i1 i0 t4 t3 t2 t1 t0 pen cp ibrim_pump

@@ -11,8 +11,8 @@
 *     through the same replica gate and NOR as DIV, not REF at its pin)
 *   pfd.UP/UPB/DN/DNB -> pump;  bias.IBIAS -> pump.IBIAS;  pump.OUT (CP) -> lpf.CP;  lpf.VCTRL -> ring
 *   CLKOUT = outbuf.OUT, DIV32 = prescaler.OUT, EARLY = sampler.EARLY
-*   CKEN -> outbuf.CKEN;  EN -> selcnt.ENI, REF -> selcnt.REF; selcnt.ENR (enr) -> the EN of
-*     ring, selcnt, prescaler, PFD and outbuf
+*   CKEN -> outbuf.CKEN;  EN -> selcnt.ENI, REF -> selcnt.REF, RSTN -> selcnt.RSTN;
+*     selcnt.ENR (enr) -> the EN of ring, selcnt, prescaler, PFD and outbuf
 * EN (the logic's ring_en) gates ring, counter, prescaler, PFD and output buffer through the select
 * counter's enable retimer: enr is EN sampled at REF's falling edge and delayed 1.5 to 3.4 ns, so
 * that every block sees its enable change inside REF's low half, where the parked ring waits for
@@ -26,15 +26,20 @@
 * EN is low (CKEN retimed by two flops on OUT's falling edge inside the buffer; EN low loads CKEN
 * into them and holds CLKOUT low). FREE, PRE, PEN and CKEN are pins added to the block list's
 * ibrim_core, for the logic's controls.
+* RSTN (added, the last pin; active low) is the chip's reset, the same net as the logic's rst_n:
+* low, it clears the enable retimer at once (enr low whatever REF and EN do), so a reset parks
+* ring, counter, prescaler, PFD and output buffer without waiting for a REF edge, and the
+* retimer's state at power-up is the cleared one; after its release enr follows EN again from the
+* next REF fall on.
 * The inter-block nets carry wire load estimates of a few fF (the blocks are not drawn yet).
 *
 * .PININFO VDD:B VSS:B REF:I CLKOUT:O DIV32:O EARLY:O B3:I B2:I B1:I B0:I N1:I N0:I I2:I I1:I I0:I
-* .PININFO T4:I T3:I T2:I T1:I T0:I EN:I ISO:I FREE:I PRE:I PEN:I CKEN:I
+* .PININFO T4:I T3:I T2:I T1:I T0:I EN:I ISO:I FREE:I PRE:I PEN:I CKEN:I RSTN:I
 .subckt ibrim_core VDD VSS REF CLKOUT DIV32 EARLY B3 B2 B1 B0 N1 N0 I2 I1 I0 T4 T3 T2 T1 T0 EN ISO
-+ FREE PRE PEN CKEN
++ FREE PRE PEN CKEN RSTN
 xbias VDD VSS ibias ibrim_bias
 xring VDD VSS vctrl REF sel enr B3 B2 B1 B0 out fb own refm ibrim_ring
-xselcnt VDD VSS out fb N1 N0 enr sel div own refm refd FREE REF EN enr ibrim_selcnt
+xselcnt VDD VSS out fb N1 N0 enr sel div own refm refd FREE REF EN enr RSTN ibrim_selcnt
 xpresc VDD VSS out enr DIV32 ibrim_prescaler
 xpfd VDD VSS refd div enr up upb dn dnb ibrim_pfd
 xpump VDD VSS up upb dn dnb ibias I2 I1 I0 T4 T3 T2 T1 T0 PEN cp ibrim_pump

@@ -2,7 +2,7 @@
 * edge inside the window)
 *
 * .PININFO VDD:B VSS:B CLK:I FB:I N1:I N0:I EN:I SEL:O DIV:O OWN:I REFM:I REFD:O FREE:I REF:I
-* .PININFO ENI:I ENR:O
+* .PININFO ENI:I ENR:O RSTN:I
 *   CLK   the ring's buffered OUT (600 to 1000 MHz in use)
 *   FB    the ring node ahead of the mux's FB inverter: OUT's polarity, leading OUT by the ring's
 *         two-inverter buffer (~80 ps at tt); its FALLING edge is the ring's own edge that the
@@ -24,48 +24,68 @@
 *         rising edge (0.2 to 0.43 ns)
 *   ENR   ENI retimed into REF's low half (below): in ibrim_core the enable of the ring, this
 *         counter (its EN), the prescaler, the PFD and the output buffer (~40 fF with its wire)
+*   RSTN  the chip's reset, active low (ibrim_core's RSTN, the same net as the logic's rst_n):
+*         low, it clears the retimer at once, ENR low whatever REF and ENI do (~4 fF, one
+*         inverter n0.6/p1.2)
 *   (OWN, REFM and REFD are ports added to the block list's nine, for the matched PFD inputs;
-*   FREE is added for the logic's band search; REF, ENI and ENR are added for the enable's
-*   retimer, which lives here as the one leaf cell beside the ring that can take REF itself: the
-*   PFD and the sampler see only REFD, which EN gates, and a retimer clocked by a gated REF would
-*   never start. The retimer is a separate part of the cell: the counter's own EN is its port,
-*   which ibrim_core ties to ENR, so benches that drive the ring and counter directly (the pfd
-*   and capture benches) keep their own EN and leave ENR unused)
+*   FREE is added for the logic's band search; REF, ENI, ENR and RSTN (the last) are added for
+*   the enable's retimer, which lives here as the one leaf cell beside the ring that can take
+*   REF itself: the PFD and the sampler see only REFD, which EN gates, and a retimer clocked by
+*   a gated REF would never start. The retimer is a separate part of the cell: the counter's
+*   own EN is its port, which ibrim_core ties to ENR, so benches that drive the ring and counter
+*   directly (the pfd and capture benches) keep their own EN and leave ENR unused, with RSTN
+*   on a source of their own)
 *
 * Topology
-*   Enable retimer (REF, ENI -> ENR). Why: the parked ring starts at its EN, not at a REF edge,
-*     when EN rises while REF is high or less than about 1 ns after REF's fall, and the logic's
-*     ring_en rises a clock-to-Q after REF's rise; the ring waits for the next REF rising edge
-*     (the start the loop is built for) when EN rises at least about 1 ns after REF's fall
-*     (The pump settled before it drives, section 2). So ENI is sampled at REF's falling edge by a static
-*     master-slave flop and delayed by four long-channel inverters, and ENR changes 1.54 to
-*     3.42 ns after REF's fall (ff, -40 C to ss, 125 C; the retimer bench, under Simulated),
-*     inside REF's 5 ns low half. ENI falling (standby) takes the same path, so the ring, counter and
-*     prescaler park at the same place of REF's cycle.
-*     Clocks: rfb = NOT REF, rfa = NOT rfb (two inverters n0.3/p0.6).
+*   Enable retimer (REF, ENI, RSTN -> ENR). Why: the parked ring starts at its EN, not at a REF
+*     edge, when EN rises while REF is high or within a few tenths of a ns after REF's fall, and
+*     the logic's ring_en rises a clock-to-Q after REF's rise; the ring waits for the next REF
+*     rising edge (the start the loop is built for) when EN rises later in REF's low half (The
+*     pump settled before it drives, section 2). With the retimer bypassed and EN rising t after
+*     REF's fall (benches/dev/en_threshold.py on the loop bench's deck, the drawn ring's
+*     extraction, 22 Dec) the ring started at EN up to t = 0.3 ns and waited from 0.4 ns on at
+*     tt (0.4 / 0.5 ns at ss, 125 C; 0.2 / 0.3 ns at ff, -40 C), and still waited with EN 0.5 ns
+*     before REF's rise (t = 4.5 ns, its first edge 70 ps later than at t = 1 ns at tt). So ENI
+*     is sampled at REF's falling edge by a static master-slave flop and delayed by four
+*     long-channel inverters, and ENR changes 1.54 to 3.37 ns after REF's fall (ff, -40 C to ss,
+*     125 C; the retimer bench, under Simulated), inside REF's low half, and only there,
+*     whatever ENI does; RSTN low clears it at once.
+*     Clocks: rfb = NOT REF, rfa = NOT rfb (two inverters n0.3/p0.6). Clear: rcl = NOT RSTN,
+*     rclb = NOT rcl (two inverters n0.6/p1.2; rcl high and rclb low clear).
 *     Master (transparent while REF is high): ENI -> enib -> enid (two inverters, n0.3/p0.6) ->
 *     transmission gate (nmos rfa, pmos rfb) -> x; y = NOT x; held while REF is low through
-*     f = NOR(y, enib) = x AND ENI and a second gate (nmos rfb, pmos rfa). The NOR clears the
-*     master while ENI is low whatever REF does, so the operating point with ENI low is one state
-*     (x = 0), not a latch left to the solver; and ENI rising while REF is low is held off until
-*     REF's next high half. Slave (transparent while REF is low): y -> gate (nmos rfb, pmos rfa)
-*     -> z; q = NOT z = x; held while REF is high through g = NOT q and a gate (nmos rfa, pmos
-*     rfb). With REF low at the operating point and ENI low, q = 0.
-*     Timing: ENI changing at any time in REF's high half (or in the low half before it, where the
-*     master is shut and cleared) reaches q at REF's next fall; the flop's only race is ENI
-*     changing within a gate delay of REF's fall, 4.5 ns after the logic's ring_en changes. At
-*     REF's rise the slave's nmos is shut by rfb one inverter after REF, when the master's pmos
-*     opens; x then needs its inverter y and the slave's pmos (shut one inverter later) to reach
-*     z, and ENI itself two more inverters: ENI from 0.3 ns before REF's rise to 0.1 ns after
-*     it still went to ENR after that high half's fall at tt, ss, ff, ss -40 C and ff 125 C (a
-*     development sweep on a first copy without wire estimates; The loop started as the logic's flops start it: the enable retimer),
-*     and at the REF edge itself in the retimer bench.
-*     Delay: q -> four inverters n0.3/p0.6 at L = 1 um (XD1..XD4) -> two buffers n0.5/p1 and
-*     n1.5/p3 at L = 0.13 um -> ENR. Long channels set the delay with little spread over the
-*     corners (1.54 to 3.42 ns, a ratio of 2.2), with no bias and no static current, and a
-*     small threshold mismatch (a 0.3 x 1 um nmos: computed 3.9 mV um / sqrt(WL) = 7 mV; not
+*     f = NOR(y, rcl) = x AND RSTN and a second gate (nmos rfb, pmos rfa). While REF is low the
+*     input gate is shut, so an ENI rise, fall or glitch then reaches x only in REF's next high
+*     half; RSTN low clears x while REF is low. Slave (transparent while REF is low): y -> gate
+*     (nmos rfb, pmos rfa) -> z; q = NOR(z, rcl) = NOT z AND RSTN; held while REF is high through
+*     g = NOT q and a gate (nmos rfa, pmos rfb). RSTN low forces q low at once, whatever REF does.
+*     (The retimer before the clear held the master with NOR(y, NOT ENI): ENI low cleared x while
+*     REF was low, and the open slave passed an ENI fall in REF's low half at once, the one place
+*     the retimer exists to avoid: The enable retimer's clear and its held-off fall.)
+*     Timing: ENI changing at any time in REF's high half reaches q at REF's next fall; ENI
+*     changing in the low half reaches q at the fall after the next high half. The flop's race
+*     is ENI changing within a gate delay of REF's fall, 4.5 ns after the logic's ring_en
+*     changes: ENI rising 100 ps before the fall went to ENR 0.24 ns later than the usual
+*     delay, and 50 ps before it at the next fall (tt; the retimer bench, copy b); either is a
+*     change in REF's low half. At REF's rise the slave's nmos is shut by rfb one inverter after
+*     REF, when the master's pmos opens; x then needs its inverter y and the slave's pmos (shut
+*     one inverter later) to reach z, and ENI itself two more inverters: ENI changing at the REF
+*     rise itself (a clock-to-Q of zero) went to ENR after that high half's fall (the retimer
+*     bench, copy a).
+*     The clear: every stage is cleared at once to its level with q low (q by its NOR, the four
+*     delay stages by a short series device that opens their pull and a short parallel one that
+*     forces the cleared level, rb1 by its NAND), so ENR falls 0.19 to 0.37 ns after RSTN (ff,
+*     -40 C to ss, 125 C; the retimer bench, copy d) whether REF runs or is stopped, and a
+*     clear shorter than the delay (1 ns in the bench) leaves no earlier level in the chain to
+*     come out after it. At the operating point with RSTN low (the chip's reset at power-up)
+*     the retimer's state is the cleared one whatever REF's level; after RSTN rises, ENR follows
+*     ENI from the next REF fall.
+*     Delay: q -> four inverters n0.3/p0.6 at L = 0.95 um (XD1..XD4) -> NAND2(rd4, rclb) n1/p1 and
+*     an inverter n1.5/p3 at L = 0.13 um -> ENR. Long channels set the delay with little spread
+*     over the corners (1.54 to 3.37 ns, a ratio of 2.2), with no bias and no static current, and
+*     a small threshold mismatch (a 0.3 x 0.95 um nmos: computed 3.9 mV um / sqrt(WL) = 7 mV; not
 *     simulated); the buffers give ENR a sharp edge into the EN net (35 fF in the retimer bench,
-*     the value that matches ENR's rise in the whole loop at tt).
+*     the value that matched ENR's rise in the whole loop at tt).
 *   Start: ENF = EN retimed by FB's first rising edge and ENC = EN retimed by CLK's first rising
 *     edge (two reset-to-0 TSPC flops, reset while EN is low). While ENF is low SEL is held high,
 *     so when EN rises the ring's mux takes REF: the ring starts from a REF rising edge, and ENF
@@ -130,22 +150,40 @@
 *   Retimer: clock inverters XRT1, XRT2 n0.3/p0.6 (REF sees one minimum gate pair; rfa and rfb
 *     each drive four 0.3 um gates); ENI's inverters XRE1, XRE2 n0.3/p0.6; transmission gates
 *     0.3 um (inputs) and 0.2 um (feedback: weaker than the input gates, so nothing fights a
-*     change); y's inverter n0.3/p0.6, the NOR n0.2/p0.4, g's inverter n0.2/p0.3 (hold only);
-*     XD1..XD4 n0.3/p0.6 at L = 1 um: each drives the next one's 0.9 um2 of gate (about 10 fF,
-*     estimated from the gate area) with the current of a 1 um channel, about 0.3 to 0.7 ns a
-*     stage; L = 1 um and four stages keep the delay above 1.5 ns at ff, -40 C (the aim: above
-*     about 1 ns) and 1.58 ns short of REF's next rise at ss, 125 C; XRB1 n0.5/p1,
-*     XRB2 n1.5/p3 drive ENR (~40 fF) at a fan-out of about 3 a stage.
+*     change); y's inverter n0.3/p0.6, the master's NOR n0.2/p0.4 and g's inverter n0.2/p0.3
+*     (hold only); the slave's NOR n0.3/p1.2 (its two series pmos as strong as one 0.6 um, the
+*     inverter it replaces). The clear's inverters XRC1, XRC2 n0.6/p1.2: rcl carries about 7 um
+*     of gate (the two NORs and the clear devices of XD2, XD4), rclb about 4 um (XD1, XD3, XRB1).
+*     XD1..XD4 n0.3/p0.6 at L = 0.95 um: each drives the next one's ~0.85 um2 of gate (about
+*     10 fF, estimated from the gate area) with the current of a 0.95 um channel, about 0.3 to
+*     0.7 ns a stage. Each has a series clear device at L = 0.13 um on the side that its cleared
+*     level shuts (nmos 1.2 um in XD1 and XD3, pmos 2.4 um in XD2 and XD4: an L/W of a thirtieth
+*     of the long device's) and a parallel one on the other side (pmos or nmos 0.3 um). With
+*     series devices of half that width and L = 1 um the delay was 2.378 / 2.459 ns at tt against
+*     2.151 / 2.328 before the clear; at 1.2 / 2.4 um and L = 0.95 um it is back to 2.156 /
+*     2.290 (tt), 3.195 / 3.369 (ss, 125 C), 1.545 / 1.645 (ff, -40 C) (a one-copy development
+*     deck of the bench's first two events, 22 Dec), so the loop sees ENR where it did. Four
+*     stages keep the delay above 1.5 ns at ff, -40 C, five times the ring's threshold there,
+*     and 0.63 ns short of REF's next rise at ss, 125 C at 60 % duty. XRB1 NAND2 n1/p1 (its series
+*     nmos as strong as the 0.5 um inverter it replaces) and XRB2 n1.5/p3 drive ENR (~40 fF) at
+*     a fan-out of about 3 a stage.
 *
 * Simulated, the enable retimer (the retimer bench, benches/retimer.sp, `signoff sim
-*   signoff/ibrim.toml retimer --corner tt,ss,ff` and `--at temp=-40` / `--at temp=125`, 22 Dec;
-*   schematic, ENR into 35 fF, REF and ENI through 50 ohm; The loop started as the logic's flops start it: the enable retimer):
-*   ENR's rise / fall after REF's fall 2.151 / 2.328 ns at tt, 3.203 / 3.418 at ss, 1.540 / 1.676
-*   at ff; 1.834 / 1.995 at tt, -40 C, 2.666 / 2.838 at tt, 125 C, 2.256 / 2.450 at ss, -40 C,
-*   2.293 / 2.431 at ff, 125 C; ENI rising 1 ns before a REF rise, or at the REF edge itself, is
-*   passed at that high half's fall, as at the logic's clock-to-Q. In the whole loop (the loop
-*   bench at tt and ss) the ring starts from the REF edge after ring_en's, no cycle lost.
-*   Not simulated: mismatch of the retimer.
+*   signoff/ibrim.toml retimer --corner C --out DIR`, 22 Dec; schematic, six copies of the cell,
+*   ENR into 35 fF, REF, ENI and RSTN through 50 ohm): ENR's rise / fall after REF's fall
+*   2.156 / 2.290 ns at tt, 3.195 / 3.369 at ss, 125 C, 1.545 / 1.645 at ff, -40 C;
+*   every change in REF's low half, none wrong or missing: an ENI rise or fall in the low half
+*   (held to the fall after the next high half), glitches of 100 and 300 ps there (no change),
+*   ENI rising 200 to 50 ps before REF's fall (at that fall or the next), REF stopped high and
+*   stopped low with ENI falling (no change until REF's next fall), REF at 40 % and 60 % duty
+*   (the least margin to REF's next rise 0.63 ns at ss, 125 C and 60 %), and the clear (ENR low
+*   0.19 to 0.37 ns after RSTN falls, with REF running or stopped high, and after a 1 ns clear
+*   up again only after the next REF fall). A 200 ps clear at ss, 125 C did not reach ENR (no
+*   change at all); the bench's short clear is 1 ns. The ring's enable threshold, with the
+*   retimer bypassed (benches/dev/en_threshold.py): 0.4 ns at tt, 0.5 ns at ss, 125 C, 0.3 ns
+*   at ff, -40 C, so the least delay keeps 1.2 ns (ff, -40 C) to 2.7 ns (ss, 125 C) over it.
+*   Not yet run with the clear: the other temperature ends; the whole loop.
+*   Not simulated: mismatch of the retimer; the extracted cell (it is not drawn).
 * Simulated: the first cut (DIV = FB AND SEL, window from CLK) in scratch benches at tt, ss, ff
 *   (see docs/notes/selcnt-prescaler-first-cut.md); this version in the closed loop
 *   (benches/dev/swap.py, ring and counter as transistors, tt): locks, see
@@ -161,6 +199,24 @@ XMP Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1
 XMN Y A VSS VSS sg13_lv_nmos w={wn} l={lc} ng=1
 XMP Y A VDD VDD sg13_lv_pmos w={wp} l={lc} ng=1
 .ends ibrim_selcnt_invl
+
+* long-channel inverter whose output a clear forces high: CB low turns on the parallel pmos and
+* shuts the series nmos (both short and wide, so the stage's delay is the long devices')
+.subckt ibrim_selcnt_invl_hi A Y CB VDD VSS wn=0.3u wp=0.6u lc=1u
+XMN Y A ns VSS sg13_lv_nmos w={wn} l={lc} ng=1
+XMNC ns CB VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
+XMP Y A VDD VDD sg13_lv_pmos w={wp} l={lc} ng=1
+XMPC Y CB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+.ends ibrim_selcnt_invl_hi
+
+* long-channel inverter whose output a clear forces low: C high turns on the parallel nmos and
+* shuts the series pmos
+.subckt ibrim_selcnt_invl_lo A Y C VDD VSS wn=0.3u wp=0.6u lc=1u
+XMP Y A ps VDD sg13_lv_pmos w={wp} l={lc} ng=1
+XMPC ps C VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1
+XMN Y A VSS VSS sg13_lv_nmos w={wn} l={lc} ng=1
+XMNC Y C VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+.ends ibrim_selcnt_invl_lo
 
 * transmission gate A - Y, on while G is high (GB low)
 .subckt ibrim_selcnt_tg A Y G GB VDD VSS w=0.3u
@@ -276,29 +332,32 @@ Cw_p P VSS 1f
 Cw_q Q VSS 1.5f
 .ends ibrim_selcnt_dff0
 
-.subckt ibrim_selcnt VDD VSS CLK FB N1 N0 EN SEL DIV OWN REFM REFD FREE REF ENI ENR
+.subckt ibrim_selcnt VDD VSS CLK FB N1 N0 EN SEL DIV OWN REFM REFD FREE REF ENI ENR RSTN
 * enable retimer: ENR = ENI sampled at REF's falling edge (static master-slave flop), then
-* delayed by four long-channel inverters (1.54 to 3.42 ns after REF's fall over the corners)
+* delayed by four long-channel inverters; RSTN low clears every stage of it at once (ENR low)
 XRT1 REF rfb VDD VSS ibrim_selcnt_inv wn=0.3u wp=0.6u
 XRT2 rfb rfa VDD VSS ibrim_selcnt_inv wn=0.3u wp=0.6u
 XRE1 ENI enib VDD VSS ibrim_selcnt_inv wn=0.3u wp=0.6u
 XRE2 enib enid VDD VSS ibrim_selcnt_inv wn=0.3u wp=0.6u
-* master, transparent while REF is high; cleared while ENI is low (f = x AND ENI)
+* the clear: rcl = NOT RSTN (high clears), rclb = NOT rcl (low clears)
+XRC1 RSTN rcl VDD VSS ibrim_selcnt_inv wn=0.6u wp=1.2u
+XRC2 rcl rclb VDD VSS ibrim_selcnt_inv wn=0.6u wp=1.2u
+* master, transparent while REF is high; held while REF is low through f = x AND NOT rcl
 XRTM enid rx rfa rfb VDD VSS ibrim_selcnt_tg w=0.3u
 XRMY rx ry VDD VSS ibrim_selcnt_inv wn=0.3u wp=0.6u
-XRMF ry enib rf VDD VSS ibrim_selcnt_nor2 wn=0.2u wp=0.4u
+XRMF ry rcl rf VDD VSS ibrim_selcnt_nor2 wn=0.2u wp=0.4u
 XRTF rf rx rfb rfa VDD VSS ibrim_selcnt_tg w=0.2u
-* slave, transparent while REF is low
+* slave, transparent while REF is low; q = NOR(z, rcl)
 XRTS ry rz rfb rfa VDD VSS ibrim_selcnt_tg w=0.3u
-XRSQ rz rq VDD VSS ibrim_selcnt_inv wn=0.3u wp=0.6u
+XRSQ rz rcl rq VDD VSS ibrim_selcnt_nor2 wn=0.3u wp=1.2u
 XRSG rq rg VDD VSS ibrim_selcnt_inv wn=0.2u wp=0.3u
 XRTG rg rz rfa rfb VDD VSS ibrim_selcnt_tg w=0.2u
-* delay: four inverters at L = 1 um, then two buffers
-XD1 rq rd1 VDD VSS ibrim_selcnt_invl wn=0.3u wp=0.6u lc=1u
-XD2 rd1 rd2 VDD VSS ibrim_selcnt_invl wn=0.3u wp=0.6u lc=1u
-XD3 rd2 rd3 VDD VSS ibrim_selcnt_invl wn=0.3u wp=0.6u lc=1u
-XD4 rd3 rd4 VDD VSS ibrim_selcnt_invl wn=0.3u wp=0.6u lc=1u
-XRB1 rd4 rb1 VDD VSS ibrim_selcnt_inv wn=0.5u wp=1u
+* delay: four inverters at L = 1 um, then two buffers; each stage cleared to its state at q = 0
+XD1 rq rd1 rclb VDD VSS ibrim_selcnt_invl_hi wn=0.3u wp=0.6u lc=0.95u
+XD2 rd1 rd2 rcl VDD VSS ibrim_selcnt_invl_lo wn=0.3u wp=0.6u lc=0.95u
+XD3 rd2 rd3 rclb VDD VSS ibrim_selcnt_invl_hi wn=0.3u wp=0.6u lc=0.95u
+XD4 rd3 rd4 rcl VDD VSS ibrim_selcnt_invl_lo wn=0.3u wp=0.6u lc=0.95u
+XRB1 rd4 rclb rb1 VDD VSS ibrim_selcnt_nand2 wn=1u wp=1u
 XRB2 rb1 ENR VDD VSS ibrim_selcnt_inv wn=1.5u wp=3u
 * enable and ratio decode (static): S6 = N1'N0', S8 = N1'N0, N1 selects 10 (so 11 -> 10)
 XIEN EN ENB VDD VSS ibrim_selcnt_inv wn=0.4u wp=0.8u
@@ -383,4 +442,6 @@ Cw_rd2 rd2 VSS 1f
 Cw_rd3 rd3 VSS 1f
 Cw_rd4 rd4 VSS 1f
 Cw_rb1 rb1 VSS 1f
+Cw_rcl rcl VSS 1.5f
+Cw_rclb rclb VSS 1.5f
 .ends ibrim_selcnt

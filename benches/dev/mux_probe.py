@@ -54,7 +54,11 @@ Vb0 b0 0 {b[3]}
 Vn1 n1c 0 {vdd}
 Vn0 n0c 0 0
 xring vdd 0 vctrl ref sel en b3 b2 b1 b0 out fb own refm ibrim_ring
-xsel vdd 0 out fb n1c n0c en sel div own refm refd 0 ref en enr_unused ibrim_selcnt
+* the retimer's RSTN (the chip's reset; the retimer's ENR is unused here): low at the operating
+* point, high from 0.15 ns on, through 50 ohm
+VRSTN rstn_src 0 pwl(0 0 0.1n 0 0.15n {vdd})
+Rrstn rstn_src rstn 50
+xsel vdd 0 out fb n1c n0c en sel div own refm refd 0 ref en enr_unused rstn ibrim_selcnt
 xpre vdd 0 out en d32 ibrim_prescaler
 xob vdd 0 out clkout vdd en ibrim_outbuf
 Cl clkout 0 200f
