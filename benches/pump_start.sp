@@ -4,7 +4,9 @@
 * carries the ring's VCTRL input (ibrim_ring parked: EN, REF, SEL low, band 0, as on the chip
 * until ring_en rises); UP, UPB, DN and DNB come from ibrim_pfd, held by its EN (the logic's
 * ring_en) with REF a 100 MHz clock of 50 ps edges through 50 ohm and DIV low through 100 ohm (the
-* parked counter's output). The trim code is the loop bench's (tt -2, ss -2, ff -1), and the pump
+* parked counter's output). The trim code is the loop bench's (tt -3, ss -2, ff -2: benches/loop.sp's
+* presets, the code that the calibration leaves there); with UP and DN off every trim unit goes to
+* vrep (through nu or directly) whatever the code, which only sets where. The pump
 * current code I runs over 2, 3, 5 and 7 (a control loop in the deck). VCTRL and CP start at the
 * loop's lock point of the corner (tt 0.595 V, ss 0.777 V, ff 0.587 V: the loop's operating
 * points in ibrim_pump's header), set by .ic, with CP equal to VCTRL (no charge share of a CP left
@@ -18,8 +20,17 @@
 *   REF edge 0 (5.5 ns): ISO falls (cap_iso 0), the pump still off;
 *   REF edge 1: PEN rises (pump_en 1), the PFD and the ring still held;
 *   REF edge P + 1 (P = prep, the logic's PREP_CYC = 24): EN rises (ring_en);
-*   REF edge P + 2: the first REF edge after EN, P + 1 cycles after PEN rose (the PFD, whose EN
-*     is latched on REF's edge pulse, is armed for it at the latest).
+*   REF edge P + 2: the first REF edge after EN, P + 1 cycles after PEN rose (EN rises inside
+*     REF edge P + 1's set pulse, and the PFD's enable latch, set by REF's level once that pulse
+*     has ended, arms the PFD there, as ibrim_pfd's header gives it; this bench does not read
+*     the latch): edge P + 2 is the first that can set UP.
+* EN drives the PFD's EN pin directly, as the logic's flop, with no select counter: in ibrim_core
+* EN reaches the PFD through the counter's enable retimer, which passes it in REF's low half after
+* edge P + 1, so there the PFD arms on edge P + 2 and compares from P + 3 (the loop bench's launch
+* from the second REF edge). The window read here therefore ends one reference cycle before the
+* core's first comparing edge: the core adds one cycle of the ratio loop's settling, of the
+* size that pump_settle_mv (xr's move over the window's last cycle) gives, and of the
+* capacitor's leakage.
 * Figures (the worst over the four codes, each code's on a table line):
 *   pump_start_dv_mv: VCTRL at the first armed REF edge less VCTRL just before PEN rises, the
 *     largest in magnitude (signed); the aim is at most 1 mV.
@@ -40,7 +51,8 @@
 .param vc0={0.595 + 0.182*ss_c - 0.008*ff_c}
 .param prep=24 tref0=5.5n tper=10n
 .param vi2=0 vi1=1 vi0=0
-.param vt4=1 vt3=1 vt2=1 vt1=1 vt0={ff_c}
+* the trim T4..T0 (two's complement) as benches/loop.sp sets it: 11101 (-3) at tt, 11110 (-2) at ss and ff
+.param vt4=1 vt3=1 vt2=1 vt1={ss_c + ff_c} vt0={1 - ss_c - ff_c}
 .param tiso={tref0 + tcq_f} tpen={tref0 + tper + tcq_r} ten={tref0 + (prep + 1)*tper + tcq_r}
 .param tarm={tref0 + (prep + 2)*tper}
 .param tstop={tarm + 0.2n}
