@@ -4,10 +4,10 @@
 * carries the ring's VCTRL input (ibrim_ring parked: EN, REF, SEL low, band 0, as on the chip
 * until ring_en rises); UP, UPB, DN and DNB come from ibrim_pfd, held by its EN (the logic's
 * ring_en) with REF a 100 MHz clock of 50 ps edges through 50 ohm and DIV low through 100 ohm (the
-* parked counter's output). The trim code is the loop bench's (tt -3, ss -2, ff -2: benches/loop.sp's
-* presets, the code that the calibration leaves there); with UP and DN off every trim unit goes to
-* vrep (through nu or directly) whatever the code, which only sets where. The pump
-* current code I runs over 2, 3, 5 and 7 (a control loop in the deck). VCTRL and CP start at the
+* parked counter's output). The trim code is the loop bench's (tt -3, ss -2, ff -2:
+* benches/loop.sp's presets, the code that the calibration leaves there); with UP and DN off every
+* trim unit goes to vrep (through nu or directly) whatever the code, which only sets where. The
+* pump current code I runs over 2, 3, 5 and 7 (a control loop in the deck). VCTRL and CP start at the
 * loop's lock point of the corner (tt 0.595 V, ss 0.777 V, ff 0.587 V: the loop's operating
 * points in ibrim_pump's header), set by .ic, with CP equal to VCTRL (no charge share of a CP left
 * elsewhere in standby: this bench reads the pump's own start).
@@ -51,7 +51,8 @@
 .param vc0={0.595 + 0.182*ss_c - 0.008*ff_c}
 .param prep=24 tref0=5.5n tper=10n
 .param vi2=0 vi1=1 vi0=0
-* the trim T4..T0 (two's complement) as benches/loop.sp sets it: 11101 (-3) at tt, 11110 (-2) at ss and ff
+* the trim T4..T0 (two's complement) as benches/loop.sp sets it: 11101 (-3) at tt, 11110 (-2) at
+* ss and ff
 .param vt4=1 vt3=1 vt2=1 vt1={ss_c + ff_c} vt0={1 - ss_c - ff_c}
 .param tiso={tref0 + tcq_f} tpen={tref0 + tper + tcq_r} ten={tref0 + (prep + 1)*tper + tcq_r}
 .param tarm={tref0 + (prep + 2)*tper}

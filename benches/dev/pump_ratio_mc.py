@@ -4,8 +4,12 @@
 As benches/dev/pump_ratio.py (the pump fed by ibrim_bias, OUT held at the corner's VCTRL and I
 code, T = 0), with the kit's mismatch sections and seeds 1..N: Iup/Idn - 1 with UP held on, then
 DN held on (two operating points a seed). Prints mean and sd over the seeds in %, and the sd as
-ps of the PFD's both-on time (509 / 720 / 369 ps at tt / ss / ff). PUMP_CELL selects another cell
-file. Usage: python3 benches/dev/pump_ratio_mc.py OUTDIR N [tt ss ff]; one ngspice thread a run.
+ps of the PFD's both-on time (UP and DN both on for it every cycle, so a ratio error e moves the
+net charge by e x Icp x that time): 480.0 / 727.7 / 336.5 ps at tt / ss / ff, the pfd_pulse
+bench's both_on_ps on the PFD with self-timed set pulses (`signoff sim signoff/ibrim.toml
+pfd_pulse --corner tt,ss,ff`, no mismatch, 22 Dec; the PFD before it: 509 / 720 / 369 ps).
+PUMP_CELL selects another cell file. Usage: python3 benches/dev/pump_ratio_mc.py OUTDIR N [tt ss
+ff]; one ngspice thread a run. A run whose output lacks either current stops the script.
 """
 import os
 import pathlib
@@ -19,7 +23,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches/dev"))
 from pump_ratio import CORNERS, MOD, spinit  # noqa: E402
 
-T_ON = {"tt": 509e-12, "ss": 720e-12, "ff": 369e-12}
+T_ON = {"tt": 480.0e-12, "ss": 727.7e-12, "ff": 336.5e-12}
 
 
 def deck(corner, seed):
@@ -76,8 +80,12 @@ def main():
             (d / "mc.sp").write_text(deck(c, seed))
             r = subprocess.run(["ngspice", "-b", "mc.sp"], cwd=d, capture_output=True, text=True,
                                env=env)
-            iu = float(re.search(r"IUP\s+(\S+)", r.stdout).group(1))
-            idn = float(re.search(r"IDN\s+(\S+)", r.stdout).group(1))
+            mu, md = re.search(r"IUP\s+(\S+)", r.stdout), re.search(r"IDN\s+(\S+)", r.stdout)
+            if not (mu and md):
+                sys.exit(f"ERROR: {d}: no IUP or IDN in the run's output\n{r.stdout[-2000:]}{r.stderr[-2000:]}")
+            iu, idn = float(mu.group(1)), float(md.group(1))
+            if not (iu > 0 and idn > 0):
+                sys.exit(f"ERROR: {d}: IUP {iu} A, IDN {idn} A (a current off or of the wrong sign)")
             r_all.append(100 * (iu / idn - 1))
         a = np.array(r_all)
         print(f"{c}: Iup/Idn - 1 over seeds 1..{n}: mean {a.mean():+.2f} %, sd {a.std(ddof=1):.2f} % "
