@@ -10,6 +10,11 @@ the report lacks the section or holds a line it can't read: a figure is never gu
     worst_slacks(text)      an OpenSTA log with report_worst_slack -max and -min: (setup, hold) ns
     cell_usage(text)        report_cell_usage: (cells, area in um2) without the physical-only
                             cells (fillers, taps, end caps)
+    setup_checks(text)      OpenSTA's check_setup -verbose between the session's own markers:
+                            {what: count} for each kind it warns of (unconstrained endpoints,
+                            unclocked register pins, ...), {} when it warns of none
+    limit_violations(text)  the session's 'max slew / cap / fanout violation count N' lines:
+                            {'slew': n, 'cap': n, 'fanout': n}
 """
 import math
 import re
@@ -151,3 +156,116 @@ def cell_usage(text):
     if count <= 0:
         raise ReportError("cell report: no logic cells")
     return count, area
+
+
+# --- check_setup -----------------------------------------------------------------------------
+SETUP_BEGIN = "ibrim: check_setup begin"
+SETUP_END = "ibrim: check_setup end"
+_SETUP_WARN = re.compile(r"^Warning: There (is|are) (\d+) (.+?)\.\s*$")
+# check_setup's kinds (singular and plural as OpenSTA prints them), each to one name
+SETUP_KINDS = {
+    "unconstrained endpoint": "unconstrained_endpoints",
+    "input port missing set_input_delay": "inputs_without_input_delay",
+    "output port missing set_output_delay": "outputs_without_output_delay",
+    "unclocked register/latch pin": "unclocked_register_pins",
+    "register/latch pin with multiple clocks": "register_pins_with_multiple_clocks",
+    "combinational loop in the design": "combinational_loops",
+    "generated clock not connected to a clock source": "unconnected_generated_clocks",
+}
+_PLURAL = {"endpoints": "endpoint", "ports": "port", "pins": "pin", "loops": "loop",
+           "clocks": "clock"}
+
+
+def _setup_kind(words):
+    singular = " ".join(_PLURAL.get(w, w) for w in words.split())
+    return SETUP_KINDS.get(singular)
+
+
+def setup_checks(text):
+    """{name: count} of check_setup -verbose's warnings between SETUP_BEGIN and SETUP_END.
+
+    Each warning is 'Warning: There is/are N <kind>.' followed by its N pins (or, for loops,
+    the loops' pins); for every kind but loops the listed lines must number N. A line before
+    the first warning, an unknown kind or a missing marker raises ReportError."""
+    lines = text.splitlines()
+    begins = [i for i, line in enumerate(lines) if line.strip() == SETUP_BEGIN]
+    ends = [i for i, line in enumerate(lines) if line.strip() == SETUP_END]
+    if len(begins) != 1 or len(ends) != 1 or ends[0] < begins[0]:
+        raise ReportError(f"STA log: {len(begins)} '{SETUP_BEGIN}' and {len(ends)} "
+                          f"'{SETUP_END}' lines, not one of each in order")
+    found, current, listed = {}, None, 0
+
+    def close():
+        if current and current != "combinational_loops" and listed != found[current]:
+            raise ReportError(f"check_setup: {found[current]} {current} announced, "
+                              f"{listed} listed")
+
+    for line in lines[begins[0] + 1:ends[0]]:
+        if not line.strip():
+            continue
+        if line.startswith("Warning:"):
+            match = _SETUP_WARN.match(line)
+            kind = _setup_kind(match.group(3)) if match else None
+            if not kind:
+                raise ReportError(f"check_setup: can't read {line.strip()!r}")
+            if kind in found:
+                raise ReportError(f"check_setup: {kind} twice")
+            close()
+            current, listed = kind, 0
+            found[kind] = int(match.group(2))
+            if found[kind] == 0:
+                raise ReportError(f"check_setup: a warning of no {kind}: {line.strip()!r}")
+        elif current is None:
+            raise ReportError(f"check_setup: can't read {line.strip()!r}")
+        else:
+            listed += 1
+    close()
+    return found
+
+
+# --- slew, capacitance and fanout limits -----------------------------------------------------
+_LIMIT = re.compile(r"^max (slew|cap|fanout) violation count (\S+)\s*$")
+
+
+def limit_violations(text):
+    """{'slew': n, 'cap': n, 'fanout': n} from one 'max KIND violation count N' line each."""
+    found = {"slew": [], "cap": [], "fanout": []}
+    for line in text.splitlines():
+        if line.startswith("max ") and "violation count" in line:
+            match = _LIMIT.match(line)
+            if not match or not match.group(2).isdigit():
+                raise ReportError(f"STA log: can't read {line.strip()!r}")
+            found[match.group(1)].append(int(match.group(2)))
+    for kind, values in found.items():
+        if len(values) != 1:
+            raise ReportError(f"STA log: {len(values)} 'max {kind} violation count' lines, "
+                              "not one")
+    return {kind: values[0] for kind, values in found.items()}
+
+
+# --- the checks' figures ---------------------------------------------------------------------
+CHECK_FIGURES = ("unconstrained_endpoints", "max_slew_violations", "max_cap_violations",
+                 "max_fanout_violations")
+
+
+def check_figures(checks, limits):
+    """The four check figures, each the largest over the corners: checks and limits map each
+    corner to setup_checks' and limit_violations' answers (the same corners in both)."""
+    if not checks or set(checks) != set(limits):
+        raise ReportError(f"check figures: corners {sorted(checks)} and {sorted(limits)}")
+    out = {"unconstrained_endpoints": max(c.get("unconstrained_endpoints", 0)
+                                          for c in checks.values())}
+    for kind in ("slew", "cap", "fanout"):
+        out[f"max_{kind}_violations"] = max(lim[kind] for lim in limits.values())
+    return out
+
+
+def check_failures(checks, limits):
+    """One message for each check_setup warning and each non-zero limit count, by corner."""
+    out = []
+    for corner in sorted(checks):
+        out += [f"corner {corner}: check_setup: {n} {kind}"
+                for kind, n in checks[corner].items()]
+        out += [f"corner {corner}: {n} max {kind} violations"
+                for kind, n in limits[corner].items() if n]
+    return out

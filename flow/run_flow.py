@@ -15,12 +15,22 @@ signoff/ibrim.toml). It
        derate_pct            the on-chip-variation derate on cell delays, % (the smaller of the
                              corners' sessions, read back from their write_sdc)
        setup_slack_CORNER_ns, hold_slack_CORNER_ns   worst slacks under that derate
+       unconstrained_endpoints   endpoints that nothing times (OpenSTA's check_setup)
+       max_slew_violations, max_cap_violations, max_fanout_violations   pins over the
+                             Liberty's limits
+                             (these four: the larger of the corners' sessions)
 
-   and as `* ` lines the logic's cells and their area (less fillers and taps) and the time taken.
+   and as `* ` lines the logic's cells and their area (less fillers and taps), each corner's
+   counts and the time taken.
 
-It exits non-zero, with no figure, when a tool fails or a report is missing or can't be read.
-`--sta-only` skips step 1 and reads the outputs of an earlier run.
+It exits non-zero, with no figure, when a tool fails or a report is missing or can't be read;
+after its figures, with a message, when check_setup warns of anything (an unconstrained
+endpoint, an unclocked register pin, a port with no delay, ...) or a limit count is not zero.
+`--sta-only` skips step 1 and reads the outputs of an earlier run; `--work DIR` puts the run in
+DIR in place of build/flow, and `--rtl FILE` takes FILE in place of rtl/ibrim_ctrl.sv (ORFS's
+VERILOG_FILES on its command line).
 """
+import argparse
 import os
 import subprocess
 import sys
@@ -47,7 +57,20 @@ report_worst_slack -max -digits 6
 report_worst_slack -min -digits 6
 report_checks -path_delay max -digits 3
 report_checks -path_delay min -digits 3
+report_checks -path_delay max -to [get_ports ring_en] -digits 3
+report_checks -path_delay min -to [get_ports ring_en] -digits 3
+report_checks -path_delay max -from [get_clocks div32] -to [get_clocks clk_ref] -digits 3
+report_checks -path_delay max -from [get_clocks clk_ref] -to [get_clocks div32] -digits 3
+report_checks -path_delay min -from [get_clocks div32] -to [get_clocks clk_ref] -digits 3
+report_checks -path_delay max -from [get_ports {{early standby}}] -digits 3
 report_cell_usage
+puts "{setup_begin}"
+check_setup -verbose
+puts "{setup_end}"
+report_check_types -max_slew -max_capacitance -max_fanout -violators
+puts "max slew violation count [sta::max_slew_violation_count]"
+puts "max cap violation count [sta::max_capacitance_violation_count]"
+puts "max fanout violation count [sta::max_fanout_violation_count]"
 """
 
 
@@ -56,9 +79,10 @@ def fail(msg):
     sys.exit(1)
 
 
-def orfs_make(flow_home, *targets, log=None):
+def orfs_make(flow_home, *targets, log=None, work=WORK, rtl=None):
     cmd = ["make", "-C", str(flow_home), f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}",
-           f"WORK_HOME={WORK}", f"IBRIM_ROOT={ROOT}", f"NUM_CORES={THREADS}", *targets]
+           f"WORK_HOME={work}", f"IBRIM_ROOT={ROOT}", f"NUM_CORES={THREADS}",
+           *([f"VERILOG_FILES={rtl}"] if rtl else []), *targets]
     if log is None:
         done = subprocess.run(cmd, capture_output=True, text=True)
         if done.returncode:
@@ -92,26 +116,41 @@ def read(path):
 
 
 def main(argv):
+    ap = argparse.ArgumentParser(description="ibrim_ctrl through the stock OpenROAD flow")
+    ap.add_argument("--sta-only", action="store_true",
+                    help="skip the flow; time and read an earlier run's outputs again")
+    ap.add_argument("--work", default=str(WORK),
+                    help="the run's folder (default build/flow)")
+    ap.add_argument("--rtl", default=None,
+                    help="another copy of the RTL in place of rtl/ibrim_ctrl.sv (a committed "
+                         "revision, say)")
+    a = ap.parse_args(argv)
+    work = Path(a.work).resolve()
+    rtl = str(Path(a.rtl).resolve()) if a.rtl else None
+    if rtl and not Path(rtl).is_file():
+        fail(f"no RTL file {rtl}")
     flow_home = os.environ.get("FLOW_HOME", "")
     if not flow_home or not (Path(flow_home) / "Makefile").is_file():
         fail(f"FLOW_HOME ({flow_home!r}) is not an ORFS flow folder")
     corners = variables(flow_home, ["CORNERS"])["CORNERS"]
     libs = variables(flow_home, [f"{c.upper()}_LIB_FILES" for c in corners])
-    results = WORK / "results" / PLATFORM / DESIGN / "base"
-    logs = WORK / "logs" / PLATFORM / DESIGN / "base"
-    sta = WORK / "sta"
+    results = work / "results" / PLATFORM / DESIGN / "base"
+    logs = work / "logs" / PLATFORM / DESIGN / "base"
+    sta = work / "sta"
 
     start, cpu0 = time.time(), os.times()
-    if "--sta-only" not in argv:
-        WORK.mkdir(parents=True, exist_ok=True)
-        orfs_make(flow_home, "clean_all", log=WORK / "clean.log")
-        orfs_make(flow_home, log=WORK / "make.log")
+    if not a.sta_only:
+        work.mkdir(parents=True, exist_ok=True)
+        orfs_make(flow_home, "clean_all", log=work / "clean.log", work=work, rtl=rtl)
+        orfs_make(flow_home, log=work / "make.log", work=work, rtl=rtl)
     sta.mkdir(parents=True, exist_ok=True)
-    slacks, derates, cells = {}, [], None
+    slacks, derates, cells, checks, limits = {}, [], None, {}, {}
     for corner in corners:
         tcl, log = sta / f"{corner}.tcl", sta / f"{corner}.log"
         lib = " ".join(libs[f"{corner.upper()}_LIB_FILES"])
-        tcl.write_text(STA_TCL.format(lib=lib, results=results, sta=sta, corner=corner))
+        tcl.write_text(STA_TCL.format(lib=lib, results=results, sta=sta, corner=corner,
+                                      setup_begin=flow_report.SETUP_BEGIN,
+                                      setup_end=flow_report.SETUP_END))
         (sta / f"{corner}.sdc").unlink(missing_ok=True)
         with open(log, "w") as out:
             done = subprocess.run(["openroad", "-no_init", "-exit", "-threads", str(THREADS),
@@ -123,6 +162,8 @@ def main(argv):
             slacks[corner] = flow_report.worst_slacks(text)
             derates.append(flow_report.derate_pct(read(sta / f"{corner}.sdc")))
             cells = flow_report.cell_usage(text)
+            checks[corner] = flow_report.setup_checks(text)
+            limits[corner] = flow_report.limit_violations(text)
         except flow_report.ReportError as exc:
             fail(f"corner {corner}: {exc}")
     try:
@@ -142,6 +183,21 @@ def main(argv):
         setup, hold = slacks[corner]   # as OpenSTA printed them, to 1 fs
         print(f"setup_slack_{corner}_ns = {setup}")
         print(f"hold_slack_{corner}_ns = {hold}")
+    # the largest count of the corners' sessions; each corner's own on a `* ` line
+    for corner in corners:
+        print(f"* corner {corner}: unconstrained endpoints "
+              f"{checks[corner].get('unconstrained_endpoints', 0)}, max slew / cap / fanout "
+              f"violations {limits[corner]['slew']} / {limits[corner]['cap']} / "
+              f"{limits[corner]['fanout']} (sta/{corner}.log)")
+    try:
+        figures = flow_report.check_figures(checks, limits)
+    except flow_report.ReportError as exc:
+        fail(str(exc))
+    for name in flow_report.CHECK_FIGURES:
+        print(f"{name} = {figures[name]}")
+    failures = flow_report.check_failures(checks, limits)
+    if failures:
+        fail(f"the routed design fails its checks (logs in {sta}):\n  " + "\n  ".join(failures))
     return 0
 
 
