@@ -55,7 +55,9 @@ step. VCTRL moved at most 0.008 mV over the 4 ns before the edge (the pump on an
 
 Model bench, at each relock point's own band, code and VCTRL
 (`signoff sim signoff/ibrim.toml model --corner tt,ss,ff --at ratio=10 --at standby=100e-6
---at temp=-40,125 -j 2`, on 6ead8a7 with this change; the RTL as committed there):
+--at temp=-40,125 -j 2`, on 6ead8a7 with this change; the RTL as committed there. Run again
+with -j 1 on 75192bc, this change on top of 32fcbba: every figure below, and every relock
+figure in the next table, came out the same to the digit):
 
 | point | band, I | VCTRL | entry_step_mv | VCTRL at wake, without / with the step |
 |---|---|---|---|---|
