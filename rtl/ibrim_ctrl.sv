@@ -4,9 +4,9 @@
 // reference cycles), the sampler-driven static-offset trim (a one-shot calibration trim, then a
 // slow bang-bang background trim while lock is detected, and at lock a hold of the trim on one
 // code with a periodic one-code probe), lock detection from the background trim's dither, loss
-// of lock from the hold, bounded recalibration, the register block with sticky status, the
-// clock enable of the output buffer, and standby (gates ring and pump, holds band and trim,
-// isolates the capacitor).
+// of lock from the hold, bounded recalibration, a lost-reference watchdog that needs no clk_ref,
+// the register block with sticky status, the clock enable of the output buffer, and standby
+// (gates ring and pump, holds band and trim, isolates the capacitor).
 //
 // Ports: inputs clk_ref, rst_n, div32, early, standby, reg_we, reg_addr[3:0], reg_wdata[7:0];
 // outputs reg_rdata[7:0], band[3:0], ratio[1:0], icp[2:0], trim[4:0], ring_en, pump_en, cap_iso,
@@ -18,15 +18,18 @@
 //             synchronises it to the ring's clock and is reset while the ring is parked). High
 //             only while locked: from the cycle after lock rises, in LOCKED with lock high; it
 //             falls at once (at the same clk_ref edge as lock) at loss of lock, a restart, FAIL
-//             and a standby request, and at the edge that takes a ratio write, one cycle before
-//             the ratio pins change. On a standby request it falls one reference cycle before
-//             ring_en, so that the buffer's synchroniser clocks the low level through before the
-//             ring parks. Low through reset, the band search, the prep, SETTLE, TRIM and
-//             LOCK_DETECT, so that the free-running ring (up to about 1.4 GHz for about 9.5 us)
-//             never reaches the spine.
+//             and a standby request, and at the edge that takes a ratio write, three cycles
+//             before the ratio pins change (lock falls a cycle after it, ring_en a cycle after
+//             lock, the ratio pins a cycle after ring_en). On a standby request it falls one
+//             reference cycle before ring_en, so that the buffer's synchroniser clocks the low
+//             level through before the ring parks. Low through reset, PRESET_WAIT, the band
+//             search, the prep, SETTLE, TRIM and LOCK_DETECT, so that the free-running ring (up
+//             to about 1.4 GHz for about 10.5 us) never reaches the spine. Lock and clk_en also
+//             fall with no clk_ref edge when the lost-reference watchdog fires (below).
 //
 // Clocks and crossings
-//   clk_ref: the 100 MHz reference; every register but the edge counter runs on it.
+//   clk_ref: the 100 MHz reference; every register but the edge counter and the lost-reference
+//            watchdog runs on it.
 //   div32:   the ring output divided by 32 (up to about 80 MHz, faster than half of clk_ref). An
 //            8-bit counter clocked by div32 counts its rising edges and keeps a Gray copy; the Gray
 //            value crosses into clk_ref through two flops and is decoded there. A window's count is
@@ -44,6 +47,29 @@
 //            edge.
 //   early, standby: asynchronous to clk_ref (EARLY changes just after the reference edge, on the
 //            replaced ring edge), each through two clk_ref flops.
+//   The lost-reference watchdog (ibrim_ref_watch, in the div32 domain, reset by rst_n directly):
+//            a clk_ref flop toggles every REFWD_DIV = 8 reference cycles (80 ns); it crosses
+//            into div32 through two flops, and a 5-bit count of div32 rising edges with no
+//            change of it raises ref_lost at the REFWD_MAX = 12th. While clk_ref runs, DIV32's
+//            samples of the toggle change at least every 7 edges for any ring from 260 MHz to
+//            2.5 GHz at any phase (a count of the sampling, not a simulation); only a ring near
+//            200 MHz (a DIV32 period near twice the toggle's half period) could alias. ref_lost
+//            gates lock and clk_en at the outputs (lock = lock flop AND NOT ref_lost, the same
+//            for clk_en), so both fall with no clk_ref edge. When clk_ref runs again the clk_ref
+//            domain sees ref_lost through two flops: it sets the sticky EVENTS bit 0 and starts
+//            a new calibration (as a restart; in STANDBY the wake then runs one), and a cycle
+//            later clears the watchdog (an asynchronous clear whose release meets a D of 0). Its
+//            lock flop is low by then, so the gated lock has no glitch when ref_lost falls.
+//            Latency from the last clk_ref rising edge to lock and clk_en low: at most
+//            (REFWD_MAX + 3) DIV32 periods, at least (REFWD_MAX - 1) periods less 80 ns; in the
+//            logic bench (case ref_lost, DIV32 at the ring's slowest, the -40 C table's band at
+//            the bottom of VCTRL's range) 430 ns with clk_ref held high and 435 ns held low at
+//            N = 10 (DIV32 at 28.7 MHz), 767 ns at N = 6 (17.2 MHz). With REF held high or low
+//            the ring runs on (the transistor loop at tt, benches/loop.sp with REF held from
+//            55.5 or 60.5 ns: the PFD's DN side pumps VCTRL to 0 V within 50 to 90 ns and the
+//            ring goes on at about 800 MHz, DIV32 at about 25 MHz: a latency of at most 0.63 us
+//            by the bound). Were DIV32 to stop too, nothing in the logic would have a clock and
+//            lock would hold (the logic bench records that as a figure, no pass).
 //   reg_we, reg_addr, reg_wdata: synchronous to clk_ref.
 //
 // Analog codes: band B[3:0] binary, 0000 the fastest band, 1111 the slowest; ratio 00 -> N = 6,
@@ -53,11 +79,28 @@
 // settled realignment error rises by one trim step, about 5 ps, per code).
 // EARLY = 1 when the ring's replaced edge came before the reference edge (the error lies above
 // the sampler's threshold).
-// The analog outputs (band, ratio, icp, trim, ring_en, pump_en, cap_iso, free_run, vc_preset,
-// clk_en) and lock, lol, cal_fail are flops; reg_rdata is a combinational read of reg_addr.
+// The analog outputs (band, ratio, icp, trim, ring_en, pump_en, cap_iso, free_run, vc_preset)
+// and lol, cal_fail are flops; lock and clk_en are a clk_ref flop AND NOT the watchdog's
+// ref_lost flop; reg_rdata is a combinational read of reg_addr. The ratio pins take a new ratio
+// only in a cycle whose ring_en pin, and next ring_en, are low: the enable retimer has parked
+// the ring at REF's fall before N changes, so the closed loop never runs a cycle at the new N
+// before the prep.
 //
 // Sequencer (status register bits [7:4]):
-//   0 RESET       RST_CYC cycles; ring parked (ring_en 0), pump off, VCTRL preset.
+//   0 RESET       RST_CYC cycles; ring parked (ring_en 0), pump off, VCTRL preset. Then
+//                 PRESET_WAIT, or STANDBY when standby is high at RESET's end (standby held
+//                 through reset parks at once, with no ring_en pulse; the wake runs a full
+//                 calibration).
+//   9 PRESET_WAIT before every band search (from RESET, and at every new calibration without
+//                 the band override): PRESET_CYC = 96 cycles with the ring parked (ring_en 0),
+//                 vc_preset 1, free_run 1, pump_en 0, band 1000 on the pins, so that VCTRL has
+//                 settled on its preset when the first trial's ring starts. The lpf bench puts
+//                 VCTRL within 1 mV of the preset 0.57 to 0.81 us after PRE rises from 0.3 V over
+//                 the corners and their temperature ends (ibrim_lpf's header); taken as one time
+//                 constant of 0.136 us from the slowest (0.81 us for 388 mV to 1 mV), 96 cycles are
+//                 7.1 of them, and the first window opens BS_WAIT - 1 cycles later still (about
+//                 1.0 us after vc_preset rose): a step of 0.7 V, rail to preset, is then within
+//                 0.6 mV. It costs 96 cycles (0.96 us) of every band search.
 //   1 BAND_SEARCH ring free-running at the VCTRL preset (free_run 1, vc_preset 1, pump_en 0).
 //                 SAR over B3..B0, MSB first: each trial band waits BS_WAIT cycles, then DIV32
 //                 edges are counted over BS_WIN = 128 cycles, and the trial is decided BS_DEC + 1
@@ -84,8 +127,8 @@
 //                 benches/pump_start.sp, prints pump_start_dv_mv at tt, ss, ff and I = 2, 3, 5, 7;
 //                 ss is the slowest, its ratio loop's node within 1.4 mV of its end after 16 cycles,
 //                 hence 24). It costs PREP_CYC + 1 = 25 reference cycles (0.25 us) of every cold
-//                 lock and relock, and no standby current. A failed band search goes to FAIL, whose
-//                 loop is not relied on, with no prep.
+//                 lock and relock, and no standby current. A failed band search goes to FAIL,
+//                 which parks the loop.
 //   2 SETTLE      loop closed (free_run 0, vc_preset 0, pump_en 1) for SETTLE_CYC cycles.
 //   3 TRIM        the calibration trim: SAR over the trim in offset binary, from T = 0: each trial
 //                 code waits TR_SETTLE cycles, then EARLY is voted over TR_VOTE cycles; a trial
@@ -135,24 +178,45 @@
 //                   code is probed at once (a walk, one code an update). A tie: h becomes the
 //                   probe code, with no s, and holds.
 //                 Loss of lock (lol rises, lock and clk_en fall, a new calibration starts at
-//                 BAND_SEARCH) when (a) WALK_LOL = 4 onward votes in a row move h (the trim
-//                 walked 4 codes, about 20 ps, from the code it held), or (b) a probe would go
-//                 past an end of the trim's range (+15 up, -16 down); the new calibration's trim
-//                 then ends in cal_fail if the offset is still out of range. Latency: with the
-//                 vote against s, 1 + WALK_LOL = 5 updates (160 cycles), and as with it once
-//                 both sides of h came back; with it, up to PROBE_PER + WALK_LOL = 20 updates
-//                 (640 cycles), the first PROBE_PER of them before the probe. (A DIV32 count
-//                 can't see a lost lock: with realignment on, the select counter passes exactly
-//                 N output edges a reference cycle.)
+//                 PRESET_WAIT) when (a) a probe made at once on a vote against s meets a vote
+//                 onward at the next update (a gross loss: the zero moved past a whole code
+//                 within two updates, far beyond any drift that the hold follows), (b) WALK_LOL =
+//                 4 onward votes in a row move h after a probe due by the count (the trim walked
+//                 4 codes, about 20 ps, from the code it held: a drift too fast to follow), or
+//                 (c) a probe would go past an end of the trim's range (+15 up, -16 down); the
+//                 new calibration's trim then ends in cal_fail if the offset is still out of
+//                 range. Latency: a gross loss against s, 2 updates from the first update whose
+//                 vote window it fills (the logic bench's cases gross_lol and loss_of_lock: 63
+//                 cycles, 0.63 us, from a jump of the ring to 5 % off, and 40 % off, beyond
+//                 VCTRL's reach, just after a probe returned; at most 3 updates plus 18 cycles,
+//                 114 cycles, when the jump's first vote is split and goes with s); a loss with
+//                 the vote equal to s (or against it once both sides of h came back), up to
+//                 PROBE_PER + WALK_LOL = 20 updates (640 cycles, 6.4 us; 639 in both cases), the
+//                 first PROBE_PER of them before the probe: on h the vote of a quiet hold and of
+//                 a gross loss toward s are the same (EARLY alone, one sign a cycle, with no
+//                 probe), and a DIV32 count can't see it either (with realignment on, the select
+//                 counter passes exactly N output edges a reference cycle), so only a probe tells
+//                 them apart; a probe every update or two would raise the hold's spur (the
+//                 probe's duty from 1/17 to 1/2 or 1/3), and the probe's period was kept. A slow
+//                 drift is followed by the hold's rule (the logic bench's case trim_drift, 1 ps
+//                 per 100 cycles: no lol while the trim can follow).
 //                 Bounded recalibration: a count of loss-of-lock recalibrations that a lock does
 //                 not clear until it has held LOCK_CLR = 65536 cycles (0.66 ms); after
 //                 RECAL_MAX = 3 recalibrations, each lost within that, the next loss of lock ends
 //                 in FAIL with cal_fail (FAIL_CAUSE 4) in place of a recalibration. The count of
 //                 lock-detection time-outs (CAL_TRIES) is cleared at every lock, as before.
-//   6 STANDBY     entered from any state but RESET while standby is high: ring_en 0, pump_en 0,
-//                 cap_iso 1, band and trim held (the pins as they were), lock 0, clk_en 0 at the
-//                 entry and ring_en a cycle later; the background trim and the hold stop as they
-//                 are (an update due in the entry's cycle is not made). On wake (standby low):
+//   6 STANDBY     entered from any state but RESET while standby is high (and from RESET's end
+//                 when standby is high then): lock 0 and clk_en 0 at the entry, ring_en 0 a cycle
+//                 later, then pump_en 0 and cap_iso 1 (vc_preset and free_run 0) a reference
+//                 cycle after ring_en, with the ring parked (the pins hold their values in the
+//                 entry's first cycle); band and trim held (the pins as they were, the band
+//                 search's and the calibration trim's trial codes too); the background trim and
+//                 the hold stop as they are (an update due in the entry's cycle is not made). A
+//                 restart (or a lost reference) that reaches the state machine in the entry's
+//                 cycle is kept: the wake then runs a full calibration at the new registers. A
+//                 standby taken inside the prep of a wake from the hold keeps the hold's history
+//                 (its wake relocks by the hold's rule, as the first would have). On wake
+//                 (standby low, from STANDBY's second cycle on):
 //                 PUMP_PREP (cap_iso 0, then pump_en 1, the ring still parked), then ring_en 1 and
 //                 LOCK_DETECT, with no band search, when a calibration had finished its trim;
 //                 otherwise a full calibration. After a wake from the hold (LOCKED) the trim goes
@@ -163,15 +227,22 @@
 //                 lock detector does, with h as the anchor and LD_REV - 1 reversals counted, so
 //                 that the next reversal within one code of h is lock; otherwise lock detection
 //                 goes on as in a cold lock.
-//   7 FAIL        cal_fail 1, loop closed on the last band and trim (no background trim), clk_en 0;
-//                 left by a restart, a ratio write or standby. Every other wait is bounded by a
-//                 counter. FAIL_CAUSE gives the cause: 1 band (the band search's count off its
-//                 target), 2 trim (the calibration trim at an end of its range, still pushing),
-//                 3 time-out (no lock within CAL_TRIES lock detections), 4 lock lost
-//                 RECAL_MAX + 1 times.
+//   7 FAIL        cal_fail 1, clk_en 0, the loop parked: ring_en 0 at once, then pump_en 0 and
+//                 vc_preset 1 (free_run 1, cap_iso 0) a reference cycle later, with the ring
+//                 parked, so VCTRL rests on its preset (the logic bench reads 0.6000 V, the
+//                 bench's preset, in FAIL); band and trim pins keep the last codes. Left by a
+//                 restart, a ratio write or a standby toggle (a full calibration at the wake).
+//                 Every other wait is bounded by a counter. FAIL_CAUSE gives the cause: 1 band
+//                 (the band search's count off its target), 2 trim (the calibration trim at an
+//                 end of its range, still pushing), 3 time-out (no lock within CAL_TRIES lock
+//                 detections), 4 lock lost RECAL_MAX + 1 times, 5 an illegal state (the state
+//                 register held a code that is not a state); a write of 1 to STATUS bit 2 clears
+//                 cal_fail and FAIL_CAUSE together (0, none).
 //   A restart (control register bit 0, a valid ratio write, or a write that clears BAND_OVR
-//   while the band override is in effect) starts a new calibration from BAND_SEARCH in any state
-//   but RESET; in STANDBY it makes the wake do a full calibration. Every new calibration (the
+//   while the band override is in effect) starts a new calibration from PRESET_WAIT (from
+//   PUMP_PREP with the band override) in any state but RESET; in STANDBY, and in the cycle that
+//   standby is taken, it makes the wake do a full calibration. A lost reference seen when
+//   clk_ref runs again acts as a restart. Every new calibration (the
 //   end of RESET, a restart, a loss of lock, a time-out, a wake to a full calibration) captures
 //   the overrides (BAND_OVR with BAND, TRIM_OVR with TRIM, ICP_OVR with ICP) and the ratio: they
 //   take effect then, not at the write, so that the loop never runs closed on a band, trim or
@@ -186,12 +257,15 @@
 // cut, which moved the offset by +-half a step at 1.56 MHz, inside the jitter's 1-50 MHz band.)
 //
 // Timings in reference cycles (clk_ref): RESET 4 (after the 2-cycle reset release);
-// BAND_SEARCH 4 windows of 138 = 552 (5 = 690 when the SAR ends on band 0); PUMP_PREP 25;
-// SETTLE 64; TRIM 6 votes of 40 = 240; LOCK_DETECT at least 3 updates of 32 = 96 (1 update
-// after a wake from LOCKED); a wake: 2 cycles of the standby synchroniser, PUMP_PREP 25, then
-// LOCK_DETECT. In the logic bench (cocotb against the model; the run of this revision) lock rose
-// 982 cycles after rst_n at N = 6, 8 and 10 (ibrim.model.sequence_cycles), with a noiseless
-// sampler and with 3 ps rms of noise at it, and 59 cycles after the wake from 100 us of standby.
+// PRESET_WAIT 96; BAND_SEARCH 4 windows of 138 = 552 (5 = 690 when the SAR ends on band 0);
+// PUMP_PREP 25; SETTLE 64; TRIM 6 votes of 40 = 240; LOCK_DETECT at least 3 updates of 32 = 96
+// (1 update after a wake from LOCKED); a wake: 2 cycles of the standby synchroniser, PUMP_PREP
+// 25, then LOCK_DETECT. In the logic bench (cocotb against the model; the run of this revision,
+// `signoff sim signoff/ibrim.toml logic --corner tt`) lock rose 1078 cycles after rst_n at
+// N = 6, 8 and 10 (982 of ibrim.model.sequence_cycles and PRESET_WAIT's 96), with a noiseless
+// sampler and with 3 ps rms of noise at it, 59 cycles after the wake from 100 us of standby and
+// 60 after a second standby inside the wake's prep; loss of lock and the lost reference as
+// above (LOCKED, Clocks and crossings).
 //
 // Register map (8-bit, reg_addr[3:0]; writes on clk_ref when reg_we; reads combinational):
 //   0x0 CTRL        RW [0] RESTART (write 1: restart calibration; reads 0), [1] BAND_OVR (a
@@ -204,12 +278,16 @@
 //                      Reset 0.
 //   0x1 BAND        RW [3:0] band override value. Reset 0.
 //   0x2 RATIO       RW [1:0] ratio code (a write of 11 is ignored; a valid write restarts
-//                      calibration, and the ratio pins take it at the restart). Reset 10 (N = 10).
+//                      calibration, and the ratio pins take it at the restart, a cycle after
+//                      the ring parks: three cycles after the write's edge). Reset 10 (N = 10).
 //   0x3 ICP         RW [2:0] pump current override value. Reset 2 (the table's value for N = 10).
 //   0x4 TRIM        RW [4:0] trim start code for TRIM_OVR, two's complement. Reset 0.
-//   0x5 STATUS      RW1C [0] lock (RO), [1] lol, [2] cal_fail (each sticky: set by its event,
-//                      cleared by a write of 1 to its bit; a write of 0 leaves it; an event in
-//                      the cycle of the write sets it), [3] calibrated (RO), [7:4] state (RO).
+//   0x5 STATUS      RW1C [0] lock (RO, the lock pin), [1] lol, [2] cal_fail (each sticky: set
+//                      by its event, cleared by a write of 1 to its bit; a write of 0 leaves it;
+//                      an event in the cycle of the write sets it; the write that clears
+//                      cal_fail clears FAIL_CAUSE too), [3] calibrated (RO), [7:4] state (RO:
+//                      0 RESET, 1 BAND_SEARCH, 2 SETTLE, 3 TRIM, 4 LOCK_DETECT, 5 LOCKED,
+//                      6 STANDBY, 7 FAIL, 8 PUMP_PREP, 9 PRESET_WAIT).
 //   0x6 BAND_FOUND  RO [3:0] the band that calibration found.
 //   0x7 TRIM_FOUND  RO [4:0] the trim that the calibration trim found (or the TRIM_OVR start).
 //   0x8 COUNT       RO [7:0] DIV32 edges of the chosen band's window in the band search.
@@ -217,8 +295,13 @@
 //   0xA LOL_COUNT   RW [7:0] losses of lock, saturating at 255; a write of any value clears it.
 //                      Reset 0.
 //   0xB FAIL_CAUSE  RO [2:0] the cause of the last failure: 0 none, 1 band, 2 trim, 3 time-out,
-//                      4 lock lost RECAL_MAX + 1 times (FAIL above). Reset 0.
-//   other addresses read 0; writes to RO or unused addresses are ignored. Registers take writes
+//                      4 lock lost RECAL_MAX + 1 times, 5 an illegal state (FAIL above); cleared
+//                      to 0 with cal_fail (a write of 1 to STATUS bit 2). Reset 0.
+//   0xC EVENTS      RW1C [0] REF_LOST: the lost-reference watchdog fired (sticky: set when
+//                      clk_ref runs again after it, cleared by a write of 1; it also reads 1
+//                      while the watchdog's flag is up, with clk_ref stopped, as the read is
+//                      combinational). Reset 0.
+//   other addresses (0xD to 0xF) read 0; writes to RO or unused addresses are ignored. Registers take writes
 //   from the third clk_ref edge after rst_n rises (the reset release holds them before).
 //
 // Pump current per ratio (ICP_TABLE): I = 2 for N = 6, 3 for N = 8, 2 for N = 10, chosen with

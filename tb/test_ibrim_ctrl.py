@@ -10,7 +10,9 @@ it claims; a case collects all its misses and fails with the list.
 
 Plant of the bench (its own choices, not measured figures): ring band tables of the ring bench at
 tt, -40 C and 125 C; a noiseless sampler unless a case states its noise (then from a fixed seed
-per case); PFD and pump offsets e_pfd, and their drift, as each case states.
+per case); PFD and pump offsets e_pfd, and their drift, as each case states; VCTRL under
+vc_preset moving to the preset with one time constant (PresetLoop: ibrim.plant.PRESET_TAU_S, the
+lpf bench's slowest settling). A case that stops clk_ref drives DIV32 itself meanwhile (ref_stop).
 """
 import math
 import os
