@@ -551,7 +551,8 @@ CORE_PINS = [
     ("N1 N0", "1.2 V CMOS, static", "ratio: 00, 01, 10 for N = 6, 8, 10", "ibrim_ctrl.ratio[1:0]"),
     ("I2 I1 I0", "1.2 V CMOS, static", "pump current, Icp = 20 uA x (1 + I)", "ibrim_ctrl.icp[2:0]"),
     ("T4 T3 T2 T1 T0", "1.2 V CMOS, static", "pump offset trim, two's complement", "ibrim_ctrl.trim[4:0]"),
-    ("EN", "1.2 V CMOS", "high runs ring, counter, prescaler and PFD; low parks them", "ibrim_ctrl.ring_en"),
+    ("EN", "1.2 V CMOS", "high runs ring, counter, prescaler and PFD; low parks them (sampled at REF's "
+     "fall by the enable retimer in ibrim_selcnt, so that they change in REF's low half)", "ibrim_ctrl.ring_en"),
     ("ISO", "1.2 V CMOS", "high isolates the loop capacitor (standby)", "ibrim_ctrl.cap_iso"),
     ("FREE", "1.2 V CMOS", "high holds the counter's window shut: the ring runs free (band search)", "ibrim_ctrl.free_run"),
     ("PRE", "1.2 V CMOS", "high ties CP, and VCTRL through the isolation switch, to the lpf's preset "
@@ -559,6 +560,8 @@ CORE_PINS = [
     ("PEN", "1.2 V CMOS", "the pump's enable", "ibrim_ctrl.pump_en"),
     ("CKEN", "1.2 V CMOS, asynchronous to the ring", "the output clock's enable: CLKOUT runs while it is "
      "high (retimed by two flops on the ring's falling edge inside ibrim_outbuf)", "ibrim_ctrl.clk_en"),
+    ("RSTN", "1.2 V CMOS, asynchronous, active low", "clears the enable retimer at once: low parks ring, "
+     "counter, prescaler, PFD and output buffer whatever REF does", "the chip's reset (also ibrim_ctrl.rst_n)"),
 ]
 
 CTRL_PINS = {

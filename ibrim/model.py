@@ -478,7 +478,7 @@ def trim_for(e_pfd, sampler_offset, trim_step=TRIM_STEP):
 RING_STAGES = 5               # inverting stages in the ring's loop (mux, two starved, inv0)
 RESET_RELEASE = 2             # clk_ref cycles of the reset release (two flops) before RESET
 TRIM_BITS = 5                 # trim code T[4:0]: 5 SAR trials, then one more vote
-RTL_CONSTANTS = ("RST_CYC", "BS_WAIT", "BS_WIN", "BS_DEC", "PREP_CYC", "SETTLE_CYC",
+RTL_CONSTANTS = ("RST_CYC", "PRESET_CYC", "BS_WAIT", "BS_WIN", "BS_DEC", "PREP_CYC", "SETTLE_CYC",
                  "TR_SETTLE", "TR_VOTE", "BG_PER", "LD_REV", "PROBE_PER")
 LOCK_TOL = TRIM_STEP / 2      # the loop's settling before the trim: within half a trim step
 RELOCK_FREQ = 0.01            # relock: frequency error within 1 %
@@ -865,14 +865,15 @@ def launch_cycles(k):
 
 def sequence_cycles(k, windows=4):
     """The logic's cold-lock sequence in reference cycles, from the RTL constants ``k``:
-    RESET_RELEASE + RST_CYC + windows (BS_WAIT + BS_WIN + 1 + BS_DEC) + (PREP_CYC + 1)
-    + SETTLE_CYC + (TRIM_BITS + 1)(TR_SETTLE + TR_VOTE) + (1 + LD_REV) BG_PER - 1
-    (4 windows; 5 when the band search ends on band 0; BS_DEC the cycle of the registered
-    window count before each band decision). With the pump's prep of 24 and the registered
-    decision: 2 + 4 + 4 x 138 + 25 + 64 + 6 x 40 + 3 x 32 - 1 = 982 (978 before the register)."""
+    RESET_RELEASE + RST_CYC + PRESET_CYC + windows (BS_WAIT + BS_WIN + 1 + BS_DEC)
+    + (PREP_CYC + 1) + SETTLE_CYC + (TRIM_BITS + 1)(TR_SETTLE + TR_VOTE) + (1 + LD_REV) BG_PER - 1
+    (PRESET_CYC the wait with the ring parked for the lpf's preset before the band search; 4
+    windows, 5 when the band search ends on band 0; BS_DEC the cycle of the registered window
+    count before each band decision). With the preset's wait of 96, the pump's prep of 24 and
+    the registered decision: 2 + 4 + 96 + 4 x 138 + 25 + 64 + 6 x 40 + 3 x 32 - 1 = 1078."""
     if windows not in (4, 5):
         raise ValueError(f"windows = {windows!r}: the band search counts 4 or 5 windows")
-    return (RESET_RELEASE + k["RST_CYC"]
+    return (RESET_RELEASE + k["RST_CYC"] + k["PRESET_CYC"]
             + windows * (k["BS_WAIT"] + k["BS_WIN"] + 1 + k["BS_DEC"])
             + prep_cycles(k) + k["SETTLE_CYC"] + (TRIM_BITS + 1) * (k["TR_SETTLE"] + k["TR_VOTE"])
             + (1 + k["LD_REV"]) * k["BG_PER"] - 1)

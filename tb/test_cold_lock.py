@@ -11,7 +11,7 @@ reference cycles, then released; at every falling clk_ref edge the bench reads t
 outputs, steps the plant one reference cycle, drives EARLY and toggles DIV32 at the plant's
 f_out / 32 (1 ps resolution). Cycles are counted as that bench counts them, from rst_n's release
 (count below), so a lock at the end of the logic's fixed sequence reads
-ibrim.model.sequence_cycles (982 with four band-search windows). At N = 6 and 8 the RATIO
+ibrim.model.sequence_cycles (1078 with four band-search windows). At N = 6 and 8 the RATIO
 register is written just after the release, in RESET, as the logic bench does.
 
 Inputs (environment): IBRIM_COLD_LOCK_PLANT, the plant's JSON (MeasuredPlant.from_json);
@@ -98,7 +98,7 @@ def count(x):
     """The cycle of a trace entry as the logic bench counts it: an event that the bench reads
     at the c-th falling clk_ref edge after rst_n's release (trace cycle c; it came at the rising
     edge half a cycle before) is at cycle c - 1. In that count the logic's fixed sequence locks
-    at ibrim.model.sequence_cycles (982), as the logic bench's cold-lock cases read it."""
+    at ibrim.model.sequence_cycles (1078), as the logic bench's cold-lock cases read it."""
     return x["cycle"] - 1
 
 

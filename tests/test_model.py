@@ -175,16 +175,16 @@ def test_ring_rj_scales_with_sigma_and_depends_on_beta():
 
 def test_sequence_cycles_of_the_rtl():
     k = m.read_rtl_constants(RTL)
-    expect = (2 + k["RST_CYC"] + 4 * (k["BS_WAIT"] + k["BS_WIN"] + 1 + k["BS_DEC"])
+    expect = (2 + k["RST_CYC"] + k["PRESET_CYC"] + 4 * (k["BS_WAIT"] + k["BS_WIN"] + 1 + k["BS_DEC"])
               + k["PREP_CYC"] + 1
               + k["SETTLE_CYC"] + 6 * (k["TR_SETTLE"] + k["TR_VOTE"]) + 3 * k["BG_PER"] - 1)
     assert m.sequence_cycles(k) == expect
-    const = {"RST_CYC": 4, "BS_WAIT": 8, "BS_WIN": 128, "BS_DEC": 1, "PREP_CYC": 24,
+    const = {"RST_CYC": 4, "PRESET_CYC": 96, "BS_WAIT": 8, "BS_WIN": 128, "BS_DEC": 1, "PREP_CYC": 24,
              "SETTLE_CYC": 64, "TR_SETTLE": 24, "TR_VOTE": 16, "BG_PER": 32, "LD_REV": 2,
              "PROBE_PER": 16}
-    assert m.sequence_cycles(const) == 982                 # the logic bench's cold lock
-    assert m.sequence_cycles(const, windows=5) == 1120     # and on band 0
-    assert m.sequence_cycles({**const, "BS_DEC": 0}) == 978   # without the decision's register
+    assert m.sequence_cycles(const) == 1078                # the logic bench's cold lock
+    assert m.sequence_cycles(const, windows=5) == 1216     # and on band 0
+    assert m.sequence_cycles({**const, "BS_DEC": 0}) == 1074  # without the decision's register
     assert k["PROBE_PER"] == 16 and k["BG_PER"] == 32
     assert m.prep_cycles(const) == 25
     with pytest.raises(ValueError):
