@@ -52,15 +52,20 @@
 *   benches/lpf.sp, with CP on ibrim_pump's OUT (fed by ibrim_bias, EN low in standby) and
 *   VCTRL on the parked ring's input, ISO and PRE through 100 ohm and two inverters; each
 *   corner also at its other temperature ends through `--at temp`, which make blocks runs):
-*   VCTRL change over 100 us with ISO high, from 0.6 V: -0.68 mV tt 27 C (-0.44 mV at -40 C,
-*   +25.6 mV at 125 C); +14.4 mV ss 125 C (-0.09 mV at -40 C); -2.0 mV ff -40 C (+56.6 mV at
-*   125 C). At 125 C CP, left on the gated pump, drifts to 1.06-1.11 V in the 100 us (which
-*   share of VCTRL's rise comes from CP was not separated). From 0.35 V and 0.85 V the change
-*   is +0.08 / -4.4 mV at tt 27 C (table lines of the bench).
+*   VCTRL change over 100 us with ISO high, from 0.6 V: -0.87 mV tt 27 C (-0.57 mV at -40 C,
+*   +25.2 mV at 125 C); +14.3 mV ss 125 C (-0.12 mV at -40 C); -2.55 mV ff -40 C (+54.4 mV at
+*   125 C) (the lpf bench on the committed deck, 22 Dec). At 125 C CP, left on the gated pump,
+*   drifts to 1.06-1.11 V in the 100 us (which share of VCTRL's rise comes from CP was not
+*   separated). From 0.35 V and 0.85 V the change
+*   is +0.07 / -5.62 mV at tt 27 C (table lines of the bench).
 *   Preset (PRE high, ISO low, pump off, VCTRL from 0.3 V): VCTRL = 0.723 V tt, 0.688 V ss,
 *   0.759 V ff (0.602-0.603 VDD); within 1 mV of it 0.58 / 0.76 / 0.44 us after PRE rises
 *   (0.57-0.81 us with the temperature ends); divider current 12.0 / 10.1 / 14.1 uA.
-*   Not run by a committed bench: CP floating alone, the ISO edge with CP driven, mismatch.
+*   Standby's entry (lpf bench, run 2: PEN falls and ISO rises a flop's clock-to-Q after one REF
+*   edge, the pump on and idle before, at the loop's lock VCTRL): iso_step_mv -0.843 mV tt 27 C
+*   (-0.943 at -40 C, -0.741 at 125 C), -0.858 mV ss 125 C (-0.956 at -40 C), -0.929 mV ff -40 C
+*   (-0.845 at 125 C); ISO's own edge 94 to 100 % of it.
+*   Not run by a committed bench: CP floating alone, mismatch.
 
 .subckt ibrim_lpf_inv VDD VSS A Y
 XMN Y A VSS VSS sg13_lv_nmos w=1u l=0.13u
