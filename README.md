@@ -67,19 +67,42 @@ free_run, which drives ibrim_core's FREE so the ring runs free during the band s
 vc_preset, which drives PRE so VCTRL sits at its preset then, and clk_en, the output buffer's
 enable, high only while locked, so that CLKOUT stays low through the calibration's free-running
 ring, and falling a reference cycle before ring_en at standby; pump_en drives PEN): start-up
-sequencer, binary band search (DIV32 edges counted in their own domain with a Gray-code counter
-over 128 reference cycles, the window's count registered before the decision), sampler-driven
-calibration trim, a slow background trim whose dither gives lock, and at lock a hold of the trim
-on one code with a one-code probe of 32 reference cycles every 544 (loss of lock from the hold),
-a bound of three loss-of-lock recalibrations, register block (sticky lol and cal_fail, a count of
-lock losses, the cause of the last failure; overrides taken at a restart), standby, and the
-pump's prep (PUMP_PREP: before
-every closing of the loop, after a band search, a band override or a wake, pump_en rises 24
-reference cycles before ring_en with the ring and the PFD held, so that the pump's UP/DN ratio
-loop settles before the PFD's first armed edge; 25 cycles of every cold lock and relock;
-docs/notes/pump-prep.md). Its register map, states and timings are in its header, in
-docs/notes/logic-first-cut.md with the second cut's repairs in docs/notes/logic-second-cut.md,
-and in tb/README.md.
+sequencer, a wait of 96 reference cycles with the ring parked and VCTRL on its preset before
+every band search (PRESET_WAIT: the lpf's preset settles within 1 mV in up to 0.81 us), binary
+band search (DIV32 edges counted in their own domain with a Gray-code counter over 128 reference
+cycles, the window's count registered before the decision), sampler-driven calibration trim, a
+slow background trim whose dither gives lock, and at lock a hold of the trim on one code with a
+one-code probe of 32 reference cycles every 544 (loss of lock from the hold: a gross loss
+against the held direction at the second update, 0.63 us in the logic bench with the ring 5 %
+off; one toward it, or a drift too fast to follow, by the hold's rule within 20 updates,
+6.4 us), a lost-reference watchdog in the div32 domain that drops lock and clk_en with no
+clk_ref edge within 15 DIV32 periods (0.43 us at N = 10, 0.77 us at N = 6 in the logic bench)
+and recalibrates when clk_ref returns, a bound of three loss-of-lock recalibrations, register
+block (sticky lol, cal_fail and REF_LOST, a count of lock losses, the cause of the last failure,
+cleared with cal_fail; overrides taken at a restart), standby (the ring parks first, the pump
+and the capacitor's isolation a reference cycle later, band and trim held; standby through
+reset parks at once), FAIL (the loop parked, VCTRL on its preset), and the pump's prep
+(PUMP_PREP: before every closing of the loop, after a band search, a band override or a wake,
+pump_en rises 24 reference cycles before ring_en with the ring and the PFD held, so that the
+pump's UP/DN ratio loop settles before the PFD's first armed edge; 25 cycles of every cold lock
+and relock; docs/notes/pump-prep.md). The ratio pins change a cycle after the ring parks. Its
+register map, states and timings are in its header, in docs/notes/logic-first-cut.md with the
+second cut's repairs in docs/notes/logic-second-cut.md and the third cut's in
+docs/notes/logic-third-cut.md, and in tb/README.md.
+
+| Addr | Name | Access | Bits |
+|---|---|---|---|
+| 0x0 | CTRL | RW | [0] RESTART (reads 0), [1] BAND_OVR, [2] TRIM_OVR, [3] ICP_OVR; taken at the next calibration; clearing BAND_OVR in effect restarts |
+| 0x1 | BAND | RW | [3:0] band override |
+| 0x2 | RATIO | RW | [1:0] 00/01/10 = N 6/8/10 (11 ignored); a write restarts; pins change 3 cycles after the write, a cycle after the ring parks; reset 10 |
+| 0x3 | ICP | RW | [2:0] pump code override; reset 2 |
+| 0x4 | TRIM | RW | [4:0] TRIM_OVR start code |
+| 0x5 | STATUS | RW1C | [0] lock (RO), [1] lol, [2] cal_fail (clearing it clears FAIL_CAUSE), [3] calibrated (RO), [7:4] state: 0 RESET, 1 BAND_SEARCH, 2 SETTLE, 3 TRIM, 4 LOCK_DETECT, 5 LOCKED, 6 STANDBY, 7 FAIL, 8 PUMP_PREP, 9 PRESET_WAIT |
+| 0x6 to 0x9 | BAND_FOUND, TRIM_FOUND, COUNT, TRIM_NOW | RO | the band search's and the trim's results, the last window's count, the trim code in use |
+| 0xA | LOL_COUNT | RW | [7:0] losses of lock, saturating at 255; any write clears |
+| 0xB | FAIL_CAUSE | RO | [2:0] 0 none, 1 band, 2 trim, 3 time-out, 4 lock lost 4 times, 5 illegal state |
+| 0xC | EVENTS | RW1C | [0] REF_LOST, sticky; also reads 1 while the watchdog's flag is up |
+| 0xD to 0xF | - | - | read 0 |
 
 ## Results
 
@@ -259,7 +282,7 @@ them, in the runs of 21 Dec). The output's jitter transfer over all N edges give
 from the logic itself: the RTL in Icarus closes its loop around a plant built from the point's
 measured figures and the trim run's pump zeros and sampler decision (ibrim.plant,
 tb/rtl_cold_lock.py), and cold_lock_us is the time at which its lock rises and holds, its lock
-detector, time-outs, recalibrations and cal_fail included. The wake has CP's charge share at
+detector, time-outs, recalibrations and cal_fail included. The wake's droop starts from the step that standby's entry (PEN's fall and ISO's rise at one REF edge, a reference cycle after ring_en) leaves on the isolated capacitor (the lpf bench's iso_step_mv, the model bench's entry_step_mv at each relock point; the note "Standby's entry step on the isolated capacitor, and the model's wake"). The wake has CP's charge share at
 ISO's release, the ring's first periods after EN, the capture range, and settles at the pump's
 zero of each of the background trim's two dither codes (the trim run at the relock rows' points;
 the worse of the two). On these definitions peaking misses at every corner (the output's transfer
