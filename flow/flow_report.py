@@ -13,8 +13,9 @@ the report lacks the section or holds a line it can't read: a figure is never gu
     setup_checks(text)      OpenSTA's check_setup -verbose between the session's own markers:
                             {what: count} for each kind it warns of (unconstrained endpoints,
                             unclocked register pins, ...), {} when it warns of none
-    limit_violations(text)  the session's 'max slew / cap / fanout violation count N' lines:
-                            {'slew': n, 'cap': n, 'fanout': n}
+    limit_violations(text)  report_check_types -violators between the session's own markers,
+                            checked against its slew and cap counts: {'slew': n, 'cap': n,
+                            'fanout': n}
 """
 import math
 import re
@@ -224,23 +225,65 @@ def setup_checks(text):
 
 
 # --- slew, capacitance and fanout limits -----------------------------------------------------
+TYPES_BEGIN = "ibrim: check_types begin"
+TYPES_END = "ibrim: check_types end"
+_TYPES_SECTIONS = {"max slew": "slew", "max capacitance": "cap", "max fanout": "fanout"}
+# pin, limit, value, slack (OpenSTA leaves a fanout slack of -1 blank), "(VIOLATED)"
+_TYPES_ROW = re.compile(r"^(\S+)\s+(\S+)\s+(\S+)(?:\s+(\S+))?\s+\(VIOLATED\)\s*$")
 _LIMIT = re.compile(r"^max (slew|cap|fanout) violation count (\S+)\s*$")
 
 
 def limit_violations(text):
-    """{'slew': n, 'cap': n, 'fanout': n} from one 'max KIND violation count N' line each."""
-    found = {"slew": [], "cap": [], "fanout": []}
-    for line in text.splitlines():
+    """{'slew': n, 'cap': n, 'fanout': n}: the rows of report_check_types -max_slew
+    -max_capacitance -max_fanout -violators between TYPES_BEGIN and TYPES_END, each kind's rows
+    under its 'max slew' / 'max capacitance' / 'max fanout' heading (a kind with no heading has
+    none). The session's 'max slew violation count N' and 'max cap violation count N' lines,
+    one each, must agree with the rows (this OpenROAD's fanout count crashes when a pin is over
+    its limit, so the session leaves it out; a fanout count line, where one is given, must agree
+    too). A line that can't be read, a missing marker or count line, or a disagreement raises
+    ReportError."""
+    lines = text.splitlines()
+    begins = [i for i, line in enumerate(lines) if line.strip() == TYPES_BEGIN]
+    ends = [i for i, line in enumerate(lines) if line.strip() == TYPES_END]
+    if len(begins) != 1 or len(ends) != 1 or ends[0] < begins[0]:
+        raise ReportError(f"STA log: {len(begins)} '{TYPES_BEGIN}' and {len(ends)} "
+                          f"'{TYPES_END}' lines, not one of each in order")
+    rows, kind = {"slew": 0, "cap": 0, "fanout": 0}, None
+    seen = set()
+    for line in lines[begins[0] + 1:ends[0]]:
+        stripped = line.strip()
+        if not stripped or (kind and (stripped.startswith("Pin ") or set(stripped) == {"-"})):
+            continue
+        if stripped in _TYPES_SECTIONS:
+            kind = _TYPES_SECTIONS[stripped]
+            if kind in seen:
+                raise ReportError(f"check types: '{stripped}' twice")
+            seen.add(kind)
+            continue
+        match = _TYPES_ROW.match(line)
+        if not kind or not match:
+            raise ReportError(f"check types: can't read {stripped!r}")
+        for field, what in zip(match.groups()[1:], ("limit", "value", "slack")):
+            if field is not None:
+                _number(field, f"check types {what} in {stripped!r}")
+        rows[kind] += 1
+    counts = {}
+    for line in lines:
         if line.startswith("max ") and "violation count" in line:
             match = _LIMIT.match(line)
             if not match or not match.group(2).isdigit():
                 raise ReportError(f"STA log: can't read {line.strip()!r}")
-            found[match.group(1)].append(int(match.group(2)))
-    for kind, values in found.items():
-        if len(values) != 1:
-            raise ReportError(f"STA log: {len(values)} 'max {kind} violation count' lines, "
-                              "not one")
-    return {kind: values[0] for kind, values in found.items()}
+            if match.group(1) in counts:
+                raise ReportError(f"STA log: 'max {match.group(1)} violation count' twice")
+            counts[match.group(1)] = int(match.group(2))
+    for kind in ("slew", "cap"):
+        if kind not in counts:
+            raise ReportError(f"STA log: no 'max {kind} violation count' line")
+    for kind, n in counts.items():
+        if n != rows[kind]:
+            raise ReportError(f"STA log: {n} max {kind} violations counted, {rows[kind]} "
+                              "listed by report_check_types")
+    return rows
 
 
 # --- the checks' figures ---------------------------------------------------------------------

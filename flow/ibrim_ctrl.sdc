@@ -37,16 +37,17 @@ set_output_delay 2.0 -clock clk_ref $rise_outputs
 
 # ring_en goes to the IP's enable retimer (ibrim_selcnt's ENI), a static master-slave flop that
 # samples it at REF's falling edge at the IP's pin. Setup: against the fall at 40 % duty, less
-# the retimer's setup taken as 0.3 ns (the largest measured is 180 ps, ENI rising at ss, -40 C,
-# of tt at -40, 27 and 125 C and ss at -40 and 125 C: `python3 flow/retimer_setup.py` on the
-# schematic of cells/ibrim_selcnt.sp as of commit 177ab60, the setup where ENR's delay after
-# REF's fall stays within 10 % of its settled value; the other 120 ps for the retimer's
-# mismatch, not simulated),
+# the retimer's setup taken as 0.3 ns (measured: 160 ps for ENI rising, 100 ps falling, at ss,
+# -40 and 125 C, `python3 flow/retimer_setup.py --only ss:-40,ss:125` on the schematic of
+# cells/ibrim_selcnt.sp as of commit c91c95b: the least lead on REF's fall from which ENR's
+# delay after it stays within 10 % of its settled value; at most 180 ps on the cell before its
+# clear, commit 177ab60, at tt, -40 to 125 C, and ss, -40 and 125 C; the rest for the
+# retimer's mismatch, not simulated),
 # less 0.5 ns for the wire from this pin to the IP's and REF's skew between the two pins
 # (neither is drawn): 0.8 ns before the fall. Hold: against the fall before the launching edge
 # at 60 % duty, 4 ns before it: -min -2.0 moves the waveform's fall (6 ns before) there, with no
-# hold of the retimer counted (its master shuts one inverter after REF's fall, as its header
-# says; not measured), for which that relation leaves about 4 ns.
+# hold of the retimer counted (its race is ENI changing within a gate delay of REF's fall, as
+# its header says; no hold was measured), for which that relation leaves about 4 ns.
 set_output_delay -max 0.8 -clock clk_ref -clock_fall [get_ports ring_en]
 set_output_delay -min -2.0 -clock clk_ref -clock_fall [get_ports ring_en]
 set_load 0.01 [all_outputs]

@@ -19,9 +19,9 @@ supply. Its delay is ENR's change less that REF fall; an ENR change that did not
 end of the run counts as missed. An edge's setup is the least offset s of the grid from which
 on (s and every larger offset) the delay stays within PUSHOUT (10 %) of the delay at
 S_SETTLED (3 ns, well inside REF's 5 ns high half): a change that misses its fall comes a
-REF period later, or not in the run, and one that a late ENI carries through the open slave
-comes later by about that lateness, so both fail the test. A first run on a 100 ps grid finds
-each edge's step, a second on a 20 ps grid inside it gives the setup.
+REF period later or not in the run, and one that the cell passes after the fall (through its
+open slave) comes later by about the lateness, so both fail the test. A first run on a
+100 ps grid finds each edge's step, a second on a 20 ps grid inside it gives the setup.
 
 It prints one `retimer_setup:` line a case and, as `name = number`, setup_ps (the largest
 setup of all cases and both edges), with the case it comes from. It exits non-zero with no

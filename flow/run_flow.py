@@ -17,7 +17,8 @@ signoff/ibrim.toml). It
        setup_slack_CORNER_ns, hold_slack_CORNER_ns   worst slacks under that derate
        unconstrained_endpoints   endpoints that nothing times (OpenSTA's check_setup)
        max_slew_violations, max_cap_violations, max_fanout_violations   pins over the
-                             Liberty's limits
+                             Liberty's limits (report_check_types -violators' rows, the slew
+                             and cap rows checked against OpenSTA's own counts)
                              (these four: the larger of the corners' sessions)
 
    and as `* ` lines the logic's cells and their area (less fillers and taps), each corner's
@@ -67,11 +68,14 @@ report_cell_usage
 puts "{setup_begin}"
 check_setup -verbose
 puts "{setup_end}"
+puts "{types_begin}"
 report_check_types -max_slew -max_capacitance -max_fanout -violators
+puts "{types_end}"
 puts "max slew violation count [sta::max_slew_violation_count]"
 puts "max cap violation count [sta::max_capacitance_violation_count]"
-puts "max fanout violation count [sta::max_fanout_violation_count]"
 """
+# (no sta::max_fanout_violation_count: in this OpenROAD it crashes, signal 11, as soon as a pin
+# is over its fanout limit; the fanout figure is the count of report_check_types' rows)
 
 
 def fail(msg):
@@ -150,7 +154,9 @@ def main(argv):
         lib = " ".join(libs[f"{corner.upper()}_LIB_FILES"])
         tcl.write_text(STA_TCL.format(lib=lib, results=results, sta=sta, corner=corner,
                                       setup_begin=flow_report.SETUP_BEGIN,
-                                      setup_end=flow_report.SETUP_END))
+                                      setup_end=flow_report.SETUP_END,
+                                      types_begin=flow_report.TYPES_BEGIN,
+                                      types_end=flow_report.TYPES_END))
         (sta / f"{corner}.sdc").unlink(missing_ok=True)
         with open(log, "w") as out:
             done = subprocess.run(["openroad", "-no_init", "-exit", "-threads", str(THREADS),

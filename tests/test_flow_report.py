@@ -145,13 +145,16 @@ def test_limit_violations_none():
 
 
 def test_limit_violations_some():
-    # unequal counts in another order than the session prints them: each to its own kind
+    # unequal row counts under each heading, in another order than the session prints them;
+    # the slew and cap counts agree with the rows; fanout from its rows alone
     assert flow_report.limit_violations(case("limits_some.log")) == {
         "slew": 2, "cap": 1, "fanout": 4}
 
 
-@pytest.mark.parametrize("name", ["limits_garbled.log", "limits_no_fanout.log",
-                                  "limits_twice.log", "sta_ok.log"])
+@pytest.mark.parametrize("name", ["limits_garbled.log", "limits_no_cap_count.log",
+                                  "limits_twice.log", "limits_count_mismatch.log",
+                                  "limits_no_end.log", "limits_row_outside.log",
+                                  "limits_bad_count.log", "sta_ok.log"])
 def test_limit_violations_fails(name):
     with pytest.raises(ReportError):
         flow_report.limit_violations(case(name))
