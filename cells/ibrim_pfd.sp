@@ -114,26 +114,51 @@
 *   same day), REF follows a late EN and the arming edge is REF edge 0 over the whole sweep:
 *   arming_margin_ps 328.2 / 461.1 / 234.1 ps, arming_pulses 0.
 *   Mismatch, 10 samples a corner (`signoff sim signoff/ibrim.toml pfd_pulse --corner tt,ss,ff
-*   --samples 10 -j 1`, 22 Dec), tt / ss / ff, range (sd): REF edge 0 arms the PFD over the
+*   --samples 10 -j 1`, 22 Dec, this cell; UP - DN, the both-on time, the set pulse and the zero
+*   read again to the digit on 6ead8a7 with the EN sweep cut, `... --samples 10 -j 2 --out
+*   build/helper-headers/pfd_pulse_cut`), tt / ss / ff, range (sd): REF edge 0 arms the PFD over the
 *   whole sweep in every sample, arming_pulses 0; arming_margin_ps 323.3..337.5 (4.6) /
 *   453.5..475.0 (6.5) / 230.8..240.4 (3.1) ps; clear_margin_ps 77.7..118.5 (12.2) /
 *   119.8..179.0 (17.2) / 61.5..91.1 (9.1) ps; pulse_end_margin_ps at least 195.4 / 301.9 /
 *   129.0 ps; set pulse sd 12.2 / 18.2 / 8.4 ps; both-on time sd 9.3 / 13.8 / 6.5 ps; UP - DN
 *   at zero offset sd 11.6 / 17.6 / 7.8 ps (5.5 / 7.4 / 4.2 ps with the earlier set pulse, other
-*   draws; with the PFD's mismatch alone 5.4 ps at tt); zero net charge at DIV - REF
+*   draws). Split by block on these samples' own draws (each block's mismatch alone, the other
+*   devices nominal; `python3 benches/dev/pfd_mismatch_split.py`, the note "The UP - DN spread of
+*   the pfd_pulse bench under mismatch, split by block"): the PFD's own mismatch gives UP - DN
+*   sd 11.4 / 17.0 / 7.8 ps, the select counter's output NORs 4.4 ps at tt (with the replica
+*   gates and the bench's drivers 5.6 / 3.8 ps at ss / ff), every other block at most 1.3 ps;
+*   three of the ten samples (4, 5, 7: +14.5, -21.5, -17.4 ps at tt from the PFD alone) carry
+*   most of it. The earlier split's 5.4 ps at tt for the PFD alone was
+*   the PFD on other draws (its edit let the kit's models skip the draws of the nominal devices),
+*   so two sets of ten draws of this cell read 5.4 and 11.4 ps. Zero net charge at DIV - REF
 *   -22.7..+17.6 (13.1) / -33.9..+22.2 (19.2) / -15.4..+13.2 (8.1) ps (sd 11.3 / 16.2 / 9.2
 *   before).
-*   The pfd bench (`signoff sim signoff/ibrim.toml pfd --corner ff -j 2` and `--corner tt,ss`,
-*   10 mismatch samples a corner, 22 Dec, the ring's extraction): static_phase_error_ps at most
-*   14.47 / 12.25 / 13.07 ps (tt sample 2, ss sample 3, ff sample 9; 18.16 / 15.74 / 18.85 ps in
-*   the CI run of 0afe403 with the earlier set pulse, other draws); the pump's zero at T = 0
-*   (pfd_zero_t0_ps) +23.6 / +21.7 / +17.3 ps mean, sd 9.4 / 10.7 / 6.9 ps; least trim cover
-*   35.3 / 69.1 / 19.7 ps. Without mismatch (`--samples 0`): zero at T = 0 +14.5 / +16.0 / +9.6
-*   ps, trim code -3 / -2 / -2, static phase error 6.16 / 2.81 / 7.17 ps (the earlier cell, the
-*   same day: +15.3 / +17.3 / +12.6 ps, codes -4 / -2 / -2, 5.11 / 2.79 / 6.11 ps).
-*   The loop bench (`signoff sim signoff/ibrim.toml loop --corner C -j 1`, 22 Dec, T = -3 / -2 /
-*   -2): lock_error_ps 1.43 / 0.79 / 4.24, lock_spread_ps 1.09 / 0.28 / 1.14, spur_dbc -48.4 /
-*   -48.8 / -46.0, power_mw 2.083 / 1.981 / 2.537 at tt / ss / ff.
+*   The pfd bench, the row's (`signoff sim signoff/ibrim.toml pfd --corner tt,ss,ff -j 2 --out
+*   build/helper-headers/pfd_b95990c`, 22 Dec, on b95990c: this cell, the select counter with its
+*   enable retimer and the retimer's clear of c91c95b, the drawn ring's extraction; 10 mismatch
+*   samples a corner, seeds 1..10): static_phase_error_ps at most 15.65 / 16.68 / 17.85 ps at tt
+*   / ss / ff (sample 9 at each corner; ranges 3.32..15.65 / 0.08..16.68 / 2.46..17.85 ps, mean
+*   9.20 / 6.79 / 8.41 ps), 2.15 ps within the specification's 20 ps at ff; the pump's zero at
+*   T = 0 (pfd_zero_t0_ps) mean +19.7 / +20.9 / +15.7 ps, sd 12.5 / 14.8 / 11.3 ps; least trim
+*   cover 47.5 / 70.0 / 31.2 ps; no sample failing calibration. The retimer's clear put devices
+*   into the counter, which comes before the PFD, pump and sampler in the deck, so these are
+*   other draws than on 6ead8a7 (`... --out build/helper-headers/pfd`, the cells of 4fe3f55 but
+*   for comments: at most 16.58 / 15.94 / 17.60 ps, tt sample 6, ss sample 2, ff sample 3, the
+*   clean-clone CI run of 06a487d to the digit; zero mean +10.5 / +11.8 / +6.4 ps, sd 15.1 /
+*   14.1 / 12.8 ps). (The figures quoted here before, 14.47 / 12.25 / 13.07 ps at most, zero
+*   mean +23.6 / +21.7 / +17.3 ps, came from a run of 22 Dec whose tree was not recorded: the
+*   cells (but for comments), benches/pfd.sp, benches/pfd_post.py and ibrim/pfd.py are the same
+*   in this cell's commit 4fe3f55 and in 6ead8a7, which gives the CI run's figures.)
+*   Without mismatch (`... pfd --corner tt,ss,ff --samples 0 -j 2 --out
+*   build/helper-headers/pfd_nom_b95990c`, the same day, b95990c): zero at T = 0 +14.82 /
+*   +16.47 / +10.07 ps, trim code -3 / -2 / -4, static phase error 0.78 / 2.98 / 6.67 ps (6ead8a7
+*   the same but ff +10.20 ps, 6.50 ps); at ff the sampler's bracket, -0.45 .. +4.95 ps in
+*   DIV - REFD, spans codes -2 to -5; benches/loop.sp runs -3 / -2 / -2, from a run of 22 Dec
+*   that read +14.5 / +16.0 / +9.6 ps and -3 / -2 / -2.
+*   The loop bench in the clean-clone CI run of 06a487d (`signoff run signoff/ibrim.toml`, the
+*   loop's trim presets T = -3 / -2 / -2): lock_error_ps 1.40 / 0.76 / 3.94, lock_spread_ps
+*   1.00 / 0.23 / 0.99, spur_dbc -48.4 / -48.7 / -46.2 at tt / ss / ff, power_mw 2.085 at tt
+*   (the row's corner).
 *
 * .PININFO VDD:B VSS:B REF:I DIV:I EN:I UP:O UPB:O DN:O DNB:O
 *   In ibrim_core REF is the select counter's REFD (the reference edge through the replica of the

@@ -68,14 +68,18 @@
 *   charge lands on the replica buffer, which holds vrep at OUT; vrep sits within a few mV of OUT
 *   at the operating points (below), a drain-voltage error far inside the ratio loop's
 *   correction. The pump_start bench (benches/pump_start.sp, `signoff sim signoff/ibrim.toml
-*   pump_start --corner C`, 21 Dec; the enables as the logic steps them, the PFD held, the pump
-*   on the lpf's 3 pF at the loop's lock point, I = 2, 3, 5, 7) reads VCTRL's move from the
-*   pump's enable to the first armed REF edge, pump_start_dv_mv, at +0.189 / +0.283 / +0.193 mV
-*   worst over the codes at tt / ss / ff (aim 1 mV; the ss figure holds 250 ns of the
-*   capacitor's leakage at 125 C), xr's move over the last cycle before it at most 0.0048 mV
-*   (ss, I = 2), and VCTRL's largest excursion inside the prep at 5.6 / 4.0 / 8.2 mV (I = 7: the
-*   replica buffer's input pair coupling vrep's kick back onto OUT while the buffer recovers; it
-*   is gone by the armed edge).
+*   pump pump_start --corner tt,ss,ff -j 2`, 22 Dec, the cells of 6ead8a7 with the deck of
+*   b95990c, whose trim is the loop bench's codes, tt -3, ss -2, ff -2; the enables as the
+*   logic steps them, the PFD held, the pump on the lpf's 3 pF at the loop's lock point, I = 2,
+*   3, 5, 7)
+*   reads VCTRL's move from the pump's enable to the first armed REF edge, pump_start_dv_mv, at
+*   +0.190 / +0.282 / +0.194 mV worst over the codes at tt / ss / ff (aim 1 mV; the ss figure
+*   holds 250 ns of the capacitor's leakage at 125 C), xr's move over the last cycle before it,
+*   pump_settle_mv, at most 0.0048 mV (ss, I = 2), and VCTRL's largest excursion inside the
+*   prep, pump_start_dv_max_mv, +5.6 / -4.0 / +8.2 mV (I = 7: the replica buffer's input pair
+*   coupling vrep's kick back onto OUT while the buffer recovers; it is gone by the armed edge).
+*   With the deck's earlier trim codes (tt -2, ss -2, ff -1) its run of 21 Dec read +0.189 /
+*   +0.283 / +0.193 mV: with UP and DN off, the code only steers trim units between nu and vrep.
 *
 * Sizes and their reasons
 *   XMREF, banks, tails: nmos 0.5u/2u fingers, 6 per 20 uA unit: Vgs = 0.513 V at tt
@@ -91,8 +95,8 @@
 *     12u (a single wide pmos finger shows a higher threshold in this model:
 *     docs/notes/pump-bias-lpf-first-cut.md, failure 8).
 *   XMP1 / XMPR / XMUP / trim: pmos 0.6u/1u fingers (50 / 50 / 84 / 1+2+4+8+16): at I = 4 the UP
-*     current stays within 10 % of its 0.6 V value up to OUT = 1.05 V at tt, 0.945 V at ss,
-*     1.14 V at ff (pump bench; the loop holds it as the pmos nears triode).
+*     current stays within 10 % of its 0.6 V value up to OUT = 1.045 V at tt, 0.935 V at ss,
+*     1.135 V at ff (pump bench, 6ead8a7, below; the loop holds it as the pmos nears triode).
 *   Trim switches: pmos 0.5u/0.13u per unit, both of a pair switched together (break before make
 *     within an inverter's delay); a unit is 1 % of Icp: the step is no coarser than the
 *     first cut's (the first cut's unit was the same 1 %).
@@ -100,7 +104,8 @@
 *     and pmos 2x8u/0.5u, loads pmos 2x4u/1u and nmos 2u/2u (the replica buffer's stage 1 at a
 *     third of its current): its reach at pg is about +-13 uA against the about 4 uA it takes
 *     from pg at ss, I = 7 (its largest correction). Doubling the tails from one finger took the
-*     ss error at I = 5 from -1.26 to -1.02 % (benches/dev/pump_ratio.py).
+*     ss error at I = 5 from -1.26 to -1.02 % (benches/dev/pump_ratio.py, on the cell before its
+*     transconductor read vrep; this cell reads -1.54 %, below).
 *     XCX 40x40 um cap_cmim (2.4 pF) on xr: the dominant pole, so that a 2 uA step into xr
 *     settles within 2 % in 29 to 94 ns, with at most 5 % overshoot, at every corner and I code
 *     (a development probe with OUT on an ideal source: `python3 benches/dev/pump_loop_step.py
@@ -127,63 +132,91 @@
 * .PININFO VDD:B VSS:B UP:I UPB:I DN:I DNB:I IBIAS:I I2:I I1:I I0:I T4:I T3:I T2:I T1:I T0:I EN:I OUT:O
 *   IBIAS: current input (about 20 uA into the diode, sits at ~0.5 V). OUT: current output.
 *
-* Simulated (schematic: `signoff sim signoff/ibrim.toml pump --corner C -j 1 --out
-*   build/h/pump_C`, C = tt, ss, ff: the pump bench, benches/pump.sp, with ibrim_bias feeding
-*   IBIAS and OUT held by a source; UP/DN and the codes static; figures tt / ss / ff; 21 Dec):
+* Simulated (schematic: `signoff sim signoff/ibrim.toml pump pump_start --corner tt,ss,ff -j 2
+*   --out build/helper-headers/pump`, 22 Dec, on this cell as committed in 6ead8a7, the
+*   transconductor on vrep: the pump bench, benches/pump.sp, with ibrim_bias feeding IBIAS and
+*   OUT held by a source; UP/DN and the codes static; figures tt / ss / ff):
 *   IBIAS 19.75 / 23.56 / 18.18 uA. Icp (mean of UP and DN at OUT = 0.6 V): I = 0: 19.92 /
-*   23.23 / 18.72 uA; I = 4: 99.13 / 115.3 / 93.31 uA; I = 7: 158.1 / 183.5 / 148.9 uA.
-*   UP/DN - 1 at 0.6 V: I = 0: -0.02 / -0.13 / +0.14 %; I = 4: -0.17 / -0.35 / +0.06 %;
-*   I = 7: -0.28 / -0.61 / -0.01 % (first cut: +2.26 / +1.07 / +4.75, +0.32 / -1.18 / +2.58,
-*   -0.67 / -2.79 / +1.60 %).
-*   Largest deviation of either current from its 0.6 V value over OUT = 0.30-0.95 V: 5.6-5.9 %
-*   at tt and 6.5-6.7 % at ff for every code; at ss 8.6 % (I = 0) rising to 10.8 % (I = 4) and
-*   21.5 % (I = 7), set by the DN bank at the window's low end and the UP source's headroom at
-*   its high end (window at I = 4: 0.23-1.05 V tt, 0.295-0.945 V ss, 0.21-1.14 V ff; the first
-*   cut's 0.23-1.03, 0.295-0.93, 0.21-1.105 V).
-*   Trim at I = 4, UP held on, in % of Iup a code: T 0 -> +15 0.993 / 0.989 / 0.994; T 0 -> -16
-*   0.994 / 0.992 / 0.995; the major carry T -1 -> 0 0.994 / 0.991 / 0.995 (I = 0 and 7: 0.976
+*   23.22 / 18.73 uA; I = 4: 99.12 / 115.28 / 93.31 uA; I = 7: 158.04 / 183.41 / 148.93 uA.
+*   UP/DN - 1 at 0.6 V: I = 0: -0.01 / -0.14 / +0.19 %; I = 4: -0.20 / -0.41 / +0.06 %;
+*   I = 7: -0.33 / -0.73 / -0.03 % (the cell before its transconductor read vrep, 21 Dec:
+*   -0.02 / -0.13 / +0.14, -0.17 / -0.35 / +0.06, -0.28 / -0.61 / -0.01 %; first cut: +2.26 /
+*   +1.07 / +4.75, +0.32 / -1.18 / +2.58, -0.67 / -2.79 / +1.60 %).
+*   Largest deviation of either current from its 0.6 V value over OUT = 0.30-0.95 V: 5.58-5.86 %
+*   at tt and 6.46-6.68 % at ff over the codes; at ss 8.55 % (I = 0) rising to 12.05 % (I = 4)
+*   and 22.23 % (I = 7), set by the DN bank at the window's low end and the UP source's headroom
+*   at its high end (window at I = 4: 0.23-1.045 V tt, 0.295-0.935 V ss, 0.21-1.135 V ff; on the
+*   cell before the transconductor read vrep 0.23-1.05, 0.295-0.945, 0.21-1.14 V, ss 10.8 % at
+*   I = 4 and 21.5 % at I = 7; the first cut's 0.23-1.03, 0.295-0.93, 0.21-1.105 V).
+*   Trim at I = 4, UP held on, in % of Iup a code: T 0 -> +15 0.992 / 0.989 / 0.994; T 0 -> -16
+*   0.994 / 0.991 / 0.995; the major carry T -1 -> 0 0.993 / 0.990 / 0.994 (I = 0 and 7: 0.973
 *   to 0.998).
-*   Replica node - OUT, I = 4: at most 7.2 / 2.3 / 38.5 mV over 0.3-0.9 V (the largest at 0.3
-*   V; at 1.0 V -3.1 / -56 / -0.1 mV).
-*   Supply at I = 4, UP and DN idle: 335.6 / 385.2 / 318.0 uA (first cut 316 / 363 / 301: the
+*   Replica node - OUT, I = 4: at most 7.2 / 2.3 / 38.9 mV over 0.3-0.9 V (the largest at 0.3
+*   V; at 1.0 V -3.2 / -56.6 / -0.1 mV).
+*   Supply at I = 4, UP and DN idle: 335.6 / 385.2 / 318.1 uA (first cut 316 / 363 / 301: the
 *   ratio loop's transconductor); EN low 117.5 / 132.2 / 112.3 uA; current into OUT with EN low
-*   at most 0.71 / 10.8 / 0.17 nA.
+*   at most 0.76 / 10.7 / 0.09 nA.
 * Development probes (benches/dev/, schematic, the pump fed by ibrim_bias, OUT held by an ideal
 *   source at the loop's operating point: tt 0.595 V I = 2, ss 0.777 V I = 5, ff 0.587 V I = 2;
 *   one ngspice thread; no row reads them; figures tt / ss / ff):
 *   The loop's operating points (`python3 benches/dev/pump_ratio.py OUTDIR`, UP or DN held on,
-*   T = 0): Iup/Idn - 1 = -0.09 / -1.02 / +0.12 % (first cut +1.22 / -3.80 / +3.76 %); over
-*   VCTRL +-0.1 V about each: +0.05..-0.21 / -0.57..-4.59 (0.70..0.875 V) / +0.23..-0.03 %.
-*   Under mismatch (`python3 benches/dev/pump_ratio_mc.py OUTDIR 20`, seeds 1..20): mean +0.07 /
-*   -1.06 / +0.28 %, sd 1.79 / 1.01 / 1.97 % (first cut: +1.29 / -3.25 / +3.78 %, sd 1.78 / 1.35
-*   / 2.05 %).
+*   T = 0; 22 Dec, this cell as committed in 6ead8a7): Iup/Idn - 1 = -0.10 / -1.54 / +0.15 %
+*   (the cell before its transconductor read vrep -0.09 / -1.02 / +0.12 %; first cut +1.22 /
+*   -3.80 / +3.76 %); over VCTRL 0.500..0.675 / 0.700..0.875 / 0.500..0.675 V (25 mV steps):
+*   +0.04..-0.23 / -0.72..-5.73 / +0.28..-0.01 % (before vrep +0.05..-0.21 / -0.57..-4.59 /
+*   +0.23..-0.03 %); trim step 0.99..1.00 / 0.95..0.97 / 1.00 % of Idn a code over T = -16..15.
+*   Under mismatch (`python3 benches/dev/pump_ratio_mc.py OUTDIR 20`, seeds 1..20, the same
+*   day and commit): mean +0.04 / -1.57 / +0.29 %, sd 1.79 / 1.03 / 1.97 % (8.6 / 7.5 / 6.6 ps
+*   of the PFD's both-on time of 480 / 728 / 337 ps; before vrep mean +0.07 / -1.06 / +0.28 %,
+*   sd 1.79 / 1.01 / 1.97 %; first cut: +1.29 / -3.25 / +3.78 %, sd 1.78 / 1.35 / 2.05 %).
 *   The pump's zero with ideal UP and DN pulses of the PFD's both-on width (485 / 734 / 340 ps,
 *   the pfd_pulse bench on the PFD of 46421d8; `python3 benches/dev/pump_pulse_offset.py
-*   build/h/hdr/ppo_head`, T = 0, 21 Dec): DIV - REF = -4.1 / +6.2 / -9.6 ps (at the earlier
-*   both-on widths 509 / 720 / 369 ps -4.3 / +6.0 / -9.6 ps, the first cut -9.2 / +28.5 / -19.0).
+*   build/h/hdr/ppo_head`, T = 0, 21 Dec, on the cell before its transconductor read vrep):
+*   DIV - REF = -4.1 / +6.2 / -9.6 ps (at the earlier both-on widths 509 / 720 / 369 ps -4.3 /
+*   +6.0 / -9.6 ps, the first cut -9.2 / +28.5 / -19.0). This cell (`python3
+*   benches/dev/pump_pulse_offset.py build/helper-headers/ppo`, 22 Dec, b95990c, at the both-on
+*   widths 480 / 728 / 336 ps of the PFD with self-timed set pulses): -4.19 / +5.79 / -9.86 ps,
+*   slope 0.072 / 0.155 / 0.075 fC/ps.
 *   UP current after a trim switch (`python3 benches/dev/pump_trim_kick.py OUTDIR`, T 0 -> +15 ->
-*   -16 -> 0): within 0.42 % of its final value 2 ns after the switch at every corner (first
-*   cut, ff: 2.2 %).
+*   -16 -> 0; 21 Dec, on the cell before its transconductor read vrep): within 0.42 % of its
+*   final value 2 ns after the switch at every corner (first cut, ff: 2.2 %). This cell (`python3
+*   benches/dev/pump_trim_kick.py build/helper-headers/kick`, 22 Dec, b95990c) settles slower:
+*   its error, in % of the T = 0 current, is -1.07 / -1.03 / -1.22 % 2 ns after T 0 -> +15 and
+*   +1.69 / +1.61 / +1.78 % 2 ns after +15 -> -16, largest at 4 to 6 ns (-2.05 / -2.08 / -2.20 %
+*   and +3.09 / +3.10 / +3.15 %), within 0.50 / 0.76 / 0.30 % after 30 ns (tt / ss / ff). Not
+*   split: a candidate is the off units' current moving onto vrep, which the ratio loop's
+*   transconductor now reads, so that pg moves; neither that nor the effect on the pfd bench
+*   (whose trim points come about 4 ns after each trim switch) was run.
 *   Ratio loop: a 2 uA step into xr settles within 2 % in 29 to 94 ns, overshoot at most 5 % (ff,
 *   I = 0), every corner and I code (`python3 benches/dev/pump_loop_step.py OUTDIR`); start-up
 *   from both extremes ends on the operating point (benches/dev/pump_loop_start.py); xr - OUT at
 *   the operating point +6.4..-4.6 mV tt, +3.8..-62.7 mV ss (I = 0..7), +8.1..+9.5 mV ff (these
 *   three probes on the cell before the transconductor read vrep).
 * Simulated with the PFD, counter, sampler and the drawn ring's extraction (the pfd bench,
-*   benches/pfd.sp, the other blocks as schematics; figures tt / ss / ff): the clean-clone CI run
-*   of 9d7e768 (this cell's netlist, the transconductor on vrep; 10 mismatch samples a corner)
-*   read static_phase_error_ps at 2.34 to 18.85 ps over the 30 samples (tt 3.05 to 18.16, ss
-*   3.58 to 15.74, ff 2.34 to 18.85), the largest in ff sample 2, no sample failing calibration
-*   (the CI run of ef3be2c, the transconductor on OUT: 0.253 to 17.775 ps). Without mismatch
-*   (`signoff sim signoff/ibrim.toml pfd --corner C --samples 0`, 21 Dec, this netlist): the
-*   search ends at T = -4 / -2 / -2, static error 5.11 / 2.79 / 6.11 ps, the zero at T = 0 at
-*   +15.28 / +17.26 / +12.55 ps (realignment error), trim step 4.29 / 6.48 / 3.47 ps a code, trim
-*   cover 55.5 / 93.4 / 49.5 ps: benches/loop.sp's trim presets (tt -4, ss -2, ff -2); with the
-*   transconductor on OUT at tt (`... --out build/h/hdr/pfd0`) T = -2, 4.53 ps, +12.87 ps, 4.54
-*   ps a code, 63.8 ps. The trim step, the zero's spread and the trim cover under mismatch,
-*   the carry's direction in the zero list and the zero against T (benches/dev/
-*   pfd_trim_codes.py) were read with the earlier PFD (six-NAND flops) and the earlier sampler
-*   (docs/notes/pump-trim.md) and have not been read again on these netlists.
+*   benches/pfd.sp, the other blocks as schematics; figures tt / ss / ff; 22 Dec, on b95990c:
+*   this cell, the PFD with self-timed set pulses, the select counter with its enable retimer
+*   and the retimer's clear): `signoff sim signoff/ibrim.toml pfd --corner tt,ss,ff -j 2 --out
+*   build/helper-headers/pfd_b95990c` (10 mismatch samples a corner, seeds 1..10) reads
+*   static_phase_error_ps at 0.08 to 17.85 ps over the 30 samples (tt 3.32 to 15.65, ss 0.08 to
+*   16.68, ff 2.46 to 17.85), the largest in ff sample 9, no sample failing calibration; the
+*   pump's zero at T = 0 (pfd_zero_t0_ps) mean +19.7 / +20.9 / +15.7 ps, sd 12.5 / 14.8 / 11.3
+*   ps; trim step (trim_step_ps) mean 4.28 / 6.17 / 3.12 ps a code; least trim cover 47.5 /
+*   70.0 / 31.2 ps; in the post's list of zeros by code (built from the charges at T = +15 and
+*   -16 on either side of T = 0) the major carry T = -1 -> 0 steps forward in every sample (on
+*   6ead8a7, other draws: 0.77 to 17.60 ps, the clean-clone CI run of 06a487d to the digit, and
+*   the carry backwards in tt sample 7, +1.7 ps against a step of -4.1 ps, where the search
+*   ended at T = -6; the list is the post's line on each side, not a charge read at T = -1).
+*   Without mismatch (`... pfd --corner tt,ss,ff --samples 0 -j 2 --out
+*   build/helper-headers/pfd_nom_b95990c`, the same day and commit): the search ends at T = -3
+*   / -2 / -4, static error 0.78 / 2.98 / 6.67 ps, the zero at T = 0 at +14.82 / +16.47 /
+*   +10.07 ps (realignment error), trim step 4.39 / 6.25 / 3.13 ps a code, trim cover 58.8 /
+*   90.6 / 40.6 ps. benches/loop.sp's trim presets are tt -3, ss -2, ff -2: at ff this run's
+*   search ends at -4 (its sampler bracket, -0.45 .. +4.95 ps in DIV - REFD, spans codes -2 to
+*   -5). Earlier clean-clone CI runs over their 30 samples: 0.253 to 17.775 ps (ef3be2c, the
+*   transconductor on OUT), 2.34 to 18.85 ps (9d7e768, on vrep, with the earlier PFD and the
+*   counter before its enable retimer). The zero against T over every code
+*   (benches/dev/pfd_trim_codes.py) was read with the earlier PFD (six-NAND flops) and the
+*   earlier sampler (docs/notes/pump-trim.md) and has not been read again on these netlists.
 *   Not run by a committed bench: the loop's and the replica's step responses, the switch drops,
 *   the pump's own mismatch (development probes above).
 .subckt ibrim_pump_inv VDD VSS A Y

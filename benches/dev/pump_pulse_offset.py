@@ -3,8 +3,9 @@
 
 The pump (cells/ibrim_pump.sp, or the file PUMP_CELL names) fed by ibrim_bias, OUT held at the
 corner's VCTRL and I code (the points of benches/dev/pump_ratio.py); UP/UPB and DN/DNB
-complementary ideal pulses of equal width W (the PFD's both-on time at that corner: 485 / 734 /
-340 ps at tt / ss / ff, the pfd_pulse bench on the PFD cell of 46421d8) and 40 ps edges; DN
+complementary ideal pulses of equal width W (the PFD's both-on time at that corner: 480.0 / 727.7
+/ 336.5 ps at tt / ss / ff, the pfd_pulse bench's both_on_ps on the PFD with self-timed set
+pulses, 4fe3f55; 485 / 734 / 340 ps on the PFD cell of 46421d8) and 40 ps edges; DN
 starts dt = -20, 0, +20 ps after UP and ends with it (as the tri-state PFD's DN when DIV comes dt
 after REF); five cycles of 10 ns, the last three averaged. Prints the net charge into OUT per
 cycle (fC, UP positive) and the equivalent timing offset dt0 (ps) where the charge is zero, by a
@@ -22,7 +23,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches/dev"))
 from pump_ratio import CORNERS, MOD, spinit  # noqa: E402
 
-WIDTH = {"tt": 485e-12, "ss": 734e-12, "ff": 340e-12}
+WIDTH = {"tt": 480.0e-12, "ss": 727.7e-12, "ff": 336.5e-12}
 EDGE, PER, NCYC = 40e-12, 10e-9, 5
 
 
