@@ -1,33 +1,43 @@
 * ibrim outbuf bench: ibrim_outbuf at 1 GHz into 200 fF; delay, rise and fall, duty, supply power;
-* its enable (CKEN stepped across the IN period at 1 GHz and 1.4 GHz, EN low with IN parked)
+* its enable: CKEN stepped across the IN period at 1 GHz and 1.4 GHz, EN's fall and rise swept
+* across the period with CKEN high, CKEN and EN falling together (a reset) across the period, EN
+* low with IN parked
 *
 * Set-up: IN comes from an ideal square wave (40 ps edges) through 100 ohm and two inverters sized
 * as the ring's output buffer (n0.5u/p1u, n1u/p2u), with 8 fF more on IN for the select counter's
 * and the prescaler's inputs that share the ring's OUT in ibrim_core. OUT drives 200 fF (the clock
-* spine). One transient of 129 ns, time step at most 2 ps (500 a 1 GHz cycle, trap), holds five
-* copies of the buffer, each with its own driver, 8 fF and 200 fF:
+* spine). One transient of 136 ns, time step at most 2 ps (500 a 1 GHz cycle, trap), holds nine
+* copies of the buffer, each with its own driver (the 1 GHz copies share the ideal square wave,
+* not its resistor and inverters), 8 fF and 200 fF:
 * - Xdut (1 GHz, its own supply source Vddo): CKEN high throughout, EN low at the operating point
-*   (it loads CKEN into the flops: a defined state) and high from 0.1 ns, before IN's first edge;
-*   cycles 5 to 7 are read (crossings at VDD / 2, 10-90 %).
+*   (the load puts CKEN into the flops: a defined state) and high from 0.1 ns, before IN's first
+*   edge; cycles 5 to 7 are read (crossings at VDD / 2, 10-90 %).
 * - Xg1 (1 GHz) and Xg14 (1.4 GHz, the fastest free-running ring, at ff; a 357 ps half period):
 *   EN as Xdut's; CKEN (50 ps edges) starts low and is a square wave of period 16 1/8 IN periods,
 *   high for 8 1/16 of them, from IN period 4 on: its rising edges walk across the IN period in
-*   steps of 1/8, its falling edges on the phases half a step between them (8 and 8 at 1 GHz, 11
-*   and 11 at 1.4 GHz within the run, which ends with CKEN low and OUT settled).
-* - Xph and Xpl: EN low throughout, IN parked high (Xph) and low (Xpl), CKEN toggling as Xg1's.
+*   steps of 1/8, its falling edges on the phases half a step between them (8 and 8 at 1 GHz, 12
+*   and 11 at 1.4 GHz counted: the post counts no edge within six IN periods of the run's end).
+* - Xea and Xeb (1 GHz, CKEN high throughout): EN as Xdut's up to 5 ns, then low for 10 1/16 ns
+*   and high for 6 1/16 ns, eight times (period 16 1/8 ns): EN's falls walk across the IN period
+*   in steps of 1/8, Xeb's 1/16 after Xea's, so the two copies put EN's fall at 16 phases and its
+*   rise at 16 (each rise 1/16 after its fall's phase). EN is low longer than the load's delay at
+*   every corner (the cell's header), so the load acts in each low spell, with IN still running;
+*   the first high spell (4.9 ns) is shorter than the delay chain's own rise would be if it were
+*   slow both ways (the delay must restart at every fall of EN).
+* - Xra and Xrb (1 GHz): EN as Xea's and Xeb's; CKEN rises at 1 ns, falls with EN (the same
+*   instant: the logic's reset drops clk_en and ring_en at once) and rises 1 ns after EN rises:
+*   CKEN and EN falling together at 16 phases.
+* - Xph and Xpl: EN low throughout, IN parked high (Xph, CKEN low throughout) and low (Xpl, CKEN
+*   toggling as Xg1's).
 * Figures: delay_rise_ps (IN rising to OUT rising), delay_fall_ps, delay_ps (their mean), rise_ps,
 * fall_ps (10-90 % at OUT), duty_pct (OUT high time / period), power_mw (mean supply power of the
 * buffer over cycles 5 to 7, vdd x current), from Xdut in the deck's measures; the enable's figures
-* from the waveforms in gate.txt by benches/outbuf_post.py (ibrim.gate): for each of Xg1 (gate1g_)
-* and Xg14 (gate1g4_) min_high_ps and min_low_ps (the shortest high and low pulse on OUT at
-* VDD / 2 over the whole run, against half a period), runts (OUT excursions across 20 % of VDD
-* that turn back before 80 %, or across 80 % that turn back before 20 %), on_cycles_min/_max
-* (the ring cycle, IN rising edges counted from a CKEN rising edge, whose pulse is OUT's first)
-* and off_cycles_min/_max (counted from a CKEN falling edge, the cycle whose pulse is OUT's
-* last; 0 if no pulse starts after the edge), settle_ps (the longest
-* time from IN's falling edge to the gate node gb within 10 % of VDD of its new level) and
-* settle_margin_ps (the least time from that to IN's next rising edge); gate_off_high_mv and
-* gate_off_low_mv (the highest OUT of Xph and Xpl over the run).
+* from the waveforms in gate.txt by benches/outbuf_post.py (its docstring defines a runt and
+* every figure): for Xg1 (gate1g_), Xg14 (gate1g4_), Xea with Xeb (en1g_) and Xra with Xrb
+* (rst1g_) runt_count, partial_peak_mv, min_pulse_pct, min_high_ps, min_low_ps, and for each
+* sweep its own figures (the cycles from an enable edge to OUT's first and last pulse, the gate
+* node's settling, pulses lost); runt_count, min_pulse_pct and partial_peak_mv over all of them;
+* gate_off_high_mv and gate_off_low_mv (the highest OUT of Xph and Xpl over the run).
 * Every measure is checked (it must find its event); a failed check prints ERROR, no figure, and
 * quits with exit code 1; the post script exits non-zero, with no figure, on a waveform that it
 * can't read. Table lines start with '*'.
@@ -63,13 +73,58 @@ Cin14_other in14 0 8f
 Vck14 ck14 0 pulse(0 {vdd} {4*per14} 50p 50p {8.0625*per14 - 50p} {16.125*per14})
 Xg14 vdd 0 in14 out14 ck14 en ibrim_outbuf
 Cload14 out14 0 200f
-* EN low, IN parked high and low
+* EN's fall and rise swept across the period (CKEN high), and CKEN falling with EN (a reset)
+Vena ena 0 pwl(0n 0 0.1n 0 0.15n {vdd} 5n {vdd} 5.05n 0 15.0625n 0 15.1125n {vdd} 21.125n {vdd}
++ 21.175n 0 31.1875n 0 31.2375n {vdd} 37.25n {vdd} 37.3n 0 47.3125n 0 47.3625n {vdd} 53.375n {vdd}
++ 53.425n 0 63.4375n 0 63.4875n {vdd} 69.5n {vdd} 69.55n 0 79.5625n 0 79.6125n {vdd} 85.625n {vdd}
++ 85.675n 0 95.6875n 0 95.7375n {vdd} 101.75n {vdd} 101.8n 0 111.8125n 0 111.8625n {vdd} 117.875n
++ {vdd} 117.925n 0 127.9375n 0 127.9875n {vdd})
+Venb enb 0 pwl(0n 0 0.1n 0 0.15n {vdd} 5.0625n {vdd} 5.1125n 0 15.125n 0 15.175n {vdd} 21.1875n
++ {vdd} 21.2375n 0 31.25n 0 31.3n {vdd} 37.3125n {vdd} 37.3625n 0 47.375n 0 47.425n {vdd} 53.4375n
++ {vdd} 53.4875n 0 63.5n 0 63.55n {vdd} 69.5625n {vdd} 69.6125n 0 79.625n 0 79.675n {vdd} 85.6875n
++ {vdd} 85.7375n 0 95.75n 0 95.8n {vdd} 101.8125n {vdd} 101.8625n 0 111.875n 0 111.925n {vdd}
++ 117.9375n {vdd} 117.9875n 0 128n 0 128.05n {vdd})
+Vckra ckra 0 pwl(0n 0 1n 0 1.05n {vdd} 5n {vdd} 5.05n 0 16.0625n 0 16.1125n {vdd} 21.125n {vdd}
++ 21.175n 0 32.1875n 0 32.2375n {vdd} 37.25n {vdd} 37.3n 0 48.3125n 0 48.3625n {vdd} 53.375n {vdd}
++ 53.425n 0 64.4375n 0 64.4875n {vdd} 69.5n {vdd} 69.55n 0 80.5625n 0 80.6125n {vdd} 85.625n {vdd}
++ 85.675n 0 96.6875n 0 96.7375n {vdd} 101.75n {vdd} 101.8n 0 112.8125n 0 112.8625n {vdd} 117.875n
++ {vdd} 117.925n 0 128.9375n 0 128.9875n {vdd})
+Vckrb ckrb 0 pwl(0n 0 1n 0 1.05n {vdd} 5.0625n {vdd} 5.1125n 0 16.125n 0 16.175n {vdd} 21.1875n
++ {vdd} 21.2375n 0 32.25n 0 32.3n {vdd} 37.3125n {vdd} 37.3625n 0 48.375n 0 48.425n {vdd} 53.4375n
++ {vdd} 53.4875n 0 64.5n 0 64.55n {vdd} 69.5625n {vdd} 69.6125n 0 80.625n 0 80.675n {vdd} 85.6875n
++ {vdd} 85.7375n 0 96.75n 0 96.8n {vdd} 101.8125n {vdd} 101.8625n 0 112.875n 0 112.925n {vdd}
++ 117.9375n {vdd} 117.9875n 0 129n 0 129.05n {vdd})
+Rinea in1_s inea_r 100
+Xi1ea vdd 0 inea_r inea_m ibrim_outbufb_inv1
+Xi2ea vdd 0 inea_m inea ibrim_outbufb_inv2
+Cinea_other inea 0 8f
+Xea vdd 0 inea outea cken_hi ena ibrim_outbuf
+Cloadea outea 0 200f
+Rineb in1_s ineb_r 100
+Xi1eb vdd 0 ineb_r ineb_m ibrim_outbufb_inv1
+Xi2eb vdd 0 ineb_m ineb ibrim_outbufb_inv2
+Cineb_other ineb 0 8f
+Xeb vdd 0 ineb outeb cken_hi enb ibrim_outbuf
+Cloadeb outeb 0 200f
+Rinra in1_s inra_r 100
+Xi1ra vdd 0 inra_r inra_m ibrim_outbufb_inv1
+Xi2ra vdd 0 inra_m inra ibrim_outbufb_inv2
+Cinra_other inra 0 8f
+Xra vdd 0 inra outra ckra ena ibrim_outbuf
+Cloadra outra 0 200f
+Rinrb in1_s inrb_r 100
+Xi1rb vdd 0 inrb_r inrb_m ibrim_outbufb_inv1
+Xi2rb vdd 0 inrb_m inrb ibrim_outbufb_inv2
+Cinrb_other inrb 0 8f
+Xrb vdd 0 inrb outrb ckrb enb ibrim_outbuf
+Cloadrb outrb 0 200f
+* EN low, IN parked high (CKEN low) and low (CKEN toggling)
 Vpark_h ph_s 0 {vdd}
 Rph ph_s ph_r 100
 Xi1ph vdd 0 ph_r ph_m ibrim_outbufb_inv1
 Xi2ph vdd 0 ph_m inph ibrim_outbufb_inv2
 Cinph_other inph 0 8f
-Xph vdd 0 inph outph ck1 0 ibrim_outbuf
+Xph vdd 0 inph outph 0 0 ibrim_outbuf
 Cloadph outph 0 200f
 Vpark_l pl_s 0 0
 Rpl pl_s pl_r 100
@@ -90,7 +145,8 @@ XMP Y A VDD VDD sg13_lv_pmos w=2u l=0.13u
 
 .options method=trap
 .save v(in) v(out) i(vddo) v(in1) v(out1) v(ck1) v(xg1.gb) v(in14) v(out14) v(ck14) v(xg14.gb)
-+ v(inph) v(outph) v(inpl) v(outpl)
++ v(inph) v(outph) v(inpl) v(outpl) v(inea) v(outea) v(ena) v(ineb) v(outeb) v(enb)
++ v(inra) v(outra) v(ckra) v(inrb) v(outrb) v(ckrb)
 
 .control
 let vddv = @vdd[dc]
@@ -108,7 +164,7 @@ let t90 = -1
 let t90f = -1
 let t10f = -1
 let iav = 0
-tran 1p 129n 0 2p
+tran 1p 136n 0 2p
 meas tran tir when v(in)=$&vth rise=5
 meas tran tif when v(in)=$&vth fall=5
 meas tran tor when v(out)=$&vth rise=1 from=$&tir
@@ -121,7 +177,7 @@ meas tran t10f when v(out)=$&v10 fall=1 from=$&tif
 let ta = tir
 let tb = tir + 3e-9
 meas tran iav avg i(vddo) from=$&ta to=$&tb
-wrdata gate.txt v(in1) v(out1) v(ck1) v(xg1.gb) v(in14) v(out14) v(ck14) v(xg14.gb) v(outph) v(outpl)
+wrdata gate.txt v(in1) v(out1) v(ck1) v(xg1.gb) v(in14) v(out14) v(ck14) v(xg14.gb) v(outph) v(outpl) v(inea) v(outea) v(ena) v(ineb) v(outeb) v(enb) v(inra) v(outra) v(ckra) v(inrb) v(outrb) v(ckrb)
 destroy all
 let bad = 0
 if tir < 0
