@@ -163,6 +163,10 @@ let maxd = 0
 let lowm = 1e9
 let c = 0
 while c < 6
+* a copy whose vectors are not in the run keeps these (no crossing): its changes are missing
+  let vr = time * 0 - 1
+  let ve = time * 0 - 1
+  let vs = time * 0 - 1
   if c = 0
     let vr = v(ref_a)
     let ve = v(enr_a)

@@ -25,7 +25,7 @@
 *   ENR   ENI retimed into REF's low half (below): in ibrim_core the enable of the ring, this
 *         counter (its EN), the prescaler, the PFD and the output buffer (~40 fF with its wire)
 *   RSTN  the chip's reset, active low (ibrim_core's RSTN, the same net as the logic's rst_n):
-*         low, it clears the retimer at once, ENR low whatever REF and ENI do (~4 fF, one
+*         low, it clears the retimer at once, ENR low whatever REF and ENI do (~3 fF, one
 *         inverter n0.6/p1.2)
 *   (OWN, REFM and REFD are ports added to the block list's nine, for the matched PFD inputs;
 *   FREE is added for the logic's band search; REF, ENI, ENR and RSTN (the last) are added for
@@ -152,8 +152,9 @@
 *     0.3 um (inputs) and 0.2 um (feedback: weaker than the input gates, so nothing fights a
 *     change); y's inverter n0.3/p0.6, the master's NOR n0.2/p0.4 and g's inverter n0.2/p0.3
 *     (hold only); the slave's NOR n0.3/p1.2 (its two series pmos as strong as one 0.6 um, the
-*     inverter it replaces). The clear's inverters XRC1, XRC2 n0.6/p1.2: rcl carries about 7 um
-*     of gate (the two NORs and the clear devices of XD2, XD4), rclb about 4 um (XD1, XD3, XRB1).
+*     inverter it replaces). The clear's inverters XRC1, XRC2 n0.6/p1.2: rcl carries about 9 um
+*     of gate (XRC2, the two NORs and the clear devices of XD2, XD4), rclb about 5 um (XD1, XD3,
+*     XRB1).
 *     XD1..XD4 n0.3/p0.6 at L = 0.95 um: each drives the next one's ~0.85 um2 of gate (about
 *     10 fF, estimated from the gate area) with the current of a 0.95 um channel, about 0.3 to
 *     0.7 ns a stage. Each has a series clear device at L = 0.13 um on the side that its cleared
@@ -169,20 +170,28 @@
 *     a fan-out of about 3 a stage.
 *
 * Simulated, the enable retimer (the retimer bench, benches/retimer.sp, `signoff sim
-*   signoff/ibrim.toml retimer --corner C --out DIR`, 22 Dec; schematic, six copies of the cell,
-*   ENR into 35 fF, REF, ENI and RSTN through 50 ohm): ENR's rise / fall after REF's fall
-*   2.156 / 2.290 ns at tt, 3.195 / 3.369 at ss, 125 C, 1.545 / 1.645 at ff, -40 C;
-*   every change in REF's low half, none wrong or missing: an ENI rise or fall in the low half
-*   (held to the fall after the next high half), glitches of 100 and 300 ps there (no change),
-*   ENI rising 200 to 50 ps before REF's fall (at that fall or the next), REF stopped high and
-*   stopped low with ENI falling (no change until REF's next fall), REF at 40 % and 60 % duty
-*   (the least margin to REF's next rise 0.63 ns at ss, 125 C and 60 %), and the clear (ENR low
-*   0.19 to 0.37 ns after RSTN falls, with REF running or stopped high, and after a 1 ns clear
-*   up again only after the next REF fall). A 200 ps clear at ss, 125 C did not reach ENR (no
-*   change at all); the bench's short clear is 1 ns. The ring's enable threshold, with the
-*   retimer bypassed (benches/dev/en_threshold.py): 0.4 ns at tt, 0.5 ns at ss, 125 C, 0.3 ns
-*   at ff, -40 C, so the least delay keeps 1.2 ns (ff, -40 C) to 2.7 ns (ss, 125 C) over it.
-*   Not yet run with the clear: the other temperature ends; the whole loop.
+*   signoff/ibrim.toml retimer --corner C [--at temp=T] --out DIR`, 22 Dec; schematic, six copies
+*   of the cell, ENR into 35 fF, REF, ENI and RSTN through 50 ohm): ENR's rise / fall after REF's
+*   fall 2.156 / 2.290 ns at tt, 3.195 / 3.369 at ss, 125 C, 1.544 / 1.645 at ff, -40 C; 1.853 /
+*   1.972 at tt, -40 C, 2.644 / 2.780 at tt, 125 C, 2.297 / 2.443 at ss, -40 C, 2.262 / 2.370 at
+*   ff, 125 C; at all seven, every change in REF's low half, none wrong or missing: an ENI rise
+*   or fall in the low half (held to the fall after the next high half), glitches of 100 and
+*   300 ps there (no change), ENI rising 200 to 50 ps before REF's fall (at that fall or the
+*   next; the race added at most 0.42 ns, ss, -40 C), REF stopped high and stopped low with ENI
+*   falling (no change until REF's next fall), REF at 40 % and 60 % duty (the least margin to
+*   REF's next rise 0.63 ns, ss, 125 C at 60 %), and the clear (ENR low 0.19 to 0.37 ns after
+*   RSTN falls, with REF running or stopped high, and after a 1 ns clear up again only after the
+*   next REF fall). A 200 ps clear at ss, 125 C did not reach ENR (no change at all); the bench's
+*   short clear is 1 ns. The ring's enable threshold, with the retimer bypassed
+*   (benches/dev/en_threshold.py): 0.4 ns at tt, 0.5 ns at ss, 125 C, 0.3 ns at ff, -40 C, so
+*   the least delay keeps 1.24 ns (ff, -40 C) to 2.70 ns (ss, 125 C) over it. On the retimer of
+*   before the clear the bench fails (the note The enable retimer's clear and its held-off fall).
+*   In the whole loop (the loop bench, `signoff sim signoff/ibrim.toml loop --corner C`, the drawn
+*   ring's extraction, 22 Dec): ENR 2.182 ns after REF's fall at tt (2.178 before the clear),
+*   3.230 at ss, 1.565 at ff (the loop deck cut to 12 ns); the ring starts from the REF edge
+*   after ring_en's, no cycle lost, lock_error_ps 1.39 / 0.76 / 3.94, lock_spread_ps 1.00 /
+*   0.23 / 0.99, spur_dbc -48.41 / -48.73 / -46.18, power_mw 2.085 / 1.982 / 2.539 at tt / ss /
+*   ff.
 *   Not simulated: mismatch of the retimer; the extracted cell (it is not drawn).
 * Simulated: the first cut (DIV = FB AND SEL, window from CLK) in scratch benches at tt, ss, ff
 *   (see docs/notes/selcnt-prescaler-first-cut.md); this version in the closed loop

@@ -75,6 +75,19 @@ def outcome(t_ref, t_out):
     return before.size, after[0] - nxt[0]
 
 
+def threshold(ts, waits):
+    """The least t from which on every larger t of the sweep waits (None if the largest does not
+    wait). ts need not be sorted; waits[i] belongs to ts[i]."""
+    if len(ts) != len(waits) or not ts:
+        raise ValueError("threshold: the sweep's times and outcomes differ in number, or are none")
+    thr = None
+    for t, w in sorted(zip(ts, waits), reverse=True):
+        if not w:
+            break
+        thr = t
+    return thr
+
+
 def run_one(args):
     src, out, t_ns, header = args
     wd = out / f"t{t_ns:.3f}"
@@ -125,11 +138,7 @@ def main() -> int:
               f"next rise {n_before}, first OUT rise {lat_ps:.1f} ps after that REF rise "
               f"({'waits' if ok else 'starts at EN'}); OUT's first rises "
               f"{' '.join(f'{x:.3f}' for x in first)} ns")
-    thr = None
-    for k in range(len(res) - 1, -1, -1):
-        if not waits[k]:
-            break
-        thr = res[k][0]
+    thr = threshold([r[0] for r in res], waits)
     if thr is None:
         print("threshold: none of the sweep waits at its largest t")
         return 1

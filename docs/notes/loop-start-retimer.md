@@ -1,5 +1,11 @@
 # The loop started as the logic's flops start it: the enable retimer
 
+Corrected on 22 Dec (the note The enable retimer's clear and its held-off fall, in these notes):
+this retimer passed an ENI fall in REF's low half at once, had no reset, and its figures were
+taken at 50 % duty alone. What follows describes the retimer as it was first committed; the
+statements that were not so are marked "Correction" where they stand. The cell now has a clear
+(RSTN, ibrim_core's last pin) and a master that holds off every ENI change in REF's low half.
+
 What failed, why, and what was measured before the fix: The pump settled before it drives,
 section 2, in these notes. In short: the logic's ring_en is a clk_ref flop, so it
 changes a clock-to-Q (0.287 / 0.429 / 0.195 ns at tt / ss / ff, sg13g2_dfrbp_1 in the kit's
@@ -7,7 +13,10 @@ Liberty) after REF rises. Fed straight to the ring, counter and PFD, it started 
 at EN, not at a REF edge; the ring's first own edge then came a clock-to-Q late against the next
 REF edge, beyond the early limit of capture, and the loop bench at tt lost four cycles and missed
 lock_hold (13.15 ps) and spur (-29.5 dBc). The ring waits for the next REF rising edge only when
-EN rises at least about 1 ns after REF's fall. One attempt (ring_en on clk_ref's falling edge)
+EN rises at least about 1 ns after REF's fall. (Correction: that bound came from two points at
+tt, 0.27 ns starting at EN and 1 ns waiting. A sweep of EN's rise after REF's fall, with the
+retimer bypassed, put the least time that waits at 0.4 ns at tt, 0.5 ns at ss, 125 C and 0.3 ns
+at ff, -40 C, to its 0.1 ns step; see the note on the clear.) One attempt (ring_en on clk_ref's falling edge)
 put EN only 0.2 to 0.43 ns after REF's fall and failed the same way.
 
 ## The fix
@@ -22,13 +31,19 @@ ring, its layout and the PFD's cell are unchanged.
 - ENI is sampled at REF's falling edge by a static master-slave flop of transmission gates: the
   master is transparent while REF is high and is cleared while ENI is low (its hold gate takes
   x AND ENI from a NOR), so the operating point with ENI low is one state; the slave is
-  transparent while REF is low.
+  transparent while REF is low. (Correction: that clear is what let an ENI fall through: with
+  REF low it cleared the master while the slave was open, so ENR fell about 2.4 ns after ENI,
+  wherever in REF's cycle that came. The master's hold now takes RSTN, not ENI.)
 - Then four inverters n0.3/p0.6 at L = 1 um and two buffers: ENR changes 1.5 to 3.4 ns after
   REF's fall (below), inside its 5 ns low half, where the parked ring waits for REF's next rise.
 - ENI falling (standby) takes the same path. ENI changing in REF's low half is held off until
   REF's next high half, so the flop's only race is ENI within a gate delay of REF's fall, which
-  the logic's timing keeps 4.5 ns away.
-- 38 MOS devices; no bias and no static current.
+  the logic's timing keeps 4.5 ns away. (Correction: so for a rise only. An ENI fall in the low
+  half, 3 ns into it, gave ENR 0.43 ns after REF's next rise at tt, and an ENI glitch of 200 ps
+  or more in the low half reached ENR at tt (100 ps did not); the retimer bench did not hold such an event then. With
+  REF stopped high ENR stayed high after ENI fell, so a reset did not park the ring, and at
+  power-up with REF high ENR's state was not defined.)
+- 38 MOS devices; no bias and no static current. (Now 54, with the clear.)
 
 So the ring starts from the REF edge after the one that clocks ring_en: one reference cycle
 (10 ns) more from ring_en to the launch than the benches took before. The logic's sequence is
@@ -69,6 +84,8 @@ REF's fall at half the supply; low margin = the least time from an ENR change to
 | ff, -40 C | 1.540 | 1.676 | 1.540 | 1.540 | 3.324 |
 | ff, 125 C | 2.293 | 2.431 | 2.293 | 2.293 | 2.569 |
 
+(These are the retimer before the clear, on its bench of the time: five ENI changes, each a
+change the old cell passed at the right place; REF at 50 % duty only.)
 The least delay is 1.54 ns (ff, -40 C; the aim above about 1 ns), the largest 3.42 ns (ss,
 125 C, the fall), 1.58 ns before REF's next rise (the benches' start before this had EN 1 ns
 before the launch edge). early_delay_ns (ENI 1 ns before a REF rise) and hold_delay_ns (ENI at
