@@ -12,9 +12,9 @@ set_clock_uncertainty 0.1 [all_clocks]
 # The two clocks have no phase relation. In this OpenSTA, asynchronous groups without
 # -allow_paths drop every path between them, the set_max_delay on the Gray crossing below
 # included (a path delay is timed only inside one clock group), so the groups allow paths; the
-# hold relation between the clocks, which does not exist, is cut both ways, and the crossing is
-# bounded by its own set_max_delay. A path between the clocks that the bound does not name is
-# still timed at the clocks' edges, never dropped.
+# hold relation between the clocks, which does not exist, is cut both ways, and each crossing is
+# bounded by a set_max_delay (at the end). A path between the clocks that no bound named would
+# still be timed at the clocks' edges, never dropped.
 set_clock_groups -asynchronous -allow_paths -group [get_clocks clk_ref] -group [get_clocks div32]
 set_false_path -hold -from [get_clocks div32] -to [get_clocks clk_ref]
 set_false_path -hold -from [get_clocks clk_ref] -to [get_clocks div32]
@@ -42,12 +42,12 @@ set_output_delay 2.0 -clock clk_ref $rise_outputs
 # cells/ibrim_selcnt.sp as of commit c91c95b: the least lead on REF's fall from which ENR's
 # delay after it stays within 10 % of its settled value; at most 180 ps on the cell before its
 # clear, commit 177ab60, at tt, -40 to 125 C, and ss, -40 and 125 C; the rest for the
-# retimer's mismatch, not simulated),
-# less 0.5 ns for the wire from this pin to the IP's and REF's skew between the two pins
-# (neither is drawn): 0.8 ns before the fall. Hold: against the fall before the launching edge
-# at 60 % duty, 4 ns before it: -min -2.0 moves the waveform's fall (6 ns before) there, with no
-# hold of the retimer counted (its race is ENI changing within a gate delay of REF's fall, as
-# its header says; no hold was measured), for which that relation leaves about 4 ns.
+# retimer's mismatch, not simulated), less 0.5 ns for the wire from this pin to the IP's and
+# REF's skew between the two pins (neither is drawn): 0.8 ns before the fall. Hold: against
+# the fall before the launching edge at 60 % duty, 4 ns before it: -min -2.0 moves the
+# waveform's fall (6 ns before) there, with no hold of the retimer counted (its race is ENI
+# changing within a gate delay of REF's fall, as its header says; no hold was measured), for
+# which that relation leaves about 4 ns.
 set_output_delay -max 0.8 -clock clk_ref -clock_fall [get_ports ring_en]
 set_output_delay -min -2.0 -clock clk_ref -clock_fall [get_ports ring_en]
 set_load 0.01 [all_outputs]

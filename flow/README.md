@@ -15,7 +15,8 @@ times the result once per corner and prints its figures. Everything it writes is
 | make_tracks.tcl, fastroute.tcl | routing tracks on the cells' grid, and the global router's layers |
 | flow_report.py | the reader of the flow's reports (tests: tests/test_flow_report.py on tests/cases/flow/) |
 
-`python3 flow/run_flow.py --sta-only` skips the flow and reads an earlier run's outputs again.
+`python3 flow/run_flow.py --sta-only` skips the flow and reads an earlier run's outputs again;
+`--work DIR` and `--rtl FILE` are below.
 
 ## Settings
 
@@ -66,8 +67,10 @@ After the flow, each corner of `CORNERS` gets its own OpenSTA session (WORK/sta/
 and .log): the routed design (6_final.odb), that corner's Liberty alone, the flow's final SDC
 (6_final.sdc), the RCX parasitics (6_final.spef), propagated clocks; `write_sdc` writes the
 constraints back as the session holds them (CORNER.sdc); `report_worst_slack -max` and `-min`;
-`check_setup -verbose` between two marker lines; `report_check_types -max_slew
--max_capacitance -max_fanout -violators` and OpenSTA's three violation counts. The flow's own
+`check_setup -verbose` and `report_check_types -max_slew -max_capacitance -max_fanout
+-violators`, each between two marker lines; OpenSTA's slew and cap violation counts (its fanout
+count crashes, signal 11, as soon as a pin is over its fanout limit, so the session leaves it
+out). The flow's own
 6_finish.rpt gives only the worst path over both corners together, hence one session per corner.
 
 | figure | read from |
@@ -76,7 +79,7 @@ constraints back as the session holds them (CORNER.sdc); `report_worst_slack -ma
 | derate_pct | each session's written-back SDC: the `set_timing_derate` lines that bear on cell delays, every combination of early/late, data/clock and rise/fall; the smallest of late - 1 and 1 - early, and the smaller of the two sessions |
 | setup_slack_CORNER_ns, hold_slack_CORNER_ns | that corner's `worst slack max` and `worst slack min` |
 | unconstrained_endpoints | check_setup's `unconstrained endpoints` count (its listing must match it), the larger of the sessions |
-| max_slew_violations, max_cap_violations, max_fanout_violations | the sessions' `max slew / cap / fanout violation count`, the larger of the two |
+| max_slew_violations, max_cap_violations, max_fanout_violations | the rows of report_check_types under `max slew`, `max capacitance` and `max fanout` (the slew and cap rows must equal OpenSTA's counts), the larger of the sessions |
 | `* ` cells and area | `report_cell_usage` in the sessions: the Total less the physical-only rows (fillers, taps) |
 
 A missing report, a missing section or a line that can't be read makes the script exit non-zero

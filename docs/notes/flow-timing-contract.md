@@ -65,7 +65,8 @@ Sessions).
   `-min -2.0 -clock_fall` moves the waveform's fall before the launch (6 ns before it) to the
   60 % end (4 ns before it); no hold of the retimer is counted (its race is ENI changing
   within a gate delay of REF's fall, as its header says; not measured), and that relation
-  leaves 4.3 to 4.8 ns (the final run). The other outputs keep the rising-edge contract, 2 ns outside.
+  leaves 4.3 to 4.8 ns (the final run). The other outputs keep the rising-edge contract, 2 ns
+  outside.
 - **early and standby**: set_max_delay 10.0 from the ports to their first flops (the ports'
   2 ns outside included) and set_false_path -hold from the ports, in place of the false path;
   rst_n keeps its false path.
@@ -159,7 +160,10 @@ Other paths in the sessions (slow / fast): ring_en's hold +4.781 / +4.291 ns; th
 flag to reg_rdata[0] +6.433 / +7.354 ns; the clk_ref to div32 crossing (ref_lost_q to
 u_refwd.ref_lost's clear) +8.776 / +9.491 ns; early to its first flop +7.649 / +7.861 ns; hold
 from div32 to clk_ref: no paths. 7.4 minutes of wall time and 11.8 CPU-minutes. A trial run on
-32fcbba before the SDC's last comments gave the same figures.
+32fcbba before the SDC's last comments gave the same figures, and so did the bench through
+signoff, `signoff sim signoff/ibrim.toml flow --corner tt` on the tree of commit b04eac6 (RTL of
+d51aac8): rows flow_routed, flow_derate, flow_setup_slow, flow_hold_slow, flow_setup_fast and
+flow_hold_fast met.
 
 ## Not done
 
