@@ -58,8 +58,8 @@
 //            for clk_en), so both fall with no clk_ref edge. When clk_ref runs again the clk_ref
 //            domain sees ref_lost through two flops: it sets the sticky EVENTS bit 0 and starts
 //            a new calibration (as a restart; in STANDBY the wake then runs one), and a cycle
-//            later clears the watchdog (an asynchronous clear whose release meets a D of 0). Its
-//            lock flop is low by then, so the gated lock has no glitch when ref_lost falls.
+//            later clears the watchdog (an asynchronous clear; at its release ref_lost's D is 0, the
+//            count's first step may be lost). Its lock flop is low by then, so the gated lock has no glitch when ref_lost falls.
 //            Latency from the last clk_ref rising edge to lock and clk_en low: at most
 //            (REFWD_MAX + 3) DIV32 periods, at least (REFWD_MAX - 1) periods less 80 ns; in the
 //            logic bench (case ref_lost, DIV32 at the ring's slowest, the -40 C table's band at
