@@ -129,8 +129,10 @@
 *   gates and the bench's drivers 5.6 / 3.8 ps at ss / ff), every other block at most 1.3 ps;
 *   three of the ten samples (4, 5, 7: +14.5, -21.5, -17.4 ps at tt from the PFD alone) carry
 *   most of it. The earlier split's 5.4 ps at tt for the PFD alone was
-*   the PFD on other draws (its edit let the kit's models skip the draws of the nominal devices),
-*   so two sets of ten draws of this cell read 5.4 and 11.4 ps. Zero net charge at DIV - REF
+*   the PFD on other draws (its edit let the kit's models skip the draws of the nominal devices);
+*   a third set, seeds 20001..20010 (`--seed 2`) at tt, reads UP - DN sd 7.90 ps, 7.87 ps from
+*   the PFD alone: the PFD's own part over three sets of ten, 11.4 / 5.4 / 7.9 ps (pooled 8.6
+*   ps), so the doubling is mostly the draw of seeds 1..10. Zero net charge at DIV - REF
 *   -22.7..+17.6 (13.1) / -33.9..+22.2 (19.2) / -15.4..+13.2 (8.1) ps (sd 11.3 / 16.2 / 9.2
 *   before).
 *   The pfd bench, the row's (`signoff sim signoff/ibrim.toml pfd --corner tt,ss,ff -j 2 --out

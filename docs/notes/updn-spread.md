@@ -113,15 +113,23 @@ PFD's delays by a share of themselves.
   0.00: UP - DN is read at the PFD's outputs, which the pump and the sampler only load).
 - **Three samples carry most of it.** The PFD alone reads -21.5, -17.4 and +14.5 ps in tt samples
   5, 7 and 4 and -6.6..+9.4 ps in the other seven (sd 6.3 ps over those seven).
-- **Twice the earlier figure is the draw, as far as ten samples tell.** The cell's edit of
-  4fe3f55 (94 devices for 88) redrew every device after it in the deck, and the earlier split's
-  "PFD alone 5.4 ps" was, by section 1, another ten draws of this same PFD. Two sets of ten
-  draws of the one cell thus read 5.4 and 11.4 ps for the PFD's own part (a ratio of variances of
-  4.5, at the edge of what two sets of ten tell apart: 3.6 % two-sided by an F test with 9 and
-  9 degrees of freedom); pooled, about 8.9 ps. The by-hand sensitivity probes of the set-pulse note
-  (the OAI's A nmos, the latch's clear nmos, its set and clear pmos) read the same in the earlier
-  and the present cell. No larger sample count was run, and the devices that hold the large draws
-  of samples 4, 5 and 7 were not picked out.
+- **Twice the earlier figure is mostly the draw.** The cell's edit of 4fe3f55 (94 devices for
+  88) redrew every device after it in the deck, and the earlier split's "PFD alone 5.4 ps" was,
+  by section 1, another ten draws of this same PFD. A third set of ten, seeds 20001..20010
+  (`signoff sim signoff/ibrim.toml pfd_pulse --corner tt --samples 10 --seed 2 -j 2 --out
+  build/helper-headers/pfd_pulse_cut_seed2` on the same export, then `python3
+  benches/dev/pfd_mismatch_split.py build/helper-headers/pfd_pulse_cut_seed2/spec/pfd_pulse
+  build/helper-headers/split_seed2 tt pfd,rest=ibrim_pump+ibrim_sampler+ibrim_bias+ibrim_selcnt_nor2+ibrim_pfdb_nand2+ibrim_pfdb_inv1+ibrim_pfdb_inv2,none
+  -j2`), reads UP - DN sd 7.90 ps in the whole samples at tt, 7.87 ps from the PFD alone and
+  4.54 ps from every other block together. So three sets of ten draws of this PFD give its own
+  part as 11.4, 5.4 and 7.9 ps (pooled 8.6 ps), and two sets of the whole bench 11.6 and 7.9 ps
+  (pooled 9.9 ps) against the earlier cell's 5.5 ps on one set: the 11.6 ps of seeds 1..10 is a
+  set whose draws land large on the PFD (samples 4, 5, 7), and the present cell's spread is
+  likely somewhat larger than the earlier one's (a ratio of variances of 3.3 for 9.9 against 5.5
+  ps, 7 % two-sided by an F test with 18 and 9 degrees of freedom), not twice it. The by-hand
+  sensitivity probes of the set-pulse note (the OAI's A nmos, the latch's clear nmos, its set and
+  clear pmos) read the same in the earlier and the present cell. The devices that hold the large
+  draws of samples 4, 5 and 7 were not picked out.
 - **What it does to the row.** The pfd bench's static phase error is read after the trim, which
   takes out each sample's offset to within the trim's step and the sampler's bracket; the UP - DN
   spread enters the row only through that, and the pfd bench reads at most 17.85 ps on b95990c
@@ -166,7 +174,7 @@ PFD's delays by a share of themselves.
 
 - The split of ss and ff into the counter, the gates and the drivers (they stand together there
   as "inputs"), and of the sampler and the bias ("rest").
-- A second set of seeds of the PFD alone, and the earlier cell on these samples' draws of the
-  other blocks.
+- The second set of seeds (20001..20010) at ss and ff, a larger count of samples, and the earlier
+  cell on these samples' draws of the other blocks.
 - The pfd bench (the row's) split by block: it holds the ring's extraction and the select counter
   whole, and was not split here.
