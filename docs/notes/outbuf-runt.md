@@ -19,8 +19,10 @@ This note gives what failed, why, the fix, and what the ring's own park does at 
   outbuf_post.py on its gate.txt): **runt_count 11** (8 in the EN sweep, 3 in the reset sweep),
   no partial pulse at these 16 phases (the 0.58 V one came at an EN fall 137 ps after IN's rise,
   between them), the shortest whole pulse 160.2 ps (min_pulse_pct 31.95), EN sweep pulses_lost
-  157 (EN low held CLKOUT low while IN ran). The new cell on the same deck (`signoff sim`, tt):
-  runt_count 0, pulses_lost 0.
+  157 (EN low held CLKOUT low while IN ran). At ff (the same copy, ngspice with the kit's ff
+  sections, VDD 1.26 V, -40 C): runt_count 13 (9 and 4), shortest whole pulse 141.3 ps
+  (min_pulse_pct 28.23), pulses_lost 156. The new cell on the same deck (`signoff sim`): runt_count
+  0 and pulses_lost 0 at tt, ss and ff.
 - The symmetric chain (L = 2.5 um, both devices long; the same deck at tt): the reset sweep's first
   fall of CKEN and EN (EN high for 4.9 ns before it) read off_cycles 0 in both copies: the load
   cleared q2 at once, asynchronously (no pulse started after the fall; at that phase IN was low,
@@ -114,23 +116,25 @@ the previous commit (`--corner tt,ss,ff`, 22 Dec; tt re-run here on the old cell
 | rise_ps / fall_ps | 70.3 / 60.3 (the same) | 98.4 / 86.1 (the same) | 50.4 / 45.3 (the same) |
 | duty_pct | 49.94 (49.94) | 49.19 (49.2) | 49.88 (49.9) |
 | power_mw (1 GHz, 200 fF) | 0.576 (0.576) | 0.512 (0.512) | 0.648 (0.648) |
-| runt_count, all sweeps | 0 (11 at tt) | 0 | 0 |
-| partial_peak_mv | 0 (0 at tt) | 0 | 0 |
-| min_pulse_pct | 98.6 (31.95 at tt) | 95.1 | 99.0 |
-| en1g_pulses_lost | 0 (157 at tt) | 0 | 0 |
+| runt_count, all sweeps | 0 (11) | 0 (not run) | 0 (13) |
+| partial_peak_mv | 0 (0) | 0 (not run) | 0 (0) |
+| min_pulse_pct | 98.6 (31.95) | 95.1 (not run) | 99.0 (28.23) |
+| en1g_pulses_lost | 0 (157) | 0 (not run) | 0 (156) |
 | first pulse after CKEN's rise (ring cycle), 1 GHz and 1.4 GHz | 2nd or 3rd (the same) | 2nd or 3rd (the same) | 2nd or 3rd (the same) |
 | last pulse after CKEN's fall | 1st or 2nd (the same) | the same | the same |
 | gate1g_settle_ps / _margin_ps | 288.6 / 209.9 (309.8 / 188.7) | 401.4 / 98.6 (431.4 / 68.6) | 206.5 / 293.1 (221.9 / 277.7) |
 | gate1g4_settle_margin_ps | 68.2 (48.2) | -44.4 (-75.5) | 150.3 (134.8) |
 
-Old figures at ss and ff beyond Xdut's, the parked copies' and the CKEN sweeps' are not given:
-the old cell was run on the new bench at tt only. At ss the first run's post stopped on OUT ending
+The old cell's CKEN-sweep and parked figures on the new bench are not listed (its header gave
+them on the bench before; the CKEN sweeps are the same copies), and the old cell was not run on
+the new bench at ss. At ss the first run's post stopped on OUT ending
 inside an edge at the record's end (136 ns, OUT's fall 60 ps later at ss); the post now leaves
 out an edge that the record's end cuts, and its figures above are that run's waveforms read by
 the committed post. The cycle counts stop at the first enable edge within six IN periods of the
 record's end (a CKEN fall 0.7 ns before the end read an off count of 0 at 1.4 GHz, on both cells,
 before that rule); the tt and ff figures above are those runs' waveforms read again by the
-committed post (the same figures but that count).
+committed post (the same figures but that count). A second whole run at ss with the committed
+post (`--out build/helper-outbuf/new-ss2`) printed the same figures, every one.
 The bench's time: 19 minutes of one ngspice thread at tt on a machine loaded by other runs (nine
 copies over 136 ns; the five copies over 129 ns of the bench before took 7 minutes at a lighter
 load); not measured on an idle machine.
