@@ -25,7 +25,7 @@ help:
 	@echo "  make deps           the Python packages that the code imports, from PyPI (a minute, once)"
 	@echo "  make layout         the drawn ring into build/layout/ibrim_ring.gds (seconds)"
 	@echo "  make blocks         the block benches at CORNER: pump, pump_start, lpf, bias, pfd_pulse,"
-	@echo "                      outbuf, prescaler, ring, capture (about 14 minutes of one thread at tt,"
+	@echo "                      outbuf, prescaler, ring, capture (about 25 minutes of one thread at tt,"
 	@echo "                      about 8 more for each of the capture bench's temperature ends)"
 	@echo "  make loop           the closed loop, all transistors, at CORNER, 40 reference cycles, and"
 	@echo "                      its lock plot (one thread, 10 to 25 minutes)"
@@ -94,9 +94,10 @@ wake: build/.deps $(RING_GDS)
 # ring bench; lpf, bias and the capture bench also run at the temperature ends that the corner
 # does not sit at.
 # Each run's figures ("name = number") and table lines ("* ...") are printed from its log (a
-# deck's run.log, a command bench's command.log); make exits non-zero if any run fails. About 22
+# deck's run.log, a command bench's command.log); make exits non-zero if any run fails. About 33
 # minutes of one ngspice thread at tt (the capture bench about 8, the outbuf bench with its
-# enable's 129 ns run about 8, the ring bench at its rows' two temperature ends about 3, the other
+# enable's 136 ns run of nine copies about 19 on a loaded machine (7 with its earlier five
+# copies, not measured idle), the ring bench at its rows' two temperature ends about 3, the other
 # block benches about 3), and about 8 more for each of the
 # capture bench's temperature ends (two at tt, one at ss and ff).
 BLOCK_BENCHES := pump pump_start lpf bias pfd_pulse outbuf prescaler ring capture
