@@ -193,5 +193,10 @@ largest point starts at EN has none; unequal or empty inputs fail).
 
 Mismatch of the retimer; the extracted cell (it is not drawn); the threshold sweep at the
 temperature ends; the agreement and wake benches with the clear (their decks are the loop
-bench's, with the same RSTN source); the pfd and capture benches after the added RSTN source
-(their ENR is unused; the source only holds the retimer cleared until 0.15 ns).
+bench's, with the same RSTN source); the pfd and capture benches at ss and ff and with
+mismatch after the added RSTN source (their ENR is unused; the source only holds the retimer
+cleared until 0.15 ns). At tt both went through in a clone of main at f03cbd6 (`signoff sim
+signoff/ibrim.toml pfd --corner tt --samples 0` and `... capture --corner tt`, 22 Dec):
+static_phase_error_ps 0.7783 with trim code -3 (the loop bench's code at tt), pfd_zero_t0_ps
+14.819; capture_early_ps -181.83, capture_late_ps 405.67, realign_factor 1.2023,
+realign_memory_ps 5.2, realign_pattern_ps 1.35, replica_skew_ps -0.94.
