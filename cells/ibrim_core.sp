@@ -22,9 +22,10 @@
 * ring runs free, and PRE (vc_preset) ties CP, and VCTRL through the isolation switch, to the
 * lpf's preset: the band search runs with FREE and PRE high and PEN low. CKEN (the logic's clk_en,
 * high only while locked) enables CLKOUT: the output buffer passes whole pulses of the ring's OUT
-* from the second or third ring cycle after CKEN rises, and holds CLKOUT low while CKEN is low or
-* EN is low (CKEN retimed by two flops on OUT's falling edge inside the buffer; EN low loads CKEN
-* into them and holds CLKOUT low). FREE, PRE, PEN and CKEN are pins added to the block list's
+* from the second or third ring cycle after CKEN rises, and holds CLKOUT low while CKEN is low
+* (CKEN retimed by two flops on OUT's falling edge inside the buffer; EN acts through those flops
+* only: once it has been low for the buffer's load delay, 3.7 to 7.9 ns, with the ring parked, it
+* loads CKEN into them). FREE, PRE, PEN and CKEN are pins added to the block list's
 * ibrim_core, for the logic's controls.
 * RSTN (added, the last pin; active low) is the chip's reset, the same net as the logic's rst_n:
 * low, it clears the enable retimer at once (enr low whatever REF and EN do), so a reset parks

@@ -566,7 +566,7 @@ CORE_PINS = [
 
 CTRL_PINS = {
     "clk_ref": ("the 100 MHz reference; every register but the edge counter runs on it", "the PHY's reference clock (REF)"),
-    "rst_n": ("asynchronous active-low reset, released through two clk_ref flops", "the chip's reset"),
+    "rst_n": ("asynchronous active-low reset, released through two clk_ref flops", "the chip's reset; ibrim_core.RSTN"),
     "div32": ("the ring output divided by 32, counted in its own domain (Gray code) for the band search", "ibrim_core.DIV32"),
     "early": ("the sampler's decision, through two clk_ref flops", "ibrim_core.EARLY"),
     "standby": ("high parks the loop (standby), low wakes it; through two clk_ref flops", "the PHY's power control"),
@@ -836,7 +836,10 @@ def generate(run, root=ROOT, ring_run=None, commit=None, out_name="docs/datashee
     out += ["## Operating conditions", "",
             f"Supply {nominal:g} V +-{spread:.3g} % ({min(vdds):g} to {max(vdds):g} V), temperature "
             f"{min(temps):g} to {max(temps):g} C. Corners (signoff/ibrim.limits.toml's [[corner]] entries; "
-            "rows that turn on temperature also run at both ends of the range at each corner):", "",
+            "rows that turn on temperature also run at both ends of the range at each corner). "
+            "Reference REF: 100 MHz, duty cycle 40 to 60 % (the retimer bench's events at both ends, "
+            "schematic: every change of the enable retimer's ENR inside REF's low half, its least "
+            "margin 0.63 ns before REF's next rise at ss, 125 C, 60 %):", "",
             "| Corner | Process | Supply (V) | Temperature (C) | Resistors | Capacitors | Bipolars |",
             "|---|---|---|---|---|---|---|"]
     for corner in corners:

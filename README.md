@@ -2,7 +2,7 @@
 
 ibrim is a recirculating multiplying delay-locked loop (MDLL) for the clock spine of a wide
 stacked-memory PHY, on the SG13G2 1.2 V CMOS process (the ihp-sg13g2 kit). It takes a 100 MHz
-reference and delivers 600, 800 or 1000 MHz (N = 6, 8 or 10 ring cycles per reference cycle).
+reference (duty cycle 40 to 60 %) and delivers 600, 800 or 1000 MHz (N = 6, 8 or 10 ring cycles per reference cycle).
 Every N cycles the ring oscillator's own edge is replaced, inside the ring's mux, by the clean
 reference edge, so ring jitter stops accumulating; a tri-state PFD compares the two edges that
 meet at the mux (each through a replica of its own mux path), and a charge pump integrates the
@@ -39,7 +39,7 @@ extraction), and every bench runs its extraction (capacitance only) in place of 
 |---|---|---|
 | ibrim_bias | VDD VSS IBIAS | beta-multiplier with an rppd resistor and a start-up; sources ~20 uA into the pump |
 | ibrim_ring | VDD VSS VCTRL REF SEL EN B3 B2 B1 B0 OUT FB **OWN REFM** | NAND realignment mux with its own window: a latch set at the ring's opposite edge (half a period ahead of its own edge) inside the cycle SEL arms, shut after the replaced edge by a takeover that hands m to the ring's own path (so m falls with the ring's timing), waiting for a late reference edge; two lightly starved inverters, 4-bit cap_cmim band bank with a holder on each off plate; FB is the ring node whose falling edge is the ring's own edge; OWN and REFM (ports added to the block list's) are half-width replicas of the mux's two NAND3 paths, always open, for the PFD and the sampler |
-| ibrim_selcnt | VDD VSS CLK FB N1 N0 EN SEL DIV **OWN REFM REFD FREE REF ENI ENR** | TSPC Johnson counter, N = 6, 8, 10; SEL arms every Nth cycle (the ring opens and shuts its window inside it); DIV = NOR(OWN, window delayed), REFD = NOR(REFM, VSS): the same gate and load, so DIV and REFD meet as the edges meet at the mux (ports added for them); FREE high keeps the window shut, so the ring runs free (the logic's free_run, added); REF, ENI and ENR (added) are its enable retimer: ENR = ENI (the logic's ring_en) sampled at REF's falling edge by a static flop and delayed by four long-channel inverters, 1.5 to 3.4 ns after REF's fall over the corners, so that the ring and every block it enables see the enable change inside REF's low half (The loop started as the logic's flops start it: the enable retimer) |
+| ibrim_selcnt | VDD VSS CLK FB N1 N0 EN SEL DIV **OWN REFM REFD FREE REF ENI ENR RSTN** | TSPC Johnson counter, N = 6, 8, 10; SEL arms every Nth cycle (the ring opens and shuts its window inside it); DIV = NOR(OWN, window delayed), REFD = NOR(REFM, VSS): the same gate and load, so DIV and REFD meet as the edges meet at the mux (ports added for them); FREE high keeps the window shut, so the ring runs free (the logic's free_run, added); REF, ENI, ENR and RSTN (added) are its enable retimer: ENR = ENI (the logic's ring_en) sampled at REF's falling edge by a static flop whose master holds while REF is low (an ENI rise, fall or glitch then waits for the next fall), delayed by four long-channel inverters, 1.54 to 3.37 ns after REF's fall over the corners, so that every block it enables sees the enable change in REF's low half and only there; RSTN (the chip's reset, active low) clears it at once, ENR low 0.19 to 0.37 ns after RSTN falls whatever REF does (The loop started as the logic's flops start it: the enable retimer; The enable retimer's clear and its held-off fall) |
 | ibrim_prescaler | VDD VSS IN EN OUT | five TSPC divide-by-2 stages (/32) |
 | ibrim_pfd | VDD VSS REF DIV EN UP UPB DN DNB | tri-state PFD of two set/reset latches (clear dominant) set by self-timed edge pulses that outlast the clear, delayed reset, EN retimed by REF in a latch set by REF's level after its pulse (94 devices); its REF is REFD in ibrim_core |
 | ibrim_pump | VDD VSS UP UPB DN DNB IBIAS I2 I1 I0 T4 T3 T2 T1 T0 EN OUT | current-steering charge pump, Icp = 20 uA x (1 + I), trim T (two's complement, 1 % steps, every bit on the UP source), UP/DN ratio loop (its transconductor on the replica node vrep, so that its start takes no charge from the loop capacitor), replica buffer |
@@ -47,17 +47,22 @@ extraction), and every bench runs its extraction (capacitance only) in place of 
 | ibrim_sampler | VDD VSS REF DIV EARLY | arbiter (mutual-exclusion element: cross-coupled NAND3s) fed by two identical input stages with request latches, a metastability filter and an output latch that holds EARLY between decisions; re-armed by REF's falling edge; its REF is REFD in ibrim_core |
 | ibrim_outbuf | VDD VSS IN OUT **CKEN EN** | four-stage buffer into 200 fF (an inverter, a NOR gate, two inverters) with a glitch-free enable: CLKOUT = IN AND q2, q2 being CKEN (the logic's clk_en, added) retimed by two static flops on IN's falling edge, so CLKOUT starts and stops on whole pulses; EN (the ring's retimed enable, added) acts through the flops only: once it has been low for 3.7 to 7.9 ns (the ring parked) it loads CKEN into them, and its own change never cuts a pulse (the outbuf bench: no runt over 16 phases of each change of EN and CKEN at tt, ss and ff) |
 
-ibrim_core (cells/ibrim_core.sp) connects them, with four pins added at the end of the block
+ibrim_core (cells/ibrim_core.sp) connects them, with five pins added at the end of the block
 list's: FREE (to the counter), PRE (to the lpf), PEN (the pump's enable, the logic's pump_en;
 EN, the logic's ring_en, gates ring, counter, prescaler, PFD and the output buffer through the
-select counter's enable retimer, net enr) and CKEN (the
-output buffer's enable, the logic's clk_en, high only while locked). What the PHY sees on CLKOUT:
-low from reset until lock (EN low holds it low, and after EN rises the buffer's flops hold the
-low clk_en had while EN was low); whole pulses from the second or third ring cycle after clk_en
-rises; low again, after the first or second ring cycle, once clk_en falls at loss of lock, a
-restart or standby (clk_en falls a reference cycle before the ring parks). An asynchronous reset
-that drops ring_en and clk_en at once stops the ring and CLKOUT together, and may cut the pulse
-in flight. Each cell's header gives its topology, the reason
+select counter's enable retimer, net enr), CKEN (the output buffer's enable, the logic's
+clk_en, high only while locked) and RSTN (the chip's reset, active low, the same net as the
+logic's rst_n: it clears the enable retimer at once, so a reset parks ring, counter, prescaler,
+PFD and output buffer whether REF runs or is stopped). What the PHY sees on CLKOUT: low from
+reset until lock (the buffer's flops hold the low clk_en had while EN was low); whole pulses
+from the second or third ring cycle after clk_en rises; low again, after the first or second
+ring cycle, once clk_en falls at loss of lock, a restart or standby (clk_en falls a reference
+cycle before the ring parks). An asynchronous reset (rst_n, also ibrim_core's RSTN) drops
+ring_en and clk_en at once and clears the enable retimer (ENR low 0.19 to 0.37 ns after it, REF
+running or not), so it stops the ring and CLKOUT together; the ring's own park may then cut the
+ring pulse in flight, which reaches CLKOUT (a development probe of the ring alone at tt, 6 of 24
+phases of EN's fall; docs/notes/outbuf-runt.md): the one change of the enables that can still
+give a runt. Each cell's header gives its topology, the reason
 for each size and what was simulated. The schematics carry junction areas (computed by the
 models) and wire-load estimates of 1 to 5 fF a net, marked as such; the drawn ring carries none,
 its extraction holds its wiring.
