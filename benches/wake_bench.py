@@ -159,8 +159,12 @@ def main():
     q_eff = ra.q_slope
     _, ring, _ = mb.loop_ring(sp, band, N, pts, ra)
     rate = i_leak / c
+    # standby's entry step on the isolated capacitor at the VCTRL where the wake starts (the
+    # model bench's entry_step: PEN's fall and ISO's rise at one REF edge, the pump on and idle)
+    step, _, _ = mb.entry_step(sp, band, code, ra.vctrl, mb.env("SIGNOFF_CORNER"))
+    print(f"entry_step_mv = {1e3 * step:.4f}")
     wake = m.relock_wake(ring, ra.vctrl, N, q_eff, c, rate=rate, standby=standby, c_cp=c_cp,
-                         v_cp=v_cp, startup_excess=ra.startup_excess(N), capture=ra.capture(),
+                         v_cp=v_cp, entry_step=step, startup_excess=ra.startup_excess(N), capture=ra.capture(),
                          cycles=WAKE_CYCLES + 1, at=0.0, **ra.keywords())
     e_m = wake["run"]["e"][:WAKE_CYCLES]
     g_m = wake["run"]["g"][:WAKE_CYCLES]
