@@ -66,18 +66,8 @@ RUNT_FRACTION = 0.9
 LO, HI = 0.1, 0.9
 
 
-def _check(t, v, what):
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or v.ndim != 1 or t.size != v.size:
-        raise ValueError(f"{what}: time and value must be 1-D of equal length")
-    if t.size < 2:
-        raise ValueError(f"{what}: fewer than 2 time points")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise ValueError(f"{what}: non-finite sample")
-    if np.any(np.diff(t) < 0):
-        raise ValueError(f"{what}: time decreases")
-    return t, v
+# the waveform checks of the gate measurement (1-D, equal length, finite, time not decreasing)
+_check = gate._check
 
 
 def scan_pulses(t, v, vdd, lo=LO, hi=HI):
