@@ -325,7 +325,10 @@ corner tt):
 ## How to run it
 
 On a fresh machine of this kind (ngspice, the ihp-sg13g2 kit under $PDK_ROOT, Icarus and the
-`signoff` command installed):
+`signoff` command installed). Every target that simulates the ring (loop, model, agreement,
+wake, blocks, sweep-standby, test) draws build/layout/ibrim_ring.gds first when it is missing or
+older than layout/ibrim_ring.py or cells/ibrim_ring.sp (tests/test_make_targets.py reads `make
+-n` of every target on a clean tree):
 
 - `make loop` runs the main job: the closed loop, all transistors, at typical (`make loop
   CORNER=ss` or `ff` for the others), through `signoff sim signoff/ibrim.toml loop --corner tt`.
@@ -371,8 +374,9 @@ On a fresh machine of this kind (ngspice, the ihp-sg13g2 kit under $PDK_ROOT, Ic
   kit's PCells) into build/layout/ibrim_ring.gds, which LVS compares with cells/ibrim_ring.sp;
   a few seconds (layout/README.md, docs/notes/ring-layout.md).
 - `make flow` runs the logic through the stock OpenROAD flow (flow/run_flow.py on $FLOW_HOME's
-  ihp-sg13g2 platform; flow/README.md) and prints its violations, derate and slacks; about 7
-  minutes of 2 threads.
+  ihp-sg13g2 platform; flow/README.md) and prints its violations, derate, slacks, unconstrained
+  endpoints and max slew, capacitance and fanout violations, and fails on any of the last two;
+  about 7 minutes of 2 threads.
 - `make test` draws the layout, then passes the tests: pytest (measurement code, the model), then
   `signoff run` on every configuration in signoff/: signoff/ibrim.toml (the loop at three
   corners, the ring bench, the pfd bench over 10 mismatch samples a corner, the model bench, the
