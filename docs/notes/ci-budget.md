@@ -641,3 +641,38 @@ the faults 680 s (11.3 minutes, fault-model-row on the six relock points). Again
 and 285.8 with the run cache: about the same, now with every point simulating what it reports.
 Not split run by run. The CPU aim of 150 and the fallback of 200 CPU-minutes are still missed;
 the wall time is within 60.
+
+## The clean-clone CI run of 8d2b187 (22 Dec): 73 CPU-minutes more
+
+What was run: `bash .ci/run` in a fresh clone of 8d2b187 with a copy of shared/ beside it
+(read-only), HOME empty, CI=true, under `/usr/bin/time -v`, on the 8-core AMD EPYC with nothing
+else running. It exited 0: **59.2 minutes on 8 cores and 353.7 CPU-minutes** (user 351.4, sys
+2.3); pytest 831 passed; the spec check 2671 s (44.5 minutes, 2088 s in the run of 06a487d), the
+faults 738 s (680 s); signoff/ibrim.toml SIGNOFF OPEN (spec 24 of 26: peaking, out of reach, and
+model_agreement, both on signoff/pending), faults 3 of 3; signoff/ibrim_ring.toml SIGNOFF PASS.
+Every row that was met is met.
+
+What changed since 06a487d: the logic's third cut (PRESET_WAIT and the rest), the enable
+retimer's clear and held-off fall (more devices in every deck with the select counter), the
+output buffer's enable through its flops, standby's entry step (one more run at each relock
+point, 8 to 9 s).
+
+Where the CPU went, from the runs' own logs (not a split by cause):
+- The model's 33 points: 154.8 CPU-minutes of ngspice by their `* ngspice runs` lines (111.9 in
+  the run of 06a487d). A point costs 30 to 45 % more: tt, N = 10 334.7 s (232.8 on 22 Dec with
+  every cut); ff, -40 C, N = 10 341.4 (238.3); tt, 125 C, N = 10 (narrow) 146.0 (111.9); ff,
+  N = 10 after standby, -40 C 343.9 (207.3). The capture runs (realign_early 97 to 105 s,
+  realign_late 70 to 79 s at the full points) carry most of it.
+- The agreement bench: 1508.9 / 1290.5 / 1409.9 s of ngspice at ff / ss / tt.
+- The loop: 47.4 CPU-minutes for the three corners in a development run of the same tree on a
+  quieter machine (`signoff sim signoff/ibrim.toml loop --corner tt,ss,ff -j 3`), about what it
+  was.
+Cause not found. The likeliest is the select counter's retimer in the capture decks (its REF
+toggles it every cycle, and the clear added long-channel series devices); an A/B of the capture
+bench at tt with the old retimer (RSTN left as an unused port) against the new one was started
+at the end of the session: `signoff sim signoff/ibrim.toml capture --corner tt --out build/ab` in two clones of 8d2b187
+side by side, one with dbd594d's ibrim_selcnt (RSTN added to its port list and left unused),
+read 797.6 s of user CPU with the old retimer and 835.6 s with the new one (+4.8 %). So the
+retimer is not the main cause; what makes the model's points 30 to 45 % dearer is still to be
+found (the next step: the per-deck CPU of one model point at tt, N = 10 on dbd594d and on
+8d2b187, side by side on an idle machine).
