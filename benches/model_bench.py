@@ -411,8 +411,9 @@ def pump_current(sp, code, v):
     return i_up, -i_dn
 
 
-NODE_BODY = """Vdd vdd 0 {{vdd}}
-Xbias vdd 0 ibias ibrim_bias
+# the pump (with its bias and the PFD's outputs held off), the lpf and the parked ring with its
+# loads: the part that the node and standby-entry decks share
+PUMP_LPF_RING = """Xbias vdd 0 ibias ibrim_bias
 Xpump vdd 0 up upb dn dnb ibias i2 i1 i0 t4 t3 t2 t1 t0 pen cp ibrim_pump
 Vup up 0 0
 Vupb upb 0 {vdd}
@@ -424,7 +425,10 @@ Cload_out out 0 10f
 Cload_fb fb 0 3f
 Cload_own own 0 5f
 Cload_refm refm 0 5f
-Vpen pen 0 {pen}
+"""
+
+NODE_BODY = """Vdd vdd 0 {{vdd}}
+""" + PUMP_LPF_RING + """Vpen pen 0 {pen}
 Viso iso 0 {iso}
 Vhold vctrl 0 dc {v} ac 1
 {icode}
@@ -485,19 +489,7 @@ ENTRY_MAXSTEP = 5e-12         # the transient's largest time step (s): at tt, -4
                               # -0.942 / -0.939 / -0.939 mV (development runs of entry_step)
 
 ENTRY_BODY = """Vdd vdd 0 {vdd}
-Xbias vdd 0 ibias ibrim_bias
-Xpump vdd 0 up upb dn dnb ibias i2 i1 i0 t4 t3 t2 t1 t0 pen cp ibrim_pump
-Vup up 0 0
-Vupb upb 0 {vdd}
-Vdn dn 0 0
-Vdnb dnb 0 {vdd}
-Xlpf vdd 0 cp vctrl iso 0 ibrim_lpf
-Xring vdd 0 vctrl 0 0 0 {b3} {b2} {b1} {b0} out fb own refm ibrim_ring
-Cload_out out 0 10f
-Cload_fb fb 0 3f
-Cload_own own 0 5f
-Cload_refm refm 0 5f
-Viso iso_s 0 pwl(0 0 {tiso:.4e} 0 {tiso2:.4e} {vdd})
+""" + PUMP_LPF_RING + """Viso iso_s 0 pwl(0 0 {tiso:.4e} 0 {tiso2:.4e} {vdd})
 Riso iso_s iso_r 100
 Xiso1 vdd 0 iso_r iso_m ibrim_mbe_inv1
 Xiso2 vdd 0 iso_m iso ibrim_mbe_inv2
