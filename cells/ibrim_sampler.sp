@@ -6,26 +6,31 @@
 *   Two identical input stages (ibrim_sampler_in), one on REF, one on DIV: an inverter, then a
 *     set-dominant request latch of two NAND2s (REQ = NAND(NOT IN, REQB), REQB = NAND(CLRB, REQ)):
 *     REQ rises two gates after the input's rising edge and stays high after the input falls (DIV
-*     is a ~150 ps pulse, REF a 50 % clock) until the common clear CLRB. Each stage also makes a
-*     falling-edge pulse of its input (NAND of NOT IN and NOT IN delayed by three inverters), but
-*     only of an input that stays high longer than those three inverters: REF does; DIV's ~150 ps
-*     pulse does not (below).
+*     is a pulse of 160 to 321 ps in the pfd bench, REF a 50 % clock) until the common clear CLRB.
+*     Each stage also makes a falling-edge pulse of its input (NAND of NOT IN and NOT IN delayed by
+*     three inverters), but only of an input that stays high longer than those three inverters:
+*     REF always does; DIV's pulse does in the pfd bench and not in the pins probe (below).
 *   Clear: REF's falling-edge pulse (~5 ns after the decision at 100 MHz, when both inputs are low)
-*     is buffered by two inverters into CLRB; DIV's stage drives an equal buffer into a dummy
-*     load, so that both inputs carry the same gates. The dummy buffer never switches: DIV falls
-*     before the third delay inverter has risen, so its pulse NAND sees no overlap (the pins probe
-*     below: the dummy's output stays at VDD in every decision at tt, ss and ff; at tt the second
-*     delay inverter's output dips to 0.53 V and the third stays within 0.05 V of VSS; in
-*     ibrim_core DIV is as short and peaks lower, at 1.05 V, not read node by node there). What
-*     DIV's side does switch is one-sided and falls inside the decision window: DIV's fall turns
-*     its input inverter back (x1 rises 177 ps after DIV's rising mid-crossing, tt, in that probe)
-*     and with it the first delay inverter, the second half-way, while the REF side's stage holds
-*     until REF falls (1 ns later in the probe, 5 ns in ibrim_core, where REF's clear fires); a
-*     near decision is still resolving then (EARLY changes 0.35 to 0.54 ns after REF's edge at
-*     tt). The coupling of those nodes through the cell's own capacitances is simulated; the part
-*     that would travel on the supply and ground (their switching current through the rails'
-*     resistance, into the arbiter's sources) is hidden by the ideal supplies of every bench of
-*     this cell (the pins probe, benches/pfd.sp, benches/loop.sp). Not measured.
+*     is buffered by two inverters into CLRB; DIV's stage drives an equal buffer into a dummy load
+*     (a copy of CLRB's gate load, as MOS capacitors; below), so that both inputs carry the same
+*     gates. Whether the dummy switches turns on DIV's width. In the pins probe below (150 ps DIV
+*     pulses) it never does: DIV falls before the third delay inverter has risen, and the dummy's
+*     output stays at VDD in every decision at tt, ss and ff (at tt the second delay inverter's
+*     output dips to 0.53 V and the third stays within 0.05 V of VSS). In the pfd bench, where DIV
+*     comes from the select counter (224 / 321 / 160 ps wide at half the supply at tt / ss / ff, no
+*     mismatch), it switches at realignments: DIV's fall fires its pulse NAND, and the dummy's
+*     output falls to 0.17 V / VSS / 0.60 V, crossing half the supply 0.57 / 0.79 / 0.43 ns after
+*     DIV's rise (at every realignment at tt and ss, in 2 of the 6 at ff). In those runs that is
+*     after EARLY has changed (0.35 to 0.47 / 0.56 to 0.62 / 0.26 to 0.30 ns after REFD's rise), but
+*     about when a decision 0.5 ps from its threshold resolves in the pins probe (0.54 / 0.78 / 0.38
+*     ns, below). The dummy drives nothing, and none of its nodes is the arbiter's. (Copies of the
+*     pfd bench's deck without mismatch at each corner, with the dummy's nodes written out; not a
+*     committed bench.) The REF side's stage holds until REF falls (5 ns after its edge in
+*     ibrim_core, where REF's clear fires). The coupling of the DIV side's switching nodes through
+*     the cell's own capacitances is simulated; the part that would travel on the supply and ground
+*     (their switching current through the rails' resistance, into the arbiter's sources) is hidden
+*     by the ideal supplies of every bench of this cell (the pins probe, benches/pfd.sp,
+*     benches/loop.sp). Not measured.
 *   Arbiter (mutual-exclusion element): two cross-coupled NAND3s, a = NAND(REQR, b, CLRB),
 *     b = NAND(REQD, a, CLRB). The first request pulls its side low and holds the other high; the
 *     requests stay up until the clear, so the loser never wins later. CLRB low forces a = b = 1
@@ -62,8 +67,14 @@
 *     larger race devices and the old pulse the clear did not reset the requests (CLRB dipped but
 *     the arbiter stayed latched on DIV, EARLY stuck at 1 in every sample: the attempt in
 *     docs/notes/sampler-offset.md). Clear buffer n1.0/p2.0 then n3.0/p6.0 (were n0.5/p1.0 and
-*     n1.0/p2.0): CLRB drives the NAND3s' and hold NANDs' clear inputs, ~27 um of gate (was 8);
-*     the DIV side's equal buffer drives a dummy load of 20 fF (was 6 fF).
+*     n1.0/p2.0): CLRB drives the NAND3s' and hold NANDs' clear inputs, 30 um of gate (n 19 um,
+*     p 11 um) and its 2 fF wire estimate. The DIV side's equal buffer drives the same load on
+*     clrdum: those four gates' devices, m = 2 each (XDN3, XDP3, XDN2, XDP2), with drain, source
+*     and body on their own rail (nmos on VSS, pmos on VDD), and an equal wire estimate, so that
+*     the twin buffers see the same gate capacitance at every process corner and temperature. The
+*     dummy drives nothing (above). Its devices are the cell's last, so that the other devices'
+*     mismatch draws of a seed (ngspice draws the kit's mismatch parameters in netlist order) do
+*     not depend on them.
 * Decision offset (DIV - REF at the pins where EARLY flips; EARLY = 1 below it):
 *   At its pins, equal edges (a development probe, schematic, ideal supply: REF clock and 150 ps DIV
 *   pulses through 100 ohm into 4 fF each, 40 ps ramps, offsets of 0.5 to 20 ps either way, at most
@@ -173,7 +184,6 @@ XCR1 VDD VSS clrpr clrr1 ibrim_sampler_inv wn=1u wp=2u
 XCR2 VDD VSS clrr1 CLRB ibrim_sampler_inv wn=3u wp=6u
 XCD1 VDD VSS clrpd clrd1 ibrim_sampler_inv wn=1u wp=2u
 XCD2 VDD VSS clrd1 clrdum ibrim_sampler_inv wn=3u wp=6u
-Cdum clrdum VSS 20f
 * arbiter (mutual exclusion element): cross-coupled NAND3s, cleared by CLRB
 XMA VDD VSS reqr b CLRB a ibrim_sampler_nand3 wn=8u wp=4u
 XMB VDD VSS reqd a CLRB b ibrim_sampler_nand3 wn=8u wp=4u
@@ -188,11 +198,19 @@ XOD VDD VSS gd sb ibrim_sampler_inv wn=0.5u wp=1u
 XL1 VDD VSS sb earb ear ibrim_sampler_nand2 wn=0.6u wp=0.6u
 XL2 VDD VSS rb ear earb ibrim_sampler_nand2 wn=0.6u wp=0.6u
 XO VDD VSS earb EARLY ibrim_sampler_inv wn=0.8u wp=1.6u
+* the DIV side's dummy clear load: CLRB's clear-input gates device for device (the NAND3s' C
+* inputs n8/p4 and the hold NANDs' A inputs n1.5/p1.5, two of each), each channel on its own rail;
+* last in the cell (the header says why)
+XDN3 VSS clrdum VSS VSS sg13_lv_nmos w=8u l=0.13u ng=1 m=2
+XDP3 VDD clrdum VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 m=2
+XDN2 VSS clrdum VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 m=2
+XDP2 VDD clrdum VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 m=2
 Cw_a a VSS 1f
 Cw_b b VSS 1f
 Cw_reqr reqr VSS 1f
 Cw_reqd reqd VSS 1f
 Cw_clrb CLRB VSS 2f
+Cw_clrdum clrdum VSS 2f
 Cw_gr gr VSS 1f
 Cw_gd gd VSS 1f
 Cw_ear ear VSS 1f

@@ -44,7 +44,7 @@ extraction), and every bench runs its extraction (capacitance only) in place of 
 | ibrim_pfd | VDD VSS REF DIV EN UP UPB DN DNB | tri-state PFD of two set/reset latches (clear dominant) set by self-timed edge pulses that outlast the clear, delayed reset, EN retimed by REF in a latch set by REF's level after its pulse (94 devices); its REF is REFD in ibrim_core |
 | ibrim_pump | VDD VSS UP UPB DN DNB IBIAS I2 I1 I0 T4 T3 T2 T1 T0 EN OUT | current-steering charge pump, Icp = 20 uA x (1 + I), trim T (two's complement, 1 % steps, every bit on the UP source), UP/DN ratio loop (its transconductor on the replica node vrep, so that its start takes no charge from the loop capacitor), replica buffer |
 | ibrim_lpf | VDD VSS CP VCTRL ISO **PRE** | 3 pF cap_cmim and the standby isolation switch; PRE high ties CP (and VCTRL through the switch) to a preset, the Vgs of a small diode-connected nmos fed through an rppd resistor (0.61 to 0.67 V over the corners; the logic's vc_preset, added) |
-| ibrim_sampler | VDD VSS REF DIV EARLY | arbiter (mutual-exclusion element: cross-coupled NAND3s) fed by two identical input stages with request latches, a metastability filter and an output latch that holds EARLY between decisions; re-armed by REF's falling edge; its REF is REFD in ibrim_core |
+| ibrim_sampler | VDD VSS REF DIV EARLY | arbiter (mutual-exclusion element: cross-coupled NAND3s) fed by two identical input stages with request latches, a metastability filter and an output latch that holds EARLY between decisions; re-armed by REF's falling edge through a clear buffer, whose twin on DIV's side drives a dummy load equal to CLRB's (a copy of its clear-input gates as MOS capacitors, 30 um of gate, and its wire estimate); its REF is REFD in ibrim_core |
 | ibrim_outbuf | VDD VSS IN OUT **CKEN EN** | four-stage buffer into 200 fF (an inverter, a NOR gate, two inverters) with a glitch-free enable: CLKOUT = IN AND q2, q2 being CKEN (the logic's clk_en, added) retimed by two static flops on IN's falling edge, so CLKOUT starts and stops on whole pulses; EN (the ring's retimed enable, added) acts through the flops only: once it has been low for 3.7 to 7.9 ns (the ring parked) it loads CKEN into them, and its own change never cuts a pulse (the outbuf bench: no runt over 16 phases of each change of EN and CKEN at tt, ss and ff) |
 
 ibrim_core (cells/ibrim_core.sp) connects them, with five pins added at the end of the block
