@@ -729,6 +729,26 @@ def _show(path, root):
         return str(path)
 
 
+# What a locked loop follows inside the operating conditions (fixed text; its figures are the
+# ring bench's runs that it names and the standby sweep's record).
+BAND_HELD = (
+    "The band is chosen at each calibration and then held; VCTRL follows a later change of "
+    "temperature and supply only within that band's reach. A band chosen at -40 C and 1.2 V "
+    "(typical, N = 10: band 3, the logic's search in the model bench, table below) does not reach "
+    "1.0 GHz at 125 C and 1.14 V: there band 3 runs at 930.5, 955.8 and 966.3 MHz at VCTRL 0.85, "
+    "0.95 (the top of the model bench's window) and 1.0 V, against 1010.8 MHz at 0.85 V at 125 C and "
+    "1.2 V (the ring bench on the drawn ring's extraction with the bench's loads, `signoff sim "
+    "signoff/ibrim.toml ring --corner tt --at temp=125 --at vdd=1.14` and `--at temp=125`, 23 Dec; "
+    "the 0.95 and 1.0 V points from a copy of the first run's deck). Such a change meets the logic's "
+    "loss-of-lock rule: a new calibration, with CLKOUT low through it (the logic's rule; that case "
+    "was not simulated end to end). The one drift that a run shows the held band following: 10 C "
+    "either way from a calibration at either end of the range, at each corner's own supply, N = 10, "
+    "where the calibrated band's lock VCTRL lay at 0.578 to 0.756 V, inside the model bench's window "
+    "(0.3 to 0.95 V), in every case of the long standby and drift sweep (docs/sweep-standby.md: "
+    "`make sweep-standby`, the run of 21 Dec, the model of that time, not rerun since); no drift "
+    "of the supply was run.")
+
+
 def generate(run, root=ROOT, ring_run=None, commit=None, out_name="docs/datasheet.md"):
     """The datasheet's text from the run folder RUN (every input read and checked first)."""
     run, root = Path(run), Path(root)
@@ -845,7 +865,7 @@ def generate(run, root=ROOT, ring_run=None, commit=None, out_name="docs/datashee
     for corner in corners:
         out.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']:g} | {corner['temp']:g} | "
                    f"{corner.get('res', 'typical')} | {corner.get('cap', 'typical')} | {corner.get('hbt', 'typical')} |")
-    out.append("")
+    out += ["", BAND_HELD, ""]
 
     lines, no_corner_notes = spec_table(entries, corners, extracted, no_corners, pending, config_name)
     unjudged = [entry["spec"]["name"] for entry in entries if entry["row"] is None]

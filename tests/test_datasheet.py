@@ -237,6 +237,9 @@ def test_datasheet_of_a_whole_run():
     for plot in ds.PLOTS:
         assert f"(plots/{plot[0]})" in text
     assert "an estimate from simulated sensitivities and device noise" in text
+    # what a locked loop follows: in the operating conditions, before the specification's table
+    assert text.index(ds.BAND_HELD) > text.index("## Operating conditions")
+    assert text.index(ds.BAND_HELD) < text.index("## Specification")
 
 
 def test_datasheet_with_no_ring_run(tmp_path):

@@ -295,7 +295,9 @@ peaks even with a clean replacement, growing with the per-cycle gain and with rh
 bandwidth, cold-lock and relock rows are met. Checked on the transistors (`make wake CORNER=C`,
 not in CI, docs/notes/wake-check.md, 21 Dec, with the model of 9c07e9b): the transistor loop
 relocks after 100 us of standby in 0.02 us at ff, -40 C, 0.10 us at ff, 125 C, 0.22 us at tt and
-0.07 us at ss, -40 C. The agreement bench (150 ps late and early steps of REF, each from a
+0.07 us at ss, -40 C, counted from the ring's start (those runs start the loop parked, with EN
+rising before the first REF edge), so after the wake's 25-cycle prep (PUMP_PREP, 0.25 us), which
+they leave out and the model's relock figures include. The agreement bench (150 ps late and early steps of REF, each from a
 settled loop, `make agreement`) reads the largest of four parts, each step's whole response and
 its settling from the step's cycle k + 2 on; with the loop gain halved or doubled the settling
 part reads 35 to 46 % in its known answers. A cycle of the model's wake that slips (an offset
