@@ -112,10 +112,10 @@ docs/notes/logic-third-cut.md, and in tb/README.md.
 ## Results
 
 Every row of the specification, as the sign-off run of this release judges it: `signoff run
-signoff/ibrim.toml` in CI (`bash .ci/run`) on a clean clone of commit 8d2b187 (SIGNOFF OPEN, 24
+signoff/ibrim.toml` in CI (`bash .ci/run`) on a clean clone of commit 33a342d (SIGNOFF OPEN, 24
 of 26 spec items passed, faults 3 of 3; signoff/ibrim_ring.toml SIGNOFF PASS; the whole
-`.ci/run`, with signoff/ibrim_ring.toml, 59.2 minutes on 8 cores and 353.7 minutes of CPU;
-docs/notes/ci-budget.md). Only SIGNOFF PASS is signed off: this run is not. Source: "schematic, ring extracted" = transistor netlists, the eight
+`.ci/run`, with signoff/ibrim_ring.toml, 77.2 minutes on 8 cores and 478.3 minutes of CPU on an
+8-core Intel Xeon at 2.60 GHz; docs/notes/ci-budget.md). Only SIGNOFF PASS is signed off: this run is not. Source: "schematic, ring extracted" = transistor netlists, the eight
 schematic cells with their wire-load estimates and the drawn ring's extraction (capacitance only)
 in place of its schematic (signoff's own status words read "on the schematic" for such a run);
 "extracted layout" = the drawn ring's extraction alone; model = the discrete-time model fed by
@@ -127,7 +127,7 @@ drawn). The transistor loop starts with the pump settled, as the logic's PUMP_PR
 EN as the logic's ring_en flop puts it, a clock-to-Q after a REF rising edge, which the select
 counter's enable retimer passes in REF's low half, so that the parked ring starts from the next
 REF edge (the note The loop started as the logic's flops start it: the enable retimer; the
-figures in this table are from the run of 8d2b187, with that start), and with CKEN (clk_en)
+figures in this table are from the run of 33a342d, with that start), and with CKEN (clk_en)
 high from its operating point, as
 once locked, so that CLKOUT runs from the ring's first cycle. The model bench prints the loop gain beta at each point with
 the window of beta in which peaking_db is at most 1 dB and bw_mhz within 1 to 8 MHz at that
@@ -139,22 +139,22 @@ tabulates them by point (docs/datasheet.md, from this run).
 | Output covered, slowest band, slow end (ring bench) | <= 600 MHz | 512.8 MHz | extracted layout | ff, -40 C (14.5 % margin) | met |
 | Output covered, fastest band, fast end (ring bench) | >= 1000 MHz | 1036.8 MHz | extracted layout | ss, 125 C (3.7 % margin) | met |
 | Adjacent bands overlap (ring bench) | >= 10 % | 54.0 % | extracted layout | ss, -40 C | met |
-| Static phase error after trim, under mismatch (pfd bench, at the loop's band and VCTRL) | <= 20 ps | 17.85 ps | schematic, ring extracted; 10 mismatch samples a corner | ff sample 9 (tt 3.32 to 15.65, ss 0.08 to 16.68, ff 2.46 to 17.85; 17.60 ps before the enable retimer's clear redrew every sample) | met |
+| Static phase error after trim, under mismatch (pfd bench, at the loop's band and VCTRL) | <= 20 ps | 17.85 ps | schematic, ring extracted; 10 mismatch samples a corner | ff sample 9 (tt 4.61 to 16.11, ss 0.08 to 11.81, ff 2.46 to 17.85; the bench is not converged at its 20 ps step limit, and samples move by up to 13 ps with a change that reads the same at 10 ps: signoff/pending, pfd-bench-step) | met |
 | Lock at typical (transistor loop) | <= 30 ps | 1.38 ps | schematic, ring extracted | tt | met |
-| Lock, every corner (transistor loop) | <= 30 ps | 3.95 ps | schematic, ring extracted | ff (tt 1.38, ss 0.76) | met |
-| Lock held, spread of the last 10 errors (transistor loop) | <= 5 ps | 0.99 ps | schematic, ring extracted | tt (ss 0.23, ff 0.94) | met |
-| Reference spur at 1.0 GHz (transistor loop) | <= -32 dBc | -46.14 dBc | schematic, ring extracted | ff (tt -48.40, ss -48.73) | met |
-| Reference spur, stretch | <= -35 dBc | -46.14 dBc | schematic, ring extracted | ff | met (stretch) |
-| Power at typical, 1.0 GHz (transistor loop) | <= 12 mW | 2.08 mW | schematic, ring extracted | tt (2.0846) | met |
+| Lock, every corner (transistor loop) | <= 30 ps | 4.08 ps | schematic, ring extracted | ff (tt 1.38, ss 0.76) | met |
+| Lock held, spread of the last 10 errors (transistor loop) | <= 5 ps | 0.99 ps | schematic, ring extracted | tt (ss 0.23, ff 0.93) | met |
+| Reference spur at 1.0 GHz (transistor loop) | <= -32 dBc | -46.01 dBc | schematic, ring extracted | ff (tt -48.40, ss -48.73) | met |
+| Reference spur, stretch | <= -35 dBc | -46.01 dBc | schematic, ring extracted | ff | met (stretch) |
+| Power at typical, 1.0 GHz (transistor loop) | <= 12 mW | 2.09 mW | schematic, ring extracted | tt (2.0872) | met |
 | Loop bandwidth, every corner and ratio (model) | 1 to 8 MHz | 2.00 to 4.12 MHz | model (the loop gain from the delivered charge) | 2.00 at ss, -40 C, N = 6; 4.12 at ss, -40 C, N = 10 (ss, 125 C, N = 6 on band 3 in this run, 2.91 MHz) | met |
 | Peaking of the output's jitter transfer (model) | <= 1 dB | 24.49 dB | model | ff, 125 C, N = 6 (13 of 18 points outside) | missed; out of reach in the specified ring (docs/notes/peaking-reach.md; the lock's record names docs/notes/peaking-attempts/attempt-1.md to attempt-3.md) |
-| Integrated random jitter 1 to 50 MHz (model estimate) | <= 8 ps rms | 0.68 ps | model estimate, with rho and mu and the PFD's both-on time read at each corner, and the trim's probe at lock added in power (rj_trim_ps 0.37 / 0.22 / 0.10 ps at ss / tt / ff, its largest line -60.06 / -64.52 / -71.44 dBc) | ss (tt 0.59, ff 0.56; the noise alone 0.57, 0.55, 0.55) | met |
+| Integrated random jitter 1 to 50 MHz (model estimate) | <= 8 ps rms | 0.68 ps | model estimate, with rho and mu and the PFD's both-on time read at each corner, and the trim's probe at lock added in power (rj_trim_ps 0.36 / 0.23 / 0.10 ps at ss / tt / ff, its largest line -60.08 / -64.17 / -71.08 dBc) | ss (tt 0.60, ff 0.56; the noise alone 0.57, 0.55, 0.55) | met |
 | Random jitter, stretch (model estimate) | <= 5 ps rms | 0.68 ps | model estimate | ss | met (stretch) |
 | Cold lock, band search and trim included (model) | <= 15 us | 12.19 us | the RTL (Icarus) closed around the model on the point's measured plant, with the trim run's pump zeros and sampler decision (pfd bench's deck, without mismatch) | ss, N = 10 (the other eight 10.81: the RTL's sequence of 1078 cycles, PRESET_WAIT's 96 and the pump's prep in it; 11.23 and 9.85 before PRESET_WAIT) | met |
 | Relock after 100 us of standby (model) | <= 1 us | 0.40 us | model, the droop from standby's entry step on the isolated capacitor (entry_step_mv measured at each point), settling at the pump's zero of the two trim codes about the sampler's zero (the hold's code is one of them), the pump's prep of 0.25 us and the enable retimer's cycle counted | tt, 125 C (the other five 0.34 to 0.39 us) | met |
-| Frequency error 1 us after standby (model) | <= 1 % | 0.063 % | model | ff, -40 C (others 0.027 to 0.062 %) | met |
-| Phase error 1 us after standby (model) | <= 30 ps | 6.15 ps | model, the pump's zero and the trim's two codes in | ff, -40 C (others 2.61 to 5.94 ps) | met |
-| Model against the transistor loop, late and early phase steps (the largest of each step's whole response and its settling) | <= 20 % | 27.97 % | model and transistor loop (agreement bench) | ff, the late step's settling (its early settling 27.14 %); tt 27.79 % (the early step's settling), ss 8.78 %; every whole response within 20 % (4.6 to 9.9 %) | missed |
+| Frequency error 1 us after standby (model) | <= 1 % | 0.062 % | model | tt, 125 C (others 0.023 to 0.058 %) | met |
+| Phase error 1 us after standby (model) | <= 30 ps | 5.94 ps | model, the pump's zero and the trim's two codes in | tt, 125 C (others 2.25 to 5.69 ps; ff, -40 C 2.25, 6.15 on the cell before the sampler's dummy load changed: the trim run's pump zeros and sampler decision come from the pfd bench's deck, signoff/pending, pfd-bench-step) | met |
+| Model against the transistor loop, late and early phase steps (the largest of each step's whole response and its settling) | <= 20 % | 27.97 % | model and transistor loop (agreement bench) | ff, the late step's settling (its early settling 26.96 %); tt 27.77 % (the early step's settling), ss 8.78 %; every whole response within 20 % (4.6 to 9.6 %) | missed |
 | Logic bench failures / cases / unknowns after reset | 0 / >= 6 / 0 | 0 / 32 / 0 | RTL (Icarus, cocotb, against the model) | - | met |
 | Logic flow: violations after detailed routing | 0 | 0 | stock OpenROAD flow (flow/run_flow.py) | - | met |
 | Logic flow: derate, read back from the flow's timing | >= 5 % | 5 % | stock OpenROAD flow | late and early, cell and net delays | met |
@@ -387,8 +387,9 @@ older than layout/ibrim_ring.py or cells/ibrim_ring.sp (tests/test_make_targets.
   lvs and pex of the drawn ring, the ring bench's fast end, benches/ring_high.sp, on its
   extraction, and the planted layout bug). The
   targets install the Python packages they use (numpy, scipy, matplotlib, pytest, cocotb, from
-  PyPI); `.ci/run` calls `make test`. The whole of it took 59.2 minutes on 8 cores and
-  353.7 minutes of CPU (user plus sys) for 8d2b187 (48.0 and 280.6 for 06a487d, with no run
+  PyPI); `.ci/run` calls `make test`. The whole of it took 77.2 minutes on 8 cores and
+  478.3 minutes of CPU (user plus sys) for 33a342d on an 8-core Intel Xeon at 2.60 GHz (59.2
+  and 353.7 for 8d2b187 on an 8-core AMD EPYC; 48.0 and 280.6 for 06a487d, with no run
   cache; 48.6 and 285.8 for 0afe403
   with it, 42.9 and 254.0 for 9d7e768, 58.0 and 338.0 for ef3be2c, 74.6 and 387.1
   for 7cf69cb, 34.9 and 223.6 for a3739ae). The aims are 30 minutes and 150 CPU-minutes, missed
@@ -404,7 +405,7 @@ older than layout/ibrim_ring.py or cells/ibrim_ring.sp (tests/test_make_targets.
 - `make datasheet [RUN=build/signoff/ibrim]` writes docs/datasheet.md from a whole `signoff run
   signoff/ibrim.toml` (its spec/table.md and spec/values.csv) and signoff/ibrim_ring.toml's run
   (docs/datasheet.py); it simulates nothing, and a missing or garbled input fails. The committed
-  docs/datasheet.md was written from the clean-clone CI run of 8d2b187 (its build/signoff folders
+  docs/datasheet.md was written from the clean-clone CI run of 33a342d (its build/signoff folders
   copied into the tree).
 
 ## Sign-off

@@ -676,3 +676,27 @@ read 797.6 s of user CPU with the old retimer and 835.6 s with the new one (+4.8
 retimer is not the main cause; what makes the model's points 30 to 45 % dearer is still to be
 found (the next step: the per-deck CPU of one model point at tt, N = 10 on dbd594d and on
 8d2b187, side by side on an idle machine).
+
+## The clean-clone CI run of 33a342d (23 Dec): another machine
+
+What was run: `bash .ci/run` in a fresh clone of 33a342d with a copy of shared/ beside it
+(read-only), HOME empty, CI=true, under `/usr/bin/time`, with nothing else running. This
+machine is an 8-core **Intel Xeon at 2.60 GHz** (lscpu), not the AMD EPYC of the runs above. It
+exited 0: **77.2 minutes on 8 cores and 478.3 CPU-minutes** (user 475.9, sys 2.4); pytest 838
+passed; the spec check 3657 s, the faults 825 s; signoff/ibrim.toml SIGNOFF OPEN (spec 24 of 26:
+peaking, out of reach, and model_agreement, both on signoff/pending), faults 3 of 3;
+signoff/ibrim_ring.toml SIGNOFF PASS. Every row that was met is met.
+
+What changed since 8d2b187: the sampler's dummy clear load (eight more transistors, as four
+instances of m = 2, in every deck that holds the sampler), the datasheet's text and a test.
+
+The CPU against 8d2b187's 353.7 is not a paired comparison: the machines differ. A side-by-side
+run on this machine of the model bench at tt, N = 10 (`signoff sim signoff/ibrim.toml model
+--corner tt --at ratio=10 -j 2`, in a clone of 6aaedb6, the tree before the change, and in the
+tree of 33a342d, both at once) read 454.8 s against 465.4 s of ngspice CPU at 27 C, 378.0 against
+391.2 s after standby at -40 C, 161.5 against 171.9 s and 200.6 against 191.2 s at the narrow
+-40 C and 125 C points: 1194.9 against 1219.7 s, 2 % apart with the two runs sharing the
+machine. The same point read 334.7 s in the EPYC's CI of 8d2b187 and 447.8 s in this CI, so most
+of the 124.6 CPU-minutes more is the machine (about 1.34 times slower on this deck; What is known here about
+signoff, the kit and the tools gives about 1.4 times for a Xeon at 2.0 GHz). The CPU aims of 150 and 200 and the wall-time
+aim of 60 are missed on this machine.

@@ -78,4 +78,13 @@ on both; ss sample 9 (16.676 -> 3.359 at 20 ps) reads 3.136 on both.
    same at 10 ps. ngspice's analysis time of the bench's second transient at tt was 60.7 / 86.6 /
    191.5 s at 20 / 10 / 5 ps.
    The bench is not changed here: the row's figures carry this error until it is (signoff/pending,
-   pfd-bench-step).
+   pfd-bench-step). The model bench's trim run takes the pump's zeros and the sampler's decision
+   from the same deck without mismatch, and the relock-phase row moved with it: at ff, -40 C,
+   N = 10 after 100 us of standby it read 6.153 ps in the clean-clone CI run of 8d2b187 and
+   2.250 ps in that of 33a342d (the worst point moved to tt, 125 C: 5.936 ps, 5.937 before).
+
+## The clean-clone CI run of 33a342d
+`bash .ci/run` in a fresh clone with a copy of shared/ beside it, HOME empty, CI=true: exit 0,
+SIGNOFF OPEN (spec 24 of 26, faults 3 of 3), signoff/ibrim_ring.toml SIGNOFF PASS. The pfd
+bench's thirty samples read as in the runs above, to the last digit: tt 4.605 to 16.109 ps, ss
+0.078 to 11.806, ff 2.462 to 17.849.
