@@ -7,6 +7,7 @@ starts with Cw_. Any other R, C or L element in any subcircuit of a cell file is
 reads the element's name and letter only: it does not check that a Cw_ capacitor's value is a
 wire's, nor any element other than R, C and L.
 """
+import importlib.util
 import tomllib
 from pathlib import Path
 
@@ -16,52 +17,22 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases" / "passives"
 WIRE_MARK = "cw_"
 
-
-def logical_lines(text):
-    """(first physical line number, text) of each element or control line: comment lines and
-    inline comments (';', ' $') dropped, '+' continuation lines joined to the line before."""
-    out = []
-    for number, raw in enumerate(text.split("\n"), start=1):
-        line = raw.split(";", 1)[0].split(" $", 1)[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not out:
-                raise ValueError(f"line {number}: a continuation with no line before it")
-            out[-1] = (out[-1][0], out[-1][1] + " " + line[1:].strip())
-        else:
-            out.append((number, line))
-    return out
+# the project's SPICE reader (the datasheet's: subcircuits, '+' continuations, comment lines)
+_spec = importlib.util.spec_from_file_location("datasheet", ROOT / "docs" / "datasheet.py")
+ds = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(ds)
 
 
 def stray_passives(path):
-    """(line number, element name) of every R, C or L element in the file's subcircuits that is
-    not a wire-load estimate (a capacitor named Cw_...). A file with no subcircuit, an element
-    outside one or a .subckt with no .ends fails."""
-    text = Path(path).read_text()
-    finds, inside, subckts = [], None, 0
-    for number, line in logical_lines(text):
-        name = line.split()[0]
-        key = name.lower()
-        if key == ".subckt":
-            if inside is not None:
-                raise ValueError(f"{path}, line {number}: a .subckt inside .subckt {inside}")
-            inside, subckts = line.split()[1], subckts + 1
-        elif key == ".ends":
-            if inside is None:
-                raise ValueError(f"{path}, line {number}: .ends with no .subckt")
-            inside = None
-        elif key.startswith("."):
-            continue
-        elif inside is None:
-            raise ValueError(f"{path}, line {number}: an element outside any subcircuit: {name}")
-        elif key[0] in "rcl" and not (key[0] == "c" and key.startswith(WIRE_MARK)):
-            finds.append((number, name))
-    if inside is not None:
-        raise ValueError(f"{path}: .subckt {inside} has no .ends")
-    if subckts == 0:
-        raise ValueError(f"{path}: no .subckt")
-    return finds
+    """(subcircuit, element name) of every R, C or L element in the file's subcircuits that is
+    not a wire-load estimate (a capacitor named Cw_...), in file order. A missing file, a file
+    with no subcircuit, an element outside one or a .subckt with no .ends fails."""
+    subckts = ds.read_subckts(path)
+    if not subckts:
+        raise ds.DatasheetError(f"{path}: no .subckt")
+    return [(name, words[0]) for name, (_, elements) in subckts.items() for words in elements
+            if words[0][0].lower() in "rcl"
+            and not (words[0][0].lower() == "c" and words[0].lower().startswith(WIRE_MARK))]
 
 
 def shipped_cells():
@@ -81,16 +52,16 @@ def test_kit_devices_and_marked_estimates_are_no_find():
 
 
 def test_an_ideal_dummy_capacitor_is_found():
-    assert stray_passives(CASES / "ideal_cap.sp") == [(6, "Cdum")]
+    assert stray_passives(CASES / "ideal_cap.sp") == [("t_dummy", "Cdum")]
 
 
 def test_ideal_resistors_inductors_and_a_continued_capacitor_are_found():
-    assert stray_passives(CASES / "ideal_rl.sp") == [(5, "r1"), (6, "L1"), (7, "Rw_y"), (8, "C5")]
+    assert stray_passives(CASES / "ideal_rl.sp") == [("t_rl", "r1"), ("t_rl", "L1"), ("t_rl", "Rw_y"), ("t_rl", "C5")]
 
 
 @pytest.mark.parametrize("name", ["no_subckt.sp", "unclosed.sp", "no_such_file.sp"])
 def test_a_garbled_or_missing_cell_fails(name):
-    with pytest.raises((ValueError, OSError)):
+    with pytest.raises(ds.DatasheetError):
         stray_passives(CASES / name)
 
 

@@ -1,6 +1,6 @@
-* Test input of tests/test_cell_passives.py: a lower-case ideal resistor (line 5), an inductor
-* (line 6), a resistor with a wire-load name (line 7) and a capacitor whose nodes and value are on
-* continuation lines (line 8): four finds.
+* Test input of tests/test_cell_passives.py: a lower-case ideal resistor, an inductor, a resistor
+* with a wire-load name and a capacitor whose nodes and value are on continuation lines: four
+* finds, in that order.
 .subckt t_rl VDD VSS A Y
 r1 A n 1k
 L1 n Y 1n

@@ -25,9 +25,13 @@ cell's last devices, so the other devices' mismatch draws of a seed do not depen
     E         {'ibrim_sampler.sp': [(176, 'Cdum')]}
     1 failed, 6 passed
 
+(That first reader gave line numbers; the test now reads the cells with the datasheet's own SPICE
+reader, docs/datasheet.py's read_subckts, and names the subcircuit: on the old cell it finds
+('ibrim_sampler', 'Cdum').)
+
 On the new cell: 7 passed. Its reader's own cases (tests/cases/passives/) give known finds: an
 ideal dummy capacitor, a lower-case resistor, an inductor, a resistor with a wire-load name and a
-capacitor continued over '+' lines are found at their lines; the kit's devices, Cw_ capacitors and
+capacitor continued over '+' lines are found in their subcircuit, in order; the kit's devices, Cw_ capacitors and
 commented lines are not; a file with no .subckt, an unclosed .subckt and a missing file fail.
 
 ## The pfd bench on the old and the new cell (schematic blocks, the ring's extraction)
